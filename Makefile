@@ -1,0 +1,39 @@
+# Varsyn: fractional-N clock synthesizer IP on IHP SG13G2.
+#   make        the main job: the whole transistor loop locking at typical on the default channel
+#               (27 + 31/32, 3.492 GHz), with its lock-transient plot
+#   make test   CI's check: the RTL tests, then `signoff run` on each configuration in signoff/
+#   make vco    the oscillator bench at typical, with the tuning-curve plot
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := signoff/review.toml signoff/varsyn.toml
+
+.PHONY: all loop vco test rtl-test signoff-run plots clean
+
+all: loop
+
+loop:
+	signoff sim signoff/varsyn.toml loop --corner tt
+	$(PYTHON) scripts/plot_lock.py build/signoff/varsyn.sim.loop/spec/loop/tt docs/img/lock.png
+
+vco:
+	signoff sim signoff/varsyn.toml vco --corner tt
+	$(PYTHON) scripts/plot_tuning.py build/signoff/varsyn.sim.vco/spec/vco/tt/tuning.csv docs/img/tuning.png
+
+rtl-test:
+	$(MAKE) -C tests/rtl
+
+# Both configurations run side by side (one ngspice thread a run); each log is kept in build/ and
+# printed whole, then the pending list; the last line is the worse verdict.
+test: rtl-test
+	@mkdir -p build
+	@pids=(); for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & pids+=($$!); done; \
+	  wait "$${pids[@]}"; \
+	  st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/$$n.signoff.log; echo; \
+	    r=$$(cat build/$$n.signoff.rc); [ "$$r" = 0 ] || st=$$r; done; \
+	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
+	  for c in $(CONFIGS); do n=$$(basename $$c .toml); tail -n 1 build/$$n.signoff.log; done; \
+	  exit $$st
+
+clean:
+	rm -rf build
