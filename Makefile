@@ -20,7 +20,7 @@ vco:
 	$(PYTHON) scripts/plot_tuning.py build/signoff/varsyn.sim.vco/spec/vco/tt/tuning.csv docs/img/tuning.png
 
 rtl-test:
-	$(MAKE) -C tests/rtl
+	sh tests/rtl/run_mash111.sh
 
 # Both configurations run side by side (one ngspice thread a run); each log is kept in build/ and
 # printed whole, then the pending list; the last line is the worse verdict.

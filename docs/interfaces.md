@@ -37,9 +37,12 @@ to `vdd` - 0.6 V.
 | `vco.vctrl` | 0 to 3.3 V; control window 1.0 to 2.3 V | `lf` |
 | `vco.ckp/ckn` | CML differential from emitter followers: common mode near `vdd` - 1.0 V, at least 0.3 V single-ended swing | `vco` → `div23cml` (cell 1) and `obuf` |
 | `div23cml.fo/fon` (cell 1) | CML, as `vco.ckp/ckn` | cell 1 → cell 2 |
+| `div23cml.mo/mon`, `div23cml.mi` | CML at collector level (high `vdd`, low `vdd` - 0.35 V), unbuffered; `mi` is single-ended and active low | cell 2's `mon` → cell 1's `mi`; cell 3's `mo` → the converter in `top/divider.sp` → cell 2's `mi` (low `vdd` - 0.5 V) |
+| `div23cml.p` | 1.2 V CMOS, converted inside every instance | the MASH (through kit standard cells) → cells 1, 2 |
+| cell 2's `fo/fon` → cell 3's `ck` | CML → 1.2 V CMOS in `top/divider.sp` (follower, hv PMOS pair into 5.5 kΩ, lv inverters) | at most 5.5 GHz / 4 |
 | `P[4:0]`, `E[1:0]` | 1.2 V CMOS | the MASH (through the kit's standard cells) → divider |
-| `DIV` | 3.3 V CMOS, widened to ≥ 4 oscillator periods | divider → `pfd.div` |
-| `DIVL` | 1.2 V CMOS | divider → the MASH clock and `div2` |
+| `DIV` | 3.3 V CMOS, widened to ≥ 4 oscillator periods (5.7 in the divider bench at tt: cell 3's `mo` or-ed with itself held to the next rising edge of cell 3's clock), through `ls` | divider → `pfd.div` |
+| `DIVL` | 1.2 V CMOS, the complement of the widened pulse: rises when DIV's pulse ends | divider → the MASH clock and `div2` |
 | `CLKOUT` | 1.2 V CMOS, 100 fF load | `obuf` → user |
 
 ## Divider program
@@ -47,3 +50,16 @@ to `vdd` - 0.6 V.
 Moduli 11 to 32 from the extended chain: `E[1:0]` = 00 runs cells 1 to 3 (moduli 8..15), 01 runs
 cells 1 to 4 (16..31), 11 runs cells 1 to 5 (32..63); the modulus is 2^n + Σ P[i]·2^i over the n
 cells that run. The MASH (`rtl/mash111.sv`) decodes N_int + y into `P` and `E` and clocks on DIVL.
+
+Timing (`top/divider.sp` states it beside the circuit; cycle k runs from DIV's rising edge k to
+edge k+1, and its count is what `P` and `E` commanded when it started):
+- The cells take `P` and `E` for cycle k in a burst around DIV edge k: cell 5 about 1.6 oscillator
+  periods before it, cell 4 about 2.2 after, cells 3, 2, 1 about 4 to 5.2 after (a cell samples in
+  the clock phase in which its modulus output is high; cells 4 and 5 retime `E` in that phase).
+- The MASH clocks on the **rising** edge of DIVL, about 5.7 periods after DIV edge k, when the
+  last cell has sampled; what it writes applies to cycle k+1, the next whole divider cycle.
+- `P` and `E` may change from that DIVL edge until the first sample of the next cycle: at least 4.2
+  oscillator periods (a cycle of 11 followed by a 4-cell cycle, N_int = 14, ≥ 2.24 ns at ≤ 1.875
+  GHz), at least 8.2 periods after any cycle of 12 or more, and at least 16 periods before a 5-cell
+  cycle (4.6 ns at 3.5 GHz). The MASH's new `P` and `E` arrive within 2 ns of its clock.
+- `E` steps 00↔01 or 01↔11 from one cycle to the next, never 00↔11 (the MASH's step is at most 7).
