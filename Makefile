@@ -27,7 +27,7 @@ rtl-test:
 test: rtl-test
 	@mkdir -p build
 	@pids=(); for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & pids+=($$!); done; \
+	  ( signoff run -j 4 $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & pids+=($$!); done; \
 	  wait "$${pids[@]}"; \
 	  st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/$$n.signoff.log; echo; \
 	    r=$$(cat build/$$n.signoff.rc); [ "$$r" = 0 ] || st=$$r; done; \

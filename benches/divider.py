@@ -2,22 +2,30 @@
 
 The ring's clock comes from a differential pulse source through 50 Ohm with 30 ps edges, common
 mode vdd - 1.0 V and 0.3 V single-ended swing (the least the ring promises), loaded with an estimate
-of obuf's input. ib_div comes from ptat. divl clocks a bench-only sequencer (XSPICE: adc_bridge, a
-d_dff, dac_bridge) whose outputs drive P and E through kit sg13g2_buf_1 cells at vddl, as the MASH
-would: the sequencer toggles on each rising divl edge, the contract of top/divider.sp.
+of obuf's input. ib_div comes from ptat. divl clocks a bench-only sequencer (benches/divider/seq.sv
+in d_cosim, Icarus) through an adc_bridge; its outputs drive P and E through kit sg13g2_buf_1 cells
+at vddl, as the MASH would (the same delays as benches/lib/mash.py: P/E settle about 0.3 ns after
+the DIVL rising edge that clocks them, the contract of top/divider.sp). divl also clocks div2,
+whose reset the bench holds low for the first cycles.
 
-Runs (at most two ngspice at once):
-  alt15   15, 16, 15, 16 ... at 5.5 GHz (chain length 3 <-> 4 every cycle)
-  alt31   31, 32, 31, 32 ... at 5.5 GHz (chain length 4 <-> 5 every cycle)
-  fix11   11 steady at 5.5 GHz
-  fix32   32 steady at 5.5 GHz
-  ret44   11 steady at 4.4 GHz: cell 1's modulus-return slack (DR8)
+Start: the supplies ramp from 0 in 2 ns and the transient starts from that rest state (uic), with
+the clock held off until ptat has settled (T_CLK). A DC operating point of ptat with the chain does
+not converge at ss and cold_low (Newton steps drive an npn's self-heating node to NaN), and initial
+conditions from ptat's own operating point with the supplies up put 1 V across unbiased emitter
+junctions at t = 0 (NaN again); a rest start has neither.
+
+Runs (two ngspice at once, then the third):
+  seq_a   5.5 GHz: 11 x5, 15 <-> 16 x9, 32 x5 (E steps 00 -> 01 -> 11)
+  seq_b   5.5 GHz: 31 <-> 32 x9 (E steps 01 <-> 11 every cycle)
+  ret44   4.4 GHz: 11 steady: cell 1's modulus-return slack (DR8)
 Each period between successive rising div edges is counted in input periods and compared with the
 modulus that P and E command for that cycle, read from the buffered P/E lines at the cycle's first
-div edge. Prints count_errors, cycles_checked, return_slack_ps, div_width_periods, power_mw.
+div edge. div2: q must stay 0 while rstb is low and toggle on each rising divl edge after.
+Prints count_errors, cycles_checked, return_slack_ps, div_width_periods, power_mw, div2_errors.
 """
+import concurrent.futures as cf
 import os
-import re
+import subprocess
 import sys
 
 import numpy as np
@@ -27,15 +35,20 @@ import spice  # noqa: E402
 
 F_MAX = 5.5e9      # the ring's absolute maximum (top band, VCTRL at the rail, ff); vco figure pending
 F_RET = 4.4e9      # DR8: modulus return of cell 1 at 4.4 GHz
-SKIP = 2           # div edges left to the start-up before counting
+T_RAMP = 2e-9      # supply ramp
+T_CLK = 16e-9      # clock starts: ptat within 1 % of its final current (bench ptat ramp, all corners)
+SKIP = 2           # div edges left to the start before counting
+SEQ = os.path.join(spice.ROOT, "benches", "divider", "seq.sv")
+COSIM_DELAY = 175e-12   # as benches/lib/mash.py: the MASH's output flops into a kit buffer
+DAC_EDGE = 60e-12
+R_SOURCE = 200.0
 
-# sequences: (P bits, E bits) for state t = 0 and t = 1 of the toggle; P0 is cell 1's bit
-def prog(m):
-    n = 3 if m < 16 else 4 if m < 32 else 5
-    r = m - 2 ** n
-    p = [(r >> i) & 1 for i in range(5)]
-    e = {3: (0, 0), 4: (1, 0), 5: (1, 1)}[n]
-    return p, e
+CASES = {
+    "seq_a": (F_MAX, [11] * 5 + [15, 16] * 4 + [15] + [32] * 5),
+    "seq_b": (F_MAX, [31, 32] * 4 + [31]),
+    "ret44": (F_RET, [11] * 7),
+}
+PINS = ["p0", "p1", "p2", "p3", "p4", "e0", "e1"]
 
 
 def modulus(p, e):
@@ -43,40 +56,37 @@ def modulus(p, e):
     return 2 ** n + sum(p[i] << i for i in range(n))
 
 
-CASES = {
-    "alt31": (F_MAX, 31, 32, 2),
-    "alt15": (F_MAX, 15, 16, 4),
-    "fix11": (F_MAX, 11, 11, 2),
-    "fix32": (F_MAX, 32, 32, 1),
-    "ret44": (F_RET, 11, 11, 2),
-}
+def build_seq(folder, table):
+    vvp = os.path.abspath(os.path.join(folder, "seq.vvp"))
+    cmd = ["iverilog", "-g2012", "-s", "seq", "-o", vvp, "-Pseq.LEN=%d" % len(table)]
+    cmd += ["-Pseq.M%d=%d" % (i, m) for i, m in enumerate(table)] + [SEQ]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise spice.SimError("iverilog failed:\n%s%s" % (r.stdout, r.stderr))
+    return vvp
 
 
-def deck(c, name, nodeset):
-    f, m0, m1, ncyc = CASES[name]
-    (p0, e0), (p1, e1) = prog(m0), prog(m1)
+def deck(c, name, vvp):
+    f, table = CASES[name]
     vdd, vddl = c.vdd, c.vddl
     per = 1.0 / f
-    tstop = (SKIP + 1 + ncyc) * max(m0, m1) * per + 3e-9
+    tstop = T_CLK + (SKIP + 1 + len(table)) * max(table) * per + 2e-9
     lines = ["* divider bench: %s at %s" % (name, c.name), c.includes(stdcells=True)]
     lines.append(".include %s" % os.path.join(spice.ROOT, "top", "divider.sp"))
-    lines.append(".option method=trap gmin=1e-10")
-    lines.append("Vdd vdd 0 %g" % vdd)
-    lines.append("Vddd vddd 0 %g" % vdd)
+    lines.append(".option method=trap")
+    for n, v in (("Vdd vdd", vdd), ("Vddd vddd", vdd), ("Vddl vddl", vddl)):
+        lines.append("%s 0 pwl(0 0 %g %g)" % (n, T_RAMP, v))
     lines.append("* Vddd feeds only the divider: the two CML cells, the converters and the DIV shifter")
-    lines.append("Vddl vddl 0 %g" % vddl)
-    # ptat's own operating point (op run of this corner) as nodesets, and gmin 1e-10 (default
-    # 1e-12): without both the DC point of ptat, the cells and the sequencer fails at ss
-    lines.append(".nodeset " + " ".join("v(%s)=%.6g" % kv for kv in sorted(nodeset.items())))
     # bias from ptat; its other outputs into kit resistors near their receivers' pin voltage
     lines.append("Xptat vdd ib_vco ib_cp ib_div ib_buf vdd 0 ptat")
     for n in ("ib_vco", "ib_cp", "ib_buf"):
         lines.append("XR%s %s 0 0 rppd w=1u l=38u" % (n, n))
-    # the ring's clock: differential, 50 Ohm, 30 ps edges, vdd-1.0 V common mode, 0.3 V swing
+    # the ring's clock: differential, 50 Ohm, 30 ps edges, vdd-1.0 V common mode, 0.3 V swing;
+    # both sides at the common mode until T_CLK
     pw = per / 2 - 30e-12
-    hi, lo = vdd - 0.85, vdd - 1.15
-    lines.append("Vcp cps 0 pulse(%g %g 0 30p 30p %g %g)" % (lo, hi, pw, per))
-    lines.append("Vcn cns 0 pulse(%g %g 0 30p 30p %g %g)" % (hi, lo, pw, per))
+    hi, lo, cm = vdd - 0.85, vdd - 1.15, vdd - 1.0
+    lines.append("Vcp cps 0 pwl(0 0 %g %g) pulse(0 %g %g 30p 30p %g %g)" % (T_RAMP, cm, hi - cm, T_CLK, pw, per))
+    lines.append("Vcn cns 0 pwl(0 0 %g %g) pulse(0 %g %g 30p 30p %g %g)" % (T_RAMP, cm, lo - cm, T_CLK, pw, per))
     lines.append("Rcp cps ckp 50")
     lines.append("Rcn cns ckn 50")
     lines.append("Cobp ckp 0 15f")
@@ -85,88 +95,67 @@ def deck(c, name, nodeset):
     lines.append("Xdut ckp ckn p0 p1 p2 p3 p4 e0 e1 ib_div div divl vddd vddl 0 divider")
     lines.append("Cpfd div 0 10f")
     lines.append("* 10 fF: estimate of pfd.div's input and wire (pfd not yet in this bench)")
-    lines.append("Xd2 divl vddl d2q vddl 0 div2")
-    lines.append("Xmck mck divl vddl 0 sg13g2_buf_1")
-    lines.append("* the MASH clock's first buffer (kit cell) as divl's other load")
-    # sequencer: toggle on rising divl; t selects (p1, e1), !t selects (p0, e0)
-    lines.append("abr [divl] [dclk] adcb")
-    lines.append(".model adcb adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)"
-                 % (0.4 * vddl, 0.6 * vddl))
-    # the sequencer's clock is held off until 0.5 ns: at the operating point divl swings as the
-    # solver iterates, and a toggling sequencer feeding P/E back made it diverge
-    lines.append("Vsen sen 0 pwl(0 0 0.5n 0 0.51n 1)")
-    lines.append("aen [sen] [den] adcb")
-    lines.append("aand [dclk den] dclkg andm")
-    lines.append(".model andm d_and(rise_delay=10p fall_delay=10p)")
-    lines.append("aff dtb dclkg null null dt dtb dffm")
-    lines.append(".model dffm d_dff(clk_delay=20p set_delay=20p reset_delay=20p ic=0 "
-                 "rise_delay=20p fall_delay=20p)")
-    lines.append("adac [dt dtb] [at atb] dacb")
-    lines.append(".model dacb dac_bridge(out_low=0 out_high=%g out_undef=%g t_rise=20p t_fall=20p)"
-                 % (vddl, vddl / 2))
-    lines.append("Rat at atr 200")
-    lines.append("Ratb atb atbr 200")
-    lines.append("* 200 Ohm source resistance of the sequencer's outputs into the kit buffers")
-    bits = [("p%d" % i, p0[i], p1[i]) for i in range(5)] + [("e0", e0[0], e1[0]), ("e1", e0[1], e1[1])]
-    for n, b0, b1 in bits:
-        if b0 == b1:
-            src = "vddl" if b0 else "0"
-        else:
-            src = "atr" if b1 else "atbr"
-        lines.append("Xb%s %s %s vddl 0 sg13g2_buf_1" % (n, n, src))
-    lines.append(".tran 2p %g 0 4p" % tstop)
+    # div2 with its reset from a kit buffer: low until the 4th div cycle after the clock starts
+    t_rst = T_CLK + (SKIP + 2) * table[0] * per
+    lines.append("Vrst rsts 0 pwl(0 0 %g 0 %g %g)" % (t_rst, t_rst + 60e-12, vddl))
+    lines.append("Rrst rsts rstg %g" % R_SOURCE)
+    lines.append("Xbrst rstb rstg vddl 0 sg13g2_buf_1")
+    lines.append("Xd2 divl rstb d2q vddl 0 div2")
+    lines.append("Cd2q d2q 0 3f")
+    lines.append("* 3 fF: the band counter's input, estimate")
+    lines.append("Cmck divl 0 4f")
+    lines.append("* 4 fF: the MASH's clock input and wire, estimate (as benches/lib/mash.py)")
+    # sequencer: d_cosim on rising divl
+    lines.append("Aseq_adc [divl] [sclk] seq_adc")
+    lines.append(".model seq_adc adc_bridge in_low=%g in_high=%g rise_delay=1p fall_delay=1p"
+                 % (vddl / 2, vddl / 2))
+    dig = ["s_%s" % p for p in PINS]
+    lines.append("Aseq [sclk] [%s] seq_cosim" % " ".join(dig))
+    lines.append('.model seq_cosim d_cosim simulation="ivlng" sim_args=["%s"] delay=%g'
+                 % (vvp, COSIM_DELAY))
+    ana = ["a_%s" % p for p in PINS]
+    lines.append("Aseq_dac [%s] [%s] seq_dac" % (" ".join(dig), " ".join(ana)))
+    lines.append(".model seq_dac dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%g t_fall=%g"
+                 % (vddl, vddl / 2, DAC_EDGE, DAC_EDGE))
+    for p, a in zip(PINS, ana):
+        lines.append("R%s %s %s_g %g" % (p, a, p, R_SOURCE))
+        lines.append("Xb%s %s %s_g vddl 0 sg13g2_buf_1" % (p, p, p))
+    lines.append("* %g Ohm: the sequencer flops' source resistance into the kit buffers" % R_SOURCE)
+    lines.append(".tran 2p %g 0 4p uic" % tstop)
     lines.append(".control")
+    lines.append("save v(div) v(divl) v(d2q) v(rstb) %s v(ckp) v(ckn) v(xdut.mon2) v(xdut.fo1) "
+                 "v(xdut.fon1) i(Vddd)" % " ".join("v(%s)" % p for p in PINS))
     lines.append("run")
-    lines.append("meas tran i_vddd avg i(Vddd) from=%g to=%g" % (tstop - 5e-9, tstop))
-    lines.append("print i_vddd")
-    lines.append("wrdata %s.txt v(div) v(p0) v(p1) v(p2) v(p3) v(p4) v(e0) v(e1) "
-                 "v(ckp) v(ckn) v(xdut.mon2) v(xdut.fo1) v(xdut.fon1)" % name)
+    t0 = T_CLK + (SKIP + 1) * table[0] * per
+    lines.append("meas tran i_vddd avg i(Vddd) from=%g to=%g" % (t0, tstop))
+    lines.append("wrdata %s.txt v(div) v(divl) v(d2q) v(rstb) %s v(ckp) v(ckn) v(xdut.mon2) "
+                 "v(xdut.fo1) v(xdut.fon1)" % (name, " ".join("v(%s)" % p for p in PINS)))
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def ptat_op(c):
-    """ptat alone at this corner (its other outputs into resistors, ib_div into the two cells'
-    diodes): its node voltages seed the big decks' operating point."""
-    d = ["* divider bench: ptat operating point at %s" % c.name, c.includes(),
-         "Vdd vdd 0 %g" % c.vdd,
-         "Xptat vdd ib_vco ib_cp ib_div ib_buf vdd 0 ptat"]
-    for n in ("ib_vco", "ib_cp", "ib_buf"):
-        d.append("XR%s %s 0 0 rppd w=1u l=38u" % (n, n))
-    for k in (1, 2):
-        d.append("XQ%d ib_div ib_div e%d 0 npn13G2 Nx=1" % (k, k))
-        d.append("XRe%d e%d 0 0 rppd w=1u l=15.2u" % (k, k))
-    d += [".op", ".control", "run", "print all", ".endc", ".end"]
-    folder = os.path.join(c.dir, "ptat_op")
-    os.makedirs(folder, exist_ok=True)
-    spice.write_spiceinit(folder)
-    log, _ = spice.run("\n".join(d) + "\n", "ptat_op", folder)
-    out = {}
-    for m in re.finditer(r"^(xptat\.[a-z0-9_]+|ib_[a-z]+) = ([-+0-9.eE]+)$", log, re.M):
-        out[m.group(1)] = float(m.group(2))
-    if "ib_div" not in out:
-        raise spice.SimError("ptat_op: no operating point")
-    return out
-
-
 def analyse(c, name, log):
-    f, m0, m1, _ = CASES[name]
+    f, table = CASES[name]
     per = 1.0 / f
     t, y = spice.load_wrdata(os.path.join(c.dir, name, name + ".txt"))
-    div = y[:, 0]
-    pe = y[:, 1:8]
+    div, divl, d2q, rstb = y[:, 0], y[:, 1], y[:, 2], y[:, 3]
+    pe = y[:, 4:11]
     rise = spice.crossings(t, div, c.vdd / 2, True)
     fall = spice.crossings(t, div, c.vdd / 2, False)
+    rise = rise[rise > T_CLK]
     if len(rise) < SKIP + 2:
         raise spice.SimError("%s: only %d div edges" % (name, len(rise)))
-    errors, checked = 0, 0
+    errors, checked, seen = 0, 0, []
+    prev = None
     for a, b in zip(rise[SKIP:], rise[SKIP + 1:]):
         k = np.searchsorted(t, a)
         bits = [1 if v > c.vddl / 2 else 0 for v in pe[k]]
         want = modulus(bits[:5], bits[5:])
         got = (b - a) / per
         checked += 1
+        seen.append((prev, want))
+        prev = want
         if abs(got - want) > 0.25:
             errors += 1
             print("# %s: cycle at %.3f ns counted %.2f, commanded %d" % (name, a * 1e9, got, want))
@@ -175,8 +164,29 @@ def analyse(c, name, log):
         nxt = fall[fall > r]
         if len(nxt):
             widths.append((nxt[0] - r) / per)
+    # div2: q low while rstb low; one toggle of q for each rising divl edge after the release
+    d2_err = 0
+    t_rel = spice.crossings(t, rstb, c.vddl / 2, True)
+    lr = spice.crossings(t, divl, c.vddl / 2, True)
+    lr = lr[lr > T_CLK]
+    if not len(t_rel):
+        raise spice.SimError("%s: rstb never released" % name)
+    held = (t > T_CLK) & (t < t_rel[0])
+    if np.any(d2q[held] > c.vddl / 2):
+        d2_err += 1
+        print("# %s: div2 q high while rstb low" % name)
+    after = lr[lr > t_rel[0] + 0.2e-9]
+    if len(after) < 3:
+        raise spice.SimError("%s: only %d divl edges after div2's release" % (name, len(after)))
+    for a, b in zip(after[:-1], after[1:]):
+        qa = np.interp(a - 0.05e-9, t, d2q) > c.vddl / 2
+        qb = np.interp(b - 0.05e-9, t, d2q) > c.vddl / 2
+        if qa == qb:
+            d2_err += 1
+            print("# %s: div2 q did not toggle at %.3f ns" % (name, a * 1e9))
     fig = spice.figures(log)
-    out = {"errors": errors, "checked": checked, "width": min(widths), "i_vddd": -fig["i_vddd"]}
+    out = {"errors": errors, "checked": checked, "width": min(widths), "i_vddd": -fig["i_vddd"],
+           "d2": d2_err, "d2n": len(after) - 1, "seen": seen}
     if name == "ret44":
         out["slack"] = return_slack(c, t, y, per)
     return out
@@ -186,16 +196,17 @@ def return_slack(c, t, y, per):
     """Cell 1's modulus return (DR8): mi1 (= cell 2's mon, active low) changes after fo1 falls and
     must be settled before the rising ck edge at which cell 1's L3 closes with fo1 high. The slack
     is that edge's time less the time mi1 reaches 90% of its step, the least over all steps."""
-    ck = y[:, 8] - y[:, 9]
-    mi = y[:, 10]
-    fo = y[:, 11] - y[:, 12]
+    ck = y[:, 11] - y[:, 12]
+    mi = y[:, 13]
+    fo = y[:, 14] - y[:, 15]
+    t_run = T_CLK + 3e-9
     ck_r = spice.crossings(t, ck, 0.0, True)
-    hi, lo = np.percentile(mi[t > 3e-9], 99), np.percentile(mi[t > 3e-9], 1)
+    hi, lo = np.percentile(mi[t > t_run], 99), np.percentile(mi[t > t_run], 1)
     mid = (hi + lo) / 2
     slacks = []
     for rising in (True, False):
         for tm in spice.crossings(t, mi, mid, rising):
-            if tm < 3e-9:
+            if tm < t_run:
                 continue
             target = hi - 0.1 * (hi - lo) if rising else lo + 0.1 * (hi - lo)
             k = np.searchsorted(t, tm)
@@ -216,32 +227,42 @@ def return_slack(c, t, y, per):
 
 def main():
     c = spice.Corner()
-    nodeset = ptat_op(c)
     jobs = []
     for name in CASES:
         folder = os.path.join(c.dir, name)
         os.makedirs(folder, exist_ok=True)
         spice.write_spiceinit(folder)
-        jobs.append((deck(c, name, nodeset), name, folder))
-    res = spice.run_many(jobs, workers=2)
-    tot_err, tot_chk, widths, p_mw = 0, 0, [], []
+        vvp = build_seq(folder, CASES[name][1])
+        jobs.append((deck(c, name, vvp), name, folder))
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        res = list(ex.map(lambda j: spice.run(*j), jobs))
+    tot_err, tot_chk, widths, p_mw, d2e, d2n = 0, 0, [], [], 0, 0
     slack = None
+    trans = {}
     for (name, (log, wall)) in zip(CASES, res):
         r = analyse(c, name, log)
-        print("# %s: %d cycles, %d wrong, narrowest div %.2f periods, %.1f s"
-              % (name, r["checked"], r["errors"], r["width"], wall))
+        print("# %s: %d cycles, %d wrong, narrowest div %.2f periods, div2 %d toggles %d wrong, %.1f s"
+              % (name, r["checked"], r["errors"], r["width"], r["d2n"], r["d2"], wall))
         tot_err += r["errors"]
         tot_chk += r["checked"]
+        d2e += r["d2"]
+        d2n += r["d2n"]
+        for k in r["seen"]:
+            trans[k] = trans.get(k, 0) + 1
         if CASES[name][0] == F_MAX:
             widths.append(r["width"])
             p_mw.append(r["i_vddd"] * c.vdd * 1e3)
         if "slack" in r:
             slack = r["slack"]
+    print("# transitions checked (previous -> commanded modulus: cycles): " + ", ".join(
+        "%s->%d: %d" % (a, b, n) for (a, b), n in sorted(trans.items(), key=lambda kv: str(kv[0]))))
     spice.emit("count_errors", tot_err, "%d")
     spice.emit("cycles_checked", tot_chk, "%d")
     spice.emit("return_slack_ps", slack, "%.1f")
     spice.emit("div_width_periods", min(widths), "%.2f")
     spice.emit("power_mw", max(p_mw), "%.2f")
+    spice.emit("div2_errors", d2e, "%d")
+    spice.emit("div2_toggles_checked", d2n, "%d")
 
 
 if __name__ == "__main__":

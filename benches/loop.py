@@ -358,14 +358,16 @@ def run_b(c, band, vctrl0):
     spice.write_spiceinit(adir)
     ml = mash.spice_lines(adir, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
                           vddl_value=c.vddl)
-    t_al = T_EN_B + 1.6 * T_REF
+    t_al = T_EN_B + 2.1 * T_REF
     _, wall_al = spice.run(deck_b(c, band, vctrl0, 4e-9, t_al, ml, None), "align", adir)
     t, y = load_dat(os.path.join(adir, "loop_b.dat"))
     # power-up pulls C1 a little (the pass gates' junctions while vdd ramps): preset it so that
     # C1 holds the preset at the enable
     dv_c1 = float(np.interp(T_EN_B, t, y[:, 5])) - vctrl0
     div = edges(t, y[:, 1], c.vdd / 2)
-    div = div[div > T_EN_B + T_OFF + B_PHASE_ERR + 0.3e-9]
+    # the PFD leaves reset on the first REF falling edge after the enable (blocks/pfd.sp), so the
+    # first compared REF rising edge must come at least half a period after the enable
+    div = div[div > T_EN_B + T_REF / 2 + 0.3e-9 + T_OFF + B_PHASE_ERR]
     if not len(div):
         raise spice.SimError("run B alignment: no divider edge after the enable (ring or "
                              "divider not running by %.1f ns)" % (t_al * 1e9))

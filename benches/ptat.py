@@ -12,6 +12,9 @@ Runs, all at the corner's process and supply:
          at 30 us en falls, at 45 us it rises again; start_ok = 1 when all four outputs sit within
          2 % of their operating point at 28-30 us and again at 58-60 us; off_na is the largest
          output current with en low (43-45 us)
+  fast   transient from all nodes at 0 V: supply and en ramp 0 -> VDD together in 1 ns (the loop
+         bench's power-up), 200 ns; start_fast_ns is the time after the ramp's end from which every
+         output stays within 2 % of its operating point (inf if that never holds to the run's end)
   comp   each output forced from 0 V to VDD - 0.6 V: compliance_pct, the largest change of any
          output against its value at 1.0 V
 """
@@ -64,9 +67,27 @@ def start_deck(c):
         "Vsup vsup 0 pwl(0 0 5u %g)" % v,
         "Venx enx 0 pwl(0 0 5u %g 30u %g 30.1u 0 45u 0 45.1u %g)" % (v, v, v),
         ".control",
-        "* 5 ns steps at most: longer ones stalled on the near-idle npn13G2 loads when en switched\n"
-        "tran 5n 60u 0 5n uic",
+        "* 1 ns steps at most: longer ones stalled on the near-idle npn13G2 loads when en switched\n"
+        "* (5 ns was enough for the slow start-up; the start-up's kick now settles within 10 ns)\n"
+        "tran 5n 60u 0 1n uic",
         "wrdata start.txt i(Vmvco) i(Vmcp) i(Vmdiv) i(Vmbuf)",
+        ".endc", ".end"]) + "\n"
+
+
+FAST_RAMP = 1e-9
+FAST_STOP = 200e-9
+
+
+def fast_deck(c):
+    v = c.vdd
+    return "\n".join([
+        "* ptat bench: start-up from all-off, supply and en ramp in 1 ns", c.includes(), dut(c), LOADS,
+        ".options temp=%g" % c.temp,
+        "Vsup vsup 0 pwl(0 0 %g %g)" % (FAST_RAMP, v),
+        "Venx enx 0 pwl(0 0 %g %g)" % (FAST_RAMP, v),
+        ".control",
+        "tran 0.05n %g 0 0.1n uic" % FAST_STOP,
+        "wrdata fast.txt i(Vmvco) i(Vmcp) i(Vmdiv) i(Vmbuf)",
         ".endc", ".end"]) + "\n"
 
 
@@ -88,9 +109,10 @@ def main():
     c = Corner()
     temps = [-40.0, 27.0, 125.0, c.temp]
     d = c.dir
-    (dc_log, _), (st_log, _), (cp_log, _) = run_many(
+    (dc_log, _), (st_log, _), (fs_log, _), (cp_log, _) = run_many(
         [(dc_deck(c, temps), "ptat_dc", os.path.join(d, "dc")),
          (start_deck(c), "ptat_start", os.path.join(d, "start")),
+         (fast_deck(c), "ptat_fast", os.path.join(d, "fast")),
          (comp_deck(c), "ptat_comp", os.path.join(d, "comp"))])
 
     vals = {}
@@ -130,6 +152,19 @@ def main():
     ok = bool(np.all(np.abs(first / ref - 1) < 0.02) and np.all(np.abs(again / ref - 1) < 0.02))
     emit("start_ok", 1 if ok else 0, "%d")
     emit("off_na", 1e9 * off, "%.4f")
+
+    # fast ramp: the last sample outside 2 % of the operating point, for the slowest output
+    t, y = load_wrdata(os.path.join(d, "fast", "fast.txt"))
+    if t[-1] < 0.99 * FAST_STOP:
+        raise SystemExit("ptat bench: fast start-up run stopped at %g s" % t[-1])
+    out = np.where(np.abs(y / ref - 1).max(axis=1) >= 0.02)[0]
+    if len(out) == 0:
+        settle = 0.0
+    elif out[-1] == len(t) - 1:
+        settle = float("inf")
+    else:
+        settle = max(0.0, t[out[-1] + 1] - FAST_RAMP)
+    emit("start_fast_ns", 1e9 * settle, "%.2f")
 
     comp = []
     for line in cp_log.splitlines():

@@ -20,7 +20,7 @@
 *    cascode and switch.
 *  - Current steering: each source drain goes either to out or to the dummy node dum; a unity-gain
 *    OTA holds dum at out (en high) or at VDD/2 (en low), so the off branch never collapses.
-*  Supply current about 0.45 mA at code 6 (1.5 mW).
+*  Supply current 0.33 mA at code 6 (1.1 mW at 3.3 V, tt, pulses off; ib counted in ptat).
 
 .subckt cp up upb dn dnb en out c0 c1 c2 c3 ib vdd vss
 

@@ -115,3 +115,86 @@ the run that showed them.
 - **Duty read before it settled.** The driver's duty loop needed about 25 ns with 27 kohm; the
   first bench runs (40 cycles) read 61-66 % at cold_low. Fix: 11 kohm (about 9 ns), at least 18 ns
   a run, duty over the last 16 cycles, and `duty_settle_pct` printed.
+
+## PFD, pump, filter, level shifter (blocks/pfd.sp, blocks/cp.sp, blocks/lf.sp, blocks/ls.sp, benches/cp.py, benches/hold.py)
+
+- **cp: a net named `gnd`.** The drive of the down switch to the dummy node was called `gnd`;
+  ngspice takes `gnd` as ground, so that switch never turned on, the dummy buffer railed at 3.2 V
+  and the up source fell into triode while steered off. Cause: a reserved node name. Fix: the net
+  is `gnm`; no net in the blocks is called `gnd`.
+- **ls: REF duty 56-59 %.** The first shifter's falling edge went through the weak cross-coupled
+  PMOS (0.8-1.3 ns against 0.3-0.5 ns rising). Fix: output inverters with a low threshold (NMOS 4u,
+  PMOS 2u), pull-downs 12u, latch PMOS 1u/0.45u, and one more lv inverter on the fast path: duty
+  51-53 % at 125 MHz over tt, ss, ff, cold_low (scratch bench, kit buffer driving, hv inverter load).
+- **lf: hold buffer offset 4-7 mV.** The 5-transistor OTA's mirror diode sat at 2.3 V while its
+  output sat at VDD/2, so pair and mirror ran at unequal Vds (5.9 mV at tt against a 10 mV budget).
+  Fix: mirror load W/L = 16 (L = 2u), whose Vsg at 0.2 mA is near VDD/2, so both drains sit near
+  the output: offset at most 1.7 mV over the four corners (DC, schematic).
+- **hold bench: too slow, then not converging cold.** The first deck took 25 ms a time point,
+  8 min a run. Fix: KLU, trtol 25 (the figure unchanged to 0.1 uV at tt), code bits static through
+  1 kohm, the enable flip-flop's twin on the DIV side replaced by its equal gate load, DIV in step
+  with REF: about 4 min a corner for the two runs in parallel. At cold_low the operating point
+  failed in ptat's loop (singular matrix, then "timestep too small"); a `.nodeset` on the pump's
+  bias pin (0.9 V) fixes it; gmin stepping that warns and completes is accepted.
+- **pfd: enable released on REF's rising edge would catch DIV alone** (found reading the first
+  design's timing, before its bench). Released one clock-to-output after a REF rising edge, the UP
+  flip-flop misses that edge but the DN flip-flop takes the DIV edge 1.6 ns later (the locked
+  offset): a first DN pulse of nearly a whole period. Fix: the enable flip-flop clocks on REF's
+  falling edge; a scratch run (tt, en rising 14.1 ns and 18.5 ns) shows the first UP and DN
+  pulses on the next REF rising edge and the DIV edge after it, no runt.
+- **pfd: reset loop 1.13 ns.** With four delay inverters the shortest pulse (DN in lock) was
+  1.13 ns at tt, most of it the loop itself (NAND, clear, flip-flop, output inverters). Fix: two
+  delay inverters: 0.95 ns tt, 0.72 ns ff, 1.37 ns ss, both outputs still at the rails.
+
+## The loop bench (benches/loop.py, top/varsyn.sp)
+
+- **The whole loop on transistors is too slow to settle in a bench.** The first lock run put every
+  block on transistors for 1.5 us: 827 PSP MOS and 132 VBIC npn13G2, one Newton load about 14 ms,
+  about three loads a time point, 63 ms a point over the first 16 ns (tt, schematic, the bench's
+  first version); 262,000 points would take about three hours a corner. Cause: the PSP devices'
+  evaluation, most of them in logic (PFD, CMOS divider cells, level shifters) that the loop needs.
+  Fix: the two-run form that the specification sets for a corner over 30 minutes (settling run
+  with a behavioural ring and divider fitted at the corner; ten reference cycles of the whole IP
+  on transistors, started in lock).
+- **No DC operating point for the whole IP.** ngspice's gmin stepping, source stepping and
+  transient operating point all failed on top/varsyn.sp at tt, with the filter preset or not, with
+  the MASH or static program pins, with block operating points as .nodeset; blocks alone converge.
+  Fix: the transistor run starts from a power-up (supplies ramp in 1 ns, `uic`), with the filter's
+  capacitors preset (the MIM's inner node too: an .ic on its plate alone drives amperes through the
+  model's 55 mohm series resistor and stops the run at its first step).
+- **Power-up pulls C1.** While vdd ramps, the hold pass gates' junctions pull C1 by about 16 mV
+  (tt). Fix: the bench measures the pull in its alignment run and presets C1 that much higher.
+- **The bias took 2 us to start after a fast ramp.** With a 1 ns ramp the zero-TC outputs stayed
+  under 1 uA for 100 ns, so the transistor run's ring had no tuning current when the pump was
+  enabled (no divider edge by 27 ns). Fix: the bias block's start-up (see "Bias start-up").
+- **XSPICE tightened the truncation tolerance.** ngspice sets trtol to 1 when a deck holds XSPICE
+  A devices, which tripled the settling run's time points (150 ns: 9,535 points, 218 s). Fix: the
+  settling run's devices are digital models and bridges only, so it sets `xtrtol=7`; with a 50 ps
+  print step it took 2,847 points and 147 s for the same 150 ns.
+
+## Bias start-up (blocks/ptat.sp, benches/ptat.py)
+
+- **Bias took 1.5 us to start.** After a 1 ns ramp of supply and en the outputs stayed under 1 uA
+  for 100 ns and settled to 2 % only after about 1.5 us (scratch run, tt). Causes: the 1 uA
+  pull-up (0.5u/60u) needed 20 ns to raise the kick gates, and the kick (0.5u/2u) was weak; then
+  the PTAT core (a positive-feedback loop, gain about 0.65) had to charge 4 pF on pg (118 output
+  gates of 3u/3u plus a 0.6 pF MIM) from 10 uA. Fix: the output legs hang on their own line pgo,
+  driven by a 46 uA diode through an NMOS x10 mirror; core and outputs at L = 1 and 2 um; core NMOS
+  5u/1u; no MIM on pg or pv; one kick a loop, 2u/0.5u, through a NAND with en. Bench ptat:
+  start_fast_ns 18 to 27 over the four corners.
+- **Kick never fired (PMOS-copy sensing).** A sense node pulled up by PMOS copies of pg and pv read
+  "running" during the 1 ns ramp, because pg and pv lag vdd; the core then started on its own in
+  40 ns (scratch, tt). Fix: sense each loop by an NMOS copy on the NMOS side (gate ng or nd, source
+  on its own npn diode), and hold the sense node high with a pull-up and a 25 fF MIM from vdd.
+- **Long pull-up pumped its drain negative.** A 0.5u/60u PMOS with its gate at vss drew the sense
+  node to -0.75 V during the 1 ns ramp (channel charge taken from the drain): no kick. Fix: a
+  0.5u/4u pull-up mirrored from two diodes in series across vdd.
+- **Shoot-through in the NAND.** The sense node's low level is Vbe (0.55 to 0.8 V), which half-
+  opened the NAND's NMOS: 25 uA more at ff. Fix: that NMOS's source on the same npn diode.
+- **Zero-TC balance moved.** With the pgo buffer the PTAT share lost slope: ztat_drift_pct 3.8 %
+  (tt). Fix: R1 21.24 um (core 11.5 uA), R2 142.6 um, ib_div 48 and ib_buf 24 units: 0.50 to 0.72 %.
+- **Bench stopped when en switched.** With the fast kick the start run stopped ("timestep too
+  small", npn13G2 load) at 45 us. Fix: at most 1 ns steps in the start run.
+- **Not fixed: supply sensitivity.** PTAT outputs move 1.6 to 2.8 % per 0.1 V of supply (was 0.9
+  to 1.4 %): XNO's drain follows vdd. A cascode on XNO with its gate on ng brought it to 1.44 %
+  at tt but cost 11 % of the current and needed a retrim; not done.
