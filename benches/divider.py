@@ -15,8 +15,10 @@ conditions from ptat's own operating point with the supplies up put 1 V across u
 junctions at t = 0 (NaN again); a rest start has neither.
 
 Runs (two ngspice at once, then the third):
-  seq_a   5.5 GHz: 11 x5, 15 <-> 16 x9, 32 x5 (E steps 00 -> 01 -> 11)
-  seq_b   5.5 GHz: 31 <-> 32 x9 (E steps 01 <-> 11 every cycle)
+  seq_a   5.5 GHz: 11 x6, 15 <-> 16 x10, 32 x5 (E steps 00 -> 01 -> 11)
+  seq_b   5.5 GHz: 31 x2, 31 <-> 32 x9 (E steps 01 <-> 11 every cycle)
+The first SKIP cycles after the clock starts are not counted (they take the tables' first entries),
+so each transition (15->16, 16->15, 31->32, 32->31, 11->11, 32->32) is checked at least 4 times.
   ret44   4.4 GHz: 11 steady: cell 1's modulus-return slack (DR8)
 Each period between successive rising div edges is counted in input periods and compared with the
 modulus that P and E command for that cycle, read from the buffered P/E lines at the cycle's first
@@ -36,7 +38,8 @@ import spice  # noqa: E402
 F_MAX = 5.5e9      # the ring's absolute maximum (top band, VCTRL at the rail, ff); vco figure pending
 F_RET = 4.4e9      # DR8: modulus return of cell 1 at 4.4 GHz
 T_RAMP = 2e-9      # supply ramp
-T_CLK = 16e-9      # clock starts: ptat within 1 % of its final current (bench ptat ramp, all corners)
+T_CLK = 24e-9      # clock starts: ptat's current within about 3 % of its final value at ss (ptat
+                   # alone from a 2 ns ramp: ib_div 8 % low at 20 ns, 1 % at 30 ns; faster elsewhere)
 SKIP = 2           # div edges left to the start before counting
 SEQ = os.path.join(spice.ROOT, "benches", "divider", "seq.sv")
 COSIM_DELAY = 175e-12   # as benches/lib/mash.py: the MASH's output flops into a kit buffer
@@ -44,9 +47,9 @@ DAC_EDGE = 60e-12
 R_SOURCE = 200.0
 
 CASES = {
-    "seq_a": (F_MAX, [11] * 5 + [15, 16] * 4 + [15] + [32] * 5),
-    "seq_b": (F_MAX, [31, 32] * 4 + [31]),
-    "ret44": (F_RET, [11] * 7),
+    "seq_a": (F_MAX, [11] * 6 + [15, 16] * 4 + [15, 16] + [32] * 5),
+    "seq_b": (F_MAX, [31] * 2 + [31, 32] * 4 + [31]),
+    "ret44": (F_RET, [11] * 6),
 }
 PINS = ["p0", "p1", "p2", "p3", "p4", "e0", "e1"]
 
@@ -70,7 +73,7 @@ def deck(c, name, vvp):
     f, table = CASES[name]
     vdd, vddl = c.vdd, c.vddl
     per = 1.0 / f
-    tstop = T_CLK + (SKIP + 1 + len(table)) * max(table) * per + 2e-9
+    tstop = T_CLK + (sum(table) + table[-1] + 12) * per + 0.5e-9
     lines = ["* divider bench: %s at %s" % (name, c.name), c.includes(stdcells=True)]
     lines.append(".include %s" % os.path.join(spice.ROOT, "top", "divider.sp"))
     lines.append(".option method=trap")
@@ -82,11 +85,12 @@ def deck(c, name, vvp):
     for n in ("ib_vco", "ib_cp", "ib_buf"):
         lines.append("XR%s %s 0 0 rppd w=1u l=38u" % (n, n))
     # the ring's clock: differential, 50 Ohm, 30 ps edges, vdd-1.0 V common mode, 0.3 V swing;
-    # both sides at the common mode until T_CLK
+    # held at ckp low, ckn high until T_CLK
     pw = per / 2 - 30e-12
     hi, lo, cm = vdd - 0.85, vdd - 1.15, vdd - 1.0
-    lines.append("Vcp cps 0 pwl(0 0 %g %g) pulse(0 %g %g 30p 30p %g %g)" % (T_RAMP, cm, hi - cm, T_CLK, pw, per))
-    lines.append("Vcn cns 0 pwl(0 0 %g %g) pulse(0 %g %g 30p 30p %g %g)" % (T_RAMP, cm, lo - cm, T_CLK, pw, per))
+    lines.append("Vcm ccm 0 pwl(0 0 %g %g)" % (T_RAMP, cm))
+    lines.append("Vcp cps ccm pulse(%g %g %g 30p 30p %g %g)" % (lo - cm, hi - cm, T_CLK, pw, per))
+    lines.append("Vcn cns ccm pulse(%g %g %g 30p 30p %g %g)" % (hi - cm, lo - cm, T_CLK, pw, per))
     lines.append("Rcp cps ckp 50")
     lines.append("Rcn cns ckn 50")
     lines.append("Cobp ckp 0 15f")
@@ -121,13 +125,16 @@ def deck(c, name, vvp):
         lines.append("R%s %s %s_g %g" % (p, a, p, R_SOURCE))
         lines.append("Xb%s %s %s_g vddl 0 sg13g2_buf_1" % (p, p, p))
     lines.append("* %g Ohm: the sequencer flops' source resistance into the kit buffers" % R_SOURCE)
-    lines.append(".tran 2p %g 0 4p uic" % tstop)
+    lines.append(".tran 2p %g 0 8p uic" % tstop)
+    # 8 ps at most (23 steps a 5.5 GHz period; the sources put breakpoints at every clock edge):
+    # enough to count periods and place edges within a few ps, twice as fast as 4 ps
     lines.append(".control")
     lines.append("save v(div) v(divl) v(d2q) v(rstb) %s v(ckp) v(ckn) v(xdut.mon2) v(xdut.fo1) "
                  "v(xdut.fon1) i(Vddd)" % " ".join("v(%s)" % p for p in PINS))
     lines.append("run")
     t0 = T_CLK + (SKIP + 1) * table[0] * per
     lines.append("meas tran i_vddd avg i(Vddd) from=%g to=%g" % (t0, tstop))
+    lines.append("print i_vddd")
     lines.append("wrdata %s.txt v(div) v(divl) v(d2q) v(rstb) %s v(ckp) v(ckn) v(xdut.mon2) "
                  "v(xdut.fo1) v(xdut.fon1)" % (name, " ".join("v(%s)" % p for p in PINS)))
     lines.append(".endc")

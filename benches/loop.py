@@ -66,6 +66,7 @@ LOGIC_ALLOC_MW = 3.0              # "Varsyn architecture", power budget: logic 3
 FIT_V = (1.0, 1.325, 1.65, 1.975, 2.3)
 DIV_WIDTH = 7                     # run A's divider: DIV high 7 oscillator periods (top/divider.sp: 6..9)
 DIV_DELAY = 100e-12               # run A's divider: oscillator edge to DIV at its model's output
+C1_F, C2_F, C3_F = 80e-12, 0.80e-12, 0.44e-12   # the filter's totals at its nodes (blocks/lf.sp)
 
 
 def bits(value, n):
@@ -112,10 +113,7 @@ def edges(t, v, level):
 def presets(c):
     """Band, control voltage and the band's tuning points at this corner (oscillator bench deck)."""
     folder = os.path.join(c.dir, "presets")
-    opdir = os.path.join(folder, "op")
-    spice.run(vco.deck(c, [], "op"), "vco_op", opdir)
-    ns = os.path.join(opdir, "nodeset.inc")
-    vco.write_nodeset(os.path.join(opdir, "op_all.txt"), ns)
+    ns, hold = vco.first_op(c, os.path.join(folder, "op"))
 
     def measure(points, tag):
         sims = []
@@ -125,7 +123,7 @@ def presets(c):
             tstart = max(vco.SETTLE_NS * 1e-9, vco.SETTLE_PERIODS * tp)
             sims.append((band, v, step, tstart + (vco.COUNTED + 2.5) * tp / 0.85, tstart))
         sub = os.path.join(folder, tag)
-        spice.run(vco.deck(c, sims, tag, ns), tag, sub)
+        spice.run(vco.deck(c, sims, tag, ns, ic=hold), tag, sub)
         out = []
         for i in range(len(sims)):
             f, _, _ = vco.measure(os.path.join(sub, "%s_%d.txt" % (tag, i)), c.vdd)
@@ -342,10 +340,10 @@ def deck_b(c, band, vctrl0, t_ref1, t_stop, mash_lines, en_rise):
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               "save v(x1.ref_h) v(x1.div) v(x1.ckp) v(x1.ckn) v(x1.vctrl) v(x1.xlf.c1t)"
-              " i(vdd) i(vddl)",
+              " i(vdd) i(vddl) v(x1.cpout)",
               "tran %.4e %.6e 0 %.4e uic" % (tstep, t_stop, tstep),
               "wrdata loop_b.dat v(x1.ref_h) v(x1.div) v(x1.ckp) v(x1.ckn) v(x1.vctrl)"
-              " v(x1.xlf.c1t) i(vdd) i(vddl)",
+              " v(x1.xlf.c1t) i(vdd) i(vddl) v(x1.cpout)",
               "let npoints = length(time)", "print npoints",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -406,24 +404,31 @@ def run_b(c, band, vctrl0):
         if got != want:
             errors += 1
             detail.append((div[k], got, want))
-    # corrections: spacing error of each compared pair against the change of C1's voltage
-    # across the following reference period (more lag needs up charge: both positive)
-    signs_ok, signs = 0, 0
-    vc1 = y[:, 5]
+    # corrections: each compared pair's phase error against the charge the pump put into the
+    # filter in that reference period. The charge is read off the filter's three capacitors
+    # (the plan's totals at each node), sampled just before consecutive REF edges, when the
+    # period's pulses are over; the offset sink's constant drain is part of it, so lag beyond
+    # t_off must give positive charge and less lag negative. Errors under 10 ps (under 1 fC) are
+    # not judged.
+    q = C1_F * y[:, 5] + C2_F * y[:, 8] + C3_F * y[:, 4]
+    signs_ok, signs, corr = 0, 0, []
     for tr in ref[:-1]:
         j = np.argmin(np.abs(div - tr))
-        err = div[j] - tr - T_OFF
         if abs(div[j] - tr) > T_REF / 2:
             continue
-        dv = np.interp(tr + T_REF - 0.3e-9, t, vc1) - np.interp(tr - 0.3e-9, t, vc1)
+        err = div[j] - tr - T_OFF
+        dq = np.interp(tr + T_REF - 0.3e-9, t, q) - np.interp(tr - 0.3e-9, t, q)
+        corr.append((tr, err, dq))
+        if abs(err) < 10e-12:
+            continue
         signs += 1
-        signs_ok += int(np.sign(dv) == np.sign(err) or abs(err) < 2e-12)
+        signs_ok += int(np.sign(dq) == np.sign(err))
     # power over the last whole reference periods of the run
     p0, p1 = ref[-1] - 4 * T_REF, ref[-1]
     w = (t >= p0) & (t <= p1)
     p = -(np.trapezoid(y[w, 6], t[w]) * c.vdd + np.trapezoid(y[w, 7], t[w]) * c.vddl) / (p1 - p0)
     out.update(count_errors=errors, counts_checked=checked, count_detail=detail[:5],
-               signs_ok=signs_ok, signs=signs, power_w=p, t_osc=t_osc,
+               signs_ok=signs_ok, signs=signs, power_w=p, t_osc=t_osc, corrections=corr,
                moduli=sorted(set(cn[(ct > T_EN_B)].tolist())),
                f_osc=1.0 / t_osc)
     np.savez_compressed(os.path.join(folder, "transistor_summary.npz"), ref=ref, div=div,
@@ -472,6 +477,8 @@ def main():
     spice.emit("tr_count_errors", b["count_errors"], "%d")
     spice.emit("tr_counts_checked", b["counts_checked"], "%d")
     spice.emit("tr_distinct_moduli", len(b["moduli"]), "%d")
+    print("# run B corrections (REF edge ns, phase error ps, filter charge fC): %s" % ", ".join(
+        "(%.1f, %+.0f, %+.1f)" % (x * 1e9, e * 1e12, q * 1e15) for x, e, q in b["corrections"]))
     spice.emit("tr_corrections_right", b["signs_ok"], "%d")
     spice.emit("tr_corrections_checked", b["signs"], "%d")
     spice.emit("tr_f_osc_ghz", b["f_osc"] / 1e9, "%.5f")

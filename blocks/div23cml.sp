@@ -46,13 +46,10 @@ XRt4 et4 vss vss rppd w=2u l=4.9u
 
 * ---- reference vref = vdd - 150 uA * 1.17 kOhm = vdd - 0.175 V (mid-swing), same resistor as loads ----
 XRr  vdd vref vss rppd w=1u l=4.3u
-XQrd1 vref vref rd vss npn13G2 Nx=1
-XQrd2 rd rd rc vss npn13G2 Nx=1
+XRrc vref rc vss rppd w=0.5u l=19u
 XQr  rc ib er vss npn13G2 Nx=3
-* two diodes in series drop 2 Vbe, so the sink's Vce stays 1.0 to 1.3 V at every corner, under BVceo
-* (1.7 V): their drop falls with temperature as the PTAT current's I*R rises (a 10 kOhm resistor
-* here saturated the sink at ss, 125 C, and its base current pulled ib down: docs/failures.md);
-* without any drop the base's avalanche current flows back into ib and lifts every mirror by 25%
+* 10 kOhm in series drops 1.5 V, so the sink's Vce stays near 1.3 V, under BVceo (1.7 V); without it
+* the base's avalanche current flows back into ib and lifts every mirror by 25%
 XRre er vss vss rppd w=1u l=4.9u
 Cvref vref vss 20f
 * 20 fF wire estimate plus decoupling of the reference line to the four data pairs
@@ -69,14 +66,13 @@ Xl4 mon pn vref ckp ckn q4 q4b t4 vdd vss div23cml_lat
 * ---- output emitter followers: fo/fon at the ring's levels (vdd - 1.0 V common mode) ----
 XQf1 vdd q2 fo vss npn13G2 Nx=2
 XQf2 vdd q2b fon vss npn13G2 Nx=2
-XQd1 fo fo fs1 vss npn13G2 Nx=2
+XRf1 fo fs1 vss rppd w=1u l=19u
 XQs1 fs1 ib es1 vss npn13G2 Nx=4
 XRs1 es1 vss vss rppd w=1u l=3.63u
-XQd2 fon fon fs2 vss npn13G2 Nx=2
+XRf2 fon fs2 vss rppd w=1u l=19u
 XQs2 fs2 ib es2 vss npn13G2 Nx=4
 XRs2 es2 vss vss rppd w=1u l=3.63u
-* a diode (one Vbe) in series with each sink holds its Vce near 1.1 to 1.4 V, under BVceo, at
-* every corner (a 5 kOhm resistor left 0.3 V at ss, 125 C)
+* 5 kOhm in series with each sink (1 V at 200 uA) holds its Vce under BVceo
 * 200 uA per follower: drives the next cell's four clock bases (about 4 x 15 fF) and the wire
 Cwfo fo vss 8f
 Cwfon fon vss 8f
@@ -91,11 +87,9 @@ Cwmon mon vss 10f
 * swing, so pn clears vref by 0.3 V; p is static while sampled); p low opens it and pn rests at vdd. The switch sees at most the
 * sink's emitter (about 0.2 V), so the 1.2 V device never sees the 3.3 V supply.
 XRc  vdd pn vss rppd w=0.5u l=19u
-XQcd1 pn pn pcd vss npn13G2 Nx=1
-XQcd2 pcd pcd pcc vss npn13G2 Nx=1
+XRcc pn pcc vss rppd w=0.5u l=57u
 XQc  pcc ib ec vss npn13G2 Nx=1
-* two diodes in series (2 Vbe) hold the sink's Vce near 0.9 V at every corner while p is high
-* (30 kOhm saturated it at ss, 125 C)
+* 30 kOhm in series (1.5 V at 50 uA) holds the sink's Vce under BVceo while p is high
 XRce ec pc vss rppd w=1u l=15.2u
 XMcs pc p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2 um: 10 mV drop at 50 uA, so the current stays within 5% of the mirror's

@@ -57,44 +57,32 @@ XRb2 eb2 vss vss rppd w=1u l=7.5u
 * 100 uA sinks (Nx=2 at 2 kOhm: the cells' 50 uA diode ratio); Vce about 1.2 V, under BVceo
 XMt ts pg vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=24u pd=24u
 XMg pg pg vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=24u pd=24u
-XQgd pg pg pgc vss npn13G2 Nx=2
+XRg pg pgc vss rppd w=1u l=19u
 XQg pgc ib eg vss npn13G2 Nx=4
 XRge eg vss vss rppd w=1u l=3.63u
-* tail 200 uA mirrored 1:1 from a 200 uA npn sink; a diode in series holds the sink's Vce near
-* 1.2 V at every corner (5 kOhm saturated it at ss, 125 C)
+* tail 200 uA mirrored 1:1 from a 200 uA npn sink; 5 kOhm in series holds the sink's Vce near 1.3 V
 XMp1 cn fl2 ts vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=24u pd=24u
 XMp2 cp fln2 ts vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=24u pd=24u
 * 20 um (near weak inversion at 100 uA): the 0.35 V single-ended swing steers 90% of the tail,
 * cp 0.12 to 0.91 V (10 um steered 60%: 0.18 to 0.81 V, and a 34% duty at ck3)
-XMd1 cn cn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMd2 cp cp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* lv nmos diodes as the pair's loads: cp/cn rest at one Vgs (0.55 to 0.8 V) whatever the PTAT
-* tail, so the 1.2 V gates never see more than vddl. (Resistor loads, 5.5 kOhm, gave a swing
-* proportional to the PTAT tail: 0.12 to 0.65 V at cold_low, below the inverters' threshold, so
-* ck3 never toggled; and 1.5 V at 125 C: docs/failures.md)
-XMo1 o cn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMo2 k cp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMo3 k k vddl vddl sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMo4 o k vddl vddl sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* current-mode output at vddl: the cn side's current (1:1) pulls o down; the cp side's, mirrored
-* by the pmos pair (8 um: twice the nmos width for the mobility), pulls o up: o swings rail to rail
-* (o = 1 while cp carries the tail). At most 200 uA from vddl, only while o is high.
+XRl1 cn vss vss rppd w=1u l=21u
+XRl2 cp vss vss rppd w=1u l=21u
 Cwcp cp vss 3f
 Cwcn cn vss 3f
-Cwo o vss 2f
 * wire estimates
-Xc1 o ck3b vddl vss div23_inv wn=1u wp=2u
+Xc1 cp ck3b vddl vss div23_inv wn=2u wp=2u
+Xc2 cn cdum vddl vss div23_inv wn=2u wp=2u
+* n as wide as p: threshold near 0.5 V, the middle of cp's swing, for a 48% duty at ck3
+* the dummy inverter loads cn as cp is loaded
 Xc3 ck3b ck3 vddl vss div23_inv wn=2u wp=4u
 Cwck3 ck3 vss 4f
 * wire estimate: ck3 runs to cell 3 and the widening flop
 
 * ---- converter mo3 (CMOS) -> mi2 (CML, collector level, active low) ----
 * mo3 high closes the lv switch under a 100 uA npn sink: mi2 = vdd - 100 uA * 5 kOhm = vdd - 0.5 V;
-* mo3 low opens it and mi2 rests at vdd. Two diodes in series hold the sink's Vce near 0.9 V at
-* every corner (15 kOhm saturated it at ss, 125 C, and its base current pulled ib down).
+* mo3 low opens it and mi2 rests at vdd. 15 kOhm in series holds the sink's Vce near 1.3 V.
 XRm vdd mi2 vss rppd w=1u l=19u
-XQmd1 mi2 mi2 mid vss npn13G2 Nx=1
-XQmd2 mid mid mic vss npn13G2 Nx=1
+XRmc mi2 mic vss rppd w=0.5u l=28.6u
 XQm mic ib em vss npn13G2 Nx=2
 XRme em ms vss rppd w=1u l=7.5u
 XMm ms mo3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -24,6 +24,20 @@ from 3.3 V, the logic from 1.2 V, over -40 to 125 C.
 
 ## Results
 
+Every figure below comes from the schematics (no block is drawn yet) and from the run named in
+its row; CI reruns the same benches at fixed seeds on every landing and prints what is not met in
+`signoff/pending`. The `varsyn` rows are the specification's; the `review` rows are the project's
+own, on the design-review findings and the cold, low-supply corner (`signoff/review.toml`).
+
+The closed loop is judged in the specification's two-run form ("The check"): the whole IP on
+transistors costs about 45 ms a time point in ngspice, so 1.5 us of lock would take hours a
+corner. `loop.locked` is 1 when both runs pass: run A, the settling run (PFD, offset-current pump,
+filter, bias and level shifters on transistors, a behavioural ring and divider fitted to the
+oscillator bench at the corner, the MASH acting), meets the lock criterion over its last 64
+reference periods; run B, the whole IP on transistors started in lock with the MASH acting, shows
+every divider count right and every pump correction of the right sign over ten reference cycles.
+Power comes from run B. Jitter and phase noise are not estimated yet (the model comes next).
+
 RESULTS-TABLE
 
 ## Commands

@@ -56,6 +56,28 @@ the run that showed them.
   swings of DIVL toggled P/E and the DC point diverged (NaN). Fix: the sequencer's clock is gated
   off for the first 0.5 ns; ptat's own operating point seeds the deck (.nodeset); floating npn
   emitters under open switches got 100 kOhm bleeds.
+- **Current sinks saturated hot; the bias collapsed.** The resistors in series with the npn sinks
+  (against avalanche: vref 10 kOhm, followers 5 kOhm, p converter 30 kOhm, mi2 converter 15 kOhm,
+  converter tail 5 kOhm) drop PTAT current times a resistor that is itself high at ss: at 125 C
+  they left the sinks 0.3 V or less, a saturated sink's base current came out of ib, and ib_div sat
+  at 0.64 V instead of 0.92 V (divider bench, ss, supplies ramped: the cells stopped). Tried: npn
+  diodes in series instead (one or two Vbe; Vce 0.9 to 1.4 V at every corner by hand). Not kept:
+  tried together with the converter below, whose tt counts were wrong; open.
+- **CML-to-CMOS converter's swing followed the PTAT tail.** 200 uA into 5.5 kOhm gave cp 0.12 to
+  0.65 V at cold_low, under the lv inverter's threshold: ck3 never toggled, cell 2's mon swung
+  45 mV, no DIV edge (divider bench, cold_low). Tried: lv nmos diode loads and a current-mirror
+  output stage at vddl. Not kept: cold_low still gave no DIV edge (cell 2's mon 40 mV), and at
+  tt 11 counted 7.98/14.01 on alternate cycles (divider bench, tt); reverted, open.
+- **Bench would not start.** The DC point of ptat with the chain diverged at ss and cold_low (NaN
+  in an npn's self-heating node: ptat's XQB, or the mi2 sink). Initial conditions from ptat's own
+  operating point, with the supplies up, put 1 V across unbiased emitter junctions at t = 0 and
+  gave the same NaN. Fix: the bench ramps the supplies from 0 in 2 ns and starts from rest (uic).
+  The clock starts at 24 ns, once ptat has settled (20 to 30 ns at ss).
+- **DIV retimed on ck3 miscounted 11.** DIV = x | y (x = mo3 latched while ck3 is high) was meant
+  to put DIV's edge on a ck3 edge. With cells 1 and 2 swallowing, mo3 lands at the rising ck3 edge
+  and x took it one edge early or late on alternate cycles: 11.94/10.06 periods counted for 11,
+  and 15/16 still read 14.90/16.10 (divider bench, tt). Reverted; DIV rises with mo3 again. A
+  retime in the CML domain (a flop clocked by fo1) is the next thing to try.
 
 ## Ring oscillator (blocks/vco.sp, benches/vco.py)
 
@@ -90,6 +112,24 @@ the run that showed them.
   (local slopes, bench, tt, before the last trim of Rt): the bank-off bands keep a share of delay
   that does not scale with current. Possible fix: let b3/b4 switch part of Rt (a per-band slope
   trim), or leave the residue to the pump table.
+- **Pair over vce_max.** With a follower between stages the off pair device sat at Vce = 2 Vbe
+  (1.7 to 1.9 V), over npn13G2's vce_max (1.6 V) and near BVceo; sinks and bias devices ran at 2
+  to 2.5 V (design review). Fix: a cascode on each pair (base vdd - 0.3 V), the followers'
+  collectors on a 100 ohm drop, a kit resistor in series with each sink and bias collector:
+  largest Vce 1.54 V at ff, 1.47 V tt, 1.29 V cold_low (scratch transients of the bench circuit,
+  band 0, vctrl 2.3 V and vdd).
+- **Bench 12 min a corner.** Each of 133 points had its own operating point, with the level
+  shifters flipped from the nodeset (about 1000 Newton iterations). Fix: one transient per vctrl
+  and group of 8 bands, bands stepped by the bits through ls inside it; the operating point is at
+  the group's first band only (12 iterations); one-band runs for the local slopes. tt: 7 min
+  with the first cut of this bench (vco bench).
+- **Local slopes from two kinds of run.** End slopes mixed a grid point (8-band run, the group's
+  time step) with a one-band run, 5e-4 apart in frequency: band 31 read 7.7 and 17.2 %/V at the
+  window's ends against 15.1 to 15.6 inside (vco bench, tt). Fix: both points from one-band runs.
+- **Not fixed: no operating point at ss and ff.** After ptat.sp changed (09:35) Newton stops in
+  ptat's XQB at ss and ff whether stage 1 is held apart or not, and after a supply sweep's nodeset
+  (the sweep itself reaches vdd); each variant had worked at one corner before. Output swing at ss
+  was 0.286 V (first cut); Vsw 0.67 V with the tails 12 % up (same Vsw/I) was drawn but not run.
 
 ## Bias and output buffer (blocks/ptat.sp, blocks/obuf.sp, benches/ptat.py, benches/obuf.py)
 
