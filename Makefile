@@ -5,7 +5,7 @@
 #   make vco    the oscillator bench at typical, with the tuning-curve plot
 SHELL := /bin/bash
 PYTHON ?= python3
-CONFIGS := signoff/review.toml signoff/varsyn.toml
+CONFIGS := signoff/varsyn.toml signoff/review.toml
 
 .PHONY: all loop vco test rtl-test signoff-run plots clean
 
@@ -22,15 +22,14 @@ vco:
 rtl-test:
 	sh tests/rtl/run_mash111.sh
 
-# Both configurations run side by side (one ngspice thread a run); each log is kept in build/ and
-# printed whole, then the pending list; the last line is the worse verdict.
+# The configurations run one after the other, the specification's first (its loop bench holds
+# six ngspice runs of half an hour at once); each log is kept in build/ and printed whole, then
+# the pending list; the last lines are the verdicts.
 test: rtl-test
 	@mkdir -p build
-	@pids=(); for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( signoff run -j 4 $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & pids+=($$!); done; \
-	  wait "$${pids[@]}"; \
-	  st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/$$n.signoff.log; echo; \
-	    r=$$(cat build/$$n.signoff.rc); [ "$$r" = 0 ] || st=$$r; done; \
+	@st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  signoff run -j 4 $$c > build/$$n.signoff.log 2>&1; r=$$?; [ "$$r" = 0 ] || st=$$r; \
+	  cat build/$$n.signoff.log; echo; done; \
 	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); tail -n 1 build/$$n.signoff.log; done; \
 	  exit $$st
