@@ -40,6 +40,12 @@ Power comes from run B. Jitter and phase noise are not estimated yet (the model 
 
 RESULTS-TABLE
 
+Plots (schematic; generated from the same CI run by `scripts/plot_lock.py` and
+`scripts/plot_tuning.py`):
+- `docs/img/lock.png`: the loop bench at tt, run A's control voltage and divider lag, and run B's
+  control voltage and C1.
+- `docs/img/tuning.png`: the oscillator bench at tt, all 32 bands across the control window.
+
 ## Commands
 
 - `make` runs the main job: the whole transistor loop locking at the typical corner on the default

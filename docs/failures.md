@@ -238,3 +238,13 @@ the run that showed them.
 - **Not fixed: supply sensitivity.** PTAT outputs move 1.6 to 2.8 % per 0.1 V of supply (was 0.9
   to 1.4 %): XNO's drain follows vdd. A cascode on XNO with its gate on ng brought it to 1.44 %
   at tt but cost 11 % of the current and needed a retrim; not done.
+- **Open: the vco bench's operating point fails at ss and ff with the NAND kick.** Scratch op decks
+  (ptat + vco + ls + div23cml + obuf, benches/vco.py bench_lines, no .ic) fail at ss and ff
+  ("timestep too small" after gmin and source stepping); ptat alone converges at both. Bisection:
+  without the kick switches it converges at ss but fails at ff; the NAND's source on vss, the sense
+  copies' sources on vss, a weak switch with the NAND kept, a PMOS switch on yb without the
+  inverter, and a trickle into ng and nd all still fail. Only removing the NAND and inverter (the
+  sense node drives the switch directly, 0.5u/2u) converges at tt, ss, ff and cold_low. Cause, as
+  far as seen: the three-gain-stage kick loop (sense, NAND, inverter, switch) jumps during gmin
+  stepping. Not fixed: that variant (en low pulls the sense node down, switch 1u/1u) starts in
+  44.9 ns at ss and 31.1 ns at cold_low (bench ptat; limit 30), so the NAND kick stays for now.
