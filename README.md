@@ -38,7 +38,44 @@ reference periods; run B, the whole IP on transistors started in lock with the M
 every divider count right and every pump correction of the right sign over ten reference cycles.
 Power comes from run B. Jitter and phase noise are not estimated yet (the model comes next).
 
-RESULTS-TABLE
+Runs: **[V]** `signoff run -j 4 signoff/varsyn.toml` inside `bash .ci/run` on a clean clone,
+2026-12-20, 10:43 to 11:51 UTC; **[R]** `signoff run -j 4 signoff/review.toml` on a clean clone of
+the same tree, 2026-12-20 from 11:28 UTC. Both on the schematics; the figures are deterministic
+(fixed seeds) and CI reruns them.
+
+| row | limit | tt | ss | ff | cold_low | margin (worst measured) | source, run |
+|---|---|---|---|---|---|---|---|
+| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.209 | no figure: bench past its 20-min limit | 1.552 | | +0.198 GHz | schematic, [V] |
+| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 4.601 | no figure (the loop's presets saw 3.334 in band 0: unmet) | 6.076 | | +1.101 GHz | schematic, [V] |
+| band_overlap (vco.overlap_pct) | ≥ 20 % | 73.42 | no figure | 72.72 | | +52.7 % | schematic, [V] |
+| lock_typical (loop.locked) | = 1 | **1** | | | | met | schematic, two-run form, [V] |
+| lock_corners (loop.locked) | = 1 | 1 | no figure: no band holds the channel | 1 | | unmet at ss | schematic, two-run form, [V] |
+| power (loop.power_mw) | ≤ 70 mW | 49.28 (46.28 transistors + 3.0 logic allocation) | | | | +20.7 mW | schematic, run B, [V] |
+| model_agreement, bw_min, bw_max, phase_margin, cold_start, jitter, mismatch_noise, frac_spur (stretch) | | no figure: the model comes next | | | | | |
+| ref_spur, ref_spur_mismatch | ≤ -35 dBc | no figure: the pump bench comes next | | | | | |
+| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | no figure: the logic and its flow come next | | | | | |
+| review: cp_match (cp.mismatch_pct) | ≤ 2 % | 0.162 | 0.158 | 0.206 | 0.162 | +1.79 % | schematic, [R] |
+| review: cp_offset_ratio | ≤ 5 % | 0.068 | 0.086 | 0.077 | 0.074 | +4.91 % | schematic, [R] |
+| review: hold_vctrl (DR1) | ≤ 10 mV | bench fails (operating point) | bench fails | 1.14 | 0.78 | unmet at tt, ss | schematic, [R] |
+| review: hold_pump_current (DR1) | ≤ 1 µA | bench fails | bench fails | 0.00003 | 0.0006 | unmet at tt, ss | schematic, [R] |
+| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | +1.28 % | schematic, [R] |
+| review: bias_power | ≤ 1.5 mW | 1.239 | 1.190 | 1.361 | 0.920 | +0.14 mW | schematic, [R] |
+| review: bias_start_fast | ≤ 30 ns | 17.85 | 26.85 | 23.30 | 25.15 | +3.15 ns | schematic, [R] |
+| review: obuf_duty_low / high | 45 to 55 % | 49.12 / 49.22 | 48.51 / 48.76 | 49.88 / 49.91 | 48.83 / 49.11 | +3.51 % | schematic, [R] |
+| review: obuf_power | ≤ 10 mW | 8.44 | 8.29 | 8.97 | 6.00 | +1.03 mW | schematic, [R] |
+| review: divider_counts (DR5, DR7) | = 0 | 4 of 32 wrong | 16 of 32 wrong | 0 of 34 | no DIV edge | unmet | schematic, [R] |
+| review: divider_return_slack (DR8) | ≥ 0 ps | 155.6 | 278.2 | 356.1 | no figure | +155.6 ps | schematic, [R] |
+| review: range_*_cold (vco_cold) | as the specification's | | | | VCO-COLD | | schematic, [R] |
+
+Loop bench details ([V]): run A at tt locks from 0.77 ns of initial phase error: worst spacing
+1.80 oscillator periods (limit 3), 0 of 64 counts wrong with 7 moduli (25 to 31) commanded, mean
+control voltage difference -0.20 mV (limit 2), settled 13.6 ns after the first comparison by the
+spacing part and 414 ns by the control voltage; 15.6 minutes, 33.5 ms a point. Run B at tt: 10
+of 10 counts right (moduli 26 to 30), 10 of 10 corrections of the right sign, the ring at 3.577
+GHz (2.3 % above the oscillator bench's preset; see "Design failures"), 85.8 ms a point, 32.9
+minutes; the bench 35.2 minutes in all. At ff both runs pass (52.9 minutes). At ss no band
+reaches the channel inside the control window.
+
 
 Plots (schematic; generated from the same CI run by `scripts/plot_lock.py` and
 `scripts/plot_tuning.py`):

@@ -248,3 +248,18 @@ the run that showed them.
   far as seen: the three-gain-stage kick loop (sense, NAND, inverter, switch) jumps during gmin
   stepping. Not fixed: that variant (en low pulls the sense node down, switch 1u/1u) starts in
   44.9 ns at ss and 31.1 ns at cold_low (bench ptat; limit 30), so the NAND kick stays for now.
+
+## Open at the end of the first loop (found by the CI run of 2026-12-20)
+
+- **The hold bench no longer starts at tt and ss.** Its operating point ends in "singular matrix"
+  since the bias block's fast start-up (the start-up's NAND and inverter chain flips the kick in
+  one jump during gmin stepping; see "Bias start-up"). ff and cold_low still pass. Open: a
+  one-stage kick converges at every corner but starts in 45 to 49 ns at ss (limit 30).
+- **The ring in the IP runs faster than the oscillator bench predicts.** At tt, band 4 and the
+  control voltage that the oscillator bench gives for 3.496 GHz, the whole-IP transistor run
+  measured 3.577 GHz (2.3 % high); the loop pulled the control voltage down, each correction of
+  the right sign. Cause not found yet (the bench's load estimate for the second divider cell,
+  and the filter's recovery after power-up, are the first suspects).
+- **The divider bench's sequences miscount at tt.** The rewritten bench (from rest, sequences of
+  11, 15-16, 31-32 and 32 at 5.5 GHz) finds 4 wrong counts in 32 at tt on the first design, which
+  the whole-IP run counted right in 10 of 10 cycles of moduli 26 to 30. Open (pending).
