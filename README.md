@@ -65,7 +65,7 @@ the same tree, 2026-12-20 from 11:28 UTC. Both on the schematics; the figures ar
 | review: obuf_power | ≤ 10 mW | 8.44 | 8.29 | 8.97 | 6.00 | +1.03 mW | schematic, [R] |
 | review: divider_counts (DR5, DR7) | = 0 | 4 of 32 wrong | 16 of 32 wrong | 0 of 34 | no DIV edge | unmet | schematic, [R] |
 | review: divider_return_slack (DR8) | ≥ 0 ps | 155.6 | 278.2 | 356.1 | no figure | +155.6 ps | schematic, [R] |
-| review: range_*_cold (vco_cold) | as the specification's | | | | no figure: no period counted at 9 or more points (swing 0.29-0.30 V) | unmet | schematic, [R] |
+| review: range_*_cold (vco_cold) | as the specification's | | | | no figure: no period counted at 14 points (swing 0.29-0.30 V) | unmet | schematic, [R] |
 
 Loop bench details ([V]): run A at tt locks from 0.77 ns of initial phase error: worst spacing
 1.80 oscillator periods (limit 3), 0 of 64 counts wrong with 7 moduli (25 to 31) commanded, mean
