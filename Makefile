@@ -28,7 +28,7 @@ rtl-test:
 test: rtl-test
 	@mkdir -p build
 	@st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  signoff run -j 4 $$c > build/$$n.signoff.log 2>&1; r=$$?; [ "$$r" = 0 ] || st=$$r; \
+	  signoff run -j 6 $$c > build/$$n.signoff.log 2>&1; r=$$?; [ "$$r" = 0 ] || st=$$r; \
 	  cat build/$$n.signoff.log; echo; done; \
 	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); tail -n 1 build/$$n.signoff.log; done; \
