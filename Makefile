@@ -32,6 +32,8 @@ test: rtl-test
 	  cat build/$$n.signoff.log; echo; done; \
 	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); tail -n 1 build/$$n.signoff.log; done; \
+	  echo; echo "== CI's cost (every bench's cpu_minutes, over benches, corners and faults) =="; \
+	  $(PYTHON) scripts/cost_sum.py build/signoff; \
 	  exit $$st
 
 clean:

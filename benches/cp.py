@@ -126,6 +126,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.cost()
     except spice.SimError as e:
         print("cp bench failed: %s" % e, file=sys.stderr)
         sys.exit(1)

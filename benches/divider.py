@@ -275,6 +275,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.cost()
     except spice.SimError as e:
         print(str(e), file=sys.stderr)
         sys.exit(1)

@@ -496,13 +496,13 @@ def main():
     spice.emit("power_analog_mw", 1e3 * b["power_w"], "%.3f")
     spice.emit("power_logic_alloc_mw", LOGIC_ALLOC_MW, "%.1f")
     spice.emit("power_mw", 1e3 * b["power_w"] + LOGIC_ALLOC_MW, "%.3f")
-    spice.emit("minutes", (time.time() - t_start) / 60.0, "%.2f")
     spice.emit("locked", int(a["locked"] and tr_ok), "%d")
 
 
 if __name__ == "__main__":
     try:
         main()
+        spice.cost()
     except spice.SimError as e:
         print(e, file=sys.stderr)
         sys.exit(1)

@@ -22,6 +22,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "lib"))
 import numpy as np  # noqa: E402
+import spice  # noqa: E402
 from spice import Corner, crossings, emit, load_wrdata, run_many  # noqa: E402
 
 FREQS = [(1.75e9, 40, "1g75"), (3.5e9, 64, "3g5"), (4.4e9, 80, "4g4")]
@@ -127,3 +128,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    spice.cost()

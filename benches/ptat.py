@@ -23,6 +23,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "lib"))
 import numpy as np  # noqa: E402
+import spice  # noqa: E402
 from spice import Corner, emit, load_wrdata, run_many  # noqa: E402
 
 OUTS = ["vco", "cp", "div", "buf"]
@@ -177,3 +178,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    spice.cost()

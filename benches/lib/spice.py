@@ -9,12 +9,14 @@ signoff wrote, runs ngspice in batch mode (one thread a run), and prints its fig
 import concurrent.futures as cf
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
 
 import numpy as np
 
+_T0 = time.time()
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
@@ -129,3 +131,12 @@ def emit(name, value, fmt="%.6g"):
     """Print a figure the way signoff reads it."""
     print(("%s = " + fmt) % (name, value))
     sys.stdout.flush()
+
+
+def cost():
+    """Print the bench's cost, as the plan counts CI's time: `cpu_minutes`, the CPU time of every
+    child process that has ended (ngspice runs, Icarus and Verilator builds), and `minutes`, the
+    bench's wall time since this module was loaded."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("cpu_minutes", (r.ru_utime + r.ru_stime) / 60.0, "%.3f")
+    emit("minutes", (time.time() - _T0) / 60.0, "%.3f")
