@@ -1,0 +1,153 @@
+// regs: Varsyn's register block, REF domain. Address, write data and write enable are sampled on
+// REF's rising edge; read data is combinational from the address. The map is in
+// docs/interfaces.md ("Logic", "Registers").
+//
+//   0x0 FREQ    rw  [24:20] N_int, [19:0] frac: the active word (reset 16.0, 2 GHz; nothing runs
+//                   until a word is written). A write is accepted whole or refused whole: refused
+//                   when out of range (N_int < 14, N_int > 28, or 28 with a fraction: STATUS
+//                   word_refused) or during a calibration (write_busy); an accepted word runs the
+//                   whole sequence.
+//   0x1 CTRL    rw  [3:0] reach_k (reset 8: a band must reach the channel within 8/128 = 6.25 %
+//                   from VDD/2); [8] recal, write 1: run the sequence again on the active word
+//                   (reads 0). Refused whole during a calibration (write_busy).
+//   0x2 STATUS  r/w1c  [0] locked, [1] calibrating, [2] cal_fail, [3] miss_high, [4] miss_low,
+//                   [5] word_valid (a word has been accepted since reset); sticky, write 1 to
+//                   clear: [8] word_refused, [9] write_busy, [10] lock_lost, [11] lock_timeout;
+//                   [14:12] the sequencer's state, [20:16] band, [27:24] pump code
+//   0x3 COUNT   r   [11:0] the chosen band's count (DIV/2 cycles in 512 REF periods)
+//   0x8..0xB CPT0..CPT3  rw  the pump-code table, band 8w+j in bits 4j+3..4j of word w;
+//                   refused during a calibration (write_busy)
+//   others      read 0, writes ignored
+//
+// Ports
+//   clk, rst_n                  REF and its synchronised reset
+//   reg_addr, reg_wdata, reg_we, reg_rdata   the register port
+//   calibrating, state, locked, cal_fail, miss_high, miss_low, band, code, count   status in
+//   lock_lost, lock_timeout     pulses that set the sticky bits
+//   n_int, frac                 the active word
+//   go                          pulse: an accepted word or recal (to the sequencer)
+//   reach_k                     to band_search
+//   cpt_we, cpt_waddr, cpt_wdata, cpt_raddr, cpt_rdata   to cp_table
+
+`timescale 1ps / 1ps
+
+module regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [3:0]  reg_addr,
+    input  logic [31:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [31:0] reg_rdata,
+    input  logic        calibrating,
+    input  logic [2:0]  state,
+    input  logic        locked,
+    input  logic        cal_fail,
+    input  logic        miss_high,
+    input  logic        miss_low,
+    input  logic [4:0]  band,
+    input  logic [3:0]  code,
+    input  logic [11:0] count,
+    input  logic        lock_lost,
+    input  logic        lock_timeout,
+    output logic [4:0]  n_int,
+    output logic [19:0] frac,
+    output logic        go,
+    output logic [3:0]  reach_k,
+    output logic        cpt_we,
+    output logic [1:0]  cpt_waddr,
+    output logic [31:0] cpt_wdata,
+    output logic [1:0]  cpt_raddr,
+    input  logic [31:0] cpt_rdata
+);
+
+  localparam logic [3:0] A_FREQ = 4'h0, A_CTRL = 4'h1, A_STATUS = 4'h2, A_COUNT = 4'h3;
+
+  // the word being written, and whether it is a channel of the plan (N_int 14..27, or 28.0)
+  logic [4:0]  w_n;
+  logic [19:0] w_f;
+  logic        w_ok;
+  assign w_n  = reg_wdata[24:20];
+  assign w_f  = reg_wdata[19:0];
+  assign w_ok = (w_n >= 5'd14) && ((w_n <= 5'd27) || (w_n == 5'd28 && w_f == 20'd0));
+
+  // a calibration is running, or has just been started by this block's own `go`
+  logic busy;
+  assign busy = calibrating | go;
+
+  logic wr_freq, wr_ctrl, wr_cpt, wr_stat;
+  assign wr_freq = reg_we && reg_addr == A_FREQ;
+  assign wr_ctrl = reg_we && reg_addr == A_CTRL;
+  assign wr_cpt  = reg_we && reg_addr[3:2] == 2'b10;
+  assign wr_stat = reg_we && reg_addr == A_STATUS;
+
+  logic sw_refused, sw_busy, sw_lost, sw_tout, word_valid;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      n_int      <= 5'd16;
+      frac       <= 20'd0;
+      reach_k    <= 4'd8;
+      go         <= 1'b0;
+      word_valid <= 1'b0;
+      sw_refused <= 1'b0;
+      sw_busy    <= 1'b0;
+      sw_lost    <= 1'b0;
+      sw_tout    <= 1'b0;
+    end else begin
+      go <= 1'b0;
+      // sticky bits: write 1 to clear; a new event in the same cycle wins
+      if (wr_stat) begin
+        if (reg_wdata[8])  sw_refused <= 1'b0;
+        if (reg_wdata[9])  sw_busy    <= 1'b0;
+        if (reg_wdata[10]) sw_lost    <= 1'b0;
+        if (reg_wdata[11]) sw_tout    <= 1'b0;
+      end
+      if (lock_lost)    sw_lost <= 1'b1;
+      if (lock_timeout) sw_tout <= 1'b1;
+
+      if (wr_freq) begin
+        if (!w_ok) begin
+          sw_refused <= 1'b1;
+        end else if (busy) begin
+          sw_busy <= 1'b1;
+        end else begin
+          n_int      <= w_n;
+          frac       <= w_f;
+          word_valid <= 1'b1;
+          go         <= 1'b1;
+        end
+      end
+
+      if (wr_ctrl) begin
+        if (busy) begin
+          sw_busy <= 1'b1;
+        end else begin
+          reach_k <= reg_wdata[3:0];
+          if (reg_wdata[8]) go <= 1'b1;
+        end
+      end
+
+      if (wr_cpt && busy) sw_busy <= 1'b1;
+    end
+  end
+
+  assign cpt_we    = wr_cpt && !busy;
+  assign cpt_waddr = reg_addr[1:0];
+  assign cpt_wdata = reg_wdata;
+  assign cpt_raddr = reg_addr[1:0];
+
+  always_comb begin
+    reg_rdata = '0;
+    case (reg_addr)
+      A_FREQ:   reg_rdata = {7'd0, n_int, frac};
+      A_CTRL:   reg_rdata = {28'd0, reach_k};
+      A_STATUS: reg_rdata = {4'd0, code, 3'd0, band, 1'b0, state,
+                             sw_tout, sw_lost, sw_busy, sw_refused,
+                             2'd0, word_valid, miss_low, miss_high, cal_fail, calibrating, locked};
+      A_COUNT:  reg_rdata = {20'd0, count};
+      4'h8, 4'h9, 4'hA, 4'hB: reg_rdata = cpt_rdata;
+      default:  reg_rdata = '0;
+    endcase
+  end
+
+endmodule
