@@ -6,8 +6,13 @@
 //   REF -> DIVL   run: two flops on DIVL; the MASH's clock is gated by a falling-edge flop (no
 //                 latch, no glitch) and runs from one DIVL edge before the MASH's run rises to two
 //                 edges after it falls, so the MASH leaves run with its `act` cleared
-//   REF -> DIVL   the MASH's word: quasi-static; copied in REF only while the MASH is stopped
-//                 (the sequencer's HOLD, 32 REF periods after run fell), 1 us before run rises
+//   REF -> DIVL   the MASH's word: quasi-static data with a toggle handshake. Copied in REF only
+//                 while the MASH is stopped (the sequencer's HOLD, 32 REF periods after run fell),
+//                 with a toggle that crosses through two DIVL flops; its change loads the word into
+//                 DIVL flops on DIVL's rising edge, so P/E (N_int while stopped) change only in the
+//                 chain's update window after DIV's edge, never inside its sampling burst. The REF
+//                 copy is then still for the whole calibration (writes are refused), 1 us at least
+//                 before run rises
 //   DIVL -> REF   lock detector's DIVL count: Gray code, two flops on REF
 //   DIV/2 -> REF  band counter: Gray code, two flops on REF
 //   REF -> analog on, en, hold, cnten, band, code: flip-flop outputs, level-shifted in the top
@@ -98,16 +103,19 @@ module varsyn_ctrl (
     else if (code_load) code <= code_tab;
   end
 
-  // the MASH's word: copied while the MASH is stopped (sequencer's HOLD)
-  logic [4:0]  mash_n;
-  logic [19:0] mash_f;
+  // the MASH's word: copied while the MASH is stopped (sequencer's HOLD), with a toggle for DIVL
+  logic [4:0]  word_n;
+  logic [19:0] word_f;
+  logic        word_tog;
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
-      mash_n <= 5'd16;
-      mash_f <= 20'd0;
+      word_n   <= 5'd16;
+      word_f   <= 20'd0;
+      word_tog <= 1'b0;
     end else if (word_load) begin
-      mash_n <= n_int;
-      mash_f <= frac;
+      word_n   <= n_int;
+      word_f   <= frac;
+      word_tog <= ~word_tog;
     end
   end
 
@@ -131,6 +139,25 @@ module varsyn_ctrl (
     else gate_q <= run_s | run_d1 | run_d2;
   end
   assign divl_g = divl & gate_q;
+
+  // the word into DIVL: loaded on the toggle's change (word_n, word_f still for > 1 us around it)
+  logic        tog_s, tog_d;
+  logic [4:0]  mash_n;
+  logic [19:0] mash_f;
+  sync2 #(.W(1)) u_tog (.clk(divl), .rst_n(rst_divl_n), .d(word_tog), .q(tog_s));
+  always_ff @(posedge divl or negedge rst_divl_n) begin
+    if (!rst_divl_n) begin
+      tog_d  <= 1'b0;
+      mash_n <= 5'd16;
+      mash_f <= 20'd0;
+    end else begin
+      tog_d <= tog_s;
+      if (tog_s ^ tog_d) begin
+        mash_n <= word_n;
+        mash_f <= word_f;
+      end
+    end
+  end
 
   logic signed [3:0] y_unused;
   mash111 #(.DITHER(1)) u_mash (

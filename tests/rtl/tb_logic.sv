@@ -72,6 +72,14 @@ module tb_logic;
   endtask
   task automatic analog_setup();
   endtask
+  function automatic int model_errors();
+    model_errors = 0;
+  endfunction
+  function automatic int model_range();
+    model_range = 0;
+  endfunction
+  task automatic model_report();
+  endtask
 `endif
 
   // ---- register port ----
@@ -102,11 +110,18 @@ module tb_logic;
     why = {why, (why.len() ? "; " : ""), s};
   endtask
 
+  int errs0;       // the model's assertion count at the case's start
+  bit errs_ok;     // the case itself drives the loop outside the model's assertions
+
   task automatic case_begin();
     why = "";
+    errs0 = model_errors();
+    errs_ok = 1'b0;
   endtask
 
   task automatic case_end(input string name);
+    if (!errs_ok && model_errors() != errs0)
+      miss($sformatf("%0d assertions of the model", model_errors() - errs0));
     n_cases++;
     if (why.len() == 0) $display("case %s: ok", name);
     else begin
@@ -197,8 +212,15 @@ module tb_logic;
   task automatic chip_reset();
     released = 1'b0;
     kick = 0;
-    @(negedge ref_clk);
-    rst_n = 1'b0;
+    // the reset is asserted just after a DIVL edge when the divider runs, so that the MASH's
+    // asynchronous return to N_int falls in the chain's update window (a bench convenience: the
+    // model asserts any P/E change inside the chain's sampling burst)
+    if (on) fork : sync_reset
+      @(posedge divl);
+      #(100 * TREF);
+    join_any
+    disable sync_reset;
+    #1 rst_n = 1'b0;
     repeat (4) @(negedge ref_clk);
     rst_n = 1'b1;
     repeat (3) @(negedge ref_clk);
@@ -291,6 +313,7 @@ module tb_logic;
     logic [31:0] st;
     bit en_seen;
     case_begin();
+    errs_ok = 1'b1;   // the ring is off the channel by design here
     set_channel(n + f / 1048576.0);
     chip_reset();
     mon_bad = 0; mon_why = "";
@@ -321,6 +344,7 @@ module tb_logic;
     logic [31:0] st;
     int s0;
     case_begin();
+    errs_ok = 1'b1;   // the disturbance takes the ring out of its window
     n_ch = n + f / 1048576.0;
     set_channel(n_ch);
     chip_reset();
@@ -491,7 +515,9 @@ module tb_logic;
       $display("unknown suite %s", suite);
       failures++;
     end
+    model_report();
     $display("cases = %0d", n_cases);
+    $display("model_range_transients = %0d", model_range());
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
