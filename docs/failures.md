@@ -263,3 +263,21 @@ the run that showed them.
 - **The divider bench's sequences miscount at tt.** The rewritten bench (from rest, sequences of
   11, 15-16, 31-32 and 32 at 5.5 GHz) finds 4 wrong counts in 32 at tt on the first design, which
   the whole-IP run counted right in 10 of 10 cycles of moduli 26 to 30. Open (pending).
+
+## Logic (rtl/: band_search, cp_table, lock_detect, sequencer, regs, varsyn_ctrl; tests/rtl/tb_logic.sv)
+
+- **Lock indication outlived the open loop.** `locked` came from the lock detector, which stops a
+  REF period after the sequencer leaves LOCKED: after a word change `locked` stayed high for two REF
+  periods with `en` low, and a user polling it would have taken the new word as locked (unit bench
+  around the stand-in: four word-change cases missed, "locked with en low"). Fix: `locked` is a
+  sequencer flip-flop, high only in LOCKED.
+- **Pump code and `en` changed on the same edge.** The code was loaded by a registered pulse one
+  period after the search ended, on the edge on which `en` rose (unit bench, pump-table case: "band
+  or code changed with en high"). Fix: the code is loaded on the edge that enters LOAD, a REF period
+  before `en` rises.
+- **MASH word changed P/E at any time against DIV.** The word was copied into the MASH in the REF
+  domain; while the MASH was stopped P/E decode N_int combinationally, so they changed at an
+  arbitrary point of the divider cycle, and the model's divider asserted 4 P/E changes inside the
+  chain's sampling burst in the main suite (logic bench around the model with the plan's files).
+  The loop is open then, but a cell can miscount. Fix: the REF copy crosses with a toggle handshake
+  and is loaded into DIVL flops on DIVL's rising edge, inside the chain's update window.

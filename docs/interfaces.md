@@ -63,3 +63,105 @@ edge k+1, and its count is what `P` and `E` commanded when it started):
   GHz), at least 8.2 periods after any cycle of 12 or more, and at least 16 periods before a 5-cell
   cycle (4.6 ns at 3.5 GHz). The MASH's new `P` and `E` arrive within 2 ns of its clock.
 - `E` steps 00↔01 or 01↔11 from one cycle to the next, never 00↔11 (the MASH's step is at most 7).
+
+## Logic
+
+The logic (`rtl/`, SystemVerilog, 1.2 V, one module a file) runs the start-up, the band search,
+the pump table, lock detection and the MASH. Its top is `varsyn_ctrl`; the analog top
+(`top/varsyn.sp`) takes its outputs through level shifters, and gives it DIVL and DIV/2.
+
+### Ports of `varsyn_ctrl`
+
+| port | dir | width | clock | meaning |
+|---|---|---|---|---|
+| `ref_clk` | in | 1 | — | REF, 125 MHz |
+| `rst_n` | in | 1 | async | reset, active low; asserted asynchronously, released through two flops in each clock domain |
+| `divl` | in | 1 | — | DIVL from the divider: the MASH's clock (through a clock gate) |
+| `div2` | in | 1 | — | DIV/2 from `div2`: the band counter's clock (runs only while `cnten` is high) |
+| `reg_addr` | in | 4 | REF | register address |
+| `reg_wdata` | in | 32 | REF | write data |
+| `reg_we` | in | 1 | REF | write enable, one REF period a write |
+| `reg_rdata` | out | 32 | REF | read data, combinational from `reg_addr` |
+| `on` | out | 1 | REF | bias enable |
+| `en` | out | 1 | REF | PFD and pump enable (loop closed) |
+| `hold` | out | 1 | REF | filter held at VDD/2 |
+| `cnten` | out | 1 | REF | `div2` runs (its `rstb`) |
+| `band` | out | 5 | REF | ring band b4..b0, 0 fastest, 31 slowest |
+| `code` | out | 4 | REF | pump code c3..c0, Icp = 50 + 5·code µA |
+| `p`, `e` | out | 5, 2 | DIVL | divider program and chain length, from `mash111` |
+| `locked` | out | 1 | REF | lock indication (STATUS bit 0) |
+
+Every output to the analog top is a flip-flop output (no decode glitches); `p` and `e` are the
+MASH's flip-flops or, while it is stopped, the decode of N_int held in DIVL flops.
+
+### Modules
+
+| module | clock | does |
+|---|---|---|
+| `regs` | REF | register port and map, word check (refusal), sticky status |
+| `sequencer` | REF | IDLE, BIAS, HOLD, SEARCH, LOAD, CLOSE, LOCKED, FAIL; drives `on`, `en`, `hold`, `cnten`, the MASH's run |
+| `band_search` | REF; counter on DIV/2 | five binary steps and the neighbour count; reach check; which end was missed |
+| `cp_table` | REF | 32 × 4-bit pump codes, reset from `rtl/cp_table_reset.svh` |
+| `lock_detect` | REF; counter on the gated DIVL | cycle-phase lock qualification, loss of lock, time-out |
+| `mash111` | gated DIVL | the MASH 1-1-1 and the P/E decode ("Divider program") |
+| `sync2` | any | two-flop synchroniser (levels and Gray counts only) |
+
+### Registers
+
+| addr | name | access | fields |
+|---|---|---|---|
+| 0x0 | FREQ | rw | [24:20] N_int, [19:0] frac; f_out = (N_int + frac/2^20) × 125 MHz. Reset 16.0 (nothing runs until a word is written). A write is accepted or refused whole: refused if N_int < 14, N_int > 28, or 28 with frac ≠ 0 (STATUS.word_refused), or during a calibration (STATUS.write_busy). An accepted word runs the whole sequence. Reads the active word. |
+| 0x1 | CTRL | rw | [3:0] reach_k (reset 8): the chosen band must reach the channel within reach_k/128 from VDD/2 (8: 6.25 %); [8] recal (write 1: run the sequence again on the active word; reads 0). Refused whole during a calibration. |
+| 0x2 | STATUS | r, w1c | [0] locked; [1] calibrating (BIAS to LOAD); [2] cal_fail (no band reaches the channel; the loop stays open with VCTRL held); [3] miss_high (channel above the fastest band); [4] miss_low (below the slowest band); [5] word_valid (a word accepted since reset); sticky, write 1 to clear: [8] word_refused, [9] write_busy, [10] lock_lost, [11] lock_timeout; [14:12] sequencer state (0 IDLE, 1 BIAS, 2 HOLD, 3 SEARCH, 4 LOAD, 5 CLOSE, 6 LOCKED, 7 FAIL); [20:16] band; [27:24] pump code |
+| 0x3 | COUNT | r | [11:0] the chosen band's window count (DIV/2 cycles in 512 REF periods; the target is 256 (N_int + frac/2^20)/N_int) |
+| 0x8–0xB | CPT0–CPT3 | rw | pump-code table: band 8w + j in bits 4j+3..4j of word w. Reset: code 6 in every band (the plan's nominal; the table fitted at typical is not generated yet). Refused during a calibration; a new table applies at the next calibration. |
+| others | — | r | 0 |
+
+Writes during a calibration (BIAS, HOLD, SEARCH, LOAD) are refused whole and set write_busy, so a
+calibration always runs on one word, one reach limit and one table. STATUS is writable at any time.
+
+### Sequence (REF periods of 8 ns)
+
+| state | `on` `hold` `en` `cnten` MASH | time | ends |
+|---|---|---|---|
+| IDLE | 0 0 0 0 stopped | — | accepted word or recal |
+| BIAS | 1 0 0 0 stopped | 128 (1.02 µs) | → HOLD |
+| HOLD | 1 1 0 1 stopped, modulus N_int | 128 (1.02 µs) | → SEARCH; 32 periods in, the new word is copied to the MASH |
+| SEARCH | 1 1 0 1 stopped | 6 × (13 + 512 + 2) + 1 (25.3 µs) | → LOAD, or FAIL when no band reaches |
+| LOAD | 1 1 0 0 stopped | 1 | the band's code loaded on the edge that enters LOAD → CLOSE |
+| CLOSE | 1 0 1 0 running | ≥ 16 + 128 (1.15 µs) | locked → LOCKED; 2048 periods (16.4 µs) without lock → HOLD (lock_timeout) |
+| LOCKED | 1 0 1 0 running | — | loss of lock → HOLD (lock_lost); accepted word or recal → HOLD |
+| FAIL | 1 1 0 0 stopped | — | accepted word or recal → HOLD |
+
+Cold start from the word's write to the loop closing: 1.02 + 1.02 + 25.3 = 27.3 µs, then the
+loop's acquisition and at least 1.15 µs of qualification (the plan's budget: 32.7 µs).
+
+Band search: with the MASH stopped the ring is counted through DIV/2 over 512 REF periods, C =
+256 f/(N_int f_ref); the target is C_t = 256 (N_int + frac/2^20)/N_int (DR20). The comparison is
+made without a division, D = 4096 N_int (C − 256) − frac = 4096 N_int (C − C_t): D ≥ 0 means the
+ring is fast. Five binary steps from band 16 keep a bit when the trial is fast; the sixth count is
+on the band across the target (the next slower when the last trial was fast, else the next
+faster), and the nearer of the two by |D| is kept (DR4). Each count waits 13 REF periods (0.1 µs)
+after its band change. Reach: 128 |D| ≤ reach_k (2^20 N_int + frac), else cal_fail with miss_high
+(D < 0) or miss_low (D > 0), and the loop is not closed.
+
+Lock: p = (REF edges − DIVL edges) mod 64, counted in REF from a Gray count of the gated DIVL.
+Locked when p stays within ±1 of a reference p0 for 128 consecutive REF periods (p0 retaken at any
+miss); lost when |p − p0| ≥ 2 (a whole cycle slipped), which runs a new search.
+
+### Clock crossings
+
+| from → to | signal | scheme |
+|---|---|---|
+| `rst_n` → REF, DIVL, DIV/2 | reset | asynchronous assertion; release through two flops of each clock (`sync2`) |
+| REF → DIVL | MASH run | two flops on DIVL, then a DIVL flop (`run_d1`) that is the MASH's run |
+| REF → DIVL | MASH clock gate | falling-edge flop of DIVL, enabled from one DIVL edge before run rises to two after it falls, ANDed with DIVL (no latch, whole pulses only) |
+| REF → DIVL | MASH word (N_int, frac) | quasi-static data with a toggle handshake: the REF copy changes only in HOLD while the MASH is stopped and then stays for ≥ 1 µs; its toggle crosses through two DIVL flops and loads the word into DIVL flops on DIVL's rising edge (P/E change only in the chain's update window) |
+| DIVL → REF | lock detector count | 6-bit Gray count on the gated DIVL, two flops on REF |
+| DIV/2 → REF | band counter | 12-bit Gray count on DIV/2, two flops on REF; a window is the difference of two samples 512 REF periods apart |
+| REF → analog | `on`, `en`, `hold`, `cnten`, `band`, `code` | REF flip-flops, level-shifted in the analog top; `band` and `code` never change while `en` is high |
+
+Clocks to time: REF 8 ns; DIV/2 4 ns (250 MHz, the ring far above a low channel); the gated DIVL
+(MASH and lock counter) 5.5 ns ("Frequency plan"); the raw DIVL reaches 2 ns during the search and
+clocks only the run synchroniser, its delay flops, the gate flop, the word toggle's synchroniser
+and the DIVL word flops.
