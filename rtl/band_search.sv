@@ -97,7 +97,9 @@ module band_search (
     S_COUNT  = 3'd2,  // counting window
     S_DIFF   = 3'd3,  // D from the count
     S_STEP   = 3'd4,  // binary step or the neighbour decision
-    S_REACH  = 3'd5   // reach check of the chosen band
+    S_REACH  = 3'd5,  // reach check of the chosen band: both sides registered
+    S_CMP    = 3'd6,  //   then compared
+    S_NEAR   = 3'd7   // which of the two neighbours is nearer (registered for the next step)
   } state_t;
 
   state_t state;
@@ -111,6 +113,7 @@ module band_search (
   logic [11:0]        c_last;    // count of the previous count
   logic signed [31:0] d_fin;     // D of the chosen band
   logic [4:0]         res;       // the bits decided so far
+  logic               nearer;    // |D| of this count <= |D| of the previous one
 
   // D = 4096 N_int (C - 256) - frac, signed
   logic signed [13:0] c_minus;
@@ -134,8 +137,9 @@ module band_search (
   assign abs_dl = d_last[31] ? 32'(-d_last) : 32'(d_last);
 
   // reach: 128 |D_fin| <= reach_k (2^20 N_int + frac)
+  // (two REF periods: the product and the comparison each take most of one at the slow corner)
   logic [31:0] abs_fin;
-  logic [38:0] lhs, rhs;
+  logic [38:0] lhs, rhs, lhs_q, rhs_q;
   assign abs_fin = d_fin[31] ? 32'(-d_fin) : 32'(d_fin);
   assign lhs = {abs_fin, 7'd0};
   assign rhs = 39'(reach_k) * 39'({n_int, frac});
@@ -152,7 +156,10 @@ module band_search (
       b_last    <= 5'd16;
       c_last    <= '0;
       d_fin     <= '0;
+      lhs_q     <= '0;
+      rhs_q     <= '0;
       res       <= '0;
+      nearer    <= 1'b0;
       band      <= 5'd16;
       busy      <= 1'b0;
       done      <= 1'b0;
@@ -197,7 +204,13 @@ module band_search (
 
           S_DIFF: begin
             d_q   <= d_calc;
-            state <= S_STEP;
+            if (step == 3'd5) state <= S_NEAR;
+            else state <= S_STEP;
+          end
+
+          S_NEAR: begin
+            nearer <= (abs_d <= abs_dl);
+            state  <= S_STEP;
           end
 
           S_STEP: begin
@@ -226,7 +239,7 @@ module band_search (
               end
             end else begin
               // sixth count: keep the nearer of the two
-              if (abs_d <= abs_dl) begin
+              if (nearer) begin
                 d_fin <= d_q;
                 count <= c_q;
               end else begin
@@ -239,7 +252,13 @@ module band_search (
           end
 
           S_REACH: begin
-            if (lhs > rhs) begin
+            lhs_q <= lhs;
+            rhs_q <= rhs;
+            state <= S_CMP;
+          end
+
+          S_CMP: begin
+            if (lhs_q > rhs_q) begin
               fail      <= 1'b1;
               miss_high <= d_fin[31];
               miss_low  <= ~d_fin[31];

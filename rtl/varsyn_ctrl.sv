@@ -4,8 +4,8 @@
 // divl div2). The crossings, each with its scheme (docs/interfaces.md, "Logic", "Clock crossings"):
 //   rst_n -> REF, DIVL, DIV/2   asynchronous assertion, release through two flops of each clock
 //   REF -> DIVL   run: two flops on DIVL; the MASH's clock is gated by a falling-edge flop (no
-//                 latch, no glitch) and runs from one DIVL edge before the MASH's run rises to two
-//                 edges after it falls, so the MASH leaves run with its `act` cleared
+//                 latch, no glitch) and passes DIVL's edges from the first after the MASH's run
+//                 rises to the second after it falls, so the MASH stops with its `act` cleared
 //   REF -> DIVL   the MASH's word: quasi-static data with a toggle handshake. Copied in REF only
 //                 while the MASH is stopped (the sequencer's HOLD, 32 REF periods after run fell),
 //                 with a toggle that crosses through two DIVL flops; its change loads the word into
@@ -120,23 +120,28 @@ module varsyn_ctrl (
   end
 
   // ---- DIVL domain: run, the clock gate and the MASH ----
-  logic run_s, run_d1, run_d2, gate_q, divl_g;
+  // run_d1 is the MASH's run (a wide fanout); gate_p, a flop of its own, opens the gate for the
+  // edges from the first after run_d1 rises to the second after it falls; the falling-edge flop
+  // gate_q takes it with no logic between (half a DIVL period: 1 ns at the search's 500 MHz)
+  logic run_s, run_d1, run_d2, gate_p, gate_q, divl_g;
   sync2 #(.W(1)) u_run (.clk(divl), .rst_n(rst_divl_n), .d(run_ref), .q(run_s));
 
   always_ff @(posedge divl or negedge rst_divl_n) begin
     if (!rst_divl_n) begin
       run_d1 <= 1'b0;
       run_d2 <= 1'b0;
+      gate_p <= 1'b0;
     end else begin
       run_d1 <= run_s;
       run_d2 <= run_d1;
+      gate_p <= run_s | run_d1 | run_d2;
     end
   end
 
   // falling-edge enable: changes while DIVL is low, so the AND below passes whole pulses only
   always_ff @(negedge divl or negedge rst_divl_n) begin
     if (!rst_divl_n) gate_q <= 1'b0;
-    else gate_q <= run_s | run_d1 | run_d2;
+    else gate_q <= gate_p;
   end
   assign divl_g = divl & gate_q;
 

@@ -127,7 +127,7 @@ calibration always runs on one word, one reach limit and one table. STATUS is wr
 | IDLE | 0 0 0 0 stopped | — | accepted word or recal |
 | BIAS | 1 0 0 0 stopped | 128 (1.02 µs) | → HOLD |
 | HOLD | 1 1 0 1 stopped, modulus N_int | 128 (1.02 µs) | → SEARCH; 32 periods in, the new word is copied to the MASH |
-| SEARCH | 1 1 0 1 stopped | 6 × (13 + 512 + 2) + 1 (25.3 µs) | → LOAD, or FAIL when no band reaches |
+| SEARCH | 1 1 0 1 stopped | 6 × (13 + 512 + 2) + 3 (25.3 µs) | → LOAD, or FAIL when no band reaches |
 | LOAD | 1 1 0 0 stopped | 1 | the band's code loaded on the edge that enters LOAD → CLOSE |
 | CLOSE | 1 0 1 0 running | ≥ 16 + 128 (1.15 µs) | locked → LOCKED; 2048 periods (16.4 µs) without lock → HOLD (lock_timeout) |
 | LOCKED | 1 0 1 0 running | — | loss of lock → HOLD (lock_lost); accepted word or recal → HOLD |
@@ -142,7 +142,9 @@ made without a division, D = 4096 N_int (C − 256) − frac = 4096 N_int (C −
 ring is fast. Five binary steps from band 16 keep a bit when the trial is fast; the sixth count is
 on the band across the target (the next slower when the last trial was fast, else the next
 faster), and the nearer of the two by |D| is kept (DR4). Each count waits 13 REF periods (0.1 µs)
-after its band change. Reach: 128 |D| ≤ reach_k (2^20 N_int + frac), else cal_fail with miss_high
+after its band change; each result takes two REF periods (D, then the step), the sixth three (the
+nearer of the two is registered first). Reach, over two more: 128 |D| ≤ reach_k (2^20 N_int + frac),
+else cal_fail with miss_high
 (D < 0) or miss_low (D > 0), and the loop is not closed.
 
 Lock: p = (REF edges − DIVL edges) mod 64, counted in REF from a Gray count of the gated DIVL.
@@ -155,7 +157,7 @@ miss); lost when |p − p0| ≥ 2 (a whole cycle slipped), which runs a new sear
 |---|---|---|
 | `rst_n` → REF, DIVL, DIV/2 | reset | asynchronous assertion; release through two flops of each clock (`sync2`) |
 | REF → DIVL | MASH run | two flops on DIVL, then a DIVL flop (`run_d1`) that is the MASH's run |
-| REF → DIVL | MASH clock gate | falling-edge flop of DIVL, enabled from one DIVL edge before run rises to two after it falls, ANDed with DIVL (no latch, whole pulses only) |
+| REF → DIVL | MASH clock gate | a DIVL flop (`gate_p`) taken by a falling-edge flop and ANDed with DIVL (no latch, whole pulses only); it passes the edges from the first after the MASH's run rises to the second after it falls, so the MASH stops with its `act` cleared |
 | REF → DIVL | MASH word (N_int, frac) | quasi-static data with a toggle handshake: the REF copy changes only in HOLD while the MASH is stopped and then stays for ≥ 1 µs; its toggle crosses through two DIVL flops and loads the word into DIVL flops on DIVL's rising edge (P/E change only in the chain's update window) |
 | DIVL → REF | lock detector count | 6-bit Gray count on the gated DIVL, two flops on REF |
 | DIV/2 → REF | band counter | 12-bit Gray count on DIV/2, two flops on REF; a window is the difference of two samples 512 REF periods apart |
