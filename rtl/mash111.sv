@@ -95,12 +95,16 @@ module mash111 #(
   logic c2_d1, c2_d2;  // c2 delayed by 1 and 2
   logic c3_d1, c3_d2;  // c3 delayed by 1 and 2
 
-  // y = c1[n-2] + (c2[n-1] - c2[n-2]) + (c3[n] - 2 c3[n-1] + c3[n-2])
-  logic signed [3:0] y_next;
-  assign y_next = $signed({3'b000, c1_d2})
+  // y = c1[n-2] + (c2[n-1] - c2[n-2]) + (c3[n] - 2 c3[n-1] + c3[n-2]) = y_reg + c3[n]
+  // Only c3[n] comes from this cycle's adder; y_reg, the modulus and its decode for both values
+  // of c3[n] are formed from flip-flops beside the third adder's carry chain, and c3[n] only
+  // selects (the DIVL cycle is timed at 5.5 ns at the slow corner).
+  logic signed [3:0] y_reg, y_next;
+  assign y_reg  = $signed({3'b000, c1_d2})
                 + $signed({3'b000, c2_d1}) - $signed({3'b000, c2_d2})
-                + $signed({3'b000, c3})    - $signed({2'b00, c3_d1, 1'b0})
+                - $signed({2'b00, c3_d1, 1'b0})
                 + $signed({3'b000, c3_d2});
+  assign y_next = y_reg + $signed({3'b000, c3});
 
   // ---- modulus and its decode ----
   function automatic logic [6:0] decode(input logic [5:0] n);  // {E[1:0], P[4:0]}
@@ -109,11 +113,12 @@ module mash111 #(
     else                 decode = {2'b00, 2'b00, n[2:0]};   // P = N - 8 (N in 8..15)
   endfunction
 
-  logic [5:0] n_next;
-  assign n_next = 6'({1'b0, n_int} + {{2{y_next[3]}}, y_next});
+  logic [5:0] n_c0, n_c1;  // N_int + y for c3[n] = 0 and 1
+  assign n_c0 = 6'({1'b0, n_int} + {{2{y_reg[3]}}, y_reg});
+  assign n_c1 = n_c0 + 6'd1;
 
   logic [6:0] pe_next, pe_int;
-  assign pe_next = decode(n_next);
+  assign pe_next = c3 ? decode(n_c1) : decode(n_c0);
   assign pe_int  = decode({1'b0, n_int});
 
   // ---- state ----
