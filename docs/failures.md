@@ -288,5 +288,5 @@ the run that showed them.
   pre-layout estimate, not the flow). Fix, same function: only the third carry comes from this
   cycle's adder, so the sum of the registered carries, both possible moduli and their decodes are
   formed beside the carry chain and the carry only selects; the MASH's own bench passes unchanged
-  (48 checks), and the same estimate leaves the accumulators' own carry chain as the worst DIVL path
+  (48 checks), and the same estimate leaves the 20-bit carry chain into that select as the worst DIVL path
   (slack +0.01 ns): tight, the flow's placement and derate decide it.
