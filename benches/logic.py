@@ -7,9 +7,15 @@ loops closed around the real-number model of the analog blocks.
           (tests/cases/model_plan/): cold starts on every kind of channel (integer, near-integer
           from both sides, the 15|16 and 31|32 boundaries, DR4's band-step edges, the bottom and
           top channels), word changes of 12 % and 2:1 with the final band and VCTRL checked, loss
-          of lock and relock, the refused words and writes during a calibration, the pump table
+          of lock and relock, a lock time-out, the refused words and writes during a calibration,
+          the pump table and recal
+  timeout the loop closed on a ring disturbed by six bands: no lock, the time-out, a new search
   high    the same bench with the plan's ring table x0.65: the top channel out of reach
   low     x1.5: the bottom channel out of reach
+The main suite takes under a minute of CPU, the others a few seconds. A small suite whose
+simulation stops advancing (a model that loops at one instant) is stopped after HANG_S seconds of
+wall time, a guard and not a limit of the run: its cases count as missed and are listed; the main
+suite is left to the bench's own time limit, and fails the bench.
 Each case prints `case NAME: ok` or `case NAME: MISS (reasons)`. Figures: failures (the cases
 missed, each listed by name; a suite that does not run to its end fails the bench),
 unknown_outputs (the reset test's and the bench's), model_range_transients (the ring's excursions
@@ -32,16 +38,21 @@ import scale_vco  # noqa: E402
 RTL = ["sync2", "mash111", "band_search", "cp_table", "lock_detect", "sequencer", "regs",
        "varsyn_ctrl"]
 PLAN = os.path.join(ROOT, "tests", "cases", "model_plan")
+HANG_S = 120   # the small suites take about 5 s of CPU
+SUITE_CASES = {"main": None, "timeout": ["lock_timeout"], "miss_high": ["unreachable_high_end"],
+               "miss_low": ["unreachable_low_end"]}
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def sh(cmd, log, cwd):
-    """Run a command, its output into `log`; return the output. A non-zero exit raises."""
+def sh(cmd, log, cwd, hang_s=None):
+    """Run a command, its output into `log`; return the output. A non-zero exit raises;
+    past hang_s seconds of wall time the command is killed and subprocess.TimeoutExpired raised."""
     with open(log, "w") as f:
-        rc = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT).returncode
+        rc = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT,
+                            timeout=hang_s).returncode
     text = open(log, errors="replace").read()
     if rc != 0:
         raise BenchError("%s failed (exit %d), log %s:\n%s"
@@ -91,19 +102,32 @@ def main():
     for f in (params, cp, vco):
         if not os.path.exists(f):
             raise BenchError("a parameter file of the plan is missing: %s" % f)
-    suites = [("main", vco), ("miss_high", os.path.join(out, "vco_x0.65.txt")),
-              ("miss_low", os.path.join(out, "vco_x1.5.txt"))]
-    scale_vco.scale(vco, suites[1][1], 0.65)
-    scale_vco.scale(vco, suites[2][1], 1.5)
+    slow, fast = os.path.join(out, "vco_x0.65.txt"), os.path.join(out, "vco_x1.5.txt")
+    scale_vco.scale(vco, slow, 0.65)
+    scale_vco.scale(vco, fast, 1.5)
+    suites = [("main", vco), ("timeout", vco), ("miss_high", slow), ("miss_low", fast)]
 
     failures, missed, ranges, cases = 0, [], 0, 0
     for suite, table in suites:
         log = os.path.join(out, "logic_%s.log" % suite)
-        text = sh(["vvp", "-n", "tb_logic.vvp", "+suite=" + suite, "+params=" + params,
-                   "+vco=" + table, "+cp=" + cp], log, out)
         print("--- suite %s (log %s)" % (suite, log))
+        try:
+            text = sh(["vvp", "-n", "tb_logic.vvp", "+suite=" + suite, "+params=" + params,
+                       "+vco=" + table, "+cp=" + cp], log, out,
+                      hang_s=None if SUITE_CASES[suite] is None else HANG_S)
+        except subprocess.TimeoutExpired:
+            if SUITE_CASES[suite] is None:
+                raise BenchError("suite %s stopped advancing (killed after %d s)" % (suite, HANG_S))
+            for name in SUITE_CASES[suite]:
+                print("case %s: MISS (the simulation stopped advancing: killed after %d s)"
+                      % (name, HANG_S))
+            cases += len(SUITE_CASES[suite])
+            failures += len(SUITE_CASES[suite])
+            missed += SUITE_CASES[suite]
+            continue
         for line in text.splitlines():
-            if line.startswith("case ") or line.startswith("  ") or line.startswith("model_assertions"):
+            if (line.startswith("case ") or line.startswith("model_assertions")
+                    or (line.startswith("  ") and "Time:" not in line)):
                 print(line)
         n = figure(text, "failures", log)
         c = figure(text, "cases", log)

@@ -6,7 +6,8 @@
 //   without: around tests/rtl/stub_analog.sv, an ideal-acquisition stand-in: the unit test
 //     (tests/rtl/run_logic_unit.sh).
 // +suite= picks the cases: `main` (the channel kinds, word changes, loss of lock, refused words,
-// the pump table), `miss_high` and `miss_low` (a ring whose bands can't reach the top or the
+// the pump table), `timeout` (a loop closed on a disturbed ring: lock time-out, then a new
+// search), `miss_high` and `miss_low` (a ring whose bands can't reach the top or the
 // bottom channel: run with a ring table scaled down or up).
 //
 // Monitors, over every case: en and hold never high together; while the loop is open for the
@@ -376,6 +377,36 @@ module tb_logic;
     case_end(name);
   endtask
 
+  // lock time-out: the ring is disturbed as the loop closes, so it can't lock; after the time-out a
+  // new search (the disturbance gone) locks
+  task automatic timeout_case(input string name, input int n, input int f, input int k);
+    real t_us, n_ch;
+    logic [31:0] st;
+    int s0;
+    case_begin();
+    errs_ok = 1'b1;   // the disturbance takes the ring out of its window
+    n_ch = n + f / 1048576.0;
+    set_channel(n_ch);
+    chip_reset();
+    mon_bad = 0; mon_why = "";
+    s0 = searches;
+    wr(4'h0, word(n, f));
+    wait (en === 1'b1);
+    kick = k;
+    wait (hold === 1'b1);
+    kick = 0;
+    rd(4'h2, st);
+    if (st[11] !== 1'b1) miss("lock_timeout not set");
+    if (st[10] !== 1'b0) miss("lock_lost set without a lock");
+    wait_lock(40.0, t_us);
+    if (searches != s0 + 2) miss($sformatf("%0d searches, 2 expected", searches - s0));
+    if (t_us < 0) miss("no lock after the time-out");
+    else check_locked(n_ch, "after the time-out");
+    if (mon_bad) miss(mon_why);
+    $display("  %s: locked on band %0d %.2f us after the time-out's search began", name, band, t_us);
+    case_end(name);
+  endtask
+
   // refused words: out of range while locked (nothing changes), and writes during a calibration
   task automatic refused(input string name);
     real t_us;
@@ -419,6 +450,14 @@ module tb_logic;
     if (rb !== word(28, 0)) miss($sformatf("FREQ became %h during the calibration", rb));
     if (cp1 !== cp0) miss("the pump table changed during the calibration");
     if (dut.u_regs.reach_k !== 4'd8) miss("CTRL changed during the calibration");
+    // and once more inside the search
+    wait (dut.u_seq.st == 3'd3);
+    repeat (700) @(negedge ref_clk);
+    wr(4'h2, 32'h0000_0F00);
+    wr(4'h0, word(15, 0));
+    rd(4'h2, st);
+    rd(4'h0, rb);
+    if (st[9] !== 1'b1 || rb !== word(28, 0)) miss("a word written during the search was not refused");
     wait_lock(40.0, t_us);
     if (t_us < 0) miss("no lock on 28.0");
     else check_locked(28.0, "28.0");
@@ -507,6 +546,8 @@ module tb_logic;
       lose("loss_of_lock", 22, 262144, 5);
       refused("refused_words");
       table_case("pump_table_and_recal");
+    end else if (suite == "timeout") begin
+      timeout_case("lock_timeout", 19, 700000, -6);
     end else if (suite == "miss_high") begin
       unreachable("unreachable_high_end", 28, 0, 1'b1);
     end else if (suite == "miss_low") begin
