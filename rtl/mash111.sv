@@ -1,7 +1,7 @@
 // mash111: third-order, 3-bit MASH 1-1-1 modulator for Varsyn's fractional-N divider.
 //
 // Three first-order accumulators of 20 bits in a cascade, pipelined so that each cycle holds
-// one 20-bit adder per stage (the locked worst case is 6.3 ns, 11 periods at 1.75 GHz). Stage k+1
+// one 20-bit adder per stage (the flow times it at 5.5 ns: "Frequency plan"). Stage k+1
 // adds the *registered* residue of stage k, so the carries reach the output with their
 // cancellation network delayed to match:
 //

@@ -281,12 +281,12 @@ the run that showed them.
   chain's sampling burst in the main suite (logic bench around the model with the plan's files).
   The loop is open then, but a cell can miscount. Fix: the REF copy crosses with a toggle handshake
   and is loaded into DIVL flops on DIVL's rising edge, inside the chain's update window.
-- **The MASH missed its 5.5 ns cycle (rtl/mash111.sv).** The path from the third accumulator
-  through its 20-bit carry, the sum of the carries (y), N_int + y and the P/E decode took 5.66 ns
-  against 5.08 ns required at the slow Liberty corner (1.08 V, 125 C) after OpenROAD's
-  `repair_design` and `repair_timing` on a Yosys netlist, before placement (slack −0.58 ns; a
-  pre-layout estimate, not the flow). Fix, same function: only the third carry comes from this
-  cycle's adder, so the sum of the registered carries, both possible moduli and their decodes are
-  formed beside the carry chain and the carry only selects; the MASH's own bench passes unchanged
-  (48 checks), and the same estimate leaves the 20-bit carry chain into that select as the worst DIVL path
-  (slack +0.01 ns): tight, the flow's placement and derate decide it.
+- **The MASH missed its 5.5 ns cycle (rtl/mash111.sv).** The path from the third accumulator through
+  its 20-bit carry, the sum of the carries (y), N_int + y and the P/E decode took 5.66 ns against
+  5.08 ns required at the slow Liberty corner (1.08 V, 125 C) after OpenROAD's `repair_design` and
+  `repair_timing` on a Yosys netlist, before placement (slack −0.58 ns; a pre-layout estimate, not
+  the flow). Fix, same function: only the third carry comes from this cycle's adder, so the sum of
+  the registered carries, both possible moduli and their decodes are formed beside the carry chain
+  and the carry only selects; the MASH's own bench passes unchanged (48 checks), and the same
+  estimate leaves the 20-bit carry chain into that select as the worst DIVL path (slack +0.01 ns):
+  tight, the flow's placement and derate decide it.
