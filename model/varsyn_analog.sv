@@ -1,0 +1,124 @@
+// varsyn_analog: the analog top of Varsyn (top/varsyn.sp) in real numbers: bias, PFD, offset
+// pump, filter with its hold buffer, banded ring and divider chain, with the ports of the SPICE
+// top in its order. The level shifters are left out: they delay REF and DIV alike and carry the
+// 1.2 V controls to 3.3 V unchanged.
+//
+//   ref ─►[pfd]─up/dn─►[cp]─i─►[lf]─vctrl─►[vco]─phase─►[divider]─div───┐
+//          ▲ en          ▲ en, c         ▲ hold          ▲ b      │ divl, div2
+//          └──────────────────────────────────────────────────────┘◄── p, e
+//   [ptat]: on ─► bias_ok (ring, pump)
+//
+// Assertions of the whole (each counted; the first five reported):
+//   supply          vdd within 3.3 V +- 5 %, vddl within 1.2 V +- 5 %, vss at 0;
+//   control window  with the loop closed (en high, hold low), vctrl outside v_win_lo..v_win_hi
+//                   for longer than T_WIN_MAX without a break;
+//   frequency range with the loop closed, the ring outside the output range with 5 % to spare
+//                   (1.6625..3.675 GHz) at a DIV edge.
+// clkout: the output clock is an event at the oscillator's rate; it is drawn only when the
+// plusarg +clkout is given (for a waveform), otherwise it stays low.
+
+`timescale 1s / 1fs
+
+module varsyn_analog (
+    input  logic ref_clk,  // ref: 125 MHz reference (1.2 V)
+    input  logic on,       // bias enable
+    input  logic en,       // PFD and pump enable
+    input  logic hold,     // filter held at vdd/2
+    input  logic cnten,    // div2 runs
+    input  logic b0, b1, b2, b3, b4,  // band (b4 MSB; band 0 fastest)
+    input  logic c0, c1, c2, c3,      // pump code (c3 MSB): Icp = 50 + 5*code uA at plan values
+    input  logic p0, p1, p2, p3, p4,  // divider program from the MASH
+    input  logic e0, e1,              // chain length from the MASH
+    output bit   divl,     // DIVL (1.2 V): the MASH's clock, div2's input
+    output bit   div2,     // DIVL/2 for the band counter
+    output bit   clkout,   // output clock (see above)
+    input  real  vdd,      // 3.3 V supply
+    input  real  vddl,     // 1.2 V supply
+    input  real  vss       // ground
+);
+  import varsyn_model_pkg::*;
+
+  localparam real F_OUT_LO  = 1.75e9 / 1.05;
+  localparam real F_OUT_HI  = 3.5e9 * 1.05;
+  localparam real T_WIN_MAX = 2e-6;
+
+  bit    bias_ok, up, dn, hit, div;
+  real   i_cp, v_in, goal, freq;
+  wave_t vctrl;
+
+  ptat_model    u_ptat (.on(on), .bias_ok(bias_ok));
+  pfd_model     u_pfd  (.ref_clk(ref_clk), .div(div), .en(en), .up(up), .dn(dn));
+  cp_model      u_cp   (.up(up), .dn(dn), .en(en), .code({c3, c2, c1, c0}), .bias_ok(bias_ok),
+                        .v_out(v_in), .i_out(i_cp));
+  lf_model      u_lf   (.i_in(i_cp), .hold(hold), .vdd(vdd), .v_in(v_in), .vctrl(vctrl));
+  vco_model     u_vco  (.band({b4, b3, b2, b1, b0}), .vctrl(vctrl), .bias_ok(bias_ok),
+                        .goal(goal), .hit(hit), .freq(freq));
+  divider_model u_div  (.hit(hit), .p({p4, p3, p2, p1, p0}), .e({e1, e0}), .cnten(cnten),
+                        .goal(goal), .div(div), .divl(divl), .div2(div2));
+
+  // ---- assertions of the whole ----
+  real v_win_lo, v_win_hi, t_out;
+  bit  loaded, outside;
+  int  supply_errors, window_errors, range_errors;
+
+  initial begin
+    v_win_lo = param("v_win_lo", 0.0, 1);
+    v_win_hi = param("v_win_hi", 0.0, 1);
+    loaded = 1;
+  end
+
+  always @(vdd, vddl, vss, loaded)
+    if (loaded && (vdd < 3.135 || vdd > 3.465 || vddl < 1.14 || vddl > 1.26 || vss != 0.0)) begin
+      supply_errors = supply_errors + 1;
+      if (supply_errors <= 5)
+        $error("varsyn_analog: supplies vdd %.3f V, vddl %.3f V, vss %.3f V outside 3.3/1.2 V +- 5 %%",
+               vdd, vddl, vss);
+    end
+
+  always @(posedge div) begin
+    real v;
+    v = u_lf.vctrl_now();
+    if (en === 1'b1 && hold !== 1'b1 && bias_ok) begin
+      if (v < v_win_lo || v > v_win_hi) begin
+        if (!outside) t_out = $realtime;
+        outside = 1;
+        if ($realtime - t_out > T_WIN_MAX) begin
+          window_errors = window_errors + 1;
+          if (window_errors <= 5)
+            $error("varsyn_analog: vctrl %.3f V outside the control window %.2f..%.2f V for %.3g s (t = %.4g s)",
+                   v, v_win_lo, v_win_hi, $realtime - t_out, $realtime);
+          t_out = $realtime;  // one report per T_WIN_MAX outside
+        end
+      end else outside = 0;
+      if (freq < F_OUT_LO || freq > F_OUT_HI) begin
+        range_errors = range_errors + 1;
+        if (range_errors <= 5)
+          $error("varsyn_analog: the ring at %.4g GHz with the loop closed, outside %.4g..%.4g GHz (t = %.4g s)",
+                 freq / 1e9, F_OUT_LO / 1e9, F_OUT_HI / 1e9, $realtime);
+      end
+    end else outside = 0;
+  end
+
+  // ---- the output clock, only on request ----
+  initial begin
+    if ($test$plusargs("clkout"))
+      forever begin
+        if (freq > 0.0) begin
+          #(0.5 / freq) clkout = ~clkout;
+        end else @(freq);
+      end
+  end
+
+  // what the model found wrong, in one line; the count of the hard errors
+  function automatic int errors();
+    return supply_errors + window_errors + range_errors + u_div.count_errors + u_div.window_errors
+         + u_vco.band_errors;
+  endfunction
+
+  task automatic report();
+    $display("model_assertions supply=%0d window=%0d range=%0d count=%0d pe_window=%0d band=%0d table=%0d compliance=%0d",
+             supply_errors, window_errors, range_errors, u_div.count_errors, u_div.window_errors,
+             u_vco.band_errors, u_vco.table_errors, u_cp.compliance_errors);
+  endtask
+
+endmodule
