@@ -141,6 +141,14 @@ module lf_model (
     event_now();
   endtask
 
+  // ... move all three by dv at once (a disturbance, for benches) ...
+  task kick(input real dv);
+    state_at($realtime - ts);
+    x1 = y1 + dv; x2 = y2 + dv; x3 = y3 + dv;
+    ts = $realtime;
+    event_now();
+  endtask
+
   // ... and read the control voltage and C1's voltage now.
   function automatic real vctrl_now();
     return wave_v(vctrl, $realtime);

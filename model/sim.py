@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Python driver of Varsyn's real-number model (Icarus 13).
+
+Two runs, as fixed in the block interfaces ("Model"):
+
+run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60)
+    The whole IP (model/varsyn_model.sv: the logic of rtl/ wired to the analog models): reset
+    released, the frequency word written, then bias, hold, band search, pump table, loop closed
+    and lock qualified by the logic itself. Returns dict(lock_us, band, code, vctrl_final, ok,
+    log, errors, status): lock_us from the reset's release to the first rise of `locked` (None if
+    it never rose), vctrl_final the mean over the last 64 REF periods (the run stops 0.6 us after
+    the lock), ok when the loop locked within max_us with no hard assertion error and vctrl inside
+    the control window.
+
+run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_stop_s)
+    The loop closed at t = 0 from a given state (model/varsyn_step.sv; no sequencer, only the
+    MASH): vctrl0 on C1, C2 and C3, the ring in `band`, the pump at `code`, the MASH on
+    n_int + frac/2^20, the first DIV edge phase0_s after t_off past the first REF edge. Returns
+    dict(t, vctrl, ref_edges, div_edges) as numpy arrays (vctrl every 0.5 ns; the edges at the
+    PFD), with `moduli` (the count of each divider cycle, from each DIV edge), `t_ref0`, `t_off`
+    and `log`.
+
+Each call compiles once into its folder (a compiled image already there and newer than every
+source is reused) and runs vvp there. A failed compile or run, a missing summary line or, in
+run_step, a hard assertion error raises ModelError.
+
+Command line (for the self-check and by hand):
+  python3 model/sim.py coldstart FOLDER PARAMS VCO CP N_INT FRAC [MAX_US]
+  python3 model/sim.py step FOLDER PARAMS VCO CP BAND CODE VCTRL0 N_INT FRAC PHASE0_S T_STOP_S
+"""
+import glob
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+MODEL = os.path.join(ROOT, "model")
+RTL = os.path.join(ROOT, "rtl")
+
+# the analog models, in the order they depend on each other
+ANALOG = ["varsyn_model_pkg.sv", "ptat_model.sv", "pfd_model.sv", "cp_model.sv", "lf_model.sv",
+          "vco_model.sv", "divider_model.sv", "varsyn_analog.sv"]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def _sources(top):
+    srcs = [os.path.join(MODEL, f) for f in ANALOG]
+    if top == "varsyn_step":
+        srcs += [os.path.join(MODEL, "varsyn_step.sv"), os.path.join(RTL, "mash111.sv")]
+    else:
+        srcs += [os.path.join(MODEL, "varsyn_model.sv")]
+        srcs += sorted(glob.glob(os.path.join(RTL, "*.sv")))
+    return srcs
+
+
+def _compile(folder, top):
+    os.makedirs(folder, exist_ok=True)
+    image = os.path.join(folder, top + ".vvp")
+    srcs = _sources(top)
+    missing = [s for s in srcs if not os.path.exists(s)]
+    if missing:
+        raise ModelError("model sources missing: %s" % ", ".join(missing))
+    deps = srcs + glob.glob(os.path.join(RTL, "*.svh"))
+    if os.path.exists(image) and os.path.getmtime(image) >= max(os.path.getmtime(s) for s in deps):
+        return image
+    cmd = ["iverilog", "-g2012", "-Wall", "-I", RTL, "-s", top, "-o", image] + srcs
+    r = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(image):
+        raise ModelError("iverilog failed for %s:\n%s%s" % (top, r.stdout[-3000:], r.stderr[-3000:]))
+    return image
+
+
+def _run(folder, image, args, name):
+    log = os.path.join(folder, name + ".out")
+    r = subprocess.run(["vvp", "-n", image] + args, cwd=folder, capture_output=True, text=True)
+    with open(log, "w") as f:
+        f.write(r.stdout)
+        f.write(r.stderr)
+    text = r.stdout + r.stderr
+    if r.returncode != 0 or "FATAL" in text:
+        raise ModelError("vvp failed (exit %d), see %s:\n%s" % (r.returncode, log, text[-3000:]))
+    return text, log
+
+
+def _params(path):
+    out = {}
+    for line in open(path):
+        tok = line.split("#", 1)[0].split()
+        if len(tok) >= 2:
+            out[tok[0]] = float(tok[1])
+    return out
+
+
+def _files(params, vco, cp):
+    return ["+params=%s" % os.path.abspath(params), "+vco=%s" % os.path.abspath(vco),
+            "+cp=%s" % os.path.abspath(cp)]
+
+
+def _assertions(text):
+    m = re.search(r"^model_assertions (.*)$", text, re.M)
+    if not m:
+        return {}
+    return {k: int(v) for k, v in (kv.split("=") for kv in m.group(1).split())}
+
+
+def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, after_lock_us=0.6):
+    image = _compile(folder, "varsyn_model")
+    ev = os.path.join(os.path.abspath(folder), "coldstart_%d_%d.log" % (n_int, frac))
+    args = _files(params, vco, cp) + ["+n_int=%d" % n_int, "+frac=%d" % frac,
+                                      "+max_us=%g" % max_us, "+after_lock_us=%g" % after_lock_us,
+                                      "+log=%s" % ev]
+    if script:
+        args.append("+script=%s" % os.path.abspath(script))
+    text, out = _run(folder, image, args, "coldstart_%d_%d" % (n_int, frac))
+    m_lock = re.search(r"^lock_us=(\S+)", text, re.M)
+    m_fin = re.search(r"^final t_us=(\S+) band=(\S+) code=(\S+) vctrl=(\S+) locked=(\S+) "
+                      r"status=(\S+)", text, re.M)
+    m_done = re.search(r"^model_done errors=(\d+)", text, re.M)
+    if not (m_lock and m_fin and m_done):
+        raise ModelError("the cold start printed no summary, see %s" % out)
+    lock_us = float(m_lock.group(1))
+    lock_us = None if lock_us < 0 else lock_us
+
+    def num(s):
+        try:
+            return int(s)
+        except ValueError:
+            return None          # x or z: unknown
+
+    p = _params(params)
+    vctrl = float(m_fin.group(4))
+    errors = int(m_done.group(1))
+    ok = (lock_us is not None and lock_us <= max_us and errors == 0
+          and p["v_win_lo"] <= vctrl <= p["v_win_hi"] and m_fin.group(5) == "1")
+    return dict(lock_us=lock_us, band=num(m_fin.group(2)), code=num(m_fin.group(3)),
+                vctrl_final=vctrl, ok=bool(ok), log=ev, errors=errors, status=m_fin.group(6),
+                assertions=_assertions(text), out=out)
+
+
+def run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_stop_s,
+             dt_sample=0.5e-9):
+    image = _compile(folder, "varsyn_step")
+    rec = os.path.join(os.path.abspath(folder), "step.txt")
+    args = _files(params, vco, cp) + [
+        "+band=%d" % band, "+code=%d" % code, "+vctrl0=%.9g" % vctrl0, "+n_int=%d" % n_int,
+        "+frac=%d" % frac, "+phase0=%.9g" % phase0_s, "+t_stop=%.9g" % t_stop_s,
+        "+dt_sample=%.9g" % dt_sample, "+out=%s" % rec]
+    text, out = _run(folder, image, args, "step")
+    m = re.search(r"^step_done errors=(\d+)", text, re.M)
+    if not m:
+        raise ModelError("the step run printed no summary, see %s" % out)
+    if int(m.group(1)) != 0:
+        raise ModelError("the step run asserted %s hard errors (%s), see %s"
+                         % (m.group(1), _assertions(text), out))
+    t, v, r, d, n = [], [], [], [], []
+    head = {}
+    for line in open(rec):
+        f = line.split()
+        if not f:
+            continue
+        if f[0] == "#":
+            head = dict(zip(f[2::2], f[3::2]))
+        elif f[0] == "v":
+            t.append(float(f[1]))
+            v.append(float(f[2]))
+        elif f[0] == "r":
+            r.append(float(f[1]))
+        elif f[0] == "d":
+            d.append(float(f[1]))
+        elif f[0] == "n":
+            n.append(int(f[2]))
+    if not d or not r:
+        raise ModelError("the step run gave no REF or DIV edge, see %s" % rec)
+    return dict(t=np.array(t), vctrl=np.array(v), ref_edges=np.array(r), div_edges=np.array(d),
+                moduli=np.array(n), t_ref0=float(head.get("t_ref0", "nan")),
+                t_off=float(head.get("t_off", "nan")), log=out,
+                assertions=_assertions(text))
+
+
+def main(argv):
+    if len(argv) >= 7 and argv[0] == "coldstart":
+        r = run_coldstart(argv[1], argv[2], argv[3], argv[4], int(argv[5]), int(argv[6]),
+                          float(argv[7]) if len(argv) > 7 else 60)
+        for k in ("lock_us", "band", "code", "vctrl_final", "ok", "errors", "status", "assertions",
+                  "log"):
+            print("%s = %s" % (k, r[k]))
+        return 0 if r["ok"] else 1
+    if len(argv) == 12 and argv[0] == "step":
+        r = run_step(argv[1], argv[2], argv[3], argv[4], int(argv[5]), int(argv[6]),
+                     float(argv[7]), int(argv[8]), int(argv[9]), float(argv[10]), float(argv[11]))
+        print("ref_edges = %d, div_edges = %d, vctrl_last = %.5f" % (len(r["ref_edges"]),
+              len(r["div_edges"]), r["vctrl"][-1]))
+        return 0
+    print(__doc__)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,183 @@
+// varsyn_model: the whole Varsyn IP in one Icarus simulation: the logic (varsyn_ctrl, rtl/)
+// wired to the analog top in real numbers (varsyn_analog), a 125 MHz reference and the register
+// port. Cold start, band search, pump table, lock detection and relock run here.
+//
+// At t = 0 the supplies are up; rst_n falls at 1 ps and is released at T_RST, and FREQ (register
+// 0x0: [24:20] N_int, [19:0] frac, "Logic", "Registers" in the block interfaces) is written with
+// +n_int, +frac two REF periods later, unless +no_word is given. Further register writes and
+// disturbances come from an optional script (+script=), one a line, `#` a comment:
+//   write T_us ADDR DATA     register write at T (REF domain, one REF period), ADDR and DATA hex
+//   kick  T_us DV            C1, C2 and C3 all moved by DV volts at T (a disturbance)
+// Between writes the port reads STATUS (0x2), which is followed as it changes.
+//
+// Plusargs: +params= +vco= +cp= (the model's files), +n_int= +frac=, +max_us= (default 60),
+// +after_lock_us= (default 0.6: stop that long after the first lock; negative: run to max_us),
+// +script=, +log= (events, default varsyn_model.log).
+// Prints at the end, one line each:
+//   lock_us=T            from rst_n's release to the first rise of `locked` (-1: none)
+//   final t_us=.. band=.. code=.. vctrl=.. locked=.. status=0x..   vctrl: mean over the last 64
+//                        REF periods
+//   model_assertions ...   the analog top's counts
+//   model_done errors=N  N: the hard assertion errors of the analog top
+
+`timescale 1s / 1fs
+
+module varsyn_model;
+  import varsyn_model_pkg::*;
+
+  localparam real T_RST = 20e-9;
+
+  real    f_ref, max_us, after_lock_us, t_lock;
+  int     n_int, frac;
+  string  log_path, script_path;
+  integer flog;
+
+  logic        ref_clk = 0;
+  logic        rst_n = 1;  // falls at 1 ps: a real edge for the asynchronous resets
+  logic [3:0]  reg_addr = 4'h2;
+  logic [31:0] reg_wdata = 0;
+  logic        reg_we = 0;
+  logic [31:0] reg_rdata;
+  logic        on, en, hold, cnten, locked;
+  logic [4:0]  band, p;
+  logic [3:0]  code;
+  logic [1:0]  e;
+  bit          divl, div2, clkout;
+  real         vdd, vddl, vss;
+
+  varsyn_ctrl u_ctrl (
+      .ref_clk(ref_clk), .rst_n(rst_n), .divl(divl), .div2(div2),
+      .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+      .on(on), .en(en), .hold(hold), .cnten(cnten), .band(band), .code(code), .p(p), .e(e),
+      .locked(locked));
+
+  varsyn_analog u (
+      .ref_clk(ref_clk), .on(on), .en(en), .hold(hold), .cnten(cnten),
+      .b0(band[0]), .b1(band[1]), .b2(band[2]), .b3(band[3]), .b4(band[4]),
+      .c0(code[0]), .c1(code[1]), .c2(code[2]), .c3(code[3]),
+      .p0(p[0]), .p1(p[1]), .p2(p[2]), .p3(p[3]), .p4(p[4]), .e0(e[0]), .e1(e[1]),
+      .divl(divl), .div2(div2), .clkout(clkout), .vdd(vdd), .vddl(vddl), .vss(vss));
+
+  // ---- REF: 50 % duty from t = 0 ----
+  always begin
+    #(0.5 / f_ref) ref_clk = ~ref_clk;
+  end
+
+  // ---- register port: writes on REF's falling edge, taken at the next rising one ----
+  task automatic reg_write(input logic [3:0] a, input logic [31:0] d);
+    @(negedge ref_clk);
+    reg_addr = a;
+    reg_wdata = d;
+    reg_we = 1;
+    @(negedge ref_clk);
+    reg_we = 0;
+    reg_addr = 4'h2;
+    $fwrite(flog, "write %.4f us addr 0x%0h data 0x%08h\n", $realtime * 1e6, a, d);
+  endtask
+
+  // vctrl at REF edges, the last 64
+  real vr[0:63];
+  int  nvr;
+  always @(posedge ref_clk) begin
+    vr[nvr % 64] = u.u_lf.vctrl_now();
+    nvr = nvr + 1;
+  end
+
+  function automatic real vctrl_mean();
+    real s;
+    int n;
+    s = 0.0;
+    n = (nvr < 64) ? nvr : 64;
+    for (int i = 0; i < n; i++) s = s + vr[i];
+    return (n > 0) ? s / n : u.u_lf.vctrl_now();
+  endfunction
+
+  // ---- STATUS followed ----
+  logic [31:0] status_seen = 32'hffffffff;
+  always @(posedge ref_clk)
+    if (reg_addr == 4'h2 && !reg_we && reg_rdata !== status_seen) begin
+      status_seen = reg_rdata;
+      $fwrite(flog, "status %.4f us 0x%08h state %0d band %0d code %0d vctrl %.4f\n",
+              $realtime * 1e6, reg_rdata, reg_rdata[14:12], band, code, u.u_lf.vctrl_now());
+    end
+
+  always @(locked) begin
+    $fwrite(flog, "locked %.4f us %b\n", $realtime * 1e6, locked);
+    if (locked === 1'b1 && t_lock < 0.0) t_lock = $realtime;
+  end
+
+  task automatic finish();
+    $display("lock_us=%.4f", (t_lock < 0.0) ? -1.0 : (t_lock - T_RST) * 1e6);
+    $display("final t_us=%.4f band=%0d code=%0d vctrl=%.5f locked=%b status=0x%08h",
+             $realtime * 1e6, band, code, vctrl_mean(), locked, reg_rdata);
+    u.report();
+    $display("model_done errors=%0d", u.errors());
+    $fclose(flog);
+    $finish;
+  endtask
+
+  initial begin
+    real dv;
+    f_ref = param("f_ref", 0.0, 1);
+    vdd = param("vdd", 0.0, 1);
+    vddl = param("vddl", 1.2, 0);
+    vss = 0.0;
+    t_lock = -1.0;
+    if (!$value$plusargs("n_int=%d", n_int)) $fatal(1, "varsyn_model: +n_int= missing");
+    if (!$value$plusargs("frac=%d", frac)) $fatal(1, "varsyn_model: +frac= missing");
+    if (!$value$plusargs("max_us=%g", max_us)) max_us = 60.0;
+    if (!$value$plusargs("after_lock_us=%g", after_lock_us)) after_lock_us = 0.6;
+    if (!$value$plusargs("log=%s", log_path)) log_path = "varsyn_model.log";
+    flog = $fopen(log_path, "w");
+    if (flog == 0) $fatal(1, "varsyn_model: can't write %s", log_path);
+    fork
+      begin
+        #(1e-12) rst_n = 0;
+        #(T_RST - 1e-12) rst_n = 1;
+        if (!$test$plusargs("no_word")) begin
+          @(posedge ref_clk);
+          @(posedge ref_clk);
+          reg_write(4'h0, {7'd0, n_int[4:0], frac[19:0]});
+        end
+      end
+      if ($value$plusargs("script=%s", script_path)) begin : script
+        integer fd, n;
+        string line, cmd;
+        real t_us, x;
+        int a, d;
+        fd = $fopen(script_path, "r");
+        if (fd == 0) $fatal(1, "varsyn_model: can't open the script %s", script_path);
+        while (!$feof(fd)) begin
+          line = "";
+          n = $fgets(line, fd);
+          cmd = "";
+          if (n > 0) n = $sscanf(line, "%s %g", cmd, t_us);
+          if (n == 2 && cmd == "write") begin
+            if ($sscanf(line, "%s %g %h %h", cmd, t_us, a, d) != 4)
+              $fatal(1, "varsyn_model: bad script line: %s", line);
+            if (t_us * 1e-6 > $realtime) #(t_us * 1e-6 - $realtime);
+            reg_write(a[3:0], d);
+          end else if (n == 2 && cmd == "kick") begin
+            if ($sscanf(line, "%s %g %g", cmd, t_us, x) != 3)
+              $fatal(1, "varsyn_model: bad script line: %s", line);
+            if (t_us * 1e-6 > $realtime) #(t_us * 1e-6 - $realtime);
+            u.u_lf.kick(x);
+            $fwrite(flog, "kick %.4f us %.4f V\n", $realtime * 1e6, x);
+          end else if (n >= 1 && cmd.len() > 0 && cmd.substr(0, 0) != "#")
+            $fatal(1, "varsyn_model: unknown script line: %s", line);
+        end
+        $fclose(fd);
+      end
+      begin
+        #(max_us * 1e-6);
+        finish();
+      end
+      if (after_lock_us >= 0.0) begin
+        wait (t_lock >= 0.0);
+        #(after_lock_us * 1e-6);
+        finish();
+      end
+    join
+  end
+
+endmodule
