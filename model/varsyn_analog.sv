@@ -12,8 +12,9 @@
 //   supply          vdd within 3.3 V +- 5 %, vddl within 1.2 V +- 5 %, vss at 0;
 //   control window  with the loop closed (en high, hold low), vctrl outside v_win_lo..v_win_hi
 //                   for longer than T_WIN_MAX without a break;
-//   frequency range with the loop closed, the ring outside the output range with 5 % to spare
-//                   (1.6625..3.675 GHz) at a DIV edge.
+//   frequency range the ring as the logic's clocks see it ("Frequency plan"): with the loop
+//                   closed a divider cycle (the MASH's clock) no shorter than T_MASH = 5.5 ns,
+//                   and while the band counter runs a DIV/2 period no shorter than T_CNT = 4 ns.
 // clkout: the output clock is an event at the oscillator's rate; it is drawn only when the
 // plusarg +clkout is given (for a waveform), otherwise it stays low.
 
@@ -38,8 +39,8 @@ module varsyn_analog (
 );
   import varsyn_model_pkg::*;
 
-  localparam real F_OUT_LO  = 1.75e9 / 1.05;
-  localparam real F_OUT_HI  = 3.5e9 * 1.05;
+  localparam real T_MASH    = 5.5e-9;
+  localparam real T_CNT     = 4e-9;
   localparam real T_WIN_MAX = 2e-6;
 
   bit    bias_ok, up, dn, hit, div;
@@ -57,7 +58,7 @@ module varsyn_analog (
                         .goal(goal), .div(div), .divl(divl), .div2(div2));
 
   // ---- assertions of the whole ----
-  real v_win_lo, v_win_hi, t_out;
+  real v_win_lo, v_win_hi, t_out, t_div_last, t_div2_last;
   bit  loaded, outside;
   int  supply_errors, window_errors, range_errors;
 
@@ -78,6 +79,13 @@ module varsyn_analog (
   always @(posedge div) begin
     real v;
     v = u_lf.vctrl_now();
+    if (en === 1'b1 && t_div_last > 0.0 && $realtime - t_div_last < T_MASH) begin
+      range_errors = range_errors + 1;
+      if (range_errors <= 5)
+        $error("varsyn_analog: a divider cycle of %.3f ns with the loop closed, under the MASH's %.1f ns (ring at %.4g GHz, t = %.4g s)",
+               ($realtime - t_div_last) * 1e9, T_MASH * 1e9, freq / 1e9, $realtime);
+    end
+    t_div_last = (en === 1'b1) ? $realtime : 0.0;
     if (en === 1'b1 && hold !== 1'b1 && bias_ok) begin
       if (v < v_win_lo || v > v_win_hi) begin
         if (!outside) t_out = $realtime;
@@ -90,13 +98,17 @@ module varsyn_analog (
           t_out = $realtime;  // one report per T_WIN_MAX outside
         end
       end else outside = 0;
-      if (freq < F_OUT_LO || freq > F_OUT_HI) begin
-        range_errors = range_errors + 1;
-        if (range_errors <= 5)
-          $error("varsyn_analog: the ring at %.4g GHz with the loop closed, outside %.4g..%.4g GHz (t = %.4g s)",
-                 freq / 1e9, F_OUT_LO / 1e9, F_OUT_HI / 1e9, $realtime);
-      end
     end else outside = 0;
+  end
+
+  always @(posedge div2) begin
+    if (cnten === 1'b1 && t_div2_last > 0.0 && $realtime - t_div2_last < T_CNT) begin
+      range_errors = range_errors + 1;
+      if (range_errors <= 5)
+        $error("varsyn_analog: a DIV/2 period of %.3f ns, under the band counter's %.1f ns (ring at %.4g GHz, t = %.4g s)",
+               ($realtime - t_div2_last) * 1e9, T_CNT * 1e9, freq / 1e9, $realtime);
+    end
+    t_div2_last = $realtime;
   end
 
   // ---- the output clock, only on request ----

@@ -105,7 +105,7 @@ module varsyn_step;
         end
       end
       forever begin
-        $fwrite(fo, "v %.6e %.9f\n", $realtime, u.u_lf.vctrl_now());
+        $fwrite(fo, "v %.9e %.9f\n", $realtime, u.u_lf.vctrl_now());
         #(dt_sample);
       end
       begin
@@ -118,8 +118,8 @@ module varsyn_step;
     join
   end
 
-  always @(posedge ref_clk) $fwrite(fo, "r %.6e\n", $realtime);
-  always @(posedge u.div) $fwrite(fo, "d %.6e\n", $realtime);
-  always @(posedge u.div) $fwrite(fo, "n %.6e %0d\n", $realtime, u.u_div.n_k);
+  always @(posedge ref_clk) $fwrite(fo, "r %.9e\n", $realtime);
+  always @(posedge u.div) $fwrite(fo, "d %.9e\n", $realtime);
+  always @(posedge u.div) $fwrite(fo, "n %.9e %0d\n", $realtime, u.u_div.n_k);
 
 endmodule
