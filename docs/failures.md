@@ -290,3 +290,29 @@ the run that showed them.
   formed beside the carry chain and the carry only selects; the MASH's own bench passes unchanged
   (48 checks), and the same estimate leaves the 20-bit carry chain into that select as the worst DIVL path
   (slack +0.01 ns): tight, the flow's placement and derate decide it.
+
+## Model (model/*.sv, model/sim.py, tests/model/check_model.py)
+
+- **Step bench hung.** The step bench's start waited on an expression of `$isunknown` over the
+  preset words; Icarus never woke it, so REF never started and the pump's sink ran the loop open
+  (68 MB record before it was stopped; plan files). Fix: the words are set and the models' `loaded`
+  flags waited on in one initial block, with no wait on a system function.
+- **Power-on reset missed.** `rst_n` declared with the value 0 makes no edge, so the logic's
+  asynchronous resets never fired and the band search returned X after its first step (cold start,
+  plan files, channel 27 + 31/32). Fix: `rst_n` starts high and falls at 1 ps.
+- **Unknown band reported at t = 0.** The bias preset woke the ring before the band's port had
+  taken its value (zero-time ordering). Fix: the check waits 1 ps before it counts.
+- **Slow closed loop.** 100 µs of closed loop took 15 s of CPU: every evaluation of vctrl's closed
+  form converted seven packed words with `$bitstoreal` in automatic functions (15 µs a call in
+  Icarus 13). Fix: the segment is unpacked once when the filter publishes it and the exponentials
+  at the event are kept, so an evaluation takes two `$exp`; 20 µs of closed loop in 1.2 to 1.9 s
+  (machine shared), a cold start of 29 µs in 1.4 to 1.9 s (plan files).
+- **Step record rounded to 1 ps.** Times written with `%.6e` differ from the simulation's by up to
+  0.5 ps at 2 µs; the self-check's rebuild then differed by 0.87 ps in DIV and 0.029 mV in vctrl.
+  Fix: `%.9e` (1 fs); the rebuild agrees within 0.006 ps and 1 nV.
+- **Frequency-range assertion fired on every close at 1.75 GHz.** Checked as the output range with
+  5 % to spare, it counted six errors on channel 14.0 (plan files): at the close the offset sink
+  pulls the pump node down before the first comparison and the ring dipped to 1.653 GHz (5.5 %
+  low) for 30 ns, a transient of a working loop judged against a static coverage figure. Fix: the
+  assertion checks what the ring's frequency can break, the logic's clocks: the MASH's cycle of
+  5.5 ns with the loop closed and the band counter's DIV/2 period of 4 ns.

@@ -167,3 +167,90 @@ Clocks to time: REF 8 ns; DIV/2 4 ns (250 MHz, the ring far above a low channel)
 (MASH and lock counter) 5.5 ns ("Frequency plan"); the raw DIVL reaches 2 ns during the search and
 clocks only the run synchroniser, its delay flops, the gate flop, the word toggle's synchroniser
 and the DIVL word flops.
+
+## Model
+
+A real-number model of the analog blocks in SystemVerilog (`model/`, Icarus 13, `-g2012`), one
+module a block, each reading like its equations, wired with the logic into one simulation of the
+whole IP. Time is in seconds (`timescale 1s/1fs`). Nothing runs at the oscillator's rate: the
+filter is integrated exactly between pump events and the ring is a phase on which the divider
+fires, so a cold start of 30 µs takes about 1.5 to 2 s of one core (plan files, this machine).
+
+### Modules
+
+| module | block | equations and behaviour |
+|---|---|---|
+| `varsyn_model_pkg` | — | vctrl between two filter events in closed form, `p + q·τ + a2·e^(l2·τ) + a3·e^(l3·τ)`, published by the filter as one packed word; the params file reader |
+| `ptat_model` | `ptat` | `bias_ok` rises `t_bias` after `on`, falls with it |
+| `pfd_model` | `pfd` | REF rising → `up`, DIV rising → `dn`, both high for `t_rst` then both cleared; `en` low holds it reset, released by a REF falling edge with `en` high (the transistor PFD's enable flop); the equal edge delays of the two paths are left out |
+| `cp_model` | `cp` | `i = up·Iup − dn·Idn − Ioff` per code while `en` and bias, 0 otherwise (steered into the dummy); full currents inside `v_cp_lo..v_cp_hi`, falling linearly to zero 0.3 V past it (up source above, sinks below), taken at the pump node's voltage at each event |
+| `lf_model` | `lf` | R1 C1 ‖ C2 ‖ R3 C3 integrated exactly between changes of the pump current (modal form: one zero and two real poles); hold: every node to vdd/2 with τ = `r_hold`·(C1 + C2 + C3), the pump's current absorbed by the buffer |
+| `vco_model` | `vco` | `dφ/dt = f(band, vctrl)`, the vco table linear in vctrl between its points and clamped outside; between events the frequency is taken on the table segment at the event's vctrl (exact while vctrl stays on it) and φ integrated over vctrl's closed form; the time at which φ reaches the divider's goal is solved by Newton's method (to 10⁻⁵ cycle) and `hit` toggles then |
+| `divider_model` | `divider`, `div2` | cycle k from DIV edge k (phase Φk) counts N from P, E at that edge (E 00: 8 + P[2:0], 01: 16 + P[3:0], 11: 32 + P[4:0]); DIV rises `t_div` after the oscillator edge Φk and falls at Φk + `div_width`; DIVL is its complement; DIV/2 toggles on DIVL's rise while `cnten`, held at 0 while it is low |
+| `varsyn_analog` | `top/varsyn.sp` | the analog top with the SPICE top's ports in its order (`ref on en hold cnten b0..b4 c0..c3 p0..p4 e0 e1 divl div2 clkout vdd vddl vss`; `ref` is `ref_clk`, the supplies are `real`); the level shifters are left out; `clkout` toggles at the ring's rate only with the plusarg `+clkout` (observation), otherwise it stays low |
+| `varsyn_model` | the IP | `varsyn_ctrl` wired to `varsyn_analog`, REF, the register port; cold start and scripted writes and disturbances |
+| `varsyn_step` | the loop | `varsyn_analog` and `mash111` alone, closed at t = 0 from a given state (`run_step`) |
+
+### Assertions
+
+Each is counted, the first five of each kind reported, and the counts printed at the end of a run
+(`model_assertions ...`). Hard errors (they make `run_coldstart` not ok and `run_step` raise):
+- supply: vdd outside 3.135..3.465 V, vddl outside 1.14..1.26 V, vss not 0;
+- control window: with the loop closed (en high, hold low) vctrl outside `v_win_lo..v_win_hi` for
+  more than 2 µs without a break (the loop closed on a band that cannot hold the channel);
+- frequency range, as the logic's clocks see the ring ("Frequency plan"): with the loop closed a
+  divider cycle shorter than 5.5 ns (the MASH's timed cycle); while the band counter runs a DIV/2
+  period shorter than 4 ns (its timed clock);
+- divider count: a cycle's modulus outside 11..32, E = 10 or P/E unknown at DIV's edge; P or E
+  changed within the chain's sampling burst (1.6 periods before to 5.2 after DIV's edge);
+- band unknown while the ring runs.
+Counted only (they occur in acquisition and are judged by the run's figures): the pump node
+outside its compliance at a PFD edge; vctrl outside the vco table's span (the table is clamped).
+The loaders stop the run (`$fatal`) on a missing file, a missing required name, a band with fewer
+than five points or a missing pump code; `ptat_model`, `pfd_model`, `lf_model` and
+`divider_model` report parameters outside their plan (t_bias over 1 µs, t_rst outside 0..2 ns,
+hold slower than `t_hold`, div_width outside 4..10 periods).
+
+### Parameter files
+
+Plain text, one item a line, `#` starts a comment, SI units; paths from the plusargs `+params=`,
+`+vco=`, `+cp=`.
+- params: `name value`. Required: `f_ref vdd r1 c1 c2 r3 c3 t_rst v_cp_lo v_cp_hi v_win_lo
+  v_win_hi t_hold r_hold t_div t_bias`. Optional, with their defaults: `ioff_ratio` 0.2 (used
+  where the cp file gives a negative ioff), `vddl` 1.2, `div_width` 5.7 (oscillator periods).
+  `t_hold` is a bound: the model reports hold settling from a rail to 10 mV of vdd/2
+  (τ·ln(vdd/2 / 10 mV)) slower than it.
+- vco: `band vctrl_V f_Hz` rows, every band 0..31, five to 64 points a band in any order.
+- cp: `code icp_up_A icp_dn_A ioff_A` rows, codes 0..15.
+The plan's set (hand-written, not fitted) is in `tests/cases/model_plan/`: the filter of the
+loop budget, Icp = 50 + 5·code µA with Ioff = Icp/5, and a ring table (written by its generator
+there) spanning 1.30 to 5.10 GHz inside the control window with Kvco/f 14.5, 13.5 and 12.4 %/V at
+1.0, 1.65 and 2.3 V and bands evenly spaced by 3.9 % (the 4.6 % of the frequency plan is the span
+5.1/1.3 over 31 steps without a band's own 19 % span), adjacent bands overlapping by 80 %.
+
+### Runs (`model/sim.py`)
+
+- `run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60)` runs `varsyn_model`: rst_n
+  falls at 1 ps and is released at 20 ns, FREQ is written two REF periods later, the logic runs
+  the whole sequence, and the run stops 0.6 µs after `locked` first rises (or at max_us). Returns
+  `lock_us` (reset release to the first rise of `locked`; None if none), `band`, `code`,
+  `vctrl_final` (mean at the last 64 REF edges), `ok` (locked within max_us, no hard assertion,
+  vctrl_final inside the control window, `locked` still high), `log` (the event log: writes,
+  STATUS changes, lock), and `errors`, `status`, `assertions`. Optional `script=` (lines
+  `write T_us ADDR DATA` in hex and `kick T_us DV`, a step of all three filter nodes) and
+  `after_lock_us=` (negative: run to max_us) serve relock and word-change runs.
+- `run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_stop_s)` runs
+  `varsyn_step`: at t = 0 the bias is ready, en high, hold low and the PFD out of reset; vctrl0 on
+  C1, C2 and C3; REF rises first at t_ref0 = 2 ns (later if the first DIV edge would otherwise
+  come before t_div) and every 1/f_ref after; the first DIV edge at the PFD comes at
+  t_ref0 + t_off + phase0_s, t_off = (Ioff/Idn)(code)/f_ref from the cp file; the chain's first
+  cycle counts N_int, then the MASH's moduli on n_int + frac/2^20 (clocked by DIVL from its
+  reset state). Returns `t`, `vctrl` (every 0.5 ns), `ref_edges`, `div_edges` (rising edges at the
+  PFD), `moduli` (each cycle's count), `t_ref0`, `t_off`, `log`, `assertions`; times to 1 fs.
+Each compiles its image into the folder once (reused while newer than every source) and raises
+`ModelError` on a failed compile or run, a missing summary, or (run_step) a hard assertion.
+
+Self-check: `tests/model/check_model.py` rebuilds a 2 µs step run independently from its own
+edges (PFD pulses from the edges, the filter by a generic matrix exponential on a 10 ps grid, the
+phase by the trapezoid rule over the table) and runs a cold start with the logic; both with the
+plan's files.
