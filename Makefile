@@ -1,13 +1,13 @@
 # Varsyn: fractional-N clock synthesizer IP on IHP SG13G2.
 #   make        the main job: the whole transistor loop locking at typical on the default channel
 #               (27 + 31/32, 3.492 GHz), with its lock-transient plot
-#   make test   CI's check: the RTL tests, then `signoff run` on each configuration in signoff/
+#   make test   CI's check: the RTL tests and the model's self-check, then `signoff run` on each configuration in signoff/
 #   make vco    the oscillator bench at typical, with the tuning-curve plot
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := signoff/varsyn.toml signoff/review.toml
 
-.PHONY: all loop vco test rtl-test signoff-run plots clean
+.PHONY: all loop vco test rtl-test model-check signoff-run plots clean
 
 all: loop
 
@@ -22,10 +22,15 @@ vco:
 rtl-test:
 	sh tests/rtl/run_mash111.sh
 
+# The real-number model with the plan's files: a closed-loop step against its independent rebuild,
+# and a cold start with the logic (a few seconds of one core).
+model-check:
+	$(PYTHON) tests/model/check_model.py build/model_check
+
 # The configurations run one after the other, the specification's first (its loop bench holds
 # six ngspice runs of half an hour at once); each log is kept in build/ and printed whole, then
 # the pending list; the last lines are the verdicts.
-test: rtl-test
+test: rtl-test model-check
 	@mkdir -p build
 	@st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  signoff run -j 6 $$c > build/$$n.signoff.log 2>&1; r=$$?; [ "$$r" = 0 ] || st=$$r; \
