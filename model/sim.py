@@ -60,6 +60,7 @@ def _sources(top):
 
 
 def _compile(folder, top):
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     image = os.path.join(folder, top + ".vvp")
     srcs = _sources(top)
@@ -77,6 +78,7 @@ def _compile(folder, top):
 
 
 def _run(folder, image, args, name):
+    folder = os.path.abspath(folder)
     log = os.path.join(folder, name + ".out")
     r = subprocess.run(["vvp", "-n", image] + args, cwd=folder, capture_output=True, text=True)
     with open(log, "w") as f:
