@@ -18,7 +18,8 @@ run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_s
     n_int + frac/2^20, the first DIV edge phase0_s after t_off past the first REF edge. Returns
     dict(t, vctrl, ref_edges, div_edges) as numpy arrays (vctrl every 0.5 ns; the edges at the
     PFD), with `moduli` (the count of each divider cycle, from each DIV edge), `t_ref0`, `t_off`
-    and `log`.
+    and `log`. Optional: dt_sample (s), t_ref0_s (the first REF edge; default 2 ns, to match a
+    transistor run's reference phase).
 
 Each call compiles once into its folder (a compiled image already there and newer than every
 source is reused) and runs vvp there. A failed compile or run, a missing summary line or, in
@@ -146,13 +147,15 @@ def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, 
 
 
 def run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_stop_s,
-             dt_sample=0.5e-9):
+             dt_sample=0.5e-9, t_ref0_s=None):
     image = _compile(folder, "varsyn_step")
     rec = os.path.join(os.path.abspath(folder), "step.txt")
     args = _files(params, vco, cp) + [
         "+band=%d" % band, "+code=%d" % code, "+vctrl0=%.9g" % vctrl0, "+n_int=%d" % n_int,
         "+frac=%d" % frac, "+phase0=%.9g" % phase0_s, "+t_stop=%.9g" % t_stop_s,
         "+dt_sample=%.9g" % dt_sample, "+out=%s" % rec]
+    if t_ref0_s is not None:
+        args.append("+t_ref0=%.9g" % t_ref0_s)
     text, out = _run(folder, image, args, "step")
     m = re.search(r"^step_done errors=(\d+)", text, re.M)
     if not m:
