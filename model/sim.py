@@ -10,7 +10,9 @@ run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60)
     log, errors, status): lock_us from the reset's release to the first rise of `locked` (None if
     it never rose), vctrl_final the mean over the last 64 REF periods (the run stops 0.6 us after
     the lock), ok when the loop locked within max_us with no hard assertion error and vctrl inside
-    the control window.
+    the control window. Optional: script (register writes and kicks, see model/varsyn_model.sv),
+    after_lock_us (negative: run to max_us), trace (True: vctrl, band and the sequencer's state at
+    every REF edge into a file, returned as `trace`).
 
 run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_stop_s)
     The loop closed at t = 0 from a given state (model/varsyn_step.sv; no sequencer, only the
@@ -112,7 +114,8 @@ def _assertions(text):
     return {k: int(v) for k, v in (kv.split("=") for kv in m.group(1).split())}
 
 
-def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, after_lock_us=0.6):
+def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, after_lock_us=0.6,
+                  trace=False):
     image = _compile(folder, "varsyn_model")
     ev = os.path.join(os.path.abspath(folder), "coldstart_%d_%d.log" % (n_int, frac))
     args = _files(params, vco, cp) + ["+n_int=%d" % n_int, "+frac=%d" % frac,
@@ -120,6 +123,9 @@ def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, 
                                       "+log=%s" % ev]
     if script:
         args.append("+script=%s" % os.path.abspath(script))
+    tr = os.path.join(os.path.abspath(folder), "coldstart_%d_%d.trace" % (n_int, frac))
+    if trace:
+        args.append("+trace=%s" % tr)
     text, out = _run(folder, image, args, "coldstart_%d_%d" % (n_int, frac))
     m_lock = re.search(r"^lock_us=(\S+)", text, re.M)
     m_fin = re.search(r"^final t_us=(\S+) band=(\S+) code=(\S+) vctrl=(\S+) locked=(\S+) "
@@ -143,7 +149,7 @@ def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, 
           and p["v_win_lo"] <= vctrl <= p["v_win_hi"] and m_fin.group(5) == "1")
     return dict(lock_us=lock_us, band=num(m_fin.group(2)), code=num(m_fin.group(3)),
                 vctrl_final=vctrl, ok=bool(ok), log=ev, errors=errors, status=m_fin.group(6),
-                assertions=_assertions(text), out=out)
+                assertions=_assertions(text), out=out, trace=tr if trace else None)
 
 
 def run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_stop_s,

@@ -12,7 +12,8 @@
 //
 // Plusargs: +params= +vco= +cp= (the model's files), +n_int= +frac=, +max_us= (default 60),
 // +after_lock_us= (default 0.6: stop that long after the first lock; negative: run to max_us),
-// +script=, +log= (events, default varsyn_model.log).
+// +script=, +log= (events, default varsyn_model.log), +trace= (vctrl, band, sequencer state,
+// en, hold and locked at every REF edge).
 // Prints at the end, one line each:
 //   lock_us=T            from rst_n's release to the first rise of `locked` (-1: none)
 //   final t_us=.. band=.. code=.. vctrl=.. locked=.. status=0x..   vctrl: mean over the last 64
@@ -29,7 +30,7 @@ module varsyn_model;
 
   real    f_ref, max_us, after_lock_us, t_lock;
   int     n_int, frac;
-  string  log_path, script_path;
+  string  log_path, script_path, trace_path;
   integer flog;
 
   logic        ref_clk = 0;
@@ -75,11 +76,16 @@ module varsyn_model;
     $fwrite(flog, "write %.4f us addr 0x%0h data 0x%08h\n", $realtime * 1e6, a, d);
   endtask
 
-  // vctrl at REF edges, the last 64
-  real vr[0:63];
-  int  nvr;
+  // vctrl at REF edges, the last 64; with +trace=, every REF edge into that file
+  logic [31:0] status_seen = 32'hffffffff;  // STATUS as last read
+  real    vr[0:63];
+  int     nvr;
+  integer ftr;
   always @(posedge ref_clk) begin
     vr[nvr % 64] = u.u_lf.vctrl_now();
+    if (ftr != 0)
+      $fwrite(ftr, "%.6e %.5f %0d %0d %b %b %b\n", $realtime, vr[nvr % 64], band, status_seen[14:12],
+              en, hold, locked);
     nvr = nvr + 1;
   end
 
@@ -93,7 +99,6 @@ module varsyn_model;
   endfunction
 
   // ---- STATUS followed ----
-  logic [31:0] status_seen = 32'hffffffff;
   always @(posedge ref_clk)
     if (reg_addr == 4'h2 && !reg_we && reg_rdata !== status_seen) begin
       status_seen = reg_rdata;
@@ -113,6 +118,7 @@ module varsyn_model;
     u.report();
     $display("model_done errors=%0d", u.errors());
     $fclose(flog);
+    if (ftr != 0) $fclose(ftr);
     $finish;
   endtask
 
@@ -130,6 +136,11 @@ module varsyn_model;
     if (!$value$plusargs("log=%s", log_path)) log_path = "varsyn_model.log";
     flog = $fopen(log_path, "w");
     if (flog == 0) $fatal(1, "varsyn_model: can't write %s", log_path);
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      ftr = $fopen(trace_path, "w");
+      if (ftr == 0) $fatal(1, "varsyn_model: can't write %s", trace_path);
+      $fwrite(ftr, "# t_s vctrl_V band state en hold locked (at each REF rising edge)\n");
+    end
     fork
       begin
         #(1e-12) rst_n = 0;
