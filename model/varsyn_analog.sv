@@ -10,6 +10,8 @@
 //
 // Assertions of the whole (each counted; the first five reported):
 //   supply          vdd within 3.3 V +- 5 %, vddl within 1.2 V +- 5 %, vss at 0;
+//   hold and en     never high together (the pump would drive a held filter; the model gives
+//                   the pump's current to the hold buffer);
 //   control window  with the loop closed (en high, hold low), vctrl outside v_win_lo..v_win_hi
 //                   for longer than T_WIN_MAX without a break;
 //   frequency range the ring as the logic's clocks see it ("Frequency plan"): with the loop
@@ -60,7 +62,7 @@ module varsyn_analog (
   // ---- assertions of the whole ----
   real v_win_lo, v_win_hi, t_out, t_div_last, t_div2_last;
   bit  loaded, outside;
-  int  supply_errors, window_errors, range_errors;
+  int  supply_errors, window_errors, range_errors, mode_errors;
 
   initial begin
     v_win_lo = param("v_win_lo", 0.0, 1);
@@ -74,6 +76,16 @@ module varsyn_analog (
       if (supply_errors <= 5)
         $error("varsyn_analog: supplies vdd %.3f V, vddl %.3f V, vss %.3f V outside 3.3/1.2 V +- 5 %%",
                vdd, vddl, vss);
+    end
+
+  always @(en, hold)
+    if (en === 1'b1 && hold === 1'b1) begin
+      #(1e-12);  // a picosecond's grace: both may change on one edge
+      if (en === 1'b1 && hold === 1'b1) begin
+        mode_errors = mode_errors + 1;
+        if (mode_errors <= 5)
+          $error("varsyn_analog: en and hold high together (t = %.4g s)", $realtime);
+      end
     end
 
   always @(posedge div) begin
@@ -123,13 +135,13 @@ module varsyn_analog (
 
   // what the model found wrong, in one line; the count of the hard errors
   function automatic int errors();
-    return supply_errors + window_errors + range_errors + u_div.count_errors + u_div.window_errors
-         + u_vco.band_errors;
+    return supply_errors + mode_errors + window_errors + range_errors + u_div.count_errors
+         + u_div.window_errors + u_vco.band_errors;
   endfunction
 
   task automatic report();
-    $display("model_assertions supply=%0d window=%0d range=%0d count=%0d pe_window=%0d band=%0d table=%0d compliance=%0d",
-             supply_errors, window_errors, range_errors, u_div.count_errors, u_div.window_errors,
+    $display("model_assertions supply=%0d hold_en=%0d window=%0d range=%0d count=%0d pe_window=%0d band=%0d table=%0d compliance=%0d",
+             supply_errors, mode_errors, window_errors, range_errors, u_div.count_errors, u_div.window_errors,
              u_vco.band_errors, u_vco.table_errors, u_cp.compliance_errors);
   endtask
 

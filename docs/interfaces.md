@@ -196,6 +196,7 @@ fires, so a cold start of 30 µs takes about 1.5 to 2 s of one core (plan files,
 Each is counted, the first five of each kind reported, and the counts printed at the end of a run
 (`model_assertions ...`). Hard errors (they make `run_coldstart` not ok and `run_step` raise):
 - supply: vdd outside 3.135..3.465 V, vddl outside 1.14..1.26 V, vss not 0;
+- hold and en high together (the loop closed into a held filter);
 - control window: with the loop closed (en high, hold low) vctrl outside `v_win_lo..v_win_hi` for
   more than 2 µs without a break (the loop closed on a band that cannot hold the channel);
 - frequency range, as the logic's clocks see the ring ("Frequency plan"): with the loop closed a
