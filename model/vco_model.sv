@@ -40,6 +40,7 @@ module vco_model (
   logic [4:0] b;
   bit  run;
   int  gen, hg;                  // a pending hit carries the plan's number; later plans void it
+  real goal_done;                // the goal last hit: it is not hit twice
   bit  forcing;                  // preset: the next hit is at t_force, whatever the phase
   real t_force;
   int  table_errors, band_errors;
@@ -79,7 +80,7 @@ module vco_model (
       if (vt[k * NMAX] < v_lo) v_lo = vt[k * NMAX];
       if (vt[k * NMAX + nv[k] - 1] > v_hi) v_hi = vt[k * NMAX + nv[k] - 1];
     end
-    t_a = 0.0; phi = 0.0; run = 0; b = 5'd0;
+    t_a = 0.0; phi = 0.0; run = 0; b = 5'd0; goal_done = -1.0;
     loaded = 1;
   end
 
@@ -186,8 +187,8 @@ module vco_model (
     gen = gen + 1;
     if (forcing) begin
       hg <= #(t_force - $realtime) gen;
-    end else if (run && f_a > 0.0) begin
-      if (goal <= phi) hg <= #0 gen;
+    end else if (run && f_a > 0.0 && goal != goal_done) begin
+      if (goal <= phi) hg <= #0 gen;  // a goal already passed: its edge now
       else begin
         t = t_a + (goal - phi) / f_a;
         for (int it = 0; it < 40; it++) begin
@@ -232,6 +233,7 @@ module vco_model (
     if (hg == gen) begin
       advance();
       phi = goal;       // the edge: the phase is the goal (absorbs the femtosecond rounding)
+      goal_done = goal;
       forcing = 0;
       linearise();
       hit = ~hit;

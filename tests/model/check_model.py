@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Self-check of Varsyn's real-number model with the plan's files (tests/cases/model_plan/).
 
+0. Blocks alone (tests/model/tb_blocks.sv): each model against its equations (bias delay, PFD
+   widths and enable, pump currents and compliance, the filter's charge and hold, the ring's
+   phase at a fixed and a ramped vctrl, every modulus 11..32, DIV's width, div2, the count
+   assertions).
 1. Step run (model/sim.py run_step): channel 27 + 31/32 (3.496 GHz), band 8, code 6, the loop
    closed 50 mV below its lock voltage with 1 ns of phase error, 2 us. The model's run is
    rebuilt independently here from its own REF and DIV edges: the PFD's pulses from the edges,
@@ -18,6 +22,8 @@ Run: python3 tests/model/check_model.py [FOLDER]   (default build/model_check); 
 `failures = N` and exits non-zero on a failure.
 """
 import os
+import re
+import subprocess
 import sys
 import time
 
@@ -137,6 +143,29 @@ def main():
     failures = []
     p, vco_rows, cp_rows = load_tables()
 
+    # ---- 0. blocks alone ----
+    bf = os.path.abspath(os.path.join(folder, "blocks"))
+    os.makedirs(bf, exist_ok=True)
+    srcs = [os.path.join(ROOT, "model", f) for f in sim.ANALOG]
+    cmd = ["iverilog", "-g2012", "-Wall", "-s", "tb_blocks", "-o", os.path.join(bf, "tb_blocks.vvp")]
+    cmd += srcs + [os.path.join(ROOT, "tests", "model", "tb_blocks.sv")]
+    c = subprocess.run(cmd, cwd=bf, capture_output=True, text=True)
+    if c.returncode != 0:
+        print(c.stdout + c.stderr)
+        failures.append("blocks: the bench did not compile")
+    else:
+        c = subprocess.run(["vvp", "-n", "tb_blocks.vvp"] + sim._files(PARAMS, VCO, CP), cwd=bf,
+                           capture_output=True, text=True)
+        open(os.path.join(bf, "tb_blocks.log"), "w").write(c.stdout + c.stderr)
+        m = re.search(r"^failures = (\d+)", c.stdout, re.M)
+        for line in c.stdout.splitlines():
+            if line.startswith("FAIL"):
+                print("blocks: " + line)
+        print("blocks_failures = %s" % (m.group(1) if m else "none printed"))
+        if c.returncode != 0 or not m or int(m.group(1)) != 0:
+            failures.append("blocks: %s (see %s)" % (m.group(1) + " failed" if m else "no result",
+                                                     os.path.join(bf, "tb_blocks.log")))
+
     # ---- 1. step run and its independent rebuild ----
     t0 = time.time()
     r = sim.run_step(os.path.join(folder, "step"), PARAMS, VCO, CP, BAND, CODE, V_LOCK - 0.05,
@@ -162,7 +191,7 @@ def main():
     drift = abs(vr[32:].mean() - vr[:32].mean())
     print("step_spacing_outside = %d" % bad)
     print("step_vctrl_drift_mv = %.4f" % (drift * 1e3))
-    print("step_cpu_s = %.2f" % (time.time() - t0))
+    print("step_wall_s = %.2f" % (time.time() - t0))
     if bad or drift > 2e-3:
         failures.append("step: not locked over the last 64 REF periods (%d spacings outside, "
                         "drift %.3f mV)" % (bad, drift * 1e3))

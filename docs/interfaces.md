@@ -185,7 +185,7 @@ fires, so a cold start of 30 µs takes about 1.5 to 2 s of one core (plan files,
 | `pfd_model` | `pfd` | REF rising → `up`, DIV rising → `dn`, both high for `t_rst` then both cleared; `en` low holds it reset, released by a REF falling edge with `en` high (the transistor PFD's enable flop); the equal edge delays of the two paths are left out |
 | `cp_model` | `cp` | `i = up·Iup − dn·Idn − Ioff` per code while `en` and bias, 0 otherwise (steered into the dummy); full currents inside `v_cp_lo..v_cp_hi`, falling linearly to zero 0.3 V past it (up source above, sinks below), taken at the pump node's voltage at each event |
 | `lf_model` | `lf` | R1 C1 ‖ C2 ‖ R3 C3 integrated exactly between changes of the pump current (modal form: one zero and two real poles); hold: every node to vdd/2 with τ = `r_hold`·(C1 + C2 + C3), the pump's current absorbed by the buffer |
-| `vco_model` | `vco` | `dφ/dt = f(band, vctrl)`, the vco table linear in vctrl between its points and clamped outside; between events the frequency is taken on the table segment at the event's vctrl (exact while vctrl stays on it) and φ integrated over vctrl's closed form; the time at which φ reaches the divider's goal is solved by Newton's method (to 10⁻⁵ cycle) and `hit` toggles then |
+| `vco_model` | `vco` | `dφ/dt = f(band, vctrl)`, the vco table linear in vctrl between its points and clamped outside; between events the frequency is taken on the table segment at the event's vctrl (exact while vctrl stays on it) and φ integrated over vctrl's closed form; the time at which φ reaches the divider's goal is solved by Newton's method (to 10⁻⁵ cycle) and `hit` toggles then; a goal is hit once |
 | `divider_model` | `divider`, `div2` | cycle k from DIV edge k (phase Φk) counts N from P, E at that edge (E 00: 8 + P[2:0], 01: 16 + P[3:0], 11: 32 + P[4:0]); DIV rises `t_div` after the oscillator edge Φk and falls at Φk + `div_width`; DIVL is its complement; DIV/2 toggles on DIVL's rise while `cnten`, held at 0 while it is low |
 | `varsyn_analog` | `top/varsyn.sp` | the analog top with the SPICE top's ports in its order (`ref on en hold cnten b0..b4 c0..c3 p0..p4 e0 e1 divl div2 clkout vdd vddl vss`; `ref` is `ref_clk`, the supplies are `real`); the level shifters are left out; `clkout` toggles at the ring's rate only with the plusarg `+clkout` (observation), otherwise it stays low |
 | `varsyn_model` | the IP | `varsyn_ctrl` wired to `varsyn_analog`, REF, the register port; cold start and scripted writes and disturbances |
@@ -251,7 +251,8 @@ there) spanning 1.30 to 5.10 GHz inside the control window with Kvco/f 14.5, 13.
 Each compiles its image into the folder once (reused while newer than every source) and raises
 `ModelError` on a failed compile or run, a missing summary, or (run_step) a hard assertion.
 
-Self-check: `tests/model/check_model.py` rebuilds a 2 µs step run independently from its own
-edges (PFD pulses from the edges, the filter by a generic matrix exponential on a 10 ps grid, the
-phase by the trapezoid rule over the table) and runs a cold start with the logic; both with the
-plan's files.
+Self-check (`make model-check`, part of `make test`): `tests/model/check_model.py` runs each
+block alone against its equations (`tests/model/tb_blocks.sv`), rebuilds a 2 µs step run
+independently from its own edges (PFD pulses from the edges, the filter by a generic matrix
+exponential on a 10 ps grid, the phase by the trapezoid rule over the table; agreement within
+10 µV and 0.1 ps required) and runs a cold start with the logic; all with the plan's files.
