@@ -48,7 +48,7 @@ module vco_model (
   initial begin : load
     integer fd, n, bb, i, j;
     string line;
-    real v, f, tv, tf;
+    real v, f;
     for (int k = 0; k < 32; k++) nv[k] = 0;
     fd = $fopen(plus_path("vco"), "r");
     if (fd == 0) $fatal(1, "vco_model: can't open the vco file %s", plus_path("vco"));
@@ -181,7 +181,6 @@ module vco_model (
   endtask
 
   // when does phi reach goal? (Newton; 1e-5 cycles is 3 fs at 3.5 GHz)
-
   task plan();
     real t, e, fd;
     gen = gen + 1;

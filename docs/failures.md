@@ -316,3 +316,8 @@ the run that showed them.
   low) for 30 ns, a transient of a working loop judged against a static coverage figure. Fix: the
   assertion checks what the ring's frequency can break, the logic's clocks: the MASH's cycle of
   5.5 ns with the loop closed and the band counter's DIV/2 period of 4 ns.
+- **A goal hit twice.** The ring treated a goal at or behind its phase as passed and fired at once,
+  so after a hit any later event (a new vctrl segment) fired the same goal again while the divider
+  had not moved it (block bench: the table's clamp counted twice at one instant). In the loop the
+  divider always moves its goal on, so no run was affected. Fix: the goal last hit is kept and is
+  never hit again.
