@@ -17,10 +17,9 @@ simulation stops advancing (a model that loops at one instant) is stopped after 
 wall time, a guard and not a limit of the run: its cases count as missed and are listed; the main
 suite is left to the bench's own time limit, and fails the bench.
 Each case prints `case NAME: ok` or `case NAME: MISS (reasons)`. Figures: failures (the cases
-missed, each listed by name; a suite that does not run to its end fails the bench),
-unknown_outputs (the reset test's and the bench's), model_range_transients (the ring's excursions
-outside the output range while the loop acquires: the model's assertion, printed, not a row), then
-cpu_minutes and minutes. Fixed inputs, no randomness: the runs repeat exactly.
+missed, each listed by name; a suite that does not run to its end fails the bench; an assertion of
+the model during a case is a miss of that case, except where the case itself drives the ring off
+its channel), unknown_outputs (the reset test's and the bench's), then cpu_minutes and minutes. Fixed inputs, no randomness: the runs repeat exactly.
 """
 import glob
 import os
@@ -107,7 +106,7 @@ def main():
     scale_vco.scale(vco, fast, 1.5)
     suites = [("main", vco), ("timeout", vco), ("miss_high", slow), ("miss_low", fast)]
 
-    failures, missed, ranges, cases = 0, [], 0, 0
+    failures, missed, cases = 0, [], 0
     for suite, table in suites:
         log = os.path.join(out, "logic_%s.log" % suite)
         print("--- suite %s (log %s)" % (suite, log))
@@ -136,7 +135,6 @@ def main():
         cases += c
         failures += n
         unknown += figure(text, "unknown_outputs", log)
-        ranges += figure(text, "model_range_transients", log)
         missed += re.findall(r"^case (\S+): MISS", text, re.M)
         if len(re.findall(r"^case (\S+): MISS", text, re.M)) != n:
             raise BenchError("suite %s: failures = %d but %d cases listed as missed"
@@ -145,7 +143,6 @@ def main():
     print("cases run: %d; missed: %s" % (cases, ", ".join(missed) if missed else "none"))
     emit("failures", failures, "%d")
     emit("unknown_outputs", unknown, "%d")
-    emit("model_range_transients", ranges, "%d")
     spice.cost()
 
 

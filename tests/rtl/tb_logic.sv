@@ -76,9 +76,6 @@ module tb_logic;
   function automatic int model_errors();
     model_errors = 0;
   endfunction
-  function automatic int model_range();
-    model_range = 0;
-  endfunction
   task automatic model_report();
   endtask
 `endif
@@ -558,7 +555,6 @@ module tb_logic;
     end
     model_report();
     $display("cases = %0d", n_cases);
-    $display("model_range_transients = %0d", model_range());
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

@@ -33,15 +33,11 @@
   task automatic set_channel(input real n);
   endtask
 
-  // the model's assertions that bear on the logic: divider count and P/E window, the control
-  // window with the loop closed, supplies, bands. The ring's excursions outside the output range
-  // while the loop acquires (range_errors) are the loop's transient, counted apart.
+  // the model's assertions: divider count and P/E window, the control window with the loop
+  // closed, en and hold together, supplies, bands, and the logic's clocks (the MASH's cycle with
+  // the loop closed, DIV/2 while the band counter runs)
   function automatic int model_errors();
-    model_errors = ana.errors() - ana.range_errors;
-  endfunction
-
-  function automatic int model_range();
-    model_range = ana.range_errors;
+    model_errors = ana.errors();
   endfunction
 
   task automatic model_report();
