@@ -34,7 +34,6 @@
 //   n_int, frac       the channel (quasi-static: the register block refuses writes while busy)
 //   reach_k           reach limit in 1/128 of the channel
 //   band              the band to the ring: the trial while searching, then the result
-//   busy              high from start to done
 //   done              pulse: the result is in `band` and the flags below
 //   fail              the nearest band can't reach the channel (held until the next start)
 //   miss_high         with fail: the channel is above the fastest band
@@ -54,7 +53,6 @@ module band_search (
     input  logic [19:0] frac,
     input  logic [3:0]  reach_k,
     output logic [4:0]  band,
-    output logic        busy,
     output logic        done,
     output logic        fail,
     output logic        miss_high,
@@ -112,7 +110,6 @@ module band_search (
   logic [4:0]         b_last;    // band of the previous count
   logic [11:0]        c_last;    // count of the previous count
   logic signed [31:0] d_fin;     // D of the chosen band
-  logic [4:0]         res;       // the bits decided so far
   logic               nearer;    // |D| of this count <= |D| of the previous one
 
   // D = 4096 N_int (C - 256) - frac, signed
@@ -158,10 +155,8 @@ module band_search (
       d_fin     <= '0;
       lhs_q     <= '0;
       rhs_q     <= '0;
-      res       <= '0;
       nearer    <= 1'b0;
       band      <= 5'd16;
-      busy      <= 1'b0;
       done      <= 1'b0;
       fail      <= 1'b0;
       miss_high <= 1'b0;
@@ -171,15 +166,12 @@ module band_search (
       done <= 1'b0;
       if (abort) begin
         state <= S_IDLE;
-        busy  <= 1'b0;
       end else begin
         case (state)
           S_IDLE: if (start) begin
-            res       <= '0;
             step      <= '0;
             band      <= 5'd16;           // first trial: bit 4
             timer     <= 10'(SETTLE - 1);
-            busy      <= 1'b1;
             fail      <= 1'b0;
             miss_high <= 1'b0;
             miss_low  <= 1'b0;
@@ -216,14 +208,12 @@ module band_search (
           S_STEP: begin
             if (step < 3'd4) begin
               // a binary step: decide bit 4-step, try the next lower bit
-              res    <= res_next;
               band   <= res_next | (bit_i >> 1);
               step   <= step + 1'b1;
               timer  <= 10'(SETTLE - 1);
               state  <= S_SETTLE;
             end else if (step == 3'd4) begin
               // fifth step decided: count the neighbour across the target, if there is one
-              res    <= res_next;
               d_last <= d_q;
               b_last <= band;
               c_last <= c_q;
@@ -263,7 +253,6 @@ module band_search (
               miss_high <= d_fin[31];
               miss_low  <= ~d_fin[31];
             end
-            busy  <= 1'b0;
             done  <= 1'b1;
             state <= S_IDLE;
           end

@@ -58,7 +58,7 @@ module varsyn_ctrl (
   logic [31:0] cpt_wdata, cpt_rdata;
   logic        calibrating;
   logic [2:0]  state;
-  logic        s_fail, s_high, s_low, s_busy, s_done;
+  logic        s_fail, s_high, s_low, s_done;
   logic [11:0] s_count;
   logic        lk_locked, lk_lost, lk_tout, lk_start, lk_active;
   logic        run_ref, word_load, search_start, search_abort, code_load;
@@ -88,7 +88,7 @@ module varsyn_ctrl (
       .clk(ref_clk), .rst_n(rst_ref_n), .div2(div2), .div2_rst_n(rst_div2_n),
       .start(search_start), .abort(search_abort),
       .n_int(n_int), .frac(frac), .reach_k(reach_k),
-      .band(band), .busy(s_busy), .done(s_done), .fail(s_fail),
+      .band(band), .done(s_done), .fail(s_fail),
       .miss_high(s_high), .miss_low(s_low), .count(s_count));
 
   cp_table u_cpt (
