@@ -1,0 +1,23 @@
+# Attempts: the logic bench around the model
+
+Row: `varsyn:spec:logic_bench` (failures of the logic's self-checking bench, at most 0). Bench:
+`logic` (signoff/varsyn.toml, command, no corners): the RTL around the real-number model with the
+plan's parameter files. Each attempt names its run.
+
+1. The logic with the model helper's branch merged (branch h5a at 177cddb, model at 8b811cd).
+   `VARSYN_JOBS=1 signoff sim signoff/varsyn.toml logic`, 2026-12-20 14:32 UTC: failures = 1,
+   unknown_outputs = 0; 21 of 22 cases met with no assertion of the model; missed:
+   `lock_timeout` (suite `timeout`), "the simulation stopped advancing: killed after 120 s".
+   Cause, in the model: with the loop closed on a ring six bands too fast, the filter drives the
+   pump node below the pump's compliance (1.0 V) into its roll-off, where `cp_model`'s current
+   depends on `v_out`; `cp_model` (`always @(... v_out ...)`) and `lf_model`
+   (`always @(i_in ...)`, which republishes `v_in`) then wake each other at one instant without
+   end: more than 1000 evaluations of the pump's current at t = 28.375 us with the pump node at
+   0.927 V (a monitor on `u_cp.i_out` in a scratch copy, same run). The logic's side of the case
+   (time-out flagged, a new search, lock on the right band) passes around the ideal stand-in
+   (`sh tests/rtl/run_logic_unit.sh`, suite `timeout`). The fix belongs to the model: no re-entry of
+   the pump and the filter at one instant (take the compliance factors at the PFD's and the
+   filter's own events only, or wake the filter only on a change of the pump's current).
+
+Best figure: failures = 1 (attempt 1). The row stays pending until the model's pump and filter
+settle at one instant; no change to the logic or the case is made for it.
