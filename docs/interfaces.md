@@ -63,3 +63,196 @@ edge k+1, and its count is what `P` and `E` commanded when it started):
   GHz), at least 8.2 periods after any cycle of 12 or more, and at least 16 periods before a 5-cell
   cycle (4.6 ns at 3.5 GHz). The MASH's new `P` and `E` arrive within 2 ns of its clock.
 - `E` steps 00↔01 or 01↔11 from one cycle to the next, never 00↔11 (the MASH's step is at most 7).
+
+## Logic
+
+The logic (`rtl/`, SystemVerilog, 1.2 V, one module a file) runs the start-up, the band search,
+the pump table, lock detection and the MASH. Its top is `varsyn_ctrl`; the analog top
+(`top/varsyn.sp`) takes its outputs through level shifters, and gives it DIVL and DIV/2.
+
+### Ports of `varsyn_ctrl`
+
+| port | dir | width | clock | meaning |
+|---|---|---|---|---|
+| `ref_clk` | in | 1 | — | REF, 125 MHz |
+| `rst_n` | in | 1 | async | reset, active low; asserted asynchronously, released through two flops in each clock domain |
+| `divl` | in | 1 | — | DIVL from the divider: the MASH's clock (through a clock gate) |
+| `div2` | in | 1 | — | DIV/2 from `div2`: the band counter's clock (runs only while `cnten` is high) |
+| `reg_addr` | in | 4 | REF | register address |
+| `reg_wdata` | in | 32 | REF | write data |
+| `reg_we` | in | 1 | REF | write enable, one REF period a write |
+| `reg_rdata` | out | 32 | REF | read data, combinational from `reg_addr` |
+| `on` | out | 1 | REF | bias enable |
+| `en` | out | 1 | REF | PFD and pump enable (loop closed) |
+| `hold` | out | 1 | REF | filter held at VDD/2 |
+| `cnten` | out | 1 | REF | `div2` runs (its `rstb`) |
+| `band` | out | 5 | REF | ring band b4..b0, 0 fastest, 31 slowest |
+| `code` | out | 4 | REF | pump code c3..c0, Icp = 50 + 5·code µA |
+| `p`, `e` | out | 5, 2 | DIVL | divider program and chain length, from `mash111` |
+| `locked` | out | 1 | REF | lock indication (STATUS bit 0) |
+
+Every output to the analog top is a flip-flop output (no decode glitches); `p` and `e` are the
+MASH's flip-flops or, while it is stopped, the decode of N_int held in DIVL flops.
+
+### Modules
+
+| module | clock | does |
+|---|---|---|
+| `regs` | REF | register port and map, word check (refusal), sticky status |
+| `sequencer` | REF | IDLE, BIAS, HOLD, SEARCH, LOAD, CLOSE, LOCKED, FAIL; drives `on`, `en`, `hold`, `cnten`, the MASH's run |
+| `band_search` | REF; counter on DIV/2 | five binary steps and the neighbour count; reach check; which end was missed |
+| `cp_table` | REF | 32 × 4-bit pump codes, reset from `rtl/cp_table_reset.svh` |
+| `lock_detect` | REF; counter on the gated DIVL | cycle-phase lock qualification, loss of lock, time-out |
+| `mash111` | gated DIVL | the MASH 1-1-1 and the P/E decode ("Divider program") |
+| `sync2` | any | two-flop synchroniser (levels and Gray counts only) |
+
+### Registers
+
+| addr | name | access | fields |
+|---|---|---|---|
+| 0x0 | FREQ | rw | [24:20] N_int, [19:0] frac; f_out = (N_int + frac/2^20) × 125 MHz. Reset 16.0 (nothing runs until a word is written). A write is accepted or refused whole: refused if N_int < 14, N_int > 28, or 28 with frac ≠ 0 (STATUS.word_refused), or during a calibration (STATUS.write_busy). An accepted word runs the whole sequence. Reads the active word. |
+| 0x1 | CTRL | rw | [3:0] reach_k (reset 8): the chosen band must reach the channel within reach_k/128 from VDD/2 (8: 6.25 %); [8] recal (write 1: run the sequence again on the active word; reads 0). Refused whole during a calibration. |
+| 0x2 | STATUS | r, w1c | [0] locked; [1] calibrating (BIAS to LOAD); [2] cal_fail (no band reaches the channel; the loop stays open with VCTRL held); [3] miss_high (channel above the fastest band); [4] miss_low (below the slowest band); [5] word_valid (a word accepted since reset); sticky, write 1 to clear: [8] word_refused, [9] write_busy, [10] lock_lost, [11] lock_timeout; [14:12] sequencer state (0 IDLE, 1 BIAS, 2 HOLD, 3 SEARCH, 4 LOAD, 5 CLOSE, 6 LOCKED, 7 FAIL); [20:16] band; [27:24] pump code |
+| 0x3 | COUNT | r | [11:0] the chosen band's window count (DIV/2 cycles in 512 REF periods; the target is 256 (N_int + frac/2^20)/N_int) |
+| 0x8–0xB | CPT0–CPT3 | rw | pump-code table: band 8w + j in bits 4j+3..4j of word w. Reset: code 6 in every band (the plan's nominal; the table fitted at typical is not generated yet). Refused during a calibration; a new table applies at the next calibration. |
+| others | — | r | 0 |
+
+Writes during a calibration (BIAS, HOLD, SEARCH, LOAD) are refused whole and set write_busy, so a
+calibration always runs on one word, one reach limit and one table. STATUS is writable at any time.
+
+### Sequence (REF periods of 8 ns)
+
+| state | `on` `hold` `en` `cnten` MASH | time | ends |
+|---|---|---|---|
+| IDLE | 0 0 0 0 stopped | — | accepted word or recal |
+| BIAS | 1 0 0 0 stopped | 128 (1.02 µs) | → HOLD |
+| HOLD | 1 1 0 1 stopped, modulus N_int | 128 (1.02 µs) | → SEARCH; 32 periods in, the new word is copied to the MASH |
+| SEARCH | 1 1 0 1 stopped | 6 × (13 + 512 + 2) + 3 (25.3 µs) | → LOAD, or FAIL when no band reaches |
+| LOAD | 1 1 0 0 stopped | 1 | the band's code loaded on the edge that enters LOAD → CLOSE |
+| CLOSE | 1 0 1 0 running | ≥ 16 + 128 (1.15 µs) | locked → LOCKED; 2048 periods (16.4 µs) without lock → HOLD (lock_timeout) |
+| LOCKED | 1 0 1 0 running | — | loss of lock → HOLD (lock_lost); accepted word or recal → HOLD |
+| FAIL | 1 1 0 0 stopped | — | accepted word or recal → HOLD |
+
+Cold start from the word's write to the loop closing: 1.02 + 1.02 + 25.3 = 27.3 µs, then the
+loop's acquisition and at least 1.15 µs of qualification (the plan's budget: 32.7 µs).
+
+Band search: with the MASH stopped the ring is counted through DIV/2 over 512 REF periods, C =
+256 f/(N_int f_ref); the target is C_t = 256 (N_int + frac/2^20)/N_int (DR20). The comparison is
+made without a division, D = 4096 N_int (C − 256) − frac = 4096 N_int (C − C_t): D ≥ 0 means the
+ring is fast. Five binary steps from band 16 keep a bit when the trial is fast; the sixth count is
+on the band across the target (the next slower when the last trial was fast, else the next
+faster), and the nearer of the two by |D| is kept (DR4). Each count waits 13 REF periods (0.1 µs)
+after its band change; each result takes two REF periods (D, then the step), the sixth three (the
+nearer of the two is registered first). Reach, over two more: 128 |D| ≤ reach_k (2^20 N_int + frac),
+else cal_fail with miss_high
+(D < 0) or miss_low (D > 0), and the loop is not closed.
+
+Lock: p = (REF edges − DIVL edges) mod 64, counted in REF from a Gray count of the gated DIVL.
+Locked when p stays within ±1 of a reference p0 for 128 consecutive REF periods (p0 retaken at any
+miss); lost when |p − p0| ≥ 2 (a whole cycle slipped), which runs a new search.
+
+### Clock crossings
+
+| from → to | signal | scheme |
+|---|---|---|
+| `rst_n` → REF, DIVL, DIV/2 | reset | asynchronous assertion; release through two flops of each clock (`sync2`) |
+| REF → DIVL | MASH run | two flops on DIVL, then a DIVL flop (`run_d1`) that is the MASH's run |
+| REF → DIVL | MASH clock gate | a DIVL flop (`gate_p`) taken by a falling-edge flop and ANDed with DIVL (no latch, whole pulses only); it passes the edges from the first after the MASH's run rises to the second after it falls, so the MASH stops with its `act` cleared |
+| REF → DIVL | MASH word (N_int, frac) | quasi-static data with a toggle handshake: the REF copy changes only in HOLD while the MASH is stopped and then stays for ≥ 1 µs; its toggle crosses through two DIVL flops and loads the word into DIVL flops on DIVL's rising edge (P/E change only in the chain's update window) |
+| DIVL → REF | lock detector count | 6-bit Gray count on the gated DIVL, two flops on REF |
+| DIV/2 → REF | band counter | 12-bit Gray count on DIV/2, two flops on REF; a window is the difference of two samples 512 REF periods apart |
+| REF → analog | `on`, `en`, `hold`, `cnten`, `band`, `code` | REF flip-flops, level-shifted in the analog top; `band` and `code` never change while `en` is high |
+
+Clocks to time: REF 8 ns; DIV/2 4 ns (250 MHz, the ring far above a low channel); the gated DIVL
+(MASH and lock counter) 5.5 ns ("Frequency plan"); the raw DIVL reaches 2 ns during the search and
+clocks only the run synchroniser, its delay flops, the gate flop, the word toggle's synchroniser
+and the DIVL word flops.
+
+## Model
+
+A real-number model of the analog blocks in SystemVerilog (`model/`, Icarus 13, `-g2012`), one
+module a block, each reading like its equations, wired with the logic into one simulation of the
+whole IP. Time is in seconds (`timescale 1s/1fs`). Nothing runs at the oscillator's rate: the
+filter is integrated exactly between pump events and the ring is a phase on which the divider
+fires, so a cold start of 30 µs takes about 1.5 to 2 s of one core (plan files, this machine).
+
+### Modules
+
+| module | block | equations and behaviour |
+|---|---|---|
+| `varsyn_model_pkg` | — | vctrl between two filter events in closed form, `p + q·τ + a2·e^(l2·τ) + a3·e^(l3·τ)`, published by the filter as one packed word; the params file reader |
+| `ptat_model` | `ptat` | `bias_ok` rises `t_bias` after `on`, falls with it |
+| `pfd_model` | `pfd` | REF rising → `up`, DIV rising → `dn`, both high for `t_rst` then both cleared; `en` low holds it reset, released by a REF falling edge with `en` high (the transistor PFD's enable flop); the equal edge delays of the two paths are left out |
+| `cp_model` | `cp` | `i = up·Iup − dn·Idn − Ioff` per code while `en` and bias, 0 otherwise (steered into the dummy); full currents inside `v_cp_lo..v_cp_hi`, falling linearly to zero 0.3 V past it (up source above, sinks below), taken at the pump node's voltage at each event |
+| `lf_model` | `lf` | R1 C1 ‖ C2 ‖ R3 C3 integrated exactly between changes of the pump current (modal form: one zero and two real poles); hold: every node to vdd/2 with τ = `r_hold`·(C1 + C2 + C3), the pump's current absorbed by the buffer |
+| `vco_model` | `vco` | `dφ/dt = f(band, vctrl)`, the vco table linear in vctrl between its points and clamped outside; between events the frequency is taken on the table segment at the event's vctrl (exact while vctrl stays on it) and φ integrated over vctrl's closed form; the time at which φ reaches the divider's goal is solved by Newton's method (to 10⁻⁵ cycle) and `hit` toggles then; a goal is hit once |
+| `divider_model` | `divider`, `div2` | cycle k from DIV edge k (phase Φk) counts N from P, E at that edge (E 00: 8 + P[2:0], 01: 16 + P[3:0], 11: 32 + P[4:0]); DIV rises `t_div` after the oscillator edge Φk and falls at Φk + `div_width`; DIVL is its complement; DIV/2 toggles on DIVL's rise while `cnten`, held at 0 while it is low |
+| `varsyn_analog` | `top/varsyn.sp` | the analog top with the SPICE top's ports in its order (`ref on en hold cnten b0..b4 c0..c3 p0..p4 e0 e1 divl div2 clkout vdd vddl vss`; `ref` is `ref_clk`, the supplies are `real`); the level shifters are left out; `clkout` toggles at the ring's rate only with the plusarg `+clkout` (observation), otherwise it stays low |
+| `varsyn_model` | the IP | `varsyn_ctrl` wired to `varsyn_analog`, REF, the register port; cold start and scripted writes and disturbances |
+| `varsyn_step` | the loop | `varsyn_analog` and `mash111` alone, closed at t = 0 from a given state (`run_step`) |
+
+### Assertions
+
+Each is counted, the first five of each kind reported, and the counts printed at the end of a run
+(`model_assertions ...`). Hard errors (they make `run_coldstart` not ok and `run_step` raise):
+- supply: vdd outside 3.135..3.465 V, vddl outside 1.14..1.26 V, vss not 0;
+- hold and en high together (the loop closed into a held filter);
+- control window: with the loop closed (en high, hold low) vctrl outside `v_win_lo..v_win_hi` for
+  more than 2 µs without a break (the loop closed on a band that cannot hold the channel);
+- frequency range, as the logic's clocks see the ring ("Frequency plan"): with the loop closed a
+  divider cycle shorter than 5.5 ns (the MASH's timed cycle); while the band counter runs a DIV/2
+  period shorter than 4 ns (its timed clock);
+- divider count: a cycle's modulus outside 11..32, E = 10 or P/E unknown at DIV's edge; P or E
+  changed within the chain's sampling burst (1.6 periods before to 5.2 after DIV's edge);
+- band unknown while the ring runs.
+Counted only (they occur in acquisition and are judged by the run's figures): the pump node
+outside its compliance at a PFD edge; vctrl outside the vco table's span (the table is clamped).
+The loaders stop the run (`$fatal`) on a missing file, a missing required name, a band with fewer
+than five points or a missing pump code; `ptat_model`, `pfd_model`, `lf_model` and
+`divider_model` report parameters outside their plan (t_bias over 1 µs, t_rst outside 0..2 ns,
+hold slower than `t_hold`, div_width outside 4..10 periods).
+
+### Parameter files
+
+Plain text, one item a line, `#` starts a comment, SI units; paths from the plusargs `+params=`,
+`+vco=`, `+cp=`.
+- params: `name value`. Required: `f_ref vdd r1 c1 c2 r3 c3 t_rst v_cp_lo v_cp_hi v_win_lo
+  v_win_hi t_hold r_hold t_div t_bias`. Optional, with their defaults: `ioff_ratio` 0.2 (used
+  where the cp file gives a negative ioff), `vddl` 1.2, `div_width` 5.7 (oscillator periods).
+  `t_hold` is a bound: the model reports hold settling from a rail to 10 mV of vdd/2
+  (τ·ln(vdd/2 / 10 mV)) slower than it.
+- vco: `band vctrl_V f_Hz` rows, every band 0..31, five to 64 points a band in any order.
+- cp: `code icp_up_A icp_dn_A ioff_A` rows, codes 0..15.
+The plan's set (hand-written, not fitted) is in `tests/cases/model_plan/`: the filter of the
+loop budget, Icp = 50 + 5·code µA with Ioff = Icp/5, and a ring table (written by its generator
+there) spanning 1.30 to 5.10 GHz inside the control window with Kvco/f 14.5, 13.5 and 12.4 %/V at
+1.0, 1.65 and 2.3 V and bands evenly spaced by 3.9 % (the 4.6 % of the frequency plan is the span
+5.1/1.3 over 31 steps without a band's own 19 % span), adjacent bands overlapping by 80 %.
+
+### Runs (`model/sim.py`)
+
+- `run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60)` runs `varsyn_model`: rst_n
+  falls at 1 ps and is released at 20 ns, FREQ is written two REF periods later, the logic runs
+  the whole sequence, and the run stops 0.6 µs after `locked` first rises (or at max_us). Returns
+  `lock_us` (reset release to the first rise of `locked`; None if none), `band`, `code`,
+  `vctrl_final` (mean at the last 64 REF edges), `ok` (locked within max_us, no hard assertion,
+  vctrl_final inside the control window, `locked` still high), `log` (the event log: writes,
+  STATUS changes, lock), and `errors`, `status`, `assertions`. Optional `script=` (lines
+  `write T_us ADDR DATA` in hex and `kick T_us DV`, a step of all three filter nodes) and
+  `after_lock_us=` (negative: run to max_us) serve relock and word-change runs.
+- `run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_stop_s)` runs
+  `varsyn_step`: at t = 0 the bias is ready, en high, hold low and the PFD out of reset; vctrl0 on
+  C1, C2 and C3; REF rises first at t_ref0 = 2 ns (later if the first DIV edge would otherwise
+  come before t_div) and every 1/f_ref after; the first DIV edge at the PFD comes at
+  t_ref0 + t_off + phase0_s, t_off = (Ioff/Idn)(code)/f_ref from the cp file; the chain's first
+  cycle counts N_int, then the MASH's moduli on n_int + frac/2^20 (clocked by DIVL from its
+  reset state). Returns `t`, `vctrl` (every 0.5 ns), `ref_edges`, `div_edges` (rising edges at the
+  PFD), `moduli` (each cycle's count), `t_ref0`, `t_off`, `log`, `assertions`; times to 1 fs.
+Each compiles its image into the folder once (reused while newer than every source) and raises
+`ModelError` on a failed compile or run, a missing summary, or (run_step) a hard assertion.
+
+Self-check (`make model-check`, part of `make test`): `tests/model/check_model.py` runs each
+block alone against its equations (`tests/model/tb_blocks.sv`), rebuilds a 2 µs step run
+independently from its own edges (PFD pulses from the edges, the filter by a generic matrix
+exponential on a 10 ps grid, the phase by the trapezoid rule over the table; agreement within
+10 µV and 0.1 ps required) and runs a cold start with the logic; all with the plan's files.
