@@ -21,6 +21,7 @@ vco:
 
 rtl-test:
 	sh tests/rtl/run_mash111.sh
+	sh tests/rtl/run_logic_unit.sh
 
 # The real-number model with the plan's files: a closed-loop step against its independent rebuild,
 # and a cold start with the logic (a few seconds of one core).

@@ -122,9 +122,14 @@ module lf_model (
   endfunction
 
   // bring the state to now under what held since ts, then take the new current and mode
+  // (At the instant of the last event the state is x itself: recomputing it from the closed form
+  // would move v_in by rounding, wake the pump's roll-off, which feeds back here at the same
+  // instant, and never settle.)
   task event_now();
-    state_at($realtime - ts);
-    x1 = y1; x2 = y2; x3 = y3;
+    if ($realtime != ts) begin
+      state_at($realtime - ts);
+      x1 = y1; x2 = y2; x3 = y3;
+    end
     ts = $realtime;
     cur = i_in;
     held = (hold === 1'b1);

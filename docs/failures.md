@@ -321,3 +321,9 @@ the run that showed them.
   had not moved it (block bench: the table's clamp counted twice at one instant). In the loop the
   divider always moves its goal on, so no run was affected. Fix: the goal last hit is kept and is
   never hit again.
+- **The pump and the filter woke each other at one instant.** With the loop closed on a ring six
+  bands too fast, the pump node fell below the pump's compliance into its roll-off, where the
+  pump's current depends on the node's voltage; the filter model recomputed its state from the
+  closed form at zero elapsed time, which moved the node by rounding, and the two models woke each
+  other without end at t = 28.375 us (logic bench, case `lock_timeout`, killed by its guard).
+  Fix: at the instant of its last event the filter keeps its state as it is (lf_model).

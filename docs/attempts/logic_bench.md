@@ -19,5 +19,9 @@ plan's parameter files. Each attempt names its run.
    the pump and the filter at one instant (take the compliance factors at the PFD's and the
    filter's own events only, or wake the filter only on a change of the pump's current).
 
-Best figure: failures = 1 (attempt 1). The row stays pending until the model's pump and filter
-settle at one instant; no change to the logic or the case is made for it.
+
+2. The filter model no longer recomputes its state at the instant of its last event (the closed
+   form at zero elapsed time moved the pump node by rounding and woke the pump's roll-off, which
+   fed back at the same instant). `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml logic`,
+   2026-12-20 15:07 UTC: failures = 0, unknown_outputs = 0, all 22 cases met (`lock_timeout`
+   included), cpu_minutes = 0.574. Row met.
