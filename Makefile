@@ -28,14 +28,18 @@ rtl-test:
 model-check:
 	$(PYTHON) tests/model/check_model.py build/model_check
 
-# The configurations run one after the other, the specification's first (its loop bench holds
-# six ngspice runs of half an hour at once); each log is kept in build/ and printed whole, then
-# the pending list; the last lines are the verdicts.
+# Both configurations run at once, each with half of the machine's cores as its bench slots (the
+# benches start one ngspice per core they are given; VARSYN_JOBS); each log is kept in build/ and
+# printed whole, then the pending list, the verdicts, and last the core-minute sum (CI's cost as
+# the plan counts it).
+NCPU := $(shell nproc)
+SLOTS := $(shell n=$$(( $(NCPU) / 4 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 test: rtl-test model-check
 	@mkdir -p build
-	@st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  signoff run -j 6 $$c > build/$$n.signoff.log 2>&1; r=$$?; [ "$$r" = 0 ] || st=$$r; \
-	  cat build/$$n.signoff.log; echo; done; \
+	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  VARSYN_JOBS=2 signoff run -j $(SLOTS) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	  st=0; for p in $$pids; do wait $$p || st=1; done; \
+	  for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/$$n.signoff.log; echo; done; \
 	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); tail -n 1 build/$$n.signoff.log; done; \
 	  echo; echo "== CI's cost (every bench's cpu_minutes, over benches, corners and faults) =="; \
