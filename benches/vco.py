@@ -11,29 +11,35 @@ Deck (one circuit):
   kick           a 1 V, 20 ps step through 2 fF into ckp at 10 ps starts the ring from its balanced
                  operating point (no .ic: a held collector stopped Newton at ff)
 
-A sweep holds vctrl and steps the band in one transient (trap): the operating point at the first
-band settles the bias exactly (the replica and tail settle in about 1 ns, too slow to step vctrl
-inside a transient), and a band changes nothing in the bias, so each later band needs only the
-level shifter's delay and 1.5 periods before its periods are counted.  Time step: the group's
-shortest period / 50.  Frequencies from the rising zero crossings of ckp - ckn.
+Power-up run first (ramp_run): every supply and the bias enable rise from 0 V in 1 ns, the ring
+in band 0 (every bank plate off) at 1.65 V, 64 ns; its frequency over the last 8 periods against
+the same band and vctrl started from the operating point gives ramp_vs_op_pct (a plate that kept
+the ramp's charge would move it, DR14).  Its node voltages, averaged over the last periods, guide
+Newton to the corner's one operating point (band 0, 1.65 V), whose node voltages are in turn the
+.nodeset of every sweep's operating point.
 
-Sweeps: vctrl 1.0, 1.65 and 2.3 V over the 32 bands (in four groups of eight, each its own
-transient and time step, 2 periods counted a band); the local slope at 7 points across the window
-(centred steps of +-25 mV, one-sided at the ends) in bands 0, 15 and 31, each point a one-band
-transient with 4 periods counted (both points of a slope from the same kind of run: the grid's
-8-band sweeps differ from it by about 5e-4 in frequency); the top band at vctrl = vdd (the
-ring's absolute maximum).  Two decks, one ngspice process each (VARSYN_JOBS), balanced by time
-steps.  A band's bits change shortly before the previous band's window ends (the level shifter
-has not switched yet); periods after an early change are dropped (0.4 % test).
+A sweep holds vctrl and steps the band in one transient (trap): the operating point at the first
+band settles the bias exactly, and a band changes nothing in the bias, so each later band needs
+only the level shifter's delay and 2 periods before its periods are counted; b3 and b4 stay fixed
+inside a sweep (their wide switches see the level shifter late).  Time step: the sweep's shortest
+period / 50.  Frequencies from the rising zero crossings of ckp - ckn.
+
+Sweeps (the plan's): the 32 bands at vctrl 1.0 and 2.3 V (four sweeps of up to 8 bands each, 2
+periods counted a band); bands 0, 15 and 31 at six control voltages 1.0 to 2.3 V, one band a
+transient (3 periods counted), whose secants give five local slopes of ln f a band; band 0 at
+vctrl = vdd (the ring's absolute maximum).  Decks run in parallel (VARSYN_JOBS), balanced by time
+steps.
 
 Prints fmin_ghz, fmax_ghz (inside the window), overlap_pct (least overlap of adjacent bands in %
-of the narrower span), band_step_max_pct (largest step between adjacent band centres, vctrl =
-1.65 V, in % of the lower), kvco_min_pct_v / kvco_max_pct_v (local Kvco/f), power_mw (the vco
-block's supply at the point nearest 3.5 GHz), fabsmax_ghz.  Writes $SIGNOFF_DIR/tuning.csv.
-Exits non-zero if a simulation fails or a band does not oscillate.
+of the narrower span), band_step_max_pct (largest step between adjacent band centres, the
+geometric mean of the two ends, in % of the lower), kvco_min_pct_v / kvco_max_pct_v (local
+Kvco/f), power_mw (the vco block's supply at the point nearest 3.5 GHz), fabsmax_ghz,
+swing_min_v (least single-ended swing at ckp/ckn inside the window), ramp_vs_op_pct, and
+cpu_minutes.  Writes $SIGNOFF_DIR/tuning.csv and local.csv.  Exits non-zero if a simulation
+fails or a band does not oscillate.
 
 benches/loop.py uses deck() with per-point transients (band, vctrl, step, stop, start),
-write_nodeset(), measure() and period_ns().
+first_op(), measure() and period_ns().
 """
 import os
 import re
@@ -47,10 +53,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib
 import spice  # noqa: E402
 
 VWIN = (1.0, 2.3)
-VMAIN = (1.0, 1.65, 2.3)
+VMAIN = VWIN          # the grid: every band at both ends of the control window
 SLOPE_BANDS = (0, 15, 31)
-SLOPE_V = tuple(np.linspace(1.0, 2.3, 7))
-DV = 0.025
+SLOPE_V = tuple(np.linspace(1.0, 2.3, 6))   # five secant slopes of ln f, 0.26 V each
+RAMP_BAND = 0         # the power-up check: band 0 has every bank plate off
+RAMP_V = 1.65
 STEPS_PER_PERIOD = 50
 SETTLE_NS = 0.3       # after the kick: the ring settles within a period (vbt is driven by a follower)
 SETTLE_PERIODS = 1.5
@@ -73,18 +80,24 @@ LS_DELAY_NS = {"tt": 0.6, "ss": 0.95, "ff": 0.45, "cold_low": 0.85}  # ls into t
 LS_MIN_NS = {"tt": 0.15, "ss": 0.22, "ff": 0.1, "cold_low": 0.2}      # ls: half its faster edge (at 0.3 ns tt, band 5's bits reached the bank inside band 4's window)
 START_NS = 0.3        # the first band of a sweep: before the kick's growth (6 periods, sweep_plan)
 COUNTED_SWEEP = 2     # periods counted a band on the 32 x 3 grid (period-to-period scatter 4e-4, tt)
-COUNTED_LOCAL = 4     # periods counted where local slopes are taken (a 50 mV step moves f by 0.7 %)
+COUNTED_LOCAL = 3     # periods counted where local slopes are taken (a 0.26 V step moves f by 3.5 %)
+COUNTED_RAMP = 8      # periods counted in the power-up run and its op-started twin
+RAMP_T_NS = 64.0      # the power-up run's end: bias started (27 ns at the slowest corner), plates settled
 SETTLE_SWEEP = 2.0    # periods after the level shifter's delay: one settled a one-bit step to 2e-4 (tt); a three-bit step (band 3 to 4) needed two
 EDGE = 50e-12         # band bits' edges
 
 
-def bench_lines(c, vc, bits, options="", kick=True):
-    """The bench circuit with vctrl = vc; `bits[b]` is a DC level or a PWL string for bit b."""
+def bench_lines(c, vc, bits, options="", kick=True, ramp=None):
+    """The bench circuit with vctrl = vc; `bits[b]` is a DC level or a PWL string for bit b.
+    With `ramp` (s), every supply and the bias enable rise from 0 V in that time (power-up)."""
     vdd, vddl = c.vdd, c.vddl
+
+    def sup(v):
+        return "PWL(0 0 %g %g)" % (ramp, v) if ramp else "%g" % v
     lines = ["* vco bench, corner %s" % c.name, c.includes().rstrip(),
-             "VDD vdd 0 %g" % vdd, "VDDV vddv 0 %g     ; the ring's own supply: its power alone" % vdd,
-             "VDDL vddl 0 %g" % vddl,
-             "VEN en0 0 %g" % vdd, "REN en0 en 1k",
+             "VDD vdd 0 %s" % sup(vdd), "VDDV vddv 0 %s     ; the ring's own supply: its power alone" % sup(vdd),
+             "VDDL vddl 0 %s" % sup(vddl),
+             "VEN en0 0 %s" % sup(vdd), "REN en0 en 1k",
              "XBIAS en ib_vco ib_cp ib_div ib_buf vdd 0 ptat",
              "XQCP ib_cp ib_cp qcpe 0 npn13G2 Nx=1    ; the pump's bias input stand-in (diode)",
              "XRCP qcpe 0 0 rppd w=1u l=7.5u",
@@ -103,7 +116,8 @@ def bench_lines(c, vc, bits, options="", kick=True):
               "XBUF ckp ckn ib_buf out vdd vddl 0 obuf",
               "COUT out 0 100f"]
     if kick:
-        lines += ["VK kk 0 PWL(0 0 10p 0 30p 1)  ; the kick: 2 fC into ckp",
+        tk = 10e-12 if kick is True else kick
+        lines += ["VK kk 0 PWL(0 0 %.4g 0 %.4g 1)  ; the kick: 2 fC into ckp" % (tk, tk + 20e-12),
                   "CKK kk ckp 2f"]
     lines += [".options method=trap %s" % options]
     return lines
@@ -228,24 +242,77 @@ def supply_sweep(c, opdir, vc=1.65):
     return ns
 
 
-def first_op(c, opdir, vc=1.65):
+def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name="ramp"):
+    """Power-up: every supply and the bias enable rise from 0 V in 1 ns (all nodes at 0 V, uic),
+    the ring in `band` at vctrl = vc, run to t_end.  Returns (nodeset, f): the node voltages
+    averaged over the last periods as .nodeset lines (a guide for Newton: the bias is running,
+    the ring near its balanced point), and the frequency over the last `counted` periods (None
+    if counted is 0).  The bias starts in 18 to 27 ns (ptat bench) and the off bank plates settle
+    in 7.4 ns (their slowest pull-down), so t_end defaults to 40 ns for a guide and 64 ns when
+    counting."""
+    tp = period_ns(band, c.name, vc) * 1e-9
+    if step is None:
+        step = sweep_plan(c, vc, [band], max(counted, 1))[1]
+    if t_end is None:
+        t_end = RAMP_T_NS * 1e-9 if counted else 40e-9
+    tstart = t_end - (max(counted, 2) + 3) * tp / 0.9
+    bits = ["%g" % (c.vddl if (band >> b) & 1 else 0.0) for b in range(5)]
+    lines = bench_lines(c, vc, bits, kick=5e-9, ramp=1e-9)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              "tran %.4g %.4g %.4g %.4g uic" % (step, t_end, tstart, step),
+              "wrdata %s_all.txt all" % name, ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", name, folder, timeout_s=1800)
+    path = os.path.join(folder, name + "_all.txt")
+    names = open(path).readline().split()
+    a = np.loadtxt(path, skiprows=1, ndmin=2)
+    col = {n: k for k, n in enumerate(names)}
+    x = a[:, col["ckp"]] - a[:, col["ckn"]]
+    t = a[:, 0]
+    tc = spice.crossings(t, x, 0.0, rising=True)
+    if len(tc) < 3:
+        raise spice.SimError("%s: the ring does not oscillate %.0f ns after the ramp" % (name, t_end * 1e9))
+    m = (t >= tc[0]) & (t <= tc[-1])
+    f = None
+    if counted:
+        f, _ = freq_window(t, x, tstart, t_end, counted)
+        if f is None:
+            raise spice.SimError("%s: fewer than %d steady periods before %.0f ns" % (name, counted, t_end * 1e9))
+    # every node, the devices' inner and thermal nodes too (left at 0 V, a thermal node sent the
+    # HBT's temperature limiter NaN and Newton failed)
+    vals = [(n, float(np.trapezoid(a[m, k], t[m]) / (t[m][-1] - t[m][0]))) for n, k in col.items()
+            if k and n != "time" and "#" not in n and not n.startswith("@") and "(" not in n]
+    ns = os.path.join(folder, name + "_nodeset.inc")
+    with open(ns, "w") as fh:
+        for k in range(0, len(vals), 8):
+            fh.write(".nodeset " + " ".join("v(%s)=%.6g" % nv for nv in vals[k:k + 8]) + "\n")
+    return ns, f
+
+
+def first_op(c, opdir, vc=1.65, guide=None):
     """The corner's operating point (band 0, vctrl = vc); its node voltages become the .nodeset
-    of every sweep's operating point.  Newton is fragile here: ptat's start-up device stops it at
-    ss unless stage 1 is held apart (.ic), and the held stage stops it at ff; a failing attempt
-    runs minutes, so each is cut at 90 s (a good one takes under 30 s).  Returns the nodeset's
-    path and whether the hold (.ic) was needed, which the sweeps then use as well.  Tried in
-    turn: plain, held, and guided by a supply sweep's end (supply_sweep)."""
+    of every sweep's operating point.  Newton alone is fragile here: from nothing, ptat's
+    start-up kick (three gain stages) flips during gmin stepping and the op fails after minutes at
+    ss and ff.  So Newton starts from a running circuit: the node voltages of a power-up
+    transient (ramp_run; `guide` if the caller has one) as .nodeset.  Fallbacks, each cut at 90 s:
+    plain, stage 1 held apart (.ic), a supply sweep's end.  Returns the nodeset's path and whether
+    the hold (.ic) was needed, which the sweeps then use as well."""
     err = None
-    for ic, guide in ((False, False), (True, False), (False, True)):
+    for how in ("ramp", "plain", "held", "supply"):
         try:
-            ns = supply_sweep(c, opdir, vc) if guide else None
-            spice.run(deck(c, [], "op", vc=vc, ic=ic, nodeset=ns), "vco_op", opdir, timeout_s=90)
+            ns = None
+            if how == "ramp":
+                ns = guide or ramp_run(c, opdir, 0, vc, step=period_ns(0, c.name, vc) * 1e-9 / 15,
+                                       name="guide")[0]
+            elif how == "supply":
+                ns = supply_sweep(c, opdir, vc)
+            spice.run(deck(c, [], "op", vc=vc, ic=(how == "held"), nodeset=ns), "vco_op", opdir,
+                      timeout_s=90)
         except (spice.SimError, subprocess.TimeoutExpired) as e:
             err = e
             continue
         out = os.path.join(opdir, "nodeset.inc")
         write_nodeset(os.path.join(opdir, "op_all.txt"), out)
-        return out, ic
+        return out, how == "held"
     raise spice.SimError("no operating point at %s: %s" % (c.name, err))
 
 
@@ -310,34 +377,41 @@ def measure_sweep(path, vdd, bands, wins, counted):
 
 
 def slope_pairs():
-    """(centre, low, high) vctrl of each local slope."""
-    out = []
-    for v in SLOPE_V:
-        lo, hi = max(VWIN[0], v - DV), min(VWIN[1], v + DV)
-        if hi - lo < DV * 1.5:
-            lo, hi = (VWIN[0], VWIN[0] + 2 * DV) if v < 1.65 else (VWIN[1] - 2 * DV, VWIN[1])
-        out.append((v, round(lo, 4), round(hi, 4)))
-    return out
+    """(centre, low, high) vctrl of each local slope: the secants between adjacent points of
+    SLOPE_V, centred between them."""
+    return [(round(0.5 * (lo + hi), 4), round(lo, 4), round(hi, 4)) for lo, hi in zip(SLOPE_V[:-1], SLOPE_V[1:])]
+
+
+def plan(c):
+    """The corner's sweeps, (vctrl, bands, counted): the grid's bands at both ends of the window
+    in groups of about seven (bands 0, 15 and 31 come from the slope runs, which include both
+    ends), one-band runs at six control voltages in bands 0, 15 and 31, the top band at vctrl =
+    vdd, and the op-started twin of the power-up run (band 0, 1.65 V)."""
+    # a group shares b3 and b4: inside a sweep only the small bits switch (a b3 or b4 change
+    # reaches its wide switches through the level shifter late and disturbed a whole window)
+    groups = [[b for b in range(g, g + 8) if b not in SLOPE_BANDS] for g in range(0, 32, 8)]
+    grid = [(v, g, COUNTED_SWEEP) for v in VWIN for g in groups]
+    slopes = [(round(v, 4), [b], COUNTED_LOCAL) for v in SLOPE_V for b in SLOPE_BANDS]
+    return grid + slopes + [(c.vdd, [0], COUNTED_LOCAL), (RAMP_V, [RAMP_BAND], COUNTED_RAMP)]
 
 
 def main():
     c = spice.Corner()
     t0 = time.time()
-    groups = [list(range(g, g + 8)) for g in range(0, 32, 8)]
-    main_sweeps = [(v, g, COUNTED_SWEEP) for v in VMAIN for g in groups]
-    # both points of a local slope come from the same kind of run (one band, its own time step):
-    # the grid's 8-band sweeps differ from it by about 5e-4 in frequency (time step)
-    svals = sorted({x for _, lo, hi in slope_pairs() for x in (lo, hi)})
-    slope_sweeps = [(v, [b], COUNTED_LOCAL) for v in svals for b in SLOPE_BANDS]   # one band each: its own time step
-    abs_sweep = [(c.vdd, [0], COUNTED_LOCAL)]
-    sweeps = main_sweeps + slope_sweeps + abs_sweep
-    # one operating point of this corner (band 0, vctrl 1.65 V): its node voltages guide every
-    # sweep's operating point (.nodeset)
-    opdir = os.path.join(c.dir, "vco_op")
-    ns, ic = first_op(c, opdir)
     jobs = max(1, int(os.environ.get("VARSYN_JOBS", "2")))
-    # balance the decks by simulated periods (about the time steps)
-    cost = [sweep_plan(c, v, bands, n)[2] / sweep_plan(c, v, bands, n)[1] for v, bands, n in sweeps]
+    sweeps = plan(c)
+    # the power-up run first: its frequency is half of ramp_vs_op, its node voltages guide the
+    # corner's one Newton operating point (band 0, 1.65 V), whose node voltages in turn are the
+    # .nodeset of every sweep's operating point
+    rampdir = os.path.join(c.dir, "vco_ramp")
+    ns_ramp, f_ramp = ramp_run(c, rampdir, RAMP_BAND, RAMP_V, counted=COUNTED_RAMP)
+    opdir = os.path.join(c.dir, "vco_op")
+    ns, ic = first_op(c, opdir, guide=ns_ramp)
+    # balance the decks by time steps
+    cost = []
+    for v, bands, n in sweeps:
+        _, step, tstop, _ = sweep_plan(c, v, bands, n)
+        cost.append(tstop / step + 60)   # 60: an operating point costs about as much as 60 steps
     decks = [[] for _ in range(jobs)]
     load = [0.0] * jobs
     for k in sorted(range(len(sweeps)), key=lambda k: -cost[k]):
@@ -355,6 +429,7 @@ def main():
     spice.run_many(work, workers=jobs)
 
     res, loc, bad, swings = {}, {}, [], []
+    f_op = None
     for j, ks in enumerate(decks):
         folder = os.path.join(c.dir, "vco_%d" % j)
         for i, k in enumerate(ks):
@@ -364,12 +439,17 @@ def main():
                                                           c.vdd, bands, wins, n)):
                 if f is None:
                     bad.append((b, vc, sw))
-                elif n == COUNTED_LOCAL and vc <= VWIN[1] + 1e-9:
+                    continue
+                if n == COUNTED_RAMP:
+                    f_op = f
+                    continue
+                if n == COUNTED_LOCAL and vc <= VWIN[1] + 1e-9:
                     loc[(b, round(vc, 4))] = f
-                else:
-                    res[(b, round(vc, 4))] = (f, p)
-                    if vc <= VWIN[1] + 1e-9:
-                        swings.append((sw, b, vc))
+                if vc <= VWIN[1] + 1e-9 and round(vc, 4) not in VWIN and n == COUNTED_LOCAL:
+                    continue
+                res[(b, round(vc, 4))] = (f, p)
+                if vc <= VWIN[1] + 1e-9:
+                    swings.append((sw, b, vc))
     with open(os.path.join(c.dir, "tuning.csv"), "w") as fh:
         fh.write("band,vctrl_v,f_ghz,power_mw\n")
         for (band, v), (f, p) in sorted(res.items()):
@@ -383,9 +463,8 @@ def main():
             print("no oscillation: band %d vctrl %.3f (single-ended swing %.3f V)" % (band, v, sw))
         sys.exit(1)
 
-    lo = {b: res[(b, 1.0)][0] for b in range(32)}
-    hi = {b: res[(b, 2.3)][0] for b in range(32)}
-    mid = {b: res[(b, 1.65)][0] for b in range(32)}
+    lo = {b: res[(b, VWIN[0])][0] for b in range(32)}
+    hi = {b: res[(b, VWIN[1])][0] for b in range(32)}
     fmin = min(min(lo[b], hi[b]) for b in range(32))
     fmax = max(max(lo[b], hi[b]) for b in range(32))
     ov = []
@@ -394,14 +473,17 @@ def main():
         b0, b1 = sorted((lo[b + 1], hi[b + 1]))
         span = min(a1 - a0, b1 - b0)
         ov.append(100.0 * (min(a1, b1) - max(a0, b0)) / span)
+    # band step between adjacent bands' centres (geometric mean of the two ends), in % of the lower
+    mid = {b: (lo[b] * hi[b]) ** 0.5 for b in range(32)}
     steps = [100.0 * abs(mid[b] - mid[b + 1]) / min(mid[b], mid[b + 1]) for b in range(31)]
     kv = []
     for band in SLOPE_BANDS:
         for v, lo_v, hi_v in slope_pairs():
             f0, f1 = loc[(band, lo_v)], loc[(band, hi_v)]
-            kv.append(100.0 * (f1 - f0) / (hi_v - lo_v) / (0.5 * (f0 + f1)))
-    near = min(((b, v) for b in range(32) for v in VMAIN), key=lambda k: abs(res[(k[0], k[1])][0] - 3.5e9))
+            kv.append(100.0 * np.log(f1 / f0) / (hi_v - lo_v))
+    near = min(res, key=lambda k: abs(res[k][0] - 3.5e9) if k[1] <= VWIN[1] + 1e-9 else 1e30)
     fabs = res[(0, round(c.vdd, 4))][0]
+    ramp_pct = 100.0 * (f_ramp / f_op - 1.0)
 
     spice.emit("fmin_ghz", fmin / 1e9, "%.4f")
     spice.emit("fmax_ghz", fmax / 1e9, "%.4f")
@@ -411,17 +493,21 @@ def main():
     spice.emit("kvco_max_pct_v", max(kv), "%.3f")
     spice.emit("power_mw", res[near][1] * 1e3, "%.3f")
     spice.emit("fabsmax_ghz", fabs / 1e9, "%.4f")
-    print("# operating points %s" % ("with stage 1 held apart (.ic)" if ic else "without a hold"))
+    spice.emit("swing_min_v", min(swings)[0], "%.3f")
+    spice.emit("ramp_vs_op_pct", abs(ramp_pct), "%.4f")
+    print("# operating point %s" % ("with stage 1 held apart (.ic)" if ic else "guided by the power-up run"))
     print("# corner %s: %d points, worst overlap pair %d/%d, largest step %d/%d, power at band %d "
           "vctrl %.2f (%.3f GHz), %.0f s" % (c.name, len(res), int(np.argmin(ov)), int(np.argmin(ov)) + 1,
                                              int(np.argmax(steps)), int(np.argmax(steps)) + 1, near[0],
                                              near[1], res[near][0] / 1e9, time.time() - t0))
-    sw = min(swings)
-    print("# least single-ended swing at ckp/ckn (window): %.3f V (band %d, vctrl %.3f)" % sw)
+    print("# least single-ended swing at ckp/ckn (window): %.3f V (band %d, vctrl %.3f)" % min(swings))
+    print("# band %d at %.2f V: %.5f GHz %.0f ns after a 1 ns supply ramp, %.5f GHz from the operating "
+          "point (%+.4f %%)" % (RAMP_BAND, RAMP_V, f_ramp / 1e9, RAMP_T_NS, f_op / 1e9, ramp_pct))
     print("# local Kvco/f (%%/V) in bands %s at %s V: %s" % (
-        SLOPE_BANDS, " ".join("%.3f" % v for v in SLOPE_V), " ".join("%.2f" % k for k in kv)))
-    print("# period estimate / measured at vctrl 1.65: %s" % " ".join(
-        "%.2f" % (period_ns(b, c.name, 1.65) * mid[b] * 1e-9) for b in range(0, 32, 4)))
+        SLOPE_BANDS, " ".join("%.3f" % v for v, _, _ in slope_pairs()), " ".join("%.2f" % k for k in kv)))
+    print("# period estimate / measured at the window's ends: %s" % " ".join(
+        "%.2f/%.2f" % (period_ns(b, c.name, 1.0) * lo[b] * 1e-9, period_ns(b, c.name, 2.3) * hi[b] * 1e-9)
+        for b in range(0, 32, 5)))
 
 
 if __name__ == "__main__":

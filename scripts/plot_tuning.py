@@ -3,8 +3,10 @@
 Usage: python3 scripts/plot_tuning.py build/signoff/.../tuning.csv [docs/img/tuning.png] [title]
 
 Reads the tuning.csv that benches/vco.py writes in its run folder (band, vctrl_v, f_ghz, power_mw:
-the schematic with its bias, level shifters and loads) and draws frequency against the control
-voltage, one line a band, with the control window and the 1.75 to 3.5 GHz output range marked.
+the schematic with its bias, level shifters and loads; every band at both ends of the control
+window) and the local.csv beside it (bands 0, 15 and 31 at six control voltages), and draws
+frequency against the control voltage, one line a band, with the control window and the 1.75 to
+3.5 GHz output range marked.
 """
 import csv
 import os
@@ -27,6 +29,15 @@ def main():
     with open(src) as f:
         for row in csv.DictReader(f):
             bands.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["f_ghz"])))
+    # the slope bands' six points across the window (local.csv beside tuning.csv), where present
+    local = os.path.join(os.path.dirname(src), "local.csv")
+    if os.path.exists(local):
+        with open(local) as f:
+            for row in csv.DictReader(f):
+                pts = bands.setdefault(int(row["band"]), [])
+                v = float(row["vctrl_v"])
+                if all(abs(p[0] - v) > 1e-6 for p in pts):
+                    pts.append((v, float(row["f_ghz"])))
     fig, ax = plt.subplots(figsize=(5.2, 4.0), dpi=100)
     cmap = plt.get_cmap("viridis")
     for b in sorted(bands):

@@ -131,6 +131,36 @@ the run that showed them.
   (the sweep itself reaches vdd); each variant had worked at one corner before. Output swing at ss
   was 0.286 V (first cut); Vsw 0.67 V with the tails 12 % up (same Vsw/I) was drawn but not run.
 
+- **Off bank plates kept the power-up charge (DR14).** An off bit's bottom plate had no DC path
+  but its switch's leakage: a 1 ns supply ramp coupled the collectors' rise onto it, and 97 ns
+  later b4's plate still sat at 2.79 V and b0's at 1.85 V; the reverse-biased drain junctions
+  then held less capacitance and band 0 at 1.65 V ran at 4.4945 GHz against 4.2430 GHz from an
+  operating point, 5.9 % fast (scratch power-up transient and vco bench, tt, first ring). This is
+  the whole-IP run's 2.3 %. Fix: an rhigh pull-down from each bottom plate to vss (71 kohm on
+  the two small bits down to 36 kohm on b3 and b4: tau under 7.4 ns, conductance well under the
+  off junction's susceptance, so an off bit does not look on; pull-down to vss rather than a
+  pull-up, so a band step leaves the plate where it was). Same transient: the plates settle to
+  25 mV by 55 ns and band 0 runs 4.2465 GHz from 35 ns on.
+- **Top band short at ss (DR13).** The bands were set at tt only: band 0 reached 4.601 GHz at
+  2.3 V at tt and 3.334 GHz at ss (0.72x), under 3.5. Fix: the fixed collector capacitor from 35
+  to 20 fF, so tt spans about 1.26 to 5.2 GHz (the bottom band moves only 4 %, the bank keeps
+  its size).
+- **Swing under 0.3 V.** With the faster top band the single-ended swing at ckp/ckn fell to 0.293
+  V in the middle bands at tt (vco bench, 14:20). Fix: Vsw from 0.60 to 0.68 V (XRSW) with the
+  tails 13 % up (XR*T, XRRT), so Vsw/Itail and the loads stay and the frequency with them.
+- **Sweep windows after a b3 or b4 change.** Grid groups that crossed a b3 or b4 edge (bands 7 to 8,
+  14 to 16) counted no period: the wide switches' gates follow the level shifter late and the
+  window opened on the old band (vco bench, tt, 14:19). Fix: each grid sweep keeps b3 and b4
+  fixed (bands 0 to 7, 8 to 15, 16 to 23, 24 to 31).
+- **Operating point from a power-up run.** ptat's start-up kick stops Newton from nothing at ss
+  and ff (each failed attempt ran 90 to 120 s). Fix: the bench's power-up transient (which
+  ramp_vs_op needs anyway) gives every node voltage as .nodeset, the devices' inner and thermal
+  nodes included: with those left at 0 V the HBT temperature limiter got NaN and the guided op
+  failed too (vco bench, tt, 14:30); with them it converges in 1.5 s.
+- **Bench cost.** 10.4 core-minutes at tt (three control voltages, 14 slope points a band, vco
+  bench 13:57). Fix: the plan's sweep only: the grid at the window's ends, secant slopes between
+  six control voltages (five slopes a band), three counted periods on the slope runs.
+
 ## Bias and output buffer (blocks/ptat.sp, blocks/obuf.sp, benches/ptat.py, benches/obuf.py)
 
 - **Bias stalled half-started.** The first start-up sensed the core by its NMOS gate line (ng): the
