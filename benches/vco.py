@@ -64,21 +64,27 @@ SETTLE_PERIODS = 1.5
 COUNTED = 3           # periods counted on the grid; 5 where local slopes are taken
 COUNTED_SLOPE = 5
 
-# Period estimate (ns) for the time step, from the typical schematic: T = T0 + k1*band + k2*band^2,
-# scaled by the corner; the 0.9 keeps at least 50 steps a period if the corner is faster than this.
-T_NS = (0.236, 0.0124, 0.00012)
-CORNER_FACTOR = {"tt": 1.0, "ss": 1.25, "ff": 0.8, "cold_low": 1.06}
+# Period estimate (ns) for the time step and the counting windows: the typical schematic's period
+# at mid window, band by band (vco bench, tt; the mean of the window's ends), times the corner's
+# factor (at band 0 and band 31, linear between), times the tuning (Kvco/f about 12 %/V in band 0,
+# 16 %/V from band 8 on).  sweep_plan takes 0.93 of the shortest estimate for the time step, so a
+# corner up to 7 % faster than its estimate still gets 50 steps a period.
+T_TT_NS = (0.2077, 0.2156, 0.2259, 0.2358, 0.2502, 0.2626, 0.2765, 0.2899, 0.3091, 0.3236, 0.3396,
+           0.3553, 0.3741, 0.3909, 0.4082, 0.4260, 0.4416, 0.4589, 0.4766, 0.4946, 0.5138, 0.5326,
+           0.5509, 0.5699, 0.5886, 0.6078, 0.6263, 0.6461, 0.6656, 0.6858, 0.7048, 0.7258)
+CORNER_FACTOR = {"tt": (1.0, 1.0), "ss": (1.38, 1.30), "ff": (0.77, 0.78), "cold_low": (1.10, 1.10)}
 
 
 def period_ns(band, corner, vc):
-    f = CORNER_FACTOR.get(corner, 0.78)
-    tune = 1.0 - 0.13 * (vc - 1.65)      # about 13 %/V
-    return (T_NS[0] + T_NS[1] * band + T_NS[2] * band * band) * f * tune
+    f0, f31 = CORNER_FACTOR.get(corner, (1.4, 1.4))
+    f = f0 + (f31 - f0) * band / 31.0
+    a = 0.16 - 0.037 * max(0.0, 1.0 - band / 8.0)
+    return T_TT_NS[band] * f * (1.0 - a * (vc - 1.65))
 
 
 LS_DELAY_NS = {"tt": 0.6, "ss": 0.95, "ff": 0.45, "cold_low": 0.85}  # ls into the bank: slower edge plus margin
 LS_MIN_NS = {"tt": 0.15, "ss": 0.22, "ff": 0.1, "cold_low": 0.2}      # ls: half its faster edge (at 0.3 ns tt, band 5's bits reached the bank inside band 4's window)
-START_NS = 0.3        # the first band of a sweep: before the kick's growth (6 periods, sweep_plan)
+START_NS = 0.3        # the first band of a sweep: before the kick's growth (4 to 7 periods, sweep_plan)
 COUNTED_SWEEP = 2     # periods counted a band on the 32 x 3 grid (period-to-period scatter 4e-4, tt)
 COUNTED_LOCAL = 3     # periods counted where local slopes are taken (a 0.26 V step moves f by 3.5 %)
 COUNTED_RAMP = 8      # periods counted in the power-up run and its op-started twin
@@ -160,7 +166,7 @@ def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP):
     wins, switch = [], []
     for k, (b, tp) in enumerate(zip(bands, tps)):
         if k == 0:
-            w0 = START_NS * 1e-9 + 6 * tp    # the kick's 2 fC grows to full swing in 3 (band 0) to 7 (band 31) periods
+            w0 = START_NS * 1e-9 + (4 + 3 * b / 31.0) * tp   # the kick's 2 fC: steady within 5e-4 after 3 (band 0) to 7 (band 31) periods
         else:
             switch.append(t - lsmin)
             w0 = t - lsmin + EDGE + ls + SETTLE_SWEEP * tp
@@ -180,12 +186,12 @@ def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP):
     return bits, step, t, wins
 
 
-def sweep_deck(c, sweeps, tag, nodeset, ic=False):
+def sweep_deck(c, sweeps, tag, nodeset, ic=False, options=""):
     """One deck running several sweeps (vc, bands) in turn; each a transient after its own
     operating point.  The bits' sources are PWL, so each sweep is a deck card of its own: the
     sweeps share one circuit through `alter` of vc and of the bits' PWL."""
     plans = [sweep_plan(c, vc, bands, n) for vc, bands, n in sweeps]
-    lines = bench_lines(c, sweeps[0][0], plans[0][0])
+    lines = bench_lines(c, sweeps[0][0], plans[0][0], options)
     if ic:
         lines.append(".ic v(xvco.c1p)=%g v(xvco.c1n)=%g" % (c.vdd - 0.2, c.vdd - 0.35))
     lines.append(".include %s" % nodeset)
@@ -407,6 +413,11 @@ def main():
     ns_ramp, f_ramp = ramp_run(c, rampdir, RAMP_BAND, RAMP_V, counted=COUNTED_RAMP)
     opdir = os.path.join(c.dir, "vco_op")
     ns, ic = first_op(c, opdir, guide=ns_ramp)
+    # where even the guided Newton needed gmin stepping (ss, 125 C: an HBT's temperature limiter
+    # gets NaN in the first iteration, and Newton fails from the op's own node voltages), the
+    # sweeps go straight to source stepping: 10 s a point against 30 s through gmin stepping
+    stepped = "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
+    opts = "noopiter gminsteps=0" if stepped else ""
     # balance the decks by time steps
     cost = []
     for v, bands, n in sweeps:
@@ -423,7 +434,7 @@ def main():
         folder = os.path.join(c.dir, "vco_%d" % j)
         os.makedirs(folder, exist_ok=True)
         spice.write_spiceinit(folder)
-        text, pl = sweep_deck(c, [sweeps[k] for k in ks], "s%d" % j, ns, ic)
+        text, pl = sweep_deck(c, [sweeps[k] for k in ks], "s%d" % j, ns, ic, opts)
         work.append((text, "vco_%d" % j, folder))
         plans.append(pl)
     spice.run_many(work, workers=jobs)
@@ -495,7 +506,8 @@ def main():
     spice.emit("fabsmax_ghz", fabs / 1e9, "%.4f")
     spice.emit("swing_min_v", min(swings)[0], "%.3f")
     spice.emit("ramp_vs_op_pct", abs(ramp_pct), "%.4f")
-    print("# operating point %s" % ("with stage 1 held apart (.ic)" if ic else "guided by the power-up run"))
+    print("# operating point %s%s" % ("with stage 1 held apart (.ic)" if ic else "guided by the power-up run",
+                                       "; sweeps by source stepping" if stepped else ""))
     print("# corner %s: %d points, worst overlap pair %d/%d, largest step %d/%d, power at band %d "
           "vctrl %.2f (%.3f GHz), %.0f s" % (c.name, len(res), int(np.argmin(ov)), int(np.argmin(ov)) + 1,
                                              int(np.argmax(steps)), int(np.argmax(steps)) + 1, near[0],
