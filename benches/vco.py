@@ -169,7 +169,10 @@ def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP):
             w0 = START_NS * 1e-9 + (4 + 3 * b / 31.0) * tp   # the kick's 2 fC: steady within 5e-4 after 3 (band 0) to 7 (band 31) periods
         else:
             switch.append(t - lsmin)
-            w0 = t - lsmin + EDGE + ls + SETTLE_SWEEP * tp
+            # b2 into its six 6 um switches is the slowest edge inside a sweep (band 4 at ss opened
+            # its window on a still-moving period): 1.6x the level shifter's delay
+            lsk = ls * (1.6 if ((b ^ bands[k - 1]) >> 2) & 1 else 1.0)
+            w0 = t - lsmin + EDGE + lsk + SETTLE_SWEEP * tp
         w1 = w0 + (counted + 0.9) * tp / 0.9    # room for a corner up to 10 % slower than the estimate
         wins.append((w0, w1))
         t = w1
