@@ -157,9 +157,20 @@ the run that showed them.
   ramp_vs_op needs anyway) gives every node voltage as .nodeset, the devices' inner and thermal
   nodes included: with those left at 0 V the HBT temperature limiter got NaN and the guided op
   failed too (vco bench, tt, 14:30); with them it converges in 1.5 s.
+- **Sweeps' operating points at ss.** At ss (125 C) Newton fails even from the op's own node
+  voltages: an HBT's temperature limiter gets NaN in the first iteration, and every sweep's op went
+  through gmin and then source stepping, about 30 s each; the bench ran past its 20 minutes (vco
+  bench, ss, 14:39, one job). Fix: where the corner's guided op needed gmin stepping, the sweeps
+  go straight to source stepping (noopiter, gminsteps=0): 10 s a point. Not fixed: the NaN itself.
+- **b2's edge late at ss.** Band 3 to 4 (b2 on, b0 and b1 off) counted no period at ss, 2.3 V: its
+  periods still moved 1.5 % inside the window (vco bench, ss, 15:04). b2 drives six 6 um switch
+  gates through the level shifter. Fix: 1.6x the level shifter's wait where b2 switches.
 - **Bench cost.** 10.4 core-minutes at tt (three control voltages, 14 slope points a band, vco
   bench 13:57). Fix: the plan's sweep only: the grid at the window's ends, secant slopes between
-  six control voltages (five slopes a band), three counted periods on the slope runs.
+  six control voltages (five slopes a band), three counted periods on the slope runs, a period
+  table from the ring (the step and windows were 14 % off at the top bands). Not fixed: the
+  power-up run (64 ns at 50 steps a period, about 2 core-minutes) and the 58-band grid keep it
+  at 8 (tt) to 11 (ff) core-minutes against the plan's 5.
 
 ## Bias and output buffer (blocks/ptat.sp, blocks/obuf.sp, benches/ptat.py, benches/obuf.py)
 

@@ -31,3 +31,23 @@ names its run.
      3.50 GHz, fabsmax 7.657 GHz, least swing 0.330 V, ramp_vs_op 0.017 %, cpu_minutes 11.45.
    - ss (14:39, one job): cut at the bench's 20-minute limit after 21 of 28 decks' sweeps: every
      sweep's operating point went through gmin and source stepping, about 30 s each.
+5. Attempt 4's design with the bench's longer wait where b2 switches (final bench). Runs,
+   schematic, 2026-12-20 (UTC), each `VARSYN_JOBS=2`:
+   - ss, `signoff sim signoff/varsyn.toml vco --corner ss --out build/signoff/vco_ss` (15:13 to
+     15:20): fmin 0.9727, fmax 3.8091 GHz, overlap 69.77 %, step 6.26 %, Kvco/f 10.64 to 16.02
+     %/V, power 19.92 mW at 3.47 GHz, fabsmax 3.997 GHz, least swing 0.323 V, ramp_vs_op 0.027 %,
+     cpu_minutes 11.49 (28 operating points by source stepping, about 10 s each).
+   - cold_low, `signoff sim signoff/review.toml vco_cold --corner cold_low --out
+     build/signoff/vco_cold` (15:20 to 15:28): fmin 1.0679, fmax 4.9488 GHz, overlap 66.27 %,
+     step 7.23 %, Kvco/f 12.46 to 16.97 %/V, power 16.72 mW at 3.53 GHz, fabsmax 5.295 GHz, least
+     swing 0.316 V, ramp_vs_op 0.058 %, cpu_minutes 12.71.
+   - tt, `signoff sim signoff/varsyn.toml vco --corner tt --out build/signoff/vco_tt` (15:28 to
+     15:33): fmin 1.2514, fmax 5.2357 GHz, overlap 68.81 %, step 6.62 %, Kvco/f 11.95 to 16.51
+     %/V, power 19.97 mW at 3.47 GHz, fabsmax 5.661 GHz, least swing 0.328 V, ramp_vs_op 0.040 %,
+     cpu_minutes 7.12.
+
+Every range, overlap and ramp row is met at the corners run. Not met: the plan's 5 core-minutes a
+corner (7 to 13 here: the 64 ns power-up run at 50 steps a period and, at ss, the operating points
+by source stepping), and Kvco/f 12 to 15 %/V in every band (band 0 runs 11 to 13, bands 15 and 31
+15 to 17: the bank-off bands keep a share of delay that does not scale with current).
+
