@@ -153,14 +153,15 @@ def deck(c, points, tag, nodeset=None, options="", vc=1.65, ic=False):
     return "\n".join(lines) + "\n"
 
 
-def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP):
+def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP, tps=None):
     """Band schedule of one sweep at vctrl = vc: the bits' PWL strings, the time step, the stop
     time and each band's counting window (start, end).  The next band's bits change LS_MIN before
     a window ends (the level shifter has not yet switched); a window's periods after a change that
     came early are dropped (measure_sweep)."""
     ls = LS_DELAY_NS.get(c.name, 0.95) * 1e-9
     lsmin = LS_MIN_NS.get(c.name, 0.2) * 1e-9
-    tps = [period_ns(b, c.name, vc) * 1e-9 for b in bands]
+    if tps is None:
+        tps = [period_ns(b, c.name, vc) * 1e-9 for b in bands]
     step = 0.93 * min(tps) / STEPS_PER_PERIOD    # 0.93: a corner up to 7 % faster than the estimate
     t = 0.0
     wins, switch = [], []
@@ -193,13 +194,13 @@ def sweep_deck(c, sweeps, tag, nodeset, ic=False, options=""):
     """One deck running several sweeps (vc, bands) in turn; each a transient after its own
     operating point.  The bits' sources are PWL, so each sweep is a deck card of its own: the
     sweeps share one circuit through `alter` of vc and of the bits' PWL."""
-    plans = [sweep_plan(c, vc, bands, n) for vc, bands, n in sweeps]
+    plans = [sweep_plan(c, *sw) for sw in sweeps]
     lines = bench_lines(c, sweeps[0][0], plans[0][0], options)
     if ic:
         lines.append(".ic v(xvco.c1p)=%g v(xvco.c1n)=%g" % (c.vdd - 0.2, c.vdd - 0.35))
     lines.append(".include %s" % nodeset)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for i, ((vc, bands, n), (bits, step, tstop, wins)) in enumerate(zip(sweeps, plans)):
+    for i, ((vc, bands, n, *_), (bits, step, tstop, wins)) in enumerate(zip(sweeps, plans)):
         if i:
             for b in range(5):
                 lines.append("alter @vb%d[pwl] = [ %s ]" % (b, bits[b][4:-1]))
@@ -404,6 +405,61 @@ def plan(c):
     return grid + slopes + [(c.vdd, [0], COUNTED_LOCAL), (RAMP_V, [RAMP_BAND], COUNTED_RAMP)]
 
 
+def run_sweeps(c, sweeps, jobs, ns, ic, opts, tag, res, loc, swings, f_op):
+    """Run the sweeps in `jobs` decks in parallel (balanced by time steps) and file each band's
+    figures: grid and window ends in `res`, slope points in `loc`, the op-started twin of the
+    power-up run in f_op[0].  Returns the points that counted no period, (band, vctrl, counted,
+    swing, period seen in the window or None)."""
+    cost = []
+    for sw in sweeps:
+        _, step, tstop, _ = sweep_plan(c, *sw)
+        cost.append(tstop / step + 60)   # 60: an operating point costs about as much as 60 steps
+    decks = [[] for _ in range(jobs)]
+    load = [0.0] * jobs
+    for k in sorted(range(len(sweeps)), key=lambda k: -cost[k]):
+        j = int(np.argmin(load))
+        decks[j].append(k)
+        load[j] += cost[k]
+    work, plans = [], []
+    for j, ks in enumerate(decks):
+        if not ks:
+            plans.append([])
+            continue
+        folder = os.path.join(c.dir, "%s_%d" % (tag, j))
+        os.makedirs(folder, exist_ok=True)
+        spice.write_spiceinit(folder)
+        text, pl = sweep_deck(c, [sweeps[k] for k in ks], "s%d" % j, ns, ic, opts)
+        work.append((text, "%s_%d" % (tag, j), folder))
+        plans.append(pl)
+    spice.run_many(work, workers=jobs)
+    bad = []
+    for j, ks in enumerate(decks):
+        folder = os.path.join(c.dir, "%s_%d" % (tag, j))
+        for i, k in enumerate(ks):
+            vc, bands, n = sweeps[k][:3]
+            wins = plans[j][i][3]
+            path = os.path.join(folder, "s%d_%d.txt" % (j, i))
+            for b, (f, p, sw), (w0, w1) in zip(bands, measure_sweep(path, c.vdd, bands, wins, n), wins):
+                if f is None:
+                    a = np.loadtxt(path, skiprows=1, ndmin=2)
+                    tc = spice.crossings(a[:, 0], a[:, 1] - a[:, 2], 0.0, rising=True)
+                    tc = tc[(tc >= w0) & (tc <= w1)]
+                    tp = float(np.median(np.diff(tc))) if len(tc) >= 2 and sw >= 0.05 else None
+                    bad.append((b, vc, n, sw, tp))
+                    continue
+                if n == COUNTED_RAMP:
+                    f_op[0] = f
+                    continue
+                if n == COUNTED_LOCAL and vc <= VWIN[1] + 1e-9:
+                    loc[(b, round(vc, 4))] = f
+                if vc <= VWIN[1] + 1e-9 and round(vc, 4) not in VWIN and n == COUNTED_LOCAL:
+                    continue
+                res[(b, round(vc, 4))] = (f, p)
+                if vc <= VWIN[1] + 1e-9:
+                    swings.append((sw, b, vc))
+    return bad
+
+
 def main():
     c = spice.Corner()
     t0 = time.time()
@@ -421,49 +477,23 @@ def main():
     # sweeps go straight to source stepping: 10 s a point against 30 s through gmin stepping
     stepped = "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
     opts = "noopiter gminsteps=0" if stepped else ""
-    # balance the decks by time steps
-    cost = []
-    for v, bands, n in sweeps:
-        _, step, tstop, _ = sweep_plan(c, v, bands, n)
-        cost.append(tstop / step + 60)   # 60: an operating point costs about as much as 60 steps
-    decks = [[] for _ in range(jobs)]
-    load = [0.0] * jobs
-    for k in sorted(range(len(sweeps)), key=lambda k: -cost[k]):
-        j = int(np.argmin(load))
-        decks[j].append(k)
-        load[j] += cost[k]
-    work, plans = [], []
-    for j, ks in enumerate(decks):
-        folder = os.path.join(c.dir, "vco_%d" % j)
-        os.makedirs(folder, exist_ok=True)
-        spice.write_spiceinit(folder)
-        text, pl = sweep_deck(c, [sweeps[k] for k in ks], "s%d" % j, ns, ic, opts)
-        work.append((text, "vco_%d" % j, folder))
-        plans.append(pl)
-    spice.run_many(work, workers=jobs)
-
-    res, loc, bad, swings = {}, {}, [], []
-    f_op = None
-    for j, ks in enumerate(decks):
-        folder = os.path.join(c.dir, "vco_%d" % j)
-        for i, k in enumerate(ks):
-            vc, bands, n = sweeps[k]
-            wins = plans[j][i][3]
-            for b, (f, p, sw) in zip(bands, measure_sweep(os.path.join(folder, "s%d_%d.txt" % (j, i)),
-                                                          c.vdd, bands, wins, n)):
-                if f is None:
-                    bad.append((b, vc, sw))
-                    continue
-                if n == COUNTED_RAMP:
-                    f_op = f
-                    continue
-                if n == COUNTED_LOCAL and vc <= VWIN[1] + 1e-9:
-                    loc[(b, round(vc, 4))] = f
-                if vc <= VWIN[1] + 1e-9 and round(vc, 4) not in VWIN and n == COUNTED_LOCAL:
-                    continue
-                res[(b, round(vc, 4))] = (f, p)
-                if vc <= VWIN[1] + 1e-9:
-                    swings.append((sw, b, vc))
+    res, loc, swings = {}, {}, []
+    f_op = [None]
+    bad = run_sweeps(c, sweeps, jobs, ns, ic, opts, "vco", res, loc, swings, f_op)
+    if bad:
+        # a band counted no period: its window came from the period table; where the window held
+        # a period or more, run that band alone once more, timed by the period it showed (a band
+        # far from the table, as with the bank's bits exchanged, is then measured, not dropped)
+        retry = []
+        for b, vc, n, sw, tp in bad:
+            if tp is None:
+                continue
+            retry.append((vc, [b], n, [tp]))
+        print("# %d points counted no period in their windows; %d run again alone" % (len(bad), len(retry)))
+        bad = [x for x in bad if x[4] is None]
+        if retry:
+            bad += run_sweeps(c, retry, jobs, ns, ic, opts, "vco_retry", res, loc, swings, f_op)
+    f_op = f_op[0]
     with open(os.path.join(c.dir, "tuning.csv"), "w") as fh:
         fh.write("band,vctrl_v,f_ghz,power_mw\n")
         for (band, v), (f, p) in sorted(res.items()):
@@ -473,7 +503,7 @@ def main():
         for (band, v), f in sorted(loc.items()):
             fh.write("%d,%.4f,%.6f\n" % (band, v, f / 1e9))
     if bad:
-        for band, v, sw in bad:
+        for band, v, _, sw, _ in bad:
             print("no oscillation: band %d vctrl %.3f (single-ended swing %.3f V)" % (band, v, sw))
         sys.exit(1)
 

@@ -165,6 +165,11 @@ the run that showed them.
 - **b2's edge late at ss.** Band 3 to 4 (b2 on, b0 and b1 off) counted no period at ss, 2.3 V: its
   periods still moved 1.5 % inside the window (vco bench, ss, 15:04). b2 drives six 6 um switch
   gates through the level shifter. Fix: 1.6x the level shifter's wait where b2 switches.
+- **The fault's bench crashed instead of failing its row.** With b3 and b4 exchanged (the planted
+  fault) band 15 ran 29 % slower than the period table says, its window held one period, and the
+  bench exited "no oscillation" (scratch copy, tt, 15:39): a crash, not a caught fault. Fix: a
+  point whose window showed a period or more is run once more alone, timed by that period; only
+  a window with no period at all stops the bench.
 - **Bench cost.** 10.4 core-minutes at tt (three control voltages, 14 slope points a band, vco
   bench 13:57). Fix: the plan's sweep only: the grid at the window's ends, secant slopes between
   six control voltages (five slopes a band), three counted periods on the slope runs, a period

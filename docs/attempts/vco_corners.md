@@ -45,6 +45,10 @@ names its run.
      15:33): fmin 1.2514, fmax 5.2357 GHz, overlap 68.81 %, step 6.62 %, Kvco/f 11.95 to 16.51
      %/V, power 19.97 mW at 3.47 GHz, fabsmax 5.661 GHz, least swing 0.328 V, ramp_vs_op 0.040 %,
      cpu_minutes 7.12.
+   - ff, `signoff sim signoff/varsyn.toml vco --corner ff --out build/signoff/vco_ff` (15:39 to
+     15:47): fmin 1.6026, fmax 6.905 GHz, overlap 68.23 %, step 6.69 %, Kvco/f 12.51 to 16.72 %/V,
+     power 28.74 mW at 3.50 GHz, fabsmax 7.657 GHz, least swing 0.330 V, ramp_vs_op 0.012 %,
+     cpu_minutes 11.14.
 
 Every range, overlap and ramp row is met at the corners run. Not met: the plan's 5 core-minutes a
 corner (7 to 13 here: the 64 ns power-up run at 50 steps a period and, at ss, the operating points
