@@ -311,8 +311,9 @@ def first_op(c, opdir, vc=1.65, guide=None):
         try:
             ns = None
             if how == "ramp":
-                ns = guide or ramp_run(c, opdir, 0, vc, step=period_ns(0, c.name, vc) * 1e-9 / 15,
-                                       name="guide")[0]
+                # the bench's own step: at a third of it the transient stopped at 8 ns (an HBT's
+                # temperature limiter got NaN, tt)
+                ns = guide or ramp_run(c, opdir, 0, vc, name="guide")[0]
             elif how == "supply":
                 ns = supply_sweep(c, opdir, vc)
             spice.run(deck(c, [], "op", vc=vc, ic=(how == "held"), nodeset=ns), "vco_op", opdir,

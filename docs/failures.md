@@ -165,6 +165,10 @@ the run that showed them.
 - **b2's edge late at ss.** Band 3 to 4 (b2 on, b0 and b1 off) counted no period at ss, 2.3 V: its
   periods still moved 1.5 % inside the window (vco bench, ss, 15:04). b2 drives six 6 um switch
   gates through the level shifter. Fix: 1.6x the level shifter's wait where b2 switches.
+- **Coarse power-up guide stopped.** first_op's own guide (for callers without the bench's
+  power-up run) at a third of the bench's step stopped at 8 ns, "timestep too small" in obuf's
+  XQ2 (temperature limiter NaN), and the op fell back to the held start after 99 s (scratch, tt).
+  Fix: the guide runs at the bench's step (50 a period), 40 ns.
 - **The fault's bench crashed instead of failing its row.** With b3 and b4 exchanged (the planted
   fault) band 15 ran 29 % slower than the period table says, its window held one period, and the
   bench exited "no oscillation" (scratch copy, tt, 15:39): a crash, not a caught fault. Fix: a
