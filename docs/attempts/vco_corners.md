@@ -55,3 +55,7 @@ corner (7 to 13 here: the 64 ns power-up run at 50 steps a period and, at ss, th
 by source stepping), and Kvco/f 12 to 15 %/V in every band (band 0 runs 11 to 13, bands 15 and 31
 15 to 17: the bank-off bands keep a share of delay that does not scale with current).
 
+Planted fault band-bits-swapped, checked on a scratch copy (tests/faults/band-bits-swapped.patch
+applied with patch -p1, final bench), `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml vco --corner
+tt` (15:49 to 15:55): overlap_pct -271.01 (band_overlap missed, as it must be), band_step_max_pct
+84.26, 18 points run again alone, cpu_minutes 9.23; range_low and range_high still met.
