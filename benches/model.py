@@ -118,6 +118,7 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
         figs["ring_fit_err_pct"] = 100 * files["ring_fit_err"]
     icp = {k: 0.5 * (u + d) for k, u, d, _ in pump["codes"]}
     figs["icp_nom_ua"] = icp[pump["nominal_code"]] * 1e6
+    figs["pump_a_drift_pct"] = 100 * pump["a_drift"]
     for k in ("r1", "c1", "c2", "r3", "c3"):
         figs["lf_%s" % k] = filt[k] * (1e-3 if k.startswith("r") else 1e12)
     cs = []
@@ -172,7 +173,7 @@ def main():
               % r["dr4"])
     for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "kvco_max_mhz_v",
               "kvco_f_min_pct_v", "kvco_f_max_pct_v", "fmin_ghz", "fmax_ghz", "fabsmax_ghz",
-              "ring_fit_err_pct", "icp_nom_ua", "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
+              "ring_fit_err_pct", "icp_nom_ua", "pump_a_drift_pct", "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
               "coldstart_failed"):
         if k in f:
             spice.emit(k, f[k], "%.4f" if k != "coldstart_failed" else "%d")

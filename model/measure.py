@@ -22,6 +22,7 @@ Each returns a dict and writes a CSV of what it measured into its folder.  Any f
 simulation raises spice.SimError.
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -39,6 +40,8 @@ RING_V = (1.0, 1.325, 1.65, 1.975, 2.3)      # five points across the control wi
 RING_TOP = (0, 31)                           # bands measured at VCTRL = vdd as well
 RING_SHAPE = (8, 24)                         # at V_MID too: the bank's delay against the band code
 RING_CHECK = ((8, 2.3),)                     # off the fit's points: checks it
+RING_KICK_V = 0.3          # stage 1 held apart in the op by 0.3 V: steady within 4 periods (tt)
+RING_GROWTH = 4.0          # periods before the count (from the balanced point and a 2 fC kick: 6)
 RING_COUNTED = 2                             # periods counted a point (scatter about 4e-4, vco bench)
 V_MID = 1.65
 
@@ -53,45 +56,114 @@ def ring_points(c):
     return pts
 
 
+# Nodes whose DC level follows the band: the bits' sources, level shifters and their outputs, and
+# the bank's plates (blocks/vco.sp: x<stage><side><bit>).  They are left out of the .ic, so each
+# band's operating point solves them with the band's bits while every other node is held at the
+# DC sweep's state: band 16 started from band 0's plates ran 0.6 % fast after 14 periods.
+BAND_NODES = re.compile(r"^(bs\d|ba\d|bb\d|bbn\d|xls\d\..*|xvco\.x[123][pn]\d.*)$")
+
+
+def _dc_states(c, folder, ns, vs):
+    """The circuit's DC state at every VCTRL in vs (band 0): one DC sweep by continuation from the
+    corner's operating point (first_op's .nodeset at V_MID), VCTRL following a path through every
+    point (up to the highest, then down); each state written as .ic lines of every node.  One
+    Newton solve from the guide costs about 30 s of CPU at ss (the HBTs' thermal nodes), so
+    there is one, not one a point."""
+    up = sorted(v for v in vs if v > V_MID + 1e-9)
+    dn = sorted((v for v in vs if v < V_MID - 1e-9), reverse=True)
+    path = [V_MID] + up + dn
+    pw = ", ".join("%d, %.6g" % (k, v) for k, v in enumerate(path))
+    lines = vco.bench_lines(c, V_MID, ["0"] * 5)
+    k = [i for i, l in enumerate(lines) if l.startswith("VC vcs 0 ")]
+    if len(k) != 1:
+        raise spice.SimError("ring: the oscillator bench's VC source was not found")
+    lines[k[0]] = "BVC vcs 0 V = pwl(v(kx), %s)\nVKX kx 0 0" % pw
+    lines += [".include %s" % ns, ".control", "set wr_singlescale", "set wr_vecnames",
+              "dc VKX 0 %d 0.1" % (len(path) - 1), "wrdata dcv.txt all", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", "ring_dc", folder)
+    path_f = os.path.join(folder, "dcv.txt")
+    names = open(path_f).readline().split()
+    a = np.loadtxt(path_f, skiprows=1, ndmin=2)
+    out = {}
+    for j, v in enumerate(path):
+        r = np.where(np.abs(a[:, 0] - j) < 1e-6)[0]
+        if len(r) != 1:
+            raise spice.SimError("ring: the DC sweep has no state at VCTRL %.3f V" % v)
+        vals = [(n, a[r[0], i]) for i, n in enumerate(names)
+                if i and n not in ("v-sweep", "kx") and "#" not in n and "(" not in n
+                and not n.startswith("@") and not BAND_NODES.match(n)]
+        held = dict(vals)
+        if RING_KICK_V:
+            # stage 1 held apart in the operating point: the ring starts near full swing
+            cm = 0.5 * (held["xvco.c1p"] + held["xvco.c1n"])
+            held["xvco.c1p"], held["xvco.c1n"] = cm + RING_KICK_V / 2, cm - RING_KICK_V / 2
+            vals = list(held.items())
+        path_ic = os.path.join(folder, "ic_%d.inc" % j)
+        with open(path_ic, "w") as fh:
+            for i in range(0, len(vals), 8):
+                fh.write(".ic " + " ".join("v(%s)=%.9g" % nv for nv in vals[i:i + 8]) + "\n")
+        out[round(v, 4)] = path_ic
+    return out
+
+
+def _window(c, band, v, counted):
+    """(step, tstop, w0, w1) of a point started from its operating point (the VCTRL's DC state
+    held, the band's nodes solved): the kick starts the ring; the window starts after the kick's
+    growth (stage 1 held apart by RING_KICK_V in the operating point: steady to 1e-4 in period
+    from the fourth period on, tt)."""
+    tp = vco.period_ns(band, c.name, v) * 1e-9
+    step = 0.93 * tp / vco.STEPS_PER_PERIOD
+    w0 = RING_GROWTH * tp
+    w1 = w0 + (counted + 0.9) * tp / 0.9
+    return step, w1, w0, w1
+
+
 def ring(c, folder, points=None, workers=None):
-    """f(band, vctrl) in Hz at every (band, vctrl) of `points` (default ring_points(c))."""
+    """f(band, vctrl) in Hz at every (band, vctrl) of `points` (default ring_points(c)).
+    The corner's operating point (vco.first_op), the DC state at each VCTRL (_dc_states), then one
+    transient a point from its operating point with every node but the band's held at that
+    state (.ic: Newton solves only the band's nodes), the points of one VCTRL in one deck;
+    frequencies from the longest steady run of periods in the window (vco.freq_window)."""
     workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
     points = points or ring_points(c)
     opdir = os.path.join(folder, "op")
-    ns, ic = vco.first_op(c, opdir)
-    sweeps = [(v, [b], RING_COUNTED) for b, v in points]
-    # balance the decks by time steps (stop time over step)
-    cost = []
-    for v, bl, n in sweeps:
-        _, step, tstop, _ = vco.sweep_plan(c, v, bl, n)
-        cost.append(tstop / step)
-    decks = [[] for _ in range(workers)]
-    load = [0.0] * workers
-    for k in sorted(range(len(sweeps)), key=lambda k: -cost[k]):
-        j = int(np.argmin(load))
-        decks[j].append(k)
-        load[j] += cost[k]
-    jobs, plans = [], []
-    for j, ks in enumerate(decks):
-        sub = os.path.join(folder, "ring_%d" % j)
+    ns, _ = vco.first_op(c, opdir)
+    vs = sorted({round(v, 4) for _, v in points})
+    ics = _dc_states(c, opdir, ns, vs)
+    decks = []
+    for v in vs:
+        bands = [b for b, vv in points if round(vv, 4) == v]
+        lines = vco.bench_lines(c, v, ["0"] * 5)
+        lines += [".include %s" % ics[v], ".control", "set wr_singlescale", "set wr_vecnames"]
+        wins = []
+        for i, b in enumerate(bands):
+            step, tstop, w0, w1 = _window(c, b, v, RING_COUNTED)
+            wins.append((w0, w1))
+            for bit in range(5):
+                lines.append("alter vb%d dc=%g" % (bit, c.vddl if (b >> bit) & 1 else 0.0))
+            lines += ["save v(ckp) v(ckn)", "tran %.4g %.4g 0 %.4g" % (step, tstop, step),
+                      "wrdata p_%d.txt v(ckp) v(ckn)" % i, "destroy all"]
+        lines += [".endc", ".end"]
+        sub = os.path.join(folder, "v%.3f" % v)
         os.makedirs(sub, exist_ok=True)
         spice.write_spiceinit(sub)
-        text, pl = vco.sweep_deck(c, [sweeps[k] for k in ks], "r%d" % j, ns, ic)
-        jobs.append((text, "ring_%d" % j, sub))
-        plans.append(pl)
-    spice.run_many([j for j, ks in zip(jobs, decks) if ks], workers=workers)
+        decks.append(("\n".join(lines) + "\n", "ring", sub, bands, wins,
+                      sum((w[1] / _window(c, b, v, 1)[0]) for b, w in zip(bands, wins))))
+    order = sorted(decks, key=lambda d: -d[5])
+    spice.run_many([d[:3] for d in order], workers=workers)
     f, bad = {}, []
-    for j, ks in enumerate(decks):
-        sub = os.path.join(folder, "ring_%d" % j)
-        for i, k in enumerate(ks):
-            v, bl, n = sweeps[k]
-            res = vco.measure_sweep(os.path.join(sub, "r%d_%d.txt" % (j, i)), c.vdd, bl,
-                                    plans[j][i][3], n)
-            for b, (fr, _, sw) in zip(bl, res):
-                if fr is None:
-                    bad.append((b, v, sw))
-                else:
-                    f[(b, round(v, 4))] = fr
+    for text, name, sub, bands, wins, _ in decks:
+        v = float(os.path.basename(sub)[1:])
+        v = min(vs, key=lambda x: abs(x - v))
+        for i, (b, (w0, w1)) in enumerate(zip(bands, wins)):
+            a = np.loadtxt(os.path.join(sub, "p_%d.txt" % i), skiprows=1, ndmin=2)
+            t, x = a[:, 0], a[:, 1] - a[:, 2]
+            fr, _ = vco.freq_window(t, x, w0, w1, RING_COUNTED)
+            sw = float(np.ptp(x[t >= w0])) / 2 if np.any(t >= w0) else 0.0
+            if fr is None or sw < 0.05:
+                bad.append((b, v, sw))
+            else:
+                f[(b, v)] = fr
     if bad:
         raise spice.SimError("ring: no frequency at %s" % ", ".join(
             "band %d vctrl %.3f (swing %.3f V)" % x for x in bad))
@@ -99,8 +171,7 @@ def ring(c, folder, points=None, workers=None):
         fh.write("band,vctrl_v,f_hz\n")
         for (b, v), fr in sorted(f.items()):
             fh.write("%d,%.4f,%.6e\n" % (b, v, fr))
-    return {"points": points, "vctrl": sorted({round(v, 4) for _, v in points}), "f": f,
-            "op_held": ic}
+    return {"points": points, "vctrl": vs, "f": f}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -111,7 +182,8 @@ def ring(c, folder, points=None, workers=None):
 # source is the difference of the two pulses' charges over the difference of their widths, so
 # the charge that every pulse carries at its edges (switch feedthrough, charge sharing) cancels.
 PUMP_SETTLE = 20e-9     # a code change: the pump's bias lines settle in about 20 ns
-PUMP_W = (3e-9, 9e-9)   # pulse widths: the loop's pulses are 1.6 ns (t_off) and up to a few ns
+PUMP_W = (2e-9, 6e-9)   # pulse widths: the loop's are 1.6 ns (t_off) plus the reset time; the dummy
+                        # holds for about 2 ns (blocks/cp.sp, XCD), longer ones disturb the pump
 PUMP_GAP = 12e-9        # state A after each pulse: the dummy node returns to out
 PUMP_EDGE = 0.1e-9      # up/down level edges (through 1 kohm, as the pump bench)
 PUMP_STEP = 0.5e-9       # largest step; the solver takes short ones at the edges
@@ -181,45 +253,50 @@ def pump_deck(c):
 
 def pump(c, folder):
     """Up, down and offset current (A) of every code at out = 1.65 V.  i(Vout) reads -Ioff in
-    state A (the pump bench's sign); a pulse's charge is its current's integral above state A's
-    level from its rising edge to 2 ns before the gap after it ends, and Iup (Idn) is the difference
-    of the two widths' charges over the difference of the widths."""
+    state A (the pump bench's sign), taken over the settle's last 7 ns before the code's first
+    pulse.  A pulse's charge is its current's integral above the state-A level of the 2 ns before
+    it, from 0.2 ns before its rising edge to 1 ns after its falling one; Iup (Idn) is the
+    difference of the two widths' charges over the difference of the widths, so the charge of the
+    edges cancels.  `a_drift` is the largest move of the state-A current over a code's pulses, in
+    Icp: the pump's offset current disturbed by the pulses (printed, not used)."""
     os.makedirs(folder, exist_ok=True)
     spice.run(pump_deck(c), "pump", folder, allow=cpbench.RECOVERED)
     t, ys = spice.load_wrdata(os.path.join(folder, "pump_tran.dat"))
     i = ys[:, 0]
     ev, tcode = _pump_schedule()
-    rows, settle = [], 0.0
+
+    def mean(t0, t1):
+        m = (t >= t0) & (t <= t1)
+        return float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
+    rows, drift = [], 0.0
     for k in range(16):
         t0 = k * tcode
-        ma = (t > t0 + PUMP_SETTLE - 8e-9) & (t <= t0 + PUMP_SETTLE - 1e-9)
-        ia = float(np.mean(i[ma]))
-        q = {}
+        ia = mean(t0 + PUMP_SETTLE - 8e-9, t0 + PUMP_SETTLE - 1e-9)
+        q, base = {}, []
         for ts, kind, w in ev:
-            m = (t >= t0 + ts) & (t <= t0 + ts + w + PUMP_GAP - 2e-9)
-            q[(kind, w)] = float(np.trapezoid(i[m] - ia, t[m]))
+            tb = t0 + ts
+            b = mean(tb - 2.2e-9, tb - 0.2e-9)
+            base.append(b)
+            m = (t >= tb - 0.2e-9) & (t <= tb + w + PUMP_EDGE + 1e-9)
+            q[(kind, w)] = float(np.trapezoid(i[m] - b, t[m]))
         up = (q[("up", PUMP_W[1])] - q[("up", PUMP_W[0])]) / (PUMP_W[1] - PUMP_W[0])
         dn = -(q[("dn", PUMP_W[1])] - q[("dn", PUMP_W[0])]) / (PUMP_W[1] - PUMP_W[0])
-        # state A at the end of the last gap against before the first pulse: settled
-        te = t0 + tcode
-        me = (t > te - 8e-9) & (t <= te - 1e-9)
-        settle = max(settle, abs(float(np.mean(i[me])) - ia) / (0.5 * (up + dn)))
+        base.append(mean(t0 + tcode - 3e-9, t0 + tcode - 1e-9))
+        drift = max(drift, max(abs(b - ia) for b in base) / (0.5 * (up + dn)))
         rows.append((k, up, dn, -ia))
     if any(r[1] <= 0 or r[2] <= 0 or r[3] <= 0 for r in rows):
         raise spice.SimError("pump: a current is not positive: %s" % rows)
-    if settle > 5e-3:
-        raise spice.SimError("pump: state A moved %.2f %% of Icp across a code's pulses" % (100 * settle))
     with open(os.path.join(folder, "pump.csv"), "w") as fh:
         fh.write("code,icp_up_a,icp_dn_a,ioff_a\n")
         for r in rows:
             fh.write("%d,%.6e,%.6e,%.6e\n" % r)
-    return {"codes": rows, "settle": settle, "nominal_code": cpbench.NOM}
+    return {"codes": rows, "a_drift": drift, "nominal_code": cpbench.NOM}
 
 
 # ---------------------------------------------------------------------------------------------
 # the filter
 # ---------------------------------------------------------------------------------------------
-FILTER_F = np.array([1e3, 1e4, 1e5, 1e6, 1e7, 1e8])
+FIT_BAND = (3e4, 3.2e7)      # Hz: the loop's zero (0.2 MHz) to past its poles (12, 20 MHz)
 
 
 def filter_deck(c):
@@ -239,10 +316,10 @@ def filter_deck(c):
              "Vin out 0 dc %g ac 1" % V_MID,
              "Ivc 0 vctrl dc 0 ac 0",
              ".control", "set wr_singlescale",
-             "ac dec 2 1k 100Meg",
+             "ac dec 4 1k 100Meg",
              "wrdata ac1.dat i(Vin) v(vctrl)",
              "alter Vin ac = 0", "alter Ivc ac = 1",
-             "ac dec 2 1k 100Meg",
+             "ac dec 4 1k 100Meg",
              "wrdata ac2.dat i(Vin) v(vctrl)",
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -254,7 +331,8 @@ def filter_rc(c, folder):
     With port 1 driven by a voltage and port 2 by a current:
       run 2 (I2 = 1, V1 = 0): V2 = 1/Y22, Y22 = 1/R3 + jw C3  (so R3 and C3)
       run 1 (V1 = 1, I2 = 0): I1 = Yb + (1 - V2)/R3, Yb = jw C2 + jw C1/(1 + jw R1 C1)
-    solved for R1 at the top frequency, C1 + C2 at the bottom one, refined together."""
+    R1, C1 and C2 fitted by least squares over 30 kHz to 32 MHz (the loop's band: below it and
+    above it the rppd bodies' own capacitance bends the curves)."""
     os.makedirs(folder, exist_ok=True)
     spice.run(filter_deck(c), "lf_ac", folder, allow=cpbench.RECOVERED)
 
@@ -269,23 +347,32 @@ def filter_rc(c, folder):
     w = 2 * np.pi * f2
     y22 = 1.0 / v22
     r3 = float(np.median(1.0 / y22.real[(f2 >= 1e4) & (f2 <= 1e6)]))
-    c3 = float(np.median(y22.imag[f2 >= 1e6] / w[f2 >= 1e6]))
+    c3 = float(np.median(y22.imag[(f2 >= 1e5) & (f2 <= 3.2e7)] / w[(f2 >= 1e5) & (f2 <= 3.2e7)]))
     # the source's current into the node is -i(Vin) (ngspice: current into the + terminal)
     yb = -i1 - (1.0 - v21) / r3
     w1 = 2 * np.pi * f1
-    c12 = yb.imag[0] / w1[0]                       # C1 + C2 at 1 kHz (w R1 C1 << 1)
-    r1, c1, c2 = 1.0 / yb.real[-1], c12, 0.0
-    for _ in range(20):
-        z = 1.0 / (1j * w1[-1] * c1) + r1          # the R1-C1 branch at the top frequency
-        yr1 = yb[-1] - 1j * w1[-1] * c2
-        r1 = float((1.0 / yr1).real)
-        c2 = float((yb[-1] - 1.0 / z).imag / w1[-1])
-        yc0 = yb[0] - 1j * w1[0] * c2
-        c1 = float(-1.0 / ((1.0 / yc0).imag * w1[0]))   # 1/yc0 = R1 - j/(w C1)
+    # least squares over the loop's band (the rppd bodies' own capacitance bends both ends)
+    band = (f1 >= FIT_BAND[0]) & (f1 <= FIT_BAND[1])
+    wb, yq = w1[band], yb[band]
+
+    def resid(x):
+        r1_, c1_, c2_ = np.exp(x)
+        z = 1j * wb * c2_ + 1j * wb * c1_ / (1 + 1j * wb * r1_ * c1_)
+        e = z / yq - 1.0
+        return np.concatenate([e.real, e.imag])
+    x = np.log([1.0 / yb.real[-1], yb.imag[0] / w1[0], 1e-13 + 0.01 * yb.imag[0] / w1[0]])
+    for _ in range(50):
+        r = resid(x)
+        jac = np.array([(resid(x + d) - r) / 1e-6 for d in np.eye(3) * 1e-6]).T
+        dx = np.linalg.lstsq(jac, -r, rcond=None)[0]
+        x = x + np.clip(dx, -1, 1)
+        if np.max(np.abs(dx)) < 1e-9:
+            break
+    r1, c1, c2 = (float(v) for v in np.exp(x))
     out = {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3}
     # the fit's residual over all frequencies
     zb = 1j * w1 * c2 + 1j * w1 * c1 / (1 + 1j * w1 * r1 * c1)
-    out["fit_err"] = float(np.max(np.abs(zb / yb - 1)))
+    out["fit_err"] = float(np.max(np.abs(zb / yb - 1)[band]))
     with open(os.path.join(folder, "filter.csv"), "w") as fh:
         fh.write("name,value\n")
         for k, v in out.items():

@@ -316,3 +316,41 @@ the run that showed them.
   low) for 30 ns, a transient of a working loop judged against a static coverage figure. Fix: the
   assertion checks what the ring's frequency can break, the logic's clocks: the MASH's cycle of
   5.5 ns with the loop closed and the band counter's DIV/2 period of 4 ns.
+
+## The model bench (benches/model.py, model/measure.py, model/fit.py, model/loop.py, model/fit_cp_table.py)
+
+- **Pump measured by 51 operating points.** Reusing the pump bench's deck whole, every code in
+  three static states, cost 50 s of CPU at tt: each `dc` starts from zero and goes through gmin
+  stepping (1 s each). One DC sweep through the codes failed too: in the static up and down states
+  the current steered into the dummy exceeds its buffer's 40 uA and the dummy rails, and the code
+  bits' level shifters are latches with no continuous path between their states. Fix: one
+  transient from one operating point, up and down pulses of 2 and 6 ns on every code (the dummy
+  holds about 2 ns, blocks/cp.sp), each current the difference of the two pulses' charges over
+  4 ns, so the edges' charge cancels: 25 s at tt, Icp within 1 % of the pump bench's DC figure
+  (code 6: 79.7 and 79.3 uA against 80.4 and 80.5 uA), Ioff within 0.3 %. With 3 and 9 ns pulses
+  the offset current read after a pulse moved by up to 2 Icp/10 for tens of ns at ff (the dummy
+  rails during a long pulse): the pulses now stay within what the dummy holds, and that move is
+  printed (`pump_a_drift_pct`), not used.
+- **Ring fitted from three bands.** A quadratic in the band code through bands 0, 16 and 31
+  missed band 8 by 2.08 % in period at tt (the bank's bits are not in exact ratio); a straight mix
+  of the two ends' tuning missed band 16's gain against VCTRL by about 6 % (band 16's share of
+  bank delay tunes faster than band 31's). Fix (model/fit.py): each band's mid-window period from
+  the bank's measured shape (bands 0, 8, 16, 24, 31 at 1.65 V, monotone cubic between), its tuning
+  from the quadratic through 0, 16 and 31 at each VCTRL; band 8 at 2.3 V, measured and not used
+  by the fit, is within 0.30 % in period (tt).
+- **One Newton solve a point at ss.** Each ring point as its own transient after its own
+  operating point cost 37 s of CPU at ss (the operating point alone about 30 s, 4000 iterations
+  and gmin stepping even from the corner's own node voltages as .nodeset), 6 s at tt: 20 points
+  would take 12 minutes of the bench's 3 at ss. Fix: one DC sweep over the VCTRL points by
+  continuation from the corner's operating point, and each point's operating point with every
+  node held (.ic) at its VCTRL's state except the band's own (bits, level shifters, bank plates):
+  about 15 s a point at ss. Not fixed: a held operating point still takes about 11 s at ss (gmin
+  stepping), so the ss corner runs over the bench's budget (see the bench's cpu_minutes).
+- **Loop gain at the plan's pump current.** With code 6 (80 uA) in every band the closed-loop
+  bandwidth reached 3.93 MHz at tt (model bench, tt, 14:21 UTC; limit 3.5 MHz): the plan's
+  crossover of 1.6 MHz assumed a ring gain near 10 %/V, and the ring measures 13.4 to 15.7 %/V
+  (local, every band, tt). Fix: the pump table fitted at typical (model/fit_cp_table.py), codes 1
+  to 4, 55 to 70 uA.
+- **Name clash.** benches/loop.py (the loop bench) and model/loop.py are both `loop` on the
+  model bench's path; the bench imported the loop bench. Fix: model/loop.py is loaded by path
+  under another name.
