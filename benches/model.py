@@ -63,11 +63,13 @@ MAX_US = 60.0                   # a cold start that has not locked by then has f
 
 def dr4_channel(vs, table, vdd):
     """(n_int, frac) of the fractional channel that leaves VCTRL farthest from VDD/2 once the band
-    nearest to it at VDD/2 is chosen (the band search's end, DR4), and that distance (V)."""
+    nearest to it at VDD/2 is chosen (the band search's end, DR4), and that distance (V).  Only
+    channels between two bands' frequencies at VDD/2 count: beyond band 0's or band 31's the
+    distance is the ring's range (the oscillator bench's rows), not the search's residual."""
     vmid = vdd / 2
     fmid = np.array([np.interp(vmid, vs, table[b]) for b in range(32)])
     best = None
-    for f in np.arange(1.76e9, 3.49e9, 1e6):
+    for f in np.arange(max(1.76e9, fmid[31]), min(3.49e9, fmid[0]), 1e6):
         b = int(np.argmin(np.abs(fmid - f)))
         fb = table[b]
         if not (fb[0] <= f <= fb[-1]):

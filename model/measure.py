@@ -113,8 +113,8 @@ def _window(c, band, v, counted):
     from the fourth period on, tt)."""
     tp = vco.period_ns(band, c.name, v) * 1e-9
     step = 0.93 * tp / vco.STEPS_PER_PERIOD
-    w0 = RING_GROWTH * tp
-    w1 = w0 + (counted + 0.9) * tp / 0.9
+    w0 = RING_GROWTH * tp / 0.85           # the estimate is within 15 % (ss: band 0 ran 9 % slower)
+    w1 = w0 + (counted + 1.2) * tp / 0.8
     return step, w1, w0, w1
 
 
