@@ -36,6 +36,7 @@ Prints figures (model) and `cpu_minutes`, `minutes`.  Exits non-zero if a simula
 """
 import concurrent.futures as cf
 import os
+import resource
 import sys
 import time
 
@@ -59,6 +60,12 @@ _spec.loader.exec_module(loop)
 F_REF = 125e6
 N_INT = range(14, 29)           # every integer channel, 1.75 to 3.5 GHz
 MAX_US = 60.0                   # a cold start that has not locked by then has failed
+
+
+def _cpu():
+    """CPU seconds of every child process that has ended (ngspice, iverilog, vvp)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def dr4_channel(vs, table, vdd):
@@ -100,11 +107,17 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
     folder = folder or os.path.join(c.dir, "model")
     workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
     os.makedirs(folder, exist_ok=True)
-    t0 = time.time()
+    cost = {}
+    t0, c0 = time.time(), _cpu()
     ring = measure.ring(c, os.path.join(folder, "ring"), workers=workers)
     t_ring = time.time() - t0
+    cost["ring"] = _cpu() - c0
+    c0 = _cpu()
     pump = measure.pump(c, os.path.join(folder, "pump"))
+    cost["pump"] = _cpu() - c0
+    c0 = _cpu()
     filt = measure.filter_rc(c, os.path.join(folder, "filter"))
+    cost["filter"] = _cpu() - c0
     files = fit.fit(c, folder, ring, pump, filt)
     table = loop.read_table()
     summ = loop.summary(loop.read_params(files["params"]), loop.read_vco(files["vco"]),
@@ -129,14 +142,16 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
         d4 = dr4_channel(vs[win], tab[:, win], c.vdd)
         if d4:
             ch.append(d4[:2])
+        c0 = _cpu()
         cs = coldstarts(os.path.join(folder, "icarus"), files, ch, workers)
+        cost["coldstart"] = _cpu() - c0
         for (n, fr), r in zip(ch, cs):
             r["channel"] = (n, fr)
         bad = [r for r in cs if not r["ok"]]
         figs["lock_us"] = float("inf") if bad else max(r["lock_us"] for r in cs)
         figs["coldstart_failed"] = len(bad)
     return dict(files, figures=figs, loop=summ, ring=ring, pump=pump, filter=filt, coldstart=cs,
-                table=table, t_ring=t_ring, dr4=(d4 if coldstart else None))
+                table=table, t_ring=t_ring, dr4=(d4 if coldstart else None), cost=cost)
 
 
 def main():
@@ -179,6 +194,7 @@ def main():
               "coldstart_failed"):
         if k in f:
             spice.emit(k, f[k], "%.4f" if k != "coldstart_failed" else "%d")
+    print("# CPU by stage (s): %s" % ", ".join("%s %.1f" % kv for kv in r["cost"].items()))
     print("# kvco_max_mhz_v: band %d at VCTRL %.2f V, pump code %d (the pump bench's spur input)"
           % (s["kvco_max_band"], s["kvco_max_vctrl"], s["kvco_max_code"]))
 

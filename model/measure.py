@@ -4,19 +4,20 @@ Everything here runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the model b
 nothing is read from another bench's results.
 
   ring(c, folder)    the ring with its bias, level shifters and real loads (the oscillator bench's
-                     circuit, benches/vco.py: bench_lines, sweep_plan, sweep_deck, first_op,
-                     measure_sweep): f against VCTRL at RING_V (five points across the control
-                     window 1.0..2.3 V) in bands RING_BANDS, bands RING_TOP at vdd too, bands
-                     RING_SHAPE at 1.65 V, and a check point off the fit's points; each (band, VCTRL) its own transient from the corner's operating
-                     point (one band a sweep, so each has its own time step), RING_COUNTED
-                     periods counted.  A point costs about 7 s of CPU at tt (590 time steps at
-                     13 ms), which sets how few there are: the bench's whole budget is 3
-                     core-minutes a corner.
-  pump(c, folder)    the pump with its bias (the pump bench's deck, benches/cp.py): up, down and
-                     offset currents for every code at out = 1.65 V.
+                     circuit: benches/vco.py bench_lines, period_ns, freq_window): f against VCTRL
+                     at RING_V (five points across the control window 1.0..2.3 V) in bands
+                     RING_BANDS, bands RING_TOP at vdd too, bands RING_SHAPE at 1.65 V, and a
+                     check point off the fit's points.  The DC state at each VCTRL comes from one
+                     continuation sweep from 0 V; each (band, VCTRL) is its own transient (its own
+                     time step) from an operating point held at that state, stage 1 held apart
+                     so that the ring starts near full swing; RING_COUNTED periods counted.  A
+                     point costs about 6 s of CPU at tt and 18 s at ss (the operating point
+                     alone 12 s there), which sets how few there are.
+  pump(c, folder)    the pump with its bias (the pump bench's circuit, benches/cp.py): up, down
+                     and offset currents for every code at out = 1.65 V, from pulses.
   filter_rc(c, folder)  the filter (lf, hold off) with the pump on its input node and the ring's
                      tuning device on VCTRL: two AC probes give the two-port's admittances, from
-                     which R1, C1, C2, R3 and C3 are solved, each C the total at its node.
+                     which R1, C1, C2, R3 and C3 are fitted, each C the total at its node.
 
 Each returns a dict and writes a CSV of what it measured into its folder.  Any failed
 simulation raises spice.SimError.
@@ -63,31 +64,47 @@ def ring_points(c):
 BAND_NODES = re.compile(r"^(bs\d|ba\d|bb\d|bbn\d|xls\d\..*|xvco\.x[123][pn]\d.*)$")
 
 
-def _dc_states(c, folder, ns, vs):
-    """The circuit's DC state at every VCTRL in vs (band 0): one DC sweep by continuation from the
-    corner's operating point (first_op's .nodeset at V_MID), VCTRL following a path through every
-    point (up to the highest, then down); each state written as .ic lines of every node.  One
-    Newton solve from the guide costs about 30 s of CPU at ss (the HBTs' thermal nodes), so
-    there is one, not one a point."""
+SUPPLY_STEPS = 35     # continuation steps a unit of the sweep (the supplies' ramp, then each VCTRL step)
+
+
+def _dc_states(c, folder, vs):
+    """The circuit's DC state at every VCTRL in vs (band 0), by continuation alone: one DC sweep of
+    a level kx that first raises every supply and the bias enable from 0 V to their values with
+    VCTRL (kx 0 to 1, as the oscillator bench's supply_sweep), then moves VCTRL through every point
+    (kx = 1 + j: up to the highest, then down).  Newton from any guess fails at ss (an HBT's
+    temperature limiter gets NaN in the first iteration, even from the solution's own node
+    voltages), so there is no operating point to start from but 0 V.  Each state is written as
+    .ic lines of every node but the band's."""
     up = sorted(v for v in vs if v > V_MID + 1e-9)
     dn = sorted((v for v in vs if v < V_MID - 1e-9), reverse=True)
     path = [V_MID] + up + dn
-    pw = ", ".join("%d, %.6g" % (k, v) for k, v in enumerate(path))
-    lines = vco.bench_lines(c, V_MID, ["0"] * 5)
-    k = [i for i, l in enumerate(lines) if l.startswith("VC vcs 0 ")]
-    if len(k) != 1:
-        raise spice.SimError("ring: the oscillator bench's VC source was not found")
-    lines[k[0]] = "BVC vcs 0 V = pwl(v(kx), %s)\nVKX kx 0 0" % pw
-    lines += [".include %s" % ns, ".control", "set wr_singlescale", "set wr_vecnames",
-              "dc VKX 0 %d 0.1" % (len(path) - 1), "wrdata dcv.txt all", ".endc", ".end"]
+    pw = ", ".join("%d, %.6g" % (k + 1, v) for k, v in enumerate(path))
+    ramp = "min(v(kx), 1)"
+    new = {"VDD ": "BDD vdd 0 V = %g * %s" % (c.vdd, ramp),
+           "VDDV ": "BDDV vddv 0 V = %g * %s" % (c.vdd, ramp),
+           "VDDL ": "BDDL vddl 0 V = %g * %s" % (c.vddl, ramp),
+           "VEN ": "BEN en0 0 V = %g * %s" % (c.vdd, ramp),
+           "VC ": "BVC vcs 0 V = pwl(v(kx), 0, 0, %s)" % pw}
+    lines, done = [], set()
+    for l in vco.bench_lines(c, V_MID, ["0"] * 5):
+        k = [p for p in new if l.startswith(p)]
+        if k:
+            lines.append(new[k[0]])
+            done.add(k[0])
+        else:
+            lines.append(l)
+    if done != set(new):
+        raise spice.SimError("ring: the oscillator bench's sources %s were not found" % sorted(set(new) - done))
+    lines += ["VKX kx 0 0", ".control", "set wr_singlescale", "set wr_vecnames",
+              "dc VKX 0 %d %.6g" % (len(path), 1.0 / SUPPLY_STEPS), "wrdata dcv.txt all", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", "ring_dc", folder)
     path_f = os.path.join(folder, "dcv.txt")
     names = open(path_f).readline().split()
     a = np.loadtxt(path_f, skiprows=1, ndmin=2)
     out = {}
     for j, v in enumerate(path):
-        r = np.where(np.abs(a[:, 0] - j) < 1e-6)[0]
-        if len(r) != 1:
+        r = [int(np.argmin(np.abs(a[:, 0] - (j + 1))))]
+        if abs(a[r[0], 0] - (j + 1)) > 1e-3:
             raise spice.SimError("ring: the DC sweep has no state at VCTRL %.3f V" % v)
         vals = [(n, a[r[0], i]) for i, n in enumerate(names)
                 if i and n not in ("v-sweep", "kx") and "#" not in n and "(" not in n
@@ -120,16 +137,16 @@ def _window(c, band, v, counted):
 
 def ring(c, folder, points=None, workers=None):
     """f(band, vctrl) in Hz at every (band, vctrl) of `points` (default ring_points(c)).
-    The corner's operating point (vco.first_op), the DC state at each VCTRL (_dc_states), then one
+    The DC state at each VCTRL by continuation from 0 V (_dc_states), then one
     transient a point from its operating point with every node but the band's held at that
     state (.ic: Newton solves only the band's nodes), the points of one VCTRL in one deck;
     frequencies from the longest steady run of periods in the window (vco.freq_window)."""
     workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
     points = points or ring_points(c)
     opdir = os.path.join(folder, "op")
-    ns, _ = vco.first_op(c, opdir)
+    os.makedirs(opdir, exist_ok=True)
     vs = sorted({round(v, 4) for _, v in points})
-    ics = _dc_states(c, opdir, ns, vs)
+    ics = _dc_states(c, opdir, vs)
     decks = []
     for v in vs:
         bands = [b for b, vv in points if round(vv, 4) == v]

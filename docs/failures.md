@@ -367,20 +367,25 @@ the run that showed them.
   bank delay tunes faster than band 31's). Fix (model/fit.py): each band's mid-window period from
   the bank's measured shape (bands 0, 8, 16, 24, 31 at 1.65 V, monotone cubic between), its tuning
   from the quadratic through 0, 16 and 31 at each VCTRL; band 8 at 2.3 V, measured and not used
-  by the fit, is within 0.30 % in period (tt).
+  by the fit, is within 0.28 % in period on the first ring and 0.47 % on the ring of commit
+  468b222 (tt).
 - **One Newton solve a point at ss.** Each ring point as its own transient after its own
   operating point cost 37 s of CPU at ss (the operating point alone about 30 s, 4000 iterations
   and gmin stepping even from the corner's own node voltages as .nodeset), 6 s at tt: 20 points
   would take 12 minutes of the bench's 3 at ss. Fix: one DC sweep over the VCTRL points by
   continuation from the corner's operating point, and each point's operating point with every
   node held (.ic) at its VCTRL's state except the band's own (bits, level shifters, bank plates):
-  about 15 s a point at ss. Not fixed: a held operating point still takes about 11 s at ss (gmin
-  stepping), so the ss corner runs over the bench's budget (see the bench's cpu_minutes).
+  about 15 s a point at ss. Not fixed: a held operating point still takes 11 to 15 s at ss (gmin
+  stepping even with every node held, the devices' inner nodes free: .ic can't reach them), so
+  the bench runs over its budget of 3 core-minutes (its cpu_minutes, and its CPU by stage).
+- **Ring window from the period estimate.** At ss band 0 ran 9 % slower than the oscillator
+  bench's period estimate and its counting window held too few steady periods ("no frequency at
+  band 0"). Fix: the window starts 4 estimated periods /0.85 after the start and runs 3.2 /0.8.
 - **Loop gain at the plan's pump current.** With code 6 (80 uA) in every band the closed-loop
   bandwidth reached 3.93 MHz at tt (model bench, tt, 14:21 UTC; limit 3.5 MHz): the plan's
   crossover of 1.6 MHz assumed a ring gain near 10 %/V, and the ring measures 13.4 to 15.7 %/V
   (local, every band, tt). Fix: the pump table fitted at typical (model/fit_cp_table.py), codes 1
-  to 4, 55 to 70 uA.
+  to 4, 55 to 70 uA; refitted on the ring of commit 468b222 (13.9 to 16.2 %/V at tt).
 - **Name clash.** benches/loop.py (the loop bench) and model/loop.py are both `loop` on the
   model bench's path; the bench imported the loop bench. Fix: model/loop.py is loaded by path
   under another name.
