@@ -69,12 +69,14 @@ SUPPLY_STEPS = 35     # continuation steps a unit of the sweep (the supplies' ra
 
 def _dc_states(c, folder, vs):
     """The circuit's DC state at every VCTRL in vs (band 0), by continuation alone: one DC sweep of
-    a level kx that first raises every supply and the bias enable from 0 V to their values with
-    VCTRL (kx 0 to 1, as the oscillator bench's supply_sweep), then moves VCTRL through every point
+    a level kx that first raises the 3.3 V supplies and the bias enable from 0 V (kx 0 to 1, VCTRL
+    at 1.65 V and the 1.2 V supply up, as the oscillator bench's supply_sweep: raising the 1.2 V
+    supply too stopped the sweep halfway at ff), then moves VCTRL through every point
     (kx = 1 + j: up to the highest, then down).  Newton from any guess fails at ss (an HBT's
     temperature limiter gets NaN in the first iteration, even from the solution's own node
-    voltages), so there is no operating point to start from but 0 V.  Each state is written as
-    .ic lines of every node but the band's."""
+    voltages), so there is no operating point to start from but 0 V.  Each state is written as .ic
+    lines of every node but the band's.  Where the sweep stops (ff, -40 C: the bias's start-up
+    folds as its supply rises), ring() measures point by point instead (_ring_by_sweeps)."""
     up = sorted(v for v in vs if v > V_MID + 1e-9)
     dn = sorted((v for v in vs if v < V_MID - 1e-9), reverse=True)
     path = [V_MID] + up + dn
@@ -82,9 +84,8 @@ def _dc_states(c, folder, vs):
     ramp = "min(v(kx), 1)"
     new = {"VDD ": "BDD vdd 0 V = %g * %s" % (c.vdd, ramp),
            "VDDV ": "BDDV vddv 0 V = %g * %s" % (c.vdd, ramp),
-           "VDDL ": "BDDL vddl 0 V = %g * %s" % (c.vddl, ramp),
            "VEN ": "BEN en0 0 V = %g * %s" % (c.vdd, ramp),
-           "VC ": "BVC vcs 0 V = pwl(v(kx), 0, 0, %s)" % pw}
+           "VC ": "BVC vcs 0 V = pwl(v(kx), 0, %.6g, %s)" % (V_MID, pw)}
     lines, done = [], set()
     for l in vco.bench_lines(c, V_MID, ["0"] * 5):
         k = [p for p in new if l.startswith(p)]
@@ -96,7 +97,8 @@ def _dc_states(c, folder, vs):
     if done != set(new):
         raise spice.SimError("ring: the oscillator bench's sources %s were not found" % sorted(set(new) - done))
     lines += ["VKX kx 0 0", ".control", "set wr_singlescale", "set wr_vecnames",
-              "dc VKX 0 %d %.6g" % (len(path), 1.0 / SUPPLY_STEPS), "wrdata dcv.txt all", ".endc", ".end"]
+              "dc VKX 0 %d %.6g" % (len(path), 1.0 / SUPPLY_STEPS),
+              "wrdata dcv.txt all", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", "ring_dc", folder)
     path_f = os.path.join(folder, "dcv.txt")
     names = open(path_f).readline().split()
@@ -123,6 +125,58 @@ def _dc_states(c, folder, vs):
     return out
 
 
+def _ring_by_sweeps(c, folder, points, workers):
+    """Where no DC sweep gets through (ff, -40 C: both the continuation from 0 V and the one from
+    the operating point stop at the bias's start-up), each point is the oscillator bench's own
+    single-band sweep (vco.sweep_deck), each after its own operating point, guided by the
+    corner's (vco.first_op); frequencies by vco.measure_sweep."""
+    ns, ic = vco.first_op(c, os.path.join(folder, "first_op"))
+    sweeps = [(v, [b], RING_COUNTED) for b, v in points]
+    cost = []
+    for v, bl, n in sweeps:
+        _, step, tstop, _ = vco.sweep_plan(c, v, bl, n)
+        cost.append(tstop / step)
+    decks = [[] for _ in range(workers)]
+    load = [0.0] * workers
+    for k in sorted(range(len(sweeps)), key=lambda k: -cost[k]):
+        j = int(np.argmin(load))
+        decks[j].append(k)
+        load[j] += cost[k]
+    jobs, plans = [], []
+    for j, ks in enumerate(decks):
+        sub = os.path.join(folder, "sweeps_%d" % j)
+        os.makedirs(sub, exist_ok=True)
+        spice.write_spiceinit(sub)
+        text, pl = vco.sweep_deck(c, [sweeps[k] for k in ks], "r%d" % j, ns, ic)
+        jobs.append((text, "sweeps_%d" % j, sub))
+        plans.append(pl)
+    spice.run_many([jb for jb, ks in zip(jobs, decks) if ks], workers=workers)
+    f, bad = {}, []
+    for j, ks in enumerate(decks):
+        sub = os.path.join(folder, "sweeps_%d" % j)
+        for i, k in enumerate(ks):
+            v, bl, n = sweeps[k]
+            res = vco.measure_sweep(os.path.join(sub, "r%d_%d.txt" % (j, i)), c.vdd, bl,
+                                    plans[j][i][3], n)
+            for b, (fr, _, sw) in zip(bl, res):
+                if fr is None:
+                    bad.append((b, v, sw))
+                else:
+                    f[(b, round(v, 4))] = fr
+    return _ring_result(folder, points, f, bad)
+
+
+def _ring_result(folder, points, f, bad):
+    if bad:
+        raise spice.SimError("ring: no frequency at %s" % ", ".join(
+            "band %d vctrl %.3f (swing %.3f V)" % x for x in bad))
+    with open(os.path.join(folder, "ring.csv"), "w") as fh:
+        fh.write("band,vctrl_v,f_hz\n")
+        for (b, v), fr in sorted(f.items()):
+            fh.write("%d,%.4f,%.6e\n" % (b, v, fr))
+    return {"points": points, "vctrl": sorted({round(v, 4) for _, v in points}), "f": f}
+
+
 def _window(c, band, v, counted):
     """(step, tstop, w0, w1) of a point started from its operating point (the VCTRL's DC state
     held, the band's nodes solved): the kick starts the ring; the window starts after the kick's
@@ -146,7 +200,12 @@ def ring(c, folder, points=None, workers=None):
     opdir = os.path.join(folder, "op")
     os.makedirs(opdir, exist_ok=True)
     vs = sorted({round(v, 4) for _, v in points})
-    ics = _dc_states(c, opdir, vs)
+    try:
+        ics = _dc_states(c, opdir, vs)
+    except spice.SimError as e:
+        print("# ring: continuation from 0 V stopped (%s); per-point operating points from the "
+              "corner's guided one instead" % str(e).splitlines()[0][:120])
+        return _ring_by_sweeps(c, folder, points, workers)
     decks = []
     for v in vs:
         bands = [b for b, vv in points if round(vv, 4) == v]
@@ -181,14 +240,7 @@ def ring(c, folder, points=None, workers=None):
                 bad.append((b, v, sw))
             else:
                 f[(b, v)] = fr
-    if bad:
-        raise spice.SimError("ring: no frequency at %s" % ", ".join(
-            "band %d vctrl %.3f (swing %.3f V)" % x for x in bad))
-    with open(os.path.join(folder, "ring.csv"), "w") as fh:
-        fh.write("band,vctrl_v,f_hz\n")
-        for (b, v), fr in sorted(f.items()):
-            fh.write("%d,%.4f,%.6e\n" % (b, v, fr))
-    return {"points": points, "vctrl": vs, "f": f}
+    return _ring_result(folder, points, f, bad)
 
 
 # ---------------------------------------------------------------------------------------------
