@@ -15,7 +15,7 @@ For the loop bench, the same stage in its own run (no results are shared between
 
 Stages (model/measure.py, model/fit.py, model/loop.py, model/sim.py):
   1. measure, schematic, at this corner: the ring's f against VCTRL (bands 0, 16, 31 at five
-     points across the control window, bands 0 and 31 at vdd, bands 8 and 24 at 1.65 V, band 8
+     points across the control window, band 0 at vdd, bands 8 and 24 at 1.65 V, band 8
      at 2.3 V as a check of the fit), the
      pump's up, down and offset currents for every code, the filter's R and C with the pump and
      the ring's tuning input on its nodes;
@@ -126,7 +126,7 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
                                  "kvco_f_min_pct_v", "kvco_f_max_pct_v")}
     vs, tab = files["vctrl"], files["table"]
     win = vs <= fit.V_WIN[1] + 1e-9
-    figs["fabsmax_ghz"] = float(tab[0, -1] / 1e9)
+    figs["fabsmax_ghz"] = float(ring["f"][(0, round(c.vdd, 4))] / 1e9)
     figs["fmin_ghz"] = float(tab[:, win].min() / 1e9)
     figs["fmax_ghz"] = float(tab[:, win].max() / 1e9)
     if files["ring_fit_err"] is not None:

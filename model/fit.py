@@ -15,8 +15,8 @@ taken apart:
     the bank's share, the more the period tunes: band 16's share tunes faster than band 31's, so a
     straight mix of the two ends misses band 16's gain by 6 %).
 So T(n, v) = T(n, 1.65) Q(n, v)/Q(n, 1.65), exact at every measured point but the check: band 8
-at 2.3 V (ring_fit_err, its period error).  At vdd only bands 0 and 31 are measured: there c/b
-takes its value at 2.3 V, both terms being the bank's delay.
+at 2.3 V (ring_fit_err, its period error).  Above the window only band 0 is measured (at vdd,
+the ring's absolute maximum): the table ends at 2.3 V, where the model holds the frequency.
 
 The pump.  Each code's up, down and offset currents as measured (out = 1.65 V).
 

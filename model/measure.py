@@ -38,7 +38,7 @@ import cp as cpbench  # noqa: E402
 
 RING_BANDS = (0, 16, 31)                     # the bank's ends and middle (model/fit.py)
 RING_V = (1.0, 1.325, 1.65, 1.975, 2.3)      # five points across the control window
-RING_TOP = (0, 31)                           # bands measured at VCTRL = vdd as well
+RING_TOP = (0,)                              # measured at VCTRL = vdd too: the ring's absolute maximum
 RING_SHAPE = (8, 24)                         # at V_MID too: the bank's delay against the band code
 RING_CHECK = ((8, 2.3),)                     # off the fit's points: checks it
 RING_KICK_V = 0.3          # stage 1 held apart in the op by 0.3 V: steady within 4 periods (tt)
@@ -51,7 +51,7 @@ V_MID = 1.65
 # the ring
 # ---------------------------------------------------------------------------------------------
 def ring_points(c):
-    """(band, vctrl) points measured at this corner: 20, at about 6 s of CPU each (tt)."""
+    """(band, vctrl) points measured at this corner: 19, at about 6 s of CPU each (tt)."""
     pts = [(b, v) for b in RING_BANDS for v in RING_V]
     pts += [(b, c.vdd) for b in RING_TOP] + [(b, V_MID) for b in RING_SHAPE] + list(RING_CHECK)
     return pts

@@ -375,9 +375,17 @@ the run that showed them.
   would take 12 minutes of the bench's 3 at ss. Fix: one DC sweep over the VCTRL points by
   continuation from the corner's operating point, and each point's operating point with every
   node held (.ic) at its VCTRL's state except the band's own (bits, level shifters, bank plates):
-  about 15 s a point at ss. Not fixed: a held operating point still takes 11 to 15 s at ss (gmin
+  about 18 s a point at ss. Not fixed: a held operating point still takes 11 to 15 s at ss (gmin
   stepping even with every node held, the devices' inner nodes free: .ic can't reach them), so
-  the bench runs over its budget of 3 core-minutes (its cpu_minutes, and its CPU by stage).
+  the bench runs over its budget of 3 core-minutes there (its cpu_minutes, and its CPU by stage).
+- **No operating point to sweep from at ss and ff.** On the ring of commit 468b222 the
+  oscillator bench's first_op, called without a guide, failed at ss (its own power-up guide at a
+  step of a fifteenth of a period stopped at 11.7 ns, "timestep too small" in the output
+  buffer's xq2; plain, held and supply-swept Newton each cut at 90 s). Fix: the DC states come
+  from one continuation sweep that raises the supplies from 0 V and then moves VCTRL (9.5 s at
+  ss). At ff (-40 C) that sweep stops when the supply is about half up (the bias's start-up
+  folds), and a sweep of VCTRL from the guided operating point stops at once; there the bench
+  falls back to one operating point a point, guided by first_op's power-up run (62 s at ff).
 - **Ring window from the period estimate.** At ss band 0 ran 9 % slower than the oscillator
   bench's period estimate and its counting window held too few steady periods ("no frequency at
   band 0"). Fix: the window starts 4 estimated periods /0.85 after the start and runs 3.2 /0.8.
