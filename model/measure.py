@@ -69,9 +69,8 @@ SUPPLY_STEPS = 35     # continuation steps a unit of the sweep (the supplies' ra
 
 def _dc_states(c, folder, vs):
     """The circuit's DC state at every VCTRL in vs (band 0), by continuation alone: one DC sweep of
-    a level kx that first raises the 3.3 V supplies and the bias enable from 0 V (kx 0 to 1, VCTRL
-    at 1.65 V and the 1.2 V supply up, as the oscillator bench's supply_sweep: raising the 1.2 V
-    supply too stopped the sweep halfway at ff), then moves VCTRL through every point
+    a level kx that first raises every supply, the bias enable and VCTRL from 0 V (kx 0 to 1),
+    then moves VCTRL through every point
     (kx = 1 + j: up to the highest, then down).  Newton from any guess fails at ss (an HBT's
     temperature limiter gets NaN in the first iteration, even from the solution's own node
     voltages), so there is no operating point to start from but 0 V.  Each state is written as .ic
@@ -84,8 +83,9 @@ def _dc_states(c, folder, vs):
     ramp = "min(v(kx), 1)"
     new = {"VDD ": "BDD vdd 0 V = %g * %s" % (c.vdd, ramp),
            "VDDV ": "BDDV vddv 0 V = %g * %s" % (c.vdd, ramp),
+           "VDDL ": "BDDL vddl 0 V = %g * %s" % (c.vddl, ramp),
            "VEN ": "BEN en0 0 V = %g * %s" % (c.vdd, ramp),
-           "VC ": "BVC vcs 0 V = pwl(v(kx), 0, %.6g, %s)" % (V_MID, pw)}
+           "VC ": "BVC vcs 0 V = pwl(v(kx), 0, 0, %s)" % pw}
     lines, done = [], set()
     for l in vco.bench_lines(c, V_MID, ["0"] * 5):
         k = [p for p in new if l.startswith(p)]

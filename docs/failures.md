@@ -382,10 +382,12 @@ the run that showed them.
   oscillator bench's first_op, called without a guide, failed at ss (its own power-up guide at a
   step of a fifteenth of a period stopped at 11.7 ns, "timestep too small" in the output
   buffer's xq2; plain, held and supply-swept Newton each cut at 90 s). Fix: the DC states come
-  from one continuation sweep that raises the supplies from 0 V and then moves VCTRL (9.5 s at
-  ss). At ff (-40 C) that sweep stops when the supply is about half up (the bias's start-up
-  folds), and a sweep of VCTRL from the guided operating point stops at once; there the bench
-  falls back to one operating point a point, guided by first_op's power-up run (62 s at ff).
+  from one continuation sweep that raises every supply and VCTRL from 0 V and then moves VCTRL
+  (9.5 s at ss). At ff (-40 C) that sweep stops when the supplies are about half up (the bias's
+  start-up folds; holding the 1.2 V supply and VCTRL up while the 3.3 V supply rises, as the
+  oscillator bench's supply sweep does, stopped it at ss as well), and a sweep of VCTRL from the
+  guided operating point stops at once; there the bench falls back to one operating point a
+  point, guided by first_op's power-up run (62 s at ff).
 - **Ring window from the period estimate.** At ss band 0 ran 9 % slower than the oscillator
   bench's period estimate and its counting window held too few steady periods ("no frequency at
   band 0"). Fix: the window starts 4 estimated periods /0.85 after the start and runs 3.2 /0.8.
