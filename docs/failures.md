@@ -373,7 +373,7 @@ the run that showed them.
   operating point cost 37 s of CPU at ss (the operating point alone about 30 s, 4000 iterations
   and gmin stepping even from the corner's own node voltages as .nodeset), 6 s at tt: 20 points
   would take 12 minutes of the bench's 3 at ss. Fix: one DC sweep over the VCTRL points by
-  continuation from the corner's operating point, and each point's operating point with every
+  continuation (next note), and each point's operating point with every
   node held (.ic) at its VCTRL's state except the band's own (bits, level shifters, bank plates):
   about 18 s a point at ss. Not fixed: a held operating point still takes 11 to 15 s at ss (gmin
   stepping even with every node held, the devices' inner nodes free: .ic can't reach them), so
