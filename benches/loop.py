@@ -60,12 +60,24 @@ PHASE_ERR = 1.0e-9                # initial phase error beyond t_off (run A)
 T_STOP_A = float(os.environ.get("VARSYN_LOOP_TSTOP", "1.5e-6"))
 B_CYCLES = int(os.environ.get("VARSYN_LOOP_BCYCLES", "10"))
 B_PHASE_ERR = 0.25e-9             # run B starts in lock, a quarter ns off, to see the correction
-T_EN_B = 40e-9                    # run B: supplies ramp in 1 ns; bias (30 ns), ring and divider settle; enable
+T_STARTUP = 36e-9                 # run B's start-up: supplies ramp in 1 ns, the bias settles in 18 to
+                                  # 27 ns (ptat bench), the ring and the divider follow
+COARSE_STEPS = 25                 # run B's start-up: time steps an oscillator period at most (it only
+                                  # has to reach the settled state; the measuring run is at 50)
+T_MEAS = 9e-9                     # run B's measuring run, from the start-up's state, enable low:
+                                  # the ring's frequency in the IP and a whole divider period
+T_MEAS_SETTLE = 1e-9              # the ring's tuning settles within about 1 ns of a restart
+T_EN_B = 3e-9                     # the transistor run: the enable; the ring's frequency at the enable
+                                  # is its mean from T_MEAS_SETTLE to here
+# the first compared DIV edge: the PFD leaves reset on the first REF falling edge after the enable
+T_FIRST_DIV = T_EN_B + T_REF / 2 + 0.4e-9 + T_OFF + B_PHASE_ERR
+FILTER_NODES = ("x1.vctrl", "x1.cpout", "x1.xlf.c1t", "x1.xlf.xc1.1", "x1.xlf.xc2.1", "x1.xlf.xc3.1")
 STEPS_PER_PERIOD = 50
 LOGIC_ALLOC_MW = 3.0              # "Varsyn architecture", power budget: logic 3 mW
 FIT_V = (1.0, 1.325, 1.65, 1.975, 2.3)
 DIV_WIDTH = 7                     # run A's divider: DIV high 7 oscillator periods (top/divider.sp: 6..9)
-DIV_DELAY = 100e-12               # run A's divider: oscillator edge to DIV at its model's output
+TMAX_A = 1e-9                     # run A's largest time step (0.25 ns: 2,776 points and 74 s CPU for 300 ns; 1 ns: 1,700 and 60 s)
+DIV_PATH_DELAY = 0.25e-9          # run A: d_osc's edge to DIV at the PFD (bridge, kit buffer, ls)
 C1_F, C2_F, C3_F = 80e-12, 0.80e-12, 0.44e-12   # the filter's totals at its nodes (blocks/lf.sp)
 
 
@@ -183,7 +195,8 @@ def ref_source(t_ref1):
 def controls(c, band, en_rise, ramp):
     """Static 1.2 V controls through 1 kohm; the enable rises with a 100 ps edge at en_rise."""
     vddl = c.vddl
-    ctl = {"on": vddl, "hold": 0.0}
+    ctl = {"on": vddl, "hold": 0.0, "cnten": vddl}  # cnten high: the band counter's div2 runs
+                                                    # (its power counted; the logic may stop it)
     for i, v in enumerate(bits(band, 5)):
         ctl["b%d" % i] = v * vddl
     for i, v in enumerate(bits(CODE, 4)):
@@ -202,7 +215,7 @@ def controls(c, band, en_rise, ramp):
 
 def filter_ic(prefix, v):
     """The filter's capacitors (plates and the MIM's inner node) at the preset voltage."""
-    nodes = ["vctrl", "cpout"] if prefix == "x1" else ["vctrl", "cpout"]
+    nodes = ["vctrl", "cpout"]
     lf = "%s.xlf" % prefix if prefix else "xlf"
     pre = prefix + "." if prefix else ""
     ic = ["v(%s%s)=%.5f" % (pre, n, v) for n in nodes]
@@ -211,29 +224,38 @@ def filter_ic(prefix, v):
 
 
 # ---------------------------------------------------------------------------------------------
-# run A: settling, behavioural oscillator and divider
+# run A: settling, the oscillator as its phase and a divider that fires on that phase
 # ---------------------------------------------------------------------------------------------
-def build_divider_model(folder):
-    """Verilate the behavioural divider (benches/behavioural/div_beh.v) into FOLDER/div_beh.so."""
-    src = os.path.join(folder, "div_beh.v")
-    shutil.copy(os.path.join(HERE, "behavioural", "div_beh.v"), src)
-    r = subprocess.run(["ngspice", "vlnggen", "--", "-GINIT=0", "-GNFIRST=%d" % N_INT,
-                        "-GWIDTH=%d" % DIV_WIDTH, "div_beh.v"],
+def build_phase_divider(folder):
+    """Verilate the divider's modulus latch (benches/behavioural/div_phase.v) into
+    FOLDER/div_phase.so; the first cycle counts N_int."""
+    src = os.path.join(folder, "div_phase.v")
+    shutil.copy(os.path.join(HERE, "behavioural", "div_phase.v"), src)
+    shutil.rmtree(os.path.join(folder, "div_phase_obj_dir"), ignore_errors=True)
+    r = subprocess.run(["ngspice", "vlnggen", "--", "-GNFIRST=%d" % N_INT, "div_phase.v"],
                        cwd=folder, capture_output=True, text=True)
-    so = os.path.join(folder, "div_beh.so")
+    so = os.path.join(folder, "div_phase.so")
     if r.returncode != 0 or not os.path.exists(so):
         raise spice.SimError("vlnggen failed:\n%s%s" % (r.stdout[-2000:], r.stderr[-2000:]))
     return so
 
 
-def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
-    ctl = np.concatenate(([0.0], vv, [c.vdd]))
+def tuning_table(c, vv, ff):
+    """The band's tuning points, extended linearly to 0 V and vdd (the ring's absolute ends are
+    not reached by a loop in lock; the table only has to stay monotonic there)."""
     s_lo = (ff[1] - ff[0]) / (vv[1] - vv[0])
     s_hi = (ff[-1] - ff[-2]) / (vv[-1] - vv[-2])
-    fr = np.concatenate(([ff[0] - s_lo * vv[0]], ff, [ff[-1] + s_hi * (c.vdd - vv[-1])]))
-    fr = np.maximum(fr, 0.2 * ff.min())
+    v = np.concatenate(([0.0], vv, [c.vdd]))
+    f = np.concatenate(([ff[0] - s_lo * vv[0]], ff, [ff[-1] + s_hi * (c.vdd - vv[-1])]))
+    return v, np.maximum(f, 0.2 * ff.min())
+
+
+def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
+    v, f = tuning_table(c, vv, ff)
+    fosc = "pwl(v(vctrl),%s)" % ",".join("%.5f,%.7e" % (a, b) for a, b in zip(v, f))
+    nsum = "+".join("%d*v(nb%d)" % (1 << i, i) for i in range(6))
     lines = ["* Varsyn loop, run A (settling) at %s: transistor PFD, pump, filter, bias, level "
-             "shifters; behavioural oscillator and divider" % c.name,
+             "shifters; the oscillator and the divider as their phases" % c.name,
              c.includes(stdcells=True)]
     lines += supplies(False) + ref_source(t_ref1) + controls(c, band, 0.5e-9, False)
     lines += [
@@ -254,17 +276,32 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
         "XQV ib_vco ib_vco qve 0 npn13G2 Nx=2", "XRV qve 0 0 rppd w=1u l=7.5u",
         "XQD ib_div ib_div qde 0 npn13G2 Nx=2", "XRD qde 0 0 rppd w=1u l=7.5u",
         "XQB ib_buf ib_buf qbe 0 npn13G2 Nx=1", "XRB qbe 0 0 rppd w=1u l=15.2u",
-        "* ---- behavioural oscillator: this corner's tuning points of band %d ----" % band,
-        "Avco vctrl vcod vco_osc",
-        ".model vco_osc d_osc cntl_array=[%s] freq_array=[%s]"
-        % (" ".join("%.5f" % x for x in ctl), " ".join("%.6e" % x for x in fr)),
-        "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p",
-        "* ---- behavioural divider: the chain's count and DIV width (top/divider.sp) ----",
+        "* ---- behavioural oscillator: its phase, phi = F_ch time + v(th) cycles, where",
+        "* d v(th)/dt = f(VCTRL) - F_ch (1 pA a hertz into 1 pF); f from this corner's tuning points",
+        "* of band %d. Only the deviation is integrated, so the solver's relative tolerance acts on"
+        % band,
+        "* a few cycles and not on thousands. Nothing reads it in the loop: the bench reads the",
+        "* divider's counts from it ----",
+        "Bosc 0 th I=1e-12*(%s-%.10e)" % (fosc, F_OUT),
+        "Cth th 0 1p",
+        "Rth th 0 1e12  $ a DC path only (1 s)",
+        "* ---- behavioural divider: its phase, f(VCTRL)/N integrated by d_osc (control in units of",
+        "* 10 MHz), gives DIV an edge each divider cycle, placed by the phase and not by a time step;",
+        "* N is latched from P/E at each rising edge (benches/behavioural/div_phase.v) ----",
+        "Bdctl dctl 0 V=min(100,max(1,%s/(1e7*max(8,%s))))" % (fosc, nsum),
+        "Adosc dctl divd div_osc",
+        ".model div_osc d_osc cntl_array=[1 100] freq_array=[1e7 1e9] duty_cycle=%.4f"
+        % (DIV_WIDTH / float(N_INT)),
+        "+ init_phase=0 rise_delay=1p fall_delay=1p",
         "Adiv_in [e1 e0 p4 p3 p2 p1 p0] [de1 de0 dp4 dp3 dp2 dp1 dp0] div_adc",
         ".model div_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p",
-        "Adiv [de1 de0 dp4 dp3 dp2 dp1 dp0 vcod] [divl_d div_d] div_cosim",
-        '.model div_cosim d_cosim simulation="%s" delay=%g irreversible=2' % (divso, DIV_DELAY),
-        "Adiv_out [div_d divl_d] [divs divls] div_dac",
+        "Adiv [de1 de0 dp4 dp3 dp2 dp1 dp0 divd] [dn5 dn4 dn3 dn2 dn1 dn0] div_cosim",
+        '.model div_cosim d_cosim simulation="%s" delay=1p irreversible=2' % divso,
+        "An [dn0 dn1 dn2 dn3 dn4 dn5] [nb0 nb1 nb2 nb3 nb4 nb5] n_dac",
+        ".model n_dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p",
+        "Adivl divd divld div_inv",
+        ".model div_inv d_inverter rise_delay=1p fall_delay=1p",
+        "Adiv_out [divd divld] [divs divls] div_dac",
         ".model div_dac dac_bridge out_low=0 out_high={vddl} t_rise=30p t_fall=30p",
         "* into the IP's paths through kit cells: DIV to the PFD by the level shifter, as in the chain",
         "Rdivs divs divsg 200", "Xdivbuf divlo divsg vddb 0 sg13g2_buf_1",
@@ -274,42 +311,55 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
         "Cp0 p0 0 3f", "Cp1 p1 0 3f", "Cp2 p2 0 3f", "Cp3 p3 0 3f", "Cp4 p4 0 3f",
         "Ce0 e0 0 3f", "Ce1 e1 0 3f",
         mash_lines,
-        filter_ic("", vctrl0),
+        filter_ic("", vctrl0) + " v(th)=0",
         "* XSPICE's A devices here are digital and bridges: keep the analog truncation tolerance",
-        ".option method=trap reltol=1e-3 xtrtol=7",
+        "* (xtrtol). chgtol 0.1 pC: the default 10 fC let the logic's femtofarad nodes hold the step",
+        "* near 40 ps between edges (tt, 60 ns: 1048 points against 561; C1 within 0.1 mV, DIV",
+        "* edges within 40 ps, against the modulator's +-2 periods)",
+        ".option method=trap reltol=1e-3 xtrtol=7 chgtol=1e-13",
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-        "save v(ref_h) v(div) v(vctrl) v(xlf.c1t)",
-        "tran 50p %.6e 0 100p" % T_STOP_A,
-        "wrdata loop_a.dat v(ref_h) v(div) v(vctrl) v(xlf.c1t)",
-        "eprvcd vcod > osc.vcd",
+        "save v(ref_h) v(div) v(vctrl) v(xlf.c1t) v(th) v(cpout)",
+        "tran 50p %.6e 0 %.4e" % (T_STOP_A, TMAX_A),
+        "wrdata loop_a.dat v(ref_h) v(div) v(vctrl) v(xlf.c1t) v(th) v(cpout)",
         "let npoints = length(time)", "print npoints",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def osc_edges(t, th, t0, t1):
+    """The oscillator's rising edges read from its phase: where phi = F_ch t + theta passes a
+    whole cycle (phi is monotonic; linear between time points)."""
+    phi = F_OUT * t + th
+    k = np.arange(np.ceil(np.interp(t0, t, phi)), np.floor(np.interp(t1, t, phi)) + 1)
+    return np.interp(k, phi, t)
 
 
 def run_a(c, band, vctrl0, vv, ff):
     folder = os.path.join(c.dir, "settle")
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
-    divso = build_divider_model(folder)
+    divso = build_phase_divider(folder)
     ml = mash.spice_lines(folder, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
                           vddl_value=c.vddl)
-    # the model's first DIV edge: oscillator rising edge N_int (init phase 0) plus its delay; the
-    # level shifter's delay is measured from the run and doesn't move the loop
-    t_div1 = (N_INT - 0.5) / np.interp(vctrl0, vv, ff) + DIV_DELAY
-    t_ref1 = t_div1 + T_REF - (T_OFF + PHASE_ERR)      # the second DIV edge is the first compared
+    # the first DIV edge: phase N_int at the preset frequency (the level shifter's delay is
+    # measured from the run and doesn't move the loop); the second DIV edge is the first compared
+    f0 = float(np.interp(vctrl0, vv, ff))
+    t_div1 = (N_INT - DIV_WIDTH) / f0 + DIV_PATH_DELAY
+    t_ref1 = t_div1 + T_REF - (T_OFF + PHASE_ERR)
     log, wall = spice.run(deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, ml), "settle", folder)
     t, y = load_dat(os.path.join(folder, "loop_a.dat"))
     ref = edges(t, y[:, 0], c.vdd / 2)
     div = edges(t, y[:, 1], c.vdd / 2)
-    osc = vcd_rising(os.path.join(folder, "osc.vcd"))
+    osc = osc_edges(t, y[:, 4], t[0], t[-1])
     ct, cn, _, _ = mash.read_log(os.path.join(folder, "mash_modulus.log"))
     r = lockcheck.check(ref, div, osc, t, y[:, 2], T_OFF, None, ct, cn)
     idx = np.argmin(np.abs(ref - div[1])) if len(div) > 1 else 0
     r["initial_phase_err_s"] = (div[1] - ref[idx] - T_OFF) if len(div) > 1 else float("nan")
+    r["first_ref_s"] = float(ref[idx]) if len(div) > 1 else float("nan")
     r["wall_s"] = wall
     r["npoints"] = spice.figures(log).get("npoints", float("nan"))
+    r["t"], r["vctrl"], r["ref"], r["div"] = t, y[:, 2], ref, div
     np.savez_compressed(os.path.join(folder, "settle_summary.npz"), ref=ref, div=div,
                         t=t[::4], vctrl=y[::4, 2], ct=ct, cn=cn, t_off=T_OFF,
                         w0=r["window_start_s"], w1=r["window_end_s"])
@@ -319,75 +369,198 @@ def run_a(c, band, vctrl0, vv, ff):
 # ---------------------------------------------------------------------------------------------
 # run B: the whole IP on transistors, started in lock
 # ---------------------------------------------------------------------------------------------
-def deck_b(c, band, vctrl0, t_ref1, t_stop, mash_lines, en_rise):
-    tstep = 1.0 / F_OUT / STEPS_PER_PERIOD
-    lines = ["* Varsyn loop, run B (transistors) at %s: channel %d + %d/2^20, band %d, code %d"
-             % (c.name, N_INT, FRAC, band, CODE),
+def ip_lines(c, band, mash_lines, run_net):
+    """The IP with its loads and the MASH (its `run` from RUN_NET)."""
+    return ["* the IP",
+            "X1 ref on en hold cnten b0 b1 b2 b3 b4 c0 c1 c2 c3 p0 p1 p2 p3 p4 e0 e1 divl div2"
+            " clkout vdd vddl 0 varsyn",
+            "Cclk clkout 0 100f  $ the clock's load (specification of obuf)",
+            "Cdiv2 div2 0 5f  $ band counter's input, wire estimate",
+            mash_lines]
+
+
+def snapshot_ic(names, row, skip=()):
+    """`.ic` lines holding every node of a saved row (internal device nodes and branch currents
+    are left to the operating point)."""
+    vals = [(n, v) for n, v in zip(names, row)
+            if "#" not in n and not n.startswith("i(") and n != "time" and n not in skip]
+    out = []
+    for k in range(0, len(vals), 8):
+        out.append(".ic " + " ".join("v(%s)=%.9g" % nv for nv in vals[k:k + 8]))
+    return out
+
+
+def load_all(path):
+    names = open(path).readline().split()
+    a = np.loadtxt(path, skiprows=1, ndmin=2)
+    return names, a
+
+
+def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save):
+    """Start-up: supplies ramp in 1 ns from rest, the bias starts, the ring and the divider run
+    (the enable low, the MASH held at N_int). Coarse steps: it only has to reach the settled
+    state, which the measuring run then takes over."""
+    tmax = 1.0 / F_OUT / COARSE_STEPS
+    lines = ["* Varsyn run B start-up at %s: band %d, control voltage %.4f V" % (c.name, band, vctrl0),
              c.includes(stdcells=True),
              ".include %s" % os.path.join(ROOT, "top", "divider.sp"),
              ".include %s" % os.path.join(ROOT, "top", "varsyn.sp")]
-    lines += supplies(True) + ref_source(t_ref1) + controls(c, band, en_rise, True)
-    lines += ["* the IP",
-              "X1 ref on en hold b0 b1 b2 b3 b4 c0 c1 c2 c3 p0 p1 p2 p3 p4 e0 e1 divl div2 clkout"
-              " vdd vddl 0 varsyn",
-              "Cclk clkout 0 100f  $ the clock's load (specification of obuf)",
-              "Cdiv2 div2 0 5f  $ band counter's input, wire estimate",
-              mash_lines,
-              "* preset control voltage on the filter's capacitors; the ring's kick",
+    lines += supplies(True) + ref_source(4e-9) + controls(c, band, None, True)
+    lines += ip_lines(c, band, mash_lines, "mrun")
+    lines += ["Vmrun mrun 0 0  $ the MASH held: modulus N_int",
               filter_ic("x1", vctrl0),
-              ".ic v(x1.xvco.c1p)=0.3 v(x1.xvco.c1n)=0",
-              ".option method=trap reltol=1e-3",
-              ".control",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "save v(x1.ref_h) v(x1.div) v(x1.ckp) v(x1.ckn) v(x1.vctrl) v(x1.xlf.c1t)"
-              " i(vdd) i(vddl) v(x1.cpout)",
-              "tran %.4e %.6e 0 %.4e uic" % (tstep, t_stop, tstep),
-              "wrdata loop_b.dat v(x1.ref_h) v(x1.div) v(x1.ckp) v(x1.ckn) v(x1.vctrl)"
-              " v(x1.xlf.c1t) i(vdd) i(vddl) v(x1.cpout)",
+              ".ic v(x1.xvco.c1p)=0.3 v(x1.xvco.c1n)=0  $ the ring's kick",
+              ".option method=trap reltol=1e-3 xtrtol=7",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "tran %.4e %.6e %.6e %.4e uic" % (tmax, t_stop, t_save, tmax),
+              "wrdata startup.dat all",
               "let npoints = length(time)", "print npoints",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_b(c, band, vctrl0):
-    # alignment: the enable stays low; find the divider's edges after T_EN_B
-    adir = os.path.join(c.dir, "align")
-    os.makedirs(adir, exist_ok=True)
-    spice.write_spiceinit(adir)
-    ml = mash.spice_lines(adir, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
-                          vddl_value=c.vddl)
-    t_al = T_EN_B + 2.1 * T_REF
-    _, wall_al = spice.run(deck_b(c, band, vctrl0, 4e-9, t_al, ml, None), "align", adir)
-    t, y = load_dat(os.path.join(adir, "loop_b.dat"))
-    # power-up pulls C1 a little (the pass gates' junctions while vdd ramps): preset it so that
-    # C1 holds the preset at the enable
-    dv_c1 = float(np.interp(T_EN_B, t, y[:, 5])) - vctrl0
-    div = edges(t, y[:, 1], c.vdd / 2)
-    # the PFD leaves reset on the first REF falling edge after the enable (blocks/pfd.sp), so the
-    # first compared REF rising edge must come at least half a period after the enable
-    div = div[div > T_EN_B + T_REF / 2 + 0.3e-9 + T_OFF + B_PHASE_ERR]
-    if not len(div):
-        raise spice.SimError("run B alignment: no divider edge after the enable (ring or "
-                             "divider not running by %.1f ns)" % (t_al * 1e9))
-    t_ref1 = div[0] - (T_OFF + B_PHASE_ERR)
+def settled_deck(c, band, ic_lines, mash_lines, t_stop, ref1, en_rise, save, tag):
+    """A run from a saved state: every node held at the state for the operating point, then
+    released at t = 0; 50 time steps an oscillator period."""
+    tstep = 1.0 / F_OUT / STEPS_PER_PERIOD
+    lines = ["* Varsyn run B (%s) at %s: channel %d + %d/2^20, band %d, code %d"
+             % (tag, c.name, N_INT, FRAC, band, CODE),
+             c.includes(stdcells=True),
+             ".include %s" % os.path.join(ROOT, "top", "divider.sp"),
+             ".include %s" % os.path.join(ROOT, "top", "varsyn.sp")]
+    lines += supplies(False) + ref_source(ref1) + controls(c, band, en_rise, False)
+    lines += ip_lines(c, band, mash_lines, "mrun")
+    if en_rise is None:
+        lines.append("Vmrun mrun 0 0  $ the MASH held: modulus N_int")
+    else:
+        lines.append("Vmrun mrun 0 pwl(0 0 %.6e 0 %.6e {vddl})  $ the MASH acts from the enable"
+                     % (en_rise, en_rise + 100e-12))
+    lines += ic_lines
+    lines += [".option method=trap reltol=1e-3 xtrtol=7",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    # a short list is written in its order; a long one (every node) as `all`, read by name
+    vecs = save.split() if isinstance(save, str) else list(save)
+    for k in range(0, len(vecs), 40):
+        lines.append("save " + " ".join(vecs[k:k + 40]))
+    lines += ["tran %.4e %.6e 0 %.4e" % (tstep, t_stop, tstep),
+              "wrdata %s.dat %s" % (tag, save if isinstance(save, str) else "all"),
+              "let npoints = length(time)", "print npoints",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
+
+def local_slope(vv, ff, v0, dv=0.05):
+    """df/dVCTRL of the band's tuning points at v0 (centred, +-dv on the piecewise-linear table)."""
+    return float((np.interp(v0 + dv, vv, ff) - np.interp(v0 - dv, vv, ff)) / (2 * dv))
+
+
+def cycles_at(osc, t, f):
+    """The ring's phase in cycles at time t, counted on its edges (index of the edge), extended
+    at f beyond the first and the last edge."""
+    if t <= osc[0]:
+        return (t - osc[0]) * f
+    if t >= osc[-1]:
+        return len(osc) - 1 + (t - osc[-1]) * f
+    return float(np.interp(t, osc, np.arange(len(osc))))
+
+
+def ring_phase(t, ckp, ckn):
+    """The ring's rising zero crossings (ckp - ckn)."""
+    return edges(t, ckp - ckn, 0.0)
+
+
+def run_b(c, band, vctrl0, slope):
+    """Start-up (coarse, from rest), a measuring run from its last state (the ring's frequency
+    in the IP and the divider's phase, the enable low), then the ten reference cycles from the
+    measuring run's state at the divider phase that puts the first compared edge where it is
+    wanted, with the control voltage moved so that the ring runs at the channel."""
+    out = {"wall_s": 0.0, "npoints": 0.0}
+    # ---- 1. start-up: from rest to a settled bias; every node of its last time point kept ----
+    sdir = os.path.join(c.dir, "startup")
+    os.makedirs(sdir, exist_ok=True)
+    spice.write_spiceinit(sdir)
+    ml = mash.spice_lines(sdir, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
+                          vddl_value=c.vddl, run="mrun")
+    log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12),
+                          "startup", sdir)
+    out["wall_s"] += wall
+    names, a = load_all(os.path.join(sdir, "startup.dat"))
+    nodes = [n for n in names[1:] if "#" not in n and not n.startswith("i(")]
+    ic1 = snapshot_ic(names[1:], a[-1, 1:])
+    os.remove(os.path.join(sdir, "startup.dat"))
+
+    # ---- 2. measuring run: the ring's frequency in the IP, the enable low ----
+    mdir = os.path.join(c.dir, "measure")
+    os.makedirs(mdir, exist_ok=True)
+    spice.write_spiceinit(mdir)
+    ml = mash.spice_lines(mdir, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
+                          vddl_value=c.vddl, run="mrun")
+    log, wall = spice.run(settled_deck(c, band, ic1, ml, T_MEAS, 4e-9, None,
+                                       ["v(%s)" % n for n in nodes], "measure"), "measure", mdir)
+    out["wall_s"] += wall
+    out["measure_points"] = spice.figures(log).get("npoints", float("nan"))
+    names, a = load_all(os.path.join(mdir, "measure.dat"))
+    os.remove(os.path.join(mdir, "measure.dat"))
+    col = {n: k for k, n in enumerate(names)}
+    t = a[:, 0]
+    osc = ring_phase(t, a[:, col["x1.ckp"]], a[:, col["x1.ckn"]])
+    div = edges(t, a[:, col["x1.div"]], c.vdd / 2)
+    om = osc[osc > T_MEAS_SETTLE]
+    dm = div[div > T_MEAS_SETTLE]
+    if len(om) < 10 or not len(dm):
+        raise spice.SimError("run B measuring run: %d ring edges and %d DIV edges after %.1f ns: "
+                             "the ring or the divider is not running" % (len(om), len(dm),
+                                                                         T_MEAS_SETTLE * 1e9))
+    f_meas = (len(om) - 1) / (om[-1] - om[0])
+    v_meas = float(np.mean(a[t > T_MEAS_SETTLE, col["x1.vctrl"]]))
+    out["f_measure"], out["vctrl_measure"] = f_meas, v_meas
+    # the control voltage for the channel, by the band's local slope
+    v_b = v_meas + (F_OUT - f_meas) / slope
+    out["vctrl_b"] = v_b
+    # the row to go on from: the ring's phase since the last DIV edge (one period of N_int
+    # before the first one seen) such that the first compared DIV edge of the transistor run
+    # comes just after T_FIRST_DIV, the ring then at the channel
+    want = (N_INT - (T_FIRST_DIV + 0.1e-9) * F_OUT) % N_INT
+    rows = np.where(t >= T_MEAS_SETTLE)[0]
+    cyc = np.array([cycles_at(osc, x, f_meas) for x in t[rows]])
+    cdiv = np.array([cycles_at(osc, x, f_meas) for x in dm])
+    since = np.array([x - cdiv[cdiv <= x][-1] if (cdiv <= x).any() else x - cdiv[0] + N_INT
+                      for x in cyc])
+    k0 = rows[int(np.argmin(np.abs(since - want)))]
+    phase0 = float(since[int(np.argmin(np.abs(since - want)))])
+    ic2 = snapshot_ic(names[1:], a[k0, 1:], skip=FILTER_NODES)
+    ic2.append(filter_ic("x1", v_b))
+    out["measure_row_s"] = float(t[k0])
+    k = 1
+    while (k * N_INT - phase0) / F_OUT < T_FIRST_DIV:
+        k += 1
+    t_div = (k * N_INT - phase0) / F_OUT
+    t_ref1 = t_div - (T_OFF + B_PHASE_ERR)
+    t_stop = t_ref1 + (B_CYCLES + 0.6) * T_REF
+    out["t_div_predicted"] = t_div
+
+    # ---- 3. the transistor run: ten reference cycles, the enable at T_EN_B ----
     folder = os.path.join(c.dir, "transistors")
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
     ml = mash.spice_lines(folder, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
-                          vddl_value=c.vddl)
-    t_stop = t_ref1 + (B_CYCLES + 0.6) * T_REF
-    log, wall = spice.run(deck_b(c, band, vctrl0 - dv_c1, t_ref1, t_stop, ml, T_EN_B),
-                          "transistors", folder)
+                          vddl_value=c.vddl, run="mrun")
+    save = ("v(x1.ref_h) v(x1.div) v(x1.ckp) v(x1.ckn) v(x1.vctrl) v(x1.xlf.c1t) i(vdd) i(vddl)"
+            " v(x1.cpout)")
+    log, wall = spice.run(settled_deck(c, band, ic2, ml, t_stop, t_ref1, T_EN_B, save,
+                                       "loop_b"), "transistors", folder)
+    out["wall_s"] += wall
+    out["npoints"] = spice.figures(log).get("npoints", float("nan"))
     t, y = load_dat(os.path.join(folder, "loop_b.dat"))
     ref = edges(t, y[:, 0], c.vdd / 2)
     ref = ref[ref >= t_ref1 - 0.2e-9]
     div = edges(t, y[:, 1], c.vdd / 2)
-    div = div[div > T_EN_B]
     osc = edges(t, y[:, 2] - y[:, 3], 0.0)
     ct, cn, _, _ = mash.read_log(os.path.join(folder, "mash_modulus.log"))
-    out = {"wall_s": wall + wall_al, "npoints": spice.figures(log).get("npoints", float("nan")),
-           "dv_c1": dv_c1, "c1_at_en": float(np.interp(T_EN_B, t, y[:, 5]))}
+    # the ring at the enable: its mean frequency from the settled start to the enable
+    oe = osc[(osc > T_MEAS_SETTLE) & (osc < T_EN_B)]
+    out["f_at_enable"] = (len(oe) - 1) / (oe[-1] - oe[0]) if len(oe) > 2 else float("nan")
+    out["c1_at_en"] = float(np.interp(T_EN_B, t, y[:, 5]))
 
     # counts: oscillator edges between divider edges against the MASH's log (latency 1: the
     # modulus clocked at the DIVL edge after DIV edge k is counted from DIV edge k+1)
@@ -396,27 +569,28 @@ def run_b(c, band, vctrl0):
     for k in range(len(div) - 1):
         if div[k] < t_ref1 - 0.5 * T_REF:
             continue
-        a, b = div[k] - 0.5 * t_osc, div[k + 1] - 0.5 * t_osc
-        got = int(np.sum((osc > a) & (osc <= b)))
+        a_, b_ = div[k] - 0.5 * t_osc, div[k + 1] - 0.5 * t_osc
+        got = int(np.sum((osc > a_) & (osc <= b_)))
         prev = ct[ct < div[k] - 0.2e-9]
         want = int(cn[len(prev) - 1]) if len(prev) else -1
         checked += 1
         if got != want:
             errors += 1
             detail.append((div[k], got, want))
-    # corrections: each compared pair's phase error against the charge the pump put into the
-    # filter in that reference period. The charge is read off the filter's three capacitors
-    # (the plan's totals at each node), sampled just before consecutive REF edges, when the
-    # period's pulses are over; the offset sink's constant drain is part of it, so lag beyond
-    # t_off must give positive charge and less lag negative. Errors under 10 ps (under 1 fC) are
-    # not judged.
+    # phase error of every compared pair, and the correction it gets: each compared pair's
+    # phase error against the charge the pump put into the filter in that reference period. The
+    # charge is read off the filter's three capacitors (the plan's totals at each node), sampled
+    # just before consecutive REF edges, when the period's pulses are over; the offset sink's
+    # constant drain is part of it, so lag beyond t_off must give positive charge and less lag
+    # negative. Errors under 10 ps (under 1 fC) are not judged.
     q = C1_F * y[:, 5] + C2_F * y[:, 8] + C3_F * y[:, 4]
-    signs_ok, signs, corr = 0, 0, []
+    signs_ok, signs, corr, errs = 0, 0, [], []
     for tr in ref[:-1]:
         j = np.argmin(np.abs(div - tr))
         if abs(div[j] - tr) > T_REF / 2:
             continue
         err = div[j] - tr - T_OFF
+        errs.append(err)
         dq = np.interp(tr + T_REF - 0.3e-9, t, q) - np.interp(tr - 0.3e-9, t, q)
         corr.append((tr, err, dq))
         if abs(err) < 10e-12:
@@ -429,8 +603,10 @@ def run_b(c, band, vctrl0):
     p = -(np.trapezoid(y[w, 6], t[w]) * c.vdd + np.trapezoid(y[w, 7], t[w]) * c.vddl) / (p1 - p0)
     out.update(count_errors=errors, counts_checked=checked, count_detail=detail[:5],
                signs_ok=signs_ok, signs=signs, power_w=p, t_osc=t_osc, corrections=corr,
-               moduli=sorted(set(cn[(ct > T_EN_B)].tolist())),
-               f_osc=1.0 / t_osc)
+               moduli=sorted(set(cn[(ct > T_EN_B)].tolist())), f_osc=1.0 / t_osc,
+               phase_err_min_periods=min(errs) * F_OUT if errs else float("nan"),
+               phase_err_max_periods=max(errs) * F_OUT if errs else float("nan"),
+               compared=len(errs))
     np.savez_compressed(os.path.join(folder, "transistor_summary.npz"), ref=ref, div=div,
                         t=t[::10], vctrl=y[::10, 4], vc1=y[::10, 5], ct=ct, cn=cn)
     return out

@@ -8,6 +8,7 @@
 *   on         bias enable (sequencer: bias first)
 *   en         PFD and pump enable (low: PFD held reset, pump steered into its dummy)
 *   hold       loop-filter hold to VDD/2 (band search)
+*   cnten      band counter enable: div2's rstb (high lets DIV/2 toggle; low holds it at 0)
 *   b0..b4     oscillator band (b4 MSB)
 *   c0..c3     pump current code (c3 MSB)
 *   p0..p4     divider program bits from the MASH
@@ -16,7 +17,7 @@
 *   div2       DIVL/2 for the band-search counter
 *   clkout     output clock, 1.2 V CMOS
 *   vdd vddl vss   3.3 V, 1.2 V, ground
-.subckt varsyn ref on en hold b0 b1 b2 b3 b4 c0 c1 c2 c3 p0 p1 p2 p3 p4 e0 e1 divl div2 clkout
+.subckt varsyn ref on en hold cnten b0 b1 b2 b3 b4 c0 c1 c2 c3 p0 p1 p2 p3 p4 e0 e1 divl div2 clkout
 + vdd vddl vss
 
 * level shifters into the 3.3 V domain
@@ -45,6 +46,6 @@ xlf  cpout vctrl hold_h hold_hb vdd vss lf
 * banded ring, divider chain, output buffer
 xvco vctrl bh0 bh1 bh2 bh3 bh4 ib_vco ckp ckn vdd vss vco
 xdiv ckp ckn p0 p1 p2 p3 p4 e0 e1 ib_div div divl vdd vddl vss divider
-xd2  divl en div2 vddl vss div2
+xd2  divl cnten div2 vddl vss div2
 xob  ckp ckn ib_buf clkout vdd vddl vss obuf
 .ends varsyn
