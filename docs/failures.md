@@ -263,3 +263,56 @@ the run that showed them.
 - **The divider bench's sequences miscount at tt.** The rewritten bench (from rest, sequences of
   11, 15-16, 31-32 and 32 at 5.5 GHz) finds 4 wrong counts in 32 at tt on the first design, which
   the whole-IP run counted right in 10 of 10 cycles of moduli 26 to 30. Open (pending).
+
+## Logic (rtl/: band_search, cp_table, lock_detect, sequencer, regs, varsyn_ctrl; tests/rtl/tb_logic.sv)
+
+- **Lock indication outlived the open loop.** `locked` came from the lock detector, which stops a
+  REF period after the sequencer leaves LOCKED: after a word change `locked` stayed high for two REF
+  periods with `en` low, and a user polling it would have taken the new word as locked (unit bench
+  around the stand-in: four word-change cases missed, "locked with en low"). Fix: `locked` is a
+  sequencer flip-flop, high only in LOCKED.
+- **Pump code and `en` changed on the same edge.** The code was loaded by a registered pulse one
+  period after the search ended, on the edge on which `en` rose (unit bench, pump-table case: "band
+  or code changed with en high"). Fix: the code is loaded on the edge that enters LOAD, a REF period
+  before `en` rises.
+- **MASH word changed P/E at any time against DIV.** The word was copied into the MASH in the REF
+  domain; while the MASH was stopped P/E decode N_int combinationally, so they changed at an
+  arbitrary point of the divider cycle, and the model's divider asserted 4 P/E changes inside the
+  chain's sampling burst in the main suite (logic bench around the model with the plan's files).
+  The loop is open then, but a cell can miscount. Fix: the REF copy crosses with a toggle handshake
+  and is loaded into DIVL flops on DIVL's rising edge, inside the chain's update window.
+- **The MASH missed its 5.5 ns cycle (rtl/mash111.sv).** The path from the third accumulator
+  through its 20-bit carry, the sum of the carries (y), N_int + y and the P/E decode took 5.66 ns
+  against 5.08 ns required at the slow Liberty corner (1.08 V, 125 C) after OpenROAD's
+  `repair_design` and `repair_timing` on a Yosys netlist, before placement (slack −0.58 ns; a
+  pre-layout estimate, not the flow). Fix, same function: only the third carry comes from this
+  cycle's adder, so the sum of the registered carries, both possible moduli and their decodes are
+  formed beside the carry chain and the carry only selects; the MASH's own bench passes unchanged
+  (48 checks), and the same estimate leaves the 20-bit carry chain into that select as the worst DIVL path
+  (slack +0.01 ns): tight, the flow's placement and derate decide it.
+
+## Model (model/*.sv, model/sim.py, tests/model/check_model.py)
+
+- **Step bench hung.** The step bench's start waited on an expression of `$isunknown` over the
+  preset words; Icarus never woke it, so REF never started and the pump's sink ran the loop open
+  (68 MB record before it was stopped; plan files). Fix: the words are set and the models' `loaded`
+  flags waited on in one initial block, with no wait on a system function.
+- **Power-on reset missed.** `rst_n` declared with the value 0 makes no edge, so the logic's
+  asynchronous resets never fired and the band search returned X after its first step (cold start,
+  plan files, channel 27 + 31/32). Fix: `rst_n` starts high and falls at 1 ps.
+- **Unknown band reported at t = 0.** The bias preset woke the ring before the band's port had
+  taken its value (zero-time ordering). Fix: the check waits 1 ps before it counts.
+- **Slow closed loop.** 100 µs of closed loop took 15 s of CPU: every evaluation of vctrl's closed
+  form converted seven packed words with `$bitstoreal` in automatic functions (15 µs a call in
+  Icarus 13). Fix: the segment is unpacked once when the filter publishes it and the exponentials
+  at the event are kept, so an evaluation takes two `$exp`; 20 µs of closed loop in 1.2 to 1.9 s
+  (machine shared), a cold start of 29 µs in 1.4 to 1.9 s (plan files).
+- **Step record rounded to 1 ps.** Times written with `%.6e` differ from the simulation's by up to
+  0.5 ps at 2 µs; the self-check's rebuild then differed by 0.87 ps in DIV and 0.029 mV in vctrl.
+  Fix: `%.9e` (1 fs); the rebuild agrees within 0.006 ps and 1 nV.
+- **Frequency-range assertion fired on every close at 1.75 GHz.** Checked as the output range with
+  5 % to spare, it counted six errors on channel 14.0 (plan files): at the close the offset sink
+  pulls the pump node down before the first comparison and the ring dipped to 1.653 GHz (5.5 %
+  low) for 30 ns, a transient of a working loop judged against a static coverage figure. Fix: the
+  assertion checks what the ring's frequency can break, the logic's clocks: the MASH's cycle of
+  5.5 ns with the loop closed and the band counter's DIV/2 period of 4 ns.
