@@ -10,7 +10,9 @@ run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60)
     log, errors, status): lock_us from the reset's release to the first rise of `locked` (None if
     it never rose), vctrl_final the mean over the last 64 REF periods (the run stops 0.6 us after
     the lock), ok when the loop locked within max_us with no hard assertion error and vctrl inside
-    the control window.
+    the control window. Optional: script (register writes and kicks, see model/varsyn_model.sv),
+    after_lock_us (negative: run to max_us), trace (True: vctrl, band and the sequencer's state at
+    every REF edge into a file, returned as `trace`).
 
 run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_stop_s)
     The loop closed at t = 0 from a given state (model/varsyn_step.sv; no sequencer, only the
@@ -18,7 +20,8 @@ run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_s
     n_int + frac/2^20, the first DIV edge phase0_s after t_off past the first REF edge. Returns
     dict(t, vctrl, ref_edges, div_edges) as numpy arrays (vctrl every 0.5 ns; the edges at the
     PFD), with `moduli` (the count of each divider cycle, from each DIV edge), `t_ref0`, `t_off`
-    and `log`.
+    and `log`. Optional: dt_sample (s), t_ref0_s (the first REF edge; default 2 ns, to match a
+    transistor run's reference phase).
 
 Each call compiles once into its folder (a compiled image already there and newer than every
 source is reused) and runs vvp there. A failed compile or run, a missing summary line or, in
@@ -60,6 +63,7 @@ def _sources(top):
 
 
 def _compile(folder, top):
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     image = os.path.join(folder, top + ".vvp")
     srcs = _sources(top)
@@ -77,6 +81,7 @@ def _compile(folder, top):
 
 
 def _run(folder, image, args, name):
+    folder = os.path.abspath(folder)
     log = os.path.join(folder, name + ".out")
     r = subprocess.run(["vvp", "-n", image] + args, cwd=folder, capture_output=True, text=True)
     with open(log, "w") as f:
@@ -109,7 +114,8 @@ def _assertions(text):
     return {k: int(v) for k, v in (kv.split("=") for kv in m.group(1).split())}
 
 
-def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, after_lock_us=0.6):
+def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, after_lock_us=0.6,
+                  trace=False):
     image = _compile(folder, "varsyn_model")
     ev = os.path.join(os.path.abspath(folder), "coldstart_%d_%d.log" % (n_int, frac))
     args = _files(params, vco, cp) + ["+n_int=%d" % n_int, "+frac=%d" % frac,
@@ -117,6 +123,9 @@ def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, 
                                       "+log=%s" % ev]
     if script:
         args.append("+script=%s" % os.path.abspath(script))
+    tr = os.path.join(os.path.abspath(folder), "coldstart_%d_%d.trace" % (n_int, frac))
+    if trace:
+        args.append("+trace=%s" % tr)
     text, out = _run(folder, image, args, "coldstart_%d_%d" % (n_int, frac))
     m_lock = re.search(r"^lock_us=(\S+)", text, re.M)
     m_fin = re.search(r"^final t_us=(\S+) band=(\S+) code=(\S+) vctrl=(\S+) locked=(\S+) "
@@ -140,17 +149,19 @@ def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, 
           and p["v_win_lo"] <= vctrl <= p["v_win_hi"] and m_fin.group(5) == "1")
     return dict(lock_us=lock_us, band=num(m_fin.group(2)), code=num(m_fin.group(3)),
                 vctrl_final=vctrl, ok=bool(ok), log=ev, errors=errors, status=m_fin.group(6),
-                assertions=_assertions(text), out=out)
+                assertions=_assertions(text), out=out, trace=tr if trace else None)
 
 
 def run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_stop_s,
-             dt_sample=0.5e-9):
+             dt_sample=0.5e-9, t_ref0_s=None):
     image = _compile(folder, "varsyn_step")
     rec = os.path.join(os.path.abspath(folder), "step.txt")
     args = _files(params, vco, cp) + [
         "+band=%d" % band, "+code=%d" % code, "+vctrl0=%.9g" % vctrl0, "+n_int=%d" % n_int,
         "+frac=%d" % frac, "+phase0=%.9g" % phase0_s, "+t_stop=%.9g" % t_stop_s,
         "+dt_sample=%.9g" % dt_sample, "+out=%s" % rec]
+    if t_ref0_s is not None:
+        args.append("+t_ref0=%.9g" % t_ref0_s)
     text, out = _run(folder, image, args, "step")
     m = re.search(r"^step_done errors=(\d+)", text, re.M)
     if not m:
