@@ -7,7 +7,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := signoff/varsyn.toml signoff/review.toml
 
-.PHONY: all loop vco test rtl-test model-check signoff-run plots clean
+.PHONY: all loop vco test rtl-test model-check step-test signoff-run plots clean
 
 all: loop
 
@@ -27,10 +27,15 @@ rtl-test:
 model-check:
 	$(PYTHON) tests/model/check_model.py build/model_check
 
+# The loop bench's model comparison (step_err_pct) catches a model whose pump current or oscillator
+# gain is off by a factor of 2 (four Icarus runs with the plan's files, a few seconds of one core).
+step-test:
+	$(PYTHON) tests/model/step_compare_test.py build/step_compare_test
+
 # The configurations run one after the other, the specification's first (its loop bench holds
 # six ngspice runs of half an hour at once); each log is kept in build/ and printed whole, then
 # the pending list; the last lines are the verdicts.
-test: rtl-test model-check
+test: rtl-test model-check step-test
 	@mkdir -p build
 	@st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  signoff run -j 6 $$c > build/$$n.signoff.log 2>&1; r=$$?; [ "$$r" = 0 ] || st=$$r; \

@@ -46,7 +46,10 @@ sys.path.insert(0, HERE)
 import lockcheck  # noqa: E402
 import mash  # noqa: E402
 import spice  # noqa: E402
-import vco  # noqa: E402
+import stepcmp  # noqa: E402
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import model as modelbench  # noqa: E402  (benches/model.py: measure, fit)
+import sim as modelsim  # noqa: E402  (model/sim.py: the Icarus model's runs)
 
 ROOT = spice.ROOT
 F_REF = 125e6
@@ -74,7 +77,9 @@ T_FIRST_DIV = T_EN_B + T_REF / 2 + 0.4e-9 + T_OFF + B_PHASE_ERR
 FILTER_NODES = ("x1.vctrl", "x1.cpout", "x1.xlf.c1t", "x1.xlf.xc1.1", "x1.xlf.xc2.1", "x1.xlf.xc3.1")
 STEPS_PER_PERIOD = 50
 LOGIC_ALLOC_MW = 3.0              # "Varsyn architecture", power budget: logic 3 mW
-FIT_V = (1.0, 1.325, 1.65, 1.975, 2.3)
+V_WIN = (1.0, 2.3)                # the ring's control window ("Blocks and ports")
+F_STEP = 0.005                    # run A's frequency step: the preset VCTRL puts the ring 0.5 %
+                                  # above the channel (17 MHz at 3.5 GHz)
 DIV_WIDTH = 7                     # run A's divider: DIV high 7 oscillator periods (top/divider.sp: 6..9)
 TMAX_A = 1e-9                     # run A's largest time step (0.25 ns: 2,776 points and 74 s CPU for 300 ns; 1 ns: 1,700 and 60 s)
 DIV_PATH_DELAY = 0.25e-9          # run A: d_osc's edge to DIV at the PFD (bridge, kit buffer, ls)
@@ -91,83 +96,36 @@ def load_dat(path):
     return a[:, 0], a[:, 1:]
 
 
-def vcd_rising(path):
-    """Rising edges (s) of the one event node in a VCD that ngspice's eprvcd wrote."""
-    scale = 1e-12
-    times, t_now, last = [], 0.0, None
-    for line in open(path):
-        line = line.strip()
-        if line.startswith("$timescale"):
-            unit = "".join(line.split()[1:-1])          # "1 fs" or "1fs"
-            num = "".join(ch for ch in unit if ch.isdigit()) or "1"
-            pre = unit.lstrip("0123456789")
-            scale = int(num) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12,
-                                "fs": 1e-15}.get(pre, 1e-12)
-        elif line.startswith("#"):
-            t_now = float(line[1:]) * scale
-        elif line[:1] in "01xz" and len(line) > 1 and not line.startswith("$"):
-            v = line[0]
-            if v == "1" and last == "0":
-                times.append(t_now)
-            last = v
-    if not times:
-        raise spice.SimError("no oscillator edge in %s" % path)
-    return np.array(times)
-
-
 def edges(t, v, level):
     return spice.crossings(t, v, level, rising=True)
 
 
 # ---------------------------------------------------------------------------------------------
-# presets
+# presets, from the model's tuning table fitted in this bench run
 # ---------------------------------------------------------------------------------------------
-def presets(c):
-    """Band, control voltage and the band's tuning points at this corner (oscillator bench deck)."""
-    folder = os.path.join(c.dir, "presets")
-    ns, hold = vco.first_op(c, os.path.join(folder, "op"))
-
-    def measure(points, tag):
-        sims = []
-        for band, v in points:
-            tp = vco.period_ns(band, c.name, min(v, vco.VWIN[1])) * 1e-9
-            step = 0.9 * tp / vco.STEPS_PER_PERIOD
-            tstart = max(vco.SETTLE_NS * 1e-9, vco.SETTLE_PERIODS * tp)
-            sims.append((band, v, step, tstart + (vco.COUNTED + 2.5) * tp / 0.85, tstart))
-        sub = os.path.join(folder, tag)
-        spice.run(vco.deck(c, sims, tag, ns, ic=hold), tag, sub)
-        out = []
-        for i in range(len(sims)):
-            f, _, _ = vco.measure(os.path.join(sub, "%s_%d.txt" % (tag, i)), c.vdd)
-            if f is None:
-                raise spice.SimError("presets: band %d at %.3f V does not oscillate" % points[i])
-            out.append(f)
-        return out
-
-    est = [1e9 / vco.period_ns(b, c.name, 1.65) for b in range(32)]
-    cand = sorted(range(32), key=lambda b: abs(est[b] - F_OUT))[:3]
-    f = measure([(b, v) for b in cand for v in FIT_V], "bands")
+def presets(vs, table):
+    """The band whose control window holds the channel nearest its middle, its tuning points
+    (the model's fitted table, 0 V to vdd), the control voltage for the channel and for run A's
+    step (F_STEP above it), and the local slope at the channel."""
+    win = (vs >= V_WIN[0] - 1e-9) & (vs <= V_WIN[1] + 1e-9)
     best = None
-    for k, b in enumerate(cand):
-        fb = f[len(FIT_V) * k:len(FIT_V) * (k + 1)]
-        lo, hi = min(fb), max(fb)
-        if lo <= F_OUT <= hi:
-            dist = abs(F_OUT - fb[len(FIT_V) // 2]) / (hi - lo)
+    for band in range(table.shape[0]):
+        f = table[band]
+        lo, hi = f[win].min(), f[win].max()
+        if lo <= F_OUT * (1 + F_STEP) and F_OUT <= hi:
+            dist = abs(F_OUT - 0.5 * (lo + hi)) / (hi - lo)
             if best is None or dist < best[0]:
-                best = (dist, b, fb)
+                best = (dist, band)
     if best is None:
-        raise spice.SimError("presets: no candidate band %s holds %.4f GHz (%s)"
-                             % (cand, F_OUT / 1e9, ", ".join("%.3f" % (x / 1e9) for x in f)))
-    _, band, fb = best
-    v0 = float(np.interp(F_OUT, fb, FIT_V)) if fb[-1] > fb[0] else \
-        float(np.interp(F_OUT, fb[::-1], FIT_V[::-1]))
-    f_v0 = measure([(band, v0)], "refine")[0]
-    pts = sorted(list(zip(FIT_V, fb)) + [(v0, f_v0)])
-    vv = np.array([p[0] for p in pts])
-    ff = np.array([p[1] for p in pts])
-    v1 = float(np.interp(F_OUT, ff, vv))
-    slope = float(np.polyfit(vv, ff, 1)[0])
-    return band, v1, vv, ff, slope
+        raise spice.SimError("presets: no band of the model's table holds %.4f GHz in %.1f..%.1f V "
+                             "(bands reach %.3f..%.3f GHz)" % (F_OUT / 1e9, V_WIN[0], V_WIN[1],
+                                                               table[:, win].min() / 1e9,
+                                                               table[:, win].max() / 1e9))
+    band = best[1]
+    vv, ff = np.asarray(vs, float), np.asarray(table[band], float)
+    v_ch = float(np.interp(F_OUT, ff, vv))
+    v_a = float(np.interp(F_OUT * (1 + F_STEP), ff, vv))
+    return band, vv, ff, v_ch, v_a, local_slope(vv, ff, v_ch)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -319,9 +277,9 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
         ".option method=trap reltol=1e-3 xtrtol=7 chgtol=1e-13",
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-        "save v(ref_h) v(div) v(vctrl) v(xlf.c1t) v(th) v(cpout)",
+        "save v(ref_h) v(div) v(vctrl) v(xlf.c1t) v(th) v(cpout) v(en_h)",
         "tran 50p %.6e 0 %.4e" % (T_STOP_A, TMAX_A),
-        "wrdata loop_a.dat v(ref_h) v(div) v(vctrl) v(xlf.c1t) v(th) v(cpout)",
+        "wrdata loop_a.dat v(ref_h) v(div) v(vctrl) v(xlf.c1t) v(th) v(cpout) v(en_h)",
         "let npoints = length(time)", "print npoints",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -357,6 +315,7 @@ def run_a(c, band, vctrl0, vv, ff):
     idx = np.argmin(np.abs(ref - div[1])) if len(div) > 1 else 0
     r["initial_phase_err_s"] = (div[1] - ref[idx] - T_OFF) if len(div) > 1 else float("nan")
     r["first_ref_s"] = float(ref[idx]) if len(div) > 1 else float("nan")
+    r["t_en_s"] = float(edges(t, y[:, 6], c.vdd / 2)[0])      # the enable at the PFD
     r["wall_s"] = wall
     r["npoints"] = spice.figures(log).get("npoints", float("nan"))
     r["t"], r["vctrl"], r["ref"], r["div"] = t, y[:, 2], ref, div
@@ -550,6 +509,7 @@ def run_b(c, band, vctrl0, slope):
     log, wall = spice.run(settled_deck(c, band, ic2, ml, t_stop, t_ref1, T_EN_B, save,
                                        "loop_b"), "transistors", folder)
     out["wall_s"] += wall
+    out["run_wall_s"] = wall
     out["npoints"] = spice.figures(log).get("npoints", float("nan"))
     t, y = load_dat(os.path.join(folder, "loop_b.dat"))
     ref = edges(t, y[:, 0], c.vdd / 2)
@@ -612,23 +572,38 @@ def run_b(c, band, vctrl0, slope):
     return out
 
 
+def model_step(c, files, band, v_a, a):
+    """The model (model/sim.py, run_step) on run A's step, from run A's state: the preset on C1,
+    C2 and C3, the first compared DIV edge as far past t_off as in run A, and as long a time
+    from the enable to the first REF edge and from there to the end."""
+    t_ref0 = a["first_ref_s"] - (a["t_en_s"])
+    t_stop = T_STOP_A - a["first_ref_s"] + t_ref0
+    return modelsim.run_step(os.path.join(c.dir, "model_step"), files["params"], files["vco"],
+                             files["cp"], band, CODE, v_a, N_INT, FRAC,
+                             a["initial_phase_err_s"], t_stop, t_ref0_s=t_ref0)
+
+
 def main():
     c = spice.Corner()
-    t_start = time.time()
-    band, vctrl0, vv, ff, slope = presets(c)
-    print("# presets at %s: band %d, vctrl %.4f V for %.5f GHz; band's Kvco/f %.2f %%/V "
-          "(tuning points %s)" % (c.name, band, vctrl0, F_OUT / 1e9, 100 * slope / F_OUT,
-                                   ", ".join("%.3f V %.4f GHz" % (a, b / 1e9)
-                                             for a, b in zip(vv, ff))))
+    # ---- the model: the blocks measured at this corner, the model fitted (benches/model.py) ----
+    ms = modelbench.model_stage(c, folder=os.path.join(c.dir, "model"), coldstart=False)
+    band, vv, ff, v_ch, v_a, slope = presets(ms["vctrl"], ms["table"])
+    print("# model stage at %s (schematic measurements, fitted table): band %d, VCTRL %.4f V for "
+          "%.5f GHz, %.4f V for run A's step (+%.1f %%); Kvco/f %.2f %%/V there; ring fit check "
+          "%.3f %%" % (c.name, band, v_ch, F_OUT / 1e9, v_a, 100 * F_STEP, 100 * slope / F_OUT,
+                       ms["figures"].get("ring_fit_err_pct", float("nan"))))
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        fa = ex.submit(run_a, c, band, vctrl0, vv, ff)
-        fb = ex.submit(run_b, c, band, vctrl0)
+        fa = ex.submit(run_a, c, band, v_a, vv, ff)
+        fb = ex.submit(run_b, c, band, v_ch, slope)
         a = fa.result()
+        m = model_step(c, ms, band, v_a, a)
         b = fb.result()
 
     # ---- run A: the specification's criterion ----
-    print("# run A (settling; transistor PFD, pump, filter, bias, level shifters; behavioural "
-          "oscillator and divider fitted at %s): %.1f us" % (c.name, T_STOP_A * 1e6))
+    print("# run A (settling, %.1f us from VCTRL %.4f V, %.1f %% above the channel): transistor "
+          "PFD, pump, filter, bias, level shifters; the oscillator and the divider as phases, "
+          "on the model's table of band %d at %s" % (T_STOP_A * 1e6, v_a, 100 * F_STEP, band,
+                                                    c.name))
     for k in ("spacing_ok", "count_ok", "vctrl_ok", "locked"):
         spice.emit("settle_" + k, a[k], "%d")
     spice.emit("settle_worst_spacing_err_periods", a["worst_spacing_err_periods"], "%.3f")
@@ -638,18 +613,47 @@ def main():
     spice.emit("settle_dvctrl_mean_mv", 1e3 * a["dvctrl_mean_v"], "%.3f")
     spice.emit("settle_initial_phase_err_ns", 1e9 * a["initial_phase_err_s"], "%.3f")
     spice.emit("settle_ns", 1e9 * a["settle_s"], "%.1f")
+    print("# settle_ns: run A, first reference edge from which every DIV edge stays within t_off "
+          "+- 3 oscillator periods")
     if a.get("settle_vctrl_s") is not None:
         spice.emit("settle_vctrl_ns", 1e9 * a["settle_vctrl_s"], "%.1f")
+    spice.emit("settle_points", a["npoints"], "%d")
     spice.emit("settle_ms_per_point", 1e3 * a["wall_s"] / a["npoints"], "%.3f")
     spice.emit("settle_run_minutes", a["wall_s"] / 60.0, "%.2f")
     if a.get("count_detail"):
         print("# run A count mismatches (t_div ns, counted, asked): %s" % ", ".join(
             "(%.2f, %d, %d)" % (x * 1e9, g, w) for x, g, w in a["count_detail"]))
 
+    # ---- the model against run A on the same step ----
+    tr = dict(t=a["t"], vctrl=a["vctrl"], ref=a["ref"][a["ref"] >= a["first_ref_s"] - 1e-12])
+    mo = dict(t=m["t"], vctrl=m["vctrl"], ref=m["ref_edges"])
+    cmpr = stepcmp.compare(tr, mo, v_a)
+    print("# step_err_pct: %s" % stepcmp.__doc__.split("\n\n")[1].replace("\n", " ").strip())
+    print("# step: %.2f mV over %d reference periods; the largest difference %.2f mV in period %d"
+          % (1e3 * cmpr["step_v"], cmpr["periods"], 1e3 * cmpr["diffs_v"][cmpr["worst_period"]],
+             cmpr["worst_period"]))
+    spice.emit("step_err_pct", cmpr["err_pct"], "%.2f")
+    np.savez_compressed(os.path.join(c.dir, "step_compare.npz"), **{
+        k: cmpr[k] for k in ("diffs_v", "means_tr", "means_model")})
+
     # ---- run B: transistors, started in lock ----
-    print("# run B (whole IP on transistors, started in lock %.2f ns off, %d reference cycles); "
-          "moduli commanded: %s" % (B_PHASE_ERR * 1e9, B_CYCLES,
-                                    " ".join(str(m) for m in b["moduli"])))
+    print("# run B (whole IP on transistors): start-up %.0f ns from rest (coarse), measuring run "
+          "%.0f ns from its state, then %d reference cycles from the measuring run's state, the "
+          "enable at %.1f ns, started %.2f ns off; moduli commanded: %s"
+          % (T_STARTUP * 1e9, T_MEAS * 1e9, B_CYCLES, T_EN_B * 1e9, B_PHASE_ERR * 1e9,
+             " ".join(str(x) for x in b["moduli"])))
+    f_model = float(np.interp(b["vctrl_measure"], vv, ff))
+    print("# run B: the ring in the IP at VCTRL %.4f V, band %d: %.5f GHz; the model's table "
+          "(oscillator bench circuit) %.5f GHz there: the IP %+.2f %%" % (
+              b["vctrl_measure"], band, b["f_measure"] / 1e9, f_model / 1e9,
+              100 * (b["f_measure"] / f_model - 1)))
+    spice.emit("tr_vctrl_preset_v", b["vctrl_b"], "%.4f")
+    spice.emit("tr_f_enable_ghz", b["f_at_enable"] / 1e9, "%.5f")
+    f_err = 100 * (b["f_at_enable"] / F_OUT - 1)
+    spice.emit("tr_f_enable_err_pct", f_err, "%.3f")
+    spice.emit("tr_phase_err_min_periods", b["phase_err_min_periods"], "%.3f")
+    spice.emit("tr_phase_err_max_periods", b["phase_err_max_periods"], "%.3f")
+    spice.emit("tr_compared", b["compared"], "%d")
     spice.emit("tr_count_errors", b["count_errors"], "%d")
     spice.emit("tr_counts_checked", b["counts_checked"], "%d")
     spice.emit("tr_distinct_moduli", len(b["moduli"]), "%d")
@@ -658,17 +662,21 @@ def main():
     spice.emit("tr_corrections_right", b["signs_ok"], "%d")
     spice.emit("tr_corrections_checked", b["signs"], "%d")
     spice.emit("tr_f_osc_ghz", b["f_osc"] / 1e9, "%.5f")
-    print("# run B: C1 preset %.4f V for %.4f V at the enable (power-up pull %.1f mV); "
-          "C1 at the enable %.4f V" % (vctrl0 - b["dv_c1"], vctrl0, 1e3 * b["dv_c1"], b["c1_at_en"]))
-    spice.emit("tr_ms_per_point", 1e3 * b["wall_s"] / b["npoints"], "%.3f")
+    spice.emit("tr_points", b["npoints"], "%d")
+    spice.emit("tr_ms_per_point", 1e3 * b["run_wall_s"] / b["npoints"], "%.3f")
     spice.emit("tr_run_minutes", b["wall_s"] / 60.0, "%.2f")
     if b["count_detail"]:
         print("# run B count mismatches (t_div ns, counted, asked): %s" % ", ".join(
             "(%.2f, %d, %d)" % (x * 1e9, g, w) for x, g, w in b["count_detail"]))
+    phase_ok = (b["compared"] >= B_CYCLES and abs(b["phase_err_min_periods"]) <= 3
+                and abs(b["phase_err_max_periods"]) <= 3)
     tr_ok = int(b["count_errors"] == 0 and b["counts_checked"] >= B_CYCLES - 1
                 and len(b["moduli"]) >= 2 and b["signs"] >= B_CYCLES - 1
-                and b["signs_ok"] == b["signs"])
+                and b["signs_ok"] == b["signs"] and phase_ok and abs(f_err) <= 0.3)
     spice.emit("tr_ok", tr_ok, "%d")
+    print("# power: run B's last four reference periods (transistors, both supplies) plus the "
+          "logic's allocation in the plan (\"Varsyn architecture\", power budget: 3 mW) until "
+          "the routed logic's own figure replaces it")
     spice.emit("power_analog_mw", 1e3 * b["power_w"], "%.3f")
     spice.emit("power_logic_alloc_mw", LOGIC_ALLOC_MW, "%.1f")
     spice.emit("power_mw", 1e3 * b["power_w"] + LOGIC_ALLOC_MW, "%.3f")
@@ -679,6 +687,6 @@ if __name__ == "__main__":
     try:
         main()
         spice.cost()
-    except spice.SimError as e:
+    except (spice.SimError, modelsim.ModelError, ValueError) as e:
         print(e, file=sys.stderr)
         sys.exit(1)
