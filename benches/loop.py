@@ -1,35 +1,43 @@
 #!/usr/bin/env python3
-"""`loop` bench: the Varsyn loop at one corner, the MASH acting in it (two-run form).
+"""`loop` bench: the Varsyn loop at one corner, the MASH acting in it (two-run form), and the
+model's agreement with the transistors on a frequency step.
 
-Run by signoff at each corner (signoff/varsyn.toml, bench `loop`).
+Run by signoff at each corner (signoff/varsyn.toml, bench `loop`). One process, in order:
 
-Why two runs. The whole IP on transistors holds 827 PSP MOS and 132 VBIC npn13G2; in ngspice one
-Newton load of it takes about 14 ms, and an oscillator period needs 50 time steps at about three
-loads each (tt, measured in this bench's first version: 63 ms per time point over the first 16 ns;
-see "Design failures"). 1.5 us at 3.5 GHz is 262,000 points, about three hours a corner. The
-specification ("The check") sets the form that serves where a corner would take over 30 minutes:
-
+  0. the model stage (benches/model.py, model_stage): the ring, the pump and the filter measured
+     at this corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the model's files fitted in
+     this bench's folder. Its tuning table gives the band for the channel (the one whose control
+     window holds it nearest its middle), the control voltages and the local slope.
   A. settling run: the PFD, the offset-current pump, the filter, the bias and the REF and DIV
-     level shifters on transistors, with a behavioural oscillator and divider fitted to their
-     benches at this corner, and the MASH (RTL in d_cosim) acting; 1.5 us from preset codes and
-     voltages with about 1 ns of phase error; the specification's lock criterion over its last
-     64 reference periods.
-  B. transistor run: the whole IP on transistors, with the MASH, started in lock (preset band,
-     control voltage and reference phase), for ten reference cycles after the enable: every
-     divider count equals the modulus the MASH asked for, and every pump correction has the
-     right sign (the filter's charge moves the way that shrinks the phase error). The IP's power
-     at the channel comes from this run.
+     level shifters on transistors; the oscillator is its phase, an analog state (only its
+     deviation from the channel is integrated), and the divider is its own phase, f(VCTRL)/N
+     integrated by XSPICE's d_osc, so no event runs at the oscillator's rate; the modulus is
+     latched from P/E at each DIV edge (benches/behavioural/div_phase.v) and the MASH
+     (rtl/mash111.sv in d_cosim) sets it each cycle; the divider's counts are read from the
+     oscillator's phase at the DIV edges. 1.5 us from VCTRL preset F_STEP above the channel and
+     about 1 ns of phase error; judged by the specification's lock criterion
+     (benches/lib/lockcheck.py) over its last 64 reference periods.
+  M. the model (model/sim.py, run_step) on the same step from run A's state, and the comparison
+     (benches/lib/stepcmp.py), `step_err_pct`: the mean control voltage over each reference
+     period, counted from the first reference edge that the PFD compares, in run A and in the
+     model, as the largest difference over the run in % of the step (the preset less run A's
+     settled mean).
+  B. transistor run: the whole IP on transistors with the MASH, in three ngspice runs:
+     a start-up from rest (supplies ramp in 1 ns, coarse steps, the enable low, the MASH held at
+     N_int) until the bias has settled; a measuring run from its last state (every node held for
+     the operating point, then released; 50 steps an oscillator period) that measures the ring's
+     frequency in the IP and the divider's phase; and the ten reference cycles from the
+     measuring run's state, with the filter set to the control voltage for the channel by the
+     band's local slope, the enable at T_EN_B and the reference placed so that the first
+     compared DIV edge lags by t_off + B_PHASE_ERR. Checked: the ring within 0.3 % of the
+     channel at the enable, every phase error within t_off +- 3 oscillator periods, every
+     divider count equal to the modulus the MASH asked for, every pump correction of the right
+     sign (the filter's charge moves the way that shrinks the phase error). The IP's power at
+     the channel comes from this run.
 
-`locked` is 1 when A meets the criterion and B shows the right counts and signs. Each figure's
-name says its run (settle_*, tr_*).
-
-Presets (band, control voltage; the model is not built yet) come from the oscillator bench's own
-deck at this corner, run here: the band whose window holds the channel nearest its middle, and
-the control voltage for the channel from five points of that band, which also fit run A's
-oscillator (its frequency against control voltage, piecewise linear).
-
-The pump code is the nominal one (code 6, 80 uA); t_off = (Ioff/Icp) T_ref = T_ref/5 by the
-pump's cell ratio (blocks/cp.sp).
+`locked` is 1 when A meets the criterion and B passes its checks. Each figure's name says its
+run (settle_*: A, tr_*: B). The pump code is the nominal one (code 6, 80 uA); t_off =
+(Ioff/Icp) T_ref = T_ref/5 by the pump's cell ratio (blocks/cp.sp).
 """
 import concurrent.futures as cf
 import os
@@ -74,6 +82,7 @@ T_EN_B = 3e-9                     # the transistor run: the enable; the ring's f
                                   # is its mean from T_MEAS_SETTLE to here
 # the first compared DIV edge: the PFD leaves reset on the first REF falling edge after the enable
 T_FIRST_DIV = T_EN_B + T_REF / 2 + 0.4e-9 + T_OFF + B_PHASE_ERR
+F_TOL_B = 0.002                   # run B: a second measuring run when the first is further off
 FILTER_NODES = ("x1.vctrl", "x1.cpout", "x1.xlf.c1t", "x1.xlf.xc1.1", "x1.xlf.xc2.1", "x1.xlf.xc3.1")
 STEPS_PER_PERIOD = 50
 LOGIC_ALLOC_MW = 3.0              # "Varsyn architecture", power budget: logic 3 mW
@@ -428,6 +437,34 @@ def ring_phase(t, ckp, ckn):
     return edges(t, ckp - ckn, 0.0)
 
 
+def measuring_run(c, band, ic, nodes, tag):
+    """A run from a saved state, the enable low, every node saved: the ring's mean frequency and
+    VCTRL after T_MEAS_SETTLE, its edges and the DIV edges."""
+    folder = os.path.join(c.dir, tag)
+    os.makedirs(folder, exist_ok=True)
+    spice.write_spiceinit(folder)
+    ml = mash.spice_lines(folder, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
+                          vddl_value=c.vddl, run="mrun")
+    log, wall = spice.run(settled_deck(c, band, ic, ml, T_MEAS, 4e-9, None,
+                                       ["v(%s)" % n for n in nodes], tag), tag, folder)
+    names, a = load_all(os.path.join(folder, tag + ".dat"))
+    os.remove(os.path.join(folder, tag + ".dat"))
+    col = {n: k for k, n in enumerate(names)}
+    t = a[:, 0]
+    osc = ring_phase(t, a[:, col["x1.ckp"]], a[:, col["x1.ckn"]])
+    div = edges(t, a[:, col["x1.div"]], c.vdd / 2)
+    om = osc[osc > T_MEAS_SETTLE]
+    dm = div[div > T_MEAS_SETTLE]
+    if len(om) < 10 or not len(dm):
+        raise spice.SimError("run B %s: %d ring edges and %d DIV edges after %.1f ns: the ring "
+                             "or the divider is not running" % (tag, len(om), len(dm),
+                                                               T_MEAS_SETTLE * 1e9))
+    return dict(names=names, a=a, t=t, osc=osc, div=dm, wall=wall,
+                f=(len(om) - 1) / (om[-1] - om[0]),
+                v=float(np.mean(a[t > T_MEAS_SETTLE, col["x1.vctrl"]])),
+                points=spice.figures(log).get("npoints", float("nan")))
+
+
 def run_b(c, band, vctrl0, slope):
     """Start-up (coarse, from rest), a measuring run from its last state (the ring's frequency
     in the IP and the divider's phase, the enable low), then the ten reference cycles from the
@@ -448,34 +485,30 @@ def run_b(c, band, vctrl0, slope):
     ic1 = snapshot_ic(names[1:], a[-1, 1:])
     os.remove(os.path.join(sdir, "startup.dat"))
 
-    # ---- 2. measuring run: the ring's frequency in the IP, the enable low ----
-    mdir = os.path.join(c.dir, "measure")
-    os.makedirs(mdir, exist_ok=True)
-    spice.write_spiceinit(mdir)
-    ml = mash.spice_lines(mdir, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
-                          vddl_value=c.vddl, run="mrun")
-    log, wall = spice.run(settled_deck(c, band, ic1, ml, T_MEAS, 4e-9, None,
-                                       ["v(%s)" % n for n in nodes], "measure"), "measure", mdir)
-    out["wall_s"] += wall
-    out["measure_points"] = spice.figures(log).get("npoints", float("nan"))
-    names, a = load_all(os.path.join(mdir, "measure.dat"))
-    os.remove(os.path.join(mdir, "measure.dat"))
-    col = {n: k for k, n in enumerate(names)}
-    t = a[:, 0]
-    osc = ring_phase(t, a[:, col["x1.ckp"]], a[:, col["x1.ckn"]])
-    div = edges(t, a[:, col["x1.div"]], c.vdd / 2)
-    om = osc[osc > T_MEAS_SETTLE]
-    dm = div[div > T_MEAS_SETTLE]
-    if len(om) < 10 or not len(dm):
-        raise spice.SimError("run B measuring run: %d ring edges and %d DIV edges after %.1f ns: "
-                             "the ring or the divider is not running" % (len(om), len(dm),
-                                                                         T_MEAS_SETTLE * 1e9))
-    f_meas = (len(om) - 1) / (om[-1] - om[0])
-    v_meas = float(np.mean(a[t > T_MEAS_SETTLE, col["x1.vctrl"]]))
-    out["f_measure"], out["vctrl_measure"] = f_meas, v_meas
-    # the control voltage for the channel, by the band's local slope
-    v_b = v_meas + (F_OUT - f_meas) / slope
+    # ---- 2. measuring runs: the ring's frequency in the IP, the enable low ----
+    m1 = measuring_run(c, band, ic1, nodes, "measure")
+    out["wall_s"] += m1["wall"]
+    out["f_measure"], out["vctrl_measure"] = m1["f"], m1["v"]
+    v_b = m1["v"] + (F_OUT - m1["f"]) / slope
+    m = m1
+    if abs(m1["f"] / F_OUT - 1) > F_TOL_B:
+        # a second measuring run at the corrected voltage: the IP's own slope between the two
+        # (the table's slope is the oscillator bench circuit's), then the secant's voltage
+        ic = snapshot_ic(m1["names"][1:], m1["a"][-1, 1:], skip=FILTER_NODES)
+        ic.append(filter_ic("x1", v_b))
+        m2 = measuring_run(c, band, ic, nodes, "measure2")
+        out["wall_s"] += m2["wall"]
+        s_ip = (m2["f"] - m1["f"]) / (m2["v"] - m1["v"])
+        out["slope_ip"] = s_ip
+        if 0.25 * slope < s_ip < 4 * slope:
+            v_b = m2["v"] + (F_OUT - m2["f"]) / s_ip
+        else:
+            v_b = m2["v"] + (F_OUT - m2["f"]) / slope
+        out["f_measure2"], out["vctrl_measure2"] = m2["f"], m2["v"]
+        m = m2
     out["vctrl_b"] = v_b
+    names, a, t, osc, dm = m["names"], m["a"], m["t"], m["osc"], m["div"]
+    f_meas = m["f"]
     # the row to go on from: the ring's phase since the last DIV edge (one period of N_int
     # before the first one seen) such that the first compared DIV edge of the transistor run
     # comes just after T_FIRST_DIV, the ring then at the channel
@@ -647,6 +680,10 @@ def main():
           "(oscillator bench circuit) %.5f GHz there: the IP %+.2f %%" % (
               b["vctrl_measure"], band, b["f_measure"] / 1e9, f_model / 1e9,
               100 * (b["f_measure"] / f_model - 1)))
+    if "f_measure2" in b:
+        print("# run B: a second measuring run at VCTRL %.4f V: %.5f GHz; the IP's slope %.3f "
+              "GHz/V against the table's %.3f" % (b["vctrl_measure2"], b["f_measure2"] / 1e9,
+                                                 b["slope_ip"] / 1e9, slope / 1e9))
     spice.emit("tr_vctrl_preset_v", b["vctrl_b"], "%.4f")
     spice.emit("tr_f_enable_ghz", b["f_at_enable"] / 1e9, "%.5f")
     f_err = 100 * (b["f_at_enable"] / F_OUT - 1)
