@@ -242,6 +242,44 @@ the run that showed them.
   settling run's devices are digital models and bridges only, so it sets `xtrtol=7`; with a 50 ps
   print step it took 2,847 points and 147 s for the same 150 ns.
 
+- **Run A's divider fired a time step late.** The first phase-domain divider made DIV an analog
+  function of the oscillator's phase (high between two targets that a Verilator model moved at
+  the divider's rate). ngspice's truncation control never saw the edge: the charge it moves into a
+  kit buffer's input is under chgtol, so the solver stepped over it and the edge landed up to a
+  step (250 ps) late, counts read 26.87/27.29 cycles and one edge was lost (tt, 200 ns). Fix: the
+  divider is its own phase, f(VCTRL)/N integrated by XSPICE's d_osc, whose events sit on the
+  phase's crossing; N is latched at each DIV edge (benches/behavioural/div_phase.v).
+- **A d_cosim output vector of 33 bits.** Bit 31 of the Verilator model's output followed bit 32
+  (tt, scratch deck): keep a Verilator model's outputs within 32 bits.
+- **d_osc at zero frequency.** With the modulus bits unknown at the operating point the divider's
+  control was f/0; d_osc replaced it by 1e-16 Hz and ngspice grew until it was killed. Fix: the
+  control is clamped (modulus at least 8, 10 MHz to 1 GHz).
+- **Run A held at 30 to 70 ps steps between edges.** Not the oscillator: the logic's femtofarad
+  nodes (PFD, level shifters) kept the truncation error near the 10 fC charge tolerance. Fix:
+  chgtol 0.1 pC (tt, 60 ns: 1,048 points against 561; C1 within 0.1 mV, DIV edges within 40 ps)
+  and 1 ns largest step (300 ns: 2,776 points and 74 s of CPU against 1,700 and 60 s). Run A still
+  takes about 6.6 Newton iterations a point (rusage, tt), the OP about 11 s.
+- **No whole-IP operating point, again.** With the oscillator bench's operating point as
+  .nodeset (renamed into the IP) gmin stepping, source stepping and the transient operating point
+  failed or ran past 300 s (tt). Fix: run B starts from a start-up transient, and each later run
+  from the earlier one's state: every circuit node of a saved time point as .ic (no uic), so the
+  operating point only solves the devices' inner nodes.
+- **Run B's start-up on coarse steps stopped.** NaN in the output buffer's npn13G2 thermal node
+  (x1.xob.xq2, "timestep too small") with steps of 24 ps at band 4 and of 15 to 30 ps at band 31
+  and 1.0 V (trap or gear). Fix: the start-up at 25 steps an oscillator period in the channel's
+  band (11.4 ps at tt).
+- **A snapshot of the whole IP was 100 MB.** `wrdata all` wrote 6,304 vectors, 5,157 of them the
+  devices' inner nodes. Fix: the start-up keeps its last time point only, and the measuring runs
+  save the 1,148 circuit nodes by name.
+- **DR14, the ring fast in the IP (first blocks).** Run B's measuring run at tt found the ring at
+  3.6312 GHz with VCTRL 1.547 V, band 4, where the oscillator bench's table gave about 3.47 GHz
+  (+4.6 %); C1 had also fallen from the 1.596 V preset to 1.547 V over the start-up. A single
+  correction by the bench table's slope (0.51 GHz/V) put the ring at 3.5616 GHz at the enable
+  (+1.9 %): the IP's slope there was about half the table's, and run B drifted to -3.4
+  oscillator periods by its tenth cycle (counts and signs right). Fix: a second measuring run
+  at the corrected voltage and the IP's own slope (secant) when the first is over 0.2 % off; the
+  floating bank plates (the cause that DR14 names) are pulled to 0 V by the ring's own change.
+
 ## Bias start-up (blocks/ptat.sp, benches/ptat.py)
 
 - **Bias took 1.5 us to start.** After a 1 ns ramp of supply and en the outputs stayed under 1 uA
