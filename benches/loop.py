@@ -65,7 +65,9 @@ T_REF = 1.0 / F_REF
 N_INT = 27
 FRAC = 1015808                    # 31/32 of 2^20: channel 27 + 31/32
 F_OUT = (N_INT + (FRAC + 0.5) / 2.0**20) * F_REF   # 3.49609 GHz (the dither adds half an LSB)
-CODE = 6                          # pump code: Icp = 50 + 5 * code uA = 80 uA nominal
+CODE = 6                          # pump code (Icp = 50 + 5 * code uA); main() sets the band's code
+                                  # from the logic's reset table (rtl/cp_table_reset.svh)
+CP_TABLE = os.path.join(ROOT, "rtl", "cp_table_reset.svh")
 T_OFF = T_REF / 5.0               # Ioff/Icp = 3/15 by the pump's cell count
 PHASE_ERR = 1.0e-9                # initial phase error beyond t_off (run A)
 T_STOP_A = float(os.environ.get("VARSYN_LOOP_TSTOP", "1.5e-6"))
@@ -417,6 +419,16 @@ def settled_deck(c, band, ic_lines, mash_lines, t_stop, ref1, en_rise, save, tag
     return "\n".join(lines) + "\n"
 
 
+def cp_code(band):
+    """The band's pump code in the logic's reset table ("4'dN,  // band B" lines)."""
+    import re
+    for line in open(CP_TABLE):
+        m = re.match(r"\s*4'd(\d+),?\s*//\s*band (\d+):", line)
+        if m and int(m.group(2)) == band:
+            return int(m.group(1))
+    raise spice.SimError("no pump code for band %d in %s" % (band, CP_TABLE))
+
+
 def local_slope(vv, ff, v0, dv=0.05):
     """df/dVCTRL of the band's tuning points at v0 (centred, +-dv on the piecewise-linear table)."""
     return float((np.interp(v0 + dv, vv, ff) - np.interp(v0 - dv, vv, ff)) / (2 * dv))
@@ -621,10 +633,13 @@ def main():
     # ---- the model: the blocks measured at this corner, the model fitted (benches/model.py) ----
     ms = modelbench.model_stage(c, folder=os.path.join(c.dir, "model"), coldstart=False)
     band, vv, ff, v_ch, v_a, slope = presets(ms["vctrl"], ms["table"])
+    global CODE
+    CODE = cp_code(band)      # the code the logic loads for this band (its reset table)
     print("# model stage at %s (schematic measurements, fitted table): band %d, VCTRL %.4f V for "
           "%.5f GHz, %.4f V for run A's step (+%.1f %%); Kvco/f %.2f %%/V there; ring fit check "
-          "%.3f %%" % (c.name, band, v_ch, F_OUT / 1e9, v_a, 100 * F_STEP, 100 * slope / F_OUT,
-                       ms["figures"].get("ring_fit_err_pct", float("nan"))))
+          "%.3f %%; pump code %d (%d uA) from the logic's reset table"
+          % (c.name, band, v_ch, F_OUT / 1e9, v_a, 100 * F_STEP, 100 * slope / F_OUT,
+             ms["figures"].get("ring_fit_err_pct", float("nan")), CODE, 50 + 5 * CODE))
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
         fa = ex.submit(run_a, c, band, v_a, vv, ff)
         fb = ex.submit(run_b, c, band, v_ch, slope)
