@@ -114,6 +114,21 @@ def edges(t, v, level):
 # ---------------------------------------------------------------------------------------------
 # presets, from the model's tuning table fitted in this bench run
 # ---------------------------------------------------------------------------------------------
+def read_vco(path):
+    """The model's vco file (`band vctrl_V f_Hz` rows, every band on the same VCTRL points):
+    the VCTRL points and a table [band, point] of frequencies."""
+    rows = np.array([[float(x) for x in l.split()[:3]] for l in open(path)
+                     if l.strip() and not l.lstrip().startswith("#")])
+    vs = np.unique(rows[:, 1])
+    table = np.full((32, len(vs)), np.nan)
+    for b, v, f in rows:
+        table[int(b), int(np.searchsorted(vs, v))] = f
+    if np.isnan(table).any():
+        raise spice.SimError("the model's vco file %s does not hold every band on the same "
+                             "VCTRL points" % path)
+    return vs, table
+
+
 def presets(vs, table):
     """The band whose control window holds the channel nearest its middle, its tuning points
     (the model's fitted table, 0 V to vdd), the control voltage for the channel and for run A's
@@ -632,7 +647,7 @@ def main():
     c = spice.Corner()
     # ---- the model: the blocks measured at this corner, the model fitted (benches/model.py) ----
     ms = modelbench.model_stage(c, folder=os.path.join(c.dir, "model"), coldstart=False)
-    band, vv, ff, v_ch, v_a, slope = presets(ms["vctrl"], ms["table"])
+    band, vv, ff, v_ch, v_a, slope = presets(*read_vco(ms["vco"]))
     global CODE
     CODE = cp_code(band)      # the code the logic loads for this band (its reset table)
     print("# model stage at %s (schematic measurements, fitted table): band %d, VCTRL %.4f V for "
