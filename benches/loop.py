@@ -92,7 +92,8 @@ V_WIN = (1.0, 2.3)                # the ring's control window ("Blocks and ports
 F_STEP = 0.005                    # run A's frequency step: the preset VCTRL puts the ring 0.5 %
                                   # above the channel (17 MHz at 3.5 GHz)
 DIV_WIDTH = 7                     # run A's divider: DIV high 7 oscillator periods (top/divider.sp: 6..9)
-TMAX_A = 1e-9                     # run A's largest time step (0.25 ns: 2,776 points and 74 s CPU for 300 ns; 1 ns: 1,700 and 60 s)
+TMAX_A = 0.25e-9                  # run A's largest time step (at 1 ns: 40 % fewer points, but a
+                                  # run stopped at a REF edge, tt)
 DIV_PATH_DELAY = 0.25e-9          # run A: d_osc's edge to DIV at the PFD (bridge, kit buffer, ls)
 C1_F, C2_F, C3_F = 80e-12, 0.80e-12, 0.44e-12   # the filter's totals at its nodes (blocks/lf.sp)
 
