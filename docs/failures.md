@@ -277,8 +277,23 @@ the run that showed them.
   correction by the bench table's slope (0.51 GHz/V) put the ring at 3.5616 GHz at the enable
   (+1.9 %): the IP's slope there was about half the table's, and run B drifted to -3.4
   oscillator periods by its tenth cycle (counts and signs right). Fix: a second measuring run
-  at the corrected voltage and the IP's own slope (secant) when the first is over 0.2 % off; the
-  floating bank plates (the cause that DR14 names) are pulled to 0 V by the ring's own change.
+  at the corrected voltage and the IP's own slope (secant) when the first is over 0.2 % off.
+- **DR14 with the bank plates held (not fixed: its cause).** With every bank plate pulled to 0 V
+  (the ring's change), the IP's ring still runs fast: at tt, band 7, run B needed VCTRL 1.693 V
+  for the channel where the model's table (the oscillator bench's circuit) gives 1.824 V, about
+  +1.9 % at one voltage (loop bench, tt, 15:02 UTC). So the floating plates were not the whole
+  cause. Not checked yet: the bias's ZTAT output feeding the ring (ptat's outputs move with their
+  loads and supply, "Bias start-up") and the real divider's load on the ring against the bench's
+  estimate. Run B itself is right: its two measuring runs put the ring at 3.49275 GHz at the
+  enable (-0.096 %), and its phase error stayed within -2.75 to +1.67 oscillator periods of t_off.
+- **Model against transistors on a step: 54 % (not fixed).** Run A and the model (model/sim.py,
+  run_step) on the same step (tt: band 7, code 2, VCTRL preset 1.8576 V for +0.5 %, first
+  compared DIV edge 0.458 ns past t_off, 10.65 ns of offset sink before the first REF edge in
+  both): the model's per-period mean of VCTRL runs 7 to 9 mV above the transistors' in the first
+  four periods and 10 to 18 mV below them from period 5 to 20, then within +-5 mV; 18.3 mV in
+  period 9 against a 34.2 mV step (step_err_pct 53.6, row limit 20). The transistors' loop
+  settles in about 25 periods, the model's in about 8. Cause not found; attempt recorded in
+  docs/attempts/model_agreement.md.
 
 ## Bias start-up (blocks/ptat.sp, benches/ptat.py)
 
