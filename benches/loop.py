@@ -180,8 +180,9 @@ def ref_source(t_ref1):
 def controls(c, band, en_rise, ramp):
     """Static 1.2 V controls through 1 kohm; the enable rises with a 100 ps edge at en_rise."""
     vddl = c.vddl
-    ctl = {"on": vddl, "hold": 0.0, "cnten": vddl}  # cnten high: the band counter's div2 runs
-                                                    # (its power counted; the logic may stop it)
+    # cnten low: in lock the logic holds the band counter's div2 ("Varsyn block interfaces",
+    # sequence: LOCKED)
+    ctl = {"on": vddl, "hold": 0.0, "cnten": 0.0}
     for i, v in enumerate(bits(band, 5)):
         ctl["b%d" % i] = v * vddl
     for i, v in enumerate(bits(CODE, 4)):
@@ -326,12 +327,18 @@ def run_a(c, band, vctrl0, vv, ff):
     spice.write_spiceinit(folder)
     divso = build_phase_divider(folder)
     ml = mash.spice_lines(folder, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
-                          vddl_value=c.vddl)
+                          vddl_value=c.vddl, run="mrun")
     # the first DIV edge: phase N_int at the preset frequency (the level shifter's delay is
     # measured from the run and doesn't move the loop); the second DIV edge is the first compared
     f0 = float(np.interp(vctrl0, vv, ff))
     t_div1 = (N_INT - DIV_WIDTH) / f0 + DIV_PATH_DELAY
     t_ref1 = t_div1 + T_REF - (T_OFF + PHASE_ERR)
+    # the MASH held (modulus N_int) until the DIVL edge after the first compared DIV edge, so
+    # that its first step comes at the same divider cycle as the model's (run_step starts the
+    # MASH at its first DIV edge): a sequence one cycle apart alone moves the per-period means
+    # by 10 to 18 mV
+    t_run = t_div1 + (DIV_WIDTH + 0.5 * (N_INT - DIV_WIDTH)) / f0
+    ml += "Vmrun mrun 0 pwl(0 0 %.6e 0 %.6e %g)\n" % (t_run, t_run + 100e-12, c.vddl)
     log, wall = spice.run(deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, ml), "settle", folder)
     t, y = load_dat(os.path.join(folder, "loop_a.dat"))
     ref = edges(t, y[:, 0], c.vdd / 2)
