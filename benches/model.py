@@ -15,7 +15,7 @@ For the loop bench, the same stage in its own run (no results are shared between
 
 Stages (model/measure.py, model/fit.py, model/loop.py, model/sim.py):
   1. measure, schematic, at this corner: the ring's f against VCTRL (bands 0, 16, 31 at five
-     points across the control window, bands 0 and 31 at vdd, bands 8 and 24 at 1.65 V, band 8
+     points across the control window, band 0 at vdd, bands 8 and 24 at 1.65 V, band 8
      at 2.3 V as a check of the fit), the
      pump's up, down and offset currents for every code, the filter's R and C with the pump and
      the ring's tuning input on its nodes;
@@ -36,6 +36,7 @@ Prints figures (model) and `cpu_minutes`, `minutes`.  Exits non-zero if a simula
 """
 import concurrent.futures as cf
 import os
+import resource
 import sys
 import time
 
@@ -61,13 +62,21 @@ N_INT = range(14, 29)           # every integer channel, 1.75 to 3.5 GHz
 MAX_US = 60.0                   # a cold start that has not locked by then has failed
 
 
+def _cpu():
+    """CPU seconds of every child process that has ended (ngspice, iverilog, vvp)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def dr4_channel(vs, table, vdd):
     """(n_int, frac) of the fractional channel that leaves VCTRL farthest from VDD/2 once the band
-    nearest to it at VDD/2 is chosen (the band search's end, DR4), and that distance (V)."""
+    nearest to it at VDD/2 is chosen (the band search's end, DR4), and that distance (V).  Only
+    channels between two bands' frequencies at VDD/2 count: beyond band 0's or band 31's the
+    distance is the ring's range (the oscillator bench's rows), not the search's residual."""
     vmid = vdd / 2
     fmid = np.array([np.interp(vmid, vs, table[b]) for b in range(32)])
     best = None
-    for f in np.arange(1.76e9, 3.49e9, 1e6):
+    for f in np.arange(max(1.76e9, fmid[31]), min(3.49e9, fmid[0]), 1e6):
         b = int(np.argmin(np.abs(fmid - f)))
         fb = table[b]
         if not (fb[0] <= f <= fb[-1]):
@@ -98,11 +107,17 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
     folder = folder or os.path.join(c.dir, "model")
     workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
     os.makedirs(folder, exist_ok=True)
-    t0 = time.time()
+    cost = {}
+    t0, c0 = time.time(), _cpu()
     ring = measure.ring(c, os.path.join(folder, "ring"), workers=workers)
     t_ring = time.time() - t0
+    cost["ring"] = _cpu() - c0
+    c0 = _cpu()
     pump = measure.pump(c, os.path.join(folder, "pump"))
+    cost["pump"] = _cpu() - c0
+    c0 = _cpu()
     filt = measure.filter_rc(c, os.path.join(folder, "filter"))
+    cost["filter"] = _cpu() - c0
     files = fit.fit(c, folder, ring, pump, filt)
     table = loop.read_table()
     summ = loop.summary(loop.read_params(files["params"]), loop.read_vco(files["vco"]),
@@ -111,7 +126,7 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
                                  "kvco_f_min_pct_v", "kvco_f_max_pct_v")}
     vs, tab = files["vctrl"], files["table"]
     win = vs <= fit.V_WIN[1] + 1e-9
-    figs["fabsmax_ghz"] = float(tab[0, -1] / 1e9)
+    figs["fabsmax_ghz"] = float(ring["f"][(0, round(c.vdd, 4))] / 1e9)
     figs["fmin_ghz"] = float(tab[:, win].min() / 1e9)
     figs["fmax_ghz"] = float(tab[:, win].max() / 1e9)
     if files["ring_fit_err"] is not None:
@@ -127,14 +142,16 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
         d4 = dr4_channel(vs[win], tab[:, win], c.vdd)
         if d4:
             ch.append(d4[:2])
+        c0 = _cpu()
         cs = coldstarts(os.path.join(folder, "icarus"), files, ch, workers)
+        cost["coldstart"] = _cpu() - c0
         for (n, fr), r in zip(ch, cs):
             r["channel"] = (n, fr)
         bad = [r for r in cs if not r["ok"]]
         figs["lock_us"] = float("inf") if bad else max(r["lock_us"] for r in cs)
         figs["coldstart_failed"] = len(bad)
     return dict(files, figures=figs, loop=summ, ring=ring, pump=pump, filter=filt, coldstart=cs,
-                table=table, t_ring=t_ring, dr4=(d4 if coldstart else None))
+                table=table, t_ring=t_ring, dr4=(d4 if coldstart else None), cost=cost)
 
 
 def main():
@@ -177,6 +194,7 @@ def main():
               "coldstart_failed"):
         if k in f:
             spice.emit(k, f[k], "%.4f" if k != "coldstart_failed" else "%d")
+    print("# CPU by stage (s): %s" % ", ".join("%s %.1f" % kv for kv in r["cost"].items()))
     print("# kvco_max_mhz_v: band %d at VCTRL %.2f V, pump code %d (the pump bench's spur input)"
           % (s["kvco_max_band"], s["kvco_max_vctrl"], s["kvco_max_code"]))
 
