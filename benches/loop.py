@@ -87,6 +87,7 @@ T_FIRST_DIV = T_EN_B + T_REF / 2 + 0.4e-9 + T_OFF + B_PHASE_ERR
 F_TOL_B = 0.002                   # run B: a second measuring run when the first is further off
 FILTER_NODES = ("x1.vctrl", "x1.cpout", "x1.xlf.c1t", "x1.xlf.xc1.1", "x1.xlf.xc2.1", "x1.xlf.xc3.1")
 STEPS_PER_PERIOD = 50
+JOBS = max(1, int(os.environ.get("VARSYN_JOBS", "2")))   # ngspice runs at once
 LOGIC_ALLOC_MW = 3.0              # "Varsyn architecture", power budget: logic 3 mW
 V_WIN = (1.0, 2.3)                # the ring's control window ("Blocks and ports")
 F_STEP = 0.005                    # run A's frequency step: the preset VCTRL puts the ring 0.5 %
@@ -654,7 +655,8 @@ def model_step(c, files, band, v_a, a):
 def main():
     c = spice.Corner()
     # ---- the model: the blocks measured at this corner, the model fitted (benches/model.py) ----
-    ms = modelbench.model_stage(c, folder=os.path.join(c.dir, "model"), coldstart=False)
+    ms = modelbench.model_stage(c, folder=os.path.join(c.dir, "model"), coldstart=False,
+                                workers=JOBS)
     band, vv, ff, v_ch, v_a, slope = presets(*read_vco(ms["vco"]))
     global CODE
     CODE = cp_code(band)      # the code the logic loads for this band (its reset table)
@@ -663,7 +665,8 @@ def main():
           "%.3f %%; pump code %d (%d uA) from the logic's reset table"
           % (c.name, band, v_ch, F_OUT / 1e9, v_a, 100 * F_STEP, 100 * slope / F_OUT,
              ms["figures"].get("ring_fit_err_pct", float("nan")), CODE, 50 + 5 * CODE))
-    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+    # runs A and B at once where two cores are given (VARSYN_JOBS), one after the other on one
+    with cf.ThreadPoolExecutor(max_workers=max(1, min(2, JOBS))) as ex:
         fa = ex.submit(run_a, c, band, v_a, vv, ff)
         fb = ex.submit(run_b, c, band, v_ch, slope)
         a = fa.result()
