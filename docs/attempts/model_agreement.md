@@ -18,9 +18,19 @@ difference over the run in % of the step (benches/lib/stepcmp.py). Each attempt 
    Both start with the same preset on C1, C2 and C3, the same first phase error (0.458 ns past
    t_off) and the same 10.65 ns of offset sink before the first REF edge.
 
-Not tried yet (two more attempts are the rule before the row may stay unmet): the transistor
+2. The two MASH sequences one divider cycle apart (found from the phase errors: the model's
+   k-th matched run A's (k-1)-th from period 26 on): run A's MASH had taken a DIVL edge before the
+   first compared DIV edge, the model's had not. Fix in the bench: run A holds the MASH (`run`
+   low, modulus N_int) until the DIVL edge after its first compared DIV edge. Run A integrated
+   with gear (trap stopped at 335 ns at tt). Bench run `VARSYN_JOBS=1 signoff sim
+   signoff/varsyn.toml loop --corner tt` (15:54 UTC; band 7, code 1; run A locked, 17,533
+   points), the figure taken from its folder's run A and model records while its run B went on:
+   step_err_pct 35.4, the largest difference 12.1 mV in period 2 against a 34.1 mV step; the model
+   8 to 12 mV above the transistors in periods 0 to 8, within +-3 mV from period 14.
+
+Not tried yet (one more attempt is the rule before the row may stay unmet): the transistor
 PFD's and pump's pulse response against the model's (the both-high time is the plan's 0.95 ns,
 not measured in the model stage; the pump's edge charge is not in the model), and a step of
 1 % to see whether the difference scales with the step.
 
-Best figure: 53.6 % (tt). The row stays pending.
+Best figure: 35.4 % (tt). The row stays pending.
