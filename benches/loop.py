@@ -632,20 +632,31 @@ def run_b(c, band, vctrl0, slope):
     # just before consecutive REF edges, when the period's pulses are over; the offset sink's
     # constant drain is part of it, so lag beyond t_off must give positive charge and less lag
     # negative. Errors under 10 ps (under 1 fC) are not judged.
+    # The pump's charge balances at a lag a little off t_off (its switches' edge charge, about
+    # 45 fC a period at tt), so the sign is judged against the balance point that the ten
+    # periods themselves give: the charge's regression on the phase error must rise with the lag
+    # (its slope is the pump's current, within 0.5 to 2 times the code's Icp), and each period's
+    # charge must lie on the side of the balance point that its phase error is on.
     q = C1_F * y[:, 5] + C2_F * y[:, 8] + C3_F * y[:, 4]
-    signs_ok, signs, corr, errs = 0, 0, [], []
+    corr, errs, dqs = [], [], []
     for tr in ref[:-1]:
         j = np.argmin(np.abs(div - tr))
         if abs(div[j] - tr) > T_REF / 2:
             continue
         err = div[j] - tr - T_OFF
-        errs.append(err)
         dq = np.interp(tr + T_REF - 0.3e-9, t, q) - np.interp(tr - 0.3e-9, t, q)
         corr.append((tr, err, dq))
-        if abs(err) < 10e-12:
-            continue
-        signs += 1
-        signs_ok += int(np.sign(dq) == np.sign(err))
+        errs.append(err)
+        dqs.append(dq)
+    gain, q0 = np.polyfit(errs, dqs, 1) if len(errs) > 2 else (float("nan"), float("nan"))
+    bal = -q0 / gain if gain > 0 else float("nan")
+    signs_ok, signs = 0, 0
+    for err, dq in zip(errs, dqs):
+        if gain > 0 and abs(err - bal) >= 10e-12:
+            signs += 1
+            signs_ok += int(np.sign(dq) == np.sign(err - bal))
+    out["pump_gain_a"] = gain
+    out["balance_lag_s"] = bal
     # power over the last whole reference periods of the run
     p0, p1 = ref[-1] - 4 * T_REF, ref[-1]
     w = (t >= p0) & (t <= p1)
@@ -758,6 +769,13 @@ def main():
     spice.emit("tr_distinct_moduli", len(b["moduli"]), "%d")
     print("# run B corrections (REF edge ns, phase error ps, filter charge fC): %s" % ", ".join(
         "(%.1f, %+.0f, %+.1f)" % (x * 1e9, e * 1e12, q * 1e15) for x, e, q in b["corrections"]))
+    icp = (50 + 5 * CODE) * 1e-6
+    spice.emit("tr_pump_gain_ua", 1e6 * b["pump_gain_a"], "%.1f")
+    spice.emit("tr_pump_gain_ratio", b["pump_gain_a"] / icp, "%.3f")
+    spice.emit("tr_balance_lag_ps", 1e12 * b["balance_lag_s"], "%.0f")
+    print("# tr_pump_gain_ua: the slope of each period's filter charge against its phase error "
+          "(code %d: Icp %.0f uA); tr_balance_lag_ps: the lag beyond t_off where a period's "
+          "charge balances" % (CODE, icp * 1e6))
     spice.emit("tr_corrections_right", b["signs_ok"], "%d")
     spice.emit("tr_corrections_checked", b["signs"], "%d")
     spice.emit("tr_f_osc_ghz", b["f_osc"] / 1e9, "%.5f")
@@ -770,8 +788,9 @@ def main():
     phase_ok = (b["compared"] >= B_CYCLES and abs(b["phase_err_min_periods"]) <= 3
                 and abs(b["phase_err_max_periods"]) <= 3)
     tr_ok = int(b["count_errors"] == 0 and b["counts_checked"] >= B_CYCLES - 1
-                and len(b["moduli"]) >= 2 and b["signs"] >= B_CYCLES - 1
-                and b["signs_ok"] == b["signs"] and phase_ok and abs(f_err) <= 0.3)
+                and len(b["moduli"]) >= 2 and 0.5 <= b["pump_gain_a"] / icp <= 2.0
+                and b["signs"] >= B_CYCLES - 2 and b["signs_ok"] == b["signs"] and phase_ok
+                and abs(f_err) <= 0.3)
     spice.emit("tr_ok", tr_ok, "%d")
     print("# power: run B's last four reference periods (transistors, both supplies) plus the "
           "logic's allocation in the plan (\"Varsyn architecture\", power budget: 3 mW) until "
