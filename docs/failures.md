@@ -306,6 +306,21 @@ the run that showed them.
   settles in about 25 periods, the model's in about 8. Cause not found; attempt recorded in
   docs/attempts/model_agreement.md.
 
+- **Run A's operating point failed at ff.** "Transient op failed" in the bias block's npn
+  (xbias.xqb) after gmin and source stepping (ff, the bench's run A). Fix: run A starts from
+  rest like run B's start-up (supplies ramp in 1 ns, the filter preset), and its first compared
+  edge comes after the bias has settled (30 ns).
+- **Run A stopped on trap's ringing.** With 250 ps steps the level shifters' stiff outputs rang
+  by 0.1 to 0.2 V around their high level (trap) until Newton failed at a REF edge (tt, 335 ns;
+  itl4 = 40 and minbreak changed nothing). Fix: gear for run A, which holds no oscillator among
+  its transistors (tt: 17,526 points and 7.2 CPU minutes for 1.5 us, through).
+- **Run B's correction signs judged against t_off.** In the ten cycles at tt each period's filter
+  charge rose with the phase error at 75 fC/ns (the pump's 55 uA, code 1) but balanced at a lag
+  0.6 ns beyond t_off: about 45 fC a period less than the ideal pump (its switches' edges). So a
+  period 437 ps late gave -9.8 fC and was counted as a wrong sign (8 of 9 right, `locked` 0; loop
+  bench, tt, 15:54 UTC). Fix: the sign is judged against the balance point that the ten periods
+  give (the charge's regression on the phase error), whose slope must lie within 0.5 to 2 Icp.
+
 ## Bias start-up (blocks/ptat.sp, benches/ptat.py)
 
 - **Bias took 1.5 us to start.** After a 1 ns ramp of supply and en the outputs stayed under 1 uA

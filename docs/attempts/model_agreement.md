@@ -28,9 +28,11 @@ difference over the run in % of the step (benches/lib/stepcmp.py). Each attempt 
    step_err_pct 35.4, the largest difference 12.1 mV in period 2 against a 34.1 mV step; the model
    8 to 12 mV above the transistors in periods 0 to 8, within +-3 mV from period 14.
 
-Not tried yet (one more attempt is the rule before the row may stay unmet): the transistor
-PFD's and pump's pulse response against the model's (the both-high time is the plan's 0.95 ns,
-not measured in the model stage; the pump's edge charge is not in the model), and a step of
-1 % to see whether the difference scales with the step.
+Lead: in run B's ten cycles at tt the transistor pump's charge balances 0.6 ns of lag beyond
+t_off (about 45 fC a period less than an ideal pump at code 1: its switches' edges), which the
+model's pump (currents from the difference of two pulses, so without the edge charge) does not
+have; the transistor loop must first build that lag, which fits the model running ahead in the
+first periods. Not tried yet (one more attempt is the rule before the row may stay unmet): the
+edge charge measured in the model stage and put into the model's pump; a step of 1 %.
 
 Best figure: 35.4 % (tt). The row stays pending.
