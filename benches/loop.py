@@ -96,7 +96,6 @@ DIV_WIDTH = 7                     # run A's divider: DIV high 7 oscillator perio
 TMAX_A = 0.25e-9                  # run A's largest time step (at 1 ns: 40 % fewer points, but a
                                   # run stopped at a REF edge, tt)
 DIV_PATH_DELAY = 0.25e-9          # run A: d_osc's edge to DIV at the PFD (bridge, kit buffer, ls)
-T_BIAS_A = 30e-9                  # run A: the bias settles in 18 to 27 ns from the supply ramp
 C1_F, C2_F, C3_F = 80e-12, 0.80e-12, 0.44e-12   # the filter's totals at its nodes (blocks/lf.sp)
 
 
@@ -238,14 +237,14 @@ def tuning_table(c, vv, ff):
     return v, np.maximum(f, 0.2 * ff.min())
 
 
-def deck_a(c, band, vctrl0, vv, ff, t_ref1, t_en, t_stop, divso, mash_lines):
+def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
     v, f = tuning_table(c, vv, ff)
     fosc = "pwl(v(vctrl),%s)" % ",".join("%.5f,%.7e" % (a, b) for a, b in zip(v, f))
     nsum = "+".join("%d*v(nb%d)" % (1 << i, i) for i in range(6))
     lines = ["* Varsyn loop, run A (settling) at %s: transistor PFD, pump, filter, bias, level "
              "shifters; the oscillator and the divider as their phases" % c.name,
              c.includes(stdcells=True)]
-    lines += supplies(True) + ref_source(t_ref1) + controls(c, band, t_en, True)
+    lines += supplies(False) + ref_source(t_ref1) + controls(c, band, 0.5e-9, False)
     lines += [
         "* ---- transistor blocks, connected as in top/varsyn.sp ----",
         "xls_ref  ref  ref_h  ref_hb  vddl vdd 0 ls",
@@ -299,8 +298,6 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, t_en, t_stop, divso, mash_lines):
         "Cp0 p0 0 3f", "Cp1 p1 0 3f", "Cp2 p2 0 3f", "Cp3 p3 0 3f", "Cp4 p4 0 3f",
         "Ce0 e0 0 3f", "Ce1 e1 0 3f",
         mash_lines,
-        "* from rest: the supplies ramp in 1 ns and the bias starts (no operating point: at ff",
-        "* Newton stops in the bias block's start-up); the filter's capacitors preset",
         filter_ic("", vctrl0) + " v(th)=0",
         "* XSPICE's A devices here are digital and bridges: keep the analog truncation tolerance",
         "* (xtrtol). chgtol 0.1 pC: the default 10 fC let the logic's femtofarad nodes hold the step",
@@ -312,7 +309,7 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, t_en, t_stop, divso, mash_lines):
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
         "save v(ref_h) v(div) v(vctrl) v(xlf.c1t) v(th) v(cpout) v(en_h)",
-        "tran 50p %.6e 0 %.4e uic" % (t_stop, TMAX_A),
+        "tran 50p %.6e 0 %.4e" % (T_STOP_A, TMAX_A),
         "wrdata loop_a.dat v(ref_h) v(div) v(vctrl) v(xlf.c1t) v(th) v(cpout) v(en_h)",
         "let npoints = length(time)", "print npoints",
         ".endc", ".end"]
@@ -334,43 +331,28 @@ def run_a(c, band, vctrl0, vv, ff):
     divso = build_phase_divider(folder)
     ml = mash.spice_lines(folder, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
                           vddl_value=c.vddl, run="mrun")
-    # DIV edge k (k = 0, 1, ...): phase N_int (k + 1) - WIDTH at the preset frequency (the
-    # MASH held at N_int; the level shifter's delay is measured from the run and doesn't move
-    # the loop). The first compared one is the first after the bias has settled (T_BIAS_A)
-    # and half a reference period for the PFD's release.
+    # the first DIV edge: phase N_int at the preset frequency (the level shifter's delay is
+    # measured from the run and doesn't move the loop); the second DIV edge is the first compared
     f0 = float(np.interp(vctrl0, vv, ff))
-    t_div = lambda k: ((k + 1) * N_INT - DIV_WIDTH) / f0 + DIV_PATH_DELAY  # noqa: E731
-    m = 1
-    while t_div(m) - T_OFF - PHASE_ERR < T_BIAS_A + T_REF / 2 + 1e-9:
-        m += 1
-    t_ref1 = t_div(m) - (T_OFF + PHASE_ERR)
-    t_en = t_ref1 - T_REF / 2 - 0.6e-9      # released on the REF falling edge before t_ref1
+    t_div1 = (N_INT - DIV_WIDTH) / f0 + DIV_PATH_DELAY
+    t_ref1 = t_div1 + T_REF - (T_OFF + PHASE_ERR)
     # the MASH held (modulus N_int) until the DIVL edge after the first compared DIV edge, so
     # that its first step comes at the same divider cycle as the model's (run_step starts the
     # MASH at its first DIV edge): a sequence one cycle apart alone moves the per-period means
     # by 10 to 18 mV
-    t_run = t_div(m - 1) + (DIV_WIDTH + 0.5 * (N_INT - DIV_WIDTH)) / f0
+    t_run = t_div1 + (DIV_WIDTH + 0.5 * (N_INT - DIV_WIDTH)) / f0
     ml += "Vmrun mrun 0 pwl(0 0 %.6e 0 %.6e %g)\n" % (t_run, t_run + 100e-12, c.vddl)
-    t_stop = t_ref1 + T_STOP_A
-    log, wall = spice.run(deck_a(c, band, vctrl0, vv, ff, t_ref1, t_en, t_stop, divso, ml),
-                          "settle", folder)
+    log, wall = spice.run(deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, ml), "settle", folder)
     t, y = load_dat(os.path.join(folder, "loop_a.dat"))
     ref = edges(t, y[:, 0], c.vdd / 2)
     div = edges(t, y[:, 1], c.vdd / 2)
     osc = osc_edges(t, y[:, 4], t[0], t[-1])
     ct, cn, _, _ = mash.read_log(os.path.join(folder, "mash_modulus.log"))
     r = lockcheck.check(ref, div, osc, t, y[:, 2], T_OFF, None, ct, cn)
-    # the first compared pair: the first DIV edge after the enable's release edge
+    idx = np.argmin(np.abs(ref - div[1])) if len(div) > 1 else 0
+    r["initial_phase_err_s"] = (div[1] - ref[idx] - T_OFF) if len(div) > 1 else float("nan")
+    r["first_ref_s"] = float(ref[idx]) if len(div) > 1 else float("nan")
     r["t_en_s"] = float(edges(t, y[:, 6], c.vdd / 2)[0])      # the enable at the PFD
-    d1 = div[div > t_ref1 - T_REF / 2]
-    if not len(d1):
-        raise spice.SimError("run A: no DIV edge after the enable")
-    idx = int(np.argmin(np.abs(ref - d1[0])))
-    r["initial_phase_err_s"] = float(d1[0] - ref[idx] - T_OFF)
-    r["first_ref_s"] = float(ref[idx])
-    # the state the model starts from: the filter's voltage at the enable (the supply ramp
-    # pulls C1 a little through the hold switches' junctions)
-    r["vctrl_en"] = float(np.interp(r["t_en_s"], t, y[:, 3]))
     r["wall_s"] = wall
     r["npoints"] = spice.figures(log).get("npoints", float("nan"))
     r["t"], r["vctrl"], r["ref"], r["div"] = t, y[:, 2], ref, div
@@ -672,14 +654,14 @@ def run_b(c, band, vctrl0, slope):
     return out
 
 
-def model_step(c, files, band, a):
-    """The model (model/sim.py, run_step) on run A's step, from run A's state: C1's voltage at
-    the enable on C1, C2 and C3, the first compared DIV edge as far past t_off as in run A, and
-    as long a time from the enable to the first REF edge and from there to the end."""
-    t_ref0 = a["first_ref_s"] - a["t_en_s"]
-    t_stop = t_ref0 + T_STOP_A
+def model_step(c, files, band, v_a, a):
+    """The model (model/sim.py, run_step) on run A's step, from run A's state: the preset on C1,
+    C2 and C3, the first compared DIV edge as far past t_off as in run A, and as long a time
+    from the enable to the first REF edge and from there to the end."""
+    t_ref0 = a["first_ref_s"] - (a["t_en_s"])
+    t_stop = T_STOP_A - a["first_ref_s"] + t_ref0
     return modelsim.run_step(os.path.join(c.dir, "model_step"), files["params"], files["vco"],
-                             files["cp"], band, CODE, a["vctrl_en"], N_INT, FRAC,
+                             files["cp"], band, CODE, v_a, N_INT, FRAC,
                              a["initial_phase_err_s"], t_stop, t_ref0_s=t_ref0)
 
 
@@ -701,7 +683,7 @@ def main():
         fa = ex.submit(run_a, c, band, v_a, vv, ff)
         fb = ex.submit(run_b, c, band, v_ch, slope)
         a = fa.result()
-        m = model_step(c, ms, band, a)
+        m = model_step(c, ms, band, v_a, a)
         b = fb.result()
 
     # ---- run A: the specification's criterion ----
@@ -717,7 +699,6 @@ def main():
     spice.emit("settle_distinct_moduli", a.get("distinct_moduli", 0), "%d")
     spice.emit("settle_dvctrl_mean_mv", 1e3 * a["dvctrl_mean_v"], "%.3f")
     spice.emit("settle_initial_phase_err_ns", 1e9 * a["initial_phase_err_s"], "%.3f")
-    spice.emit("settle_vctrl_at_enable_v", a["vctrl_en"], "%.4f")
     spice.emit("settle_ns", 1e9 * a["settle_s"], "%.1f")
     print("# settle_ns: run A, first reference edge from which every DIV edge stays within t_off "
           "+- 3 oscillator periods")
@@ -733,7 +714,7 @@ def main():
     # ---- the model against run A on the same step ----
     tr = dict(t=a["t"], vctrl=a["vctrl"], ref=a["ref"][a["ref"] >= a["first_ref_s"] - 1e-12])
     mo = dict(t=m["t"], vctrl=m["vctrl"], ref=m["ref_edges"])
-    cmpr = stepcmp.compare(tr, mo, a["vctrl_en"])
+    cmpr = stepcmp.compare(tr, mo, v_a)
     print("# step_err_pct: %s" % stepcmp.__doc__.split("\n\n")[1].replace("\n", " ").strip())
     print("# step: %.2f mV over %d reference periods; the largest difference %.2f mV in period %d"
           % (1e3 * cmpr["step_v"], cmpr["periods"], 1e3 * cmpr["diffs_v"][cmpr["worst_period"]],
