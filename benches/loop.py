@@ -237,7 +237,20 @@ def tuning_table(c, vv, ff):
     return v, np.maximum(f, 0.2 * ff.min())
 
 
-def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
+def bias_nodeset(src, dst):
+    """The bias block's node voltages (xbias.*, ib_*) from the model stage's operating point of
+    the oscillator bench's circuit at this corner, as .nodeset lines for run A (its own
+    operating point fails at ff in the bias block's start-up without them)."""
+    import re
+    keep = [(n, v) for n, v in re.findall(r"v\(([^)]*)\)=(\S+)", open(src).read())
+            if n.startswith("xbias.") or n in ("ib_vco", "ib_cp", "ib_div", "ib_buf")]
+    with open(dst, "w") as f:
+        for k in range(0, len(keep), 8):
+            f.write(".nodeset " + " ".join("v(%s)=%s" % kv for kv in keep[k:k + 8]) + "\n")
+    return dst
+
+
+def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines, nodeset=None):
     v, f = tuning_table(c, vv, ff)
     fosc = "pwl(v(vctrl),%s)" % ",".join("%.5f,%.7e" % (a, b) for a, b in zip(v, f))
     nsum = "+".join("%d*v(nb%d)" % (1 << i, i) for i in range(6))
@@ -299,6 +312,7 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
         "Ce0 e0 0 3f", "Ce1 e1 0 3f",
         mash_lines,
         filter_ic("", vctrl0) + " v(th)=0",
+        ".include %s" % nodeset if nodeset else "* (no operating point guide for the bias)",
         "* XSPICE's A devices here are digital and bridges: keep the analog truncation tolerance",
         "* (xtrtol). chgtol 0.1 pC: the default 10 fC let the logic's femtofarad nodes hold the step",
         "* near 40 ps between edges (tt, 60 ns: 1048 points against 561; C1 within 0.1 mV, DIV",
@@ -324,7 +338,7 @@ def osc_edges(t, th, t0, t1):
     return np.interp(k, phi, t)
 
 
-def run_a(c, band, vctrl0, vv, ff):
+def run_a(c, band, vctrl0, vv, ff, guide=None):
     folder = os.path.join(c.dir, "settle")
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
@@ -342,7 +356,9 @@ def run_a(c, band, vctrl0, vv, ff):
     # by 10 to 18 mV
     t_run = t_div1 + (DIV_WIDTH + 0.5 * (N_INT - DIV_WIDTH)) / f0
     ml += "Vmrun mrun 0 pwl(0 0 %.6e 0 %.6e %g)\n" % (t_run, t_run + 100e-12, c.vddl)
-    log, wall = spice.run(deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, ml), "settle", folder)
+    ns = bias_nodeset(guide, os.path.join(folder, "bias_nodeset.inc")) if guide else None
+    log, wall = spice.run(deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, ml, ns), "settle",
+                          folder)
     t, y = load_dat(os.path.join(folder, "loop_a.dat"))
     ref = edges(t, y[:, 0], c.vdd / 2)
     div = edges(t, y[:, 1], c.vdd / 2)
@@ -680,7 +696,10 @@ def main():
              ms["figures"].get("ring_fit_err_pct", float("nan")), CODE, 50 + 5 * CODE))
     # runs A and B at once where two cores are given (VARSYN_JOBS), one after the other on one
     with cf.ThreadPoolExecutor(max_workers=max(1, min(2, JOBS))) as ex:
-        fa = ex.submit(run_a, c, band, v_a, vv, ff)
+        # the model stage's guided operating point of the oscillator bench's circuit, where it
+        # made one (model/measure.py), guides run A's bias
+        guide = os.path.join(c.dir, "model", "ring", "first_op", "nodeset.inc")
+        fa = ex.submit(run_a, c, band, v_a, vv, ff, guide if os.path.exists(guide) else None)
         fb = ex.submit(run_b, c, band, v_ch, slope)
         a = fa.result()
         m = model_step(c, ms, band, v_a, a)
