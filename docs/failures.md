@@ -306,12 +306,13 @@ the run that showed them.
   settles in about 25 periods, the model's in about 8. Cause not found; attempt recorded in
   docs/attempts/model_agreement.md.
 
-- **Run A's operating point fails at ff (not fixed).** "Transient op failed" in the bias block's
+- **Run A's operating point failed at ff.** "Transient op failed" in the bias block's
   npn (xbias.xqb) after gmin and source stepping (ff, the bench's run A, 16:07 UTC). Tried: run A
   from rest like run B's start-up (supplies ramp in 1 ns, filter preset, first compared edge
   after 30 ns): at tt the DIV level shifter's output then stayed near 1.69 V and no DIV edge
-  reached the PFD (reverted). Next: the bias block's node voltages from the model stage's guided
-  operating point of the same corner as .nodeset.
+  reached the PFD (reverted). Fix: the bias block's node voltages from the model stage's guided
+  operating point of the same corner (model/measure.py's first_op) as .nodeset; run A's
+  operating point then converged at ff after dynamic gmin stepping (30 ns scratch run, 16:29 UTC).
 - **Run A stopped on trap's ringing.** With 250 ps steps the level shifters' stiff outputs rang
   by 0.1 to 0.2 V around their high level (trap) until Newton failed at a REF edge (tt, 335 ns;
   itl4 = 40 and minbreak changed nothing). Fix: gear for run A, which holds no oscillator among
