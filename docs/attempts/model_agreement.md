@@ -28,6 +28,12 @@ difference over the run in % of the step (benches/lib/stepcmp.py). Each attempt 
    step_err_pct 35.4, the largest difference 12.1 mV in period 2 against a 34.1 mV step; the model
    8 to 12 mV above the transistors in periods 0 to 8, within +-3 mV from period 14.
 
+   The same bench code at ff (band 12, code 1, run A's bias guided by the model stage's
+   operating point), run A and the model step run from the model files of `VARSYN_JOBS=1
+   python3 benches/loop.py` at ff with signoff's environment (16:07 UTC), dev run 16:32 to
+   16:41 UTC: run A locked (20,182 points), step_err_pct 25.4, the largest difference in period 2
+   against a 30.5 mV step.
+
 Lead: in run B's ten cycles at tt the transistor pump's charge balances 0.6 ns of lag beyond
 t_off (about 45 fC a period less than an ideal pump at code 1: its switches' edges), which the
 model's pump (currents from the difference of two pulses, so without the edge charge) does not
@@ -35,4 +41,4 @@ have; the transistor loop must first build that lag, which fits the model runnin
 first periods. Not tried yet (one more attempt is the rule before the row may stay unmet): the
 edge charge measured in the model stage and put into the model's pump; a step of 1 %.
 
-Best figure: 35.4 % (tt). The row stays pending.
+Best figures: 35.4 % (tt), 25.4 % (ff); ss not run. The row stays pending.
