@@ -3,11 +3,13 @@
 #               (27 + 31/32, 3.492 GHz), with its lock-transient plot
 #   make test   CI's check: the RTL tests and the model's self-check, then `signoff run` on each configuration in signoff/
 #   make vco    the oscillator bench at typical, with the tuning-curve plot
+#   make crossings  each block's shortest bench at the corner crossings (sweeps/crossings.toml),
+#               outside CI; writes docs/crossings.md
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := signoff/varsyn.toml signoff/review.toml
 
-.PHONY: all loop vco test rtl-test model-check signoff-run plots clean
+.PHONY: all loop vco test rtl-test model-check step-test signoff-run plots crossings clean
 
 all: loop
 
@@ -28,13 +30,18 @@ rtl-test:
 model-check:
 	$(PYTHON) tests/model/check_model.py build/model_check
 
+# The loop bench's model comparison (step_err_pct) catches a model whose pump current or oscillator
+# gain is off by a factor of 2 (four Icarus runs with the plan's files, a few seconds of one core).
+step-test:
+	$(PYTHON) tests/model/step_compare_test.py build/step_compare_test
+
 # Both configurations run at once, each with half of the machine's cores as its bench slots (the
 # benches start one ngspice per core they are given; VARSYN_JOBS); each log is kept in build/ and
 # printed whole, then the pending list, the verdicts, and last the core-minute sum (CI's cost as
 # the plan counts it).
 NCPU := $(shell nproc)
 SLOTS := $(shell n=$$(( $(NCPU) / 4 )); [ $$n -ge 1 ] && echo $$n || echo 1)
-test: rtl-test model-check
+test: rtl-test model-check step-test
 	@mkdir -p build
 	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  VARSYN_JOBS=2 signoff run -j $(SLOTS) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
@@ -44,6 +51,19 @@ test: rtl-test model-check
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); tail -n 1 build/$$n.signoff.log; done; \
 	  echo; echo "== CI's cost (every bench's cpu_minutes, over benches, corners and faults) =="; \
 	  $(PYTHON) scripts/cost_sum.py build/signoff; \
+	  exit $$st
+
+# Outside CI: each block's shortest bench at the crossings that the specification's corners never
+# pair (sweeps/crossings.toml); the results, the commit and the run's times go to docs/crossings.md.
+CROSSING_JOBS ?= 4
+crossings:
+	@mkdir -p build
+	@t0=$$(date -u '+%Y-%m-%d %H:%M'); \
+	  signoff run -j $(CROSSING_JOBS) sweeps/crossings.toml > build/crossings.signoff.log 2>&1; st=$$?; \
+	  cat build/crossings.signoff.log; \
+	  echo "\`signoff run -j $(CROSSING_JOBS) sweeps/crossings.toml\` on commit $$(git rev-parse --short HEAD), $$t0 to $$(date -u '+%H:%M') UTC: $$(tail -n 1 build/crossings.signoff.log)" \
+	    > build/signoff/crossings/run.txt; \
+	  $(PYTHON) scripts/crossings_md.py docs/crossings.md build/signoff/crossings --notes sweeps/crossings_notes.md; \
 	  exit $$st
 
 clean:

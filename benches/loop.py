@@ -1,35 +1,43 @@
 #!/usr/bin/env python3
-"""`loop` bench: the Varsyn loop at one corner, the MASH acting in it (two-run form).
+"""`loop` bench: the Varsyn loop at one corner, the MASH acting in it (two-run form), and the
+model's agreement with the transistors on a frequency step.
 
-Run by signoff at each corner (signoff/varsyn.toml, bench `loop`).
+Run by signoff at each corner (signoff/varsyn.toml, bench `loop`). One process, in order:
 
-Why two runs. The whole IP on transistors holds 827 PSP MOS and 132 VBIC npn13G2; in ngspice one
-Newton load of it takes about 14 ms, and an oscillator period needs 50 time steps at about three
-loads each (tt, measured in this bench's first version: 63 ms per time point over the first 16 ns;
-see "Design failures"). 1.5 us at 3.5 GHz is 262,000 points, about three hours a corner. The
-specification ("The check") sets the form that serves where a corner would take over 30 minutes:
-
+  0. the model stage (benches/model.py, model_stage): the ring, the pump and the filter measured
+     at this corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the model's files fitted in
+     this bench's folder. Its tuning table gives the band for the channel (the one whose control
+     window holds it nearest its middle), the control voltages and the local slope.
   A. settling run: the PFD, the offset-current pump, the filter, the bias and the REF and DIV
-     level shifters on transistors, with a behavioural oscillator and divider fitted to their
-     benches at this corner, and the MASH (RTL in d_cosim) acting; 1.5 us from preset codes and
-     voltages with about 1 ns of phase error; the specification's lock criterion over its last
-     64 reference periods.
-  B. transistor run: the whole IP on transistors, with the MASH, started in lock (preset band,
-     control voltage and reference phase), for ten reference cycles after the enable: every
-     divider count equals the modulus the MASH asked for, and every pump correction has the
-     right sign (the filter's charge moves the way that shrinks the phase error). The IP's power
-     at the channel comes from this run.
+     level shifters on transistors; the oscillator is its phase, an analog state (only its
+     deviation from the channel is integrated), and the divider is its own phase, f(VCTRL)/N
+     integrated by XSPICE's d_osc, so no event runs at the oscillator's rate; the modulus is
+     latched from P/E at each DIV edge (benches/behavioural/div_phase.v) and the MASH
+     (rtl/mash111.sv in d_cosim) sets it each cycle; the divider's counts are read from the
+     oscillator's phase at the DIV edges. 1.5 us from VCTRL preset F_STEP above the channel and
+     about 1 ns of phase error; judged by the specification's lock criterion
+     (benches/lib/lockcheck.py) over its last 64 reference periods.
+  M. the model (model/sim.py, run_step) on the same step from run A's state, and the comparison
+     (benches/lib/stepcmp.py), `step_err_pct`: the mean control voltage over each reference
+     period, counted from the first reference edge that the PFD compares, in run A and in the
+     model, as the largest difference over the run in % of the step (the preset less run A's
+     settled mean).
+  B. transistor run: the whole IP on transistors with the MASH, in three ngspice runs:
+     a start-up from rest (supplies ramp in 1 ns, coarse steps, the enable low, the MASH held at
+     N_int) until the bias has settled; a measuring run from its last state (every node held for
+     the operating point, then released; 50 steps an oscillator period) that measures the ring's
+     frequency in the IP and the divider's phase; and the ten reference cycles from the
+     measuring run's state, with the filter set to the control voltage for the channel by the
+     band's local slope, the enable at T_EN_B and the reference placed so that the first
+     compared DIV edge lags by t_off + B_PHASE_ERR. Checked: the ring within 0.3 % of the
+     channel at the enable, every phase error within t_off +- 3 oscillator periods, every
+     divider count equal to the modulus the MASH asked for, every pump correction of the right
+     sign (the filter's charge moves the way that shrinks the phase error). The IP's power at
+     the channel comes from this run.
 
-`locked` is 1 when A meets the criterion and B shows the right counts and signs. Each figure's
-name says its run (settle_*, tr_*).
-
-Presets (band, control voltage; the model is not built yet) come from the oscillator bench's own
-deck at this corner, run here: the band whose window holds the channel nearest its middle, and
-the control voltage for the channel from five points of that band, which also fit run A's
-oscillator (its frequency against control voltage, piecewise linear).
-
-The pump code is the nominal one (code 6, 80 uA); t_off = (Ioff/Icp) T_ref = T_ref/5 by the
-pump's cell ratio (blocks/cp.sp).
+`locked` is 1 when A meets the criterion and B passes its checks. Each figure's name says its
+run (settle_*: A, tr_*: B). The pump code is the nominal one (code 6, 80 uA); t_off =
+(Ioff/Icp) T_ref = T_ref/5 by the pump's cell ratio (blocks/cp.sp).
 """
 import concurrent.futures as cf
 import os
@@ -46,7 +54,10 @@ sys.path.insert(0, HERE)
 import lockcheck  # noqa: E402
 import mash  # noqa: E402
 import spice  # noqa: E402
-import vco  # noqa: E402
+import stepcmp  # noqa: E402
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import model as modelbench  # noqa: E402  (benches/model.py: measure, fit)
+import sim as modelsim  # noqa: E402  (model/sim.py: the Icarus model's runs)
 
 ROOT = spice.ROOT
 F_REF = 125e6
@@ -54,18 +65,37 @@ T_REF = 1.0 / F_REF
 N_INT = 27
 FRAC = 1015808                    # 31/32 of 2^20: channel 27 + 31/32
 F_OUT = (N_INT + (FRAC + 0.5) / 2.0**20) * F_REF   # 3.49609 GHz (the dither adds half an LSB)
-CODE = 6                          # pump code: Icp = 50 + 5 * code uA = 80 uA nominal
+CODE = 6                          # pump code (Icp = 50 + 5 * code uA); main() sets the band's code
+                                  # from the logic's reset table (rtl/cp_table_reset.svh)
+CP_TABLE = os.path.join(ROOT, "rtl", "cp_table_reset.svh")
 T_OFF = T_REF / 5.0               # Ioff/Icp = 3/15 by the pump's cell count
 PHASE_ERR = 1.0e-9                # initial phase error beyond t_off (run A)
 T_STOP_A = float(os.environ.get("VARSYN_LOOP_TSTOP", "1.5e-6"))
 B_CYCLES = int(os.environ.get("VARSYN_LOOP_BCYCLES", "10"))
 B_PHASE_ERR = 0.25e-9             # run B starts in lock, a quarter ns off, to see the correction
-T_EN_B = 40e-9                    # run B: supplies ramp in 1 ns; bias (30 ns), ring and divider settle; enable
+T_STARTUP = 36e-9                 # run B's start-up: supplies ramp in 1 ns, the bias settles in 18 to
+                                  # 27 ns (ptat bench), the ring and the divider follow
+COARSE_STEPS = 25                 # run B's start-up: time steps an oscillator period at most (it only
+                                  # has to reach the settled state; the measuring run is at 50)
+T_MEAS = 9e-9                     # run B's measuring run, from the start-up's state, enable low:
+                                  # the ring's frequency in the IP and a whole divider period
+T_MEAS_SETTLE = 1e-9              # the ring's tuning settles within about 1 ns of a restart
+T_EN_B = 3e-9                     # the transistor run: the enable; the ring's frequency at the enable
+                                  # is its mean from T_MEAS_SETTLE to here
+# the first compared DIV edge: the PFD leaves reset on the first REF falling edge after the enable
+T_FIRST_DIV = T_EN_B + T_REF / 2 + 0.4e-9 + T_OFF + B_PHASE_ERR
+F_TOL_B = 0.002                   # run B: a second measuring run when the first is further off
+FILTER_NODES = ("x1.vctrl", "x1.cpout", "x1.xlf.c1t", "x1.xlf.xc1.1", "x1.xlf.xc2.1", "x1.xlf.xc3.1")
 STEPS_PER_PERIOD = 50
+JOBS = max(1, int(os.environ.get("VARSYN_JOBS", "2")))   # ngspice runs at once
 LOGIC_ALLOC_MW = 3.0              # "Varsyn architecture", power budget: logic 3 mW
-FIT_V = (1.0, 1.325, 1.65, 1.975, 2.3)
+V_WIN = (1.0, 2.3)                # the ring's control window ("Blocks and ports")
+F_STEP = 0.005                    # run A's frequency step: the preset VCTRL puts the ring 0.5 %
+                                  # above the channel (17 MHz at 3.5 GHz)
 DIV_WIDTH = 7                     # run A's divider: DIV high 7 oscillator periods (top/divider.sp: 6..9)
-DIV_DELAY = 100e-12               # run A's divider: oscillator edge to DIV at its model's output
+TMAX_A = 0.25e-9                  # run A's largest time step (at 1 ns: 40 % fewer points, but a
+                                  # run stopped at a REF edge, tt)
+DIV_PATH_DELAY = 0.25e-9          # run A: d_osc's edge to DIV at the PFD (bridge, kit buffer, ls)
 C1_F, C2_F, C3_F = 80e-12, 0.80e-12, 0.44e-12   # the filter's totals at its nodes (blocks/lf.sp)
 
 
@@ -79,83 +109,51 @@ def load_dat(path):
     return a[:, 0], a[:, 1:]
 
 
-def vcd_rising(path):
-    """Rising edges (s) of the one event node in a VCD that ngspice's eprvcd wrote."""
-    scale = 1e-12
-    times, t_now, last = [], 0.0, None
-    for line in open(path):
-        line = line.strip()
-        if line.startswith("$timescale"):
-            unit = "".join(line.split()[1:-1])          # "1 fs" or "1fs"
-            num = "".join(ch for ch in unit if ch.isdigit()) or "1"
-            pre = unit.lstrip("0123456789")
-            scale = int(num) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12,
-                                "fs": 1e-15}.get(pre, 1e-12)
-        elif line.startswith("#"):
-            t_now = float(line[1:]) * scale
-        elif line[:1] in "01xz" and len(line) > 1 and not line.startswith("$"):
-            v = line[0]
-            if v == "1" and last == "0":
-                times.append(t_now)
-            last = v
-    if not times:
-        raise spice.SimError("no oscillator edge in %s" % path)
-    return np.array(times)
-
-
 def edges(t, v, level):
     return spice.crossings(t, v, level, rising=True)
 
 
 # ---------------------------------------------------------------------------------------------
-# presets
+# presets, from the model's tuning table fitted in this bench run
 # ---------------------------------------------------------------------------------------------
-def presets(c):
-    """Band, control voltage and the band's tuning points at this corner (oscillator bench deck)."""
-    folder = os.path.join(c.dir, "presets")
-    ns, hold = vco.first_op(c, os.path.join(folder, "op"))
+def read_vco(path):
+    """The model's vco file (`band vctrl_V f_Hz` rows, every band on the same VCTRL points):
+    the VCTRL points and a table [band, point] of frequencies."""
+    rows = np.array([[float(x) for x in l.split()[:3]] for l in open(path)
+                     if l.strip() and not l.lstrip().startswith("#")])
+    vs = np.unique(rows[:, 1])
+    table = np.full((32, len(vs)), np.nan)
+    for b, v, f in rows:
+        table[int(b), int(np.searchsorted(vs, v))] = f
+    if np.isnan(table).any():
+        raise spice.SimError("the model's vco file %s does not hold every band on the same "
+                             "VCTRL points" % path)
+    return vs, table
 
-    def measure(points, tag):
-        sims = []
-        for band, v in points:
-            tp = vco.period_ns(band, c.name, min(v, vco.VWIN[1])) * 1e-9
-            step = 0.9 * tp / vco.STEPS_PER_PERIOD
-            tstart = max(vco.SETTLE_NS * 1e-9, vco.SETTLE_PERIODS * tp)
-            sims.append((band, v, step, tstart + (vco.COUNTED + 2.5) * tp / 0.85, tstart))
-        sub = os.path.join(folder, tag)
-        spice.run(vco.deck(c, sims, tag, ns, ic=hold), tag, sub)
-        out = []
-        for i in range(len(sims)):
-            f, _, _ = vco.measure(os.path.join(sub, "%s_%d.txt" % (tag, i)), c.vdd)
-            if f is None:
-                raise spice.SimError("presets: band %d at %.3f V does not oscillate" % points[i])
-            out.append(f)
-        return out
 
-    est = [1e9 / vco.period_ns(b, c.name, 1.65) for b in range(32)]
-    cand = sorted(range(32), key=lambda b: abs(est[b] - F_OUT))[:3]
-    f = measure([(b, v) for b in cand for v in FIT_V], "bands")
+def presets(vs, table):
+    """The band whose control window holds the channel nearest its middle, its tuning points
+    (the model's fitted table, 0 V to vdd), the control voltage for the channel and for run A's
+    step (F_STEP above it), and the local slope at the channel."""
+    win = (vs >= V_WIN[0] - 1e-9) & (vs <= V_WIN[1] + 1e-9)
     best = None
-    for k, b in enumerate(cand):
-        fb = f[len(FIT_V) * k:len(FIT_V) * (k + 1)]
-        lo, hi = min(fb), max(fb)
-        if lo <= F_OUT <= hi:
-            dist = abs(F_OUT - fb[len(FIT_V) // 2]) / (hi - lo)
+    for band in range(table.shape[0]):
+        f = table[band]
+        lo, hi = f[win].min(), f[win].max()
+        if lo <= F_OUT * (1 + F_STEP) and F_OUT <= hi:
+            dist = abs(F_OUT - 0.5 * (lo + hi)) / (hi - lo)
             if best is None or dist < best[0]:
-                best = (dist, b, fb)
+                best = (dist, band)
     if best is None:
-        raise spice.SimError("presets: no candidate band %s holds %.4f GHz (%s)"
-                             % (cand, F_OUT / 1e9, ", ".join("%.3f" % (x / 1e9) for x in f)))
-    _, band, fb = best
-    v0 = float(np.interp(F_OUT, fb, FIT_V)) if fb[-1] > fb[0] else \
-        float(np.interp(F_OUT, fb[::-1], FIT_V[::-1]))
-    f_v0 = measure([(band, v0)], "refine")[0]
-    pts = sorted(list(zip(FIT_V, fb)) + [(v0, f_v0)])
-    vv = np.array([p[0] for p in pts])
-    ff = np.array([p[1] for p in pts])
-    v1 = float(np.interp(F_OUT, ff, vv))
-    slope = float(np.polyfit(vv, ff, 1)[0])
-    return band, v1, vv, ff, slope
+        raise spice.SimError("presets: no band of the model's table holds %.4f GHz in %.1f..%.1f V "
+                             "(bands reach %.3f..%.3f GHz)" % (F_OUT / 1e9, V_WIN[0], V_WIN[1],
+                                                               table[:, win].min() / 1e9,
+                                                               table[:, win].max() / 1e9))
+    band = best[1]
+    vv, ff = np.asarray(vs, float), np.asarray(table[band], float)
+    v_ch = float(np.interp(F_OUT, ff, vv))
+    v_a = float(np.interp(F_OUT * (1 + F_STEP), ff, vv))
+    return band, vv, ff, v_ch, v_a, local_slope(vv, ff, v_ch)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -183,7 +181,9 @@ def ref_source(t_ref1):
 def controls(c, band, en_rise, ramp):
     """Static 1.2 V controls through 1 kohm; the enable rises with a 100 ps edge at en_rise."""
     vddl = c.vddl
-    ctl = {"on": vddl, "hold": 0.0}
+    # cnten low: in lock the logic holds the band counter's div2 ("Varsyn block interfaces",
+    # sequence: LOCKED)
+    ctl = {"on": vddl, "hold": 0.0, "cnten": 0.0}
     for i, v in enumerate(bits(band, 5)):
         ctl["b%d" % i] = v * vddl
     for i, v in enumerate(bits(CODE, 4)):
@@ -202,7 +202,7 @@ def controls(c, band, en_rise, ramp):
 
 def filter_ic(prefix, v):
     """The filter's capacitors (plates and the MIM's inner node) at the preset voltage."""
-    nodes = ["vctrl", "cpout"] if prefix == "x1" else ["vctrl", "cpout"]
+    nodes = ["vctrl", "cpout"]
     lf = "%s.xlf" % prefix if prefix else "xlf"
     pre = prefix + "." if prefix else ""
     ic = ["v(%s%s)=%.5f" % (pre, n, v) for n in nodes]
@@ -211,29 +211,51 @@ def filter_ic(prefix, v):
 
 
 # ---------------------------------------------------------------------------------------------
-# run A: settling, behavioural oscillator and divider
+# run A: settling, the oscillator as its phase and a divider that fires on that phase
 # ---------------------------------------------------------------------------------------------
-def build_divider_model(folder):
-    """Verilate the behavioural divider (benches/behavioural/div_beh.v) into FOLDER/div_beh.so."""
-    src = os.path.join(folder, "div_beh.v")
-    shutil.copy(os.path.join(HERE, "behavioural", "div_beh.v"), src)
-    r = subprocess.run(["ngspice", "vlnggen", "--", "-GINIT=0", "-GNFIRST=%d" % N_INT,
-                        "-GWIDTH=%d" % DIV_WIDTH, "div_beh.v"],
+def build_phase_divider(folder):
+    """Verilate the divider's modulus latch (benches/behavioural/div_phase.v) into
+    FOLDER/div_phase.so; the first cycle counts N_int."""
+    src = os.path.join(folder, "div_phase.v")
+    shutil.copy(os.path.join(HERE, "behavioural", "div_phase.v"), src)
+    shutil.rmtree(os.path.join(folder, "div_phase_obj_dir"), ignore_errors=True)
+    r = subprocess.run(["ngspice", "vlnggen", "--", "-GNFIRST=%d" % N_INT, "div_phase.v"],
                        cwd=folder, capture_output=True, text=True)
-    so = os.path.join(folder, "div_beh.so")
+    so = os.path.join(folder, "div_phase.so")
     if r.returncode != 0 or not os.path.exists(so):
         raise spice.SimError("vlnggen failed:\n%s%s" % (r.stdout[-2000:], r.stderr[-2000:]))
     return so
 
 
-def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
-    ctl = np.concatenate(([0.0], vv, [c.vdd]))
+def tuning_table(c, vv, ff):
+    """The band's tuning points, extended linearly to 0 V and vdd (the ring's absolute ends are
+    not reached by a loop in lock; the table only has to stay monotonic there)."""
     s_lo = (ff[1] - ff[0]) / (vv[1] - vv[0])
     s_hi = (ff[-1] - ff[-2]) / (vv[-1] - vv[-2])
-    fr = np.concatenate(([ff[0] - s_lo * vv[0]], ff, [ff[-1] + s_hi * (c.vdd - vv[-1])]))
-    fr = np.maximum(fr, 0.2 * ff.min())
+    v = np.concatenate(([0.0], vv, [c.vdd]))
+    f = np.concatenate(([ff[0] - s_lo * vv[0]], ff, [ff[-1] + s_hi * (c.vdd - vv[-1])]))
+    return v, np.maximum(f, 0.2 * ff.min())
+
+
+def bias_nodeset(src, dst):
+    """The bias block's node voltages (xbias.*, ib_*) from the model stage's operating point of
+    the oscillator bench's circuit at this corner, as .nodeset lines for run A (its own
+    operating point fails at ff in the bias block's start-up without them)."""
+    import re
+    keep = [(n, v) for n, v in re.findall(r"v\(([^)]*)\)=(\S+)", open(src).read())
+            if n.startswith("xbias.") or n in ("ib_vco", "ib_cp", "ib_div", "ib_buf")]
+    with open(dst, "w") as f:
+        for k in range(0, len(keep), 8):
+            f.write(".nodeset " + " ".join("v(%s)=%s" % kv for kv in keep[k:k + 8]) + "\n")
+    return dst
+
+
+def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines, nodeset=None):
+    v, f = tuning_table(c, vv, ff)
+    fosc = "pwl(v(vctrl),%s)" % ",".join("%.5f,%.7e" % (a, b) for a, b in zip(v, f))
+    nsum = "+".join("%d*v(nb%d)" % (1 << i, i) for i in range(6))
     lines = ["* Varsyn loop, run A (settling) at %s: transistor PFD, pump, filter, bias, level "
-             "shifters; behavioural oscillator and divider" % c.name,
+             "shifters; the oscillator and the divider as their phases" % c.name,
              c.includes(stdcells=True)]
     lines += supplies(False) + ref_source(t_ref1) + controls(c, band, 0.5e-9, False)
     lines += [
@@ -254,17 +276,32 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
         "XQV ib_vco ib_vco qve 0 npn13G2 Nx=2", "XRV qve 0 0 rppd w=1u l=7.5u",
         "XQD ib_div ib_div qde 0 npn13G2 Nx=2", "XRD qde 0 0 rppd w=1u l=7.5u",
         "XQB ib_buf ib_buf qbe 0 npn13G2 Nx=1", "XRB qbe 0 0 rppd w=1u l=15.2u",
-        "* ---- behavioural oscillator: this corner's tuning points of band %d ----" % band,
-        "Avco vctrl vcod vco_osc",
-        ".model vco_osc d_osc cntl_array=[%s] freq_array=[%s]"
-        % (" ".join("%.5f" % x for x in ctl), " ".join("%.6e" % x for x in fr)),
-        "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p",
-        "* ---- behavioural divider: the chain's count and DIV width (top/divider.sp) ----",
+        "* ---- behavioural oscillator: its phase, phi = F_ch time + v(th) cycles, where",
+        "* d v(th)/dt = f(VCTRL) - F_ch (1 pA a hertz into 1 pF); f from this corner's tuning points",
+        "* of band %d. Only the deviation is integrated, so the solver's relative tolerance acts on"
+        % band,
+        "* a few cycles and not on thousands. Nothing reads it in the loop: the bench reads the",
+        "* divider's counts from it ----",
+        "Bosc 0 th I=1e-12*(%s-%.10e)" % (fosc, F_OUT),
+        "Cth th 0 1p",
+        "Rth th 0 1e12  $ a DC path only (1 s)",
+        "* ---- behavioural divider: its phase, f(VCTRL)/N integrated by d_osc (control in units of",
+        "* 10 MHz), gives DIV an edge each divider cycle, placed by the phase and not by a time step;",
+        "* N is latched from P/E at each rising edge (benches/behavioural/div_phase.v) ----",
+        "Bdctl dctl 0 V=min(100,max(1,%s/(1e7*max(8,%s))))" % (fosc, nsum),
+        "Adosc dctl divd div_osc",
+        ".model div_osc d_osc cntl_array=[1 100] freq_array=[1e7 1e9] duty_cycle=%.4f"
+        % (DIV_WIDTH / float(N_INT)),
+        "+ init_phase=0 rise_delay=1p fall_delay=1p",
         "Adiv_in [e1 e0 p4 p3 p2 p1 p0] [de1 de0 dp4 dp3 dp2 dp1 dp0] div_adc",
         ".model div_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p",
-        "Adiv [de1 de0 dp4 dp3 dp2 dp1 dp0 vcod] [divl_d div_d] div_cosim",
-        '.model div_cosim d_cosim simulation="%s" delay=%g irreversible=2' % (divso, DIV_DELAY),
-        "Adiv_out [div_d divl_d] [divs divls] div_dac",
+        "Adiv [de1 de0 dp4 dp3 dp2 dp1 dp0 divd] [dn5 dn4 dn3 dn2 dn1 dn0] div_cosim",
+        '.model div_cosim d_cosim simulation="%s" delay=1p irreversible=2' % divso,
+        "An [dn0 dn1 dn2 dn3 dn4 dn5] [nb0 nb1 nb2 nb3 nb4 nb5] n_dac",
+        ".model n_dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p",
+        "Adivl divd divld div_inv",
+        ".model div_inv d_inverter rise_delay=1p fall_delay=1p",
+        "Adiv_out [divd divld] [divs divls] div_dac",
         ".model div_dac dac_bridge out_low=0 out_high={vddl} t_rise=30p t_fall=30p",
         "* into the IP's paths through kit cells: DIV to the PFD by the level shifter, as in the chain",
         "Rdivs divs divsg 200", "Xdivbuf divlo divsg vddb 0 sg13g2_buf_1",
@@ -274,42 +311,67 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines):
         "Cp0 p0 0 3f", "Cp1 p1 0 3f", "Cp2 p2 0 3f", "Cp3 p3 0 3f", "Cp4 p4 0 3f",
         "Ce0 e0 0 3f", "Ce1 e1 0 3f",
         mash_lines,
-        filter_ic("", vctrl0),
+        filter_ic("", vctrl0) + " v(th)=0",
+        ".include %s" % nodeset if nodeset else "* (no operating point guide for the bias)",
         "* XSPICE's A devices here are digital and bridges: keep the analog truncation tolerance",
-        ".option method=trap reltol=1e-3 xtrtol=7",
+        "* (xtrtol). chgtol 0.1 pC: the default 10 fC let the logic's femtofarad nodes hold the step",
+        "* near 40 ps between edges (tt, 60 ns: 1048 points against 561; C1 within 0.1 mV, DIV",
+        "* edges within 40 ps, against the modulator's +-2 periods). Gear: no oscillator is among",
+        "* these transistors, and trap with 250 ps steps let the level shifters' stiff outputs ring",
+        "* until Newton failed (tt, at 335 ns)",
+        ".option method=gear maxord=2 reltol=1e-3 xtrtol=7 chgtol=1e-13",
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-        "save v(ref_h) v(div) v(vctrl) v(xlf.c1t)",
-        "tran 50p %.6e 0 100p" % T_STOP_A,
-        "wrdata loop_a.dat v(ref_h) v(div) v(vctrl) v(xlf.c1t)",
-        "eprvcd vcod > osc.vcd",
+        "save v(ref_h) v(div) v(vctrl) v(xlf.c1t) v(th) v(cpout) v(en_h)",
+        "tran 50p %.6e 0 %.4e" % (T_STOP_A, TMAX_A),
+        "wrdata loop_a.dat v(ref_h) v(div) v(vctrl) v(xlf.c1t) v(th) v(cpout) v(en_h)",
         "let npoints = length(time)", "print npoints",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_a(c, band, vctrl0, vv, ff):
+def osc_edges(t, th, t0, t1):
+    """The oscillator's rising edges read from its phase: where phi = F_ch t + theta passes a
+    whole cycle (phi is monotonic; linear between time points)."""
+    phi = F_OUT * t + th
+    k = np.arange(np.ceil(np.interp(t0, t, phi)), np.floor(np.interp(t1, t, phi)) + 1)
+    return np.interp(k, phi, t)
+
+
+def run_a(c, band, vctrl0, vv, ff, guide=None):
     folder = os.path.join(c.dir, "settle")
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
-    divso = build_divider_model(folder)
+    divso = build_phase_divider(folder)
     ml = mash.spice_lines(folder, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
-                          vddl_value=c.vddl)
-    # the model's first DIV edge: oscillator rising edge N_int (init phase 0) plus its delay; the
-    # level shifter's delay is measured from the run and doesn't move the loop
-    t_div1 = (N_INT - 0.5) / np.interp(vctrl0, vv, ff) + DIV_DELAY
-    t_ref1 = t_div1 + T_REF - (T_OFF + PHASE_ERR)      # the second DIV edge is the first compared
-    log, wall = spice.run(deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, ml), "settle", folder)
+                          vddl_value=c.vddl, run="mrun")
+    # the first DIV edge: phase N_int at the preset frequency (the level shifter's delay is
+    # measured from the run and doesn't move the loop); the second DIV edge is the first compared
+    f0 = float(np.interp(vctrl0, vv, ff))
+    t_div1 = (N_INT - DIV_WIDTH) / f0 + DIV_PATH_DELAY
+    t_ref1 = t_div1 + T_REF - (T_OFF + PHASE_ERR)
+    # the MASH held (modulus N_int) until the DIVL edge after the first compared DIV edge, so
+    # that its first step comes at the same divider cycle as the model's (run_step starts the
+    # MASH at its first DIV edge): a sequence one cycle apart alone moves the per-period means
+    # by 10 to 18 mV
+    t_run = t_div1 + (DIV_WIDTH + 0.5 * (N_INT - DIV_WIDTH)) / f0
+    ml += "Vmrun mrun 0 pwl(0 0 %.6e 0 %.6e %g)\n" % (t_run, t_run + 100e-12, c.vddl)
+    ns = bias_nodeset(guide, os.path.join(folder, "bias_nodeset.inc")) if guide else None
+    log, wall = spice.run(deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, ml, ns), "settle",
+                          folder)
     t, y = load_dat(os.path.join(folder, "loop_a.dat"))
     ref = edges(t, y[:, 0], c.vdd / 2)
     div = edges(t, y[:, 1], c.vdd / 2)
-    osc = vcd_rising(os.path.join(folder, "osc.vcd"))
+    osc = osc_edges(t, y[:, 4], t[0], t[-1])
     ct, cn, _, _ = mash.read_log(os.path.join(folder, "mash_modulus.log"))
     r = lockcheck.check(ref, div, osc, t, y[:, 2], T_OFF, None, ct, cn)
     idx = np.argmin(np.abs(ref - div[1])) if len(div) > 1 else 0
     r["initial_phase_err_s"] = (div[1] - ref[idx] - T_OFF) if len(div) > 1 else float("nan")
+    r["first_ref_s"] = float(ref[idx]) if len(div) > 1 else float("nan")
+    r["t_en_s"] = float(edges(t, y[:, 6], c.vdd / 2)[0])      # the enable at the PFD
     r["wall_s"] = wall
     r["npoints"] = spice.figures(log).get("npoints", float("nan"))
+    r["t"], r["vctrl"], r["ref"], r["div"] = t, y[:, 2], ref, div
     np.savez_compressed(os.path.join(folder, "settle_summary.npz"), ref=ref, div=div,
                         t=t[::4], vctrl=y[::4, 2], ct=ct, cn=cn, t_off=T_OFF,
                         w0=r["window_start_s"], w1=r["window_end_s"])
@@ -319,75 +381,233 @@ def run_a(c, band, vctrl0, vv, ff):
 # ---------------------------------------------------------------------------------------------
 # run B: the whole IP on transistors, started in lock
 # ---------------------------------------------------------------------------------------------
-def deck_b(c, band, vctrl0, t_ref1, t_stop, mash_lines, en_rise):
-    tstep = 1.0 / F_OUT / STEPS_PER_PERIOD
-    lines = ["* Varsyn loop, run B (transistors) at %s: channel %d + %d/2^20, band %d, code %d"
-             % (c.name, N_INT, FRAC, band, CODE),
+def ip_lines(c, band, mash_lines, run_net):
+    """The IP with its loads and the MASH (its `run` from RUN_NET)."""
+    return ["* the IP",
+            "X1 ref on en hold cnten b0 b1 b2 b3 b4 c0 c1 c2 c3 p0 p1 p2 p3 p4 e0 e1 divl div2"
+            " clkout vdd vddl 0 varsyn",
+            "Cclk clkout 0 100f  $ the clock's load (specification of obuf)",
+            "Cdiv2 div2 0 5f  $ band counter's input, wire estimate",
+            mash_lines]
+
+
+def snapshot_ic(names, row, skip=()):
+    """`.ic` lines holding every node of a saved row (internal device nodes and branch currents
+    are left to the operating point)."""
+    vals = [(n, v) for n, v in zip(names, row)
+            if "#" not in n and not n.startswith("i(") and n != "time" and n not in skip]
+    out = []
+    for k in range(0, len(vals), 8):
+        out.append(".ic " + " ".join("v(%s)=%.9g" % nv for nv in vals[k:k + 8]))
+    return out
+
+
+def load_all(path):
+    names = open(path).readline().split()
+    a = np.loadtxt(path, skiprows=1, ndmin=2)
+    return names, a
+
+
+def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save):
+    """Start-up: supplies ramp in 1 ns from rest, the bias starts, the ring and the divider run
+    (the enable low, the MASH held at N_int). Coarse steps: it only has to reach the settled
+    state, which the measuring run then takes over."""
+    tmax = 1.0 / F_OUT / COARSE_STEPS
+    lines = ["* Varsyn run B start-up at %s: band %d, control voltage %.4f V" % (c.name, band, vctrl0),
              c.includes(stdcells=True),
              ".include %s" % os.path.join(ROOT, "top", "divider.sp"),
              ".include %s" % os.path.join(ROOT, "top", "varsyn.sp")]
-    lines += supplies(True) + ref_source(t_ref1) + controls(c, band, en_rise, True)
-    lines += ["* the IP",
-              "X1 ref on en hold b0 b1 b2 b3 b4 c0 c1 c2 c3 p0 p1 p2 p3 p4 e0 e1 divl div2 clkout"
-              " vdd vddl 0 varsyn",
-              "Cclk clkout 0 100f  $ the clock's load (specification of obuf)",
-              "Cdiv2 div2 0 5f  $ band counter's input, wire estimate",
-              mash_lines,
-              "* preset control voltage on the filter's capacitors; the ring's kick",
+    lines += supplies(True) + ref_source(4e-9) + controls(c, band, None, True)
+    lines += ip_lines(c, band, mash_lines, "mrun")
+    lines += ["Vmrun mrun 0 0  $ the MASH held: modulus N_int",
               filter_ic("x1", vctrl0),
-              ".ic v(x1.xvco.c1p)=0.3 v(x1.xvco.c1n)=0",
-              ".option method=trap reltol=1e-3",
-              ".control",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "save v(x1.ref_h) v(x1.div) v(x1.ckp) v(x1.ckn) v(x1.vctrl) v(x1.xlf.c1t)"
-              " i(vdd) i(vddl) v(x1.cpout)",
-              "tran %.4e %.6e 0 %.4e uic" % (tstep, t_stop, tstep),
-              "wrdata loop_b.dat v(x1.ref_h) v(x1.div) v(x1.ckp) v(x1.ckn) v(x1.vctrl)"
-              " v(x1.xlf.c1t) i(vdd) i(vddl) v(x1.cpout)",
+              ".ic v(x1.xvco.c1p)=0.3 v(x1.xvco.c1n)=0  $ the ring's kick",
+              ".option method=trap reltol=1e-3 xtrtol=7",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "tran %.4e %.6e %.6e %.4e uic" % (tmax, t_stop, t_save, tmax),
+              "wrdata startup.dat all",
               "let npoints = length(time)", "print npoints",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_b(c, band, vctrl0):
-    # alignment: the enable stays low; find the divider's edges after T_EN_B
-    adir = os.path.join(c.dir, "align")
-    os.makedirs(adir, exist_ok=True)
-    spice.write_spiceinit(adir)
-    ml = mash.spice_lines(adir, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
-                          vddl_value=c.vddl)
-    t_al = T_EN_B + 2.1 * T_REF
-    _, wall_al = spice.run(deck_b(c, band, vctrl0, 4e-9, t_al, ml, None), "align", adir)
-    t, y = load_dat(os.path.join(adir, "loop_b.dat"))
-    # power-up pulls C1 a little (the pass gates' junctions while vdd ramps): preset it so that
-    # C1 holds the preset at the enable
-    dv_c1 = float(np.interp(T_EN_B, t, y[:, 5])) - vctrl0
-    div = edges(t, y[:, 1], c.vdd / 2)
-    # the PFD leaves reset on the first REF falling edge after the enable (blocks/pfd.sp), so the
-    # first compared REF rising edge must come at least half a period after the enable
-    div = div[div > T_EN_B + T_REF / 2 + 0.3e-9 + T_OFF + B_PHASE_ERR]
-    if not len(div):
-        raise spice.SimError("run B alignment: no divider edge after the enable (ring or "
-                             "divider not running by %.1f ns)" % (t_al * 1e9))
-    t_ref1 = div[0] - (T_OFF + B_PHASE_ERR)
+def settled_deck(c, band, ic_lines, mash_lines, t_stop, ref1, en_rise, save, tag):
+    """A run from a saved state: every node held at the state for the operating point, then
+    released at t = 0; 50 time steps an oscillator period."""
+    tstep = 1.0 / F_OUT / STEPS_PER_PERIOD
+    lines = ["* Varsyn run B (%s) at %s: channel %d + %d/2^20, band %d, code %d"
+             % (tag, c.name, N_INT, FRAC, band, CODE),
+             c.includes(stdcells=True),
+             ".include %s" % os.path.join(ROOT, "top", "divider.sp"),
+             ".include %s" % os.path.join(ROOT, "top", "varsyn.sp")]
+    lines += supplies(False) + ref_source(ref1) + controls(c, band, en_rise, False)
+    lines += ip_lines(c, band, mash_lines, "mrun")
+    if en_rise is None:
+        lines.append("Vmrun mrun 0 0  $ the MASH held: modulus N_int")
+    else:
+        lines.append("Vmrun mrun 0 pwl(0 0 %.6e 0 %.6e {vddl})  $ the MASH acts from the enable"
+                     % (en_rise, en_rise + 100e-12))
+    lines += ic_lines
+    lines += [".option method=trap reltol=1e-3 xtrtol=7",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    # a short list is written in its order; a long one (every node) as `all`, read by name
+    vecs = save.split() if isinstance(save, str) else list(save)
+    for k in range(0, len(vecs), 40):
+        lines.append("save " + " ".join(vecs[k:k + 40]))
+    lines += ["tran %.4e %.6e 0 %.4e" % (tstep, t_stop, tstep),
+              "wrdata %s.dat %s" % (tag, save if isinstance(save, str) else "all"),
+              "let npoints = length(time)", "print npoints",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
+
+def cp_code(band):
+    """The band's pump code in the logic's reset table ("4'dN,  // band B" lines)."""
+    import re
+    for line in open(CP_TABLE):
+        m = re.match(r"\s*4'd(\d+),?\s*//\s*band (\d+):", line)
+        if m and int(m.group(2)) == band:
+            return int(m.group(1))
+    raise spice.SimError("no pump code for band %d in %s" % (band, CP_TABLE))
+
+
+def local_slope(vv, ff, v0, dv=0.05):
+    """df/dVCTRL of the band's tuning points at v0 (centred, +-dv on the piecewise-linear table)."""
+    return float((np.interp(v0 + dv, vv, ff) - np.interp(v0 - dv, vv, ff)) / (2 * dv))
+
+
+def cycles_at(osc, t, f):
+    """The ring's phase in cycles at time t, counted on its edges (index of the edge), extended
+    at f beyond the first and the last edge."""
+    if t <= osc[0]:
+        return (t - osc[0]) * f
+    if t >= osc[-1]:
+        return len(osc) - 1 + (t - osc[-1]) * f
+    return float(np.interp(t, osc, np.arange(len(osc))))
+
+
+def ring_phase(t, ckp, ckn):
+    """The ring's rising zero crossings (ckp - ckn)."""
+    return edges(t, ckp - ckn, 0.0)
+
+
+def measuring_run(c, band, ic, nodes, tag):
+    """A run from a saved state, the enable low, every node saved: the ring's mean frequency and
+    VCTRL after T_MEAS_SETTLE, its edges and the DIV edges."""
+    folder = os.path.join(c.dir, tag)
+    os.makedirs(folder, exist_ok=True)
+    spice.write_spiceinit(folder)
+    ml = mash.spice_lines(folder, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
+                          vddl_value=c.vddl, run="mrun")
+    log, wall = spice.run(settled_deck(c, band, ic, ml, T_MEAS, 4e-9, None,
+                                       ["v(%s)" % n for n in nodes], tag), tag, folder)
+    names, a = load_all(os.path.join(folder, tag + ".dat"))
+    os.remove(os.path.join(folder, tag + ".dat"))
+    col = {n: k for k, n in enumerate(names)}
+    t = a[:, 0]
+    osc = ring_phase(t, a[:, col["x1.ckp"]], a[:, col["x1.ckn"]])
+    div = edges(t, a[:, col["x1.div"]], c.vdd / 2)
+    om = osc[osc > T_MEAS_SETTLE]
+    dm = div[div > T_MEAS_SETTLE]
+    if len(om) < 10 or not len(dm):
+        raise spice.SimError("run B %s: %d ring edges and %d DIV edges after %.1f ns: the ring "
+                             "or the divider is not running" % (tag, len(om), len(dm),
+                                                               T_MEAS_SETTLE * 1e9))
+    return dict(names=names, a=a, t=t, osc=osc, div=dm, wall=wall,
+                f=(len(om) - 1) / (om[-1] - om[0]),
+                v=float(np.mean(a[t > T_MEAS_SETTLE, col["x1.vctrl"]])),
+                points=spice.figures(log).get("npoints", float("nan")))
+
+
+def run_b(c, band, vctrl0, slope):
+    """Start-up (coarse, from rest), a measuring run from its last state (the ring's frequency
+    in the IP and the divider's phase, the enable low), then the ten reference cycles from the
+    measuring run's state at the divider phase that puts the first compared edge where it is
+    wanted, with the control voltage moved so that the ring runs at the channel."""
+    out = {"wall_s": 0.0, "npoints": 0.0}
+    # ---- 1. start-up: from rest to a settled bias; every node of its last time point kept ----
+    sdir = os.path.join(c.dir, "startup")
+    os.makedirs(sdir, exist_ok=True)
+    spice.write_spiceinit(sdir)
+    ml = mash.spice_lines(sdir, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
+                          vddl_value=c.vddl, run="mrun")
+    log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12),
+                          "startup", sdir)
+    out["wall_s"] += wall
+    names, a = load_all(os.path.join(sdir, "startup.dat"))
+    nodes = [n for n in names[1:] if "#" not in n and not n.startswith("i(")]
+    ic1 = snapshot_ic(names[1:], a[-1, 1:])
+    os.remove(os.path.join(sdir, "startup.dat"))
+
+    # ---- 2. measuring runs: the ring's frequency in the IP, the enable low ----
+    m1 = measuring_run(c, band, ic1, nodes, "measure")
+    out["wall_s"] += m1["wall"]
+    out["f_measure"], out["vctrl_measure"] = m1["f"], m1["v"]
+    v_b = m1["v"] + (F_OUT - m1["f"]) / slope
+    m = m1
+    if abs(m1["f"] / F_OUT - 1) > F_TOL_B:
+        # a second measuring run at the corrected voltage: the IP's own slope between the two
+        # (the table's slope is the oscillator bench circuit's), then the secant's voltage
+        ic = snapshot_ic(m1["names"][1:], m1["a"][-1, 1:], skip=FILTER_NODES)
+        ic.append(filter_ic("x1", v_b))
+        m2 = measuring_run(c, band, ic, nodes, "measure2")
+        out["wall_s"] += m2["wall"]
+        s_ip = (m2["f"] - m1["f"]) / (m2["v"] - m1["v"])
+        out["slope_ip"] = s_ip
+        if 0.25 * slope < s_ip < 4 * slope:
+            v_b = m2["v"] + (F_OUT - m2["f"]) / s_ip
+        else:
+            v_b = m2["v"] + (F_OUT - m2["f"]) / slope
+        out["f_measure2"], out["vctrl_measure2"] = m2["f"], m2["v"]
+        m = m2
+    out["vctrl_b"] = v_b
+    names, a, t, osc, dm = m["names"], m["a"], m["t"], m["osc"], m["div"]
+    f_meas = m["f"]
+    # the row to go on from: the ring's phase since the last DIV edge (one period of N_int
+    # before the first one seen) such that the first compared DIV edge of the transistor run
+    # comes just after T_FIRST_DIV, the ring then at the channel
+    want = (N_INT - (T_FIRST_DIV + 0.1e-9) * F_OUT) % N_INT
+    rows = np.where(t >= T_MEAS_SETTLE)[0]
+    cyc = np.array([cycles_at(osc, x, f_meas) for x in t[rows]])
+    cdiv = np.array([cycles_at(osc, x, f_meas) for x in dm])
+    since = np.array([x - cdiv[cdiv <= x][-1] if (cdiv <= x).any() else x - cdiv[0] + N_INT
+                      for x in cyc])
+    k0 = rows[int(np.argmin(np.abs(since - want)))]
+    phase0 = float(since[int(np.argmin(np.abs(since - want)))])
+    ic2 = snapshot_ic(names[1:], a[k0, 1:], skip=FILTER_NODES)
+    ic2.append(filter_ic("x1", v_b))
+    out["measure_row_s"] = float(t[k0])
+    k = 1
+    while (k * N_INT - phase0) / F_OUT < T_FIRST_DIV:
+        k += 1
+    t_div = (k * N_INT - phase0) / F_OUT
+    t_ref1 = t_div - (T_OFF + B_PHASE_ERR)
+    t_stop = t_ref1 + (B_CYCLES + 0.6) * T_REF
+    out["t_div_predicted"] = t_div
+
+    # ---- 3. the transistor run: ten reference cycles, the enable at T_EN_B ----
     folder = os.path.join(c.dir, "transistors")
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
     ml = mash.spice_lines(folder, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
-                          vddl_value=c.vddl)
-    t_stop = t_ref1 + (B_CYCLES + 0.6) * T_REF
-    log, wall = spice.run(deck_b(c, band, vctrl0 - dv_c1, t_ref1, t_stop, ml, T_EN_B),
-                          "transistors", folder)
+                          vddl_value=c.vddl, run="mrun")
+    save = ("v(x1.ref_h) v(x1.div) v(x1.ckp) v(x1.ckn) v(x1.vctrl) v(x1.xlf.c1t) i(vdd) i(vddl)"
+            " v(x1.cpout)")
+    log, wall = spice.run(settled_deck(c, band, ic2, ml, t_stop, t_ref1, T_EN_B, save,
+                                       "loop_b"), "transistors", folder)
+    out["wall_s"] += wall
+    out["run_wall_s"] = wall
+    out["npoints"] = spice.figures(log).get("npoints", float("nan"))
     t, y = load_dat(os.path.join(folder, "loop_b.dat"))
     ref = edges(t, y[:, 0], c.vdd / 2)
     ref = ref[ref >= t_ref1 - 0.2e-9]
     div = edges(t, y[:, 1], c.vdd / 2)
-    div = div[div > T_EN_B]
     osc = edges(t, y[:, 2] - y[:, 3], 0.0)
     ct, cn, _, _ = mash.read_log(os.path.join(folder, "mash_modulus.log"))
-    out = {"wall_s": wall + wall_al, "npoints": spice.figures(log).get("npoints", float("nan")),
-           "dv_c1": dv_c1, "c1_at_en": float(np.interp(T_EN_B, t, y[:, 5]))}
+    # the ring at the enable: its mean frequency from the settled start to the enable
+    oe = osc[(osc > T_MEAS_SETTLE) & (osc < T_EN_B)]
+    out["f_at_enable"] = (len(oe) - 1) / (oe[-1] - oe[0]) if len(oe) > 2 else float("nan")
+    out["c1_at_en"] = float(np.interp(T_EN_B, t, y[:, 5]))
 
     # counts: oscillator edges between divider edges against the MASH's log (latency 1: the
     # modulus clocked at the DIVL edge after DIV edge k is counted from DIV edge k+1)
@@ -396,22 +616,27 @@ def run_b(c, band, vctrl0):
     for k in range(len(div) - 1):
         if div[k] < t_ref1 - 0.5 * T_REF:
             continue
-        a, b = div[k] - 0.5 * t_osc, div[k + 1] - 0.5 * t_osc
-        got = int(np.sum((osc > a) & (osc <= b)))
+        a_, b_ = div[k] - 0.5 * t_osc, div[k + 1] - 0.5 * t_osc
+        got = int(np.sum((osc > a_) & (osc <= b_)))
         prev = ct[ct < div[k] - 0.2e-9]
         want = int(cn[len(prev) - 1]) if len(prev) else -1
         checked += 1
         if got != want:
             errors += 1
             detail.append((div[k], got, want))
-    # corrections: each compared pair's phase error against the charge the pump put into the
-    # filter in that reference period. The charge is read off the filter's three capacitors
-    # (the plan's totals at each node), sampled just before consecutive REF edges, when the
-    # period's pulses are over; the offset sink's constant drain is part of it, so lag beyond
-    # t_off must give positive charge and less lag negative. Errors under 10 ps (under 1 fC) are
-    # not judged.
+    # phase error of every compared pair, and the correction it gets: each compared pair's
+    # phase error against the charge the pump put into the filter in that reference period. The
+    # charge is read off the filter's three capacitors (the plan's totals at each node), sampled
+    # just before consecutive REF edges, when the period's pulses are over; the offset sink's
+    # constant drain is part of it, so lag beyond t_off must give positive charge and less lag
+    # negative. Errors under 10 ps (under 1 fC) are not judged.
+    # The pump's charge balances at a lag a little off t_off (its switches' edge charge, about
+    # 45 fC a period at tt), so the sign is judged against the balance point that the ten
+    # periods themselves give: the charge's regression on the phase error must rise with the lag
+    # (its slope is the pump's current, within 0.5 to 2 times the code's Icp), and each period's
+    # charge must lie on the side of the balance point that its phase error is on.
     q = C1_F * y[:, 5] + C2_F * y[:, 8] + C3_F * y[:, 4]
-    signs_ok, signs, corr = 0, 0, []
+    corr, errs, dqs = [], [], []
     for tr in ref[:-1]:
         j = np.argmin(np.abs(div - tr))
         if abs(div[j] - tr) > T_REF / 2:
@@ -419,40 +644,72 @@ def run_b(c, band, vctrl0):
         err = div[j] - tr - T_OFF
         dq = np.interp(tr + T_REF - 0.3e-9, t, q) - np.interp(tr - 0.3e-9, t, q)
         corr.append((tr, err, dq))
-        if abs(err) < 10e-12:
-            continue
-        signs += 1
-        signs_ok += int(np.sign(dq) == np.sign(err))
+        errs.append(err)
+        dqs.append(dq)
+    gain, q0 = np.polyfit(errs, dqs, 1) if len(errs) > 2 else (float("nan"), float("nan"))
+    bal = -q0 / gain if gain > 0 else float("nan")
+    signs_ok, signs = 0, 0
+    for err, dq in zip(errs, dqs):
+        if gain > 0 and abs(err - bal) >= 10e-12:
+            signs += 1
+            signs_ok += int(np.sign(dq) == np.sign(err - bal))
+    out["pump_gain_a"] = gain
+    out["balance_lag_s"] = bal
     # power over the last whole reference periods of the run
     p0, p1 = ref[-1] - 4 * T_REF, ref[-1]
     w = (t >= p0) & (t <= p1)
     p = -(np.trapezoid(y[w, 6], t[w]) * c.vdd + np.trapezoid(y[w, 7], t[w]) * c.vddl) / (p1 - p0)
     out.update(count_errors=errors, counts_checked=checked, count_detail=detail[:5],
                signs_ok=signs_ok, signs=signs, power_w=p, t_osc=t_osc, corrections=corr,
-               moduli=sorted(set(cn[(ct > T_EN_B)].tolist())),
-               f_osc=1.0 / t_osc)
+               moduli=sorted(set(cn[(ct > T_EN_B)].tolist())), f_osc=1.0 / t_osc,
+               phase_err_min_periods=min(errs) * F_OUT if errs else float("nan"),
+               phase_err_max_periods=max(errs) * F_OUT if errs else float("nan"),
+               compared=len(errs))
     np.savez_compressed(os.path.join(folder, "transistor_summary.npz"), ref=ref, div=div,
                         t=t[::10], vctrl=y[::10, 4], vc1=y[::10, 5], ct=ct, cn=cn)
     return out
 
 
+def model_step(c, files, band, v_a, a):
+    """The model (model/sim.py, run_step) on run A's step, from run A's state: the preset on C1,
+    C2 and C3, the first compared DIV edge as far past t_off as in run A, and as long a time
+    from the enable to the first REF edge and from there to the end."""
+    t_ref0 = a["first_ref_s"] - (a["t_en_s"])
+    t_stop = T_STOP_A - a["first_ref_s"] + t_ref0
+    return modelsim.run_step(os.path.join(c.dir, "model_step"), files["params"], files["vco"],
+                             files["cp"], band, CODE, v_a, N_INT, FRAC,
+                             a["initial_phase_err_s"], t_stop, t_ref0_s=t_ref0)
+
+
 def main():
     c = spice.Corner()
-    t_start = time.time()
-    band, vctrl0, vv, ff, slope = presets(c)
-    print("# presets at %s: band %d, vctrl %.4f V for %.5f GHz; band's Kvco/f %.2f %%/V "
-          "(tuning points %s)" % (c.name, band, vctrl0, F_OUT / 1e9, 100 * slope / F_OUT,
-                                   ", ".join("%.3f V %.4f GHz" % (a, b / 1e9)
-                                             for a, b in zip(vv, ff))))
-    with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        fa = ex.submit(run_a, c, band, vctrl0, vv, ff)
-        fb = ex.submit(run_b, c, band, vctrl0)
+    # ---- the model: the blocks measured at this corner, the model fitted (benches/model.py) ----
+    ms = modelbench.model_stage(c, folder=os.path.join(c.dir, "model"), coldstart=False,
+                                workers=JOBS)
+    band, vv, ff, v_ch, v_a, slope = presets(*read_vco(ms["vco"]))
+    global CODE
+    CODE = cp_code(band)      # the code the logic loads for this band (its reset table)
+    print("# model stage at %s (schematic measurements, fitted table): band %d, VCTRL %.4f V for "
+          "%.5f GHz, %.4f V for run A's step (+%.1f %%); Kvco/f %.2f %%/V there; ring fit check "
+          "%.3f %%; pump code %d (%d uA) from the logic's reset table"
+          % (c.name, band, v_ch, F_OUT / 1e9, v_a, 100 * F_STEP, 100 * slope / F_OUT,
+             ms["figures"].get("ring_fit_err_pct", float("nan")), CODE, 50 + 5 * CODE))
+    # runs A and B at once where two cores are given (VARSYN_JOBS), one after the other on one
+    with cf.ThreadPoolExecutor(max_workers=max(1, min(2, JOBS))) as ex:
+        # the model stage's guided operating point of the oscillator bench's circuit, where it
+        # made one (model/measure.py), guides run A's bias
+        guide = os.path.join(c.dir, "model", "ring", "first_op", "nodeset.inc")
+        fa = ex.submit(run_a, c, band, v_a, vv, ff, guide if os.path.exists(guide) else None)
+        fb = ex.submit(run_b, c, band, v_ch, slope)
         a = fa.result()
+        m = model_step(c, ms, band, v_a, a)
         b = fb.result()
 
     # ---- run A: the specification's criterion ----
-    print("# run A (settling; transistor PFD, pump, filter, bias, level shifters; behavioural "
-          "oscillator and divider fitted at %s): %.1f us" % (c.name, T_STOP_A * 1e6))
+    print("# run A (settling, %.1f us from VCTRL %.4f V, %.1f %% above the channel): transistor "
+          "PFD, pump, filter, bias, level shifters; the oscillator and the divider as phases, "
+          "on the model's table of band %d at %s" % (T_STOP_A * 1e6, v_a, 100 * F_STEP, band,
+                                                    c.name))
     for k in ("spacing_ok", "count_ok", "vctrl_ok", "locked"):
         spice.emit("settle_" + k, a[k], "%d")
     spice.emit("settle_worst_spacing_err_periods", a["worst_spacing_err_periods"], "%.3f")
@@ -462,37 +719,82 @@ def main():
     spice.emit("settle_dvctrl_mean_mv", 1e3 * a["dvctrl_mean_v"], "%.3f")
     spice.emit("settle_initial_phase_err_ns", 1e9 * a["initial_phase_err_s"], "%.3f")
     spice.emit("settle_ns", 1e9 * a["settle_s"], "%.1f")
+    print("# settle_ns: run A, first reference edge from which every DIV edge stays within t_off "
+          "+- 3 oscillator periods")
     if a.get("settle_vctrl_s") is not None:
         spice.emit("settle_vctrl_ns", 1e9 * a["settle_vctrl_s"], "%.1f")
+    spice.emit("settle_points", a["npoints"], "%d")
     spice.emit("settle_ms_per_point", 1e3 * a["wall_s"] / a["npoints"], "%.3f")
     spice.emit("settle_run_minutes", a["wall_s"] / 60.0, "%.2f")
     if a.get("count_detail"):
         print("# run A count mismatches (t_div ns, counted, asked): %s" % ", ".join(
             "(%.2f, %d, %d)" % (x * 1e9, g, w) for x, g, w in a["count_detail"]))
 
+    # ---- the model against run A on the same step ----
+    tr = dict(t=a["t"], vctrl=a["vctrl"], ref=a["ref"][a["ref"] >= a["first_ref_s"] - 1e-12])
+    mo = dict(t=m["t"], vctrl=m["vctrl"], ref=m["ref_edges"])
+    cmpr = stepcmp.compare(tr, mo, v_a)
+    print("# step_err_pct: %s" % stepcmp.__doc__.split("\n\n")[1].replace("\n", " ").strip())
+    print("# step: %.2f mV over %d reference periods; the largest difference %.2f mV in period %d"
+          % (1e3 * cmpr["step_v"], cmpr["periods"], 1e3 * cmpr["diffs_v"][cmpr["worst_period"]],
+             cmpr["worst_period"]))
+    spice.emit("step_err_pct", cmpr["err_pct"], "%.2f")
+    np.savez_compressed(os.path.join(c.dir, "step_compare.npz"), **{
+        k: cmpr[k] for k in ("diffs_v", "means_tr", "means_model")})
+
     # ---- run B: transistors, started in lock ----
-    print("# run B (whole IP on transistors, started in lock %.2f ns off, %d reference cycles); "
-          "moduli commanded: %s" % (B_PHASE_ERR * 1e9, B_CYCLES,
-                                    " ".join(str(m) for m in b["moduli"])))
+    print("# run B (whole IP on transistors): start-up %.0f ns from rest (coarse), measuring run "
+          "%.0f ns from its state, then %d reference cycles from the measuring run's state, the "
+          "enable at %.1f ns, started %.2f ns off; moduli commanded: %s"
+          % (T_STARTUP * 1e9, T_MEAS * 1e9, B_CYCLES, T_EN_B * 1e9, B_PHASE_ERR * 1e9,
+             " ".join(str(x) for x in b["moduli"])))
+    f_model = float(np.interp(b["vctrl_measure"], vv, ff))
+    print("# run B: the ring in the IP at VCTRL %.4f V, band %d: %.5f GHz; the model's table "
+          "(oscillator bench circuit) %.5f GHz there: the IP %+.2f %%" % (
+              b["vctrl_measure"], band, b["f_measure"] / 1e9, f_model / 1e9,
+              100 * (b["f_measure"] / f_model - 1)))
+    if "f_measure2" in b:
+        print("# run B: a second measuring run at VCTRL %.4f V: %.5f GHz; the IP's slope %.3f "
+              "GHz/V against the table's %.3f" % (b["vctrl_measure2"], b["f_measure2"] / 1e9,
+                                                 b["slope_ip"] / 1e9, slope / 1e9))
+    spice.emit("tr_vctrl_preset_v", b["vctrl_b"], "%.4f")
+    spice.emit("tr_f_enable_ghz", b["f_at_enable"] / 1e9, "%.5f")
+    f_err = 100 * (b["f_at_enable"] / F_OUT - 1)
+    spice.emit("tr_f_enable_err_pct", f_err, "%.3f")
+    spice.emit("tr_phase_err_min_periods", b["phase_err_min_periods"], "%.3f")
+    spice.emit("tr_phase_err_max_periods", b["phase_err_max_periods"], "%.3f")
+    spice.emit("tr_compared", b["compared"], "%d")
     spice.emit("tr_count_errors", b["count_errors"], "%d")
     spice.emit("tr_counts_checked", b["counts_checked"], "%d")
     spice.emit("tr_distinct_moduli", len(b["moduli"]), "%d")
     print("# run B corrections (REF edge ns, phase error ps, filter charge fC): %s" % ", ".join(
         "(%.1f, %+.0f, %+.1f)" % (x * 1e9, e * 1e12, q * 1e15) for x, e, q in b["corrections"]))
+    icp = (50 + 5 * CODE) * 1e-6
+    spice.emit("tr_pump_gain_ua", 1e6 * b["pump_gain_a"], "%.1f")
+    spice.emit("tr_pump_gain_ratio", b["pump_gain_a"] / icp, "%.3f")
+    spice.emit("tr_balance_lag_ps", 1e12 * b["balance_lag_s"], "%.0f")
+    print("# tr_pump_gain_ua: the slope of each period's filter charge against its phase error "
+          "(code %d: Icp %.0f uA); tr_balance_lag_ps: the lag beyond t_off where a period's "
+          "charge balances" % (CODE, icp * 1e6))
     spice.emit("tr_corrections_right", b["signs_ok"], "%d")
     spice.emit("tr_corrections_checked", b["signs"], "%d")
     spice.emit("tr_f_osc_ghz", b["f_osc"] / 1e9, "%.5f")
-    print("# run B: C1 preset %.4f V for %.4f V at the enable (power-up pull %.1f mV); "
-          "C1 at the enable %.4f V" % (vctrl0 - b["dv_c1"], vctrl0, 1e3 * b["dv_c1"], b["c1_at_en"]))
-    spice.emit("tr_ms_per_point", 1e3 * b["wall_s"] / b["npoints"], "%.3f")
+    spice.emit("tr_points", b["npoints"], "%d")
+    spice.emit("tr_ms_per_point", 1e3 * b["run_wall_s"] / b["npoints"], "%.3f")
     spice.emit("tr_run_minutes", b["wall_s"] / 60.0, "%.2f")
     if b["count_detail"]:
         print("# run B count mismatches (t_div ns, counted, asked): %s" % ", ".join(
             "(%.2f, %d, %d)" % (x * 1e9, g, w) for x, g, w in b["count_detail"]))
+    phase_ok = (b["compared"] >= B_CYCLES and abs(b["phase_err_min_periods"]) <= 3
+                and abs(b["phase_err_max_periods"]) <= 3)
     tr_ok = int(b["count_errors"] == 0 and b["counts_checked"] >= B_CYCLES - 1
-                and len(b["moduli"]) >= 2 and b["signs"] >= B_CYCLES - 1
-                and b["signs_ok"] == b["signs"])
+                and len(b["moduli"]) >= 2 and 0.5 <= b["pump_gain_a"] / icp <= 2.0
+                and b["signs"] >= B_CYCLES - 2 and b["signs_ok"] == b["signs"] and phase_ok
+                and abs(f_err) <= 0.3)
     spice.emit("tr_ok", tr_ok, "%d")
+    print("# power: run B's last four reference periods (transistors, both supplies) plus the "
+          "logic's allocation in the plan (\"Varsyn architecture\", power budget: 3 mW) until "
+          "the routed logic's own figure replaces it")
     spice.emit("power_analog_mw", 1e3 * b["power_w"], "%.3f")
     spice.emit("power_logic_alloc_mw", LOGIC_ALLOC_MW, "%.1f")
     spice.emit("power_mw", 1e3 * b["power_w"] + LOGIC_ALLOC_MW, "%.3f")
@@ -503,6 +805,6 @@ if __name__ == "__main__":
     try:
         main()
         spice.cost()
-    except spice.SimError as e:
+    except (spice.SimError, modelsim.ModelError, ValueError) as e:
         print(e, file=sys.stderr)
         sys.exit(1)

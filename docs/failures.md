@@ -262,6 +262,77 @@ the run that showed them.
   settling run's devices are digital models and bridges only, so it sets `xtrtol=7`; with a 50 ps
   print step it took 2,847 points and 147 s for the same 150 ns.
 
+- **Run A's divider fired a time step late.** The first phase-domain divider made DIV an analog
+  function of the oscillator's phase (high between two targets that a Verilator model moved at
+  the divider's rate). ngspice's truncation control never saw the edge: the charge it moves into a
+  kit buffer's input is under chgtol, so the solver stepped over it and the edge landed up to a
+  step (250 ps) late, counts read 26.87/27.29 cycles and one edge was lost (tt, 200 ns). Fix: the
+  divider is its own phase, f(VCTRL)/N integrated by XSPICE's d_osc, whose events sit on the
+  phase's crossing; N is latched at each DIV edge (benches/behavioural/div_phase.v).
+- **A d_cosim output vector of 33 bits.** Bit 31 of the Verilator model's output followed bit 32
+  (tt, scratch deck): keep a Verilator model's outputs within 32 bits.
+- **d_osc at zero frequency.** With the modulus bits unknown at the operating point the divider's
+  control was f/0; d_osc replaced it by 1e-16 Hz and ngspice grew until it was killed. Fix: the
+  control is clamped (modulus at least 8, 10 MHz to 1 GHz).
+- **Run A held at 30 to 70 ps steps between edges.** Not the oscillator: the logic's femtofarad
+  nodes (PFD, level shifters) kept the truncation error near the 10 fC charge tolerance. Fix:
+  chgtol 0.1 pC (tt, 60 ns: 1,048 points against 561; C1 within 0.1 mV, DIV edges within 40 ps)
+  and 1 ns largest step (300 ns: 2,776 points and 74 s of CPU against 1,700 and 60 s). Run A still
+  takes about 6.6 Newton iterations a point (rusage, tt), the OP about 11 s.
+- **No whole-IP operating point, again.** With the oscillator bench's operating point as
+  .nodeset (renamed into the IP) gmin stepping, source stepping and the transient operating point
+  failed or ran past 300 s (tt). Fix: run B starts from a start-up transient, and each later run
+  from the earlier one's state: every circuit node of a saved time point as .ic (no uic), so the
+  operating point only solves the devices' inner nodes.
+- **Run B's start-up on coarse steps stopped.** NaN in the output buffer's npn13G2 thermal node
+  (x1.xob.xq2, "timestep too small") with steps of 24 ps at band 4 and of 15 to 30 ps at band 31
+  and 1.0 V (trap or gear). Fix: the start-up at 25 steps an oscillator period in the channel's
+  band (11.4 ps at tt).
+- **A snapshot of the whole IP was 100 MB.** `wrdata all` wrote 6,304 vectors, 5,157 of them the
+  devices' inner nodes. Fix: the start-up keeps its last time point only, and the measuring runs
+  save the 1,148 circuit nodes by name.
+- **DR14, the ring fast in the IP (first blocks).** Run B's measuring run at tt found the ring at
+  3.6312 GHz with VCTRL 1.547 V, band 4, where the oscillator bench's table gave about 3.47 GHz
+  (+4.6 %); C1 had also fallen from the 1.596 V preset to 1.547 V over the start-up. A single
+  correction by the bench table's slope (0.51 GHz/V) put the ring at 3.5616 GHz at the enable
+  (+1.9 %): the IP's slope there was about half the table's, and run B drifted to -3.4
+  oscillator periods by its tenth cycle (counts and signs right). Fix: a second measuring run
+  at the corrected voltage and the IP's own slope (secant) when the first is over 0.2 % off.
+- **DR14 with the bank plates held (not fixed: its cause).** With every bank plate pulled to 0 V
+  (the ring's change), the IP's ring still runs fast: at tt, band 7, run B needed VCTRL 1.693 V
+  for the channel where the model's table (the oscillator bench's circuit) gives 1.824 V, about
+  +1.9 % at one voltage (loop bench, tt, 15:02 UTC). So the floating plates were not the whole
+  cause. Not checked yet: the bias's ZTAT output feeding the ring (ptat's outputs move with their
+  loads and supply, "Bias start-up") and the real divider's load on the ring against the bench's
+  estimate. Run B itself is right: its two measuring runs put the ring at 3.49275 GHz at the
+  enable (-0.096 %), and its phase error stayed within -2.75 to +1.67 oscillator periods of t_off.
+- **Model against transistors on a step: 54 % (not fixed).** Run A and the model (model/sim.py,
+  run_step) on the same step (tt: band 7, code 2, VCTRL preset 1.8576 V for +0.5 %, first
+  compared DIV edge 0.458 ns past t_off, 10.65 ns of offset sink before the first REF edge in
+  both): the model's per-period mean of VCTRL runs 7 to 9 mV above the transistors' in the first
+  four periods and 10 to 18 mV below them from period 5 to 20, then within +-5 mV; 18.3 mV in
+  period 9 against a 34.2 mV step (step_err_pct 53.6, row limit 20). The transistors' loop
+  settles in about 25 periods, the model's in about 8. Cause not found; attempt recorded in
+  docs/attempts/model_agreement.md.
+
+- **Run A's operating point failed at ff.** "Transient op failed" in the bias block's
+  npn (xbias.xqb) after gmin and source stepping (ff, the bench's run A, 16:07 UTC). Tried: run A
+  from rest like run B's start-up (supplies ramp in 1 ns, filter preset, first compared edge
+  after 30 ns): at tt the DIV level shifter's output then stayed near 1.69 V and no DIV edge
+  reached the PFD (reverted). Fix: the bias block's node voltages from the model stage's guided
+  operating point of the same corner (model/measure.py's first_op) as .nodeset; run A's
+  operating point then converged at ff after dynamic gmin stepping (30 ns scratch run, 16:29 UTC).
+- **Run A stopped on trap's ringing.** With 250 ps steps the level shifters' stiff outputs rang
+  by 0.1 to 0.2 V around their high level (trap) until Newton failed at a REF edge (tt, 335 ns;
+  itl4 = 40 and minbreak changed nothing). Fix: gear for run A, which holds no oscillator among
+  its transistors (tt: 17,526 points and 7.2 CPU minutes for 1.5 us, through).
+- **Run B's correction signs judged against t_off.** In the ten cycles at tt each period's filter
+  charge rose with the phase error at 75 fC/ns (the pump's 55 uA, code 1) but balanced at a lag
+  0.6 ns beyond t_off: about 45 fC a period less than the ideal pump (its switches' edges). So a
+  period 437 ps late gave -9.8 fC and was counted as a wrong sign (8 of 9 right, `locked` 0; loop
+  bench, tt, 15:54 UTC). Fix: the sign is judged against the balance point that the ten periods
+  give (the charge's regression on the phase error), whose slope must lie within 0.5 to 2 Icp.
+
 ## Bias start-up (blocks/ptat.sp, benches/ptat.py)
 
 - **Bias took 1.5 us to start.** After a 1 ns ramp of supply and en the outputs stayed under 1 uA
