@@ -25,11 +25,12 @@ deck keeps the operating-point form (START_RAMP = False) for a bias that converg
 Figures: count_errors (every counted cycle of every deck against the modulus P and E commanded at
 its first DIV edge), cycles_checked, f_ring_ghz (the ring's absolute maximum here), f_source_ghz,
 div_delay_spread_periods (spread, over the counted cycles of `ring` and `source`, of DIV's rising
-edge (3.3 V) less the ring's last rising zero crossing before it, in oscillator periods),
+edge (3.3 V) less the clock edge that the retime flop took, the last rising zero crossing of
+ckp - ckn before rt rises, in oscillator periods),
 div_width_periods (narrowest DIV pulse), window_open_periods / window_close_periods (the last
 sample of the 11-cycle and the first sample of the next, in periods from DIV's edge, measured
 from the latches' closing edges), window_open_margin_periods / window_close_margin_periods
-(against the window written in docs/interfaces.md), return_slack_ps, power_mw (the divider's
+(against the window of "Varsyn block interfaces", "Divider program"), return_slack_ps, power_mw (the divider's
 3.3 V supply in `ring`: the two CML cells, the retime flops, the converters and the DIV shifter),
 div2_errors.
 """
@@ -55,11 +56,11 @@ T_GO_OP = 3e-9          # from the operating point: the ring's kick grows to ful
 SKIP = 1                # DIV edges after `go` left uncounted
 F_RET = 4.4e9           # DR8
 F_WIN = 1.875e9         # DR22: 14 x 125 MHz + 0.5 band step at the fastest serving band
-# The program window (docs/interfaces.md, "Divider program"), periods from DIV's rising edge
+# The program window ("Varsyn block interfaces", "Divider program"), periods from DIV's rising edge
 # after a cycle of 11 followed by a four-cell cycle: P and E may change from W_OPEN on and
 # must be settled by W_CLOSE.
-W_OPEN = -1.0
-W_CLOSE = 5.5
+W_OPEN = -1.5
+W_CLOSE = 6.3
 # the ring's absolute maximum, for the time step and stop time only (measured in the deck)
 F_EST = {"tt": 6.0e9, "ss": 4.3e9, "ff": 7.5e9, "cold_low": 4.8e9}
 STEPS = 25              # time steps a period (trap): edges to a few tenths of a ps (sine-like clock)
@@ -70,7 +71,7 @@ SEQ_WIN = [11] * (N_RET + 3) + [16, 11, 16, 11]
 PINS = ["p0", "p1", "p2", "p3", "p4", "e0", "e1"]
 SAVE = ["div", "divl", "d2q", "rstb"] + PINS + [
     "ckp", "ckn", "xdut.mo1", "xdut.mon1", "xdut.fo1", "xdut.fon1", "xdut.mo2", "xdut.mon2",
-    "xdut.ck3", "xdut.mo3", "xdut.fo3", "xdut.mo4"]
+    "xdut.ck3", "xdut.mo3", "xdut.fo3", "xdut.mo4", "xdut.rt", "xdut.rtb"]
 
 
 def modulus(p, e):
@@ -241,44 +242,74 @@ def ring_edges(t, v):
 
 
 def counts(c, name, t, v, t_go):
-    """Count check, DIV delay against the clock, widths; returns a dict."""
+    """Count check, DIV's delay from the clock edge, widths. Each DIV edge is assigned the clock
+    edge nearest to it less the median delay (so a DIV edge a few ps from a clock edge counts the
+    same every cycle); a cycle's count is the number of clock edges between its two assigned
+    edges. A cycle whose clock period changes inside it by more than 2 % (the window deck's
+    switch from 4.4 to 1.875 GHz) is not counted."""
     rise = spice.crossings(t, v["div"], c.vdd / 2, True)
     fall = spice.crossings(t, v["div"], c.vdd / 2, False)
     rise = rise[rise > t_go]
     if len(rise) < SKIP + 3:
         raise spice.SimError("%s: only %d div edges after go" % (name, len(rise)))
     ck = ring_edges(t, v)
-    errors, checked, delays, widths, seen = 0, 0, [], [], []
-    for z, a, b in zip(rise[SKIP - 1:], rise[SKIP:], rise[SKIP + 1:]):
+
+    def local(x):
+        j = np.searchsorted(ck, x)
+        j = min(max(j, 2), len(ck) - 1)
+        return ck[j - 1], ck[j - 1] - ck[j - 2]
+
+    frac = []
+    for x in rise:
+        e, per = local(x)
+        frac.append((x - e) / per)
+    ang = np.angle(np.mean(np.exp(2j * np.pi * np.array(frac))))
+    d_med = (ang / (2 * np.pi)) % 1.0
+    d = (np.array(frac) - d_med + 0.5) % 1.0 - 0.5
+    idx = []
+    for x in rise:
+        _, per = local(x)
+        idx.append(int(np.argmin(np.abs(ck - (x - d_med * per)))))
+    # DIV's delay from the clock edge that the retime flop took (the last clock edge before rt
+    # rises): the divider's own delay, free of the ring's period wobble over the delay
+    rt = spice.crossings(t, v["xdut.rt"] - v["xdut.rtb"], 0.0, True)
+    delay = []
+    for x in rise:
+        r = rt[(rt < x) & (rt > x - 4e-9)]
+        if not len(r):
+            delay.append(np.nan)
+            continue
+        e = ck[ck < r[-1]]
+        delay.append(x - e[-1] if len(e) else np.nan)
+    errors, checked, widths, seen, spread_d = 0, 0, [], [], []
+    for i in range(SKIP, len(rise) - 1):
+        z, a, b = rise[i - 1], rise[i], rise[i + 1]
         # cycle (a, b] counts what P and E held in the middle of the cycle before it: the MASH
         # writes them on divl's rising edge (DIV's edge z), the cells take them in the ten
         # periods before DIV's edge a
         k = np.searchsorted(t, (z + a) / 2)
         bits = [1 if v[p][k] > c.vddl / 2 else 0 for p in PINS]
         want = modulus(bits[:5], bits[5:])
-        sel = ck[(ck > a) & (ck <= b)]
-        per = (sel[-1] - sel[0]) / (len(sel) - 1) if len(sel) > 2 else np.nan
-        got_edges = len(sel)          # clock rising edges inside the cycle
-        got = (b - a) / per
+        pa, pb = local(a)[1], local(b)[1]
+        if abs(pb / pa - 1) > 0.02:
+            continue
+        got = idx[i + 1] - idx[i]
         checked += 1
         seen.append(want)
-        if got_edges != want:
+        spread_d += [delay[i] / pa, delay[i + 1] / pb]
+        if got != want:
             errors += 1
-            print("# %s: cycle at %.3f ns counted %.2f (%d edges), commanded %d"
-                  % (name, a * 1e9, got, got_edges, want))
+            print("# %s: cycle at %.3f ns counted %d, commanded %d" % (name, a * 1e9, got, want))
         nxt = fall[fall > a]
         if len(nxt):
-            widths.append((nxt[0] - a) / per)
-    for a in rise[SKIP:]:
-        before = ck[ck < a]
-        if len(before) < 2:
-            continue
-        per = before[-1] - before[-2]
-        delays.append((a - before[-1]) / per)
-    d = np.array(delays)
-    d = (d - np.median(d) + 0.5) % 1.0 - 0.5        # unwrap about the median
-    return dict(errors=errors, checked=checked, spread=float(np.ptp(d)),
-                delay=float(np.median(delays)), width=min(widths), seen=seen)
+            widths.append((nxt[0] - a) / pa)
+    if not checked:
+        raise spice.SimError("%s: no cycle counted" % name)
+    if np.any(np.isnan(spread_d)):
+        raise spice.SimError("%s: a DIV edge without its retime edge" % name)
+    return dict(errors=errors, checked=checked, spread=float(np.ptp(spread_d)),
+                delay=float(np.median(spread_d)),
+                width=min(widths), seen=seen)
 
 
 def div2_check(c, name, t, v, t_go):

@@ -33,7 +33,7 @@
 Xi0 ck ckb vddl vss div23_inv wn=2u wp=4u
 Xi1 ckb ckt vddl vss div23_inv wn=2u wp=4u
 * each phase drives ten transmission-gate halves and a NAND (about 20 fF with wire): 2/4 um keep
-* its edge near 30 ps (0.5/1 um gave 150 ps, too slow for 1.375 GHz; docs/failures.md)
+* its edge near 30 ps (0.5/1 um gave 150 ps, too slow for 1.375 GHz; "Design failures", divider chain)
 * ---- input inversions ----
 Xi2 mi mib vddl vss div23_inv wn=0.3u wp=0.6u
 Xi3 p pb vddl vss div23_inv wn=0.3u wp=0.6u

@@ -1,4 +1,4 @@
-* divider: the extended Vaucher chain of five 2/3 cells, moduli 11..32 (docs/interfaces.md,
+* divider: the extended Vaucher chain of five 2/3 cells, moduli 11..32 ("Varsyn block interfaces",
 * "Divider program"), with its CML/CMOS converters, DIV's retiming and widening in the CML
 * domain, and the DIV level shift.
 * It .includes nothing: div23cml, div23, ls (and the div23_* gates it reuses) come from the
@@ -23,7 +23,7 @@
 *   - The MASH clocks on divl's rising edge k, after the last sample of cycle k; what it writes
 *     decides cycle k+1. It must be settled before cycle k+1's first sample, N_k - 4 periods
 *     after the retiming edge for a four-cell cycle k+1 (N_k - 8 for five cells, N_k - 2 for
-*     three), less DIV's own delay: docs/interfaces.md, "Divider program", states the window in
+*     three), less DIV's own delay: "Varsyn block interfaces", "Divider program", states the window in
 *     periods from DIV's rising edge, and the divider bench measures it on modulus 11 at 1.875 GHz.
 *   - E steps only 00<->01 or 01<->11 between cycles (the MASH's step is at most 7).
 
@@ -79,37 +79,39 @@ Cwmi2 mi2 vss 8f
 * fo1 edge (master open while fo1 is high, slave while it is low): mo2d rises on the fo1 edge at
 * which mo2 falls and stays one fo1 period; mo2dd follows one fo1 period later. OR(mo2d, mo2dd)
 * is high 4 or 5 oscillator periods (5 when cell 1 swallows inside it), and its rise is set by
-* the clock alone. Latches 150 uA, 2.34 kOhm loads: at most 1.05 x 7.5 GHz / 2 on their clock.
-Xe1 mo2 mon2 fo1 fon1 xm xmb te1 vdd vss div23cml_latd ll=9.45u
-Xe2 xm xmb fon1 fo1 mo2d mon2d te2 vdd vss div23cml_latd ll=9.45u
-Xe3 mo2d mon2d fo1 fon1 xn xnb te3 vdd vss div23cml_latd ll=9.45u
-Xe4 xn xnb fon1 fo1 mo2dd mon2dd te4 vdd vss div23cml_latd ll=9.45u
-XQte1 te1 ib ete1 vss npn13G2 Nx=3
-XRte1 ete1 vss vss rppd w=1u l=4.9u
-XQte2 te2 ib ete2 vss npn13G2 Nx=3
-XRte2 ete2 vss vss rppd w=1u l=4.9u
-XQte3 te3 ib ete3 vss npn13G2 Nx=3
-XRte3 ete3 vss vss rppd w=1u l=4.9u
-XQte4 te4 ib ete4 vss npn13G2 Nx=3
-XRte4 ete4 vss vss rppd w=1u l=4.9u
-* tails 150 uA each (Nx=3 at 1.31 kOhm, the cells' mirror ratio)
+* the clock alone. Half-rate latches: at most 1.05 x 7.5 GHz / 2 on their clock.
+Xe1 mo2 mon2 fo1 fon1 xm xmb te1 vdd vss div23cml_latd ll=14.6u
+Xe2 xm xmb fon1 fo1 mo2d mon2d te2 vdd vss div23cml_latd ll=14.6u
+Xe3 mo2d mon2d fo1 fon1 xn xnb te3 vdd vss div23cml_latd ll=14.6u
+Xe4 xn xnb fon1 fo1 mo2dd mon2dd te4 vdd vss div23cml_latd ll=14.6u
+XQte1 te1 ib ete1 vss npn13G2 Nx=2
+XRte1 ete1 vss vss rppd w=1u l=7.5u
+XQte2 te2 ib ete2 vss npn13G2 Nx=2
+XRte2 ete2 vss vss rppd w=1u l=7.5u
+XQte3 te3 ib ete3 vss npn13G2 Nx=2
+XRte3 ete3 vss vss rppd w=1u l=7.5u
+XQte4 te4 ib ete4 vss npn13G2 Nx=2
+XRte4 ete4 vss vss rppd w=1u l=7.5u
+* tails 100 uA each (Nx=2 at 2 kOhm, the cells' mirror ratio) into 3.5 kOhm: 0.35 V swing, a
+* 50 ps node against fo1's half period of 130 ps or more
 * Retime flop on the ring's clock: the master (open while ck is low) takes OR(mo2d, mo2dd), which
 * rises about 0.4 period after a rising ck edge, in the next low half period; the slave (open
 * while ck is high) passes it on the next rising ck edge: rt rises one slave delay after that
 * edge whatever the modulus, the chain length or the CMOS cells did, 4 or 5 periods wide.
-Xr1 mo2d mo2dd vrr ckn ckp rmn rm tr1 vdd vss div23cml_lat ll=6.9u
-Xr2 rm rmn ckp ckn rt rtb tr2 vdd vss div23cml_latd ll=6.9u
-XQtr1 tr1 ib etr1 vss npn13G2 Nx=4
-XRtr1 etr1 vss vss rppd w=1u l=3.63u
-XQtr2 tr2 ib etr2 vss npn13G2 Nx=4
-XRtr2 etr2 vss vss rppd w=1u l=3.63u
-* tails 200 uA each (Nx=4 at 1 kOhm) into 1.75 kOhm loads: 0.35 V swing; a latch delay near 25 ps
-* reference for the master's single-ended inputs: vdd - 50 uA * 3.5 kOhm = vdd - 0.175 V
-XRrr vdd vrr vss rppd w=1u l=14.6u
-XRrrc vrr rrc vss rppd w=0.5u l=57u
+Xr1 mo2d mo2dd vrr ckn ckp rmn rm tr1 vdd vss div23cml_lat ll=9.45u
+Xr2 rm rmn ckp ckn rt rtb tr2 vdd vss div23cml_latd ll=9.45u
+XQtr1 tr1 ib etr1 vss npn13G2 Nx=3
+XRtr1 etr1 vss vss rppd w=1u l=4.9u
+XQtr2 tr2 ib etr2 vss npn13G2 Nx=3
+XRtr2 etr2 vss vss rppd w=1u l=4.9u
+* tails 150 uA each (Nx=3 at 1.31 kOhm) into 2.34 kOhm loads: 0.35 V swing; a 35 ps node
+* against the ring's half period of 63 ps or more
+* reference for the master's single-ended inputs: vdd - 25 uA * 7 kOhm = vdd - 0.175 V
+XRrr vdd vrr vss rppd w=0.5u l=14.6u
+XRrrc vrr rrc vss rppd w=0.5u l=115u
 XQrr rrc ib err vss npn13G2 Nx=1
-XRrre err vss vss rppd w=1u l=15.2u
-* 30 kOhm in series (1.5 V) holds the sink's Vce under BVceo
+XRrre err vss vss rppd w=0.5u l=15.2u
+* 25 uA (Nx=1 at 7.3 kOhm); 52 kOhm in series (1.3 V) holds the sink's Vce under BVceo
 Cwvrr vrr vss 5f
 Cwmo2d mo2d vss 3f
 Cwmo2dd mo2dd vss 3f
@@ -127,7 +129,8 @@ XRrf2 rtfn rfs2 vss rppd w=0.5u l=19u
 XQrs2 rfs2 ib ers2 vss npn13G2 Nx=2
 XRrs2 ers2 vss vss rppd w=1u l=7.5u
 * 100 uA each (Nx=2 at 2 kOhm); 10 kOhm in series (1 V) holds the sinks' Vce under BVceo
-Xcdc rtf rtfn pg ib wide vdd vddl vss divider_c2c
+Xcdc rtf rtfn pg ib wide vdd vddl vss divider_c2c wt=10u
+* 100 uA tail: DIV's edge needs no more than a fixed delay
 * wide: DIV's pulse at 1.2 V, rising a fixed delay after a rising ck edge
 Xw1 wide wb vddl vss div23_inv wn=0.5u wp=1u
 Xw2 wb wd vddl vss div23_inv wn=1u wp=2u
@@ -149,7 +152,7 @@ Cwdivb divb vss 2f
 * 200 uA from pg) steers its current into two lv NMOS diodes; one is mirrored straight onto out
 * (pull-down), the other through an lv PMOS mirror at vddl (pull-up). out swings from vss to vddl
 * whatever the tail current is (PTAT: 155 uA at -40 C, 255 uA at 125 C): only its edges follow it.
-.subckt divider_c2c inp inn pg ib out vdd vddl vss
+.subckt divider_c2c inp inn pg ib out vdd vddl vss params: wt=20u
 XQa1 vdd inp fl vss npn13G2 Nx=1
 XQa2 vdd inn fln vss npn13G2 Nx=1
 XQb1 fl ib eb1 vss npn13G2 Nx=2
@@ -157,8 +160,8 @@ XRb1 eb1 vss vss rppd w=1u l=7.5u
 XQb2 fln ib eb2 vss npn13G2 Nx=2
 XRb2 eb2 vss vss rppd w=1u l=7.5u
 * 100 uA sinks (Nx=2 at 2 kOhm); Vce about 1.2 V, under BVceo
-XMt ts pg vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=3.4p ad=3.4p ps=24u pd=24u
-* 200 uA tail, 1:4 from the 50 uA diode on pg
+XMt ts pg vdd vdd sg13_hv_pmos w={wt} l=0.45u ng=4 as=3.4p ad=3.4p ps=24u pd=24u
+* tail from the 50 uA diode on pg: 200 uA at wt=20u (1:4)
 XMp1 da fl ts vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=1.7p ad=1.7p ps=12u pd=12u
 XMp2 db fln ts vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=1.7p ad=1.7p ps=12u pd=12u
 * 10 um: the 0.35 V single-ended swing steers about 80 % of the tail (out needs only the

@@ -1,6 +1,6 @@
 // Bench-only program sequencer for benches/divider.py (not part of the IP): stands where the
 // MASH stands. On each rising edge of clk (DIVL, through an adc_bridge) it steps to the next
-// modulus of its table and drives P[4:0] and E[1:0] for it (docs/interfaces.md, "Divider
+// modulus of its table and drives P[4:0] and E[1:0] for it ("Varsyn block interfaces", "Divider
 // program"), as the MASH would; before the first edge after `go` rises it drives the table's first
 // entry (the bench raises `go` once the bias has settled).
 // The table comes in as parameters (iverilog -P): up to 24 moduli, LEN of them used; after the

@@ -49,17 +49,29 @@ to `vdd` - 0.6 V.
 
 Moduli 11 to 32 from the extended chain: `E[1:0]` = 00 runs cells 1 to 3 (moduli 8..15), 01 runs
 cells 1 to 4 (16..31), 11 runs cells 1 to 5 (32..63); the modulus is 2^n + Σ P[i]·2^i over the n
-cells that run. The MASH (`rtl/mash111.sv`) decodes N_int + y into `P` and `E` and clocks on DIVL.
+cells that run. The MASH (`rtl/mash111.sv`) decodes N_int + y into `P` and `E` and clocks on the
+rising edge of DIVL.
 
-Timing (`top/divider.sp` states it beside the circuit; cycle k runs from DIV's rising edge k to
-edge k+1, and its count is what `P` and `E` commanded when it started):
-- The cells take `P` and `E` for cycle k in a burst around DIV edge k: cell 5 about 1.6 oscillator
-  periods before it, cell 4 about 2.2 after, cells 3, 2, 1 about 4 to 5.2 after (a cell samples in
-  the clock phase in which its modulus output is high; cells 4 and 5 retime `E` in that phase).
-- The MASH clocks on the **rising** edge of DIVL, about 5.7 periods after DIV edge k, when the
-  last cell has sampled; what it writes applies to cycle k+1, the next whole divider cycle.
-- `P` and `E` may change from that DIVL edge until the first sample of the next cycle: at least 4.2
-  oscillator periods (a cycle of 11 followed by a 4-cell cycle, N_int = 14, ≥ 2.24 ns at ≤ 1.875
-  GHz), at least 8.2 periods after any cycle of 12 or more, and at least 16 periods before a 5-cell
-  cycle (4.6 ns at 3.5 GHz). The MASH's new `P` and `E` arrive within 2 ns of its clock.
+DIV is retimed on the ring's clock: its rising edge follows one rising edge of `ckp`/`ckn` by a
+fixed delay whatever the modulus or the chain length (`top/divider.sp`), and it stays high 4 or 5
+oscillator periods. DIVL is in phase with DIV and leads it by about one level-shifter delay.
+
+Timing (cycle k runs from DIV's rising edge k to edge k+1; `top/divider.sp` states it beside the
+circuit):
+- The cells decide cycle k's count in the ten oscillator periods before DIV edge k: cell 5 about 8
+  periods before the retiming clock edge, cell 4 about 4, cells 3, 2 and 1 about 2, 1 and 0.5
+  before it (a cell samples in the clock phase in which its modulus output is high; cells 4 and 5
+  retime `E` in that phase, and a cell held off samples `E` in every such phase).
+- So the MASH, clocked on DIVL's rising edge k, writes the word for cycle k+1: every sample of
+  cycle k is over, and cycle k+1's first sample is N_k - 4 periods after the retiming edge for a
+  four-cell cycle k+1 (N_k - 8 for five cells, N_k - 2 for three), less DIV's own delay.
+- **Window**, in oscillator periods from DIV's rising edge k at the PFD, after a cycle of 11
+  followed by a four-cell cycle (N_int = 14, the shortest cycle in lock), at 1.875 GHz: `P` and
+  `E` may change from **-1.5** periods (0.8 ns before DIV's edge) and must be settled by **+6.3**
+  periods (3.36 ns after it; about 3.7 ns after DIVL's edge). The divider bench measures the
+  last sample of the 11-cycle and the first sample of the next on transistors and prints the
+  margins to these two edges (`window_open_margin_periods`, `window_close_margin_periods`):
+  at tt the samples lie at -1.89 and +6.83 periods (divider bench, tt, schematic). After a
+  longer cycle the close moves out by N_k - 11 periods; before a five-cell cycle it comes 4
+  periods earlier (N_k >= 25 there, so at least +16.3).
 - `E` steps 00↔01 or 01↔11 from one cycle to the next, never 00↔11 (the MASH's step is at most 7).
