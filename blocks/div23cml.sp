@@ -23,13 +23,13 @@
 * A cell with mi active and p = 1 divides once by 3 in that output cycle, else by 2.
 *
 * Currents (from the 50 uA at ib, PTAT): 4 latch tails 300 uA, vref 150 uA, 2 followers 200 uA,
-* p converter 50 uA, diode 50 uA: 2.0 mA, 6.6 mW at 3.3 V (half=1: 1.4 mA, 4.6 mW).
+* p converter 50 uA, diode 50 uA: 2.0 mA, 6.6 mW at 3.3 V (half=1: 1.2 mA, 4.0 mW).
 * Swing 0.35 V = 300 uA * 1.17 kOhm: keeps the hold pair's base-collector forward bias at 0.35 V
 * at most, and gives each single-ended input +-0.175 V about vref (> 5 Vt at 125 C).
 
 .subckt div23cml ckp ckn p mi fo fon mo mon ib vdd vddl vss params: half=0
 * half=1 (cell 2, clocked at half the ring's rate): latch tails 150 uA into 2.34 kOhm loads, the
-* same 0.35 V swing and vref at half the current; saves 0.6 mA (2 mW)
+* same 0.35 V swing and vref at half the current, followers 100 uA; saves 0.8 mA (2.6 mW)
 
 * ---- bias: ib -> diode npn with 4 kOhm emitter degeneration (0.2 V), mirrored by emitter area ----
 XQd  ib ib ed vss npn13G2 Nx=1
@@ -69,14 +69,16 @@ Xl4 mon pn vref ckp ckn q4 q4b t4 vdd vss div23cml_lat ll={4.3u+5.15u*half}
 * ---- output emitter followers: fo/fon at the ring's levels (vdd - 1.0 V common mode) ----
 XQf1 vdd q2 fo vss npn13G2 Nx=2
 XQf2 vdd q2b fon vss npn13G2 Nx=2
-XRf1 fo fs1 vss rppd w=1u l=19u
-XQs1 fs1 ib es1 vss npn13G2 Nx=4
-XRs1 es1 vss vss rppd w=1u l=3.63u
-XRf2 fon fs2 vss rppd w=1u l=19u
-XQs2 fs2 ib es2 vss npn13G2 Nx=4
-XRs2 es2 vss vss rppd w=1u l=3.63u
-* 5 kOhm in series with each sink (1 V at 200 uA) holds its Vce under BVceo
-* 200 uA per follower: drives the next cell's four clock bases (about 4 x 15 fF) and the wire
+XRf1 fo fs1 vss rppd w={1u-0.5u*half} l=19u
+XQs1 fs1 ib es1 vss npn13G2 Nx={4-2*half}
+XRs1 es1 vss vss rppd w={1u-0.5u*half} l=3.63u
+XRf2 fon fs2 vss rppd w={1u-0.5u*half} l=19u
+XQs2 fs2 ib es2 vss npn13G2 Nx={4-2*half}
+XRs2 es2 vss vss rppd w={1u-0.5u*half} l=3.63u
+* 5 kOhm in series with each sink (1 V at 200 uA; 9 kOhm at 100 uA with half=1) holds its Vce
+* under BVceo
+* 200 uA per follower: drives the next cell's four clock bases (about 4 x 15 fF) and the wire;
+* 100 uA with half=1 (cell 2): it drives only the converter's follower bases
 Cwfo fo vss 8f
 Cwfon fon vss 8f
 * wire estimates: fo/fon run to the next cell (about 60 um)

@@ -98,14 +98,24 @@ XRte4 ete4 vss vss rppd w=1u l=7.5u
 * rises about 0.4 period after a rising ck edge, in the next low half period; the slave (open
 * while ck is high) passes it on the next rising ck edge: rt rises one slave delay after that
 * edge whatever the modulus, the chain length or the CMOS cells did, 4 or 5 periods wide.
-Xr1 mo2d mo2dd vrr ckn ckp rmn rm tr1 vdd vss div23cml_lat ll=9.45u
-Xr2 rm rmn ckp ckn rt rtb tr2 vdd vss div23cml_latd ll=9.45u
-XQtr1 tr1 ib etr1 vss npn13G2 Nx=3
-XRtr1 etr1 vss vss rppd w=1u l=4.9u
-XQtr2 tr2 ib etr2 vss npn13G2 Nx=3
-XRtr2 etr2 vss vss rppd w=1u l=4.9u
-* tails 150 uA each (Nx=3 at 1.31 kOhm) into 2.34 kOhm loads: 0.35 V swing; a 35 ps node
-* against the ring's half period of 63 ps or more
+Xr1 mo2d mo2dd vrr ckn ckp rmn rm tr1 vdd vss div23cml_lat ll=14.6u
+Xr2 rm rmn ckp ckn rs rsb tr2 vdd vss div23cml_latd ll=14.6u
+Xr3 rs rsb ckn ckp rn rnb tr3 vdd vss div23cml_latd ll=9.45u
+Xr4 rn rnb ckp ckn rt rtb tr4 vdd vss div23cml_latd ll=9.45u
+XQtr1 tr1 ib etr1 vss npn13G2 Nx=2
+XRtr1 etr1 vss vss rppd w=1u l=7.5u
+XQtr2 tr2 ib etr2 vss npn13G2 Nx=2
+XRtr2 etr2 vss vss rppd w=1u l=7.5u
+XQtr3 tr3 ib etr3 vss npn13G2 Nx=3
+XRtr3 etr3 vss vss rppd w=1u l=4.9u
+XQtr4 tr4 ib etr4 vss npn13G2 Nx=3
+XRtr4 etr4 vss vss rppd w=1u l=4.9u
+* Two flops: the first (100 uA tails, 3.5 kOhm loads) takes OR(mo2d, mo2dd), whose arrival moves
+* by a few ps with the chain's state, and may still settle when its slave opens (its delay moved
+* 3 ps between moduli 11 and 32, tt); the second (150 uA, 2.34 kOhm) takes a level settled for a
+* whole period, so rt's edge depends on the clock edge alone, one period later.
+Cwrs rs vss 2f
+Cwrsb rsb vss 2f
 * reference for the master's single-ended inputs: vdd - 25 uA * 7 kOhm = vdd - 0.175 V
 XRrr vdd vrr vss rppd w=0.5u l=14.6u
 XRrrc vrr rrc vss rppd w=0.5u l=115u
@@ -122,15 +132,17 @@ Cwrtb rtb vss 3f
 * followers to the clock level (vdd - 1.0 V) for the converter
 XQrf1 vdd rt rtf vss npn13G2 Nx=1
 XQrf2 vdd rtb rtfn vss npn13G2 Nx=1
-XRrf1 rtf rfs1 vss rppd w=0.5u l=19u
-XQrs1 rfs1 ib ers1 vss npn13G2 Nx=2
-XRrs1 ers1 vss vss rppd w=1u l=7.5u
-XRrf2 rtfn rfs2 vss rppd w=0.5u l=19u
-XQrs2 rfs2 ib ers2 vss npn13G2 Nx=2
-XRrs2 ers2 vss vss rppd w=1u l=7.5u
-* 100 uA each (Nx=2 at 2 kOhm); 10 kOhm in series (1 V) holds the sinks' Vce under BVceo
-Xcdc rtf rtfn pg ib wide vdd vddl vss divider_c2c wt=10u
-* 100 uA tail: DIV's edge needs no more than a fixed delay
+XRrf1 rtf rfs1 vss rppd w=0.5u l=38u
+XQrs1 rfs1 ib ers1 vss npn13G2 Nx=1
+XRrs1 ers1 vss vss rppd w=1u l=15.2u
+XRrf2 rtfn rfs2 vss rppd w=0.5u l=38u
+XQrs2 rfs2 ib ers2 vss npn13G2 Nx=1
+XRrs2 ers2 vss vss rppd w=1u l=15.2u
+* 50 uA each (Nx=1 at 4 kOhm): they drive only the converter's follower bases; 18 kOhm in series
+* (0.9 V) holds the sinks' Vce under BVceo
+Xcdc rtf rtfn pg ib wide vdd vddl vss divider_c2c
+* 200 uA tail: at 100 uA its diode nodes kept 1.7 ps of the previous cycle's history (moduli 11
+* against 32, tt)
 * wide: DIV's pulse at 1.2 V, rising a fixed delay after a rising ck edge
 Xw1 wide wb vddl vss div23_inv wn=0.5u wp=1u
 Xw2 wb wd vddl vss div23_inv wn=1u wp=2u

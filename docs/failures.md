@@ -78,6 +78,38 @@ the run that showed them.
   and x took it one edge early or late on alternate cycles: 11.94/10.06 periods counted for 11,
   and 15/16 still read 14.90/16.10 (divider bench, tt). Reverted; DIV rises with mo3 again. A
   retime in the CML domain (a flop clocked by fo1) is the next thing to try.
+- **DIV's delay followed the modulus (DR16).** DIV rose with cell 3's CMOS modulus output,
+  whose edge comes either from cell 3's clock or late from cell 4's, through 1.2 V gates: 16 was
+  counted 16.08/14.92 and 11 as 7.92/14.08 at 5.5 GHz (divider bench, tt). Fix: DIV is retimed
+  in the CML domain by a flop on the ring's clock.
+- **Retiming cell 2's modulus rise raced the clock.** The first retime flop took mo2's rising
+  edge, but that edge waits for cell 2's modulus input, which returns through the CMOS cell 3:
+  at 4.4 GHz mo2 rose 0.65 period after its clock edge and the flop took it one clock edge late
+  (scratch run of the window deck, tt). Fix: the flop takes mo2's falling edge, which its clock
+  alone sets, through two half-rate flops on fo1 (mo2d, mo2dd) whose OR is DIV's 4 to 5 period
+  pulse.
+- **Two nets named `em`.** The first extension flop's output and the mi2 converter's sink
+  emitter shared a name: mi2 never fell, cell 2 never saw its modulus input, DIV came every 22
+  periods (window deck, tt). Fix: the flop's nets are `xm`/`xmb`.
+- **MASH clocked at the end of the widened pulse.** With DIV retimed from cell 2's modulus fall,
+  every sample of the next cycle's word lies after DIV's edge and ends N - 4 periods later for a
+  four-cell cycle: a MASH clocked 4 to 5 periods after DIV kept 2 to 3 periods (1.1 to 1.6 ns
+  at 1.875 GHz) for its word. Fix: DIVL is in phase with DIV; the MASH clocks on DIV's edge.
+- **Converter too slow for cell 2's modulus return.** The converter with tail-independent swing
+  (current steered into NMOS diodes, mirrored to a push-pull output at vddl) took 250 to 280 ps
+  from fo2 to ck3 at 6 GHz; with cell 3's latch (about 320 ps) and the mi2 converter, mi2 came
+  after cell 2's modulus phase had ended and 11 was divided as 22 (scratch runs, tt, ideal
+  100 uA bias). Fix, in part: the PMOS pair 20 to 10 um (half the gate for the followers), 1:2
+  output mirrors, no inverter between the converter and cell 3, the mi2 converter at 200 uA into
+  2.5 kOhm, cell 3's Xb3 and Xo2 wider: fo2 to ck3 150 ps; 11 right at 5.52 GHz (0.1 period of
+  margin), still divided as 22 at 6.0 GHz (scratch runs, tt). Open: attempts in "Attempts:
+  divider counts".
+- **Window deck stopped on a NaN.** At 14 ps time steps the DIV converter's follower sink
+  (npn13G2 self-heating node) went to NaN at the clock's first edge (window deck, tt). Fix: 8 ps.
+- **Bench cost.** The first ring-clocked bench ran 7.9 core-minutes at tt, most of it the 27 ns
+  supply ramp and ptat's start with the ring running at 50 steps a period; a DC operating point
+  fails (NaN in an npn's self-heating node, also with an ideal bias). Fix, in part: 25 steps a
+  period, the operating-point attempt dropped; the bench stays over its 3-minute share.
 
 ## Ring oscillator (blocks/vco.sp, benches/vco.py)
 
