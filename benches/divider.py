@@ -59,8 +59,8 @@ F_WIN = 1.875e9         # DR22: 14 x 125 MHz + 0.5 band step at the fastest serv
 # The program window ("Varsyn block interfaces", "Divider program"), periods from DIV's rising edge
 # after a cycle of 11 followed by a four-cell cycle: P and E may change from W_OPEN on and
 # must be settled by W_CLOSE.
-W_OPEN = -1.5
-W_CLOSE = 6.3
+W_OPEN = -2.5
+W_CLOSE = 5.3
 # the ring's absolute maximum, for the time step and stop time only (measured in the deck)
 F_EST = {"tt": 6.0e9, "ss": 4.3e9, "ff": 7.5e9, "cold_low": 4.8e9}
 STEPS = 25              # time steps a period (trap): edges to a few tenths of a ps (sine-like clock)

@@ -18,11 +18,11 @@
 *
 * Timing contract with the MASH (cycle k runs from DIV's rising edge k to edge k+1):
 *   - The cells decide cycle k's count in the ten oscillator periods before DIV edge k: cell 5
-*     samples about 8 periods before the retiming edge, cell 4 about 4, cells 3, 2, 1 about 2,
-*     1 and 0.5 before it (latch-level; the bench measures the transistor timing).
+*     samples about 9 periods before the retiming edge, cell 4 about 5, cells 3, 2, 1 about 3,
+*     2 and 1.5 before it (latch-level; the bench measures the transistor timing).
 *   - The MASH clocks on divl's rising edge k, after the last sample of cycle k; what it writes
-*     decides cycle k+1. It must be settled before cycle k+1's first sample, N_k - 4 periods
-*     after the retiming edge for a four-cell cycle k+1 (N_k - 8 for five cells, N_k - 2 for
+*     decides cycle k+1. It must be settled before cycle k+1's first sample, N_k - 5 periods
+*     after the retiming edge for a four-cell cycle k+1 (N_k - 9 for five cells, N_k - 3 for
 *     three), less DIV's own delay: "Varsyn block interfaces", "Divider program", states the window in
 *     periods from DIV's rising edge, and the divider bench measures it on modulus 11 at 1.875 GHz.
 *   - E steps only 00<->01 or 01<->11 between cycles (the MASH's step is at most 7).
@@ -94,10 +94,10 @@ XQte4 te4 ib ete4 vss npn13G2 Nx=2
 XRte4 ete4 vss vss rppd w=1u l=7.5u
 * tails 100 uA each (Nx=2 at 2 kOhm, the cells' mirror ratio) into 3.5 kOhm: 0.35 V swing, a
 * 50 ps node against fo1's half period of 130 ps or more
-* Retime flop on the ring's clock: the master (open while ck is low) takes OR(mo2d, mo2dd), which
-* rises about 0.4 period after a rising ck edge, in the next low half period; the slave (open
-* while ck is high) passes it on the next rising ck edge: rt rises one slave delay after that
-* edge whatever the modulus, the chain length or the CMOS cells did, 4 or 5 periods wide.
+* Retime flops on the ring's clock (masters open while ck is low, slaves while it is high):
+* OR(mo2d, mo2dd) rises about 0.5 period after a rising ck edge; the first flop takes it on the
+* next rising edge, the second one period later: rt rises one slave delay after that edge
+* whatever the modulus, the chain length or the CMOS cells did, and is 4 or 5 periods wide.
 Xr1 mo2d mo2dd vrr ckn ckp rmn rm tr1 vdd vss div23cml_lat ll=14.6u
 Xr2 rm rmn ckp ckn rs rsb tr2 vdd vss div23cml_latd ll=14.6u
 Xr3 rs rsb ckn ckp rn rnb tr3 vdd vss div23cml_latd ll=9.45u

@@ -58,20 +58,19 @@ oscillator periods. DIVL is in phase with DIV and leads it by about one level-sh
 
 Timing (cycle k runs from DIV's rising edge k to edge k+1; `top/divider.sp` states it beside the
 circuit):
-- The cells decide cycle k's count in the ten oscillator periods before DIV edge k: cell 5 about 8
-  periods before the retiming clock edge, cell 4 about 4, cells 3, 2 and 1 about 2, 1 and 0.5
+- The cells decide cycle k's count in the ten oscillator periods before DIV edge k: cell 5 about 9
+  periods before the retiming clock edge, cell 4 about 5, cells 3, 2 and 1 about 3, 2 and 1.5
   before it (a cell samples in the clock phase in which its modulus output is high; cells 4 and 5
   retime `E` in that phase, and a cell held off samples `E` in every such phase).
 - So the MASH, clocked on DIVL's rising edge k, writes the word for cycle k+1: every sample of
-  cycle k is over, and cycle k+1's first sample is N_k - 4 periods after the retiming edge for a
-  four-cell cycle k+1 (N_k - 8 for five cells, N_k - 2 for three), less DIV's own delay.
+  cycle k is over, and cycle k+1's first sample is N_k - 5 periods after the retiming edge for a
+  four-cell cycle k+1 (N_k - 9 for five cells, N_k - 3 for three), less DIV's own delay.
 - **Window**, in oscillator periods from DIV's rising edge k at the PFD, after a cycle of 11
   followed by a four-cell cycle (N_int = 14, the shortest cycle in lock), at 1.875 GHz: `P` and
-  `E` may change from **-1.5** periods (0.8 ns before DIV's edge) and must be settled by **+6.3**
-  periods (3.36 ns after it; about 3.7 ns after DIVL's edge). The divider bench measures the
-  last sample of the 11-cycle and the first sample of the next on transistors and prints the
-  margins to these two edges (`window_open_margin_periods`, `window_close_margin_periods`):
-  at tt the samples lie at -1.89 and +6.83 periods (divider bench, tt, schematic). After a
-  longer cycle the close moves out by N_k - 11 periods; before a five-cell cycle it comes 4
-  periods earlier (N_k >= 25 there, so at least +16.3).
+  `E` may change from **-2.5** periods (1.33 ns before DIV's edge, after DIVL's) and must be
+  settled by **+5.3** periods (2.83 ns after DIV's edge, about 3.2 ns after DIVL's). The divider
+  bench measures the last sample of the 11-cycle and the first sample of the next on transistors
+  and prints the margins to these two edges (`window_open_margin_periods`,
+  `window_close_margin_periods`). After a longer cycle the close moves out by N_k - 11 periods;
+  before a five-cell cycle it comes 4 periods earlier (N_k >= 25 there, so at least +15.3).
 - `E` steps 00↔01 or 01↔11 from one cycle to the next, never 00↔11 (the MASH's step is at most 7).
