@@ -245,8 +245,8 @@ def counts(c, name, t, v, t_go):
     """Count check, DIV's delay from the clock edge, widths. Each DIV edge is assigned the clock
     edge nearest to it less the median delay (so a DIV edge a few ps from a clock edge counts the
     same every cycle); a cycle's count is the number of clock edges between its two assigned
-    edges. A cycle whose clock period changes inside it by more than 2 % (the window deck's
-    switch from 4.4 to 1.875 GHz) is not counted."""
+    edges. A cycle whose clock period changes by more than 2 % inside it or in the 2 ns before it
+    (DIV's delay; the window deck's switch from 4.4 to 1.875 GHz) is not counted."""
     rise = spice.crossings(t, v["div"], c.vdd / 2, True)
     fall = spice.crossings(t, v["div"], c.vdd / 2, False)
     rise = rise[rise > t_go]
@@ -259,16 +259,18 @@ def counts(c, name, t, v, t_go):
         j = min(max(j, 2), len(ck) - 1)
         return ck[j - 1], ck[j - 1] - ck[j - 2]
 
-    frac = []
+    frac, pers = [], []
     for x in rise:
         e, per = local(x)
         frac.append((x - e) / per)
-    ang = np.angle(np.mean(np.exp(2j * np.pi * np.array(frac))))
-    d_med = (ang / (2 * np.pi)) % 1.0
-    d = (np.array(frac) - d_med + 0.5) % 1.0 - 0.5
+        pers.append(per)
+    frac, pers = np.array(frac), np.array(pers)
     idx = []
-    for x in rise:
-        _, per = local(x)
+    for x, per in zip(rise, pers):
+        # the median delay among the edges at this clock period (the window deck has two)
+        same = np.abs(pers / per - 1) < 0.02
+        ang = np.angle(np.mean(np.exp(2j * np.pi * frac[same])))
+        d_med = (ang / (2 * np.pi)) % 1.0
         idx.append(int(np.argmin(np.abs(ck - (x - d_med * per)))))
     # DIV's delay from the clock edge that the retime flop took (the last clock edge before rt
     # rises): the divider's own delay, free of the ring's period wobble over the delay
@@ -291,7 +293,8 @@ def counts(c, name, t, v, t_go):
         bits = [1 if v[p][k] > c.vddl / 2 else 0 for p in PINS]
         want = modulus(bits[:5], bits[5:])
         pa, pb = local(a)[1], local(b)[1]
-        if abs(pb / pa - 1) > 0.02:
+        p0 = local(a - 2e-9)[1]        # DIV's edge a comes about 1 ns after its clock edge
+        if abs(pb / pa - 1) > 0.02 or abs(p0 / pa - 1) > 0.02:
             continue
         got = idx[i + 1] - idx[i]
         checked += 1

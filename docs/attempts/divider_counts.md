@@ -1,22 +1,54 @@
-# Attempts: divider counts at the slow and the cold, low-supply corners
+# Attempts: divider counts, DIV's delay spread and the program window
 
-Rows: `review:spec:divider_counts` (no wrong count while the modulus steps 15-16-15 and 31-32-31 at
-the ring's absolute maximum) and `review:spec:divider_return_slack`, at ss and cold_low. Bench:
-`divider` (signoff/review.toml), schematic. Each attempt names its run.
+Rows (signoff/review.toml, bench `divider`, schematic): `divider_counts` (no wrong count for 11,
+15-16-15, 31-32-31 on successive cycles and 32, clocked by the ring at its absolute maximum and by a
+source 5 % above it, and 11-16-11 at 1.875 GHz), `divider_delay_spread` (DIV's delay from the
+clock edge within 0.02 oscillator periods over moduli and chain lengths), `divider_window_open`,
+`divider_window_close`, `divider_return_slack`, `divider_power`. Each attempt names its run.
+
+## Before the ring clocked the bench (fixed 5.5 GHz source)
 
 1. First design (cells 1 and 2 in npn13G2 CML with two levels of series gating, sinks degenerated
-   by rppd; CML-to-CMOS converter for cell 3's clock in top/divider.sp). `signoff sim
+   by rppd; CML-to-CMOS converter for cell 3's clock in the divider's top level). `signoff sim
    signoff/review.toml divider --corner ss`: wrong counts in 3 of 3 cycles (17/14 counted for
    16/15), 11 counted as 21; return slack 290.8 ps but the chain miscounting. cold_low: no DIV
    edge; cell 2's `mon` swung 45 mV. tt and ff: 0 wrong counts.
-2. npn diodes in place of the sinks' series resistors (at 125 C the resistors left the sinks at
-   0.3 V or less; a saturated sink's base current pulled `ib` from 0.92 V to 0.64 V and the cells
-   stopped), and a converter with NMOS diode loads and a current-mirror output stage. Scratch run
-   of the bench at cold_low: still no DIV edge; at tt 11 was counted as 7.98/14.01 on alternate
-   cycles. Reverted.
-3. DIV retimed on cell 3's clock (so its edge no longer depends on the modulus). `signoff sim
-   ... divider --corner tt`: 11 counted as 11.94/10.06, 15/16 as 14.90/16.10. Reverted.
+2. npn diodes in place of the sinks' series resistors, and a converter with NMOS diode loads and a
+   current-mirror output stage. Scratch run of the bench at cold_low: still no DIV edge; at tt 11
+   was counted as 7.98/14.01 on alternate cycles. Reverted.
+3. DIV retimed on cell 3's clock. `signoff sim ... divider --corner tt`: 11 counted as
+   11.94/10.06, 15/16 as 14.90/16.10. Reverted.
 
-Best figures: tt 0 wrong counts (first design, first bench); ss 3 of 3 wrong; cold_low no
-output. The row stays pending. Next step: retime in the CML domain with a flop clocked by cell
-1's output, and a converter whose swing doesn't scale with the PTAT tail.
+## With the ring in the bench
+
+4. DIV retimed by a CML flop on the ring's clock from cell 2's modulus output (its rise), widened
+   by a half-rate flop; converters with tail-independent swing (current steered into NMOS diodes,
+   mirrored to a push-pull output at vddl); DIVL the complement of the widened pulse. Bench at tt
+   (14:07 and 14:17 UTC, ring 5.26 GHz): 11 divided as 22 (a net-name collision left cell 2 without
+   its modulus input; fixed), then, in a scratch run of the window deck at 4.4 GHz, cell 2's
+   modulus rise came 0.65 period after its clock edge and the flop took it one edge late.
+5. Retime from cell 2's modulus fall (two half-rate flops, mo2d and mo2dd, their OR 4 to 5 periods
+   wide), one retime flop, DIVL in phase with DIV. `signoff sim signoff/review.toml divider
+   --corner tt` (14:46 UTC): count_errors 0 of 29 cycles (ring 5.256 GHz, source 5.519 GHz,
+   1.875 GHz), div_delay_spread_periods 0.0443 (the retime slave's delay moved 3 ps with the
+   chain's state), return_slack_ps 140.9, power_mw 14.88.
+   Scratch runs (ideal 100 uA bias, source clock, tt): 11 divided as 22 from 5.5 GHz up (cell 2's
+   modulus return fo2 -> ck3 -> mo3 -> mi2 took more than 4 periods); after the converter and
+   mi2 speed-ups (see "Design failures", divider chain) 11 is right at 5.52 GHz with 0.1 period of
+   margin and still divided as 22 at 6.0 GHz.
+6. A second retime flop (one period later), DIV converter at 200 uA. `signoff sim
+   signoff/review.toml divider --corner tt` (15:08 UTC, ring 5.238 GHz, source 5.499 GHz):
+   count_errors 0 of 30, div_delay_spread_periods 0.0235 (ring deck 0.0189; the retime edge's own
+   delay is now constant within 0.3 ps, the rest is the 730 ps path from rt through the DIV
+   converter and ls to the PFD, which moves by about 4 ps with the chain length and the bias's
+   settling), window samples at -2.92 and +5.80 periods, return_slack_ps 140.7, power_mw 14.88.
+
+## Still open
+
+- Counts at the new ring's absolute maximum: the CMOS return path of cell 2 (converter 150 ps,
+  cell 3's latch 320 ps, mi2 190 ps at tt) fits four oscillator periods only up to about 5.5 GHz
+  at tt. A faster ring (top band 3.68 GHz at ss, so about 6 GHz at tt) needs a shorter return: a
+  third CML cell moves the crossing to a quarter of the rate again (about 2 mW more, so the
+  divider's 15 mW needs other savings), or a faster CMOS cell 3.
+- DIV's delay spread: the 3.3 V path after the retime flop; a retime closer to the PFD, or a
+  stiffer bias for the DIV converter, are the next steps.
