@@ -251,7 +251,11 @@ def counts(c, name, t, v, t_go):
     fall = spice.crossings(t, v["div"], c.vdd / 2, False)
     rise = rise[rise > t_go]
     if len(rise) < SKIP + 3:
-        raise spice.SimError("%s: only %d div edges after go" % (name, len(rise)))
+        # the chain gave (almost) no DIV edge: every commanded cycle is a wrong count
+        n = len(SEQ_WIN if name == "window" else SEQ_MAIN) - SKIP
+        print("# %s: only %d DIV edges after go; %d commanded cycles counted wrong"
+              % (name, len(rise), n))
+        return dict(errors=n, checked=n, spread=None, delay=None, width=None, seen=[])
     ck = ring_edges(t, v)
 
     def local(x):
@@ -461,15 +465,19 @@ def main():
         print("# window: last sample %+.2f, first sample %+.2f periods from DIV; the bench's "
               "P/E changed %+.2f .. %+.2f" % (w["open"], w["close"], w["chg_first"], w["chg_last"]))
     for name, r in res.items():
-        print("# %s: %d cycles, %d wrong, moduli %s, DIV delay %.3f periods (spread %.4f), "
-              "narrowest DIV %.2f periods, %.1f s, %s start" % (
+        print("# %s: %d cycles, %d wrong, moduli %s, DIV delay %s periods (spread %s), "
+              "narrowest DIV %s periods, %.1f s, %s start" % (
                   name, r["checked"], r["errors"], r["seen"], r["delay"], r["spread"], r["width"],
                   {"ring": rr, "source": rs, "window": rw}[name]["wall"],
                   "ramp" if {"ring": rr, "source": rs, "window": rw}[name]["ramp"] else "op"))
     spice.emit("count_errors", sum(r["errors"] for r in res.values()), "%d")
     spice.emit("cycles_checked", sum(r["checked"] for r in res.values()), "%d")
-    spice.emit("div_delay_spread_periods", max(res["ring"]["spread"], res["source"]["spread"]), "%.4f")
-    spice.emit("div_width_periods", min(res["ring"]["width"], res["source"]["width"]), "%.2f")
+    sp = [r["spread"] for r in (res["ring"], res["source"]) if r["spread"] is not None]
+    wd = [r["width"] for r in (res["ring"], res["source"]) if r["width"] is not None]
+    if not sp:
+        raise spice.SimError("no DIV edges in the ring and source decks: no delay or width figure")
+    spice.emit("div_delay_spread_periods", max(sp), "%.4f")
+    spice.emit("div_width_periods", min(wd), "%.2f")
     spice.emit("window_open_periods", max(w["open"] for w in win), "%.2f")
     spice.emit("window_close_periods", min(w["close"] for w in win), "%.2f")
     spice.emit("window_open_margin_periods", W_OPEN - max(w["open"] for w in win), "%.2f")
