@@ -104,6 +104,15 @@ the run that showed them.
   2.5 kOhm, cell 3's Xb3 and Xo2 wider: fo2 to ck3 150 ps; 11 right at 5.52 GHz (0.1 period of
   margin), still divided as 22 at 6.0 GHz (scratch runs, tt). Open: attempts in "Attempts:
   divider counts".
+- **CML-to-CMOS converter's swing (DR17), fixed.** The converter steers its tail into two NMOS
+  diodes mirrored onto a push-pull output at vddl, so its swing no longer follows the PTAT tail:
+  ck3 swings 0.04 to 0.90 V at vddl = 1.14 V and cell 3 toggles at cold_low (divider bench,
+  cold_low, 15:47 UTC run; it was 0.12 to 0.65 V and no DIV edge).
+- **Cell 2's modulus return too slow for the new ring.** With the ring's top band raised (3.68
+  GHz at ss), its absolute maximum is 7.59 GHz at ff and 5.24 GHz at cold_low: modulus 11 fell
+  into a 16/6 pattern at ff and cold_low missed DIV edges (divider bench, ff and cold_low,
+  15:29 and 15:47 UTC runs). Cause: fo2 -> ck3 -> mo3 -> mi2 must fit four oscillator periods.
+  Open: attempts in "Attempts: divider counts".
 - **Window deck stopped on a NaN.** At 14 ps time steps the DIV converter's follower sink
   (npn13G2 self-heating node) went to NaN at the clock's first edge (window deck, tt). Fix: 8 ps.
 - **Bench cost.** The first ring-clocked bench ran 7.9 core-minutes at tt, most of it the 27 ns
