@@ -319,6 +319,18 @@ def counts(c, name, t, v, t_go):
                 width=min(widths), seen=seen)
 
 
+def order_check(name, r):
+    """The ring and source decks must see every entry of their table in order: a modulus whose
+    cycles gave two divl edges steps the sequencer twice and would escape the count check."""
+    want = SEQ_MAIN[SKIP:]
+    got = r["seen"][:len(want)]
+    bad = sum(1 for k, m in enumerate(want) if k >= len(got) or got[k] != m)
+    if bad:
+        print("# %s: commanded moduli %s, the table asked for %s: %d entries not counted"
+              % (name, got, want, bad))
+        r["errors"] += bad
+
+
 def div2_check(c, name, t, v, t_go):
     err = 0
     rel = spice.crossings(t, v["rstb"], c.vddl / 2, True)
@@ -446,6 +458,7 @@ def main():
     print("# ring: ckp common mode %.3f V, single-ended swing %.3f V; started from %s"
           % (lev[0], lev[1], "a ramp" if rr["ramp"] else "the operating point"))
     res = {"ring": counts(c, "ring", t, v, rr["t_go"])}
+    order_check("ring", res["ring"])
     i_vddd = -spice.figures(rr["log"])["i_vddd"]
     d2 = [div2_check(c, "ring", t, v, rr["t_go"])]
     # stage 2: 1.05 x the ring, from a source
@@ -453,6 +466,7 @@ def main():
     rs = run_deck(c, "source", lev, f_src)
     ts, vs = load(c, rs, "source")
     res["source"] = counts(c, "source", ts, vs, rs["t_go"])
+    order_check("source", res["source"])
     d2.append(div2_check(c, "source", ts, vs, rs["t_go"]))
     spice.emit("f_source_ghz", f_src / 1e9, "%.4f")
     # window deck

@@ -43,6 +43,23 @@ clock edge within 0.02 oscillator periods over moduli and chain lengths), `divid
    converter and ls to the PFD, which moves by about 4 ps with the chain length and the bias's
    settling), window samples at -2.92 and +5.80 periods, return_slack_ps 140.7, power_mw 14.88.
 
+7. The same design with the ring pulled from the oscillator's branch (top band 3.68 GHz at ss),
+   `signoff sim signoff/review.toml divider --corner X`:
+   - ss (15:19 UTC): ring 3.959 GHz, source 4.157 GHz; count_errors 1 of 31, the one in the
+     window deck's cycle across its 4.4 to 1.875 GHz switch (a bench fault, fixed after this run:
+     such cycles are not counted); div_delay_spread_periods 0.0192, window samples -3.54 and
+     +5.55 periods (margins 1.04 and 0.25), return_slack_ps 38.8, power_mw 14.2; cpu_minutes
+     14.22.
+   - ff (15:29 UTC): ring 7.586 GHz, source 7.965 GHz; count_errors 1 of 29: after the start the
+     chain sat in a 16/6 pattern on modulus 11 at 7.59 GHz (cell 2's modulus return), and left it
+     once the modulus changed; div_delay_spread_periods 0.9602 (that pattern), window margins
+     0.05 and 0.62, return_slack_ps 265, power_mw 15.98; cpu_minutes 21.30.
+   - cold_low (15:47 UTC): ring 5.239 GHz; the ring deck counted 5 of 5 cycles wrong (DIV edges
+     missing), the source deck at 5.50 GHz gave one DIV edge, and the window deck miscounted one
+     cycle of 11 at 4.4 GHz; the bench stopped (fixed since: a deck without DIV edges counts
+     every commanded cycle wrong); cpu_minutes 17.08. The converter's swing was not the cause:
+     ck3 swung 0.04 to 0.90 V and cell 3 toggled.
+
 ## Still open
 
 - Counts at the new ring's absolute maximum: the CMOS return path of cell 2 (converter 150 ps,
