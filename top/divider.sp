@@ -44,6 +44,9 @@ Cwfo5 fo5 vss 2f
 * fo5 drives nothing: stub wire
 
 * ---- converter fo2/fon2 (CML) -> ck3 (1.2 V CMOS), at most 1.05 x 7.5 GHz / 4 = 2 GHz (ff) ----
+* Hazard: cell 2's modulus return (fo2 -> this converter -> cell 3's L3 -> mo3 -> the mi2
+* converter -> cell 2's L3) must fit four oscillator periods: about 660 ps at tt, so the chain
+* counts right up to about 5.5 GHz there (divider bench, tt: 5.24 GHz right, 5.61 GHz wrong).
 Xc3c fo2 fon2 pg ib ck3 vdd vddl vss divider_c2c
 * ck3 = fo2 straight from the converter's output into cell 3's clock inverter: an inverter
 * between them cost 60 ps of cell 2's modulus return (fo2 -> ck3 -> mo3 -> mi2)

@@ -60,6 +60,12 @@ clock edge within 0.02 oscillator periods over moduli and chain lengths), `divid
      every commanded cycle wrong); cpu_minutes 17.08. The converter's swing was not the cause:
      ck3 swung 0.04 to 0.90 V and cell 3 toggled.
 
+   - tt (16:03 UTC): ring 5.608 GHz, source 5.888 GHz; count_errors 4 of 27 (ring deck: 16
+     counted 20, 31 counted 27 twice, 32 counted 36); the source deck's two cycles of 11 stepped
+     the sequencer twice and went uncounted (the bench checks the table's order since this run);
+     div_delay_spread_periods 0.025 (ring deck 0.0171), window margins 0.42 and 0.50,
+     return_slack_ps 140.7, power_mw 14.89; cpu_minutes 14.21.
+
 ## Still open
 
 - Counts at the new ring's absolute maximum: the CMOS return path of cell 2 (converter 150 ps,
