@@ -323,10 +323,13 @@ def order_check(name, r):
     """The ring and source decks must see every entry of their table in order: a modulus whose
     cycles gave two divl edges steps the sequencer twice and would escape the count check."""
     want = SEQ_MAIN[SKIP:]
-    got = r["seen"][:len(want)]
-    bad = sum(1 for k, m in enumerate(want) if k >= len(got) or got[k] != m)
+    seen = r["seen"]
+    # the first counted cycle may still be the held table[0] (where `go` falls in the cycle)
+    bad = min(sum(1 for j, m in enumerate(want) if k + j >= len(seen) or seen[k + j] != m)
+              for k in (0, 1))
+    got = seen
     if bad:
-        print("# %s: commanded moduli %s, the table asked for %s: %d entries not counted"
+        print("# %s: commanded moduli %s, the table asked for %s: %d entries out of order"
               % (name, got, want, bad))
         r["errors"] += bad
 
