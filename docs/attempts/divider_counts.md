@@ -66,6 +66,11 @@ clock edge within 0.02 oscillator periods over moduli and chain lengths), `divid
      div_delay_spread_periods 0.025 (ring deck 0.0171), window margins 0.42 and 0.50,
      return_slack_ps 140.7, power_mw 14.89; cpu_minutes 14.21.
 
+   - ss again (16:17 UTC, with the order check): the same waveforms counted right (30 of 30);
+     the bench printed count_errors 7 from its own order check, which took the held first entry
+     for a missing one (fixed in the next commit); div_delay_spread_periods 0.0192, window
+     margins 1.04 and 0.25, return_slack_ps 38.8, power_mw 14.2; cpu_minutes 12.59.
+
 ## Still open
 
 - Counts at the new ring's absolute maximum: the CMOS return path of cell 2 (converter 150 ps,
@@ -73,5 +78,9 @@ clock edge within 0.02 oscillator periods over moduli and chain lengths), `divid
   at tt. A faster ring (top band 3.68 GHz at ss, so about 6 GHz at tt) needs a shorter return: a
   third CML cell moves the crossing to a quarter of the rate again (about 2 mW more, so the
   divider's 15 mW needs other savings), or a faster CMOS cell 3.
-- DIV's delay spread: the 3.3 V path after the retime flop; a retime closer to the PFD, or a
-  stiffer bias for the DIV converter, are the next steps.
+- DIV's delay spread: 0.017 to 0.019 periods in the ring decks, 0.019 to 0.025 in the source
+  decks; what is left is the 730 ps path from the retime flop through the DIV converter and ls
+  to the PFD (4 ps with the chain length and the bias's settling in a 100 ns run). A retime
+  closer to the PFD, or a stiffer bias for the DIV converter, are the next steps.
+- The bench's cost: 12.6 to 21.3 core-minutes a corner against its 3-minute share; most of it is
+  the 27 ns supply ramp (a DC operating point fails) and the ring at 25 steps a period.
