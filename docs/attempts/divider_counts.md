@@ -71,6 +71,10 @@ clock edge within 0.02 oscillator periods over moduli and chain lengths), `divid
      for a missing one (fixed in the next commit); div_delay_spread_periods 0.0192, window
      margins 1.04 and 0.25, return_slack_ps 38.8, power_mw 14.2; cpu_minutes 12.59.
 
+   - ss (16:30 UTC, order check fixed): count_errors 0 of 30 (ring 3.959 GHz, source 4.157 GHz,
+     1.875 GHz), div_delay_spread_periods 0.0192, window margins 1.04 and 0.25, return_slack_ps
+     38.8, power_mw 14.2, div2_errors 0; cpu_minutes 14.19. Every divider row met at ss.
+
 ## Still open
 
 - Counts at the new ring's absolute maximum: the CMOS return path of cell 2 (converter 150 ps,
