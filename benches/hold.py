@@ -20,6 +20,7 @@ Prints (worst of the two runs):
   settle_us     time from hold until vctrl stays within 10 mV of VDD/2
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -27,8 +28,13 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "lib"))
 import spice  # noqa: E402
 
-# gmin stepping that warns of a singular matrix and then completes has found its operating point
-RECOVERED = (r"singular matrix:\s+check node \S+\s*\n(\s*Note: Starting dynamic gmin stepping\s*\n)?\s*Note: Dynamic gmin stepping completed",)
+# ngspice finds this deck's operating point by a homotopy (gmin or source stepping) that may warn of
+# a singular matrix on its way. spice.run lets those warnings through (SINGULAR); op_found() then
+# accepts them only before the line that reports the homotopy completed, and checks that the
+# point found is the running one (bias on, pump disabled). Any other error still fails the run.
+SINGULAR = (r"singular matrix",)
+OP_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed", re.M)
+IBC_RANGE = (0.5, 1.3)   # the pump's bias pin with ptat's 20 uA in its diode (0.80-0.89 V seen)
 T_HOLD = 10e-9       # hold step at the source
 T_SPAN = 1.0e-6      # judged 1 us after hold
 STARTS = (0.4, 2.9)
@@ -72,19 +78,32 @@ def deck(c, v0):
              "Xlf in vctrl hold holdb vdd 0 lf",
              "Cvco vctrl 0 4f   ; the ring's tuning input (blocks/vco.sp: one NMOS gate, a follower)",
              ".ic v(in)=%g v(vctrl)=%g v(xlf.c1t)=%g" % (v0, v0, v0),
-             "* the pump's bias pin sits near 0.85 V: a hint that lets the cold operating point converge",
-             ".nodeset v(ibc)=0.9",
+             "* no .nodeset: the bias block's start-up finds the operating point; a hint on the pump's",
+             "* bias pin (held near 0.9 V while the bias is still off) stopped Newton at tt and ss",
              ".tran 1n %g" % t_stop,
              ".control", "run",
-             "wrdata hold.dat v(vctrl) i(Vam) v(hold) v(up) v(dn)",
+             "wrdata hold.dat v(vctrl) i(Vam) v(hold) v(up) v(dn) v(ibc)",
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def op_found(text, folder):
+    """The operating point was found: every singular-matrix warning comes before the homotopy's
+    'completed' note (none may come after it, in the transient)."""
+    sing = [m.start() for m in re.finditer(r"singular matrix", text)]
+    if not sing:
+        return
+    done = [m.start() for m in OP_DONE.finditer(text)]
+    if not done or max(sing) > max(done):
+        raise spice.SimError("singular matrix outside a completed operating-point search in %s" % folder)
 
 
 def analyse(folder, vdd):
     t, ys = spice.load_wrdata(os.path.join(folder, "hold.dat"))
     vc, iam, hold = ys[:, 0], ys[:, 1], ys[:, 2]
     up, dn = ys[:, 3], ys[:, 4]
+    if not IBC_RANGE[0] <= ys[0, 5] <= IBC_RANGE[1]:
+        raise spice.SimError("operating point with the bias off: pump bias pin at %.3f V" % ys[0, 5])
     th = spice.crossings(t, hold, vdd / 2, rising=True)
     if len(th) != 1:
         raise spice.SimError("hold did not rise once (%d crossings)" % len(th))
@@ -116,10 +135,11 @@ def main():
         sub = os.path.join(c.dir, "from_%03d" % round(v0 * 100))
         if os.path.exists(os.path.join(sub, "hold.dat")):
             os.remove(os.path.join(sub, "hold.dat"))    # no figure from an earlier run
-        jobs.append((deck(c, v0), "hold", sub, None, RECOVERED))
-    res = spice.run_many(jobs, workers=2)
+        jobs.append((deck(c, v0), "hold", sub, None, SINGULAR))
+    res = spice.run_many(jobs)
     errs, curs, sets = [], [], []
     for (d, n, sub, _, _), (text, wall) in zip(jobs, res):
+        op_found(text, sub)
         e, i, s = analyse(sub, c.vdd)
         errs.append(e)
         curs.append(i)
