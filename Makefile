@@ -3,11 +3,13 @@
 #               (27 + 31/32, 3.492 GHz), with its lock-transient plot
 #   make test   CI's check: the RTL tests, then `signoff run` on each configuration in signoff/
 #   make vco    the oscillator bench at typical, with the tuning-curve plot
+#   make crossings  each block's shortest bench at the corner crossings (sweeps/crossings.toml),
+#               outside CI; writes docs/crossings.md
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := signoff/varsyn.toml signoff/review.toml
 
-.PHONY: all loop vco test rtl-test signoff-run plots clean
+.PHONY: all loop vco test rtl-test signoff-run plots crossings clean
 
 all: loop
 
@@ -34,6 +36,19 @@ test: rtl-test
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); tail -n 1 build/$$n.signoff.log; done; \
 	  echo; echo "== CI's cost (every bench's cpu_minutes, over benches, corners and faults) =="; \
 	  $(PYTHON) scripts/cost_sum.py build/signoff; \
+	  exit $$st
+
+# Outside CI: each block's shortest bench at the crossings that the specification's corners never
+# pair (sweeps/crossings.toml); the results, the commit and the run's times go to docs/crossings.md.
+CROSSING_JOBS ?= 4
+crossings:
+	@mkdir -p build
+	@t0=$$(date -u '+%Y-%m-%d %H:%M'); \
+	  signoff run -j $(CROSSING_JOBS) sweeps/crossings.toml > build/crossings.signoff.log 2>&1; st=$$?; \
+	  cat build/crossings.signoff.log; \
+	  echo "\`signoff run -j $(CROSSING_JOBS) sweeps/crossings.toml\` on commit $$(git rev-parse --short HEAD), $$t0 to $$(date -u '+%H:%M') UTC: $$(tail -n 1 build/crossings.signoff.log)" \
+	    > build/signoff/crossings/run.txt; \
+	  $(PYTHON) scripts/crossings_md.py docs/crossings.md build/signoff/crossings --notes sweeps/crossings_notes.md; \
 	  exit $$st
 
 clean:

@@ -186,6 +186,20 @@ the run that showed them.
   1.13 ns at tt, most of it the loop itself (NAND, clear, flip-flop, output inverters). Fix: two
   delay inverters: 0.95 ns tt, 0.72 ns ff, 1.37 ns ss, both outputs still at the rails.
 
+- **hold: no operating point at tt and ss (DR19).** Since the bias block's fast start-up the
+  operating point failed at tt and ss ("singular matrix", then "timestep too small"). Cause: not
+  the start-up alone. The bench's `.nodeset v(ibc)=0.9` (the cold_low hint, from before the bias
+  had a kick) held the pump's bias pin while the bias was still off; with it every search failed
+  at tt. Without it ss, ff and cold_low converge by gmin stepping and tt by source stepping. At tt
+  gmin stepping also fails with an ideal 20 uA source in place of ptat, and passes with an ideal
+  voltage on the pump's dummy node: it is the pump's dummy path (up source, down and offset sinks
+  all steered into the held dummy node while en is low) that gmin stepping cannot follow there.
+  A one-stage kick and no kick at all fail at tt in the same way (scratch operating points of the
+  hold deck at the four corners). Fix: no hint; the bench accepts singular-matrix warnings only
+  before an operating-point search reports that it completed (gmin or source stepping), and checks
+  that the point found has the bias running (pump bias pin 0.5 to 1.3 V at t = 0). Not fixed: at
+  tt the operating point rests on source stepping, because of the pump's dummy path.
+
 ## The loop bench (benches/loop.py, top/varsyn.sp)
 
 - **The whole loop on transistors is too slow to settle in a bench.** The first lock run put every
