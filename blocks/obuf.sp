@@ -4,10 +4,11 @@
 * ib        50 uA PTAT from ptat, sunk here in an hv NMOS diode (pin at about 1.0 V)
 * out       1.2 V CMOS, in phase with inp, 100 fF at up to 4.4 GHz, duty 45-55 %
 *
-* 1. npn13G2 differential pair, tail 32 x ib = 1.6 mA (PTAT).  rppd loads RL hang from a common
+* 1. npn13G2 differential pair, tail 30 x ib = 1.5 mA (PTAT).  rppd loads RL hang from a common
 *    node x that drops RCM*Itail below vdd, so no npn13G2 sees more than 1.5 V collector-emitter
 *    (vce_max 1.6 V, ff cold) and none saturates (Vbc <= 0.31 V, ss hot).  Collector swing
-*    0.4 to 0.64 V single-ended over the corners.  The pair isolates the ring (input about 10 fF).
+*    about 0.38 to 0.60 V single-ended over the corners (estimated from the tail current).  The
+*    pair isolates the ring (input 8.8 to 10.9 fF).
 * 2. Four lv stages per path, every one AC-coupled (MIM) so the 3.3 V common mode never reaches a
 *    1.2 V gate and each stage switches at its input's average:
 *    - stages 1-3 are split-gate class-AB inverters: separate coupling capacitors to the NMOS and
@@ -19,12 +20,13 @@
 *      the gate's bias and shortens it again (settles in about 9 ns).
 *    Path A (from cb) drives `out`; path B (from ca) is its twin into a MIM dummy load, so both
 *    collectors see the same load.
-* Power at 3.5 GHz (bench obuf, schematic): 8.5 mW tt, 8.7 ss, 8.5 ff, 6.0 cold_low.
+* Power at 3.5 GHz (bench obuf, schematic): 8.10 mW tt, 7.94 ss, 8.62 ff, 5.75 cold_low; 9.69 mW with
+* fast devices and passives at 125 C and 3.135 V, the highest of the corner crossings.
 .subckt obuf inp inn ib out vdd vddl vss
 
-* ---- bias: ib into the receiving diode, mirrored 32x into the pair's tail ----
+* ---- bias: ib into the receiving diode, mirrored 30x into the pair's tail ----
 XNIB ib ib vss vss sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u           ; 50 uA at Vgs about 1.0 V; L=1u for ratio accuracy
-XNT tail ib vss vss sg13_hv_nmos w=5u l=1u m=32 as=1.7p ad=1.7p ps=10.68u pd=10.68u     ; 1.6 mA; Vds about 1.4 V against Vdsat 0.3 V
+XNT tail ib vss vss sg13_hv_nmos w=5u l=1u m=30 as=1.7p ad=1.7p ps=10.68u pd=10.68u     ; 1.5 mA: ib is PTAT and reaches 137 % at 125 C with fast R, inside the 10 mW budget there; Vds about 1.4 V against Vdsat 0.3 V
 
 * ---- stage 1: npn13G2 pair, rppd loads from a dropped common node ----
 XQ1 ca inp tail vss npn13G2 Nx=1                                                          ; 0.8 mA each at balance, fully switched by 0.3 V
@@ -94,7 +96,7 @@ XBCD bd vss cap_cmim w=8u l=8u                                                  
 * ---- wire estimates ----
 CWIP inp vss 5f     ; wire estimate: input pin to the pair's base
 CWIN inn vss 5f     ; wire estimate
-CWT tail vss 10f    ; wire estimate: tail node across the 32 mirror units
+CWT tail vss 10f    ; wire estimate: tail node across the 30 mirror units
 CWCA ca vss 8f      ; wire estimate: collector to load and coupling capacitors
 CWCB cb vss 8f      ; wire estimate
 CWPR pr vss 5f      ; wire estimate: replica gate line to the eight PMOS bias resistors

@@ -156,6 +156,14 @@ the run that showed them.
   first bench runs (40 cycles) read 61-66 % at cold_low. Fix: 11 kohm (about 9 ns), at least 18 ns
   a run, duty over the last 16 cycles, and `duty_settle_pct` printed.
 
+- **obuf: 10.11 mW at 125 C, 3.135 V with fast devices and passives** (corner crossings, bench
+  obuf, 15:00 UTC; limit 10 mW). Cause: the pair's tail and the inverters' replica both scale with
+  ib_buf, a PTAT current that the fast rppd raises to 137 % of nominal there. Fix: tail mirror 30
+  units instead of 32 (1.5 mA nominal): 9.69 mW there, 8.10 mW at tt; duty 48.2 to 50.0 % over
+  the review corners and the crossings. The bench now accepts a singular-matrix warning only
+  inside an operating-point search that completes (the new tail's operating point at tt warns
+  once in gmin stepping).
+
 ## PFD, pump, filter, level shifter (blocks/pfd.sp, blocks/cp.sp, blocks/lf.sp, blocks/ls.sp, benches/cp.py, benches/hold.py)
 
 - **cp: a net named `gnd`.** The drive of the down switch to the dummy node was called `gnd`;
