@@ -17,6 +17,7 @@ Prints:
   ioff_nom_ua           Ioff at code 6
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -27,8 +28,10 @@ import spice  # noqa: E402
 NOM = 6            # Icp = 50 + 5 x code uA: code 6 = 80 uA
 V_LO, V_HI = 1.0, 2.3
 V_MID = 1.65
-# gmin stepping that warns of a singular matrix and then completes has found its operating point
-RECOVERED = (r"singular matrix:\s+check node \S+\s*\n(\s*Note: Starting dynamic gmin stepping\s*\n)?\s*Note: Dynamic gmin stepping completed",)
+# Each analysis finds its operating point by gmin or source stepping, which may warn of a singular
+# matrix on its way; such a warning passes only before a search that reports it completed.
+SINGULAR = (r"singular matrix",)
+OP_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed", re.M)
 
 
 def deck(c):
@@ -55,8 +58,8 @@ def deck(c):
               "Vdn dnl 0 0", "Rdn dnl dn 1k", "Vdnb dnbl 0 {vdd}", "Rdnb dnbl dnb 1k",
               "Xcp up upb dn dnb en out c0 c1 c2 c3 ibc vdd 0 cp",
               "Vout out 0 %g" % V_MID,
-              "* the pump's bias pin sits near 0.85 V: a hint that lets the cold operating point converge",
-              ".nodeset v(ibc)=0.9",
+              "* no .nodeset: a hint on the bias pin (held while the bias is still off) stopped every",
+              "* operating-point search with fast devices and slow passives at -40 C (corner crossings)",
               ".control", "set wr_singlescale"]
 
     def state(name, up, dn):
@@ -85,7 +88,11 @@ def main():
     for name in os.listdir(folder) if os.path.isdir(folder) else []:
         if name.endswith(".dat"):
             os.remove(os.path.join(folder, name))      # no figure from an earlier run
-    text, wall = spice.run(deck(c), "cp", folder, allow=RECOVERED)
+    text, wall = spice.run(deck(c), "cp", folder, allow=SINGULAR)
+    sing = [m.start() for m in re.finditer(r"singular matrix", text)]
+    done = [m.start() for m in OP_DONE.finditer(text)]
+    if sing and (not done or max(sing) > max(done)):
+        raise spice.SimError("singular matrix outside a completed operating-point search")
     sw = {}
     for st in "abc":
         v, ys = spice.load_wrdata(os.path.join(folder, "sweep_%s.dat" % st))
