@@ -20,5 +20,20 @@ those never make, inside the specification's ranges (-40 to 125 C, vdd 3.135 to 
 
 ## Findings
 
-(Filled in from the runs: each block that stops working or misses a row at a crossing, whether it
-was mended here or is recorded for the lead.)
+- **Output buffer, mended.** At `ff_hot_low` it took 10.11 mW (limit 10): its tail and replica
+  currents follow ib_buf, a PTAT current that fast rppd at 125 C raises to 137 % of nominal. The
+  tail is now 30 units: 9.69 mW there; the review corners were run again (8.10 mW tt, 7.94 ss,
+  8.62 ff, 5.75 cold_low; duty 48.5 to 49.9 %). The table holds the run after the change.
+- **Bias block's start-up, recorded for the lead (not mended).** At `ff_slow_rc` the hold bench
+  and the pump bench find no operating point: every search (gmin, source stepping, transient
+  operating point) stops in ptat's loop ("timestep too small" at XQB). ptat alone converges there
+  and meets its rows (start-up 25.7 ns). In scratch operating points of the hold deck at
+  `ff_slow_rc`, the start-up without its NAND and inverter (sense node on the switch), without
+  any kick, or with a trickle resistor into the core all converge by gmin stepping; the NAND kick
+  fails, and removing the pump's hint (as done in both benches) is not enough there. The mend is
+  a start-up whose loop gain stays bounded, or a power-up start of these two benches as the
+  divider and loop benches do; neither was built, because each needs the bias, pump, buffer and
+  hold benches run again at every review corner, and the core time went to the crossings.
+- **Thin margins.** `bias_start_fast` 29.25 ns at `ss_fast_rc` (limit 30); `bias_power`
+  1.481 mW at `ff_hot_low` (limit 1.5); `ib_div` reaches 137 % of nominal at `ff_hot_low`
+  (137.3 uA), which the divider's tails and converters see.
