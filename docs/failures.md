@@ -78,6 +78,38 @@ the run that showed them.
   and x took it one edge early or late on alternate cycles: 11.94/10.06 periods counted for 11,
   and 15/16 still read 14.90/16.10 (divider bench, tt). Reverted; DIV rises with mo3 again. A
   retime in the CML domain (a flop clocked by fo1) is the next thing to try.
+- **DIV's delay followed the modulus (DR16).** DIV rose with cell 3's CMOS modulus output,
+  whose edge comes either from cell 3's clock or late from cell 4's, through 1.2 V gates: 16 was
+  counted 16.08/14.92 and 11 as 7.92/14.08 at 5.5 GHz (divider bench, tt). Fix: DIV is retimed
+  in the CML domain by a flop on the ring's clock.
+- **Retiming cell 2's modulus rise raced the clock.** The first retime flop took mo2's rising
+  edge, but that edge waits for cell 2's modulus input, which returns through the CMOS cell 3:
+  at 4.4 GHz mo2 rose 0.65 period after its clock edge and the flop took it one clock edge late
+  (scratch run of the window deck, tt). Fix: the flop takes mo2's falling edge, which its clock
+  alone sets, through two half-rate flops on fo1 (mo2d, mo2dd) whose OR is DIV's 4 to 5 period
+  pulse.
+- **Two nets named `em`.** The first extension flop's output and the mi2 converter's sink
+  emitter shared a name: mi2 never fell, cell 2 never saw its modulus input, DIV came every 22
+  periods (window deck, tt). Fix: the flop's nets are `xm`/`xmb`.
+- **MASH clocked at the end of the widened pulse.** With DIV retimed from cell 2's modulus fall,
+  every sample of the next cycle's word lies after DIV's edge and ends N - 4 periods later for a
+  four-cell cycle: a MASH clocked 4 to 5 periods after DIV kept 2 to 3 periods (1.1 to 1.6 ns
+  at 1.875 GHz) for its word. Fix: DIVL is in phase with DIV; the MASH clocks on DIV's edge.
+- **Converter too slow for cell 2's modulus return.** The converter with tail-independent swing
+  (current steered into NMOS diodes, mirrored to a push-pull output at vddl) took 250 to 280 ps
+  from fo2 to ck3 at 6 GHz; with cell 3's latch (about 320 ps) and the mi2 converter, mi2 came
+  after cell 2's modulus phase had ended and 11 was divided as 22 (scratch runs, tt, ideal
+  100 uA bias). Fix, in part: the PMOS pair 20 to 10 um (half the gate for the followers), 1:2
+  output mirrors, no inverter between the converter and cell 3, the mi2 converter at 200 uA into
+  2.5 kOhm, cell 3's Xb3 and Xo2 wider: fo2 to ck3 150 ps; 11 right at 5.52 GHz (0.1 period of
+  margin), still divided as 22 at 6.0 GHz (scratch runs, tt). Open: attempts in "Attempts:
+  divider counts".
+- **Window deck stopped on a NaN.** At 14 ps time steps the DIV converter's follower sink
+  (npn13G2 self-heating node) went to NaN at the clock's first edge (window deck, tt). Fix: 8 ps.
+- **Bench cost.** The first ring-clocked bench ran 7.9 core-minutes at tt, most of it the 27 ns
+  supply ramp and ptat's start with the ring running at 50 steps a period; a DC operating point
+  fails (NaN in an npn's self-heating node, also with an ideal bias). Fix, in part: 25 steps a
+  period, the operating-point attempt dropped; the bench stays over its 3-minute share.
 
 ## Ring oscillator (blocks/vco.sp, benches/vco.py)
 
@@ -130,6 +162,36 @@ the run that showed them.
   ptat's XQB at ss and ff whether stage 1 is held apart or not, and after a supply sweep's nodeset
   (the sweep itself reaches vdd); each variant had worked at one corner before. Output swing at ss
   was 0.286 V (first cut); Vsw 0.67 V with the tails 12 % up (same Vsw/I) was drawn but not run.
+
+- **Off bank plates kept the power-up charge (DR14).** An off bit's bottom plate had no DC path
+  but its switch's leakage: a 1 ns supply ramp coupled the collectors' rise onto it, and 97 ns
+  later b4's plate still sat at 2.79 V and b0's at 1.85 V; the reverse-biased drain junctions
+  then held less capacitance and band 0 at 1.65 V ran at 4.4945 GHz against 4.2430 GHz from an
+  operating point, 5.9 % fast (scratch power-up transient and vco bench, tt, first ring). This is
+  the whole-IP run's 2.3 %. Fix: an rhigh pull-down from each bottom plate to vss (71 kohm on
+  the two small bits down to 36 kohm on b3 and b4: tau under 7.4 ns, conductance well under the
+  off junction's susceptance, so an off bit does not look on; pull-down to vss rather than a
+  pull-up, so a band step leaves the plate where it was). Same transient: the plates settle to
+  25 mV by 55 ns and band 0 runs 4.2465 GHz from 35 ns on.
+- **Top band short at ss (DR13).** The bands were set at tt only: band 0 reached 4.601 GHz at
+  2.3 V at tt and 3.334 GHz at ss (0.72x), under 3.5. Fix: the fixed collector capacitor from 35
+  to 20 fF, so tt spans about 1.26 to 5.2 GHz (the bottom band moves only 4 %, the bank keeps
+  its size).
+- **Swing under 0.3 V.** With the faster top band the single-ended swing at ckp/ckn fell to 0.293
+  V in the middle bands at tt (vco bench, 14:20). Fix: Vsw from 0.60 to 0.68 V (XRSW) with the
+  tails 13 % up (XR*T, XRRT), so Vsw/Itail and the loads stay and the frequency with them.
+- **Sweep windows after a b3 or b4 change.** Grid groups that crossed a b3 or b4 edge (bands 7 to 8,
+  14 to 16) counted no period: the wide switches' gates follow the level shifter late and the
+  window opened on the old band (vco bench, tt, 14:19). Fix: each grid sweep keeps b3 and b4
+  fixed (bands 0 to 7, 8 to 15, 16 to 23, 24 to 31).
+- **Operating point from a power-up run.** ptat's start-up kick stops Newton from nothing at ss
+  and ff (each failed attempt ran 90 to 120 s). Fix: the bench's power-up transient (which
+  ramp_vs_op needs anyway) gives every node voltage as .nodeset, the devices' inner and thermal
+  nodes included: with those left at 0 V the HBT temperature limiter got NaN and the guided op
+  failed too (vco bench, tt, 14:30); with them it converges in 1.5 s.
+- **Bench cost.** 10.4 core-minutes at tt (three control voltages, 14 slope points a band, vco
+  bench 13:57). Fix: the plan's sweep only: the grid at the window's ends, secant slopes between
+  six control voltages (five slopes a band), three counted periods on the slope runs.
 
 ## Bias and output buffer (blocks/ptat.sp, blocks/obuf.sp, benches/ptat.py, benches/obuf.py)
 
