@@ -349,6 +349,17 @@ the run that showed them.
   stepping. Not fixed: that variant (en low pulls the sense node down, switch 1u/1u) starts in
   44.9 ns at ss and 31.1 ns at cold_low (bench ptat; limit 30), so the NAND kick stays for now.
 
+- **Not fixed: no operating point with the NAND kick at ff devices, slow passives, -40 C,
+  3.465 V** (corner crossing `ff_slow_rc`). The hold and pump benches stop in ptat's loop there
+  ("timestep too small" at XQB after gmin and source stepping); ptat alone converges and starts in
+  25.7 ns. Scratch operating points of the hold deck there: the one-stage kick, no kick and a
+  trickle into ng and nd all converge by gmin stepping; the NAND kick fails with and without the
+  pump's bias-pin hint, and with ngspice's itl1, gminsteps, srcsteps or noopiter changed. At the
+  review corners the NAND kick converges in both benches, and the one-stage kick and no kick fail
+  at tt in the hold deck (through the pump's dummy path, see "PFD, pump, filter, level shifter"),
+  so no variant tried converges everywhere. Open: a kick whose loop gain stays bounded, fast
+  enough at ss (the one-stage kick took 45 ns there), or a power-up start of those two benches.
+
 ## Open at the end of the first loop (found by the CI run of 2026-12-20)
 
 - **The hold bench no longer starts at tt and ss.** Its operating point ends in "singular matrix"
