@@ -247,6 +247,14 @@ the run that showed them.
   first bench runs (40 cycles) read 61-66 % at cold_low. Fix: 11 kohm (about 9 ns), at least 18 ns
   a run, duty over the last 16 cycles, and `duty_settle_pct` printed.
 
+- **obuf: 10.11 mW at 125 C, 3.135 V with fast devices and passives** (corner crossings, bench
+  obuf, 15:00 UTC; limit 10 mW). Cause: the pair's tail and the inverters' replica both scale with
+  ib_buf, a PTAT current that the fast rppd raises to 137 % of nominal there. Fix: tail mirror 30
+  units instead of 32 (1.5 mA nominal): 9.69 mW there, 8.10 mW at tt; duty 48.2 to 50.0 % over
+  the review corners and the crossings. The bench now accepts a singular-matrix warning only
+  inside an operating-point search that completes (the new tail's operating point at tt warns
+  once in gmin stepping).
+
 ## PFD, pump, filter, level shifter (blocks/pfd.sp, blocks/cp.sp, blocks/lf.sp, blocks/ls.sp, benches/cp.py, benches/hold.py)
 
 - **cp: a net named `gnd`.** The drive of the down switch to the dummy node was called `gnd`;
@@ -276,6 +284,20 @@ the run that showed them.
 - **pfd: reset loop 1.13 ns.** With four delay inverters the shortest pulse (DN in lock) was
   1.13 ns at tt, most of it the loop itself (NAND, clear, flip-flop, output inverters). Fix: two
   delay inverters: 0.95 ns tt, 0.72 ns ff, 1.37 ns ss, both outputs still at the rails.
+
+- **hold: no operating point at tt and ss (DR19).** Since the bias block's fast start-up the
+  operating point failed at tt and ss ("singular matrix", then "timestep too small"). Cause: not
+  the start-up alone. The bench's `.nodeset v(ibc)=0.9` (the cold_low hint, from before the bias
+  had a kick) held the pump's bias pin while the bias was still off; with it every search failed
+  at tt. Without it ss, ff and cold_low converge by gmin stepping and tt by source stepping. At tt
+  gmin stepping also fails with an ideal 20 uA source in place of ptat, and passes with an ideal
+  voltage on the pump's dummy node: it is the pump's dummy path (up source, down and offset sinks
+  all steered into the held dummy node while en is low) that gmin stepping cannot follow there.
+  A one-stage kick and no kick at all fail at tt in the same way (scratch operating points of the
+  hold deck at the four corners). Fix: no hint; the bench accepts singular-matrix warnings only
+  before an operating-point search reports that it completed (gmin or source stepping), and checks
+  that the point found has the bias running (pump bias pin 0.5 to 1.3 V at t = 0). Not fixed: at
+  tt the operating point rests on source stepping, because of the pump's dummy path.
 
 ## The loop bench (benches/loop.py, top/varsyn.sp)
 
@@ -410,6 +432,17 @@ the run that showed them.
   far as seen: the three-gain-stage kick loop (sense, NAND, inverter, switch) jumps during gmin
   stepping. Not fixed: that variant (en low pulls the sense node down, switch 1u/1u) starts in
   44.9 ns at ss and 31.1 ns at cold_low (bench ptat; limit 30), so the NAND kick stays for now.
+
+- **Not fixed: no operating point with the NAND kick at ff devices, slow passives, -40 C,
+  3.465 V** (corner crossing `ff_slow_rc`). The hold and pump benches stop in ptat's loop there
+  ("timestep too small" at XQB after gmin and source stepping); ptat alone converges and starts in
+  25.7 ns. Scratch operating points of the hold deck there: the one-stage kick, no kick and a
+  trickle into ng and nd all converge by gmin stepping; the NAND kick fails with and without the
+  pump's bias-pin hint, and with ngspice's itl1, gminsteps, srcsteps or noopiter changed. At the
+  review corners the NAND kick converges in both benches, and the one-stage kick and no kick fail
+  at tt in the hold deck (through the pump's dummy path, see "PFD, pump, filter, level shifter"),
+  so no variant tried converges everywhere. Open: a kick whose loop gain stays bounded, fast
+  enough at ss (the one-stage kick took 45 ns there), or a power-up start of those two benches.
 
 ## Open at the end of the first loop (found by the CI run of 2026-12-20)
 
