@@ -35,16 +35,18 @@ model-check:
 step-test:
 	$(PYTHON) tests/model/step_compare_test.py build/step_compare_test
 
-# Both configurations run at once, each with half of the machine's cores as its bench slots (the
-# benches start one ngspice per core they are given; VARSYN_JOBS); each log is kept in build/ and
-# printed whole, then the pending list, the verdicts, and last the core-minute sum (CI's cost as
-# the plan counts it).
+# Both configurations run at once, sharing the machine's cores as bench slots (each bench starts
+# two ngspice runs at a time, VARSYN_JOBS): the specification's configuration, with the loop and its
+# fault reruns, takes about 3/8 of the cores in slots, the review's about 1/4. Each log is kept in
+# build/ and printed whole, then the pending list, the verdicts, and last the core-minute sum (CI's
+# cost as the plan counts it).
 NCPU := $(shell nproc)
-SLOTS := $(shell n=$$(( $(NCPU) / 4 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+SLOTS_varsyn := $(shell n=$$(( $(NCPU) * 3 / 8 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+SLOTS_review := $(shell n=$$(( $(NCPU) / 4 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 test: rtl-test model-check step-test
 	@mkdir -p build
 	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  VARSYN_JOBS=2 signoff run -j $(SLOTS) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	  VARSYN_JOBS=2 signoff run -j $$( [ $$n = varsyn ] && echo $(SLOTS_varsyn) || echo $(SLOTS_review) ) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
 	  st=0; for p in $$pids; do wait $$p || st=1; done; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/$$n.signoff.log; echo; done; \
 	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
