@@ -39,10 +39,10 @@ to `vdd` - 0.6 V.
 | `div23cml.fo/fon` (cell 1) | CML, as `vco.ckp/ckn` | cell 1 → cell 2 |
 | `div23cml.mo/mon`, `div23cml.mi` | CML at collector level (high `vdd`, low `vdd` - 0.35 V), unbuffered; `mi` is single-ended and active low | cell 2's `mon` → cell 1's `mi`; cell 3's `mo` → the converter in `top/divider.sp` → cell 2's `mi` (low `vdd` - 0.5 V) |
 | `div23cml.p` | 1.2 V CMOS, converted inside every instance | the MASH (through kit standard cells) → cells 1, 2 |
-| cell 2's `fo/fon` → cell 3's `ck` | CML → 1.2 V CMOS in `top/divider.sp` (follower, hv PMOS pair into 5.5 kΩ, lv inverters) | at most 5.5 GHz / 4 |
+| cell 2's `fo/fon` → cell 3's `ck` | CML → 1.2 V CMOS in `top/divider.sp` (`divider_c2c`: the pair's current steered into NMOS mirrors with a push-pull output at vddl, so the swing does not follow the PTAT tail) | at most 1.05 × the ring's absolute maximum / 4 (2 GHz at ff) |
 | `P[4:0]`, `E[1:0]` | 1.2 V CMOS | the MASH (through the kit's standard cells) → divider |
-| `DIV` | 3.3 V CMOS, widened to ≥ 4 oscillator periods (5.7 in the divider bench at tt: cell 3's `mo` or-ed with itself held to the next rising edge of cell 3's clock), through `ls` | divider → `pfd.div` |
-| `DIVL` | 1.2 V CMOS, the complement of the widened pulse: rises when DIV's pulse ends | divider → the MASH clock and `div2` |
+| `DIV` | 3.3 V CMOS, retimed on the ring's clock (its rising edge one fixed delay after a rising edge of `ckp`/`ckn`, whatever the modulus or the chain length), high 4 or 5 oscillator periods, through `ls` | divider → `pfd.div` |
+| `DIVL` | 1.2 V CMOS, in phase with DIV (about one level-shifter delay ahead of it) | divider → the MASH clock and `div2` |
 | `CLKOUT` | 1.2 V CMOS, 100 fF load | `obuf` → user |
 
 ## Divider program
