@@ -444,20 +444,22 @@ the run that showed them.
   so no variant tried converges everywhere. Open: a kick whose loop gain stays bounded, fast
   enough at ss (the one-stage kick took 45 ns there), or a power-up start of those two benches.
 
-## Open at the end of the first loop (found by the CI run of 2026-12-20)
+## Found by the CI run at the end of the first loop (2026-12-20), and where each stands
 
-- **The hold bench no longer starts at tt and ss.** Its operating point ends in "singular matrix"
-  since the bias block's fast start-up (the start-up's NAND and inverter chain flips the kick in
-  one jump during gmin stepping; see "Bias start-up"). ff and cold_low still pass. Open: a
-  one-stage kick converges at every corner but starts in 45 to 49 ns at ss (limit 30).
-- **The ring in the IP runs faster than the oscillator bench predicts.** At tt, band 4 and the
-  control voltage that the oscillator bench gives for 3.496 GHz, the whole-IP transistor run
-  measured 3.577 GHz (2.3 % high); the loop pulled the control voltage down, each correction of
-  the right sign. Cause not found yet (the bench's load estimate for the second divider cell,
-  and the filter's recovery after power-up, are the first suspects).
-- **The divider bench's sequences miscount at tt.** The rewritten bench (from rest, sequences of
-  11, 15-16, 31-32 and 32 at 5.5 GHz) finds 4 wrong counts in 32 at tt on the first design, which
-  the whole-IP run counted right in 10 of 10 cycles of moduli 26 to 30. Open (pending).
+- **The hold bench no longer started at tt and ss.** Cause: a stale `.nodeset` on the pump's bias
+  pin, and the pump's dummy path, which gmin stepping can't follow at tt (not the bias block's
+  start-up, as first thought). Fix: in the bench ("PFD, pump, filter, level shifter" above); the
+  bench meets DR1's rows at tt, ss, ff and cold_low.
+- **The ring in the IP ran 2.3 % faster than the oscillator bench predicted.** The floating bank
+  plates were one cause (the old bank ran 5.9 % fast after a supply ramp against its operating
+  point, tt; the plates are now pulled down: "Ring oscillator" above). With the plates defined,
+  the whole-IP ring still runs about 1.8 % above the model's table at tt (loop bench); run B
+  reaches the channel within 0.3 % through its own measuring runs. The rest of the cause is not
+  found (the ring's loads in the IP against the bench's estimate are the suspects: the retimed
+  divider's flops load the ring's clock more than the oscillator bench's one cell does).
+- **The divider bench's sequences miscounted at tt.** The chain is redesigned ("Divider chain"
+  above); counts at the ring's absolute maximum are still wrong at tt, ff and cold_low (pending,
+  with the attempts).
 
 ## Logic (rtl/: band_search, cp_table, lock_detect, sequencer, regs, varsyn_ctrl; tests/rtl/tb_logic.sv)
 
