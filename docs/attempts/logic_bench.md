@@ -4,7 +4,7 @@ Row: `varsyn:spec:logic_bench` (failures of the logic's self-checking bench, at 
 `logic` (signoff/varsyn.toml, command, no corners): the RTL around the real-number model with the
 plan's parameter files. Each attempt names its run.
 
-1. The logic with the model helper's branch merged (branch h5a at 177cddb, model at 8b811cd).
+1. The logic (commit 177cddb) with the real-number model (commit 8b811cd).
    `VARSYN_JOBS=1 signoff sim signoff/varsyn.toml logic`, 2026-12-20 14:32 UTC: failures = 1,
    unknown_outputs = 0; 21 of 22 cases met with no assertion of the model; missed:
    `lock_timeout` (suite `timeout`), "the simulation stopped advancing: killed after 120 s".
