@@ -82,17 +82,24 @@ def deck(c):
     return "\n".join(lines) + "\n"
 
 
+def run_checked(text, name, folder):
+    """spice.run of a deck holding the pump and the bias: a singular-matrix warning passes only
+    inside an operating-point search that reports itself completed (the homotopy's way there)."""
+    log, wall = spice.run(text, name, folder, allow=SINGULAR)
+    sing = [m.start() for m in re.finditer(r"singular matrix", log)]
+    done = [m.start() for m in OP_DONE.finditer(log)]
+    if sing and (not done or max(sing) > max(done)):
+        raise spice.SimError("singular matrix outside a completed operating-point search")
+    return log, wall
+
+
 def main():
     c = spice.Corner()
     folder = c.dir
     for name in os.listdir(folder) if os.path.isdir(folder) else []:
         if name.endswith(".dat"):
             os.remove(os.path.join(folder, name))      # no figure from an earlier run
-    text, wall = spice.run(deck(c), "cp", folder, allow=SINGULAR)
-    sing = [m.start() for m in re.finditer(r"singular matrix", text)]
-    done = [m.start() for m in OP_DONE.finditer(text)]
-    if sing and (not done or max(sing) > max(done)):
-        raise spice.SimError("singular matrix outside a completed operating-point search")
+    text, wall = run_checked(deck(c), "cp", folder)
     sw = {}
     for st in "abc":
         v, ys = spice.load_wrdata(os.path.join(folder, "sweep_%s.dat" % st))
