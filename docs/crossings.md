@@ -9,11 +9,11 @@ Each block's shortest bench, run once outside CI at the crossings of process, pa
 - `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml ptat cp obuf hold` on commit 1dd3912, 2026-12-20 14:38 to 15:17 UTC (one core, every corner of the file; its obuf and cp figures are replaced by the two runs below)
 - `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml obuf` on commit 1dd3912 plus the obuf changes committed after it, 2026-12-20 15:20 to 15:24 UTC (one core, every corner of the file)
 - `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml cp` on commit 07151f8 (the bench without the bias-pin hint), 2026-12-20 15:37 to 15:51 UTC (one core, every corner of the file)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml vco --corner ss_fast_rc` on commit 3e9dec4 (h1 at 83d7a39 and h2 at 360d588 merged), 2026-12-20 16:00 to 16:11 UTC (one core)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml divider --corner ss_fast_rc` on commit 3e9dec4 (h1 at 83d7a39 and h2 at 360d588 merged), 2026-12-20 16:11 to 16:21 UTC (one core)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml vco --corner ff_hot_low` on commit 3e9dec4 (h1 at 83d7a39 and h2 at 360d588 merged), 2026-12-20 16:21 to 16:29 UTC (one core)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml divider --corner ff_hot_low` on commit 3e9dec4 (h1 at 83d7a39 and h2 at 360d588 merged), 2026-12-20 16:29 to 16:40 UTC (one core)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml vco --corner ff_slow_rc` on commit 3e9dec4 (h1 at 83d7a39 and h2 at 360d588 merged), 2026-12-20 16:40 to 16:53 UTC (one core)
+- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml vco --corner ss_fast_rc` on commit 3e9dec4 (the ring at 83d7a39 and the divider at 360d588 merged in), 2026-12-20 16:00 to 16:11 UTC (one core)
+- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml divider --corner ss_fast_rc` on commit 3e9dec4 (the ring at 83d7a39 and the divider at 360d588 merged in), 2026-12-20 16:11 to 16:21 UTC (one core)
+- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml vco --corner ff_hot_low` on commit 3e9dec4 (the ring at 83d7a39 and the divider at 360d588 merged in), 2026-12-20 16:21 to 16:29 UTC (one core)
+- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml divider --corner ff_hot_low` on commit 3e9dec4 (the ring at 83d7a39 and the divider at 360d588 merged in), 2026-12-20 16:29 to 16:40 UTC (one core)
+- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml vco --corner ff_slow_rc` on commit 3e9dec4 (the ring at 83d7a39 and the divider at 360d588 merged in), 2026-12-20 16:40 to 16:53 UTC (one core)
 
 ## Corners
 
