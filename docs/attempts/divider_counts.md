@@ -88,3 +88,18 @@ clock edge within 0.02 oscillator periods over moduli and chain lengths), `divid
   closer to the PFD, or a stiffer bias for the DIV converter, are the next steps.
 - The bench's cost: 12.6 to 21.3 core-minutes a corner against its 3-minute share; most of it is
   the 27 ns supply ramp (a DC operating point fails) and the ring at 25 steps a period.
+
+## The retimed chain is not in the tree
+
+The retimed chain of the attempts above (DIV taken from cell 2's modulus edge and retimed on the
+ring's clock, DIVL in phase with DIV, the converter whose swing does not follow the tail) was
+merged and run whole once: `bash .ci/run` on a clean clone, 2026-12-20 from 17:12 UTC (schematic).
+Its divider bench gave tt 9 of 27 counts wrong, ss 0 of 30 (every divider row met at ss), ff 6 of
+29, cold_low no figure (bench stopped); cpu_minutes 15.3 to 20.1 a corner. The loop bench's
+whole-IP run at tt then counted every cycle one cycle late against the MASH's log (8 of 10 counts
+wrong: the MASH clocked on the new DIVL edge applies its word a cycle later than the run's
+check and the settling run's divider assume), its first phase error was -4.8 ns instead of
++0.25 ns, and the ring was pulled to 3.343 GHz (4.4 % low): `loop.locked` 0 at tt, a row that the
+first chain meets. The first chain (attempt 1) is therefore the one in the tree; the retimed chain
+waits until the loop bench, the model's divider and the MASH's contract follow its DIV and DIVL
+timing. Its design is described in the failure notes ("Divider chain").
