@@ -97,8 +97,9 @@ merged and run whole once: `bash .ci/run` on a clean clone, 2026-12-20 from 17:1
 Its divider bench gave tt 9 of 27 counts wrong, ss 0 of 30 (every divider row met at ss), ff 6 of
 29, cold_low no figure (bench stopped); cpu_minutes 15.3 to 20.1 a corner. The loop bench's
 whole-IP run at tt then counted every cycle one cycle late against the MASH's log (8 of 10 counts
-wrong: the MASH clocked on the new DIVL edge applies its word a cycle later than the run's
-check and the settling run's divider assume), its first phase error was -4.8 ns instead of
+wrong, each count the one asked a cycle earlier; the likely cause, not checked, is that the MASH
+clocked on the new DIVL edge applies its word a cycle later than the run's check assumes), its
+first phase error was -4.8 ns instead of
 +0.25 ns, and the ring was pulled to 3.343 GHz (4.4 % low): `loop.locked` 0 at tt, a row that the
 first chain meets. The first chain (attempt 1) is therefore the one in the tree; the retimed chain
 waits until the loop bench, the model's divider and the MASH's contract follow its DIV and DIVL
