@@ -24,64 +24,81 @@ from 3.3 V, the logic from 1.2 V, over -40 to 125 C.
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet) and from the run named in
-its row; CI reruns the same benches at fixed seeds on every landing and prints what is not met in
-`signoff/pending`. The `varsyn` rows are the specification's; the `review` rows are the project's
-own, on the design-review findings and the cold, low-supply corner (`signoff/review.toml`).
+Every figure below comes from the schematics (no block is drawn yet) or from the model fitted to
+them at the corner, as its row says, and from the run named in its row; CI reruns the same
+benches at fixed seeds on every landing and prints what is not met in `signoff/pending`. The
+`varsyn` rows are the specification's; the `review` rows are the project's own, on the design
+review's findings and the cold, low-supply corner (`signoff/review.toml`). Jitter and phase noise
+are not estimated yet (the noise budget is not built).
 
-The closed loop is judged in the specification's two-run form ("The check"): the whole IP on
-transistors costs about 45 ms a time point in ngspice, so 1.5 us of lock would take hours a
-corner. `loop.locked` is 1 when both runs pass: run A, the settling run (PFD, offset-current pump,
-filter, bias and level shifters on transistors, a behavioural ring and divider fitted to the
-oscillator bench at the corner, the MASH acting), meets the lock criterion over its last 64
-reference periods; run B, the whole IP on transistors started in lock with the MASH acting, shows
-every divider count right and every pump correction of the right sign over ten reference cycles.
-Power comes from run B. Jitter and phase noise are not estimated yet (the model comes next).
+Runs, 2026-12-20, on clean clones with an empty HOME:
+- **[C]** `bash .ci/run` of the tree with the retimed divider, 17:12 to about 18:15 UTC: every bench but
+  the loop's and the divider's ran on the circuits and benches of this tree (the divider bench of
+  this run judged the retimed chain, which is not in the tree; its loop runs at ss and ff were
+  stopped).
+- **[L]** `signoff sim signoff/varsyn.toml loop --corner C` at tt, ss and ff, this tree,
+  started 17:48 UTC (one at a time per corner, two ngspice runs each).
+- **[R]** `signoff run signoff/review.toml` of the first loop's landing, 11:28 UTC: the divider
+  bench and chain of this tree were the same.
 
-Runs: **[V]** `signoff run -j 4 signoff/varsyn.toml` inside `bash .ci/run` on a clean clone,
-2026-12-20, 10:43 to 11:51 UTC; **[R]** `signoff run -j 4 signoff/review.toml` on a clean clone of
-the same tree, 2026-12-20 from 11:28 UTC. Both on the schematics; the figures are deterministic
-(fixed seeds) and CI reruns them.
+The closed loop is judged in the specification's two-run form ("The check"): run A, the settling
+run (PFD, offset-current pump, filter, bias and level shifters on transistors; the oscillator and
+the divider as their phases on the model's table fitted at the corner; the MASH acting), is held
+to the lock criterion over its last 64 reference periods; run B, the whole IP on transistors
+started in lock with the MASH acting, must show every divider count right and every pump
+correction of the right sign over ten reference cycles. Power comes from run B. The model's step
+is compared with run A (`step_err_pct`: the per-reference-period mean of VCTRL in run A and in the
+model started from the same state, the largest difference in % of the step).
 
-| row | limit | tt | ss | ff | cold_low | margin (worst measured) | source, run |
-|---|---|---|---|---|---|---|---|
-| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.209 | no figure: bench past its 20-min limit | 1.552 | | +0.198 GHz | schematic, [V] |
-| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 4.601 | no figure (the loop's presets saw 3.334 in band 0: unmet) | 6.076 | | +1.101 GHz | schematic, [V] |
-| band_overlap (vco.overlap_pct) | ≥ 20 % | 73.42 | no figure | 72.72 | | +52.7 % | schematic, [V] |
-| lock_typical (loop.locked) | = 1 | **1** | | | | met | schematic, two-run form, [V] |
-| lock_corners (loop.locked) | = 1 | 1 | no figure: no band holds the channel | 1 | | unmet at ss | schematic, two-run form, [V] |
-| power (loop.power_mw) | ≤ 70 mW | 49.28 (46.28 transistors + 3.0 logic allocation) | | | | +20.7 mW | schematic, run B, [V] |
-| model_agreement, bw_min, bw_max, phase_margin, cold_start, jitter, mismatch_noise, frac_spur (stretch) | | no figure: the model comes next | | | | | |
-| ref_spur, ref_spur_mismatch | ≤ -35 dBc | no figure: the pump bench comes next | | | | | |
-| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | no figure: the logic and its flow come next | | | | | |
-| review: cp_match (cp.mismatch_pct) | ≤ 2 % | 0.162 | 0.158 | 0.206 | 0.162 | +1.79 % | schematic, [R] |
-| review: cp_offset_ratio | ≤ 5 % | 0.068 | 0.086 | 0.077 | 0.074 | +4.91 % | schematic, [R] |
-| review: hold_vctrl (DR1) | ≤ 10 mV | bench fails (operating point) | bench fails | 1.14 | 0.78 | unmet at tt, ss | schematic, [R] |
-| review: hold_pump_current (DR1) | ≤ 1 µA | bench fails | bench fails | 0.00003 | 0.0006 | unmet at tt, ss | schematic, [R] |
-| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | +1.28 % | schematic, [R] |
-| review: bias_power | ≤ 1.5 mW | 1.239 | 1.190 | 1.361 | 0.920 | +0.14 mW | schematic, [R] |
-| review: bias_start_fast | ≤ 30 ns | 17.85 | 26.85 | 23.30 | 25.15 | +3.15 ns | schematic, [R] |
-| review: obuf_duty_low / high | 45 to 55 % | 49.12 / 49.22 | 48.51 / 48.76 | 49.88 / 49.91 | 48.83 / 49.11 | +3.51 % | schematic, [R] |
-| review: obuf_power | ≤ 10 mW | 8.44 | 8.29 | 8.97 | 6.00 | +1.03 mW | schematic, [R] |
-| review: divider_counts (DR5, DR7) | = 0 | 4 of 32 wrong | 16 of 32 wrong | 0 of 34 | no DIV edge | unmet | schematic, [R] |
-| review: divider_return_slack (DR8) | ≥ 0 ps | 155.6 | 278.2 | 356.1 | no figure | +155.6 ps | schematic, [R] |
-| review: range_*_cold (vco_cold) | as the specification's | | | | no figure: no period counted at 14 points (swing 0.29-0.30 V) | unmet | schematic, [R] |
+| row | limit | tt | ss | ff | cold_low | source, run |
+|---|---|---|---|---|---|---|
+| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.251 | 0.973 | 1.603 | bench stopped | schematic, [C] |
+| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.236 | 3.810 | 6.905 | bench stopped | schematic, [C] |
+| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.77 | 69.76 | 68.22 | bench stopped | schematic, [C] |
+| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.323 | 2.150 | 2.502 | | model fitted at the corner, [C] |
+| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.740 | 2.674 | 2.764 | | model, [C] |
+| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.51 | 64.25 | 66.44 | | model, [C] |
+| cold_start (model.lock_us) | ≤ 40 us | 28.59 | 28.59 | 28.59 | | model with the logic, every integer channel and a fractional one, [C] |
+| lock_typical, lock_corners (loop.locked) | = 1 | **1** | @LSS | 1 | | schematic, two-run form, [L] |
+| power (loop.power_mw) | ≤ 70 mW | 50.45 (47.45 transistors + 3.0 logic allocation) | | | | schematic, run B, [L] |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 35.31 | @SSS | 25.39 | | model against the settling run, [L] |
+| logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, [C] |
+| jitter, mismatch_noise, frac_spur (stretch) | | not built yet | | | | |
+| ref_spur, ref_spur_mismatch | ≤ -35 dBc | not built yet | | | | |
+| setup_slack, hold_slack, route_violations | | not built yet | | | | |
+| review: hold_vctrl (DR1) | ≤ 10 mV | 0.202 | 1.674 | 1.140 | 0.784 | schematic, [C] |
+| review: hold_pump_current (DR1) | ≤ 1 µA | 0.00016 | 0.0019 | 0.00003 | 0.0006 | schematic, [C] |
+| review: cp_match | ≤ 2 % | 0.162 | 0.158 | 0.206 | 0.162 | schematic, [C] |
+| review: cp_offset_ratio | ≤ 5 % | 0.068 | 0.086 | 0.077 | 0.074 | schematic, [C] |
+| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [C] |
+| review: bias_power | ≤ 1.5 mW | 1.239 | 1.190 | 1.361 | 0.920 | schematic, [C] |
+| review: bias_start_fast | ≤ 30 ns | 17.85 | 26.85 | 23.30 | 25.15 | schematic, [C] |
+| review: obuf_duty_low / high | 45 to 55 % | 49.09 / 49.21 | 48.49 / 48.75 | 49.88 / 49.89 | 48.82 / 49.13 | schematic, [C] |
+| review: obuf_power | ≤ 10 mW | 8.10 | 7.94 | 8.62 | 5.75 | schematic, [C] |
+| review: divider_counts (DR5, DR7) | = 0 | 4 of 32 wrong | 16 of 32 wrong | 0 of 34 | no DIV edge | schematic, first chain at 5.5 GHz, [R] |
+| review: divider_return_slack (DR8) | ≥ 0 ps | 155.6 | 278.2 | 356.1 | no figure | schematic, [R] |
+| review: range_*_cold, band_overlap_cold, ramp_vs_op | as the specification's; ramp ≤ 0.1 % | | | | bench stopped | schematic, [C] |
 
-Loop bench details ([V]): run A at tt locks from 0.77 ns of initial phase error: worst spacing
-1.80 oscillator periods (limit 3), 0 of 64 counts wrong with 7 moduli (25 to 31) commanded, mean
-control voltage difference -0.20 mV (limit 2), settled 13.6 ns after the first comparison by the
-spacing part and 414 ns by the control voltage; 15.6 minutes, 33.5 ms a point. Run B at tt: 10
-of 10 counts right (moduli 26 to 30), 10 of 10 corrections of the right sign, the ring at 3.577
-GHz (2.3 % above the oscillator bench's preset; see "Design failures"), 85.8 ms a point, 32.9
-minutes; the bench 35.2 minutes in all. At ff both runs pass (52.9 minutes). At ss no band
-reaches the channel inside the control window.
+The oscillator bench also prints the ring's frequency 64 ns after a supply ramp against its
+operating point (DR14): 0.042 % at tt, 0.027 % at ss, 0.012 % at ff ([C]). Loop bench details at
+tt ([L]): run A locks from 0.53 ns of phase error and a +0.5 % frequency step: worst spacing 1.59
+oscillator periods (limit 3), 0 of 64 counts wrong with 7 moduli, mean control-voltage difference
+-0.16 mV (limit 2), settled by the control voltage at 604 ns; run B, the whole IP, is 0.083 % off
+the channel when the enable rises, its phase error stays within -2.81 to +1.53 oscillator periods,
+10 of 10 counts and 10 of 10 corrections right, the pump's gain 1.35 Icp. The bench costs 28.9
+core-minutes at tt (run B 16,299 points at 48.6 ms).
 
+CI's cost: [C] printed 231.1 core-minutes for 32 bench runs (63 minutes of wall time on 8 cores, with other runs on the machine), of which the retimed divider's bench took 68.6 and the loop bench at ss and ff, stopped, nothing; the tree's loop bench takes about 29 core-minutes a corner ([L], tt), so a whole run of this tree is estimated near 250 core-minutes, over the plan's 200.
 
-Plots (schematic; generated from the same CI run by `scripts/plot_lock.py` and
-`scripts/plot_tuning.py`):
-- `docs/img/lock.png`: the loop bench at tt, run A's control voltage and divider lag, and run B's
-  control voltage and C1.
-- `docs/img/tuning.png`: the oscillator bench at tt, all 32 bands across the control window.
+Plots (schematic, or the model where named; generated by `scripts/plot_lock.py`,
+`scripts/plot_tuning.py` and `scripts/plot_model_coldstart.py`):
+- `docs/img/lock.png`: the loop bench at tt, run of 15:54 UTC (the same loop bench and chain as
+  [L]): run A's control voltage against the model's step, and run B.
+- `docs/img/tuning.png`: the oscillator bench at tt, run of 15:28 UTC (the ring of this tree), all
+  32 bands across the control window.
+- `docs/img/model_coldstart.png`: the model's cold start (bias, hold, search, close, lock) with the
+  plan's files.
+
 
 ## Commands
 
