@@ -120,6 +120,13 @@ the run that showed them.
   fails (NaN in an npn's self-heating node, also with an ideal bias). Fix, in part: 25 steps a
   period, the operating-point attempt dropped; the bench stays over its 3-minute share.
 
+- **The retimed chain broke the whole-IP run.** The chain of the notes above with DIV retimed on
+  the ring's clock and DIVL in phase with DIV counted every cycle of the whole-IP run one cycle
+  late against the MASH's log at tt (8 of 10 counts wrong, first phase error -4.8 ns, the ring
+  pulled 4.4 % low; `bash .ci/run`, 2026-12-20 from 17:12 UTC). Fix for now: the first chain stays
+  in the tree; the retimed chain waits until the loop bench, the model's divider and the MASH's
+  contract follow its DIV and DIVL timing ("Attempts: divider counts").
+
 ## Ring oscillator (blocks/vco.sp, benches/vco.py)
 
 - **Ring latched.** Three CML pairs, each taking its output from the opposite collector, are three
