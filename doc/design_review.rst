@@ -79,7 +79,7 @@ Runs named below (2026-12-20):
    * - DR10
      - The loop bench too long for CI
      - ``loop`` bench prints ms a time point, minutes and cpu_minutes at each corner; make test prints the sum
-     - loop bench, tt: run A 17,512 points at 28.4 ms, run B 16,299 points at 48.6 ms; 28.9 core-minutes, 21.2 minutes ([L]); ff: 39.2 core-minutes, 30.3 minutes ([L]); ss: the bench stopped in run A ("singular matrix") after the model stage ([L])
+     - loop bench, tt: run A 17,512 points at 28.4 ms, run B 16,299 points at 48.6 ms; 28.9 core-minutes, 21.2 minutes ([L]); ff: 39.2 core-minutes, 30.3 minutes ([L]); ss: the bench failed on a "singular matrix" warning in run A's operating point, after the model stage ([L])
      - open: the bench costs about twice the plan's 14 core-minutes a corner
    * - DR11
      - A lock criterion that can never hold
@@ -99,7 +99,7 @@ Runs named below (2026-12-20):
    * - DR14
      - The ring ran 2.3 % fast in the whole-IP run
      - ``vco`` bench: the frequency 64 ns after a supply ramp against the operating point (printed at tt, ss, ff; review row ramp_vs_op at cold_low); ``loop`` run B: the ring against the channel at the enable and the phase error throughout
-     - ramp against operating point: tt 0.042, ss 0.027, ff 0.012 % (schematic, [C]; the old floating bank ran 5.9 % fast after a ramp, tt); run B at tt: the ring 0.083 % off the channel at the enable, phase error -2.81 to +1.53 oscillator periods (limit +-3) ([L]); run B at ff: 0.100 % off, phase error -2.53 to +1.23 periods ([L]); ss: no run B (run A stopped first)
+     - ramp against operating point: tt 0.042, ss 0.027, ff 0.012 % (schematic, [C]; the old floating bank ran 5.9 % fast after a ramp, tt); run B at tt: the ring 0.083 % off the channel at the enable, phase error -2.81 to +1.53 oscillator periods (limit +-3) ([L]); run B at ff: 0.100 % off, phase error -2.53 to +1.23 periods ([L]); ss: no figure (the bench failed on run A's operating-point warning)
      - met at tt, ss, ff; the row at cold_low is pending (bench stops); about 1.8 % of the IP's excess over the model's table is still unexplained (run B reaches the channel through its measuring runs)
    * - DR15
      - The divider bench ran at a fixed 5.5 GHz

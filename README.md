@@ -59,7 +59,7 @@ model started from the same state, the largest difference in % of the step).
 | bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.740 | 2.674 | 2.764 | | model, [C] |
 | phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.51 | 64.25 | 66.44 | | model, [C] |
 | cold_start (model.lock_us) | ≤ 40 us | 28.59 | 28.59 | 28.59 | | model with the logic, every integer channel and a fractional one, [C] |
-| lock_typical, lock_corners (loop.locked) | = 1 | **1** | no figure: run A stopped (singular matrix) | 1 | | schematic, two-run form, [L] |
+| lock_typical, lock_corners (loop.locked) | = 1 | **1** | no figure: a "singular matrix" warning in run A's operating point failed the bench | 1 | | schematic, two-run form, [L] |
 | power (loop.power_mw) | ≤ 70 mW | 50.45 (47.45 transistors + 3.0 logic allocation) | | | | schematic, run B, [L] |
 | model_agreement (loop.step_err_pct) | ≤ 20 % | 35.31 | no figure | 25.39 | | model against the settling run, [L] |
 | logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, [C] |
