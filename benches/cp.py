@@ -17,7 +17,6 @@ Prints:
   ioff_nom_ua           Ioff at code 6
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -30,8 +29,6 @@ V_LO, V_HI = 1.0, 2.3
 V_MID = 1.65
 # Each analysis finds its operating point by gmin or source stepping, which may warn of a singular
 # matrix on its way; such a warning passes only before a search that reports it completed.
-SINGULAR = (r"singular matrix",)
-OP_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed", re.M)
 
 
 def deck(c):
@@ -82,24 +79,13 @@ def deck(c):
     return "\n".join(lines) + "\n"
 
 
-def run_checked(text, name, folder):
-    """spice.run of a deck holding the pump and the bias: a singular-matrix warning passes only
-    inside an operating-point search that reports itself completed (the homotopy's way there)."""
-    log, wall = spice.run(text, name, folder, allow=SINGULAR)
-    sing = [m.start() for m in re.finditer(r"singular matrix", log)]
-    done = [m.start() for m in OP_DONE.finditer(log)]
-    if sing and (not done or max(sing) > max(done)):
-        raise spice.SimError("singular matrix outside a completed operating-point search")
-    return log, wall
-
-
 def main():
     c = spice.Corner()
     folder = c.dir
     for name in os.listdir(folder) if os.path.isdir(folder) else []:
         if name.endswith(".dat"):
             os.remove(os.path.join(folder, name))      # no figure from an earlier run
-    text, wall = run_checked(deck(c), "cp", folder)
+    text, wall = spice.run(deck(c), "cp", folder)
     sw = {}
     for st in "abc":
         v, ys = spice.load_wrdata(os.path.join(folder, "sweep_%s.dat" % st))

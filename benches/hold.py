@@ -20,7 +20,6 @@ Prints (worst of the two runs):
   settle_us     time from hold until vctrl stays within 10 mV of VDD/2
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -28,12 +27,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "lib"))
 import spice  # noqa: E402
 
-# ngspice finds this deck's operating point by a homotopy (gmin or source stepping) that may warn of
-# a singular matrix on its way. spice.run lets those warnings through (SINGULAR); op_found() then
-# accepts them only before the line that reports the homotopy completed, and checks that the
-# point found is the running one (bias on, pump disabled). Any other error still fails the run.
-SINGULAR = (r"singular matrix",)
-OP_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed", re.M)
+# ngspice finds this deck's operating point by a homotopy that may warn of a singular matrix on its
+# way; spice.run accepts that only inside a completed search. The bench then checks that the point
+# found is the running one (bias on, pump disabled).
 IBC_RANGE = (0.5, 1.3)   # the pump's bias pin with ptat's 20 uA in its diode (0.80-0.89 V seen)
 T_HOLD = 10e-9       # hold step at the source
 T_SPAN = 1.0e-6      # judged 1 us after hold
@@ -87,17 +83,6 @@ def deck(c, v0):
     return "\n".join(lines) + "\n"
 
 
-def op_found(text, folder):
-    """The operating point was found: every singular-matrix warning comes before the homotopy's
-    'completed' note (none may come after it, in the transient)."""
-    sing = [m.start() for m in re.finditer(r"singular matrix", text)]
-    if not sing:
-        return
-    done = [m.start() for m in OP_DONE.finditer(text)]
-    if not done or max(sing) > max(done):
-        raise spice.SimError("singular matrix outside a completed operating-point search in %s" % folder)
-
-
 def analyse(folder, vdd):
     t, ys = spice.load_wrdata(os.path.join(folder, "hold.dat"))
     vc, iam, hold = ys[:, 0], ys[:, 1], ys[:, 2]
@@ -135,11 +120,10 @@ def main():
         sub = os.path.join(c.dir, "from_%03d" % round(v0 * 100))
         if os.path.exists(os.path.join(sub, "hold.dat")):
             os.remove(os.path.join(sub, "hold.dat"))    # no figure from an earlier run
-        jobs.append((deck(c, v0), "hold", sub, None, SINGULAR))
+        jobs.append((deck(c, v0), "hold", sub))
     res = spice.run_many(jobs)
     errs, curs, sets = [], [], []
-    for (d, n, sub, _, _), (text, wall) in zip(jobs, res):
-        op_found(text, sub)
+    for (d, n, sub), (text, wall) in zip(jobs, res):
         e, i, s = analyse(sub, c.vdd)
         errs.append(e)
         curs.append(i)

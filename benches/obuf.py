@@ -18,7 +18,6 @@ Printed: duty_min_pct, duty_max_pct (over the three frequencies), duty_<f>_pct f
 power_mw (3.5 GHz, vdd and vddl), cin_ff, duty_settle_pct.
 """
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "lib"))
@@ -84,28 +83,13 @@ def cin_deck(c):
         ".endc", ".end"]) + "\n"
 
 
-# The operating point is found by gmin or source stepping, which may warn of a singular matrix on
-# its way; such a warning passes only before the search reports that it completed.
-SINGULAR = (r"singular matrix",)
-OP_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed", re.M)
-
-
-def op_found(text, name):
-    sing = [m.start() for m in re.finditer(r"singular matrix", text)]
-    done = [m.start() for m in OP_DONE.finditer(text)]
-    if sing and (not done or max(sing) > max(done)):
-        raise SystemExit("obuf bench: %s: singular matrix outside a completed operating-point search" % name)
-
-
 def main():
     c = Corner()
     d = c.dir
-    jobs = [(tran_deck(c, f, n), "obuf_%s" % tag, os.path.join(d, tag), None, SINGULAR)
+    jobs = [(tran_deck(c, f, n), "obuf_%s" % tag, os.path.join(d, tag))
             for f, n, tag in FREQS]
-    jobs.append((cin_deck(c), "obuf_cin", os.path.join(d, "cin"), None, SINGULAR))
-    res = run_many(jobs)
-    for (_, name, folder, _, _), (text, _) in zip(jobs, res):
-        op_found(text, name)
+    jobs.append((cin_deck(c), "obuf_cin", os.path.join(d, "cin")))
+    run_many(jobs)
 
     duties, settle, power = {}, 0.0, None
     for (f, n, tag) in FREQS:

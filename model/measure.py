@@ -329,7 +329,7 @@ def pump(c, folder):
     edges cancels.  `a_drift` is the largest move of the state-A current over a code's pulses, in
     Icp: the pump's offset current disturbed by the pulses (printed, not used)."""
     os.makedirs(folder, exist_ok=True)
-    cpbench.run_checked(pump_deck(c), "pump", folder)
+    spice.run(pump_deck(c), "pump", folder)
     t, ys = spice.load_wrdata(os.path.join(folder, "pump_tran.dat"))
     i = ys[:, 0]
     ev, tcode = _pump_schedule()
@@ -403,7 +403,7 @@ def filter_rc(c, folder):
     R1, C1 and C2 fitted by least squares over 30 kHz to 32 MHz (the loop's band: below it and
     above it the rppd bodies' own capacitance bends the curves)."""
     os.makedirs(folder, exist_ok=True)
-    cpbench.run_checked(filter_deck(c), "lf_ac", folder)
+    spice.run(filter_deck(c), "lf_ac", folder)
 
     def load(path):
         a = np.loadtxt(path, ndmin=2)

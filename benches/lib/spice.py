@@ -65,6 +65,12 @@ def write_spiceinit(folder, extra=()):
 
 _ERR = re.compile(r"^(Error|ERROR)\b|fatal|doAnalyses: TRAN:|Timestep too small|singular matrix",
                   re.I | re.M)
+# ngspice finds a hard operating point by a homotopy (gmin or source stepping) that may warn of a
+# singular matrix on its way there. Such a warning passes only when it comes before a note that the
+# homotopy completed; one after the last such note (in the transient, or in a search that gave up)
+# fails the run like any other error line.
+_SINGULAR = re.compile(r"singular matrix", re.I)
+_OP_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping completed", re.M)
 _FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
 
@@ -72,7 +78,8 @@ def run(deck, name, folder, timeout_s=None, allow=()):
     """Write `deck` as NAME.sp in `folder`, run ngspice there, return (log text, wall seconds).
 
     Raises SimError on a non-zero exit or on any error line in the log (unless it matches one of
-    the regular expressions in `allow`)."""
+    the regular expressions in `allow`, or is a singular-matrix warning inside an operating-point
+    search that reports itself completed)."""
     os.makedirs(folder, exist_ok=True)
     if not os.path.exists(os.path.join(folder, ".spiceinit")):
         write_spiceinit(folder)
@@ -86,8 +93,11 @@ def run(deck, name, folder, timeout_s=None, allow=()):
                             stderr=subprocess.STDOUT, timeout=timeout_s).returncode
     wall = time.time() - t0
     text = open(log, errors="replace").read()
+    done = [m.start() for m in _OP_DONE.finditer(text)]
+    last_done = max(done) if done else -1
     bad = [m.group(0) for m in _ERR.finditer(text)
-           if not any(re.search(a, text[m.start():m.start() + 200]) for a in allow)]
+           if not any(re.search(a, text[m.start():m.start() + 200]) for a in allow)
+           and not (_SINGULAR.fullmatch(m.group(0)) and m.start() < last_done)]
     if rc != 0 or bad:
         tail = "\n".join(text.splitlines()[-15:])
         raise SimError("ngspice %s failed (exit %d, %s) in %s:\n%s" % (name, rc, bad[:3], folder, tail))
