@@ -34,8 +34,8 @@ from spice import ROOT, emit  # noqa: E402
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases", "logic"))
 import scale_vco  # noqa: E402
 
-RTL = ["sync2", "mash111", "band_search", "cp_table", "lock_detect", "sequencer", "regs",
-       "varsyn_ctrl"]
+RTL = ["sync2", "gray_cross", "mash111", "band_search", "cp_table", "lock_detect", "sequencer",
+       "regs", "varsyn_ctrl"]
 PLAN = os.path.join(ROOT, "tests", "cases", "model_plan")
 HANG_S = 120   # the small suites take about 5 s of CPU
 SUITE_CASES = {"main": None, "timeout": ["lock_timeout"], "miss_high": ["unreachable_high_end"],

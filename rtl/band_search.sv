@@ -64,29 +64,10 @@ module band_search (
   localparam int SETTLE = 13;   // REF periods after a band change before a window: 0.1 us
   localparam int WINDOW = 512;  // REF periods a window
 
-  // ---- DIV/2 domain: binary counter with a registered Gray copy ----
-  logic [CW-1:0] cnt_bin, cnt_gray, cnt_next;
-  assign cnt_next = cnt_bin + 1'b1;
-
-  always_ff @(posedge div2 or negedge div2_rst_n) begin
-    if (!div2_rst_n) begin
-      cnt_bin  <= '0;
-      cnt_gray <= '0;
-    end else begin
-      cnt_bin  <= cnt_next;
-      cnt_gray <= cnt_next ^ (cnt_next >> 1);
-    end
-  end
-
-  // ---- into REF: Gray code through two flops, then back to binary ----
-  logic [CW-1:0] gray_s, bin_s;
-  sync2 #(.W(CW)) u_sync (.clk(clk), .rst_n(rst_n), .d(cnt_gray), .q(gray_s));
-
-  function automatic logic [CW-1:0] gray2bin(input logic [CW-1:0] g);
-    gray2bin[CW-1] = g[CW-1];
-    for (int i = CW - 2; i >= 0; i--) gray2bin[i] = gray2bin[i+1] ^ g[i];
-  endfunction
-  assign bin_s = gray2bin(gray_s);
+  // ---- DIV/2's edges counted and read in REF (Gray code through two flops) ----
+  logic [CW-1:0] bin_s;
+  gray_cross #(.W(CW)) u_cnt (.src_clk(div2), .src_rst_n(div2_rst_n), .clk(clk), .rst_n(rst_n),
+                              .count(bin_s));
 
   // ---- search state ----
   typedef enum logic [2:0] {

@@ -46,28 +46,10 @@ module lock_detect #(
 
   localparam int PW = 6;  // cycle-phase width: a slip of 32 cycles between two samples can't happen
 
-  // ---- DIVL domain: Gray count of DIVL edges ----
-  logic [PW-1:0] dv_bin, dv_gray, dv_next;
-  assign dv_next = dv_bin + 1'b1;
-
-  always_ff @(posedge divl or negedge divl_rst_n) begin
-    if (!divl_rst_n) begin
-      dv_bin  <= '0;
-      dv_gray <= '0;
-    end else begin
-      dv_bin  <= dv_next;
-      dv_gray <= dv_next ^ (dv_next >> 1);
-    end
-  end
-
-  logic [PW-1:0] gray_s, dv_s;
-  sync2 #(.W(PW)) u_sync (.clk(clk), .rst_n(rst_n), .d(dv_gray), .q(gray_s));
-
-  function automatic logic [PW-1:0] gray2bin(input logic [PW-1:0] g);
-    gray2bin[PW-1] = g[PW-1];
-    for (int i = PW - 2; i >= 0; i--) gray2bin[i] = gray2bin[i+1] ^ g[i];
-  endfunction
-  assign dv_s = gray2bin(gray_s);
+  // ---- DIVL's edges counted and read in REF (Gray code through two flops) ----
+  logic [PW-1:0] dv_s;
+  gray_cross #(.W(PW)) u_cnt (.src_clk(divl), .src_rst_n(divl_rst_n), .clk(clk), .rst_n(rst_n),
+                              .count(dv_s));
 
   // ---- REF domain ----
   logic [PW-1:0] ref_cnt, p, p0;

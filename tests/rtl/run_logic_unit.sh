@@ -7,7 +7,7 @@
 set -e
 cd "$(dirname "$0")/../.."
 mkdir -p build/rtl
-RTL="rtl/sync2.sv rtl/mash111.sv rtl/band_search.sv rtl/cp_table.sv rtl/lock_detect.sv rtl/sequencer.sv rtl/regs.sv rtl/varsyn_ctrl.sv"
+RTL="rtl/sync2.sv rtl/gray_cross.sv rtl/mash111.sv rtl/band_search.sv rtl/cp_table.sv rtl/lock_detect.sv rtl/sequencer.sv rtl/regs.sv rtl/varsyn_ctrl.sv"
 iverilog -g2012 -Wall -I rtl -s tb_reset -o build/rtl/tb_reset.vvp $RTL tests/rtl/tb_reset.sv
 vvp -n build/rtl/tb_reset.vvp
 fail=0

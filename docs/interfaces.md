@@ -105,6 +105,7 @@ MASH's flip-flops or, while it is stopped, the decode of N_int held in DIVL flop
 | `lock_detect` | REF; counter on the gated DIVL | cycle-phase lock qualification, loss of lock, time-out |
 | `mash111` | gated DIVL | the MASH 1-1-1 and the P/E decode ("Divider program") |
 | `sync2` | any | two-flop synchroniser (levels and Gray counts only) |
+| `gray_cross` | counted clock → REF | an edge count kept in Gray code, read in REF through `sync2` (the search's DIV/2 count, the lock detector's DIVL count) |
 
 ### Registers
 
