@@ -89,7 +89,7 @@ def main():
     jobs = [(tran_deck(c, f, n), "obuf_%s" % tag, os.path.join(d, tag))
             for f, n, tag in FREQS]
     jobs.append((cin_deck(c), "obuf_cin", os.path.join(d, "cin")))
-    run_many(jobs)
+    res = run_many(jobs)
 
     duties, settle, power = {}, 0.0, None
     for (f, n, tag) in FREQS:
