@@ -56,7 +56,10 @@ def deck(c):
               "Xcp up upb dn dnb en out c0 c1 c2 c3 ibc vdd 0 cp",
               "Vout out 0 %g" % V_MID,
               "* no .nodeset: a hint on the bias pin (held while the bias is still off) stopped every",
-              "* operating-point search with fast devices and slow passives at -40 C (corner crossings)",
+              "* operating-point search with fast devices and slow passives at -40 C (corner crossings).",
+              "* noopiter: Newton from nothing failed in nearly every search here, after 100 iterations",
+              "* each time; the searches start at gmin stepping",
+              ".options noopiter",
               ".control", "set wr_singlescale"]
 
     def state(name, up, dn):

@@ -8,10 +8,15 @@ the route). The output drives 100 fF. obuf's own supplies (vdd, vddl) are separa
 power_mw counts obuf alone: its 50 uA bias is ptat's, counted in ptat's power.
 
 Runs (at the corner's process, supply and temperature):
-  f1, f2, f3  transient at 1.75, 3.5, 4.4 GHz: 40, 64, 80 cycles (over 18 ns: the AC-coupled
-              stages' self-bias settles in about 9 ns), 100 points a cycle; duty of `out` at
-              VDDL/2 averaged over the last 16 cycles. duty_settle_pct: the largest change between
-              the means of the last two groups of 8 cycles, any frequency (shows it settled).
+  f1, f2, f3  transient at 1.75, 3.5, 4.4 GHz: 8 ns of settling and then 17 cycles, 100 points a
+              cycle at least (50 moved the duty by up to 0.03 %: the output's edges are as fast
+              at every frequency); duty of `out` at VDDL/2 averaged over the last 16 cycles.
+              duty_settle_pct: the largest change between the means of the last two groups of 8
+              cycles, any frequency (shows it settled). Each input starts at the common mode and
+              enters the trapezoid half-way up its first edge, so the operating point is the
+              balanced pair's: every coupling capacitor starts at the average it holds while
+              switching, and the duty settles within 0.05 % in about 5 ns (scratch run, tt, 3.5 GHz:
+              49.23 % after 6 ns, 49.21 % after 18 ns); from one input high it took about 9 ns.
   cin         small-signal input admittance of inp at 3.5 GHz (inn held), as a capacitance, with
               the pair switched either way; the larger.
 Printed: duty_min_pct, duty_max_pct (over the three frequencies), duty_<f>_pct for each,
@@ -25,7 +30,9 @@ import numpy as np  # noqa: E402
 import spice  # noqa: E402
 from spice import Corner, crossings, emit, load_wrdata, run_many  # noqa: E402
 
-FREQS = [(1.75e9, 40, "1g75"), (3.5e9, 64, "3g5"), (4.4e9, 80, "4g4")]
+FREQS = [(1.75e9, "1g75"), (3.5e9, "3g5"), (4.4e9, "4g4")]
+SETTLE = 8e-9  # before the 17 measured cycles
+NMEAS = 17
 AMP = 0.3      # single-ended peak-to-peak swing at each input
 RS = 100.0     # source resistance of each input
 CLOAD = "100f"
@@ -47,6 +54,18 @@ def common(c):
             "Cload out vss %s\n" % CLOAD), cm
 
 
+def ncycles(f):
+    return int(np.ceil(SETTLE * f)) + NMEAS
+
+
+def trapezoid(lo, hi, cm, T, tr):
+    """The input's clock: from the common mode half-way up its first edge, then trapezoids of
+    period T with edges of tr, repeated (r=) from the end of that half edge."""
+    pts = [(0, cm), (tr / 2, hi), (T / 2 - tr / 2, hi), (T / 2 + tr / 2, lo), (T - tr / 2, lo),
+           (T + tr / 2, hi)]
+    return "pwl(%s) r=%g" % (" ".join("%.6g %.6g" % p for p in pts), tr / 2)
+
+
 def tran_deck(c, f, ncyc):
     body, cm = common(c)
     T = 1.0 / f
@@ -55,10 +74,10 @@ def tran_deck(c, f, ncyc):
     return "\n".join([
         "* obuf bench: %.3g GHz" % (f / 1e9), c.includes(), body,
         ".options temp=%g" % c.temp,
-        "Vp sp 0 pulse(%g %g 0 %g %g %g %g)" % (lo, hi, tr, tr, T / 2 - tr, T),
-        "Vn sn 0 pulse(%g %g 0 %g %g %g %g)" % (hi, lo, tr, tr, T / 2 - tr, T),
+        "Vp sp 0 %s" % trapezoid(lo, hi, cm, T, tr),
+        "Vn sn 0 %s" % trapezoid(hi, lo, cm, T, tr),
         ".control",
-        "* stop a quarter period past the last pulse corner: a stop on a breakpoint stalled at ss",
+        "* stop a quarter period past the last corner: a stop on a breakpoint stalled at ss",
         "tran %g %g 0 %g" % (T / 100, (ncyc + 0.25) * T, T / 100),
         "wrdata tran.txt v(out) i(Vdd) i(Vddl)",
         ".endc", ".end"]) + "\n"
@@ -86,13 +105,14 @@ def cin_deck(c):
 def main():
     c = Corner()
     d = c.dir
-    jobs = [(tran_deck(c, f, n), "obuf_%s" % tag, os.path.join(d, tag))
-            for f, n, tag in FREQS]
+    jobs = [(tran_deck(c, f, ncycles(f)), "obuf_%s" % tag, os.path.join(d, tag))
+            for f, tag in FREQS]
     jobs.append((cin_deck(c), "obuf_cin", os.path.join(d, "cin")))
     res = run_many(jobs)
 
     duties, settle, power = {}, 0.0, None
-    for (f, n, tag) in FREQS:
+    for f, tag in FREQS:
+        n = ncycles(f)
         t, y = load_wrdata(os.path.join(d, tag, "tran.txt"))
         v = y[:, 0]
         up = crossings(t, v, c.vddl / 2, True)
@@ -117,7 +137,7 @@ def main():
             power = 1e3 * p
     emit("duty_min_pct", min(duties.values()), "%.3f")
     emit("duty_max_pct", max(duties.values()), "%.3f")
-    for _, _, tag in FREQS:
+    for _, tag in FREQS:
         emit("duty_%s_pct" % tag, duties[tag], "%.3f")
     emit("power_mw", power, "%.4f")
     cin = [float(l.partition("=")[2]) for l in res[-1][0].splitlines() if l.startswith("cin_ff")]

@@ -60,17 +60,26 @@ def dc_deck(c, temps):
     return "\n".join(lines) + "\n"
 
 
+def edge(t0, v0, v1, span=100e-9, step=1e-9):
+    """PWL points of a straight edge from (t0, v0) to (t0 + span, v1), one every `step`."""
+    n = int(round(span / step))
+    return ["%.6g %.6g" % (t0 + k * step, v0 + (v1 - v0) * k / n) for k in range(1, n + 1)]
+
+
 def start_deck(c):
     v = c.vdd
+    en = ["0 0", "5u %g" % v, "30u %g" % v] + edge(30e-6, v, 0) + ["45u 0"] + edge(45e-6, 0, v)
     return "\n".join([
         "* ptat bench: start-up from all-off, en off and on again", c.includes(), dut(c), LOADS,
         ".options temp=%g" % c.temp,
         "Vsup vsup 0 pwl(0 0 5u %g)" % v,
-        "Venx enx 0 pwl(0 0 5u %g 30u %g 30.1u 0 45u 0 45.1u %g)" % (v, v, v),
+        "* en's two 100 ns edges are written as a point every 1 ns on the straight line: the points",
+        "* change nothing in the stimulus, but each is a breakpoint, so the step stays at 1 ns while",
+        "* en turns the near-idle npn13G2 loads on or off (steps of 20 ns there stalled on them);",
+        "* elsewhere 20 ns steps follow the 5 us supply ramp and the settled outputs",
+        "Venx enx 0 pwl(%s)" % " ".join(en),
         ".control",
-        "* 1 ns steps at most: longer ones stalled on the near-idle npn13G2 loads when en switched\n"
-        "* (5 ns was enough for the slow start-up; the start-up's kick now settles within 10 ns)\n"
-        "tran 5n 60u 0 1n uic",
+        "tran 5n 60u 0 20n uic",
         "wrdata start.txt i(Vmvco) i(Vmcp) i(Vmdiv) i(Vmbuf)",
         ".endc", ".end"]) + "\n"
 
