@@ -8,15 +8,16 @@ the route). The output drives 100 fF. obuf's own supplies (vdd, vddl) are separa
 power_mw counts obuf alone: its 50 uA bias is ptat's, counted in ptat's power.
 
 Runs (at the corner's process, supply and temperature):
-  f1, f2, f3  transient at 1.75, 3.5, 4.4 GHz: 8 ns of settling and then 17 cycles, 100 points a
-              cycle at least (50 moved the duty by up to 0.03 %: the output's edges are as fast
-              at every frequency); duty of `out` at VDDL/2 averaged over the last 16 cycles.
+  f1, f2, f3  transient at 1.75, 3.5, 4.4 GHz: 10 ns of settling and then 17 cycles, 50 points
+              a cycle at least (against 100: duty within 0.03 %, 0.2 ps of edge timing, scratch
+              runs at tt); duty of `out` at VDDL/2 averaged over the last 16 cycles.
               duty_settle_pct: the largest change between the means of the last two groups of 8
               cycles, any frequency (shows it settled). Each input starts at the common mode and
               enters the trapezoid half-way up its first edge, so the operating point is the
               balanced pair's: every coupling capacitor starts at the average it holds while
-              switching, and the duty settles within 0.05 % in about 5 ns (scratch run, tt, 3.5 GHz:
-              49.23 % after 6 ns, 49.21 % after 18 ns); from one input high it took about 9 ns.
+              switching: at tt the duty settles within 0.05 % in about 5 ns (scratch run, 3.5 GHz:
+              49.23 % after 6 ns, 49.21 % after 18 ns; from one input high it took about 9 ns);
+              cold at low supply (cold_low) the stages' self-bias takes about 10 ns.
   cin         small-signal input admittance of inp at 3.5 GHz (inn held), as a capacitance, with
               the pair switched either way; the larger.
 Printed: duty_min_pct, duty_max_pct (over the three frequencies), duty_<f>_pct for each,
@@ -31,7 +32,7 @@ import spice  # noqa: E402
 from spice import Corner, crossings, emit, load_wrdata, run_many  # noqa: E402
 
 FREQS = [(1.75e9, "1g75"), (3.5e9, "3g5"), (4.4e9, "4g4")]
-SETTLE = 8e-9  # before the 17 measured cycles
+SETTLE = 10e-9  # before the 17 measured cycles
 NMEAS = 17
 AMP = 0.3      # single-ended peak-to-peak swing at each input
 RS = 100.0     # source resistance of each input
@@ -78,7 +79,7 @@ def tran_deck(c, f, ncyc):
         "Vn sn 0 %s" % trapezoid(hi, lo, cm, T, tr),
         ".control",
         "* stop a quarter period past the last corner: a stop on a breakpoint stalled at ss",
-        "tran %g %g 0 %g" % (T / 100, (ncyc + 0.25) * T, T / 100),
+        "tran %g %g 0 %g" % (T / 50, (ncyc + 0.25) * T, T / 50),
         "wrdata tran.txt v(out) i(Vdd) i(Vddl)",
         ".endc", ".end"]) + "\n"
 

@@ -75,11 +75,12 @@ def start_deck(c):
         "Vsup vsup 0 pwl(0 0 5u %g)" % v,
         "* en's two 100 ns edges are written as a point every 1 ns on the straight line: the points",
         "* change nothing in the stimulus, but each is a breakpoint, so the step stays at 1 ns while",
-        "* en turns the near-idle npn13G2 loads on or off (steps of 20 ns there stalled on them);",
-        "* elsewhere 20 ns steps follow the 5 us supply ramp and the settled outputs",
+        "* en turns the near-idle npn13G2 loads on or off (5 ns steps there stalled at 45 us);",
+        "* elsewhere steps of at most 5 ns (20 ns stalled on the same loads in the supply ramp at",
+        "* ss and ff)",
         "Venx enx 0 pwl(%s)" % " ".join(en),
         ".control",
-        "tran 5n 60u 0 20n uic",
+        "tran 5n 60u 0 5n uic",
         "wrdata start.txt i(Vmvco) i(Vmcp) i(Vmdiv) i(Vmbuf)",
         ".endc", ".end"]) + "\n"
 
