@@ -45,7 +45,7 @@ def deck(c, v0):
              "* Newton iterations; the held node moves slowly, so its figures do not move (tt: 0.2020 mV",
              "* and 0.16 nA with trtol 25 and with 50). 50 stopped at ss (\"timestep too small\" at",
              "* 173 ns, the same instant from both starts); 40 passes there with 7 % fewer iterations",
-             "* than 25 (scratch runs to 260 ns)",
+             "* and 15 % less CPU time than 25 (scratch runs from 0.4 V side by side at ss)",
              ".options klu trtol=40",
              "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vddl}",
              "* bias",

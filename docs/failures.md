@@ -261,6 +261,21 @@ the run that showed them.
   the review corners and the crossings. The bench now accepts a singular-matrix warning only
   inside an operating-point search that completes (the new tail's operating point at tt warns
   once in gmin stepping).
+- **Bias and buffer benches over their share of CI.** At CI of 2026-12-20 (17:38 UTC) the bias
+  bench took 1.0 to 1.2 core-minutes a corner and the buffer bench 0.7, of about 3 for the four
+  small review benches together. Causes: the bias bench's start run stepped at 1 ns over its
+  60 us (60,000 points, 56 of its 60 s at tt); the buffer's runs started with one input high, so
+  every coupling capacitor began half a swing away from its switching average and the duty
+  needed about 9 ns (12 at cold_low) before the 16 measured cycles. Fix: the start run at 5 ns
+  steps, with en's two edges written as points 1 ns apart on the same straight line (breakpoints,
+  so the step stays at 1 ns where en switches the idle loads; 20 ns steps stalled in the supply
+  ramp at ss and ff); the buffer's inputs start at the common mode half-way up their first edge
+  (the balanced pair's operating point), 10 ns of settling, 17 cycles, 50 points a cycle. Rows
+  unchanged at the four corners (bias identical; duty within 0.05 %, power within 0.2 %), 0.22 to
+  0.30 and 0.36 to 0.39 core-minutes a corner.
+- **Buffer bench crashed after its runs.** When the singular-matrix rule moved into spice.run, the
+  bench stopped keeping run_many's results, which its input-capacitance figure reads (NameError at
+  every corner). Fix: it keeps them.
 
 ## PFD, pump, filter, level shifter (blocks/pfd.sp, blocks/cp.sp, blocks/lf.sp, blocks/ls.sp, benches/cp.py, benches/hold.py)
 
@@ -305,6 +320,26 @@ the run that showed them.
   before an operating-point search reports that it completed (gmin or source stepping), and checks
   that the point found has the bias running (pump bias pin 0.5 to 1.3 V at t = 0). Not fixed: at
   tt the operating point rests on source stepping, because of the pump's dummy path.
+- **Hold and pump benches over their share of CI.** At CI of 2026-12-20 (17:38 UTC) the hold
+  bench took 4.3 to 4.9 core-minutes a corner and the pump bench 0.9 to 2.0, of about 3 for the
+  four small review benches together. Causes: the hold bench's two 1 us runs carry 125 REF and
+  DIV periods through the kit buffers, level shifters and the PFD's flip-flops, about 8,000 to
+  10,000 points a run at 5 to 6 Newton iterations each, nearly all on the clocks' edges (with the
+  clocks held still a run takes 3 iterations a point); each of the pump bench's 51 operating-point
+  searches began with 100 Newton iterations that failed before gmin stepping. Fix: the hold deck
+  at trtol 40 (50 stopped at ss, "timestep too small" at 173 ns from both starts); the pump's
+  searches start at gmin stepping (noopiter). Figures unchanged at the four corners; side by side
+  under the same load, a hold run at ss takes 90 s against 106 s (45,179 iterations against
+  48,808) and the pump bench at cold_low 97 s against 101 s (60,823 against 67,490). Tried and
+  not kept: the pump's code table as a sweep of two code bits in one analysis (each point searched
+  its operating point anew: a code bit's level shifter flips), a whole-node `.nodeset` from the
+  nominal code (46 of 51 searches still stepped gmin), a quasi-static transient through the 48
+  states (at tt half the searches' iterations with 1 us a state, but 0.3 us a state read the
+  currents 0.8 % off, so each corner would need its own settling check); for the hold deck
+  200 ps source edges and trtol 100 (under 5 % fewer iterations than trtol 50). Not fixed: the
+  hold bench stays near 3 core-minutes a corner and the pump bench 0.6 to 1.6: the four benches
+  take about 4 to 5.5 core-minutes a corner together, not 3. What is left is the hold bench's
+  250 clock periods through about 340 PSP devices, which its span and its two starts fix.
 
 ## The loop bench (benches/loop.py, top/varsyn.sp)
 
