@@ -13,7 +13,8 @@ Run by signoff at each corner (signoff/varsyn.toml, bench `loop`). One process, 
      deviation from the channel is integrated), and the divider is its own phase, f(VCTRL)/N
      integrated by XSPICE's d_osc, so no event runs at the oscillator's rate; the modulus is
      latched from P/E at each DIV edge (benches/behavioural/div_phase.v) and the MASH
-     (rtl/mash111.sv in d_cosim) sets it each cycle; the divider's counts are read from the
+     (rtl/mash111.sv in d_cosim, clocked by DIVL) sets it each cycle, digital end to end since
+     both are bench models; the divider's counts are read from the
      oscillator's phase at the DIV edges. 1.5 us from VCTRL preset F_STEP above the channel and
      about 1 ns of phase error; judged by the specification's lock criterion
      (benches/lib/lockcheck.py) over its last 64 reference periods.
@@ -22,15 +23,19 @@ Run by signoff at each corner (signoff/varsyn.toml, bench `loop`). One process, 
      period, counted from the first reference edge that the PFD compares, in run A and in the
      model, as the largest difference over the run in % of the step (the preset less run A's
      settled mean).
-  B. transistor run: the whole IP on transistors with the MASH, in three ngspice runs:
-     a start-up from rest (supplies ramp in 1 ns, coarse steps, the enable low, the MASH held at
-     N_int) until the bias has settled; a measuring run from its last state (every node held for
-     the operating point, then released; 50 steps an oscillator period) that measures the ring's
-     frequency in the IP and the divider's phase; and the ten reference cycles from the
-     measuring run's state, with the filter set to the control voltage for the channel by the
-     band's local slope, the enable at T_EN_B and the reference placed so that the first
-     compared DIV edge lags by t_off + B_PHASE_ERR. Checked: the ring within 0.3 % of the
-     channel at the enable, every phase error within t_off +- 3 oscillator periods, every
+  B. transistor run: the whole IP on transistors with the MASH, in three or four ngspice runs:
+     a start-up from rest (supplies ramp in 1 ns, the enable low, the MASH held at N_int), by
+     Gear in steps up to 100 ps, until the bias has settled (the ring is not resolved there);
+     a measuring run from its last state (every node held for the operating point, then
+     released, the ring's first stage held apart so that it starts at once; 50 steps an
+     oscillator period) that measures the ring's frequency in the IP and the divider's phase;
+     where that frequency is off the channel by more than F_TOL_B, a second measuring run from
+     the first's last state, the control voltage moved by the table's slope, whose secant
+     gives the IP's own; and the ten reference cycles from a row of the last measuring run,
+     with the filter set to the control voltage for the channel, the enable at T_EN_B and the
+     reference placed so that the first compared DIV edge lags by t_off + B_PHASE_ERR (the
+     measuring run's row is chosen for the divider's phase). Checked: the ring within 0.3 % of
+     the channel at the enable, every phase error within t_off +- 3 oscillator periods, every
      divider count equal to the modulus the MASH asked for, every pump correction of the right
      sign (the filter's charge moves the way that shrinks the phase error). The IP's power at
      the channel comes from this run.
@@ -73,20 +78,33 @@ PHASE_ERR = 1.0e-9                # initial phase error beyond t_off (run A)
 T_STOP_A = float(os.environ.get("VARSYN_LOOP_TSTOP", "1.5e-6"))
 B_CYCLES = int(os.environ.get("VARSYN_LOOP_BCYCLES", "10"))
 B_PHASE_ERR = 0.25e-9             # run B starts in lock, a quarter ns off, to see the correction
-T_STARTUP = 36e-9                 # run B's start-up: supplies ramp in 1 ns, the bias settles in 18 to
-                                  # 27 ns (ptat bench), the ring and the divider follow
-COARSE_STEPS = 25                 # run B's start-up: time steps an oscillator period at most (it only
-                                  # has to reach the settled state; the measuring run is at 50)
-T_MEAS = 9e-9                     # run B's measuring run, from the start-up's state, enable low:
-                                  # the ring's frequency in the IP and a whole divider period
+T_STARTUP = 100e-9                # run B's start-up: supplies ramp in 1 ns; the bias starts in 18 to
+                                  # 27 ns (ptat bench), but in the IP the pump's bias overshoots
+                                  # (ib_cp 0.805 V at 36 ns, 0.934 at 45, 0.8236 at 80, 0.8216 at
+                                  # 100; tt) and the output buffer's HBTs warm for 80 ns
+STARTUP_TMAX = 100e-12            # run B's start-up: Gear's largest step (at 500 ps an output
+                                  # buffer HBT's temperature limiter got NaN at 9 ns, tt)
+KICK_V = 0.3                      # run B: the ring's first stage held 0.3 V apart for the first
+                                  # measuring run's operating point, so that it starts at once
+T_M1 = 10.5e-9                    # run B's first measuring run, from the start-up's state, enable
+                                  # low: the ring's frequency in the IP and a whole divider period
+                                  # (7.7 ns) after T_M1_SETTLE
+T_M1_SETTLE = 2e-9                # the ring grows from its held first stage within 1 ns (tt)
+T_MEAS = 9e-9                     # run B's second measuring run, from the first's state at the
+                                  # corrected control voltage: the ring's frequency and a whole
+                                  # divider period after T_MEAS_SETTLE (after a step of the control
+                                  # voltage the ring's frequency has a tail of several ns: a 3.5 ns
+                                  # run put the enable 0.37 % off, tt)
 T_MEAS_SETTLE = 1e-9              # the ring's tuning settles within about 1 ns of a restart
 T_EN_B = 3e-9                     # the transistor run: the enable; the ring's frequency at the enable
                                   # is its mean from T_MEAS_SETTLE to here
-# the first compared DIV edge: the PFD leaves reset on the first REF falling edge after the enable
+# the first compared DIV edge, less REF's delay to the PFD: the PFD leaves reset on the first REF
+# falling edge after the enable (ref_source puts one half a period before the first compared REF
+# edge)
 T_FIRST_DIV = T_EN_B + T_REF / 2 + 0.4e-9 + T_OFF + B_PHASE_ERR
 F_TOL_B = 0.002                   # run B: a second measuring run when the first is further off
 FILTER_NODES = ("x1.vctrl", "x1.cpout", "x1.xlf.c1t", "x1.xlf.xc1.1", "x1.xlf.xc2.1", "x1.xlf.xc3.1")
-STEPS_PER_PERIOD = 50
+STEPS_PER_PERIOD = int(os.environ.get("VARSYN_LOOP_STEPS", "50"))   # run B: time steps an oscillator period
 JOBS = max(1, int(os.environ.get("VARSYN_JOBS", "2")))   # ngspice runs at once
 LOGIC_ALLOC_MW = 3.0              # "Varsyn architecture", power budget: logic 3 mW
 V_WIN = (1.0, 2.3)                # the ring's control window ("Blocks and ports")
@@ -168,12 +186,17 @@ def supplies(ramp):
 
 
 def ref_source(t_ref1):
-    """REF: 1.2 V, 50 ohm source, 100 ps edges, through a kit buffer; first rising edge t_ref1
-    (earlier edges of the same train are kept when they fall after 1 ns)."""
-    t0 = t_ref1 - np.floor((t_ref1 - 1.5e-9) / T_REF) * T_REF
+    """REF: 1.2 V, 50 ohm source, 100 ps edges, through a kit buffer; a rising edge at t_ref1,
+    and the same train's earlier edges, rising and falling, as far back as 1.5 ns (REF starts
+    high when the first of them falls). The PFD leaves reset on the first REF falling edge after
+    its enable, so the falling edge half a period before t_ref1 is the one that lets t_ref1 be
+    compared."""
+    k = int(np.floor((t_ref1 - 1.5e-9) / (T_REF / 2))) if t_ref1 > 1.5e-9 else 0
+    t0 = t_ref1 - k * T_REF / 2
+    lo, hi = ("0", "{vddl}") if k % 2 == 0 else ("{vddl}", "0")
     return ["* REF: 50 ohm source, 100 ps edges, through a kit buffer",
-            "Vref refs 0 pulse(0 {vddl} %.6e 100p 100p %.6e %.6e)"
-            % (t0 - 50e-12, T_REF / 2 - 100e-12, T_REF),
+            "Vref refs 0 pulse(%s %s %.6e 100p 100p %.6e %.6e)"
+            % (lo, hi, t0 - 50e-12, T_REF / 2 - 100e-12, T_REF),
             "Rref refs refg 50",
             "Xrefbuf ref refg vddb 0 sg13g2_buf_2"]
 
@@ -250,6 +273,28 @@ def bias_nodeset(src, dst):
     return dst
 
 
+def mash_digital(folder, c):
+    """Run A's MASH: rtl/mash111.sv in d_cosim (benches/lib/mash.py builds it, with its log),
+    clocked by DIVL and driving the behavioural divider's modulus latch as digital nets. Both
+    ends are bench models, so no analog block lies between them: no bridge, no kit buffer and no
+    threshold crossing to find on the seven P/E nets and on DIVL (each crossing cost the analog
+    solver a rejected step; tt, 200 ns: 17 a reference period). The output delay is the MASH's
+    flip-flops' (mash.COSIM_DELAY); P/E change about 0.2 ns after DIVL, some 20 oscillator
+    periods before the divider latches them. `run` comes in as an analog net (mrun)."""
+    vvp = mash.build(folder, N_INT, FRAC)
+    return "\n".join([
+        "* ---- MASH 1-1-1 by d_cosim (bench glue): N_int=%d frac=%d, dither on, digital outputs"
+        % (N_INT, FRAC),
+        "Amash_run [mrun] [mash_run] mash_adc",
+        ".model mash_adc adc_bridge in_low=%g in_high=%g rise_delay=1p fall_delay=1p"
+        % (c.vddl / 2, c.vddl / 2),
+        "Amash_tie mash_rstn mash_hi", ".model mash_hi d_pullup load=1f",
+        "Amash [divld mash_rstn mash_run] [dp0 dp1 dp2 dp3 dp4 de0 de1] mash_cosim",
+        '.model mash_cosim d_cosim simulation="ivlng" sim_args=["%s"] delay=%g'
+        % (vvp, mash.COSIM_DELAY),
+        "* ---- end of MASH ----"]) + "\n"
+
+
 def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines, nodeset=None):
     v, f = tuning_table(c, vv, ff)
     fosc = "pwl(v(vctrl),%s)" % ",".join("%.5f,%.7e" % (a, b) for a, b in zip(v, f))
@@ -293,23 +338,17 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines, nodeset=None):
         ".model div_osc d_osc cntl_array=[1 100] freq_array=[1e7 1e9] duty_cycle=%.4f"
         % (DIV_WIDTH / float(N_INT)),
         "+ init_phase=0 rise_delay=1p fall_delay=1p",
-        "Adiv_in [e1 e0 p4 p3 p2 p1 p0] [de1 de0 dp4 dp3 dp2 dp1 dp0] div_adc",
-        ".model div_adc adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=1p fall_delay=1p",
         "Adiv [de1 de0 dp4 dp3 dp2 dp1 dp0 divd] [dn5 dn4 dn3 dn2 dn1 dn0] div_cosim",
         '.model div_cosim d_cosim simulation="%s" delay=1p irreversible=2' % divso,
         "An [dn0 dn1 dn2 dn3 dn4 dn5] [nb0 nb1 nb2 nb3 nb4 nb5] n_dac",
         ".model n_dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p",
         "Adivl divd divld div_inv",
         ".model div_inv d_inverter rise_delay=1p fall_delay=1p",
-        "Adiv_out [divd divld] [divs divls] div_dac",
+        "Adiv_out [divd] [divs] div_dac",
         ".model div_dac dac_bridge out_low=0 out_high={vddl} t_rise=30p t_fall=30p",
-        "* into the IP's paths through kit cells: DIV to the PFD by the level shifter, as in the chain",
+        "* into the IP's path through kit cells: DIV to the PFD by the level shifter, as in the chain",
         "Rdivs divs divsg 200", "Xdivbuf divlo divsg vddb 0 sg13g2_buf_1",
         "xls_div divlo div divb vddl vdd 0 ls",
-        "Rdivl divls divlg 200", "Xdivlbuf divl divlg vddb 0 sg13g2_buf_1",
-        "* program pins' load: the chain's p/e inputs and wire, estimate",
-        "Cp0 p0 0 3f", "Cp1 p1 0 3f", "Cp2 p2 0 3f", "Cp3 p3 0 3f", "Cp4 p4 0 3f",
-        "Ce0 e0 0 3f", "Ce1 e1 0 3f",
         mash_lines,
         filter_ic("", vctrl0) + " v(th)=0",
         ".include %s" % nodeset if nodeset else "* (no operating point guide for the bias)",
@@ -343,8 +382,7 @@ def run_a(c, band, vctrl0, vv, ff, guide=None):
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
     divso = build_phase_divider(folder)
-    ml = mash.spice_lines(folder, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
-                          vddl_value=c.vddl, run="mrun")
+    ml = mash_digital(folder, c)
     # the first DIV edge: phase N_int at the preset frequency (the level shifter's delay is
     # measured from the run and doesn't move the loop); the second DIV edge is the first compared
     f0 = float(np.interp(vctrl0, vv, ff))
@@ -408,21 +446,24 @@ def load_all(path):
     return names, a
 
 
-def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save):
-    """Start-up: supplies ramp in 1 ns from rest, the bias starts, the ring and the divider run
-    (the enable low, the MASH held at N_int). Coarse steps: it only has to reach the settled
-    state, which the measuring run then takes over."""
-    tmax = 1.0 / F_OUT / COARSE_STEPS
+def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save, fine=False):
+    """Start-up: supplies ramp in 1 ns from rest, the bias starts (the enable low, the MASH held
+    at N_int). Gear in steps up to STARTUP_TMAX: only the bias has to reach its settled state,
+    which the measuring run then takes over; the ring, not resolved, stays near its balanced
+    point."""
+    tmax = 1.0 / F_OUT / 25 if fine else STARTUP_TMAX
     lines = ["* Varsyn run B start-up at %s: band %d, control voltage %.4f V" % (c.name, band, vctrl0),
              c.includes(stdcells=True),
              ".include %s" % os.path.join(ROOT, "top", "divider.sp"),
              ".include %s" % os.path.join(ROOT, "top", "varsyn.sp")]
-    lines += supplies(True) + ref_source(4e-9) + controls(c, band, None, True)
+    lines += supplies(True) + controls(c, band, None, True)
+    lines += ["* REF held low through its buffer: the PFD is held in reset, and no edge here is",
+              "* worth a time step",
+              "Vref refs 0 0", "Rref refs refg 50", "Xrefbuf ref refg vddb 0 sg13g2_buf_2"]
     lines += ip_lines(c, band, mash_lines, "mrun")
     lines += ["Vmrun mrun 0 0  $ the MASH held: modulus N_int",
               filter_ic("x1", vctrl0),
-              ".ic v(x1.xvco.c1p)=0.3 v(x1.xvco.c1n)=0  $ the ring's kick",
-              ".option method=trap reltol=1e-3 xtrtol=7",
+              ".option method=%s reltol=1e-3 xtrtol=7" % ("trap" if fine else "gear maxord=2"),
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               "tran %.4e %.6e %.6e %.4e uic" % (tmax, t_stop, t_save, tmax),
               "wrdata startup.dat all",
@@ -491,66 +532,104 @@ def ring_phase(t, ckp, ckn):
     return edges(t, ckp - ckn, 0.0)
 
 
-def measuring_run(c, band, ic, nodes, tag):
-    """A run from a saved state, the enable low, every node saved: the ring's mean frequency and
-    VCTRL after T_MEAS_SETTLE, its edges and the DIV edges."""
+def measuring_run(c, band, ic, save, tag, t_stop, settle):
+    """A run of the IP, the enable low and the MASH held at N_int, from the state that `ic`
+    gives (.ic, and .nodeset lines): the ring's mean frequency and VCTRL after `settle`, its
+    edges and the DIV edges; `save` lists the saved vectors."""
     folder = os.path.join(c.dir, tag)
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
     ml = mash.spice_lines(folder, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
                           vddl_value=c.vddl, run="mrun")
-    log, wall = spice.run(settled_deck(c, band, ic, ml, T_MEAS, 4e-9, None,
-                                       ["v(%s)" % n for n in nodes], tag), tag, folder)
+    log, wall = spice.run(settled_deck(c, band, ic, ml, t_stop, 4e-9, None, save, tag), tag,
+                          folder)
     names, a = load_all(os.path.join(folder, tag + ".dat"))
     os.remove(os.path.join(folder, tag + ".dat"))
     col = {n: k for k, n in enumerate(names)}
     t = a[:, 0]
     osc = ring_phase(t, a[:, col["x1.ckp"]], a[:, col["x1.ckn"]])
     div = edges(t, a[:, col["x1.div"]], c.vdd / 2)
-    om = osc[osc > T_MEAS_SETTLE]
-    dm = div[div > T_MEAS_SETTLE]
-    if len(om) < 10 or not len(dm):
-        raise spice.SimError("run B %s: %d ring edges and %d DIV edges after %.1f ns: the ring "
-                             "or the divider is not running" % (tag, len(om), len(dm),
-                                                               T_MEAS_SETTLE * 1e9))
-    return dict(names=names, a=a, t=t, osc=osc, div=dm, wall=wall,
-                f=(len(om) - 1) / (om[-1] - om[0]),
-                v=float(np.mean(a[t > T_MEAS_SETTLE, col["x1.vctrl"]])),
+    om = osc[osc > settle]
+    if len(om) < 6:
+        raise spice.SimError("run B %s: %d ring edges after %.1f ns: the ring is not running"
+                             % (tag, len(om), settle * 1e9))
+    return dict(names=names, a=a, t=t, osc=osc, div=div[div > 0.3e-9], wall=wall,
+                f=(len(om) - 1) / (om[-1] - om[0]), settle=settle,
+                v=float(np.mean(a[t > settle, col["x1.vctrl"]])),
                 points=spice.figures(log).get("npoints", float("nan")))
 
 
-def run_b(c, band, vctrl0, slope):
-    """Start-up (coarse, from rest), a measuring run from its last state (the ring's frequency
-    in the IP and the divider's phase, the enable low), then the ten reference cycles from the
-    measuring run's state at the divider phase that puts the first compared edge where it is
-    wanted, with the control voltage moved so that the ring runs at the channel."""
-    out = {"wall_s": 0.0, "npoints": 0.0}
-    # ---- 1. start-up: from rest to a settled bias; every node of its last time point kept ----
+def since_div(m, x):
+    """The ring's cycles at time x since the last DIV edge of measuring run m (a DIV edge's
+    cycle is the ring's phase at that edge, so the divider's own delay is part of it). Before
+    the first DIV edge seen, the count runs from one N_int before it: what matters is the time
+    to the next edge."""
+    osc, f = m["osc"], m["f"]
+    cdiv = np.array([cycles_at(osc, d, f) for d in m["div"]])
+    cx = cycles_at(osc, x, f)
+    if not len(cdiv):
+        raise spice.SimError("run B: no DIV edge in the measuring run: the divider is not running")
+    before = cdiv[cdiv <= cx]
+    return float(cx - before[-1]) if len(before) else float(cx - cdiv[0] + N_INT)
+
+
+def first_measure(c, band, vctrl0, out):
+    """Run B's pre-roll: the start-up from rest (supplies ramp in 1 ns, the enable low, the MASH
+    held), integrated by Gear in steps up to STARTUP_TMAX until the bias has settled: the ring
+    is not resolved there and sits at its balanced point, which costs nothing and matters not,
+    since nothing but the bias has to settle. Then the first measuring run from its last state
+    (every node held for the operating point, then released), the ring's first stage held
+    KICK_V apart so that it starts at once, 50 steps an oscillator period."""
     sdir = os.path.join(c.dir, "startup")
     os.makedirs(sdir, exist_ok=True)
     spice.write_spiceinit(sdir)
     ml = mash.spice_lines(sdir, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
                           vddl_value=c.vddl, run="mrun")
-    log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12),
-                          "startup", sdir)
+    try:
+        log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12),
+                              "startup", sdir)
+    except spice.SimError as e:
+        # Gear's long steps can stop in an output buffer HBT's thermal node (at 500 ps, tt);
+        # then the start-up again on trap at 25 steps an oscillator period, the ring resolved
+        print("# run B: the start-up on Gear stopped (%s); again on trap, %.1f ps steps"
+              % (str(e).splitlines()[0][:120], 1e12 / F_OUT / 25))
+        log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12,
+                                           fine=True), "startup", sdir)
     out["wall_s"] += wall
+    out["startup_wall_s"] = wall
     names, a = load_all(os.path.join(sdir, "startup.dat"))
-    nodes = [n for n in names[1:] if "#" not in n and not n.startswith("i(")]
-    ic1 = snapshot_ic(names[1:], a[-1, 1:])
     os.remove(os.path.join(sdir, "startup.dat"))
+    col = {n: k for k, n in enumerate(names)}
+    cm = 0.5 * (a[-1, col["x1.xvco.c1p"]] + a[-1, col["x1.xvco.c1n"]])
+    ic = snapshot_ic(names[1:], a[-1, 1:], skip=("x1.xvco.c1p", "x1.xvco.c1n"))
+    ic.append(".ic v(x1.xvco.c1p)=%.5f v(x1.xvco.c1n)=%.5f  $ the ring's first stage held "
+              "apart: its kick" % (cm + KICK_V / 2, cm - KICK_V / 2))
+    # the measuring runs save the circuit's nodes by name (`all` adds some 5,000 inner nodes)
+    out["nodes"] = ["v(%s)" % n for n in names[1:] if "#" not in n and not n.startswith("i(")]
+    return measuring_run(c, band, ic, out["nodes"], "measure", T_M1, T_M1_SETTLE)
 
-    # ---- 2. measuring runs: the ring's frequency in the IP, the enable low ----
-    m1 = measuring_run(c, band, ic1, nodes, "measure")
+
+def run_b(c, band, vctrl0, slope):
+    """A start-up and a measuring run from its state (the ring's frequency in the IP and the
+    divider's phase, the enable low); a second one from the first's state with the control
+    voltage moved by the table's slope when the first is off the channel by more than F_TOL_B;
+    then the ten reference cycles from the row of the last measuring run whose divider phase
+    puts the first compared edge where it is wanted, with the control voltage that puts the
+    ring at the channel."""
+    out = {"wall_s": 0.0, "npoints": 0.0}
+    # ---- 1. the first measuring run: the ring's frequency in the IP ----
+    m1 = first_measure(c, band, vctrl0, out)
     out["wall_s"] += m1["wall"]
     out["f_measure"], out["vctrl_measure"] = m1["f"], m1["v"]
     v_b = m1["v"] + (F_OUT - m1["f"]) / slope
     m = m1
     if abs(m1["f"] / F_OUT - 1) > F_TOL_B:
-        # a second measuring run at the corrected voltage: the IP's own slope between the two
-        # (the table's slope is the oscillator bench circuit's), then the secant's voltage
+        # ---- 2. a second measuring run at the corrected voltage, from the first's last state:
+        # the IP's own slope between the two (the table's is the oscillator bench circuit's),
+        # then the secant's voltage ----
         ic = snapshot_ic(m1["names"][1:], m1["a"][-1, 1:], skip=FILTER_NODES)
         ic.append(filter_ic("x1", v_b))
-        m2 = measuring_run(c, band, ic, nodes, "measure2")
+        m2 = measuring_run(c, band, ic, out["nodes"], "measure2", T_MEAS, T_MEAS_SETTLE)
         out["wall_s"] += m2["wall"]
         s_ip = (m2["f"] - m1["f"]) / (m2["v"] - m1["v"])
         out["slope_ip"] = s_ip
@@ -560,28 +639,34 @@ def run_b(c, band, vctrl0, slope):
             v_b = m2["v"] + (F_OUT - m2["f"]) / slope
         out["f_measure2"], out["vctrl_measure2"] = m2["f"], m2["v"]
         m = m2
+    # REF's delay from its source to the PFD (kit buffer and level shifter), read in the
+    # measuring run (REF's source rises at 4 ns there): the lag of t_off + B_PHASE_ERR is set
+    # at the PFD's inputs, where the phase errors are read
+    rh = edges(m["t"], m["a"][:, m["names"].index("x1.ref_h")], c.vdd / 2)
+    rh = rh[rh > 4e-9]
+    if not len(rh):
+        raise spice.SimError("run B: no REF edge at the PFD in the measuring run")
+    d_ref = float(rh[0] - 4e-9)
+    out["ref_delay_s"] = d_ref
+    first_div = T_FIRST_DIV + d_ref
+    # the row to go on from: the ring's phase since the last DIV edge such that the first
+    # compared DIV edge of the transistor run comes just after first_div, the ring then at
+    # the channel
+    want = (N_INT - (first_div + 0.1e-9) * F_OUT) % N_INT
+    rows = np.where(m["t"] >= m["settle"])[0]
+    since = np.array([since_div(m, x) for x in m["t"][rows]])
+    j = int(np.argmin(np.abs((since - want + N_INT / 2) % N_INT - N_INT / 2)))
+    phase0 = float(since[j])
+    names, row = m["names"], m["a"][rows[j]]
+    out["measure_row_s"] = float(m["t"][rows[j]])
     out["vctrl_b"] = v_b
-    names, a, t, osc, dm = m["names"], m["a"], m["t"], m["osc"], m["div"]
-    f_meas = m["f"]
-    # the row to go on from: the ring's phase since the last DIV edge (one period of N_int
-    # before the first one seen) such that the first compared DIV edge of the transistor run
-    # comes just after T_FIRST_DIV, the ring then at the channel
-    want = (N_INT - (T_FIRST_DIV + 0.1e-9) * F_OUT) % N_INT
-    rows = np.where(t >= T_MEAS_SETTLE)[0]
-    cyc = np.array([cycles_at(osc, x, f_meas) for x in t[rows]])
-    cdiv = np.array([cycles_at(osc, x, f_meas) for x in dm])
-    since = np.array([x - cdiv[cdiv <= x][-1] if (cdiv <= x).any() else x - cdiv[0] + N_INT
-                      for x in cyc])
-    k0 = rows[int(np.argmin(np.abs(since - want)))]
-    phase0 = float(since[int(np.argmin(np.abs(since - want)))])
-    ic2 = snapshot_ic(names[1:], a[k0, 1:], skip=FILTER_NODES)
+    ic2 = snapshot_ic(names[1:], row[1:], skip=FILTER_NODES)
     ic2.append(filter_ic("x1", v_b))
-    out["measure_row_s"] = float(t[k0])
     k = 1
-    while (k * N_INT - phase0) / F_OUT < T_FIRST_DIV:
+    while (k * N_INT - phase0) / F_OUT < first_div:
         k += 1
     t_div = (k * N_INT - phase0) / F_OUT
-    t_ref1 = t_div - (T_OFF + B_PHASE_ERR)
+    t_ref1 = t_div - (T_OFF + B_PHASE_ERR) - d_ref
     t_stop = t_ref1 + (B_CYCLES + 0.6) * T_REF
     out["t_div_predicted"] = t_div
 
@@ -659,6 +744,7 @@ def run_b(c, band, vctrl0, slope):
     p0, p1 = ref[-1] - 4 * T_REF, ref[-1]
     w = (t >= p0) & (t <= p1)
     p = -(np.trapezoid(y[w, 6], t[w]) * c.vdd + np.trapezoid(y[w, 7], t[w]) * c.vddl) / (p1 - p0)
+    out["div"] = div
     out.update(count_errors=errors, counts_checked=checked, count_detail=detail[:5],
                signs_ok=signs_ok, signs=signs, power_w=p, t_osc=t_osc, corrections=corr,
                moduli=sorted(set(cn[(ct > T_EN_B)].tolist())), f_osc=1.0 / t_osc,
@@ -743,10 +829,13 @@ def main():
         k: cmpr[k] for k in ("diffs_v", "means_tr", "means_model")})
 
     # ---- run B: transistors, started in lock ----
-    print("# run B (whole IP on transistors): start-up %.0f ns from rest (coarse), measuring run "
-          "%.0f ns from its state, then %d reference cycles from the measuring run's state, the "
-          "enable at %.1f ns, started %.2f ns off; moduli commanded: %s"
-          % (T_STARTUP * 1e9, T_MEAS * 1e9, B_CYCLES, T_EN_B * 1e9, B_PHASE_ERR * 1e9,
+    print("# run B (whole IP on transistors): start-up %.0f ns from rest (Gear, steps up to %.0f ps, "
+          "%.2f minutes), a measuring run of %.1f ns from its state, %s, then %d reference cycles "
+          "from the last measuring state, the enable at %.1f ns, started %.2f ns off; moduli "
+          "commanded: %s"
+          % (T_STARTUP * 1e9, STARTUP_TMAX * 1e12, b["startup_wall_s"] / 60, T_M1 * 1e9,
+             ("a second of %.1f ns at the corrected control voltage" % (T_MEAS * 1e9))
+             if "f_measure2" in b else "no second", B_CYCLES, T_EN_B * 1e9, B_PHASE_ERR * 1e9,
              " ".join(str(x) for x in b["moduli"])))
     f_model = float(np.interp(b["vctrl_measure"], vv, ff))
     print("# run B: the ring in the IP at VCTRL %.4f V, band %d: %.5f GHz; the model's table "
@@ -757,6 +846,11 @@ def main():
         print("# run B: a second measuring run at VCTRL %.4f V: %.5f GHz; the IP's slope %.3f "
               "GHz/V against the table's %.3f" % (b["vctrl_measure2"], b["f_measure2"] / 1e9,
                                                  b["slope_ip"] / 1e9, slope / 1e9))
+    d1 = b["div"][b["div"] > b["t_div_predicted"] - 0.5 * T_REF]
+    print("# run B: the first compared DIV edge at %.3f ns, %.3f ns predicted from the measuring "
+          "run's divider phase; REF's delay from its source to the PFD %.3f ns (measuring run)"
+          % (1e9 * d1[0] if len(d1) else float("nan"), 1e9 * b["t_div_predicted"],
+             1e9 * b["ref_delay_s"]))
     spice.emit("tr_vctrl_preset_v", b["vctrl_b"], "%.4f")
     spice.emit("tr_f_enable_ghz", b["f_at_enable"] / 1e9, "%.5f")
     f_err = 100 * (b["f_at_enable"] / F_OUT - 1)

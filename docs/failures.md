@@ -403,6 +403,51 @@ the run that showed them.
   bench, tt, 15:54 UTC). Fix: the sign is judged against the balance point that the ten periods
   give (the charge's regression on the phase error), whose slope must lie within 0.5 to 2 Icp.
 
+- **Run B's start-up ended before the bias had settled.** The 36 ns start-up (trap, 25 steps an
+  oscillator period) left the pump's bias still moving: ib_cp 0.805 V at 36 ns, 0.934 V at
+  45 ns, 0.824 V at 80 ns and 0.822 V at 100 ns, and the output buffer's HBTs still warming
+  (thermal node 9.5 at 36 ns, 11.3 at 100 ns), so the measuring runs and the ten cycles ran on
+  a pump current that was still changing (tt, the same start-up on Gear with 100 ps steps,
+  scratch run, 20:03 UTC; its state at 36 ns matched the trap start-up's within 40 uV on the
+  bias nodes). Cause: the ptat bench's 18 to 27 ns is the bias's start alone; in the IP the
+  pump's bias input overshoots and settles in about 80 ns. Fix: the start-up runs 100 ns on Gear
+  in steps up to 100 ps, where the ring is not resolved (it rests at its balanced point), and
+  the first measuring run starts the ring by holding its first stage 0.3 V apart in its
+  operating point (1,724 points for 100 ns against 3,150 for 36 ns). With 500 ps steps the
+  start-up stopped at 9 ns (NaN in the output buffer's xq2 thermal node); the bench falls back
+  to trap at 25 steps a period if Gear stops.
+- **Run A's cost is its transistors' edges, not the oscillator.** Profile of run A's deck (tt,
+  200 ns, one core, `rusage all`, 19:52 UTC): 2,805 time points of which 439 rejected (16 %),
+  15,198 Newton iterations (5.4 a point), the device load 83 % of the time at 2.1 ms an
+  iteration for its about 450 PSP and VBIC devices. The points crowd the first 6 ns after each
+  REF edge (REF and DIV through the 3.3 V level shifters, the PFD's 132 devices, the pump's
+  switches, the filter's relaxation): about 60 a reference period beyond the 250 ps largest
+  step, at 5 to 6 iterations each. Tried, 200 ns each: largest step 0.5 ns (-3 % points, same
+  iterations); chgtol 1 pC (-34 % points but 15 iterations a point, more CPU); itl4 40
+  (identical: no point hit the iteration limit); abstol 0.1 nA or vntol 10 uV (-0.1 % and -2 %
+  iterations); the behavioural divider's bridges on 30 ps edges instead of 1 ps (no change);
+  KLU (refuses the restarts' .ic on nodes it has no matrix element for, so not for run B). Kept: the MASH drives the behavioural divider's modulus
+  latch as digital nets and is clocked by the digital DIVL (both are bench models; no kit
+  buffers, bridges or threshold crossings on P/E and DIVL): -8 % points, -5 % iterations.
+  A point costs about 16 ms on a quiet core and 28 ms when every core is busy (CI).
+- **A short second measuring run put run B's enable 0.37 % off.** With the second measuring
+  run cut to 3.5 ns (the frequency from 1 ns on) and the divider's phase carried over from the
+  first, the IP's slope came out at 0.355 GHz/V and the secant put the ring at -0.371 % at the
+  enable (loop bench, tt, 20:08 UTC; limit 0.3 %). Cause: after a step of the control voltage
+  at a restart the ring's frequency does not settle in 1 ns but has a tail of several ns
+  (tt, 44 mV step: 3.4903 GHz at 0.2 ns, 3.4777 at 2.0, 3.4684 at 4.3, the control voltage
+  constant), so a short run reads it too high. Fix: the second measuring run stays 9 ns long,
+  its frequency over 1 to 9 ns, and the transistor run starts from its row (as before).
+- **Fewer steps an oscillator period in run B (not taken).** The first measuring run at 35
+  steps a period read the ring 0.13 % slower than at 50 (3.54097 against 3.54564 GHz, tt, the
+  same state and control voltage) with a period-to-period scatter of 0.1 %: not converged for
+  a run that must put the ring within 0.3 % of the channel; run B stays at 50.
+- **An operating point for run B's first measuring run failed.** The IP's operating point with
+  the filter preset and the ring's first stage held apart (no guide) failed gmin and source
+  stepping and the transient operating point (tt, 80 s); with the bias, ring and buffer held at
+  the model stage's DC state (renamed into the IP) gmin stepping ran past 150 s; `uic` from that
+  partial state stopped at its first step (1,111 iterations). Fix: the Gear start-up above.
+
 ## Bias start-up (blocks/ptat.sp, benches/ptat.py)
 
 - **Bias took 1.5 us to start.** After a 1 ns ramp of supply and en the outputs stayed under 1 uA
