@@ -442,6 +442,19 @@ the run that showed them.
   steps a period read the ring 0.13 % slower than at 50 (3.54097 against 3.54564 GHz, tt, the
   same state and control voltage) with a period-to-period scatter of 0.1 %: not converged for
   a run that must put the ring within 0.3 % of the channel; run B stays at 50.
+- **Run B's first REF edge was not compared.** The PFD leaves reset on the first REF falling
+  edge after its enable, but run B's REF source started low and rose first at the edge meant to
+  be compared, so the PFD compared from the next one: the first of the ten periods only carried
+  the offset sink's charge (-88.9 fC at tt, 17:56 UTC run). Fix: ref_source keeps the train's
+  earlier edges back to 1.5 ns, falling ones too (REF then starts high), so a falling edge comes
+  half a period before the first compared edge, after the enable.
+- **Run B started 0.22 ns early instead of 0.25 ns late.** REF was placed at its source for a
+  lag of t_off + 0.25 ns, while the phase errors are read at the PFD's inputs, after REF's kit
+  buffer and level shifter (0.47 ns at tt): the first compared error read -217 ps, and with the
+  MASH's start from reset the worst error reached -3.07 oscillator periods (tt, 20:40 UTC; limit
+  +-3). Fix: run B reads REF's delay to the PFD in the measuring run and places REF that much
+  earlier. Run A places its first edges the same way (its initial error reads 0.51 ns for the
+  1 ns it sets); it is left so, since the model's step starts from the error that run A reads.
 - **An operating point for run B's first measuring run failed.** The IP's operating point with
   the filter preset and the ring's first stage held apart (no guide) failed gmin and source
   stepping and the transient operating point (tt, 80 s); with the bias, ring and buffer held at
