@@ -413,7 +413,8 @@ the run that showed them.
   pump's bias input overshoots and settles in about 80 ns. Fix: the start-up runs 100 ns on Gear
   in steps up to 100 ps, where the ring is not resolved (it rests at its balanced point), and
   the first measuring run starts the ring by holding its first stage 0.3 V apart in its
-  operating point (1,724 points for 100 ns against 3,150 for 36 ns). With 500 ps steps the
+  operating point (scratch run with REF running: 1,724 points for 100 ns against 3,150 for
+  36 ns; in the bench, REF held low, 0.47 minutes of wall at tt against 2.8 before). With 500 ps steps the
   start-up stopped at 9 ns (NaN in the output buffer's xq2 thermal node); the bench falls back
   to trap at 25 steps a period if Gear stops.
 - **Run A's cost is its transistors' edges, not the oscillator.** Profile of run A's deck (tt,
