@@ -139,6 +139,18 @@ def write_cp(path, pump, corner):
             fh.write("%d %.6e %.6e %.6e\n" % (k, up, dn, off))
 
 
+def read_params(path):
+    """The params file as {name: value}: `name value  # reason` lines, comments and blank lines
+    skipped.  The one reader of the format that write_params writes (model/sim.py and
+    model/loop.py use it)."""
+    out = {}
+    for line in open(path):
+        tok = line.split("#", 1)[0].split()
+        if len(tok) >= 2:
+            out[tok[0]] = float(tok[1])
+    return out
+
+
 def write_params(path, c, filt, pump):
     ratio = float(np.mean([off / (0.5 * (up + dn)) for _, up, dn, off in pump["codes"]]))
     rows = [

@@ -31,20 +31,14 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+if HERE not in sys.path:
+    sys.path.append(HERE)
+from fit import read_params  # noqa: E402,F401  (the params file's one reader; callers use loop.read_params)
 CP_TABLE = os.path.join(ROOT, "rtl", "cp_table_reset.svh")
 F_CH = (1.75e9, 3.5e9)          # the output range: every channel lies here
 V_WIN = (1.0, 2.3)
 DV = 0.01                       # VCTRL step of the operating points within a band
 FREQ = np.logspace(4, 8.7, 1400)  # Hz: 10 kHz to 500 MHz
-
-
-def read_params(path):
-    out = {}
-    for line in open(path):
-        tok = line.split("#", 1)[0].split()
-        if len(tok) >= 2:
-            out[tok[0]] = float(tok[1])
-    return out
 
 
 def read_vco(path):

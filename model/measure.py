@@ -243,6 +243,130 @@ def ring(c, folder, points=None, workers=None):
     return _ring_result(folder, points, f, bad)
 
 
+RING_START = 36e-9        # the start-up: supplies in 1 ns, the bias settles in 18 to 27 ns (ptat
+                          # bench), the ring follows (run B's start-up, benches/loop.py)
+RING_START_STEPS = int(os.environ.get("RING_SS", "50"))     # steps a period in the start-up: it only has to reach the settled state
+RING_SETTLE_V = 0.3e-9    # a VCTRL step through the bench's 10 kohm into the tuning gate settles in ...
+RING_SETTLE_P = 1.5       # ... plus 1.5 periods of the ring's own tuning
+RING_SETTLE_B = 2.0       # periods after the level shifter's delay for a band step (vco bench)
+RING_FIRST = 0.5e-9       # the first point after the release of the held state
+# The two sweeps, each one transient with VCTRL and the band stepped: the slow bands (the start-up's
+# band 31 at 1.0 V first, so its state is the sweep's own) and the fast ones (their own time step).
+RING_SWEEPS = (((31, 1.0), (31, 1.325), (31, 1.65), (31, 1.975), (31, 2.3), (24, 1.65),
+                (16, 1.65), (16, 1.975), (16, 2.3), (16, 1.325), (16, 1.0)),
+               ((0, 1.0), (0, 1.325), (0, 1.65), (0, 1.975), (0, 2.3), (0, "vdd"), (8, 2.3),
+                (8, 1.65)))
+
+
+def _ring_start(c, folder):
+    """Power-up from rest (uic) in band 31 at VCTRL 1.0 V, coarse steps; the last time point's
+    node voltages as .ic lines (internal device nodes left to the operating point), the band's
+    nodes apart (so a sweep that starts in another band solves them)."""
+    tp = vco.period_ns(31, c.name, 1.0) * 1e-9
+    step = tp / RING_START_STEPS
+    bits = ["%g" % c.vddl] * 5
+    lines = vco.bench_lines(c, 1.0, bits, kick=5e-9, ramp=1e-9,
+                            options=os.environ.get("RING_OPT", ""))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              "tran %.4g %.4g %.4g %.4g uic" % (step, RING_START, RING_START - 8 * tp, step),
+              "wrdata start_all.txt all", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", "ring_start", folder)
+    path = os.path.join(folder, "start_all.txt")
+    names = open(path).readline().split()
+    a = np.loadtxt(path, skiprows=1, ndmin=2)
+    os.remove(path)
+    col = {n: k for k, n in enumerate(names)}
+    tc = spice.crossings(a[:, 0], a[:, col["ckp"]] - a[:, col["ckn"]], 0.0, rising=True)
+    if len(tc) < 4:
+        raise spice.SimError("ring: the ring does not oscillate %.0f ns after the power-up"
+                             % (RING_START * 1e9))
+    held, band = [], []
+    for n, k in col.items():
+        if not k or "#" in n or "(" in n or n.startswith("@"):
+            continue
+        (band if BAND_NODES.match(n) else held).append((n, float(a[-1, k])))
+    ic = {}
+    for name, vals in (("all", held + band), ("held", held)):
+        path_ic = os.path.join(folder, "ic_%s.inc" % name)
+        with open(path_ic, "w") as fh:
+            for i in range(0, len(vals), 8):
+                fh.write(".ic " + " ".join("v(%s)=%.9g" % nv for nv in vals[i:i + 8]) + "\n")
+        ic[name] = path_ic
+    return ic
+
+
+def _sweep_plan(c, points):
+    """Each point's counting window, the VCTRL and bits PWL strings, the time step and the stop."""
+    vdd = c.vdd
+    pts = [(b, vdd if v == "vdd" else v) for b, v in points]
+    tps = [vco.period_ns(b, c.name, v) * 1e-9 for b, v in pts]
+    step = 0.93 * min(tps) / vco.STEPS_PER_PERIOD
+    ls = vco.LS_DELAY_NS.get(c.name, 0.95) * 1e-9
+    t, wins, changes = 0.0, [], []
+    for k, ((b, v), tp) in enumerate(zip(pts, tps)):
+        if k == 0:
+            w0 = RING_FIRST + RING_SETTLE_P * tp
+        else:
+            changes.append(t)
+            w0 = t + vco.EDGE + RING_SETTLE_V + RING_SETTLE_P * tp
+            if b != pts[k - 1][0]:
+                w0 += 1.6 * ls + RING_SETTLE_B * tp
+        w1 = w0 + (RING_COUNTED + 1.2) * tp / 0.8
+        wins.append((w0, w1))
+        t = w1
+
+    def pwl(levels):
+        p = ["0 %g" % levels[0]]
+        for k in range(1, len(levels)):
+            if levels[k] != levels[k - 1]:
+                p.append("%.6g %g %.6g %g" % (changes[k - 1], levels[k - 1],
+                                              changes[k - 1] + vco.EDGE, levels[k]))
+        if len(p) == 1:
+            p.append("1 %g" % levels[0])
+        return "PWL(%s)" % " ".join(p)
+    bits = [pwl([c.vddl if (b >> bit) & 1 else 0.0 for b, _ in pts]) for bit in range(5)]
+    return pts, bits, pwl([v for _, v in pts]), step, t, wins
+
+
+def ring_sweeps(c, folder, workers=None):
+    """f(band, vctrl) at every point of RING_SWEEPS, by a start-up and two sweeps (one
+    transient each, no operating point but the held one at their start)."""
+    workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
+    os.makedirs(folder, exist_ok=True)
+    ic = _ring_start(c, os.path.join(folder, "start"))
+    jobs, plans = [], []
+    for j, points in enumerate(RING_SWEEPS):
+        pts, bits, vc, step, tstop, wins = _sweep_plan(c, points)
+        lines = vco.bench_lines(c, pts[0][1], bits, kick=False)
+        lines = [("VC vcs 0 %s" % vc) if l.startswith("VC ") else l for l in lines]
+        same = all(((pts[0][0] >> b) & 1) for b in range(5)) and pts[0][1] == 1.0
+        lines += [".include %s" % ic["all" if same else "held"],
+                  ".control", "set wr_singlescale", "set wr_vecnames",
+                  "save v(ckp) v(ckn)", "tran %.4g %.4g 0 %.4g" % (step, tstop, step),
+                  "wrdata s.txt v(ckp) v(ckn)", ".endc", ".end"]
+        sub = os.path.join(folder, "sweep_%d" % j)
+        os.makedirs(sub, exist_ok=True)
+        spice.write_spiceinit(sub)
+        jobs.append(("\n".join(lines) + "\n", "ring_sweep", sub))
+        plans.append((pts, wins))
+    spice.run_many(jobs, workers=workers)
+    f, bad, points = {}, [], []
+    for (_, _, sub), (pts, wins) in zip(jobs, plans):
+        a = np.loadtxt(os.path.join(sub, "s.txt"), skiprows=1, ndmin=2)
+        t, x = a[:, 0], a[:, 1] - a[:, 2]
+        for (b, v), (w0, w1) in zip(pts, wins):
+            v = round(v, 4)
+            points.append((b, v))
+            fr, _ = vco.freq_window(t, x, w0, w1, RING_COUNTED)
+            m = (t >= w0) & (t <= w1)
+            sw = float(np.ptp(x[m])) / 2 if m.any() else 0.0
+            if fr is None or sw < 0.05:
+                bad.append((b, v, sw))
+            else:
+                f[(b, v)] = fr
+    return _ring_result(folder, points, f, bad)
+
+
 # ---------------------------------------------------------------------------------------------
 # the pump
 # ---------------------------------------------------------------------------------------------

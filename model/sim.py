@@ -41,6 +41,9 @@ import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 MODEL = os.path.join(ROOT, "model")
+if MODEL not in sys.path:
+    sys.path.append(MODEL)
+from fit import read_params  # noqa: E402  (the params file's one reader)
 RTL = os.path.join(ROOT, "rtl")
 
 # the analog models, in the order they depend on each other
@@ -93,15 +96,6 @@ def _run(folder, image, args, name):
     return text, log
 
 
-def _params(path):
-    out = {}
-    for line in open(path):
-        tok = line.split("#", 1)[0].split()
-        if len(tok) >= 2:
-            out[tok[0]] = float(tok[1])
-    return out
-
-
 def _files(params, vco, cp):
     return ["+params=%s" % os.path.abspath(params), "+vco=%s" % os.path.abspath(vco),
             "+cp=%s" % os.path.abspath(cp)]
@@ -142,7 +136,7 @@ def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, 
         except ValueError:
             return None          # x or z: unknown
 
-    p = _params(params)
+    p = read_params(params)
     vctrl = float(m_fin.group(4))
     errors = int(m_done.group(1))
     ok = (lock_us is not None and lock_us <= max_us and errors == 0

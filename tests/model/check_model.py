@@ -130,7 +130,7 @@ def rebuild(r, p, vco_rows, cp_rows):
 
 
 def load_tables():
-    p = sim._params(PARAMS)
+    p = sim.read_params(PARAMS)
     rows = np.loadtxt(VCO, comments="#")
     vco_rows = {b: rows[rows[:, 0] == b][:, 1:] for b in range(32)}
     cp = np.loadtxt(CP, comments="#")
