@@ -2,8 +2,9 @@
 *
 * up upb dn dnb  3.3 V complementary pulses from pfd (up high: source Icp into out; dn high: sink Icp)
 * en             3.3 V; high: pump live, offset sink Ioff always into out.  Low: up, down and offset
-*                all steered into the dummy node, which is then held at VDD/2; every source keeps
-*                flowing, so nothing steps at hand-over.  The switch drives are gated with en here too.
+*                all steered into the dummy node, which the buffer holds at out in both states;
+*                every source keeps flowing, so nothing steps at hand-over.  The switch drives are
+*                gated with en here too.
 * out            to lf.in; compliance 1.0 to 2.3 V
 * c3..c0         4-bit current code (3.3 V CMOS from ls): Icp = 50 uA + code x 5 uA, 50..125 uA;
 *                code 6 = 80 uA nominal
@@ -19,8 +20,12 @@
 *    match holds over 1.0..2.3 V; headroom at vdd = 3.135 V, out = 2.3 V is 0.83 V for PMOS cell,
 *    cascode and switch.
 *  - Current steering: each source drain goes either to out or to the dummy node dum; a unity-gain
-*    OTA holds dum at out (en high) or at VDD/2 (en low), so the off branch never collapses.
-*  Supply current 0.33 mA at code 6 (1.1 mW at 3.3 V, tt, pulses off; ib counted in ptat).
+*    OTA holds dum at out whatever en, so the off branch never collapses and a switch's cascode
+*    node (nup, ndn, about 40 fF) sits at out's level when it is handed over: every mV between dum
+*    and out is 0.04 fC moved into out at each switch edge.  Hazard: a dum that waits at another
+*    level (it was held at VDD/2 while en was low) costs 16 fC in the first period after the
+*    enable and decays over eight (tt, out at 1.85 V), which the loop reads as a phase error.
+*  Supply current about 0.35 mA at code 6 (1.2 mW at 3.3 V, tt, pulses off; ib counted in ptat).
 
 .subckt cp up upb dn dnb en out c0 c1 c2 c3 ib vdd vss
 
@@ -98,18 +103,16 @@ XGNDN2 gndx eni vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=
 XGNDP1 gnm dn vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XGNDP2 gnm eni vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---- dummy buffer: unity-gain OTA, input out (en high) or VDD/2 (en low) ----
-XRM1 vdd vmid vss rppd w=0.5u l=190u   ; VDD/2 divider, 2 x 100 kohm: 16 uA
-XRM2 vmid vss vss rppd w=0.5u l=190u
-XMXO vin eni out vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; transmission gate out -> vin, on while en high
-XMXOP vin enbi out vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMXM vin enbi vmid vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; transmission gate vmid -> vin, on while en low
-XMXMP vin eni vmid vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBT tail ib vss vss sg13_hv_nmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; tail 40 uA: sources up to 40 uA into dum (Ioff at most 25 uA)
-XMB1I o1 vin tail vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u           ; input pair W/L = 20: low Vgs, keeps the tail in saturation down to out = 1.0 V
-XMB2I dum dum tail vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u          ; feedback side: gate and drain on dum (unity gain)
-XMB1L o1 o1 vdd vdd sg13_hv_pmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; mirror load
-XMB2L dum o1 vdd vdd sg13_hv_pmos w=8u l=1u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* ---- dummy buffer: unity-gain OTA (five-transistor), input out, output dum ----
+* Its output resistance is 1/gm of the pair: the dummy must source Icp/5 on average while en is high
+* (the up source leaves it for t_off + t_rst a period, the down sink for t_rst), so gm sets dum's
+* offset below out: 80 uA in a 40u/1u pair keeps it near 11 mV at code 1 (40 uA in 20u/1u: 33 mV,
+* 3 fC a period into out at the switch edges).
+XMBT tail ib vss vss sg13_hv_nmos w=4u l=2u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; tail 80 uA: sources up to 80 uA into dum (Icp of the table's codes 1 to 4: 55 to 70 uA)
+XMB1I o1 out tail vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u        ; input pair W/L = 40: low Vgs, keeps the tail in saturation down to out = 1.0 V; its gate is on out
+XMB2I dum dum tail vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u       ; feedback side: gate and drain on dum (unity gain)
+XMB1L o1 o1 vdd vdd sg13_hv_pmos w=8u l=1u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; mirror load, 10 uA a cell as before
+XMB2L dum o1 vdd vdd sg13_hv_pmos w=8u l=1u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XCD dum vss cap_cmim w=52u l=52u      ; 4 pF: holds dum while a pulse borrows a source (80 uA x 2 ns = 40 mV)
 
 * ---- wire estimates ----
