@@ -306,6 +306,22 @@ the run that showed them.
   that the point found has the bias running (pump bias pin 0.5 to 1.3 V at t = 0). Not fixed: at
   tt the operating point rests on source stepping, because of the pump's dummy path.
 
+- **cp: the dummy waited at VDD/2 and sagged below out.** In the loop bench's run A (tt) the
+  transistor pump delivered 12.7, 11.5, 9.6 and 7.4 fC less than its own currents give for each
+  period's phase error in the first four periods after the enable, then 3 to 5 fC less: the
+  model, started from the same state, ran 8 to 12 mV above it in its per-period control voltage
+  (step_err_pct 35 %). Cause: each switch's cascode node (nup, ndn, about 40 fF) sits at the
+  dummy's level while it is steered off and shares its charge with out when it is handed over.
+  The dummy was held at VDD/2 while en was low, so after the enable it started 0.2 V below out
+  (1.85 V) and its 40 uA buffer took eight periods to bring it up; and that buffer's output
+  resistance (1/gm of its pair) left it 33 mV below out in lock, where it must source Icp/5 on
+  average. A scratch bench (pump and bias, out held at 1.854 V, the enable at 1 ns, then pulses
+  at the model's balance point, tt, code 1) gave 15.8, 11.5, 8.4, 6.4 fC short in the first
+  periods and 3.0 fC from the tenth on. Fix (blocks/cp.sp): the buffer's input is out whatever
+  en (the VDD/2 divider and the two transmission gates removed), and its tail is 80 uA in a
+  40u/1u pair: 0.4 fC short in the first period, 0.8 fC in lock, dum 11 mV below out. cp and hold
+  at tt still meet their rows (mismatch 0.16 %, offset ratio 0.07 %; hold 0.20 mV, 0.0004 uA).
+
 ## The loop bench (benches/loop.py, top/varsyn.sp)
 
 - **The whole loop on transistors is too slow to settle in a bench.** The first lock run put every
