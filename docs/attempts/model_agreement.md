@@ -34,11 +34,35 @@ difference over the run in % of the step (benches/lib/stepcmp.py). Each attempt 
    16:41 UTC: run A locked (20,182 points), step_err_pct 25.4, the largest difference in period 2
    against a 30.5 mV step.
 
-Lead: in run B's ten cycles at tt the transistor pump's charge balances 0.6 ns of lag beyond
-t_off (about 45 fC a period less than an ideal pump at code 1: its switches' edges), which the
-model's pump (currents from the difference of two pulses, so without the edge charge) does not
-have; the transistor loop must first build that lag, which fits the model running ahead in the
-first periods. Not tried yet (one more attempt is the rule before the row may stay unmet): the
-edge charge measured in the model stage and put into the model's pump; a step of 1 %.
+Lead after attempt 2: in run B's ten cycles at tt the transistor pump's charge balanced 0.6 ns of
+lag beyond t_off (about 45 fC a period less than an ideal pump at code 1), which the model's pump
+does not have.
 
-Best figures: 35.4 % (tt), 25.4 % (ff); ss not run. The row stays pending.
+3. The pump's charge per period against its own phase error, in run A itself (the CI run's run A
+   at tt, 17:23 UTC, from the filter's node voltages: C1, C2, C3 times their moves over each
+   reference period): after period 20 the slope is 54.4 uA (Icp 54.6 uA) and the charge balances
+   31 ps past the model's t_off, so the pump's gain and its edge charge in lock are the model's;
+   but in the first four periods after the enable the transistors delivered 12.7, 11.5, 9.6 and
+   7.4 fC less than their own phase errors give, then 3 to 5 fC less, while the two runs' phase
+   errors agreed within 37 ps. That deficit, on C2 and C3 (1.2 pF), is the 8 to 12 mV by which the
+   model's per-period mean ran above the transistors'. Cause, in the pump (blocks/cp.sp): each
+   switch's cascode node sits at the dummy's level while steered off and shares its charge with
+   out when handed over; the dummy was held at VDD/2 while en was low (0.2 V below run A's
+   preset) and its 40 uA buffer took eight periods to bring it to out, and in lock it stayed 33 mV
+   below out (the buffer's 1/gm against the Icp/5 it sources on average). An offset that the
+   pulses disturb is a defect of the pump against its own technique, so the pump was mended, not
+   the model: the buffer follows out whatever en, 80 uA in a 40u/1u pair ("Design failures",
+   pump). Scratch bench (pump and bias, out held at 1.854 V, the enable at 1 ns, pulses at the
+   model's balance point, tt, code 1): 15.8 fC short in the first period before, 0.4 fC after;
+   0.8 fC a period in lock. `signoff sim signoff/review.toml cp` and `hold` at tt still meet their
+   rows (20:02 UTC). The pump table regenerated on the model bench at tt with the mended pump
+   (20:05 UTC): codes unchanged.
+
+   Run A and the model step from the model files of that model bench run (`VARSYN_JOBS=1 signoff
+   sim signoff/varsyn.toml model --corner tt`, 20:05 UTC), run again from a folder by the bench's
+   own functions (dev script, tt, 20:24 to 20:33 UTC; run A locked, initial phase error 0.520 ns
+   past t_off): step_err_pct 12.96, the largest difference 4.41 mV in period 1 against a 34.03 mV
+   step; the model 2 to 4 mV above the transistors in periods 0 to 7, within +-2.6 mV after.
+
+Best figures: 12.96 % (tt, schematic, dev run of run A and the model step with the mended pump);
+before the mend 35.4 % (tt), 25.4 % (ff). ss and ff with the mended pump not run yet.
