@@ -15,8 +15,8 @@ For the loop bench, the same stage in its own run (no results are shared between
 
 Stages (model/measure.py, model/fit.py, model/loop.py, model/sim.py):
   1. measure, schematic, at this corner: the ring's f against VCTRL (bands 0, 16, 31 at five
-     points across the control window, band 0 at vdd, bands 8 and 24 at 1.65 V, band 8
-     at 2.3 V as a check of the fit), the
+     points across the control window, band 0 at vdd, bands 8 and 24 at 1.65 V, band 8 at 2.3 V
+     as a check of the fit; eighteen transients, each at one VCTRL, from one guided operating point), the
      pump's up, down and offset currents for every code, the filter's R and C with the pump and
      the ring's tuning input on its nodes;
   2. fit: params.txt, vco.txt (32 bands), cp.txt in the folder;

@@ -4,15 +4,16 @@ Everything here runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the model b
 nothing is read from another bench's results.
 
   ring(c, folder)    the ring with its bias, level shifters and real loads (the oscillator bench's
-                     circuit: benches/vco.py bench_lines, period_ns, freq_window): f against VCTRL
-                     at RING_V (five points across the control window 1.0..2.3 V) in bands
+                     circuit: benches/vco.py bench_lines, sweep_deck, measure_sweep): f against
+                     VCTRL at RING_V (five points across the control window 1.0..2.3 V) in bands
                      RING_BANDS, bands RING_TOP at vdd too, bands RING_SHAPE at 1.65 V, and a
-                     check point off the fit's points.  The DC state at each VCTRL comes from one
-                     continuation sweep from 0 V; each (band, VCTRL) is its own transient (its own
-                     time step) from an operating point held at that state, stage 1 held apart
-                     so that the ring starts near full swing; RING_COUNTED periods counted.  A
-                     point costs about 6 s of CPU at tt and 18 s at ss (the operating point
-                     alone 12 s there), which sets how few there are.
+                     check point off the fit's points.  One guided operating point of the corner
+                     (a power-up in the slowest band guides Newton), then eighteen sweeps, each one
+                     transient at one VCTRL (one band, or bands 24 and 31: b0..b2 switched on)
+                     after its own operating point; two periods counted a band.  An operating
+                     point costs about 8 s of CPU at ss (source stepping) and a VCTRL step inside
+                     a transient takes 15 to 20 ns to settle (the tuning's mirror and replica
+                     lines), which sets the sweeps.
   pump(c, folder)    the pump with its bias (the pump bench's circuit, benches/cp.py): up, down
                      and offset currents for every code at out = 1.65 V, from pulses.
   filter_rc(c, folder)  the filter (lf, hold off) with the pump on its input node and the ring's
@@ -36,25 +37,43 @@ import spice  # noqa: E402
 import vco  # noqa: E402
 import cp as cpbench  # noqa: E402
 
+# ---------------------------------------------------------------------------------------------
+# the ring
+# ---------------------------------------------------------------------------------------------
 RING_BANDS = (0, 16, 31)                     # the bank's ends and middle (model/fit.py)
 RING_V = (1.0, 1.325, 1.65, 1.975, 2.3)      # five points across the control window
 RING_TOP = (0,)                              # measured at VCTRL = vdd too: the ring's absolute maximum
 RING_SHAPE = (8, 24)                         # at V_MID too: the bank's delay against the band code
 RING_CHECK = ((8, 2.3),)                     # off the fit's points: checks it
-RING_KICK_V = 0.3          # stage 1 held apart in the op by 0.3 V: steady within 4 periods (tt)
+RING_COUNTED = 2                             # periods counted a band (scatter about 4e-4, vco bench)
+RING_KICK_V = 0.3          # from a DC state: stage 1 held apart by 0.3 V, steady within 4 periods (tt)
 RING_GROWTH = 4.0          # periods before the count (from the balanced point and a 2 fC kick: 6)
-RING_COUNTED = 2                             # periods counted a point (scatter about 4e-4, vco bench)
 V_MID = 1.65
+# A band step inside a sweep only ever switches b0..b2 on: an on bit's plate is pulled to vss
+# through its switch in picoseconds, while an off bit's plate leaks its turn-off charge through
+# the rhigh pull-down (up to 7.4 ns, blocks/vco.sp); and b3's and b4's wide switches reach the bank
+# through the level shifter so late that band 8 (16) was still 9 % (6 %) slow 2 ns (3.2 ns) after
+# its bits changed at ss, where a step of b0..b2 had settled (band 24 to 31).
+RING_SWEEPS = tuple((v, bands) for v in (1.0, 1.325, 1.975) for bands in ((0,), (16,), (31,))) + (
+    (V_MID, (0,)), (V_MID, (8,)), (V_MID, (16,)), (V_MID, (24, 31)),
+    (2.3, (0,)), (2.3, (8,)), (2.3, (16,)), (2.3, (31,)), ("vdd", (0,)))
+RING_START = 36e-9        # the guide's power-up: supplies in 1 ns, the bias settles in 18 to 27 ns
+                          # (ptat bench), the ring follows
+RING_START_BAND = 31      # the guide runs in the slowest band at 1.0 V: the fewest time points
+RING_START_AVG = 6        # periods averaged into the guide's node voltages
+# Operating points: Newton from the guide converges at tt; at ss it fails (an HBT's temperature
+# limiter gets NaN), and there gmin stepping fails too before source stepping converges: 34 s of
+# CPU for one point against 12 s with gmin stepping off, 8 s with the first Newton skipped as
+# well.  At tt source stepping fails where Newton alone is enough.  So the corner's own operating
+# point tries Newton and then source stepping, and the sweeps skip straight to source stepping
+# only where that point needed it.
+RING_OP_OPTIONS = "gminsteps=0"
+RING_SRC_OPTIONS = "gminsteps=0 noopiter"
 
 
-# ---------------------------------------------------------------------------------------------
-# the ring
-# ---------------------------------------------------------------------------------------------
 def ring_points(c):
-    """(band, vctrl) points measured at this corner: 19, at about 6 s of CPU each (tt)."""
-    pts = [(b, v) for b in RING_BANDS for v in RING_V]
-    pts += [(b, c.vdd) for b in RING_TOP] + [(b, V_MID) for b in RING_SHAPE] + list(RING_CHECK)
-    return pts
+    """(band, vctrl) points measured at this corner: 19."""
+    return [(b, round(c.vdd if v == "vdd" else v, 4)) for v, bands in RING_SWEEPS for b in bands]
 
 
 # Nodes whose DC level follows the band: the bits' sources, level shifters and their outputs, and
@@ -65,6 +84,10 @@ BAND_NODES = re.compile(r"^(bs\d|ba\d|bb\d|bbn\d|xls\d\..*|xvco\.x[123][pn]\d.*)
 
 
 SUPPLY_STEPS = 35     # continuation steps a unit of the sweep (the supplies' ramp, then each VCTRL step)
+
+
+class _DCStop(spice.SimError):
+    """The continuation sweep stopped: no DC states from 0 V at this corner."""
 
 
 def _dc_states(c, folder, vs):
@@ -125,58 +148,6 @@ def _dc_states(c, folder, vs):
     return out
 
 
-def _ring_by_sweeps(c, folder, points, workers):
-    """Where no DC sweep gets through (ff, -40 C: both the continuation from 0 V and the one from
-    the operating point stop at the bias's start-up), each point is the oscillator bench's own
-    single-band sweep (vco.sweep_deck), each after its own operating point, guided by the
-    corner's (vco.first_op); frequencies by vco.measure_sweep."""
-    ns, ic = vco.first_op(c, os.path.join(folder, "first_op"))
-    sweeps = [(v, [b], RING_COUNTED) for b, v in points]
-    cost = []
-    for v, bl, n in sweeps:
-        _, step, tstop, _ = vco.sweep_plan(c, v, bl, n)
-        cost.append(tstop / step)
-    decks = [[] for _ in range(workers)]
-    load = [0.0] * workers
-    for k in sorted(range(len(sweeps)), key=lambda k: -cost[k]):
-        j = int(np.argmin(load))
-        decks[j].append(k)
-        load[j] += cost[k]
-    jobs, plans = [], []
-    for j, ks in enumerate(decks):
-        sub = os.path.join(folder, "sweeps_%d" % j)
-        os.makedirs(sub, exist_ok=True)
-        spice.write_spiceinit(sub)
-        text, pl = vco.sweep_deck(c, [sweeps[k] for k in ks], "r%d" % j, ns, ic)
-        jobs.append((text, "sweeps_%d" % j, sub))
-        plans.append(pl)
-    spice.run_many([jb for jb, ks in zip(jobs, decks) if ks], workers=workers)
-    f, bad = {}, []
-    for j, ks in enumerate(decks):
-        sub = os.path.join(folder, "sweeps_%d" % j)
-        for i, k in enumerate(ks):
-            v, bl, n = sweeps[k]
-            res = vco.measure_sweep(os.path.join(sub, "r%d_%d.txt" % (j, i)), c.vdd, bl,
-                                    plans[j][i][3], n)
-            for b, (fr, _, sw) in zip(bl, res):
-                if fr is None:
-                    bad.append((b, v, sw))
-                else:
-                    f[(b, round(v, 4))] = fr
-    return _ring_result(folder, points, f, bad)
-
-
-def _ring_result(folder, points, f, bad):
-    if bad:
-        raise spice.SimError("ring: no frequency at %s" % ", ".join(
-            "band %d vctrl %.3f (swing %.3f V)" % x for x in bad))
-    with open(os.path.join(folder, "ring.csv"), "w") as fh:
-        fh.write("band,vctrl_v,f_hz\n")
-        for (b, v), fr in sorted(f.items()):
-            fh.write("%d,%.4f,%.6e\n" % (b, v, fr))
-    return {"points": points, "vctrl": sorted({round(v, 4) for _, v in points}), "f": f}
-
-
 def _window(c, band, v, counted):
     """(step, tstop, w0, w1) of a point started from its operating point (the VCTRL's DC state
     held, the band's nodes solved): the kick starts the ring; the window starts after the kick's
@@ -189,23 +160,19 @@ def _window(c, band, v, counted):
     return step, w1, w0, w1
 
 
-def ring(c, folder, points=None, workers=None):
+def _ring_from_dc(c, folder, points, workers):
     """f(band, vctrl) in Hz at every (band, vctrl) of `points` (default ring_points(c)).
     The DC state at each VCTRL by continuation from 0 V (_dc_states), then one
     transient a point from its operating point with every node but the band's held at that
     state (.ic: Newton solves only the band's nodes), the points of one VCTRL in one deck;
     frequencies from the longest steady run of periods in the window (vco.freq_window)."""
-    workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
-    points = points or ring_points(c)
     opdir = os.path.join(folder, "op")
     os.makedirs(opdir, exist_ok=True)
     vs = sorted({round(v, 4) for _, v in points})
     try:
         ics = _dc_states(c, opdir, vs)
     except spice.SimError as e:
-        print("# ring: continuation from 0 V stopped (%s); per-point operating points from the "
-              "corner's guided one instead" % str(e).splitlines()[0][:120])
-        return _ring_by_sweeps(c, folder, points, workers)
+        raise _DCStop(str(e))
     decks = []
     for v in vs:
         bands = [b for b, vv in points if round(vv, 4) == v]
@@ -243,128 +210,183 @@ def ring(c, folder, points=None, workers=None):
     return _ring_result(folder, points, f, bad)
 
 
-RING_START = 36e-9        # the start-up: supplies in 1 ns, the bias settles in 18 to 27 ns (ptat
-                          # bench), the ring follows (run B's start-up, benches/loop.py)
-RING_START_STEPS = int(os.environ.get("RING_SS", "50"))     # steps a period in the start-up: it only has to reach the settled state
-RING_SETTLE_V = 0.3e-9    # a VCTRL step through the bench's 10 kohm into the tuning gate settles in ...
-RING_SETTLE_P = 1.5       # ... plus 1.5 periods of the ring's own tuning
-RING_SETTLE_B = 2.0       # periods after the level shifter's delay for a band step (vco bench)
-RING_FIRST = 0.5e-9       # the first point after the release of the held state
-# The two sweeps, each one transient with VCTRL and the band stepped: the slow bands (the start-up's
-# band 31 at 1.0 V first, so its state is the sweep's own) and the fast ones (their own time step).
-RING_SWEEPS = (((31, 1.0), (31, 1.325), (31, 1.65), (31, 1.975), (31, 2.3), (24, 1.65),
-                (16, 1.65), (16, 1.975), (16, 2.3), (16, 1.325), (16, 1.0)),
-               ((0, 1.0), (0, 1.325), (0, 1.65), (0, 1.975), (0, 2.3), (0, "vdd"), (8, 2.3),
-                (8, 1.65)))
-
-
-def _ring_start(c, folder):
-    """Power-up from rest (uic) in band 31 at VCTRL 1.0 V, coarse steps; the last time point's
-    node voltages as .ic lines (internal device nodes left to the operating point), the band's
-    nodes apart (so a sweep that starts in another band solves them)."""
-    tp = vco.period_ns(31, c.name, 1.0) * 1e-9
-    step = tp / RING_START_STEPS
-    bits = ["%g" % c.vddl] * 5
-    lines = vco.bench_lines(c, 1.0, bits, kick=5e-9, ramp=1e-9,
-                            options=os.environ.get("RING_OPT", ""))
+def _guide(c, folder):
+    """Power-up from rest (uic) in band RING_START_BAND at VCTRL 1.0 V to RING_START, 50 steps a
+    period; every node averaged over the last RING_START_AVG periods as .nodeset lines (the
+    devices' thermal nodes too: left at 0 V, one sent an HBT's temperature limiter NaN).  A guide
+    for Newton: the bias is running, the ring near its balanced point."""
+    tp = vco.period_ns(RING_START_BAND, c.name, 1.0) * 1e-9
+    step = 0.93 * tp / vco.STEPS_PER_PERIOD
+    bits = ["%g" % (c.vddl if (RING_START_BAND >> b) & 1 else 0.0) for b in range(5)]
+    lines = vco.bench_lines(c, 1.0, bits, kick=5e-9, ramp=1e-9)
+    t0 = RING_START - (RING_START_AVG + 2) * tp / 0.85
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              "tran %.4g %.4g %.4g %.4g uic" % (step, RING_START, RING_START - 8 * tp, step),
-              "wrdata start_all.txt all", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", "ring_start", folder)
-    path = os.path.join(folder, "start_all.txt")
+              "tran %.4g %.4g %.4g %.4g uic" % (step, RING_START, t0, step),
+              "wrdata guide_all.txt all", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", "guide", folder)
+    path = os.path.join(folder, "guide_all.txt")
     names = open(path).readline().split()
     a = np.loadtxt(path, skiprows=1, ndmin=2)
     os.remove(path)
     col = {n: k for k, n in enumerate(names)}
-    tc = spice.crossings(a[:, 0], a[:, col["ckp"]] - a[:, col["ckn"]], 0.0, rising=True)
-    if len(tc) < 4:
-        raise spice.SimError("ring: the ring does not oscillate %.0f ns after the power-up"
-                             % (RING_START * 1e9))
-    held, band = [], []
-    for n, k in col.items():
-        if not k or "#" in n or "(" in n or n.startswith("@"):
+    t = a[:, 0]
+    tc = spice.crossings(t, a[:, col["ckp"]] - a[:, col["ckn"]], 0.0, rising=True)
+    if len(tc) < RING_START_AVG + 1:
+        raise spice.SimError("ring: the ring does not run %.0f ns after the power-up (%d periods)"
+                             % (RING_START * 1e9, max(0, len(tc) - 1)))
+    m = (t >= tc[-RING_START_AVG - 1]) & (t <= tc[-1])
+    vals = [(n, float(np.trapezoid(a[m, k], t[m]) / (t[m][-1] - t[m][0]))) for n, k in col.items()
+            if k and "#" not in n and not n.startswith("@") and "(" not in n]
+    ns = os.path.join(folder, "guide_nodeset.inc")
+    with open(ns, "w") as fh:
+        for k in range(0, len(vals), 8):
+            fh.write(".nodeset " + " ".join("v(%s)=%.6g" % nv for nv in vals[k:k + 8]) + "\n")
+    return ns
+
+
+def _first_op(c, folder):
+    """The corner's operating point (band 0, VCTRL 1.65 V), guided by _guide; its node voltages in
+    folder/nodeset.inc guide every sweep's operating point (and the loop bench's run A, which reads
+    the bias's nodes from there).  Newton, then source stepping; where both fail, ngspice's own
+    sequence (gmin stepping first), then stage 1 held apart.  Returns the nodeset's path, whether
+    stage 1 was held, and the options for the sweeps' operating points."""
+    guide = _guide(c, folder)
+    err = None
+    for opts, held in ((RING_OP_OPTIONS, False), ("", False), ("", True)):
+        try:
+            log, _ = spice.run(vco.deck(c, [], "op", nodeset=guide, options=opts, ic=held),
+                               "ring_op", folder)
+        except spice.SimError as e:
+            err = e
             continue
-        (band if BAND_NODES.match(n) else held).append((n, float(a[-1, k])))
-    ic = {}
-    for name, vals in (("all", held + band), ("held", held)):
-        path_ic = os.path.join(folder, "ic_%s.inc" % name)
-        with open(path_ic, "w") as fh:
-            for i in range(0, len(vals), 8):
-                fh.write(".ic " + " ".join("v(%s)=%.9g" % nv for nv in vals[i:i + 8]) + "\n")
-        ic[name] = path_ic
-    return ic
+        out = os.path.join(folder, "nodeset.inc")
+        vco.write_nodeset(os.path.join(folder, "op_all.txt"), out)
+        # the sweeps' guide: every node as .nodeset, and the bias block held at its solution
+        # (.ic) while Newton solves the rest: from the corner's point alone band 16 at 2.3 V
+        # found no operating point at tt (ptat's core, xqb), with any of the options
+        bias = os.path.join(folder, "op_bias_held.txt")
+        with open(bias, "w") as fh:
+            fh.writelines(l for l in open(os.path.join(folder, "op_all.txt"))
+                          if l.split("=")[0].strip().startswith(("xbias.", "ib_")))
+        sweep_ns = os.path.join(folder, "sweep_guide.inc")
+        with open(sweep_ns, "w") as fh:
+            fh.write(open(out).read())
+            vals = [l.split("=") for l in open(bias) if "=" in l and "#" not in l.split("=")[0]
+                    and "(" not in l.split("=")[0] and not l.startswith("@")]
+            vals = [(a.strip(), float(b)) for a, b in vals]
+            for k in range(0, len(vals), 8):
+                fh.write(".ic " + " ".join("v(%s)=%.6g" % nv for nv in vals[k:k + 8]) + "\n")
+        src = opts == RING_OP_OPTIONS and "Source stepping completed" in log
+        return sweep_ns, held, (RING_SRC_OPTIONS if src else "")
+    raise spice.SimError("ring: no operating point at %s: %s" % (c.name, err))
 
 
-def _sweep_plan(c, points):
-    """Each point's counting window, the VCTRL and bits PWL strings, the time step and the stop."""
-    vdd = c.vdd
-    pts = [(b, vdd if v == "vdd" else v) for b, v in points]
-    tps = [vco.period_ns(b, c.name, v) * 1e-9 for b, v in pts]
-    step = 0.93 * min(tps) / vco.STEPS_PER_PERIOD
-    ls = vco.LS_DELAY_NS.get(c.name, 0.95) * 1e-9
-    t, wins, changes = 0.0, [], []
-    for k, ((b, v), tp) in enumerate(zip(pts, tps)):
-        if k == 0:
-            w0 = RING_FIRST + RING_SETTLE_P * tp
-        else:
-            changes.append(t)
-            w0 = t + vco.EDGE + RING_SETTLE_V + RING_SETTLE_P * tp
-            if b != pts[k - 1][0]:
-                w0 += 1.6 * ls + RING_SETTLE_B * tp
-        w1 = w0 + (RING_COUNTED + 1.2) * tp / 0.8
-        wins.append((w0, w1))
-        t = w1
-
-    def pwl(levels):
-        p = ["0 %g" % levels[0]]
-        for k in range(1, len(levels)):
-            if levels[k] != levels[k - 1]:
-                p.append("%.6g %g %.6g %g" % (changes[k - 1], levels[k - 1],
-                                              changes[k - 1] + vco.EDGE, levels[k]))
-        if len(p) == 1:
-            p.append("1 %g" % levels[0])
-        return "PWL(%s)" % " ".join(p)
-    bits = [pwl([c.vddl if (b >> bit) & 1 else 0.0 for b, _ in pts]) for bit in range(5)]
-    return pts, bits, pwl([v for _, v in pts]), step, t, wins
+def _ring_result(folder, points, f, bad):
+    if bad:
+        raise spice.SimError("ring: no frequency at %s" % ", ".join(
+            "band %d vctrl %.3f (swing %.3f V)" % x for x in bad))
+    with open(os.path.join(folder, "ring.csv"), "w") as fh:
+        fh.write("band,vctrl_v,f_hz\n")
+        for (b, v), fr in sorted(f.items()):
+            fh.write("%d,%.4f,%.6e\n" % (b, v, fr))
+    return {"points": points, "vctrl": sorted({round(v, 4) for _, v in points}), "f": f}
 
 
-def ring_sweeps(c, folder, workers=None):
-    """f(band, vctrl) at every point of RING_SWEEPS, by a start-up and two sweeps (one
-    transient each, no operating point but the held one at their start)."""
-    workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
+def _run_decks(jobs, workers):
+    """spice.run_many, but a deck that fails does not stop the others: the set of failed decks'
+    indices (their folders' names end in the index)."""
+    import concurrent.futures as cf
+    failed = set()
+    with cf.ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {ex.submit(spice.run, *jb): int(jb[1].rsplit("_", 1)[1]) for jb in jobs}
+        for fu, j in futs.items():
+            try:
+                fu.result()
+            except spice.SimError:
+                failed.add(j)
+    return failed
+
+
+def _ring_by_sweeps(c, folder, workers):
+    """f(band, vctrl) in Hz at every point of RING_SWEEPS.  One guided operating point of the
+    corner (_first_op), then each sweep of RING_SWEEPS is one transient (the oscillator bench's
+    sweep, vco.sweep_deck: VCTRL held, the bands stepped by their bits' PWL, each band's window
+    after the level shifter's delay and two periods) from its own operating point guided by the
+    corner's; the sweeps share `workers` decks, balanced by time steps; frequencies from the
+    longest steady run of periods in each window (vco.measure_sweep)."""
     os.makedirs(folder, exist_ok=True)
-    ic = _ring_start(c, os.path.join(folder, "start"))
+    ns, held, opts = _first_op(c, os.path.join(folder, "first_op"))
+    sweeps = [(c.vdd if v == "vdd" else v, list(bands), RING_COUNTED) for v, bands in RING_SWEEPS]
+    cost = [vco.sweep_plan(c, *sw)[2] / vco.sweep_plan(c, *sw)[1] for sw in sweeps]
+    decks = [[] for _ in range(workers)]
+    load = [0.0] * workers
+    for k in sorted(range(len(sweeps)), key=lambda k: -cost[k]):
+        j = int(np.argmin(load))
+        decks[j].append(k)
+        load[j] += cost[k]
     jobs, plans = [], []
-    for j, points in enumerate(RING_SWEEPS):
-        pts, bits, vc, step, tstop, wins = _sweep_plan(c, points)
-        lines = vco.bench_lines(c, pts[0][1], bits, kick=False)
-        lines = [("VC vcs 0 %s" % vc) if l.startswith("VC ") else l for l in lines]
-        same = all(((pts[0][0] >> b) & 1) for b in range(5)) and pts[0][1] == 1.0
-        lines += [".include %s" % ic["all" if same else "held"],
-                  ".control", "set wr_singlescale", "set wr_vecnames",
-                  "save v(ckp) v(ckn)", "tran %.4g %.4g 0 %.4g" % (step, tstop, step),
-                  "wrdata s.txt v(ckp) v(ckn)", ".endc", ".end"]
-        sub = os.path.join(folder, "sweep_%d" % j)
+    for j, ks in enumerate(decks):
+        if not ks:
+            continue
+        sub = os.path.join(folder, "sweeps_%d" % j)
         os.makedirs(sub, exist_ok=True)
         spice.write_spiceinit(sub)
-        jobs.append(("\n".join(lines) + "\n", "ring_sweep", sub))
-        plans.append((pts, wins))
-    spice.run_many(jobs, workers=workers)
+        text, pl = vco.sweep_deck(c, [sweeps[k] for k in ks], "r%d" % j, ns, held, options=opts)
+        jobs.append((text, "sweeps_%d" % j, sub))
+        plans.append((j, ks, pl))
+    failed = _run_decks(jobs, workers)
+    # a sweep whose operating point failed (band 16 at 2.3 V, tt, from the corner's guide) runs
+    # again alone: stage 1 held apart, then the other operating-point options
+    redo = [(j, i, k) for j, ks, pl in plans if j in failed for i, k in enumerate(ks)
+            if not os.path.exists(os.path.join(folder, "sweeps_%d" % j, "r%d_%d.txt" % (j, i)))]
+    retried = {}
+    for j, i, k in redo:
+        sub = os.path.join(folder, "retry_%d_%d" % (j, i))
+        os.makedirs(sub, exist_ok=True)
+        spice.write_spiceinit(sub)
+        err = None
+        for o, h in (("", True), (RING_OP_OPTIONS, held), (RING_SRC_OPTIONS, held)):
+            text, pl1 = vco.sweep_deck(c, [sweeps[k]], "r", ns, h, options=o)
+            try:
+                spice.run(text, "retry", sub)
+            except spice.SimError as e:
+                err = e
+                continue
+            retried[(j, i)] = (os.path.join(sub, "r_0.txt"), pl1[0])
+            print("# ring: the sweep at VCTRL %.3f V, bands %s, ran again alone (%s)"
+                  % (sweeps[k][0], sweeps[k][1], "stage 1 held" if h else "options '%s'" % o))
+            break
+        else:
+            raise spice.SimError("ring: the sweep at VCTRL %.3f V, bands %s: no operating point: %s"
+                                 % (sweeps[k][0], sweeps[k][1], err))
     f, bad, points = {}, [], []
-    for (_, _, sub), (pts, wins) in zip(jobs, plans):
-        a = np.loadtxt(os.path.join(sub, "s.txt"), skiprows=1, ndmin=2)
-        t, x = a[:, 0], a[:, 1] - a[:, 2]
-        for (b, v), (w0, w1) in zip(pts, wins):
-            v = round(v, 4)
-            points.append((b, v))
-            fr, _ = vco.freq_window(t, x, w0, w1, RING_COUNTED)
-            m = (t >= w0) & (t <= w1)
-            sw = float(np.ptp(x[m])) / 2 if m.any() else 0.0
-            if fr is None or sw < 0.05:
-                bad.append((b, v, sw))
-            else:
-                f[(b, v)] = fr
+    for j, ks, pl in plans:
+        sub = os.path.join(folder, "sweeps_%d" % j)
+        for i, k in enumerate(ks):
+            v, bl, n = sweeps[k]
+            path, plan = retried.get((j, i), (os.path.join(sub, "r%d_%d.txt" % (j, i)), pl[i]))
+            res = vco.measure_sweep(path, c.vdd, bl, plan[3], n)
+            for b, (fr, _, sw) in zip(bl, res):
+                points.append((b, round(v, 4)))
+                if fr is None:
+                    bad.append((b, v, sw))
+                else:
+                    f[(b, round(v, 4))] = fr
     return _ring_result(folder, points, f, bad)
+
+
+def ring(c, folder, workers=None):
+    """f(band, vctrl) in Hz at every point of ring_points(c): from the DC states of one
+    continuation sweep where it gets through (_ring_from_dc: tt), else by the guided sweeps
+    (_ring_by_sweeps: ss and ff, where the bias's start-up folds as the supplies rise)."""
+    workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
+    os.makedirs(folder, exist_ok=True)
+    try:
+        return _ring_from_dc(c, folder, ring_points(c), workers)
+    except _DCStop as e:
+        print("# ring: continuation from 0 V stopped (%s); guided sweeps instead"
+              % str(e).splitlines()[0][:120])
+        return _ring_by_sweeps(c, folder, workers)
 
 
 # ---------------------------------------------------------------------------------------------
