@@ -597,6 +597,25 @@ the run that showed them.
   crossover of 1.6 MHz assumed a ring gain near 10 %/V, and the ring measures 13.4 to 15.7 %/V
   (local, every band, tt). Fix: the pump table fitted at typical (model/fit_cp_table.py), codes 1
   to 4, 55 to 70 uA; refitted on the ring of commit 468b222 (13.9 to 16.2 %/V at tt).
+- **Model stage over its 3 core-minutes at ss and ff.** With the continuation from 0 V stopped
+  (the bias's start-up folds as the supplies rise: "timestep too small" at 0.54 of the ramp, ss)
+  the ring fell back to the oscillator bench's power-up guide (62 s of CPU at ss), its operating
+  point (30 s) and one operating point a point, 19 of them, each from gmin stepping that fails
+  (an HBT's temperature limiter gets NaN) before source stepping converges: 950 s of CPU for the
+  ring at ss, 460 s at ff (CI run, 17:20 UTC). Tried on the way: a VCTRL step inside a transient
+  settles in 15 to 20 ns (the tuning's mirror and replica lines), b3's and b4's steps inside a
+  transient in over 3 ns at ss (the level shifter into their wide switches), so neither saves an
+  operating point; a power-up at 25 steps a period stopped at 11.5 ns (the buffer's xq2); a
+  continuation with gmin stepping off stops at its first point even at tt. Fix
+  (model/measure.py): the guide is a power-up in the slowest band at 1.0 V (36 ns, 20 s at ss);
+  the operating points try Newton and then source stepping with gmin stepping off (12 s against
+  34 s a point at ss), the sweeps skip the first Newton where the corner's own point needed
+  source stepping (8 s), and hold the bias block at the corner's solution (from the guide alone
+  band 16 at 2.3 V found no point at tt); bands 24 and 31 share a transient at 1.65 V (b0..b2
+  switched on). Ring at ss 312 s of CPU (dev run of model/measure.py's ring at ss, 20:34 UTC),
+  frequencies within 6e-4 of the CI run's (17:20 UTC, one operating point a point; the period's
+  scatter is about 4e-4). Not fixed: the continuation's failure still costs about 100 s
+  at ss before the sweeps start, and each of the eighteen operating points about 8 s there.
 - **Name clash.** benches/loop.py (the loop bench) and model/loop.py are both `loop` on the
   model bench's path; the bench imported the loop bench. Fix: model/loop.py is loaded by path
   under another name.
