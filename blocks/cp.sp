@@ -25,7 +25,8 @@
 *    and out is 0.04 fC moved into out at each switch edge.  Hazard: a dum that waits at another
 *    level (it was held at VDD/2 while en was low) costs 16 fC in the first period after the
 *    enable and decays over eight (tt, out at 1.85 V), which the loop reads as a phase error.
-*  Supply current about 0.35 mA at code 6 (1.2 mW at 3.3 V, tt, pulses off; ib counted in ptat).
+*  Supply current about 0.35 mA at code 6 (1.2 mW at 3.3 V, tt, pulses off; ib counted in ptat):
+*  0.33 mA measured with the 40 uA buffer and the VDD/2 divider, plus 40 uA of tail, less 16 uA.
 
 .subckt cp up upb dn dnb en out c0 c1 c2 c3 ib vdd vss
 
