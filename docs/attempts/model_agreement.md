@@ -64,5 +64,21 @@ does not have.
    past t_off): step_err_pct 12.96, the largest difference 4.41 mV in period 1 against a 34.03 mV
    step; the model 2 to 4 mV above the transistors in periods 0 to 7, within +-2.6 mV after.
 
-Best figures: 12.96 % (tt, schematic, dev run of run A and the model step with the mended pump);
-before the mend 35.4 % (tt), 25.4 % (ff). ss and ff with the mended pump not run yet.
+   The loop bench itself with the mended pump, `VARSYN_JOBS=1 signoff sim signoff/varsyn.toml
+   loop --corner tt` (20:44 to 21:12 UTC; the model stage's own ring and pump in that run): row
+   model_agreement met, step_err_pct 12.96 (4.41 mV in period 1 against 34.03 mV). Its run A
+   against its own phase errors: 2.8, 2.0, 1.9 fC short in the first three periods (12.7, 11.5,
+   9.6 before), then within +-2.3 fC; slope 54.2 uA against Icp 54.6 uA, balance 4 ps past t_off.
+
+   ff, run A and the model step from the model files of `VARSYN_JOBS=1 signoff sim
+   signoff/varsyn.toml model --corner ff` (20:53 UTC), dev script 21:01 to 21:10 UTC (run A
+   locked, initial phase error 0.518 ns past t_off): step_err_pct 20.20, the largest difference
+   6.17 mV in period 2 against a 30.54 mV step (25.4 before the mend); the model 3 to 6 mV above
+   the transistors in periods 0 to 9. Left at ff: run A's pump, against its own phase errors,
+   gives 56.3 uA of slope where the model's pump measures 62.0 uA (code 1), and balances 79 ps
+   past the model's t_off (7.5 fC short in the first period, 4 to 5 fC in many after); at tt the
+   same analysis finds neither. Not found yet: whether the PFD's drive at -40 C or the pump's
+   pulse measurement (isolated 2 and 6 ns pulses through 1 kohm) makes the difference.
+
+Best figures: 12.96 % (tt, the loop bench, met), 20.20 % (ff, dev run of run A and the model
+step, missed by 0.2); ss see below. Before the mend 35.3 % (tt), 25.4 % (ff).
