@@ -80,5 +80,11 @@ does not have.
    same analysis finds neither. Not found yet: whether the PFD's drive at -40 C or the pump's
    pulse measurement (isolated 2 and 6 ns pulses through 1 kohm) makes the difference.
 
-Best figures: 12.96 % (tt, the loop bench, met), 20.20 % (ff, dev run of run A and the model
-step, missed by 0.2); ss see below. Before the mend 35.3 % (tt), 25.4 % (ff).
+   ss, run A and the model step from the model files of `VARSYN_JOBS=1 signoff sim
+   signoff/varsyn.toml model --corner ss` (20:44 UTC; band 0, code 4), dev script 21:11 to
+   21:17 UTC (run A locked, initial phase error 0.506 ns past t_off): step_err_pct 16.92, the
+   largest difference 7.54 mV in period 2 against a 44.58 mV step.
+
+Best figures: 12.96 % (tt, the loop bench, met), 16.92 % (ss, dev run of run A and the model
+step), 20.20 % (ff, dev run, missed by 0.2). Before the mend 35.3 % (tt), 25.4 % (ff), ss none.
+The loop bench at ss and ff with the mended pump was not run.
