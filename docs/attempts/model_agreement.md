@@ -83,8 +83,10 @@ does not have.
    ss, run A and the model step from the model files of `VARSYN_JOBS=1 signoff sim
    signoff/varsyn.toml model --corner ss` (20:44 UTC; band 0, code 4), dev script 21:11 to
    21:17 UTC (run A locked, initial phase error 0.506 ns past t_off): step_err_pct 16.92, the
-   largest difference 7.54 mV in period 2 against a 44.58 mV step.
+   largest difference 7.54 mV in period 2 against a 44.58 mV step. The loop bench itself,
+   `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml loop --corner ss` (21:17 to 21:43 UTC; run A's
+   operating point passed, run A locked): row model_agreement met, step_err_pct 16.92.
 
-Best figures: 12.96 % (tt, the loop bench, met), 16.92 % (ss, dev run of run A and the model
-step), 20.20 % (ff, dev run, missed by 0.2). Before the mend 35.3 % (tt), 25.4 % (ff), ss none.
-The loop bench at ss and ff with the mended pump was not run.
+Best figures: 12.96 % (tt, the loop bench, met), 16.92 % (ss, the loop bench, met), 20.20 %
+(ff, dev run of run A and the model step, missed by 0.2). Before the mend 35.3 % (tt), 25.4 %
+(ff), ss none. The loop bench at ff with the mended pump was not run; the row stays pending at ff.
