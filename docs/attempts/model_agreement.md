@@ -77,8 +77,11 @@ does not have.
    the transistors in periods 0 to 9. Left at ff: run A's pump, against its own phase errors,
    gives 56.3 uA of slope where the model's pump measures 62.0 uA (code 1), and balances 79 ps
    past the model's t_off (7.5 fC short in the first period, 4 to 5 fC in many after); at tt the
-   same analysis finds neither. Not found yet: whether the PFD's drive at -40 C or the pump's
-   pulse measurement (isolated 2 and 6 ns pulses through 1 kohm) makes the difference.
+   same analysis finds neither. The pump alone at ff (scratch bench: pump and bias, drives
+   through 1 kohm, out held at 1.65 V, pulses every 8 ns at the balance point, 21:20 UTC) moves
+   61.5 fC for 1 ns more of up and is 1.2 fC off balance in lock, so the model's pump figures
+   hold there. Not found yet: the PFD's drive at -40 C, or the pump node's own swing in the loop
+   (about 0.2 V on C2 during a pulse, which the scratch bench holds).
 
    ss, run A and the model step from the model files of `VARSYN_JOBS=1 signoff sim
    signoff/varsyn.toml model --corner ss` (20:44 UTC; band 0, code 4), dev script 21:11 to
