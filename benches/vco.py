@@ -8,18 +8,22 @@ Deck (one circuit):
                  50 uA from ib_div; its outputs loaded by an estimate of cell 2's clock input
   obuf           on ckp/ckn, 100 fF on its output
   vctrl          from a source through 10 kohm (the filter's R1 as bench source impedance)
-  kick           a 1 V, 20 ps step through 2 fF into ckp at 10 ps starts the ring from its balanced
-                 operating point (no .ic: a held collector stopped Newton at ff)
+  kick           a 1 V, 20 ps step through 2 fF into ckp starts the ring in the power-up run
+                 (and in the per-point transients of deck() and the nodeset-guided sweeps)
 
 Power-up run first (ramp_run): every supply and the bias enable rise from 0 V in 1 ns, the ring
 in band 0 (every bank plate off) at 1.65 V, 64 ns; its frequency over the last 8 periods against
 the same band and vctrl started from the operating point gives ramp_vs_op_pct (a plate that kept
-the ramp's charge would move it, DR14).  Its node voltages, averaged over the last periods, guide
-Newton to the corner's one operating point (band 0, 1.65 V), whose node voltages are in turn the
-.nodeset of every sweep's operating point.
+the ramp's charge would move it, DR14).  Its first 48 ns run at twice the step (the bias starts,
+the plates settle: nothing there is counted); every node's voltage at 48 ns (.ic) starts the
+last 16 ns at the step, so the plates' charge is carried whole.  Its node voltages, averaged over
+the last periods, guide Newton to the corner's one operating point (band 0, 1.65 V); from there
+one DC continuation in vctrl gives the bench's DC state at every vctrl of the plan (vc_states).
 
-A sweep holds vctrl and steps the band in one transient (trap): the operating point at the first
-band settles the bias exactly, and a band changes nothing in the bias, so each later band needs
+A sweep holds vctrl and steps the band in one transient (trap).  Its operating point holds every
+node at its vctrl's DC state (.ic) but the band's (bits, level shifters, plates), which Newton
+solves for the first band's bits, with stage 1's collectors held 0.3 V apart so the ring starts
+near full swing at the release; a band changes nothing in the bias, so each later band needs
 only the level shifter's delay and 2 periods before its periods are counted; b3 and b4 stay fixed
 inside a sweep (their wide switches see the level shifter late).  Time step: the sweep's shortest
 period / 50.  Frequencies from the rising zero crossings of ckp - ckn.
@@ -27,8 +31,8 @@ period / 50.  Frequencies from the rising zero crossings of ckp - ckn.
 Sweeps (the plan's): the 32 bands at vctrl 1.0 and 2.3 V (four sweeps of up to 8 bands each, 2
 periods counted a band); bands 0, 15 and 31 at six control voltages 1.0 to 2.3 V, one band a
 transient (3 periods counted), whose secants give five local slopes of ln f a band; band 0 at
-vctrl = vdd (the ring's absolute maximum).  Decks run in parallel (VARSYN_JOBS), balanced by time
-steps.
+vctrl = vdd (the ring's absolute maximum).  A deck holds the sweeps of one vctrl; decks run in
+parallel (VARSYN_JOBS), longest first.
 
 Prints fmin_ghz, fmax_ghz (inside the window), overlap_pct (least overlap of adjacent bands in %
 of the narrower span), band_step_max_pct (largest step between adjacent band centres, the
@@ -39,7 +43,8 @@ cpu_minutes.  Writes $SIGNOFF_DIR/tuning.csv and local.csv.  Exits non-zero if a
 fails or a band does not oscillate.
 
 benches/loop.py uses deck() with per-point transients (band, vctrl, step, stop, start),
-first_op(), measure() and period_ns().
+first_op(), measure() and period_ns(); model/measure.py uses bench_lines(), first_op(),
+sweep_plan(), sweep_deck() (nodeset-guided), measure_sweep(), freq_window() and period_ns().
 """
 import os
 import re
@@ -89,6 +94,10 @@ COUNTED_SWEEP = 2     # periods counted a band on the 32 x 3 grid (period-to-per
 COUNTED_LOCAL = 3     # periods counted where local slopes are taken (a 0.26 V step moves f by 3.5 %)
 COUNTED_RAMP = 8      # periods counted in the power-up run and its op-started twin
 RAMP_T_NS = 64.0      # the power-up run's end: bias started (27 ns at the slowest corner), plates settled
+RAMP_RESTART_NS = 48.0  # the power-up run's coarse first part ends here: the bias runs (27 ns at the
+                      # slowest corner), and 16 ns at the step (some 70 periods) settle the ring's
+                      # waveform to the step before the count; the plates' charge is carried
+PREROLL_COARSE = 2.0  # the first part's step against the bench's (3x stopped at 9.5 ns on an HBT's NaN, tt)
 SETTLE_SWEEP = 2.0    # periods after the level shifter's delay: one settled a one-bit step to 2e-4 (tt); a three-bit step (band 3 to 4) needed two
 EDGE = 50e-12         # band bits' edges
 
@@ -153,7 +162,7 @@ def deck(c, points, tag, nodeset=None, options="", vc=1.65, ic=False):
     return "\n".join(lines) + "\n"
 
 
-def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP, tps=None):
+def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP, tps=None, hold=False):
     """Band schedule of one sweep at vctrl = vc: the bits' PWL strings, the time step, the stop
     time and each band's counting window (start, end).  The next band's bits change LS_MIN before
     a window ends (the level shifter has not yet switched); a window's periods after a change that
@@ -166,7 +175,11 @@ def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP, tps=None):
     t = 0.0
     wins, switch = [], []
     for k, (b, tp) in enumerate(zip(bands, tps)):
-        if k == 0:
+        if k == 0 and hold:
+            # stage 1 held apart in the operating point (vc_states); the power-up run's twin waits
+            # longer, its count against a run that has oscillated for 40 ns
+            w0 = (TWIN_GROWTH if counted == COUNTED_RAMP else HOLD_GROWTH) * tp / 0.9
+        elif k == 0:
             w0 = START_NS * 1e-9 + (4 + 3 * b / 31.0) * tp   # the kick's 2 fC: steady within 5e-4 after 3 (band 0) to 7 (band 31) periods
         else:
             switch.append(t - lsmin)
@@ -190,15 +203,17 @@ def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP, tps=None):
     return bits, step, t, wins
 
 
-def sweep_deck(c, sweeps, tag, nodeset, ic=False, options=""):
+def sweep_deck(c, sweeps, tag, nodeset, ic=False, options="", held=None):
     """One deck running several sweeps (vc, bands) in turn; each a transient after its own
     operating point.  The bits' sources are PWL, so each sweep is a deck card of its own: the
-    sweeps share one circuit through `alter` of vc and of the bits' PWL."""
-    plans = [sweep_plan(c, *sw) for sw in sweeps]
-    lines = bench_lines(c, sweeps[0][0], plans[0][0], options)
+    sweeps share one circuit through `alter` of vc and of the bits' PWL.  With `held` (an .ic
+    file of the sweeps' one vctrl, vc_states) every node but the band's is held at that DC state
+    in the operating point, instead of the nodeset's guide."""
+    plans = [sweep_plan(c, *sw, hold=bool(held)) for sw in sweeps]
+    lines = bench_lines(c, sweeps[0][0], plans[0][0], options, kick=not held)
     if ic:
         lines.append(".ic v(xvco.c1p)=%g v(xvco.c1n)=%g" % (c.vdd - 0.2, c.vdd - 0.35))
-    lines.append(".include %s" % nodeset)
+    lines.append(".include %s" % (held or nodeset))
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for i, ((vc, bands, n, *_), (bits, step, tstop, wins)) in enumerate(zip(sweeps, plans)):
         if i:
@@ -252,14 +267,97 @@ def supply_sweep(c, opdir, vc=1.65):
     return ns
 
 
-def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name="ramp"):
+# Nodes whose DC level follows the band: the bits' sources, the level shifters and their outputs,
+# and the bank's plates (x<stage><side><bit> in blocks/vco.sp).  vc_states leaves them out of the
+# held state, so each sweep's operating point solves them with its own first band's bits.
+BAND_NODES = re.compile(r"^(bs\d|ba\d|bb\d|bbn\d|xls\d\..*|xvco\.x[123][pn]\d.*)$")
+VC_STEP_MAX = 0.35    # largest vctrl step between two operating points of the continuation
+HOLD_V = 0.3          # stage 1's collectors held this far apart in a sweep's operating point: the ring
+                      # starts near its full swing, without the kick's growth
+HOLD_GROWTH = 4.0     # periods from the release to the first counted one (steady within 1e-4 from the
+                      # fourth, model/measure.py's runs)
+TWIN_GROWTH = 12.0    # the same for the power-up run's twin: its period still creeps by 5e-4 over the
+                      # first ten periods (from a kick or from the hold alike, cold_low), a share of
+                      # ramp_vs_op's 0.1 %
+
+
+def _op_values(path):
+    """Node voltages of an operating point printed by `print all` (deck()): {name: value}, the
+    devices' inner nodes and the sources' currents left out."""
+    vals = {}
+    for line in open(path):
+        m = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if m and "#" not in m.group(1) and "(" not in m.group(1) and not m.group(1).startswith("@"):
+            vals[m.group(1)] = float(m.group(2))
+    return vals
+
+
+def vc_states(c, folder, vs, nodeset):
+    """The DC state of the bench (band 0) at every vctrl in `vs`, by continuation in vctrl from
+    the corner's operating point (band 0, RAMP_V; `nodeset` its node voltages): operating points
+    up through the higher points and down through the lower ones, no step over VC_STEP_MAX, each
+    guided by the last one's node voltages (an ngspice DC sweep does not take the nodeset at its
+    first point: it failed at ff from the very node voltages that the op converged from at once).
+    Each state is written as .ic lines of every node but the band's (BAND_NODES), stage 1's
+    collectors HOLD_V apart, so a sweep's operating point only solves the level shifters and the
+    plates for its bits: a Newton from a nodeset with the level shifters flipped failed at
+    cold_low (the divider's latch, "timestep too small") and went through source stepping at ss
+    (10 s a sweep).  Returns {vc: path} for the points reached inside the control window; vctrl
+    = vdd, and any point beyond a step that fails, keep run_sweeps' nodeset-guided operating
+    point (the chain from 2.3 V to vdd stopped at 3.465 V at ff, gmin and source stepping both
+    failed)."""
+    out = {}
+    for name, path in (("up", sorted(v for v in vs if RAMP_V + 1e-9 < v <= VWIN[1] + 1e-9)),
+                       ("dn", sorted((v for v in vs if v < RAMP_V - 1e-9), reverse=True))):
+        chain, last = [RAMP_V], RAMP_V
+        for v in path:
+            n = int(np.ceil(abs(v - last) / VC_STEP_MAX - 1e-9))
+            chain += [last + (v - last) * (k + 1) / n for k in range(n)]
+            last = v
+        guide = nodeset
+        for k, v in enumerate(chain):
+            if name == "dn" and k == 0:
+                vals = _op_values(os.path.join(folder, "vc_up_0", "op_all.txt"))
+            else:
+                sub = os.path.join(folder, "vc_%s_%d" % (name, k))
+                try:
+                    spice.run(deck(c, [], "op", vc=v, nodeset=guide), "vc_op", sub, timeout_s=90)
+                except (spice.SimError, subprocess.TimeoutExpired) as e:
+                    # the chain stops here: the points beyond keep the nodeset-guided operating point
+                    print("# vctrl continuation stopped at %.3f V (%s)" % (v, str(e).splitlines()[0][:80]))
+                    break
+                vals = _op_values(os.path.join(sub, "op_all.txt"))
+                guide = os.path.join(sub, "nodeset.inc")
+                write_nodeset(os.path.join(sub, "op_all.txt"), guide)
+            if name == "dn" and k == 0:
+                guide = os.path.join(folder, "vc_up_0", "nodeset.inc")
+            if not any(abs(v - x) < 1e-6 for x in vs):
+                continue
+            d = {n_: x for n_, x in vals.items() if not BAND_NODES.match(n_) and n_ != "kk"}
+            if len(d) < 50:
+                raise spice.SimError("vctrl continuation gave %d node voltages at %.3f V" % (len(d), v))
+            cm = 0.5 * (d["xvco.c1p"] + d["xvco.c1n"])
+            d["xvco.c1p"], d["xvco.c1n"] = cm + 0.5 * HOLD_V, cm - 0.5 * HOLD_V
+            items = sorted(d.items())
+            held = os.path.join(folder, "held_%.4f.inc" % v)
+            with open(held, "w") as fh:
+                for i in range(0, len(items), 8):
+                    fh.write(".ic " + " ".join("v(%s)=%.9g" % nv for nv in items[i:i + 8]) + "\n")
+            out[round(v, 4)] = held
+    return out
+
+
+def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name="ramp", restart=None):
     """Power-up: every supply and the bias enable rise from 0 V in 1 ns (all nodes at 0 V, uic),
     the ring in `band` at vctrl = vc, run to t_end.  Returns (nodeset, f): the node voltages
     averaged over the last periods as .nodeset lines (a guide for Newton: the bias is running,
     the ring near its balanced point), and the frequency over the last `counted` periods (None
     if counted is 0).  The bias starts in 18 to 27 ns (ptat bench) and the off bank plates settle
     in 7.4 ns (their slowest pull-down), so t_end defaults to 40 ns for a guide and 64 ns when
-    counting."""
+    counting.  With `restart` (s) the run is cut in two: up to `restart` at PREROLL_COARSE times
+    the step, then from every node's voltage at that instant (.ic, the devices' inner nodes solved
+    in the operating point) at the step to t_end; the plates' charge, the state this run is
+    about, is carried whole."""
     tp = period_ns(band, c.name, vc) * 1e-9
     if step is None:
         step = sweep_plan(c, vc, [band], max(counted, 1))[1]
@@ -267,9 +365,40 @@ def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name=
         t_end = RAMP_T_NS * 1e-9 if counted else 40e-9
     tstart = t_end - (max(counted, 2) + 3) * tp / 0.9
     bits = ["%g" % (c.vddl if (band >> b) & 1 else 0.0) for b in range(5)]
+    t0, uic = 0.0, " uic"
     lines = bench_lines(c, vc, bits, kick=5e-9, ramp=1e-9)
+    if restart:
+        for coarse in (PREROLL_COARSE, 1.0):
+            # the coarse step has margin (3x stopped at 9.5 ns, tt); where it stops all the same,
+            # the first part runs again at the step
+            cs = step * coarse
+            pre = lines + [".control", "set wr_singlescale", "set wr_vecnames",
+                           "tran %.4g %.4g %.4g %.4g uic" % (cs, restart, restart - 4 * cs, cs),
+                           "wrdata %s_pre.txt all" % name, ".endc", ".end"]
+            try:
+                spice.run("\n".join(pre) + "\n", name + "_pre", folder, timeout_s=1800)
+                break
+            except spice.SimError as e:
+                if coarse == 1.0:
+                    raise
+                print("# %s: the power-up's first part at %gx the step stopped (%s); again at the step"
+                      % (name, coarse, str(e).splitlines()[0][:80]))
+        ppath = os.path.join(folder, name + "_pre.txt")
+        pnames = open(ppath).readline().split()
+        last = np.loadtxt(ppath, skiprows=1, ndmin=2)[-1]
+        if abs(last[0] - restart) > 0.01 * step:
+            raise spice.SimError("%s: the power-up's first part stopped at %.3f ns" % (name, last[0] * 1e9))
+        vals = [(n, v) for n, v in zip(pnames, last) if n not in ("time", "kk") and "#" not in n
+                and "(" not in n and not n.startswith("@")]
+        icf = os.path.join(folder, name + "_restart.inc")
+        with open(icf, "w") as fh:
+            for k in range(0, len(vals), 8):
+                fh.write(".ic " + " ".join("v(%s)=%.9g" % nv for nv in vals[k:k + 8]) + "\n")
+        # the supplies stand at their final values from here on; the ring runs, no kick
+        lines = bench_lines(c, vc, bits, kick=False) + [".include %s" % icf]
+        t0, uic = restart, ""
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              "tran %.4g %.4g %.4g %.4g uic" % (step, t_end, tstart, step),
+              "tran %.4g %.4g %.4g %.4g%s" % (step, t_end - t0, tstart - t0, step, uic),
               "wrdata %s_all.txt all" % name, ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", name, folder, timeout_s=1800)
     path = os.path.join(folder, name + "_all.txt")
@@ -277,7 +406,7 @@ def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name=
     a = np.loadtxt(path, skiprows=1, ndmin=2)
     col = {n: k for k, n in enumerate(names)}
     x = a[:, col["ckp"]] - a[:, col["ckn"]]
-    t = a[:, 0]
+    t = a[:, 0] + t0
     tc = spice.crossings(t, x, 0.0, rising=True)
     if len(tc) < 3:
         raise spice.SimError("%s: the ring does not oscillate %.0f ns after the ramp" % (name, t_end * 1e9))
@@ -406,30 +535,39 @@ def plan(c):
     return grid + slopes + [(c.vdd, [0], COUNTED_LOCAL), (RAMP_V, [RAMP_BAND], COUNTED_RAMP)]
 
 
-def run_sweeps(c, sweeps, jobs, ns, ic, opts, tag, res, loc, swings, f_op):
-    """Run the sweeps in `jobs` decks in parallel (balanced by time steps) and file each band's
-    figures: grid and window ends in `res`, slope points in `loc`, the op-started twin of the
-    power-up run in f_op[0].  Returns the points that counted no period, (band, vctrl, counted,
-    swing, period seen in the window or None)."""
+def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None, ic=False):
+    """Run the sweeps and file each band's figures: grid and window ends in `res`, slope points in
+    `loc`, the op-started twin of the power-up run in f_op[0].  A deck holds sweeps of one vctrl
+    (`held[vc]`, its DC state as .ic; without `held`, each sweep's operating point is guided by
+    the nodeset `ns`); a vctrl's sweeps are split into several decks where they would outweigh a
+    worker's share, and the decks run in parallel, longest first.  Returns the
+    points that counted no period, (band, vctrl, counted, swing, period seen in the window or
+    None)."""
     cost = []
     for sw in sweeps:
-        _, step, tstop, _ = sweep_plan(c, *sw)
-        cost.append(tstop / step + 60)   # 60: an operating point costs about as much as 60 steps
-    decks = [[] for _ in range(jobs)]
-    load = [0.0] * jobs
-    for k in sorted(range(len(sweeps)), key=lambda k: -cost[k]):
-        j = int(np.argmin(load))
-        decks[j].append(k)
-        load[j] += cost[k]
-    work, plans = [], []
+        _, step, tstop, _ = sweep_plan(c, *sw, hold=round(sw[0], 4) in (held or {}))
+        cost.append(tstop / step + 60)   # 60: an operating point and a deck's start
+    share = sum(cost) / (2.0 * jobs)
+    decks = []
+    for v in sorted({round(sw[0], 4) for sw in sweeps}):
+        ks = sorted((k for k in range(len(sweeps)) if round(sweeps[k][0], 4) == v), key=lambda k: -cost[k])
+        n = max(1, min(len(ks), int(np.ceil(sum(cost[k] for k in ks) / share))))
+        bins, load = [[] for _ in range(n)], [0.0] * n
+        for k in ks:
+            j = int(np.argmin(load))
+            bins[j].append(k)
+            load[j] += cost[k]
+        decks += [(load[j], bins[j]) for j in range(n) if bins[j]]
+    decks = [ks for _, ks in sorted(decks, key=lambda d: -d[0])]
+    work, plans, hold = [], [], []
     for j, ks in enumerate(decks):
-        if not ks:
-            plans.append([])
-            continue
         folder = os.path.join(c.dir, "%s_%d" % (tag, j))
         os.makedirs(folder, exist_ok=True)
         spice.write_spiceinit(folder)
-        text, pl = sweep_deck(c, [sweeps[k] for k in ks], "s%d" % j, ns, ic, opts)
+        h = (held or {}).get(round(sweeps[ks[0]][0], 4))
+        text, pl = sweep_deck(c, [sweeps[k] for k in ks], "s%d" % j, ns, ic and not h, "" if h else opts,
+                              held=h)
+        hold.append(bool(h))
         work.append((text, "%s_%d" % (tag, j), folder))
         plans.append(pl)
     spice.run_many(work, workers=jobs)
@@ -470,17 +608,20 @@ def main():
     # corner's one Newton operating point (band 0, 1.65 V), whose node voltages in turn are the
     # .nodeset of every sweep's operating point
     rampdir = os.path.join(c.dir, "vco_ramp")
-    ns_ramp, f_ramp = ramp_run(c, rampdir, RAMP_BAND, RAMP_V, counted=COUNTED_RAMP)
+    ns_ramp, f_ramp = ramp_run(c, rampdir, RAMP_BAND, RAMP_V, counted=COUNTED_RAMP,
+                                restart=RAMP_RESTART_NS * 1e-9)
     opdir = os.path.join(c.dir, "vco_op")
     ns, ic = first_op(c, opdir, guide=ns_ramp)
-    # where even the guided Newton needed gmin stepping (ss, 125 C: an HBT's temperature limiter
-    # gets NaN in the first iteration, and Newton fails from the op's own node voltages), the
-    # sweeps go straight to source stepping: 10 s a point against 30 s through gmin stepping
+    # every sweep starts from its vctrl's DC state, held but for the band's nodes: one continuation
+    # in vctrl from the corner's operating point gives them; a vctrl it does not reach keeps an
+    # operating point guided by the corner's (straight to source stepping where that op needed
+    # gmin stepping: 10 s a sweep, ss)
+    held = vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns)
     stepped = "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
     opts = "noopiter gminsteps=0" if stepped else ""
     res, loc, swings = {}, {}, []
     f_op = [None]
-    bad = run_sweeps(c, sweeps, jobs, ns, ic, opts, "vco", res, loc, swings, f_op)
+    bad = run_sweeps(c, sweeps, jobs, held, opts, "vco", res, loc, swings, f_op, ns=ns, ic=ic)
     if bad:
         # a band counted no period: its window came from the period table; where the window held
         # a period or more, run that band alone once more, timed by the period it showed (a band
@@ -493,7 +634,7 @@ def main():
         print("# %d points counted no period in their windows; %d run again alone" % (len(bad), len(retry)))
         bad = [x for x in bad if x[4] is None]
         if retry:
-            bad += run_sweeps(c, retry, jobs, ns, ic, opts, "vco_retry", res, loc, swings, f_op)
+            bad += run_sweeps(c, retry, jobs, held, opts, "vco_retry", res, loc, swings, f_op, ns=ns, ic=ic)
     f_op = f_op[0]
     with open(os.path.join(c.dir, "tuning.csv"), "w") as fh:
         fh.write("band,vctrl_v,f_ghz,power_mw\n")
@@ -540,8 +681,12 @@ def main():
     spice.emit("fabsmax_ghz", fabs / 1e9, "%.4f")
     spice.emit("swing_min_v", min(swings)[0], "%.3f")
     spice.emit("ramp_vs_op_pct", abs(ramp_pct), "%.4f")
-    print("# operating point %s%s" % ("with stage 1 held apart (.ic)" if ic else "guided by the power-up run",
-                                       "; sweeps by source stepping" if stepped else ""))
+    vs = sorted({round(sw[0], 4) for sw in sweeps})
+    print("# operating point %s; sweeps from their vctrl's DC state at %s V, guided by it at %s V%s" % (
+        "with stage 1 held apart (.ic)" if ic else "guided by the power-up run",
+        " ".join("%.3f" % v for v in vs if v in held) or "none",
+        " ".join("%.3f" % v for v in vs if v not in held) or "none",
+        " (source stepping)" if opts and len(held) < len(vs) else ""))
     print("# corner %s: %d points, worst overlap pair %d/%d, largest step %d/%d, power at band %d "
           "vctrl %.2f (%.3f GHz), %.0f s" % (c.name, len(res), int(np.argmin(ov)), int(np.argmin(ov)) + 1,
                                              int(np.argmax(steps)), int(np.argmax(steps)) + 1, near[0],
