@@ -14,11 +14,9 @@ Deck (one circuit):
 Power-up run first (ramp_run): every supply and the bias enable rise from 0 V in 1 ns, the ring
 in band 0 (every bank plate off) at 1.65 V, 64 ns; its frequency over the last 8 periods against
 the same band and vctrl started from the operating point gives ramp_vs_op_pct (a plate that kept
-the ramp's charge would move it, DR14).  Its first 48 ns run at twice the step (the bias starts,
-the plates settle: nothing there is counted); every node's voltage at 48 ns (.ic) starts the
-last 16 ns at the step, so the plates' charge is carried whole.  Its node voltages, averaged over
-the last periods, guide Newton to the corner's one operating point (band 0, 1.65 V); from there
-one DC continuation in vctrl gives the bench's DC state at every vctrl of the plan (vc_states).
+the ramp's charge would move it, DR14).  Its node voltages, averaged over the last periods, guide
+Newton to the corner's one operating point (band 0, 1.65 V); from there a continuation in vctrl
+gives the bench's DC state at every vctrl of the window (vc_states).
 
 A sweep holds vctrl and steps the band in one transient (trap).  Its operating point holds every
 node at its vctrl's DC state (.ic) but the band's (bits, level shifters, plates), which Newton
@@ -94,10 +92,6 @@ COUNTED_SWEEP = 2     # periods counted a band on the 32 x 3 grid (period-to-per
 COUNTED_LOCAL = 3     # periods counted where local slopes are taken (a 0.26 V step moves f by 3.5 %)
 COUNTED_RAMP = 8      # periods counted in the power-up run and its op-started twin
 RAMP_T_NS = 64.0      # the power-up run's end: bias started (27 ns at the slowest corner), plates settled
-RAMP_RESTART_NS = 48.0  # the power-up run's coarse first part ends here: the bias runs (27 ns at the
-                      # slowest corner), and 16 ns at the step (some 70 periods) settle the ring's
-                      # waveform to the step before the count; the plates' charge is carried
-PREROLL_COARSE = 2.0  # the first part's step against the bench's (3x stopped at 9.5 ns on an HBT's NaN, tt)
 SETTLE_SWEEP = 2.0    # periods after the level shifter's delay: one settled a one-bit step to 2e-4 (tt); a three-bit step (band 3 to 4) needed two
 EDGE = 50e-12         # band bits' edges
 
@@ -347,17 +341,14 @@ def vc_states(c, folder, vs, nodeset):
     return out
 
 
-def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name="ramp", restart=None):
+def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name="ramp"):
     """Power-up: every supply and the bias enable rise from 0 V in 1 ns (all nodes at 0 V, uic),
     the ring in `band` at vctrl = vc, run to t_end.  Returns (nodeset, f): the node voltages
     averaged over the last periods as .nodeset lines (a guide for Newton: the bias is running,
     the ring near its balanced point), and the frequency over the last `counted` periods (None
     if counted is 0).  The bias starts in 18 to 27 ns (ptat bench) and the off bank plates settle
     in 7.4 ns (their slowest pull-down), so t_end defaults to 40 ns for a guide and 64 ns when
-    counting.  With `restart` (s) the run is cut in two: up to `restart` at PREROLL_COARSE times
-    the step, then from every node's voltage at that instant (.ic, the devices' inner nodes solved
-    in the operating point) at the step to t_end; the plates' charge, the state this run is
-    about, is carried whole."""
+    counting."""
     tp = period_ns(band, c.name, vc) * 1e-9
     if step is None:
         step = sweep_plan(c, vc, [band], max(counted, 1))[1]
@@ -365,40 +356,9 @@ def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name=
         t_end = RAMP_T_NS * 1e-9 if counted else 40e-9
     tstart = t_end - (max(counted, 2) + 3) * tp / 0.9
     bits = ["%g" % (c.vddl if (band >> b) & 1 else 0.0) for b in range(5)]
-    t0, uic = 0.0, " uic"
     lines = bench_lines(c, vc, bits, kick=5e-9, ramp=1e-9)
-    if restart:
-        for coarse in (PREROLL_COARSE, 1.0):
-            # the coarse step has margin (3x stopped at 9.5 ns, tt); where it stops all the same,
-            # the first part runs again at the step
-            cs = step * coarse
-            pre = lines + [".control", "set wr_singlescale", "set wr_vecnames",
-                           "tran %.4g %.4g %.4g %.4g uic" % (cs, restart, restart - 4 * cs, cs),
-                           "wrdata %s_pre.txt all" % name, ".endc", ".end"]
-            try:
-                spice.run("\n".join(pre) + "\n", name + "_pre", folder, timeout_s=1800)
-                break
-            except spice.SimError as e:
-                if coarse == 1.0:
-                    raise
-                print("# %s: the power-up's first part at %gx the step stopped (%s); again at the step"
-                      % (name, coarse, str(e).splitlines()[0][:80]))
-        ppath = os.path.join(folder, name + "_pre.txt")
-        pnames = open(ppath).readline().split()
-        last = np.loadtxt(ppath, skiprows=1, ndmin=2)[-1]
-        if abs(last[0] - restart) > 0.01 * step:
-            raise spice.SimError("%s: the power-up's first part stopped at %.3f ns" % (name, last[0] * 1e9))
-        vals = [(n, v) for n, v in zip(pnames, last) if n not in ("time", "kk") and "#" not in n
-                and "(" not in n and not n.startswith("@")]
-        icf = os.path.join(folder, name + "_restart.inc")
-        with open(icf, "w") as fh:
-            for k in range(0, len(vals), 8):
-                fh.write(".ic " + " ".join("v(%s)=%.9g" % nv for nv in vals[k:k + 8]) + "\n")
-        # the supplies stand at their final values from here on; the ring runs, no kick
-        lines = bench_lines(c, vc, bits, kick=False) + [".include %s" % icf]
-        t0, uic = restart, ""
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              "tran %.4g %.4g %.4g %.4g%s" % (step, t_end - t0, tstart - t0, step, uic),
+              "tran %.4g %.4g %.4g %.4g uic" % (step, t_end, tstart, step),
               "wrdata %s_all.txt all" % name, ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", name, folder, timeout_s=1800)
     path = os.path.join(folder, name + "_all.txt")
@@ -406,7 +366,7 @@ def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name=
     a = np.loadtxt(path, skiprows=1, ndmin=2)
     col = {n: k for k, n in enumerate(names)}
     x = a[:, col["ckp"]] - a[:, col["ckn"]]
-    t = a[:, 0] + t0
+    t = a[:, 0]
     tc = spice.crossings(t, x, 0.0, rising=True)
     if len(tc) < 3:
         raise spice.SimError("%s: the ring does not oscillate %.0f ns after the ramp" % (name, t_end * 1e9))
@@ -608,8 +568,7 @@ def main():
     # corner's one Newton operating point (band 0, 1.65 V), whose node voltages in turn are the
     # .nodeset of every sweep's operating point
     rampdir = os.path.join(c.dir, "vco_ramp")
-    ns_ramp, f_ramp = ramp_run(c, rampdir, RAMP_BAND, RAMP_V, counted=COUNTED_RAMP,
-                                restart=RAMP_RESTART_NS * 1e-9)
+    ns_ramp, f_ramp = ramp_run(c, rampdir, RAMP_BAND, RAMP_V, counted=COUNTED_RAMP)
     opdir = os.path.join(c.dir, "vco_op")
     ns, ic = first_op(c, opdir, guide=ns_ramp)
     # every sweep starts from its vctrl's DC state, held but for the band's nodes: one continuation
