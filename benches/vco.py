@@ -286,7 +286,7 @@ def _op_values(path):
     return vals
 
 
-def vc_states(c, folder, vs, nodeset):
+def vc_states(c, folder, vs, nodeset, options=""):
     """The DC state of the bench (band 0) at every vctrl in `vs`, by continuation in vctrl from
     the corner's operating point (band 0, RAMP_V; `nodeset` its node voltages): operating points
     up through the higher points and down through the lower ones, no step over VC_STEP_MAX, each
@@ -296,7 +296,8 @@ def vc_states(c, folder, vs, nodeset):
     collectors HOLD_V apart, so a sweep's operating point only solves the level shifters and the
     plates for its bits: a Newton from a nodeset with the level shifters flipped failed at
     cold_low (the divider's latch, "timestep too small") and went through source stepping at ss
-    (10 s a sweep).  Returns {vc: path} for the points reached inside the control window; vctrl
+    (10 s a sweep).  `options` as the corner's operating point needed them (source stepping
+    straight away at ss: 10 s a point against 30 s through gmin stepping).  Returns {vc: path} for the points reached inside the control window; vctrl
     = vdd, and any point beyond a step that fails, keep run_sweeps' nodeset-guided operating
     point (the chain from 2.3 V to vdd stopped at 3.465 V at ff, gmin and source stepping both
     failed)."""
@@ -315,7 +316,8 @@ def vc_states(c, folder, vs, nodeset):
             else:
                 sub = os.path.join(folder, "vc_%s_%d" % (name, k))
                 try:
-                    spice.run(deck(c, [], "op", vc=v, nodeset=guide), "vc_op", sub, timeout_s=90)
+                    spice.run(deck(c, [], "op", vc=v, nodeset=guide, options=options), "vc_op", sub,
+                              timeout_s=90)
                 except (spice.SimError, subprocess.TimeoutExpired) as e:
                     # the chain stops here: the points beyond keep the nodeset-guided operating point
                     print("# vctrl continuation stopped at %.3f V (%s)" % (v, str(e).splitlines()[0][:80]))
@@ -575,9 +577,9 @@ def main():
     # in vctrl from the corner's operating point gives them; a vctrl it does not reach keeps an
     # operating point guided by the corner's (straight to source stepping where that op needed
     # gmin stepping: 10 s a sweep, ss)
-    held = vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns)
     stepped = "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
     opts = "noopiter gminsteps=0" if stepped else ""
+    held = vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns, opts)
     res, loc, swings = {}, {}, []
     f_op = [None]
     bad = run_sweeps(c, sweeps, jobs, held, opts, "vco", res, loc, swings, f_op, ns=ns, ic=ic)

@@ -584,3 +584,32 @@ the run that showed them.
 - **Name clash.** benches/loop.py (the loop bench) and model/loop.py are both `loop` on the
   model bench's path; the bench imported the loop bench. Fix: model/loop.py is loaded by path
   under another name.
+
+## The oscillator bench at cold_low and its cost (benches/vco.py)
+
+- **Sweeps' operating points at cold_low.** The first sweep deck (vctrl 2.3 V, bands 16 to 23)
+  stopped with "timestep too small" at the transient's first point in the divider's latch
+  (xdiv.xl1.xqa), after gmin and source stepping had failed (`signoff sim signoff/review.toml
+  vco_cold --corner cold_low`, 19:46 UTC); the other decks' sweeps passed through gmin stepping.
+  Cause: the bench, not the ring: each sweep's Newton started from the corner's operating point
+  (band 0, 1.65 V) as .nodeset, with the level shifters and the bank flipped by the sweep's bits
+  and vctrl moved; the divider's latch, a bistable node set, made the search fail there. Fix:
+  every sweep holds every node at its vctrl's DC state (.ic) except the band's (bits, level
+  shifters, plates), which Newton solves alone; the states come from a chain of operating points
+  in vctrl steps of 0.35 V or less from the corner's. The same ring then gave the earlier form's
+  figures at cold_low (fmin 1.0679, fmax 4.9490 GHz, overlap 66.27 %, scratch run of the sweeps).
+- **A DC sweep ignores the nodeset at its first point.** A `dc` sweep of vctrl from the corner's
+  operating point went through gmin, source stepping and a transient op at its first point at ff
+  and failed, while `op` from the same .nodeset converged at once (scratch decks, ff). Fix: the
+  continuation is a chain of `op` runs, each guided by the last one's node voltages.
+- **The chain to vctrl = vdd at ff.** From 3.17 V the operating point at 3.465 V failed (gmin and
+  source stepping, ff). Fix: the point at vdd keeps the nodeset-guided operating point of the
+  corner, as before; the chain covers the control window only.
+- **Power-up run in two parts.** The first 48 ns at twice the step, then 16 ns at the step from
+  every node's voltage (.ic), cost as much CPU as the single run at tt (77 s for the first part:
+  the coarse step took more Newton iterations a point once the ring ran), and at three times the
+  step it stopped at 9.5 ns on an HBT's temperature limiter (NaN, obuf's xq2, tt). Dropped: the
+  power-up run is one run at the step.
+- **The op-started twin's period creeps.** From a kick or from stage 1 held apart alike, the
+  ring's period moves by about 5e-4 over its first ten periods (cold_low, scratch), a share of
+  ramp_vs_op's 0.1 %. Fix: the twin counts from its twelfth period.
