@@ -297,10 +297,10 @@ def vc_states(c, folder, vs, nodeset, options=""):
     plates for its bits: a Newton from a nodeset with the level shifters flipped failed at
     cold_low (the divider's latch, "timestep too small") and went through source stepping at ss
     (10 s a sweep).  `options` as the corner's operating point needed them (source stepping
-    straight away at ss: 10 s a point against 30 s through gmin stepping).  Returns {vc: path} for the points reached inside the control window; vctrl
-    = vdd, and any point beyond a step that fails, keep run_sweeps' nodeset-guided operating
-    point (the chain from 2.3 V to vdd stopped at 3.465 V at ff, gmin and source stepping both
-    failed)."""
+    straight away at ss: 10 s a point against 30 s through gmin stepping).  Returns {vc: path}
+    for the points reached inside the control window; vctrl = vdd, and any point beyond a step
+    that fails, keep run_sweeps' nodeset-guided operating point (the chain from 2.3 V to vdd
+    stopped at 3.465 V at ff, gmin and source stepping both failed)."""
     out = {}
     for name, path in (("up", sorted(v for v in vs if RAMP_V + 1e-9 < v <= VWIN[1] + 1e-9)),
                        ("dn", sorted((v for v in vs if v < RAMP_V - 1e-9), reverse=True))):
@@ -521,7 +521,7 @@ def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None
             load[j] += cost[k]
         decks += [(load[j], bins[j]) for j in range(n) if bins[j]]
     decks = [ks for _, ks in sorted(decks, key=lambda d: -d[0])]
-    work, plans, hold = [], [], []
+    work, plans = [], []
     for j, ks in enumerate(decks):
         folder = os.path.join(c.dir, "%s_%d" % (tag, j))
         os.makedirs(folder, exist_ok=True)
@@ -529,7 +529,6 @@ def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None
         h = (held or {}).get(round(sweeps[ks[0]][0], 4))
         text, pl = sweep_deck(c, [sweeps[k] for k in ks], "s%d" % j, ns, ic and not h, "" if h else opts,
                               held=h)
-        hold.append(bool(h))
         work.append((text, "%s_%d" % (tag, j), folder))
         plans.append(pl)
     spice.run_many(work, workers=jobs)
@@ -567,8 +566,8 @@ def main():
     jobs = max(1, int(os.environ.get("VARSYN_JOBS", "2")))
     sweeps = plan(c)
     # the power-up run first: its frequency is half of ramp_vs_op, its node voltages guide the
-    # corner's one Newton operating point (band 0, 1.65 V), whose node voltages in turn are the
-    # .nodeset of every sweep's operating point
+    # corner's one Newton operating point (band 0, 1.65 V), from which the vctrl continuation
+    # starts
     rampdir = os.path.join(c.dir, "vco_ramp")
     ns_ramp, f_ramp = ramp_run(c, rampdir, RAMP_BAND, RAMP_V, counted=COUNTED_RAMP)
     opdir = os.path.join(c.dir, "vco_op")

@@ -55,6 +55,50 @@ corner (7 to 13 here: the 64 ns power-up run at 50 steps a period and, at ss, th
 by source stepping), and Kvco/f 12 to 15 %/V in every band (band 0 runs 11 to 13, bands 15 and 31
 15 to 17: the bank-off bands keep a share of delay that does not scale with current).
 
+6. The oscillator bench's cost and the cold corner (the ring unchanged: blocks/vco.sp as in
+   attempt 5). Runs, schematic, 2026-12-20 (UTC), each `VARSYN_JOBS=2`; the machine was fully
+   loaded (load average 8 to 9 on 8 cores), so CPU minutes from different hours compare loosely:
+   the time points, counted from the decks' logs, compare exactly.
+   - Before, tt, `signoff sim signoff/varsyn.toml vco --corner tt --out build/signoff/tt0`
+     (19:53 to 19:58): fmin 1.2514, fmax 5.2360 GHz, overlap 68.77 %, ramp_vs_op 0.0424 %,
+     cpu_minutes 7.545; 37,262 sweep time points and 16,566 in the power-up run.
+   - Before, cold_low, `signoff sim signoff/review.toml vco_cold --corner cold_low --out
+     build/signoff/cold0` (19:46 to 19:52): stopped, "timestep too small" at the first point of
+     its first sweep deck (vctrl 2.3 V, bands 16 to 23), after gmin and source stepping failed,
+     in the divider's latch (xdiv.xl1.xqa). The bench was at fault, not the ring: the sweeps'
+     operating points started from the corner's (band 0, 1.65 V) as .nodeset with the level
+     shifters flipped. Scratch run of the same sweeps, each from its vctrl's DC state held but
+     for the band's nodes (19:59 to 20:04): fmin 1.0679, fmax 4.9490 GHz, overlap 66.27 %, the
+     earlier form's figures to the digit.
+   - Tried: every control voltage's points in one transient, vctrl stepped by a PWL (scratch, tt):
+     a 0.26 V step settles with a time constant near 1.5 ns (the bias mirror and the replica
+     loop), 10 ns to 1e-4, longer than a point's own run; not used. A b3 or b4 step inside a
+     transient needs about 4 ns to settle to 1e-4 (tt); sweeps keep b3 and b4 fixed.
+   - Tried: the power-up run's first 48 ns at twice the step, the last 16 ns at the step from
+     every node's voltage (.ic): 116 s at tt against 115 s for the run in one part (the coarse
+     step took more Newton iterations a point), frequency 4.83778 against 4.83674 GHz; at three
+     times the step it stopped at 9.5 ns (NaN in an HBT's temperature limiter). Dropped.
+   - Tried: 35 and 25 steps a period (scratch, cold_low, bands 0 to 3 at 2.3 V): against 100 steps
+     a period, 50 moves the frequency by -0.013 to -0.032 %, 35 by -0.017 to -0.074 %, 25 by up
+     to -0.15 %. Not used: the bench keeps 50 steps a period ("Tools as they behave on these
+     machines").
+   - Kept: each sweep from its vctrl's DC state (a chain of operating points, vctrl = vdd still
+     nodeset-guided), stage 1 held 0.3 V apart instead of the 2 fC kick (first window after 4
+     periods instead of 4 to 7 plus 0.3 ns), the power-up run's twin counted from its twelfth
+     period. Hold against kick, same sweeps at cold_low (scratch, 20:04 to 20:08): every point
+     within 0.064 % (rms 0.018 %); fmin 1.0680, fmax 4.9508 GHz, overlap 66.21 %. ff (scratch
+     sweeps on the corner's own power-up run, 20:23 to 20:27): fmin 1.6024, fmax 6.9102 GHz,
+     overlap 68.19 % against attempt 5's 1.6026, 6.905, 68.23.
+   - After, tt, `signoff sim signoff/varsyn.toml vco --corner tt --out build/signoff/tt1` (20:27 to
+     20:33, with the two-part power-up run): fmin 1.2516, fmax 5.2379 GHz (+0.04 % against
+     before), overlap 68.75 %, ramp_vs_op 0.0284 %, cpu_minutes 8.471; 34,974 sweep time points.
+   - After, ss, `signoff sim signoff/varsyn.toml vco --corner ss --out build/signoff/ss1` (20:35 to
+     20:47): fmin 0.9725, fmax 3.8115 GHz, overlap 69.99 %, ramp_vs_op 0.0048 %, cpu_minutes
+     16.101: the chain's operating points took 30 s each through gmin stepping (fixed afterwards:
+     straight to source stepping, 10 s), and every held operating point at ss still takes 10 to
+     15 s (dynamic gmin stepping: the devices' inner nodes start at 0 V, and an HBT's
+     temperature limiter gets NaN), as the nodeset-guided ones did.
+
 Planted fault band-bits-swapped, checked on a scratch copy (tests/faults/band-bits-swapped.patch
 applied with patch -p1, final bench), `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml vco --corner
 tt` (15:49 to 15:55): overlap_pct -271.01 (band_overlap missed, as it must be), band_step_max_pct
