@@ -286,7 +286,7 @@ def _op_values(path):
     return vals
 
 
-def vc_states(c, folder, vs, nodeset, options=""):
+def vc_states(c, folder, vs, nodeset, options="", first=None):
     """The DC state of the bench (band 0) at every vctrl in `vs`, by continuation in vctrl from
     the corner's operating point (band 0, RAMP_V; `nodeset` its node voltages): operating points
     up through the higher points and down through the lower ones, no step over VC_STEP_MAX, each
@@ -297,7 +297,9 @@ def vc_states(c, folder, vs, nodeset, options=""):
     plates for its bits: a Newton from a nodeset with the level shifters flipped failed at
     cold_low (the divider's latch, "timestep too small") and went through source stepping at ss
     (10 s a sweep).  `options` as the corner's operating point needed them (source stepping
-    straight away at ss: 10 s a point against 30 s through gmin stepping).  Returns {vc: path}
+    straight away at ss: 10 s a point against 30 s through gmin stepping); `first`, the corner's
+    operating point at RAMP_V (first_op's op_all.txt, whose nodeset is `nodeset`), stands for the
+    chain's first point.  Returns {vc: path}
     for the points reached inside the control window; vctrl = vdd, and any point beyond a step
     that fails, keep run_sweeps' nodeset-guided operating point (the chain from 2.3 V to vdd
     stopped at 3.465 V at ff, gmin and source stepping both failed)."""
@@ -311,8 +313,8 @@ def vc_states(c, folder, vs, nodeset, options=""):
             last = v
         guide = nodeset
         for k, v in enumerate(chain):
-            if name == "dn" and k == 0:
-                vals = _op_values(os.path.join(folder, "vc_up_0", "op_all.txt"))
+            if k == 0 and (first or name == "dn"):
+                vals = _op_values(first or os.path.join(folder, "vc_up_0", "op_all.txt"))
             else:
                 sub = os.path.join(folder, "vc_%s_%d" % (name, k))
                 try:
@@ -325,7 +327,7 @@ def vc_states(c, folder, vs, nodeset, options=""):
                 vals = _op_values(os.path.join(sub, "op_all.txt"))
                 guide = os.path.join(sub, "nodeset.inc")
                 write_nodeset(os.path.join(sub, "op_all.txt"), guide)
-            if name == "dn" and k == 0:
+            if name == "dn" and k == 0 and not first:
                 guide = os.path.join(folder, "vc_up_0", "nodeset.inc")
             if not any(abs(v - x) < 1e-6 for x in vs):
                 continue
@@ -578,7 +580,9 @@ def main():
     # gmin stepping: 10 s a sweep, ss)
     stepped = "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
     opts = "noopiter gminsteps=0" if stepped else ""
-    held = vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns, opts)
+    # (an op with stage 1 held apart is no DC state: the chain then solves 1.65 V again)
+    held = vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns, opts,
+                     first=None if ic else os.path.join(opdir, "op_all.txt"))
     res, loc, swings = {}, {}, []
     f_op = [None]
     bad = run_sweeps(c, sweeps, jobs, held, opts, "vco", res, loc, swings, f_op, ns=ns, ic=ic)

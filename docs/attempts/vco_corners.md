@@ -98,8 +98,15 @@ by source stepping), and Kvco/f 12 to 15 %/V in every band (band 0 runs 11 to 13
      straight to source stepping, 10 s), and every held operating point at ss still takes 10 to
      15 s (dynamic gmin stepping: the devices' inner nodes start at 0 V, and an HBT's
      temperature limiter gets NaN), as the nodeset-guided ones did.
+   - After, cold_low, `signoff sim signoff/review.toml vco_cold --corner cold_low --out
+     build/signoff/cold1` (20:51 to 20:58, commit 8fd0cdc): fmin 1.0680, fmax 4.9508 GHz, overlap
+     66.21 %, band step 7.23 %, Kvco/f 12.44 to 16.99 %/V, power 16.72 mW at 3.53 GHz, fabsmax
+     5.295 GHz, least swing 0.317 V, ramp_vs_op 0.022 %, cpu_minutes 9.38 (the plan's cold_low
+     budget is 10); 36,120 sweep time points. range_low_cold, range_high_cold, band_overlap_cold
+     and ramp_vs_op met.
 
 Planted fault band-bits-swapped, checked on a scratch copy (tests/faults/band-bits-swapped.patch
-applied with patch -p1, final bench), `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml vco --corner
-tt` (15:49 to 15:55): overlap_pct -271.01 (band_overlap missed, as it must be), band_step_max_pct
-84.26, 18 points run again alone, cpu_minutes 9.23; range_low and range_high still met.
+applied with patch -p1 to a clone of commit 1000ef3), `VARSYN_JOBS=2 signoff sim
+signoff/varsyn.toml vco --corner tt` (20:59 to 21:06): overlap_pct -271.24 (band_overlap missed, as
+it must be), band_step_max_pct 84.32, 14 points run again alone, cpu_minutes 10.645; range_low and
+range_high still met. An earlier check on the bench of attempt 5 (15:49 to 15:55) gave -271.01.
