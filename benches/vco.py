@@ -21,7 +21,10 @@ gives the bench's DC state at every vctrl of the window (vc_states).
 A sweep holds vctrl and steps the band in one transient (trap).  Its operating point holds every
 node at its vctrl's DC state (.ic) but the band's (bits, level shifters, plates), which Newton
 solves for the first band's bits, with stage 1's collectors held 0.3 V apart so the ring starts
-near full swing at the release; a band changes nothing in the bias, so each later band needs
+near full swing at the release (where the corner's own operating point needed gmin stepping, ss,
+a held one needs it too: there each sweep's operating point is guided by the corner's node
+voltages and goes straight to source stepping, and a kick starts the ring); a band changes
+nothing in the bias, so each later band needs
 only the level shifter's delay and 2 periods before its periods are counted; b3 and b4 stay fixed
 inside a sweep (their wide switches see the level shifter late).  Time step: the sweep's shortest
 period / 50.  Frequencies from the rising zero crossings of ckp - ckn.
@@ -575,14 +578,17 @@ def main():
     opdir = os.path.join(c.dir, "vco_op")
     ns, ic = first_op(c, opdir, guide=ns_ramp)
     # every sweep starts from its vctrl's DC state, held but for the band's nodes: one continuation
-    # in vctrl from the corner's operating point gives them; a vctrl it does not reach keeps an
-    # operating point guided by the corner's (straight to source stepping where that op needed
-    # gmin stepping: 10 s a sweep, ss)
+    # in vctrl from the corner's operating point gives them; vctrl = vdd keeps an operating point
+    # guided by the corner's.  Where the corner's operating point needed gmin stepping (ss, 125 C:
+    # an HBT's temperature limiter gets NaN in the first iteration, even from the op's own node
+    # voltages), a held operating point needs it too (10 to 15 s, the devices' inner nodes are
+    # free), so there every sweep's operating point is guided by the corner's and goes straight
+    # to source stepping (10 s), without the continuation's own operating points
     stepped = "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
     opts = "noopiter gminsteps=0" if stepped else ""
     # (an op with stage 1 held apart is no DC state: the chain then solves 1.65 V again)
-    held = vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns, opts,
-                     first=None if ic else os.path.join(opdir, "op_all.txt"))
+    held = {} if stepped else vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns, opts,
+                                        first=None if ic else os.path.join(opdir, "op_all.txt"))
     res, loc, swings = {}, {}, []
     f_op = [None]
     bad = run_sweeps(c, sweeps, jobs, held, opts, "vco", res, loc, swings, f_op, ns=ns, ic=ic)

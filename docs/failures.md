@@ -613,3 +613,10 @@ the run that showed them.
 - **The op-started twin's period creeps.** From a kick or from stage 1 held apart alike, the
   ring's period moves by about 5e-4 over its first ten periods (cold_low, scratch), a share of
   ramp_vs_op's 0.1 %. Fix: the twin counts from its twelfth period.
+- **Held operating points at ss.** With every node held at its vctrl's DC state, a sweep's
+  operating point at ss still went through dynamic gmin stepping (10 to 15 s: the devices' inner
+  nodes start at 0 V and an HBT's temperature limiter gets NaN), and the continuation's own
+  operating points took 30 s each; the bench cost 16.1 core-minutes at ss against 12.2 before
+  (`signoff sim signoff/varsyn.toml vco --corner ss`, 20:35 UTC). Fix: where the corner's
+  operating point needed gmin stepping, the sweeps keep the nodeset-guided operating point
+  straight to source stepping (10 s) and no continuation is run.
