@@ -104,6 +104,33 @@ by source stepping), and Kvco/f 12 to 15 %/V in every band (band 0 runs 11 to 13
      5.295 GHz, least swing 0.317 V, ramp_vs_op 0.022 %, cpu_minutes 9.38 (the plan's cold_low
      budget is 10); 36,120 sweep time points. range_low_cold, range_high_cold, band_overlap_cold
      and ramp_vs_op met.
+   - After, ff, `signoff sim signoff/varsyn.toml vco --corner ff --out build/signoff/ff1` (21:06 to
+     21:14, commit 1000ef3): fmin 1.6024, fmax 6.9102 GHz, overlap 68.19 %, band step 6.69 %,
+     Kvco/f 12.50 to 16.72 %/V, power 28.75 mW at 3.50 GHz, fabsmax 7.658 GHz, least swing 0.329 V,
+     ramp_vs_op 0.0119 %, cpu_minutes 11.225 (attempt 5: 11.14); 35,133 sweep time points.
+   - After, ss, `signoff sim signoff/varsyn.toml vco --corner ss --out build/signoff/ss2` (21:14 to
+     21:22, commit fff85c1: nodeset-guided operating points by source stepping, as before):
+     fmin 0.9727, fmax 3.8097 GHz, overlap 69.76 %, band step 6.26 %, Kvco/f 10.64 to 16.02 %/V,
+     power 19.91 mW at 3.47 GHz, fabsmax 3.998 GHz, least swing 0.323 V, ramp_vs_op 0.0269 %,
+     cpu_minutes 11.968 (12.2 in the last CI); 37,419 sweep time points.
+   - After, tt, `signoff sim signoff/varsyn.toml vco --corner tt --out build/signoff/tt2` (21:22 to
+     21:29, commit fff85c1): fmin 1.2516, fmax 5.2379 GHz, overlap 68.75 %, band step 6.58 %,
+     Kvco/f 11.98 to 16.50 %/V, power 19.97 mW at 3.47 GHz, fabsmax 5.662 GHz, least swing
+     0.327 V, ramp_vs_op 0.0069 %, cpu_minutes 9.926 (load average 7 to 9); 34,974 sweep time
+     points and the same power-up run. Against the run before (tt0): the 65 grid points within
+     0.082 % (rms 0.021 %), the 18 slope points within 0.064 % (rms 0.033 %).
+
+Met: range_low_cold, range_high_cold, band_overlap_cold and ramp_vs_op at cold_low (cold1), and
+range_low, range_high, band_overlap at tt, ss and ff. Not met: the plan's 5 core-minutes a corner.
+The bench needs about 35,000 sweep time points at 50 steps a period (82 points of about 8 periods
+each: the level shifter's delay, 2 settling periods and a counting window of 3.2 periods, or the
+ring's start and 3 to 8 counted periods) plus the 64 ns power-up run (12,000 points at ss to
+21,500 at ff); at 7 to 13 ms a point (tt to ff, on this machine under load) that is 7 to 11
+core-minutes, and ss adds about 10 s of source stepping for each of its 28 operating points.
+Five core-minutes hold 25,000 to 40,000 points: within them only with fewer steps a period (40
+instead of 50 would take a fifth off; 35 moved frequencies by up to 0.074 % against 100 steps,
+50 by up to 0.032 %), a shorter power-up run than the 64 ns the row names, or a smaller sweep,
+each a change of a rule or of the plan that is not this bench's to make.
 
 Planted fault band-bits-swapped, checked on a scratch copy (tests/faults/band-bits-swapped.patch
 applied with patch -p1 to a clone of commit 1000ef3), `VARSYN_JOBS=2 signoff sim
