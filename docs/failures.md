@@ -593,8 +593,9 @@ the run that showed them.
   vco_cold --corner cold_low`, 19:46 UTC); the other decks' sweeps passed through gmin stepping.
   Cause: the bench, not the ring: each sweep's Newton started from the corner's operating point
   (band 0, 1.65 V) as .nodeset, with the level shifters and the bank flipped by the sweep's bits
-  and vctrl moved; the divider's latch, a bistable node set, made the search fail there. Fix:
-  every sweep holds every node at its vctrl's DC state (.ic) except the band's (bits, level
+  and vctrl moved, and the search ended in the divider's latch (the same bench passed at 15:20
+  UTC; since then the divider cell and the output buffer changed, the ring did not). Fix: every
+  sweep holds every node at its vctrl's DC state (.ic) except the band's (bits, level
   shifters, plates), which Newton solves alone; the states come from a chain of operating points
   in vctrl steps of 0.35 V or less from the corner's. The same ring then gave the earlier form's
   figures at cold_low (fmin 1.0679, fmax 4.9490 GHz, overlap 66.27 %, scratch run of the sweeps).
