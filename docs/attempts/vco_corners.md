@@ -119,6 +119,13 @@ by source stepping), and Kvco/f 12 to 15 %/V in every band (band 0 runs 11 to 13
      0.327 V, ramp_vs_op 0.0069 %, cpu_minutes 9.926 (load average 7 to 9); 34,974 sweep time
      points and the same power-up run. Against the run before (tt0): the 65 grid points within
      0.082 % (rms 0.021 %), the 18 slope points within 0.064 % (rms 0.033 %).
+   - Paired, tt, the bench before (commit 2c92866) and after (commit fff85c1) run at the same
+     time on clean clones, one job each, `VARSYN_JOBS=1 signoff sim signoff/varsyn.toml vco
+     --corner tt` (21:29 to 21:38): before cpu_minutes 7.912 (power-up run 144 s, sweeps 331 s,
+     37,262 sweep points), after 8.672 (power-up run 138 s, continuation 7 s, sweeps 376 s, 34,974
+     sweep points). The held start itself costs no more Newton iterations a point than a balanced
+     start with the kick (scratch deck at 1.26 V: 3.9 a point either way); the sweeps' CPU a point
+     differed by 20 % between the two runs, so the cost did not fall beyond this machine's noise.
 
 Met: range_low_cold, range_high_cold, band_overlap_cold and ramp_vs_op at cold_low (cold1), and
 range_low, range_high, band_overlap at tt, ss and ff. Not met: the plan's 5 core-minutes a corner.
