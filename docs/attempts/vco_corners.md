@@ -103,7 +103,8 @@ by source stepping), and Kvco/f 12 to 15 %/V in every band (band 0 runs 11 to 13
      66.21 %, band step 7.23 %, Kvco/f 12.44 to 16.99 %/V, power 16.72 mW at 3.53 GHz, fabsmax
      5.295 GHz, least swing 0.317 V, ramp_vs_op 0.022 %, cpu_minutes 9.38 (the plan's cold_low
      budget is 10); 36,120 sweep time points. range_low_cold, range_high_cold, band_overlap_cold
-     and ramp_vs_op met.
+     and ramp_vs_op met. Again on commit 075dc18, `--out build/signoff/cold2` (21:39 to 21:46):
+     the same figures (ramp_vs_op 0.0221 %), cpu_minutes 9.418.
    - After, ff, `signoff sim signoff/varsyn.toml vco --corner ff --out build/signoff/ff1` (21:06 to
      21:14, commit 1000ef3): fmin 1.6024, fmax 6.9102 GHz, overlap 68.19 %, band step 6.69 %,
      Kvco/f 12.50 to 16.72 %/V, power 28.75 mW at 3.50 GHz, fabsmax 7.658 GHz, least swing 0.329 V,
