@@ -10,14 +10,11 @@ yet) or from the model, as each line says; jitter and phase noise are not estima
 Runs named below (2026-12-20):
 
 - **[C]** ``bash .ci/run`` on a clean clone with an empty HOME (``make test``: ``signoff run`` on
-  ``signoff/varsyn.toml`` and ``signoff/review.toml`` at once), 17:12 to about 18:15 UTC, of the
-  tree with the retimed divider: every bench but the loop's and the divider's ran on the circuits
-  and benches of this tree; its divider bench judged the retimed chain, which is not in the tree,
-  and its loop runs at ss and ff were stopped.
-- **[L]** ``signoff sim signoff/varsyn.toml loop --corner C`` at tt, ss and ff, this tree, from
-  17:48 UTC.
-- **[R]** ``signoff run signoff/review.toml`` of the first loop's landing, from 11:28 UTC: the
-  divider bench and chain of this tree were the same.
+  ``signoff/varsyn.toml`` and ``signoff/review.toml`` at once), from 22:07 UTC, 64 minutes of wall
+  time on 8 cores, on this tree's circuits and benches.
+- **[D]** the divider bench of the three-CML-cell chain with DIV retimed, run by hand at each corner
+  from 19:52 to 20:58 UTC with the corner's header and cells (schematic; that chain is recorded
+  in "Attempts: divider counts" and is not in the tree).
 - **[X]** ``make crossings`` in pieces, 14:38 to 16:53 UTC, as listed in "Corner crossings"
   (schematic; outside CI).
 
@@ -34,17 +31,17 @@ Runs named below (2026-12-20):
    * - DR1
      - Band search can't hold VCTRL at VDD/2
      - ``hold`` bench, review rows hold_vctrl and hold_pump_current, tt, ss, ff, cold_low
-     - hold_vctrl tt 0.20, ss 1.67, ff 1.14, cold_low 0.78 mV; hold_pump_current 0.00016, 0.0019, 0.00003, 0.0006 uA (schematic, [C])
+     - hold_vctrl tt 0.20, ss 1.67, ff 1.14, cold_low 0.78 mV; hold_pump_current 0.0004, 0.0046, 0.00006, 0.0016 uA (schematic, [C])
      - met at tt, ss, ff, cold_low
    * - DR2
      - The plan sized the crossover; the rows judge the closed-loop -3 dB bandwidth
      - ``model`` bench: model/loop.py over every band and the channels it serves, the corner's R and C, the half-period delay (rows bw_min, bw_max)
-     - bw_min / bw_max: tt 2.323 / 2.740, ss 2.150 / 2.674, ff 2.502 / 2.764 MHz (model fitted to the schematic, [C])
+     - bw_min / bw_max: tt 2.334 / 2.753, ss 2.159 / 2.685, ff 2.513 / 2.847 MHz (model fitted to the schematic, [C])
      - met at tt, ss, ff
    * - DR3
      - Phase margin at slow passives and high gain
      - ``model`` bench: pm_min_deg with the corner's R and C (row phase_margin)
-     - tt 65.5, ss 64.3, ff 66.4 degrees (model, [C])
+     - tt 65.3, ss 64.1, ff 66.1 degrees (model, [C])
      - met at tt, ss, ff
    * - DR4
      - A five-step search leaves up to a full band step
@@ -74,17 +71,17 @@ Runs named below (2026-12-20):
    * - DR9
      - Spur budgeted at the lowest-gain band at typical
      - ``pump`` bench at every corner with the largest measured gain that serves a channel; ten seeds
-     - the model prints that gain: kvco_max_mhz_v tt 524.3, ss 415.8, ff 556.5 MHz/V ([C]); no spur figure
+     - the model prints that gain: kvco_max_mhz_v tt 524.3, ss 416.7, ff 556.2 MHz/V ([C]); no spur figure
      - open: the pump bench is not built yet
    * - DR10
      - The loop bench too long for CI
      - ``loop`` bench prints ms a time point, minutes and cpu_minutes at each corner; make test prints the sum
-     - loop bench, tt: run A 17,512 points at 28.4 ms, run B 16,299 points at 48.6 ms; 28.9 core-minutes, 21.2 minutes ([L]); ff: 39.2 core-minutes, 30.3 minutes ([L]); ss: the bench failed on a "singular matrix" warning in run A's operating point, after the model stage ([L])
-     - open: the bench costs about twice the plan's 14 core-minutes a corner
+     - run A 16,021 points at 30.2 ms (tt), 13,768 at 21.6 ms (ss), 18,562 at 21.4 ms (ff); run B 16,308 points at 44.7 ms (tt), 16,303 at 42.4 ms (ss), 16,309 at 49.1 ms (ff); 23.9, 28.0, 28.5 core-minutes ([C])
+     - open: the bench costs about twice the plan's 14 core-minutes a corner (row ci-cost)
    * - DR11
      - A lock criterion that can never hold
      - ``loop`` bench prints each part of the criterion beside ``locked``
-     - tt: spacing 1.59 periods (limit 3), 0 of 64 counts wrong, mean difference -0.16 mV (limit 2), printed part by part ([L])
+     - spacing 1.69 (tt), 1.79 (ss), 1.73 (ff) periods (limit 3), 0 of 64 counts wrong, mean difference -0.04, 0.65, 0.37 mV (limit 2), printed part by part ([C])
      - met (the criterion is printed part by part)
    * - DR12
      - The MASH clocked too fast during the search
@@ -94,13 +91,13 @@ Runs named below (2026-12-20):
    * - DR13
      - The ring's top band under 3.5 GHz at ss
      - ``vco`` bench at tt, ss, ff (rows range_low, range_high, band_overlap); ``vco_cold`` at cold_low
-     - range_low / range_high / band_overlap: tt 1.251 / 5.236 GHz / 68.8 %, ss 0.973 / 3.810 / 69.8, ff 1.603 / 6.905 / 68.2 (schematic, [C]); cold_low: the bench stopped on its first sweep deck ([C]); it met 1.068 / 4.949 / 66.3 in its earlier form (15:20 UTC, attempts recorded)
-     - met at tt, ss, ff; open at cold_low (bench stops): pending
+     - range_low / range_high / band_overlap: tt 1.252 / 5.238 GHz / 68.8 %, ss 0.973 / 3.810 / 69.8, ff 1.602 / 6.910 / 68.2, cold_low 1.068 / 4.951 / 66.2 (schematic, [C]; cold_low once the sweeps start from their control voltage's DC state)
+     - met at tt, ss, ff, cold_low
    * - DR14
      - The ring ran 2.3 % fast in the whole-IP run
      - ``vco`` bench: the frequency 64 ns after a supply ramp against the operating point (printed at tt, ss, ff; review row ramp_vs_op at cold_low); ``loop`` run B: the ring against the channel at the enable and the phase error throughout
-     - ramp against operating point: tt 0.042, ss 0.027, ff 0.012 % (schematic, [C]; the old floating bank ran 5.9 % fast after a ramp, tt); run B at tt: the ring 0.083 % off the channel at the enable, phase error -2.81 to +1.53 oscillator periods (limit +-3) ([L]); run B at ff: 0.100 % off, phase error -2.53 to +1.23 periods ([L]); ss: no figure (the bench failed on run A's operating-point warning)
-     - met at tt, ss, ff; the row at cold_low is pending (bench stops); about 1.8 % of the IP's excess over the model's table is still unexplained (run B reaches the channel through its measuring runs)
+     - ramp against operating point: tt 0.0069, ss 0.0269, ff 0.0119, cold_low 0.0221 % (schematic, [C]; the old floating bank ran 5.9 % fast after a ramp, tt); run B: the ring -0.180 % (tt), +0.037 % (ss), +0.075 % (ff) off the channel at the enable, phase error within -2.01 to +0.88 oscillator periods (limit +-3) ([C])
+     - met at tt, ss, ff, cold_low; about 1.8 % of the IP's excess over the model's table is still unexplained (run B reaches the channel through its measuring runs)
    * - DR15
      - The divider bench ran at a fixed 5.5 GHz
      - ``divider`` bench clocked by the ring itself at its absolute maximum and by a source 5 % above it (with the retimed chain, not in the tree)
@@ -119,8 +116,8 @@ Runs named below (2026-12-20):
    * - DR18
      - CI took 100 of its 120 minutes with half the specification unbuilt
      - each bench prints cpu_minutes; make test prints the sum
-     - [C] printed 231.1 core-minutes for 32 bench runs (63 minutes of wall time on 8 cores, with other runs on the machine), of which the retimed divider's bench took 68.6 and the loop bench at ss and ff, stopped, nothing; the tree's loop bench takes about 29 core-minutes a corner ([L], tt), so a whole run of this tree is estimated near 250 core-minutes, over the plan's 200
-     - open: over the plan's 200 core-minutes
+     - 242.0 core-minutes for 34 bench runs (the divider bench at cold_low stopped and printed none), 64 minutes of wall time on 8 cores ([C]): a corner of vco 9.9 to 13.2, model 3.8 to 7.7, loop 23.9 to 28.5, the review benches 17.3 to 20.3 (the divider 12.2 to 14.9), the two faults 38.1 in all
+     - open: over the plan's 200 core-minutes and 40 minutes (row ci-cost)
    * - DR19
      - The hold bench finds no operating point at tt and ss
      - ``hold`` bench at every corner
@@ -144,8 +141,8 @@ Runs named below (2026-12-20):
    * - DR23
      - The first core-minute budget did not add up
      - make test's core-minute sum
-     - [C] printed 231.1 core-minutes for 32 bench runs (63 minutes of wall time on 8 cores, with other runs on the machine), of which the retimed divider's bench took 68.6 and the loop bench at ss and ff, stopped, nothing; the tree's loop bench takes about 29 core-minutes a corner ([L], tt), so a whole run of this tree is estimated near 250 core-minutes, over the plan's 200
-     - open: over the plan's 200 core-minutes
+     - 242.0 core-minutes for 34 bench runs (the divider bench at cold_low stopped and printed none), 64 minutes of wall time on 8 cores ([C]): a corner of vco 9.9 to 13.2, model 3.8 to 7.7, loop 23.9 to 28.5, the review benches 17.3 to 20.3 (the divider 12.2 to 14.9), the two faults 38.1 in all
+     - open: over the plan's 200 core-minutes and 40 minutes (row ci-cost)
 
 
 Cases of the second reading of the plan
@@ -179,20 +176,20 @@ simulated; each is entered in the project's words with what the project did abou
      - The review configuration's corner cold_low (ss, wcs, -40 C, 3.135 V) for the bias, ring,
        divider, pump, buffer and hold benches; the other crossings by ``make crossings``
        ("Corner crossings").
-     - bias, pump, buffer and hold met at cold_low ([C]); the oscillator bench stopped there and
-       the divider gives no DIV edge ([C], [R]); crossings: see "Corner crossings" ([X])
-     - open: the oscillator bench and the divider at cold_low are pending
+     - bias, pump, buffer, hold and oscillator met at cold_low ([C]); the divider in the tree gives
+       no DIV edge there ([C]); crossings: see "Corner crossings" ([X])
+     - open: the divider at cold_low is pending
    * - 3
      - Three control voltages a band can hide the gain's variation (an S-shaped curve).
      - The oscillator bench's local slopes at six points in bands 0, 15 and 31; the model takes
        the ring's gain against VCTRL in every band (a monotone cubic through the measured points)
        and prints the largest gain among the bands and control voltages that serve a channel.
-     - local Kvco/f 11.96 to 16.51 %/V at tt, 10.64 to 16.02 ss, 12.49 to 16.72 ff (schematic,
-       [C]); largest serving gain 524.3 MHz/V tt, 415.8 ss, 556.5 ff (model, [C])
+     - local Kvco/f 11.98 to 16.50 %/V at tt, 10.64 to 16.02 ss, 12.50 to 16.72 ff (schematic,
+       [C]); largest serving gain 524.3 MHz/V tt, 416.7 ss, 556.2 ff (model, [C])
      - met in the model; the pump bench that uses that gain is not built yet
    * - 4
      - The transistor loop's power leaves out the logic, which draws nothing in ngspice.
      - The loop bench adds the plan's 3 mW logic allocation to run B's power and prints both parts
        with their sources, until the routed logic's power replaces it.
-     - tt: 50.45 mW, of which 47.45 mW from the transistors and 3.0 mW the logic allocation ([L])
+     - tt: 50.64 mW, of which 47.64 mW from the transistors and 3.0 mW the logic allocation ([C])
      - open: the flow is not built yet

@@ -31,15 +31,9 @@ benches at fixed seeds on every landing and prints what is not met in `signoff/p
 review's findings and the cold, low-supply corner (`signoff/review.toml`). Jitter and phase noise
 are not estimated yet (the noise budget is not built).
 
-Runs, 2026-12-20, on clean clones with an empty HOME:
-- **[C]** `bash .ci/run` of the tree with the retimed divider, 17:12 to about 18:15 UTC: every bench but
-  the loop's and the divider's ran on the circuits and benches of this tree (the divider bench of
-  this run judged the retimed chain, which is not in the tree; its loop runs at ss and ff were
-  stopped).
-- **[L]** `signoff sim signoff/varsyn.toml loop --corner C` at tt, ss and ff, this tree,
-  started 17:48 UTC (one at a time per corner, two ngspice runs each).
-- **[R]** `signoff run signoff/review.toml` of the first loop's landing, 11:28 UTC: the divider
-  bench and chain of this tree were the same.
+Run: **[C]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-20 from 22:07 UTC (64
+minutes of wall time on 8 cores): every figure below comes from that run, on this tree's circuits
+and benches, unless its row names another.
 
 The closed loop is judged in the specification's two-run form ("The check"): run A, the settling
 run (PFD, offset-current pump, filter, bias and level shifters on transistors; the oscillator and
@@ -52,48 +46,52 @@ model started from the same state, the largest difference in % of the step).
 
 | row | limit | tt | ss | ff | cold_low | source, run |
 |---|---|---|---|---|---|---|
-| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.251 | 0.973 | 1.603 | bench stopped | schematic, [C] |
-| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.236 | 3.810 | 6.905 | bench stopped | schematic, [C] |
-| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.77 | 69.76 | 68.22 | bench stopped | schematic, [C] |
-| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.323 | 2.150 | 2.502 | | model fitted at the corner, [C] |
-| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.740 | 2.674 | 2.764 | | model, [C] |
-| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.51 | 64.25 | 66.44 | | model, [C] |
+| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.602 | 1.068 | schematic, [C] |
+| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.238 | 3.810 | 6.910 | 4.951 | schematic, [C] |
+| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.75 | 69.76 | 68.19 | 66.21 | schematic, [C] |
+| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.334 | 2.159 | 2.513 | | model fitted at the corner, [C] |
+| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.753 | 2.685 | 2.847 | | model, [C] |
+| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.33 | 64.06 | 66.14 | | model, [C] |
 | cold_start (model.lock_us) | ≤ 40 us | 28.59 | 28.59 | 28.59 | | model with the logic, every integer channel and a fractional one, [C] |
-| lock_typical, lock_corners (loop.locked) | = 1 | **1** | no figure: a "singular matrix" warning in run A's operating point failed the bench | 1 | | schematic, two-run form, [L] |
-| power (loop.power_mw) | ≤ 70 mW | 50.45 (47.45 transistors + 3.0 logic allocation) | | | | schematic, run B, [L] |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 35.31 | no figure | 25.39 | | model against the settling run, [L] |
+| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** | | schematic, two-run form, [C] |
+| power (loop.power_mw) | ≤ 70 mW | 50.64 (47.64 transistors + 3.0 logic allocation) | | | | schematic, run B, [C] |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 11.41 | 12.07 | **20.08** (missed) | | model against the settling run, [C] |
 | logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, [C] |
 | jitter, mismatch_noise, frac_spur (stretch) | | not built yet | | | | |
 | ref_spur, ref_spur_mismatch | ≤ -35 dBc | not built yet | | | | |
 | setup_slack, hold_slack, route_violations | | not built yet | | | | |
 | review: hold_vctrl (DR1) | ≤ 10 mV | 0.202 | 1.674 | 1.140 | 0.784 | schematic, [C] |
-| review: hold_pump_current (DR1) | ≤ 1 µA | 0.00016 | 0.0019 | 0.00003 | 0.0006 | schematic, [C] |
-| review: cp_match | ≤ 2 % | 0.162 | 0.158 | 0.206 | 0.162 | schematic, [C] |
+| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0004 | 0.0046 | 0.00006 | 0.0016 | schematic, [C] |
+| review: cp_match | ≤ 2 % | 0.162 | 0.163 | 0.206 | 0.162 | schematic, [C] |
 | review: cp_offset_ratio | ≤ 5 % | 0.068 | 0.086 | 0.077 | 0.074 | schematic, [C] |
 | review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [C] |
 | review: bias_power | ≤ 1.5 mW | 1.239 | 1.190 | 1.361 | 0.920 | schematic, [C] |
 | review: bias_start_fast | ≤ 30 ns | 17.85 | 26.85 | 23.30 | 25.15 | schematic, [C] |
-| review: obuf_duty_low / high | 45 to 55 % | 49.09 / 49.21 | 48.49 / 48.75 | 49.88 / 49.89 | 48.82 / 49.13 | schematic, [C] |
-| review: obuf_power | ≤ 10 mW | 8.10 | 7.94 | 8.62 | 5.75 | schematic, [C] |
-| review: divider_counts (DR5, DR7) | = 0 | 4 of 32 wrong | 16 of 32 wrong | 0 of 34 | no DIV edge | schematic, first chain at 5.5 GHz, [R] |
-| review: divider_return_slack (DR8) | ≥ 0 ps | 155.6 | 278.2 | 356.1 | no figure | schematic, [R] |
-| review: range_*_cold, band_overlap_cold, ramp_vs_op | as the specification's; ramp ≤ 0.1 % | | | | bench stopped | schematic, [C] |
+| review: obuf_duty_low / high | 45 to 55 % | 49.10 / 49.20 | 48.49 / 48.75 | 49.87 / 49.90 | 48.87 / 49.19 | schematic, [C] |
+| review: obuf_power | ≤ 10 mW | 8.10 | 7.94 | 8.63 | 5.76 | schematic, [C] |
+| review: divider_counts (DR5, DR7) | = 0 | 4 of 32 wrong | 16 of 32 wrong | 0 of 34 | no DIV edge (bench stopped) | schematic, first chain at 5.5 GHz, [C] |
+| review: divider_return_slack (DR8) | ≥ 0 ps | 155.6 | 278.2 | 356.1 | no figure | schematic, [C] |
+| review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.951 GHz, 66.21 % | schematic, [C] |
+| review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0069 | 0.0269 | 0.0119 | 0.0221 | schematic, [C] (tt, ss, ff printed by the oscillator bench, not judged there) |
 
-The oscillator bench also prints the ring's frequency 64 ns after a supply ramp against its
-operating point (DR14): 0.042 % at tt, 0.027 % at ss, 0.012 % at ff ([C]). Loop bench details at
-tt ([L]): run A locks from 0.53 ns of phase error and a +0.5 % frequency step: worst spacing 1.59
-oscillator periods (limit 3), 0 of 64 counts wrong with 7 moduli, mean control-voltage difference
--0.16 mV (limit 2), settled by the control voltage at 604 ns; run B, the whole IP, is 0.083 % off
-the channel when the enable rises, its phase error stays within -2.81 to +1.53 oscillator periods,
-10 of 10 counts and 10 of 10 corrections right, the pump's gain 1.35 Icp. The bench costs 28.9
-core-minutes at tt (run B 16,299 points at 48.6 ms).
+Loop bench details ([C]): run A locks at every corner from 0.50 to 0.56 ns of phase error and a
++0.5 % frequency step (worst spacing 1.69 tt, 1.79 ss, 1.73 ff oscillator periods against 3; 0 of
+64 counts wrong with 7 moduli; mean control-voltage difference -0.04, 0.65, 0.37 mV against 2);
+run B, the whole IP, is -0.180 % (tt), +0.037 % (ss), +0.075 % (ff) off the channel when the
+enable rises, its phase error stays within -2.01 to +0.88 oscillator periods, 10 of 10 counts and
+10 of 10 corrections right at each corner, the pump's gain 0.91 (tt), 0.72 (ss), 1.13 (ff) times
+the code's Icp. Power at ss 45.75 mW and at ff 57.20 mW (not rows).
 
-CI's cost: [C] printed 231.1 core-minutes for 32 bench runs (63 minutes of wall time on 8 cores, with other runs on the machine), of which the retimed divider's bench took 68.6 and the loop bench at ss and ff, stopped, nothing; the tree's loop bench takes about 29 core-minutes a corner ([L], tt), so a whole run of this tree is estimated near 250 core-minutes, over the plan's 200.
+CI's cost ([C], `scripts/cost_sum.py`): 242.0 core-minutes for 34 bench runs, one without a cost
+line (the divider bench at cold_low stopped), against the plan's 200: a corner of `vco` 9.9 to
+13.2 core-minutes (plan 5), `model` 3.8 to 7.7 (3), `loop` 23.9 to 28.5 (14), the review benches
+17.3 to 20.3 together at tt, ss and ff (6; the divider 12.2 to 14.9 of it), the two faults 38.1 (30).
+The row `ci-cost` in `signoff/pending` keeps this open.
 
 Plots (schematic, or the model where named; generated by `scripts/plot_lock.py`,
 `scripts/plot_tuning.py` and `scripts/plot_model_coldstart.py`):
-- `docs/img/lock.png`: the loop bench at tt, run of 15:54 UTC (the same loop bench and chain as
-  [L]): run A's control voltage against the model's step, and run B.
+- `docs/img/lock.png`: the loop bench at tt in [C]: run A's control voltage against the model's
+  step, and run B.
 - `docs/img/tuning.png`: the oscillator bench at tt, run of 15:28 UTC (the ring of this tree), all
   32 bands across the control window.
 - `docs/img/model_coldstart.png`: the model's cold start (bias, hold, search, close, lock) with the

@@ -714,6 +714,39 @@ the run that showed them.
   model bench's path; the bench imported the loop bench. Fix: model/loop.py is loaded by path
   under another name.
 
+## Divider chain with three CML cells (kept on the branch `retimed-divider`, not in the tree: "Attempts: divider counts")
+
+- **Cell 2's modulus return could not be made fast enough through CMOS.** fo2 -> converter -> CMOS
+  cell 3 -> converter -> mi2 had to fit four oscillator periods, and missed them above about
+  5.5 GHz at tt even after the converter and latch speed-ups above, against a ring whose absolute
+  maximum is 5.65 GHz at tt and 7.65 GHz at ff. Fix: cell 3 in CML (`div23cml_core`, half
+  current, sharing the bias diodes of cells 1 and 2), so the crossing into CMOS sits after it,
+  where cell 3's return has eight periods; DIV from cell 3's modulus output through one CML latch
+  on cell 2's rising clock edge, DIVL its complement as before (the MASH's latency unchanged):
+  no wrong count at tt, ff and cold_low from the ring and 5 % above it (divider bench, runs by
+  hand, "Attempts: divider counts").
+- **A released cell 4 missed its first swallow at cold_low.** With E stepping 00 -> 01 for a
+  cycle of 31, cell 4 counted 23: its enable latch releases it in the same clock phase in which
+  its L4 takes p, and en came four gates into that phase, after L4 had closed (divider bench,
+  cold_low, ring at 5.29 GHz). Fix: L4 takes the E pin itself, settled by then (the program
+  window); the hold side still clears q4 while the cell is frozen.
+- **Saved start-up state with the ring's bias input open.** The start-up deck (no ring in it) left
+  ib_vco unloaded: ptat's output rose to 3.13 V, the ring deck's operating point held it there,
+  and the ring deck stopped at 3.1 ns ("timestep too small" at cell 1's tail sink, ss). Fix: the
+  decks without the ring load ib_vco with the ring's input diode, and the ring deck leaves ib_vco
+  to its operating point.
+- **DIV's delay follows `ls`'s history (DR16, open).** The DIV latch's edge stays within 1 ps of
+  its clock edge; the 1.2 V converter adds under 10 ps of spread, but `ls` takes 45 ps longer
+  after DIV's long low phases (31, 32) than after short ones at cold_low (18 ps at tt): spread
+  0.37 periods at cold_low, 0.15 at tt (divider bench). A converter from the CML latch straight
+  to 3.3 V (the 1.2 V converter's current steering, hv devices) would take `ls` out of DIV's path;
+  not built yet.
+- **The whole-IP start-up stopped with this chain (open).** Run B's start-up deck (loop bench,
+  tt) stopped at 27.91 ns on "timestep too small" at obuf's input npn, as a DIV edge rose; the
+  same deck with the first chain ran through (by hand, 20:44 UTC), and so did this chain's deck
+  with reltol 1e-4 or with half the time step (by hand, 21:09 UTC): a numerical stop of the
+  start-up's coarse settings, not a fault of the circuit. Not fixed here: the stop repeats with a
+  small change of DIV's load, and the start-up deck's settings belong to the loop bench.
 ## The oscillator bench at cold_low and its cost (benches/vco.py)
 
 - **Sweeps' operating points at cold_low.** The first sweep deck (vctrl 2.3 V, bands 16 to 23)
@@ -750,3 +783,28 @@ the run that showed them.
   (`signoff sim signoff/varsyn.toml vco --corner ss`, 20:35 UTC). Fix: where the corner's
   operating point needed gmin stepping, the sweeps keep the nodeset-guided operating point
   straight to source stepping (10 s) and no continuation is run.
+
+## Run B's start-up with the retimed divider chain (branch `retimed-divider`, not in the tree)
+
+- **The start-up stopped just after DIVL's first edge.** With the chain of three CML cells and
+  the CML DIV latch, run B's start-up from rest stopped with "timestep too small" at a step of
+  1.4e-23 s, naming the output buffer's x1.xob.xq2 and printing the HBT temperature limiter's
+  NaN: at 7.7 ns (Gear, 50 ps), 9.9 ns (Gear, 100 ps) and 10.39 ns (trap, 11.4 ps), about 1 ns
+  after DIV's first rise, while ib_buf was still rising (0.66 V). The buffer's nodes were quiet
+  there (its pair barely biased, collectors at vdd, thermal nodes at 0.08): the device named is
+  the first one checked, not where the trouble starts. Cause, as far as found: the MASH's
+  co-simulation glue (adc_bridge, d_cosim, dac_bridge) in a run where DIVL now toggles (the
+  chain runs once the ring has started; the first chain gave no DIVL edge inside the start-up).
+  The same trap deck with the MASH's seven outputs tied to its held word ran through 12 ns
+  (scratch, tt, 22:10 UTC); with `rshunt=1e12` added instead it stopped at the same 10.3873 ns.
+  Which of the three glue models forces the step was not isolated. Fix: the start-up drives
+  the MASH's held word (run low selects N_int combinationally in the MASH) as static levels
+  through the same 200 ohm source resistance and kit buffers, on the same nets; the measuring
+  runs keep the co-simulated MASH. Open: the Gear start-up still stops with the held word
+  (`signoff sim signoff/varsyn.toml loop --corner tt`, 22:24 UTC), so the bench falls back to
+  trap at 11.4 ps steps, which ran 100 ns in 6.77 minutes of wall against about 0.5 for Gear
+  with the first chain. That run (22:14 to 22:46 UTC, schematic) locked and counted right
+  (locked 1, run B's counts 10 of 10, corrections 10 of 10 on the right side, the ring 0.187 %
+  below the channel at the enable, step_err_pct 11.41; cpu_minutes 30.16), but signoff voided
+  every row: the fallback's message quotes ngspice's "Error". Fix: the start-up runs on trap at
+  25 steps an oscillator period from the start, with no Gear attempt.

@@ -2,9 +2,10 @@
 
 Rows (signoff/review.toml, bench `divider`, schematic): `divider_counts` (no wrong count for 11,
 15-16-15, 31-32-31 on successive cycles and 32, clocked by the ring at its absolute maximum and by a
-source 5 % above it, and 11-16-11 at 1.875 GHz), `divider_delay_spread` (DIV's delay from the
-clock edge within 0.02 oscillator periods over moduli and chain lengths), `divider_window_open`,
-`divider_window_close`, `divider_return_slack`, `divider_power`. Each attempt names its run.
+source 5 % above it, and 11-16-11 at 1.875 GHz) and `divider_return_slack`; the bench also prints
+DIV's delay spread (DR16), the program window's margins (DR22) and the divider's power, which the
+retimed chain's rows judged (`divider_delay_spread`, `divider_window_open`, `divider_window_close`,
+`divider_power`). Each attempt names its run.
 
 ## Before the ring clocked the bench (fixed 5.5 GHz source)
 
@@ -104,3 +105,113 @@ first phase error was -4.8 ns instead of
 first chain meets. The first chain (attempt 1) is therefore the one in the tree; the retimed chain
 waits until the loop bench, the model's divider and the MASH's contract follow its DIV and DIVL
 timing. Its design is described in the failure notes ("Divider chain").
+
+## Three CML cells (recorded here; not in the tree, see the last section)
+
+8. Cell 3 in CML (`div23cml_core`, half current, no bias diode of its own), so the crossing into
+   CMOS sits after cell 3, where cell 3's modulus return (fo3 -> ck4 -> mo4 -> mi3) has eight
+   oscillator periods; DIV taken from cell 3's modulus output by one CML latch open while fo2 is
+   high (its edge on a rising fo2 edge, so on the ring's clock); DIVL the complement of DIV's
+   pulse, as in the first chain (the MASH's latency unchanged: a word clocked on DIVL after DIV's
+   edge k sets the cycle from DIV's edge k+1); the converters of attempt 4 (swing independent of
+   the tail) for fo3 -> ck4 and for DIV. The cell 1 the ring sees is the first chain's, so the
+   ring's load is unchanged. Bench runs by hand with the corner's signoff header and the cells
+   concatenated (`/tmp/s2x/run.sh CORNER`, the bench of commit 5568f29, supplies ramped in each deck):
+   - tt (19:52 UTC): ring 5.655 GHz, source 5.938 GHz, window deck 4.4 and 1.875 GHz:
+     count_errors 0 of 30, return_slack_ps 320.6, power_mw 17.88, div_delay_spread_periods
+     0.155 (the first cycles after the bias's start, and `ls`'s delay after long low phases),
+     narrowest DIV 4.50 periods; cpu_minutes 10.26.
+   - ff (20:00 UTC): ring 7.646 GHz, source 8.028 GHz: every counted cycle right (ring 11 of 11,
+     source 8 of 8, window 11 of 11); count_errors printed 5, all from the order check, which
+     the old table's doubled first entry tripped (the source's first counted cycle was the second
+     11); return_slack_ps 352.4, power_mw 19.35; cpu_minutes 14.63.
+   - cold_low (20:18 UTC, the bench with the start-up deck, table 11, 15, 16, 15, 31, 32, 31, 32):
+     ring 31 counted 23 once (15 -> 31: the released cell 4 missed its first swallow; fixed in
+     the next attempt); the source deck's order check missed 15 (`go` fell after a DIVL edge,
+     so the skipped first cycle was already 15: the table's first entry is doubled again).
+9. Cells 4 and 5's L4 takes the E pin instead of the retimed enable; the order check drops the
+   leading held entries and then wants the table in order. `/tmp/s2x/run.sh cold_low` (commit
+   04ec5c6's bench and chain, 20:26 UTC): ring 5.294 GHz, source 5.559 GHz: count_errors 0 of 23,
+   return_slack_ps 287.5, window: last sample +1.31, DIVL +5.69, first sample +9.62 periods from
+   DIV (margins 1.19 and 0.32 against +2.5 and +9.3), div_delay_spread_periods 0.367 (`ls`),
+   narrowest DIV 3.39 periods (the source deck: `ls`'s rise comes late after long low phases),
+   power_mw 11.84; cpu_minutes 10.13 (ring deck 307 s for 6219 points with the machine loaded).
+   - tt (20:45 UTC, the same chain and bench): ring 5.651 GHz, source 5.934 GHz: count_errors 0
+     of 22, return_slack_ps 320.4, window: last sample +1.94, DIVL +6.13, first sample +10.12
+     (margins 0.56 and 0.82), div_delay_spread_periods 0.149, narrowest DIV 4.50 periods,
+     power_mw 17.95 (over the plan's 15 mW for the divider: the third CML cell and the DIV
+     converter; the IP's 70 mW row keeps room); cpu_minutes 8.90 (ring deck 310 s, source 109 s,
+     window 159 s, start-up 10 s; the machine loaded by five benches).
+
+## The whole-IP run with this chain
+
+`VARSYN_JOBS=2 signoff sim signoff/varsyn.toml loop --corner tt` (20:35 UTC, commit 04ec5c6):
+the model stage passed (band 7, VCTRL 1.8210 V, pump code 1), and run B's start-up deck stopped at
+27.91 ns with "timestep too small" at obuf's input npn (x1.xob.xq2), as a DIV edge rose; no
+figure. The same start-up deck with the first chain (`top/divider.sp`, div23cml and div23 of
+commit 2c92866) ran to its end (36 ns, by hand, 20:44 UTC); with this chain and 0.5 fF more on
+DIV's complement it stopped at the same instant. The deck's state just before the stop shows no
+runaway (obuf's npn 6.4 K over ambient, normal edges): a numerical stop of the start-up's coarse
+settings (reltol 1e-3, xtrtol 7) where the chain's DIV edge meets the buffer's edges. The same
+deck runs through with reltol 1e-4 or with half the time step (by hand, 21:09 UTC).
+
+The loop bench from a copy of the tree (commit 44ceecc) whose start-up deck alone has reltol
+1e-4, started by hand with the header and cells of that run (21:14 UTC, tt, schematic; not the
+project's bench): `locked` 1; run B counted 10 of 10 cycles right against the MASH's log (moduli
+26 to 30, the latency unchanged), 10 of 10 corrections right, the ring at the enable -0.078 % off
+the channel; the ring in the IP 3.52207 GHz at VCTRL 1.7537 V in band 7 against the model's table
+(oscillator bench circuit) 3.46098 GHz there, +1.77 % (the first chain's run gave +2.3 %, the
+retimed chain's -4.4 %); run A's step_err_pct 35.31 (as before); power_mw 55.08; cpu_minutes 30.4.
+   - ss (20:58 UTC, same chain and bench): ring 3.993 GHz, source 4.193 GHz: count_errors 0 of
+     22, return_slack_ps 287.8, window: last sample +1.29, DIVL +5.64, first sample +9.58
+     (margins 1.21 and 0.28), div_delay_spread_periods 0.241, narrowest DIV 4.30 periods,
+     power_mw 16.89; cpu_minutes 9.11.
+   - ff (20:58 UTC, same chain and bench): ring 7.640 GHz, source 8.022 GHz: count_errors 0 of
+     21, return_slack_ps 352.2, window: last sample +2.34, DIVL +6.43, first sample +10.44
+     (margins 0.16 and 1.14), div_delay_spread_periods 0.089, narrowest DIV 4.56 periods,
+     power_mw 19.44; cpu_minutes 11.26.
+   With the cold_low run of attempt 9 (same chain and bench), `divider_counts` and
+   `divider_return_slack` are met at tt, ss, ff and cold_low (schematic, bench run by hand: the
+   review configuration's divider bench lists no `vco` cell yet, so `signoff sim` cannot give it
+   the ring).
+
+## Still open
+
+- DIV's delay spread (DR16): 0.09 (ff) to 0.37 (cold_low) periods against 0.02; the DIV latch is
+  within 1 ps, `ls` adds the rest (see "Design failures", divider chain with three CML cells).
+- The bench's cost: 8.9 to 11.3 core-minutes a corner on a loaded machine (ring deck 310 to 400
+  s, about 50 ms a time point), against its 3-minute share; the 27 ns start runs once per corner
+  now (10 s), the ring deck holds 25 steps a period.
+- Power: 16.9 to 19.4 mW against the plan's 15 mW for the divider.
+
+## The whole-IP run at tt with the retimed chain (run B's start-up, 2026-12-20)
+
+- Start-up from rest with the chain of three CML cells: stopped at a 1.4e-23 s step about 1 ns
+  after DIVL's first edge on Gear and trap (see "Design failures", "Run B's start-up with the
+  retimed divider chain"). With the MASH held as static levels in the start-up and the start-up
+  on trap (11.4 ps), `VARSYN_JOBS=1 signoff sim signoff/varsyn.toml loop --corner tt --out
+  build/signoff/loop_tt` (22:14 to 22:46 UTC, schematic; Gear tried first and fell back):
+  run B's counts 10 of 10 right (moduli 26 to 30), corrections 10 of 10 right, ring at the
+  enable -0.187 % from the channel, locked 1, step_err_pct 11.41, the model stage's settle
+  counts 64 of 64; cpu_minutes 30.16. Signoff voided the rows for the fallback's message; the
+  rerun with the trap start-up alone is in the report of this branch.
+
+The same bench with the start-up alone on trap (MASH held as static levels), `VARSYN_JOBS=1
+signoff sim signoff/varsyn.toml loop --corner tt --out build/signoff/loop_tt2` (22:47 to 23:15 UTC,
+schematic): locked 1, run B's counts 10 of 10 and corrections 10 of 10 right, the ring at the
+enable -0.187 % from the channel, step_err_pct 11.41, power 55.27 mW; cpu_minutes 27.37, of
+which about 6.9 for the trap start-up (about 0.5 on Gear with the first chain).
+
+## Where the three-cell chain stands
+
+Not in the tree. The whole CI of this tree (`bash .ci/run`, 2026-12-20 from 22:07 UTC) ran on the
+first chain; the three-cell chain, its bench, its review rows (`divider_width`,
+`divider_delay_spread`, `divider_window_open`, `divider_window_close`, `divider_power`) and the
+loop bench's held-MASH trap start-up are kept whole on the repository's branch `retimed-divider`.
+What it has shown (schematic): the divider bench's counts right at tt, ss, ff and cold_low and the
+return slack met there (runs by hand, attempts 8 and 9), and the loop bench at tt locked with it
+(run above). Not run yet: the loop bench at ss and ff with it, the review configuration's divider
+bench under `signoff` (it needs the ring among the bench's cells), and a whole CI. Open with it:
+DIV's delay spread (0.09 to 0.37 periods against 0.02), the divider's power (16.9 to 19.4 mW
+against 15), DIV's width at cold_low (3.39 periods against 4) and the loop bench's cost (the trap
+start-up adds about 6.4 core-minutes a corner).

@@ -25,3 +25,13 @@ correction of the right sign. Each attempt names its run.
 Not tried yet: the cause of the charge's scatter about the regression (the filter's charge is
 read as the plan's capacitor totals at three nodes; the MIM's corner value and the pump's
 output capacitance are not in it).
+
+2. The pump's dummy mended ("Design failures", the pump's dummy waited at VDD/2). The scatter of
+   attempt 1 was not noise: the residuals of its ten periods' charge about the regression rise
+   steadily from -19.2 to +15.6 fC over the run (read from that run's waveforms: the same with the
+   charge averaged over one or two oscillator periods before each sample), the first periods
+   after the enable short of charge, as the old dummy's slow catch-up gives. `bash .ci/run` on a
+   clean clone (2026-12-20 from 22:07 UTC, schematic), loop bench at ff: run B 10 of 10 counts and
+   10 of 10 corrections right, phase errors -2.01 to +0.88 periods, the ring +0.075 % off the
+   channel at the enable, pump gain 1.13 Icp, balance lag 65 ps; locked 1. At tt and ss in the
+   same run: locked 1 (10 of 10 corrections each). `lock_corners` met at tt, ss and ff.
