@@ -215,3 +215,19 @@ bench under `signoff` (it needs the ring among the bench's cells), and a whole C
 DIV's delay spread (0.09 to 0.37 periods against 0.02), the divider's power (16.9 to 19.4 mW
 against 15), DIV's width at cold_low (3.39 periods against 4) and the loop bench's cost (the trap
 start-up adds about 6.4 core-minutes a corner).
+
+Runs of the branch's head (commit 7027bc3) after this tree's CI, 2026-12-20 (schematic):
+- `VARSYN_JOBS=1 signoff sim signoff/review.toml divider --corner C` at tt, ss, ff and cold_low
+  (23:22 to about 23:33 UTC): `divider_counts` 0 at every corner; `divider_return_slack` 320.4,
+  287.8, 352.2, 287.5 ps; `divider_width` 4.50, 4.30, 4.56, 3.39 periods (missed at cold_low);
+  `divider_delay_spread` 0.149, 0.241, 0.089, 0.367 periods (missed everywhere); window margins
+  met at every corner; `divider_power` 17.95 mW at tt (missed; the row is judged at tt only);
+  cpu_minutes 7.6, 8.4, 9.9, 7.8.
+- `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml loop --corner C` at ss and ff (from 23:22 UTC):
+  locked 1 at both; run B 0 count errors and 10 of 10 corrections right, the ring -0.013 % (ss)
+  and +0.077 % (ff) off the channel at the enable, phase errors -2.04 to +0.87 (ss) and -2.11 to
+  +0.85 (ff) periods; step_err_pct 12.07 (ss) and 20.08 (ff), as with the first chain; power
+  49.81 and 62.38 mW; cpu_minutes 31.8 and 34.7.
+With the tt run above, the three-cell chain keeps `lock_typical` and `lock_corners` met and meets
+`divider_counts` and `divider_return_slack` at all four corners; a whole CI of that branch is the
+step before it replaces the first chain.
