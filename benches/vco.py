@@ -289,6 +289,19 @@ def _op_values(path):
     return vals
 
 
+def write_held_ic(path, volts, kick_v):
+    """Write a DC state as .ic lines (eight a line), the ring's first stage held kick_v apart
+    about its common mode so that it starts near full swing when released."""
+    d = dict(volts)
+    if kick_v:
+        cm = 0.5 * (d["xvco.c1p"] + d["xvco.c1n"])
+        d["xvco.c1p"], d["xvco.c1n"] = cm + 0.5 * kick_v, cm - 0.5 * kick_v
+    items = sorted(d.items())
+    with open(path, "w") as fh:
+        for i in range(0, len(items), 8):
+            fh.write(".ic " + " ".join("v(%s)=%.9g" % nv for nv in items[i:i + 8]) + "\n")
+
+
 def vc_states(c, folder, vs, nodeset, options="", first=None):
     """The DC state of the bench (band 0) at every vctrl in `vs`, by continuation in vctrl from
     the corner's operating point (band 0, RAMP_V; `nodeset` its node voltages): operating points
@@ -337,13 +350,8 @@ def vc_states(c, folder, vs, nodeset, options="", first=None):
             d = {n_: x for n_, x in vals.items() if not BAND_NODES.match(n_) and n_ != "kk"}
             if len(d) < 50:
                 raise spice.SimError("vctrl continuation gave %d node voltages at %.3f V" % (len(d), v))
-            cm = 0.5 * (d["xvco.c1p"] + d["xvco.c1n"])
-            d["xvco.c1p"], d["xvco.c1n"] = cm + 0.5 * HOLD_V, cm - 0.5 * HOLD_V
-            items = sorted(d.items())
             held = os.path.join(folder, "held_%.4f.inc" % v)
-            with open(held, "w") as fh:
-                for i in range(0, len(items), 8):
-                    fh.write(".ic " + " ".join("v(%s)=%.9g" % nv for nv in items[i:i + 8]) + "\n")
+            write_held_ic(held, d, HOLD_V)
             out[round(v, 4)] = held
     return out
 

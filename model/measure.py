@@ -134,16 +134,8 @@ def _dc_states(c, folder, vs):
         vals = [(n, a[r[0], i]) for i, n in enumerate(names)
                 if i and n not in ("v-sweep", "kx") and "#" not in n and "(" not in n
                 and not n.startswith("@") and not BAND_NODES.match(n)]
-        held = dict(vals)
-        if RING_KICK_V:
-            # stage 1 held apart in the operating point: the ring starts near full swing
-            cm = 0.5 * (held["xvco.c1p"] + held["xvco.c1n"])
-            held["xvco.c1p"], held["xvco.c1n"] = cm + RING_KICK_V / 2, cm - RING_KICK_V / 2
-            vals = list(held.items())
         path_ic = os.path.join(folder, "ic_%d.inc" % j)
-        with open(path_ic, "w") as fh:
-            for i in range(0, len(vals), 8):
-                fh.write(".ic " + " ".join("v(%s)=%.9g" % nv for nv in vals[i:i + 8]) + "\n")
+        vco.write_held_ic(path_ic, vals, RING_KICK_V)
         out[round(v, 4)] = path_ic
     return out
 
