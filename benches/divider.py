@@ -1,29 +1,38 @@
-"""Divider bench (DR5, DR7, DR8): the whole chain, top/divider.sp, on transistors.
+"""Divider bench (DR5, DR7, DR8, DR15, DR16, DR17, DR22): top/divider.sp on transistors.
 
-The ring's clock comes from a differential pulse source through 50 Ohm with 30 ps edges, common
-mode vdd - 1.0 V and 0.3 V single-ended swing (the least the ring promises), loaded with an estimate
-of obuf's input. ib_div comes from ptat. divl clocks a bench-only sequencer (benches/divider/seq.sv
-in d_cosim, Icarus) through an adc_bridge; its outputs drive P and E through kit sg13g2_buf_1 cells
-at vddl, as the MASH would (the same delays as benches/lib/mash.py: P/E settle about 0.3 ns after
-the DIVL rising edge that clocks them, the contract of top/divider.sp). divl also clocks div2,
-whose reset the bench holds low for the first cycles.
+Decks (one ngspice each; `ring` and `window` at once, then `source`):
+  ring    The ring clocks the chain: vco.sp with its bias from ptat, band 0 (bits held low through
+          1 kOhm, as ls's output), VCTRL at vdd through 10 kOhm (the filter's R1): the ring's
+          absolute maximum at this corner, measured in the deck from ckp - ckn. obuf's input is an
+          estimate (15 fF a side). Sequence 11, 11, 15, 16, 15, 31, 32, 31, 32 (E steps
+          00 -> 01 -> 00 -> 01 -> 11 -> 01 -> 11).
+  source  1.05 x the ring's measured frequency from a differential sine through 50 Ohm, with the
+          common mode and swing of the ring's ckp measured in `ring`; same sequence.
+  window  A differential clock through 50 Ohm with the ring's levels: 4.4 GHz, modulus 11, for
+          cell 1's modulus-return slack (DR8); then 1.875 GHz, moduli 11, 16, 11, 16, 11
+          (N_int = 14: the shortest cycle in lock, then a four-cell cycle whose cell 4 is
+          released in the window) for the program window (DR22).
+P and E come from a bench-only sequencer (benches/divider/seq.sv in d_cosim, Icarus) clocked by
+the rising edge of divl, through kit sg13g2_buf_1 cells at vddl, as the MASH would; it holds the
+first modulus until `go` (once the bias has settled). divl also clocks div2, whose reset is
+released a few cycles after `go`.
 
-Start: the supplies ramp from 0 in 2 ns and the transient starts from that rest state (uic), with
-the clock held off until ptat has settled (T_CLK). A DC operating point of ptat with the chain does
-not converge at ss and cold_low (Newton steps drive an npn's self-heating node to NaN), and initial
-conditions from ptat's own operating point with the supplies up put 1 V across unbiased emitter
-junctions at t = 0 (NaN again); a rest start has neither.
+Start: each deck ramps the supplies from 0 in 1 ns and starts from rest (uic); `go` waits for
+ptat (T_GO_RAMP). A DC operating point of the deck fails at tt (Newton drives an npn13G2's
+self-heating node to NaN: ptat's XQB, or cell 1's bias diode with an ideal bias instead); the
+deck keeps the operating-point form (START_RAMP = False) for a bias that converges.
 
-Runs (two ngspice at once, then the third):
-  seq_a   5.5 GHz: 11 x6, 15 <-> 16 x10, 32 x5 (E steps 00 -> 01 -> 11)
-  seq_b   5.5 GHz: 31 x2, 31 <-> 32 x9 (E steps 01 <-> 11 every cycle)
-The first SKIP cycles after the clock starts are not counted (they take the tables' first entries),
-so each transition (15->16, 16->15, 31->32, 32->31, 11->11, 32->32) is checked at least 4 times.
-  ret44   4.4 GHz: 11 steady: cell 1's modulus-return slack (DR8)
-Each period between successive rising div edges is counted in input periods and compared with the
-modulus that P and E command for that cycle, read from the buffered P/E lines at the cycle's first
-div edge. div2: q must stay 0 while rstb is low and toggle on each rising divl edge after.
-Prints count_errors, cycles_checked, return_slack_ps, div_width_periods, power_mw, div2_errors.
+Figures: count_errors (every counted cycle of every deck against the modulus P and E commanded at
+its first DIV edge), cycles_checked, f_ring_ghz (the ring's absolute maximum here), f_source_ghz,
+div_delay_spread_periods (spread, over the counted cycles of `ring` and `source`, of DIV's rising
+edge (3.3 V) less the clock edge that the retime flop took, the last rising zero crossing of
+ckp - ckn before rt rises, in oscillator periods),
+div_width_periods (narrowest DIV pulse), window_open_periods / window_close_periods (the last
+sample of the 11-cycle and the first sample of the next, in periods from DIV's edge, measured
+from the latches' closing edges), window_open_margin_periods / window_close_margin_periods
+(against the window of "Varsyn block interfaces", "Divider program"), return_slack_ps, power_mw (the divider's
+3.3 V supply in `ring`: the two CML cells, the retime flops, the converters and the DIV shifter),
+div2_errors.
 """
 import concurrent.futures as cf
 import os
@@ -35,23 +44,35 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import spice  # noqa: E402
 
-F_MAX = 5.5e9      # the ring's absolute maximum (top band, VCTRL at the rail, ff); vco figure pending
-F_RET = 4.4e9      # DR8: modulus return of cell 1 at 4.4 GHz
-T_RAMP = 2e-9      # supply ramp
-T_CLK = 24e-9      # clock starts: ptat's current within about 3 % of its final value at ss (ptat
-                   # alone from a 2 ns ramp: ib_div 8 % low at 20 ns, 1 % at 30 ns; faster elsewhere)
-SKIP = 2           # div edges left to the start before counting
 SEQ = os.path.join(spice.ROOT, "benches", "divider", "seq.sv")
 COSIM_DELAY = 175e-12   # as benches/lib/mash.py: the MASH's output flops into a kit buffer
 DAC_EDGE = 60e-12
-R_SOURCE = 200.0
+R_SOURCE = 200.0        # the sequencer flops' source resistance into the kit buffers
+T_RAMP = 1e-9
+T_GO_RAMP = 27e-9       # from rest: ptat within 2 % after a 1 ns ramp at every corner (ptat bench)
+START_RAMP = True
+T_GO_OP = 3e-9          # from the operating point: the ring's kick grows to full swing in about
+                        # 10 periods, the chain's first cycles pass
+SKIP = 1                # DIV edges after `go` left uncounted
+F_RET = 4.4e9           # DR8
+F_WIN = 1.875e9         # DR22: 14 x 125 MHz + 0.5 band step at the fastest serving band
+# The program window ("Varsyn block interfaces", "Divider program"), periods from DIV's rising edge
+# after a cycle of 11 followed by a four-cell cycle: P and E may change from W_OPEN on and
+# must be settled by W_CLOSE.
+W_OPEN = -2.5
+W_CLOSE = 5.3
+# the ring's absolute maximum, for the time step and stop time only (measured in the deck)
+F_EST = {"tt": 6.0e9, "ss": 4.3e9, "ff": 7.5e9, "cold_low": 4.8e9}
+STEPS = 25              # time steps a period (trap): edges to a few tenths of a ps (sine-like clock)
 
-CASES = {
-    "seq_a": (F_MAX, [11] * 6 + [15, 16] * 4 + [15, 16] + [32] * 5),
-    "seq_b": (F_MAX, [31] * 2 + [31, 32] * 4 + [31]),
-    "ret44": (F_RET, [11] * 6),
-}
+SEQ_MAIN = [11, 11, 15, 16, 15, 31, 32, 31, 32]
+N_RET = 5
+SEQ_WIN = [11] * (N_RET + 3) + [16, 11, 16, 11]
 PINS = ["p0", "p1", "p2", "p3", "p4", "e0", "e1"]
+SAVE = ["div", "divl", "d2q", "rstb"] + PINS + [
+    "ckp", "ckn", "xdut.mo1", "xdut.mon1", "xdut.fo1", "xdut.fon1", "xdut.mo2", "xdut.mon2",
+    "xdut.fo2", "xdut.fon2", "xdut.mo3", "xdut.mon3", "xdut.ck4", "xdut.mo4", "xdut.rt",
+    "xdut.rtb"]
 
 
 def modulus(p, e):
@@ -69,52 +90,38 @@ def build_seq(folder, table):
     return vvp
 
 
-def deck(c, name, vvp):
-    f, table = CASES[name]
+def common(c, name, vvp, t_go, ramp, t_rst):
+    """Supplies, bias, the divider with its loads, div2 and the sequencer."""
     vdd, vddl = c.vdd, c.vddl
-    per = 1.0 / f
-    tstop = T_CLK + (sum(table) + table[-1] + 12) * per + 0.5e-9
-    lines = ["* divider bench: %s at %s" % (name, c.name), c.includes(stdcells=True)]
-    lines.append(".include %s" % os.path.join(spice.ROOT, "top", "divider.sp"))
-    lines.append(".option method=trap")
+    lines = ["* divider bench: %s at %s" % (name, c.name), c.includes(stdcells=True).rstrip(),
+             ".include %s" % os.path.join(spice.ROOT, "top", "divider.sp"),
+             ".options method=trap"]
     for n, v in (("Vdd vdd", vdd), ("Vddd vddd", vdd), ("Vddl vddl", vddl)):
-        lines.append("%s 0 pwl(0 0 %g %g)" % (n, T_RAMP, v))
-    lines.append("* Vddd feeds only the divider: the two CML cells, the converters and the DIV shifter")
-    # bias from ptat; its other outputs into kit resistors near their receivers' pin voltage
-    lines.append("Xptat vdd ib_vco ib_cp ib_div ib_buf vdd 0 ptat")
-    for n in ("ib_vco", "ib_cp", "ib_buf"):
-        lines.append("XR%s %s 0 0 rppd w=1u l=38u" % (n, n))
-    # the ring's clock: differential, 50 Ohm, 30 ps edges, vdd-1.0 V common mode, 0.3 V swing;
-    # held at ckp low, ckn high until T_CLK
-    pw = per / 2 - 30e-12
-    hi, lo, cm = vdd - 0.85, vdd - 1.15, vdd - 1.0
-    lines.append("Vcm ccm 0 pwl(0 0 %g %g)" % (T_RAMP, cm))
-    lines.append("Vcp cps ccm pulse(%g %g %g 30p 30p %g %g)" % (lo - cm, hi - cm, T_CLK, pw, per))
-    lines.append("Vcn cns ccm pulse(%g %g %g 30p 30p %g %g)" % (hi - cm, lo - cm, T_CLK, pw, per))
-    lines.append("Rcp cps ckp 50")
-    lines.append("Rcn cns ckn 50")
-    lines.append("Cobp ckp 0 15f")
-    lines.append("Cobn ckn 0 15f")
-    lines.append("* 15 fF each side: estimate of obuf's input pair and its wire")
-    lines.append("Xdut ckp ckn p0 p1 p2 p3 p4 e0 e1 ib_div div divl vddd vddl 0 divider")
-    lines.append("Cpfd div 0 10f")
-    lines.append("* 10 fF: estimate of pfd.div's input and wire (pfd not yet in this bench)")
-    # div2 with its reset from a kit buffer: low until the 4th div cycle after the clock starts
-    t_rst = T_CLK + (SKIP + 2) * table[0] * per
+        lines.append("%s 0 %s" % (n, "pwl(0 0 %g %g)" % (T_RAMP, v) if ramp else "%g" % v))
+    lines.append("* Vddd feeds only the divider: the CML cells, retime flops, converters, DIV shifter")
+    lines += ["Ren vdd en 1k",
+              "Xptat en ib_vco ib_cp ib_div ib_buf vdd 0 ptat",
+              "XQcp ib_cp ib_cp ecp 0 npn13G2 Nx=1",
+              "XRcp ecp 0 0 rppd w=1u l=7.5u",
+              "XQbf ib_buf ib_buf ebf 0 npn13G2 Nx=1",
+              "XRbf ebf 0 0 rppd w=1u l=15.2u",
+              "* the pump's and the buffer's bias inputs: npn diodes as in their blocks",
+              "Cobp ckp 0 15f", "Cobn ckn 0 15f",
+              "* 15 fF each side: estimate of obuf's input pair and its wire",
+              "Xdut ckp ckn p0 p1 p2 p3 p4 e0 e1 ib_div div divl vddd vddl 0 divider",
+              "Cpfd div 0 10f",
+              "* 10 fF: estimate of pfd.div's input and wire"]
     lines.append("Vrst rsts 0 pwl(0 0 %g 0 %g %g)" % (t_rst, t_rst + 60e-12, vddl))
-    lines.append("Rrst rsts rstg %g" % R_SOURCE)
-    lines.append("Xbrst rstb rstg vddl 0 sg13g2_buf_1")
-    lines.append("Xd2 divl rstb d2q vddl 0 div2")
-    lines.append("Cd2q d2q 0 3f")
-    lines.append("* 3 fF: the band counter's input, estimate")
-    lines.append("Cmck divl 0 4f")
-    lines.append("* 4 fF: the MASH's clock input and wire, estimate (as benches/lib/mash.py)")
-    # sequencer: d_cosim on rising divl
-    lines.append("Aseq_adc [divl] [sclk] seq_adc")
+    lines += ["Rrst rsts rstg %g" % R_SOURCE, "Xbrst rstb rstg vddl 0 sg13g2_buf_1",
+              "Xd2 divl rstb d2q vddl 0 div2", "Cd2q d2q 0 3f",
+              "* 3 fF: the band counter's input, estimate",
+              "Cmck divl 0 4f", "* 4 fF: the MASH's clock input and wire, estimate"]
+    lines.append("Vgo gos 0 pwl(0 0 %g 0 %g %g)" % (t_go, t_go + 50e-12, vddl))
+    lines.append("Aseq_adc [divl gos] [sclk sgo] seq_adc")
     lines.append(".model seq_adc adc_bridge in_low=%g in_high=%g rise_delay=1p fall_delay=1p"
                  % (vddl / 2, vddl / 2))
     dig = ["s_%s" % p for p in PINS]
-    lines.append("Aseq [sclk] [%s] seq_cosim" % " ".join(dig))
+    lines.append("Aseq [sclk sgo] [%s] seq_cosim" % " ".join(dig))
     lines.append('.model seq_cosim d_cosim simulation="ivlng" sim_args=["%s"] delay=%g'
                  % (vvp, COSIM_DELAY))
     ana = ["a_%s" % p for p in PINS]
@@ -124,96 +131,299 @@ def deck(c, name, vvp):
     for p, a in zip(PINS, ana):
         lines.append("R%s %s %s_g %g" % (p, a, p, R_SOURCE))
         lines.append("Xb%s %s %s_g vddl 0 sg13g2_buf_1" % (p, p, p))
-    lines.append("* %g Ohm: the sequencer flops' source resistance into the kit buffers" % R_SOURCE)
-    lines.append(".tran 2p %g 0 8p uic" % tstop)
-    # 8 ps at most (23 steps a 5.5 GHz period; the sources put breakpoints at every clock edge):
-    # enough to count periods and place edges within a few ps, twice as fast as 4 ps
-    lines.append(".control")
-    lines.append("save v(div) v(divl) v(d2q) v(rstb) %s v(ckp) v(ckn) v(xdut.mon2) v(xdut.fo1) "
-                 "v(xdut.fon1) i(Vddd)" % " ".join("v(%s)" % p for p in PINS))
-    lines.append("run")
-    t0 = T_CLK + (SKIP + 1) * table[0] * per
-    lines.append("meas tran i_vddd avg i(Vddd) from=%g to=%g" % (t0, tstop))
-    lines.append("print i_vddd")
-    lines.append("wrdata %s.txt v(div) v(divl) v(d2q) v(rstb) %s v(ckp) v(ckn) v(xdut.mon2) "
-                 "v(xdut.fo1) v(xdut.fon1)" % (name, " ".join("v(%s)" % p for p in PINS)))
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
-def analyse(c, name, log):
-    f, table = CASES[name]
-    per = 1.0 / f
-    t, y = spice.load_wrdata(os.path.join(c.dir, name, name + ".txt"))
-    div, divl, d2q, rstb = y[:, 0], y[:, 1], y[:, 2], y[:, 3]
-    pe = y[:, 4:11]
-    rise = spice.crossings(t, div, c.vdd / 2, True)
-    fall = spice.crossings(t, div, c.vdd / 2, False)
-    rise = rise[rise > T_CLK]
-    if len(rise) < SKIP + 2:
-        raise spice.SimError("%s: only %d div edges" % (name, len(rise)))
-    errors, checked, seen = 0, 0, []
-    prev = None
-    for a, b in zip(rise[SKIP:], rise[SKIP + 1:]):
+def ring_lines(c, ramp):
+    """The ring at its absolute maximum: band 0, VCTRL at vdd through the filter's R1."""
+    vdd = c.vdd
+    lines = ["Vddv vddv 0 %s" % ("pwl(0 0 %g %g)" % (T_RAMP, vdd) if ramp else "%g" % vdd),
+             "Vvc vcs 0 %s" % ("pwl(0 0 %g %g)" % (T_RAMP, vdd) if ramp else "%g" % vdd),
+             "Rvc vcs vctrl 10k"]
+    for b in range(5):
+        lines.append("Rb%d bb%d 0 1k" % (b, b))
+    lines += ["* band 0: every bit held low through 1 kOhm (ls's output low)",
+              "XVCO vctrl bb0 bb1 bb2 bb3 bb4 ib_vco ckp ckn vddv 0 vco",
+              "VK kk 0 pwl(0 0 %g 0 %g 1)" % (T_RAMP + 0.2e-9, T_RAMP + 0.22e-9),
+              "CKK kk ckp 2f",
+              "* the kick: 2 fC into ckp starts the ring from its balanced point"]
+    return lines
+
+
+def clock_lines(c, edges_f, lev, t_clk):
+    """A differential clock through 50 Ohm with the ring's levels (cm, single-ended swing):
+    a PWL of trapezoids, one segment of (frequency, cycles) after another from t_clk, edges a
+    quarter period; held at ckp low, ckn high before t_clk."""
+    cm, sw = lev
+    lo, hi = cm - sw / 2, cm + sw / 2
+    pts_p, pts_n = ["0 %g" % lo], ["0 %g" % hi]
+    t = t_clk
+    for f, n in edges_f:
+        per = 1.0 / f
+        tr = per / 4
+        for _ in range(n):
+            for tt, vp in ((t, lo), (t + tr, hi), (t + per / 2, hi), (t + per / 2 + tr, lo)):
+                pts_p.append("%.5g %g" % (tt, vp))
+                pts_n.append("%.5g %g" % (tt, cm * 2 - vp))
+            t += per
+    return ["Vcp cps 0 pwl(%s)" % " ".join(pts_p), "Vcn cns 0 pwl(%s)" % " ".join(pts_n),
+            "Rcp cps ckp 50", "Rcn cns ckn 50"], t
+
+
+def sine_lines(f, lev, t_clk):
+    cm, sw = lev
+    return ["Vcp cps 0 sin(%g %g %g %g)" % (cm, sw / 2, f, t_clk),
+            "Vcn cns 0 sin(%g %g %g %g 0 180)" % (cm, sw / 2, f, t_clk),
+            "Rcp cps ckp 50", "Rcn cns ckn 50",
+            "* a differential sine through 50 Ohm (the ring's followers), the ring's levels"]
+
+
+def control(name, step, tstop, ramp, t_meas):
+    lines = [".tran %.4g %.6g 0 %.4g%s" % (step, tstop, step, " uic" if ramp else ""),
+             ".control",
+             "save %s i(Vddd)" % " ".join("v(%s)" % s for s in SAVE),
+             "run",
+             "meas tran i_vddd avg i(Vddd) from=%g to=%g" % (t_meas, tstop),
+             "print i_vddd",
+             "wrdata %s.txt %s" % (name, " ".join("v(%s)" % s for s in SAVE)),
+             ".endc", ".end"]
+    return lines
+
+
+def deck(c, name, vvp, ramp, lev=None, f_src=None):
+    t_go = T_GO_RAMP if ramp else T_GO_OP
+    fe = F_EST.get(c.name, 6e9)
+    if name == "ring":
+        table = SEQ_MAIN
+        step = 1.0 / (1.2 * fe * STEPS)
+        tstop = t_go + (sum(table) + 3 * table[0] + 16) / (0.8 * fe)
+        t_rst = t_go + 3 * table[0] / fe
+        body = ring_lines(c, ramp)
+    elif name == "source":
+        table = SEQ_MAIN
+        step = 1.0 / (f_src * STEPS)
+        tstop = t_go + (sum(table) + 3 * table[0] + 12) / f_src
+        t_rst = t_go + 3 * table[0] / f_src
+        body = sine_lines(f_src, lev, 0.0 if not ramp else t_go - 2e-9)
+    else:
+        table = SEQ_WIN
+        # 4.4 GHz up to about the middle of the table's 11s (2 ns of clock before `go`), so that
+        # the 11 -> 16 steps run at 1.875 GHz only
+        n1 = int(2e-9 * F_RET) + 11 * (N_RET + 1)
+        n2 = 11 * 2 + sum(SEQ_WIN[N_RET + 3:]) + 24
+        body, t_end = clock_lines(c, [(F_RET, n1), (F_WIN, n2)], lev, 0.2e-9 if not ramp else t_go - 2e-9)
+        step = 8e-12
+        # 8 ps: at 14 ps the converter's follower sink (npn self-heating node) went to NaN at the
+        # clock's first edge (tt)
+        tstop = t_end
+        t_rst = t_go + 3 * 11 / F_RET
+    lines = common(c, name, vvp, t_go, ramp, t_rst) + body
+    lines += control(name, step, tstop, ramp, t_go + 2e-9)
+    return "\n".join(lines) + "\n", table, t_go
+
+
+def run_deck(c, name, lev=None, f_src=None):
+    folder = os.path.join(c.dir, name)
+    os.makedirs(folder, exist_ok=True)
+    spice.write_spiceinit(folder)
+    table = SEQ_MAIN if name != "window" else SEQ_WIN
+    vvp = build_seq(folder, table)
+    text, table, t_go = deck(c, name, vvp, START_RAMP, lev, f_src)
+    log, wall = spice.run(text, name, folder)
+    return dict(log=log, wall=wall, table=table, t_go=t_go, ramp=START_RAMP, folder=folder)
+
+
+def load(c, r, name):
+    t, y = spice.load_wrdata(os.path.join(r["folder"], name + ".txt"))
+    return t, {s: y[:, i] for i, s in enumerate(SAVE)}
+
+
+def ring_edges(t, v):
+    return spice.crossings(t, v["ckp"] - v["ckn"], 0.0, True)
+
+
+def counts(c, name, t, v, t_go):
+    """Count check, DIV's delay from the clock edge, widths. Each DIV edge is assigned the clock
+    edge nearest to it less the median delay (so a DIV edge a few ps from a clock edge counts the
+    same every cycle); a cycle's count is the number of clock edges between its two assigned
+    edges. A cycle whose clock period changes by more than 2 % inside it or in the 2 ns before it
+    (DIV's delay; the window deck's switch from 4.4 to 1.875 GHz) is not counted."""
+    rise = spice.crossings(t, v["div"], c.vdd / 2, True)
+    fall = spice.crossings(t, v["div"], c.vdd / 2, False)
+    rise = rise[rise > t_go]
+    if len(rise) < SKIP + 3:
+        # the chain gave (almost) no DIV edge: every commanded cycle is a wrong count
+        n = len(SEQ_WIN if name == "window" else SEQ_MAIN) - SKIP
+        print("# %s: only %d DIV edges after go; %d commanded cycles counted wrong"
+              % (name, len(rise), n))
+        return dict(errors=n, checked=n, spread=None, delay=None, width=None, seen=[])
+    ck = ring_edges(t, v)
+
+    def local(x):
+        j = np.searchsorted(ck, x)
+        j = min(max(j, 2), len(ck) - 1)
+        return ck[j - 1], ck[j - 1] - ck[j - 2]
+
+    frac, pers = [], []
+    for x in rise:
+        e, per = local(x)
+        frac.append((x - e) / per)
+        pers.append(per)
+    frac, pers = np.array(frac), np.array(pers)
+    idx = []
+    for x, per in zip(rise, pers):
+        # the median delay among the edges at this clock period (the window deck has two)
+        same = np.abs(pers / per - 1) < 0.02
+        ang = np.angle(np.mean(np.exp(2j * np.pi * frac[same])))
+        d_med = (ang / (2 * np.pi)) % 1.0
+        idx.append(int(np.argmin(np.abs(ck - (x - d_med * per)))))
+    # DIV's delay from the clock edge that the retime flop took (the last clock edge before rt
+    # rises): the divider's own delay, free of the ring's period wobble over the delay
+    rt = spice.crossings(t, v["xdut.rt"] - v["xdut.rtb"], 0.0, True)
+    delay = []
+    for x in rise:
+        r = rt[(rt < x) & (rt > x - 4e-9)]
+        if not len(r):
+            delay.append(np.nan)
+            continue
+        e = ck[ck < r[-1]]
+        delay.append(x - e[-1] if len(e) else np.nan)
+    errors, checked, widths, seen, spread_d = 0, 0, [], [], []
+    for i in range(SKIP, len(rise) - 1):
+        z, a, b = rise[i - 1], rise[i], rise[i + 1]
+        # cycle (a, b] counts what P and E held at DIV's edge a: the MASH writes them on divl's
+        # rising edge, the end of DIV's pulse z, before the cells take them around edge a
         k = np.searchsorted(t, a)
-        bits = [1 if v > c.vddl / 2 else 0 for v in pe[k]]
+        bits = [1 if v[p][k] > c.vddl / 2 else 0 for p in PINS]
         want = modulus(bits[:5], bits[5:])
-        got = (b - a) / per
+        pa, pb = local(a)[1], local(b)[1]
+        p0 = local(a - 2e-9)[1]        # DIV's edge a comes about 1 ns after its clock edge
+        if abs(pb / pa - 1) > 0.02 or abs(p0 / pa - 1) > 0.02:
+            continue
+        got = idx[i + 1] - idx[i]
         checked += 1
-        seen.append((prev, want))
-        prev = want
-        if abs(got - want) > 0.25:
+        seen.append(want)
+        spread_d += [delay[i] / pa, delay[i + 1] / pb]
+        if got != want:
             errors += 1
-            print("# %s: cycle at %.3f ns counted %.2f, commanded %d" % (name, a * 1e9, got, want))
-    widths = []
-    for r in rise[SKIP:-1]:
-        nxt = fall[fall > r]
+            print("# %s: cycle at %.3f ns counted %d, commanded %d" % (name, a * 1e9, got, want))
+        nxt = fall[fall > a]
         if len(nxt):
-            widths.append((nxt[0] - r) / per)
-    # div2: q low while rstb low; one toggle of q for each rising divl edge after the release
-    d2_err = 0
-    t_rel = spice.crossings(t, rstb, c.vddl / 2, True)
-    lr = spice.crossings(t, divl, c.vddl / 2, True)
-    lr = lr[lr > T_CLK]
-    if not len(t_rel):
+            widths.append((nxt[0] - a) / pa)
+    if not checked:
+        raise spice.SimError("%s: no cycle counted" % name)
+    if np.any(np.isnan(spread_d)):
+        raise spice.SimError("%s: a DIV edge without its retime edge" % name)
+    return dict(errors=errors, checked=checked, spread=float(np.ptp(spread_d)),
+                delay=float(np.median(spread_d)),
+                width=min(widths), seen=seen)
+
+
+def order_check(name, r):
+    """The ring and source decks must see every entry of their table in order: a modulus whose
+    cycles gave two divl edges steps the sequencer twice and would escape the count check."""
+    want = SEQ_MAIN[SKIP:]
+    seen = r["seen"]
+    # the first counted cycle may still be the held table[0] (where `go` falls in the cycle)
+    bad = min(sum(1 for j, m in enumerate(want) if k + j >= len(seen) or seen[k + j] != m)
+              for k in (0, 1))
+    got = seen
+    if bad:
+        print("# %s: commanded moduli %s, the table asked for %s: %d entries out of order"
+              % (name, got, want, bad))
+        r["errors"] += bad
+
+
+def div2_check(c, name, t, v, t_go):
+    err = 0
+    rel = spice.crossings(t, v["rstb"], c.vddl / 2, True)
+    lr = spice.crossings(t, v["divl"], c.vddl / 2, True)
+    if not len(rel):
         raise spice.SimError("%s: rstb never released" % name)
-    held = (t > T_CLK) & (t < t_rel[0])
-    if np.any(d2q[held] > c.vddl / 2):
-        d2_err += 1
+    held = (t > t_go) & (t < rel[0])
+    if np.any(v["d2q"][held] > c.vddl / 2):
+        err += 1
         print("# %s: div2 q high while rstb low" % name)
-    after = lr[lr > t_rel[0] + 0.2e-9]
+    after = lr[lr > rel[0] + 0.2e-9]
     if len(after) < 3:
         raise spice.SimError("%s: only %d divl edges after div2's release" % (name, len(after)))
     for a, b in zip(after[:-1], after[1:]):
-        qa = np.interp(a - 0.05e-9, t, d2q) > c.vddl / 2
-        qb = np.interp(b - 0.05e-9, t, d2q) > c.vddl / 2
+        qa = np.interp(a - 0.05e-9, t, v["d2q"]) > c.vddl / 2
+        qb = np.interp(b - 0.05e-9, t, v["d2q"]) > c.vddl / 2
         if qa == qb:
-            d2_err += 1
+            err += 1
             print("# %s: div2 q did not toggle at %.3f ns" % (name, a * 1e9))
-    fig = spice.figures(log)
-    out = {"errors": errors, "checked": checked, "width": min(widths), "i_vddd": -fig["i_vddd"],
-           "d2": d2_err, "d2n": len(after) - 1, "seen": seen}
-    if name == "ret44":
-        out["slack"] = return_slack(c, t, y, per)
-    return out
+    return err, len(after) - 1
 
 
-def return_slack(c, t, y, per):
-    """Cell 1's modulus return (DR8): mi1 (= cell 2's mon, active low) changes after fo1 falls and
-    must be settled before the rising ck edge at which cell 1's L3 closes with fo1 high. The slack
-    is that edge's time less the time mi1 reaches 90% of its step, the least over all steps."""
-    ck = y[:, 11] - y[:, 12]
-    mi = y[:, 13]
-    fo = y[:, 14] - y[:, 15]
-    t_run = T_CLK + 3e-9
+def closes(t, clk_diff, gate, rising_close=False):
+    """Closing edges of a latch that is open while clk_diff > 0 (closes on its falling zero
+    crossing) and whose sampling counts only while gate > 0 at that edge."""
+    e = spice.crossings(t, clk_diff, 0.0, rising_close)
+    return np.array([x for x in e if np.interp(x - 5e-12, t, gate) > 0])
+
+
+def window(c, t, v, t_go):
+    """DR22 on the 1.875 GHz part: for each 11-cycle (DIV edges a, b) followed by a four-cell
+    cycle, the last sample that decides the 11-cycle and the first sample that decides the next,
+    in periods from DIV's edge a. Samples are the latches' closing edges: cell 1's L4 (ck falls
+    while mo1 is high), cell 2's (fo1 falls while mo2 is high), cell 3's (ck3 falls while mo3 is
+    high) and cell 4's enable and program latches (fo3 falls while cell 4's mo is high; a frozen
+    cell holds mo high and samples E at each such edge). The cells decide cycle (a, b] in the
+    ten periods before a, and the next one before b, so the last sample of the first lies before
+    a + 1 period and every sample after that belongs to the next cycle."""
+    vm = c.vddl / 2
+    ck = v["ckp"] - v["ckn"]
+    c1 = closes(t, ck, v["xdut.mo1"] - v["xdut.mon1"])
+    c2 = closes(t, v["xdut.fo1"] - v["xdut.fon1"], v["xdut.mo2"] - v["xdut.mon2"])
+    c3 = closes(t, v["xdut.fo2"] - v["xdut.fon2"], v["xdut.mo3"] - v["xdut.mon3"])
+    c4 = closes(t, v["xdut.ck4"] - vm, v["xdut.mo4"] - vm)
+    allc = np.sort(np.concatenate([c1, c2, c3, c4]))
+    rise = spice.crossings(t, v["div"], c.vdd / 2, True)
+    rise = rise[rise > t_go]
+    cke = ring_edges(t, v)
+    res = []
+    for a, b, n in zip(rise[:-2], rise[1:-1], rise[2:]):
+        sel = cke[(cke > a) & (cke <= n)]
+        if len(sel) < 3:
+            continue
+        per = (sel[-1] - sel[0]) / (len(sel) - 1)
+        if abs(per * F_WIN - 1) > 0.01 or len(cke[(cke > a) & (cke <= b)]) != 11 \
+                or len(cke[(cke > b) & (cke <= n)]) != 16:
+            continue
+        last = allc[(allc > a - 10 * per) & (allc < a + per)]
+        first = allc[(allc > a + per) & (allc < b)]
+        if not len(last) or not len(first):
+            raise spice.SimError("window: no sample found around %.3f ns" % (a * 1e9))
+        chg = []
+        for p in PINS:
+            for rising in (True, False):
+                x = spice.crossings(t, v[p], vm, rising)
+                chg += [y for y in x if a - 2 * per < y < b]
+        res.append(dict(open=(last[-1] - a) / per, close=(first[0] - a) / per,
+                        chg_first=(min(chg) - a) / per if chg else np.nan,
+                        chg_last=(max(chg) - a) / per if chg else np.nan))
+    if not res:
+        raise spice.SimError("window: no 11 -> 16 step at 1.875 GHz found")
+    return res
+
+
+def return_slack(c, t, v, t_lo, t_hi, per):
+    """Cell 1's modulus return (DR8): mi1 (= cell 2's mon, active low) changes after fo1 falls
+    and must be settled before the rising ck edge at which cell 1's L3 closes with fo1 high. The
+    slack is that edge's time less the time mi1 reaches 90 % of its step, the least over all
+    steps in (t_lo, t_hi)."""
+    ck = v["ckp"] - v["ckn"]
+    mi = v["xdut.mon2"]
+    fo = v["xdut.fo1"] - v["xdut.fon1"]
+    m = (t > t_lo) & (t < t_hi)
     ck_r = spice.crossings(t, ck, 0.0, True)
-    hi, lo = np.percentile(mi[t > t_run], 99), np.percentile(mi[t > t_run], 1)
+    hi, lo = np.percentile(mi[m], 99), np.percentile(mi[m], 1)
     mid = (hi + lo) / 2
     slacks = []
     for rising in (True, False):
         for tm in spice.crossings(t, mi, mid, rising):
-            if tm < t_run:
+            if not t_lo < tm < t_hi:
                 continue
             target = hi - 0.1 * (hi - lo) if rising else lo + 0.1 * (hi - lo)
             k = np.searchsorted(t, tm)
@@ -222,54 +432,77 @@ def return_slack(c, t, y, per):
             if not len(idx):
                 continue
             ts = t[k + idx[0]]
-            # first rising ck edge after the step at which fo1 was high a quarter period before
             for e in ck_r[ck_r > tm]:
                 if np.interp(e - per / 4, t, fo) > 0:
                     slacks.append(e - ts)
                     break
     if not slacks:
-        raise spice.SimError("ret44: no modulus-return step found")
+        raise spice.SimError("window: no modulus-return step found at 4.4 GHz")
     return min(slacks) * 1e12
 
 
 def main():
     c = spice.Corner()
-    jobs = []
-    for name in CASES:
-        folder = os.path.join(c.dir, name)
-        os.makedirs(folder, exist_ok=True)
-        spice.write_spiceinit(folder)
-        vvp = build_seq(folder, CASES[name][1])
-        jobs.append((deck(c, name, vvp), name, folder))
+    # stage 1: the ring deck; the window deck needs the ring's levels, so it starts with the
+    # levels of the ring's specification (vdd - 1.05 V, 0.3 V) and is not rerun
+    lev0 = (c.vdd - 1.05, 0.30)
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        res = list(ex.map(lambda j: spice.run(*j), jobs))
-    tot_err, tot_chk, widths, p_mw, d2e, d2n = 0, 0, [], [], 0, 0
-    slack = None
-    trans = {}
-    for (name, (log, wall)) in zip(CASES, res):
-        r = analyse(c, name, log)
-        print("# %s: %d cycles, %d wrong, narrowest div %.2f periods, div2 %d toggles %d wrong, %.1f s"
-              % (name, r["checked"], r["errors"], r["width"], r["d2n"], r["d2"], wall))
-        tot_err += r["errors"]
-        tot_chk += r["checked"]
-        d2e += r["d2"]
-        d2n += r["d2n"]
-        for k in r["seen"]:
-            trans[k] = trans.get(k, 0) + 1
-        if CASES[name][0] == F_MAX:
-            widths.append(r["width"])
-            p_mw.append(r["i_vddd"] * c.vdd * 1e3)
-        if "slack" in r:
-            slack = r["slack"]
-    print("# transitions checked (previous -> commanded modulus: cycles): " + ", ".join(
-        "%s->%d: %d" % (a, b, n) for (a, b), n in sorted(trans.items(), key=lambda kv: str(kv[0]))))
-    spice.emit("count_errors", tot_err, "%d")
-    spice.emit("cycles_checked", tot_chk, "%d")
+        fr = ex.submit(run_deck, c, "ring")
+        fw = ex.submit(run_deck, c, "window", lev0)
+        rr, rw = fr.result(), fw.result()
+    t, v = load(c, rr, "ring")
+    m = t > rr["t_go"]
+    ck = ring_edges(t[m], {"ckp": v["ckp"][m], "ckn": v["ckn"][m]})
+    if len(ck) < 20:
+        raise spice.SimError("ring: the ring did not run (%d edges)" % len(ck))
+    f_ring = (len(ck) - 1) / (ck[-1] - ck[0])
+    lev = (float(np.mean(v["ckp"][m])), float(np.percentile(v["ckp"][m], 99) - np.percentile(v["ckp"][m], 1)))
+    spice.emit("f_ring_ghz", f_ring / 1e9, "%.4f")
+    print("# ring: ckp common mode %.3f V, single-ended swing %.3f V; started from %s"
+          % (lev[0], lev[1], "a ramp" if rr["ramp"] else "the operating point"))
+    res = {"ring": counts(c, "ring", t, v, rr["t_go"])}
+    order_check("ring", res["ring"])
+    i_vddd = -spice.figures(rr["log"])["i_vddd"]
+    d2 = [div2_check(c, "ring", t, v, rr["t_go"])]
+    # stage 2: 1.05 x the ring, from a source
+    f_src = 1.05 * f_ring
+    rs = run_deck(c, "source", lev, f_src)
+    ts, vs = load(c, rs, "source")
+    res["source"] = counts(c, "source", ts, vs, rs["t_go"])
+    order_check("source", res["source"])
+    d2.append(div2_check(c, "source", ts, vs, rs["t_go"]))
+    spice.emit("f_source_ghz", f_src / 1e9, "%.4f")
+    # window deck
+    tw, vw = load(c, rw, "window")
+    res["window"] = counts(c, "window", tw, vw, rw["t_go"])
+    t_ret = rw["t_go"] + sum(SEQ_WIN[:N_RET]) / F_RET
+    slack = return_slack(c, tw, vw, rw["t_go"] + 2 * 11 / F_RET, t_ret, 1 / F_RET)
+    win = window(c, tw, vw, rw["t_go"])
+    for w in win:
+        print("# window: last sample %+.2f, first sample %+.2f periods from DIV; the bench's "
+              "P/E changed %+.2f .. %+.2f" % (w["open"], w["close"], w["chg_first"], w["chg_last"]))
+    for name, r in res.items():
+        print("# %s: %d cycles, %d wrong, moduli %s, DIV delay %s periods (spread %s), "
+              "narrowest DIV %s periods, %.1f s, %s start" % (
+                  name, r["checked"], r["errors"], r["seen"], r["delay"], r["spread"], r["width"],
+                  {"ring": rr, "source": rs, "window": rw}[name]["wall"],
+                  "ramp" if {"ring": rr, "source": rs, "window": rw}[name]["ramp"] else "op"))
+    spice.emit("count_errors", sum(r["errors"] for r in res.values()), "%d")
+    spice.emit("cycles_checked", sum(r["checked"] for r in res.values()), "%d")
+    sp = [r["spread"] for r in (res["ring"], res["source"]) if r["spread"] is not None]
+    wd = [r["width"] for r in (res["ring"], res["source"]) if r["width"] is not None]
+    if not sp:
+        raise spice.SimError("no DIV edges in the ring and source decks: no delay or width figure")
+    spice.emit("div_delay_spread_periods", max(sp), "%.4f")
+    spice.emit("div_width_periods", min(wd), "%.2f")
+    spice.emit("window_open_periods", max(w["open"] for w in win), "%.2f")
+    spice.emit("window_close_periods", min(w["close"] for w in win), "%.2f")
+    spice.emit("window_open_margin_periods", W_OPEN - max(w["open"] for w in win), "%.2f")
+    spice.emit("window_close_margin_periods", min(w["close"] for w in win) - W_CLOSE, "%.2f")
     spice.emit("return_slack_ps", slack, "%.1f")
-    spice.emit("div_width_periods", min(widths), "%.2f")
-    spice.emit("power_mw", max(p_mw), "%.2f")
-    spice.emit("div2_errors", d2e, "%d")
-    spice.emit("div2_toggles_checked", d2n, "%d")
+    spice.emit("power_mw", i_vddd * c.vdd * 1e3, "%.2f")
+    spice.emit("div2_errors", sum(e for e, _ in d2), "%d")
+    spice.emit("div2_toggles_checked", sum(n for _, n in d2), "%d")
 
 
 if __name__ == "__main__":
@@ -278,4 +511,5 @@ if __name__ == "__main__":
         spice.cost()
     except spice.SimError as e:
         print(str(e), file=sys.stderr)
+        spice.cost()
         sys.exit(1)

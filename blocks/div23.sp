@@ -33,7 +33,7 @@
 Xi0 ck ckb vddl vss div23_inv wn=2u wp=4u
 Xi1 ckb ckt vddl vss div23_inv wn=2u wp=4u
 * each phase drives ten transmission-gate halves and a NAND (about 20 fF with wire): 2/4 um keep
-* its edge near 30 ps (0.5/1 um gave 150 ps, too slow for 1.375 GHz; docs/failures.md)
+* its edge near 30 ps (0.5/1 um gave 150 ps, too slow for 1.375 GHz; "Design failures", divider chain)
 * ---- input inversions ----
 Xi2 mi mib vddl vss div23_inv wn=0.3u wp=0.6u
 Xi3 p pb vddl vss div23_inv wn=0.3u wp=0.6u
@@ -58,7 +58,7 @@ Xg3 mib s2b en g3 vddl vss div23_oai21
 Xt3 g3 s3 ckb ckt vddl vss div23_tg
 Xf3 s3b en f3 vddl vss div23_nand2
 Xu3 f3 s3 ckt ckb vddl vss div23_tg
-Xb3 s3 s3b vddl vss div23_inv wn=0.5u wp=1u
+Xb3 s3 s3b vddl vss div23_inv wn=1u wp=2u
 
 * ---- L4 (transparent ck high): q4 = q3 & p & en ----
 Xg4 s3b pb enb g4 vddl vss div23_nor3
@@ -78,9 +78,11 @@ Xb6 en enb vddl vss div23_inv wn=0.5u wp=1u
 
 * ---- outputs ----
 Xo1 s2b fo vddl vss div23_inv wn=1.5u wp=3u
-Xo2 s3b mo vddl vss div23_inv wn=0.5u wp=1u
+Xo2 s3b mo vddl vss div23_inv wn=1.5u wp=3u
 * fo drives the next cell's clock inverter (6 um of gate) and about 30 um of wire; mo the previous
-* cell's mi
+* cell's mi (cell 3: the mi2 converter's 6 um switch). s3 -> s3b -> mo is the CMOS part of cell 2's
+* modulus return, the divider's critical path (fo2 -> ck3 -> mo3 -> mi2 inside four oscillator
+* periods): Xb3 and Xo2 are sized for it
 Cwfo fo vss 4f
 Cwmo mo vss 4f
 Cws1 s1 vss 0.5f

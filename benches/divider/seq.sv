@@ -1,7 +1,8 @@
 // Bench-only program sequencer for benches/divider.py (not part of the IP): stands where the
 // MASH stands. On each rising edge of clk (DIVL, through an adc_bridge) it steps to the next
-// modulus of its table and drives P[4:0] and E[1:0] for it (docs/interfaces.md, "Divider
-// program"), as the MASH would; before the first edge it drives the table's first entry.
+// modulus of its table and drives P[4:0] and E[1:0] for it ("Varsyn block interfaces", "Divider
+// program"), as the MASH would; before the first edge after `go` rises it drives the table's first
+// entry (the bench raises `go` once the bias has settled).
 // The table comes in as parameters (iverilog -P): up to 24 moduli, LEN of them used; after the
 // last one the sequencer holds it. Pins are scalars so d_cosim's port order is plain.
 `timescale 1ps / 1ps
@@ -13,6 +14,7 @@ module seq #(
     parameter int M16 = 16, M17 = 16, M18 = 16, M19 = 16, M20 = 16, M21 = 16, M22 = 16, M23 = 16
 ) (
     input  logic clk,
+    input  logic go,
     output logic p0, output logic p1, output logic p2, output logic p3, output logic p4,
     output logic e0, output logic e1
 );
@@ -24,7 +26,7 @@ module seq #(
            M16, M17, M18, M19, M20, M21, M22, M23};
     idx = 0;
   end
-  always @(posedge clk) if (idx < LEN - 1) idx <= idx + 1;
+  always @(posedge clk) if (go && idx < LEN - 1) idx <= idx + 1;
   assign m = 6'(tbl[idx]);
   // modulus -> program: 8..15 three cells (E=00), 16..31 four (01), 32..63 five (11)
   wire [1:0] e = (m < 16) ? 2'b00 : (m < 32) ? 2'b01 : 2'b11;
