@@ -1,6 +1,10 @@
 """Divider bench (DR5, DR7, DR8, DR15, DR16, DR17, DR22): top/divider.sp on transistors.
 
-Decks (one ngspice each; `ring` and `window` at once, then `source`):
+Decks (one ngspice each; `start` first, then `ring` and `window` at once, then `source`):
+  start   The supplies ramp from 0 in 1 ns and ptat starts, the clock held, for 27 ns at coarse
+          steps. Its last state is every other deck's initial condition (.ic, released at t = 0),
+          so no deck repeats the start; a DC operating point from nothing fails (NaN in an
+          npn13G2's self-heating node).
   ring    The ring clocks the chain: vco.sp with its bias from ptat, band 0 (bits held low through
           1 kOhm, as ls's output), VCTRL at vdd through 10 kOhm (the filter's R1): the ring's
           absolute maximum at this corner, measured in the deck from ckp - ckn. obuf's input is an
@@ -9,30 +13,29 @@ Decks (one ngspice each; `ring` and `window` at once, then `source`):
   source  1.05 x the ring's measured frequency from a differential sine through 50 Ohm, with the
           common mode and swing of the ring's ckp measured in `ring`; same sequence.
   window  A differential clock through 50 Ohm with the ring's levels: 4.4 GHz, modulus 11, for
-          cell 1's modulus-return slack (DR8); then 1.875 GHz, moduli 11, 16, 11, 16, 11
-          (N_int = 14: the shortest cycle in lock, then a four-cell cycle whose cell 4 is
-          released in the window) for the program window (DR22).
+          cell 1's modulus-return slack (DR8); then 1.875 GHz, moduli 11, 16, 11 (N_int = 14: the
+          shortest cycle in lock, then a four-cell cycle whose cell 4 is released in the window)
+          for the program window (DR22).
 P and E come from a bench-only sequencer (benches/divider/seq.sv in d_cosim, Icarus) clocked by
 the rising edge of divl, through kit sg13g2_buf_1 cells at vddl, as the MASH would; it holds the
-first modulus until `go` (once the bias has settled). divl also clocks div2, whose reset is
+first modulus until `go` (3 ns, once the ring has grown). divl also clocks div2, whose reset is
 released a few cycles after `go`.
 
-Start: each deck ramps the supplies from 0 in 1 ns and starts from rest (uic); `go` waits for
-ptat (T_GO_RAMP). A DC operating point of the deck fails at tt (Newton drives an npn13G2's
-self-heating node to NaN: ptat's XQB, or cell 1's bias diode with an ideal bias instead); the
-deck keeps the operating-point form (START_RAMP = False) for a bias that converges.
+Counts: a cycle runs from DIV's rising edge a to the next, b, and must count the modulus that P
+and E held at a (the MASH's latency: the word clocked on the DIVL edge after DIV's edge k sets the
+cycle from DIV's edge k+1), in oscillator periods (clock edges between the two DIV edges, each
+DIV edge taken at its clock edge less the median delay).
 
-Figures: count_errors (every counted cycle of every deck against the modulus P and E commanded at
-its first DIV edge), cycles_checked, f_ring_ghz (the ring's absolute maximum here), f_source_ghz,
+Figures: count_errors (every counted cycle of every deck, and every table entry not seen in
+order), cycles_checked, f_ring_ghz (the ring's absolute maximum here), f_source_ghz,
 div_delay_spread_periods (spread, over the counted cycles of `ring` and `source`, of DIV's rising
-edge (3.3 V) less the clock edge that the retime flop took, the last rising zero crossing of
-ckp - ckn before rt rises, in oscillator periods),
+edge (3.3 V) less the clock edge before the DIV latch's output rises, in oscillator periods),
 div_width_periods (narrowest DIV pulse), window_open_periods / window_close_periods (the last
 sample of the 11-cycle and the first sample of the next, in periods from DIV's edge, measured
 from the latches' closing edges), window_open_margin_periods / window_close_margin_periods
-(against the window of "Varsyn block interfaces", "Divider program"), return_slack_ps, power_mw (the divider's
-3.3 V supply in `ring`: the two CML cells, the retime flops, the converters and the DIV shifter),
-div2_errors.
+(against the window of "Varsyn block interfaces", "Divider program"), return_slack_ps, power_mw
+(the divider's 3.3 V supply in `ring`: the three CML cells, the DIV latch, the converters and the
+DIV shifter), div2_errors.
 """
 import concurrent.futures as cf
 import os
@@ -49,9 +52,12 @@ COSIM_DELAY = 175e-12   # as benches/lib/mash.py: the MASH's output flops into a
 DAC_EDGE = 60e-12
 R_SOURCE = 200.0        # the sequencer flops' source resistance into the kit buffers
 T_RAMP = 1e-9
-T_GO_RAMP = 27e-9       # from rest: ptat within 2 % after a 1 ns ramp at every corner (ptat bench)
-START_RAMP = True
-T_GO_OP = 3e-9          # from the operating point: the ring's kick grows to full swing in about
+T_START = 27e-9         # the start-up deck, from rest: ptat within 2 % after a 1 ns ramp at every
+                        # corner (ptat bench)
+START_STEP = 50e-12     # its time step at most: the clock is held, nothing switches
+START_RAMP = False      # True: each deck ramps its own supplies (27 ns more a deck)
+T_GO_RAMP = T_START
+T_GO_OP = 3e-9          # from the start-up state: the ring's kick grows to full swing in about
                         # 10 periods, the chain's first cycles pass
 SKIP = 1                # DIV edges after `go` left uncounted
 F_RET = 4.4e9           # DR8
@@ -59,15 +65,19 @@ F_WIN = 1.875e9         # DR22: 14 x 125 MHz + 0.5 band step at the fastest serv
 # The program window ("Varsyn block interfaces", "Divider program"), periods from DIV's rising edge
 # after a cycle of 11 followed by a four-cell cycle: P and E may change from W_OPEN on and
 # must be settled by W_CLOSE.
-W_OPEN = -2.5
-W_CLOSE = 5.3
+W_OPEN = 2.5
+W_CLOSE = 9.5
 # the ring's absolute maximum, for the time step and stop time only (measured in the deck)
-F_EST = {"tt": 6.0e9, "ss": 4.3e9, "ff": 7.5e9, "cold_low": 4.8e9}
+# (measured in this bench's ring deck, schematic; a ring more than 5 % slower leaves table
+# entries uncounted, which the order check counts as errors)
+F_EST = {"tt": 5.65e9, "ss": 3.96e9, "ff": 7.59e9, "cold_low": 5.24e9}
 STEPS = 25              # time steps a period (trap): edges to a few tenths of a ps (sine-like clock)
 
 SEQ_MAIN = [11, 11, 15, 16, 15, 31, 32, 31, 32]
-N_RET = 5
-SEQ_WIN = [11] * (N_RET + 3) + [16, 11, 16, 11]
+# the first entry twice: `go` may fall either side of a DIVL edge, so the first counted cycle is
+# the held first entry or its repeat, and 15 is always counted
+N_RET = 4
+SEQ_WIN = [11] * (N_RET + 3) + [16, 11]
 PINS = ["p0", "p1", "p2", "p3", "p4", "e0", "e1"]
 SAVE = ["div", "divl", "d2q", "rstb"] + PINS + [
     "ckp", "ckn", "xdut.mo1", "xdut.mon1", "xdut.fo1", "xdut.fon1", "xdut.mo2", "xdut.mon2",
@@ -98,7 +108,7 @@ def common(c, name, vvp, t_go, ramp, t_rst):
              ".options method=trap"]
     for n, v in (("Vdd vdd", vdd), ("Vddd vddd", vdd), ("Vddl vddl", vddl)):
         lines.append("%s 0 %s" % (n, "pwl(0 0 %g %g)" % (T_RAMP, v) if ramp else "%g" % v))
-    lines.append("* Vddd feeds only the divider: the CML cells, retime flops, converters, DIV shifter")
+    lines.append("* Vddd feeds only the divider: the CML cells, the DIV latch, converters, DIV shifter")
     lines += ["Ren vdd en 1k",
               "Xptat en ib_vco ib_cp ib_div ib_buf vdd 0 ptat",
               "XQcp ib_cp ib_cp ecp 0 npn13G2 Nx=1",
@@ -106,6 +116,10 @@ def common(c, name, vvp, t_go, ramp, t_rst):
               "XQbf ib_buf ib_buf ebf 0 npn13G2 Nx=1",
               "XRbf ebf 0 0 rppd w=1u l=15.2u",
               "* the pump's and the buffer's bias inputs: npn diodes as in their blocks",
+              ] + ([] if name == "ring" else [
+              "XQvb ib_vco ib_vco evb 0 npn13G2 Nx=1",
+              "XRvb evb 0 0 rppd w=1u l=7.5u",
+              "* without the ring: its bias input, the npn diode of vco.sp"]) + [
               "Cobp ckp 0 15f", "Cobn ckn 0 15f",
               "* 15 fF each side: estimate of obuf's input pair and its wire",
               "Xdut ckp ckn p0 p1 p2 p3 p4 e0 e1 ib_div div divl vddd vddl 0 divider",
@@ -193,24 +207,27 @@ def control(name, step, tstop, ramp, t_meas):
 def deck(c, name, vvp, ramp, lev=None, f_src=None):
     t_go = T_GO_RAMP if ramp else T_GO_OP
     fe = F_EST.get(c.name, 6e9)
+    # after `go`: at most two cycles of the held first entry, then the table, then the edge that
+    # closes its last cycle
+    n_run = 2 * SEQ_MAIN[0] + sum(SEQ_MAIN[1:]) + 10
     if name == "ring":
         table = SEQ_MAIN
-        step = 1.0 / (1.2 * fe * STEPS)
-        tstop = t_go + (sum(table) + 3 * table[0] + 16) / (0.8 * fe)
+        step = 1.0 / (fe * STEPS)
+        tstop = t_go + n_run / (0.95 * fe)
         t_rst = t_go + 3 * table[0] / fe
         body = ring_lines(c, ramp)
     elif name == "source":
         table = SEQ_MAIN
         step = 1.0 / (f_src * STEPS)
-        tstop = t_go + (sum(table) + 3 * table[0] + 12) / f_src
+        tstop = t_go + n_run / f_src
         t_rst = t_go + 3 * table[0] / f_src
         body = sine_lines(f_src, lev, 0.0 if not ramp else t_go - 2e-9)
     else:
         table = SEQ_WIN
         # 4.4 GHz up to about the middle of the table's 11s (2 ns of clock before `go`), so that
         # the 11 -> 16 steps run at 1.875 GHz only
-        n1 = int(2e-9 * F_RET) + 11 * (N_RET + 1)
-        n2 = 11 * 2 + sum(SEQ_WIN[N_RET + 3:]) + 24
+        n1 = int((t_go - 0.2e-9) * F_RET) + 11 * (N_RET + 1)
+        n2 = 11 * 3 + sum(SEQ_WIN[N_RET + 3:]) + 4
         body, t_end = clock_lines(c, [(F_RET, n1), (F_WIN, n2)], lev, 0.2e-9 if not ramp else t_go - 2e-9)
         step = 8e-12
         # 8 ps: at 14 ps the converter's follower sink (npn self-heating node) went to NaN at the
@@ -222,13 +239,55 @@ def deck(c, name, vvp, ramp, lev=None, f_src=None):
     return "\n".join(lines) + "\n", table, t_go
 
 
-def run_deck(c, name, lev=None, f_src=None):
+# nodes that a source or a bridge sets in every deck, and the clock's: no .ic on them
+NO_IC = {"vdd", "vddd", "vddl", "gos", "rsts", "cps", "cns", "ckp", "ckn"}
+
+
+def start_state(c, lev):
+    """The start-up deck: the supplies ramp from 0 in 1 ns and ptat starts, with the clock held
+    (ckp low) and the sequencer on its first entry, for T_START at coarse steps. Its last state
+    is every other deck's initial condition (.ic: the operating point holds those nodes, and the
+    transient releases them), so no deck repeats the 27 ns start. A DC operating point from
+    nothing fails (Newton drives an npn13G2's self-heating node to NaN at tt)."""
+    folder = os.path.join(c.dir, "start")
+    os.makedirs(folder, exist_ok=True)
+    spice.write_spiceinit(folder)
+    vvp = build_seq(folder, SEQ_MAIN[:1])
+    cm, sw = lev
+    lines = common(c, "start", vvp, 1.0, True, 1.0)
+    lines += ["Vcp cps 0 %g" % (cm - sw / 2), "Vcn cns 0 %g" % (cm + sw / 2),
+              "Rcp cps ckp 50", "Rcn cns ckn 50",
+              ".tran %g %g 0 %g uic" % (START_STEP, T_START, START_STEP),
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
+              "wrdata start.txt all", ".endc", ".end"]
+    log, wall = spice.run("\n".join(lines) + "\n", "start", folder)
+    path = os.path.join(folder, "start.txt")
+    names = open(path).readline().split()
+    row = np.loadtxt(path, skiprows=1, ndmin=2)[-1]
+    keep = [(n, x) for n, x in zip(names, row)
+            if n != "time" and "#" not in n and not n.startswith("i(") and n not in NO_IC
+            and not n.startswith("a_")]
+    if len(keep) < 100 or not np.all(np.isfinite([x for _, x in keep])):
+        raise spice.SimError("start: %d nodes saved, or a node not finite" % len(keep))
+    ic = [".ic " + " ".join("v(%s)=%.9g" % kv for kv in keep[k:k + 8])
+          for k in range(0, len(keep), 8)]
+    return ic, wall
+
+
+def run_deck(c, name, lev=None, f_src=None, ic=()):
     folder = os.path.join(c.dir, name)
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
     table = SEQ_MAIN if name != "window" else SEQ_WIN
     vvp = build_seq(folder, table)
     text, table, t_go = deck(c, name, vvp, START_RAMP, lev, f_src)
+    if name == "ring":
+        # the ring's own bias input takes the diode's place: its nodes are left to the operating point
+        ic = [" ".join(w for w in line.split() if not w.startswith(("v(ib_vco)", "v(evb)", "v(xqvb.", "v(xrvb.")))
+              for line in ic]
+        ic = [line for line in ic if line != ".ic"]
+    if not START_RAMP:
+        text = text.replace(".options method=trap\n", ".options method=trap\n* the start-up deck's last state\n%s\n" % "\n".join(ic), 1)
     log, wall = spice.run(text, name, folder)
     return dict(log=log, wall=wall, table=table, t_go=t_go, ramp=START_RAMP, folder=folder)
 
@@ -277,7 +336,7 @@ def counts(c, name, t, v, t_go):
         ang = np.angle(np.mean(np.exp(2j * np.pi * frac[same])))
         d_med = (ang / (2 * np.pi)) % 1.0
         idx.append(int(np.argmin(np.abs(ck - (x - d_med * per)))))
-    # DIV's delay from the clock edge that the retime flop took (the last clock edge before rt
+    # DIV's delay from the clock edge that the DIV latch took (the last clock edge before rt
     # rises): the divider's own delay, free of the ring's period wobble over the delay
     rt = spice.crossings(t, v["xdut.rt"] - v["xdut.rtb"], 0.0, True)
     delay = []
@@ -313,7 +372,7 @@ def counts(c, name, t, v, t_go):
     if not checked:
         raise spice.SimError("%s: no cycle counted" % name)
     if np.any(np.isnan(spread_d)):
-        raise spice.SimError("%s: a DIV edge without its retime edge" % name)
+        raise spice.SimError("%s: a DIV edge without its DIV latch edge" % name)
     return dict(errors=errors, checked=checked, spread=float(np.ptp(spread_d)),
                 delay=float(np.median(spread_d)),
                 width=min(widths), seen=seen)
@@ -321,16 +380,19 @@ def counts(c, name, t, v, t_go):
 
 def order_check(name, r):
     """The ring and source decks must see every entry of their table in order: a modulus whose
-    cycles gave two divl edges steps the sequencer twice and would escape the count check."""
-    want = SEQ_MAIN[SKIP:]
-    seen = r["seen"]
-    # the first counted cycle may still be the held table[0] (where `go` falls in the cycle)
-    bad = min(sum(1 for j, m in enumerate(want) if k + j >= len(seen) or seen[k + j] != m)
-              for k in (0, 1))
-    got = seen
+    cycles gave two divl edges steps the sequencer twice and would escape the count check. The
+    first counted cycles may be the held first entry; the rest must be the table's entries after
+    its leading run of that entry, in order (the last may repeat)."""
+    first = SEQ_MAIN[0]
+    want = SEQ_MAIN[next(i for i, m in enumerate(SEQ_MAIN) if m != first):]
+    seen = list(r["seen"])
+    while seen and seen[0] == first:
+        seen.pop(0)
+    bad = sum(1 for j, m in enumerate(want) if j >= len(seen) or seen[j] != m)
+    bad += sum(1 for m in seen[len(want):] if m != want[-1])
     if bad:
         print("# %s: commanded moduli %s, the table asked for %s: %d entries out of order"
-              % (name, got, want, bad))
+              % (name, r["seen"], SEQ_MAIN, bad))
         r["errors"] += bad
 
 
@@ -367,11 +429,10 @@ def window(c, t, v, t_go):
     """DR22 on the 1.875 GHz part: for each 11-cycle (DIV edges a, b) followed by a four-cell
     cycle, the last sample that decides the 11-cycle and the first sample that decides the next,
     in periods from DIV's edge a. Samples are the latches' closing edges: cell 1's L4 (ck falls
-    while mo1 is high), cell 2's (fo1 falls while mo2 is high), cell 3's (ck3 falls while mo3 is
-    high) and cell 4's enable and program latches (fo3 falls while cell 4's mo is high; a frozen
-    cell holds mo high and samples E at each such edge). The cells decide cycle (a, b] in the
-    ten periods before a, and the next one before b, so the last sample of the first lies before
-    a + 1 period and every sample after that belongs to the next cycle."""
+    while mo1 is high), cell 2's (fo1 falls while mo2 is high), cell 3's (fo2 falls while mo3 is
+    high) and cell 4's enable and program latches (ck4 falls while cell 4's mo is high; a frozen
+    cell holds mo high and samples E at each such edge). The MASH writes on DIVL's rising edge
+    after a: every sample before that edge decides the 11-cycle, every one after it the next."""
     vm = c.vddl / 2
     ck = v["ckp"] - v["ckn"]
     c1 = closes(t, ck, v["xdut.mo1"] - v["xdut.mon1"])
@@ -381,6 +442,7 @@ def window(c, t, v, t_go):
     allc = np.sort(np.concatenate([c1, c2, c3, c4]))
     rise = spice.crossings(t, v["div"], c.vdd / 2, True)
     rise = rise[rise > t_go]
+    dl = spice.crossings(t, v["divl"], vm, True)
     cke = ring_edges(t, v)
     res = []
     for a, b, n in zip(rise[:-2], rise[1:-1], rise[2:]):
@@ -391,16 +453,20 @@ def window(c, t, v, t_go):
         if abs(per * F_WIN - 1) > 0.01 or len(cke[(cke > a) & (cke <= b)]) != 11 \
                 or len(cke[(cke > b) & (cke <= n)]) != 16:
             continue
-        last = allc[(allc > a - 10 * per) & (allc < a + per)]
-        first = allc[(allc > a + per) & (allc < b)]
+        up = dl[(dl > a) & (dl < b)]
+        if len(up) != 1:
+            raise spice.SimError("window: %d DIVL edges in the 11-cycle at %.3f ns" % (len(up), a * 1e9))
+        last = allc[(allc > a - 10 * per) & (allc < up[0])]
+        first = allc[(allc > up[0]) & (allc < n)]
         if not len(last) or not len(first):
             raise spice.SimError("window: no sample found around %.3f ns" % (a * 1e9))
         chg = []
         for p in PINS:
             for rising in (True, False):
                 x = spice.crossings(t, v[p], vm, rising)
-                chg += [y for y in x if a - 2 * per < y < b]
+                chg += [y for y in x if a < y < b]
         res.append(dict(open=(last[-1] - a) / per, close=(first[0] - a) / per,
+                        divl=(up[0] - a) / per,
                         chg_first=(min(chg) - a) / per if chg else np.nan,
                         chg_last=(max(chg) - a) / per if chg else np.nan))
     if not res:
@@ -446,9 +512,10 @@ def main():
     # stage 1: the ring deck; the window deck needs the ring's levels, so it starts with the
     # levels of the ring's specification (vdd - 1.05 V, 0.3 V) and is not rerun
     lev0 = (c.vdd - 1.05, 0.30)
-    with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        fr = ex.submit(run_deck, c, "ring")
-        fw = ex.submit(run_deck, c, "window", lev0)
+    ic, w_start = start_state(c, lev0) if not START_RAMP else ([], 0.0)
+    with cf.ThreadPoolExecutor(max_workers=int(os.environ.get("VARSYN_JOBS", "2"))) as ex:
+        fr = ex.submit(run_deck, c, "ring", ic=ic)
+        fw = ex.submit(run_deck, c, "window", lev0, ic=ic)
         rr, rw = fr.result(), fw.result()
     t, v = load(c, rr, "ring")
     m = t > rr["t_go"]
@@ -466,7 +533,7 @@ def main():
     d2 = [div2_check(c, "ring", t, v, rr["t_go"])]
     # stage 2: 1.05 x the ring, from a source
     f_src = 1.05 * f_ring
-    rs = run_deck(c, "source", lev, f_src)
+    rs = run_deck(c, "source", lev, f_src, ic=ic)
     ts, vs = load(c, rs, "source")
     res["source"] = counts(c, "source", ts, vs, rs["t_go"])
     order_check("source", res["source"])
@@ -479,8 +546,9 @@ def main():
     slack = return_slack(c, tw, vw, rw["t_go"] + 2 * 11 / F_RET, t_ret, 1 / F_RET)
     win = window(c, tw, vw, rw["t_go"])
     for w in win:
-        print("# window: last sample %+.2f, first sample %+.2f periods from DIV; the bench's "
-              "P/E changed %+.2f .. %+.2f" % (w["open"], w["close"], w["chg_first"], w["chg_last"]))
+        print("# window: last sample %+.2f, DIVL %+.2f, first sample %+.2f periods from DIV; the "
+              "bench's P/E changed %+.2f .. %+.2f" % (w["open"], w["divl"], w["close"],
+                                                      w["chg_first"], w["chg_last"]))
     for name, r in res.items():
         print("# %s: %d cycles, %d wrong, moduli %s, DIV delay %s periods (spread %s), "
               "narrowest DIV %s periods, %.1f s, %s start" % (

@@ -1,11 +1,11 @@
-* div23: extended CMOS divide-by-2/3 cell (Vaucher), sg13_lv at vddl = 1.2 V. Cells 3, 4 and 5.
+* div23: extended CMOS divide-by-2/3 cell (Vaucher), sg13_lv at vddl = 1.2 V. Cells 4 and 5.
 *
 * Ports (all 1.2 V CMOS, active high)
-*   ck   clock in (cell 3: the top level's conversion of cell 2's fo; cells 4, 5: the previous fo)
+*   ck   clock in (cell 4: the top level's conversion of cell 3's fo; cell 5: cell 4's fo)
 *   p    program bit
 *   mi   modulus in from the next cell's mo (cell 5: tie to vddl)
 *   e    enable: 1 = this cell runs; 0 = it is held in its count-start state with mo = 1, so the
-*        previous cell ends the chain (cell 3: vddl; cell 4: E0; cell 5: E1)
+*        previous cell ends the chain (cell 4: E0; cell 5: E1)
 *   fo   divided clock out (clocks the next cell)
 *   mo   modulus out (to the previous cell's mi)
 *
@@ -13,7 +13,7 @@
 *   L1 transparent ck low : q1 = NOR(q2, q4) & en
 *   L2 transparent ck high: q2 = q1 & en                      (fo)
 *   L3 transparent ck low : q3 = (mi & q2) | !en              (mo)
-*   L4 transparent ck high: q4 = q3 & p & en                  (swallow)
+*   L4 transparent ck high: q4 = q3 & p & e                   (swallow; e, not en: see below)
 *   LE transparent while ck high and q3 = 1: en = e (DR7: e is retimed in the phase in which L4
 *      samples p, i.e. once per divider cycle at this cell's end-of-cycle point).
 * en = 0 holds (q1 q2 q3 q4) = (0 0 1 0): the state a running cell has during the ck-high phase
@@ -26,7 +26,8 @@
 * Latch: storage node s driven by a transmission gate from the input gate (transparent phase) or
 * from the feedback gate (opaque phase); sb = INV(s).
 * Sizes: n 0.5 um, p 1.0 um at 0.13 um (mobility ratio about 2); stacked inputs widened by the
-* stack height. Worst clock is 5.5 GHz / 4 = 1.375 GHz (cell 3 at the ring's absolute maximum).
+* stack height. Worst clock is 1.05 x 7.6 GHz / 8 = 1.0 GHz (cell 4 at the ring's absolute maximum
+* at ff, 5 % above it).
 
 .subckt div23 ck p mi e fo mo vddl vss
 * ---- clock phases ----
@@ -60,8 +61,12 @@ Xf3 s3b en f3 vddl vss div23_nand2
 Xu3 f3 s3 ckt ckb vddl vss div23_tg
 Xb3 s3 s3b vddl vss div23_inv wn=1u wp=2u
 
-* ---- L4 (transparent ck high): q4 = q3 & p & en ----
-Xg4 s3b pb enb g4 vddl vss div23_nor3
+* ---- L4 (transparent ck high): q4 = q3 & p & e ----
+Xg4 s3b pb eb g4 vddl vss div23_nor3
+* e straight from the pin, not the retimed en: a cell released in this phase must also take p in
+* it, and en comes four gates after the phase opens (too late at cold_low, 5.3 GHz: 31 counted
+* 23). e is settled here (the program window), so q4 is what en would give; the hold side (Xf4)
+* keeps enb and clears q4 in a frozen cell.
 Xt4 g4 s4 ckt ckb vddl vss div23_tg
 Xf4 s4b enb f4 vddl vss div23_nor2
 Xu4 f4 s4 ckb ckt vddl vss div23_tg
@@ -80,9 +85,9 @@ Xb6 en enb vddl vss div23_inv wn=0.5u wp=1u
 Xo1 s2b fo vddl vss div23_inv wn=1.5u wp=3u
 Xo2 s3b mo vddl vss div23_inv wn=1.5u wp=3u
 * fo drives the next cell's clock inverter (6 um of gate) and about 30 um of wire; mo the previous
-* cell's mi (cell 3: the mi2 converter's 6 um switch). s3 -> s3b -> mo is the CMOS part of cell 2's
-* modulus return, the divider's critical path (fo2 -> ck3 -> mo3 -> mi2 inside four oscillator
-* periods): Xb3 and Xo2 are sized for it
+* cell's mi (cell 4: the mi3 converter's 3 um switch). s3 -> s3b -> mo is the CMOS part of cell 3's
+* modulus return (fo3 -> ck4 -> mo4 -> mi3 inside eight oscillator periods): Xb3 and Xo2 are wide
+* for it
 Cwfo fo vss 4f
 Cwmo mo vss 4f
 Cws1 s1 vss 0.5f

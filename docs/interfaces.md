@@ -24,7 +24,7 @@ to `vdd` - 0.6 V.
 |---|---|---|---|
 | `ib_vco` | zero-TC | 100 µA | `vco.ib` |
 | `ib_cp` | zero-TC | 20 µA | `cp.ib` |
-| `ib_div` | PTAT | 100 µA (50 µA into each of the two `div23cml` cells, which share the net) | `div23cml.ib` ×2 |
+| `ib_div` | PTAT | 100 µA (50 µA into the bias diodes of cells 1 and 2, which share the net; cell 3, the DIV latch and the converters mirror from it) | `div23cml.ib` ×3, the divider's top level |
 | `ib_buf` | PTAT | 50 µA | `obuf.ib` |
 
 ## Signal levels
@@ -36,13 +36,13 @@ to `vdd` - 0.6 V.
 | `pfd.up/upb/dn/dnb` | 3.3 V CMOS, complementary | `pfd` → `cp` |
 | `vco.vctrl` | 0 to 3.3 V; control window 1.0 to 2.3 V | `lf` |
 | `vco.ckp/ckn` | CML differential from emitter followers: common mode near `vdd` - 1.0 V, at least 0.3 V single-ended swing | `vco` → `div23cml` (cell 1) and `obuf` |
-| `div23cml.fo/fon` (cell 1) | CML, as `vco.ckp/ckn` | cell 1 → cell 2 |
-| `div23cml.mo/mon`, `div23cml.mi` | CML at collector level (high `vdd`, low `vdd` - 0.35 V), unbuffered; `mi` is single-ended and active low | cell 2's `mon` → cell 1's `mi`; cell 3's `mo` → the converter in `top/divider.sp` → cell 2's `mi` (low `vdd` - 0.5 V) |
-| `div23cml.p` | 1.2 V CMOS, converted inside every instance | the MASH (through kit standard cells) → cells 1, 2 |
-| cell 2's `fo/fon` → cell 3's `ck` | CML → 1.2 V CMOS in `top/divider.sp` (follower, hv PMOS pair into 5.5 kΩ, lv inverters) | at most 5.5 GHz / 4 |
+| `div23cml.fo/fon` (cells 1, 2) | CML, as `vco.ckp/ckn` | cell 1 → cell 2; cell 2 → cell 3 and the DIV latch |
+| `div23cml.mo/mon`, `div23cml.mi` | CML at collector level (high `vdd`, low `vdd` - 0.35 V), unbuffered; `mi` is single-ended and active low | cell 2's `mon` → cell 1's `mi`; cell 3's `mon` → cell 2's `mi`; cell 3's `mo/mon` → the DIV latch; cell 4's `mo` → the converter in `top/divider.sp` → cell 3's `mi` (low `vdd` - 0.5 V) |
+| `div23cml.p` | 1.2 V CMOS, converted inside every instance | the MASH (through kit standard cells) → cells 1, 2, 3 |
+| cell 3's `fo/fon` → cell 4's `ck`; the DIV latch → DIV's pulse at 1.2 V | CML → 1.2 V CMOS in `top/divider.sp` (`divider_c2c`: the pair's current steered into NMOS mirrors with a push-pull output at vddl, so the swing does not follow the PTAT tail, DR17) | at most 1.05 × the ring's absolute maximum / 8 (1.0 GHz at ff) |
 | `P[4:0]`, `E[1:0]` | 1.2 V CMOS | the MASH (through the kit's standard cells) → divider |
-| `DIV` | 3.3 V CMOS, widened to ≥ 4 oscillator periods (5.7 in the divider bench at tt: cell 3's `mo` or-ed with itself held to the next rising edge of cell 3's clock), through `ls` | divider → `pfd.div` |
-| `DIVL` | 1.2 V CMOS, the complement of the widened pulse: rises when DIV's pulse ends | divider → the MASH clock and `div2` |
+| `DIV` | 3.3 V CMOS through `ls`: cell 3's `mo` taken by a CML latch open while cell 2's `fo` is high, so its rising edge follows a rising edge of cell 2's clock (and so of the ring) by a fixed delay whatever the modulus or the chain length (DR16); high one period of cell 2's `fo`, 4 to 7 oscillator periods (≥ 4, DR5) | divider → `pfd.div` |
+| `DIVL` | 1.2 V CMOS, the complement of DIV's pulse before `ls`: falls about one `ls` delay before DIV rises, rises when DIV's pulse ends | divider → the MASH clock and `div2` |
 | `CLKOUT` | 1.2 V CMOS, 100 fF load | `obuf` → user |
 
 ## Divider program
@@ -52,16 +52,26 @@ cells 1 to 4 (16..31), 11 runs cells 1 to 5 (32..63); the modulus is 2^n + Σ P[
 cells that run. The MASH (`rtl/mash111.sv`) decodes N_int + y into `P` and `E` and clocks on DIVL.
 
 Timing (`top/divider.sp` states it beside the circuit; cycle k runs from DIV's rising edge k to
-edge k+1, and its count is what `P` and `E` commanded when it started):
-- The cells take `P` and `E` for cycle k in a burst around DIV edge k: cell 5 about 1.6 oscillator
-  periods before it, cell 4 about 2.2 after, cells 3, 2, 1 about 4 to 5.2 after (a cell samples in
-  the clock phase in which its modulus output is high; cells 4 and 5 retime `E` in that phase).
-- The MASH clocks on the **rising** edge of DIVL, about 5.7 periods after DIV edge k, when the
-  last cell has sampled; what it writes applies to cycle k+1, the next whole divider cycle.
-- `P` and `E` may change from that DIVL edge until the first sample of the next cycle: at least 4.2
-  oscillator periods (a cycle of 11 followed by a 4-cell cycle, N_int = 14, ≥ 2.24 ns at ≤ 1.875
-  GHz), at least 8.2 periods after any cycle of 12 or more, and at least 16 periods before a 5-cell
-  cycle (4.6 ns at 3.5 GHz). The MASH's new `P` and `E` arrive within 2 ns of its clock.
+edge k+1, and its count is what `P` and `E` held at DIV's edge k). Figures in oscillator periods
+from DIV's rising edge at the PFD, measured by the divider bench at 1.875 GHz (schematic):
+- The cells take `P` and `E` for cycle k in a burst around DIV's edge k: cell 4 (and a frozen
+  cell 4's enable) about 0.6 to 0.9 periods before it, cells 3, 2 and 1 about 0.6 to 1.0, 1.5 to
+  1.9 and 1.9 to 2.3 periods after it (a cell samples in the clock phase in which its modulus
+  output is high; cells 4 and 5 retime `E` in that phase).
+- DIVL rises when DIV's pulse ends: one period of cell 2's clock after DIV's edge, less the `ls`
+  delay (about 3.1 to 3.4 periods after a cycle in which cells 1 and 2 do not swallow, 6.1 to 6.4
+  when both do, at 1.875 GHz), after the last sample of cycle k. The MASH clocks on that edge, and
+  what it writes applies to cycle k+1. **Latency**: the word clocked on the DIVL edge that follows
+  DIV's edge k sets the count of the cycle that starts at DIV's edge k+1 (one DIV cycle, as the
+  chain had it before cell 3 moved into CML).
+- **Window** (DR22), after a cycle of 11 followed by a four-cell cycle (N_int = 14, the shortest
+  cycle in lock) at 1.875 GHz: `P` and `E` may change from **+2.5** periods after DIV's edge k
+  and must be settled by **+9.5** periods (the first sample of cycle k+1, cell 4's enable, comes
+  at about +10.1). The MASH's clock (DIVL) comes at +5.7 to +6.4 there, so its new `P` and `E`
+  must settle within 3.1 periods (1.65 ns) of DIVL's rising edge. The divider bench measures the
+  last sample of the 11-cycle and the first of the next and prints their margins to these two
+  edges (`window_open_margin_periods`, `window_close_margin_periods`). After a longer cycle the
+  close moves out by N_k - 11 periods.
 - `E` steps 00↔01 or 01↔11 from one cycle to the next, never 00↔11 (the MASH's step is at most 7).
 
 ## Logic

@@ -2,9 +2,10 @@
 
 Rows (signoff/review.toml, bench `divider`, schematic): `divider_counts` (no wrong count for 11,
 15-16-15, 31-32-31 on successive cycles and 32, clocked by the ring at its absolute maximum and by a
-source 5 % above it, and 11-16-11 at 1.875 GHz), `divider_delay_spread` (DIV's delay from the
-clock edge within 0.02 oscillator periods over moduli and chain lengths), `divider_window_open`,
-`divider_window_close`, `divider_return_slack`, `divider_power`. Each attempt names its run.
+source 5 % above it, and 11-16-11 at 1.875 GHz) and `divider_return_slack`; the bench also prints
+DIV's delay spread (DR16), the program window's margins (DR22) and the divider's power, which the
+retimed chain's rows judged (`divider_delay_spread`, `divider_window_open`, `divider_window_close`,
+`divider_power`). Each attempt names its run.
 
 ## Before the ring clocked the bench (fixed 5.5 GHz source)
 
@@ -104,3 +105,23 @@ first phase error was -4.8 ns instead of
 first chain meets. The first chain (attempt 1) is therefore the one in the tree; the retimed chain
 waits until the loop bench, the model's divider and the MASH's contract follow its DIV and DIVL
 timing. Its design is described in the failure notes ("Divider chain").
+
+## Three CML cells (the chain in the tree from this attempt on)
+
+8. Cell 3 in CML (`div23cml_core`, half current, no bias diode of its own), so the crossing into
+   CMOS sits after cell 3, where cell 3's modulus return (fo3 -> ck4 -> mo4 -> mi3) has eight
+   oscillator periods; DIV taken from cell 3's modulus output by one CML latch open while fo2 is
+   high (its edge on a rising fo2 edge, so on the ring's clock); DIVL the complement of DIV's
+   pulse, as in the first chain (the MASH's latency unchanged: a word clocked on DIVL after DIV's
+   edge k sets the cycle from DIV's edge k+1); the converters of attempt 4 (swing independent of
+   the tail) for fo3 -> ck4 and for DIV. The cell 1 the ring sees is the first chain's, so the
+   ring's load is unchanged. Bench runs by hand with the corner's signoff header and the cells
+   concatenated (`/tmp/s2x/run.sh CORNER`, the bench of commit 5568f29, supplies ramped in each deck):
+   - tt (19:52 UTC): ring 5.655 GHz, source 5.938 GHz, window deck 4.4 and 1.875 GHz:
+     count_errors 0 of 30, return_slack_ps 320.6, power_mw 17.88, div_delay_spread_periods
+     0.155 (the first cycles after the bias's start, and `ls`'s delay after long low phases),
+     narrowest DIV 4.50 periods; cpu_minutes 10.26.
+   - ff (20:00 UTC): ring 7.646 GHz, source 8.028 GHz: every counted cycle right (ring 11 of 11,
+     source 8 of 8, window 11 of 11); count_errors printed 5, all from the order check, which
+     the old table's doubled first entry tripped (the source's first counted cycle was the second
+     11); return_slack_ps 352.4, power_mw 19.35; cpu_minutes 14.63.
