@@ -66,7 +66,7 @@ F_WIN = 1.875e9         # DR22: 14 x 125 MHz + 0.5 band step at the fastest serv
 # after a cycle of 11 followed by a four-cell cycle: P and E may change from W_OPEN on and
 # must be settled by W_CLOSE.
 W_OPEN = 2.5
-W_CLOSE = 9.5
+W_CLOSE = 9.3
 # the ring's absolute maximum, for the time step and stop time only (measured in the deck)
 # (measured in this bench's ring deck, schematic; a ring more than 5 % slower leaves table
 # entries uncounted, which the order check counts as errors)
@@ -526,7 +526,7 @@ def main():
     lev = (float(np.mean(v["ckp"][m])), float(np.percentile(v["ckp"][m], 99) - np.percentile(v["ckp"][m], 1)))
     spice.emit("f_ring_ghz", f_ring / 1e9, "%.4f")
     print("# ring: ckp common mode %.3f V, single-ended swing %.3f V; started from %s"
-          % (lev[0], lev[1], "a ramp" if rr["ramp"] else "the operating point"))
+          % (lev[0], lev[1], "a ramp" if rr["ramp"] else "the start-up deck's state"))
     res = {"ring": counts(c, "ring", t, v, rr["t_go"])}
     order_check("ring", res["ring"])
     i_vddd = -spice.figures(rr["log"])["i_vddd"]
@@ -554,7 +554,7 @@ def main():
               "narrowest DIV %s periods, %.1f s, %s start" % (
                   name, r["checked"], r["errors"], r["seen"], r["delay"], r["spread"], r["width"],
                   {"ring": rr, "source": rs, "window": rw}[name]["wall"],
-                  "ramp" if {"ring": rr, "source": rs, "window": rw}[name]["ramp"] else "op"))
+                  "ramp" if {"ring": rr, "source": rs, "window": rw}[name]["ramp"] else "start-up state"))
     spice.emit("count_errors", sum(r["errors"] for r in res.values()), "%d")
     spice.emit("cycles_checked", sum(r["checked"] for r in res.values()), "%d")
     sp = [r["spread"] for r in (res["ring"], res["source"]) if r["spread"] is not None]

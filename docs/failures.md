@@ -584,3 +584,36 @@ the run that showed them.
 - **Name clash.** benches/loop.py (the loop bench) and model/loop.py are both `loop` on the
   model bench's path; the bench imported the loop bench. Fix: model/loop.py is loaded by path
   under another name.
+
+## Divider chain with three CML cells (top/divider.sp, blocks/div23cml.sp, blocks/div23.sp, benches/divider.py)
+
+- **Cell 2's modulus return could not be made fast enough through CMOS.** fo2 -> converter -> CMOS
+  cell 3 -> converter -> mi2 had to fit four oscillator periods, and missed them above about
+  5.5 GHz at tt even after the converter and latch speed-ups above, against a ring whose absolute
+  maximum is 5.65 GHz at tt and 7.65 GHz at ff. Fix: cell 3 in CML (`div23cml_core`, half
+  current, sharing the bias diodes of cells 1 and 2), so the crossing into CMOS sits after it,
+  where cell 3's return has eight periods; DIV from cell 3's modulus output through one CML latch
+  on cell 2's rising clock edge, DIVL its complement as before (the MASH's latency unchanged):
+  no wrong count at tt, ff and cold_low from the ring and 5 % above it (divider bench, runs by
+  hand, "Attempts: divider counts").
+- **A released cell 4 missed its first swallow at cold_low.** With E stepping 00 -> 01 for a
+  cycle of 31, cell 4 counted 23: its enable latch releases it in the same clock phase in which
+  its L4 takes p, and en came four gates into that phase, after L4 had closed (divider bench,
+  cold_low, ring at 5.29 GHz). Fix: L4 takes the E pin itself, settled by then (the program
+  window); the hold side still clears q4 while the cell is frozen.
+- **Saved start-up state with the ring's bias input open.** The start-up deck (no ring in it) left
+  ib_vco unloaded: ptat's output rose to 3.13 V, the ring deck's operating point held it there,
+  and the ring deck stopped at 3.1 ns ("timestep too small" at cell 1's tail sink, ss). Fix: the
+  decks without the ring load ib_vco with the ring's input diode, and the ring deck leaves ib_vco
+  to its operating point.
+- **DIV's delay follows `ls`'s history (DR16, open).** The DIV latch's edge stays within 1 ps of
+  its clock edge; the 1.2 V converter adds under 10 ps of spread, but `ls` takes 45 ps longer
+  after DIV's long low phases (31, 32) than after short ones at cold_low (18 ps at tt): spread
+  0.37 periods at cold_low, 0.15 at tt (divider bench). A converter from the CML latch straight
+  to 3.3 V (the 1.2 V converter's current steering, hv devices) would take `ls` out of DIV's path;
+  not built yet.
+- **The whole-IP start-up stopped with this chain (open).** Run B's start-up deck (loop bench,
+  tt) stopped at 27.91 ns on "timestep too small" at obuf's input npn, as a DIV edge rose; the
+  same deck with the first chain ran through (by hand, 20:44 UTC). Not fixed: the stop repeats
+  with a small change of DIV's load, the state before it is sound, and the start-up deck's
+  settings belong to the loop bench.

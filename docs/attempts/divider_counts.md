@@ -125,3 +125,32 @@ timing. Its design is described in the failure notes ("Divider chain").
      source 8 of 8, window 11 of 11); count_errors printed 5, all from the order check, which
      the old table's doubled first entry tripped (the source's first counted cycle was the second
      11); return_slack_ps 352.4, power_mw 19.35; cpu_minutes 14.63.
+   - cold_low (20:18 UTC, the bench with the start-up deck, table 11, 15, 16, 15, 31, 32, 31, 32):
+     ring 31 counted 23 once (15 -> 31: the released cell 4 missed its first swallow; fixed in
+     the next attempt); the source deck's order check missed 15 (`go` fell after a DIVL edge,
+     so the skipped first cycle was already 15: the table's first entry is doubled again).
+9. Cells 4 and 5's L4 takes the E pin instead of the retimed enable; the order check drops the
+   leading held entries and then wants the table in order. `/tmp/s2x/run.sh cold_low` (commit
+   04ec5c6's bench and chain, 20:26 UTC): ring 5.294 GHz, source 5.559 GHz: count_errors 0 of 23,
+   return_slack_ps 287.5, window: last sample +1.31, DIVL +5.69, first sample +9.62 periods from
+   DIV (margins 1.19 and 0.32 against +2.5 and +9.3), div_delay_spread_periods 0.367 (`ls`),
+   narrowest DIV 3.39 periods (the source deck: `ls`'s rise comes late after long low phases),
+   power_mw 11.84; cpu_minutes 10.13 (ring deck 307 s for 6219 points with the machine loaded).
+   - tt (20:45 UTC, the same chain and bench): ring 5.651 GHz, source 5.934 GHz: count_errors 0
+     of 22, return_slack_ps 320.4, window: last sample +1.94, DIVL +6.13, first sample +10.12
+     (margins 0.56 and 0.82), div_delay_spread_periods 0.149, narrowest DIV 4.50 periods,
+     power_mw 17.95 (over the plan's 15 mW for the divider: the third CML cell and the DIV
+     converter; the IP's 70 mW row keeps room); cpu_minutes 8.90 (ring deck 310 s, source 109 s,
+     window 159 s, start-up 10 s; the machine loaded by five benches).
+
+## The whole-IP run with this chain
+
+`VARSYN_JOBS=2 signoff sim signoff/varsyn.toml loop --corner tt` (20:35 UTC, commit 04ec5c6):
+the model stage passed (band 7, VCTRL 1.8210 V, pump code 1), and run B's start-up deck stopped at
+27.91 ns with "timestep too small" at obuf's input npn (x1.xob.xq2), as a DIV edge rose; no
+figure. The same start-up deck with the first chain (`top/divider.sp`, div23cml and div23 of
+commit 2c92866) ran to its end (36 ns, by hand, 20:44 UTC); with this chain and 0.5 fF more on
+DIV's complement it stopped at the same instant. The deck's state just before the stop shows no
+runaway (obuf's npn 6.4 K over ambient, normal edges): a numerical stop of the start-up's coarse
+settings (reltol 1e-3, xtrtol 7) where the chain's DIV edge meets the buffer's edges. Not run
+further: run B's counts and the ring's frequency under this chain's load are not measured yet.
