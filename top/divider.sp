@@ -9,9 +9,10 @@
 *   e0 e1    chain length: 00 runs cells 1-3 (8..15), 01 cells 1-4 (16..31), 11 cells 1-5 (32..63)
 *   ib       ib_div: 100 uA PTAT from ptat into the bias diodes of cells 1 and 2 (50 uA each);
 *            cell 3, the DIV flop and the converters mirror their sinks from the same line
-*   div      3.3 V CMOS to pfd.div: rises one fixed delay after a rising edge of cell 2's clock
-*            (fo2), whatever the modulus or the chain length; high one fo2 period (>= 4 oscillator
-*            periods, DR5)
+*   div      3.3 V CMOS to pfd.div: the DIV latch rises one fixed delay after a rising edge of
+*            cell 2's clock (fo2), whatever the modulus or the chain length; ls adds 20 to 50 ps
+*            that follow how long div was low (its internal nodes' history); high one fo2 period
+*            (>= 4 oscillator periods, DR5)
 *   divl     1.2 V CMOS, the complement of DIV's pulse: rises when DIV's pulse ends; the MASH's
 *            clock and div2's input
 *

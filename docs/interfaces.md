@@ -41,7 +41,7 @@ to `vdd` - 0.6 V.
 | `div23cml.p` | 1.2 V CMOS, converted inside every instance | the MASH (through kit standard cells) → cells 1, 2, 3 |
 | cell 3's `fo/fon` → cell 4's `ck`; the DIV latch → DIV's pulse at 1.2 V | CML → 1.2 V CMOS in `top/divider.sp` (`divider_c2c`: the pair's current steered into NMOS mirrors with a push-pull output at vddl, so the swing does not follow the PTAT tail, DR17) | at most 1.05 × the ring's absolute maximum / 8 (1.0 GHz at ff) |
 | `P[4:0]`, `E[1:0]` | 1.2 V CMOS | the MASH (through the kit's standard cells) → divider |
-| `DIV` | 3.3 V CMOS through `ls`: cell 3's `mo` taken by a CML latch open while cell 2's `fo` is high, so its rising edge follows a rising edge of cell 2's clock (and so of the ring) by a fixed delay whatever the modulus or the chain length (DR16); high one period of cell 2's `fo`, 4 to 7 oscillator periods (≥ 4, DR5) | divider → `pfd.div` |
+| `DIV` | 3.3 V CMOS through `ls`: cell 3's `mo` taken by a CML latch open while cell 2's `fo` is high, so the latch's edge follows a rising edge of cell 2's clock (and so of the ring) by a fixed delay whatever the modulus or the chain length; `ls` then adds 20 to 50 ps that depend on how long DIV was low (DR16 not met yet: spread 0.15 periods at tt, 0.37 at cold_low); high one period of cell 2's `fo`, 4 to 7 oscillator periods (≥ 4, DR5) | divider → `pfd.div` |
 | `DIVL` | 1.2 V CMOS, the complement of DIV's pulse before `ls`: falls about one `ls` delay before DIV rises, rises when DIV's pulse ends | divider → the MASH clock and `div2` |
 | `CLKOUT` | 1.2 V CMOS, 100 fF load | `obuf` → user |
 
@@ -56,7 +56,7 @@ edge k+1, and its count is what `P` and `E` held at DIV's edge k). Figures in os
 from DIV's rising edge at the PFD, measured by the divider bench's window deck at 1.875 GHz
 (schematic; tt, ff and cold_low, 2026-12-20):
 - The cells take `P` and `E` for cycle k in a burst around DIV's edge k: cell 4 (and a frozen
-  cell 4's enable) 0.6 to 0.9 periods before it, cells 3, 2 and 1 after it, the last (cell 1) at
+  cell 4's enable) 0.6 to 1.4 periods before it, cells 3, 2 and 1 after it, the last (cell 1) at
   +1.3 (cold_low) to +2.3 (ff) (a cell samples in the clock phase in which its modulus output is
   high; cells 4 and 5 retime `E` in that phase). DIV's edge itself comes one `ls` delay after the
   DIV latch's, which is why these figures move with the corner.
