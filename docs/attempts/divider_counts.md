@@ -154,3 +154,24 @@ DIV's complement it stopped at the same instant. The deck's state just before th
 runaway (obuf's npn 6.4 K over ambient, normal edges): a numerical stop of the start-up's coarse
 settings (reltol 1e-3, xtrtol 7) where the chain's DIV edge meets the buffer's edges. Not run
 further: run B's counts and the ring's frequency under this chain's load are not measured yet.
+   - ss (20:58 UTC, same chain and bench): ring 3.993 GHz, source 4.193 GHz: count_errors 0 of
+     22, return_slack_ps 287.8, window: last sample +1.29, DIVL +5.64, first sample +9.58
+     (margins 1.21 and 0.28), div_delay_spread_periods 0.241, narrowest DIV 4.30 periods,
+     power_mw 16.89; cpu_minutes 9.11.
+   - ff (20:58 UTC, same chain and bench): ring 7.640 GHz, source 8.022 GHz: count_errors 0 of
+     21, return_slack_ps 352.2, window: last sample +2.34, DIVL +6.43, first sample +10.44
+     (margins 0.16 and 1.14), div_delay_spread_periods 0.089, narrowest DIV 4.56 periods,
+     power_mw 19.44; cpu_minutes 11.26.
+   With the cold_low run of attempt 9 (same chain and bench), `divider_counts` and
+   `divider_return_slack` are met at tt, ss, ff and cold_low (schematic, bench run by hand: the
+   review configuration's divider bench lists no `vco` cell yet, so `signoff sim` cannot give it
+   the ring).
+
+## Still open
+
+- DIV's delay spread (DR16): 0.09 (ff) to 0.37 (cold_low) periods against 0.02; the DIV latch is
+  within 1 ps, `ls` adds the rest (see "Design failures", divider chain with three CML cells).
+- The bench's cost: 8.9 to 11.3 core-minutes a corner on a loaded machine (ring deck 310 to 400
+  s, about 50 ms a time point), against its 3-minute share; the 27 ns start runs once per corner
+  now (10 s), the ring deck holds 25 steps a period.
+- Power: 16.9 to 19.4 mW against the plan's 15 mW for the divider.
