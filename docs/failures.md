@@ -614,6 +614,7 @@ the run that showed them.
   not built yet.
 - **The whole-IP start-up stopped with this chain (open).** Run B's start-up deck (loop bench,
   tt) stopped at 27.91 ns on "timestep too small" at obuf's input npn, as a DIV edge rose; the
-  same deck with the first chain ran through (by hand, 20:44 UTC). Not fixed: the stop repeats
-  with a small change of DIV's load, the state before it is sound, and the start-up deck's
-  settings belong to the loop bench.
+  same deck with the first chain ran through (by hand, 20:44 UTC), and so did this chain's deck
+  with reltol 1e-4 or with half the time step (by hand, 21:09 UTC): a numerical stop of the
+  start-up's coarse settings, not a fault of the circuit. Not fixed here: the stop repeats with a
+  small change of DIV's load, and the start-up deck's settings belong to the loop bench.
