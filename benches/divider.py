@@ -206,14 +206,17 @@ def control(name, step, tstop, ramp, t_meas):
 
 def deck(c, name, vvp, ramp, lev=None, f_src=None):
     t_go = T_GO_RAMP if ramp else T_GO_OP
-    fe = F_EST.get(c.name, 6e9)
+    # a corner not in the table (the crossings) takes the fastest ring's step and the slowest's
+    # run length
+    fe_step = F_EST.get(c.name, max(F_EST.values()))
+    fe_stop = F_EST.get(c.name, min(F_EST.values()))
     # after `go`: at most two cycles of the held first entry, then the table, then the edge that
     # closes its last cycle
     n_run = 2 * SEQ_MAIN[0] + sum(SEQ_MAIN[1:]) + 10
     if name == "ring":
         table = SEQ_MAIN
-        step = 1.0 / (fe * STEPS)
-        tstop = t_go + n_run / (0.95 * fe)
+        step = 1.0 / (fe_step * STEPS)
+        tstop = t_go + n_run / (0.95 * fe_stop)
         t_rst = t_go + 3 * table[0] / fe
         body = ring_lines(c, ramp)
     elif name == "source":
