@@ -217,7 +217,7 @@ def deck(c, name, vvp, ramp, lev=None, f_src=None):
         table = SEQ_MAIN
         step = 1.0 / (fe_step * STEPS)
         tstop = t_go + n_run / (0.95 * fe_stop)
-        t_rst = t_go + 3 * table[0] / fe
+        t_rst = t_go + 3 * table[0] / fe_step
         body = ring_lines(c, ramp)
     elif name == "source":
         table = SEQ_MAIN
