@@ -152,8 +152,16 @@ figure. The same start-up deck with the first chain (`top/divider.sp`, div23cml 
 commit 2c92866) ran to its end (36 ns, by hand, 20:44 UTC); with this chain and 0.5 fF more on
 DIV's complement it stopped at the same instant. The deck's state just before the stop shows no
 runaway (obuf's npn 6.4 K over ambient, normal edges): a numerical stop of the start-up's coarse
-settings (reltol 1e-3, xtrtol 7) where the chain's DIV edge meets the buffer's edges. Not run
-further: run B's counts and the ring's frequency under this chain's load are not measured yet.
+settings (reltol 1e-3, xtrtol 7) where the chain's DIV edge meets the buffer's edges. The same
+deck runs through with reltol 1e-4 or with half the time step (by hand, 21:09 UTC).
+
+The loop bench from a copy of the tree (commit 44ceecc) whose start-up deck alone has reltol
+1e-4, started by hand with the header and cells of that run (21:14 UTC, tt, schematic; not the
+project's bench): `locked` 1; run B counted 10 of 10 cycles right against the MASH's log (moduli
+26 to 30, the latency unchanged), 10 of 10 corrections right, the ring at the enable -0.078 % off
+the channel; the ring in the IP 3.52207 GHz at VCTRL 1.7537 V in band 7 against the model's table
+(oscillator bench circuit) 3.46098 GHz there, +1.77 % (the first chain's run gave +2.3 %, the
+retimed chain's -4.4 %); run A's step_err_pct 35.31 (as before); power_mw 55.08; cpu_minutes 30.4.
    - ss (20:58 UTC, same chain and bench): ring 3.993 GHz, source 4.193 GHz: count_errors 0 of
      22, return_slack_ps 287.8, window: last sample +1.29, DIVL +5.64, first sample +9.58
      (margins 1.21 and 0.28), div_delay_spread_periods 0.241, narrowest DIV 4.30 periods,
