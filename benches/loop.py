@@ -446,6 +446,37 @@ def load_all(path):
     return names, a
 
 
+def held_word(n):
+    """The MASH's output word {E, P} for modulus n while its run input is low (rtl/mash111.sv:
+    run low selects N_int combinationally), as levels in the order of mash.PINS."""
+    if n >= 32:
+        e, p = 3, n - 32
+    elif n >= 16:
+        e, p = 1, n - 16
+    else:
+        e, p = 0, n - 8
+    return [(p >> k) & 1 for k in range(5)] + [e & 1, (e >> 1) & 1]
+
+
+def held_mash_lines(c):
+    """The MASH held at N_INT for the start-up: its word is static while run is low, so it is
+    driven here as the held levels (ramped with the logic supply) through the flip-flops' source
+    resistance and the same kit buffers, on the nets that the measuring runs' MASH uses. The
+    d_cosim and its bridges are left out of this run: with DIVL's first edges inside the
+    start-up (the divider runs once the ring has started) the event scheduler forced a step of
+    1e-23 s there, on Gear and trap alike (docs/failures.md, loop)."""
+    lines = ["* ---- the MASH held at N_int (run low): its static word through its source "
+             "resistance and buffers ----",
+             "Cmash_ck divl 0 4f  $ wire estimate and the MASH's clock input"]
+    for pin, bit in zip(mash.PINS, held_word(N_INT)):
+        lines += ["Vmash_%s mash_%s_a 0 %s" % (pin, pin, "pwl(0 0 1n {vddl})" if bit else "0"),
+                  "Rmash_%s mash_%s_a mash_%s_g %g  $ source resistance of the flip-flop output"
+                  % (pin, pin, pin, mash.R_SOURCE),
+                  "Xmash_%s %s mash_%s_g vddb 0 sg13g2_buf_1" % (pin, pin, pin)]
+    lines.append("* ---- end of the held MASH ----")
+    return "\n".join(lines) + "\n"
+
+
 def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save, fine=False):
     """Start-up: supplies ramp in 1 ns from rest, the bias starts (the enable low, the MASH held
     at N_int). Gear in steps up to STARTUP_TMAX: only the bias has to reach its settled state,
@@ -461,8 +492,7 @@ def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save, fine=False):
               "* worth a time step",
               "Vref refs 0 0", "Rref refs refg 50", "Xrefbuf ref refg vddb 0 sg13g2_buf_2"]
     lines += ip_lines(c, band, mash_lines, "mrun")
-    lines += ["Vmrun mrun 0 0  $ the MASH held: modulus N_int",
-              filter_ic("x1", vctrl0),
+    lines += [filter_ic("x1", vctrl0),
               ".option method=%s reltol=1e-3 xtrtol=7" % ("trap" if fine else "gear maxord=2"),
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               "tran %.4e %.6e %.6e %.4e uic" % (tmax, t_stop, t_save, tmax),
@@ -583,8 +613,7 @@ def first_measure(c, band, vctrl0, out):
     sdir = os.path.join(c.dir, "startup")
     os.makedirs(sdir, exist_ok=True)
     spice.write_spiceinit(sdir)
-    ml = mash.spice_lines(sdir, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
-                          vddl_value=c.vddl, run="mrun")
+    ml = held_mash_lines(c)
     try:
         log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12),
                               "startup", sdir)
