@@ -605,25 +605,19 @@ def since_div(m, x):
 
 def first_measure(c, band, vctrl0, out):
     """Run B's pre-roll: the start-up from rest (supplies ramp in 1 ns, the enable low, the MASH
-    held), integrated by Gear in steps up to STARTUP_TMAX until the bias has settled: the ring
-    is not resolved there and sits at its balanced point, which costs nothing and matters not,
-    since nothing but the bias has to settle. Then the first measuring run from its last state
+    held), integrated on trap at 25 steps an oscillator period until the bias has settled (the
+    ring starts in it and the divider runs). Then the first measuring run from its last state
     (every node held for the operating point, then released), the ring's first stage held
     KICK_V apart so that it starts at once, 50 steps an oscillator period."""
     sdir = os.path.join(c.dir, "startup")
     os.makedirs(sdir, exist_ok=True)
     spice.write_spiceinit(sdir)
     ml = held_mash_lines(c)
-    try:
-        log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12),
-                              "startup", sdir)
-    except spice.SimError as e:
-        # Gear's long steps can stop in an output buffer HBT's thermal node (at 500 ps, tt);
-        # then the start-up again on trap at 25 steps an oscillator period, the ring resolved
-        print("# run B: the start-up on Gear stopped (%s); again on trap, %.1f ps steps"
-              % (str(e).splitlines()[0][:120], 1e12 / F_OUT / 25))
-        log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12,
-                                           fine=True), "startup", sdir)
+    # On trap at 25 steps an oscillator period: with the retimed divider chain, Gear in steps up
+    # to STARTUP_TMAX stops with "timestep too small" (tt, also with the MASH held as static
+    # levels; docs/failures.md, "Run B's start-up with the retimed divider chain")
+    log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12,
+                                       fine=True), "startup", sdir)
     out["wall_s"] += wall
     out["startup_wall_s"] = wall
     names, a = load_all(os.path.join(sdir, "startup.dat"))
@@ -858,11 +852,11 @@ def main():
         k: cmpr[k] for k in ("diffs_v", "means_tr", "means_model")})
 
     # ---- run B: transistors, started in lock ----
-    print("# run B (whole IP on transistors): start-up %.0f ns from rest (Gear, steps up to %.0f ps, "
+    print("# run B (whole IP on transistors): start-up %.0f ns from rest (trap, %.1f ps steps, "
           "%.2f minutes), a measuring run of %.1f ns from its state, %s, then %d reference cycles "
           "from the last measuring state, the enable at %.1f ns, started %.2f ns off; moduli "
           "commanded: %s"
-          % (T_STARTUP * 1e9, STARTUP_TMAX * 1e12, b["startup_wall_s"] / 60, T_M1 * 1e9,
+          % (T_STARTUP * 1e9, 1e12 / F_OUT / 25, b["startup_wall_s"] / 60, T_M1 * 1e9,
              ("a second of %.1f ns at the corrected control voltage" % (T_MEAS * 1e9))
              if "f_measure2" in b else "no second", B_CYCLES, T_EN_B * 1e9, B_PHASE_ERR * 1e9,
              " ".join(str(x) for x in b["moduli"])))

@@ -783,3 +783,24 @@ the run that showed them.
   (`signoff sim signoff/varsyn.toml vco --corner ss`, 20:35 UTC). Fix: where the corner's
   operating point needed gmin stepping, the sweeps keep the nodeset-guided operating point
   straight to source stepping (10 s) and no continuation is run.
+
+## Run B's start-up with the retimed divider chain (benches/loop.py, top/divider.sp)
+
+- **The start-up stopped just after DIVL's first edge.** With the chain of three CML cells and
+  the CML DIV latch, run B's start-up from rest stopped with "timestep too small" at a step of
+  1.4e-23 s, naming the output buffer's x1.xob.xq2 and printing the HBT temperature limiter's
+  NaN: at 7.7 ns (Gear, 50 ps), 9.9 ns (Gear, 100 ps) and 10.39 ns (trap, 11.4 ps), about 1 ns
+  after DIV's first rise, while ib_buf was still rising (0.66 V). The buffer's nodes were quiet
+  there (its pair barely biased, collectors at vdd, thermal nodes at 0.08): the device named is
+  the first one checked, not where the trouble starts. Cause, as far as found: the MASH's
+  co-simulation glue (adc_bridge, d_cosim, dac_bridge) in a run where DIVL now toggles (the
+  chain runs once the ring has started; the first chain gave no DIVL edge inside the start-up).
+  The same trap deck with the MASH's seven outputs tied to its held word ran through 12 ns
+  (scratch, tt, 22:10 UTC); with `rshunt=1e12` added instead it stopped at the same 10.3873 ns.
+  Which of the three glue models forces the step was not isolated. Fix: the start-up drives
+  the MASH's held word (run low selects N_int combinationally in the MASH) as static levels
+  through the same 200 ohm source resistance and kit buffers, on the same nets; the measuring
+  runs keep the co-simulated MASH. Open: the Gear start-up still stops with the held word
+  (`signoff sim signoff/varsyn.toml loop --corner tt`, 22:24 UTC), so the bench falls back to
+  trap at 11.4 ps steps, which ran 100 ns in about 9.5 minutes of wall against about 0.5 for
+  Gear with the first chain.
