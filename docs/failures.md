@@ -802,5 +802,9 @@ the run that showed them.
   through the same 200 ohm source resistance and kit buffers, on the same nets; the measuring
   runs keep the co-simulated MASH. Open: the Gear start-up still stops with the held word
   (`signoff sim signoff/varsyn.toml loop --corner tt`, 22:24 UTC), so the bench falls back to
-  trap at 11.4 ps steps, which ran 100 ns in about 9.5 minutes of wall against about 0.5 for
-  Gear with the first chain.
+  trap at 11.4 ps steps, which ran 100 ns in 6.77 minutes of wall against about 0.5 for Gear
+  with the first chain. That run (22:14 to 22:46 UTC, schematic) locked and counted right
+  (locked 1, run B's counts 10 of 10, corrections 10 of 10 on the right side, the ring 0.187 %
+  below the channel at the enable, step_err_pct 11.41; cpu_minutes 30.16), but signoff voided
+  every row: the fallback's message quotes ngspice's "Error". Fix: the start-up runs on trap at
+  25 steps an oscillator period from the start, with no Gear attempt.

@@ -183,3 +183,15 @@ retimed chain's -4.4 %); run A's step_err_pct 35.31 (as before); power_mw 55.08;
   s, about 50 ms a time point), against its 3-minute share; the 27 ns start runs once per corner
   now (10 s), the ring deck holds 25 steps a period.
 - Power: 16.9 to 19.4 mW against the plan's 15 mW for the divider.
+
+## The whole-IP run at tt with the retimed chain (run B's start-up, 2026-12-20)
+
+- Start-up from rest with the chain of three CML cells: stopped at a 1.4e-23 s step about 1 ns
+  after DIVL's first edge on Gear and trap (see "Design failures", "Run B's start-up with the
+  retimed divider chain"). With the MASH held as static levels in the start-up and the start-up
+  on trap (11.4 ps), `VARSYN_JOBS=1 signoff sim signoff/varsyn.toml loop --corner tt --out
+  build/signoff/loop_tt` (22:14 to 22:46 UTC, schematic; Gear tried first and fell back):
+  run B's counts 10 of 10 right (moduli 26 to 30), corrections 10 of 10 right, ring at the
+  enable -0.187 % from the channel, locked 1, step_err_pct 11.41, the model stage's settle
+  counts 64 of 64; cpu_minutes 30.16. Signoff voided the rows for the fallback's message; the
+  rerun with the trap start-up alone is in the report of this branch.
