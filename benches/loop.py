@@ -24,8 +24,8 @@ Run by signoff at each corner (signoff/varsyn.toml, bench `loop`). One process, 
      model, as the largest difference over the run in % of the step (the preset less run A's
      settled mean).
   B. transistor run: the whole IP on transistors with the MASH, in three or four ngspice runs:
-     a start-up from rest (supplies ramp in 1 ns, the enable low, the MASH held at N_int), by
-     Gear in steps up to 100 ps, until the bias has settled (the ring is not resolved there);
+     a start-up from rest (supplies ramp in 1 ns, the enable low, the MASH held at N_int as
+     static levels), on trap at 25 steps an oscillator period, until the bias has settled;
      a measuring run from its last state (every node held for the operating point, then
      released, the ring's first stage held apart so that it starts at once; 50 steps an
      oscillator period) that measures the ring's frequency in the IP and the divider's phase;
@@ -479,9 +479,9 @@ def held_mash_lines(c):
 
 def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save, fine=False):
     """Start-up: supplies ramp in 1 ns from rest, the bias starts (the enable low, the MASH held
-    at N_int). Gear in steps up to STARTUP_TMAX: only the bias has to reach its settled state,
-    which the measuring run then takes over; the ring, not resolved, stays near its balanced
-    point."""
+    at N_int, `mash_lines` from held_mash_lines). On trap at 25 steps an oscillator period
+    (fine), or Gear in steps up to STARTUP_TMAX, which stops with the retimed divider chain: only
+    the bias has to reach its settled state, which the measuring run then takes over."""
     tmax = 1.0 / F_OUT / 25 if fine else STARTUP_TMAX
     lines = ["* Varsyn run B start-up at %s: band %d, control voltage %.4f V" % (c.name, band, vctrl0),
              c.includes(stdcells=True),
