@@ -24,8 +24,8 @@ Run by signoff at each corner (signoff/varsyn.toml, bench `loop`). One process, 
      model, as the largest difference over the run in % of the step (the preset less run A's
      settled mean).
   B. transistor run: the whole IP on transistors with the MASH, in three or four ngspice runs:
-     a start-up from rest (supplies ramp in 1 ns, the enable low, the MASH held at N_int), by
-     Gear in steps up to 100 ps, until the bias has settled (the ring is not resolved there);
+     a start-up from rest (supplies ramp in 1 ns, the enable low, the MASH held at N_int as
+     static levels), on trap at 25 steps an oscillator period, until the bias has settled;
      a measuring run from its last state (every node held for the operating point, then
      released, the ring's first stage held apart so that it starts at once; 50 steps an
      oscillator period) that measures the ring's frequency in the IP and the divider's phase;
@@ -446,11 +446,42 @@ def load_all(path):
     return names, a
 
 
+def held_word(n):
+    """The MASH's output word {E, P} for modulus n while its run input is low (rtl/mash111.sv:
+    run low selects N_int combinationally), as levels in the order of mash.PINS."""
+    if n >= 32:
+        e, p = 3, n - 32
+    elif n >= 16:
+        e, p = 1, n - 16
+    else:
+        e, p = 0, n - 8
+    return [(p >> k) & 1 for k in range(5)] + [e & 1, (e >> 1) & 1]
+
+
+def held_mash_lines(c):
+    """The MASH held at N_INT for the start-up: its word is static while run is low, so it is
+    driven here as the held levels (ramped with the logic supply) through the flip-flops' source
+    resistance and the same kit buffers, on the nets that the measuring runs' MASH uses. The
+    d_cosim and its bridges are left out of this run: with DIVL's first edges inside the
+    start-up (the divider runs once the ring has started) the event scheduler forced a step of
+    1e-23 s there, on Gear and trap alike (docs/failures.md, loop)."""
+    lines = ["* ---- the MASH held at N_int (run low): its static word through its source "
+             "resistance and buffers ----",
+             "Cmash_ck divl 0 4f  $ wire estimate and the MASH's clock input"]
+    for pin, bit in zip(mash.PINS, held_word(N_INT)):
+        lines += ["Vmash_%s mash_%s_a 0 %s" % (pin, pin, "pwl(0 0 1n {vddl})" if bit else "0"),
+                  "Rmash_%s mash_%s_a mash_%s_g %g  $ source resistance of the flip-flop output"
+                  % (pin, pin, pin, mash.R_SOURCE),
+                  "Xmash_%s %s mash_%s_g vddb 0 sg13g2_buf_1" % (pin, pin, pin)]
+    lines.append("* ---- end of the held MASH ----")
+    return "\n".join(lines) + "\n"
+
+
 def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save, fine=False):
     """Start-up: supplies ramp in 1 ns from rest, the bias starts (the enable low, the MASH held
-    at N_int). Gear in steps up to STARTUP_TMAX: only the bias has to reach its settled state,
-    which the measuring run then takes over; the ring, not resolved, stays near its balanced
-    point."""
+    at N_int, `mash_lines` from held_mash_lines). On trap at 25 steps an oscillator period
+    (fine), or Gear in steps up to STARTUP_TMAX, which stops with the retimed divider chain: only
+    the bias has to reach its settled state, which the measuring run then takes over."""
     tmax = 1.0 / F_OUT / 25 if fine else STARTUP_TMAX
     lines = ["* Varsyn run B start-up at %s: band %d, control voltage %.4f V" % (c.name, band, vctrl0),
              c.includes(stdcells=True),
@@ -461,8 +492,7 @@ def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save, fine=False):
               "* worth a time step",
               "Vref refs 0 0", "Rref refs refg 50", "Xrefbuf ref refg vddb 0 sg13g2_buf_2"]
     lines += ip_lines(c, band, mash_lines, "mrun")
-    lines += ["Vmrun mrun 0 0  $ the MASH held: modulus N_int",
-              filter_ic("x1", vctrl0),
+    lines += [filter_ic("x1", vctrl0),
               ".option method=%s reltol=1e-3 xtrtol=7" % ("trap" if fine else "gear maxord=2"),
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               "tran %.4e %.6e %.6e %.4e uic" % (tmax, t_stop, t_save, tmax),
@@ -575,26 +605,19 @@ def since_div(m, x):
 
 def first_measure(c, band, vctrl0, out):
     """Run B's pre-roll: the start-up from rest (supplies ramp in 1 ns, the enable low, the MASH
-    held), integrated by Gear in steps up to STARTUP_TMAX until the bias has settled: the ring
-    is not resolved there and sits at its balanced point, which costs nothing and matters not,
-    since nothing but the bias has to settle. Then the first measuring run from its last state
+    held), integrated on trap at 25 steps an oscillator period until the bias has settled (the
+    ring starts in it and the divider runs). Then the first measuring run from its last state
     (every node held for the operating point, then released), the ring's first stage held
     KICK_V apart so that it starts at once, 50 steps an oscillator period."""
     sdir = os.path.join(c.dir, "startup")
     os.makedirs(sdir, exist_ok=True)
     spice.write_spiceinit(sdir)
-    ml = mash.spice_lines(sdir, N_INT, FRAC, divl="divl", vddl="vddb", vss="0",
-                          vddl_value=c.vddl, run="mrun")
-    try:
-        log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12),
-                              "startup", sdir)
-    except spice.SimError as e:
-        # Gear's long steps can stop in an output buffer HBT's thermal node (at 500 ps, tt);
-        # then the start-up again on trap at 25 steps an oscillator period, the ring resolved
-        print("# run B: the start-up on Gear stopped (%s); again on trap, %.1f ps steps"
-              % (str(e).splitlines()[0][:120], 1e12 / F_OUT / 25))
-        log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12,
-                                           fine=True), "startup", sdir)
+    ml = held_mash_lines(c)
+    # On trap at 25 steps an oscillator period: with the retimed divider chain, Gear in steps up
+    # to STARTUP_TMAX stops with "timestep too small" (tt, also with the MASH held as static
+    # levels; docs/failures.md, "Run B's start-up with the retimed divider chain")
+    log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12,
+                                       fine=True), "startup", sdir)
     out["wall_s"] += wall
     out["startup_wall_s"] = wall
     names, a = load_all(os.path.join(sdir, "startup.dat"))
@@ -829,11 +852,11 @@ def main():
         k: cmpr[k] for k in ("diffs_v", "means_tr", "means_model")})
 
     # ---- run B: transistors, started in lock ----
-    print("# run B (whole IP on transistors): start-up %.0f ns from rest (Gear, steps up to %.0f ps, "
+    print("# run B (whole IP on transistors): start-up %.0f ns from rest (trap, %.1f ps steps, "
           "%.2f minutes), a measuring run of %.1f ns from its state, %s, then %d reference cycles "
           "from the last measuring state, the enable at %.1f ns, started %.2f ns off; moduli "
           "commanded: %s"
-          % (T_STARTUP * 1e9, STARTUP_TMAX * 1e12, b["startup_wall_s"] / 60, T_M1 * 1e9,
+          % (T_STARTUP * 1e9, 1e12 / F_OUT / 25, b["startup_wall_s"] / 60, T_M1 * 1e9,
              ("a second of %.1f ns at the corrected control voltage" % (T_MEAS * 1e9))
              if "f_measure2" in b else "no second", B_CYCLES, T_EN_B * 1e9, B_PHASE_ERR * 1e9,
              " ".join(str(x) for x in b["moduli"])))

@@ -714,7 +714,7 @@ the run that showed them.
   model bench's path; the bench imported the loop bench. Fix: model/loop.py is loaded by path
   under another name.
 
-## Divider chain with three CML cells (kept on the branch `retimed-divider`, not in the tree: "Attempts: divider counts")
+## Divider chain with three CML cells (top/divider.sp, blocks/div23cml.sp, blocks/div23.sp, benches/divider.py)
 
 - **Cell 2's modulus return could not be made fast enough through CMOS.** fo2 -> converter -> CMOS
   cell 3 -> converter -> mi2 had to fit four oscillator periods, and missed them above about
@@ -784,7 +784,7 @@ the run that showed them.
   operating point needed gmin stepping, the sweeps keep the nodeset-guided operating point
   straight to source stepping (10 s) and no continuation is run.
 
-## Run B's start-up with the retimed divider chain (branch `retimed-divider`, not in the tree)
+## Run B's start-up with the retimed divider chain (benches/loop.py, top/divider.sp)
 
 - **The start-up stopped just after DIVL's first edge.** With the chain of three CML cells and
   the CML DIV latch, run B's start-up from rest stopped with "timestep too small" at a step of

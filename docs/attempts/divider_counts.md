@@ -106,7 +106,7 @@ first chain meets. The first chain (attempt 1) is therefore the one in the tree;
 waits until the loop bench, the model's divider and the MASH's contract follow its DIV and DIVL
 timing. Its design is described in the failure notes ("Divider chain").
 
-## Three CML cells (recorded here; not in the tree, see the last section)
+## Three CML cells (the chain in the tree from this attempt on)
 
 8. Cell 3 in CML (`div23cml_core`, half current, no bias diode of its own), so the crossing into
    CMOS sits after cell 3, where cell 3's modulus return (fo3 -> ck4 -> mo4 -> mi3) has eight
@@ -204,17 +204,10 @@ which about 6.9 for the trap start-up (about 0.5 on Gear with the first chain).
 
 ## Where the three-cell chain stands
 
-Not in the tree. The whole CI of this tree (`bash .ci/run`, 2026-12-20 from 22:07 UTC) ran on the
-first chain; the three-cell chain, its bench, its review rows (`divider_width`,
-`divider_delay_spread`, `divider_window_open`, `divider_window_close`, `divider_power`) and the
-loop bench's held-MASH trap start-up are kept whole on the repository's branch `retimed-divider`.
-What it has shown (schematic): the divider bench's counts right at tt, ss, ff and cold_low and the
-return slack met there (runs by hand, attempts 8 and 9), and the loop bench at tt locked with it
-(run above). Not run yet: the loop bench at ss and ff with it, the review configuration's divider
-bench under `signoff` (it needs the ring among the bench's cells), and a whole CI. Open with it:
-DIV's delay spread (0.09 to 0.37 periods against 0.02), the divider's power (16.9 to 19.4 mW
-against 15), DIV's width at cold_low (3.39 periods against 4) and the loop bench's cost (the trap
-start-up adds about 6.4 core-minutes a corner).
+In the tree since the merge of the branch `retimed-divider` (2026-12-21). The whole CI before that
+merge (`bash .ci/run`, 2026-12-20 from 22:07 UTC) ran on the first chain. Still open with this
+chain: DIV's delay spread (0.09 to 0.37 periods against 0.02), the divider's power (17.95 mW at tt
+against 15) and DIV's width at cold_low (3.39 periods against 4); see `signoff/pending`.
 
 Runs of the branch's head (commit 7027bc3) after this tree's CI, 2026-12-20 (schematic):
 - `VARSYN_JOBS=1 signoff sim signoff/review.toml divider --corner C` at tt, ss, ff and cold_low
@@ -229,5 +222,4 @@ Runs of the branch's head (commit 7027bc3) after this tree's CI, 2026-12-20 (sch
   +0.85 (ff) periods; step_err_pct 12.07 (ss) and 20.08 (ff), as with the first chain; power
   49.81 and 62.38 mW; cpu_minutes 31.8 and 34.7.
 With the tt run above, the three-cell chain keeps `lock_typical` and `lock_corners` met and meets
-`divider_counts` and `divider_return_slack` at all four corners; a whole CI of that branch is the
-step before it replaces the first chain.
+`divider_counts` and `divider_return_slack` at all four corners.
