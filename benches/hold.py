@@ -1,12 +1,21 @@
 """Band-search hold bench (design review DR1): the filter held at VDD/2 with the pump disabled.
 
 Cells: pfd, cp, lf, ptat, ls.  Two runs in parallel, the filter (C1, C2, C3) starting at 0.4 V and
-at 2.9 V.  The PFD and the pump are disabled (en low through its level shifter) while REF and a
-divider-like clock keep toggling through their real drivers:
+at 2.9 V.  The PFD and the pump are disabled (en low through its level shifter); REF and a
+divider-like clock reach them through their real drivers:
   REF  1.2 V, 125 MHz, 50 ohm and 100 ps edges, a kit buffer (sg13g2_buf_4), then ls -> pfd.ref
   DIV  the divider's widened 1.2 V pulse (3 ns high), 125 MHz, 1.6 ns after REF (the locked
        offset), 50 ohm and 100 ps edges, a kit buffer, then ls -> pfd.div (docs/interfaces.md)
   hold 1.2 V step at 10 ns through 50 ohm and ls (y -> hold, yb -> holdb)
+The clocks toggle over the last 0.3 us of the hold (37 periods of each), which holds the last
+three of the five current windows and the instant at which vctrl is judged; before that they
+rest low. Their edges set nearly every time point (a run with the clocks at rest takes about a
+seventh of the points), and a disabled PFD and pump pass the same charge in every period: with
+the clocks over the whole hold, the last three windows' means were -12.2, -10.5 and -9.4 pA
+(tt, from 0.4 V), and after 0.3 us of them the vctrl error and the largest window mean are
+within 0.0001 mV and 0.012 nA of that form's at tt, ss, ff and cold_low ("Design failures",
+the pump's heading). The filter's settling, which the vctrl row judges, runs the
+whole microsecond.
 The pump's code is static (code 6: c1 = c2 = 1) through 1 kohm to the rails; ptat is enabled
 through 10 kohm to vdd; ptat's other outputs sink into diodes as their receivers do.  vctrl carries
 the ring's tuning input (one NMOS gate, about 4 fF; the ring is not among this bench's cells).
@@ -18,6 +27,8 @@ Prints (worst of the two runs):
                 half of the hold (the first half carries the displacement current of the pump's
                 drain capacitance while the hold slews the node)
   settle_us     time from hold until vctrl stays within 10 mV of VDD/2
+  clock_edges   rising edges of REF and of DIV at the PFD's inputs while the judged windows run
+                (fewest of the two runs and two clocks); fewer than 30 fails the bench
 """
 import os
 import sys
@@ -34,6 +45,8 @@ IBC_RANGE = (0.5, 1.3)   # the pump's bias pin with ptat's 20 uA in its diode (0
 T_HOLD = 10e-9       # hold step at the source
 T_SPAN = 1.0e-6      # judged 1 us after hold
 STARTS = (0.4, 2.9)
+T_CLK = T_HOLD + 0.7e-6   # the clocks' first REF edge: 0.3 us before vctrl is judged
+N_EDGES_MIN = 30
 
 
 def deck(c, v0):
@@ -55,13 +68,14 @@ def deck(c, v0):
              "XDD ibd ibd 0 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
              "XDB ibb ibb 0 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
              "* REF: 50 ohm, 100 ps edges, kit buffer, level shifter",
-             "Vref refs 0 pulse(0 {vddl} 2n 100p 100p 3.9n 8n)",
+             "* the clocks rest low until %g ns, then toggle to the end" % (T_CLK * 1e9),
+             "Vref refs 0 pulse(0 {vddl} %g 100p 100p 3.9n 8n)" % T_CLK,
              "Rref refs refr 50",
              "Xrb refl refr vddl 0 sg13g2_buf_4",
              "Xlsr refl ref refx vddl vdd 0 ls",
              "* DIV: the divider's widened 1.2 V pulse (3 ns, 1.6 ns after REF: the locked offset),",
              "* 50 ohm and 100 ps edges, a kit buffer, then its level shifter (docs/interfaces.md)",
-             "Vdiv divs 0 pulse(0 {vddl} 3.6n 100p 100p 2.9n 8n)",
+             "Vdiv divs 0 pulse(0 {vddl} %g 100p 100p 2.9n 8n)" % (T_CLK + 1.6e-9),
              "Rdiv divs divr 50",
              "Xdb divl divr vddl 0 sg13g2_buf_4",
              "Xlsd divl div divx vddl vdd 0 ls",
@@ -81,7 +95,7 @@ def deck(c, v0):
              "* bias pin (held near 0.9 V while the bias is still off) stopped Newton at tt and ss",
              ".tran 1n %g" % t_stop,
              ".control", "run",
-             "wrdata hold.dat v(vctrl) i(Vam) v(hold) v(up) v(dn) v(ibc)",
+             "wrdata hold.dat v(vctrl) i(Vam) v(hold) v(up) v(dn) v(ibc) v(ref) v(div)",
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -102,18 +116,24 @@ def analyse(folder, vdd):
     v_end = np.interp(t_end, t, vc)
     err = abs(v_end - vdd / 2) * 1e3
     # pump current: mean over 100 ns windows in the second half of the hold
-    worst = 0.0
+    means = []
     for k in range(5):
         a, b = th + T_SPAN / 2 + k * 100e-9, th + T_SPAN / 2 + (k + 1) * 100e-9
         m = (t >= a) & (t <= b)
-        mean = np.trapezoid(iam[m], t[m]) / (t[m][-1] - t[m][0])
-        worst = max(worst, abs(mean))
+        means.append(np.trapezoid(iam[m], t[m]) / (t[m][-1] - t[m][0]))
+    worst = max(abs(x) for x in means)
+    # the clocks must reach the disabled PFD while the windows that they span are judged
+    edges = min(int(np.sum((x > T_CLK) & (x < t_end)))
+                for x in (spice.crossings(t, ys[:, 6], vdd / 2, True),
+                          spice.crossings(t, ys[:, 7], vdd / 2, True)))
+    if edges < N_EDGES_MIN:
+        raise spice.SimError("only %d clock edges at the PFD's inputs before hold + 1 us" % edges)
     # settling: last time vctrl is outside VDD/2 +- 10 mV
     out = np.where((np.abs(vc - vdd / 2) > 10e-3) & (t >= th))[0]
     settle = (t[out[-1]] - th) if len(out) else 0.0
     if np.max(up) > vdd / 2 or np.max(dn) > vdd / 2:
         raise spice.SimError("the disabled PFD pulsed (up %.2f V, dn %.2f V)" % (np.max(up), np.max(dn)))
-    return err, worst * 1e6, settle * 1e6
+    return err, worst * 1e6, settle * 1e6, edges, means
 
 
 def main():
@@ -125,17 +145,20 @@ def main():
             os.remove(os.path.join(sub, "hold.dat"))    # no figure from an earlier run
         jobs.append((deck(c, v0), "hold", sub))
     res = spice.run_many(jobs)
-    errs, curs, sets = [], [], []
+    errs, curs, sets, edges = [], [], [], []
     for (d, n, sub), (text, wall) in zip(jobs, res):
-        e, i, s = analyse(sub, c.vdd)
+        e, i, s, k, means = analyse(sub, c.vdd)
         errs.append(e)
         curs.append(i)
         sets.append(s)
-        print("# from %s: vctrl error %.3f mV, pump current %.4f uA, settled in %.3f us, %.0f s"
-              % (os.path.basename(sub), e, i, s, wall))
+        edges.append(k)
+        print("# from %s: vctrl error %.3f mV, pump current %.4f uA, settled in %.3f us, %.0f s; "
+              "window means (nA) %s" % (os.path.basename(sub), e, i, s, wall,
+                                        " ".join("%.4f" % (x * 1e9) for x in means)))
     spice.emit("vctrl_err_mv", max(errs))
     spice.emit("i_out_ua", max(curs))
     spice.emit("settle_us", max(sets))
+    spice.emit("clock_edges", min(edges), "%d")
 
 
 if __name__ == "__main__":
@@ -144,4 +167,5 @@ if __name__ == "__main__":
         spice.cost()
     except spice.SimError as e:
         print("hold bench failed: %s" % e, file=sys.stderr)
+        spice.cost()
         sys.exit(1)

@@ -357,6 +357,28 @@ the run that showed them.
   40u/1u pair: 0.4 fC short in the first period, 0.8 fC in lock, dum 11 mV below out. cp and hold
   at tt still meet their rows (mismatch 0.16 %, offset ratio 0.07 %; hold 0.20 mV, 0.0004 uA).
 
+- **Hold bench at 3.8 to 4.1 core-minutes a corner, of about 4.5 for the divider and hold
+  together.** Profile (tt, from 0.4 V, first 200 ns, `rusage all`, 01:43 UTC): 1,745 points and
+  9,319 iterations with the clocks toggling, against 234 points and 711 iterations with them at
+  rest; the operating point takes about 7 s of a run's 117 s. Each clock edge starts from a
+  source breakpoint, after which ngspice cuts the step to a tenth and regrows it, so the four
+  edges a period set about 67 points. Tried and not kept: smooth (tanh) source edges in a
+  behavioural source, which set no breakpoints (stopped at 107 ns, "timestep too small" at the
+  pump's bias pin); Gear (27 % more points); a larger maximum step (no change); the operating
+  point by source stepping alone (`gminsteps=0 noopiter`, 2 s less a run at tt and the same
+  point, but no operating point at ss, ff and cold_low, where gmin stepping finds it). Fix: the
+  clocks toggle over the last 0.3 us only (37 periods of each, the last three of the five
+  current windows and the instant at which vctrl is judged); the filter still settles for the
+  whole microsecond. `signoff sim signoff/review.toml hold`, before (tt 01:42 UTC; ss, ff,
+  cold_low from the CI run of 22:07 UTC) and after (01:46 to 01:48 UTC): vctrl_err_mv
+  0.20194 / 1.67416 / 1.14027 / 0.784443 before, 0.20197 / 1.67416 / 1.14027 / 0.784443
+  after; i_out_ua 0.000372 / 0.004622 / 0.0000555 / 0.001635 before, 0.000376 / 0.004611 /
+  0.0000584 / 0.001640 after; cpu_minutes 3.90 / 3.76 / 4.06 / 4.09 before, 1.38 / 0.96 /
+  1.11 / 1.19 after (tt, ss, ff, cold_low). The largest window mean is the first window's, the
+  tail of the hold's slew; the last two windows' means lie within 0.03 nA of zero at every
+  corner. The bench now fails when fewer than 30 REF or DIV edges reach the PFD's inputs in
+  that span.
+
 ## The loop bench (benches/loop.py, top/varsyn.sp)
 
 - **The whole loop on transistors is too slow to settle in a bench.** The first lock run put every
