@@ -1,6 +1,7 @@
 """Divider bench (DR5, DR7, DR8, DR15, DR16, DR17, DR22): top/divider.sp on transistors.
 
-Decks (one ngspice each; `start` first, then `ring` and `window` at once, then `source`):
+Decks (one ngspice each; `start` first, then `ring`, `window` and `ret` over two jobs, and
+`source` once `ring` has given the ring's frequency and levels):
   start   The supplies ramp from 0 in 1 ns and ptat starts, the clock held, for 27 ns at coarse
           steps. Its last state is every other deck's initial condition (.ic, released at t = 0),
           so no deck repeats the start; a DC operating point from nothing fails (NaN in an
@@ -8,26 +9,33 @@ Decks (one ngspice each; `start` first, then `ring` and `window` at once, then `
   ring    The ring clocks the chain: vco.sp with its bias from ptat, band 0 (bits held low through
           1 kOhm, as ls's output), VCTRL at vdd through 10 kOhm (the filter's R1): the ring's
           absolute maximum at this corner, measured in the deck from ckp - ckn. obuf's input is an
-          estimate (15 fF a side). Sequence 11, 11, 15, 16, 15, 31, 32, 31, 32 (E steps
-          00 -> 01 -> 00 -> 01 -> 11 -> 01 -> 11).
+          estimate (15 fF a side). Sequence 11, 11, 15, 16, 15, 31, 32, 31 (E steps
+          00 -> 01 -> 00 -> 01 -> 11 -> 01); the first entry is held until `go`.
   source  1.05 x the ring's measured frequency from a differential sine through 50 Ohm, with the
           common mode and swing of the ring's ckp measured in `ring`; same sequence.
-  window  A differential clock through 50 Ohm with the ring's levels: 4.4 GHz, modulus 11, for
-          cell 1's modulus-return slack (DR8); then 1.875 GHz, moduli 11, 16, 11 (N_int = 14: the
-          shortest cycle in lock, then a four-cell cycle whose cell 4 is released in the window)
-          for the program window (DR22).
+  window  A differential sine through 50 Ohm with the levels of the ring's specification at
+          1.875 GHz, moduli 11, 11, 16, 11 (N_int = 14: the shortest cycle in lock, then a
+          four-cell cycle whose cell 4 is released in the window) for the program window (DR22).
+  ret     The same clock at 4.4 GHz, modulus 11, for cell 1's modulus-return slack (DR8).
+A source's clock is a sine: a source's corners are breakpoints, after each of which ngspice cuts
+its step to a tenth; a clock of trapezoids cost the ret deck 39 % more points and a third more
+time (tt, scratch runs side by side).
 P and E come from a bench-only sequencer (benches/divider/seq.sv in d_cosim, Icarus) clocked by
 the rising edge of divl, through kit sg13g2_buf_1 cells at vddl, as the MASH would; it holds the
-first modulus until `go` (3 ns, once the ring has grown). divl also clocks div2, whose reset is
-released a few cycles after `go`.
+first modulus until `go` (2.5 ns). From the start-up state the ring runs at its full swing and
+frequency within 0.3 ns at tt, ss, ff and cold_low, so `go` leaves the 2 ns before the first
+counted cycle that the count check asks for. divl also clocks div2, whose reset is released a
+few cycles after `go`.
 
-Counts: a cycle runs from DIV's rising edge a to the next, b, and must count the modulus that P
-and E held at a (the MASH's latency: the word clocked on the DIVL edge after DIV's edge k sets the
-cycle from DIV's edge k+1), in oscillator periods (clock edges between the two DIV edges, each
-DIV edge taken at its clock edge less the median delay).
+Counts: a cycle runs from DIV's rising edge a to the next, b, from the first DIV edge after `go`
+on, and must count the modulus that P and E held at a (the MASH's latency: the word clocked on
+the DIVL edge after DIV's edge k sets the cycle from DIV's edge k+1), in oscillator periods
+(clock edges between the two DIV edges, each DIV edge taken at its clock edge less the median
+delay).
 
 Figures: count_errors (every counted cycle of every deck, and every table entry not seen in
-order), cycles_checked, f_ring_ghz (the ring's absolute maximum here), f_source_ghz,
+order, the first entry included), cycles_checked, f_ring_ghz (the ring's absolute maximum
+here), f_source_ghz,
 div_delay_spread_periods (spread, over the counted cycles of `ring` and `source`, of DIV's rising
 edge (3.3 V) less the clock edge before the DIV latch's output rises, in oscillator periods),
 div_width_periods (narrowest DIV pulse), window_open_periods / window_close_periods (the last
@@ -57,9 +65,10 @@ T_START = 27e-9         # the start-up deck, from rest: ptat within 2 % after a 
 START_STEP = 50e-12     # its time step at most: the clock is held, nothing switches
 START_RAMP = False      # True: each deck ramps its own supplies (27 ns more a deck)
 T_GO_RAMP = T_START
-T_GO_OP = 3e-9          # from the start-up state: the ring's kick grows to full swing in about
-                        # 10 periods, the chain's first cycles pass
-SKIP = 1                # DIV edges after `go` left uncounted
+T_GO_OP = 2.5e-9        # from the start-up state the ring (and the source) runs at full swing
+                        # within 0.3 ns; a cycle is counted only with 2 ns of steady clock before it
+SKIP = 0                # DIV edges after `go` left uncounted: P and E change only on DIVL's edges,
+                        # so the first cycle after `go` counts what it held at its start as well
 F_RET = 4.4e9           # DR8
 F_WIN = 1.875e9         # DR22: 14 x 125 MHz + 0.5 band step at the fastest serving band
 # The program window ("Varsyn block interfaces", "Divider program"), periods from DIV's rising edge
@@ -67,17 +76,24 @@ F_WIN = 1.875e9         # DR22: 14 x 125 MHz + 0.5 band step at the fastest serv
 # must be settled by W_CLOSE.
 W_OPEN = 2.5
 W_CLOSE = 9.3
-# the ring's absolute maximum, for the time step and stop time only (measured in the deck)
-# (measured in this bench's ring deck, schematic; a ring more than 5 % slower leaves table
-# entries uncounted, which the order check counts as errors)
-F_EST = {"tt": 5.65e9, "ss": 3.96e9, "ff": 7.59e9, "cold_low": 5.24e9}
+# the ring's absolute maximum, for the time step and stop time only (the figure is measured in
+# the deck): this bench's ring deck, schematic, 5.651, 3.993, 7.640 and 5.294 GHz (signoff sim,
+# 2026-12-20 23:22 UTC); a ring more than 3 % slower (F_MARGIN) leaves the last table entry
+# uncounted, which the order check counts as an error
+F_EST = {"tt": 5.65e9, "ss": 3.99e9, "ff": 7.64e9, "cold_low": 5.29e9}
 STEPS = 25              # time steps a period (trap): edges to a few tenths of a ps (sine-like clock)
+F_MARGIN = 0.97         # the ring deck runs long enough for a ring this much slower than F_EST
+N_TAIL = 3              # periods after the last cycle's closing edge
 
-SEQ_MAIN = [11, 11, 15, 16, 15, 31, 32, 31, 32]
+SEQ_MAIN = [11, 11, 15, 16, 15, 31, 32, 31]
 # the first entry twice: `go` may fall either side of a DIVL edge, so the first counted cycle is
-# the held first entry or its repeat, and 15 is always counted
-N_RET = 4
-SEQ_WIN = [11] * (N_RET + 3) + [16, 11]
+# the held first entry or its repeat: 11 is always counted, and then 15-16-15 and 31-32-31, in
+# which 32 is counted after a 31 and followed by one (E 01 -> 11 -> 01)
+SEQ_WIN = [11, 11, 16, 11]
+SEQ_RET = [11]
+N_RET = 2               # cycles of 11 over which the return slack is read, from `go` on: the
+                        # chain has run 11 cycles by then, and the slack read from 0.5 ns, 2.5 ns
+                        # and 2 or 4 cycles later is the same within 4 ps (tt)
 PINS = ["p0", "p1", "p2", "p3", "p4", "e0", "e1"]
 SAVE = ["div", "divl", "d2q", "rstb"] + PINS + [
     "ckp", "ckn", "xdut.mo1", "xdut.mon1", "xdut.fo1", "xdut.fon1", "xdut.mo2", "xdut.mon2",
@@ -164,26 +180,6 @@ def ring_lines(c, ramp):
     return lines
 
 
-def clock_lines(c, edges_f, lev, t_clk):
-    """A differential clock through 50 Ohm with the ring's levels (cm, single-ended swing):
-    a PWL of trapezoids, one segment of (frequency, cycles) after another from t_clk, edges a
-    quarter period; held at ckp low, ckn high before t_clk."""
-    cm, sw = lev
-    lo, hi = cm - sw / 2, cm + sw / 2
-    pts_p, pts_n = ["0 %g" % lo], ["0 %g" % hi]
-    t = t_clk
-    for f, n in edges_f:
-        per = 1.0 / f
-        tr = per / 4
-        for _ in range(n):
-            for tt, vp in ((t, lo), (t + tr, hi), (t + per / 2, hi), (t + per / 2 + tr, lo)):
-                pts_p.append("%.5g %g" % (tt, vp))
-                pts_n.append("%.5g %g" % (tt, cm * 2 - vp))
-            t += per
-    return ["Vcp cps 0 pwl(%s)" % " ".join(pts_p), "Vcn cns 0 pwl(%s)" % " ".join(pts_n),
-            "Rcp cps ckp 50", "Rcn cns ckn 50"], t
-
-
 def sine_lines(f, lev, t_clk):
     cm, sw = lev
     return ["Vcp cps 0 sin(%g %g %g %g)" % (cm, sw / 2, f, t_clk),
@@ -204,39 +200,48 @@ def control(name, step, tstop, ramp, t_meas):
     return lines
 
 
+def n_after_go(table):
+    """Oscillator periods from `go` to the edge that closes the table's last cycle: the held first
+    entry's cycle under way at `go`, the held entry once more (if `go` falls inside DIV's pulse,
+    the first DIVL edge after it is that pulse's), the table, and a short tail."""
+    return 2 * table[0] + sum(table[1:]) + N_TAIL
+
+
 def deck(c, name, vvp, ramp, lev=None, f_src=None):
     t_go = T_GO_RAMP if ramp else T_GO_OP
     # a corner not in the table (the crossings) takes the fastest ring's step and the slowest's
     # run length
     fe_step = F_EST.get(c.name, max(F_EST.values()))
     fe_stop = F_EST.get(c.name, min(F_EST.values()))
-    # after `go`: at most two cycles of the held first entry, then the table, then the edge that
-    # closes its last cycle
-    n_run = 2 * SEQ_MAIN[0] + sum(SEQ_MAIN[1:]) + 10
+    t_clk = 0.0 if not ramp else t_go - 2e-9     # a source's sine starts here
     if name == "ring":
         table = SEQ_MAIN
         step = 1.0 / (fe_step * STEPS)
-        tstop = t_go + n_run / (0.95 * fe_stop)
+        tstop = t_go + n_after_go(table) / (F_MARGIN * fe_stop)
         t_rst = t_go + 3 * table[0] / fe_step
         body = ring_lines(c, ramp)
     elif name == "source":
         table = SEQ_MAIN
         step = 1.0 / (f_src * STEPS)
-        tstop = t_go + n_run / f_src
+        tstop = t_go + n_after_go(table) / f_src
         t_rst = t_go + 3 * table[0] / f_src
-        body = sine_lines(f_src, lev, 0.0 if not ramp else t_go - 2e-9)
-    else:
+        body = sine_lines(f_src, lev, t_clk)
+    elif name == "window":
+        # 8 ps at most in the window and ret decks: at 12 to 16 ps the converters' PMOS tail sink
+        # (xdut.xqg, its npn13G2 self-heating node) went to NaN (tt, scratch runs)
         table = SEQ_WIN
-        # 4.4 GHz up to about the middle of the table's 11s (2 ns of clock before `go`), so that
-        # the 11 -> 16 steps run at 1.875 GHz only
-        n1 = int((t_go - 0.2e-9) * F_RET) + 11 * (N_RET + 1)
-        n2 = 11 * 3 + sum(SEQ_WIN[N_RET + 3:]) + 4
-        body, t_end = clock_lines(c, [(F_RET, n1), (F_WIN, n2)], lev, 0.2e-9 if not ramp else t_go - 2e-9)
+        n = int(np.ceil((t_go - t_clk) * F_WIN)) + n_after_go(table)
+        body, tstop = sine_lines(F_WIN, lev, t_clk), t_clk + n / F_WIN
         step = 8e-12
-        # 8 ps: at 14 ps the converter's follower sink (npn self-heating node) went to NaN at the
-        # clock's first edge (tt)
-        tstop = t_end
-        t_rst = t_go + 3 * 11 / F_RET
+        t_rst = t_go + 3 * table[0] / F_WIN
+    else:
+        table = SEQ_RET
+        # the slack's N_RET cycles, and the cycle under way at `go` before them: three DIV edges
+        # after `go` at least, for the count check
+        n = int(np.ceil((t_go - t_clk) * F_RET)) + (N_RET + 1) * table[0] + N_TAIL
+        body, tstop = sine_lines(F_RET, lev, t_clk), t_clk + n / F_RET
+        step = 8e-12
+        t_rst = t_go + 3 * table[0] / F_RET
     lines = common(c, name, vvp, t_go, ramp, t_rst) + body
     lines += control(name, step, tstop, ramp, t_go + 2e-9)
     return "\n".join(lines) + "\n", table, t_go
@@ -281,7 +286,7 @@ def run_deck(c, name, lev=None, f_src=None, ic=()):
     folder = os.path.join(c.dir, name)
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
-    table = SEQ_MAIN if name != "window" else SEQ_WIN
+    table = {"window": SEQ_WIN, "ret": SEQ_RET}.get(name, SEQ_MAIN)
     vvp = build_seq(folder, table)
     text, table, t_go = deck(c, name, vvp, START_RAMP, lev, f_src)
     if name == "ring":
@@ -315,7 +320,7 @@ def counts(c, name, t, v, t_go):
     rise = rise[rise > t_go]
     if len(rise) < SKIP + 3:
         # the chain gave (almost) no DIV edge: every commanded cycle is a wrong count
-        n = len(SEQ_WIN if name == "window" else SEQ_MAIN) - SKIP
+        n = len({"window": SEQ_WIN, "ret": SEQ_RET}.get(name, SEQ_MAIN)) + 1
         print("# %s: only %d DIV edges after go; %d commanded cycles counted wrong"
               % (name, len(rise), n))
         return dict(errors=n, checked=n, spread=None, delay=None, width=None, seen=[])
@@ -384,14 +389,15 @@ def counts(c, name, t, v, t_go):
 def order_check(name, r):
     """The ring and source decks must see every entry of their table in order: a modulus whose
     cycles gave two divl edges steps the sequencer twice and would escape the count check. The
-    first counted cycles may be the held first entry; the rest must be the table's entries after
-    its leading run of that entry, in order (the last may repeat)."""
+    first counted cycles must be the held first entry (once or twice); the rest must be the
+    table's entries after its leading run of that entry, in order (the last may repeat)."""
     first = SEQ_MAIN[0]
     want = SEQ_MAIN[next(i for i, m in enumerate(SEQ_MAIN) if m != first):]
     seen = list(r["seen"])
+    bad = 0 if seen and seen[0] == first else 1
     while seen and seen[0] == first:
         seen.pop(0)
-    bad = sum(1 for j, m in enumerate(want) if j >= len(seen) or seen[j] != m)
+    bad += sum(1 for j, m in enumerate(want) if j >= len(seen) or seen[j] != m)
     bad += sum(1 for m in seen[len(want):] if m != want[-1])
     if bad:
         print("# %s: commanded moduli %s, the table asked for %s: %d entries out of order"
@@ -512,21 +518,29 @@ def return_slack(c, t, v, t_lo, t_hi, per):
 
 def main():
     c = spice.Corner()
-    # stage 1: the ring deck; the window deck needs the ring's levels, so it starts with the
-    # levels of the ring's specification (vdd - 1.05 V, 0.3 V) and is not rerun
+    # the window and ret decks need the ring's levels before the ring deck has run, so they take
+    # the levels of the ring's specification (vdd - 1.05 V, 0.3 V) and are not rerun
     lev0 = (c.vdd - 1.05, 0.30)
     ic, w_start = start_state(c, lev0) if not START_RAMP else ([], 0.0)
+    # two jobs: the ring deck, then the source deck that needs its frequency and levels, on one;
+    # the window and ret decks on the other
     with cf.ThreadPoolExecutor(max_workers=int(os.environ.get("VARSYN_JOBS", "2"))) as ex:
         fr = ex.submit(run_deck, c, "ring", ic=ic)
         fw = ex.submit(run_deck, c, "window", lev0, ic=ic)
-        rr, rw = fr.result(), fw.result()
-    t, v = load(c, rr, "ring")
-    m = t > rr["t_go"]
-    ck = ring_edges(t[m], {"ckp": v["ckp"][m], "ckn": v["ckn"][m]})
-    if len(ck) < 20:
-        raise spice.SimError("ring: the ring did not run (%d edges)" % len(ck))
-    f_ring = (len(ck) - 1) / (ck[-1] - ck[0])
-    lev = (float(np.mean(v["ckp"][m])), float(np.percentile(v["ckp"][m], 99) - np.percentile(v["ckp"][m], 1)))
+        fx = ex.submit(run_deck, c, "ret", lev0, ic=ic)
+        rr = fr.result()
+        t, v = load(c, rr, "ring")
+        m = t > rr["t_go"]
+        ck = ring_edges(t[m], {"ckp": v["ckp"][m], "ckn": v["ckn"][m]})
+        if len(ck) < 20:
+            raise spice.SimError("ring: the ring did not run (%d edges)" % len(ck))
+        f_ring = (len(ck) - 1) / (ck[-1] - ck[0])
+        lev = (float(np.mean(v["ckp"][m])),
+               float(np.percentile(v["ckp"][m], 99) - np.percentile(v["ckp"][m], 1)))
+        # 1.05 x the ring, from a source
+        f_src = 1.05 * f_ring
+        fs = ex.submit(run_deck, c, "source", lev, f_src, ic=ic)
+        rw, rx, rs = fw.result(), fx.result(), fs.result()
     spice.emit("f_ring_ghz", f_ring / 1e9, "%.4f")
     print("# ring: ckp common mode %.3f V, single-ended swing %.3f V; started from %s"
           % (lev[0], lev[1], "a ramp" if rr["ramp"] else "the start-up deck's state"))
@@ -534,20 +548,20 @@ def main():
     order_check("ring", res["ring"])
     i_vddd = -spice.figures(rr["log"])["i_vddd"]
     d2 = [div2_check(c, "ring", t, v, rr["t_go"])]
-    # stage 2: 1.05 x the ring, from a source
-    f_src = 1.05 * f_ring
-    rs = run_deck(c, "source", lev, f_src, ic=ic)
     ts, vs = load(c, rs, "source")
     res["source"] = counts(c, "source", ts, vs, rs["t_go"])
     order_check("source", res["source"])
     d2.append(div2_check(c, "source", ts, vs, rs["t_go"]))
     spice.emit("f_source_ghz", f_src / 1e9, "%.4f")
-    # window deck
+    # window deck: 11-16-11 at 1.875 GHz
     tw, vw = load(c, rw, "window")
     res["window"] = counts(c, "window", tw, vw, rw["t_go"])
-    t_ret = rw["t_go"] + sum(SEQ_WIN[:N_RET]) / F_RET
-    slack = return_slack(c, tw, vw, rw["t_go"] + 2 * 11 / F_RET, t_ret, 1 / F_RET)
     win = window(c, tw, vw, rw["t_go"])
+    # ret deck: modulus 11 at 4.4 GHz, the slack read over N_RET cycles from `go`
+    tx, vx = load(c, rx, "ret")
+    res["ret"] = counts(c, "ret", tx, vx, rx["t_go"])
+    slack = return_slack(c, tx, vx, rx["t_go"], rx["t_go"] + N_RET * SEQ_RET[0] / F_RET, 1 / F_RET)
+    runs = {"ring": rr, "source": rs, "window": rw, "ret": rx}
     for w in win:
         print("# window: last sample %+.2f, DIVL %+.2f, first sample %+.2f periods from DIV; the "
               "bench's P/E changed %+.2f .. %+.2f" % (w["open"], w["divl"], w["close"],
@@ -556,8 +570,7 @@ def main():
         print("# %s: %d cycles, %d wrong, moduli %s, DIV delay %s periods (spread %s), "
               "narrowest DIV %s periods, %.1f s, %s start" % (
                   name, r["checked"], r["errors"], r["seen"], r["delay"], r["spread"], r["width"],
-                  {"ring": rr, "source": rs, "window": rw}[name]["wall"],
-                  "ramp" if {"ring": rr, "source": rs, "window": rw}[name]["ramp"] else "start-up state"))
+                  runs[name]["wall"], "ramp" if runs[name]["ramp"] else "start-up state"))
     spice.emit("count_errors", sum(r["errors"] for r in res.values()), "%d")
     spice.emit("cycles_checked", sum(r["checked"] for r in res.values()), "%d")
     sp = [r["spread"] for r in (res["ring"], res["source"]) if r["spread"] is not None]
