@@ -370,11 +370,13 @@ the run that showed them.
   clocks toggle over the last 0.3 us only (37 periods of each, the last three of the five
   current windows and the instant at which vctrl is judged); the filter still settles for the
   whole microsecond. `signoff sim signoff/review.toml hold`, before (tt 01:42 UTC; ss, ff,
-  cold_low from the CI run of 22:07 UTC) and after (01:46 to 01:48 UTC): vctrl_err_mv
-  0.20194 / 1.67416 / 1.14027 / 0.784443 before, 0.20197 / 1.67416 / 1.14027 / 0.784443
-  after; i_out_ua 0.000372 / 0.004622 / 0.0000555 / 0.001635 before, 0.000376 / 0.004611 /
-  0.0000584 / 0.001640 after; cpu_minutes 3.90 / 3.76 / 4.06 / 4.09 before, 1.38 / 0.96 /
-  1.11 / 1.19 after (tt, ss, ff, cold_low). The largest window mean is the first window's, the
+  cold_low from the CI run of 22:07 UTC) and after (tt, ss, ff, cold_low one at a time from
+  02:18 UTC): vctrl_err_mv 0.20194 / 1.67416 / 1.14027 / 0.784443 before and after; i_out_ua
+  0.000372 / 0.004622 / 0.0000555 / 0.001635 before, 0.000376 / 0.004611 / 0.0000584 /
+  0.001640 after; points a run 8,440 / 7,889 / 8,674 / 8,016 before, 3,259 / 3,074 / 3,326 /
+  3,113 after; cpu_minutes 3.90 / 3.76 / 4.06 / 4.09 before, 1.91 / 1.72 / 1.82 / 1.63 after,
+  with the machine's load at 5 to 6 on 8 cores (the same decks at ss, ff and cold_low took 0.96
+  to 1.19 at 01:46 UTC: a point's CPU time follows the load). The largest window mean is the first window's, the
   tail of the hold's slew; the last two windows' means lie within 0.03 nA of zero at every
   corner. The bench now fails when fewer than 30 REF or DIV edges reach the PFD's inputs in
   that span.
