@@ -314,7 +314,7 @@ def counts(c, name, t, v, t_go):
     edge nearest to it less the median delay (so a DIV edge a few ps from a clock edge counts the
     same every cycle); a cycle's count is the number of clock edges between its two assigned
     edges. A cycle whose clock period changes by more than 2 % inside it or in the 2 ns before it
-    (DIV's delay; the window deck's switch from 4.4 to 1.875 GHz) is not counted."""
+    (DIV's delay, up to 1.2 ns at ss; the clock's start) is not counted."""
     rise = spice.crossings(t, v["div"], c.vdd / 2, True)
     fall = spice.crossings(t, v["div"], c.vdd / 2, False)
     rise = rise[rise > t_go]
@@ -339,7 +339,7 @@ def counts(c, name, t, v, t_go):
     frac, pers = np.array(frac), np.array(pers)
     idx = []
     for x, per in zip(rise, pers):
-        # the median delay among the edges at this clock period (the window deck has two)
+        # the median delay among the edges at this clock period
         same = np.abs(pers / per - 1) < 0.02
         ang = np.angle(np.mean(np.exp(2j * np.pi * frac[same])))
         d_med = (ang / (2 * np.pi)) % 1.0

@@ -771,6 +771,47 @@ the run that showed them.
   with reltol 1e-4 or with half the time step (by hand, 21:09 UTC): a numerical stop of the
   start-up's coarse settings, not a fault of the circuit. Not fixed here: the stop repeats with a
   small change of DIV's load, and the start-up deck's settings belong to the loop bench.
+- **Divider bench at 7.6 to 9.9 core-minutes a corner, of about 4.5 for the divider and hold
+  together.** Profile (signoff sim of 2026-12-20 23:22 UTC at each corner; iterations from the
+  tt decks rerun with `rusage all`, 02:08 to 02:16 UTC): ring 6,229 points and 30,003 Newton
+  iterations (237 s at tt), source 5,869 and 23,982 (118 s), window 7,858 and 26,763 (94 s),
+  start 620 points; a ring-deck iteration costs about twice another's (the ring's 44 PSP MOS and
+  84 resistors). The same count held at the four corners (points within 3 %). Found on the way:
+  the order check let the held first entry go uncounted, and at ss and ff the ring and source
+  decks counted no 11 (the first DIV edge after `go` was skipped). Fix, each without a row's
+  meaning changed: the first cycle after `go` is counted (P and E change only on DIVL's edges)
+  and the order check fails without an 11; the table ends 31-32-31 (the final 32 repeated the
+  31 -> 32 step, and 32 is counted inside 31-32-31); `go` at 2.5 ns (the ring runs at full swing
+  and frequency within 0.3 ns of the start-up state at every corner) and the run length for a
+  ring 3 % slower than its measured maximum, with a 3-period tail (5 % and 10 periods before);
+  the 4.4 GHz return slack in its own deck, read over the two cycles from `go` (the same within
+  4 ps from 0.5 ns, 2.5 ns and 2 or 4 cycles later, tt), the window deck at 1.875 GHz alone;
+  both clocked by sines, which set no breakpoints (trapezoids cost the ret deck 39 % more points
+  at tt, and the window deck 16 % more iterations at ss with the same window figures). Result at tt: 64,783 iterations against 80,748 (ring 24,077, source 19,638, window
+  15,673, ret 5,395) and 15,763 points against 19,956; at ss, ff and cold_low the points fall
+  alike (15,800, 15,940, 15,733 against 19,999, 20,166, 19,915). `signoff sim
+  signoff/review.toml divider`, one corner at a time from 02:22 UTC with the machine's load at 4
+  to 6 on 8 cores: cpu_minutes 5.69 / 8.27 / 9.19 / 5.02 (tt, ss, ff, cold_low) against 7.64 /
+  8.41 / 9.94 / 7.76 before; a deck's CPU time for the same points moved by up to 1.6 times with
+  the load (the ring deck at tt took 157 to 250 s for its 5,013 points), so the iterations are
+  the comparison. Figures before and after (tt, ss, ff, cold_low): f_ring_ghz 5.6513 / 3.9930 /
+  7.6400 / 5.2941 and 5.6510 / 3.9926 / 7.6399 / 5.2944; count errors 0 and 0; width 4.50 /
+  4.30 / 4.56 / 3.39 and the same; window open/close unchanged (1.94/10.12, 1.29/9.58,
+  2.34/10.44, 1.31/9.62 and 1.30/9.62); return slack 320.4 / 287.8 / 352.2 / 287.5 and 316.2 /
+  282.6 / 348.4 / 292.1 ps (a sine's slower edge; over the cycles read it varies by 4 ps); delay
+  spread 0.1488 / 0.2408 / 0.0886 / 0.3669 and 0.1492 / 0.2497 / 0.0940 / 0.3672 (at ss and ff
+  the 11s now counted add their delays); power at tt 17.95 and 18.10 mW (its average now spans
+  the table without the last 32). Tried and not kept: 20 steps a period in the ring and source
+  decks (20 % fewer points, no less CPU: more Newton iterations a point; source 94 s at both,
+  the ring slower); the window and ret decks at 12 to 16 ps (the converters' PMOS tail sink,
+  xdut.xqg, went to NaN in its npn13G2 self-heating node at 1.3 ns in the window deck at 16 ps,
+  trapezoid or sine, and at 11.6 ns in the sine ret deck at 12 ps; tt, scratch runs). Not fixed:
+  the bench stays near 5 to 6 core-minutes a corner on a quiet machine (estimated from the
+  iterations), over its share. What is left is the table itself: the ring and the source decks
+  each run the 176 periods that 11, 11, 15, 16, 15, 31, 32, 31 and `go` need, at 25 steps a
+  period, and the ring deck's iterations cost twice; the window deck's 8 ps step at 1.875 GHz
+  (67 points a period) is held there by the NaN above.
+
 ## The oscillator bench at cold_low and its cost (benches/vco.py)
 
 - **Sweeps' operating points at cold_low.** The first sweep deck (vctrl 2.3 V, bands 16 to 23)
