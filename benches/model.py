@@ -14,11 +14,11 @@ For the loop bench, the same stage in its own run (no results are shared between
                        coldstart=[run_coldstart's dicts], table=[pump code of band 0..31])
 
 Stages (model/measure.py, model/fit.py, model/loop.py, model/sim.py):
-  1. measure, schematic, at this corner: the ring's f against VCTRL (bands 0, 16, 31 at five
-     points across the control window, band 0 at vdd, bands 8 and 24 at 1.65 V, band 8 at 2.3 V
-     as a check of the fit; eighteen transients, each at one VCTRL, from one guided operating point), the
-     pump's up, down and offset currents for every code, the filter's R and C with the pump and
-     the ring's tuning input on its nodes;
+  1. measure, schematic, at this corner: the ring's f against VCTRL (bands 0 and 31 at five
+     points across the control window, band 16 at three of them, bands 8 and 24 at 1.65 V, band 8
+     at 2.3 V as a check of the fit; sixteen transients, each at one band and VCTRL, from one guided
+     operating point), the pump's up, down and offset currents for every code, the filter's R and
+     C with the pump and the ring's tuning input on its nodes;
   2. fit: params.txt, vco.txt (32 bands), cp.txt in the folder;
   3. the linear loop over every band and every channel it serves, with the pump table's code for
      the band (rtl/cp_table_reset.svh): bw_min_mhz, bw_max_mhz, pm_min_deg, and the largest local
@@ -126,7 +126,6 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
                                  "kvco_f_min_pct_v", "kvco_f_max_pct_v")}
     vs, tab = files["vctrl"], files["table"]
     win = vs <= fit.V_WIN[1] + 1e-9
-    figs["fabsmax_ghz"] = float(ring["f"][(0, round(c.vdd, 4))] / 1e9)
     figs["fmin_ghz"] = float(tab[:, win].min() / 1e9)
     figs["fmax_ghz"] = float(tab[:, win].max() / 1e9)
     if files["ring_fit_err"] is not None:
@@ -189,7 +188,7 @@ def main():
         print("# DR4 channel: %d + %d/2^20, VCTRL %.3f V from VDD/2 on the nearest band"
               % r["dr4"])
     for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "kvco_max_mhz_v",
-              "kvco_f_min_pct_v", "kvco_f_max_pct_v", "fmin_ghz", "fmax_ghz", "fabsmax_ghz",
+              "kvco_f_min_pct_v", "kvco_f_max_pct_v", "fmin_ghz", "fmax_ghz",
               "ring_fit_err_pct", "icp_nom_ua", "pump_a_drift_pct", "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
               "coldstart_failed"):
         if k in f:

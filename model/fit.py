@@ -13,10 +13,14 @@ taken apart:
   - its tuning against VCTRL, T(n, v)/T(n, 1.65 V), from the period's quadratic in the band code
     Q(n, v) = a(v) + b(v) n + c(v) n^2 through bands 0, 16 and 31 at each VCTRL point (the larger
     the bank's share, the more the period tunes: band 16's share tunes faster than band 31's, so a
-    straight mix of the two ends misses band 16's gain by 6 %).
+    straight mix of the two ends misses band 16's gain by 6 %).  Band 16 is measured at 1.0, 1.65
+    and 2.3 V; at the VCTRL points between, its place between the ends,
+    s(v) = (T(16, v) - T(0, v))/(T(31, v) - T(0, v)), is taken linear in VCTRL: s moves by about
+    1e-3 across the window, and the line through three points gave band 16's period at 1.325 and
+    1.975 V within 4e-4 at tt, ss and ff (model bench runs of 2026-12-21 that measured it there).
 So T(n, v) = T(n, 1.65) Q(n, v)/Q(n, 1.65), exact at every measured point but the check: band 8
-at 2.3 V (ring_fit_err, its period error).  Above the window only band 0 is measured (at vdd,
-the ring's absolute maximum): the table ends at 2.3 V, where the model holds the frequency.
+at 2.3 V (ring_fit_err, its period error).  The table ends at 2.3 V, where the model holds the
+frequency (the ring's absolute maximum, at VCTRL = vdd, is the oscillator bench's figure).
 
 The pump.  Each code's up, down and offset currents as measured (out = 1.65 V).
 
@@ -57,6 +61,29 @@ def _pchip(x, y, xq):
     t = (xq - x[k]) / h[k]
     return ((2 * t**3 - 3 * t**2 + 1) * y[k] + (t**3 - 2 * t**2 + t) * h[k] * m[k]
             + (-2 * t**3 + 3 * t**2) * y[k + 1] + (t**3 - t**2) * h[k] * m[k + 1])
+
+
+def with_mid(ring):
+    """The measured f(band, vctrl) with band 16 added where bands 0 and 31 are measured inside the
+    window and band 16 is not: its place between them, s(v), linear in VCTRL between the nearest
+    points where it is measured (the window's ends and middle)."""
+    f = dict(ring["f"])
+    mid = QUAD[1]
+    ends = [v for v in ring["vctrl"] if (ENDS[0], v) in f and (ENDS[1], v) in f and v <= V_WIN[1] + 1e-9]
+    have = sorted(v for v in ends if (mid, v) in f)
+    if len(have) < 2:
+        raise ValueError("ring fit: band %d measured at %d VCTRL points (2 or more needed)" % (mid, len(have)))
+
+    def period(b, v):
+        return 1.0 / f[(b, v)]
+    share = [(period(mid, v) - period(ENDS[0], v)) / (period(ENDS[1], v) - period(ENDS[0], v)) for v in have]
+    for v in ends:
+        if (mid, v) not in f:
+            if not have[0] < v < have[-1]:
+                raise ValueError("ring fit: band %d at %.3f V lies outside its measured points" % (mid, v))
+            s = float(np.interp(v, have, share))
+            f[(mid, v)] = 1.0 / (period(ENDS[0], v) + s * (period(ENDS[1], v) - period(ENDS[0], v)))
+    return dict(ring, f=f)
 
 
 def bank_share(ring):
@@ -100,6 +127,8 @@ def quad_fit(ring):
 def ring_table(ring):
     """(vs, f[band][k] at the VCTRL points vs, check): check = the relative period error of the
     fit at the measured points that it does not pass through (None if there are none)."""
+    meas = ring["f"]
+    ring = with_mid(ring)
     f = ring["f"]
     share, knots = bank_share(ring)
     sv = round(SHAPE_V, 4)
@@ -111,7 +140,7 @@ def ring_table(ring):
     n = np.arange(32)
     q = lambda v: coeffs[v][0] + coeffs[v][1] * n + coeffs[v][2] * n * n
     table = np.array([1.0 / (t_mid * q(v) / q(sv)) for v in vs]).T
-    errs = [table[b, vs.index(v)] / f[(b, v)] - 1.0 for (b, v) in f
+    errs = [table[b, vs.index(v)] / meas[(b, v)] - 1.0 for (b, v) in meas
             if v in vs and b not in QUAD and v != sv]
     check = None if not errs else -max(errs, key=abs)     # period error = -(frequency error)
     return np.array(vs), table, check
@@ -123,8 +152,9 @@ def write_vco(path, vs, table, corner, check, knots):
         fh.write("# Written by model/fit.py from the ring measured in this bench run (schematic):\n")
         fh.write("# T(n, v) = T(n, %.2f) Q(n, v)/Q(n, %.2f): the bank's shape at %.2f V (bands %s), the tuning\n"
                  % (SHAPE_V, SHAPE_V, SHAPE_V, ", ".join(str(k) for k in knots)))
-        fh.write("# from Q(n, v) = a + b n + c n^2 through bands %s at each VCTRL%s.\n" % (
-            ", ".join(str(k) for k in QUAD), "" if check is None else
+        fh.write("# from Q(n, v) = a + b n + c n^2 through bands %s at each VCTRL (band %d between its measured\n"
+                 "# points from its place between the ends, linear in VCTRL)%s.\n" % (
+            ", ".join(str(k) for k in QUAD), QUAD[1], "" if check is None else
             " (check point off the fit by %+.3f %% in period)" % (100 * check)))
         for n in range(32):
             for v, fr in zip(vs, table[n]):

@@ -4,16 +4,15 @@ Everything here runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the model b
 nothing is read from another bench's results.
 
   ring(c, folder)    the ring with its bias, level shifters and real loads (the oscillator bench's
-                     circuit: benches/vco.py bench_lines, sweep_deck, measure_sweep): f against
-                     VCTRL at RING_V (five points across the control window 1.0..2.3 V) in bands
-                     RING_BANDS, bands RING_TOP at vdd too, bands RING_SHAPE at 1.65 V, and a
-                     check point off the fit's points.  One guided operating point of the corner
-                     (a power-up in the slowest band guides Newton), then eighteen sweeps, each one
-                     transient at one VCTRL (one band, or bands 24 and 31: b0..b2 switched on)
-                     after its own operating point; two periods counted a band.  An operating
-                     point costs about 8 s of CPU at ss (source stepping) and a VCTRL step inside
-                     a transient takes 15 to 20 ns to settle (the tuning's mirror and replica
-                     lines), which sets the sweeps.
+                     circuit: benches/vco.py bench_lines): f against VCTRL at RING_V (five points
+                     across the control window 1.0..2.3 V) in bands RING_BANDS, band 16 at three
+                     of them, bands RING_SHAPE at 1.65 V, and a check point off the fit's points.
+                     One guided operating point of the corner (a power-up in the slowest band
+                     guides Newton), then sixteen transients, each at one band and VCTRL after
+                     its own operating point, stage 1 held apart; two periods counted a band.  An operating point costs
+                     about 7 s of CPU at ss (source stepping) and a VCTRL step inside a transient
+                     takes 15 ns to settle (the tuning's mirror and replica lines), which sets
+                     the sweeps.
   pump(c, folder)    the pump with its bias (the pump bench's circuit, benches/cp.py): up, down
                      and offset currents for every code at out = 1.65 V, from pulses.
   filter_rc(c, folder)  the filter (lf, hold off) with the pump on its input node and the ring's
@@ -40,166 +39,65 @@ import cp as cpbench  # noqa: E402
 # ---------------------------------------------------------------------------------------------
 # the ring
 # ---------------------------------------------------------------------------------------------
-RING_BANDS = (0, 16, 31)                     # the bank's ends and middle (model/fit.py)
+RING_BANDS = (0, 31)                         # the bank's ends at every VCTRL point (model/fit.py)
 RING_V = (1.0, 1.325, 1.65, 1.975, 2.3)      # five points across the control window
-RING_TOP = (0,)                              # measured at VCTRL = vdd too: the ring's absolute maximum
+RING_MID = (16, (1.0, 1.65, 2.3))            # the middle band at three of them: its place between
+                                             # the ends moves by 1e-3 of their span across the
+                                             # window, linear in VCTRL to 4e-4 of its period
+                                             # (model/fit.py interpolates it in between)
 RING_SHAPE = (8, 24)                         # at V_MID too: the bank's delay against the band code
 RING_CHECK = ((8, 2.3),)                     # off the fit's points: checks it
-RING_COUNTED = 2                             # periods counted a band (scatter about 4e-4, vco bench)
-RING_KICK_V = 0.3          # from a DC state: stage 1 held apart by 0.3 V, steady within 4 periods (tt)
-RING_GROWTH = 4.0          # periods before the count (from the balanced point and a 2 fC kick: 6)
+RING_COUNTED = 2                             # periods counted a band: a pair, as the period
+                                             # alternates by 4e-4 from one to the next (trap)
+RING_HOLD_V = 0.3          # stage 1's collectors held this far apart about their common mode in
+                           # a sweep's operating point: the ring starts near full swing, without a
+                           # kick's growth (with the whole DC state held where Newton solves it;
+                           # with only stage 1 and the bias held it sent Newton into gmin stepping
+                           # at tt, 3 to 10 s a point, so there every other node is held too)
+RING_GROWTH = 4.0          # periods from the hold's release to the count: the third is within
+                           # 3e-4 and the fourth within 1e-4 of the steady period (ss, band 31 at
+                           # 1.0 V); from the kick (retries), vco.START_NS and 4 (band 0) to 7
+                           # (band 31)
+RING_EST = 0.05            # the windows allow a ring this much slower than vco.period_ns's estimate
+                           # (the schematic lies within -4.6 to +1.0 % of it at tt, ss and ff);
+                           # a window that counts too few periods runs again with RING_EST_RETRY
+RING_EST_RETRY = 0.3
 V_MID = 1.65
-# A band step inside a sweep only ever switches b0..b2 on: an on bit's plate is pulled to vss
-# through its switch in picoseconds, while an off bit's plate leaks its turn-off charge through
-# the rhigh pull-down (up to 7.4 ns, blocks/vco.sp); and b3's and b4's wide switches reach the bank
-# through the level shifter so late that band 8 (16) was still 9 % (6 %) slow 2 ns (3.2 ns) after
-# its bits changed at ss, where a step of b0..b2 had settled (band 24 to 31).
-RING_SWEEPS = tuple((v, bands) for v in (1.0, 1.325, 1.975) for bands in ((0,), (16,), (31,))) + (
-    (V_MID, (0,)), (V_MID, (8,)), (V_MID, (16,)), (V_MID, (24, 31)),
-    (2.3, (0,)), (2.3, (8,)), (2.3, (16,)), (2.3, (31,)), ("vdd", (0,)))
+# One transient a point, each after its own operating point at its VCTRL: a VCTRL step inside a
+# transient takes 11 ns to settle to 5e-3 and 15 ns to 5e-4 (ss, band 31: the tuning's mirror and
+# replica lines), longer than an operating point even where that needs source stepping; a band
+# step of b3 or b4 inside a transient reaches the bank through the level shifter late, and the ring
+# then creeps to its period for more than 8 ns (band 0 to 16 at ss: still 0.2 % slow 8 ns after the
+# bits changed).  Each transient's step is 50 a period of its own band: band 31 after band 24 in
+# one transient (b0..b2 switched on, settled within the level shifter's delay and two periods) ran
+# at band 24's step and 8e-4 faster (tt).
+RING_SWEEPS = ((1.0, (0,)), (1.0, (16,)), (1.0, (31,)),
+               (1.325, (0,)), (1.325, (31,)),
+               (V_MID, (0,)), (V_MID, (8,)), (V_MID, (16,)), (V_MID, (24,)), (V_MID, (31,)),
+               (1.975, (0,)), (1.975, (31,)),
+               (2.3, (0,)), (2.3, (8,)), (2.3, (16,)), (2.3, (31,)))
 RING_START = 36e-9        # the guide's power-up: supplies in 1 ns, the bias settles in 18 to 27 ns
                           # (ptat bench), the ring follows
 RING_START_BAND = 31      # the guide runs in the slowest band at 1.0 V: the fewest time points
 RING_START_AVG = 6        # periods averaged into the guide's node voltages
-# Operating points: Newton from the guide converges at tt; at ss it fails (an HBT's temperature
-# limiter gets NaN), and there gmin stepping fails too before source stepping converges: 34 s of
-# CPU for one point against 12 s with gmin stepping off, 8 s with the first Newton skipped as
-# well.  At tt source stepping fails where Newton alone is enough.  So the corner's own operating
-# point tries Newton and then source stepping, and the sweeps skip straight to source stepping
-# only where that point needed it.
+# Operating points: Newton from the guide converges at tt and ff; at ss it fails (an HBT's
+# temperature limiter gets NaN in the first iteration, even from the solution's own node
+# voltages), and there gmin stepping fails too before source stepping converges: 34 s of CPU for
+# one point against 12 s with gmin stepping off, 7 s with the first Newton skipped as well.  At tt
+# source stepping fails where Newton alone is enough.  So the corner's own operating point tries
+# Newton and then source stepping, and the sweeps skip straight to source stepping only where that
+# point needed it.  Neither a DC continuation from 0 V (the bias's start-up folds as the supplies
+# rise: it stopped at ss and ff after 100 to 120 s of CPU) nor a start from a stored state (`uic`:
+# the devices' inner nodes start at 0 V, and the first time point fails at ss) serves every corner.
 RING_OP_OPTIONS = "gminsteps=0"
 RING_SRC_OPTIONS = "gminsteps=0 noopiter"
+RING_OP_POINTS = {False: 150, True: 800}   # an operating point's cost in time points (Newton; source
+                                           # stepping at ss: 7 s against 9 ms a time point)
 
 
 def ring_points(c):
-    """(band, vctrl) points measured at this corner: 19."""
-    return [(b, round(c.vdd if v == "vdd" else v, 4)) for v, bands in RING_SWEEPS for b in bands]
-
-
-# Nodes whose DC level follows the band: the bits' sources, level shifters and their outputs, and
-# the bank's plates (blocks/vco.sp: x<stage><side><bit>).  They are left out of the .ic, so each
-# band's operating point solves them with the band's bits while every other node is held at the
-# DC sweep's state: band 16 started from band 0's plates ran 0.6 % fast after 14 periods.
-BAND_NODES = re.compile(r"^(bs\d|ba\d|bb\d|bbn\d|xls\d\..*|xvco\.x[123][pn]\d.*)$")
-
-
-SUPPLY_STEPS = 35     # continuation steps a unit of the sweep (the supplies' ramp, then each VCTRL step)
-
-
-class _DCStop(spice.SimError):
-    """The continuation sweep stopped: no DC states from 0 V at this corner."""
-
-
-def _dc_states(c, folder, vs):
-    """The circuit's DC state at every VCTRL in vs (band 0), by continuation alone: one DC sweep of
-    a level kx that first raises every supply, the bias enable and VCTRL from 0 V (kx 0 to 1),
-    then moves VCTRL through every point
-    (kx = 1 + j: up to the highest, then down).  Newton from any guess fails at ss (an HBT's
-    temperature limiter gets NaN in the first iteration, even from the solution's own node
-    voltages), so there is no operating point to start from but 0 V.  Each state is written as .ic
-    lines of every node but the band's.  Where the sweep stops (ff, -40 C: the bias's start-up
-    folds as its supply rises), ring() measures point by point instead (_ring_by_sweeps)."""
-    up = sorted(v for v in vs if v > V_MID + 1e-9)
-    dn = sorted((v for v in vs if v < V_MID - 1e-9), reverse=True)
-    path = [V_MID] + up + dn
-    pw = ", ".join("%d, %.6g" % (k + 1, v) for k, v in enumerate(path))
-    ramp = "min(v(kx), 1)"
-    new = {"VDD ": "BDD vdd 0 V = %g * %s" % (c.vdd, ramp),
-           "VDDV ": "BDDV vddv 0 V = %g * %s" % (c.vdd, ramp),
-           "VDDL ": "BDDL vddl 0 V = %g * %s" % (c.vddl, ramp),
-           "VEN ": "BEN en0 0 V = %g * %s" % (c.vdd, ramp),
-           "VC ": "BVC vcs 0 V = pwl(v(kx), 0, 0, %s)" % pw}
-    lines, done = [], set()
-    for l in vco.bench_lines(c, V_MID, ["0"] * 5):
-        k = [p for p in new if l.startswith(p)]
-        if k:
-            lines.append(new[k[0]])
-            done.add(k[0])
-        else:
-            lines.append(l)
-    if done != set(new):
-        raise spice.SimError("ring: the oscillator bench's sources %s were not found" % sorted(set(new) - done))
-    lines += ["VKX kx 0 0", ".control", "set wr_singlescale", "set wr_vecnames",
-              "dc VKX 0 %d %.6g" % (len(path), 1.0 / SUPPLY_STEPS),
-              "wrdata dcv.txt all", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", "ring_dc", folder)
-    path_f = os.path.join(folder, "dcv.txt")
-    names = open(path_f).readline().split()
-    a = np.loadtxt(path_f, skiprows=1, ndmin=2)
-    out = {}
-    for j, v in enumerate(path):
-        r = [int(np.argmin(np.abs(a[:, 0] - (j + 1))))]
-        if abs(a[r[0], 0] - (j + 1)) > 1e-3:
-            raise spice.SimError("ring: the DC sweep has no state at VCTRL %.3f V" % v)
-        vals = [(n, a[r[0], i]) for i, n in enumerate(names)
-                if i and n not in ("v-sweep", "kx") and "#" not in n and "(" not in n
-                and not n.startswith("@") and not BAND_NODES.match(n)]
-        path_ic = os.path.join(folder, "ic_%d.inc" % j)
-        vco.write_held_ic(path_ic, vals, RING_KICK_V)
-        out[round(v, 4)] = path_ic
-    return out
-
-
-def _window(c, band, v, counted):
-    """(step, tstop, w0, w1) of a point started from its operating point (the VCTRL's DC state
-    held, the band's nodes solved): the kick starts the ring; the window starts after the kick's
-    growth (stage 1 held apart by RING_KICK_V in the operating point: steady to 1e-4 in period
-    from the fourth period on, tt)."""
-    tp = vco.period_ns(band, c.name, v) * 1e-9
-    step = 0.93 * tp / vco.STEPS_PER_PERIOD
-    w0 = RING_GROWTH * tp / 0.85           # the estimate is within 15 % (ss: band 0 ran 9 % slower)
-    w1 = w0 + (counted + 1.2) * tp / 0.8
-    return step, w1, w0, w1
-
-
-def _ring_from_dc(c, folder, points, workers):
-    """f(band, vctrl) in Hz at every (band, vctrl) of `points` (default ring_points(c)).
-    The DC state at each VCTRL by continuation from 0 V (_dc_states), then one
-    transient a point from its operating point with every node but the band's held at that
-    state (.ic: Newton solves only the band's nodes), the points of one VCTRL in one deck;
-    frequencies from the longest steady run of periods in the window (vco.freq_window)."""
-    opdir = os.path.join(folder, "op")
-    os.makedirs(opdir, exist_ok=True)
-    vs = sorted({round(v, 4) for _, v in points})
-    try:
-        ics = _dc_states(c, opdir, vs)
-    except spice.SimError as e:
-        raise _DCStop(str(e))
-    decks = []
-    for v in vs:
-        bands = [b for b, vv in points if round(vv, 4) == v]
-        lines = vco.bench_lines(c, v, ["0"] * 5)
-        lines += [".include %s" % ics[v], ".control", "set wr_singlescale", "set wr_vecnames"]
-        wins = []
-        for i, b in enumerate(bands):
-            step, tstop, w0, w1 = _window(c, b, v, RING_COUNTED)
-            wins.append((w0, w1))
-            for bit in range(5):
-                lines.append("alter vb%d dc=%g" % (bit, c.vddl if (b >> bit) & 1 else 0.0))
-            lines += ["save v(ckp) v(ckn)", "tran %.4g %.4g 0 %.4g" % (step, tstop, step),
-                      "wrdata p_%d.txt v(ckp) v(ckn)" % i, "destroy all"]
-        lines += [".endc", ".end"]
-        sub = os.path.join(folder, "v%.3f" % v)
-        os.makedirs(sub, exist_ok=True)
-        spice.write_spiceinit(sub)
-        decks.append(("\n".join(lines) + "\n", "ring", sub, bands, wins,
-                      sum((w[1] / _window(c, b, v, 1)[0]) for b, w in zip(bands, wins))))
-    order = sorted(decks, key=lambda d: -d[5])
-    spice.run_many([d[:3] for d in order], workers=workers)
-    f, bad = {}, []
-    for text, name, sub, bands, wins, _ in decks:
-        v = float(os.path.basename(sub)[1:])
-        v = min(vs, key=lambda x: abs(x - v))
-        for i, (b, (w0, w1)) in enumerate(zip(bands, wins)):
-            a = np.loadtxt(os.path.join(sub, "p_%d.txt" % i), skiprows=1, ndmin=2)
-            t, x = a[:, 0], a[:, 1] - a[:, 2]
-            fr, _ = vco.freq_window(t, x, w0, w1, RING_COUNTED)
-            sw = float(np.ptp(x[t >= w0])) / 2 if np.any(t >= w0) else 0.0
-            if fr is None or sw < 0.05:
-                bad.append((b, v, sw))
-            else:
-                f[(b, v)] = fr
-    return _ring_result(folder, points, f, bad)
+    """(band, vctrl) points measured at this corner: 16, one a transient."""
+    return [(b, round(v, 4)) for v, bands in RING_SWEEPS for b in bands]
 
 
 def _guide(c, folder):
@@ -240,8 +138,10 @@ def _first_op(c, folder):
     """The corner's operating point (band 0, VCTRL 1.65 V), guided by _guide; its node voltages in
     folder/nodeset.inc guide every sweep's operating point (and the loop bench's run A, which reads
     the bias's nodes from there).  Newton, then source stepping; where both fail, ngspice's own
-    sequence (gmin stepping first), then stage 1 held apart.  Returns the nodeset's path, whether
-    stage 1 was held, and the options for the sweeps' operating points."""
+    sequence (gmin stepping first), then stage 1 held apart.  Returns the sweeps' guide (every node
+    as .nodeset, the bias block held at its solution as .ic), the .ic of stage 1 held
+    RING_HOLD_V apart about its common mode, whether source stepping was needed, and the options
+    for the sweeps' operating points."""
     guide = _guide(c, folder)
     err = None
     for opts, held in ((RING_OP_OPTIONS, False), ("", False), ("", True)):
@@ -251,26 +151,150 @@ def _first_op(c, folder):
         except spice.SimError as e:
             err = e
             continue
+        op_all = os.path.join(folder, "op_all.txt")
         out = os.path.join(folder, "nodeset.inc")
-        vco.write_nodeset(os.path.join(folder, "op_all.txt"), out)
+        vco.write_nodeset(op_all, out)
         # the sweeps' guide: every node as .nodeset, and the bias block held at its solution
         # (.ic) while Newton solves the rest: from the corner's point alone band 16 at 2.3 V
         # found no operating point at tt (ptat's core, xqb), with any of the options
-        bias = os.path.join(folder, "op_bias_held.txt")
-        with open(bias, "w") as fh:
-            fh.writelines(l for l in open(os.path.join(folder, "op_all.txt"))
-                          if l.split("=")[0].strip().startswith(("xbias.", "ib_")))
+        vals = _op_values(op_all)
+        bias = sorted((n, v) for n, v in vals.items() if n.startswith(("xbias.", "ib_")))
         sweep_ns = os.path.join(folder, "sweep_guide.inc")
         with open(sweep_ns, "w") as fh:
             fh.write(open(out).read())
-            vals = [l.split("=") for l in open(bias) if "=" in l and "#" not in l.split("=")[0]
-                    and "(" not in l.split("=")[0] and not l.startswith("@")]
-            vals = [(a.strip(), float(b)) for a, b in vals]
-            for k in range(0, len(vals), 8):
-                fh.write(".ic " + " ".join("v(%s)=%.6g" % nv for nv in vals[k:k + 8]) + "\n")
+            for k in range(0, len(bias), 8):
+                fh.write(".ic " + " ".join("v(%s)=%.6g" % nv for nv in bias[k:k + 8]) + "\n")
+        cm = 0.5 * (vals["xvco.c1p"] + vals["xvco.c1n"])
+        hold = os.path.join(folder, "hold.inc")
+        with open(hold, "w") as fh:
+            fh.write(".ic v(xvco.c1p)=%.6g v(xvco.c1n)=%.6g\n"
+                     % (cm + 0.5 * RING_HOLD_V, cm - 0.5 * RING_HOLD_V))
         src = opts == RING_OP_OPTIONS and "Source stepping completed" in log
-        return sweep_ns, held, (RING_SRC_OPTIONS if src else "")
+        return sweep_ns, hold, src, (RING_SRC_OPTIONS if src else "")
     raise spice.SimError("ring: no operating point at %s: %s" % (c.name, err))
+
+
+def _sweep_plan(c, vc, bands, est=RING_EST, hold=False):
+    """One sweep at VCTRL vc, the ring started from its operating point (stage 1 held apart, or a
+    kick): the bits' PWL strings, the time step (50 steps in 0.93 of the shortest estimated
+    period), the stop time and each band's counting window (start, end).  The first window opens
+    after the ring's growth (RING_GROWTH); a later band's bits change LS_MIN before the last window ends (the
+    level shifter has not switched yet), and its window opens after the level shifter's delay
+    (1.6x where b2 changes: its six 6 um switches are the slowest edge) and SETTLE_SWEEP periods.
+    Every window holds RING_COUNTED + 1 periods of a ring `est` slower than its estimate."""
+    tps = [vco.period_ns(b, c.name, vc) * 1e-9 for b in bands]
+    ls = vco.LS_DELAY_NS.get(c.name, 0.95) * 1e-9
+    lsmin = vco.LS_MIN_NS.get(c.name, 0.2) * 1e-9
+    step = 0.93 * min(tps) / vco.STEPS_PER_PERIOD
+    t, wins, switch = 0.0, [], []
+    for k, (b, tp) in enumerate(zip(bands, tps)):
+        tq = tp / (1.0 - est)
+        if k == 0 and hold:
+            w0 = RING_GROWTH * tq
+        elif k == 0:
+            w0 = vco.START_NS * 1e-9 + (RING_GROWTH + 3.0 * b / 31) * tq
+        else:
+            switch.append(t - lsmin)
+            lsk = ls * (1.6 if ((b ^ bands[k - 1]) >> 2) & 1 else 1.0)
+            if (b ^ bands[k - 1]) & 0b11000 or b < bands[k - 1]:
+                raise ValueError("ring sweep %s: only b0..b2 may switch on inside a sweep" % (bands,))
+            w0 = t - lsmin + vco.EDGE + lsk + vco.SETTLE_SWEEP * tq
+        w1 = w0 + (RING_COUNTED + 1) * tq + 2 * step
+        wins.append((w0, w1))
+        t = w1
+    bits = []
+    for bit in range(5):
+        lv = [c.vddl if (b >> bit) & 1 else 0.0 for b in bands]
+        pts = ["0 %g" % lv[0]]
+        for k in range(1, len(bands)):
+            if lv[k] != lv[k - 1]:
+                pts.append("%.6g %g %.6g %g" % (switch[k - 1], lv[k - 1], switch[k - 1] + vco.EDGE, lv[k]))
+        if len(pts) == 1:
+            pts.append("1 %g" % lv[0])
+        bits.append("PWL(%s)" % " ".join(pts))
+    return bits, step, t, wins
+
+
+def _sweep_deck(c, sweeps, tag, incs, options, hold, est=RING_EST):
+    """One deck running sweeps (vc, bands) in turn, each a transient after its own operating
+    point, with the files `incs` included (.nodeset guides and .ic holds); stage 1 held apart
+    there where `hold` (else the kick starts the ring); the band's bits given from the start
+    (PWL).  The sweeps share one circuit through `alter` of vc and of the bits' PWL.  Returns the
+    text and each sweep's plan."""
+    plans = [_sweep_plan(c, vc, bands, est, hold) for vc, bands in sweeps]
+    lines = vco.bench_lines(c, sweeps[0][0], plans[0][0], options, kick=not hold)
+    lines += [".include %s" % i for i in incs]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for i, ((vc, bands), (bits, step, tstop, wins)) in enumerate(zip(sweeps, plans)):
+        if i:
+            for b in range(5):
+                lines.append("alter @vb%d[pwl] = [ %s ]" % (b, bits[b][4:-1]))
+        lines += ["alter vc dc=%g" % vc, "save v(ckp) v(ckn)",
+                  "tran %.4g %.4g 0 %.4g" % (step, tstop, step),
+                  "wrdata %s_%d.txt v(ckp) v(ckn)" % (tag, i), "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", plans
+
+
+# Nodes whose DC level follows the band: the bits' sources, the level shifters and their outputs,
+# and the bank's plates (blocks/vco.sp: x<stage><side><bit>).  A held state leaves them free, so
+# each sweep's operating point solves them for its own bits while every other node is held.
+BAND_NODES = re.compile(r"^(bs\d|ba\d|bb\d|bbn\d|xls\d\..*|xvco\.x[123][pn]\d.*)$")
+
+
+def _op_values(path):
+    """Node voltages of an operating point printed by `print all`: {name: value}, the devices'
+    inner nodes and the sources' currents left out."""
+    vals = {}
+    for line in open(path):
+        m = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if m and "#" not in m.group(1) and "(" not in m.group(1) and not m.group(1).startswith("@"):
+            vals[m.group(1)] = float(m.group(2))
+    return vals
+
+
+def _vc_states(c, folder, first_all, first_ns, vs):
+    """Where Newton solves the corner's operating points (tt, ff): the DC state at every VCTRL in
+    vs, by operating points from the corner's (band 0, V_MID; `first_all` its `print all`,
+    `first_ns` its node voltages) up to the highest point and down to the lowest, each guided by
+    the last one's node voltages (steps of 0.325 V).  Each state is written as .ic lines of every
+    node but the band's (BAND_NODES), stage 1's collectors RING_HOLD_V apart, so that a sweep's
+    operating point only solves the level shifters and the plates for its bits.  Returns {vc:
+    path} for the points reached; a chain that stops leaves the points beyond it out."""
+    out = {}
+    for name, path in (("up", sorted(v for v in vs if v > V_MID + 1e-9)),
+                       ("dn", sorted((v for v in vs if v < V_MID - 1e-9), reverse=True))):
+        vals, guide = _op_values(first_all), first_ns
+        for k, v in enumerate([V_MID] + path):
+            if k:
+                sub = os.path.join(folder, "vc_%s_%d" % (name, k))
+                try:
+                    spice.run(vco.deck(c, [], "op", vc=v, nodeset=guide), "vc_op", sub)
+                except spice.SimError as e:
+                    print("# ring: the VCTRL chain stopped at %.3f V (%s)" % (v, str(e).splitlines()[0][:100]))
+                    break
+                vals = _op_values(os.path.join(sub, "op_all.txt"))
+                guide = os.path.join(sub, "nodeset.inc")
+                vco.write_nodeset(os.path.join(sub, "op_all.txt"), guide)
+            d = [(n_, x) for n_, x in vals.items() if not BAND_NODES.match(n_) and n_ != "kk"]
+            held = os.path.join(folder, "held_%.4f.inc" % v)
+            vco.write_held_ic(held, d, RING_HOLD_V)
+            out[round(v, 4)] = held
+    return out
+
+
+def _measure(path, bands, wins):
+    """Per band of a sweep: (f or None, single-ended swing), from the longest steady run of
+    RING_COUNTED periods or more in its window (vco.freq_window)."""
+    a = np.loadtxt(path, skiprows=1, ndmin=2)
+    t, x = a[:, 0], a[:, 1] - a[:, 2]
+    out = []
+    for b, (w0, w1) in zip(bands, wins):
+        fr, _ = vco.freq_window(t, x, w0, w1, RING_COUNTED)
+        m = (t >= w0) & (t <= w1)
+        sw = float(np.ptp(x[m])) / 2.0 if m.any() else 0.0
+        out.append((None if sw < 0.05 else fr, sw))
+    return out
 
 
 def _ring_result(folder, points, f, bad):
@@ -285,100 +309,107 @@ def _ring_result(folder, points, f, bad):
 
 
 def _run_decks(jobs, workers):
-    """spice.run_many, but a deck that fails does not stop the others: the set of failed decks'
-    indices (their folders' names end in the index)."""
+    """spice.run_many, but a deck that fails does not stop the others: the indices of the failed
+    decks."""
     import concurrent.futures as cf
     failed = set()
     with cf.ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = {ex.submit(spice.run, *jb): int(jb[1].rsplit("_", 1)[1]) for jb in jobs}
-        for fu, j in futs.items():
+        futs = {ex.submit(spice.run, *jb[:3]): k for k, jb in enumerate(jobs)}
+        for fu, k in futs.items():
             try:
                 fu.result()
             except spice.SimError:
-                failed.add(j)
+                failed.add(k)
     return failed
 
 
-def _ring_by_sweeps(c, folder, workers):
-    """f(band, vctrl) in Hz at every point of RING_SWEEPS.  One guided operating point of the
-    corner (_first_op), then each sweep of RING_SWEEPS is one transient (the oscillator bench's
-    sweep, vco.sweep_deck: VCTRL held, the bands stepped by their bits' PWL, each band's window
-    after the level shifter's delay and two periods) from its own operating point guided by the
-    corner's; the sweeps share `workers` decks, balanced by time steps; frequencies from the
-    longest steady run of periods in each window (vco.measure_sweep)."""
+def ring(c, folder, workers=None):
+    """f(band, vctrl) in Hz at every point of RING_SWEEPS, schematic, at this corner.  One guided
+    operating point of the corner (_first_op); then each sweep is one transient from its own
+    operating point:
+      - where Newton solved the corner's point (tt, ff), from its VCTRL's DC state held but for the
+        band's nodes (_vc_states): Newton solves the level shifters and the plates in about a
+        second; one deck a VCTRL point;
+      - where it took source stepping (ss), guided by the corner's point with the bias block and
+        stage 1 held, by source stepping (7 s a point; a held state needs gmin stepping there,
+        10 to 15 s); the sweeps share `workers` decks, balanced by their time points.
+    Frequencies from the longest steady run of periods in each window.  A sweep whose operating
+    point failed runs again alone (from the corner's guide, then with the kick, then ngspice's own
+    sequence), and one whose window counted too few periods runs again alone with wider windows;
+    anything still missing raises spice.SimError."""
+    workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
     os.makedirs(folder, exist_ok=True)
-    ns, held, opts = _first_op(c, os.path.join(folder, "first_op"))
-    sweeps = [(c.vdd if v == "vdd" else v, list(bands), RING_COUNTED) for v, bands in RING_SWEEPS]
-    cost = [vco.sweep_plan(c, *sw)[2] / vco.sweep_plan(c, *sw)[1] for sw in sweeps]
-    decks = [[] for _ in range(workers)]
-    load = [0.0] * workers
-    for k in sorted(range(len(sweeps)), key=lambda k: -cost[k]):
-        j = int(np.argmin(load))
-        decks[j].append(k)
-        load[j] += cost[k]
-    jobs, plans = [], []
-    for j, ks in enumerate(decks):
-        if not ks:
-            continue
+    first = os.path.join(folder, "first_op")
+    guide, hold, stepped, opts = _first_op(c, first)
+    sweeps = [(v, list(bands)) for v, bands in RING_SWEEPS]
+    cost = []
+    for vc, bands in sweeps:
+        _, step, tstop, _ = _sweep_plan(c, vc, bands, hold=True)
+        cost.append(tstop / step + RING_OP_POINTS[stepped])
+    groups = []                     # (sweep indices, included files, options)
+    if stepped:
+        decks, load = [[] for _ in range(workers)], [0.0] * workers
+        for k in sorted(range(len(sweeps)), key=lambda k: -cost[k]):
+            j = int(np.argmin(load))
+            decks[j].append(k)
+            load[j] += cost[k]
+        groups = [(ks, [guide, hold], opts) for ks in decks if ks]
+    else:
+        held = _vc_states(c, first, os.path.join(first, "op_all.txt"), os.path.join(first, "nodeset.inc"),
+                          sorted({round(v, 4) for v, _ in sweeps}))
+        for v in sorted({round(v, 4) for v, _ in sweeps}, key=lambda v: -sum(
+                cost[k] for k in range(len(sweeps)) if round(sweeps[k][0], 4) == v)):
+            ks = [k for k in range(len(sweeps)) if round(sweeps[k][0], 4) == v]
+            groups.append((ks, [held[v]], "") if v in held else (ks, [guide, hold], opts))
+    jobs = []
+    for j, (ks, incs, o) in enumerate(groups):
         sub = os.path.join(folder, "sweeps_%d" % j)
         os.makedirs(sub, exist_ok=True)
         spice.write_spiceinit(sub)
-        text, pl = vco.sweep_deck(c, [sweeps[k] for k in ks], "r%d" % j, ns, held, options=opts)
-        jobs.append((text, "sweeps_%d" % j, sub))
-        plans.append((j, ks, pl))
-    failed = _run_decks(jobs, workers)
-    # a sweep whose operating point failed (band 16 at 2.3 V, tt, from the corner's guide) runs
-    # again alone: stage 1 held apart, then the other operating-point options
-    redo = [(j, i, k) for j, ks, pl in plans if j in failed for i, k in enumerate(ks)
-            if not os.path.exists(os.path.join(folder, "sweeps_%d" % j, "r%d_%d.txt" % (j, i)))]
-    retried = {}
-    for j, i, k in redo:
-        sub = os.path.join(folder, "retry_%d_%d" % (j, i))
+        text, plans = _sweep_deck(c, [sweeps[k] for k in ks], "r%d" % j, incs, o, True)
+        jobs.append((text, "sweeps_%d" % j, sub, ks, plans, "r%d" % j))
+    _run_decks(jobs, workers)
+    f, bad, redo = {}, [], []
+    for j, (_, _, sub, ks, plans, tag) in enumerate(jobs):
+        for i, k in enumerate(ks):
+            path = os.path.join(sub, "%s_%d.txt" % (tag, i))
+            if not os.path.exists(path):
+                redo.append((k, "no operating point"))
+                continue
+            res = _measure(path, sweeps[k][1], plans[i][3])
+            if any(fr is None for fr, _ in res):
+                redo.append((k, "too few periods"))
+                continue
+            for b, (fr, _) in zip(sweeps[k][1], res):
+                f[(b, round(sweeps[k][0], 4))] = fr
+    bare = os.path.join(first, "nodeset.inc")
+    tries = ((([guide, hold], opts, True), ([bare], opts, False), ([bare], "", False)))
+    for n, (k, why) in enumerate(redo):
+        vc, bands = sweeps[k]
+        sub = os.path.join(folder, "retry_%d" % n)
         os.makedirs(sub, exist_ok=True)
         spice.write_spiceinit(sub)
-        err = None
-        for o, h in (("", True), (RING_OP_OPTIONS, held), (RING_SRC_OPTIONS, held)):
-            text, pl1 = vco.sweep_deck(c, [sweeps[k]], "r", ns, h, options=o)
+        res, err = None, None
+        for incs, o, h in tries:
+            text, plans = _sweep_deck(c, [(vc, bands)], "r", incs, o, h, est=RING_EST_RETRY)
             try:
                 spice.run(text, "retry", sub)
             except spice.SimError as e:
                 err = e
                 continue
-            retried[(j, i)] = (os.path.join(sub, "r_0.txt"), pl1[0])
-            print("# ring: the sweep at VCTRL %.3f V, bands %s, ran again alone (%s)"
-                  % (sweeps[k][0], sweeps[k][1], "stage 1 held" if h else "options '%s'" % o))
+            res = _measure(os.path.join(sub, "r_0.txt"), bands, plans[0][3])
+            print("# ring: the sweep at VCTRL %.3f V, bands %s, ran again alone (%s; %s, options '%s')"
+                  % (vc, bands, why, "stage 1 held" if h else "kicked", o))
             break
-        else:
+        if res is None:
             raise spice.SimError("ring: the sweep at VCTRL %.3f V, bands %s: no operating point: %s"
-                                 % (sweeps[k][0], sweeps[k][1], err))
-    f, bad, points = {}, [], []
-    for j, ks, pl in plans:
-        sub = os.path.join(folder, "sweeps_%d" % j)
-        for i, k in enumerate(ks):
-            v, bl, n = sweeps[k]
-            path, plan = retried.get((j, i), (os.path.join(sub, "r%d_%d.txt" % (j, i)), pl[i]))
-            res = vco.measure_sweep(path, c.vdd, bl, plan[3], n)
-            for b, (fr, _, sw) in zip(bl, res):
-                points.append((b, round(v, 4)))
-                if fr is None:
-                    bad.append((b, v, sw))
-                else:
-                    f[(b, round(v, 4))] = fr
-    return _ring_result(folder, points, f, bad)
-
-
-def ring(c, folder, workers=None):
-    """f(band, vctrl) in Hz at every point of ring_points(c): from the DC states of one
-    continuation sweep where it gets through (_ring_from_dc: tt), else by the guided sweeps
-    (_ring_by_sweeps: ss and ff, where the bias's start-up folds as the supplies rise)."""
-    workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
-    os.makedirs(folder, exist_ok=True)
-    try:
-        return _ring_from_dc(c, folder, ring_points(c), workers)
-    except _DCStop as e:
-        print("# ring: continuation from 0 V stopped (%s); guided sweeps instead"
-              % str(e).splitlines()[0][:120])
-        return _ring_by_sweeps(c, folder, workers)
+                                 % (vc, bands, err))
+        for b, (fr, sw) in zip(bands, res):
+            if fr is None:
+                bad.append((b, vc, sw))
+            else:
+                f[(b, round(vc, 4))] = fr
+    return _ring_result(folder, ring_points(c), f, bad)
 
 
 # ---------------------------------------------------------------------------------------------
