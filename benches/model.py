@@ -194,6 +194,10 @@ def main():
         if k in f:
             spice.emit(k, f[k], "%.4f" if k != "coldstart_failed" else "%d")
     print("# CPU by stage (s): %s" % ", ".join("%s %.1f" % kv for kv in r["cost"].items()))
+    rows = r["ring"].get("points_per_transient", [])
+    print("# ring's CPU (s): %s; %d transients, %d time points (%d to %d each)"
+          % (", ".join("%s %.1f" % kv for kv in r["ring"].get("cost", {}).items()), len(rows),
+             sum(rows), min(rows or [0]), max(rows or [0])))
     print("# kvco_max_mhz_v: band %d at VCTRL %.2f V, pump code %d (the pump bench's spur input)"
           % (s["kvco_max_band"], s["kvco_max_vctrl"], s["kvco_max_code"]))
 
