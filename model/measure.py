@@ -86,9 +86,15 @@ RING_START_AVG = 6        # periods averaged into the guide's node voltages
 # one point against 12 s with gmin stepping off, 7 s with the first Newton skipped as well.  At tt
 # source stepping fails where Newton alone is enough.  So the corner's own operating point tries
 # Newton and then source stepping, and the sweeps skip straight to source stepping only where that
-# point needed it.  Neither a DC continuation from 0 V (the bias's start-up folds as the supplies
-# rise: it stopped at ss and ff after 100 to 120 s of CPU) nor a start from a stored state (`uic`:
-# the devices' inner nodes start at 0 V, and the first time point fails at ss) serves every corner.
+# point needed it.  A start from a stored state does not serve (`uic`: the devices' inner nodes
+# start at 0 V, and the first time point fails at ss).
+# The DC states: one continuation from 0 V (every supply, then VCTRL) gets through at tt in about
+# 4 s, where the power-up guide and the corner's operating point cost about 15 s; at ss and ff it
+# stops as the supplies rise (the bias's start-up folds: 0.54 of the ramp at ss), after 100 s and
+# 120 s of CPU (model bench runs of 2026-12-21, 01:39 and 01:45 UTC).  So it is tried only at the
+# corners where it is known to get through, and a stop there falls back to the guided points.
+RING_CONTINUATION = ("tt",)
+SUPPLY_STEPS = 35     # continuation steps a unit of the sweep (the supplies' ramp, then each VCTRL step)
 RING_OP_OPTIONS = "gminsteps=0"
 RING_SRC_OPTIONS = "gminsteps=0 noopiter"
 RING_OP_POINTS = {False: 150, True: 800}   # an operating point's cost in time points (Newton; source
@@ -283,6 +289,60 @@ def _vc_states(c, folder, first_all, first_ns, vs):
     return out
 
 
+class _DCStop(spice.SimError):
+    """The continuation sweep stopped: no DC states from 0 V at this corner."""
+
+
+def _dc_states(c, folder, vs):
+    """The circuit's DC state at every VCTRL in vs (band 0), by continuation alone: one DC sweep of
+    a level kx that first raises every supply, the bias enable and VCTRL from 0 V (kx 0 to 1),
+    then moves VCTRL through every point (kx = 1 + j: up to the highest, then down).  Each state is
+    written as .ic lines of every node but the band's, stage 1's collectors RING_HOLD_V apart.
+    Raises _DCStop where the sweep stops."""
+    up = sorted(v for v in vs if v > V_MID + 1e-9)
+    dn = sorted((v for v in vs if v < V_MID - 1e-9), reverse=True)
+    path = [V_MID] + up + dn
+    pw = ", ".join("%d, %.6g" % (k + 1, v) for k, v in enumerate(path))
+    ramp = "min(v(kx), 1)"
+    new = {"VDD ": "BDD vdd 0 V = %g * %s" % (c.vdd, ramp),
+           "VDDV ": "BDDV vddv 0 V = %g * %s" % (c.vdd, ramp),
+           "VDDL ": "BDDL vddl 0 V = %g * %s" % (c.vddl, ramp),
+           "VEN ": "BEN en0 0 V = %g * %s" % (c.vdd, ramp),
+           "VC ": "BVC vcs 0 V = pwl(v(kx), 0, 0, %s)" % pw}
+    lines, done = [], set()
+    for l in vco.bench_lines(c, V_MID, ["0"] * 5):
+        k = [p for p in new if l.startswith(p)]
+        if k:
+            lines.append(new[k[0]])
+            done.add(k[0])
+        else:
+            lines.append(l)
+    if done != set(new):
+        raise spice.SimError("ring: the oscillator bench's sources %s were not found" % sorted(set(new) - done))
+    lines += ["VKX kx 0 0", ".control", "set wr_singlescale", "set wr_vecnames",
+              "dc VKX 0 %d %.6g" % (len(path), 1.0 / SUPPLY_STEPS),
+              "wrdata dcv.txt all", ".endc", ".end"]
+    try:
+        spice.run("\n".join(lines) + "\n", "ring_dc", folder)
+    except spice.SimError as e:
+        raise _DCStop(str(e))
+    path_f = os.path.join(folder, "dcv.txt")
+    names = open(path_f).readline().split()
+    a = np.loadtxt(path_f, skiprows=1, ndmin=2)
+    out = {}
+    for j, v in enumerate(path):
+        r = int(np.argmin(np.abs(a[:, 0] - (j + 1))))
+        if abs(a[r, 0] - (j + 1)) > 1e-3:
+            raise _DCStop("ring: the DC sweep has no state at VCTRL %.3f V" % v)
+        vals = [(n, a[r, i]) for i, n in enumerate(names)
+                if i and n not in ("v-sweep", "kx", "kk") and "#" not in n and "(" not in n
+                and not n.startswith("@") and not BAND_NODES.match(n)]
+        path_ic = os.path.join(folder, "held_%.4f.inc" % v)
+        vco.write_held_ic(path_ic, vals, RING_HOLD_V)
+        out[round(v, 4)] = path_ic
+    return out
+
+
 def _measure(path, bands, wins):
     """Per band of a sweep: (f or None, single-ended swing), from the longest steady run of
     RING_COUNTED periods or more in its window (vco.freq_window)."""
@@ -324,26 +384,43 @@ def _run_decks(jobs, workers):
 
 
 def ring(c, folder, workers=None):
-    """f(band, vctrl) in Hz at every point of RING_SWEEPS, schematic, at this corner.  One guided
-    operating point of the corner (_first_op); then each sweep is one transient from its own
-    operating point:
-      - where Newton solved the corner's point (tt, ff), from its VCTRL's DC state held but for the
-        band's nodes (_vc_states): Newton solves the level shifters and the plates in about a
-        second; one deck a VCTRL point;
-      - where it took source stepping (ss), guided by the corner's point with the bias block and
-        stage 1 held, by source stepping (7 s a point; a held state needs gmin stepping there,
-        10 to 15 s); the sweeps share `workers` decks, balanced by their time points.
-    Frequencies from the longest steady run of periods in each window.  A sweep whose operating
-    point failed runs again alone (from the corner's guide, then with the kick, then ngspice's own
-    sequence), and one whose window counted too few periods runs again alone with wider windows;
-    anything still missing raises spice.SimError."""
+    """f(band, vctrl) in Hz at every point of RING_SWEEPS, schematic, at this corner, each point one
+    transient from its own operating point:
+      - where the DC state of every VCTRL point is known (the continuation from 0 V at the corners
+        of RING_CONTINUATION, else a chain of Newton operating points from the corner's own,
+        _first_op and _vc_states), from that state held but for the band's nodes: Newton solves
+        the level shifters and the plates in about a second; one deck a VCTRL point;
+      - where the corner's operating point took source stepping (ss), guided by it with the bias
+        block and stage 1 held, by source stepping (7 s a point; a held state needs gmin stepping
+        there, 10 to 15 s); the points share `workers` decks, balanced by their time points.
+    Frequencies from the longest steady run of periods in each window.  A point whose operating
+    point failed runs again alone (from the corner's guide with stage 1 held, then with the kick,
+    then ngspice's own sequence), and one whose window counted too few periods runs again alone
+    with wider windows; anything still missing raises spice.SimError."""
     workers = workers or max(1, int(os.environ.get("VARSYN_JOBS", "2")))
     os.makedirs(folder, exist_ok=True)
     first = os.path.join(folder, "first_op")
     cost = {}
-    c0 = _cpu()
-    guide, hold, stepped, opts = _first_op(c, first)
-    cost["guide and operating point"] = _cpu() - c0
+    vs = sorted({round(v, 4) for v, _ in RING_SWEEPS})
+    held, guided = None, []
+    if c.name in RING_CONTINUATION:
+        c0 = _cpu()
+        try:
+            held = _dc_states(c, os.path.join(folder, "op"), vs)
+        except _DCStop as e:
+            print("# ring: continuation from 0 V stopped (%s); guided operating points instead"
+                  % str(e).splitlines()[0][:120])
+        cost["continuation"] = _cpu() - c0
+
+    def first_op():
+        if not guided:
+            c0 = _cpu()
+            guided.extend(_first_op(c, first))
+            cost["guide and operating point"] = cost.get("guide and operating point", 0.0) + _cpu() - c0
+        return guided
+    stepped = False
+    if held is None:
+        guide, hold, stepped, opts = first_op()
     sweeps = [(v, list(bands)) for v, bands in RING_SWEEPS]
     load_of = []
     for vc, bands in sweeps:
@@ -358,14 +435,18 @@ def ring(c, folder, workers=None):
             load[j] += load_of[k]
         groups = [(ks, [guide, hold], opts) for ks in decks if ks]
     else:
-        c0 = _cpu()
-        held = _vc_states(c, first, os.path.join(first, "op_all.txt"), os.path.join(first, "nodeset.inc"),
-                          sorted({round(v, 4) for v, _ in sweeps}))
-        cost["VCTRL chain"] = _cpu() - c0
-        for v in sorted({round(v, 4) for v, _ in sweeps}, key=lambda v: -sum(
+        if held is None:
+            c0 = _cpu()
+            held = _vc_states(c, first, os.path.join(first, "op_all.txt"), os.path.join(first, "nodeset.inc"), vs)
+            cost["VCTRL chain"] = _cpu() - c0
+        for v in sorted(vs, key=lambda v: -sum(
                 load_of[k] for k in range(len(sweeps)) if round(sweeps[k][0], 4) == v)):
             ks = [k for k in range(len(sweeps)) if round(sweeps[k][0], 4) == v]
-            groups.append((ks, [held[v]], "") if v in held else (ks, [guide, hold], opts))
+            if v in held:
+                groups.append((ks, [held[v]], ""))
+            else:
+                guide, hold, stepped_, opts = first_op()
+                groups.append((ks, [guide, hold], opts))
     jobs = []
     for j, (ks, incs, o) in enumerate(groups):
         sub = os.path.join(folder, "sweeps_%d" % j)
@@ -390,9 +471,10 @@ def ring(c, folder, workers=None):
                 continue
             for b, (fr, _) in zip(sweeps[k][1], res):
                 f[(b, round(sweeps[k][0], 4))] = fr
-    bare = os.path.join(first, "nodeset.inc")
-    tries = ((([guide, hold], opts, True), ([bare], opts, False), ([bare], "", False)))
     for n, (k, why) in enumerate(redo):
+        guide, hold, stepped_, opts = first_op()
+        bare = os.path.join(first, "nodeset.inc")
+        tries = (([guide, hold], opts, True), ([bare], opts, False), ([bare], "", False))
         vc, bands = sweeps[k]
         sub = os.path.join(folder, "retry_%d" % n)
         os.makedirs(sub, exist_ok=True)
