@@ -732,7 +732,7 @@ the run that showed them.
   step. About 410 time points a point (6,507 to 6,533 a corner against 9,208 at tt before).
   After (same command, 02:31 to 02:40 UTC, the machine loaded by other runs, load average 3 to
   6.5): cpu_minutes 1.91 (tt), 4.88 (ss), 3.25 (ff). The figures stayed within their noise: moving
-  every counting window one period later moved bw_min and bw_max by 0.015 MHz (tt), and the ff
+  every counting window one period later moved bw_min and bw_max by 0.012 to 0.016 MHz (tt), and the ff
   and ss changes of bw_max (-0.060 and +0.009 MHz) are the old band 31 at 1.65 V: the old
   measurements with that point taken 8.5e-4 slower (its own step) give 2.785 and 2.697 MHz against
   2.787 and 2.693 now. Not fixed: at ss every point still needs its own operating point by source

@@ -14,7 +14,7 @@ took 10.6 to 16.9 s of CPU at tt), so each attempt also counts time points.
    the corner's operating point, and eighteen guided points (at ss each by source stepping, about
    7 s), 450 to 590 time points each.
 2. Guided points at every corner, stage 1 and the bias block held in each operating point (tt,
-   02:00 UTC, dev build): every operating point at tt went into gmin stepping (3 to 10 s),
+   01:59 UTC, the branch's working tree): every operating point at tt went into gmin stepping (3 to 10 s),
    ring 292 s of CPU. Without the stage-1 hold, from the corner's guide (02:03 UTC): 14 of 16
    operating points still took gmin stepping, ring 237 s. Holding every node of the VCTRL point's
    DC state but the band's (a chain of four Newton operating points from the corner's, 02:06 UTC):
@@ -44,7 +44,7 @@ took 10.6 to 16.9 s of CPU at tt), so each attempt also counts time points.
    0.463 / 0.473 %; ss 2.1443 / 2.1592, 2.6931 / 2.6845, 64.02 / 64.06, 0.363 / 0.340; ff 2.5108
    / 2.5130, 2.7869 / 2.8468, 66.28 / 66.14, 0.515 / 0.461. lock_us 28.588 everywhere. Noise:
    every counting window one period later moved bw_min by +0.016 and bw_max by -0.012 MHz (tt,
-   dev run of the model stage, 02:20 UTC); the ff bw_max change is attempt 1's band 31 at 1.65 V
+   the model stage run by hand with RING_GROWTH 5, 02:19 UTC, against the run of 02:22 UTC); the ff bw_max change is attempt 1's band 31 at 1.65 V
    (its step): attempt 1's points with that one taken 8.5e-4 slower give 2.785 MHz at ff and
    2.697 at ss.
 
