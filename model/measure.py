@@ -76,8 +76,10 @@ RING_SWEEPS = ((1.0, (0,)), (1.0, (16,)), (1.0, (31,)),
                (V_MID, (0,)), (V_MID, (8,)), (V_MID, (16,)), (V_MID, (24,)), (V_MID, (31,)),
                (1.975, (0,)), (1.975, (31,)),
                (2.3, (0,)), (2.3, (8,)), (2.3, (16,)), (2.3, (31,)))
-RING_START = 36e-9        # the guide's power-up: supplies in 1 ns, the bias settles in 18 to 27 ns
-                          # (ptat bench), the ring follows
+RING_START = 24e-9        # the guide's power-up: supplies in 1 ns, the bias settles in 18 to 27 ns
+                          # (ptat bench), the ring follows; a guide for Newton only: from 20 and
+                          # 26 ns Newton reached the same operating point at ff as from 36 ns
+                          # (within 0.2 mV), and at ss source stepping reached it from 24 ns
 RING_START_BAND = 31      # the guide runs in the slowest band at 1.0 V: the fewest time points
 RING_START_AVG = 6        # periods averaged into the guide's node voltages
 # Operating points: Newton from the guide converges at tt and ff; at ss it fails (an HBT's
