@@ -449,8 +449,9 @@ def ring(c, folder, workers=None):
             else:
                 guide, hold, stepped_, opts = first_op()
                 groups.append((ks, [guide, hold], opts))
-    jobs = []
+    jobs, setup = [], {}
     for j, (ks, incs, o) in enumerate(groups):
+        setup.update({k: (incs, o) for k in ks})
         sub = os.path.join(folder, "sweeps_%d" % j)
         os.makedirs(sub, exist_ok=True)
         spice.write_spiceinit(sub)
@@ -459,7 +460,7 @@ def ring(c, folder, workers=None):
     c0 = _cpu()
     _run_decks(jobs, workers)
     cost["transients"] = _cpu() - c0
-    c0 = _cpu()
+    c0, g0 = _cpu(), cost.get("guide and operating point", 0.0)
     f, bad, redo = {}, [], []
     for j, (_, _, sub, ks, plans, tag) in enumerate(jobs):
         for i, k in enumerate(ks):
@@ -474,15 +475,22 @@ def ring(c, folder, workers=None):
             for b, (fr, _) in zip(sweeps[k][1], res):
                 f[(b, round(sweeps[k][0], 4))] = fr
     for n, (k, why) in enumerate(redo):
-        guide, hold, stepped_, opts = first_op()
-        bare = os.path.join(first, "nodeset.inc")
-        tries = (([guide, hold], opts, True), ([bare], opts, False), ([bare], "", False))
         vc, bands = sweeps[k]
         sub = os.path.join(folder, "retry_%d" % n)
         os.makedirs(sub, exist_ok=True)
         spice.write_spiceinit(sub)
         res, err = None, None
-        for incs, o, h in tries:
+        for t in range(4):
+            if t == 0:      # as before, with wider windows
+                if why == "no operating point":
+                    continue
+                incs, o, h = setup[k][0], setup[k][1], True
+            else:           # the corner's guide: stage 1 held, then kicked, then ngspice's own sequence
+                guide, hold, stepped_, opts = first_op()
+                bare = os.path.join(first, "nodeset.inc")
+                incs, o, h = (([guide, hold], opts, True), ([bare], opts, False), ([bare], "", False))[t - 1]
+                if (incs, o) == setup[k]:
+                    continue
             text, plans = _sweep_deck(c, [(vc, bands)], "r", incs, o, h, est=RING_EST_RETRY)
             try:
                 spice.run(text, "retry", sub)
@@ -490,8 +498,9 @@ def ring(c, folder, workers=None):
                 err = e
                 continue
             res = _measure(os.path.join(sub, "r_0.txt"), bands, plans[0][3])
-            print("# ring: the sweep at VCTRL %.3f V, bands %s, ran again alone (%s; %s, options '%s')"
-                  % (vc, bands, why, "stage 1 held" if h else "kicked", o))
+            print("# ring: the point at VCTRL %.3f V, band %s, ran again alone (%s; %s, windows for a ring "
+                  "%.0f %% slow)" % (vc, bands, why, "as before" if t == 0 else "from the corner's guide, %s, "
+                                     "options '%s'" % ("stage 1 held" if h else "kicked", o), 100 * RING_EST_RETRY))
             break
         if res is None:
             raise spice.SimError("ring: the sweep at VCTRL %.3f V, bands %s: no operating point: %s"
@@ -502,7 +511,7 @@ def ring(c, folder, workers=None):
             else:
                 f[(b, round(vc, 4))] = fr
     if redo:
-        cost["retries"] = _cpu() - c0
+        cost["retries"] = _cpu() - c0 - (cost.get("guide and operating point", 0.0) - g0)
     return dict(_ring_result(folder, ring_points(c), f, bad), cost=cost,
                 points_per_transient=_rows(jobs))
 
