@@ -71,11 +71,9 @@ V_MID = 1.65
 # bits changed).  Each transient's step is 50 a period of its own band: band 31 after band 24 in
 # one transient (b0..b2 switched on, settled within the level shifter's delay and two periods) ran
 # at band 24's step and 8e-4 faster (tt).
-RING_SWEEPS = ((1.0, (0,)), (1.0, (16,)), (1.0, (31,)),
-               (1.325, (0,)), (1.325, (31,)),
-               (V_MID, (0,)), (V_MID, (8,)), (V_MID, (16,)), (V_MID, (24,)), (V_MID, (31,)),
-               (1.975, (0,)), (1.975, (31,)),
-               (2.3, (0,)), (2.3, (8,)), (2.3, (16,)), (2.3, (31,)))
+RING_SWEEPS = tuple(sorted({(v, (b,)) for v in RING_V for b in RING_BANDS}
+                          | {(v, (RING_MID[0],)) for v in RING_MID[1]}
+                          | {(V_MID, (b,)) for b in RING_SHAPE} | {(v, (b,)) for b, v in RING_CHECK}))
 RING_START = 24e-9        # the guide's power-up: supplies in 1 ns, the bias settles in 18 to 27 ns
                           # (ptat bench), the ring follows; a guide for Newton only: from 20 and
                           # 26 ns Newton reached the same operating point at ff as from 36 ns
