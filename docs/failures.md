@@ -729,15 +729,17 @@ the run that showed them.
   and 31, linear in VCTRL, gave its period at 1.325 and 1.975 V within 4e-4 at tt, ss and ff),
   band 0 at vdd dropped (it fed only the printed fabsmax_ghz, the oscillator bench's figure),
   and band 31 in a transient of its own at its own step; the pump's transient at a 1 ns largest
-  step. About 410 time points a point (6,507 to 6,533 a corner against 9,208 at tt before).
-  After (same command, 02:31 to 02:40 UTC, the machine loaded by other runs, load average 3 to
-  6.5): cpu_minutes 1.91 (tt), 4.88 (ss), 3.25 (ff). The figures stayed within their noise: moving
-  every counting window one period later moved bw_min and bw_max by 0.012 to 0.016 MHz (tt), and the ff
-  and ss changes of bw_max (-0.060 and +0.009 MHz) are the old band 31 at 1.65 V: the old
-  measurements with that point taken 8.5e-4 slower (its own step) give 2.785 and 2.697 MHz against
-  2.787 and 2.693 now. Not fixed: at ss every point still needs its own operating point by source
-  stepping (sixteen, about 7 s each idle; a held state takes gmin stepping, 10 to 15 s), which
-  keeps the bench near 4 core-minutes there; what was tried is in "Attempts: the model stage's
+  step; the guide a 24 ns power-up (36 before). About 410 time points a point (6,507 to 6,533 a
+  corner against 9,208 at tt before). After (commit 03b207e, same command, 03:07 to 03:13 UTC,
+  load average 2.7 to 4.6): cpu_minutes 1.79 (tt), 3.24 (ss), 2.20 (ff); before and after at once,
+  one job each (02:40 and 02:46 UTC): 5.92 against 3.10 (ss), 4.84 against 3.12 (ff). The figures
+  stayed within their noise: moving every counting window one period later moved bw_min and
+  bw_max by 0.012 to 0.016 MHz (tt), and the ff and ss changes of bw_max (-0.060 and +0.009 MHz)
+  are the old band 31 at 1.65 V: the old measurements with that point taken 8.5e-4 slower (its
+  own step) give 2.785 and 2.697 MHz against 2.787 and 2.693 now. Not fixed: at ss every point
+  still needs its own operating point by source stepping (sixteen, 5 to 9 s each with the load;
+  a held state takes gmin stepping, 10 to 15 s), which keeps the bench at 3.1 to 5.1
+  core-minutes there with the machine's load; what was tried is in "Attempts: the model stage's
   cost".
 
 ## Divider chain with three CML cells (top/divider.sp, blocks/div23cml.sp, blocks/div23.sp, benches/divider.py)

@@ -33,20 +33,25 @@ took 10.6 to 16.9 s of CPU at tt), so each attempt also counts time points.
    first iteration; spice3 gmin or source stepping with a fixed ladder (3 to 20 steps) fails; a
    continuation with gmin and source stepping off fails at its first point and ngspice's
    transient operating point then spends 58 to 81 s.
-5. Now (commits of branch h3; 02:31, 02:34 and 02:37 UTC, load average 3 to 6.5): continuation
-   only at tt (2 s), held DC states by a Newton chain at ff, guided points by source stepping at
-   ss; sixteen points (band 16 at three VCTRL points, band 0 at vdd dropped), each about 410 time
-   points; pump at a 1 ns largest step (23 % fewer points). cpu_minutes 1.91 (tt), 4.88 (ss),
-   3.25 (ff); ring 80, 252 and 157 s, of which the guide and the corner's operating point 25 s
-   (ss) and 40 s (ff). The 1.65 V deck at tt run alone before and after, one after the other
-   (02:28 UTC): 31.3 s of CPU for 2,421 time points against 25.3 s for 2,038. Figures against
-   attempt 1: tt bw_min 2.3416 / 2.3341, bw_max 2.7446 / 2.7534, pm 65.36 / 65.33 deg, fit check
-   0.463 / 0.473 %; ss 2.1443 / 2.1592, 2.6931 / 2.6845, 64.02 / 64.06, 0.363 / 0.340; ff 2.5108
-   / 2.5130, 2.7869 / 2.8468, 66.28 / 66.14, 0.515 / 0.461. lock_us 28.588 everywhere. Noise:
-   every counting window one period later moved bw_min by +0.016 and bw_max by -0.012 MHz (tt,
-   the model stage run by hand with RING_GROWTH 5, 02:19 UTC, against the run of 02:22 UTC); the ff bw_max change is attempt 1's band 31 at 1.65 V
-   (its step): attempt 1's points with that one taken 8.5e-4 slower give 2.785 MHz at ff and
-   2.697 at ss.
+5. Now (commit 03b207e; 03:07, 03:09 and 03:11 UTC, load average 2.7 to 4.6): continuation only
+   at tt (2 s), held DC states by a Newton chain at ff, guided points by source stepping at ss;
+   sixteen points (band 16 at three VCTRL points, band 0 at vdd dropped), each about 410 time
+   points; the guide a 24 ns power-up (Newton from 20 and 26 ns guides reached the ff operating
+   point of a 36 ns one within 0.2 mV; source stepping at ss the same from 24 ns); pump at a 1 ns
+   largest step (23 % fewer points). cpu_minutes 1.79 (tt), 3.24 (ss), 2.20 (ff); ring 74, 167 and
+   99 s, of which the guide and the corner's operating point 18 s (ss) and 17 s (ff). Under
+   heavier load (02:59 to 03:06 UTC, load average 3.6 to 4.6, the commit before, same decks):
+   2.17, 5.10 and 2.23. Before and after at once, one job each, the same load (02:40 and 02:46
+   UTC): 5.92 against 3.10 (ss), 4.84 against 3.12 (ff); the 1.65 V deck at tt run alone before
+   and after, one after the other (02:28 UTC): 31.3 s of CPU for 2,421 time points against 25.3 s
+   for 2,038. Figures against attempt 1: tt bw_min 2.3416 / 2.3341, bw_max 2.7446 / 2.7534, pm
+   65.36 / 65.33 deg, fit check 0.462 / 0.473 %; ss 2.1443 / 2.1592, 2.6931 / 2.6845, 64.02 /
+   64.06, 0.363 / 0.340; ff 2.5108 / 2.5130, 2.7869 / 2.8468, 66.28 / 66.14, 0.515 / 0.461.
+   lock_us 28.588 everywhere. Noise: every counting window one period later moved bw_min by
+   +0.016 and bw_max by -0.012 MHz (tt, the model stage run by hand with RING_GROWTH 5, 02:19 UTC,
+   against the run of 02:22 UTC); the ff bw_max change is attempt 1's band 31 at 1.65 V (its
+   step): attempt 1's points with that one taken 8.5e-4 slower give 2.785 MHz at ff and 2.697 at
+   ss.
 
-Not met: ss stays near 4 to 5 core-minutes (its sixteen source-stepping operating points, about
-115 s of CPU idle), ff between 2 and 3.3 with the load.
+Not met: ss at 3.1 to 5.1 core-minutes with the machine's load (its sixteen source-stepping
+operating points, 5 to 9 s each); tt and ff at 1.8 to 2.2 at moderate load.
