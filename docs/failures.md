@@ -732,8 +732,8 @@ the run that showed them.
   step; the guide a 24 ns power-up (36 before). About 410 time points a point (6,507 to 6,533 a
   corner against 9,208 at tt before). After (commit 03b207e, same command, 03:07 to 03:13 UTC,
   load average 2.7 to 4.6): cpu_minutes 1.79 (tt), 3.24 (ss), 2.20 (ff); before and after (commit
-  02eaab3, its guide 36 ns) at once, one job each (02:40 and 02:46 UTC): 5.92 against 3.10 (ss), 4.84 against 3.12 (ff). The figures
-  stayed within their noise: moving every counting window one period later moved bw_min and
+  02eaab3, its guide 36 ns) at once, one job each (02:40 and 02:46 UTC): 5.92 against 3.10
+  (ss), 4.84 against 3.12 (ff). The figures stayed within their noise: moving every counting window one period later moved bw_min and
   bw_max by 0.012 to 0.016 MHz (tt), and the ff and ss changes of bw_max (-0.060 and +0.009 MHz)
   are the old band 31 at 1.65 V: the old measurements with that point taken 8.5e-4 slower (its
   own step) give 2.785 and 2.697 MHz against 2.787 and 2.693 now. Not fixed: at ss every point

@@ -41,9 +41,9 @@ took 10.6 to 16.9 s of CPU at tt), so each attempt also counts time points.
    largest step (23 % fewer points). cpu_minutes 1.79 (tt), 3.24 (ss), 2.20 (ff); ring 74, 167 and
    99 s, of which the guide and the corner's operating point 18 s (ss) and 17 s (ff). Under
    heavier load (02:59 to 03:06 UTC, load average 3.6 to 4.6, the commit before, same decks):
-   2.17, 5.10 and 2.23. Before and after (commit 02eaab3, its guide 36 ns) at once, one job each, the same load
-   (02:40 and 02:46 UTC): 5.92 against 3.10 (ss), 4.84 against 3.12 (ff); the 1.65 V deck at tt run alone before
-   and after, one after the other (02:28 UTC): 31.3 s of CPU for 2,421 time points against 25.3 s
+   2.17, 5.10 and 2.23. Before and after (commit 02eaab3, its guide 36 ns) at once, one job
+   each, the same load (02:40 and 02:46 UTC): 5.92 against 3.10 (ss), 4.84 against 3.12 (ff);
+   the 1.65 V deck at tt run alone before and after, one after the other (02:28 UTC): 31.3 s of CPU for 2,421 time points against 25.3 s
    for 2,038. Figures against attempt 1: tt bw_min 2.3416 / 2.3341, bw_max 2.7446 / 2.7534, pm
    65.36 / 65.33 deg, fit check 0.462 / 0.473 %; ss 2.1443 / 2.1592, 2.6931 / 2.6845, 64.02 /
    64.06, 0.363 / 0.340; ff 2.5108 / 2.5130, 2.7869 / 2.8468, 66.28 / 66.14, 0.515 / 0.461.
