@@ -716,31 +716,30 @@ the run that showed them.
 - **Model stage over its 3 core-minutes (second pass).** Before (commit 578e3aa, `VARSYN_JOBS=2
   signoff sim signoff/varsyn.toml model --corner C`, 2026-12-21 01:36 to 01:49 UTC): cpu_minutes
   2.15 (tt), 6.51 (ss), 4.62 (ff), of which the ring 96, 354 and 242 s of CPU. At ss and ff the
-  continuation from 0 V stopped after about 100 and 120 s before the guided points started; at
-  ss each of the eighteen guided points took an operating point by source stepping (7 s) and
-  450 to 590 time points; band 31 at 1.65 V shared a transient with band 24 and ran at band 24's
-  step, 62 a period. Fix (model/measure.py, model/fit.py): the continuation is tried only at tt,
-  where it gets through (2 s); elsewhere the power-up guide and the corner's operating point, and
-  where Newton solves that (ff) a chain of four Newton operating points gives each VCTRL point's
-  DC state; every point starts with stage 1 held 0.3 V apart (from that state held but for the
-  band's nodes where it exists, else by source stepping) and counts from four periods after the
-  release, its window sized for a ring 5 % slower than its estimate (a short window runs again
-  wider); 16 points instead of 19: band 16 at 1.0, 1.65 and 2.3 V only (its place between bands 0
-  and 31, linear in VCTRL, gave its period at 1.325 and 1.975 V within 4e-4 at tt, ss and ff),
-  band 0 at vdd dropped (it fed only the printed fabsmax_ghz, the oscillator bench's figure),
-  and band 31 in a transient of its own at its own step; the pump's transient at a 1 ns largest
-  step; the guide a 24 ns power-up (36 before). About 410 time points a point (6,507 to 6,533 a
-  corner against 9,208 at tt before). After (commit 03b207e, same command, 03:07 to 03:13 UTC,
-  load average 2.7 to 4.6): cpu_minutes 1.79 (tt), 3.24 (ss), 2.20 (ff); before and after (commit
-  02eaab3, its guide 36 ns) at once, one job each (02:40 and 02:46 UTC): 5.92 against 3.10
-  (ss), 4.84 against 3.12 (ff). The figures stayed within their noise: moving every counting window one period later moved bw_min and
-  bw_max by 0.012 to 0.016 MHz (tt), and the ff and ss changes of bw_max (-0.060 and +0.009 MHz)
-  are the old band 31 at 1.65 V: the old measurements with that point taken 8.5e-4 slower (its
-  own step) give 2.785 and 2.697 MHz against 2.787 and 2.693 now. Not fixed: at ss every point
-  still needs its own operating point by source stepping (sixteen, 5 to 9 s each with the load;
-  a held state takes gmin stepping, 10 to 15 s), which keeps the bench at 3.1 to 5.1
-  core-minutes there with the machine's load; what was tried is in "Attempts: the model stage's
-  cost".
+  continuation from 0 V stopped after about 100 and 120 s before the guided points started; at ss
+  each of the eighteen guided points took an operating point by source stepping (7 s) and 450 to 590
+  time points; band 31 at 1.65 V shared a transient with band 24 and ran at band 24's step, 62 a
+  period. Fix (model/measure.py, model/fit.py): the continuation is tried only at tt, where it gets
+  through (2 s); elsewhere the power-up guide and the corner's operating point, and where Newton
+  solves that (ff) a chain of four Newton operating points gives each VCTRL point's DC state; every
+  point starts with stage 1 held 0.3 V apart (from that state held but for the band's nodes where it
+  exists, else by source stepping) and counts from four periods after the release, its window sized
+  for a ring 5 % slower than its estimate (a short window runs again wider); 16 points instead of
+  19: band 16 at 1.0, 1.65 and 2.3 V only (its place between bands 0 and 31, linear in VCTRL, gave
+  its period at 1.325 and 1.975 V within 4e-4 at tt, ss and ff), band 0 at vdd dropped (it fed only
+  the printed fabsmax_ghz, the oscillator bench's figure), and band 31 in a transient of its own at
+  its own step; the pump's transient at a 1 ns largest step; the guide a 24 ns power-up (36 before).
+  About 410 time points a point (6,507 to 6,533 a corner against 9,208 at tt before). After (commit
+  03b207e, same command, 03:07 to 03:13 UTC, load average 2.7 to 4.6): cpu_minutes 1.79 (tt), 3.24
+  (ss), 2.20 (ff); before and after (commit 02eaab3, its guide 36 ns) at once, one job each (02:40
+  and 02:46 UTC): 5.92 against 3.10 (ss), 4.84 against 3.12 (ff). The figures stayed within their
+  noise: moving every counting window one period later moved bw_min and bw_max by 0.012 to 0.016 MHz
+  (tt), and the ff and ss changes of bw_max (-0.060 and +0.009 MHz) are the old band 31 at 1.65 V:
+  the old measurements with that point taken 8.5e-4 slower (its own step) give 2.785 and 2.697 MHz
+  against 2.787 and 2.693 now. Not fixed: at ss every point still needs its own operating point by
+  source stepping (sixteen, 5 to 9 s each with the load; a held state takes gmin stepping, 10 to 15
+  s), which keeps the bench at 3.1 to 5.1 core-minutes there with the machine's load; what was tried
+  is in "Attempts: the model stage's cost".
 
 ## Divider chain with three CML cells (top/divider.sp, blocks/div23cml.sp, blocks/div23.sp, benches/divider.py)
 
