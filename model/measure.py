@@ -184,8 +184,8 @@ def _sweep_plan(c, vc, bands, est=RING_EST, hold=False):
     """One sweep at VCTRL vc, the ring started from its operating point (stage 1 held apart, or a
     kick): the bits' PWL strings, the time step (50 steps in 0.93 of the shortest estimated
     period), the stop time and each band's counting window (start, end).  The first window opens
-    after the ring's growth (RING_GROWTH); a later band's bits change LS_MIN before the last window ends (the
-    level shifter has not switched yet), and its window opens after the level shifter's delay
+    after the ring's growth (RING_GROWTH); a later band's bits change LS_MIN before the last window
+    ends (the level shifter has not switched yet), and its window opens after the level shifter's delay
     (1.6x where b2 changes: its six 6 um switches are the slowest edge) and SETTLE_SWEEP periods.
     Every window holds RING_COUNTED + 1 periods of a ring `est` slower than its estimate."""
     tps = [vco.period_ns(b, c.name, vc) * 1e-9 for b in bands]
