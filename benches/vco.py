@@ -11,17 +11,22 @@ Deck (one circuit):
   kick           a 1 V, 20 ps step through 2 fF into ckp starts the ring in the power-up run
                  (and in the per-point transients of deck() and the nodeset-guided sweeps)
 
-Power-up run first (ramp_run): every supply and the bias enable rise from 0 V in 1 ns, the ring
-in band 0 (every bank plate off) at 1.65 V, 64 ns; its frequency over the last 8 periods against
-the same band and vctrl started from the operating point gives ramp_vs_op_pct (a plate that kept
-the ramp's charge would move it, DR14).  Its node voltages, averaged over the last periods, guide
-Newton to the corner's one operating point (band 0, 1.65 V); from there a continuation in vctrl
-gives the bench's DC state at every vctrl of the window (vc_states).
+Power-up run first (power_up), on one worker: every supply and the bias enable rise from 0 V
+in 1 ns, the ring in band 0 (every bank plate off) at 1.65 V, to 48 ns (tt, ff), 54 ns (ss) or
+64 ns (cold_low, RAMP_T_NS); its frequency over the last 8 periods against the same band and vctrl
+started from the operating point gives ramp_vs_op_pct (a plate that kept the ramp's charge would
+move it, DR14).  At 30 ns ngspice pauses and writes
+every node voltage: averaged over the last periods, they guide Newton to the corner's one
+operating point (band 0, 1.65 V) while the power-up run goes on; from that point a continuation
+in vctrl gives the bench's DC state at every vctrl of the window (vc_states), and the sweeps take
+every free worker.  A run ends where the ring has settled within 0.02 % at its corner; at cold_low
+the off plates' pull-downs (rhigh, slowest at -40 C) still move the frequency by 0.11 % at 42 ns
+and 0.05 % at 54 ns, so there it keeps 64 ns.
 
 A sweep holds vctrl and steps the band in one transient (trap).  Its operating point holds every
 node at its vctrl's DC state (.ic) but the band's (bits, level shifters, plates), which Newton
 solves for the first band's bits, with stage 1's collectors held 0.3 V apart so the ring starts
-near full swing at the release (where the corner's own operating point needed gmin stepping, ss,
+near full swing at the release (where the corner's own operating point needed a homotopy, ss,
 a held one needs it too: there each sweep's operating point is guided by the corner's node
 voltages and goes straight to source stepping, and a kick starts the ring); a band changes
 nothing in the bias, so each later band needs
@@ -32,8 +37,9 @@ period / 50.  Frequencies from the rising zero crossings of ckp - ckn.
 Sweeps (the plan's): the 32 bands at vctrl 1.0 and 2.3 V (four sweeps of up to 8 bands each, 2
 periods counted a band); bands 0, 15 and 31 at six control voltages 1.0 to 2.3 V, one band a
 transient (3 periods counted), whose secants give five local slopes of ln f a band; band 0 at
-vctrl = vdd (the ring's absolute maximum).  A deck holds the sweeps of one vctrl; decks run in
-parallel (VARSYN_JOBS), longest first.
+vctrl = vdd (the ring's absolute maximum).  A deck holds the sweeps of one vctrl; the decks and
+the power-up run share one pool of VARSYN_JOBS workers, longest deck first, each to the first
+worker free.  command.log prints the timeline (guide, operating points, end of the runs).
 
 Prints fmin_ghz, fmax_ghz (inside the window), overlap_pct (least overlap of adjacent bands in %
 of the narrower span), band_step_max_pct (largest step between adjacent band centres, the
@@ -47,6 +53,7 @@ benches/loop.py uses deck() with per-point transients (band, vctrl, step, stop, 
 first_op(), measure() and period_ns(); model/measure.py uses bench_lines(), first_op(),
 sweep_plan(), sweep_deck() (nodeset-guided), measure_sweep(), freq_window() and period_ns().
 """
+import concurrent.futures as cf
 import os
 import re
 import subprocess
@@ -94,9 +101,21 @@ START_NS = 0.3        # the first band of a sweep: before the kick's growth (4 t
 COUNTED_SWEEP = 2     # periods counted a band on the 32 x 3 grid (period-to-period scatter 4e-4, tt)
 COUNTED_LOCAL = 3     # periods counted where local slopes are taken (a 0.26 V step moves f by 3.5 %)
 COUNTED_RAMP = 8      # periods counted in the power-up run and its op-started twin
-RAMP_T_NS = 64.0      # the power-up run's end: bias started (27 ns at the slowest corner), plates settled
+# The power-up run's end, a corner's: the bias started and the off plates settled, so that the
+# ring's frequency there sits within 0.02 % of its final one (power-up runs of 64 ns, every period
+# traced, against the op-started twin, 2026-12-21): tt +0.036 % at 40 ns, +0.016 % at 48 ns;
+# ff +0.040 % at 38 ns, +0.005 % at 50 ns; ss (the bias's slow start) -0.15 % at 38 ns, -0.018 %
+# at 50 ns; cold_low (the plates' rhigh pull-downs, slowest at -40 C) +0.11 % at 42 ns, +0.05 %
+# at 54 ns, +0.034 % at 62 ns: there the run keeps its 64 ns.
+RAMP_T_NS = {"tt": 48.0, "ss": 54.0, "ff": 48.0, "cold_low": 64.0}
+GUIDE_NS = 30.0       # the power-up run's node voltages here guide the corner's Newton operating point
 SETTLE_SWEEP = 2.0    # periods after the level shifter's delay: one settled a one-bit step to 2e-4 (tt); a three-bit step (band 3 to 4) needed two
 EDGE = 50e-12         # band bits' edges
+
+
+def ramp_t_ns(c):
+    """The power-up run's end at the corner (RAMP_T_NS; 64 ns where no trace was made)."""
+    return RAMP_T_NS.get(c.name, 64.0)
 
 
 def bench_lines(c, vc, bits, options="", kick=True, ramp=None):
@@ -368,7 +387,7 @@ def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name=
     if step is None:
         step = sweep_plan(c, vc, [band], max(counted, 1))[1]
     if t_end is None:
-        t_end = RAMP_T_NS * 1e-9 if counted else 40e-9
+        t_end = ramp_t_ns(c) * 1e-9 if counted else 40e-9
     tstart = t_end - (max(counted, 2) + 3) * tp / 0.9
     bits = ["%g" % (c.vddl if (band >> b) & 1 else 0.0) for b in range(5)]
     lines = bench_lines(c, vc, bits, kick=5e-9, ramp=1e-9)
@@ -402,6 +421,68 @@ def ramp_run(c, folder, band=0, vc=1.65, t_end=None, counted=0, step=None, name=
     return ns, f
 
 
+def _avg_nodeset(path, dst):
+    """Every node of a power-up run's stored stretch (wrdata all), averaged over its whole
+    periods, as .nodeset lines: the devices' inner and thermal nodes too (left at 0 V, a thermal
+    node sent the HBT's temperature limiter NaN and Newton failed)."""
+    names = open(path).readline().split()
+    a = np.loadtxt(path, skiprows=1, ndmin=2)
+    col = {n: k for k, n in enumerate(names)}
+    t = a[:, 0]
+    tc = spice.crossings(t, a[:, col["ckp"]] - a[:, col["ckn"]], 0.0, rising=True)
+    if len(tc) < 3:
+        raise spice.SimError("%s: the ring does not oscillate by %.1f ns" % (path, t[-1] * 1e9))
+    m = (t >= tc[0]) & (t <= tc[-1])
+    vals = [(n, float(np.trapezoid(a[m, k], t[m]) / (t[m][-1] - t[m][0]))) for n, k in col.items()
+            if k and n != "time" and "#" not in n and not n.startswith("@") and "(" not in n]
+    with open(dst, "w") as fh:
+        for k in range(0, len(vals), 8):
+            fh.write(".nodeset " + " ".join("v(%s)=%.6g" % nv for nv in vals[k:k + 8]) + "\n")
+    return dst
+
+
+def power_up(c, folder, band, vc, counted):
+    """The bench's power-up run: every supply and the bias enable rise from 0 V in 1 ns (all
+    nodes at 0 V, uic), the ring in `band` at vctrl = vc, run to RAMP_T_NS at the twin's step.
+    At GUIDE_NS ngspice pauses, writes every node of its last periods (guide_all.txt, renamed
+    from a scratch name once whole) and goes on: the bench's Newton guide is ready while the run
+    is still going.  Returns the frequency over the last `counted` periods."""
+    tp = period_ns(band, c.name, vc) * 1e-9
+    step = sweep_plan(c, vc, [band], counted)[1]
+    t_end, t_guide = ramp_t_ns(c) * 1e-9, GUIDE_NS * 1e-9
+    tstart = t_guide - 5 * tp / 0.9          # stored from here: the guide's periods, then the count
+    bits = ["%g" % (c.vddl if (band >> b) & 1 else 0.0) for b in range(5)]
+    lines = bench_lines(c, vc, bits, kick=5e-9, ramp=1e-9)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              "stop when time > %.4g" % t_guide,
+              "tran %.4g %.4g %.4g %.4g uic" % (step, t_end, tstart, step),
+              "wrdata guide_part.txt all", "shell mv guide_part.txt guide_all.txt",
+              "delete all", "resume",
+              "wrdata ramp_ck.txt v(ckp) v(ckn)", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", "ramp", folder, timeout_s=1800)
+    a = np.loadtxt(os.path.join(folder, "ramp_ck.txt"), skiprows=1, ndmin=2)
+    if a[-1, 0] < t_end * (1 - 1e-6):
+        raise spice.SimError("power-up run stopped at %.2f ns" % (a[-1, 0] * 1e9))
+    t, x = a[:, 0], a[:, 1] - a[:, 2]
+    w0 = t_end - (counted + 3) * tp / 0.9
+    f, _ = freq_window(t, x, w0, t_end, counted)
+    if f is None:
+        raise spice.SimError("power-up run: fewer than %d steady periods before %.0f ns" % (counted, t_end * 1e9))
+    return f
+
+
+def wait_guide(folder, fut):
+    """The power-up run's guide (power_up), once ngspice has written it: its .nodeset lines."""
+    path = os.path.join(folder, "guide_all.txt")
+    while not os.path.exists(path):
+        if fut.done():
+            fut.result()                     # raises if the run failed
+            if not os.path.exists(path):
+                raise spice.SimError("power-up run ended without its guide at %.0f ns" % GUIDE_NS)
+        time.sleep(0.5)
+    return _avg_nodeset(path, os.path.join(folder, "guide_nodeset.inc"))
+
+
 def first_op(c, opdir, vc=1.65, guide=None):
     """The corner's operating point (band 0, vctrl = vc); its node voltages become the .nodeset
     of every sweep's operating point.  Newton alone is fragile here: from nothing, ptat's
@@ -429,6 +510,23 @@ def first_op(c, opdir, vc=1.65, guide=None):
         write_nodeset(os.path.join(opdir, "op_all.txt"), out)
         return out, how == "held"
     raise spice.SimError("no operating point at %s: %s" % (c.name, err))
+
+
+def corner_op(c, opdir, guide):
+    """The bench's operating point (band 0, RAMP_V) from the power-up run's guide: plain Newton
+    alone (no homotopy), and where that fails (ss, 125 C: an HBT's temperature limiter gets NaN
+    in the first iteration and gmin stepping then fails too, 25 s lost) straight to source
+    stepping (9 s).  Returns (nodeset, held apart, stepped); first_op's fallbacks if both fail."""
+    for opts, stepped in (("gminsteps=0 srcsteps=0", False), ("noopiter gminsteps=0", True)):
+        try:
+            spice.run(deck(c, [], "op", nodeset=guide, options=opts), "vco_op", opdir, timeout_s=90)
+        except (spice.SimError, subprocess.TimeoutExpired):
+            continue
+        out = os.path.join(opdir, "nodeset.inc")
+        write_nodeset(os.path.join(opdir, "op_all.txt"), out)
+        return out, False, stepped
+    ns, ic = first_op(c, opdir, guide=guide)
+    return ns, ic, "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
 
 
 def freq_window(t, x, w0, w1, counted):
@@ -510,7 +608,7 @@ def plan(c):
     return grid + slopes + [(c.vdd, [0], COUNTED_LOCAL), (RAMP_V, [RAMP_BAND], COUNTED_RAMP)]
 
 
-def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None, ic=False):
+def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None, ic=False, pool=None):
     """Run the sweeps and file each band's figures: grid and window ends in `res`, slope points in
     `loc`, the op-started twin of the power-up run in f_op[0].  A deck holds sweeps of one vctrl
     (`held[vc]`, its DC state as .ic; without `held`, each sweep's operating point is guided by
@@ -521,7 +619,9 @@ def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None
     cost = []
     for sw in sweeps:
         _, step, tstop, _ = sweep_plan(c, *sw, hold=round(sw[0], 4) in (held or {}))
-        cost.append(tstop / step + 60)   # 60: an operating point and a deck's start
+        # an operating point in time points: about 1.3 s held or guided (deck start included), 9 s
+        # by source stepping (ss), at about 8 ms a point
+        cost.append(tstop / step + (1100 if opts else 160))
     share = sum(cost) / (2.0 * jobs)
     decks = []
     for v in sorted({round(sw[0], 4) for sw in sweeps}):
@@ -544,7 +644,11 @@ def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None
                               held=h)
         work.append((text, "%s_%d" % (tag, j), folder))
         plans.append(pl)
-    spice.run_many(work, workers=jobs)
+    if pool is None:
+        spice.run_many(work, workers=jobs)
+    else:   # the bench's pool: decks longest first, each to the first worker free
+        for fut in [pool.submit(spice.run, *w) for w in work]:
+            fut.result()
     bad = []
     for j, ks in enumerate(decks):
         folder = os.path.join(c.dir, "%s_%d" % (tag, j))
@@ -578,13 +682,19 @@ def main():
     t0 = time.time()
     jobs = max(1, int(os.environ.get("VARSYN_JOBS", "2")))
     sweeps = plan(c)
-    # the power-up run first: its frequency is half of ramp_vs_op, its node voltages guide the
-    # corner's one Newton operating point (band 0, 1.65 V), from which the vctrl continuation
-    # starts
+    pool = cf.ThreadPoolExecutor(max_workers=jobs)
+    # the power-up run first, on one worker: its frequency is half of ramp_vs_op; its node
+    # voltages at GUIDE_NS guide the corner's one Newton operating point (band 0, 1.65 V), from
+    # which the vctrl continuation starts while the power-up run goes on; the sweeps then take
+    # every free worker (with one job, the power-up run ends first)
     rampdir = os.path.join(c.dir, "vco_ramp")
-    ns_ramp, f_ramp = ramp_run(c, rampdir, RAMP_BAND, RAMP_V, counted=COUNTED_RAMP)
+    ramp = pool.submit(power_up, c, rampdir, RAMP_BAND, RAMP_V, COUNTED_RAMP)
+    if jobs == 1:
+        ramp.result()
+    ns_ramp = wait_guide(rampdir, ramp)
+    print("# %.0f s: the power-up run's guide at %.0f ns" % (time.time() - t0, GUIDE_NS))
     opdir = os.path.join(c.dir, "vco_op")
-    ns, ic = first_op(c, opdir, guide=ns_ramp)
+    ns, ic, stepped = corner_op(c, opdir, ns_ramp)
     # every sweep starts from its vctrl's DC state, held but for the band's nodes: one continuation
     # in vctrl from the corner's operating point gives them; vctrl = vdd keeps an operating point
     # guided by the corner's.  Where the corner's operating point needed gmin stepping (ss, 125 C:
@@ -592,14 +702,16 @@ def main():
     # voltages), a held operating point needs it too (10 to 15 s, the devices' inner nodes are
     # free), so there every sweep's operating point is guided by the corner's and goes straight
     # to source stepping (10 s), without the continuation's own operating points
-    stepped = "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
     opts = "noopiter gminsteps=0" if stepped else ""
     # (an op with stage 1 held apart is no DC state: the chain then solves 1.65 V again)
     held = {} if stepped else vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns, opts,
                                         first=None if ic else os.path.join(opdir, "op_all.txt"))
+    print("# %.0f s: operating points done; sweeps start" % (time.time() - t0))
     res, loc, swings = {}, {}, []
     f_op = [None]
-    bad = run_sweeps(c, sweeps, jobs, held, opts, "vco", res, loc, swings, f_op, ns=ns, ic=ic)
+    bad = run_sweeps(c, sweeps, jobs, held, opts, "vco", res, loc, swings, f_op, ns=ns, ic=ic, pool=pool)
+    f_ramp = ramp.result()
+    print("# %.0f s: sweeps and the power-up run done" % (time.time() - t0))
     if bad:
         # a band counted no period: its window came from the period table; where the window held
         # a period or more, run that band alone once more, timed by the period it showed (a band
@@ -612,7 +724,8 @@ def main():
         print("# %d points counted no period in their windows; %d run again alone" % (len(bad), len(retry)))
         bad = [x for x in bad if x[4] is None]
         if retry:
-            bad += run_sweeps(c, retry, jobs, held, opts, "vco_retry", res, loc, swings, f_op, ns=ns, ic=ic)
+            bad += run_sweeps(c, retry, jobs, held, opts, "vco_retry", res, loc, swings, f_op, ns=ns, ic=ic,
+                              pool=pool)
     f_op = f_op[0]
     with open(os.path.join(c.dir, "tuning.csv"), "w") as fh:
         fh.write("band,vctrl_v,f_ghz,power_mw\n")
@@ -671,7 +784,7 @@ def main():
                                              near[1], res[near][0] / 1e9, time.time() - t0))
     print("# least single-ended swing at ckp/ckn (window): %.3f V (band %d, vctrl %.3f)" % min(swings))
     print("# band %d at %.2f V: %.5f GHz %.0f ns after a 1 ns supply ramp, %.5f GHz from the operating "
-          "point (%+.4f %%)" % (RAMP_BAND, RAMP_V, f_ramp / 1e9, RAMP_T_NS, f_op / 1e9, ramp_pct))
+          "point (%+.4f %%)" % (RAMP_BAND, RAMP_V, f_ramp / 1e9, ramp_t_ns(c), f_op / 1e9, ramp_pct))
     print("# local Kvco/f (%%/V) in bands %s at %s V: %s" % (
         SLOPE_BANDS, " ".join("%.3f" % v for v, _, _ in slope_pairs()), " ".join("%.2f" % k for k in kv)))
     print("# period estimate / measured at the window's ends: %s" % " ".join(
