@@ -26,7 +26,7 @@ and 0.05 % at 54 ns, so there it keeps 64 ns.
 A sweep holds vctrl and steps the band in one transient (trap).  Its operating point holds every
 node at its vctrl's DC state (.ic) but the band's (bits, level shifters, plates), which Newton
 solves for the first band's bits, with stage 1's collectors held 0.3 V apart so the ring starts
-near full swing at the release (where the corner's own operating point needed a homotopy, ss,
+near full swing at the release (where the corner's own operating point needed gmin stepping, ss,
 a held one needs it too: there each sweep's operating point is guided by the corner's node
 voltages and goes straight to source stepping, and a kick starts the ring); a band changes
 nothing in the bias, so each later band needs
@@ -512,23 +512,6 @@ def first_op(c, opdir, vc=1.65, guide=None):
     raise spice.SimError("no operating point at %s: %s" % (c.name, err))
 
 
-def corner_op(c, opdir, guide):
-    """The bench's operating point (band 0, RAMP_V) from the power-up run's guide: plain Newton
-    alone (no homotopy), and where that fails (ss, 125 C: an HBT's temperature limiter gets NaN
-    in the first iteration and gmin stepping then fails too, 25 s lost) straight to source
-    stepping (9 s).  Returns (nodeset, held apart, stepped); first_op's fallbacks if both fail."""
-    for opts, stepped in (("gminsteps=0 srcsteps=0", False), ("noopiter gminsteps=0", True)):
-        try:
-            spice.run(deck(c, [], "op", nodeset=guide, options=opts), "vco_op", opdir, timeout_s=90)
-        except (spice.SimError, subprocess.TimeoutExpired):
-            continue
-        out = os.path.join(opdir, "nodeset.inc")
-        write_nodeset(os.path.join(opdir, "op_all.txt"), out)
-        return out, False, stepped
-    ns, ic = first_op(c, opdir, guide=guide)
-    return ns, ic, "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
-
-
 def freq_window(t, x, w0, w1, counted):
     """Frequency from the rising crossings inside (w0, w1): the longest run of periods within
     0.4 % of the window's median period (drops a ring still starting and a next band that came
@@ -694,7 +677,7 @@ def main():
     ns_ramp = wait_guide(rampdir, ramp)
     print("# %.0f s: the power-up run's guide at %.0f ns" % (time.time() - t0, GUIDE_NS))
     opdir = os.path.join(c.dir, "vco_op")
-    ns, ic, stepped = corner_op(c, opdir, ns_ramp)
+    ns, ic = first_op(c, opdir, guide=ns_ramp)
     # every sweep starts from its vctrl's DC state, held but for the band's nodes: one continuation
     # in vctrl from the corner's operating point gives them; vctrl = vdd keeps an operating point
     # guided by the corner's.  Where the corner's operating point needed gmin stepping (ss, 125 C:
@@ -702,6 +685,7 @@ def main():
     # voltages), a held operating point needs it too (10 to 15 s, the devices' inner nodes are
     # free), so there every sweep's operating point is guided by the corner's and goes straight
     # to source stepping (10 s), without the continuation's own operating points
+    stepped = "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
     opts = "noopiter gminsteps=0" if stepped else ""
     # (an op with stage 1 held apart is no DC state: the chain then solves 1.65 V again)
     held = {} if stepped else vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns, opts,
