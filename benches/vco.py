@@ -103,10 +103,10 @@ COUNTED_LOCAL = 3     # periods counted where local slopes are taken (a 0.26 V s
 COUNTED_RAMP = 8      # periods counted in the power-up run and its op-started twin
 # The power-up run's end, a corner's: the bias started and the off plates settled, so that the
 # ring's frequency there sits within 0.02 % of its final one (power-up runs of 64 ns, every period
-# traced, against the op-started twin, 2026-12-21): tt +0.036 % at 40 ns, +0.016 % at 48 ns;
-# ff +0.040 % at 38 ns, +0.005 % at 50 ns; ss (the bias's slow start) -0.15 % at 38 ns, -0.018 %
-# at 50 ns; cold_low (the plates' rhigh pull-downs, slowest at -40 C) +0.11 % at 42 ns, +0.05 %
-# at 54 ns, +0.034 % at 62 ns: there the run keeps its 64 ns.
+# traced, against the op-started twin): tt +0.036 % at 40 ns, +0.016 % at 48 ns; ff +0.040 % at
+# 38 ns, +0.005 % at 50 ns; ss (the bias's slow start) -0.15 % at 38 ns, -0.018 % at 50 ns,
+# -0.002 % at 54 ns; cold_low, its bias settled from 42 ns (the off plates' rhigh pull-downs,
+# slowest at -40 C), +0.11 % at 42 ns, +0.05 % at 54 ns, +0.034 % at 62 ns: there it keeps 64 ns.
 RAMP_T_NS = {"tt": 48.0, "ss": 54.0, "ff": 48.0, "cold_low": 64.0}
 GUIDE_NS = 30.0       # the power-up run's node voltages here guide the corner's Newton operating point
 SETTLE_SWEEP = 2.0    # periods after the level shifter's delay: one settled a one-bit step to 2e-4 (tt); a three-bit step (band 3 to 4) needed two

@@ -228,6 +228,23 @@ the run that showed them.
   table from the ring (the step and windows were 14 % off at the top bands). Not fixed: the
   power-up run (64 ns at 50 steps a period, about 2 core-minutes) and the 58-band grid keep it
   at 8 (tt) to 11 (ff) core-minutes against the plan's 5.
+- **Power-up run alone on the critical path.** The 64 ns power-up run ran before anything else:
+  102 s of one core at tt with the second worker idle, 4.2 min at ff in the loaded CI (`signoff
+  sim signoff/varsyn.toml vco --corner tt`, 2026-12-21 01:36 UTC: cpu_minutes 7.60, 4.74 min).
+  Fix: ngspice pauses the run at 30 ns (`stop when`), writes every node for the Newton guide and
+  resumes; the corner's operating point and the continuation run beside it, and the sweeps take
+  every free worker (the stored nodes cost 3 % more CPU: 110.8 against 107.5 s, paired scratch
+  runs at tt).
+- **Power-up run longer than the ring needs.** Power-up runs traced period by period (scratch,
+  01:43 to 01:58 UTC) settle within 0.02 % of the op-started twin by 48 ns at tt and ff and 54 ns
+  at ss (the bias's slow start); cold_low still reads +0.11 % at 42 ns and +0.05 % at 54 ns with
+  its bias current settled (within 0.01 % from 42 ns): the off plates' rhigh pull-downs, slowest
+  at -40 C. Fix: the run ends per corner (48 ns tt and ff, 54 ns ss; 64 ns kept at cold_low).
+- **Cheaper runs that moved the figures.** 40 steps a period in the sweeps moved the grid by
+  -0.07 % on average (largest -0.16 %); held operating points without the devices' inner nodes
+  (3x cheaper) let the thermal nodes settle at stage 1's held-apart dissipation: ramp_vs_op
+  0.17 %, fmax -0.27 % (tt). Both dropped; see "Attempts: the oscillator bench at the slow, fast
+  and cold, low-supply corners", attempt 7.
 
 ## Bias and output buffer (blocks/ptat.sp, blocks/obuf.sp, benches/ptat.py, benches/obuf.py)
 
