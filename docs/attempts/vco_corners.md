@@ -145,3 +145,85 @@ applied with patch -p1 to a clone of commit 1000ef3), `VARSYN_JOBS=2 signoff sim
 signoff/varsyn.toml vco --corner tt` (20:59 to 21:06): overlap_pct -271.24 (band_overlap missed, as
 it must be), band_step_max_pct 84.32, 14 points run again alone, cpu_minutes 10.645; range_low and
 range_high still met. An earlier check on the bench of attempt 5 (15:49 to 15:55) gave -271.01.
+
+7. The oscillator bench's cost (the ring unchanged). Runs, schematic, 2026-12-21 (UTC), on this
+   machine shared by four sessions (load average 4 to 6 on 8 cores): CPU minutes of runs at
+   different times compare loosely; the paired runs and the time points compare exactly.
+   - Profile, before (commit 578e3aa), tt, `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml vco
+     --corner tt` (01:36 to 01:41): cpu_minutes 7.599, minutes 4.736. The 64 ns power-up run
+     (16,587 time points) ran alone for 102 s with the second worker idle; the operating point
+     and the continuation 6 s; the sweeps (34,974 points in 10 decks) 175 s on two workers. In
+     the power-up run ngspice spends 91 of 116 s loading devices, 14 factoring, 6 solving, 3.76
+     Newton iterations a point. Every held operating point costs about 2.2 s (55 iterations at
+     40 ms: the cost of an operating-point iteration grows with the 569 .ic nodes); each of the
+     28 sweeps has one.
+   - Power-up runs traced period by period, 64 ns, scratch decks of the bench's circuit at each
+     corner (01:43 to 01:58): against the op-started twin, tt +0.036 % at 40 ns, +0.016 % at 48
+     ns; ff +0.39 % at 18 ns, +0.040 % at 38 ns, +0.005 % at 50 ns; ss -0.15 % at 38 ns, -0.018 %
+     at 50 ns, -0.002 % at 54 ns (the bias current still rising past 40 ns); cold_low +0.11 % at
+     42 ns, +0.051 % at 54 ns, +0.034 % at 62 ns with its bias settled from 42 ns (the off
+     plates' rhigh pull-downs, slowest at -40 C). A shorter run makes ramp_vs_op larger, never
+     smaller, so ending where the ring has settled keeps what DR14 asks; at cold_low 64 ns stay.
+   - Tried: 40 steps a period in the grid and slope sweeps (the power-up run and its twin at 50),
+     tt (01:50 to 01:55): 20 % fewer sweep points, but the 65 grid points moved -0.069 % on
+     average (rms 0.075 %, largest -0.127 %) and the 18 slope points -0.089 % (largest -0.165 %)
+     against the run before; fmin 1.2516 to 1.2501 GHz. Beyond the bench's noise (rms 0.021 % when
+     its start changed, attempt 6). Dropped.
+   - Tried: held operating points without the devices' inner nodes (182 of 569 .ic nodes): 0.76
+     s an operating point instead of 2.2 s (scratch deck, tt), but in the bench (tt, 02:01 to
+     02:06) the thermal nodes settled at stage 1's held-apart dissipation: ramp_vs_op 0.1739 %,
+     fmax 5.2236 GHz (-0.27 %), overlap 69.09 %. With the thermal nodes held too (411 nodes) band
+     0 still moved -0.020 % for 0.4 s saved an operating point. Dropped.
+   - Tried: KLU (refuses .ic on a node: "KLU mode cannot create a new element"); abstol 1e-10 or
+     vntol 1e-5 (4.04 Newton iterations a point became 3.97 and 3.99). Neither gains.
+   - Tried at ss, where every sweep's operating point takes source stepping (28 x about 9 s): a
+     held operating point (every circuit node at the corner's state) by source stepping straight
+     away fails; by the default path it takes dynamic gmin stepping, 10 s; source stepping without
+     the nodeset fails. The corner's own operating point with gmin and source stepping switched
+     off ran ngspice's transient operating point for 70 to 90 s before failing. All dropped.
+   - Kept: the power-up run shares the workers (ngspice pauses it at 30 ns and writes the Newton
+     guide, the operating point and the continuation run beside it, the sweeps take every free
+     worker; its stored nodes cost 3 %: 110.8 against 107.5 s CPU, paired scratch runs at tt,
+     01:55 to 01:58), and it ends per corner at 48 ns (tt, ff), 54 ns (ss), 64 ns (cold_low).
+   Runs after, schematic, each `signoff sim` from the branch's clone:
+   - tt, paired with the bench before, both at once on clean trees, one job each, `VARSYN_JOBS=1
+     signoff sim signoff/varsyn.toml vco --corner tt` (02:32 to 02:41): before (578e3aa)
+     cpu_minutes 8.130, minutes 8.17; after (8f8dbb7) cpu_minutes 7.554, minutes 7.59. Every
+     figure the same to the printed digit (fmin 1.2516, fmax 5.2379 GHz, overlap 68.75 %, band
+     step 6.577 %, Kvco/f 11.983 to 16.498 %/V, power 19.968 mW, fabsmax 5.6617 GHz, swing 0.327
+     V) but ramp_vs_op, 0.0069 % at 64 ns before, 0.0095 % at 48 ns after. Time points: the same
+     34,974 in the sweeps; the power-up run 12,426 instead of 16,587.
+   - tt, two jobs, `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml vco --corner tt` (02:07 to
+     02:11, commit 9a078f1, the same path at tt): the same figures, cpu_minutes 6.342, minutes
+     3.94 (guide at 38 s, sweeps from 45 s); the profile run before: 7.599 and 4.74.
+   - ss, two jobs (02:16 to 02:22, commit 2a4682d): fmin 0.9727, fmax 3.8097 GHz, overlap
+     69.76 %, band step 6.257 %, Kvco/f 10.635 to 16.02 %/V, power 19.912 mW, fabsmax 3.9976 GHz,
+     swing 0.323 V, ramp_vs_op 0.0009 % (54 ns), cpu_minutes 10.798, minutes 5.97. Before (578e3aa,
+     02:22 to 02:28): the same figures but ramp_vs_op 0.0269 %, cpu_minutes 9.247, minutes 5.72:
+     the same 37,419 sweep points and 28 source-stepped operating points; the after run's sweeps
+     took 312 s of wall against 235 s (the machine's load), so the two compare only loosely.
+   - ff, two jobs (02:41 to 02:47, commit 8f8dbb7): fmin 1.6024, fmax 6.9102 GHz, overlap
+     68.19 %, band step 6.686 %, Kvco/f 12.501 to 16.721 %/V, power 28.747 mW, fabsmax 7.6578 GHz,
+     swing 0.329 V, ramp_vs_op 0.0058 % (48 ns; 0.0119 % at 64 ns in attempt 6), cpu_minutes
+     9.743, minutes 5.47 (the last CI: 13.16 and 10.69 under a heavier load); the power-up run
+     16,134 points instead of 21,513.
+   - cold_low, two jobs, `VARSYN_JOBS=2 signoff sim signoff/review.toml vco_cold --corner
+     cold_low` (02:47 to 02:54, commit 8f8dbb7): fmin 1.0680, fmax 4.9508 GHz, overlap 66.21 %,
+     band step 7.23 %, Kvco/f 12.443 to 16.987 %/V, power 16.721 mW, fabsmax 5.2954 GHz, swing
+     0.317 V, ramp_vs_op 0.0242 % (64 ns as before; 0.0221 % in attempt 6, the pause at 30 ns
+     moves the run's steps), cpu_minutes 7.266, minutes 4.26 (the last CI: 7.75 and 5.06).
+     range_low_cold, range_high_cold, band_overlap_cold and ramp_vs_op met.
+   - Planted fault band-bits-swapped on a scratch worktree of commit 2a4682d with the patch
+     applied (patch -p1), `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml vco --corner tt` (02:54
+     to 02:59): overlap_pct -271.24 %, band_overlap missed as it must be; 14 points run again
+     alone; cpu_minutes 8.341, minutes 4.93 (10.645 in attempt 6).
+
+   Met: range_low, range_high, band_overlap at tt, ss and ff; the four cold_low rows; the plan's
+   10 core-minutes at cold_low (7.3). Not met: the plan's 5 core-minutes a corner at tt (6.3 to
+   7.6 here), ss (9.2 to 10.8) and ff (9.7). What is left is time points at 50 steps a period
+   (35,000 to 37,400 in the sweeps, 10,000 to 16,000 in the power-up run) at 7 to 9 ms a point,
+   and at ss 28 operating points by source stepping (about 9 s each, some 40 % of its CPU).
+   Within 5 only with fewer steps a period (moves the figures, above), a smaller sweep (the
+   plan's) or an operating point at ss that Newton finds without a homotopy (not found: the
+   devices' internal nodes start at 0 V, .ic ignores them as "non-existent", and an HBT's
+   temperature limiter then gets NaN).
