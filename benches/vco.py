@@ -630,8 +630,14 @@ def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None
     if pool is None:
         spice.run_many(work, workers=jobs)
     else:   # the bench's pool: decks longest first, each to the first worker free
-        for fut in [pool.submit(spice.run, *w) for w in work]:
-            fut.result()
+        futs = [pool.submit(spice.run, *w) for w in work]
+        try:
+            for fut in futs:
+                fut.result()
+        except BaseException:
+            for fut in futs:        # a failed deck fails the bench: the decks not started stay so
+                fut.cancel()
+            raise
     bad = []
     for j, ks in enumerate(decks):
         folder = os.path.join(c.dir, "%s_%d" % (tag, j))
