@@ -202,11 +202,16 @@ range_high still met. An earlier check on the bench of attempt 5 (15:49 to 15:55
      02:22 to 02:28): the same figures but ramp_vs_op 0.0269 %, cpu_minutes 9.247, minutes 5.72:
      the same 37,419 sweep points and 28 source-stepped operating points; the after run's sweeps
      took 312 s of wall against 235 s (the machine's load), so the two compare only loosely.
+     Paired as at tt, one job each at once (02:59 to 03:09, after on commit 94e59ee): before
+     cpu_minutes 9.267, minutes 9.33; after 9.116 and 9.18; the same figures, ramp_vs_op 0.0269
+     and 0.0009 %.
    - ff, two jobs (02:41 to 02:47, commit 8f8dbb7): fmin 1.6024, fmax 6.9102 GHz, overlap
      68.19 %, band step 6.686 %, Kvco/f 12.501 to 16.721 %/V, power 28.747 mW, fabsmax 7.6578 GHz,
      swing 0.329 V, ramp_vs_op 0.0058 % (48 ns; 0.0119 % at 64 ns in attempt 6), cpu_minutes
      9.743, minutes 5.47 (the last CI: 13.16 and 10.69 under a heavier load); the power-up run
-     16,134 points instead of 21,513.
+     16,134 points instead of 21,513. Paired as at tt, one job each at once (03:09 to 03:19,
+     after on commit 29909a7): before cpu_minutes 8.524, minutes 8.54; after 8.060 and 8.07; the
+     same figures, ramp_vs_op 0.0119 and 0.0058 %.
    - cold_low, two jobs, `VARSYN_JOBS=2 signoff sim signoff/review.toml vco_cold --corner
      cold_low` (02:47 to 02:54, commit 8f8dbb7): fmin 1.0680, fmax 4.9508 GHz, overlap 66.21 %,
      band step 7.23 %, Kvco/f 12.443 to 16.987 %/V, power 16.721 mW, fabsmax 5.2954 GHz, swing
@@ -220,7 +225,8 @@ range_high still met. An earlier check on the bench of attempt 5 (15:49 to 15:55
 
    Met: range_low, range_high, band_overlap at tt, ss and ff; the four cold_low rows; the plan's
    10 core-minutes at cold_low (7.3). Not met: the plan's 5 core-minutes a corner at tt (6.3 to
-   7.6 here), ss (9.2 to 10.8) and ff (9.7). What is left is time points at 50 steps a period
+   7.6 here), ss (9.1 to 10.8) and ff (8.1 to 9.7); the paired runs took 7 % (tt), 2 % (ss) and
+   5 % (ff) off the bench before. What is left is time points at 50 steps a period
    (35,000 to 37,400 in the sweeps, 10,000 to 16,000 in the power-up run) at 7 to 9 ms a point,
    and at ss 28 operating points by source stepping (about 9 s each, some 40 % of its CPU).
    Within 5 only with fewer steps a period (moves the figures, above), a smaller sweep (the
