@@ -35,18 +35,22 @@ model-check:
 step-test:
 	$(PYTHON) tests/model/step_compare_test.py build/step_compare_test
 
-# Both configurations run at once, sharing the machine's cores as bench slots (each bench starts
-# two ngspice runs at a time, VARSYN_JOBS): the specification's configuration, with the loop and its
-# fault reruns, takes about 3/8 of the cores in slots, the review's about 1/4. Each log is kept in
-# build/ and printed whole, then the pending list, the verdicts, and last the core-minute sum (CI's
-# cost as the plan counts it).
+# Both configurations run at once, sharing the machine's cores as bench slots: the specification's
+# configuration, with the loop and its fault reruns, takes about 3/8 of the cores in slots, the
+# review's about 1/4. A review bench starts two ngspice runs at a time (VARSYN_JOBS); a bench of the
+# specification's configuration up to half the cores, because its fault reruns the oscillator bench
+# corner after corner at the end, when the review's benches are done and the cores are free. Each log
+# is kept in build/ and printed whole, then the pending list, the verdicts, and last the core-minute
+# sum (CI's cost as the plan counts it).
 NCPU := $(shell nproc)
 SLOTS_varsyn := $(shell n=$$(( $(NCPU) * 3 / 8 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 SLOTS_review := $(shell n=$$(( $(NCPU) / 4 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+JOBS_varsyn := $(shell n=$$(( $(NCPU) / 2 )); [ $$n -ge 2 ] && echo $$n || echo 2)
+JOBS_review := 2
 test: rtl-test model-check step-test
 	@mkdir -p build
 	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  VARSYN_JOBS=2 signoff run -j $$( [ $$n = varsyn ] && echo $(SLOTS_varsyn) || echo $(SLOTS_review) ) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	  VARSYN_JOBS=$$( [ $$n = varsyn ] && echo $(JOBS_varsyn) || echo $(JOBS_review) ) signoff run -j $$( [ $$n = varsyn ] && echo $(SLOTS_varsyn) || echo $(SLOTS_review) ) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
 	  st=0; for p in $$pids; do wait $$p || st=1; done; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/$$n.signoff.log; echo; done; \
 	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
