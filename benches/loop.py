@@ -25,10 +25,13 @@ Run by signoff at each corner (signoff/varsyn.toml, bench `loop`). One process, 
      settled mean).
   B. transistor run: the whole IP on transistors with the MASH, in three or four ngspice runs:
      a start-up from rest (supplies ramp in 1 ns, the enable low, the MASH held at N_int as
-     static levels), on trap at 25 steps an oscillator period, until the bias has settled;
-     a measuring run from its last state (every node held for the operating point, then
-     released, the ring's first stage held apart so that it starts at once; 50 steps an
-     oscillator period) that measures the ring's frequency in the IP and the divider's phase;
+     static levels), on trap at 25 steps an oscillator period, until the bias's core has
+     settled and the ring and the divider run (T_STARTUP); a measuring run from its last state
+     (every node held for the operating point, then released, the ring's first stage held apart
+     so that it starts at once; 50 steps an oscillator period), with the pump and its bias line
+     held at the pump's own operating point (pump_op: they settle in about 80 ns of a start-up)
+     and the filter at the channel's control voltage, that measures the ring's frequency in the
+     IP and the divider's phase;
      where that frequency is off the channel by more than F_TOL_B, a second measuring run from
      the first's last state, the control voltage moved by the table's slope, whose secant
      gives the IP's own; and the ten reference cycles from a row of the last measuring run,
@@ -78,10 +81,14 @@ PHASE_ERR = 1.0e-9                # initial phase error beyond t_off (run A)
 T_STOP_A = float(os.environ.get("VARSYN_LOOP_TSTOP", "1.5e-6"))
 B_CYCLES = int(os.environ.get("VARSYN_LOOP_BCYCLES", "10"))
 B_PHASE_ERR = 0.25e-9             # run B starts in lock, a quarter ns off, to see the correction
-T_STARTUP = 100e-9                # run B's start-up: supplies ramp in 1 ns; the bias starts in 18 to
-                                  # 27 ns (ptat bench), but in the IP the pump's bias overshoots
-                                  # (ib_cp 0.805 V at 36 ns, 0.934 at 45, 0.8236 at 80, 0.8216 at
-                                  # 100; tt) and the output buffer's HBTs warm for 80 ns
+T_STARTUP = 40e-9                 # run B's start-up: supplies ramp in 1 ns; the bias's core is within
+                                  # 2 mV of its 100 ns state at 40 ns and the ring's HBTs within 0.2 K
+                                  # of their temperature (tt; the output buffer's within 1.1 K). The
+                                  # pump's bias line is not (its gate line charges from 20 uA and
+                                  # overshoots: ib_cp 0.798 V at 40 ns, 0.917 at 50, 0.822 at 100,
+                                  # its dummy node 0.26 V below out at 100 ns): the first measuring
+                                  # run takes the pump's nodes from the pump's own operating point
+                                  # (pump_op) instead
 STARTUP_TMAX = 100e-12            # run B's start-up: Gear's largest step (at 500 ps an output
                                   # buffer HBT's temperature limiter got NaN at 9 ns, tt)
 KICK_V = 0.3                      # run B: the ring's first stage held 0.3 V apart for the first
@@ -295,15 +302,11 @@ def mash_digital(folder, c):
         "* ---- end of MASH ----"]) + "\n"
 
 
-def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines, nodeset=None):
-    v, f = tuning_table(c, vv, ff)
-    fosc = "pwl(v(vctrl),%s)" % ",".join("%.5f,%.7e" % (a, b) for a, b in zip(v, f))
-    nsum = "+".join("%d*v(nb%d)" % (1 << i, i) for i in range(6))
-    lines = ["* Varsyn loop, run A (settling) at %s: transistor PFD, pump, filter, bias, level "
-             "shifters; the oscillator and the divider as their phases" % c.name,
-             c.includes(stdcells=True)]
-    lines += supplies(False) + ref_source(t_ref1) + controls(c, band, 0.5e-9, False)
-    lines += [
+def static_blocks():
+    """Run A's transistor blocks (level shifters, bias, PFD, pump, filter) connected as in
+    top/varsyn.sp, with the bias outputs of the behavioural blocks into diode loads like their
+    receivers'."""
+    return [
         "* ---- transistor blocks, connected as in top/varsyn.sp ----",
         "xls_ref  ref  ref_h  ref_hb  vddl vdd 0 ls",
         "xls_on   on   on_h   on_hb   vddl vdd 0 ls",
@@ -321,6 +324,18 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines, nodeset=None):
         "XQV ib_vco ib_vco qve 0 npn13G2 Nx=2", "XRV qve 0 0 rppd w=1u l=7.5u",
         "XQD ib_div ib_div qde 0 npn13G2 Nx=2", "XRD qde 0 0 rppd w=1u l=7.5u",
         "XQB ib_buf ib_buf qbe 0 npn13G2 Nx=1", "XRB qbe 0 0 rppd w=1u l=15.2u",
+    ]
+
+
+def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines, nodeset=None):
+    v, f = tuning_table(c, vv, ff)
+    fosc = "pwl(v(vctrl),%s)" % ",".join("%.5f,%.7e" % (a, b) for a, b in zip(v, f))
+    nsum = "+".join("%d*v(nb%d)" % (1 << i, i) for i in range(6))
+    lines = ["* Varsyn loop, run A (settling) at %s: transistor PFD, pump, filter, bias, level "
+             "shifters; the oscillator and the divider as their phases" % c.name,
+             c.includes(stdcells=True)]
+    lines += supplies(False) + ref_source(t_ref1) + controls(c, band, 0.5e-9, False)
+    lines += static_blocks() + [
         "* ---- behavioural oscillator: its phase, phi = F_ch time + v(th) cycles, where",
         "* d v(th)/dt = f(VCTRL) - F_ch (1 pA a hertz into 1 pF); f from this corner's tuning points",
         "* of band %d. Only the deviation is integrated, so the solver's relative tolerance acts on"
@@ -502,6 +517,37 @@ def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save, fine=False):
     return "\n".join(lines) + "\n"
 
 
+def pump_op(c, band, vctrl0, guide=None):
+    """The pump's operating point with the enable low: run A's transistor blocks (bias, pump,
+    filter, PFD and level shifters; the bias's other outputs into diode loads like their
+    receivers') at DC, the filter held at VCTRL0, REF and DIV held low through their kit buffers.
+    Returns the pump's node voltages (cp's nodes and its bias line ib_cp) by their names in the
+    IP. In the IP the pump's bias line settles in about 80 ns of a start-up (its gate line charges
+    from 20 uA and overshoots), the bias's core in about 30: run B's first measuring run starts
+    the pump from here and the rest of the IP from a shorter start-up."""
+    folder = os.path.join(c.dir, "pump_op")
+    os.makedirs(folder, exist_ok=True)
+    spice.write_spiceinit(folder)
+    lines = ["* Varsyn run B: the pump's operating point at %s, enable low, code %d" % (c.name, CODE),
+             c.includes(stdcells=True)]
+    lines += supplies(False) + controls(c, band, None, False)
+    lines += ["* REF and DIV held low through their kit buffers: the PFD is held in reset",
+              "Vref refs 0 0", "Rref refs refg 50", "Xrefbuf ref refg vddb 0 sg13g2_buf_2",
+              "Vdivs divs 0 0", "Rdivs divs divsg 200", "Xdivbuf divlo divsg vddb 0 sg13g2_buf_1",
+              "xls_div divlo div divb vddl vdd 0 ls"]
+    lines += static_blocks()
+    ns = bias_nodeset(guide, os.path.join(folder, "bias_nodeset.inc")) if guide else None
+    lines += [filter_ic("", vctrl0),
+              ".include %s" % ns if ns else "* (no operating point guide for the bias)",
+              ".option method=gear maxord=2 reltol=1e-3",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "save all", "tran 1e-12 2e-12", "wrdata pump_op.dat all", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", "pump_op", folder)
+    names, a = load_all(os.path.join(folder, "pump_op.dat"))
+    return {"x1." + n: float(v) for n, v in zip(names, a[0])
+            if (n.startswith("xcp.") or n == "ib_cp") and "#" not in n}
+
+
 def settled_deck(c, band, ic_lines, mash_lines, t_stop, ref1, en_rise, save, tag):
     """A run from a saved state: every node held at the state for the operating point, then
     released at t = 0; 50 time steps an oscillator period."""
@@ -603,12 +649,15 @@ def since_div(m, x):
     return float(cx - before[-1]) if len(before) else float(cx - cdiv[0] + N_INT)
 
 
-def first_measure(c, band, vctrl0, out):
-    """Run B's pre-roll: the start-up from rest (supplies ramp in 1 ns, the enable low, the MASH
-    held), integrated on trap at 25 steps an oscillator period until the bias has settled (the
-    ring starts in it and the divider runs). Then the first measuring run from its last state
-    (every node held for the operating point, then released), the ring's first stage held
-    KICK_V apart so that it starts at once, 50 steps an oscillator period."""
+def first_measure(c, band, vctrl0, out, guide=None):
+    """Run B's pre-roll: the pump's operating point (pump_op), and the start-up from rest
+    (supplies ramp in 1 ns, the enable low, the MASH held), integrated on trap at 25 steps an
+    oscillator period for T_STARTUP (the bias's core settles, the ring starts in it and the
+    divider runs). Then the first measuring run from the start-up's last state (every node held
+    for the operating point, then released), the pump and its bias line from their operating
+    point, the filter at VCTRL0, the ring's first stage held KICK_V apart so that it starts at
+    once, 50 steps an oscillator period."""
+    pop = pump_op(c, band, vctrl0, guide)
     sdir = os.path.join(c.dir, "startup")
     os.makedirs(sdir, exist_ok=True)
     spice.write_spiceinit(sdir)
@@ -624,7 +673,17 @@ def first_measure(c, band, vctrl0, out):
     os.remove(os.path.join(sdir, "startup.dat"))
     col = {n: k for k, n in enumerate(names)}
     cm = 0.5 * (a[-1, col["x1.xvco.c1p"]] + a[-1, col["x1.xvco.c1n"]])
-    ic = snapshot_ic(names[1:], a[-1, 1:], skip=("x1.xvco.c1p", "x1.xvco.c1n"))
+    # the pump and its bias line from the pump's operating point, the filter at VCTRL0, the rest
+    # from the start-up's last state
+    pump = [n for n in names[1:] if n.startswith("x1.xcp.") or n == "x1.ib_cp"]
+    missing = [n for n in pump if n not in pop]
+    if missing or not pump:
+        raise spice.SimError("run B: the pump's operating point lacks %s" % (missing[:5] or "cp"))
+    ic = snapshot_ic(names[1:], a[-1, 1:],
+                     skip=("x1.xvco.c1p", "x1.xvco.c1n") + FILTER_NODES + tuple(pump))
+    ic.append("* the pump and its bias line at their operating point (pump_op)")
+    ic += snapshot_ic(pump, [pop[n] for n in pump])
+    ic.append(filter_ic("x1", vctrl0))
     ic.append(".ic v(x1.xvco.c1p)=%.5f v(x1.xvco.c1n)=%.5f  $ the ring's first stage held "
               "apart: its kick" % (cm + KICK_V / 2, cm - KICK_V / 2))
     # the measuring runs save the circuit's nodes by name (`all` adds some 5,000 inner nodes)
@@ -632,7 +691,7 @@ def first_measure(c, band, vctrl0, out):
     return measuring_run(c, band, ic, out["nodes"], "measure", T_M1, T_M1_SETTLE)
 
 
-def run_b(c, band, vctrl0, slope):
+def run_b(c, band, vctrl0, slope, guide=None):
     """A start-up and a measuring run from its state (the ring's frequency in the IP and the
     divider's phase, the enable low); a second one from the first's state with the control
     voltage moved by the table's slope when the first is off the channel by more than F_TOL_B;
@@ -641,9 +700,13 @@ def run_b(c, band, vctrl0, slope):
     ring at the channel."""
     out = {"wall_s": 0.0, "npoints": 0.0}
     # ---- 1. the first measuring run: the ring's frequency in the IP ----
-    m1 = first_measure(c, band, vctrl0, out)
+    m1 = first_measure(c, band, vctrl0, out, guide)
     out["wall_s"] += m1["wall"]
     out["f_measure"], out["vctrl_measure"] = m1["f"], m1["v"]
+    # the bias lines at the first measuring run's first and last time points: a bias still
+    # settling would move them
+    out["bias_m1"] = [(n, m1["a"][0, m1["names"].index(n)], m1["a"][-1, m1["names"].index(n)])
+                      for n in ("x1.ib_vco", "x1.ib_cp", "x1.ib_div", "x1.ib_buf")]
     v_b = m1["v"] + (F_OUT - m1["f"]) / slope
     m = m1
     if abs(m1["f"] / F_OUT - 1) > F_TOL_B:
@@ -808,8 +871,9 @@ def main():
         # the model stage's guided operating point of the oscillator bench's circuit, where it
         # made one (model/measure.py), guides run A's bias
         guide = os.path.join(c.dir, "model", "ring", "first_op", "nodeset.inc")
-        fa = ex.submit(run_a, c, band, v_a, vv, ff, guide if os.path.exists(guide) else None)
-        fb = ex.submit(run_b, c, band, v_ch, slope)
+        guide = guide if os.path.exists(guide) else None
+        fa = ex.submit(run_a, c, band, v_a, vv, ff, guide)
+        fb = ex.submit(run_b, c, band, v_ch, slope, guide)
         a = fa.result()
         m = model_step(c, ms, band, v_a, a)
         b = fb.result()
@@ -853,13 +917,16 @@ def main():
 
     # ---- run B: transistors, started in lock ----
     print("# run B (whole IP on transistors): start-up %.0f ns from rest (trap, %.1f ps steps, "
-          "%.2f minutes), a measuring run of %.1f ns from its state, %s, then %d reference cycles "
+          "%.2f minutes), a measuring run of %.1f ns from its state (the pump and its bias line "
+          "from the pump's operating point), %s, then %d reference cycles "
           "from the last measuring state, the enable at %.1f ns, started %.2f ns off; moduli "
           "commanded: %s"
           % (T_STARTUP * 1e9, 1e12 / F_OUT / 25, b["startup_wall_s"] / 60, T_M1 * 1e9,
              ("a second of %.1f ns at the corrected control voltage" % (T_MEAS * 1e9))
              if "f_measure2" in b else "no second", B_CYCLES, T_EN_B * 1e9, B_PHASE_ERR * 1e9,
              " ".join(str(x) for x in b["moduli"])))
+    print("# run B: bias lines at the first measuring run's start and end (V): %s" % ", ".join(
+        "%s %.4f %.4f" % (n[3:], v0, v1) for n, v0, v1 in b["bias_m1"]))
     f_model = float(np.interp(b["vctrl_measure"], vv, ff))
     print("# run B: the ring in the IP at VCTRL %.4f V, band %d: %.5f GHz; the model's table "
           "(oscillator bench circuit) %.5f GHz there: the IP %+.2f %%" % (
