@@ -520,15 +520,18 @@ def startup_deck(c, band, vctrl0, mash_lines, t_stop, t_save, fine=False):
     return "\n".join(lines) + "\n"
 
 
-def pump_op(c, band, vctrl0, guide=None):
+def pump_op(c, band, vctrl0, guide=None, tag="pump_op"):
     """The pump's operating point with the enable low: run A's transistor blocks (bias, pump,
     filter, PFD and level shifters; the bias's other outputs into diode loads like their
     receivers') at DC, the filter held at VCTRL0, REF and DIV held low through their kit buffers.
     Returns the pump's node voltages (cp's nodes and its bias line ib_cp) by their names in the
     IP. In the IP the pump's bias line settles in about 80 ns of a start-up (its gate line charges
     from 20 uA and overshoots), the bias's core in about 30: run B's first measuring run starts
-    the pump from here and the rest of the IP from a shorter start-up."""
-    folder = os.path.join(c.dir, "pump_op")
+    the pump from here and the rest of the IP from a shorter start-up. Each later run of run B
+    starts the pump from here too, at its own filter voltage: the pump's dummy follows out through
+    its amplifier slowly (tt: 75 mV above out 9 ns after the filter was moved down by 0.13 V), and
+    a dummy away from out puts charge into the filter at the enable."""
+    folder = os.path.join(c.dir, tag)
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
     lines = ["* Varsyn run B: the pump's operating point at %s, enable low, code %d" % (c.name, CODE),
@@ -547,8 +550,26 @@ def pump_op(c, band, vctrl0, guide=None):
               "save all", "tran 1e-12 2e-12", "wrdata pump_op.dat all", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", "pump_op", folder)
     names, a = load_all(os.path.join(folder, "pump_op.dat"))
+    os.remove(os.path.join(folder, "pump_op.dat"))
     return {"x1." + n: float(v) for n, v in zip(names, a[0])
             if (n.startswith("xcp.") or n == "ib_cp") and "#" not in n}
+
+
+def restart_ic(c, band, names, row, v, guide, tag, skip=()):
+    """`.ic` lines for a run of run B from a saved row: every circuit node at the row's value,
+    but the filter at V (filter_ic) and the pump with its bias line at their operating point
+    with the filter at V (pump_op), and the nodes in SKIP left out."""
+    pump = [n for n in names if (n.startswith("x1.xcp.") or n == "x1.ib_cp") and "#" not in n]
+    pop = pump_op(c, band, v, guide, tag)
+    missing = [n for n in pump if n not in pop]
+    if missing or not pump:
+        raise spice.SimError("run B: the pump's operating point lacks %s" % (missing[:5] or "cp"))
+    ic = snapshot_ic(names, row, skip=tuple(skip) + FILTER_NODES + tuple(pump))
+    ic.append("* the pump and its bias line at their operating point with the filter at %.4f V"
+              % v)
+    ic += snapshot_ic(pump, [pop[n] for n in pump])
+    ic.append(filter_ic("x1", v))
+    return ic
 
 
 def settled_deck(c, band, ic_lines, mash_lines, t_stop, ref1, en_rise, save, tag):
@@ -660,7 +681,6 @@ def first_measure(c, band, vctrl0, out, guide=None):
     for the operating point, then released), the pump and its bias line from their operating
     point, the filter at VCTRL0, the ring's first stage held KICK_V apart so that it starts at
     once, 50 steps an oscillator period."""
-    pop = pump_op(c, band, vctrl0, guide)
     sdir = os.path.join(c.dir, "startup")
     os.makedirs(sdir, exist_ok=True)
     spice.write_spiceinit(sdir)
@@ -678,15 +698,8 @@ def first_measure(c, band, vctrl0, out, guide=None):
     cm = 0.5 * (a[-1, col["x1.xvco.c1p"]] + a[-1, col["x1.xvco.c1n"]])
     # the pump and its bias line from the pump's operating point, the filter at VCTRL0, the rest
     # from the start-up's last state
-    pump = [n for n in names[1:] if n.startswith("x1.xcp.") or n == "x1.ib_cp"]
-    missing = [n for n in pump if n not in pop]
-    if missing or not pump:
-        raise spice.SimError("run B: the pump's operating point lacks %s" % (missing[:5] or "cp"))
-    ic = snapshot_ic(names[1:], a[-1, 1:],
-                     skip=("x1.xvco.c1p", "x1.xvco.c1n") + FILTER_NODES + tuple(pump))
-    ic.append("* the pump and its bias line at their operating point (pump_op)")
-    ic += snapshot_ic(pump, [pop[n] for n in pump])
-    ic.append(filter_ic("x1", vctrl0))
+    ic = restart_ic(c, band, names[1:], a[-1, 1:], vctrl0, guide, "pump_op",
+                    skip=("x1.xvco.c1p", "x1.xvco.c1n"))
     ic.append(".ic v(x1.xvco.c1p)=%.5f v(x1.xvco.c1n)=%.5f  $ the ring's first stage held "
               "apart: its kick" % (cm + KICK_V / 2, cm - KICK_V / 2))
     # the measuring runs save the circuit's nodes by name (`all` adds some 5,000 inner nodes)
@@ -716,8 +729,7 @@ def run_b(c, band, vctrl0, slope, guide=None):
         # ---- 2. a second measuring run at the corrected voltage, from the first's last state:
         # the IP's own slope between the two (the table's is the oscillator bench circuit's),
         # then the secant's voltage ----
-        ic = snapshot_ic(m1["names"][1:], m1["a"][-1, 1:], skip=FILTER_NODES)
-        ic.append(filter_ic("x1", v_b))
+        ic = restart_ic(c, band, m1["names"][1:], m1["a"][-1, 1:], v_b, guide, "pump_op2")
         m2 = measuring_run(c, band, ic, out["nodes"], "measure2", T_MEAS, T_MEAS_SETTLE)
         out["wall_s"] += m2["wall"]
         s_ip = (m2["f"] - m1["f"]) / (m2["v"] - m1["v"])
@@ -749,8 +761,7 @@ def run_b(c, band, vctrl0, slope, guide=None):
     names, row = m["names"], m["a"][rows[j]]
     out["measure_row_s"] = float(m["t"][rows[j]])
     out["vctrl_b"] = v_b
-    ic2 = snapshot_ic(names[1:], row[1:], skip=FILTER_NODES)
-    ic2.append(filter_ic("x1", v_b))
+    ic2 = restart_ic(c, band, names[1:], row[1:], v_b, guide, "pump_op3")
     k = 1
     while (k * N_INT - phase0) / F_OUT < first_div:
         k += 1

@@ -808,3 +808,38 @@ the run that showed them.
   below the channel at the enable, step_err_pct 11.41; cpu_minutes 30.16), but signoff voided
   every row: the fallback's message quotes ngspice's "Error". Fix: the start-up runs on trap at
   25 steps an oscillator period from the start, with no Gear attempt.
+
+## The loop bench's cost (benches/loop.py)
+
+- **Run B's start-up ran 100 ns for the pump's bias line.** The 100 ns start-up (trap, 11.4 ps
+  steps, about 8,750 points) was most of run B's pre-roll. What in the IP needs that long: the
+  pump's bias line ib_cp, the gate line of the pump's NMOS cells charged from the bias's 20 uA,
+  rises for 40 ns, overshoots (0.917 V at 50 ns) and settles near 0.822 V by 80 to 100 ns, and the
+  pump's dummy node, held at out by its amplifier, was still 0.26 V below out at 100 ns (1.536
+  against 1.793 V), so the ten cycles started on a dummy still catching up. The bias's core is
+  within 2 mV of its 100 ns state at 40 ns and the ring's HBTs within 0.2 K of their temperature
+  (the output buffer's within 1.1 K) (scratch start-up, tt, 60 ns, 01:38 UTC, against the 100 ns
+  state in the loop bench's measuring run deck of the run from 22:47 UTC). The IP has no enable that
+  stops the ring or the divider while the bias starts (`on` is the bias's own enable), so the
+  start-up's steps stay at 25 an oscillator period. Tried first: the bias's and the pump's nodes
+  left free in the first measuring run's operating point, `.nodeset` from a 30 ns start-up: with the
+  bias alone free, ib_cp went to 3.3 V (the pump's cascode gate was held at its early, low value);
+  with the pump free too, dynamic gmin stepping ran past 3 minutes with the HBT temperature
+  limiter's NaN (tt, scratch, 01:44 UTC). Fix: the start-up runs 40 ns, and the first measuring run
+  takes the pump's nodes and ib_cp from the pump's own operating point (run A's transistor blocks at
+  DC with the enable low and the filter held at the channel's voltage, 5 s), and the filter at the
+  channel's voltage. That operating point agrees with the 100 ns start-up on the pump's bias chain
+  (ib_cp 0.8216 against 0.8220 V, pb 2.4799 against 2.4793, nd 0.7845 against 0.7850) and puts the
+  dummy 18 mV below out. The first measuring run at VCTRL 1.7926 V read 3.54558 GHz (2 to 10.5 ns)
+  from the 40 ns state against 3.54661 from the 100 ns state (-0.03 %: the ring's HBTs still warm
+  for about 5 ns; from 6 ns on the two agree within 0.01 %); from a 30 ns state -0.045 %, from 25 ns
+  -0.09 % (scratch runs, tt, 01:45 to 01:53 UTC). Loop bench at tt, `VARSYN_JOBS=2 signoff sim
+  signoff/varsyn.toml loop --corner tt` (01:52 UTC, schematic): run B 14.56 minutes against 18.72
+  (the run from 22:47 UTC), its start-up 2.23 minutes against 6.86; cpu_minutes 22.61 against 27.37;
+  locked 1.
+- **Run A's points crowd the edges.** Over 300 ns of run A (tt, scratch decks, 01:39 to 02:05 UTC):
+  largest step 0.5 ns 3.6 % fewer points than 0.25 ns, DIV edges within 18 ps and C1 within 0.08 mV
+  of it, where 0.24 ns against 0.25 ns moves them by 16 ps and 0.07 mV (the step's own noise); 1 ns
+  6 % fewer, but REF's crossings, read between points, moved by 70 ps; xtrtol 14 stopped at 174 ns
+  ("timestep too small" at a REF edge in its kit buffer); reltol 2e-3 19 % fewer but DIV edges moved
+  by 197 ps. Kept: 0.5 ns.
