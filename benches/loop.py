@@ -35,7 +35,9 @@ Run by signoff at each corner (signoff/varsyn.toml, bench `loop`). One process, 
      where that frequency is off the channel by more than F_TOL_B, a second measuring run from
      the first's last state, the control voltage moved by the table's slope, whose secant
      gives the IP's own; and the ten reference cycles from a row of the last measuring run,
-     with the filter set to the control voltage for the channel, the enable at T_EN_B and the
+     with the filter set to the control voltage for the channel (each later run too starts the
+     pump and its bias line at their operating point at its filter voltage), the enable at
+     T_EN_B and the
      reference placed so that the first compared DIV edge lags by t_off + B_PHASE_ERR (the
      measuring run's row is chosen for the divider's phase). Checked: the ring within 0.3 % of
      the channel at the enable, every phase error within t_off +- 3 oscillator periods, every

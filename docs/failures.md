@@ -843,3 +843,15 @@ the run that showed them.
   6 % fewer, but REF's crossings, read between points, moved by 70 ps; xtrtol 14 stopped at 174 ns
   ("timestep too small" at a REF edge in its kit buffer); reltol 2e-3 19 % fewer but DIV edges moved
   by 197 ps. Kept: 0.5 ns.
+- **The pump's dummy left behind by a restart.** With the pump from its operating point in the first
+  measuring run only, the second measuring run moved the filter from 1.821 to 1.695 V and the pump's
+  dummy, which its amplifier holds at out, was still 75 mV above out when the ten cycles started
+  from that run's row (1.757 against 1.682 V; tt, loop bench from 01:52 UTC; in the 100 ns form it
+  had been 10 mV below, catching up from the start-up). Fix: every restart of run B (both measuring
+  runs and the ten cycles) takes the pump and its bias line from their operating point at its own
+  filter voltage (dummy 16 mV below out, its amplifier's offset). Loop bench at tt, `VARSYN_JOBS=2
+  signoff sim signoff/varsyn.toml loop --corner tt` (02:32 to 02:49 UTC, schematic): locked 1,
+  counts 10 of 10, corrections 9 of 9 on the right side (the tenth within 10 ps of the balance
+  point, not judged), the ring -0.215 % off the channel at the enable, step_err_pct 10.95; run B
+  14.77 minutes of wall, cpu_minutes 23.49 and minutes 16.6 against 27.37 and 27.5 (the run from
+  22:47 UTC).
