@@ -120,11 +120,11 @@ V_WIN = (1.0, 2.3)                # the ring's control window ("Blocks and ports
 F_STEP = 0.005                    # run A's frequency step: the preset VCTRL puts the ring 0.5 %
                                   # above the channel (17 MHz at 3.5 GHz)
 DIV_WIDTH = 7                     # run A's divider: DIV high 7 oscillator periods (top/divider.sp: 6..9)
-TMAX_A = 0.5e-9                   # run A's largest time step: its points crowd the edges, so
-                                  # 0.5 ns takes 3.6 % fewer than 0.25 ns; over 300 ns (tt) DIV
-                                  # edges within 18 ps and C1 within 0.08 mV of 0.25 ns, where
-                                  # 0.24 ns against 0.25 moves them by 16 ps and 0.07 mV. At 1 ns
-                                  # REF's crossings, read between points, moved by 70 ps
+TMAX_A = 0.25e-9                  # run A's largest time step: its points crowd the edges, so
+                                  # 0.5 ns takes only 3.6 % fewer, and at ss it moved the lock
+                                  # criterion's control-voltage figure (docs/failures.md, "The
+                                  # loop bench's cost"); at 1 ns REF's crossings, read between
+                                  # points, moved by 70 ps (tt)
 DIV_PATH_DELAY = 0.25e-9          # run A: d_osc's edge to DIV at the PFD (bridge, kit buffer, ls)
 C1_F, C2_F, C3_F = 80e-12, 0.80e-12, 0.44e-12   # the filter's totals at its nodes (blocks/lf.sp)
 
