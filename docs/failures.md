@@ -837,21 +837,27 @@ the run that showed them.
   signoff/varsyn.toml loop --corner tt` (01:52 UTC, schematic): run B 14.56 minutes against 18.72
   (the run from 22:47 UTC), its start-up 2.23 minutes against 6.86; cpu_minutes 22.61 against 27.37;
   locked 1.
-- **Run A's points crowd the edges.** Over 300 ns of run A (tt, scratch decks, 01:39 to 02:05 UTC):
-  largest step 0.5 ns 3.6 % fewer points than 0.25 ns, DIV edges within 18 ps and C1 within 0.08 mV
-  of it, where 0.24 ns against 0.25 ns moves them by 16 ps and 0.07 mV (the step's own noise); 1 ns
-  6 % fewer, but REF's crossings, read between points, moved by 70 ps; xtrtol 14 stopped at 174 ns
-  ("timestep too small" at a REF edge in its kit buffer); reltol 2e-3 19 % fewer but DIV edges moved
-  by 197 ps. Kept: 0.5 ns.
+- **Run A's points crowd the edges (not cut).** Over 300 ns of run A (tt, scratch decks, 01:39 to
+  02:05 UTC): largest step 0.5 ns 3.6 % fewer points than 0.25 ns, DIV edges within 18 ps and C1
+  within 0.08 mV of it, where 0.24 ns against 0.25 ns moves them by 16 ps and 0.07 mV (the step's
+  own noise); 1 ns 6 % fewer, but REF's crossings, read between points, moved by 70 ps; xtrtol 14
+  stopped at 174 ns ("timestep too small" at a REF edge in its kit buffer); reltol 2e-3 19 % fewer
+  but DIV edges moved by 197 ps. With 0.5 ns the whole run A at tt moved little (`signoff sim ...
+  loop --corner tt`, 02:10 UTC: 15,332 points against 16,021, settle_dvctrl_mean_mv -0.039 against
+  -0.042, step_err_pct 10.95 against 11.41), but at ss (02:51 UTC) settle_dvctrl_mean_mv went from
+  0.647 to 1.304 mV (limit 2) and settle_vctrl_ns from 828 to 860: a move of the lock criterion's
+  control-voltage figure that the 300 ns runs could not show to be noise. Run A stays at 0.25 ns.
 - **The pump's dummy left behind by a restart.** With the pump from its operating point in the first
   measuring run only, the second measuring run moved the filter from 1.821 to 1.695 V and the pump's
   dummy, which its amplifier holds at out, was still 75 mV above out when the ten cycles started
   from that run's row (1.757 against 1.682 V; tt, loop bench from 01:52 UTC; in the 100 ns form it
   had been 10 mV below, catching up from the start-up). Fix: every restart of run B (both measuring
   runs and the ten cycles) takes the pump and its bias line from their operating point at its own
-  filter voltage (dummy 16 mV below out, its amplifier's offset). Loop bench at tt, `VARSYN_JOBS=2
-  signoff sim signoff/varsyn.toml loop --corner tt` (02:32 to 02:49 UTC, schematic): locked 1,
-  counts 10 of 10, corrections 9 of 9 on the right side (the tenth within 10 ps of the balance
-  point, not judged), the ring -0.215 % off the channel at the enable, step_err_pct 10.95; run B
-  14.77 minutes of wall, cpu_minutes 23.49 and minutes 16.6 against 27.37 and 27.5 (the run from
-  22:47 UTC).
+  filter voltage (dummy 16 mV below out, its amplifier's offset). Loop bench, `VARSYN_JOBS=2 signoff
+  sim signoff/varsyn.toml loop --corner C`, schematic, run B in this form: tt (02:32 UTC; run A
+  there on 0.5 ns steps): locked 1, counts 10 of 10, corrections 9 of 9 on the right side (the tenth
+  within 10 ps of the balance point, not judged), the ring -0.215 % off the channel at the enable,
+  run B 14.77 minutes; ss (02:51 UTC, run A on 0.5 ns steps): locked 1, 10 of 10 and 10 of 10,
+  -0.096 %, run B 14.21 minutes (no second measuring run: the first read -0.16 %); ff (03:10 UTC,
+  the bench as committed): locked 1, 10 of 10 and 10 of 10, +0.035 %, run B 18.91 minutes against
+  23.92, cpu_minutes 28.38 against 34.67, minutes 22.2 against 28.2 (the run from 23:22 UTC).

@@ -35,3 +35,15 @@ output capacitance are not in it).
    10 of 10 corrections right, phase errors -2.01 to +0.88 periods, the ring +0.075 % off the
    channel at the enable, pump gain 1.13 Icp, balance lag 65 ps; locked 1. At tt and ss in the
    same run: locked 1 (10 of 10 corrections each). `lock_corners` met at tt, ss and ff.
+
+Run B's pre-roll shortened for the bench's cost (the row stays met; "Design failures", "The loop
+bench's cost"): a 40 ns start-up instead of 100 ns, the pump and its bias line at their operating
+point at each restart's filter voltage, the filter at the channel's voltage in the first measuring
+run. `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml loop --corner C`, schematic: tt from 02:32 UTC
+(run A there on 0.5 ns steps, since put back to 0.25 ns): locked 1, counts 10 of 10, corrections 9
+of 9 (one period 6 ps from the balance point, not judged), phase errors -1.651 to +1.153 periods,
+the ring -0.215 % at the enable, pump gain 0.907 Icp; ss from 02:51 UTC (run A on 0.5 ns steps):
+locked 1, 10 of 10, 10 of 10, -2.143 to +0.876 periods, -0.096 %, 0.747 Icp; ff from 03:10 UTC (the
+bench as committed): locked 1, 10 of 10, 10 of 10, -2.040 to +0.864 periods, +0.035 %, 1.134 Icp.
+Against the 100 ns form (22:47 and 23:22 UTC runs): tt -1.803 to +0.901 periods, -0.187 %, 10 of 10
+judged; ss -2.042 to +0.867, -0.013 %; ff -2.105 to +0.848, +0.077 %.
