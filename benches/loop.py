@@ -122,7 +122,7 @@ F_STEP = 0.005                    # run A's frequency step: the preset VCTRL put
 DIV_WIDTH = 7                     # run A's divider: DIV high 7 oscillator periods (top/divider.sp: 6..9)
 TMAX_A = 0.25e-9                  # run A's largest time step: its points crowd the edges, so
                                   # 0.5 ns takes only 3.6 % fewer, and at ss it moved the lock
-                                  # criterion's control-voltage figure (docs/failures.md, "The
+                                  # criterion's control-voltage figure ("Design failures", "The
                                   # loop bench's cost"); at 1 ns REF's crossings, read between
                                   # points, moved by 70 ps (tt)
 DIV_PATH_DELAY = 0.25e-9          # run A: d_osc's edge to DIV at the PFD (bridge, kit buffer, ls)
@@ -484,7 +484,7 @@ def held_mash_lines(c):
     resistance and the same kit buffers, on the nets that the measuring runs' MASH uses. The
     d_cosim and its bridges are left out of this run: with DIVL's first edges inside the
     start-up (the divider runs once the ring has started) the event scheduler forced a step of
-    1e-23 s there, on Gear and trap alike (docs/failures.md, loop)."""
+    1e-23 s there, on Gear and trap alike ("Design failures", "The loop bench")."""
     lines = ["* ---- the MASH held at N_int (run low): its static word through its source "
              "resistance and buffers ----",
              "Cmash_ck divl 0 4f  $ wire estimate and the MASH's clock input"]
@@ -689,7 +689,7 @@ def first_measure(c, band, vctrl0, out, guide=None):
     ml = held_mash_lines(c)
     # On trap at 25 steps an oscillator period: with the retimed divider chain, Gear in steps up
     # to STARTUP_TMAX stops with "timestep too small" (tt, also with the MASH held as static
-    # levels; docs/failures.md, "Run B's start-up with the retimed divider chain")
+    # levels; "Design failures", "Run B's start-up with the retimed divider chain")
     log, wall = spice.run(startup_deck(c, band, vctrl0, ml, T_STARTUP, T_STARTUP - 30e-12,
                                        fine=True), "startup", sdir)
     out["wall_s"] += wall
