@@ -83,14 +83,14 @@ PHASE_ERR = 1.0e-9                # initial phase error beyond t_off (run A)
 T_STOP_A = float(os.environ.get("VARSYN_LOOP_TSTOP", "1.5e-6"))
 B_CYCLES = int(os.environ.get("VARSYN_LOOP_BCYCLES", "10"))
 B_PHASE_ERR = 0.25e-9             # run B starts in lock, a quarter ns off, to see the correction
-T_STARTUP = 40e-9                 # run B's start-up: supplies ramp in 1 ns; the bias's core is within
-                                  # 2 mV of its 100 ns state at 40 ns and the ring's HBTs within 0.2 K
-                                  # of their temperature (tt; the output buffer's within 1.1 K). The
-                                  # pump's bias line is not (its gate line charges from 20 uA and
-                                  # overshoots: ib_cp 0.798 V at 40 ns, 0.917 at 50, 0.822 at 100,
-                                  # its dummy node 0.26 V below out at 100 ns): the first measuring
-                                  # run takes the pump's nodes from the pump's own operating point
-                                  # (pump_op) instead
+T_STARTUP = 40e-9                 # run B's start-up: supplies ramp in 1 ns; at 40 ns the bias's
+                                  # core is within 2 mV of its 100 ns state and the ring's HBTs
+                                  # within 0.2 K of their temperature (tt; the output buffer's
+                                  # within 1.1 K). The pump's bias line is not (its gate line
+                                  # charges from 20 uA and overshoots: ib_cp 0.798 V at 40 ns,
+                                  # 0.917 at 50, 0.822 at 100, its dummy node 0.26 V below out at
+                                  # 100 ns): each restart takes the pump's nodes from the pump's
+                                  # own operating point (pump_op) instead
 STARTUP_TMAX = 100e-12            # run B's start-up: Gear's largest step (at 500 ps an output
                                   # buffer HBT's temperature limiter got NaN at 9 ns, tt)
 KICK_V = 0.3                      # run B: the ring's first stage held 0.3 V apart for the first
@@ -536,8 +536,8 @@ def pump_op(c, band, vctrl0, guide=None, tag="pump_op"):
     folder = os.path.join(c.dir, tag)
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
-    lines = ["* Varsyn run B: the pump's operating point at %s, enable low, code %d" % (c.name, CODE),
-             c.includes(stdcells=True)]
+    lines = ["* Varsyn run B: the pump's operating point at %s, enable low, code %d"
+             % (c.name, CODE), c.includes(stdcells=True)]
     lines += supplies(False) + controls(c, band, None, False)
     lines += ["* REF and DIV held low through their kit buffers: the PFD is held in reset",
               "Vref refs 0 0", "Rref refs refg 50", "Xrefbuf ref refg vddb 0 sg13g2_buf_2",
