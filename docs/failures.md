@@ -857,7 +857,9 @@ the run that showed them.
   sim signoff/varsyn.toml loop --corner C`, schematic, run B in this form: tt (02:32 UTC; run A
   there on 0.5 ns steps): locked 1, counts 10 of 10, corrections 9 of 9 on the right side (the tenth
   within 10 ps of the balance point, not judged), the ring -0.215 % off the channel at the enable,
-  run B 14.77 minutes; ss (02:51 UTC, run A on 0.5 ns steps): locked 1, 10 of 10 and 10 of 10,
-  -0.096 %, run B 14.21 minutes (no second measuring run: the first read -0.16 %); ff (03:10 UTC,
-  the bench as committed): locked 1, 10 of 10 and 10 of 10, +0.035 %, run B 18.91 minutes against
-  23.92, cpu_minutes 28.38 against 34.67, minutes 22.2 against 28.2 (the run from 23:22 UTC).
+  run B 14.77 minutes; ss (03:35 UTC, the bench as committed): locked 1, 10 of 10 and 10 of 10,
+  -0.096 %, run B 15.57 minutes against 21.26 (no second measuring run: the first read -0.16 %),
+  cpu_minutes 27.77 against 31.76, minutes 20.6 against 25.8; ff (03:10 UTC, the bench as
+  committed): locked 1, 10 of 10 and 10 of 10, +0.035 %, run B 18.91 minutes against 23.92,
+  cpu_minutes 28.38 against 34.67, minutes 22.2 against 28.2 (ss and ff against the runs from 23:22
+  UTC).

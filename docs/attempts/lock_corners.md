@@ -42,7 +42,7 @@ point at each restart's filter voltage, the filter at the channel's voltage in t
 run. `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml loop --corner C`, schematic: tt from 02:32 UTC
 (run A there on 0.5 ns steps, since put back to 0.25 ns): locked 1, counts 10 of 10, corrections 9
 of 9 (one period 6 ps from the balance point, not judged), phase errors -1.651 to +1.153 periods,
-the ring -0.215 % at the enable, pump gain 0.907 Icp; ss from 02:51 UTC (run A on 0.5 ns steps):
+the ring -0.215 % at the enable, pump gain 0.907 Icp; ss from 03:35 UTC (the bench as committed):
 locked 1, 10 of 10, 10 of 10, -2.143 to +0.876 periods, -0.096 %, 0.747 Icp; ff from 03:10 UTC (the
 bench as committed): locked 1, 10 of 10, 10 of 10, -2.040 to +0.864 periods, +0.035 %, 1.134 Icp.
 Against the 100 ns form (22:47 and 23:22 UTC runs): tt -1.803 to +0.901 periods, -0.187 %, 10 of 10
