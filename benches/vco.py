@@ -49,9 +49,9 @@ swing_min_v (least single-ended swing at ckp/ckn inside the window), ramp_vs_op_
 cpu_minutes.  Writes $SIGNOFF_DIR/tuning.csv and local.csv.  Exits non-zero if a simulation
 fails or a band does not oscillate.
 
-benches/loop.py uses deck() with per-point transients (band, vctrl, step, stop, start),
-first_op(), measure() and period_ns(); model/measure.py uses bench_lines(), first_op(),
-sweep_plan(), sweep_deck() (nodeset-guided), measure_sweep(), freq_window() and period_ns().
+model/measure.py (the model stage of the model and loop benches) uses bench_lines(), deck(),
+write_nodeset(), write_held_ic(), freq_window(), period_ns() and the timing constants EDGE,
+LS_DELAY_NS, LS_MIN_NS, SETTLE_SWEEP, START_NS and STEPS_PER_PERIOD.
 """
 import concurrent.futures as cf
 import os
