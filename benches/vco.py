@@ -206,6 +206,12 @@ def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP, tps=None, hold=False):
         w1 = w0 + (counted + 0.9) * tp / 0.9    # room for a corner up to 10 % slower than the estimate
         wins.append((w0, w1))
         t = w1
+    return band_bits(c, bands, switch), step, t, wins
+
+
+def band_bits(c, bands, switch):
+    """The five band bits' PWL strings for bands in turn, each change at switch[k - 1] with an
+    EDGE-long edge."""
     bits = []
     for bit in range(5):
         lv = [c.vddl if (b >> bit) & 1 else 0.0 for b in bands]
@@ -216,7 +222,7 @@ def sweep_plan(c, vc, bands, counted=COUNTED_SWEEP, tps=None, hold=False):
         if len(pts) == 1:
             pts.append("1 %g" % lv[0])
         bits.append("PWL(%s)" % " ".join(pts))
-    return bits, step, t, wins
+    return bits
 
 
 def sweep_deck(c, sweeps, tag, nodeset, ic=False, options="", held=None):
@@ -297,7 +303,7 @@ TWIN_GROWTH = 12.0    # the same for the power-up run's twin: its period still c
                       # ramp_vs_op's 0.1 %
 
 
-def _op_values(path):
+def op_values(path):
     """Node voltages of an operating point printed by `print all` (deck()): {name: value}, the
     devices' inner nodes and the sources' currents left out."""
     vals = {}
@@ -349,7 +355,7 @@ def vc_states(c, folder, vs, nodeset, options="", first=None):
         guide = nodeset
         for k, v in enumerate(chain):
             if k == 0 and (first or name == "dn"):
-                vals = _op_values(first or os.path.join(folder, "vc_up_0", "op_all.txt"))
+                vals = op_values(first or os.path.join(folder, "vc_up_0", "op_all.txt"))
             else:
                 sub = os.path.join(folder, "vc_%s_%d" % (name, k))
                 try:
@@ -359,7 +365,7 @@ def vc_states(c, folder, vs, nodeset, options="", first=None):
                     # the chain stops here: the points beyond keep the nodeset-guided operating point
                     print("# vctrl continuation stopped at %.3f V (%s)" % (v, str(e).splitlines()[0][:80]))
                     break
-                vals = _op_values(os.path.join(sub, "op_all.txt"))
+                vals = op_values(os.path.join(sub, "op_all.txt"))
                 guide = os.path.join(sub, "nodeset.inc")
                 write_nodeset(os.path.join(sub, "op_all.txt"), guide)
             if name == "dn" and k == 0 and not first:

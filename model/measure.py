@@ -208,17 +208,7 @@ def _sweep_plan(c, vc, bands, est=RING_EST, hold=False):
         w1 = w0 + (RING_COUNTED + 1) * tq + 2 * step
         wins.append((w0, w1))
         t = w1
-    bits = []
-    for bit in range(5):
-        lv = [c.vddl if (b >> bit) & 1 else 0.0 for b in bands]
-        pts = ["0 %g" % lv[0]]
-        for k in range(1, len(bands)):
-            if lv[k] != lv[k - 1]:
-                pts.append("%.6g %g %.6g %g" % (switch[k - 1], lv[k - 1], switch[k - 1] + vco.EDGE, lv[k]))
-        if len(pts) == 1:
-            pts.append("1 %g" % lv[0])
-        bits.append("PWL(%s)" % " ".join(pts))
-    return bits, step, t, wins
+    return vco.band_bits(c, bands, switch), step, t, wins
 
 
 def _sweep_deck(c, sweeps, tag, incs, options, hold, est=RING_EST):
@@ -242,21 +232,10 @@ def _sweep_deck(c, sweeps, tag, incs, options, hold, est=RING_EST):
     return "\n".join(lines) + "\n", plans
 
 
-# Nodes whose DC level follows the band: the bits' sources, the level shifters and their outputs,
-# and the bank's plates (blocks/vco.sp: x<stage><side><bit>).  A held state leaves them free, so
-# each sweep's operating point solves them for its own bits while every other node is held.
-BAND_NODES = re.compile(r"^(bs\d|ba\d|bb\d|bbn\d|xls\d\..*|xvco\.x[123][pn]\d.*)$")
-
-
-def _op_values(path):
-    """Node voltages of an operating point printed by `print all`: {name: value}, the devices'
-    inner nodes and the sources' currents left out."""
-    vals = {}
-    for line in open(path):
-        m = re.match(r"^(\S+) = (\S+)$", line.strip())
-        if m and "#" not in m.group(1) and "(" not in m.group(1) and not m.group(1).startswith("@"):
-            vals[m.group(1)] = float(m.group(2))
-    return vals
+# Nodes whose DC level follows the band (the oscillator bench's BAND_NODES): a held state leaves
+# them free, so each sweep's operating point solves them for its own bits.
+BAND_NODES = vco.BAND_NODES
+_op_values = vco.op_values
 
 
 def _vc_states(c, folder, first_all, first_ns, vs):
