@@ -31,9 +31,11 @@ benches at fixed seeds on every landing and prints what is not met in `signoff/p
 review's findings and the cold, low-supply corner (`signoff/review.toml`). Jitter and phase noise
 are not estimated yet (the noise budget is not built).
 
-Run: **[C]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-20 from 22:07 UTC (64
-minutes of wall time on 8 cores): every figure below comes from that run, on this tree's circuits
-and benches, unless its row names another.
+Run: **[E]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-21 from 03:57 UTC, commit
+1870ba2 (39.5 minutes of wall time on 8 cores, 193.2 core-minutes): every figure below comes from
+that run, on this tree's circuits and benches, unless its row names another. Later commits change
+documents and one helper shared by the oscillator bench and the model stage (`band_bits`,
+`op_values`), run again at tt after the change.
 
 The closed loop is judged in the specification's two-run form ("The check"): run A, the settling
 run (PFD, offset-current pump, filter, bias and level shifters on transistors; the oscillator and
@@ -46,51 +48,57 @@ model started from the same state, the largest difference in % of the step).
 
 | row | limit | tt | ss | ff | cold_low | source, run |
 |---|---|---|---|---|---|---|
-| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.602 | 1.068 | schematic, [C] |
-| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.238 | 3.810 | 6.910 | 4.951 | schematic, [C] |
-| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.75 | 69.76 | 68.19 | 66.21 | schematic, [C] |
-| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.334 | 2.159 | 2.513 | | model fitted at the corner, [C] |
-| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.753 | 2.685 | 2.847 | | model, [C] |
-| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.33 | 64.06 | 66.14 | | model, [C] |
-| cold_start (model.lock_us) | ≤ 40 us | 28.59 | 28.59 | 28.59 | | model with the logic, every integer channel and a fractional one, [C] |
-| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** | | schematic, two-run form, [C] |
-| power (loop.power_mw) | ≤ 70 mW | 50.64 (47.64 transistors + 3.0 logic allocation) | | | | schematic, run B, [C] |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 11.41 | 12.07 | **20.08** (missed) | | model against the settling run, [C] |
-| logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, [C] |
+| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.602 | 1.068 | schematic, [E] |
+| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.238 | 3.810 | 6.910 | 4.951 | schematic, [E] |
+| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.75 | 69.76 | 68.19 | 66.21 | schematic, [E] |
+| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.342 | 2.144 | 2.511 | | model fitted at the corner, [E] |
+| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.745 | 2.693 | 2.787 | | model, [E] |
+| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.36 | 64.02 | 66.28 | | model, [E] |
+| cold_start (model.lock_us) | ≤ 40 us | 28.59 | 28.59 | 28.59 | | model with the logic, every integer channel and a fractional one, [E] |
+| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** | | schematic, two-run form, [E] |
+| power (loop.power_mw) | ≤ 70 mW | 55.26 (52.26 transistors + 3.0 logic allocation) | | | | schematic, run B, [E] |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 11.43 | 12.10 | **20.95** (missed) | | model against the settling run, [E] |
+| logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, [E] |
 | jitter, mismatch_noise, frac_spur (stretch) | | not built yet | | | | |
 | ref_spur, ref_spur_mismatch | ≤ -35 dBc | not built yet | | | | |
 | setup_slack, hold_slack, route_violations | | not built yet | | | | |
-| review: hold_vctrl (DR1) | ≤ 10 mV | 0.202 | 1.674 | 1.140 | 0.784 | schematic, [C] |
-| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0004 | 0.0046 | 0.00006 | 0.0016 | schematic, [C] |
-| review: cp_match | ≤ 2 % | 0.162 | 0.163 | 0.206 | 0.162 | schematic, [C] |
-| review: cp_offset_ratio | ≤ 5 % | 0.068 | 0.086 | 0.077 | 0.074 | schematic, [C] |
-| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [C] |
-| review: bias_power | ≤ 1.5 mW | 1.239 | 1.190 | 1.361 | 0.920 | schematic, [C] |
-| review: bias_start_fast | ≤ 30 ns | 17.85 | 26.85 | 23.30 | 25.15 | schematic, [C] |
-| review: obuf_duty_low / high | 45 to 55 % | 49.10 / 49.20 | 48.49 / 48.75 | 49.87 / 49.90 | 48.87 / 49.19 | schematic, [C] |
-| review: obuf_power | ≤ 10 mW | 8.10 | 7.94 | 8.63 | 5.76 | schematic, [C] |
-| review: divider_counts (DR5, DR7) | = 0 | 4 of 32 wrong | 16 of 32 wrong | 0 of 34 | no DIV edge (bench stopped) | schematic, first chain at 5.5 GHz, [C] |
-| review: divider_return_slack (DR8) | ≥ 0 ps | 155.6 | 278.2 | 356.1 | no figure | schematic, [C] |
-| review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.951 GHz, 66.21 % | schematic, [C] |
-| review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0069 | 0.0269 | 0.0119 | 0.0221 | schematic, [C] (tt, ss, ff printed by the oscillator bench, not judged there) |
+| review: hold_vctrl (DR1) | ≤ 10 mV | 0.202 | 1.674 | 1.140 | 0.784 | schematic, [E] |
+| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0004 | 0.0046 | 0.00006 | 0.0016 | schematic, [E] |
+| review: cp_match | ≤ 2 % | 0.162 | 0.163 | 0.206 | 0.162 | schematic, [E] |
+| review: cp_offset_ratio | ≤ 5 % | 0.068 | 0.086 | 0.077 | 0.074 | schematic, [E] |
+| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [E] |
+| review: bias_power | ≤ 1.5 mW | 1.239 | 1.190 | 1.361 | 0.920 | schematic, [E] |
+| review: bias_start_fast | ≤ 30 ns | 17.85 | 26.85 | 23.30 | 25.15 | schematic, [E] |
+| review: obuf_duty_low / high | 45 to 55 % | 49.10 / 49.20 | 48.49 / 48.75 | 49.87 / 49.90 | 48.87 / 49.19 | schematic, [E] |
+| review: obuf_power | ≤ 10 mW | 8.10 | 7.94 | 8.63 | 5.76 | schematic, [E] |
+| review: divider_counts (DR5, DR7, DR15) | = 0 | 0 of 23 | 0 of 21 | 0 of 22 | 0 of 22 | schematic, clocked by the ring at its absolute maximum and a source 5 % above it, [E] |
+| review: divider_width (DR16) | ≥ 4 periods | 4.50 | 4.30 | 4.56 | **3.39** (missed) | schematic, [E] |
+| review: divider_delay_spread (DR16) | ≤ 0.02 periods | **0.149** | **0.250** | **0.094** | **0.367** (all missed) | schematic, [E] |
+| review: divider_window_open / close (DR22) | ≥ 0 periods | 0.56 / 0.82 | 1.21 / 0.28 | 0.16 / 1.14 | 1.20 / 0.32 | schematic, modulus 11 at 1.875 GHz, [E] |
+| review: divider_power | ≤ 15 mW (tt) | **18.10** (missed) | 16.96 | 19.59 | 11.91 | schematic, [E] |
+| review: divider_return_slack (DR8) | ≥ 0 ps | 316.2 | 282.6 | 348.4 | 292.1 | schematic, [E] |
+| review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.951 GHz, 66.21 % | schematic, [E] |
+| review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0095 | 0.0009 | 0.0058 | 0.0242 | schematic, [E] (tt, ss, ff printed by the oscillator bench, not judged there) |
 
-Loop bench details ([C]): run A locks at every corner from 0.50 to 0.56 ns of phase error and a
-+0.5 % frequency step (worst spacing 1.69 tt, 1.79 ss, 1.73 ff oscillator periods against 3; 0 of
-64 counts wrong with 7 moduli; mean control-voltage difference -0.04, 0.65, 0.37 mV against 2);
-run B, the whole IP, is -0.180 % (tt), +0.037 % (ss), +0.075 % (ff) off the channel when the
-enable rises, its phase error stays within -2.01 to +0.88 oscillator periods, 10 of 10 counts and
-10 of 10 corrections right at each corner, the pump's gain 0.91 (tt), 0.72 (ss), 1.13 (ff) times
-the code's Icp. Power at ss 45.75 mW and at ff 57.20 mW (not rows).
+Loop bench details ([E]): run A locks at every corner from 0.50 to 0.56 ns of phase error and a
++0.5 % frequency step (worst spacing 1.69 tt, 1.76 ss, 1.73 ff oscillator periods against 3; 0 of
+64 counts wrong with 7 moduli; mean control-voltage difference 0.21, 0.19, 0.42 mV against 2);
+run B, the whole IP, is -0.216 % (tt), -0.054 % (ss), +0.031 % (ff) off the channel when the
+enable rises, its phase error stays within -2.14 to +1.14 oscillator periods, 10 of 10 counts
+right at each corner and every judged correction right (9 of 9 tt, 9 of 9 ss, 10 of 10 ff; a
+period whose phase error lies within 10 ps of the balance point is not judged), the pump's gain
+0.91 (tt), 0.75 (ss), 1.13 (ff) times the code's Icp. Power at ss 49.84 mW and at ff 62.37 mW (not
+rows).
 
-CI's cost ([C], `scripts/cost_sum.py`): 242.0 core-minutes for 34 bench runs, one without a cost
-line (the divider bench at cold_low stopped), against the plan's 200: a corner of `vco` 9.9 to
-13.2 core-minutes (plan 5), `model` 3.8 to 7.7 (3), `loop` 23.9 to 28.5 (14), the review benches
-17.3 to 20.3 together at tt, ss and ff (6; the divider 12.2 to 14.9 of it), the two faults 38.1 (30).
-The row `ci-cost` in `signoff/pending` keeps this open.
+CI's cost ([E], `scripts/cost_sum.py`): 193.2 core-minutes for 35 bench runs and 39.5 minutes of
+wall time on 8 cores, within the plan's 200 and 40. Not every bench is within its share yet: a
+corner of `vco` 7.8 to 10.6 core-minutes (plan 5), `model` 2.3 to 4.0 (3), `loop` 21.2 to 26.5
+(14), the review benches 9.7 to 10.5 together at tt, ss and ff (6; the divider 7.2 to 7.7 of
+it), the two faults 35.6 (30). The row `ci-bench-budgets` in `signoff/pending` keeps this open.
 
 Plots (schematic, or the model where named; generated by `scripts/plot_lock.py`,
 `scripts/plot_tuning.py` and `scripts/plot_model_coldstart.py`):
-- `docs/img/lock.png`: the loop bench at tt in [C]: run A's control voltage against the model's
+- `docs/img/lock.png`: the loop bench at tt in [E]: run A's control voltage against the model's
   step, and run B.
 - `docs/img/tuning.png`: the oscillator bench at tt, run of 15:28 UTC (the ring of this tree), all
   32 bands across the control window.

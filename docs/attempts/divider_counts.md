@@ -90,7 +90,7 @@ retimed chain's rows judged (`divider_delay_spread`, `divider_window_open`, `div
 - The bench's cost: 12.6 to 21.3 core-minutes a corner against its 3-minute share; most of it is
   the 27 ns supply ramp (a DC operating point fails) and the ring at 25 steps a period.
 
-## The retimed chain is not in the tree
+## The first retimed chain, set aside (2026-12-20)
 
 The retimed chain of the attempts above (DIV taken from cell 2's modulus edge and retimed on the
 ring's clock, DIVL in phase with DIV, the converter whose swing does not follow the tail) was
@@ -102,9 +102,9 @@ wrong, each count the one asked a cycle earlier; the likely cause, not checked, 
 clocked on the new DIVL edge applies its word a cycle later than the run's check assumes), its
 first phase error was -4.8 ns instead of
 +0.25 ns, and the ring was pulled to 3.343 GHz (4.4 % low): `loop.locked` 0 at tt, a row that the
-first chain meets. The first chain (attempt 1) is therefore the one in the tree; the retimed chain
-waits until the loop bench, the model's divider and the MASH's contract follow its DIV and DIVL
-timing. Its design is described in the failure notes ("Divider chain").
+first chain meets. The first chain (attempt 1) therefore stayed in the tree then; the retimed chain
+waited until the loop bench, the model's divider and the MASH's contract followed its DIV and DIVL
+timing (the three-cell chain below, in the tree since 2026-12-21). Its design is described in the failure notes ("Divider chain").
 
 ## Three CML cells (the chain in the tree from this attempt on)
 
@@ -205,9 +205,13 @@ which about 6.9 for the trap start-up (about 0.5 on Gear with the first chain).
 ## Where the three-cell chain stands
 
 In the tree since the merge of the branch `retimed-divider` (2026-12-21). The whole CI before that
-merge (`bash .ci/run`, 2026-12-20 from 22:07 UTC) ran on the first chain. Still open with this
-chain: DIV's delay spread (0.09 to 0.37 periods against 0.02), the divider's power (17.95 mW at tt
-against 15) and DIV's width at cold_low (3.39 periods against 4); see `signoff/pending`.
+merge (`bash .ci/run`, 2026-12-20 from 22:07 UTC) ran on the first chain. The whole CI after it
+(`bash .ci/run`, 2026-12-21 from 03:57 UTC, commit 1870ba2, schematic; the bench now counts the
+first cycle after `go`, so 11 is counted at every corner): `divider_counts` 0 at tt, ss, ff and
+cold_low, `divider_return_slack` 316.2, 282.6, 348.4, 292.1 ps, window margins met. Still open
+with this chain: DIV's delay spread (0.149, 0.250, 0.094, 0.367 periods against 0.02), the
+divider's power (18.10 mW at tt against 15) and DIV's width at cold_low (3.39 periods against 4);
+see `signoff/pending`.
 
 Runs of the branch's head (commit 7027bc3) after this tree's CI, 2026-12-20 (schematic):
 - `VARSYN_JOBS=1 signoff sim signoff/review.toml divider --corner C` at tt, ss, ff and cold_low

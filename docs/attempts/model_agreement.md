@@ -93,3 +93,15 @@ does not have.
 Best figures: 12.96 % (tt, the loop bench, met), 16.92 % (ss, the loop bench, met), 20.20 %
 (ff, dev run of run A and the model step, missed by 0.2). Before the mend 35.3 % (tt), 25.4 %
 (ff), ss none. The loop bench at ff with the mended pump was not run; the row stays pending at ff.
+
+## Figures of the whole CI runs since (no new attempt)
+
+- `bash .ci/run`, 2026-12-20 from 22:07 UTC, commit 89c1214 (schematic against the model):
+  step_err_pct 11.41 (tt), 12.07 (ss), 20.08 (ff).
+- `bash .ci/run`, 2026-12-21 from 03:57 UTC, commit 1870ba2: 11.43 (tt), 12.10 (ss), 20.95 (ff).
+  Both sides follow the model stage's fit (run A's phase-domain oscillator runs on the fitted
+  table, the model on the same fit), and the model stage now measures the ring at 16 points,
+  each in a transient of its own at its own step (before: 19 points, some sharing a transient at
+  the finer step of another band). Why that moves step_err_pct at ff by 0.9 points was not
+  looked into. Not an attempt at the row: the row stays pending at ff with its best figure,
+  20.08 %.
