@@ -6,14 +6,7 @@ Each block's shortest bench, run once outside CI at the crossings of process, pa
 
 ## Runs
 
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml ptat cp obuf hold` on commit 1dd3912, 2026-12-20 14:38 to 15:17 UTC (one core, every corner of the file; its obuf and cp figures are replaced by the two runs below)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml obuf` on commit 1dd3912 plus the obuf changes committed after it, 2026-12-20 15:20 to 15:24 UTC (one core, every corner of the file)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml cp` on commit 07151f8 (the bench without the bias-pin hint), 2026-12-20 15:37 to 15:51 UTC (one core, every corner of the file)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml vco --corner ss_fast_rc` on commit 3e9dec4 (the ring at 83d7a39 and the divider at 360d588 merged in), 2026-12-20 16:00 to 16:11 UTC (one core)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml divider --corner ss_fast_rc` on commit 3e9dec4 (the ring at 83d7a39 and the divider at 360d588 merged in), 2026-12-20 16:11 to 16:21 UTC (one core)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml vco --corner ff_hot_low` on commit 3e9dec4 (the ring at 83d7a39 and the divider at 360d588 merged in), 2026-12-20 16:21 to 16:29 UTC (one core)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml divider --corner ff_hot_low` on commit 3e9dec4 (the ring at 83d7a39 and the divider at 360d588 merged in), 2026-12-20 16:29 to 16:40 UTC (one core)
-- `VARSYN_JOBS=1 signoff sim -j 1 sweeps/crossings.toml vco --corner ff_slow_rc` on commit 3e9dec4 (the ring at 83d7a39 and the divider at 360d588 merged in), 2026-12-20 16:40 to 16:53 UTC (one core)
+- `signoff run -j 2 sweeps/crossings.toml` on commit bfe9821, 2026-12-21 04:38 to 05:21 UTC: SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
 ## Corners
 
@@ -32,31 +25,28 @@ Each block's shortest bench, run once outside CI at the crossings of process, pa
 | bias_power (ptat.power_mw) | <= 1.5 mW | 0.9204 | 1.481 | 1.433 | 1.137 |
 | bias_start_fast (ptat.start_fast_ns) | <= 30 ns | 25.15 | 20.15 | 29.25 | 25.71 |
 | cp_match (cp.mismatch_pct) | <= 2 % | 0.1623 | 0.3341 | 0.2393 | no figure: the bench printed nothing (stopped at its time limit) |
-| cp_offset_ratio (cp.offset_ratio_err_pct) | <= 5 % | 0.07377 | 0.2771 | 0.1181 | no figure: the bench printed nothing (stopped at its time limit) |
-| hold_vctrl (hold.vctrl_err_mv) | <= 10 mV | 0.7844 | 1.119 | 3.12 | no figure: hold bench failed: ngspice hold failed (exit 0, ['Error', 'timestep too small', 'Error']) |
-| hold_pump_current (hold.i_out_ua) | <= 1 uA | 0.0006115 | 7.081e-05 | 2.935e-05 | no figure: hold bench failed: ngspice hold failed (exit 0, ['Error', 'timestep too small', 'Error']) |
-| obuf_duty_low (obuf.duty_min_pct) | >= 45 % | 48.82 | 49.76 | 48.24 | 49.63 |
-| obuf_duty_high (obuf.duty_max_pct) | <= 55 % | 49.13 | 50.03 | 48.93 | 49.87 |
-| obuf_power (obuf.power_mw) | <= 10 mW | 5.754 | 9.685 | 8.924 | 7.896 |
-| range_low (vco.fmin_ghz) | <= 1.75 GHz | not run | no figure: no operating point at ff_hot_low: Command '['ngspice', '-b', 'vco_op.sp']' timed out after 89.9999698240008 seconds | 1.369 | 1.126 |
-| range_high (vco.fmax_ghz) | >= 3.5 GHz | not run | no figure: no operating point at ff_hot_low: Command '['ngspice', '-b', 'vco_op.sp']' timed out after 89.9999698240008 seconds | 4.577 | 5.635 |
-| band_overlap (vco.overlap_pct) | >= 20 % | not run | no figure: no operating point at ff_hot_low: Command '['ngspice', '-b', 'vco_op.sp']' timed out after 89.9999698240008 seconds | 70.33 | 65.08 |
-| divider_counts (divider.count_errors) | <= 0 | not run | 0 | 4 **unmet** | not run |
-| divider_delay_spread (divider.div_delay_spread_periods) | <= 0.02 | not run | 0.0253 **unmet** | 0.074 **unmet** | not run |
-| divider_window_open (divider.window_open_margin_periods) | >= 0 | not run | 0.32 | 0.99 | not run |
-| divider_window_close (divider.window_close_margin_periods) | >= 0 | not run | 0.43 | 0.22 | not run |
-| divider_return_slack (divider.return_slack_ps) | >= 0 | not run | 151.4 | 111.9 | not run |
+| cp_offset_ratio (cp.offset_ratio_err_pct) | <= 5 % | 0.07377 | 0.2772 | 0.1182 | no figure: the bench printed nothing (stopped at its time limit) |
+| hold_vctrl (hold.vctrl_err_mv) | <= 10 mV | 0.7844 | 1.119 | 3.12 | no figure: hold bench failed: ngspice hold failed (exit 0, ['singular matrix', 'singular matrix', 'singular matrix']) |
+| hold_pump_current (hold.i_out_ua) | <= 1 uA | 0.00164 | 0.0001381 | 0.0001036 | no figure: hold bench failed: ngspice hold failed (exit 0, ['singular matrix', 'singular matrix', 'singular matrix']) |
+| obuf_duty_low (obuf.duty_min_pct) | >= 45 % | 48.87 | 49.76 | 48.23 | 49.58 |
+| obuf_duty_high (obuf.duty_max_pct) | <= 55 % | 49.19 | 50.05 | 48.92 | 49.91 |
+| obuf_power (obuf.power_mw) | <= 10 mW | 5.76 | 9.69 | 8.928 | 7.9 |
+| range_low (vco.fmin_ghz) | <= 1.75 GHz | 1.068 | no figure: no operating point at ff_hot_low: Command '['ngspice', '-b', 'vco_op.sp']' timed out after 89.99997053500556 seconds | 1.369 | 1.126 |
+| range_high (vco.fmax_ghz) | >= 3.5 GHz | 4.951 | no figure: no operating point at ff_hot_low: Command '['ngspice', '-b', 'vco_op.sp']' timed out after 89.99997053500556 seconds | 4.577 | 5.636 |
+| band_overlap (vco.overlap_pct) | >= 20 % | 66.21 | no figure: no operating point at ff_hot_low: Command '['ngspice', '-b', 'vco_op.sp']' timed out after 89.99997053500556 seconds | 70.33 | 65.1 |
+| divider_counts (divider.count_errors) | <= 0 | 0 | 0 | 1 **unmet** | 0 |
+| divider_return_slack (divider.return_slack_ps) | >= 0 | 292.1 | 336.7 | 306.7 | 320.6 |
 
 ## Cost (cpu_minutes of each bench, one corner each)
 
 | bench | cold_low | ff_hot_low | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|
-| ptat | 0.88 | 1.04 | 0.98 | 0.85 |
-| cp | 1.96 | 1.06 | 1.15 | - |
-| hold | 4.58 | 5.35 | 4.14 | - |
-| obuf | 0.89 | 0.81 | 0.86 | 0.75 |
-| vco | - | - | 11.53 | 12.44 |
-| divider | - | 15.53 | 13.71 | - |
+| ptat | 0.29 | 0.29 | 0.30 | 0.32 |
+| cp | 1.80 | 1.10 | 0.97 | - |
+| hold | 1.40 | 1.60 | 1.44 | 0.31 |
+| obuf | 0.47 | 0.43 | 0.42 | 0.49 |
+| vco | 9.73 | - | 11.81 | 10.91 |
+| divider | 7.50 | 9.51 | 9.74 | 12.35 |
 
 ## Why these crossings
 
@@ -100,16 +90,18 @@ those never make, inside the specification's ranges (-40 to 125 C, vdd 3.135 to 
   finds no operating point: its plain, held and supply-sweep-guided attempts all fail, the last
   cut at its 90 s limit; the bias block's start-up kick is the first suspect (it stops other
   benches' operating points at `ff_slow_rc`, above).
-- **Divider, recorded for the lead.** At `ss_fast_rc` (ring 4.667 GHz, source 4.901 GHz) 4 of 27
-  counts are wrong and DIV's delay spreads over 0.074 oscillator periods (limit 0.02); the program
-  window's margins (0.99 and 0.22 periods) and the return slack (111.9 ps) are met. At
-  `ff_hot_low` (ring 5.539 GHz) every count is right (0 of 30) but the spread is 0.0253 periods.
-  The divider misses these rows at the review corners too in the same commit (its attempts
-  record), so the crossings add no new kind of failure.
-- **Not run here.** The oscillator and divider benches at `cold_low` (CI's review configuration
-  runs both there: `vco_cold` and `divider`), the divider at `ff_slow_rc` (stopped at 16:54 UTC for the time limit of this session), and whatever the table marks "not run": one core
-  for about an hour could not hold the oscillator's 12 and the divider's 10 to 14 core-minutes a
-  corner. `make crossings` runs every bench at every corner of the file.
+- **Divider (the three-CML-cell chain with DIV retimed), recorded, not mended.** At `ss_fast_rc`
+  (ring 4.710 GHz, source 4.946 GHz) the ring-clocked deck counts right, but the deck clocked 5 %
+  above the ring counts one cycle 16 where 15 was commanded (1 of 22 wrong); DIV's delay spreads
+  over 0.542 oscillator periods and DIV is high for 3.84 periods there. At `ff_hot_low` (ring
+  5.574 GHz) and `ff_slow_rc` (6.308 GHz) every count is right (0 of 23, 0 of 26), spreads 0.175
+  and 0.061 periods. The program window's margins and the return slack are met at every
+  crossing. DIV's spread and width miss the review rows at the review corners too
+  (`signoff/pending`); the miscount at `ss_fast_rc` is new and stands in `signoff/pending`.
+- **Not run here.** Nothing: `make crossings` ran every bench at every corner of the file. The
+  hold bench at `ff_slow_rc` stops at its first time point (the bias block's start-up, above),
+  the pump bench there stops at its time limit, and the oscillator bench at `ff_hot_low` finds no
+  operating point: each stands in `signoff/pending`.
 - **Thin margins.** `bias_start_fast` 29.25 ns at `ss_fast_rc` (limit 30); `bias_power`
   1.481 mW at `ff_hot_low` (limit 1.5); `ib_div` reaches 137 % of nominal at `ff_hot_low`
   (137.3 uA), which the divider's tails and converters see.

@@ -40,16 +40,18 @@ those never make, inside the specification's ranges (-40 to 125 C, vdd 3.135 to 
   finds no operating point: its plain, held and supply-sweep-guided attempts all fail, the last
   cut at its 90 s limit; the bias block's start-up kick is the first suspect (it stops other
   benches' operating points at `ff_slow_rc`, above).
-- **Divider, recorded for the lead.** At `ss_fast_rc` (ring 4.667 GHz, source 4.901 GHz) 4 of 27
-  counts are wrong and DIV's delay spreads over 0.074 oscillator periods (limit 0.02); the program
-  window's margins (0.99 and 0.22 periods) and the return slack (111.9 ps) are met. At
-  `ff_hot_low` (ring 5.539 GHz) every count is right (0 of 30) but the spread is 0.0253 periods.
-  The divider misses these rows at the review corners too in the same commit (its attempts
-  record), so the crossings add no new kind of failure.
-- **Not run here.** The oscillator and divider benches at `cold_low` (CI's review configuration
-  runs both there: `vco_cold` and `divider`), the divider at `ff_slow_rc` (stopped at 16:54 UTC for the time limit of this session), and whatever the table marks "not run": one core
-  for about an hour could not hold the oscillator's 12 and the divider's 10 to 14 core-minutes a
-  corner. `make crossings` runs every bench at every corner of the file.
+- **Divider (the three-CML-cell chain with DIV retimed), recorded, not mended.** At `ss_fast_rc`
+  (ring 4.710 GHz, source 4.946 GHz) the ring-clocked deck counts right, but the deck clocked 5 %
+  above the ring counts one cycle 16 where 15 was commanded (1 of 22 wrong); DIV's delay spreads
+  over 0.542 oscillator periods and DIV is high for 3.84 periods there. At `ff_hot_low` (ring
+  5.574 GHz) and `ff_slow_rc` (6.308 GHz) every count is right (0 of 23, 0 of 26), spreads 0.175
+  and 0.061 periods. The program window's margins and the return slack are met at every
+  crossing. DIV's spread and width miss the review rows at the review corners too
+  (`signoff/pending`); the miscount at `ss_fast_rc` is new and stands in `signoff/pending`.
+- **Not run here.** Nothing: `make crossings` ran every bench at every corner of the file. The
+  hold bench at `ff_slow_rc` stops at its first time point (the bias block's start-up, above),
+  the pump bench there stops at its time limit, and the oscillator bench at `ff_hot_low` finds no
+  operating point: each stands in `signoff/pending`.
 - **Thin margins.** `bias_start_fast` 29.25 ns at `ss_fast_rc` (limit 30); `bias_power`
   1.481 mW at `ff_hot_low` (limit 1.5); `ib_div` reaches 137 % of nominal at `ff_hot_low`
   (137.3 uA), which the divider's tails and converters see.
