@@ -73,7 +73,7 @@ Runs named below:
      - The loop bench too long for CI
      - ``loop`` bench prints ms a time point, minutes and cpu_minutes at each corner; make test prints the sum
      - run A 16,019 points at 19.3 ms (tt), 13,782 at 18.0 ms (ss), 18,559 at 18.1 ms (ff); run B (a 40 ns start-up, two measuring runs, ten cycles) 16,304 points at 36.4 ms (tt), 16,303 at 38.9 ms (ss), 16,303 at 47.0 ms (ff); 21.2, 22.7, 26.5 core-minutes ([E])
-     - within CI's whole budget ([E], DR18); over the plan's 14 core-minutes a corner (row ci-bench-budgets)
+     - over the plan's 14 core-minutes a corner (row ci-bench-budgets); CI's whole budget as DR18
    * - DR11
      - A lock criterion that can never hold
      - ``loop`` bench prints each part of the criterion beside ``locked``
@@ -113,7 +113,7 @@ Runs named below:
      - CI took 100 of its 120 minutes with half the specification unbuilt
      - each bench prints cpu_minutes; make test prints the sum
      - 193.2 core-minutes for 35 bench runs, 39.5 minutes of wall time on 8 cores ([E]): a corner of vco 7.8 to 10.6, model 2.3 to 4.0, loop 21.2 to 26.5, the review benches 9.7 to 10.5 (the divider 7.2 to 7.7), the two faults 35.6 in all
-     - met for CI's whole budget (200 core-minutes, 40 minutes); the benches' shares are pending (row ci-bench-budgets)
+     - within CI's whole budget (200 core-minutes, 40 minutes) in [E], not reliably: a second whole run on the same machine took 21 to 45 % more CPU time in the same benches (row ci-cost); the benches' shares are pending (row ci-bench-budgets)
    * - DR19
      - The hold bench finds no operating point at tt and ss
      - ``hold`` bench at every corner
@@ -138,7 +138,7 @@ Runs named below:
      - The first core-minute budget did not add up
      - make test's core-minute sum
      - as DR18 ([E])
-     - met for CI's whole budget; the benches' shares are pending (row ci-bench-budgets)
+     - as DR18: open (rows ci-cost, ci-bench-budgets)
 
 
 Cases of the second reading of the plan
