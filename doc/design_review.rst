@@ -113,7 +113,7 @@ Runs named below:
      - CI took 100 of its 120 minutes with half the specification unbuilt
      - each bench prints cpu_minutes; make test prints the sum
      - 193.2 core-minutes for 35 bench runs, 39.5 minutes of wall time on 8 cores ([E]): a corner of vco 7.8 to 10.6, model 2.3 to 4.0, loop 21.2 to 26.5, the review benches 9.7 to 10.5 (the divider 7.2 to 7.7), the two faults 35.6 in all
-     - within CI's whole budget (200 core-minutes, 40 minutes) in [E], not reliably: a second whole run on the same machine took 21 to 45 % more CPU time in the same benches (row ci-cost); the benches' shares are pending (row ci-bench-budgets)
+     - within CI's whole budget (200 core-minutes, 40 minutes) in [E], not reliably: a second whole run on the same machine (from 05:24 UTC, commit ba6e14f) took 21 to 45 % more CPU time in the same benches, 251.5 core-minutes and 50.5 minutes in all (row ci-cost); the benches' shares are pending (row ci-bench-budgets)
    * - DR19
      - The hold bench finds no operating point at tt and ss
      - ``hold`` bench at every corner

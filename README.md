@@ -93,7 +93,7 @@ rows).
 CI's cost ([E], `scripts/cost_sum.py`): 193.2 core-minutes for 35 bench runs and 39.5 minutes of
 wall time on 8 cores, within the plan's 200 and 40, but not reliably: a second whole run on the
 same machine (from 05:24 UTC, commit ba6e14f) took 21 to 45 % more CPU time in the oscillator,
-divider, model and loop benches, which puts the sum over 200 (row `ci-cost` in
+divider, model and loop benches: 251.5 core-minutes and 50.5 minutes in all (row `ci-cost` in
 `signoff/pending`). Not every bench is within its share yet: a
 corner of `vco` 7.8 to 10.6 core-minutes (plan 5), `model` 2.3 to 4.0 (3), `loop` 21.2 to 26.5
 (14), the review benches 9.7 to 10.5 together at tt, ss and ff (6; the divider 7.2 to 7.7 of
