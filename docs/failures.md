@@ -972,3 +972,14 @@ the run that showed them.
   committed): locked 1, 10 of 10 and 10 of 10, +0.035 %, run B 18.91 minutes against 23.92,
   cpu_minutes 28.38 against 34.67, minutes 22.2 against 28.2 (ss and ff against the runs from 23:22
   UTC).
+
+## CI's cost between two whole runs (make test, 2026-12-21)
+
+- **The same tree over the budget in its second run.** `bash .ci/run` took 193.2 core-minutes and
+  39.5 minutes from 03:57 UTC (commit 1870ba2) and 251.5 core-minutes and 50.5 minutes from 05:24
+  UTC (commit ba6e14f: the same circuits and benches, a refactor of two shared helpers that gave
+  identical figures at tt). The oscillator, divider, model and loop benches took 21 to 45 % more
+  CPU time for the same time points; the Icarus logic bench did not move. Cause: the machine's
+  CPU time per ngspice point varies between runs (also seen by each helper, 15 to 60 % with load);
+  a 7 core-minute margin does not cover it. Fix: not built; the benches' own shares (row
+  `ci-bench-budgets`) must come down so that the sum holds with that spread (row `ci-cost`).
