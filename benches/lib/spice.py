@@ -7,11 +7,16 @@ signoff wrote, runs ngspice in batch mode (one thread a run), and prints its fig
 `name = number`. Any failed simulation raises, so the bench exits non-zero.
 """
 import concurrent.futures as cf
+import contextlib
+import fcntl
+import json
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -74,34 +79,195 @@ _OP_DONE = re.compile(r"^\s*Note: (Dynamic gmin|True gmin|Source) stepping compl
 _FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
 
+def _core_count():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+@contextlib.contextmanager
+def core_slot():
+    """Hold one of the machine's ngspice slots, one lock file a core, while the block runs.
+
+    Both configurations of `make test` and the faults' copies share the folder named by
+    VARSYN_SLOTS, which the Makefile exports; a bench started alone uses the checkout's build/."""
+    folder = os.environ.get("VARSYN_SLOTS") or os.path.join(ROOT, "build", "slots")
+    count = int(os.environ.get("VARSYN_CORES") or _core_count())
+    os.makedirs(folder, exist_ok=True)
+    handle = None
+    while handle is None:
+        for i in range(count):
+            f = open(os.path.join(folder, "core%d.lock" % i), "a")
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                f.close()
+                continue
+            handle = f
+            break
+        else:
+            time.sleep(0.2)
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def command(args, cwd, log_path=None, timeout_s=None):
+    """Run one ngspice process (or any other) in a core slot; (return code, CPU seconds).
+
+    Output goes to log_path, or is returned as text in place of the path when none is given."""
+    with core_slot():
+        out = open(log_path, "w") if log_path else subprocess.PIPE
+        try:
+            proc = subprocess.Popen(args, cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
+                                    text=True, start_new_session=True)
+            timer = None
+            if timeout_s:
+                timer = threading.Timer(timeout_s, lambda: os.killpg(proc.pid, signal.SIGKILL))
+                timer.start()
+            text = proc.stdout.read() if out is subprocess.PIPE else None
+            _, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            expired = timer is not None and not timer.is_alive() and proc.returncode < 0
+            if timer:
+                timer.cancel()
+        finally:
+            if log_path:
+                out.close()
+    if expired:
+        raise subprocess.TimeoutExpired(args, timeout_s)
+    return proc.returncode, usage.ru_utime + usage.ru_stime, text
+
+
+# counts and safe-operating-area warnings
+MAXWARNS = 1000000
+COUNT_MARK = "varsyn-counts"
+_RUSAGE = ["echo %s" % COUNT_MARK, "rusage totiter tranpoints equations"]
+_STAT = {"Total iterations": "iterations", "Transient timepoints": "points",
+         "Circuit Equations": "equations"}
+_STAT_LINE = re.compile(r"^(Total iterations|Transient timepoints|Circuit Equations) = (\d+)\s*$", re.M)
+_SOA = re.compile(r"^Instance: (\S+) Model: (\S+) (?:Time: \S+ )?\|?(\w+)\|?=\S+ has exceeded (\w+)=\S+",
+                  re.M)
+_UNCOUNTED = {"source", "remcirc", "setcirc", "circbyline"}
+
+_ledger = []
+_ledger_lock = threading.Lock()
+
+
+def instrument(deck):
+    """The deck as spice.run hands it to ngspice: SOA warnings on, counts printed.
+
+    A control section prints ngspice's counters before every `reset` (which clears them), before
+    `quit` and at its end; a deck without one gets `.options acct`, which prints them at exit."""
+    lines = deck.rstrip("\n").split("\n")
+    out = [lines[0], ".option warn=1 maxwarns=%d" % MAXWARNS]
+    in_control = False
+    has_control = False
+    for line in lines[1:]:
+        word = line.strip().split(None, 1)[0].lower() if line.strip() else ""
+        if word == ".control":
+            in_control = has_control = True
+        elif in_control and word in _UNCOUNTED:
+            raise SimError("deck uses `%s`, whose circuits spice.run can't count" % word)
+        elif in_control and word in ("reset", "quit", "exit", ".endc"):
+            out += _RUSAGE
+            if word == ".endc":
+                in_control = False
+        out.append(line)
+    if not has_control:
+        out.insert(2, ".options acct")
+    return "\n".join(out) + "\n"
+
+
+def counts(text, has_control):
+    """Points, Newton iterations and the largest equation count of one run's log, or None."""
+    if has_control:
+        parts = text.split(COUNT_MARK + "\n")[1:]
+        parts = [p.split(COUNT_MARK)[0] for p in parts]
+    else:
+        parts = [text]
+    total = {"points": 0, "iterations": 0, "equations": 0}
+    seen = 0
+    for part in parts:
+        got = {}
+        for key, value in _STAT_LINE.findall(part):
+            got.setdefault(_STAT[key], int(value))
+        if len(got) < 3:
+            continue
+        seen += 1
+        total["points"] += got["points"]
+        total["iterations"] += got["iterations"]
+        total["equations"] = max(total["equations"], got["equations"])
+    return total if seen else None
+
+
+def soa_warnings(text):
+    """{instance: {limit: count}} of ngspice's safe-operating-area warnings in a log."""
+    found = {}
+    for instance, _, _, limit in _SOA.findall(text):
+        per = found.setdefault(instance, {})
+        per[limit] = per.get(limit, 0) + 1
+    return found
+
+
 def run(deck, name, folder, timeout_s=None, allow=()):
     """Write `deck` as NAME.sp in `folder`, run ngspice there, return (log text, wall seconds).
 
     Raises SimError on a non-zero exit or on any error line in the log (unless it matches one of
     the regular expressions in `allow`, or is a singular-matrix warning inside an operating-point
-    search that reports itself completed)."""
+    search that reports itself completed), and on a log whose counts can't be read. Every run,
+    failed or not, goes in the bench's ledger (see cost)."""
     os.makedirs(folder, exist_ok=True)
     if not os.path.exists(os.path.join(folder, ".spiceinit")):
         write_spiceinit(folder)
     path = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
+    has_control = re.search(r"^\s*\.control\b", deck, re.M | re.I) is not None
     with open(path, "w") as f:
-        f.write(deck)
+        f.write(instrument(deck))
     t0 = time.time()
-    with open(log, "w") as lf:
-        rc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=lf,
-                            stderr=subprocess.STDOUT, timeout=timeout_s).returncode
+    entry = {"name": name, "folder": folder, "cpu_s": None, "points": None, "iterations": None,
+             "equations": None, "soa": {}, "ok": False}
+    try:
+        rc, cpu, _ = command(["ngspice", "-b", name + ".sp"], folder, log, timeout_s)
+    except subprocess.TimeoutExpired:
+        _record(entry)
+        raise
     wall = time.time() - t0
     text = open(log, errors="replace").read()
+    entry["cpu_s"] = cpu
+    entry["soa"] = soa_warnings(text)
+    found = counts(text, has_control)
+    if found:
+        entry.update(found)
     done = [m.start() for m in _OP_DONE.finditer(text)]
     last_done = max(done) if done else -1
     bad = [m.group(0) for m in _ERR.finditer(text)
            if not any(re.search(a, text[m.start():m.start() + 200]) for a in allow)
            and not (_SINGULAR.fullmatch(m.group(0)) and m.start() < last_done)]
+    cut = [k for per in entry["soa"].values() for k, n in per.items() if n >= MAXWARNS]
+    entry["ok"] = rc == 0 and not bad and found is not None and not cut
+    _record(entry)
     if rc != 0 or bad:
         tail = "\n".join(text.splitlines()[-15:])
         raise SimError("ngspice %s failed (exit %d, %s) in %s:\n%s" % (name, rc, bad[:3], folder, tail))
+    if found is None:
+        raise SimError("ngspice %s in %s: no point or iteration counts in its log" % (name, folder))
+    if cut:
+        raise SimError("ngspice %s in %s: %d SOA warnings of one kind reached maxwarns"
+                       % (name, folder, MAXWARNS))
     return text, wall
+
+
+def _record(entry):
+    with _ledger_lock:
+        _ledger.append(entry)
+        if os.environ.get("SIGNOFF_DIR"):
+            with open(os.path.join(os.environ["SIGNOFF_DIR"], "ngspice_runs.json"), "w") as f:
+                json.dump(_ledger, f, indent=1)
 
 
 def figures(text):
@@ -144,9 +310,27 @@ def emit(name, value, fmt="%.6g"):
 
 
 def cost():
-    """Print the bench's cost, as the plan counts CI's time: `cpu_minutes`, the CPU time of every
-    child process that has ended (ngspice runs, Icarus and Verilator builds), and `minutes`, the
-    bench's wall time since this module was loaded."""
+    """Print the bench's cost: `cpu_minutes`, the CPU time of every child process that has ended
+    (ngspice runs, Icarus and Verilator builds), `minutes`, its wall time since this module was
+    loaded, and from ngspice's own counters over all its runs `points` (transient time points),
+    `iterations` (Newton iterations) and `soa_warnings`. A run that ended without readable
+    counts (killed, or crashed early) is printed as `uncounted_runs`, never added as zero; the
+    per-run ledger is ngspice_runs.json in the bench's folder."""
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     emit("cpu_minutes", (r.ru_utime + r.ru_stime) / 60.0, "%.3f")
     emit("minutes", (time.time() - _T0) / 60.0, "%.3f")
+    with _ledger_lock:
+        runs = list(_ledger)
+    counted = [e for e in runs if e["points"] is not None]
+    emit("ngspice_runs", len(runs), "%d")
+    emit("uncounted_runs", len(runs) - len(counted), "%d")
+    emit("points", sum(e["points"] for e in counted), "%d")
+    emit("iterations", sum(e["iterations"] for e in counted), "%d")
+    emit("soa_warnings", sum(n for e in runs for per in e["soa"].values() for n in per.values()), "%d")
+    devices = {}
+    for e in runs:
+        for instance, per in e["soa"].items():
+            for limit, n in per.items():
+                devices[(e["name"], instance, limit)] = devices.get((e["name"], instance, limit), 0) + n
+    for (deck, instance, limit), n in sorted(devices.items()):
+        print("# soa: deck %s, %s past %s %d times" % (deck, instance, limit, n))
