@@ -3,21 +3,35 @@
 #               (27 + 31/32, 3.492 GHz), with its lock-transient plot
 #   make test   CI's check: the RTL tests and the model's self-check, then `signoff run` on each configuration in signoff/
 #   make vco    the oscillator bench at typical, with the tuning-curve plot
+#   make rates  each bench's ngspice rate under CI's load, into benches/rates.csv (BENCH=name for one)
 #   make crossings  each block's shortest bench at the corner crossings (sweeps/crossings.toml),
 #               outside CI; writes docs/crossings.md
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := signoff/varsyn.toml signoff/review.toml
 
-.PHONY: all loop vco test rtl-test model-check step-test signoff-run plots crossings clean
+# one lock file a core, shared by every bench that either configuration starts
+NCPU := $(shell nproc)
+export VARSYN_SLOTS := $(CURDIR)/build/slots
+export VARSYN_CORES := $(NCPU)
+
+.PHONY: all loop vco test rtl-test model-check step-test signoff-run plots crossings rates python-deps plot-deps clean
 
 all: loop
 
-loop:
+# Each command installs the Python packages it uses before its first bench, so a fresh machine
+# never runs a long bench only to fail in its plot.
+python-deps:
+	@$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install -q numpy
+
+plot-deps: python-deps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+
+loop: plot-deps
 	signoff sim signoff/varsyn.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/varsyn.sim.loop/spec/loop/tt docs/img/lock.png
 
-vco:
+vco: plot-deps
 	signoff sim signoff/varsyn.toml vco --corner tt
 	$(PYTHON) scripts/plot_tuning.py build/signoff/varsyn.sim.vco/spec/vco/tt/tuning.csv docs/img/tuning.png
 
@@ -35,29 +49,30 @@ model-check:
 step-test:
 	$(PYTHON) tests/model/step_compare_test.py build/step_compare_test
 
-# Both configurations run at once, sharing the machine's cores as bench slots: the specification's
-# configuration, with the loop and its fault reruns, takes about 3/8 of the cores in slots, the
-# review's about 1/4. A review bench starts two ngspice runs at a time (VARSYN_JOBS); a bench of the
-# specification's configuration up to half the cores, because its fault reruns the oscillator bench
-# corner after corner at the end, when the review's benches are done and the cores are free. Each log
-# is kept in build/ and printed whole, then the pending list, the verdicts, and last the core-minute
-# sum (CI's cost as the plan counts it).
-NCPU := $(shell nproc)
-SLOTS_varsyn := $(shell n=$$(( $(NCPU) * 3 / 8 )); [ $$n -ge 1 ] && echo $$n || echo 1)
-SLOTS_review := $(shell n=$$(( $(NCPU) / 4 )); [ $$n -ge 1 ] && echo $$n || echo 1)
-JOBS_varsyn := $(shell n=$$(( $(NCPU) / 2 )); [ $$n -ge 2 ] && echo $$n || echo 2)
-JOBS_review := 2
-test: rtl-test model-check step-test
-	@mkdir -p build
+# Both configurations run at once. Every ngspice run takes one of the NCPU core slots first, so
+# the two never start more ngspice processes than there are cores. Benches and their runs are
+# sized to fill the slots exactly (two configurations, SLOTS benches each, JOBS runs a bench) to
+# keep benches from queueing past their time-outs. Each log is kept in build/ and printed whole,
+# then the pending list, the verdicts, and last the counts and CI's cost.
+JOBS := $(shell [ $(NCPU) -ge 4 ] && echo 2 || echo 1)
+SLOTS := $(shell n=$$(( $(NCPU) / (2 * $(JOBS)) )); [ $$n -ge 1 ] && echo $$n || echo 1)
+test: python-deps rtl-test model-check step-test
+	@mkdir -p build $(VARSYN_SLOTS)
 	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  VARSYN_JOBS=$$( [ $$n = varsyn ] && echo $(JOBS_varsyn) || echo $(JOBS_review) ) signoff run -j $$( [ $$n = varsyn ] && echo $(SLOTS_varsyn) || echo $(SLOTS_review) ) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	  VARSYN_JOBS=$(JOBS) signoff run -j $(SLOTS) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
 	  st=0; for p in $$pids; do wait $$p || st=1; done; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/$$n.signoff.log; echo; done; \
 	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); tail -n 1 build/$$n.signoff.log; done; \
-	  echo; echo "== CI's cost (every bench's cpu_minutes, over benches, corners and faults) =="; \
-	  $(PYTHON) scripts/cost_sum.py build/signoff; \
+	  echo; echo "== CI's counts and cost (every bench, corner and fault; minutes at each bench's recorded rate) =="; \
+	  $(PYTHON) scripts/cost_sum.py build/signoff || st=1; \
 	  exit $$st
+
+# Each bench's ngspice rate under CI's load (benches/rates.csv): two copies of its heaviest deck
+# pinned to two cores. BENCH names some benches (default every ngspice bench); a bench with no run
+# under build/signoff is run at its rate corner first.
+rates: python-deps
+	$(PYTHON) scripts/rates.py --simulate $(BENCH)
 
 # Outside CI: each block's shortest bench at the crossings that the specification's corners never
 # pair (sweeps/crossings.toml); the results, the commit and the run's times go to docs/crossings.md.
