@@ -1,23 +1,22 @@
 #!/usr/bin/env python3
-"""Each bench's ngspice rate under CI's own load, written to benches/rates.csv.
+"""Each bench's ngspice rates under CI's load, written to benches/rates.csv.
 
-The bench's heaviest deck (the run of most CPU time in its last run's ngspice_runs.json under
-build/signoff, at tt where it has one) is copied twice and run as two ngspice processes at once,
-each pinned with taskset to a core of its own, stopped after a bounded count of time points. The
-slower of the two gives the rates: core-seconds a time point and a Newton iteration (ngspice's own
-analysis time over its counts), and the start-up (CPU time outside the analyses). The deck's
-equation count is kept beside them, so cost_sum.py reports a rate whose deck has changed as stale.
+usage: rates.py [--simulate] [--points N] [--cores A,B] [BENCH...]   (default every ngspice bench)
 
-usage: rates.py [--simulate] [--points N] [--cores A,B] BENCH...   (default every ngspice bench)
+The slower of two copies of the bench's heaviest deck, run at once on two pinned cores and stopped
+after N time points, gives core-seconds a time point, a Newton iteration and a run's start-up. The
+deck's equation count is kept beside them, so cost_sum.py can tell a stale rate.
 """
 import argparse
 import datetime
 import glob
+import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
@@ -94,7 +93,6 @@ def parse(text):
 
 
 def measure(bench, ledger_path, points, cores):
-    import json
     runs = [e for e in json.load(open(ledger_path)) if e["ok"] and e["cpu_s"] is not None]
     if not runs:
         raise SystemExit("%s: no completed ngspice run in %s" % (bench, ledger_path))
@@ -103,26 +101,39 @@ def measure(bench, ledger_path, points, cores):
     deck = open(os.path.join(source, name + ".sp")).read()
     work = os.path.join(ROOT, "build", "rates", bench)
     shutil.rmtree(work, ignore_errors=True)
-    procs = []
-    for i, core in enumerate(cores):
+    for core in cores:
         folder = os.path.join(work, "core%d" % core)
         shutil.copytree(source, folder, ignore=shutil.ignore_patterns("*.log"))
         with open(os.path.join(folder, "rate.sp"), "w") as f:
             f.write(bounded(deck, points))
+    procs = {}
+    start = time.time()
+    for core in cores:
+        folder = os.path.join(work, "core%d" % core)
         log = open(os.path.join(folder, "rate.log"), "w")
-        procs.append((subprocess.Popen(["taskset", "-c", str(core), "ngspice", "-b", "rate.sp"],
-                                       cwd=folder, stdout=log, stderr=subprocess.STDOUT), folder, log))
+        proc = subprocess.Popen(["taskset", "-c", str(core), "ngspice", "-b", "rate.sp"],
+                                cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        procs[proc.pid] = (proc, folder, log)
     results = []
-    for proc, folder, log in procs:
-        _, status, usage = os.wait4(proc.pid, 0)
+    while len(results) < len(procs):
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in procs:
+            continue
+        proc, folder, log = procs[pid]
         proc.returncode = os.waitstatus_to_exitcode(status)
         log.close()
         if proc.returncode != 0:
             raise SystemExit("%s: rate run in %s failed (exit %d)" % (bench, folder, proc.returncode))
         got = parse(open(os.path.join(folder, "rate.log"), errors="replace").read())
         got["cpu_s"] = usage.ru_utime + usage.ru_stime
+        got["wall_s"] = time.time() - start
+
+        # ngspice times its analyses by the clock: its share of the wall time is taken as its
+        # share of the CPU time, the rest as start-up
+        share = min(1.0, got["analysis_s"] / got["wall_s"])
+        got["analysis_cpu_s"] = got["cpu_s"] * share
         results.append(got)
-    slowest = max(results, key=lambda r: r["analysis_s"] / r["iterations"])
+    slowest = max(results, key=lambda r: r["analysis_cpu_s"] / r["iterations"])
     if slowest["equations"] != heaviest["equations"]:
         raise SystemExit("%s: the rate run has %d equations, the bench's deck %d"
                          % (bench, slowest["equations"], heaviest["equations"]))
@@ -130,9 +141,9 @@ def measure(bench, ledger_path, points, cores):
                             text=True).stdout.strip()
     return {"bench": bench, "corner": CORNER.get(bench, "tt"), "deck": name,
             "equations": slowest["equations"],
-            "s_point": "%.6g" % (slowest["analysis_s"] / slowest["points"]) if slowest["points"] else "",
-            "s_iteration": "%.6g" % (slowest["analysis_s"] / slowest["iterations"]),
-            "s_start": "%.4g" % max(0.0, slowest["cpu_s"] - slowest["analysis_s"]),
+            "s_point": "%.6g" % (slowest["analysis_cpu_s"] / slowest["points"]) if slowest["points"] else "",
+            "s_iteration": "%.6g" % (slowest["analysis_cpu_s"] / slowest["iterations"]),
+            "s_start": "%.4g" % (slowest["cpu_s"] - slowest["analysis_cpu_s"]),
             "points": slowest["points"], "iterations": slowest["iterations"],
             "cpu_s": "%.2f" % slowest["cpu_s"], "cores": "+".join(str(c) for c in cores),
             "commit": commit, "utc": datetime.datetime.utcnow().strftime("%Y-%m-%d %H:%M")}
