@@ -149,7 +149,7 @@ _RUSAGE = ["echo %s" % COUNT_MARK, "rusage totiter tranpoints equations"]
 _STAT = {"Total iterations": "iterations", "Transient timepoints": "points",
          "Circuit Equations": "equations"}
 _STAT_LINE = re.compile(r"^(Total iterations|Transient timepoints|Circuit Equations) = (\d+)\s*$", re.M)
-_SOA = re.compile(r"^Instance: (\S+) Model: (\S+) (?:Time: \S+ )?\|?(\w+)\|?=\S+ has exceeded (\w+)=\S+",
+_SOA = re.compile(r"^Instance: (\S+) Model: (\S+) (?:Time: \S+ )?\|?(\w+)\|?=(\S+) has exceeded (\w+)=\S+",
                   re.M)
 _UNCOUNTED = {"source", "remcirc", "setcirc", "circbyline"}
 
@@ -205,12 +205,18 @@ def counts(text, has_control):
 
 
 def soa_warnings(text):
-    """{instance: {limit: count}} of ngspice's safe-operating-area warnings in a log."""
-    found = {}
-    for instance, _, _, limit in _SOA.findall(text):
+    """ngspice's safe-operating-area warnings in a log: {instance: {limit: count}} and
+    {instance: {limit: the largest value seen}}."""
+    found, worst = {}, {}
+    for instance, _, _, value, limit in _SOA.findall(text):
         per = found.setdefault(instance, {})
         per[limit] = per.get(limit, 0) + 1
-    return found
+        try:
+            high = worst.setdefault(instance, {})
+            high[limit] = max(high.get(limit, 0.0), abs(float(value)))
+        except ValueError:
+            pass
+    return found, worst
 
 
 def run(deck, name, folder, timeout_s=None, allow=()):
@@ -230,7 +236,7 @@ def run(deck, name, folder, timeout_s=None, allow=()):
         f.write(instrument(deck))
     t0 = time.time()
     entry = {"name": name, "folder": folder, "cpu_s": None, "points": None, "iterations": None,
-             "equations": None, "soa": {}, "ok": False}
+             "equations": None, "soa": {}, "soa_worst": {}, "ok": False}
     try:
         rc, cpu, _ = command(["ngspice", "-b", name + ".sp"], folder, log, timeout_s)
     except subprocess.TimeoutExpired:
@@ -239,7 +245,7 @@ def run(deck, name, folder, timeout_s=None, allow=()):
     wall = time.time() - t0
     text = open(log, errors="replace").read()
     entry["cpu_s"] = cpu
-    entry["soa"] = soa_warnings(text)
+    entry["soa"], entry["soa_worst"] = soa_warnings(text)
     found = counts(text, has_control)
     if found:
         entry.update(found)
@@ -331,6 +337,7 @@ def cost():
     for e in runs:
         for instance, per in e["soa"].items():
             for limit, n in per.items():
-                devices[(e["name"], instance, limit)] = devices.get((e["name"], instance, limit), 0) + n
-    for (deck, instance, limit), n in sorted(devices.items()):
-        print("# soa: deck %s, %s past %s %d times" % (deck, instance, limit, n))
+                count, high = devices.get((instance, limit), (0, 0.0))
+                devices[(instance, limit)] = (count + n, max(high, e["soa_worst"].get(instance, {}).get(limit, 0.0)))
+    for (instance, limit), (n, high) in sorted(devices.items()):
+        print("# soa: %s past %s %d times, at most %.4g" % (instance, limit, n, high))
