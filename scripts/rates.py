@@ -31,6 +31,9 @@ CONFIG = {"vco": "signoff/varsyn.toml", "model": "signoff/varsyn.toml", "loop": 
           "vco_cold": "signoff/review.toml"}
 CORNER = {"vco_cold": "cold_low"}
 _TIME = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)", re.M)
+_TRAN_TIME = re.compile(r"^Transient analysis time = ([-+0-9.eE]+)", re.M)
+_TRAN_ITER = re.compile(r"^Transient iterations = (\d+)", re.M)
+RUSAGE = "rusage time trantime traniter totiter tranpoints equations"
 
 
 def last_run(bench):
@@ -55,14 +58,13 @@ def bounded(deck, points):
     """The instrumented deck stopped after `points` time points of its first transient, with the
     analysis time printed beside the counts."""
     lines = deck.rstrip("\n").split("\n")
-    lines = [("rusage time totiter tranpoints equations"
-              if line.strip() == "rusage totiter tranpoints equations" else line) for line in lines]
+    lines = [(RUSAGE if line.strip() == "rusage totiter tranpoints equations" else line) for line in lines]
     words = [line.strip().split(None, 1)[0].lower() if line.strip() else "" for line in lines]
     if ".control" not in words:
         lines = [line for line in lines if line.strip() != ".options acct"]
         end = words.index(".end") if ".end" in words else len(lines)
-        block = [".control", "stop after %d" % points, "run", "echo %s" % spice.COUNT_MARK,
-                 "rusage time totiter tranpoints equations", "quit", ".endc"]
+        block = [".control", "stop after %d" % points, "run", "echo %s" % spice.COUNT_MARK, RUSAGE,
+                 "quit", ".endc"]
         return "\n".join(lines[:end] + block + lines[end:]) + "\n"
     start = words.index(".control")
     out = lines[:start + 1] + ["stop after %d" % points]
@@ -70,23 +72,28 @@ def bounded(deck, points):
     for line, word in zip(lines[start + 1:], words[start + 1:]):
         out.append(line)
         if not stopped and word in ("tran", "run"):
-            out += ["echo %s" % spice.COUNT_MARK, "rusage time totiter tranpoints equations", "quit"]
+            out += ["echo %s" % spice.COUNT_MARK, RUSAGE, "quit"]
             stopped = True
     return "\n".join(out) + "\n"
 
 
 def parse(text):
+    """Counts and clocked times of a rate run: the whole analysis, and the transient after its
+    operating point (ngspice's transient time and iterations leave the operating point out)."""
     parts = [p.split(spice.COUNT_MARK)[0] for p in text.split(spice.COUNT_MARK + "\n")[1:]]
-    total = {"points": 0, "iterations": 0, "equations": 0, "analysis_s": 0.0}
+    total = {"points": 0, "iterations": 0, "equations": 0, "analysis_s": 0.0, "tran_s": 0.0,
+             "tran_iterations": 0}
     for part in parts:
         got = spice.counts(spice.COUNT_MARK + "\n" + part, True)
-        seconds = _TIME.search(part)
-        if not got or not seconds:
+        seconds, tran, tran_iter = _TIME.search(part), _TRAN_TIME.search(part), _TRAN_ITER.search(part)
+        if not got or not seconds or not tran or not tran_iter:
             continue
         total["points"] += got["points"]
         total["iterations"] += got["iterations"]
         total["equations"] = max(total["equations"], got["equations"])
         total["analysis_s"] += float(seconds.group(1))
+        total["tran_s"] += float(tran.group(1))
+        total["tran_iterations"] += int(tran_iter.group(1))
     if not total["iterations"]:
         raise SystemExit("no counts or analysis time in the rate run's log")
     return total
@@ -128,12 +135,21 @@ def measure(bench, ledger_path, points, cores):
         got["cpu_s"] = usage.ru_utime + usage.ru_stime
         got["wall_s"] = time.time() - start
 
-        # ngspice times its analyses by the clock: its share of the wall time is taken as its
-        # share of the CPU time, the rest as start-up
-        share = min(1.0, got["analysis_s"] / got["wall_s"])
-        got["analysis_cpu_s"] = got["cpu_s"] * share
+        # ngspice times its analyses by the clock, so a part's share of the wall time is taken
+        # as its share of the CPU time. The rates are the transient's after its operating point
+        # (the whole analysis where there is no transient), because a bounded run's operating
+        # point would weigh far more than in the whole deck. Start-up is the time outside every
+        # analysis (reading the deck and the models).
+        if got["points"]:
+            part, count, iterations = got["tran_s"], got["points"], got["tran_iterations"]
+        else:
+            part, count, iterations = got["analysis_s"], 0, got["iterations"]
+        cpu = got["cpu_s"] * min(1.0, part / got["wall_s"])
+        got["s_point"] = cpu / count if count else None
+        got["s_iteration"] = cpu / iterations
+        got["s_start"] = got["cpu_s"] * max(0.0, 1.0 - got["analysis_s"] / got["wall_s"])
         results.append(got)
-    slowest = max(results, key=lambda r: r["analysis_cpu_s"] / r["iterations"])
+    slowest = max(results, key=lambda r: r["s_iteration"])
     if slowest["equations"] != heaviest["equations"]:
         raise SystemExit("%s: the rate run has %d equations, the bench's deck %d"
                          % (bench, slowest["equations"], heaviest["equations"]))
@@ -141,9 +157,9 @@ def measure(bench, ledger_path, points, cores):
                             text=True).stdout.strip()
     return {"bench": bench, "corner": CORNER.get(bench, "tt"), "deck": name,
             "equations": slowest["equations"],
-            "s_point": "%.6g" % (slowest["analysis_cpu_s"] / slowest["points"]) if slowest["points"] else "",
-            "s_iteration": "%.6g" % (slowest["analysis_cpu_s"] / slowest["iterations"]),
-            "s_start": "%.4g" % (slowest["cpu_s"] - slowest["analysis_cpu_s"]),
+            "s_point": "%.6g" % slowest["s_point"] if slowest["s_point"] else "",
+            "s_iteration": "%.6g" % slowest["s_iteration"],
+            "s_start": "%.4g" % slowest["s_start"],
             "points": slowest["points"], "iterations": slowest["iterations"],
             "cpu_s": "%.2f" % slowest["cpu_s"], "cores": "+".join(str(c) for c in cores),
             "commit": commit, "utc": datetime.datetime.utcnow().strftime("%Y-%m-%d %H:%M")}
