@@ -50,10 +50,19 @@ def at_rate(vals, rate, ledger):
     if any(e["equations"] != int(rate["equations"]) for e in same):
         return None, "stale rate (deck %s has %d equations, rate measured at %s)" % (
             rate["deck"], same[0]["equations"], rate["equations"])
-    analysis = vals["iterations"] * float(rate["s_iteration"])
-    if rate["s_point"]:
-        analysis = max(analysis, vals["points"] * float(rate["s_point"]))
-    return (vals["ngspice_runs"] * float(rate["s_start"]) + analysis) / 60.0, ""
+
+    # a run's time a point or an iteration is taken to grow with its equation count, because the
+    # heaviest deck's rate would price a bench's small decks at the large one's cost
+    seconds = 0.0
+    for e in ledger:
+        if e["iterations"] is None:
+            continue
+        scale = e["equations"] / float(rate["equations"])
+        analysis = e["iterations"] * float(rate["s_iteration"]) * scale
+        if rate["s_point"]:
+            analysis = max(analysis, e["points"] * float(rate["s_point"]) * scale)
+        seconds += float(rate["s_start"]) + analysis
+    return seconds / 60.0, ""
 
 
 def main():
