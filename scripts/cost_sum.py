@@ -58,10 +58,14 @@ def at_rate(vals, rate, ledger):
         if e["iterations"] is None:
             continue
         scale = e["equations"] / float(rate["equations"])
-        analysis = e["iterations"] * float(rate["s_iteration"]) * scale
+        iterations, op = e["iterations"], 0.0
+        if rate.get("s_op_iteration") and e.get("tran_iterations") is not None:
+            iterations = e["tran_iterations"]
+            op = (e["iterations"] - iterations) * float(rate["s_op_iteration"]) * scale
+        analysis = iterations * float(rate["s_iteration"]) * scale
         if rate["s_point"]:
             analysis = max(analysis, e["points"] * float(rate["s_point"]) * scale)
-        seconds += float(rate["s_start"]) + analysis
+        seconds += float(rate["s_start"]) + op + analysis
     return seconds / 60.0, ""
 
 

@@ -4,7 +4,8 @@
 usage: rates.py [--simulate] [--points N] [--cores A,B] [BENCH...]   (default every ngspice bench)
 
 The slower of two copies of the bench's heaviest deck, run at once on two pinned cores and stopped
-after N time points, gives core-seconds a time point, a Newton iteration and a run's start-up. The
+after N time points, gives core-seconds a time point and a Newton iteration of the transient, a
+Newton iteration of the operating point before it, and a run's start-up. The
 deck's equation count is kept beside them, so cost_sum.py can tell a stale rate.
 """
 import argparse
@@ -23,7 +24,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import spice  # noqa: E402
 
 RATES = os.path.join(ROOT, "benches", "rates.csv")
-COLUMNS = ["bench", "corner", "deck", "equations", "s_point", "s_iteration", "s_start", "points",
+COLUMNS = ["bench", "corner", "deck", "equations", "s_point", "s_iteration", "s_op_iteration", "s_start", "points",
            "iterations", "cpu_s", "cores", "commit", "utc"]
 CONFIG = {"vco": "signoff/varsyn.toml", "model": "signoff/varsyn.toml", "loop": "signoff/varsyn.toml",
           "divider": "signoff/review.toml", "hold": "signoff/review.toml", "cp": "signoff/review.toml",
@@ -58,7 +59,7 @@ def bounded(deck, points):
     """The instrumented deck stopped after `points` time points of its first transient, with the
     analysis time printed beside the counts."""
     lines = deck.rstrip("\n").split("\n")
-    lines = [(RUSAGE if line.strip() == "rusage totiter tranpoints equations" else line) for line in lines]
+    lines = [(RUSAGE if line.strip().startswith("rusage totiter") else line) for line in lines]
     words = [line.strip().split(None, 1)[0].lower() if line.strip() else "" for line in lines]
     if ".control" not in words:
         lines = [line for line in lines if line.strip() != ".options acct"]
@@ -148,6 +149,10 @@ def measure(bench, ledger_path, points, cores):
         got["s_point"] = cpu / count if count else None
         got["s_iteration"] = cpu / iterations
         got["s_start"] = got["cpu_s"] * max(0.0, 1.0 - got["analysis_s"] / got["wall_s"])
+        op_iterations = got["iterations"] - got["tran_iterations"]
+        op_s = got["analysis_s"] - got["tran_s"]
+        got["s_op_iteration"] = (got["cpu_s"] * min(1.0, op_s / got["wall_s"]) / op_iterations
+                                 if got["points"] and op_iterations > 0 else None)
         results.append(got)
     slowest = max(results, key=lambda r: r["s_iteration"])
     if slowest["equations"] != heaviest["equations"]:
@@ -159,6 +164,7 @@ def measure(bench, ledger_path, points, cores):
             "equations": slowest["equations"],
             "s_point": "%.6g" % slowest["s_point"] if slowest["s_point"] else "",
             "s_iteration": "%.6g" % slowest["s_iteration"],
+            "s_op_iteration": "%.6g" % slowest["s_op_iteration"] if slowest["s_op_iteration"] else "",
             "s_start": "%.4g" % slowest["s_start"],
             "points": slowest["points"], "iterations": slowest["iterations"],
             "cpu_s": "%.2f" % slowest["cpu_s"], "cores": "+".join(str(c) for c in cores),

@@ -145,10 +145,11 @@ def command(args, cwd, log_path=None, timeout_s=None):
 # counts and safe-operating-area warnings
 MAXWARNS = 1000000
 COUNT_MARK = "varsyn-counts"
-_RUSAGE = ["echo %s" % COUNT_MARK, "rusage totiter tranpoints equations"]
-_STAT = {"Total iterations": "iterations", "Transient timepoints": "points",
-         "Circuit Equations": "equations"}
-_STAT_LINE = re.compile(r"^(Total iterations|Transient timepoints|Circuit Equations) = (\d+)\s*$", re.M)
+_RUSAGE = ["echo %s" % COUNT_MARK, "rusage totiter traniter tranpoints equations"]
+_STAT = {"Total iterations": "iterations", "Transient iterations": "tran_iterations",
+         "Transient timepoints": "points", "Circuit Equations": "equations"}
+_STAT_LINE = re.compile(r"^(Total iterations|Transient iterations|Transient timepoints|Circuit Equations) = (\d+)\s*$",
+                        re.M)
 _SOA = re.compile(r"^Instance: (\S+) Model: (\S+) (?:Time: \S+ )?\|?(\w+)\|?=(\S+) has exceeded (\w+)=\S+",
                   re.M)
 _UNCOUNTED = {"source", "remcirc", "setcirc", "circbyline"}
@@ -183,23 +184,25 @@ def instrument(deck):
 
 
 def counts(text, has_control):
-    """Points, Newton iterations and the largest equation count of one run's log, or None."""
+    """Points, Newton iterations (all, and the transient's alone) and the largest equation count
+    of one run's log, or None."""
     if has_control:
         parts = text.split(COUNT_MARK + "\n")[1:]
         parts = [p.split(COUNT_MARK)[0] for p in parts]
     else:
         parts = [text]
-    total = {"points": 0, "iterations": 0, "equations": 0}
+    total = {"points": 0, "iterations": 0, "tran_iterations": 0, "equations": 0}
     seen = 0
     for part in parts:
         got = {}
         for key, value in _STAT_LINE.findall(part):
             got.setdefault(_STAT[key], int(value))
-        if len(got) < 3:
+        if len(got) < 4:
             continue
         seen += 1
         total["points"] += got["points"]
         total["iterations"] += got["iterations"]
+        total["tran_iterations"] += got["tran_iterations"]
         total["equations"] = max(total["equations"], got["equations"])
     return total if seen else None
 
@@ -236,7 +239,7 @@ def run(deck, name, folder, timeout_s=None, allow=()):
         f.write(instrument(deck))
     t0 = time.time()
     entry = {"name": name, "folder": folder, "cpu_s": None, "points": None, "iterations": None,
-             "equations": None, "soa": {}, "soa_worst": {}, "ok": False}
+             "tran_iterations": None, "equations": None, "soa": {}, "soa_worst": {}, "ok": False}
     try:
         rc, cpu, _ = command(["ngspice", "-b", name + ".sp"], folder, log, timeout_s)
     except subprocess.TimeoutExpired:
