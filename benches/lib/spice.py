@@ -13,7 +13,6 @@ import json
 import os
 import re
 import resource
-import signal
 import subprocess
 import sys
 import threading
@@ -116,17 +115,16 @@ def core_slot():
 
 
 def command(args, cwd, log_path=None, timeout_s=None):
-    """Run one ngspice process (or any other) in a core slot; (return code, CPU seconds).
+    """Run one ngspice process (or any other) in a core slot: (return code, CPU seconds, text).
 
-    Output goes to log_path, or is returned as text in place of the path when none is given."""
+    Output goes to log_path, or is returned as the text when no path is given."""
     with core_slot():
         out = open(log_path, "w") if log_path else subprocess.PIPE
         try:
-            proc = subprocess.Popen(args, cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
-                                    text=True, start_new_session=True)
+            proc = subprocess.Popen(args, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, text=True)
             timer = None
             if timeout_s:
-                timer = threading.Timer(timeout_s, lambda: os.killpg(proc.pid, signal.SIGKILL))
+                timer = threading.Timer(timeout_s, proc.kill)
                 timer.start()
             text = proc.stdout.read() if out is subprocess.PIPE else None
             _, status, usage = os.wait4(proc.pid, 0)
