@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Each bench's ngspice rates under CI's load, written to benches/rates.csv.
 
-usage: rates.py [--simulate] [--points N] [--cores A,B] [BENCH...]   (default every ngspice bench)
+usage: rates.py [--simulate] [--fresh] [--points N] [--cores A,B] [BENCH...]
+                (default every ngspice bench)
 
 The slower of two copies of the bench's heaviest deck, run at once on two pinned cores and stopped
 after N time points, gives core-seconds a time point and a Newton iteration of the transient, a
-Newton iteration of the operating point before it, and a run's start-up. The
-deck's equation count is kept beside them, so cost_sum.py can tell a stale rate.
+Newton iteration of the operating point before it, and a run's start-up. The deck's equation count
+is kept beside them, so cost_sum.py can tell a stale rate.
 """
 import argparse
 import datetime
@@ -200,6 +201,8 @@ def main():
     ap.add_argument("benches", nargs="*")
     ap.add_argument("--points", type=int, default=1000)
     ap.add_argument("--cores", default=None)
+    ap.add_argument("--fresh", action="store_true",
+                    help="replace a recorded rate even where it is slower on the same deck")
     ap.add_argument("--simulate", action="store_true",
                     help="run the bench at its rate corner first where build/signoff has no run of it")
     a = ap.parse_args()
@@ -218,6 +221,14 @@ def main():
         if ledger is None:
             raise SystemExit("%s: no run under build/signoff (run it, or give --simulate)" % bench)
         row = measure(bench, ledger, a.points, cores)
+        old = rows.get(bench)
+
+        # the slowest seen is kept while the deck stays the same
+        if (not a.fresh and old and old["deck"] == row["deck"] and int(old["equations"]) == row["equations"]
+                and float(old["s_iteration"]) > float(row["s_iteration"]) and old.get("s_op_iteration")):
+            print("rate: %-9s this run %s s an iteration, the recorded %s kept (slower, same deck)"
+                  % (bench, row["s_iteration"], old["s_iteration"]))
+            continue
         rows[bench] = row
         write_rates(rows)
         print("rate: %-9s deck %-14s %6d equations  %s s a point  %s s an iteration  %s s start-up  "
