@@ -1,26 +1,6 @@
-"""Logic bench (command, no corners): the RTL's reset test, then its self-checking bench with the
-loops closed around the real-number model of the analog blocks.
-
-  reset   tests/rtl/tb_reset.sv: every output of varsyn_ctrl known during and after reset, with
-          the divider's clocks running and stopped: unknown_outputs
-  main    tests/rtl/tb_logic.sv around model/*.sv with the plan's parameter files
-          (tests/cases/model_plan/): cold starts on every kind of channel (integer, near-integer
-          from both sides, the 15|16 and 31|32 boundaries, DR4's band-step edges, the bottom and
-          top channels), word changes of 12 % and 2:1 with the final band and VCTRL checked, loss
-          of lock and relock, a lock time-out, the refused words and writes during a calibration,
-          the pump table and recal
-  timeout the loop closed on a ring disturbed by six bands: no lock, the time-out, a new search
-  high    the same bench with the plan's ring table x0.65: the top channel out of reach
-  low     x1.5: the bottom channel out of reach
-The main suite takes under a minute of CPU, the others a few seconds. A small suite whose
-simulation stops advancing (a model that loops at one instant) is stopped after HANG_S seconds of
-wall time, a guard and not a limit of the run: its cases count as missed and are listed; the main
-suite is left to the bench's own time limit, and fails the bench.
-Each case prints `case NAME: ok` or `case NAME: MISS (reasons)`. Figures: failures (the cases
-missed, each listed by name; a suite that does not run to its end fails the bench; an assertion of
-the model during a case is a miss of that case, except where the case itself drives the ring off
-its channel), unknown_outputs (the reset test's and the bench's), then cpu_minutes and minutes. Fixed inputs, no randomness: the runs repeat exactly.
-"""
+"""Logic bench: the reset test, then the self-checking bench with the logic's loops closed around
+the real-number model (Icarus, the plan's parameter files, fixed inputs). Prints each case as
+`case NAME: ok` or `case NAME: MISS (reasons)`, then failures and unknown_outputs."""
 import glob
 import os
 import re
@@ -32,14 +12,39 @@ import spice  # noqa: E402
 from spice import ROOT, emit  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases", "logic"))
-import scale_vco  # noqa: E402
+import ring_tables  # noqa: E402
 
 RTL = ["sync2", "gray_cross", "mash111", "band_search", "cp_table", "lock_detect", "sequencer",
        "regs", "varsyn_ctrl"]
 PLAN = os.path.join(ROOT, "tests", "cases", "model_plan")
-HANG_S = 120   # the small suites take about 5 s of CPU
-SUITE_CASES = {"main": None, "timeout": ["lock_timeout"], "miss_high": ["unreachable_high_end"],
-               "miss_low": ["unreachable_low_end"]}
+HANG_S = 120   # a guard on the one-case runs, which take a few seconds of CPU
+RESET_CASES = ["stopped", "running", "search", "lock"]
+
+# label, suite, ring table (kind and arguments for ring_tables, None for the plan's), plusargs
+RUNS = [
+    ("main", "main", None, []),
+    ("lock_timeout", "timeout", None, []),
+    ("unreachable_high_end", "miss_high", ("scale", 0.65), []),
+    ("unreachable_low_end", "miss_low", ("scale", 1.5), []),
+    ("settles_plus_0p2", "off_channel", ("settle", 31, 1.04, 14, 1.65, 0.002), ["+n=14"]),
+    ("settles_plus_0p7", "off_channel", ("settle", 31, 1.04, 14, 1.65, 0.007), ["+n=14"]),
+    ("settles_minus_0p7", "off_channel", ("settle", 0, 0.96, 28, 1.65, -0.007), ["+n=28"]),
+    ("settles_plus_1p0", "off_channel", ("settle", 31, 1.04, 14, 1.65, 0.01), ["+n=14"]),
+    ("window_end_short", "off_channel", ("weak", 31, 1.05, 1.02, 14, 1.65, 1.0), ["+n=14"]),
+    ("end_band_1p055", "reach", ("place", 31, 1.055, 14, 1.65), ["+n=14", "+outcome=lock"]),
+    ("end_band_1p055_reach_6", "reach", ("place", 31, 1.055, 14, 1.65),
+     ["+n=14", "+reach=6", "+outcome=low"]),
+    ("end_band_1p07", "reach", ("place", 31, 1.07, 14, 1.65), ["+n=14", "+outcome=low"]),
+    ("end_band_1p07_reach_10", "reach", ("place", 31, 1.07, 14, 1.65),
+     ["+n=14", "+reach=10", "+outcome=lock"]),
+    ("top_band_0p945", "reach", ("place", 0, 0.945, 28, 1.65), ["+n=28", "+outcome=lock"]),
+    ("top_band_0p945_reach_6", "reach", ("place", 0, 0.945, 28, 1.65),
+     ["+n=28", "+reach=6", "+outcome=high"]),
+    ("top_band_0p93", "reach", ("place", 0, 0.93, 28, 1.65), ["+n=28", "+outcome=high"]),
+    ("top_band_0p93_reach_10", "reach", ("place", 0, 0.93, 28, 1.65),
+     ["+n=28", "+reach=10", "+outcome=lock"]),
+    ("clkout_gate", "gate", None, ["+clkout"]),
+]
 
 
 class BenchError(RuntimeError):
@@ -83,13 +88,19 @@ def main():
         raise BenchError("the bench was not started by signoff: SIGNOFF_DIR unset")
     os.makedirs(out, exist_ok=True)
     rtl = [os.path.join(ROOT, "rtl", m + ".sv") for m in RTL]
+    stub = os.path.join(ROOT, "tests", "rtl", "stub_analog.sv")
     inc = ["-I", os.path.join(ROOT, "rtl"), "-I", os.path.join(ROOT, "tests", "rtl")]
 
-    # reset test
+    # reset test, each case in its own run
     sh(["iverilog", "-g2012", "-Wall"] + inc + ["-s", "tb_reset", "-o", "tb_reset.vvp"] + rtl
-       + [os.path.join(ROOT, "tests", "rtl", "tb_reset.sv")], os.path.join(out, "reset.build.log"), out)
-    text = sh(["vvp", "-n", "tb_reset.vvp"], os.path.join(out, "reset.log"), out)
-    unknown = figure(text, "unknown_outputs", "reset.log")
+       + [stub, os.path.join(ROOT, "tests", "rtl", "tb_reset.sv")],
+       os.path.join(out, "reset.build.log"), out)
+    unknown = 0
+    for case in RESET_CASES:
+        log = os.path.join(out, "reset_%s.log" % case)
+        text = sh(["vvp", "-n", "tb_reset.vvp", "+case=" + case], log, out)
+        print(next(line for line in text.splitlines() if line.startswith("reset case")))
+        unknown += figure(text, "unknown_outputs", log)
 
     # the bench around the model
     sh(["iverilog", "-g2012", "-DVARSYN_MODEL"] + inc + ["-s", "tb_logic", "-o", "tb_logic.vvp"]
@@ -101,28 +112,25 @@ def main():
     for f in (params, cp, vco):
         if not os.path.exists(f):
             raise BenchError("a parameter file of the plan is missing: %s" % f)
-    slow, fast = os.path.join(out, "vco_x0.65.txt"), os.path.join(out, "vco_x1.5.txt")
-    scale_vco.scale(vco, slow, 0.65)
-    scale_vco.scale(vco, fast, 1.5)
-    suites = [("main", vco), ("timeout", vco), ("miss_high", slow), ("miss_low", fast)]
 
     failures, missed, cases = 0, [], 0
-    for suite, table in suites:
-        log = os.path.join(out, "logic_%s.log" % suite)
-        print("--- suite %s (log %s)" % (suite, log))
+    for label, suite, kind, args in RUNS:
+        table = vco
+        if kind:
+            table = os.path.join(out, "vco_%s.txt" % label)
+            ring_tables.make(kind[0], vco, table, [str(x) for x in kind[1:]])
+        log = os.path.join(out, "logic_%s.log" % label)
+        print("--- %s (suite %s, log %s)" % (label, suite, log))
         try:
-            text = sh(["vvp", "-n", "tb_logic.vvp", "+suite=" + suite, "+params=" + params,
-                       "+vco=" + table, "+cp=" + cp], log, out,
-                      hang_s=None if SUITE_CASES[suite] is None else HANG_S)
+            text = sh(["vvp", "-n", "tb_logic.vvp", "+suite=" + suite, "+label=" + label,
+                       "+params=" + params, "+vco=" + table, "+cp=" + cp] + args, log, out,
+                      hang_s=None if suite == "main" else HANG_S)
         except subprocess.TimeoutExpired:
-            if SUITE_CASES[suite] is None:
-                raise BenchError("suite %s stopped advancing (killed after %d s)" % (suite, HANG_S))
-            for name in SUITE_CASES[suite]:
-                print("case %s: MISS (the simulation stopped advancing: killed after %d s)"
-                      % (name, HANG_S))
-            cases += len(SUITE_CASES[suite])
-            failures += len(SUITE_CASES[suite])
-            missed += SUITE_CASES[suite]
+            print("case %s: MISS (the simulation stopped advancing: killed after %d s)"
+                  % (label, HANG_S))
+            cases += 1
+            failures += 1
+            missed.append(label)
             continue
         for line in text.splitlines():
             if (line.startswith("case ") or line.startswith("model_assertions")
@@ -131,14 +139,15 @@ def main():
         n = figure(text, "failures", log)
         c = figure(text, "cases", log)
         if c == 0:
-            raise BenchError("suite %s ran no case" % suite)
+            raise BenchError("run %s ran no case" % label)
+        listed = re.findall(r"^case (\S+): MISS", text, re.M)
+        if len(listed) != n:
+            raise BenchError("run %s: failures = %d but %d cases listed as missed"
+                             % (label, n, len(listed)))
         cases += c
         failures += n
         unknown += figure(text, "unknown_outputs", log)
-        missed += re.findall(r"^case (\S+): MISS", text, re.M)
-        if len(re.findall(r"^case (\S+): MISS", text, re.M)) != n:
-            raise BenchError("suite %s: failures = %d but %d cases listed as missed"
-                             % (suite, n, len(re.findall(r"^case (\S+): MISS", text, re.M))))
+        missed += listed
 
     print("cases run: %d; missed: %s" % (cases, ", ".join(missed) if missed else "none"))
     emit("failures", failures, "%d")

@@ -6,10 +6,13 @@ Two runs, as fixed in the block interfaces ("Model"):
 run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60)
     The whole IP (model/varsyn_model.sv: the logic of rtl/ wired to the analog models): reset
     released, the frequency word written, then bias, hold, band search, pump table, loop closed
-    and lock qualified by the logic itself. Returns dict(lock_us, band, code, vctrl_final, ok,
-    log, errors, status): lock_us from the reset's release to the first rise of `locked` (None if
-    it never rose), vctrl_final the mean over the last 64 REF periods (the run stops 0.6 us after
-    the lock), ok when the loop locked within max_us with no hard assertion error and vctrl inside
+    and lock qualified by the logic itself. Returns dict(lock_us, criterion_us, close_us,
+    pull_in_us, band, code, vctrl_final, ok, log, errors, status): lock_us from the reset's
+    release to the first rise of `locked`, criterion_us to the first time that the model's edges
+    and VCTRL meet the loop bench's lock criterion, close_us to the last close of the loop before
+    the lock, pull_in_us from that close to the last slip before the lock (each None where it
+    never happened), vctrl_final the mean over the last 64 REF periods (the run stops 0.6 us
+    after the lock), ok when the loop locked within max_us with no hard assertion error and vctrl inside
     the control window. Optional: script (register writes and kicks, see model/varsyn_model.sv),
     after_lock_us (negative: run to max_us), trace (True: vctrl, band and the sequencer's state at
     every REF edge into a file, returned as `trace`).
@@ -122,11 +125,15 @@ def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, 
         args.append("+trace=%s" % tr)
     text, out = _run(folder, image, args, "coldstart_%d_%d" % (n_int, frac))
     m_lock = re.search(r"^lock_us=(\S+)", text, re.M)
+    times = {k: re.search(r"^%s=(\S+)" % k, text, re.M) for k in ("criterion_us", "close_us",
+                                                                   "pull_in_us")}
     m_fin = re.search(r"^final t_us=(\S+) band=(\S+) code=(\S+) vctrl=(\S+) locked=(\S+) "
                       r"status=(\S+)", text, re.M)
     m_done = re.search(r"^model_done errors=(\d+)", text, re.M)
-    if not (m_lock and m_fin and m_done):
+    if not (m_lock and m_fin and m_done and all(times.values())):
         raise ModelError("the cold start printed no summary, see %s" % out)
+    times = {k: float(m.group(1)) for k, m in times.items()}
+    times = {k: (None if v < 0 else v) for k, v in times.items()}
     lock_us = float(m_lock.group(1))
     lock_us = None if lock_us < 0 else lock_us
 
@@ -141,7 +148,8 @@ def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, 
     errors = int(m_done.group(1))
     ok = (lock_us is not None and lock_us <= max_us and errors == 0
           and p["v_win_lo"] <= vctrl <= p["v_win_hi"] and m_fin.group(5) == "1")
-    return dict(lock_us=lock_us, band=num(m_fin.group(2)), code=num(m_fin.group(3)),
+    return dict(lock_us=lock_us, criterion_us=times["criterion_us"], close_us=times["close_us"],
+                pull_in_us=times["pull_in_us"], band=num(m_fin.group(2)), code=num(m_fin.group(3)),
                 vctrl_final=vctrl, ok=bool(ok), log=ev, errors=errors, status=m_fin.group(6),
                 assertions=_assertions(text), out=out, trace=tr if trace else None)
 
@@ -192,8 +200,8 @@ def main(argv):
     if len(argv) >= 7 and argv[0] == "coldstart":
         r = run_coldstart(argv[1], argv[2], argv[3], argv[4], int(argv[5]), int(argv[6]),
                           float(argv[7]) if len(argv) > 7 else 60)
-        for k in ("lock_us", "band", "code", "vctrl_final", "ok", "errors", "status", "assertions",
-                  "log"):
+        for k in ("lock_us", "criterion_us", "close_us", "pull_in_us", "band", "code", "vctrl_final",
+                  "ok", "errors", "status", "assertions", "log"):
             print("%s = %s" % (k, r[k]))
         return 0 if r["ok"] else 1
     if len(argv) == 12 and argv[0] == "step":

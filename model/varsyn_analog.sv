@@ -1,43 +1,22 @@
-// varsyn_analog: the analog top of Varsyn (top/varsyn.sp) in real numbers: bias, PFD, offset
-// pump, filter with its hold buffer, banded ring and divider chain, with the ports of the SPICE
-// top in its order. The level shifters are left out: they delay REF and DIV alike and carry the
-// 1.2 V controls to 3.3 V unchanged.
-//
-//   ref ─►[pfd]─up/dn─►[cp]─i─►[lf]─vctrl─►[vco]─phase─►[divider]─div───┐
-//          ▲ en          ▲ en, c         ▲ hold          ▲ b      │ divl, div2
-//          └──────────────────────────────────────────────────────┘◄── p, e
-//   [ptat]: on ─► bias_ok (ring, pump)
-//
-// Assertions of the whole (each counted; the first five reported):
-//   supply          vdd within 3.3 V +- 5 %, vddl within 1.2 V +- 5 %, vss at 0;
-//   hold and en     never high together (the pump would drive a held filter; the model gives
-//                   the pump's current to the hold buffer);
-//   control window  with the loop closed (en high, hold low), vctrl outside v_win_lo..v_win_hi
-//                   for longer than T_WIN_MAX without a break;
-//   frequency range the ring as the logic's clocks see it ("Frequency plan"): with the loop
-//                   closed a divider cycle (the MASH's clock) no shorter than T_MASH = 5.5 ns,
-//                   and while the band counter runs a DIV/2 period no shorter than T_CNT = 4 ns.
-// clkout: the output clock is an event at the oscillator's rate; it is drawn only when the
-// plusarg +clkout is given (for a waveform), otherwise it stays low.
-
 `timescale 1s / 1fs
 
 module varsyn_analog (
-    input  logic ref_clk,  // ref: 125 MHz reference (1.2 V)
-    input  logic on,       // bias enable
-    input  logic en,       // PFD and pump enable
-    input  logic hold,     // filter held at vdd/2
-    input  logic cnten,    // div2 runs
-    input  logic b0, b1, b2, b3, b4,  // band (b4 MSB; band 0 fastest)
-    input  logic c0, c1, c2, c3,      // pump code (c3 MSB): Icp = 50 + 5*code uA at plan values
-    input  logic p0, p1, p2, p3, p4,  // divider program from the MASH
-    input  logic e0, e1,              // chain length from the MASH
-    output bit   divl,     // DIVL (1.2 V): the MASH's clock, div2's input
-    output bit   div2,     // DIVL/2 for the band counter
-    output bit   clkout,   // output clock (see above)
-    input  real  vdd,      // 3.3 V supply
-    input  real  vddl,     // 1.2 V supply
-    input  real  vss       // ground
+    input  logic ref_clk,
+    input  logic on,
+    input  logic en,
+    input  logic hold,
+    input  logic cnten,
+    input  logic gate,
+    input  logic b0, b1, b2, b3, b4,
+    input  logic c0, c1, c2, c3,
+    input  logic p0, p1, p2, p3, p4,
+    input  logic e0, e1,
+    output bit   divl,
+    output bit   div2,
+    output bit   clkout,
+    input  real  vdd,
+    input  real  vddl,
+    input  real  vss
 );
   import varsyn_model_pkg::*;
 
@@ -59,7 +38,7 @@ module varsyn_analog (
   divider_model u_div  (.hit(hit), .p({p4, p3, p2, p1, p0}), .e({e1, e0}), .cnten(cnten),
                         .goal(goal), .div(div), .divl(divl), .div2(div2));
 
-  // ---- assertions of the whole ----
+  // assertions of the whole
   real v_win_lo, v_win_hi, t_out, t_div_last, t_div2_last;
   bit  loaded, outside;
   int  supply_errors, window_errors, range_errors, mode_errors;
@@ -123,17 +102,26 @@ module varsyn_analog (
     t_div2_last = $realtime;
   end
 
-  // ---- the output clock, only on request ----
+  // output clock, drawn only with +clkout because it runs at the ring's rate
+  bit ring_clock, gate_open;
+
   initial begin
     if ($test$plusargs("clkout"))
       forever begin
-        if (freq > 0.0) begin
-          #(0.5 / freq) clkout = ~clkout;
-        end else @(freq);
+        if (freq > 0.0 && bias_ok) begin
+          #(0.5 / freq) ring_clock = ~ring_clock;
+        end else begin
+          ring_clock = 0;
+          @(freq, bias_ok);
+        end
       end
   end
 
-  // what the model found wrong, in one line; the count of the hard errors
+  // output gate, taken in the clock's low phase so that only whole pulses pass
+  always @(negedge ring_clock) gate_open = (gate === 1'b1);
+  always @(ring_clock, gate_open) clkout = ring_clock & gate_open;
+
+  // hard errors
   function automatic int errors();
     return supply_errors + mode_errors + window_errors + range_errors + u_div.count_errors
          + u_div.window_errors + u_vco.band_errors;

@@ -1,26 +1,3 @@
-// varsyn_model: the whole Varsyn IP in one Icarus simulation: the logic (varsyn_ctrl, rtl/)
-// wired to the analog top in real numbers (varsyn_analog), a 125 MHz reference and the register
-// port. Cold start, band search, pump table, lock detection and relock run here.
-//
-// At t = 0 the supplies are up; rst_n falls at 1 ps and is released at T_RST, and FREQ (register
-// 0x0: [24:20] N_int, [19:0] frac, "Logic", "Registers" in the block interfaces) is written with
-// +n_int, +frac two REF periods later, unless +no_word is given. Further register writes and
-// disturbances come from an optional script (+script=), one a line, `#` a comment:
-//   write T_us ADDR DATA     register write at T (REF domain, one REF period), ADDR and DATA hex
-//   kick  T_us DV            C1, C2 and C3 all moved by DV volts at T (a disturbance)
-// Between writes the port reads STATUS (0x2), which is followed as it changes.
-//
-// Plusargs: +params= +vco= +cp= (the model's files), +n_int= +frac=, +max_us= (default 60),
-// +after_lock_us= (default 0.6: stop that long after the first lock; negative: run to max_us),
-// +script=, +log= (events, default varsyn_model.log), +trace= (vctrl, band, sequencer state,
-// en, hold and locked at every REF edge).
-// Prints at the end, one line each:
-//   lock_us=T            from rst_n's release to the first rise of `locked` (-1: none)
-//   final t_us=.. band=.. code=.. vctrl=.. locked=.. status=0x..   vctrl: mean over the last 64
-//                        REF periods
-//   model_assertions ...   the analog top's counts
-//   model_done errors=N  N: the hard assertion errors of the analog top
-
 `timescale 1s / 1fs
 
 module varsyn_model;
@@ -39,7 +16,7 @@ module varsyn_model;
   logic [31:0] reg_wdata = 0;
   logic        reg_we = 0;
   logic [31:0] reg_rdata;
-  logic        on, en, hold, cnten, locked;
+  logic        on, en, hold, cnten, gate, locked;
   logic [4:0]  band, p;
   logic [3:0]  code;
   logic [1:0]  e;
@@ -49,22 +26,22 @@ module varsyn_model;
   varsyn_ctrl u_ctrl (
       .ref_clk(ref_clk), .rst_n(rst_n), .divl(divl), .div2(div2),
       .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-      .on(on), .en(en), .hold(hold), .cnten(cnten), .band(band), .code(code), .p(p), .e(e),
-      .locked(locked));
+      .on(on), .en(en), .hold(hold), .cnten(cnten), .gate(gate), .band(band), .code(code),
+      .p(p), .e(e), .locked(locked));
 
   varsyn_analog u (
-      .ref_clk(ref_clk), .on(on), .en(en), .hold(hold), .cnten(cnten),
+      .ref_clk(ref_clk), .on(on), .en(en), .hold(hold), .cnten(cnten), .gate(gate),
       .b0(band[0]), .b1(band[1]), .b2(band[2]), .b3(band[3]), .b4(band[4]),
       .c0(code[0]), .c1(code[1]), .c2(code[2]), .c3(code[3]),
       .p0(p[0]), .p1(p[1]), .p2(p[2]), .p3(p[3]), .p4(p[4]), .e0(e[0]), .e1(e[1]),
       .divl(divl), .div2(div2), .clkout(clkout), .vdd(vdd), .vddl(vddl), .vss(vss));
 
-  // ---- REF: 50 % duty from t = 0 ----
+  // ref, 50 % duty from t = 0
   always begin
     #(0.5 / f_ref) ref_clk = ~ref_clk;
   end
 
-  // ---- register port: writes on REF's falling edge, taken at the next rising one ----
+  // register writes on ref's falling edge
   task automatic reg_write(input logic [3:0] a, input logic [31:0] d);
     @(negedge ref_clk);
     reg_addr = a;
@@ -76,7 +53,7 @@ module varsyn_model;
     $fwrite(flog, "write %.4f us addr 0x%0h data 0x%08h\n", $realtime * 1e6, a, d);
   endtask
 
-  // vctrl at REF edges, the last 64; with +trace=, every REF edge into that file
+  // vctrl at ref edges, the last 64
   logic [31:0] status_seen = 32'hffffffff;  // STATUS as last read
   real    vr[0:63];
   int     nvr;
@@ -84,7 +61,7 @@ module varsyn_model;
   always @(posedge ref_clk) begin
     vr[nvr % 64] = u.u_lf.vctrl_now();
     if (ftr != 0)
-      $fwrite(ftr, "%.6e %.5f %0d %0d %b %b %b\n", $realtime, vr[nvr % 64], band, status_seen[14:12],
+      $fwrite(ftr, "%.6e %.5f %0d %0d %b %b %b\n", $realtime, vr[nvr % 64], band, status_seen[15:12],
               en, hold, locked);
     nvr = nvr + 1;
   end
@@ -98,12 +75,12 @@ module varsyn_model;
     return (n > 0) ? s / n : u.u_lf.vctrl_now();
   endfunction
 
-  // ---- STATUS followed ----
+  // status followed
   always @(posedge ref_clk)
     if (reg_addr == 4'h2 && !reg_we && reg_rdata !== status_seen) begin
       status_seen = reg_rdata;
       $fwrite(flog, "status %.4f us 0x%08h state %0d band %0d code %0d vctrl %.4f\n",
-              $realtime * 1e6, reg_rdata, reg_rdata[14:12], band, code, u.u_lf.vctrl_now());
+              $realtime * 1e6, reg_rdata, reg_rdata[15:12], band, code, u.u_lf.vctrl_now());
     end
 
   always @(locked) begin
@@ -111,8 +88,75 @@ module varsyn_model;
     if (locked === 1'b1 && t_lock < 0.0) t_lock = $realtime;
   end
 
+  // pull-in: the last slip before the first lock, from the last close before it
+  real t_close = -1.0, t_slip = -1.0;
+  always @(posedge ref_clk) if (t_lock < 0.0) begin
+    if (u_ctrl.lock_start) t_close = $realtime;
+    if (u_ctrl.lock_slip) t_slip = $realtime;
+  end
+
+  // The loop bench's lock criterion on the model's edges: over 64 ref periods, one div edge a
+  // period within t_off +- 3 oscillator periods of ref, the divider's counts right, and the
+  // mean vctrl of the last 32 periods within 2 mV of the 32 before.
+  localparam int WINDOW = 64;
+  real t_criterion = -1.0, t_ref_edge, t_osc, v_sum, v_period[0:WINDOW-1];
+  int  div_edges, good_run, count_errors_seen, periods, v_samples;
+  bit  spacing_ok;
+
+  initial begin
+    wait (f_ref > 0.0);
+    forever begin
+      #(1.0 / (16.0 * f_ref));
+      v_sum = v_sum + u.u_lf.vctrl_now();
+      v_samples = v_samples + 1;
+    end
+  end
+
+  always @(posedge u.div) if (en === 1'b1) begin
+    real t_off;
+    t_off = u.u_cp.ioff[code] / u.u_cp.idn[code] / f_ref;
+    div_edges = div_edges + 1;
+    if ($realtime - t_ref_edge - t_off > 3.0 * t_osc || t_off - ($realtime - t_ref_edge) > 3.0 * t_osc)
+      spacing_ok = 0;
+  end
+
+  always @(posedge ref_clk) begin
+    if (en === 1'b1 && periods >= 0 && v_samples > 0) begin
+      real first, last;
+      v_period[periods % WINDOW] = v_sum / v_samples;
+      if (div_edges == 1 && spacing_ok && u.u_div.count_errors == count_errors_seen)
+        good_run = good_run + 1;
+      else
+        good_run = 0;
+      periods = periods + 1;
+      if (good_run >= WINDOW && t_criterion < 0.0) begin
+        first = 0.0;
+        last = 0.0;
+        for (int k = 0; k < WINDOW / 2; k++) begin
+          first = first + v_period[(periods + k) % WINDOW];
+          last = last + v_period[(periods + WINDOW / 2 + k) % WINDOW];
+        end
+        if ((last - first) / (WINDOW / 2) < 2e-3 && (first - last) / (WINDOW / 2) < 2e-3)
+          t_criterion = $realtime;
+      end
+    end else if (en !== 1'b1) begin
+      periods = 0;
+      good_run = 0;
+    end
+    t_osc = 1.0 / ((n_int + frac / 1048576.0) * f_ref);
+    t_ref_edge = $realtime;
+    div_edges = 0;
+    spacing_ok = 1;
+    count_errors_seen = u.u_div.count_errors;
+    v_sum = 0.0;
+    v_samples = 0;
+  end
+
   task automatic finish();
     $display("lock_us=%.4f", (t_lock < 0.0) ? -1.0 : (t_lock - T_RST) * 1e6);
+    $display("criterion_us=%.4f", (t_criterion < 0.0) ? -1.0 : (t_criterion - T_RST) * 1e6);
+    $display("close_us=%.4f", (t_close < 0.0) ? -1.0 : (t_close - T_RST) * 1e6);
+    $display("pull_in_us=%.4f", (t_close < 0.0) ? -1.0 : (t_slip > t_close) ? (t_slip - t_close) * 1e6 : 0.0);
     $display("final t_us=%.4f band=%0d code=%0d vctrl=%.5f locked=%b status=0x%08h",
              $realtime * 1e6, band, code, vctrl_mean(), locked, reg_rdata);
     u.report();

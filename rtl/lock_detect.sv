@@ -1,37 +1,9 @@
-// lock_detect: lock and loss of lock from the phase between REF and DIVL, counted in whole cycles.
-//
-// In lock every REF period has exactly one DIVL edge (the MASH's mean modulus is N_int + frac, so
-// DIVL's mean frequency is f_ref), and DIVL's edge keeps its place in the REF period within the
-// MASH's +-2 oscillator periods and the pump's offset. The cycle phase
-//     p = (REF edges) - (DIVL edges)      (mod 64)
-// therefore holds one value, or two neighbouring values where the synchroniser samples near a DIVL
-// edge. A loop that is not locked slips: p moves by |f_div - f_ref| / f_ref cycles a REF period.
-//   qualify:  p stays within p0 +- 1 for QUAL consecutive REF periods (p0 retaken at every miss);
-//             QUAL = 128 (1.02 us) catches a frequency error above 1.6 % at once, and a smaller
-//             one as a slip later (it still counts as a loss).
-//   loss:     once locked, |p - p0| >= 2: at least one whole cycle slipped.
-//   timeout:  no lock within TOUT REF periods of the start (16.4 us).
-//
-// Clocks: DIVL counts in its own domain (the MASH's gated clock: it runs only while the loop is
-// closed, so nothing here is clocked at the search's fast DIVL); the count crosses to REF as a
-// Gray code through two flops. WARM REF periods after start pass before p0 is first taken, so the
-// gated clock and the synchroniser have started.
-//
-// Ports
-//   clk, rst_n           REF and its synchronised reset
-//   divl, divl_rst_n     the gated DIVL and a reset released in its domain
-//   start                pulse: the loop has just closed; qualify
-//   active               level: the loop is closed (low stops the detector at once)
-//   locked               lock indication
-//   lost                 pulse: the lock was lost
-//   timeout              pulse: no lock within TOUT
-
 `timescale 1ps / 1ps
 
 module lock_detect #(
-    parameter int QUAL = 128,
-    parameter int TOUT = 2048,
-    parameter int WARM = 16
+    parameter int QUALIFY = 1024,
+    parameter int TIMEOUT = 2048,
+    parameter int WARM    = 16
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -40,86 +12,128 @@ module lock_detect #(
     input  logic start,
     input  logic active,
     output logic locked,
+    output logic slip,
     output logic lost,
     output logic timeout
 );
 
-  localparam int PW = 6;  // cycle-phase width: a slip of 32 cycles between two samples can't happen
+  localparam int WIDTH = 6;
 
-  // ---- DIVL's edges counted and read in REF (Gray code through two flops) ----
-  logic [PW-1:0] dv_s;
-  gray_cross #(.W(PW)) u_cnt (.src_clk(divl), .src_rst_n(divl_rst_n), .clk(clk), .rst_n(rst_n),
-                              .count(dv_s));
+  // divl edges read in ref
+  logic [WIDTH-1:0] divl_count, divl_last, divl_delta;
+  gray_cross #(.W(WIDTH)) u_count (.src_clk(divl), .src_rst_n(divl_rst_n), .clk(clk),
+                                   .rst_n(rst_n), .count(divl_count));
+  assign divl_delta = divl_count - divl_last;
 
-  // ---- REF domain ----
-  logic [PW-1:0] ref_cnt, p, p0;
-  logic signed [PW-1:0] dp;
-  assign p  = ref_cnt - dv_s;
-  assign dp = $signed(p - p0);
+  // up/down count of ref against divl
+  logic signed [7:0] balance, balance_next, low, high;
+  assign balance_next = balance + 8'sd1 - $signed({2'b00, divl_delta});
 
-  logic near1;   // |p - p0| <= 1
-  assign near1 = (dp >= -1) && (dp <= 1);
+  // while qualifying, the count may wander within +-1 of its value at the last slip, which the
+  // synchroniser's dither needs. once locked it must stay inside the values it took over the
+  // second half of the qualification, so that a slip of one cycle is caught in either direction
+  // and the settling after a slip does not widen the window.
+  logic in_range, in_window;
+  assign in_range  = (balance_next >= -8'sd1) && (balance_next <= 8'sd1);
+  assign in_window = (balance_next >= low) && (balance_next <= high);
 
-  typedef enum logic [1:0] {L_IDLE, L_WARM, L_QUAL, L_LOCK} lstate_t;
-  lstate_t st;
-  logic [11:0] qcnt;   // consecutive periods within p0 +- 1
-  logic [11:0] tcnt;   // periods since start
+  typedef enum logic [1:0] {IDLE, WARMING, QUALIFYING, LOCKED} state_t;
+  state_t state;
+  logic [10:0] good_periods;
+  logic [11:0] timer;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      ref_cnt <= '0;
-      p0      <= '0;
-      st      <= L_IDLE;
-      qcnt    <= '0;
-      tcnt    <= '0;
-      locked  <= 1'b0;
-      lost    <= 1'b0;
-      timeout <= 1'b0;
+      state        <= IDLE;
+      divl_last    <= '0;
+      balance      <= '0;
+      low          <= '0;
+      high         <= '0;
+      good_periods <= '0;
+      timer        <= '0;
+      locked       <= 1'b0;
+      slip         <= 1'b0;
+      lost         <= 1'b0;
+      timeout      <= 1'b0;
     end else begin
-      ref_cnt <= ref_cnt + 1'b1;
-      lost    <= 1'b0;
-      timeout <= 1'b0;
+      divl_last <= divl_count;
+      slip      <= 1'b0;
+      lost      <= 1'b0;
+      timeout   <= 1'b0;
+
       if (!active) begin
-        st     <= L_IDLE;
+        state  <= IDLE;
         locked <= 1'b0;
       end else begin
-        case (st)
-          L_IDLE: if (start) begin
-            st   <= L_WARM;
-            tcnt <= '0;
-          end
-          L_WARM: begin
-            tcnt <= tcnt + 1'b1;
-            if (tcnt == 12'(WARM - 1)) begin
-              p0   <= p;
-              qcnt <= '0;
-              st   <= L_QUAL;
+        case (state)
+          IDLE:
+            if (start) begin
+              timer <= '0;
+              state <= WARMING;
+            end
+
+          WARMING: begin
+            timer <= timer + 1'b1;
+            if (timer == 12'(WARM - 1)) begin
+              balance      <= '0;
+              low          <= '0;
+              high         <= '0;
+              good_periods <= '0;
+              timer        <= '0;
+              state        <= QUALIFYING;
             end
           end
-          L_QUAL: begin
-            tcnt <= tcnt + 1'b1;
-            if (tcnt == 12'(TOUT - 1)) begin
-              timeout <= 1'b1;
-              st      <= L_IDLE;
-            end else if (!near1) begin
-              p0   <= p;
-              qcnt <= '0;
-            end else if (qcnt == 12'(QUAL - 1)) begin
-              locked <= 1'b1;
-              st     <= L_LOCK;
+
+          QUALIFYING: begin
+            timer <= timer + 1'b1;
+            if (!in_range) begin
+              slip         <= 1'b1;
+              balance      <= '0;
+              low          <= '0;
+              high         <= '0;
+              good_periods <= '0;
             end else begin
-              qcnt <= qcnt + 1'b1;
+              balance      <= balance_next;
+              good_periods <= good_periods + 1'b1;
+              if (good_periods == 11'(QUALIFY / 2)) begin
+                low  <= balance_next;
+                high <= balance_next;
+              end else begin
+                if (balance_next < low)
+                  low <= balance_next;
+                if (balance_next > high)
+                  high <= balance_next;
+              end
+            end
+
+            if (in_range && good_periods == 11'(QUALIFY - 1)) begin
+              locked <= 1'b1;
+              state  <= LOCKED;
+            end else if (timer == 12'(TIMEOUT - 1)) begin
+              timeout <= 1'b1;
+              state   <= IDLE;
             end
           end
-          L_LOCK: if (!near1) begin
-            locked <= 1'b0;
-            lost   <= 1'b1;
-            st     <= L_IDLE;
-          end
-          default: st <= L_IDLE;
+
+          LOCKED:
+            if (!in_window) begin
+              locked       <= 1'b0;
+              slip         <= 1'b1;
+              lost         <= 1'b1;
+              balance      <= '0;
+              low          <= '0;
+              high         <= '0;
+              good_periods <= '0;
+              timer        <= '0;
+              state        <= QUALIFYING;
+            end else begin
+              balance <= balance_next;
+            end
+
+          default:
+            state <= IDLE;
         endcase
       end
     end
-  end
 
 endmodule

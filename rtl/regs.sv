@@ -1,34 +1,3 @@
-// regs: Varsyn's register block, REF domain. Address, write data and write enable are sampled on
-// REF's rising edge; read data is combinational from the address. The map is in
-// docs/interfaces.md ("Logic", "Registers").
-//
-//   0x0 FREQ    rw  [24:20] N_int, [19:0] frac: the active word (reset 16.0, 2 GHz; nothing runs
-//                   until a word is written). A write is accepted whole or refused whole: refused
-//                   when out of range (N_int < 14, N_int > 28, or 28 with a fraction: STATUS
-//                   word_refused) or during a calibration (write_busy); an accepted word runs the
-//                   whole sequence.
-//   0x1 CTRL    rw  [3:0] reach_k (reset 8: a band must reach the channel within 8/128 = 6.25 %
-//                   from VDD/2); [8] recal, write 1: run the sequence again on the active word
-//                   (reads 0). Refused whole during a calibration (write_busy).
-//   0x2 STATUS  r/w1c  [0] locked, [1] calibrating, [2] cal_fail, [3] miss_high, [4] miss_low,
-//                   [5] word_valid (a word has been accepted since reset); sticky, write 1 to
-//                   clear: [8] word_refused, [9] write_busy, [10] lock_lost, [11] lock_timeout;
-//                   [14:12] the sequencer's state, [20:16] band, [27:24] pump code
-//   0x3 COUNT   r   [11:0] the chosen band's count (DIV/2 cycles in 512 REF periods)
-//   0x8..0xB CPT0..CPT3  rw  the pump-code table, band 8w+j in bits 4j+3..4j of word w;
-//                   refused during a calibration (write_busy)
-//   others      read 0, writes ignored
-//
-// Ports
-//   clk, rst_n                  REF and its synchronised reset
-//   reg_addr, reg_wdata, reg_we, reg_rdata   the register port
-//   calibrating, state, locked, cal_fail, miss_high, miss_low, band, code, count   status in
-//   lock_lost, lock_timeout     pulses that set the sticky bits
-//   n_int, frac                 the active word
-//   go                          pulse: an accepted word or recal (to the sequencer)
-//   reach_k                     to band_search
-//   cpt_we, cpt_waddr, cpt_wdata, cpt_raddr, cpt_rdata   to cp_table
-
 `timescale 1ps / 1ps
 
 module regs (
@@ -39,9 +8,10 @@ module regs (
     input  logic        reg_we,
     output logic [31:0] reg_rdata,
     input  logic        calibrating,
-    input  logic [2:0]  state,
+    input  logic [3:0]  state,
     input  logic        locked,
     input  logic        cal_fail,
+    input  logic        lock_fail,
     input  logic        miss_high,
     input  logic        miss_low,
     input  logic [4:0]  band,
@@ -141,9 +111,10 @@ module regs (
     case (reg_addr)
       A_FREQ:   reg_rdata = {7'd0, n_int, frac};
       A_CTRL:   reg_rdata = {28'd0, reach_k};
-      A_STATUS: reg_rdata = {4'd0, code, 3'd0, band, 1'b0, state,
+      A_STATUS: reg_rdata = {4'd0, code, 3'd0, band, state,
                              sw_tout, sw_lost, sw_busy, sw_refused,
-                             2'd0, word_valid, miss_low, miss_high, cal_fail, calibrating, locked};
+                             1'b0, lock_fail, word_valid, miss_low, miss_high, cal_fail,
+                             calibrating, locked};
       A_COUNT:  reg_rdata = {20'd0, count};
       4'h8, 4'h9, 4'hA, 4'hB: reg_rdata = cpt_rdata;
       default:  reg_rdata = '0;

@@ -1,24 +1,10 @@
-// stub_analog: a test-only stand-in for the analog blocks, for the logic's unit test
-// (tests/rtl/run_logic_unit.sh). It is not the IP's model (model/*.sv) and has no loop dynamics:
-// it acquires ideally, so that the logic's sequence, search and lock detection can be tested
-// before and apart from the model. The logic bench (benches/logic.py) runs the model instead.
-//
-//   ring    f(band, vctrl) = FSCALE f_mid(band) (1 + kv (vctrl - vdd/2)), f_mid geometric from
-//           F_MID0 (band 0) to F_MID31 (band 31), so 1.3..5.1 GHz over the 1.0..2.3 V window
-//   bias    ready T_BIAS after `on`; no oscillation before
-//   filter  hold: vctrl -> vdd/2 with TAU_HOLD; en: vctrl -> the value that puts the ring on the
-//           channel, with TAU_ACQ, clamped to the pump's compliance (a channel out of reach
-//           leaves the ring off frequency, slipping); neither: vctrl stays
-//   divider DIV edge k ends a cycle of the modulus that P/E held at edge k-1 (sampled there);
-//           DIVL (the widened DIV pulse's complement) falls at each DIV edge, rises 5.7
-//           oscillator periods later;
-//           div2 toggles on DIVL's rising edge while cnten is high, is reset low otherwise
-// Time is kept as an absolute real so that rounding to 1 ps does not accumulate.
+// ideal acquisition with no loop dynamics: a stand-in for the logic's unit test, not the ip's model
 
 `timescale 1ps / 1ps
 
 module stub_analog #(
     parameter real FSCALE   = 1.0,
+    parameter real FOFFSET  = 0.0,
     parameter real F_MID0   = 4.69e9,
     parameter real F_MID31  = 1.425e9,
     parameter real KV       = 0.135,
@@ -81,7 +67,7 @@ module stub_analog #(
       a = 1.0 - $exp(-1.0 / (F_REF * TAU_HOLD));
       vctrl = vctrl + (VDD / 2.0 - vctrl) * a;
     end else if (en) begin
-      tgt = VDD / 2.0 + (n_target * F_REF / (f_mid(ring_band())) - 1.0) / KV;
+      tgt = VDD / 2.0 + (n_target * (1.0 + FOFFSET) * F_REF / (f_mid(ring_band())) - 1.0) / KV;
       if (tgt < V_LO) tgt = V_LO;
       if (tgt > V_HI) tgt = V_HI;
       a = 1.0 - $exp(-1.0 / (F_REF * TAU_ACQ));

@@ -1,22 +1,3 @@
-// The logic's self-checking bench: varsyn_ctrl with its loops closed around the analog blocks.
-//
-// Compiled two ways:
-//   with VARSYN_MODEL defined: around the real-number model of the analog blocks (model/*.sv), its
-//     parameter files from +params= +vco= +cp=: the `logic` bench (benches/logic.py);
-//   without: around tests/rtl/stub_analog.sv, an ideal-acquisition stand-in: the unit test
-//     (tests/rtl/run_logic_unit.sh).
-// +suite= picks the cases: `main` (the channel kinds, word changes, loss of lock, refused words,
-// the pump table), `timeout` (a loop closed on a disturbed ring: lock time-out, then a new
-// search), `miss_high` and `miss_low` (a ring whose bands can't reach the top or the
-// bottom channel: run with a ring table scaled down or up).
-//
-// Monitors, over every case: en and hold never high together; while the loop is open for the
-// search (SEARCH), P/E program N_int of the active word (the MASH gated); band and pump code never
-// change while en is high; `locked` only while en is high; hold held at least 1 us before the first
-// count; no unknown output once reset has been released (unknown_outputs).
-// Each case prints `case NAME: ok` or `case NAME: MISS (reasons)`; at the end
-// `failures = N` (cases missed) and `unknown_outputs = N`.
-
 `timescale 1ps / 1ps
 
 module tb_logic;
@@ -24,16 +5,19 @@ module tb_logic;
   localparam time  TREF   = 8000;      // 125 MHz
   localparam real  F_REF  = 125e6;
   localparam real  US     = 1e6;       // ps in a microsecond
-  parameter  real  FSCALE = 1.0;       // stub only: the ring table's scale
+  parameter  real  FSCALE  = 1.0;      // stub only: the ring's scale
+  parameter  real  FOFFSET = 0.0;      // stub only: where the loop settles against its channel
+  parameter  int   SLIP_BANDS = 2;     // the slip cases move the ring by this many bands
+  parameter  real  SLIP_US = 0.1;      // for this long
 
-  // ---- the IP: logic and analog ----
+  // logic and analog
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
   logic [3:0]  reg_addr = '0;
   logic [31:0] reg_wdata = '0;
   logic        reg_we = 1'b0;
   logic [31:0] reg_rdata;
-  logic        on, en, hold, cnten, locked, divl, div2;
+  logic        on, en, hold, cnten, gate, locked, divl, div2;
   logic [4:0]  band, p;
   logic [3:0]  code;
   logic [1:0]  e;
@@ -43,9 +27,9 @@ module tb_logic;
   varsyn_ctrl dut (.ref_clk(ref_clk), .rst_n(rst_n), .divl(divl), .div2(div2),
                    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
                    .reg_rdata(reg_rdata), .on(on), .en(en), .hold(hold), .cnten(cnten),
-                   .band(band), .code(code), .p(p), .e(e), .locked(locked));
+                   .gate(gate), .band(band), .code(code), .p(p), .e(e), .locked(locked));
 
-  // A disturbance between the logic and the ring's bank: the ring sees band + kick (loss of lock).
+  // disturbance: the ring sees band + kick
   int         kick = 0;
   logic [4:0] b_ring;
   always_comb begin
@@ -58,7 +42,8 @@ module tb_logic;
   `include "tb_logic_model.svh"
 `else
   real vdd = 3.3, v_win_lo = 1.0, v_win_hi = 2.3;
-  stub_analog #(.FSCALE(FSCALE)) ana (.ref_clk(ref_clk), .on(on), .en(en), .hold(hold),
+  bit  clkout = 1'b0;
+  stub_analog #(.FSCALE(FSCALE), .FOFFSET(FOFFSET)) ana (.ref_clk(ref_clk), .on(on), .en(en), .hold(hold),
                                       .cnten(cnten), .b(b_ring), .c(code), .p(p), .e(e),
                                       .divl(divl), .div2(div2));
   function automatic real vctrl_now();
@@ -78,9 +63,17 @@ module tb_logic;
   endfunction
   task automatic model_report();
   endtask
+  task automatic clock_reset();
+  endtask
+  function automatic string clock_errors();
+    clock_errors = "";
+  endfunction
+  function automatic int clock_edges();
+    clock_edges = 0;
+  endfunction
 `endif
 
-  // ---- register port ----
+  // register port
   task automatic wr(input logic [3:0] a, input logic [31:0] d);
     @(negedge ref_clk);
     reg_addr = a; reg_wdata = d; reg_we = 1'b1;
@@ -99,9 +92,10 @@ module tb_logic;
     word = {7'd0, 5'(n), 20'(f)};
   endfunction
 
-  // ---- bookkeeping ----
+  // bookkeeping
   int    failures = 0, n_cases = 0;
   string why;          // the current case's misses
+  bit    reset_gate_bad = 1'b0, reach_bad = 1'b0;
   bit    released = 1'b0;
 
   task automatic miss(input string s);
@@ -113,11 +107,19 @@ module tb_logic;
 
   task automatic case_begin();
     why = "";
+    reset_gate_bad = 1'b0;
+    reach_bad = 1'b0;
     errs0 = model_errors();
     errs_ok = 1'b0;
   endtask
 
+  string clock_why;
+
   task automatic case_end(input string name);
+    if (reset_gate_bad) miss("gate open under reset");
+    if (reach_bad) miss("the reach word did not read back");
+    clock_why = clock_errors();
+    if (clock_why.len()) miss(clock_why);
     if (!errs_ok && model_errors() != errs0)
       miss($sformatf("%0d assertions of the model", model_errors() - errs0));
     n_cases++;
@@ -128,13 +130,14 @@ module tb_logic;
     end
   endtask
 
-  // ---- monitors ----
+  // monitors
   int mon_bad = 0;       // sequence violations, reset by each case
   string mon_why = "";
-  int searches = 0;      // search starts, counted
+  int searches = 0, closes = 0, lock_rises = 0, gate_rises = 0, gate_falls = 0;
+  int ref_against_divl = 0;   // ref periods less divl edges, as the detector counts them
   time t_hold_rise = 0, t_on_rise = 0;
   int unknown_outputs = 0;
-  bit unk_seen[10];
+  bit unk_seen[11];
 
   function automatic bit unknown(input logic [31:0] v);
     unknown = ((^v) === 1'bx);
@@ -154,23 +157,31 @@ module tb_logic;
   endtask
 
   always @(posedge hold) t_hold_rise = $time;
+  always @(posedge locked) lock_rises++;
+  always @(posedge gate) gate_rises++;
+  always @(negedge gate) gate_falls++;
+  always @(posedge ref_clk) if (dut.lock_start) closes++;
+  always @(posedge ref_clk) ref_against_divl += 1 - int'(dut.u_lock.divl_delta);
   always @(posedge on) t_on_rise = $time;
   always @(posedge dut.search_start) begin
     searches++;
     if ($time - t_hold_rise < 1 * US) mon($sformatf("search %0.2f us after hold", ($time - t_hold_rise) / US));
   end
 
+  always @(negedge ref_clk) if (!rst_n && gate !== 1'b0) reset_gate_bad = 1'b1;
+
   always @(negedge ref_clk) if (released) begin
-    logic [31:0] v[10];
+    logic [31:0] v[11];
     if (en && hold) mon("en and hold high together");
     if (locked && !en) mon("locked with en low");
-    if (dut.u_seq.st == 3'd3 && dut.run_d1 === 1'b0 &&
+    if (gate && (!en || hold)) mon($sformatf("gate open with the loop open at %0.3f us", $time / US));
+    if (dut.u_seq.current == 4'd3 && dut.run_d1 === 1'b0 &&
         modulus(e, p) != int'(dut.u_regs.n_int) && $time - t_hold_rise > 0.5 * US)
       mon($sformatf("P/E program %0d during the search, N_int %0d", modulus(e, p), dut.u_regs.n_int));
-    if (dut.u_seq.st == 3'd3 && dut.run_d1 !== 1'b0) mon("MASH running during the search");
+    if (dut.u_seq.current == 4'd3 && dut.run_d1 !== 1'b0) mon("MASH running during the search");
     v[0] = reg_rdata; v[1] = on; v[2] = en; v[3] = hold; v[4] = cnten;
-    v[5] = band; v[6] = code; v[7] = p; v[8] = e; v[9] = locked;
-    for (int i = 0; i < 10; i++) if (unknown(v[i]) && !unk_seen[i]) begin
+    v[5] = band; v[6] = code; v[7] = p; v[8] = e; v[9] = locked; v[10] = gate;
+    for (int i = 0; i < 11; i++) if (unknown(v[i]) && !unk_seen[i]) begin
       unk_seen[i] = 1'b1;
       unknown_outputs++;
       $display("unknown output %0d at %0t", i, $time);
@@ -186,7 +197,7 @@ module tb_logic;
     code_q <= code;
   end
 
-  // ---- the expected band: nearest to the channel at VDD/2 (within 0.5 %: two counts) ----
+  // expected band: the nearest at vdd/2, within two counts
   function automatic real band_err(input int bb, input real n_ch);
     real err;
     err = $ln(f_ring(bb, vdd / 2.0) / (n_ch * F_REF));
@@ -206,13 +217,14 @@ module tb_logic;
     band_ok = band_err(bb, n_ch) <= band_err(band_for(n_ch), n_ch) + 0.005;
   endfunction
 
-  // ---- steps ----
+  // steps
+  int reach_word = 8;
+
   task automatic chip_reset();
     released = 1'b0;
     kick = 0;
-    // the reset is asserted just after a DIVL edge when the divider runs, so that the MASH's
-    // asynchronous return to N_int falls in the chain's update window (a bench convenience: the
-    // model asserts any P/E change inside the chain's sampling burst)
+    // reset just after a divl edge so that the mash's asynchronous return to n_int falls in the
+    // chain's update window, because the model asserts a p/e change inside its sampling burst
     if (on) fork : sync_reset
       @(posedge divl);
       #(100 * TREF);
@@ -223,6 +235,13 @@ module tb_logic;
     rst_n = 1'b1;
     repeat (3) @(negedge ref_clk);
     released = 1'b1;
+    clock_reset();
+    if (reach_word != 8) begin
+      logic [31:0] rb;
+      wr(4'h1, 32'(reach_word));
+      rd(4'h1, rb);
+      if (rb !== 32'(reach_word)) reach_bad = 1'b1;
+    end
   endtask
 
   // wait for `locked`, at most max_us; returns the time taken in us (or -1)
@@ -318,7 +337,7 @@ module tb_logic;
     en_seen = 0;
     wr(4'h0, word(n, f));
     fork : wf
-      begin wait (dut.u_seq.st == 3'd7); end
+      begin wait (dut.u_seq.current == 4'd7); end
       begin #(40 * US); end
       begin wait (en === 1'b1); en_seen = 1; end
     join_any
@@ -336,11 +355,11 @@ module tb_logic;
     case_end(name);
   endtask
 
-  // loss of lock: the ring's bank is disturbed by +kick bands; lost flagged, a new search, relock
+  // loss of lock that lasts: requalification times out, then a new search relocks
   task automatic lose(input string name, input int n, input int f, input int k);
     real t_us, n_ch;
     logic [31:0] st;
-    int s0;
+    int s0, c0;
     case_begin();
     errs_ok = 1'b1;   // the disturbance takes the ring out of its window
     n_ch = n + f / 1048576.0;
@@ -351,6 +370,7 @@ module tb_logic;
     wait_lock(40.0, t_us);
     if (t_us < 0) miss("no first lock");
     s0 = searches;
+    c0 = closes;
     kick = k;
     fork : wlost
       begin wait (locked === 1'b0); end
@@ -358,19 +378,221 @@ module tb_logic;
     join_any
     disable wlost;
     if (locked) miss("loss of lock not flagged within 10 us");
+    repeat (2) @(negedge ref_clk);
+    if (dut.u_seq.current != 4'd8 || !en || hold || !gate)
+      miss("the loop did not stay closed on its band after the loss");
     wait (hold === 1'b1);
-    kick = 0;                       // the disturbance ends as the new calibration starts
+    kick = 0;
     rd(4'h2, st);
     if (st[10] !== 1'b1) miss("lock_lost not set");
+    if (st[11] !== 1'b1) miss("lock_timeout not set before the new search");
     wait_lock(40.0, t_us);
     if (searches != s0 + 1) miss($sformatf("%0d searches after the loss", searches - s0));
+    if (closes != c0 + 1) miss($sformatf("%0d closes after the loss", closes - c0));
     if (t_us < 0) miss("no relock within 40 us");
     else check_locked(n_ch, "relock");
-    wr(4'h2, 32'h0000_0400);        // clear lock_lost
+    wr(4'h2, 32'h0000_0C00);
     rd(4'h2, st);
-    if (st[10] !== 1'b0) miss("lock_lost not cleared by writing 1");
+    if (st[10] !== 1'b0 || st[11] !== 1'b0) miss("lock_lost or lock_timeout not cleared by writing 1");
     if (mon_bad) miss(mon_why);
     $display("  %s: relocked on band %0d after %.2f us", name, band, t_us);
+    case_end(name);
+  endtask
+
+  // a short disturbance while locked: flag cleared, loop kept closed on its band, requalified
+  task automatic slip_once(input string name, input int n, input int f, input int k,
+                           input real width_us);
+    real t_us, n_ch;
+    logic [31:0] st;
+    int s0, c0, g0, count_before, slipped;
+    case_begin();
+    n_ch = n + f / 1048576.0;
+    set_channel(n_ch);
+    chip_reset();
+    mon_bad = 0; mon_why = "";
+    wr(4'h0, word(n, f));
+    wait_lock(40.0, t_us);
+    if (t_us < 0) miss("no first lock");
+    repeat (200) @(posedge ref_clk);
+    s0 = searches;
+    c0 = closes;
+    g0 = gate_falls;
+    count_before = ref_against_divl;
+    kick = k;
+    #(width_us * US);
+    kick = 0;
+    fork : wslip
+      begin wait (locked === 1'b0); end
+      begin #(5 * US); end
+    join_any
+    disable wslip;
+    if (locked) miss("the slip was not flagged");
+    rd(4'h2, st);
+    if (st[10] !== 1'b1) miss("lock_lost not set");
+    if (dut.u_seq.current != 4'd8) miss($sformatf("state %0d after the slip", dut.u_seq.current));
+    wait_lock(12.0, t_us);
+    slipped = ref_against_divl - count_before;
+    if (t_us < 0) miss("not requalified within 12 us");
+    else check_locked(n_ch, "requalified");
+    if (searches != s0 || closes != c0) miss("the loop was opened");
+    if (gate_falls != g0) miss("the gate closed");
+`ifdef VARSYN_MODEL
+    // the stand-in's acquisition gives back whatever phase a disturbance took
+    if (slipped != 1 && slipped != -1) miss($sformatf("a slip of %0d cycles, one expected", slipped));
+`endif
+    if (mon_bad) miss(mon_why);
+    $display("  %s: a slip of %0d cycle, requalified %.2f us after the loss, band %0d", name,
+             slipped, t_us, band);
+    case_end(name);
+  endtask
+
+  // repeated losses on one word end in FAIL, with the loop open and vctrl held
+  task automatic repeated_losses(input string name, input int n, input int f, input int k,
+                                 input real width_us);
+    real t_us, n_ch;
+    logic [31:0] st;
+    int s0, c0, lost;
+    case_begin();
+    n_ch = n + f / 1048576.0;
+    set_channel(n_ch);
+    chip_reset();
+    mon_bad = 0; mon_why = "";
+    wr(4'h0, word(n, f));
+    wait_lock(40.0, t_us);
+    if (t_us < 0) miss("no first lock");
+    s0 = searches;
+    c0 = closes;
+    lost = 0;
+    for (int i = 0; i < 4 && locked; i++) begin
+      repeat (200) @(posedge ref_clk);
+      kick = k;
+      #(width_us * US);
+      kick = 0;
+      fork : wloss
+        begin wait (locked === 1'b0); end
+        begin #(5 * US); end
+      join_any
+      disable wloss;
+      if (!locked) lost++;
+      if (i < 3) wait_lock(12.0, t_us);
+    end
+    repeat (4) @(negedge ref_clk);
+    rd(4'h2, st);
+    if (lost != 4) miss($sformatf("%0d losses flagged, 4 expected", lost));
+    if (dut.u_seq.current != 4'd7) miss($sformatf("state %0d after the fourth loss", dut.u_seq.current));
+    if (st[6] !== 1'b1 || st[2] !== 1'b0) miss($sformatf("status %h: lock_fail expected", st));
+    if (en || !hold || gate) miss("the loop not open and held in FAIL");
+    if (searches != s0 || closes != c0) miss("a new search or close before FAIL");
+    #(2 * US);
+    if (vctrl_now() - vdd / 2.0 > 0.02 || vdd / 2.0 - vctrl_now() > 0.02)
+      miss($sformatf("VCTRL %.3f V in FAIL", vctrl_now()));
+    wr(4'h0, word(n, f));
+    wait_lock(40.0, t_us);
+    rd(4'h2, st);
+    if (t_us < 0 || st[6] !== 1'b0) miss("a new word did not leave FAIL and lock");
+    if (mon_bad) miss(mon_why);
+    $display("  %s: %0d losses, FAIL with status %h, relocked %.2f us after the new word",
+             name, lost, st, t_us);
+    case_end(name);
+  endtask
+
+  // a loop that settles off its channel: never flagged locked, FAIL after two time-outs
+  task automatic off_channel(input string name, input int n, input int f);
+    real t_us, n_ch;
+    logic [31:0] st;
+    int s0, c0, r0, g0;
+    time t0;
+    case_begin();
+    errs_ok = 1'b1;   // the ring can't reach the channel, so vctrl leaves its window
+    n_ch = n + f / 1048576.0;
+    set_channel(n_ch);
+    chip_reset();
+    mon_bad = 0; mon_why = "";
+    s0 = searches;
+    c0 = closes;
+    r0 = lock_rises;
+    g0 = gate_rises;
+    t0 = $time;
+    wr(4'h0, word(n, f));
+    fork : wfail
+      begin wait (dut.u_seq.current == 4'd7); end
+      begin #(150 * US); end
+    join_any
+    disable wfail;
+    repeat (4) @(negedge ref_clk);
+    rd(4'h2, st);
+    if (dut.u_seq.current != 4'd7) miss("no FAIL within 150 us");
+    t_us = ($time - t0) / US;
+    if (lock_rises != r0) miss($sformatf("flagged locked %0d times", lock_rises - r0));
+    if (gate_rises != g0) miss("the gate opened");
+    if (closes != c0 + 2) miss($sformatf("%0d closes, 2 expected", closes - c0));
+    if (searches != s0 + 2) miss($sformatf("%0d searches, 2 expected", searches - s0));
+    if (st[6] !== 1'b1 || st[2] !== 1'b0 || st[11] !== 1'b1 || st[0] !== 1'b0)
+      miss($sformatf("status %h: lock_fail and lock_timeout expected", st));
+    #(2 * US);
+    if (en || !hold) miss("the loop not open and held in FAIL");
+    if (vctrl_now() - vdd / 2.0 > 0.02 || vdd / 2.0 - vctrl_now() > 0.02)
+      miss($sformatf("VCTRL %.3f V in FAIL", vctrl_now()));
+    wr(4'h0, word(n, f));
+    repeat (2) @(negedge ref_clk);
+    rd(4'h2, st);
+    if (dut.u_seq.current == 4'd7 || st[6] !== 1'b0) miss("a new word did not leave FAIL");
+    if (mon_bad) miss(mon_why);
+    $display("  %s: band %0d, %0d closes, never locked, FAIL %.2f us after the word", name, band,
+             closes - c0, t_us);
+    case_end(name);
+  endtask
+
+  // clkout's gate: closed through a cold start, open through a slip, closed through a relock
+  task automatic gate_case(input string name);
+    real t_us;
+    int e0, e1, expected;
+    logic [31:0] st;
+    case_begin();
+    set_channel(22.25);
+    chip_reset();
+    mon_bad = 0; mon_why = "";
+    e0 = clock_edges();
+    wr(4'h0, word(22, 262144));
+    wait_lock(40.0, t_us);
+    if (t_us < 0) miss("no lock");
+    if (clock_edges() != e0) miss($sformatf("%0d clkout edges before the lock", clock_edges() - e0));
+    #(1 * US);
+    e1 = clock_edges();
+    #(1 * US);
+    e1 = clock_edges() - e1;
+    expected = int'(22.25 * F_REF / 1e6);
+    if (e1 < expected - 10 || e1 > expected + 10)
+      miss($sformatf("%0d clkout edges in 1 us after the lock, %0d expected", e1, expected));
+
+    e0 = gate_falls;
+    kick = SLIP_BANDS;
+    #(SLIP_US * US);
+    kick = 0;
+    fork : wslip
+      begin wait (locked === 1'b0); end
+      begin #(5 * US); end
+    join_any
+    disable wslip;
+    rd(4'h2, st);
+    if (st[10] !== 1'b1) miss("no slip");
+    wait_lock(14.0, t_us);
+    if (gate_falls != e0) miss("the gate closed on a slip");
+
+    set_channel(26.5);
+    wr(4'h0, word(26, 524288));
+    wait (hold === 1'b1);
+    #(2000);
+    e0 = clock_edges();
+    wait (en === 1'b1);
+    if (clock_edges() != e0) miss("clkout ran through the new search");
+    wait_lock(40.0, t_us);
+    if (t_us < 0) miss("no relock");
+    if (clock_edges() != e0) miss("clkout ran before the relock");
+    #(1 * US);
+    if (clock_edges() == e0) miss("clkout stopped after the relock");
+    if (mon_bad) miss(mon_why);
+    $display("  %s: %0d clkout edges in 1 us locked, relock %.2f us", name, e1, t_us);
     case_end(name);
   endtask
 
@@ -448,7 +670,7 @@ module tb_logic;
     if (cp1 !== cp0) miss("the pump table changed during the calibration");
     if (dut.u_regs.reach_k !== 4'd8) miss("CTRL changed during the calibration");
     // and once more inside the search
-    wait (dut.u_seq.st == 3'd3);
+    wait (dut.u_seq.current == 4'd3);
     repeat (700) @(negedge ref_clk);
     wr(4'h2, 32'h0000_0F00);
     wr(4'h0, word(15, 0));
@@ -512,10 +734,19 @@ module tb_logic;
     f = int'($floor((nc - n) * 1048576.0));
   endtask
 
-  string suite;
+  string suite, label, outcome;
+  int    plus_n, plus_f, plus_reach, plus_kick;
+  real   plus_width_ns;
   initial begin
     int n, f, bb;
     if (!$value$plusargs("suite=%s", suite)) suite = "main";
+    if (!$value$plusargs("label=%s", label)) label = suite;
+    if (!$value$plusargs("n=%d", plus_n)) plus_n = 20;
+    if (!$value$plusargs("f=%d", plus_f)) plus_f = 0;
+    if (!$value$plusargs("reach=%d", plus_reach)) plus_reach = 8;
+    if (!$value$plusargs("kick=%d", plus_kick)) plus_kick = SLIP_BANDS;
+    if (!$value$plusargs("width_ns=%g", plus_width_ns)) plus_width_ns = SLIP_US * 1000.0;
+    if (!$value$plusargs("outcome=%s", outcome)) outcome = "lock";
     analog_setup();
     if (suite == "main") begin
       cold("integer_20", 20, 0);
@@ -541,6 +772,8 @@ module tb_logic;
       change("change_2to1_down", 28, 0, 14, 0);         // 3.5 -> 1.75 GHz
       change("change_1to2_up", 14, 0, 28, 0);           // 1.75 -> 3.5 GHz
       lose("loss_of_lock", 22, 262144, 5);
+      slip_once("slip_while_locked", 22, 262144, SLIP_BANDS, SLIP_US);
+      repeated_losses("repeated_losses", 22, 262144, SLIP_BANDS, SLIP_US);
       refused("refused_words");
       table_case("pump_table_and_recal");
     end else if (suite == "timeout") begin
@@ -549,6 +782,18 @@ module tb_logic;
       unreachable("unreachable_high_end", 28, 0, 1'b1);
     end else if (suite == "miss_low") begin
       unreachable("unreachable_low_end", 14, 0, 1'b0);
+    end else if (suite == "off_channel") begin
+      off_channel(label, plus_n, plus_f);
+    end else if (suite == "reach") begin
+      reach_word = plus_reach;
+      if (outcome == "lock")
+        cold(label, plus_n, plus_f);
+      else
+        unreachable(label, plus_n, plus_f, outcome == "high");
+    end else if (suite == "slip") begin
+      slip_once(label, plus_n, plus_f, plus_kick, plus_width_ns / 1000.0);
+    end else if (suite == "gate") begin
+      gate_case("clkout_gate");
     end else begin
       $display("unknown suite %s", suite);
       failures++;

@@ -1,16 +1,12 @@
-// tb_logic's analog side when VARSYN_MODEL is defined: the real-number model of the analog top
-// (model/varsyn_analog.sv, ports as top/varsyn.sp with cnten), fed from the parameter files that
-// +params= +vco= +cp= name. The bench reads the ring's table itself (the same +vco= file) for its
-// expectations, and VCTRL from the model's filter.
-
   real vdd = 3.3, vddl = 1.2, v_win_lo = 1.0, v_win_hi = 2.3;
+  bit  clkout;
 
   varsyn_analog ana (
-      .ref_clk(ref_clk), .on(on), .en(en), .hold(hold), .cnten(cnten),
+      .ref_clk(ref_clk), .on(on), .en(en), .hold(hold), .cnten(cnten), .gate(gate),
       .b0(b_ring[0]), .b1(b_ring[1]), .b2(b_ring[2]), .b3(b_ring[3]), .b4(b_ring[4]),
       .c0(code[0]), .c1(code[1]), .c2(code[2]), .c3(code[3]),
       .p0(p[0]), .p1(p[1]), .p2(p[2]), .p3(p[3]), .p4(p[4]), .e0(e[0]), .e1(e[1]),
-      .divl(divl), .div2(div2), .clkout(), .vdd(vdd), .vddl(vddl), .vss(0.0));
+      .divl(divl), .div2(div2), .clkout(clkout), .vdd(vdd), .vddl(vddl), .vss(0.0));
 
   function automatic real vctrl_now();
     vctrl_now = ana.u_lf.vctrl_now();
@@ -33,9 +29,7 @@
   task automatic set_channel(input real n);
   endtask
 
-  // the model's assertions: divider count and P/E window, the control window with the loop
-  // closed, en and hold together, supplies, bands, and the logic's clocks (the MASH's cycle with
-  // the loop closed, DIV/2 while the band counter runs)
+  // model assertions
   function automatic int model_errors();
     model_errors = ana.errors();
   endfunction
@@ -43,6 +37,40 @@
   task automatic model_report();
     ana.report();
   endtask
+
+  // clkout: edges counted, no edge later than a ring period after the gate closes, no runt
+  int    clkout_edges = 0, clkout_bad = 0;
+  string clkout_why = "";
+  time   t_gate_low = 0, t_clkout_edge = 0;
+  bit    gate_seen = 1'b0;
+
+  always @(negedge gate) t_gate_low = $time;
+
+  always @(clkout) if (ana.bias_ok && ana.freq > 0.0) begin
+    real width;
+    width = ($time - t_clkout_edge) * 1e-12;
+    if (t_clkout_edge > 0 && width < 0.4 / ana.freq && clkout_bad++ == 0)
+      clkout_why = $sformatf("clkout phase of %.1f ps at %.3f us", width * 1e12, $time / US);
+    if (clkout && !gate && $time - t_gate_low > 2000 && clkout_bad++ == 0)
+      clkout_why = $sformatf("clkout edge with the gate closed at %.3f us", $time / US);
+    if (clkout) clkout_edges++;
+    t_clkout_edge = $time;
+  end
+
+  task automatic clock_reset();
+    clkout_bad = 0;
+    clkout_why = "";
+    t_clkout_edge = 0;
+  endtask
+
+  function automatic string clock_errors();
+    clock_errors = "";
+    if (clkout_bad) clock_errors = clkout_why;
+  endfunction
+
+  function automatic int clock_edges();
+    clock_edges = clkout_edges;
+  endfunction
 
   // the value of a `name value` line of the params file, or dflt
   function automatic real param_of(input string path, input string name, input real dflt);

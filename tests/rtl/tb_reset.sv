@@ -1,55 +1,62 @@
-// Reset test of rtl/varsyn_ctrl.sv (Icarus 13, iverilog -g2012).
-//
-// Every output of varsyn_ctrl must be known (no X or Z bit) while reset is held and at every REF
-// edge after its release, in two cases: the divider's clocks running (DIVL and DIV/2 at 125 and
-// 62.5 MHz), and the divider's clocks stopped (the ring is off until the bias is on, so DIVL and
-// DIV/2 may never toggle before the first word). The register port's read data is checked at every
-// address. Inputs are driven known from time 0; reset is asserted at 1 ps (a real falling edge).
-// Prints "unknown_outputs = N", N the number of output ports that showed an unknown bit at any
-// check, and each such port by name; exits with $fatal when N > 0.
-
 `timescale 1ps / 1ps
 
 module tb_reset;
 
   localparam time TREF = 8000;
+  localparam time US   = 1000000;
 
-  logic        ref_clk = 1'b0, divl = 1'b0, div2 = 1'b0;
-  logic        clocks = 1'b1;   // divider's clocks running
+  logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
   logic [3:0]  reg_addr = 4'h0;
   logic [31:0] reg_wdata = '0;
   logic        reg_we = 1'b0;
   logic [31:0] reg_rdata;
-  logic        on, en, hold, cnten, locked;
+  logic        on, en, hold, cnten, gate, locked;
   logic [4:0]  band, p;
   logic [3:0]  code;
   logic [1:0]  e;
 
+  // divider clocks: free running from the bench, or from the stand-in ring
+  logic free_divl = 1'b0, free_div2 = 1'b0, free_run = 1'b0, use_stub = 1'b0;
+  logic stub_divl, stub_div2, divl, div2;
+  assign divl = use_stub ? stub_divl : free_divl;
+  assign div2 = use_stub ? stub_div2 : free_div2;
+
   varsyn_ctrl dut (.*);
 
+  stub_analog ana (.ref_clk(ref_clk), .on(on), .en(en), .hold(hold), .cnten(cnten), .b(band),
+                   .c(code), .p(p), .e(e), .divl(stub_divl), .div2(stub_div2));
+
   always #(TREF / 2) ref_clk = ~ref_clk;
+
+  // divl lags ref, as in lock
   always begin
-    #(TREF / 2 + 1700);  // DIVL lags REF, as in lock
-    if (clocks) divl = ~divl;
+    #(TREF / 2 + 1700);
+    if (free_run) free_divl = ~free_divl;
   end
-  always @(posedge divl) div2 = ~div2;
+  always @(posedge free_divl) free_div2 = ~free_div2;
+
+  string names[11] = '{"reg_rdata", "on", "en", "hold", "cnten", "gate", "band", "code", "p",
+                       "e", "locked"};
+  bit    unknown_seen[11];
+  int    value_errors = 0;
 
   function automatic bit unknown(input logic [31:0] v);
     unknown = ((^v) === 1'bx);
   endfunction
 
-  string names[10] = '{"reg_rdata", "on", "en", "hold", "cnten", "band", "code", "p", "e", "locked"};
-  bit    bad[10];
-
   task automatic check_outputs();
-    logic [31:0] v[10];
-    v[0] = reg_rdata; v[1] = on; v[2] = en; v[3] = hold; v[4] = cnten;
-    v[5] = band; v[6] = code; v[7] = p; v[8] = e; v[9] = locked;
-    for (int i = 0; i < 10; i++) if (unknown(v[i])) bad[i] = 1'b1;
+    logic [31:0] v[11];
+    v[0] = reg_rdata; v[1] = on; v[2] = en; v[3] = hold; v[4] = cnten; v[5] = gate;
+    v[6] = band; v[7] = code; v[8] = p; v[9] = e; v[10] = locked;
+    for (int i = 0; i < 11; i++)
+      if (unknown(v[i]) && !unknown_seen[i]) begin
+        unknown_seen[i] = 1'b1;
+        $display("unknown output %s at %0t ps", names[i], $time);
+      end
   endtask
 
-  // check at every address, a few REF edges
+  // every address read, a few ref edges
   task automatic sweep(input int edges);
     repeat (edges) begin
       @(negedge ref_clk);
@@ -59,29 +66,93 @@ module tb_reset;
         check_outputs();
       end
     end
+    reg_addr = 4'h0;
   endtask
 
-  task automatic one_case(input bit run_clocks);
-    clocks = run_clocks;
-    #1 rst_n = 1'b0;
+  // the values that reset must give while it is held
+  task automatic check_held(input string tag);
+    if (on !== 1'b0 || en !== 1'b0 || hold !== 1'b0 || cnten !== 1'b0 || gate !== 1'b0 ||
+        locked !== 1'b0 || band !== 5'd16 || code !== 4'd6) begin
+      value_errors++;
+      $display("%s: outputs under reset on %b en %b hold %b cnten %b gate %b locked %b band %0d code %0d",
+               tag, on, en, hold, cnten, gate, locked, band, code);
+    end
+  endtask
+
+  task automatic write(input logic [3:0] a, input logic [31:0] d);
+    @(negedge ref_clk);
+    reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+    @(negedge ref_clk);
+    reg_we = 1'b0; reg_addr = 4'h0;
+  endtask
+
+  task automatic reset_pulse(input string tag);
+    rst_n = 1'b0;
     #(3 * TREF);
-    sweep(2);              // during reset
+    sweep(4);
+    check_held(tag);
     rst_n = 1'b1;
-    sweep(40);             // after release
+    sweep(40);
   endtask
 
+  string which;
   initial begin
-    one_case(1'b1);
-    one_case(1'b0);
+    if (!$value$plusargs("case=%s", which)) which = "stopped";
+    ana.n_target = 20.25;
+
+    // the ring is off at power-up, so divl and div2 never toggle
+    if (which == "stopped") begin
+      #1 rst_n = 1'b0;
+      sweep(3);
+      check_held("stopped");
+      rst_n = 1'b1;
+      sweep(40);
+    end else if (which == "running") begin
+      free_run = 1'b1;
+      #1 rst_n = 1'b0;
+      sweep(3);
+      check_held("running");
+      rst_n = 1'b1;
+      sweep(40);
+    end else if (which == "search") begin
+      use_stub = 1'b1;
+      #1 rst_n = 1'b0;
+      #(3 * TREF) rst_n = 1'b1;
+      sweep(4);
+      write(4'h0, {7'd0, 5'd20, 20'd262144});
+      wait (dut.u_seq.current == 4'd3);
+      #(5 * US);
+      reset_pulse("mid-search");
+    end else if (which == "lock") begin
+      use_stub = 1'b1;
+      #1 rst_n = 1'b0;
+      #(3 * TREF) rst_n = 1'b1;
+      sweep(4);
+      write(4'h0, {7'd0, 5'd20, 20'd262144});
+      fork : wait_lock
+        wait (locked === 1'b1);
+        #(60 * US);
+      join_any
+      disable wait_lock;
+      if (locked !== 1'b1) begin
+        value_errors++;
+        $display("lock: no lock to reset");
+      end
+      #(2 * US);
+      reset_pulse("mid-lock");
+    end else begin
+      value_errors++;
+      $display("unknown case %s", which);
+    end
+
     begin
       int n;
       n = 0;
-      for (int i = 0; i < 10; i++) if (bad[i]) begin
-        n++;
-        $display("unknown output after reset: %s", names[i]);
-      end
+      for (int i = 0; i < 11; i++) n += unknown_seen[i];
+      $display("reset case %s: %0d unknown outputs, %0d wrong values under reset", which, n,
+               value_errors);
       $display("unknown_outputs = %0d", n);
-      if (n != 0) $fatal(1, "varsyn_ctrl has unknown outputs after reset");
+      if (n != 0 || value_errors != 0) $fatal(1, "varsyn_ctrl fails its reset test");
     end
     $finish;
   end
