@@ -16,7 +16,8 @@
    within t_off +- 3 oscillator periods, the mean vctrl of the last 32 periods within 2 mV of the
    32 before).
 2. Cold start (model/sim.py run_coldstart, the logic of rtl/ acting), same channel: locks within
-   the specification's 40 us with no hard assertion error and vctrl inside the control window.
+   the specification's 40 us with no hard assertion error and vctrl inside the control window,
+   and the model's edges meet the loop bench's lock criterion before the logic flags lock.
 
 Run: python3 tests/model/check_model.py [FOLDER]   (default build/model_check); prints
 `failures = N` and exits non-zero on a failure.
@@ -201,12 +202,17 @@ def main():
     # ---- 2. cold start with the logic ----
     c = sim.run_coldstart(os.path.join(folder, "coldstart"), PARAMS, VCO, CP, N_INT, FRAC, 60)
     print("cold_lock_us = %s" % c["lock_us"])
+    print("cold_criterion_us = %s" % c["criterion_us"])
+    print("cold_pull_in_us = %s" % c["pull_in_us"])
     print("cold_band = %s" % c["band"])
     print("cold_vctrl_final = %.4f" % c["vctrl_final"])
     print("cold_errors = %d" % c["errors"])
     if not c["ok"] or c["lock_us"] is None or c["lock_us"] > 40.0:
         failures.append("cold start: ok %s, lock_us %s, errors %d (%s)"
                         % (c["ok"], c["lock_us"], c["errors"], c["out"]))
+    if c["criterion_us"] is None or c["lock_us"] is None or c["criterion_us"] > c["lock_us"]:
+        failures.append("cold start: the loop criterion met at %s us, the lock flag at %s us"
+                        % (c["criterion_us"], c["lock_us"]))
     for f in failures:
         print("FAIL: %s" % f)
     print("failures = %d" % len(failures))
