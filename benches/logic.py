@@ -95,12 +95,16 @@ def main():
     sh(["iverilog", "-g2012", "-Wall"] + inc + ["-s", "tb_reset", "-o", "tb_reset.vvp"] + rtl
        + [stub, os.path.join(ROOT, "tests", "rtl", "tb_reset.sv")],
        os.path.join(out, "reset.build.log"), out)
-    unknown = 0
+    unknown, failures, missed, cases = 0, 0, [], 0
     for case in RESET_CASES:
         log = os.path.join(out, "reset_%s.log" % case)
         text = sh(["vvp", "-n", "tb_reset.vvp", "+case=" + case], log, out)
-        print(next(line for line in text.splitlines() if line.startswith("reset case")))
+        print("\n".join(line for line in text.splitlines() if "$finish" not in line))
         unknown += figure(text, "unknown_outputs", log)
+        cases += 1
+        if figure(text, "reset_misses", log):
+            failures += 1
+            missed.append("reset_" + case)
 
     # the bench around the model
     sh(["iverilog", "-g2012", "-DVARSYN_MODEL"] + inc + ["-s", "tb_logic", "-o", "tb_logic.vvp"]
@@ -113,7 +117,6 @@ def main():
         if not os.path.exists(f):
             raise BenchError("a parameter file of the plan is missing: %s" % f)
 
-    failures, missed, cases = 0, [], 0
     for label, suite, kind, args in RUNS:
         table = vco
         if kind:

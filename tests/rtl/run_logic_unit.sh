@@ -12,6 +12,7 @@ iverilog -g2012 -Wall -I rtl -s tb_reset -o build/rtl/tb_reset.vvp $RTL tests/rt
 for c in stopped running search lock; do
   vvp -n build/rtl/tb_reset.vvp +case=$c | tee build/rtl/tb_reset_$c.log
   grep -q '^unknown_outputs = 0$' build/rtl/tb_reset_$c.log || fail=1
+  grep -q '^reset_misses = 0$' build/rtl/tb_reset_$c.log || fail=1
 done
 
 # suite:scale:offset:plusargs; the stand-in takes a longer, smaller disturbance to slip

@@ -97,6 +97,7 @@ the pump table, lock detection and the MASH. Its top is `varsyn_ctrl`; the analo
 | `en` | out | 1 | REF | PFD and pump enable (loop closed) |
 | `hold` | out | 1 | REF | filter held at VDD/2 |
 | `cnten` | out | 1 | REF | `div2` runs (its `rstb`) |
+| `gate` | out | 1 | REF | CLKOUT runs while high (to `obuf`'s 1.2 V stage, which opens and closes it in CLKOUT's low phase); low through reset and whenever the loop is open |
 | `band` | out | 5 | REF | ring band b4..b0, 0 fastest, 31 slowest |
 | `code` | out | 4 | REF | pump code c3..c0, Icp = 50 + 5·code µA |
 | `p`, `e` | out | 5, 2 | DIVL | divider program and chain length, from `mash111` |
@@ -110,10 +111,10 @@ MASH's flip-flops or, while it is stopped, the decode of N_int held in DIVL flop
 | module | clock | does |
 |---|---|---|
 | `regs` | REF | register port and map, word check (refusal), sticky status |
-| `sequencer` | REF | IDLE, BIAS, HOLD, SEARCH, LOAD, CLOSE, LOCKED, FAIL; drives `on`, `en`, `hold`, `cnten`, the MASH's run |
+| `sequencer` | REF | IDLE, BIAS, HOLD, SEARCH, LOAD, CLOSE, LOCKED, RELOCK, FAIL; drives `on`, `en`, `hold`, `cnten`, `gate`, the MASH's run |
 | `band_search` | REF; counter on DIV/2 | five binary steps and the neighbour count; reach check; which end was missed |
 | `cp_table` | REF | 32 × 4-bit pump codes, reset from `rtl/cp_table_reset.svh` |
-| `lock_detect` | REF; counter on the gated DIVL | cycle-phase lock qualification, loss of lock, time-out |
+| `lock_detect` | REF; counter on the gated DIVL | up/down count of REF against DIVL, slips, lock qualification, loss of lock, time-out |
 | `mash111` | gated DIVL | the MASH 1-1-1 and the P/E decode ("Divider program") |
 | `sync2` | any | two-flop synchroniser (levels and Gray counts only) |
 | `gray_cross` | counted clock → REF | an edge count kept in Gray code, read in REF through `sync2` (the search's DIV/2 count, the lock detector's DIVL count) |
@@ -124,7 +125,7 @@ MASH's flip-flops or, while it is stopped, the decode of N_int held in DIVL flop
 |---|---|---|---|
 | 0x0 | FREQ | rw | [24:20] N_int, [19:0] frac; f_out = (N_int + frac/2^20) × 125 MHz. Reset 16.0 (nothing runs until a word is written). A write is accepted or refused whole: refused if N_int < 14, N_int > 28, or 28 with frac ≠ 0 (STATUS.word_refused), or during a calibration (STATUS.write_busy). An accepted word runs the whole sequence. Reads the active word. |
 | 0x1 | CTRL | rw | [3:0] reach_k (reset 8): the chosen band must reach the channel within reach_k/128 from VDD/2 (8: 6.25 %); [8] recal (write 1: run the sequence again on the active word; reads 0). Refused whole during a calibration. |
-| 0x2 | STATUS | r, w1c | [0] locked; [1] calibrating (BIAS to LOAD); [2] cal_fail (no band reaches the channel; the loop stays open with VCTRL held); [3] miss_high (channel above the fastest band); [4] miss_low (below the slowest band); [5] word_valid (a word accepted since reset); sticky, write 1 to clear: [8] word_refused, [9] write_busy, [10] lock_lost, [11] lock_timeout; [14:12] sequencer state (0 IDLE, 1 BIAS, 2 HOLD, 3 SEARCH, 4 LOAD, 5 CLOSE, 6 LOCKED, 7 FAIL); [20:16] band; [27:24] pump code |
+| 0x2 | STATUS | r, w1c | [0] locked; [1] calibrating (BIAS to LOAD); [2] cal_fail (no band reaches the channel; the loop stays open with VCTRL held); [3] miss_high (channel above the fastest band); [4] miss_low (below the slowest band); [5] word_valid (a word accepted since reset); [6] lock_fail (the loop could not hold lock on this word: open, VCTRL held; cleared by the next accepted word or recal); sticky, write 1 to clear: [8] word_refused, [9] write_busy, [10] lock_lost, [11] lock_timeout; [15:12] sequencer state (0 IDLE, 1 BIAS, 2 HOLD, 3 SEARCH, 4 LOAD, 5 CLOSE, 6 LOCKED, 7 FAIL, 8 RELOCK); [20:16] band; [27:24] pump code |
 | 0x3 | COUNT | r | [11:0] the chosen band's window count (DIV/2 cycles in 512 REF periods; the target is 256 (N_int + frac/2^20)/N_int) |
 | 0x8–0xB | CPT0–CPT3 | rw | pump-code table: band 8w + j in bits 4j+3..4j of word w. Reset: code 6 in every band (the plan's nominal; the table fitted at typical is not generated yet). Refused during a calibration; a new table applies at the next calibration. |
 | others | — | r | 0 |
@@ -134,19 +135,33 @@ calibration always runs on one word, one reach limit and one table. STATUS is wr
 
 ### Sequence (REF periods of 8 ns)
 
-| state | `on` `hold` `en` `cnten` MASH | time | ends |
+| state | `on` `hold` `en` `cnten` `gate` MASH | time | ends |
 |---|---|---|---|
-| IDLE | 0 0 0 0 stopped | — | accepted word or recal |
-| BIAS | 1 0 0 0 stopped | 128 (1.02 µs) | → HOLD |
-| HOLD | 1 1 0 1 stopped, modulus N_int | 128 (1.02 µs) | → SEARCH; 32 periods in, the new word is copied to the MASH |
-| SEARCH | 1 1 0 1 stopped | 6 × (13 + 512 + 2) + 3 (25.3 µs) | → LOAD, or FAIL when no band reaches |
-| LOAD | 1 1 0 0 stopped | 1 | the band's code loaded on the edge that enters LOAD → CLOSE |
-| CLOSE | 1 0 1 0 running | ≥ 16 + 128 (1.15 µs) | locked → LOCKED; 2048 periods (16.4 µs) without lock → HOLD (lock_timeout) |
-| LOCKED | 1 0 1 0 running | — | loss of lock → HOLD (lock_lost); accepted word or recal → HOLD |
-| FAIL | 1 1 0 0 stopped | — | accepted word or recal → HOLD |
+| IDLE | 0 0 0 0 0 stopped | — | accepted word or recal |
+| BIAS | 1 0 0 0 0 stopped | 128 (1.02 µs) | → HOLD |
+| HOLD | 1 1 0 1 0 stopped, modulus N_int | 128 (1.02 µs) | → SEARCH; 32 periods in, the new word is copied to the MASH |
+| SEARCH | 1 1 0 1 0 stopped | 6 × (13 + 512 + 2) + 3 (25.3 µs) | → LOAD, or FAIL when no band reaches |
+| LOAD | 1 1 0 0 0 stopped | 1 | the band's code loaded on the edge that enters LOAD → CLOSE |
+| CLOSE | 1 0 1 0 0 running | ≥ 16 + 1024 (8.3 µs) | locked → LOCKED; time-out → HOLD, or FAIL on the word's second time-out |
+| LOCKED | 1 0 1 0 1 running | — | loss of lock → RELOCK, or FAIL on the word's fourth loss |
+| RELOCK | 1 0 1 0 1 running | ≥ 1024 (8.2 µs) | locked → LOCKED; time-out → HOLD, or FAIL on the word's second time-out |
+| FAIL | 1 1 0 0 0 stopped | — | accepted word or recal → HOLD |
 
-Cold start from the word's write to the loop closing: 1.02 + 1.02 + 25.3 = 27.3 µs, then the
-loop's acquisition and at least 1.15 µs of qualification (the plan's budget: 32.7 µs).
+An accepted word or recal in CLOSE, LOCKED or RELOCK goes to HOLD at once, and it clears the
+word's count of time-outs and losses. A time-out is 2048 REF periods (16.4 µs) without lock,
+counted from the start of qualification in CLOSE or from the loss in RELOCK. FAIL from the search
+sets cal_fail; FAIL from CLOSE, LOCKED or RELOCK sets lock_fail. The loop is therefore closed at
+most twice on one word, and a band that reaches the channel at VDD/2 but cannot hold it ends in
+FAIL instead of closing again.
+
+`gate` opens with the first lock after the loop closes and stays open while the loop stays
+closed on its band, so CLKOUT keeps running through a slip and its requalification. It is low in
+every state in which the loop is open (HOLD, SEARCH, LOAD, FAIL), in CLOSE before the first lock,
+and through reset, so the cores never see a trial band or a loop that is still pulling in.
+
+Cold start from reset release to the lock flag: bias 1.02 µs, hold 1.02 µs, search 25.3 µs (the
+loop closes 27.3 µs after the word's write), then the pull-in to the last slip and 1024 periods
+(8.2 µs) of qualification. The plan's budget is 38 µs with 2.5 µs of pull-in.
 
 Band search: with the MASH stopped the ring is counted through DIV/2 over 512 REF periods, C =
 256 f/(N_int f_ref); the target is C_t = 256 (N_int + frac/2^20)/N_int (DR20). The comparison is
@@ -159,9 +174,27 @@ nearer of the two is registered first). Reach, over two more: 128 |D| ≤ reach_
 else cal_fail with miss_high
 (D < 0) or miss_low (D > 0), and the loop is not closed.
 
-Lock: p = (REF edges − DIVL edges) mod 64, counted in REF from a Gray count of the gated DIVL.
-Locked when p stays within ±1 of a reference p0 for 128 consecutive REF periods (p0 retaken at any
-miss); lost when |p − p0| ≥ 2 (a whole cycle slipped), which runs a new search.
+### Lock detection
+
+`lock_detect` keeps an up/down count of REF against DIVL: every REF period adds one and
+subtracts the DIVL edges counted in it (a 6-bit Gray count of the gated DIVL read through two REF
+flops). In lock the count holds one value, or two neighbouring values where the synchroniser
+samples near a DIVL edge.
+
+| quantity | value |
+|---|---|
+| warm-up after the close, before counting | 16 REF periods |
+| slip while qualifying | the count leaves ±1 of its value at the last slip (or the start) |
+| lock | 1024 consecutive REF periods without a slip (8.2 µs) |
+| lock window | the values that the count took over the last 512 of those periods |
+| slip while locked (loss of lock) | the count leaves the lock window |
+| time-out | 2048 REF periods (16.4 µs) without lock |
+
+A loop whose DIVL runs 0.2 % or more off REF drifts two cycles in at most 1000 periods, so it is
+never flagged locked. Because the lock window is learned over the second half of the
+qualification, a single-cycle slip while locked is caught in either direction, and the settling
+that follows a slip does not widen the window. After a slip the detector requalifies at once
+without being restarted.
 
 ### Clock crossings
 
@@ -169,11 +202,12 @@ miss); lost when |p − p0| ≥ 2 (a whole cycle slipped), which runs a new sear
 |---|---|---|
 | `rst_n` → REF, DIVL, DIV/2 | reset | asynchronous assertion; release through two flops of each clock (`sync2`) |
 | REF → DIVL | MASH run | two flops on DIVL, then a DIVL flop (`run_d1`) that is the MASH's run |
-| REF → DIVL | MASH clock gate | a DIVL flop (`gate_p`) taken by a falling-edge flop and ANDed with DIVL (no latch, whole pulses only); it passes the edges from the first after the MASH's run rises to the second after it falls, so the MASH stops with its `act` cleared |
+| REF → DIVL | MASH clock gate | a DIVL flop (`mash_enable`) taken by a falling-edge flop and ANDed with DIVL (no latch, whole pulses only); it passes the edges from the first after the MASH's run rises to the second after it falls, so the MASH stops with its `act` cleared |
 | REF → DIVL | MASH word (N_int, frac) | quasi-static data with a toggle handshake: the REF copy changes only in HOLD while the MASH is stopped and then stays for ≥ 1 µs; its toggle crosses through two DIVL flops and loads the word into DIVL flops on DIVL's rising edge (P/E change only in the chain's update window) |
 | DIVL → REF | lock detector count | 6-bit Gray count on the gated DIVL, two flops on REF |
 | DIV/2 → REF | band counter | 12-bit Gray count on DIV/2, two flops on REF; a window is the difference of two samples 512 REF periods apart |
 | REF → analog | `on`, `en`, `hold`, `cnten`, `band`, `code` | REF flip-flops, level-shifted in the analog top; `band` and `code` never change while `en` is high |
+| REF → CLKOUT | `gate` | a REF flip-flop at 1.2 V, taken in `obuf` by a flop on CLKOUT's falling edge, so that only whole pulses pass |
 
 Clocks to time: REF 8 ns; DIV/2 4 ns (250 MHz, the ring far above a low channel); the gated DIVL
 (MASH and lock counter) 5.5 ns ("Frequency plan"); the raw DIVL reaches 2 ns during the search and
@@ -199,7 +233,7 @@ fires, so a cold start of 30 µs takes about 1.5 to 2 s of one core (plan files,
 | `lf_model` | `lf` | R1 C1 ‖ C2 ‖ R3 C3 integrated exactly between changes of the pump current (modal form: one zero and two real poles); hold: every node to vdd/2 with τ = `r_hold`·(C1 + C2 + C3), the pump's current absorbed by the buffer |
 | `vco_model` | `vco` | `dφ/dt = f(band, vctrl)`, the vco table linear in vctrl between its points and clamped outside; between events the frequency is taken on the table segment at the event's vctrl (exact while vctrl stays on it) and φ integrated over vctrl's closed form; the time at which φ reaches the divider's goal is solved by Newton's method (to 10⁻⁵ cycle) and `hit` toggles then; a goal is hit once |
 | `divider_model` | `divider`, `div2` | cycle k from DIV edge k (phase Φk) counts N from P, E at that edge (E 00: 8 + P[2:0], 01: 16 + P[3:0], 11: 32 + P[4:0]); DIV rises `t_div` after the oscillator edge Φk and falls at Φk + `div_width`; DIVL is its complement; DIV/2 toggles on DIVL's rise while `cnten`, held at 0 while it is low |
-| `varsyn_analog` | `top/varsyn.sp` | the analog top with the SPICE top's ports in its order (`ref on en hold cnten b0..b4 c0..c3 p0..p4 e0 e1 divl div2 clkout vdd vddl vss`; `ref` is `ref_clk`, the supplies are `real`); the level shifters are left out; `clkout` toggles at the ring's rate only with the plusarg `+clkout` (observation), otherwise it stays low |
+| `varsyn_analog` | `top/varsyn.sp` | the analog top with the SPICE top's ports in its order (`ref on en hold cnten gate b0..b4 c0..c3 p0..p4 e0 e1 divl div2 clkout vdd vddl vss`; `ref` is `ref_clk`, the supplies are `real`); the level shifters are left out; `clkout` runs at the ring's rate only with the plusarg `+clkout`, otherwise it stays low, and it passes only while `gate` is high, the gate being taken on the clock's falling edge |
 | `varsyn_model` | the IP | `varsyn_ctrl` wired to `varsyn_analog`, REF, the register port; cold start and scripted writes and disturbances |
 | `varsyn_step` | the loop | `varsyn_analog` and `mash111` alone, closed at t = 0 from a given state (`run_step`) |
 
@@ -246,7 +280,11 @@ there) spanning 1.30 to 5.10 GHz inside the control window with Kvco/f 14.5, 13.
 - `run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60)` runs `varsyn_model`: rst_n
   falls at 1 ps and is released at 20 ns, FREQ is written two REF periods later, the logic runs
   the whole sequence, and the run stops 0.6 µs after `locked` first rises (or at max_us). Returns
-  `lock_us` (reset release to the first rise of `locked`; None if none), `band`, `code`,
+  `lock_us` (reset release to the first rise of `locked`; None if none), `criterion_us` (reset
+  release to the end of the first 64 REF periods in which the model's edges and VCTRL meet the
+  loop bench's lock criterion, with VCTRL averaged over each period from 16 samples),
+  `close_us` (reset release to the last close before the lock), `pull_in_us` (from that close
+  to the last slip before the lock, 0 without one), `band`, `code`,
   `vctrl_final` (mean at the last 64 REF edges), `ok` (locked within max_us, no hard assertion,
   vctrl_final inside the control window, `locked` still high), `log` (the event log: writes,
   STATUS changes, lock), and `errors`, `status`, `assertions`. Optional `script=` (lines
