@@ -13,7 +13,7 @@ run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60)
     the lock, pull_in_us from that close to the last slip before the lock (each None where it
     never happened), vctrl_final the mean over the last 64 REF periods (the run stops 0.6 us
     after the lock), ok when the loop locked within max_us with no hard assertion error and vctrl inside
-    the control window. Optional: script (register writes and kicks, see model/varsyn_model.sv),
+    the control window. Optional: script (register writes and kicks, block interfaces, "Runs"),
     after_lock_us (negative: run to max_us), trace (True: vctrl, band and the sequencer's state at
     every REF edge into a file, returned as `trace`).
 

@@ -88,16 +88,14 @@ module varsyn_model;
     if (locked === 1'b1 && t_lock < 0.0) t_lock = $realtime;
   end
 
-  // pull-in: the last slip before the first lock, from the last close before it
+  // pull-in to the last slip
   real t_close = -1.0, t_slip = -1.0;
   always @(posedge ref_clk) if (t_lock < 0.0) begin
     if (u_ctrl.lock_start) t_close = $realtime;
     if (u_ctrl.lock_slip) t_slip = $realtime;
   end
 
-  // The loop bench's lock criterion on the model's edges: over 64 ref periods, one div edge a
-  // period within t_off +- 3 oscillator periods of ref, the divider's counts right, and the
-  // mean vctrl of the last 32 periods within 2 mV of the 32 before.
+  // loop bench's lock criterion
   localparam int WINDOW = 64;
   real t_criterion = -1.0, t_ref_edge, t_osc, v_sum, v_period[0:WINDOW-1];
   int  div_edges, good_run, count_errors_seen, periods, v_samples;

@@ -29,10 +29,10 @@ module lock_detect #(
   logic signed [7:0] balance, balance_next, low, high;
   assign balance_next = balance + 8'sd1 - $signed({2'b00, divl_delta});
 
-  // while qualifying, the count may wander within +-1 of its value at the last slip, which the
+  // while qualifying the count may wander +-1 from its value at the last slip, which the
   // synchroniser's dither needs. once locked it must stay inside the values it took over the
-  // second half of the qualification, so that a slip of one cycle is caught in either direction
-  // and the settling after a slip does not widen the window.
+  // second half of the qualification, so a single-cycle slip is caught in either direction and
+  // the settling after a slip does not widen the window.
   logic in_range, in_window;
   assign in_range  = (balance_next >= -8'sd1) && (balance_next <= 8'sd1);
   assign in_window = (balance_next >= low) && (balance_next <= high);

@@ -32,7 +32,7 @@ module regs (
 
   localparam logic [3:0] A_FREQ = 4'h0, A_CTRL = 4'h1, A_STATUS = 4'h2, A_COUNT = 4'h3;
 
-  // the word being written, and whether it is a channel of the plan (N_int 14..27, or 28.0)
+  // word check
   logic [4:0]  w_n;
   logic [19:0] w_f;
   logic        w_ok;
@@ -40,7 +40,7 @@ module regs (
   assign w_f  = reg_wdata[19:0];
   assign w_ok = (w_n >= 5'd14) && ((w_n <= 5'd27) || (w_n == 5'd28 && w_f == 20'd0));
 
-  // a calibration is running, or has just been started by this block's own `go`
+  // busy includes the go pulse itself
   logic busy;
   assign busy = calibrating | go;
 
@@ -65,7 +65,7 @@ module regs (
       sw_tout    <= 1'b0;
     end else begin
       go <= 1'b0;
-      // sticky bits: write 1 to clear; a new event in the same cycle wins
+      // sticky bits, a new event wins over a clear
       if (wr_stat) begin
         if (reg_wdata[8])  sw_refused <= 1'b0;
         if (reg_wdata[9])  sw_busy    <= 1'b0;

@@ -46,12 +46,12 @@ module sequencer #(
 
   state_t current, next;
   logic [7:0] timer;
-  logic       timed_out;   // this word has had one qualification time-out
-  logic [2:0] losses;      // losses of lock on this word
+  logic       timed_out;
+  logic [2:0] losses;
   logic       closed_next;
 
-  // A second time-out on one word, or its last allowed loss, ends in FAIL rather than another
-  // search, so the loop is never closed a third time on a band that can't hold the channel.
+  // a second time-out on one word, or its fourth loss, ends in fail instead of another search,
+  // so the loop is never closed a third time on a band that can't hold the channel
   always_comb begin
     next = current;
     case (current)
@@ -152,7 +152,7 @@ module sequencer #(
       lock_start   <= entering && (next == CLOSE);
     end
 
-  // the band's pump code is taken on the edge that enters LOAD, a period before en rises
+  // code taken a period before en rises
   assign code_load = (current == SEARCH) && (next == LOAD);
 
   assign state = current;
