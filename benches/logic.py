@@ -99,7 +99,8 @@ def main():
     for case in RESET_CASES:
         log = os.path.join(out, "reset_%s.log" % case)
         text = sh(["vvp", "-n", "tb_reset.vvp", "+case=" + case], log, out)
-        print("\n".join(line for line in text.splitlines() if "$finish" not in line))
+        print("\n".join(line for line in text.splitlines()
+                        if "$finish" not in line and not re.match(r"^\w+ = ", line)))
         unknown += figure(text, "unknown_outputs", log)
         cases += 1
         if figure(text, "reset_misses", log):
