@@ -161,7 +161,8 @@ and through reset, so the cores never see a trial band or a loop that is still p
 
 Cold start from reset release to the lock flag: bias 1.02 µs, hold 1.02 µs, search 25.3 µs (the
 loop closes 27.3 µs after the word's write), then the pull-in to the last slip and 1024 periods
-(8.2 µs) of qualification. The plan's budget is 38 µs with 2.5 µs of pull-in.
+(8.2 µs) of qualification. The budget is 38 µs with 2.5 µs of pull-in ("Varsyn architecture",
+"Cold start budget").
 
 Band search: with the MASH stopped the ring is counted through DIV/2 over 512 REF periods, C =
 256 f/(N_int f_ref); the target is C_t = 256 (N_int + frac/2^20)/N_int (DR20). The comparison is

@@ -25,3 +25,16 @@ plan's parameter files. Each attempt names its run.
    fed back at the same instant). `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml logic`,
    2026-12-20 15:07 UTC: failures = 0, unknown_outputs = 0, all 22 cases met (`lock_timeout`
    included), cpu_minutes = 0.574. Row met.
+
+3. The lock detector counts 1024 REF periods from the last slip, a slip while locked keeps the
+   loop closed (RELOCK), two time-outs or four losses on one word end in FAIL, and `gate` is
+   added. The bench gains the cases that settle 0.2, 0.7 and 1 % above and 0.7 % below the
+   channel, a band that reaches the channel at VDD/2 but not at the window's end, the end bands
+   at 1.055 and 1.07 of the channel (and 0.945 and 0.93 at the top) with the default reach word
+   and with 6 and 10 written through CTRL, a one-cycle slip while locked, four losses on one
+   word, and the CLKOUT gate through a cold start, a slip and a relock (42 cases in 22 runs, the
+   reset test's four cases each in its own run). `VARSYN_JOBS=1 signoff sim signoff/varsyn.toml
+   logic` on the tree of commit 5edab76, 2026-12-21 09:00 to 09:05 UTC: failures = 0,
+   unknown_outputs = 0, cpu_minutes = 3.625. Row met. The fault `fault-search-sign` applied to
+   a copy of commit 647d946 with `patch -p1` (same RTL and bench cases): failures = 33,
+   unknown_outputs = 0 (the mid-lock reset case cannot reach lock and counts as a miss).
