@@ -29,7 +29,8 @@ Stages (model/measure.py, model/fit.py, model/loop.py, model/sim.py):
      farthest from VDD/2 (DR4): lock_us is the worst channel's, from reset release to the logic's
      lock flag, inf if one does not lock; beside it that channel's lock_criterion_us (when the
      model's edges and VCTRL first meet the loop bench's lock criterion) and pull_in_us (from the
-     loop's close to its last slip), and pull_in_max_us over every channel.
+     loop's close to its last slip), and the latest of each over every channel
+     (lock_criterion_max_us, pull_in_max_us).
 
 Not measured here, with the reason, in the params file: the divider's delay (a constant delay
 only moves the locked phase; a divider run clocked by the ring costs more than this bench's
@@ -95,6 +96,11 @@ def dr4_channel(vs, table, vdd):
     return best
 
 
+def worst_lock(r):
+    """Order of cold starts by the lock flag, ties broken by the loop criterion's time."""
+    return (r["lock_us"], float("inf") if r["criterion_us"] is None else r["criterion_us"])
+
+
 def coldstarts(folder, files, channels, workers):
     """run_coldstart on each (n_int, frac): compiled once, then run in parallel."""
     sim._compile(folder, "varsyn_model")
@@ -153,10 +159,12 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
         figs["lock_us"] = float("inf") if bad else max(r["lock_us"] for r in cs)
         figs["coldstart_failed"] = len(bad)
         if not bad:
-            worst = max(cs, key=lambda r: r["lock_us"])
+            worst = max(cs, key=worst_lock)
             figs["lock_criterion_us"] = (float("inf") if worst["criterion_us"] is None
                                          else worst["criterion_us"])
             figs["pull_in_us"] = worst["pull_in_us"]
+            figs["lock_criterion_max_us"] = max(float("inf") if r["criterion_us"] is None
+                                                else r["criterion_us"] for r in cs)
             figs["pull_in_max_us"] = max(r["pull_in_us"] for r in cs)
     return dict(files, figures=figs, loop=summ, ring=ring, pump=pump, filter=filt, coldstart=cs,
                 table=table, t_ring=t_ring, dr4=(d4 if coldstart else None), cost=cost)
@@ -188,8 +196,10 @@ def main():
     for k, w in s["where"].items():
         print("# loop: %s at %s" % (k, w))
     print("# loop: %d operating points in %d bands serve a channel" % (s["points"], s["bands"]))
+
     def us(x):
         return "never" if x is None else "%.2f" % x
+
     for cs in r["coldstart"]:
         print("# cold start %d + %d/2^20: lock flag %s us, loop criterion %s us, closed %s us, "
               "pull-in %s us, band %s, code %s, VCTRL %.3f V, status %s%s"
@@ -197,15 +207,17 @@ def main():
                  us(cs["close_us"]), us(cs["pull_in_us"]), cs["band"], cs["code"],
                  cs["vctrl_final"], cs["status"], "" if cs["ok"] else "  FAILED (%s)" % cs["out"]))
     if r["coldstart"] and "pull_in_us" in f:
-        worst = max(r["coldstart"], key=lambda x: x["lock_us"])
-        print("# lock_us: channel %d + %d/2^20 is the last to raise the lock flag; "
+        worst = max(r["coldstart"], key=worst_lock)
+        print("# lock_us: channel %d + %d/2^20 is the last to raise the lock flag (ties: the last "
+              "to meet the loop criterion); "
               "lock_criterion_us and pull_in_us are that channel's, from reset release and from "
               "the loop's close" % worst["channel"])
+        for k in ("lock_criterion_us", "pull_in_us", "lock_criterion_max_us", "pull_in_max_us"):
+            spice.emit(k, f[k], "%.4f")
     if r["dr4"]:
         print("# DR4 channel: %d + %d/2^20, VCTRL %.3f V from VDD/2 on the nearest band"
               % r["dr4"])
-    for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "lock_criterion_us",
-              "pull_in_us", "pull_in_max_us", "kvco_max_mhz_v",
+    for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "kvco_max_mhz_v",
               "kvco_f_min_pct_v", "kvco_f_max_pct_v", "fmin_ghz", "fmax_ghz",
               "ring_fit_err_pct", "icp_nom_ua", "pump_a_drift_pct", "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
               "coldstart_failed"):
