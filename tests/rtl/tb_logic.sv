@@ -592,7 +592,8 @@ module tb_logic;
     #(1 * US);
     if (clock_edges() == e0) miss("clkout stopped after the relock");
     if (mon_bad) miss(mon_why);
-    $display("  %s: %0d clkout edges in 1 us locked, relock %.2f us", name, e1, t_us);
+    $display("  %s: %0d clkout edges in 1 us locked, relocked %.2f us after the close", name, e1,
+             t_us);
     case_end(name);
   endtask
 
@@ -721,7 +722,7 @@ module tb_logic;
     case_end(name);
   endtask
 
-  // ---- channels ----
+  // channels
   // frac word of a channel placed at a fraction `at` of the way from band bb's VDD/2 frequency to
   // band bb+1's (on a log scale): at 0.35 the nearer is bb, at 0.65 bb+1 (DR4's band-step edges)
   task automatic between(input int bb, input real at, output int n, output int f);
