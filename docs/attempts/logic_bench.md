@@ -34,7 +34,7 @@ plan's parameter files. Each attempt names its run.
    and with 6 and 10 written through CTRL, a one-cycle slip while locked, four losses on one
    word, and the CLKOUT gate through a cold start, a slip and a relock (42 cases in 22 runs, the
    reset test's four cases each in its own run). `VARSYN_JOBS=1 signoff sim signoff/varsyn.toml
-   logic` on the tree of commit 5edab76, 2026-12-21 09:00 to 09:05 UTC: failures = 0,
-   unknown_outputs = 0, cpu_minutes = 3.625. Row met. The fault `fault-search-sign` applied to
+   logic` on commit c8d9b5c, 2026-12-21 09:14 to 09:18 UTC: failures = 0, unknown_outputs = 0,
+   cpu_minutes = 3.167. Row met. The fault `fault-search-sign` applied to
    a copy of commit 647d946 with `patch -p1` (same RTL and bench cases): failures = 33,
    unknown_outputs = 0 (the mid-lock reset case cannot reach lock and counts as a miss).
