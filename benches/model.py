@@ -56,6 +56,14 @@ import importlib.util  # noqa: E402
 _spec = importlib.util.spec_from_file_location("model_loop", os.path.join(ROOT, "model", "loop.py"))
 loop = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(loop)
+# fit_cp_table imports model/loop.py as `loop`: lend it this one, and put back whatever was there
+_held = sys.modules.get("loop")
+sys.modules["loop"] = loop
+import fit_cp_table  # noqa: E402
+if _held is None:
+    del sys.modules["loop"]
+else:
+    sys.modules["loop"] = _held
 
 F_REF = 125e6
 N_INT = range(14, 29)           # every integer channel, 1.75 to 3.5 GHz
@@ -113,12 +121,15 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
     t_ring = time.time() - t0
     cost["ring"] = _cpu() - c0
     c0 = _cpu()
-    pump = measure.pump(c, os.path.join(folder, "pump"))
+    with cf.ThreadPoolExecutor(max_workers=min(2, workers)) as ex:
+        dc = ex.submit(measure.pump, c, os.path.join(folder, "pump"))
+        in_loop = ex.submit(measure.pump_loop, c, os.path.join(folder, "pump_loop"))
+        pump, pump_loop = dc.result(), in_loop.result()
     cost["pump"] = _cpu() - c0
     c0 = _cpu()
     filt = measure.filter_rc(c, os.path.join(folder, "filter"))
     cost["filter"] = _cpu() - c0
-    files = fit.fit(c, folder, ring, pump, filt)
+    files = fit.fit(c, folder, ring, pump, filt, pump_loop)
     table = loop.read_table()
     summ = loop.summary(loop.read_params(files["params"]), loop.read_vco(files["vco"]),
                         loop.read_cp(files["cp"]), table)
@@ -133,6 +144,11 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
     icp = {k: 0.5 * (u + d) for k, u, d, _ in pump["codes"]}
     figs["icp_nom_ua"] = icp[pump["nominal_code"]] * 1e6
     figs["pump_a_drift_pct"] = 100 * pump["a_drift"]
+    params = loop.read_params(files["params"])
+    figs["cp_slope_ua"] = params["cp_slope"] * 1e6
+    figs["cp_gain_ratio"] = params["cp_gain_ratio"]
+    figs["cp_balance_ns"] = params["cp_balance"] * 1e9
+    fitted = fit_cp_table.fit_table(params, loop.read_vco(files["vco"]), loop.read_cp(files["cp"]))
     for k in ("r1", "c1", "c2", "r3", "c3"):
         figs["lf_%s" % k] = filt[k] * (1e-3 if k.startswith("r") else 1e12)
     cs = []
@@ -149,7 +165,8 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
         bad = [r for r in cs if not r["ok"]]
         figs["lock_us"] = float("inf") if bad else max(r["lock_us"] for r in cs)
         figs["coldstart_failed"] = len(bad)
-    return dict(files, figures=figs, loop=summ, ring=ring, pump=pump, filter=filt, coldstart=cs,
+    return dict(files, figures=figs, loop=summ, ring=ring, pump=pump, pump_loop=pump_loop,
+                fitted=[row[0] for row in fitted], filter=filt, coldstart=cs,
                 table=table, t_ring=t_ring, dr4=(d4 if coldstart else None), cost=cost)
 
 
@@ -175,7 +192,13 @@ def main():
     print("# filter: R1 %.3f kohm, C1 %.2f pF, C2 %.4f pF, R3 %.3f kohm, C3 %.4f pF (fit residual %.2f %%)"
           % (fl["r1"] / 1e3, fl["c1"] * 1e12, fl["c2"] * 1e12, fl["r3"] / 1e3, fl["c3"] * 1e12,
              100 * fl["fit_err"]))
+    pl = r["pump_loop"]
+    print("# pump in the loop (PFD and pump into the filter, code %d): slope %.2f uA, %.4f of the DC "
+          "Icp, balance %.4f ns; residual %.2f fC over lags %s ns"
+          % (pl["code"], pl["slope"] * 1e6, f["cp_gain_ratio"], pl["balance"] * 1e9,
+             pl["residual"] * 1e15, " ".join("%.3f" % (x * 1e9) for x in pl["lags"])))
     print("# pump table (band 0..31): %s" % " ".join(str(x) for x in r["table"]))
+    print("# pump codes fitted at this corner (band 0..31): %s" % " ".join(str(x) for x in r["fitted"]))
     for k, w in s["where"].items():
         print("# loop: %s at %s" % (k, w))
     print("# loop: %d operating points in %d bands serve a channel" % (s["points"], s["bands"]))
@@ -189,7 +212,8 @@ def main():
               % r["dr4"])
     for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "kvco_max_mhz_v",
               "kvco_f_min_pct_v", "kvco_f_max_pct_v", "fmin_ghz", "fmax_ghz",
-              "ring_fit_err_pct", "icp_nom_ua", "pump_a_drift_pct", "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
+              "ring_fit_err_pct", "icp_nom_ua", "pump_a_drift_pct", "cp_slope_ua", "cp_gain_ratio",
+              "cp_balance_ns", "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
               "coldstart_failed"):
         if k in f:
             spice.emit(k, f[k], "%.4f" if k != "coldstart_failed" else "%d")

@@ -22,7 +22,10 @@ So T(n, v) = T(n, 1.65) Q(n, v)/Q(n, 1.65), exact at every measured point but th
 at 2.3 V (ring_fit_err, its period error).  The table ends at 2.3 V, where the model holds the
 frequency (the ring's absolute maximum, at VCTRL = vdd, is the oscillator bench's figure).
 
-The pump.  Each code's up, down and offset currents as measured (out = 1.65 V).
+The pump.  Each code's up, down and offset currents as measured (out = 1.65 V), and its gain
+in the loop: the slope of a period's charge against the lag, and the lag at which that charge
+balances, measured at one code with the PFD and the real filter (model/measure.py pump_loop).
+Every code's slope is its DC Icp times the ratio found at that code.
 
 The filter.  R1, C1, C2, R3, C3 as solved from the AC probe, each C the total at its node.
 
@@ -181,8 +184,11 @@ def read_params(path):
     return out
 
 
-def write_params(path, c, filt, pump):
+def write_params(path, c, filt, pump, pump_loop):
     ratio = float(np.mean([off / (0.5 * (up + dn)) for _, up, dn, off in pump["codes"]]))
+    code = pump_loop["code"]
+    _, up, dn, _ = pump["codes"][code]
+    gain_ratio = pump_loop["slope"] / (0.5 * (up + dn))
     rows = [
         ("f_ref", 125e6, "reference frequency"),
         ("vdd", c.vdd, "3.3 V supply at the corner"),
@@ -195,6 +201,11 @@ def write_params(path, c, filt, pump):
         ("t_rst", T_RST.get(c.name, T_RST["ss"]),
          "not measured here: the pfd's both-high time at this corner (Design failures, pfd)"),
         ("ioff_ratio", ratio, "measured: mean Ioff/Icp over the codes (cp file wins per code)"),
+        ("cp_code_meas", code, "the code of the pump's measurement in the loop's conditions"),
+        ("cp_slope", pump_loop["slope"],
+         "measured: charge per second of lag at the balance (the loop's Icp), REF ahead of DIV"),
+        ("cp_gain_ratio", gain_ratio, "cp_slope over that code's DC (up + down)/2, for every code"),
+        ("cp_balance", pump_loop["balance"], "measured: the lag at which a period's charge is zero"),
         ("v_cp_lo", V_WIN[0], "pump compliance (Blocks and ports)"),
         ("v_cp_hi", V_WIN[1], ""),
         ("v_win_lo", V_WIN[0], "the ring's control window"),
@@ -212,11 +223,11 @@ def write_params(path, c, filt, pump):
             fh.write("%-11s %-14.6g%s\n" % (k, v, ("# " + why) if why else ""))
 
 
-def fit(c, folder, ring, pump, filt):
+def fit(c, folder, ring, pump, filt, pump_loop):
     """Write params.txt, vco.txt and cp.txt into `folder`; return their paths and the fit check."""
     vs, table, check = ring_table(ring)
     paths = {k: os.path.join(folder, k + ".txt") for k in ("params", "vco", "cp")}
     write_vco(paths["vco"], vs, table, c.name, check, bank_share(ring)[1])
     write_cp(paths["cp"], pump, c.name)
-    write_params(paths["params"], c, filt, pump)
+    write_params(paths["params"], c, filt, pump, pump_loop)
     return dict(paths, ring_fit_err=check, vctrl=vs, table=table)

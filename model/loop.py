@@ -2,8 +2,9 @@
 
     G(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N e^(-s T/2)
 
-  Icp    the pump current of the code that the pump table (rtl/cp_table_reset.svh) gives the band,
-         (up + down)/2 as measured at this corner (cp file)
+  Icp    the pump's charge per second of lag at its balance, for the code that the pump table
+         (rtl/cp_table_reset.svh) gives the band: that code's DC (up + down)/2 (cp file) times
+         cp_gain_ratio, the slope over the DC current found in the loop's conditions (params)
   Z(s)   the filter's transimpedance from the pump node to VCTRL with the corner's R and C:
          Y_in = s C2 + s C1/(1 + s R1 C1) + s C3/(1 + s R3 C3),  Z = 1/(Y_in (1 + s R3 C3))
   Kvco   the ring's local gain df/dVCTRL at the band's operating point (Hz/V): the derivative of a
@@ -140,6 +141,13 @@ def bw_pm(icp, kvco, n, p, freq=FREQ):
     return bw, pm
 
 
+def loop_icp(params, cp, code):
+    """The loop's Icp (A) at a pump code: the DC current scaled by the gain found in the loop."""
+    if "cp_gain_ratio" not in params:
+        raise ValueError("the params file has no cp_gain_ratio (the pump's gain in the loop)")
+    return params["cp_gain_ratio"] * 0.5 * (cp[code][0] + cp[code][1])
+
+
 def operating_points(vco, f_ref):
     """Every (band, vctrl, f, local Kvco) with vctrl on a 10 mV grid across the window and f a
     channel frequency."""
@@ -163,7 +171,7 @@ def analyse(params, vco, cp, table):
     ops = operating_points(vco, params["f_ref"])
     if not ops:
         raise ValueError("no band serves a channel")
-    icp = np.array([0.5 * (cp[table[b]][0] + cp[table[b]][1]) for b, _, _, _ in ops])
+    icp = np.array([loop_icp(params, cp, table[b]) for b, _, _, _ in ops])
     kvco = np.array([o[3] for o in ops])
     n = np.array([o[2] / params["f_ref"] for o in ops])
     bw, pm = bw_pm(icp, kvco, n, params)

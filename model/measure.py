@@ -631,6 +631,123 @@ def pump(c, folder):
 
 
 # ---------------------------------------------------------------------------------------------
+# the pump in the loop's conditions
+# ---------------------------------------------------------------------------------------------
+LOOP_CODE = 7           # the middle of the DAC: other codes scale by their DC currents
+LOOP_F_OSC = 3.5e9      # the lags step in periods of the top channel, where run A runs
+LOOP_T_REF = 8e-9
+LOOP_T_OFF = LOOP_T_REF / 5
+LOOP_WARM = 1           # a period at t_off after the PFD's release, not fitted
+LOOP_LAGS = (0, 1, -1, 2, -2)     # oscillator periods past t_off, one a period
+LOOP_DIV_HIGH = 7       # DIV's widened pulse, oscillator periods
+LOOP_T_EN = 0.5e-9
+LOOP_T_REF0 = 6e-9      # the first REF edge compared: the PFD leaves reset on REF's fall before it
+LOOP_TMAX = 100e-12
+LOOP_WINDOW = 2e-9      # a period's charge is counted from this long before its REF edge
+
+
+def pump_loop_deck(c, code=LOOP_CODE, v0=V_MID):
+    """PFD, pump, filter and the ring's tuning input on transistors, driven as in the IP: REF
+    and DIV at 1.2 V through their source resistance, a kit buffer and the level shifter, the
+    enable released before REF. The static controls come through 1 kohm at 3.3 V, without the
+    level shifters that only cost time points here. The filter starts at v0 and the pump's
+    charge is read through a 0 V source between cp.out and lf.in."""
+    t_osc = 1.0 / LOOP_F_OSC
+    lags = [0] * LOOP_WARM + list(LOOP_LAGS)
+    divs = []
+    for k, n in enumerate(lags):
+        t = LOOP_T_REF0 + k * LOOP_T_REF + LOOP_T_OFF + n * t_osc
+        divs.append("%.6e 0 %.6e {vddl} %.6e {vddl} %.6e 0"
+                    % (t - 50e-12, t + 50e-12, t + LOOP_DIV_HIGH * t_osc - 50e-12,
+                       t + LOOP_DIV_HIGH * t_osc + 50e-12))
+    tstop = LOOP_T_REF0 + len(lags) * LOOP_T_REF - LOOP_WINDOW + 0.5e-9
+    lines = ["* pump in the loop's conditions, corner %s, code %d" % (c.name, code),
+             c.includes(stdcells=True),
+             ".param vdd=%g vddl=%g" % (c.vdd, c.vddl), ".temp %g" % c.temp,
+             "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vddl}", "Vddb vddb 0 {vddl}",
+             "",
+             "* bias",
+             "Vpe pes 0 {vdd}", "Rpe pes pen 1k",
+             "Xb pen ibv ibc ibd ibb vdd 0 ptat",
+             "XDV ibv ibv 0 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+             "XDD ibd ibd 0 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+             "XDB ibb ibb 0 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+             "",
+             "* code, enable and hold"]
+    for i in range(4):
+        lines += ["Vc%d c%ds 0 %s" % (i, i, "{vdd}" if (code >> i) & 1 else "0"),
+                  "Rc%d c%ds c%d 1k" % (i, i, i)]
+    lines += ["Ven ens 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (LOOP_T_EN, LOOP_T_EN + 100e-12),
+              "Ren ens en 1k",
+              "Vhold holds 0 0", "Rhold holds hold 1k", "Vholdb holdbs 0 {vdd}",
+              "Rholdb holdbs holdb 1k",
+              "",
+              "* REF and DIV",
+              "Vref refs 0 pulse({vddl} 0 %.6e 100p 100p %.6e %.6e)"
+              % (LOOP_T_REF0 - LOOP_T_REF / 2 - 50e-12, LOOP_T_REF / 2 - 100e-12, LOOP_T_REF),
+              "Rref refs refg 50", "Xrefbuf refl refg vddb 0 sg13g2_buf_2",
+              "Xlsr refl ref refx vddl vdd 0 ls",
+              "Vdiv divs 0 pwl(0 0 %s)" % " ".join(divs),
+              "Rdiv divs divg 200", "Xdivbuf divl divg vddb 0 sg13g2_buf_1",
+              "Xlsd divl div divx vddl vdd 0 ls",
+              "",
+              "* PFD, pump and filter, the ring's tuning device on vctrl",
+              "Xpfd ref div en up upb dn dnb vdd 0 pfd",
+              "Xcp up upb dn dnb en cpout c0 c1 c2 c3 ibc vdd 0 cp",
+              "Vq cpout lfin 0",
+              "Xlf lfin vctrl hold holdb vdd 0 lf",
+              "XMT vsp vctrl vst 0 sg13_hv_nmos w=2u l=0.9u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+              "XRT vst 0 0 rppd w=1u l=145u", "Vsp vsp 0 {vdd-1.2}",
+              ".ic " + " ".join("v(%s)=%.4f" % (n, v0) for n in
+                                ("cpout", "lfin", "vctrl", "xlf.c1t", "xlf.xc1.1", "xlf.xc2.1",
+                                 "xlf.xc3.1")),
+              ".options noopiter method=gear maxord=2",
+              ".control",
+              "save i(Vq) v(ref) v(div)",
+              "tran 10p %.6e 0 %.4e" % (tstop, LOOP_TMAX),
+              "wrdata pump_loop.dat i(Vq) v(ref) v(div)",
+              "let npoints = length(time)", "print npoints",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", lags
+
+
+def pump_loop(c, folder, code=LOOP_CODE):
+    """The pump's charge per reference period against the lag of DIV behind REF at the PFD's
+    pins, over t_off +- 2 periods of the top channel, one lag a period. A straight line through
+    the fitted periods gives the slope (A, the loop's Icp) and the balance (s, the lag at which a
+    period's charge is zero). Returns dict(slope, balance, code, lags, charges, residual)."""
+    os.makedirs(folder, exist_ok=True)
+    text, lags = pump_loop_deck(c, code)
+    log, _ = spice.run(text, "pump_loop", folder)
+    t, ys = spice.load_wrdata(os.path.join(folder, "pump_loop.dat"))
+    i, ref, div = ys[:, 0], ys[:, 1], ys[:, 2]
+    ref_up = spice.crossings(t, ref, c.vdd / 2)
+    div_up = spice.crossings(t, div, c.vdd / 2)
+    lag, charge = [], []
+    for k in range(len(lags)):
+        t_ref = ref_up[np.argmin(np.abs(ref_up - (LOOP_T_REF0 + k * LOOP_T_REF)))]
+        near = div_up[(div_up > t_ref) & (div_up < t_ref + LOOP_T_REF / 2)]
+        if len(near) != 1:
+            raise spice.SimError("pump in the loop: period %d has %d DIV edges at the PFD" % (k, len(near)))
+        m = (t >= t_ref - LOOP_WINDOW) & (t <= t_ref + LOOP_T_REF - LOOP_WINDOW)
+        lag.append(float(near[0] - t_ref))
+        charge.append(float(np.trapezoid(i[m], t[m])))
+    warm = (lag[:LOOP_WARM], charge[:LOOP_WARM])
+    lag, charge = np.array(lag[LOOP_WARM:]), np.array(charge[LOOP_WARM:])
+    slope, icpt = np.polyfit(lag, charge, 1)
+    resid = charge - (slope * lag + icpt)
+    if slope <= 0:
+        raise spice.SimError("pump in the loop: charge does not rise with the lag (%.3g A)" % slope)
+    with open(os.path.join(folder, "pump_loop.csv"), "w") as fh:
+        fh.write("lag_s,charge_c\n")
+        for a, q in zip(lag, charge):
+            fh.write("%.6e,%.6e\n" % (a, q))
+    return {"slope": float(slope), "balance": float(-icpt / slope), "code": code,
+            "lags": lag, "charges": charge, "warm": warm, "residual": float(np.max(np.abs(resid))),
+            "points": spice.figures(log).get("npoints", float("nan"))}
+
+
+# ---------------------------------------------------------------------------------------------
 # the filter
 # ---------------------------------------------------------------------------------------------
 FIT_BAND = (3e4, 3.2e7)      # Hz: the loop's zero (0.2 MHz) to past its poles (12, 20 MHz)
