@@ -11,10 +11,10 @@ States at each output voltage: A (up = dn = 0): I_A = -Ioff.  B (up = 1): I_B = 
 C (dn = 1): I_C = -Idn - Ioff.  So Iup = I_B - I_A, Idn = I_A - I_C, Ioff = -I_A.
 
 Prints:
-  mismatch_pct          max |Iup - Idn| / ((Iup + Idn)/2) over out = 1.0 .. 2.3 V, nominal code 6
+  mismatch_pct          max |Iup - Idn| / ((Iup + Idn)/2) over out = 1.0 .. 2.3 V, nominal code 7
   offset_ratio_err_pct  max |Ioff / (Icp/5) - 1| over the 16 codes, out = 1.65 V (Icp = (Iup+Idn)/2)
-  icp_min_ua, icp_max_ua, icp_nom_ua   Icp at codes 0, 15, 6 (out = 1.65 V)
-  ioff_nom_ua           Ioff at code 6
+  icp_min_ua, icp_max_ua, icp_nom_ua   Icp at codes 0, 15, 7 (out = 1.65 V)
+  ioff_nom_ua           Ioff at code 7
 """
 import os
 import sys
@@ -24,7 +24,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "lib"))
 import spice  # noqa: E402
 
-NOM = 6            # Icp = 50 + 5 x code uA: code 6 = 80 uA
+NOM = 7            # Icp = 40 + 4 x code uA: code 7 = 68 uA, the middle of the DAC
 V_LO, V_HI = 1.0, 2.3
 V_MID = 1.65
 # Each analysis finds its operating point by gmin or source stepping, which may warn of a singular
