@@ -17,8 +17,10 @@ Stages (model/measure.py, model/fit.py, model/loop.py, model/sim.py):
   1. measure, schematic, at this corner: the ring's f against VCTRL (bands 0 and 31 at five
      points across the control window, band 16 at three of them, bands 8 and 24 at 1.65 V, band 8
      at 2.3 V as a check of the fit; sixteen transients, each at one band and VCTRL, from one guided
-     operating point), the pump's up, down and offset currents for every code, the filter's R and
-     C with the pump and the ring's tuning input on its nodes;
+     operating point), the pump's up, down and offset currents for every code, the pump's slope
+     and balance in the loop's conditions at one code (PFD and pump into the filter, lags over
+     t_off +- 2 oscillator periods), the filter's R and C with the pump and the ring's tuning
+     input on its nodes;
   2. fit: params.txt, vco.txt (32 bands), cp.txt in the folder;
   3. the linear loop over every band and every channel it serves, with the pump table's code for
      the band (rtl/cp_table_reset.svh): bw_min_mhz, bw_max_mhz, pm_min_deg, and the largest local
@@ -32,7 +34,8 @@ Not measured here, with the reason, in the params file: the divider's delay (a c
 only moves the locked phase; a divider run clocked by the ring costs more than this bench's
 budget), the PFD's reset time, the hold buffer and the bias start-up (their own benches' rows).
 
-Prints figures (model) and `cpu_minutes`, `minutes`.  Exits non-zero if a simulation fails.
+Prints figures (model), among them cp_slope_ua, cp_gain_ratio and cp_balance_ns, the pump table's
+codes and the codes fitted at this corner, and `cpu_minutes`, `minutes`.  Exits non-zero if a simulation fails.
 """
 import concurrent.futures as cf
 import os

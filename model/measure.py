@@ -15,6 +15,8 @@ nothing is read from another bench's results.
                      the sweeps.
   pump(c, folder)    the pump with its bias (the pump bench's circuit, benches/cp.py): up, down
                      and offset currents for every code at out = 1.65 V, from pulses.
+  pump_loop(c, folder)  the PFD and the pump driving the filter, as in the loop: a period's charge
+                     against the lag over t_off +- 2 oscillator periods, its slope and balance.
   filter_rc(c, folder)  the filter (lf, hold off) with the pump on its input node and the ring's
                      tuning device on VCTRL: two AC probes give the two-port's admittances, from
                      which R1, C1, C2, R3 and C3 are fitted, each C the total at its node.
@@ -638,20 +640,22 @@ LOOP_F_OSC = 3.5e9      # the lags step in periods of the top channel, where run
 LOOP_T_REF = 8e-9
 LOOP_T_OFF = LOOP_T_REF / 5
 LOOP_WARM = 1           # a period at t_off after the PFD's release, not fitted
-LOOP_LAGS = (0, 1, -1, 2, -2)     # oscillator periods past t_off, one a period
+LOOP_LAGS = (0, 1, 2, -2, -1)     # oscillator periods past t_off, one a period
 LOOP_DIV_HIGH = 7       # DIV's widened pulse, oscillator periods
-LOOP_T_EN = 0.5e-9
+LOOP_T_HOLD = 0.2e-9    # the hold buffer sets the filter at VDD/2 for the operating point until here
+LOOP_T_EN = 1e-9
 LOOP_T_REF0 = 6e-9      # the first REF edge compared: the PFD leaves reset on REF's fall before it
 LOOP_TMAX = 100e-12
 LOOP_WINDOW = 2e-9      # a period's charge is counted from this long before its REF edge
 
 
-def pump_loop_deck(c, code=LOOP_CODE, v0=V_MID):
+def pump_loop_deck(c, code=LOOP_CODE):
     """PFD, pump, filter and the ring's tuning input on transistors, driven as in the IP: REF
     and DIV at 1.2 V through their source resistance, a kit buffer and the level shifter, the
     enable released before REF. The static controls come through 1 kohm at 3.3 V, without the
-    level shifters that only cost time points here. The filter starts at v0 and the pump's
-    charge is read through a 0 V source between cp.out and lf.in."""
+    level shifters that only cost time points here. The filter starts at VDD/2 from its own
+    hold buffer, released before the enable, and the pump's charge is read through a 0 V source
+    between cp.out and lf.in."""
     t_osc = 1.0 / LOOP_F_OSC
     lags = [0] * LOOP_WARM + list(LOOP_LAGS)
     divs = []
@@ -679,7 +683,9 @@ def pump_loop_deck(c, code=LOOP_CODE, v0=V_MID):
                   "Rc%d c%ds c%d 1k" % (i, i, i)]
     lines += ["Ven ens 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (LOOP_T_EN, LOOP_T_EN + 100e-12),
               "Ren ens en 1k",
-              "Vhold holds 0 0", "Rhold holds hold 1k", "Vholdb holdbs 0 {vdd}",
+              "Vhold holds 0 pwl(0 {vdd} %.6e {vdd} %.6e 0)" % (LOOP_T_HOLD, LOOP_T_HOLD + 100e-12),
+              "Rhold holds hold 1k",
+              "Vholdb holdbs 0 pwl(0 0 %.6e 0 %.6e {vdd})" % (LOOP_T_HOLD, LOOP_T_HOLD + 100e-12),
               "Rholdb holdbs holdb 1k",
               "",
               "* REF and DIV",
@@ -698,29 +704,70 @@ def pump_loop_deck(c, code=LOOP_CODE, v0=V_MID):
               "Xlf lfin vctrl hold holdb vdd 0 lf",
               "XMT vsp vctrl vst 0 sg13_hv_nmos w=2u l=0.9u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
               "XRT vst 0 0 rppd w=1u l=145u", "Vsp vsp 0 {vdd-1.2}",
-              ".ic " + " ".join("v(%s)=%.4f" % (n, v0) for n in
-                                ("cpout", "lfin", "vctrl", "xlf.c1t", "xlf.xc1.1", "xlf.xc2.1",
-                                 "xlf.xc3.1")),
               ".options noopiter method=gear maxord=2",
               ".control",
-              "save i(Vq) v(ref) v(div)",
+              "save i(Vq) v(ref) v(div) v(cpout)",
               "tran 10p %.6e 0 %.4e" % (tstop, LOOP_TMAX),
-              "wrdata pump_loop.dat i(Vq) v(ref) v(div)",
+              "wrdata pump_loop.dat i(Vq) v(ref) v(div) v(cpout)",
               "let npoints = length(time)", "print npoints",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", lags
+
+
+def pump_cap_deck(c, code=LOOP_CODE, v0=V_MID):
+    """The pump alone, enabled and idle, its output held at v0 by a source with an AC probe."""
+    lines = ["* pump's own capacitance at out, corner %s, code %d" % (c.name, code),
+             c.includes(),
+             ".param vdd=%g vddl=%g" % (c.vdd, c.vddl), ".temp %g" % c.temp,
+             "Vdd vdd 0 {vdd}",
+             "Vpe pes 0 {vdd}", "Rpe pes pen 1k",
+             "Xb pen ibv ibc ibd ibb vdd 0 ptat",
+             "XDV ibv ibv 0 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+             "XDD ibd ibd 0 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u",
+             "XDB ibb ibb 0 0 sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u"]
+    levels = {"c%d" % i: (c.vdd if (code >> i) & 1 else 0.0) for i in range(4)}
+    levels.update(en=c.vdd, up=0.0, upb=c.vdd, dn=0.0, dnb=c.vdd)
+    for name, v in levels.items():
+        lines += ["V%s %ss 0 %g" % (name, name, v), "R%s %ss %s 1k" % (name, name, name)]
+    lines += ["Xcp up upb dn dnb en out c0 c1 c2 c3 ibc vdd 0 cp",
+              "Vout out 0 dc %g ac 1" % v0,
+              ".options noopiter",
+              ".control", "set wr_singlescale",
+              "ac dec 5 1Meg 10Meg", "wrdata pump_cap.dat i(Vout)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_cap(c, folder, code=LOOP_CODE):
+    """The pump's own capacitance at out (F), enabled and idle."""
+    spice.run(pump_cap_deck(c, code), "pump_cap", folder)
+    a = np.loadtxt(os.path.join(folder, "pump_cap.dat"), ndmin=2)
+    cap = -a[:, 2] / (2 * np.pi * a[:, 0])
+    if np.any(cap <= 0):
+        raise spice.SimError("pump's capacitance: not positive (%s)" % cap)
+    return float(np.median(cap))
 
 
 def pump_loop(c, folder, code=LOOP_CODE):
     """The pump's charge per reference period against the lag of DIV behind REF at the PFD's
     pins, over t_off +- 2 periods of the top channel, one lag a period. A straight line through
     the fitted periods gives the slope (A, the loop's Icp) and the balance (s, the lag at which a
-    period's charge is zero). Returns dict(slope, balance, code, lags, charges, residual)."""
+    period's charge is zero). Returns dict(slope, balance, code, lags, charges, cap, residual).
+
+    The pump node relaxes through R1 over about one period, so part of a period's charge still
+    sits on the pump's own capacitance at out when the next window opens. That part is added to
+    the charge read through the 0 V source (the capacitance from an AC probe of the pump, times
+    the node's move over the window), because the model counts the pump's capacitance in C2. The
+    lags follow each other so that a lag is uncorrelated with the one before it."""
     os.makedirs(folder, exist_ok=True)
     text, lags = pump_loop_deck(c, code)
     log, _ = spice.run(text, "pump_loop", folder)
     t, ys = spice.load_wrdata(os.path.join(folder, "pump_loop.dat"))
-    i, ref, div = ys[:, 0], ys[:, 1], ys[:, 2]
+    i, ref, div, out = ys[:, 0], ys[:, 1], ys[:, 2], ys[:, 3]
+    start = float(np.interp(LOOP_T_EN, t, out))
+    if abs(start - c.vdd / 2) > 0.05:
+        raise spice.SimError("pump in the loop: the filter starts at %.3f V, not VDD/2" % start)
+    cap = pump_cap(c, folder, code)
     ref_up = spice.crossings(t, ref, c.vdd / 2)
     div_up = spice.crossings(t, div, c.vdd / 2)
     lag, charge = [], []
@@ -729,9 +776,11 @@ def pump_loop(c, folder, code=LOOP_CODE):
         near = div_up[(div_up > t_ref) & (div_up < t_ref + LOOP_T_REF / 2)]
         if len(near) != 1:
             raise spice.SimError("pump in the loop: period %d has %d DIV edges at the PFD" % (k, len(near)))
-        m = (t >= t_ref - LOOP_WINDOW) & (t <= t_ref + LOOP_T_REF - LOOP_WINDOW)
+        t0, t1 = t_ref - LOOP_WINDOW, t_ref + LOOP_T_REF - LOOP_WINDOW
+        m = (t >= t0) & (t <= t1)
         lag.append(float(near[0] - t_ref))
-        charge.append(float(np.trapezoid(i[m], t[m])))
+        held = cap * (np.interp(t1, t, out) - np.interp(t0, t, out))
+        charge.append(float(np.trapezoid(i[m], t[m]) + held))
     warm = (lag[:LOOP_WARM], charge[:LOOP_WARM])
     lag, charge = np.array(lag[LOOP_WARM:]), np.array(charge[LOOP_WARM:])
     slope, icpt = np.polyfit(lag, charge, 1)
@@ -743,7 +792,7 @@ def pump_loop(c, folder, code=LOOP_CODE):
         for a, q in zip(lag, charge):
             fh.write("%.6e,%.6e\n" % (a, q))
     return {"slope": float(slope), "balance": float(-icpt / slope), "code": code,
-            "lags": lag, "charges": charge, "warm": warm, "residual": float(np.max(np.abs(resid))),
+            "lags": lag, "charges": charge, "warm": warm, "cap": cap, "residual": float(np.max(np.abs(resid))),
             "points": spice.figures(log).get("npoints", float("nan"))}
 
 
