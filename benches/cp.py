@@ -24,7 +24,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "lib"))
 import spice  # noqa: E402
 
-NOM = 7            # Icp = 40 + 4 x code uA: code 7 = 68 uA, the middle of the DAC
+NOM = 7            # Icp = 36 + 3 x code uA: code 7 = 57 uA, the middle of the DAC
 V_LO, V_HI = 1.0, 2.3
 V_MID = 1.65
 # Each analysis finds its operating point by gmin or source stepping, which may warn of a singular

@@ -12,10 +12,10 @@ XMB4 nbc nbc vss vss sg13_hv_nmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 XMB5 pbc ib vss vss sg13_hv_nmos w=4u l=2u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB6 pbc pbc vdd vdd sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u             ; weak diode puts pbc near vdd - 1.25 V
 
-* DAC: (10 + code) cells of 5 uA from the PMOS diode line pb
-XMD0 d0s ib vss vss sg13_hv_nmos w=4u l=2u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMD0C d0c nbc d0s vss sg13_hv_nmos w=4u l=0.5u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMD0S pb vdd d0c vss sg13_hv_nmos w=2u l=0.45u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; always on, so the fixed cells see the coded cells' drop
+* DAC: (12 + code) cells of 5 uA from the PMOS diode line pb
+XMD0 d0s ib vss vss sg13_hv_nmos w=4u l=2u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD0C d0c nbc d0s vss sg13_hv_nmos w=4u l=0.5u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMD0S pb vdd d0c vss sg13_hv_nmos w=2u l=0.45u m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; always on, so the fixed cells see the coded cells' drop
 XMD1A d1s ib vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMD1C d1c nbc d1s vss sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMD1S pb c0 d1c vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -28,8 +28,8 @@ XMD3S pb c2 d3c vss sg13_hv_nmos w=2u l=0.45u m=4 as=0.68p ad=0.68p ps=4.68u pd=
 XMD4A d4s ib vss vss sg13_hv_nmos w=4u l=2u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMD4C d4c nbc d4s vss sg13_hv_nmos w=4u l=0.5u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMD4S pb c3 d4c vss sg13_hv_nmos w=2u l=0.45u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPD pds pb vdd vdd sg13_hv_pmos w=8u l=1u m=15 as=2.72p ad=2.72p ps=16.68u pd=16.68u       ; 15 cells against 12 in each copy: Icp = 0.8 x DAC = 40 + 4 x code uA, which puts the table near code 7
-XMPDC pb pbc pds vdd sg13_hv_pmos w=8u l=0.5u m=15 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPD pds pb vdd vdd sg13_hv_pmos w=8u l=1u m=20 as=2.72p ad=2.72p ps=16.68u pd=16.68u       ; 20 cells against 12 in each copy: Icp = 0.6 x DAC = 36 + 3 x code uA, which puts the table near code 7
+XMPDC pb pbc pds vdd sg13_hv_pmos w=8u l=0.5u m=20 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * copy of Icp into the NMOS diode line nd
 XMPB pbs pb vdd vdd sg13_hv_pmos w=8u l=1u m=12 as=2.72p ad=2.72p ps=16.68u pd=16.68u

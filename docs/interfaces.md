@@ -98,7 +98,7 @@ the pump table, lock detection and the MASH. Its top is `varsyn_ctrl`; the analo
 | `hold` | out | 1 | REF | filter held at VDD/2 |
 | `cnten` | out | 1 | REF | `div2` runs (its `rstb`) |
 | `band` | out | 5 | REF | ring band b4..b0, 0 fastest, 31 slowest |
-| `code` | out | 4 | REF | pump code c3..c0, Icp = 50 + 5·code µA |
+| `code` | out | 4 | REF | pump code c3..c0, Icp = 36 + 3·code µA |
 | `p`, `e` | out | 5, 2 | DIVL | divider program and chain length, from `mash111` |
 | `locked` | out | 1 | REF | lock indication (STATUS bit 0) |
 
@@ -195,7 +195,7 @@ fires, so a cold start of 30 µs takes about 1.5 to 2 s of one core (plan files,
 | `varsyn_model_pkg` | — | vctrl between two filter events in closed form, `p + q·τ + a2·e^(l2·τ) + a3·e^(l3·τ)`, published by the filter as one packed word; the params file reader |
 | `ptat_model` | `ptat` | `bias_ok` rises `t_bias` after `on`, falls with it |
 | `pfd_model` | `pfd` | REF rising → `up`, DIV rising → `dn`, both high for `t_rst` then both cleared; `en` low holds it reset, released by a REF falling edge with `en` high (the transistor PFD's enable flop); the equal edge delays of the two paths are left out |
-| `cp_model` | `cp` | `i = up·Iup − dn·Idn − Ioff` per code while `en` and bias, 0 otherwise (steered into the dummy); full currents inside `v_cp_lo..v_cp_hi`, falling linearly to zero 0.3 V past it (up source above, sinks below), taken at the pump node's voltage at each event |
+| `cp_model` | `cp` | `i = (up − dn)·g·Icp − g·Icp·t_bal·f_ref` per code while `en` and bias, where Icp is the code's DC (up + down)/2, g is `cp_gain_ratio` and t_bal is `cp_balance`, so the loop sees the slope and balance measured with the PFD into the real filter; 0 otherwise (steered into the dummy); full currents inside `v_cp_lo..v_cp_hi`, falling linearly to zero 0.3 V past it (up source above, sinks below), taken at the pump node's voltage at each event |
 | `lf_model` | `lf` | R1 C1 ‖ C2 ‖ R3 C3 integrated exactly between changes of the pump current (modal form: one zero and two real poles); hold: every node to vdd/2 with τ = `r_hold`·(C1 + C2 + C3), the pump's current absorbed by the buffer |
 | `vco_model` | `vco` | `dφ/dt = f(band, vctrl)`, the vco table linear in vctrl between its points and clamped outside; between events the frequency is taken on the table segment at the event's vctrl (exact while vctrl stays on it) and φ integrated over vctrl's closed form; the time at which φ reaches the divider's goal is solved by Newton's method (to 10⁻⁵ cycle) and `hit` toggles then; a goal is hit once |
 | `divider_model` | `divider`, `div2` | cycle k from DIV edge k (phase Φk) counts N from P, E at that edge (E 00: 8 + P[2:0], 01: 16 + P[3:0], 11: 32 + P[4:0]); DIV rises `t_div` after the oscillator edge Φk and falls at Φk + `div_width`; DIVL is its complement; DIV/2 toggles on DIVL's rise while `cnten`, held at 0 while it is low |
@@ -229,7 +229,8 @@ hold slower than `t_hold`, div_width outside 4..10 periods).
 Plain text, one item a line, `#` starts a comment, SI units; paths from the plusargs `+params=`,
 `+vco=`, `+cp=`.
 - params: `name value`. Required: `f_ref vdd r1 c1 c2 r3 c3 t_rst v_cp_lo v_cp_hi v_win_lo
-  v_win_hi t_hold r_hold t_div t_bias`. Optional, with their defaults: `ioff_ratio` 0.2 (used
+  v_win_hi t_hold r_hold t_div t_bias cp_gain_ratio cp_balance` (the model stage also writes
+  `cp_code_meas` and `cp_slope`, the code and the slope from which the ratio comes). Optional, with their defaults: `ioff_ratio` 0.2 (used
   where the cp file gives a negative ioff), `vddl` 1.2, `div_width` 5.7 (oscillator periods).
   `t_hold` is a bound: the model reports hold settling from a rail to 10 mV of vdd/2
   (τ·ln(vdd/2 / 10 mV)) slower than it.
