@@ -31,9 +31,11 @@ model-check:
 	$(PYTHON) tests/model/check_model.py build/model_check
 
 # The loop bench's model comparison (step_err_pct) catches a model whose pump current or oscillator
-# gain is off by a factor of 2 (four Icarus runs with the plan's files, a few seconds of one core).
+# gain is off by a factor of 2 (four Icarus runs with the plan's files, a few seconds of one core),
+# and the pump table trims a ring 25 % above typical gain back inside the bandwidth rows.
 step-test:
 	$(PYTHON) tests/model/step_compare_test.py build/step_compare_test
+	$(PYTHON) tests/model/gain_trim_test.py build/gain_trim_test
 
 # Both configurations run at once, sharing the machine's cores as bench slots: the specification's
 # configuration, with the loop and its fault reruns, takes about 3/8 of the cores in slots, the
