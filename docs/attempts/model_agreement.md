@@ -94,6 +94,64 @@ Best figures: 12.96 % (tt, the loop bench, met), 16.92 % (ss, the loop bench, me
 (ff, dev run of run A and the model step, missed by 0.2). Before the mend 35.3 % (tt), 25.4 %
 (ff), ss none. The loop bench at ff with the mended pump was not run; the row stays pending at ff.
 
+4. The pump measured as the loop uses it (DR28). The model stage drives the transistor PFD and
+   pump from REF and DIV through their real paths into the filter, with the ring's tuning device
+   on VCTRL, one lag a reference period at t_off + 0, +1, +2, -2 and -1 oscillator periods of the
+   top channel (code 7, the filter at VDD/2 from its hold buffer). The charge of each period is
+   read through a 0 V source between cp.out and lf.in, plus what the pump's own output
+   capacitance (0.11 pF, AC probe) still holds at the window's edges. Its slope is the loop's
+   Icp and its zero the balance; model/loop.py scales every code's DC current by the slope's
+   ratio to code 7's, and the model's pump runs on that slope with its offset placed at the
+   measured balance. Model bench runs (`VARSYN_JOBS=2 signoff sim signoff/varsyn.toml model
+   --corner C`, commit d7769ef, 09:05 to 09:20 UTC): slope 52.55, 45.69 and 59.29 uA, 0.928,
+   0.907 and 0.924 of the DC current, balance 1.612, 1.573 and 1.638 ns (tt, ss, ff).
+
+   ff, the loop bench itself, `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml loop --corner ff`
+   (09:20 to 10:01 UTC, commit d7769ef; band 12, code 7; run A locked, 18,574 points):
+   step_err_pct 20.61, the largest difference 6.26 mV in period 1 against a 30.39 mV step; the
+   model 4 to 6 mV above the transistors in periods 0 to 6 and within +-3 mV from period 8.
+   Run A against its own lags (its charge per period from the model stage's C1, C2 and C3 times
+   their moves, windows from 2 ns before each REF edge): slope 57.6 to 60.7 uA over the stretches
+   of 5 to 47 periods looked at, so the measured 59.29 uA holds; but with the slope held at
+   59.29 uA the balance is 1.704 ns in periods 1 to 5, 1.684 in periods 6 to 19 and 1.667 in
+   periods 140 to 186, against the model stage's 1.638 ns. The 30 to 65 ps, 2 to 4 fC a period at that slope, is the model's excess charge in
+   the periods where the figure is made. Not found: why the loop-conditions measurement balances
+   earlier than run A with the same PFD, pump, filter and drivers. The remaining differences are
+   the five periods just after the enable in the measurement, run A's looser integration
+   (reltol 1e-3, chgtol 0.1 pC, 0.25 ns largest step) and its pump node near 1.69 V against
+   1.73 V.
+
+   tt and ss, the loop bench (`VARSYN_JOBS=1 signoff sim signoff/varsyn.toml loop --corner tt`,
+   and at ss with `--out build/signoff/h2_loop_ss`, both from 10:02 UTC, commit d7769ef): the
+   figure computed from each run's own run A and model step records with the bench's
+   stepcmp.compare, because the tt run stopped in run B's start-up (see below). tt (band 7, code
+   8): step_err_pct 15.56, 5.25 mV in period 0 against a 33.73 mV step, the model 1 to 5 mV above
+   the transistors in periods 0 to 21. ss (band 0, code 12): step_err_pct 20.85, 9.36 mV in
+   period 26 against a 44.89 mV step, the model 4 to 9 mV above in periods 0 to 31. Run A against
+   its own lags (a line fitted over each stretch of 5 to 66 periods): slope 57.2 to 59.7 uA and
+   balance 1.631 to 1.648 ns at tt (code 8), slope 53.7 to 59.4 uA and balance 1.633 ns early
+   to 1.714 ns late at ss (code 12), against the stage's 1.612 and 1.573 ns.
+
+5. Why the loop-conditions measurement balances earlier than run A. The same measurement with
+   the enable and REF 40 ns later (ss, code 7, dev run from the model stage's own functions,
+   10:29 UTC): slope 45.69 uA and balance 1.5731 ns, as before, so nothing drifts after the
+   filter's hold is released. The same measurement with run A's integration options (reltol
+   1e-3, xtrtol 7, chgtol 0.1 pC, 0.25 ns largest step; ss, code 7, 10:30 UTC): slope 48.21 uA,
+   balance 1.6471 ns, residual 4.4 fC against 1.0. So run A's loose charge tolerance alone moves
+   the pump's balance by 74 ps at ss (about 3.4 fC a period), and the row compares the model with
+   that. The model step rebuilt from the ss run's files with other pump figures (model/sim.py
+   run_step, the same preset, phase and REF as that run's model step, 10:31 UTC): 20.85 as the
+   bench had it with the stage's figures, 17.61 with the figures measured under run A's options,
+   16.32 with the balance at 1.72 ns, 17.42 with the DC pump (ratio 1.0, balance 1.63 ns); at tt
+   12.75 with the balance at 1.65 ns. The bump near period 26 at ss stays in every one of them, so
+   at ss the pump's figures are not the whole gap.
+
+Best figures with the pump of DR34 and the model of DR28 (commit d7769ef): 15.56 % (tt, met),
+20.85 % (ss, missed), 20.61 % (ff, missed). The row stays pending at ss and ff. The next step is
+run A's charge tolerance (its chgtol of 0.1 pC), which is the loop bench's and not the model
+stage's; the model stage keeps the kit's default tolerances, because its figures must hold for
+the loop and not for one bench's numerics.
+
 ## Figures of the whole CI runs since (no new attempt)
 
 - `bash .ci/run`, 2026-12-20 from 22:07 UTC, commit 89c1214 (schematic against the model):
