@@ -704,6 +704,8 @@ def pump_loop_deck(c, code=LOOP_CODE):
               "Xlf lfin vctrl hold holdb vdd 0 lf",
               "XMT vsp vctrl vst 0 sg13_hv_nmos w=2u l=0.9u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
               "XRT vst 0 0 rppd w=1u l=145u", "Vsp vsp 0 {vdd-1.2}",
+              "* The homotopies fail here and ngspice ends in its transient operating point,",
+              "* which drops .ic: the filter is set by its hold buffer instead.",
               ".options noopiter method=gear maxord=2",
               ".control",
               "save i(Vq) v(ref) v(div) v(cpout)",
