@@ -127,7 +127,8 @@ Best figures: 12.96 % (tt, the loop bench, met), 16.92 % (ss, the loop bench, me
    stepcmp.compare, because the tt run stopped in run B's start-up (see below). tt (band 7, code
    8): step_err_pct 15.56, 5.25 mV in period 0 against a 33.73 mV step, the model 1 to 5 mV above
    the transistors in periods 0 to 21. ss (band 0, code 12): step_err_pct 20.85, 9.36 mV in
-   period 26 against a 44.89 mV step, the model 4 to 9 mV above in periods 0 to 31. Run A against
+   period 26 against a 44.89 mV step, the model 4 to 9 mV above in periods 0 to 31; the ss run
+   then ended whole at 10:55 UTC and printed step_err_pct 20.84 itself. Run A against
    its own lags (a line fitted over each stretch of 5 to 66 periods): slope 57.2 to 59.7 uA and
    balance 1.631 to 1.648 ns at tt (code 8), slope 53.7 to 59.4 uA and balance 1.633 ns early
    to 1.714 ns late at ss (code 12), against the stage's 1.612 and 1.573 ns.
@@ -147,7 +148,7 @@ Best figures: 12.96 % (tt, the loop bench, met), 16.92 % (ss, the loop bench, me
    at ss the pump's figures are not the whole gap.
 
 Best figures with the pump of DR34 and the model of DR28 (commit d7769ef): 15.56 % (tt, met),
-20.85 % (ss, missed), 20.61 % (ff, missed). The row stays pending at ss and ff. The next step is
+20.84 % (ss, missed), 20.61 % (ff, missed). The row stays pending at ss and ff. The next step is
 run A's charge tolerance (its chgtol of 0.1 pC), which is the loop bench's and not the model
 stage's; the model stage keeps the kit's default tolerances, because its figures must hold for
 the loop and not for one bench's numerics.
