@@ -17,8 +17,10 @@ Stages (model/measure.py, model/fit.py, model/loop.py, model/sim.py):
   1. measure, schematic, at this corner: the ring's f against VCTRL (bands 0 and 31 at five
      points across the control window, band 16 at three of them, bands 8 and 24 at 1.65 V, band 8
      at 2.3 V as a check of the fit; sixteen transients, each at one band and VCTRL, from one guided
-     operating point), the pump's up, down and offset currents for every code, the filter's R and
-     C with the pump and the ring's tuning input on its nodes;
+     operating point), the pump's up, down and offset currents for every code, the pump's slope
+     and balance in the loop's conditions at one code (PFD and pump into the filter, lags over
+     t_off +- 2 oscillator periods), the filter's R and C with the pump and the ring's tuning
+     input on its nodes;
   2. fit: params.txt, vco.txt (32 bands), cp.txt in the folder;
   3. the linear loop over every band and every channel it serves, with the pump table's code for
      the band (rtl/cp_table_reset.svh): bw_min_mhz, bw_max_mhz, pm_min_deg, and the largest local
@@ -36,7 +38,8 @@ Not measured here, with the reason, in the params file: the divider's delay (a c
 only moves the locked phase; a divider run clocked by the ring costs more than this bench's
 budget), the PFD's reset time, the hold buffer and the bias start-up (their own benches' rows).
 
-Prints figures (model) and `cpu_minutes`, `minutes`.  Exits non-zero if a simulation fails.
+Prints figures (model), among them cp_slope_ua, cp_gain_ratio and cp_balance_ns, the pump table's
+codes and the codes fitted at this corner, and `cpu_minutes`, `minutes`.  Exits non-zero if a simulation fails.
 """
 import concurrent.futures as cf
 import os
@@ -60,6 +63,14 @@ import importlib.util  # noqa: E402
 _spec = importlib.util.spec_from_file_location("model_loop", os.path.join(ROOT, "model", "loop.py"))
 loop = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(loop)
+# fit_cp_table imports model/loop.py as `loop`: lend it this one, and put back whatever was there
+_held = sys.modules.get("loop")
+sys.modules["loop"] = loop
+import fit_cp_table  # noqa: E402
+if _held is None:
+    del sys.modules["loop"]
+else:
+    sys.modules["loop"] = _held
 
 F_REF = 125e6
 N_INT = range(14, 29)           # every integer channel, 1.75 to 3.5 GHz
@@ -122,12 +133,15 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
     t_ring = time.time() - t0
     cost["ring"] = _cpu() - c0
     c0 = _cpu()
-    pump = measure.pump(c, os.path.join(folder, "pump"))
+    with cf.ThreadPoolExecutor(max_workers=min(2, workers)) as ex:
+        dc = ex.submit(measure.pump, c, os.path.join(folder, "pump"))
+        in_loop = ex.submit(measure.pump_loop, c, os.path.join(folder, "pump_loop"))
+        pump, pump_loop = dc.result(), in_loop.result()
     cost["pump"] = _cpu() - c0
     c0 = _cpu()
     filt = measure.filter_rc(c, os.path.join(folder, "filter"))
     cost["filter"] = _cpu() - c0
-    files = fit.fit(c, folder, ring, pump, filt)
+    files = fit.fit(c, folder, ring, pump, filt, pump_loop)
     table = loop.read_table()
     summ = loop.summary(loop.read_params(files["params"]), loop.read_vco(files["vco"]),
                         loop.read_cp(files["cp"]), table)
@@ -142,6 +156,11 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
     icp = {k: 0.5 * (u + d) for k, u, d, _ in pump["codes"]}
     figs["icp_nom_ua"] = icp[pump["nominal_code"]] * 1e6
     figs["pump_a_drift_pct"] = 100 * pump["a_drift"]
+    params = loop.read_params(files["params"])
+    figs["cp_slope_ua"] = params["cp_slope"] * 1e6
+    figs["cp_gain_ratio"] = params["cp_gain_ratio"]
+    figs["cp_balance_ns"] = params["cp_balance"] * 1e9
+    fitted = fit_cp_table.fit_table(params, loop.read_vco(files["vco"]), loop.read_cp(files["cp"]))
     for k in ("r1", "c1", "c2", "r3", "c3"):
         figs["lf_%s" % k] = filt[k] * (1e-3 if k.startswith("r") else 1e12)
     cs = []
@@ -166,7 +185,8 @@ def model_stage(c, folder=None, coldstart=True, workers=None):
             figs["lock_criterion_max_us"] = max(float("inf") if r["criterion_us"] is None
                                                 else r["criterion_us"] for r in cs)
             figs["pull_in_max_us"] = max(r["pull_in_us"] for r in cs)
-    return dict(files, figures=figs, loop=summ, ring=ring, pump=pump, filter=filt, coldstart=cs,
+    return dict(files, figures=figs, loop=summ, ring=ring, pump=pump, pump_loop=pump_loop,
+                fitted=[row[0] for row in fitted], filter=filt, coldstart=cs,
                 table=table, t_ring=t_ring, dr4=(d4 if coldstart else None), cost=cost)
 
 
@@ -192,7 +212,13 @@ def main():
     print("# filter: R1 %.3f kohm, C1 %.2f pF, C2 %.4f pF, R3 %.3f kohm, C3 %.4f pF (fit residual %.2f %%)"
           % (fl["r1"] / 1e3, fl["c1"] * 1e12, fl["c2"] * 1e12, fl["r3"] / 1e3, fl["c3"] * 1e12,
              100 * fl["fit_err"]))
+    pl = r["pump_loop"]
+    print("# pump in the loop (PFD and pump into the filter, code %d): slope %.2f uA, %.4f of the DC "
+          "Icp, balance %.4f ns; residual %.2f fC over lags %s ns"
+          % (pl["code"], pl["slope"] * 1e6, f["cp_gain_ratio"], pl["balance"] * 1e9,
+             pl["residual"] * 1e15, " ".join("%.3f" % (x * 1e9) for x in pl["lags"])))
     print("# pump table (band 0..31): %s" % " ".join(str(x) for x in r["table"]))
+    print("# pump codes fitted at this corner (band 0..31): %s" % " ".join(str(x) for x in r["fitted"]))
     for k, w in s["where"].items():
         print("# loop: %s at %s" % (k, w))
     print("# loop: %d operating points in %d bands serve a channel" % (s["points"], s["bands"]))
@@ -219,7 +245,8 @@ def main():
               % r["dr4"])
     for k in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "kvco_max_mhz_v",
               "kvco_f_min_pct_v", "kvco_f_max_pct_v", "fmin_ghz", "fmax_ghz",
-              "ring_fit_err_pct", "icp_nom_ua", "pump_a_drift_pct", "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
+              "ring_fit_err_pct", "icp_nom_ua", "pump_a_drift_pct", "cp_slope_ua", "cp_gain_ratio",
+              "cp_balance_ns", "lf_r1", "lf_c1", "lf_c2", "lf_r3", "lf_c3",
               "coldstart_failed"):
         if k in f:
             spice.emit(k, f[k], "%.4f" if k != "coldstart_failed" else "%d")
