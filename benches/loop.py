@@ -42,8 +42,14 @@ Run by signoff at each corner (signoff/varsyn.toml, bench `loop`). One process, 
      measuring run's row is chosen for the divider's phase). Checked: the ring within 0.3 % of
      the channel at the enable, every phase error within t_off +- 3 oscillator periods, every
      divider count equal to the modulus the MASH asked for, every pump correction of the right
-     sign (the filter's charge moves the way that shrinks the phase error). The IP's power at
-     the channel comes from this run.
+     sign against the pump's balance that the model stage measured (the filter's charge moves
+     the way that shrinks the phase error), and the pump's gain (charge against lag, the
+     filter's capacitances from the model stage's AC probe) within 15 % of the Icp that the
+     model stage measured in the loop's conditions. The IP's power at the channel comes from
+     this run.
+  R. the model (model/sim.py, run_replay) on run B's reference cycles from run B's state, with
+     its own ring and divider and run B's MASH sequence: the largest difference of the
+     per-period phase error (replay_err_ps, replay_err_periods).
 
 `locked` is 1 when A meets the criterion and B passes its checks. Each figure's name says its
 run (settle_*: A, tr_*: B). The pump code is the nominal one (code 6, 80 uA); t_off =
@@ -75,8 +81,8 @@ T_REF = 1.0 / F_REF
 N_INT = 27
 FRAC = 1015808                    # 31/32 of 2^20: channel 27 + 31/32
 F_OUT = (N_INT + (FRAC + 0.5) / 2.0**20) * F_REF   # 3.49609 GHz (the dither adds half an LSB)
-CODE = 6                          # pump code (Icp = 50 + 5 * code uA); main() sets the band's code
-                                  # from the logic's reset table (rtl/cp_table_reset.svh)
+CODE = 6                          # pump code; main() sets the band's code from the logic's
+                                  # reset table (rtl/cp_table_reset.svh)
 CP_TABLE = os.path.join(ROOT, "rtl", "cp_table_reset.svh")
 T_OFF = T_REF / 5.0               # Ioff/Icp = 3/15 by the pump's cell count
 PHASE_ERR = 1.0e-9                # initial phase error beyond t_off (run A)
@@ -126,7 +132,12 @@ TMAX_A = 0.25e-9                  # run A's largest time step: its points crowd 
                                   # loop bench's cost"); at 1 ns REF's crossings, read between
                                   # points, moved by 70 ps (tt)
 DIV_PATH_DELAY = 0.25e-9          # run A: d_osc's edge to DIV at the PFD (bridge, kit buffer, ls)
-C1_F, C2_F, C3_F = 80e-12, 0.80e-12, 0.44e-12   # the filter's totals at its nodes (blocks/lf.sp)
+PUMP_KEYS = ("c1", "c2", "c3", "cp_code_meas", "cp_slope", "cp_gain_ratio", "cp_balance")
+GAIN_WINDOW = (0.85, 1.15)        # run B's pump gain against the measured Icp at its code
+# A period's charge is resolved to about Icp times a time step on each of the up and down pulses'
+# widths, so a lag within two of run B's time steps of the balance is not judged for its sign.
+SIGN_TOL = 2.0 / (STEPS_PER_PERIOD * F_OUT)
+REPLAY_LEAD = 0.3e-9              # the replay starts this far before the first compared REF edge
 
 
 def bits(value, n):
@@ -675,6 +686,26 @@ def since_div(m, x):
     return float(cx - before[-1]) if len(before) else float(cx - cdiv[0] + N_INT)
 
 
+def pump_reading(files, code):
+    """What run B's charge reading takes from the model stage of this run: the filter's
+    capacitance at each node and the pump's gain and balance as the loop uses them, for CODE."""
+    params = modelsim.read_params(files["params"])
+    missing = [k for k in PUMP_KEYS if k not in params]
+    if missing:
+        raise spice.SimError("run B: the model stage's params file %s lacks %s"
+                             % (files["params"], ", ".join(missing)))
+    dc = {}
+    for line in open(files["cp"]):
+        fields = line.split()
+        if len(fields) == 4 and not line.lstrip().startswith("#"):
+            dc[int(fields[0])] = 0.5 * (float(fields[1]) + float(fields[2]))
+    if code not in dc:
+        raise spice.SimError("run B: the cp file %s has no row for code %d" % (files["cp"], code))
+    return dict(c=(params["c1"], params["c2"], params["c3"]), code=code,
+                icp=params["cp_gain_ratio"] * dc[code], balance=params["cp_balance"],
+                slope_meas=params["cp_slope"], code_meas=int(params["cp_code_meas"]))
+
+
 def first_measure(c, band, vctrl0, out, guide=None):
     """Run B's pre-roll: the pump's operating point (pump_op), and the start-up from rest
     (supplies ramp in 1 ns, the enable low, the MASH held), integrated on trap at 25 steps an
@@ -709,7 +740,7 @@ def first_measure(c, band, vctrl0, out, guide=None):
     return measuring_run(c, band, ic, out["nodes"], "measure", T_M1, T_M1_SETTLE)
 
 
-def run_b(c, band, vctrl0, slope, guide=None):
+def run_b(c, band, vctrl0, slope, pump, guide=None):
     """A start-up and a measuring run from its state (the ring's frequency in the IP and the
     divider's phase, the enable low); a second one from the first's state with the control
     voltage moved by the table's slope when the first is off the channel by more than F_TOL_B;
@@ -811,18 +842,34 @@ def run_b(c, band, vctrl0, slope, guide=None):
         if got != want:
             errors += 1
             detail.append((div[k], got, want))
-    # phase error of every compared pair, and the correction it gets: each compared pair's
-    # phase error against the charge the pump put into the filter in that reference period. The
-    # charge is read off the filter's three capacitors (the plan's totals at each node), sampled
-    # just before consecutive REF edges, when the period's pulses are over; the offset sink's
-    # constant drain is part of it, so lag beyond t_off must give positive charge and less lag
-    # negative. Errors under 10 ps (under 1 fC) are not judged.
-    # The pump's charge balances at a lag a little off t_off (its switches' edge charge, about
-    # 45 fC a period at tt), so the sign is judged against the balance point that the ten
-    # periods themselves give: the charge's regression on the phase error must rise with the lag
-    # (its slope is the pump's current, within 0.5 to 2 times the code's Icp), and each period's
-    # charge must lie on the side of the balance point that its phase error is on.
-    q = C1_F * y[:, 5] + C2_F * y[:, 8] + C3_F * y[:, 4]
+    pc = pump_corrections(t, y, ref, div, pump)
+    errs = pc["errs"]
+    out.update(pc)
+
+    # power over the last whole reference periods of the run
+    p0, p1 = ref[-1] - 4 * T_REF, ref[-1]
+    w = (t >= p0) & (t <= p1)
+    p = -(np.trapezoid(y[w, 6], t[w]) * c.vdd + np.trapezoid(y[w, 7], t[w]) * c.vddl) / (p1 - p0)
+    out.update(div=div, ref=ref, t=t, y=y, ct=ct, cn=cn)
+    out.update(count_errors=errors, counts_checked=checked, count_detail=detail[:5],
+               power_w=p, t_osc=t_osc, moduli=sorted(set(cn[(ct > T_EN_B)].tolist())), f_osc=1.0 / t_osc,
+               phase_err_min_periods=min(errs) * F_OUT if errs else float("nan"),
+               phase_err_max_periods=max(errs) * F_OUT if errs else float("nan"),
+               compared=len(errs))
+    np.savez_compressed(os.path.join(folder, "transistor_summary.npz"), ref=ref, div=div,
+                        t=t[::10], vctrl=y[::10, 4], vc1=y[::10, 5], ct=ct, cn=cn)
+    return out
+
+
+def pump_corrections(t, y, ref, div, pump):
+    """Run B's phase error of every compared pair, the filter's charge over its reference
+    period, the pump's gain fitted to them and the signs judged against the pump's balance."""
+    # phase error of every compared pair and the charge that the pump put into the filter over
+    # that reference period, read off the filter's three nodes with this corner's capacitances
+    # just before consecutive REF edges, when the period's pulses are over. The offset sink's
+    # drain is part of it, so a lag past the pump's balance must give positive charge.
+    c1, c2, c3 = pump["c"]
+    q = c1 * y[:, 5] + c2 * y[:, 8] + c3 * y[:, 4]
     corr, errs, dqs = [], [], []
     for tr in ref[:-1]:
         j = np.argmin(np.abs(div - tr))
@@ -834,28 +881,45 @@ def run_b(c, band, vctrl0, slope, guide=None):
         errs.append(err)
         dqs.append(dq)
     gain, q0 = np.polyfit(errs, dqs, 1) if len(errs) > 2 else (float("nan"), float("nan"))
-    bal = -q0 / gain if gain > 0 else float("nan")
     signs_ok, signs = 0, 0
     for err, dq in zip(errs, dqs):
-        if gain > 0 and abs(err - bal) >= 10e-12:
+        lag = err + T_OFF - pump["balance"]
+        if abs(lag) >= SIGN_TOL:
             signs += 1
-            signs_ok += int(np.sign(dq) == np.sign(err - bal))
-    out["pump_gain_a"] = gain
-    out["balance_lag_s"] = bal
-    # power over the last whole reference periods of the run
-    p0, p1 = ref[-1] - 4 * T_REF, ref[-1]
-    w = (t >= p0) & (t <= p1)
-    p = -(np.trapezoid(y[w, 6], t[w]) * c.vdd + np.trapezoid(y[w, 7], t[w]) * c.vddl) / (p1 - p0)
-    out["div"] = div
-    out.update(count_errors=errors, counts_checked=checked, count_detail=detail[:5],
-               signs_ok=signs_ok, signs=signs, power_w=p, t_osc=t_osc, corrections=corr,
-               moduli=sorted(set(cn[(ct > T_EN_B)].tolist())), f_osc=1.0 / t_osc,
-               phase_err_min_periods=min(errs) * F_OUT if errs else float("nan"),
-               phase_err_max_periods=max(errs) * F_OUT if errs else float("nan"),
-               compared=len(errs))
-    np.savez_compressed(os.path.join(folder, "transistor_summary.npz"), ref=ref, div=div,
-                        t=t[::10], vctrl=y[::10, 4], vc1=y[::10, 5], ct=ct, cn=cn)
-    return out
+            signs_ok += int(np.sign(dq) == np.sign(lag))
+    return dict(pump_gain_a=gain, balance_fit_s=T_OFF - q0 / gain if gain > 0 else float("nan"),
+                signs_ok=signs_ok, signs=signs, corrections=corr, errs=errs)
+
+
+def model_replay(c, files, band, b):
+    """Run B's reference cycles in the model (model/sim.py, run_replay) from run B's state just
+    before the first compared REF edge, with the model's own ring and divider, and each compared
+    DIV edge of the model against the transistors' (s, model less transistors)."""
+    t, y, ref, div = b["t"], b["y"], b["ref"], b["div"]
+    t0 = ref[0] - REPLAY_LEAD
+    ahead = div[div > t0]
+    moduli = []
+    for edge in ahead:
+        clocked = b["ct"][b["ct"] < edge - 0.2e-9]
+        if not len(clocked):
+            raise spice.SimError("run B: no modulus clocked before the DIV edge at %.3f ns"
+                                 % (edge * 1e9))
+        moduli.append(int(b["cn"][len(clocked) - 1]))
+    state = dict(v_c1=np.interp(t0, t, y[:, 5]), v_in=np.interp(t0, t, y[:, 8]),
+                 v_ctrl=np.interp(t0, t, y[:, 4]), t_ref0=ref[0] - t0, t_div1=ahead[0] - t0,
+                 t_stop=ref[-1] - t0 + 0.5 * T_REF)
+    r = modelsim.run_replay(os.path.join(c.dir, "model_replay"), files["params"], files["vco"],
+                            files["cp"], band, CODE, state, moduli)
+    model_div = r["div_edges"] + t0
+    pairs = []
+    for tr, err, _ in b["corrections"]:
+        k = np.argmin(np.abs(model_div - tr))
+        if abs(model_div[k] - tr) > T_REF / 2:
+            raise spice.SimError("the replay has no DIV edge near the REF edge at %.3f ns"
+                                 % (tr * 1e9))
+        pairs.append((tr, err, model_div[k] - tr - T_OFF))
+    return dict(pairs=pairs, diffs=np.array([m - e for _, e, m in pairs]), t0=t0, state=state,
+                moduli=moduli)
 
 
 def model_step(c, files, band, v_a, a):
@@ -877,11 +941,12 @@ def main():
     band, vv, ff, v_ch, v_a, slope = presets(*read_vco(ms["vco"]))
     global CODE
     CODE = cp_code(band)      # the code the logic loads for this band (its reset table)
+    pump = pump_reading(ms, CODE)
     print("# model stage at %s (schematic measurements, fitted table): band %d, VCTRL %.4f V for "
           "%.5f GHz, %.4f V for run A's step (+%.1f %%); Kvco/f %.2f %%/V there; ring fit check "
-          "%.3f %%; pump code %d (%d uA) from the logic's reset table"
+          "%.3f %%; pump code %d from the logic's reset table"
           % (c.name, band, v_ch, F_OUT / 1e9, v_a, 100 * F_STEP, 100 * slope / F_OUT,
-             ms["figures"].get("ring_fit_err_pct", float("nan")), CODE, 50 + 5 * CODE))
+             ms["figures"].get("ring_fit_err_pct", float("nan")), CODE))
     # runs A and B at once where two cores are given (VARSYN_JOBS), one after the other on one
     with cf.ThreadPoolExecutor(max_workers=max(1, min(2, JOBS))) as ex:
         # the model stage's guided operating point of the oscillator bench's circuit, where it
@@ -889,10 +954,11 @@ def main():
         guide = os.path.join(c.dir, "model", "ring", "first_op", "nodeset.inc")
         guide = guide if os.path.exists(guide) else None
         fa = ex.submit(run_a, c, band, v_a, vv, ff, guide)
-        fb = ex.submit(run_b, c, band, v_ch, slope, guide)
+        fb = ex.submit(run_b, c, band, v_ch, slope, pump, guide)
         a = fa.result()
         m = model_step(c, ms, band, v_a, a)
         b = fb.result()
+    replay = model_replay(c, ms, band, b)
 
     # ---- run A: the specification's criterion ----
     print("# run A (settling, %.1f us from VCTRL %.4f V, %.1f %% above the channel): transistor "
@@ -969,13 +1035,21 @@ def main():
     spice.emit("tr_distinct_moduli", len(b["moduli"]), "%d")
     print("# run B corrections (REF edge ns, phase error ps, filter charge fC): %s" % ", ".join(
         "(%.1f, %+.0f, %+.1f)" % (x * 1e9, e * 1e12, q * 1e15) for x, e, q in b["corrections"]))
-    icp = (50 + 5 * CODE) * 1e-6
-    spice.emit("tr_pump_gain_ua", 1e6 * b["pump_gain_a"], "%.1f")
+    icp = pump["icp"]
+    spice.emit("tr_pump_icp_ua", 1e6 * icp, "%.2f")
+    spice.emit("tr_pump_gain_ua", 1e6 * b["pump_gain_a"], "%.2f")
     spice.emit("tr_pump_gain_ratio", b["pump_gain_a"] / icp, "%.3f")
-    spice.emit("tr_balance_lag_ps", 1e12 * b["balance_lag_s"], "%.0f")
-    print("# tr_pump_gain_ua: the slope of each period's filter charge against its phase error "
-          "(code %d: Icp %.0f uA); tr_balance_lag_ps: the lag beyond t_off where a period's "
-          "charge balances" % (CODE, icp * 1e6))
+    spice.emit("tr_balance_ps", 1e12 * pump["balance"], "%.1f")
+    spice.emit("tr_balance_fit_ps", 1e12 * b["balance_fit_s"], "%.1f")
+    spice.emit("tr_sign_tol_ps", 1e12 * SIGN_TOL, "%.1f")
+    print("# run B's pump: the slope of each period's filter charge (C1 %.2f pF, C2 %.4f pF, C3 "
+          "%.4f pF from the model stage's AC probe) against its phase error, over the pump's "
+          "Icp in the loop at code %d (%.2f uA: the model stage's slope %.2f uA at code %d, "
+          "scaled by the cp file's DC currents); signs against the model stage's balance, a lag "
+          "of %.1f ps; gain window %.2f..%.2f"
+          % (pump["c"][0] * 1e12, pump["c"][1] * 1e12, pump["c"][2] * 1e12, CODE, icp * 1e6,
+             pump["slope_meas"] * 1e6, pump["code_meas"], pump["balance"] * 1e12,
+             GAIN_WINDOW[0], GAIN_WINDOW[1]))
     spice.emit("tr_corrections_right", b["signs_ok"], "%d")
     spice.emit("tr_corrections_checked", b["signs"], "%d")
     spice.emit("tr_f_osc_ghz", b["f_osc"] / 1e9, "%.5f")
@@ -988,10 +1062,24 @@ def main():
     phase_ok = (b["compared"] >= B_CYCLES and abs(b["phase_err_min_periods"]) <= 3
                 and abs(b["phase_err_max_periods"]) <= 3)
     tr_ok = int(b["count_errors"] == 0 and b["counts_checked"] >= B_CYCLES - 1
-                and len(b["moduli"]) >= 2 and 0.5 <= b["pump_gain_a"] / icp <= 2.0
+                and len(b["moduli"]) >= 2
+                and GAIN_WINDOW[0] <= b["pump_gain_a"] / icp <= GAIN_WINDOW[1]
                 and b["signs"] >= B_CYCLES - 2 and b["signs_ok"] == b["signs"] and phase_ok
                 and abs(f_err) <= 0.3)
     spice.emit("tr_ok", tr_ok, "%d")
+
+    # ---- the model on run B's cycles ----
+    worst = int(np.argmax(np.abs(replay["diffs"])))
+    print("# replay: the model (its fitted ring and divider, band %d, code %d) from run B's state "
+          "%.2f ns before the first compared REF edge (C1 %.4f V, pump node %.4f V, VCTRL %.4f V), "
+          "the MASH's moduli as run B had them (%s); per-period phase error, transistors and "
+          "model (ps): %s" % (
+              band, CODE, REPLAY_LEAD * 1e9, replay["state"]["v_c1"], replay["state"]["v_in"],
+              replay["state"]["v_ctrl"], " ".join(str(n) for n in replay["moduli"]),
+              ", ".join("%+.0f/%+.0f" % (e * 1e12, m * 1e12) for _, e, m in replay["pairs"])))
+    spice.emit("replay_err_ps", 1e12 * abs(replay["diffs"][worst]), "%.1f")
+    spice.emit("replay_err_periods", abs(replay["diffs"][worst]) * F_OUT, "%.3f")
+    spice.emit("replay_worst_period", worst, "%d")
     print("# power: run B's last four reference periods (transistors, both supplies) plus the "
           "logic's allocation in the plan (\"Varsyn architecture\", power budget: 3 mW) until "
           "the routed logic's own figure replaces it")

@@ -23,6 +23,12 @@ run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s, t_s
     and `log`. Optional: dt_sample (s), t_ref0_s (the first REF edge; default 2 ns, to match a
     transistor run's reference phase).
 
+run_replay(folder, params, vco, cp, band, code, state, moduli)
+    The loop bench's run B replayed in the model (model/varsyn_replay.sv): the filter's three
+    node voltages, REF's first edge and the first DIV edge as run B had them at the replay's
+    start, the divider's counts taken from run B's MASH sequence, and the model's own ring and
+    divider from there. Returns dict(ref_edges, div_edges, moduli) relative to that start.
+
 Each call compiles once into its folder (a compiled image already there and newer than every
 source is reused) and runs vvp there. A failed compile or run, a missing summary line or, in
 run_step, a hard assertion error raises ModelError.
@@ -59,6 +65,8 @@ def _sources(top):
     srcs = [os.path.join(MODEL, f) for f in ANALOG]
     if top == "varsyn_step":
         srcs += [os.path.join(MODEL, "varsyn_step.sv"), os.path.join(RTL, "mash111.sv")]
+    elif top == "varsyn_replay":
+        srcs += [os.path.join(MODEL, "varsyn_replay.sv")]
     else:
         srcs += [os.path.join(MODEL, "varsyn_model.sv")]
         srcs += sorted(glob.glob(os.path.join(RTL, "*.sv")))
@@ -186,6 +194,42 @@ def run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s,
                 moduli=np.array(n), t_ref0=float(head.get("t_ref0", "nan")),
                 t_off=float(head.get("t_off", "nan")), log=out,
                 assertions=_assertions(text))
+
+
+def run_replay(folder, params, vco, cp, band, code, state, moduli):
+    """Run B's reference cycles in the model from run B's state. STATE holds the filter's node
+    voltages (v_c1, v_in, v_ctrl), the first REF edge at the PFD (t_ref0), the first DIV edge
+    (t_div1) and t_stop, all from the replay's start; MODULI the count of each divider cycle
+    from that DIV edge on. Returns dict(ref_edges, div_edges, moduli) as arrays."""
+    image = _compile(folder, "varsyn_replay")
+    folder = os.path.abspath(folder)
+    sequence = os.path.join(folder, "replay_moduli.txt")
+    with open(sequence, "w") as f:
+        f.write("\n".join(str(int(n)) for n in moduli) + "\n")
+    record = os.path.join(folder, "replay.txt")
+    args = _files(params, vco, cp) + ["+band=%d" % band, "+code=%d" % code,
+                                      "+moduli=%s" % sequence, "+out=%s" % record]
+    args += ["+%s=%.12g" % (k, state[k])
+             for k in ("v_c1", "v_in", "v_ctrl", "t_ref0", "t_div1", "t_stop")]
+    text, out = _run(folder, image, args, "replay")
+    m = re.search(r"^replay_done errors=(\d+)", text, re.M)
+    if not m:
+        raise ModelError("the replay printed no summary, see %s" % out)
+    if int(m.group(1)) != 0:
+        raise ModelError("the replay asserted %s hard errors (%s), see %s"
+                         % (m.group(1), _assertions(text), out))
+    ref, div, counts = [], [], []
+    for line in open(record):
+        f = line.split()
+        if f and f[0] == "r":
+            ref.append(float(f[1]))
+        elif f and f[0] == "d":
+            div.append(float(f[1]))
+            counts.append(int(f[2]))
+    if not ref or not div:
+        raise ModelError("the replay gave no REF or DIV edge, see %s" % record)
+    return dict(ref_edges=np.array(ref), div_edges=np.array(div), moduli=np.array(counts),
+                log=out, assertions=_assertions(text))
 
 
 def main(argv):
