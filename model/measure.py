@@ -45,7 +45,9 @@ RING_MID = (16, (1.0, 1.65, 2.3))            # the middle band at three of them:
                                              # the ends moves by 1e-3 of their span across the
                                              # window, linear in VCTRL to 4e-4 of its period
                                              # (model/fit.py interpolates it in between)
-RING_SHAPE = (8, 24)                         # at V_MID too: the bank's delay against the band code
+RING_SHAPE = (7, 8, 15, 23, 24)              # at V_MID too: the bank's delay against the band code,
+                                             # each side of the b3 and b4 carries (a cubic from
+                                             # band 0 to 8 missed band 7 by 1.9 % at tt)
 RING_CHECK = ((8, 2.3),)                     # off the fit's points: checks it
 RING_COUNTED = 2                             # periods counted a band: a pair, as the period
                                              # alternates by 4e-4 from one to the next (trap)
