@@ -52,8 +52,8 @@ Run by signoff at each corner (signoff/varsyn.toml, bench `loop`). One process, 
      per-period phase error (replay_err_ps, replay_err_periods).
 
 `locked` is 1 when A meets the criterion and B passes its checks. Each figure's name says its
-run (settle_*: A, tr_*: B). The pump code is the nominal one (code 6, 80 uA); t_off =
-(Ioff/Icp) T_ref = T_ref/5 by the pump's cell ratio (blocks/cp.sp).
+run (settle_*: A, tr_*: B, replay_*: R). The pump code is the band's in the logic's reset
+table; t_off = (Ioff/Icp) T_ref = T_ref/5 by the pump's cell ratio (blocks/cp.sp).
 """
 import concurrent.futures as cf
 import os
@@ -852,7 +852,8 @@ def run_b(c, band, vctrl0, slope, pump, guide=None):
     p = -(np.trapezoid(y[w, 6], t[w]) * c.vdd + np.trapezoid(y[w, 7], t[w]) * c.vddl) / (p1 - p0)
     out.update(div=div, ref=ref, t=t, y=y, ct=ct, cn=cn)
     out.update(count_errors=errors, counts_checked=checked, count_detail=detail[:5],
-               power_w=p, t_osc=t_osc, moduli=sorted(set(cn[(ct > T_EN_B)].tolist())), f_osc=1.0 / t_osc,
+               power_w=p, t_osc=t_osc, f_osc=1.0 / t_osc,
+               moduli=sorted(set(cn[(ct > T_EN_B)].tolist())),
                phase_err_min_periods=min(errs) * F_OUT if errs else float("nan"),
                phase_err_max_periods=max(errs) * F_OUT if errs else float("nan"),
                compared=len(errs))
