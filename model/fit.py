@@ -6,11 +6,12 @@ interfaces", "Model"): params.txt, vco.txt (all 32 bands) and cp.txt (codes 0..1
 The ring.  Its period is a share that the bank does not touch and a share that the capacitance
 switched in by the bank adds, both set by the tail current that VCTRL tunes.  Two things are
 taken apart:
-  - each band's period in mid-window, T(n, 1.65 V), from the bank's measured shape: bands 0, 7,
-    8, 15, 16, 23, 24 and 31 measured there, the bands between on a monotone cubic in the band
-    code (the bank is binary, but its bits are not exactly in ratio: a quadratic through 0, 16 and
-    31 missed band 8 by 2 % in period at typical, and a cubic through 0 and 8 missed band 7 by
-    1.9 %, so both sides of the b3 and b4 carries are measured);
+  - each band's period in mid-window, T(n, 1.65 V), from the bank's measured shape: both sides
+    of every carry of b2 and above (bands 0, 3, 4, 7, 8, 11, 12, 15, 16, 19, 20, 23, 24, 27, 28
+    and 31) measured there, the bands between on a monotone cubic in the band code (the bank is
+    binary, but its bits are not exactly in ratio: a quadratic through 0, 16 and 31 missed band 8
+    by 2 % in period at typical, a cubic through 0 and 8 missed band 7 by 1.9 % at tt, and one
+    through 8 and 15 missed band 12 by 0.83 % at ff);
   - its tuning against VCTRL, T(n, v)/T(n, 1.65 V), from the period's quadratic in the band code
     Q(n, v) = a(v) + b(v) n + c(v) n^2 through bands 0, 16 and 31 at each VCTRL point (the larger
     the bank's share, the more the period tunes: band 16's share tunes faster than band 31's, so a

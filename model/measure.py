@@ -45,9 +45,11 @@ RING_MID = (16, (1.0, 1.65, 2.3))            # the middle band at three of them:
                                              # the ends moves by 1e-3 of their span across the
                                              # window, linear in VCTRL to 4e-4 of its period
                                              # (model/fit.py interpolates it in between)
-RING_SHAPE = (7, 8, 15, 23, 24)              # at V_MID too: the bank's delay against the band code,
-                                             # each side of the b3 and b4 carries (a cubic from
-                                             # band 0 to 8 missed band 7 by 1.9 % at tt)
+RING_SHAPE = (3, 4, 7, 8, 11, 12, 15, 19, 20, 23, 24, 27, 28)
+                                             # at V_MID too: the bank's delay against the band
+                                             # code, each side of every carry of b2 and above (a
+                                             # cubic from band 0 to 8 missed band 7 by 1.9 % at
+                                             # tt, one from 8 to 15 band 12 by 0.83 % at ff)
 RING_CHECK = ((8, 2.3),)                     # off the fit's points: checks it
 RING_COUNTED = 2                             # periods counted a band: a pair, as the period
                                              # alternates by 4e-4 from one to the next (trap)

@@ -49,3 +49,21 @@ configuration as well.
    replay_err_periods 0.211 (period 9). The difference grows through the ten periods because the
    model's pump is weaker than the transistors' at code 4 (run B's slope 46.46 uA against the
    model's 37.74 uA), not from the ring. Met at ss.
+
+   ff, the same code, `VARSYN_JOBS=1 signoff sim signoff/varsyn.toml loop --corner ff --out
+   build/signoff/h5_loop_ff` (commit e4be0e8, 09:30 to 10:30 UTC; band 12, code 1): the IP
+   0.83 % above the table at VCTRL 1.8096 V (band 12 lies between the measured bands 8 and 15,
+   across the b2 carry from 11 to 12), a second measuring run, and replay_err_ps 469.4,
+   replay_err_periods 1.641 (period 9), the model's DIV edges later by 50 to 60 ps a period.
+   Missed at ff.
+
+3. The bank's shape measured each side of every carry of b2 and above as well (bands 3, 4, 11, 12,
+   19, 20, 27 and 28 added at 1.65 V, 24 ring points in all, model/measure.py). Not run in the
+   loop bench. The model stage's ring measurement alone, at each corner from the folders of the
+   runs above (dev script calling model/measure.py ring and model/fit.py, one worker, 10:31 to
+   10:48 UTC), then the replay of each run's run B by this bench's functions on the new table:
+   tt 5.0 ps (0.018 periods), ss 60.3 ps (0.211 periods), ff 42.0 ps (0.147 periods). At ff
+   band 12 was measured at 3.43607 GHz at 1.65 V where the cubic from band 8 to 15 had given
+   3.40787 GHz. The fit stays monotone at the three corners, and its check point (band 8 at
+   2.3 V) is unchanged. The ring measurement's transients took 246 s (tt), 507 s (ss) and 330 s
+   (ff) of CPU for the 24 points on a loaded machine, about a third more than for 16 points.
