@@ -41,7 +41,10 @@ configuration as well.
    1.65 V, model/measure.py). `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml loop --corner tt`
    (commit 4d1cc3e, 08:58 to 09:30 UTC; band 7, code 1): the IP 0.04 % below the table at VCTRL
    1.7047 V, so run B needed no second measuring run, and replay_err_ps 5.0, replay_err_periods
-   0.018 (period 4). Met at tt.
+   0.018 (period 4). Met at tt. At the same band and VCTRL the oscillator bench's circuit ran at
+   3.49769 GHz, and at 3.49737 GHz with the divider chain and the pump on its bias
+   (`VARSYN_JOBS=1 python3 scripts/ring_loads.py build/signoff/varsyn.sim.loop/spec/loop/tt 7
+   1.7047 bench divider_pump`, commit 8f71881, 10:09 to 10:18 UTC), against the IP's 3.49488 GHz.
 
    ss, the same code, `VARSYN_JOBS=1 signoff sim signoff/varsyn.toml loop --corner ss --out
    build/signoff/h5_loop_ss` (commit e4be0e8, 09:15 to 10:08 UTC; band 0, code 4): the IP 0.06 %
