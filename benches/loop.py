@@ -442,7 +442,7 @@ def run_a(c, band, vctrl0, vv, ff, guide=None):
 def ip_lines(c, band, mash_lines, run_net):
     """The IP with its loads and the MASH (its `run` from RUN_NET)."""
     return ["* the IP",
-            "X1 ref on en hold cnten b0 b1 b2 b3 b4 c0 c1 c2 c3 p0 p1 p2 p3 p4 e0 e1 divl div2"
+            "X1 ref on en hold cnten vddl b0 b1 b2 b3 b4 c0 c1 c2 c3 p0 p1 p2 p3 p4 e0 e1 divl div2"
             " clkout vdd vddl 0 varsyn",
             "Cclk clkout 0 100f  $ the clock's load (specification of obuf)",
             "Cdiv2 div2 0 5f  $ band counter's input, wire estimate",

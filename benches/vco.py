@@ -144,7 +144,7 @@ def bench_lines(c, vc, bits, options="", kick=True, ramp=None):
               "XDIV ckp ckn pl mi fo fon mo mon ib_div vdd vddl 0 div23cml",
               "CF1 fo 0 40f          ; estimate of cell 2's clock input (four Nx=2 bases and wire)",
               "CF2 fon 0 40f",
-              "XBUF ckp ckn ib_buf out vdd vddl 0 obuf",
+              "XBUF ckp ckn ib_buf vddl out vdd vddl 0 obuf",
               "COUT out 0 100f"]
     if kick:
         tk = 10e-12 if kick is True else kick
