@@ -50,6 +50,7 @@ model-check:
 step-test:
 	$(PYTHON) tests/model/step_compare_test.py build/step_compare_test
 	$(PYTHON) tests/model/gain_trim_test.py build/gain_trim_test
+	$(PYTHON) tests/model/replay_test.py build/replay_test
 
 # Both configurations run at once. Every ngspice run takes one of the NCPU core slots first, so
 # the two never start more ngspice processes than there are cores. Benches and their runs are

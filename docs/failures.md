@@ -983,3 +983,63 @@ the run that showed them.
   CPU time per ngspice point varies between runs (also seen by each helper, 15 to 60 % with load);
   a 7 core-minute margin does not cover it. Fix: not built; the benches' own shares (row
   `ci-bench-budgets`) must come down so that the sum holds with that spread (row `ci-cost`).
+
+## Lock, the pump's gain and the divider's edge (issue of the third review, 2026-12-21)
+
+Runs named here are `signoff sim` on one bench at one corner from the helpers' branches of that
+day (schematic; model where said), and [G], the whole CI run at the end ("Results" in README).
+
+- **Repeated losses not flagged.** The first lock detector counted only 2 of 4 disturbances as
+  losses: it learned its locked window from the last slip on, so settling values were in it and a
+  later one-cycle slip stayed inside. Fix: the window is learned over the second half of the 1024
+  qualifying periods (`tests/rtl/run_logic_unit.sh`, 08:37 UTC).
+- **A one-cycle slip the model never made.** A one-band kick for 0.3 us was absorbed by the
+  2.5 MHz loop with less than a cycle of phase. Fix: the slip case kicks two bands for 0.1 us, which
+  gives exactly one cycle (swept from one to three bands, 0.1 to 0.4 us; logic bench, 09:14 UTC).
+- **The logic bench crashed under its fault.** With `search-sign` applied, the mid-lock reset case
+  never reaches lock and the reset test's `$fatal` ended the bench before it printed a figure. Fix:
+  an unreachable reset case is a miss of the bench (`reset_lock`), so the fault fails the row
+  (33 failures) instead of crashing it.
+- **The pump node below compliance while its slope was measured.** The first loop-conditions deck
+  set the filter with `.ic`; the homotopies failed and ngspice's transient operating point drops
+  `.ic`, so the pump node sat at 0.83 V and the slope read 0.75 to 0.82 of DC. Fix: the filter is
+  set to VDD/2 by `lf`'s own hold buffer, released at 0.2 ns, and the measurement fails if the node
+  is more than 50 mV off (model bench, tt, about 08:44 UTC).
+- **Charge carried from one lag to the next.** The pump node relaxes through R1 in about a period
+  and the pump's own 0.11 pF carries charge across window edges, which biased the slope. Fix: that
+  capacitance times the node's move is added to each window's charge and the lags are ordered so
+  that neighbours are uncorrelated; two orders then agree within 1 %.
+- **The table still at the DAC's floor after the first re-centring.** With the measured slope at
+  0.93 of the DC current, 40 + 4 x code uA put the tt codes at 4 and 5. Fix: Icp = 36 + 3 x code uA;
+  the tt table is 12 to 7 (model bench, 09:05 UTC).
+- **The model's ring table off next to a bank carry.** Run B at tt ran 1.8 % above the table
+  (band 7, 1.82 V), a DR14 residual. The oscillator bench's circuit with the IP's divider chain and
+  pump moves by less than 0.01 % (`scripts/ring_loads.py`, 10:09 UTC), so it was not a load: the
+  monotone cubic between bands 0 and 8 missed band 7 below the b3 carry (and band 12 at ff by
+  0.83 %). Fix: the model stage measures both sides of every carry of b2 and above; the IP then
+  sits within 0.06 % of the table at tt and ss (loop bench, 08:58 and 09:15 UTC).
+- **The output buffer's pair past vce_max in the ring's own bench.** 1.72 V at ff in every
+  oscillator sweep, none in the buffer bench: its PTAT tail's drop and the ring's common mode, lower
+  than the buffer bench assumed. npn13G2v raised the input capacitance from 9.4 to 38 fF and was
+  dropped. Fix: `ib_buf` zero-TC and a larger common drop (oscillator bench, ff, 10:06 UTC).
+- **CLKOUT's gate too slow at 4.4 GHz.** The enable's synchroniser settled in more than a half
+  period at ss and cold_low, which let runts through; three variants are in the attempts. The gate
+  is clean to 3.5 GHz at every corner and at 4.4 GHz at tt and ff (row `obuf_gate_runts`, open).
+- **No operating point with the gate closed from time 0.** At ff and cold_low the gate's
+  flip-flops sit with their clocks at mid-rail; the buffer bench starts with the gate open and
+  closes it after the duty window.
+- **A rate from the first 1000 points priced heavy decks three times too high.** The divider's ring
+  deck spent 167 of 208 s in its operating point, whose iterations cost about 22 times a transient
+  one. Fix: rates from ngspice's transient figures alone, with a separate operating-point rate, and
+  each run scaled by its equation count (`make rates`, 10:12 UTC).
+- **The new divider takes the ring's operating point away at ff.** The DIV converter straight to
+  3.3 V, the cascoded PTAT sinks and the tapered tails met the spread (0.003 periods at 3.5 GHz, tt)
+  and the ratings (0 warnings at tt and ff) on their branch, but counted 3 of 22 wrong at ff (the
+  DIVL path slowed by the power cuts), cost twice the old bench, and with its `div23cml` as the
+  ring's load the model stage's ring found no operating point at ff (integration loop bench, ff,
+  11:10 UTC; the same deck with the old `div23cml` converges). The chain was not merged; it stays on
+  branch `h3` with its attempts ("Attempts: DIV's delay spread").
+- **Cascodes on the ring's tails.** hv NMOS cascodes over every bias, tail and follower sink held
+  the ring inside vce_max at power-up in scratch decks, but with them on the tails Newton found no
+  operating point at ff from the power-up guide; that ring change is not merged ("Attempts: the
+  ring's HBTs at power-up").
