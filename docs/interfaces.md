@@ -25,7 +25,7 @@ to `vdd` - 0.6 V.
 | `ib_vco` | zero-TC | 100 µA | `vco.ib` |
 | `ib_cp` | zero-TC | 20 µA | `cp.ib` |
 | `ib_div` | PTAT | 100 µA (50 µA into the bias diodes of cells 1 and 2, which share the net; cell 3, the DIV latch and the converters mirror from it) | `div23cml.ib` ×3, the divider's top level |
-| `ib_buf` | PTAT | 50 µA | `obuf.ib` |
+| `ib_buf` | zero-TC | 50 µA (so the buffer pair's collector drop, and its Vce, hold over corners) | `obuf.ib` |
 
 ## Signal levels
 
@@ -43,7 +43,8 @@ to `vdd` - 0.6 V.
 | `P[4:0]`, `E[1:0]` | 1.2 V CMOS | the MASH (through the kit's standard cells) → divider |
 | `DIV` | 3.3 V CMOS through `ls`: cell 3's `mo` taken by a CML latch open while cell 2's `fo` is high, so the latch's edge follows a rising edge of cell 2's clock (and so of the ring) by a fixed delay whatever the modulus or the chain length; `ls` then adds 20 to 50 ps that depend on how long DIV was low (DR16 not met yet: spread 0.15 periods at tt, 0.37 at cold_low); high one period of cell 2's `fo`, 4 to 7 oscillator periods (≥ 4, DR5) | divider → `pfd.div` |
 | `DIVL` | 1.2 V CMOS, the complement of DIV's pulse before `ls`: falls about one `ls` delay before DIV rises, rises when DIV's pulse ends | divider → the MASH clock and `div2` |
-| `CLKOUT` | 1.2 V CMOS, 100 fF load | `obuf` → user |
+| `obuf.gate` | 1.2 V CMOS from the logic's `gate`, no level shifter (the gate stage runs at `vddl`) | `varsyn_ctrl` → `obuf` |
+| `CLKOUT` | 1.2 V CMOS, 100 fF load, passed only while `gate` is high | `obuf` → user |
 
 ## Divider program
 
@@ -208,7 +209,7 @@ without being restarted.
 | DIVL → REF | lock detector count | 6-bit Gray count on the gated DIVL, two flops on REF |
 | DIV/2 → REF | band counter | 12-bit Gray count on DIV/2, two flops on REF; a window is the difference of two samples 512 REF periods apart |
 | REF → analog | `on`, `en`, `hold`, `cnten`, `band`, `code` | REF flip-flops, level-shifted in the analog top; `band` and `code` never change while `en` is high |
-| REF → CLKOUT | `gate` | a REF flip-flop at 1.2 V, taken in `obuf` by a flop on CLKOUT's falling edge, so that only whole pulses pass |
+| REF → CLKOUT | `gate` | a REF flip-flop at 1.2 V, taken in `obuf` by two flip-flops on the buffer's clock and a latch open only while the clock is low, into a NAND, so that only whole pulses pass (clean to 3.5 GHz at every corner; at 4.4 GHz at ss and cold_low a runt still passes, row `obuf_gate_runts`) |
 
 Clocks to time: REF 8 ns; DIV/2 4 ns (250 MHz, the ring far above a low channel); the gated DIVL
 (MASH and lock counter) 5.5 ns ("Frequency plan"); the raw DIVL reaches 2 ns during the search and
