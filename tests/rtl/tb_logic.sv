@@ -8,7 +8,7 @@ module tb_logic;
   parameter  real  FSCALE  = 1.0;      // stub only: the ring's scale
   parameter  real  FOFFSET = 0.0;      // stub only: where the loop settles against its channel
   parameter  int   SLIP_BANDS = 2;     // the slip cases move the ring by this many bands
-  parameter  real  SLIP_US = 0.1;      // for this long
+  parameter  real  SLIP_US = 0.15;     // for this long: one cycle slipped between 0.12 and 0.2 us
 
   // logic and analog
   logic        ref_clk = 1'b0;
