@@ -2,16 +2,20 @@ Varsyn review table
 ===================
 
 One table for the findings of the plan's design review ("Design review of the plan": DR1 to DR12
-on the first plan, DR13 to DR23 on the first loop) and for the four cases of the second reading of
+on the first plan, DR13 to DR23 on the first loop, DR24 to DR39 on the logic, model and corners)
+and for the four cases of the second reading of
 the plan (below the table). Each line names the test or run that shows the fault absent, its figure
 with the run that made it, and its status. Figures come from the schematics (no block is drawn
 yet) or from the model, as each line says; jitter and phase noise are not estimated yet.
 
 Runs named below:
 
-- **[E]** ``bash .ci/run`` on a clean clone with an empty HOME (``make test``: ``signoff run`` on
-  ``signoff/varsyn.toml`` and ``signoff/review.toml`` at once), 2026-12-21 from 03:57 UTC, commit
-  1870ba2, 39.5 minutes of wall time on 8 cores, on this tree's circuits and benches.
+- **[G]** ``bash .ci/run`` on a clean clone with an empty HOME (``make test``: ``signoff run`` on
+  ``signoff/varsyn.toml`` and ``signoff/review.toml`` at once), 2026-12-21 from 11:16 UTC, commit
+  30c176f, on this tree's circuits and benches (later commits change documents and
+  ``signoff/pending`` only).
+- **[E]** the same, from 03:57 UTC, commit 1870ba2, on the tree before the pump, the lock detector,
+  the buffer's gate and the bias's ``ib_buf`` changed.
 - **[X]** ``make crossings``, as listed in "Corner crossings" (schematic; outside CI).
 
 .. list-table::
@@ -27,87 +31,87 @@ Runs named below:
    * - DR1
      - Band search can't hold VCTRL at VDD/2
      - ``hold`` bench, review rows hold_vctrl and hold_pump_current, tt, ss, ff, cold_low
-     - hold_vctrl tt 0.20, ss 1.67, ff 1.14, cold_low 0.78 mV; hold_pump_current 0.0004, 0.0046, 0.00006, 0.0016 uA (schematic, [E])
+     - hold_vctrl tt 0.20, ss 1.67, ff 1.14, cold_low 0.78 mV; hold_pump_current 0.0004, 0.0046, 0.00006, 0.0016 uA (schematic, [G])
      - met at tt, ss, ff, cold_low
    * - DR2
      - The plan sized the crossover; the rows judge the closed-loop -3 dB bandwidth
      - ``model`` bench: model/loop.py over every band and the channels it serves, the corner's R and C, the half-period delay (rows bw_min, bw_max)
-     - bw_min / bw_max: tt 2.342 / 2.745, ss 2.144 / 2.693, ff 2.511 / 2.787 MHz (model fitted to the schematic, [E])
+     - bw_min / bw_max: tt 2.355 / 2.667, ss 2.125 / 2.553, ff 2.385 / 2.680 MHz (model fitted to the schematic, [G])
      - met at tt, ss, ff
    * - DR3
      - Phase margin at slow passives and high gain
      - ``model`` bench: pm_min_deg with the corner's R and C (row phase_margin)
-     - tt 65.4, ss 64.0, ff 66.3 degrees (model, [E])
+     - tt 65.6, ss 64.6, ff 66.5 degrees (model, [G])
      - met at tt, ss, ff
    * - DR4
      - A five-step search leaves up to a full band step
      - ``model`` bench: cold start on every integer channel 14 to 28 and a fractional channel whose control voltage lies farthest from VDD/2, at each corner (row cold_start); ``logic`` bench cases at the band-step edges
-     - lock_us 28.588 at tt, ss and ff, every channel locked (model, [E]); logic bench 0 failures of 22 cases ([E])
+     - lock_us 35.756 at tt, ss and ff, every channel locked (model, [G]); logic bench @LOGIC@
      - met
    * - DR5
      - Nothing in the divider path works past the control window
      - ``divider`` bench (review row divider_counts): the chain clocked by the ring at its corner's absolute maximum (top band, VCTRL at vdd) and by a source 5 % above it
-     - wrong counts 0 of 23 (tt), 0 of 21 (ss), 0 of 22 (ff), 0 of 22 (cold_low); ring 5.651, 3.993, 7.640, 5.294 GHz (schematic, [E])
+     - wrong counts 0 of 23 (tt), 0 of 21 (ss), 0 of 22 (ff), 0 of 22 (cold_low); ring 5.651, 3.992, 7.640, 5.294 GHz (schematic, [G])
      - met at tt, ss, ff, cold_low
    * - DR6
      - A PTAT tuning current moves the ring with temperature
      - ``ptat`` bench, review row ztat_drift, every corner; a drift sweep of the ring and a model case (calibrate cold, ramp to hot, lock held)
-     - ztat_drift tt 0.508, ss 0.504, ff 0.718, cold_low 0.504 % (schematic, [E])
+     - ztat_drift tt 0.508, ss 0.504, ff 0.718, cold_low 0.504 % (schematic, [G])
      - met for the bias; the ring's drift sweep and the model case are not built yet
    * - DR7
      - A cell switched into the chain from an arbitrary state miscounts
      - ``divider`` bench stepping 15-16-15 and 31-32-31 on successive cycles (review row divider_counts); the model's count assertion
-     - as DR5 (the sequences 15-16-15 and 31-32-31 are in the divider bench and the logic bench); the model asserts every count (no assertion fired in the logic bench, [E])
+     - as DR5 (the sequences 15-16-15 and 31-32-31 are in the divider bench and the logic bench); the model asserts every count (no assertion fired in the logic bench, [G])
      - met at tt, ss, ff, cold_low
    * - DR8
      - Cell 1's modulus return crosses CML/CMOS twice in one period
      - ``divider`` bench: return-path slack at 4.4 GHz (review row divider_return_slack)
-     - tt 316.2, ss 282.6, ff 348.4, cold_low 292.1 ps (schematic, [E])
+     - tt 316.2, ss 282.6, ff 348.4, cold_low 292.1 ps (schematic, [G])
      - met at tt, ss, ff, cold_low
    * - DR9
      - Spur budgeted at the lowest-gain band at typical
      - ``pump`` bench at every corner with the largest measured gain that serves a channel; ten seeds
-     - the model prints that gain: kvco_max_mhz_v tt 527.2, ss 417.1, ff 557.2 MHz/V ([E]); no spur figure
+     - the model prints that gain: kvco_max_mhz_v tt 526.5, ss 428.0, ff 556.3 MHz/V ([G]); no spur figure
      - open: the pump bench is not built yet
    * - DR10
      - The loop bench too long for CI
      - ``loop`` bench prints ms a time point, minutes and cpu_minutes at each corner; make test prints the sum
-     - run A 16,019 points at 19.3 ms (tt), 13,782 at 18.0 ms (ss), 18,559 at 18.1 ms (ff); run B (a 40 ns start-up, two measuring runs, ten cycles) 16,304 points at 36.4 ms (tt), 16,303 at 38.9 ms (ss), 16,303 at 47.0 ms (ff); 21.2, 22.7, 26.5 core-minutes ([E])
+     - run A 15,983 points at 25.1 ms (tt), 13,749 at 26.7 ms (ss), 18,578 at 29.2 ms (ff); run B's ten cycles 16,303 points at 58.2 ms (tt), 16,303 at 64.5 ms (ss), 16,306 at 75.1 ms (ff); 34.3, 40.0, 43.2 core-minutes, the bench's points 58,430, 55,175, 64,433 ([G], the machine loaded by both configurations)
      - over the plan's 14 core-minutes a corner (row ci-bench-budgets); CI's whole budget as DR18
    * - DR11
      - A lock criterion that can never hold
      - ``loop`` bench prints each part of the criterion beside ``locked``
-     - spacing 1.69 (tt), 1.76 (ss), 1.73 (ff) periods (limit 3), 0 of 64 counts wrong, mean difference 0.21, 0.19, 0.42 mV (limit 2), printed part by part ([E])
+     - spacing 1.62 (tt), 1.76 (ss), 1.72 (ff) periods (limit 3), 0 of 64 counts wrong, mean difference -0.12, 0.85, 0.27 mV (limit 2), printed part by part ([G])
      - met (the criterion is printed part by part)
    * - DR12
      - The MASH clocked too fast during the search
      - ``logic`` bench (the MASH gated during the search, the counter on DIV/2, fractional channels); the flow's timing
-     - logic bench 0 failures ([E]); no flow figure
+     - logic bench @LOGIC@; no flow figure
      - met in the logic; the flow is not built yet
    * - DR13
      - The ring's top band under 3.5 GHz at ss
      - ``vco`` bench at tt, ss, ff (rows range_low, range_high, band_overlap); ``vco_cold`` at cold_low
-     - range_low / range_high / band_overlap: tt 1.252 / 5.238 GHz / 68.8 %, ss 0.973 / 3.810 / 69.8, ff 1.602 / 6.910 / 68.2, cold_low 1.068 / 4.951 / 66.2 (schematic, [E])
+     - range_low / range_high / band_overlap: tt 1.252 / 5.238 GHz / 68.8 %, ss 0.973 / 3.810 / 69.8, ff 1.603 / 6.910 / 68.2, cold_low 1.068 / 4.950 / 66.2 (schematic, [G])
      - met at tt, ss, ff, cold_low
    * - DR14
      - The ring ran 2.3 % fast in the whole-IP run
      - ``vco`` bench: the frequency after a supply ramp (48 ns tt and ff, 54 ns ss, 64 ns cold_low: where the ring has settled at the corner) against the operating point (printed at tt, ss, ff; review row ramp_vs_op at cold_low); ``loop`` run B: the ring against the channel at the enable and the phase error throughout
-     - ramp against operating point: tt 0.0095, ss 0.0009, ff 0.0058, cold_low 0.0242 % (schematic, [E]; the old floating bank ran 5.9 % fast after a ramp, tt); run B: the ring -0.216 % (tt), -0.054 % (ss), +0.031 % (ff) off the channel at the enable
-     - met at tt, ss, ff, cold_low; about 1.8 % of the IP's excess over the model's table is still unexplained (run B reaches the channel through its measuring runs)
+     - ramp against operating point: tt 0.0062, ss 0.0087, ff 0.0031, cold_low 0.0265 % (schematic, [G]; the old floating bank ran 5.9 % fast after a ramp, tt); run B: the ring +0.047 % (tt), +0.101 % (ss), +0.009 % (ff) off the channel at the enable, preset from the model stage's table alone
+     - met at tt, ss, ff, cold_low; the 1.8 % left was the model stage's table at the bank's carries (DR30)
    * - DR15
      - The divider bench ran at a fixed 5.5 GHz
      - ``divider`` bench clocked by the ring itself at its absolute maximum and by a source 5 % above it
-     - ring at its absolute maximum: tt 5.651, ss 3.993, ff 7.640, cold_low 5.294 GHz; source 5.934, 4.192, 8.022, 5.559 GHz; 0 counts wrong (schematic, [E])
+     - ring at its absolute maximum: tt 5.651, ss 3.992, ff 7.640, cold_low 5.294 GHz; source 5.933, 4.192, 8.022, 5.559 GHz; 0 counts wrong (schematic, [G])
      - met at tt, ss, ff, cold_low
    * - DR16
      - DIV's edge depends on the modulus
      - ``divider`` bench: spread of DIV's delay in oscillator periods (review row divider_delay_spread, at most 0.02); DIV retimed by a CML latch on cell 2's clock
-     - tt 0.149, ss 0.250, ff 0.094, cold_low 0.367 periods (schematic, [E]); the CML-to-CMOS converter after the latch carries most of it ("Attempts: divider counts")
+     - tt 0.148, ss 0.247, ff 0.094, cold_low 0.362 periods (schematic, [G]); the converter and level shifter after the latch carry most of it (DR32)
      - open: pending at every corner
    * - DR17
      - The CML-to-CMOS converter's swing follows its PTAT tail
      - ``divider`` bench at cold_low (converters whose swing does not follow the tail)
-     - cold_low: 0 of 22 counts wrong, return slack 292.1 ps; DIV high 3.39 periods against the row's 4 (review row divider_width) (schematic, [E])
+     - cold_low: 0 of 22 counts wrong, return slack 292.1 ps; DIV high 3.39 periods against the row's 4 (review row divider_width) (schematic, [G])
      - counts met at cold_low; DIV's width at cold_low pending
    * - DR18
      - CI took 100 of its 120 minutes with half the specification unbuilt
@@ -122,7 +126,7 @@ Runs named below:
    * - DR20
      - The search counter's threshold written for DIV, not DIV/2
      - ``logic`` bench cold starts on every kind of channel; ``model`` cold starts
-     - logic bench 0 failures of 22 cases; model cold starts: every channel locked at tt, ss, ff ([E])
+     - logic bench @LOGIC@; model cold starts: every channel locked at tt, ss, ff ([G])
      - met
    * - DR21
      - The spur row read the largest gain of any band
@@ -132,7 +136,7 @@ Runs named below:
    * - DR22
      - The MASH's update window on the shortest cycle
      - ``divider`` bench on modulus 11 at 1.875 GHz, at the fastest band that serves that channel (review rows divider_window_open and divider_window_close); the flow's slack
-     - margins open / close: tt 0.56 / 0.82, ss 1.21 / 0.28, ff 0.16 / 1.14, cold_low 1.20 / 0.32 oscillator periods (schematic, [E]); the window is written in "Divider program"
+     - margins open / close: tt 0.56 / 0.82, ss 1.21 / 0.28, ff 0.16 / 1.14, cold_low 1.20 / 0.32 oscillator periods (schematic, [G]); the window is written in "Divider program"
      - met in the divider; the flow is not built yet
    * - DR23
      - The first core-minute budget did not add up
@@ -140,6 +144,86 @@ Runs named below:
      - as DR18 ([E])
      - as DR18: open (rows ci-cost, ci-bench-budgets)
 
+   * - DR24
+     - The lock detector allowed a whole cycle of wander
+     - ``logic`` bench: loops settling +0.2, +0.7, -0.7 and +1 % off the channel, a one-cycle slip while locked; ``model`` prints the lock flag's time, the loop criterion's time and the pull-in at each corner
+     - logic bench @LOGIC@; lock flag 1024 slip-free reference periods after the last slip; model lock_us 35.756 us at tt, ss and ff on the worst channel, the loop criterion met at 29.45, 29.48, 28.96 us, pull-in 0 (no channel slips after the close) (model, [G])
+     - met
+   * - DR25
+     - A lock time-out re-searched and closed again on the same band without end
+     - ``logic`` bench: a band that reaches the channel at VDD/2 but not at the window's end; four losses on one word
+     - FAIL after the second time-out and after the fourth loss, loop open, VCTRL held, status bit ``lock_fail`` (logic bench, [G])
+     - met
+   * - DR26
+     - No case near the reach limit
+     - ``logic`` bench: the end band at 1.055 and 1.07 of the channel (0.945 and 0.93 at the top), each with the default reach word and with another written through the registers
+     - as DR24 ([G])
+     - met
+   * - DR27
+     - The reset test's stopped-clock case inherited the running case's values
+     - reset test in four runs of their own: the stopped clock from time 0, running clocks, reset asserted mid-search and mid-lock with the outputs checked while held
+     - logic.unknown_outputs = 0 ([G]); a DIVL flop without reset, planted by hand in a scratch copy, was flagged (``p`` unknown)
+     - met
+   * - DR28
+     - The model's pump was measured into an ideal source
+     - ``model``: PFD and pump, PFD-shaped pulses at five lags from t_off - 2 to t_off + 2 oscillator periods, into ``lf`` with the ring's input, the charge through a 0 V source; slope and balance into ``model/loop.py`` and ``cp_model``; row model_agreement
+     - slope over DC Icp at code 7 0.928 (tt), 0.907 (ss), 0.924 (ff): 52.5, 45.7, 59.3 uA; balance 1.611, 1.573, 1.638 ns; step_err_pct 14.33 (tt), 20.66 (ss), 20.65 (ff) % against 20 (model against schematic, [G])
+     - met at tt; model_agreement pending at ss and ff with five recorded attempts
+   * - DR29
+     - Run B's pump check normalised to nominal C and Icp
+     - ``loop`` run B: charge with the corner's C from the model stage's AC probe, divided by the measured Icp (cp_gain_ratio times the code's DC current); signs against cp_balance within two time steps; gain window +-15 %
+     - gain over Icp 1.007 (tt), 1.039 (ss), 1.006 (ff): 55.7, 60.0, 59.6 uA of slope against 55.4, 57.7, 59.3 uA; signs 9 of 9 right at each corner within 11.4 ps of the designed balance (1611, 1573, 1638 ps) (schematic, [G])
+     - met at tt, ss, ff (locked = 1 at each)
+   * - DR30
+     - The model's ring and divider were never held against the transistors
+     - ``loop``: the model replays run B's ten cycles from run B's state with its own ring and divider (goal on row model_replay, 1 oscillator period); ``tests/model/replay_test.py``
+     - replay_err_periods 0.019 (tt), 0.220 (ss), 0.105 (ff) oscillator periods (5.5, 63.0, 30.2 ps) against 1; the IP 0.047, 0.101, 0.009 % off the channel at the enable ([G]); the 1.8 % was the model stage's table between bands 0 and 8 missing band 7 below the b3 carry, not a load (the oscillator bench's circuit with the IP's divider chain and pump moved by less than 0.01 %); the table now takes both sides of every carry of b2 and above
+     - met at tt, ss, ff
+   * - DR31
+     - HBTs beyond vce_max
+     - ``.option warn=1`` in every deck, ``soa_warnings`` printed by every bench; review rows soa_divider, soa_hold, soa_cp, soa_ptat, soa_obuf, soa_vco_cold; goals on rows soa_vco and soa_loop
+     - warnings over each bench: pump, hold, bias and buffer 0 at every corner; divider 67452 (tt) to 273868 (ff); oscillator 94389 (tt), 88197 (ss), 159658 (ff), 143410 (cold_low); loop 139961 (tt), 151571 (ss), 430844 (ff) ([G]); the buffer's pair mended (zero-TC tail); the divider's and the ring's fixes not merged ("Attempts: DIV's delay spread", "Attempts: the ring's HBTs at power-up")
+     - open: pending for the divider, the ring and the loop
+   * - DR32
+     - DIV retimed before 730 ps of history-dependent circuitry
+     - ``divider`` bench: spread of DIV's delay (review row divider_delay_spread)
+     - tree's chain 0.148 (tt), 0.247 (ss), 0.094 (ff), 0.362 (cold_low) periods ([G]); the chain with one converter from the DIV latch to 3.3 V reached 0.0029 (tt) and 0.0018 (ff) periods at 3.5 GHz on branch ``h3`` but lost the ring's operating point at ff and miscounted there
+     - open: pending at every corner
+   * - DR33
+     - CI's cost in CPU seconds moved by a third between runs
+     - every bench prints ``points``, ``iterations``, ``soa_warnings`` beside ``cpu_minutes``; ``make test`` prints their sums and the core-minutes at each bench's recorded rate; at most one ngspice process a core (lock-file slots)
+     - see README, "Results" (points, iterations and the core-minutes at the recorded rates per bench) ([G])
+     - open (rows ci-cost, ci-bench-budgets)
+   * - DR34
+     - The pump's range put every band at code 1
+     - pump Icp = 36 + 3 x code uA; ``model`` prints the table's codes; ``make step-test``: the ring's gain raised 25 %
+     - tt table 12 to 7 (codes 7 in bands 11 to 31); raised gain 2.98 to 3.55 MHz with the reset table, trimmed 2.28 to 2.76 MHz, 65.3 degrees (model, [G])
+     - met
+   * - DR35
+     - A 3.3 V flop can't retime DIV
+     - as DR32
+     - as DR32
+     - open
+   * - DR36
+     - lock_us judged by the loop criterion would ease the row
+     - ``model``: lock_us to the logic's flag on the worst channel, the criterion's time and the pull-in beside it
+     - lock_us 35.756 us at tt, ss and ff on the worst channel, the loop criterion met at 29.45, 29.48, 28.96 us, pull-in 0 (no channel slips after the close) (model, [G])
+     - met at tt, ss, ff
+   * - DR37
+     - A collector resistor can't hold a PTAT sink within 1.6 V
+     - soa rows at ff and in the start-up decks (bias off)
+     - as DR31
+     - open
+   * - DR38
+     - A slip restarted the search with CLKOUT running
+     - ``logic`` bench: a slip while locked (loop kept closed, requalified), the gate through a cold start and a relock; ``obuf`` bench: the gate closed and opened at six phases at 1.75, 3.5 and 4.4 GHz (rows obuf_gate_runts, obuf_gate_closed_edges, obuf_gate_missed_openings)
+     - no edge while closed and no missed opening at any corner; runts 0 at tt and ff, 2 at ss and 1 at cold_low, all at 4.4 GHz (shortest 20.6 % and 30.8 % of a period; 47.3 % or more at 1.75 and 3.5 GHz everywhere) (schematic, [G]); logic bench gate cases as DR24 ([G])
+     - met for the logic and to 3.5 GHz; obuf_gate_runts pending at ss and cold_low
+   * - DR39
+     - Counts priced at an idle rate
+     - ``make rates``: two copies of a bench's heaviest deck pinned to two cores with taskset, the slower kept, with the deck's equation count; a rate whose deck changed is reported stale
+     - ``benches/rates.csv`` (make rates, cores 6 and 7 under the other work of the machine, tt, 10:12 to 10:19 UTC); the buffer, bias and loop decks changed after it (reported stale by the sum)
+     - open (as DR33)
 
 Cases of the second reading of the plan
 ---------------------------------------

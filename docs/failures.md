@@ -1043,3 +1043,9 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   the ring inside vce_max at power-up in scratch decks, but with them on the tails Newton found no
   operating point at ff from the power-up guide; that ring change is not merged ("Attempts: the
   ring's HBTs at power-up").
+- **The slip case slipped no cycle in the merged model.** With the pump measured in the loop's
+  conditions in the model, the logic bench's two-band kick for 0.1 us moved the phase less than a
+  cycle: the detector flagged a loss but the bench counted 0 cycles (`slip_while_locked` missed in
+  [G]). Kicks of two bands for 0.12 to 0.2 us and three for 0.1 to 0.15 us each slip one cycle
+  (scratch `vvp` runs of the slip suite, 12:10 UTC). Fix: 0.15 us; the logic bench then ran its 42
+  cases with none missed (`signoff sim signoff/varsyn.toml logic`, commit e2e1637, 12:11 UTC).
