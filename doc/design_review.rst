@@ -16,6 +16,8 @@ Runs named below:
   ``signoff/pending`` only).
 - **[E]** the same, from 03:57 UTC, commit 1870ba2, on the tree before the pump, the lock detector,
   the buffer's gate and the bias's ``ib_buf`` changed.
+- **[L]** ``signoff sim signoff/varsyn.toml logic`` on commit e2e1637, 12:11 UTC (the logic bench
+  after its slip case was mended; Icarus, around the model).
 - **[X]** ``make crossings``, as listed in "Corner crossings" (schematic; outside CI).
 
 .. list-table::
@@ -46,7 +48,7 @@ Runs named below:
    * - DR4
      - A five-step search leaves up to a full band step
      - ``model`` bench: cold start on every integer channel 14 to 28 and a fractional channel whose control voltage lies farthest from VDD/2, at each corner (row cold_start); ``logic`` bench cases at the band-step edges
-     - lock_us 35.756 at tt, ss and ff, every channel locked (model, [G]); logic bench @LOGIC@
+     - lock_us 35.756 at tt, ss and ff, every channel locked (model, [G]); logic bench 0 failures of 42 cases ([L]; [G] missed the slip case, whose kick was then mended)
      - met
    * - DR5
      - Nothing in the divider path works past the control window
@@ -86,7 +88,7 @@ Runs named below:
    * - DR12
      - The MASH clocked too fast during the search
      - ``logic`` bench (the MASH gated during the search, the counter on DIV/2, fractional channels); the flow's timing
-     - logic bench @LOGIC@; no flow figure
+     - logic bench 0 failures of 42 cases ([L]; [G] missed the slip case, whose kick was then mended); no flow figure
      - met in the logic; the flow is not built yet
    * - DR13
      - The ring's top band under 3.5 GHz at ss
@@ -126,7 +128,7 @@ Runs named below:
    * - DR20
      - The search counter's threshold written for DIV, not DIV/2
      - ``logic`` bench cold starts on every kind of channel; ``model`` cold starts
-     - logic bench @LOGIC@; model cold starts: every channel locked at tt, ss, ff ([G])
+     - logic bench 0 failures of 42 cases ([L]; [G] missed the slip case, whose kick was then mended); model cold starts: every channel locked at tt, ss, ff ([G])
      - met
    * - DR21
      - The spur row read the largest gain of any band
@@ -147,7 +149,7 @@ Runs named below:
    * - DR24
      - The lock detector allowed a whole cycle of wander
      - ``logic`` bench: loops settling +0.2, +0.7, -0.7 and +1 % off the channel, a one-cycle slip while locked; ``model`` prints the lock flag's time, the loop criterion's time and the pull-in at each corner
-     - logic bench @LOGIC@; lock flag 1024 slip-free reference periods after the last slip; model lock_us 35.756 us at tt, ss and ff on the worst channel, the loop criterion met at 29.45, 29.48, 28.96 us, pull-in 0 (no channel slips after the close) (model, [G])
+     - logic bench 0 failures of 42 cases ([L]; [G] missed the slip case, whose kick was then mended); lock flag 1024 slip-free reference periods after the last slip; model lock_us 35.756 us at tt, ss and ff on the worst channel, the loop criterion met at 29.45, 29.48, 28.96 us, pull-in 0 (no channel slips after the close) (model, [G])
      - met
    * - DR25
      - A lock time-out re-searched and closed again on the same band without end
@@ -248,7 +250,7 @@ simulated; each is entered in the project's words with what the project did abou
        MASH, hold, search, load the pump code, close, qualify lock); a write during calibration is
        refused whole. ``logic`` bench: word changes of 12 % and 2:1 with the final band and VCTRL
        checked, and the refused words.
-     - 0 failures of 22 cases, around the model with the plan's files ([E])
+     - 0 failures of 42 cases, around the model with the plan's files ([L])
      - met
    * - 2
      - The specification's corners never pair cold with low supply, where base-emitter voltages
@@ -256,20 +258,20 @@ simulated; each is entered in the project's words with what the project did abou
      - The review configuration's corner cold_low (ss, wcs, -40 C, 3.135 V) for the bias, ring,
        divider, pump, buffer and hold benches; the other crossings by ``make crossings``
        ("Corner crossings").
-     - bias, pump, buffer, hold, oscillator and the divider's counts met at cold_low ([E]); DIV's
-       width and delay spread there missed ([E]); crossings: see "Corner crossings" ([X])
+     - bias, pump, buffer, hold, oscillator and the divider's counts met at cold_low ([G]); DIV's
+       width and delay spread there missed ([G]); crossings: see "Corner crossings" ([X])
      - open: the divider's width and spread at cold_low are pending
    * - 3
      - Three control voltages a band can hide the gain's variation (an S-shaped curve).
      - The oscillator bench's local slopes at six points in bands 0, 15 and 31; the model takes
        the ring's gain against VCTRL in every band (a monotone cubic through the measured points)
        and prints the largest gain among the bands and control voltages that serve a channel.
-     - local Kvco/f 11.98 to 16.50 %/V at tt, 10.64 to 16.02 ss, 12.50 to 16.72 ff (schematic,
-       [E]); largest serving gain 527.2 MHz/V tt, 417.1 ss, 557.2 ff (model, [E])
+     - local Kvco/f 11.99 to 16.50 %/V at tt, 10.63 to 16.02 ss, 12.50 to 16.73 ff (schematic,
+       [G]); largest serving gain 526.5 MHz/V tt, 428.0 ss, 556.3 ff (model, [G])
      - met in the model; the pump bench that uses that gain is not built yet
    * - 4
      - The transistor loop's power leaves out the logic, which draws nothing in ngspice.
      - The loop bench adds the plan's 3 mW logic allocation to run B's power and prints both parts
        with their sources, until the routed logic's power replaces it.
-     - tt: 55.26 mW, of which 52.26 mW from the transistors and 3.0 mW the logic allocation ([E])
+     - tt: 55.01 mW, of which 52.01 mW from the transistors and 3.0 mW the logic allocation ([G])
      - open: the flow is not built yet

@@ -31,82 +31,99 @@ benches at fixed seeds on every landing and prints what is not met in `signoff/p
 review's findings and the cold, low-supply corner (`signoff/review.toml`). Jitter and phase noise
 are not estimated yet (the noise budget is not built).
 
-Run: **[E]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-21 from 03:57 UTC, commit
-1870ba2 (39.5 minutes of wall time on 8 cores, 193.2 core-minutes): every figure below comes from
-that run, on this tree's circuits and benches, unless its row names another. Later commits change
-documents and one helper shared by the oscillator bench and the model stage (`band_bits`,
-`op_values`), run again at tt after the change.
+Run: **[G]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-21 from 11:16 UTC, commit
+30c176f: every figure below comes from that run, on this tree's circuits and benches, unless its
+row names another. [G] missed one case of the logic bench (the slip case's disturbance, see
+"Design failures"); its fix changes the testbench alone and was run as **[L]**, `signoff sim
+signoff/varsyn.toml logic` on commit e2e1637, 12:11 UTC. Later commits change documents and
+`signoff/pending`.
 
 The closed loop is judged in the specification's two-run form ("The check"): run A, the settling
 run (PFD, offset-current pump, filter, bias and level shifters on transistors; the oscillator and
 the divider as their phases on the model's table fitted at the corner; the MASH acting), is held
 to the lock criterion over its last 64 reference periods; run B, the whole IP on transistors
-started in lock with the MASH acting, must show every divider count right and every pump
-correction of the right sign over ten reference cycles. Power comes from run B. The model's step
-is compared with run A (`step_err_pct`: the per-reference-period mean of VCTRL in run A and in the
-model started from the same state, the largest difference in % of the step).
+started in lock with the MASH acting, must show every divider count right, every pump correction
+of the right sign against the pump's measured balance, and the pump's charge against phase within
+15 % of the Icp that the model stage measured. Power comes from run B. The model's step is
+compared with run A (`step_err_pct`: the per-reference-period mean of VCTRL in run A and in the
+model started from the same state, the largest difference in % of the step), and the model replays
+run B's ten cycles from run B's state with its own ring and divider (`replay_err_periods`).
 
 | row | limit | tt | ss | ff | cold_low | source, run |
 |---|---|---|---|---|---|---|
-| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.602 | 1.068 | schematic, [E] |
-| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.238 | 3.810 | 6.910 | 4.951 | schematic, [E] |
-| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.75 | 69.76 | 68.19 | 66.21 | schematic, [E] |
-| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.342 | 2.144 | 2.511 | | model fitted at the corner, [E] |
-| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.745 | 2.693 | 2.787 | | model, [E] |
-| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.36 | 64.02 | 66.28 | | model, [E] |
-| cold_start (model.lock_us) | ≤ 40 us | 28.59 | 28.59 | 28.59 | | model with the logic, every integer channel and a fractional one, [E] |
-| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** | | schematic, two-run form, [E] |
-| power (loop.power_mw) | ≤ 70 mW | 55.26 (52.26 transistors + 3.0 logic allocation) | | | | schematic, run B, [E] |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 11.43 | 12.10 | **20.95** (missed) | | model against the settling run, [E] |
-| logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, [E] |
+| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.603 | 1.068 | schematic, [G] |
+| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.238 | 3.810 | 6.910 | 4.950 | schematic, [G] |
+| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.76 | 69.79 | 68.16 | 66.17 | schematic, [G] |
+| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.355 | 2.125 | 2.385 | | model fitted at the corner, [G] |
+| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.667 | 2.553 | 2.680 | | model, [G] |
+| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.61 | 64.59 | 66.52 | | model, [G] |
+| cold_start (model.lock_us) | ≤ 40 us | 35.756 | 35.756 | 35.756 | | model with the logic, to the lock flag on the worst channel (every integer channel and a fractional one), [G] |
+| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** | | schematic, two-run form, [G] |
+| power (loop.power_mw) | ≤ 70 mW | 55.01 (52.01 transistors + 3.0 logic allocation) | | | | schematic, run B, [G] |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 14.33 | **20.66** (missed) | **20.65** (missed) | | model against the settling run, [G] |
+| logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, 42 cases, [L] ([G]: 1, 0) |
 | jitter, mismatch_noise, frac_spur (stretch) | | not built yet | | | | |
 | ref_spur, ref_spur_mismatch | ≤ -35 dBc | not built yet | | | | |
 | setup_slack, hold_slack, route_violations | | not built yet | | | | |
-| review: hold_vctrl (DR1) | ≤ 10 mV | 0.202 | 1.674 | 1.140 | 0.784 | schematic, [E] |
-| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0004 | 0.0046 | 0.00006 | 0.0016 | schematic, [E] |
-| review: cp_match | ≤ 2 % | 0.162 | 0.163 | 0.206 | 0.162 | schematic, [E] |
-| review: cp_offset_ratio | ≤ 5 % | 0.068 | 0.086 | 0.077 | 0.074 | schematic, [E] |
-| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [E] |
-| review: bias_power | ≤ 1.5 mW | 1.239 | 1.190 | 1.361 | 0.920 | schematic, [E] |
-| review: bias_start_fast | ≤ 30 ns | 17.85 | 26.85 | 23.30 | 25.15 | schematic, [E] |
-| review: obuf_duty_low / high | 45 to 55 % | 49.10 / 49.20 | 48.49 / 48.75 | 49.87 / 49.90 | 48.87 / 49.19 | schematic, [E] |
-| review: obuf_power | ≤ 10 mW | 8.10 | 7.94 | 8.63 | 5.76 | schematic, [E] |
-| review: divider_counts (DR5, DR7, DR15) | = 0 | 0 of 23 | 0 of 21 | 0 of 22 | 0 of 22 | schematic, clocked by the ring at its absolute maximum and a source 5 % above it, [E] |
-| review: divider_width (DR16) | ≥ 4 periods | 4.50 | 4.30 | 4.56 | **3.39** (missed) | schematic, [E] |
-| review: divider_delay_spread (DR16) | ≤ 0.02 periods | **0.149** | **0.250** | **0.094** | **0.367** (all missed) | schematic, [E] |
-| review: divider_window_open / close (DR22) | ≥ 0 periods | 0.56 / 0.82 | 1.21 / 0.28 | 0.16 / 1.14 | 1.20 / 0.32 | schematic, modulus 11 at 1.875 GHz, [E] |
-| review: divider_power | ≤ 15 mW (tt) | **18.10** (missed) | 16.96 | 19.59 | 11.91 | schematic, [E] |
-| review: divider_return_slack (DR8) | ≥ 0 ps | 316.2 | 282.6 | 348.4 | 292.1 | schematic, [E] |
-| review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.951 GHz, 66.21 % | schematic, [E] |
-| review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0095 | 0.0009 | 0.0058 | 0.0242 | schematic, [E] (tt, ss, ff printed by the oscillator bench, not judged there) |
+| model_replay (loop.replay_err_periods, the project's, a goal) | ≤ 1 period | 0.019 | 0.220 | 0.105 | | model against run B, [G] |
+| soa_vco, soa_loop (warnings, the project's, goals) | = 0 | **94389**, **139961** | **88197**, **151571** | **159658**, **430844** | | schematic, [G] |
+| review: hold_vctrl (DR1) | ≤ 10 mV | 0.202 | 1.674 | 1.140 | 0.784 | schematic, [G] |
+| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0004 | 0.0046 | 0.00006 | 0.0016 | schematic, [G] |
+| review: cp_match | ≤ 2 % | 0.177 | 0.178 | 0.225 | 0.177 | schematic, [G] |
+| review: cp_offset_ratio | ≤ 5 % | 0.074 | 0.136 | 0.082 | 0.078 | schematic, [G] |
+| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [G] |
+| review: bias_power | ≤ 1.5 mW | 1.246 | 1.159 | 1.399 | 0.948 | schematic, [G] |
+| review: bias_start_fast | ≤ 30 ns | 19.05 | 28.15 | 23.00 | 25.85 | schematic, [G] |
+| review: obuf_duty_low / high | 45 to 55 % | 48.23 / 48.69 | 48.22 / 48.48 | 48.73 / 49.47 | 48.41 / 50.83 | schematic, [G] |
+| review: obuf_power | ≤ 10 mW | 7.63 | 6.31 | 9.11 | 6.18 | schematic, [G] |
+| review: obuf_gate_runts (DR38) | = 0 | 0 | **2** | 0 | **1** | schematic, at 4.4 GHz (none at 1.75 and 3.5 GHz), [G] |
+| review: obuf_gate_closed_edges, obuf_gate_missed_openings (DR38) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [G] |
+| review: divider_counts (DR5, DR7, DR15) | = 0 | 0 of 23 | 0 of 21 | 0 of 22 | 0 of 22 | schematic, clocked by the ring at its absolute maximum and a source 5 % above it, [G] |
+| review: divider_width (DR16) | ≥ 4 periods | 4.50 | 4.30 | 4.56 | **3.39** (missed) | schematic, [G] |
+| review: divider_delay_spread (DR16, DR32) | ≤ 0.02 periods | **0.148** | **0.247** | **0.094** | **0.362** (all missed) | schematic, [G] |
+| review: divider_window_open / close (DR22) | ≥ 0 periods | 0.56 / 0.82 | 1.21 / 0.28 | 0.16 / 1.14 | 1.20 / 0.32 | schematic, modulus 11 at 1.875 GHz, [G] |
+| review: divider_power | ≤ 15 mW (tt) | **18.10** (missed) | 16.95 | 19.60 | 11.91 | schematic, [G] |
+| review: divider_return_slack (DR8) | ≥ 0 ps | 316.2 | 282.6 | 348.4 | 292.1 | schematic, [G] |
+| review: soa_divider, soa_vco_cold (DR31, DR37) | = 0 | **67452** | **59909** | **273868** | **183724**, **143410** | schematic, [G] |
+| review: soa_hold, soa_cp, soa_ptat, soa_obuf (DR31) | = 0 | 0 | 0 | 0 | 0 | schematic, [G] |
+| review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.950 GHz, 66.17 % | schematic, [G] |
+| review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0062 | 0.0087 | 0.0031 | 0.0265 | schematic, [G] (tt, ss, ff printed by the oscillator bench, not judged there) |
 
-Loop bench details ([E]): run A locks at every corner from 0.50 to 0.56 ns of phase error and a
-+0.5 % frequency step (worst spacing 1.69 tt, 1.76 ss, 1.73 ff oscillator periods against 3; 0 of
-64 counts wrong with 7 moduli; mean control-voltage difference 0.21, 0.19, 0.42 mV against 2);
-run B, the whole IP, is -0.216 % (tt), -0.054 % (ss), +0.031 % (ff) off the channel when the
-enable rises, its phase error stays within -2.14 to +1.14 oscillator periods, 10 of 10 counts
-right at each corner and every judged correction right (9 of 9 tt, 9 of 9 ss, 10 of 10 ff; a
-period whose phase error lies within 10 ps of the balance point is not judged), the pump's gain
-0.91 (tt), 0.75 (ss), 1.13 (ff) times the code's Icp. Power at ss 49.84 mW and at ff 62.37 mW (not
+The safe-operating-area counts are ngspice's `vce_max` warnings (`.option warn=1`) over every run of
+a bench. They come from the divider's modulus-return sinks and converter followers (up to 3.4 V at
+ff), which every ring deck carries as the first divider cell, and from the ring's sinks and tails
+during the 1 ns power-up before the bias starts. The output buffer's pair, at 1.7 V in the ring's
+decks before, is inside its rating now. Fixes for the divider and the ring were tried and are not
+in the tree ("Attempts: DIV's delay spread at the PFD's pin", "Attempts: the ring's HBTs at
+power-up").
+
+Loop bench details ([G]): run A locks at every corner from 0.51 to 0.56 ns of phase error and a
++0.5 % frequency step (worst spacing 1.62 tt, 1.76 ss, 1.72 ff oscillator periods against 3; 0 of
+64 counts wrong with 7 moduli; mean control-voltage difference -0.12, 0.85, 0.27 mV against 2).
+Run B, the whole IP preset from the model stage's table, is +0.047 % (tt), +0.101 % (ss), +0.009 %
+(ff) off the channel when the enable rises, its phase error stays within -2.20 to +0.88
+oscillator periods, 10 of 10 counts are right at each corner and 9 of 9 judged corrections right
+at each (signs within 11.4 ps of the measured balance, 1611, 1573, 1638 ps, are not judged). The
+pump's charge against phase in run B is 1.007 (tt), 1.039 (ss), 1.006 (ff) times the Icp that
+the model stage measured with PFD-shaped pulses into the filter (55.4, 57.7, 59.3 µA at the
+table's codes 8, 12, 7 for bands 7, 0, 12). Power at ss 48.31 mW and at ff 63.07 mW (not
 rows).
 
-CI's cost ([E], `scripts/cost_sum.py`): 193.2 core-minutes for 35 bench runs and 39.5 minutes of
-wall time on 8 cores, within the plan's 200 and 40, but not reliably: a second whole run on the
-same machine (from 05:24 UTC, commit ba6e14f) took 21 to 45 % more CPU time in the oscillator,
-divider, model and loop benches: 251.5 core-minutes and 50.5 minutes in all (row `ci-cost` in
-`signoff/pending`). Not every bench is within its share yet: a
-corner of `vco` 7.8 to 10.6 core-minutes (plan 5), `model` 2.3 to 4.0 (3), `loop` 21.2 to 26.5
-(14), the review benches 9.7 to 10.5 together at tt, ss and ff (6; the divider 7.2 to 7.7 of
-it), the two faults 35.6 (30). The row `ci-bench-budgets` in `signoff/pending` keeps this open.
+The pump's range is Icp = 36 + 3 × code µA; measured as the loop uses it, its charge per unit of
+phase is 0.928 (tt), 0.907 (ss), 0.924 (ff) of the mean DC current at code 7 (model stage, [G]).
+The table fitted at tt sets codes 12 to 7 (7 in bands 11 to 31), and a ring 25 % faster is trimmed
+back to 2.28 to 2.76 MHz with 65.3 degrees by a table fitted to it (`make step-test`, [G]).
+
+CI's cost ([G], `scripts/cost_sum.py`): @COSTLINE@
 
 Plots (schematic, or the model where named; generated by `scripts/plot_lock.py`,
 `scripts/plot_tuning.py` and `scripts/plot_model_coldstart.py`):
-- `docs/img/lock.png`: the loop bench at tt in [E]: run A's control voltage against the model's
-  step, and run B.
+- `docs/img/lock.png`: the loop bench at tt in [E], before the pump was re-centred: run A's
+  control voltage against the model's step, and run B.
 - `docs/img/tuning.png`: the oscillator bench at tt, run of 15:28 UTC (the ring of this tree), all
   32 bands across the control window.
-- `docs/img/model_coldstart.png`: the model's cold start (bias, hold, search, close, lock) with the
-  plan's files.
+- `docs/img/model_coldstart.png`: the model's cold start (bias, hold, search, close, lock flag after
+  1024 slip-free periods) with the plan's files.
 
 
 ## Commands
