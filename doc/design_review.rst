@@ -189,7 +189,7 @@ Runs named below:
    * - DR32
      - DIV retimed before 730 ps of history-dependent circuitry
      - ``divider`` bench: spread of DIV's delay (review row divider_delay_spread)
-     - tree's chain 0.148 (tt), 0.247 (ss), 0.094 (ff), 0.362 (cold_low) periods ([G]); the chain with one converter from the DIV latch to 3.3 V reached 0.0029 (tt) and 0.0018 (ff) periods at 3.5 GHz on branch ``h3`` but lost the ring's operating point at ff and miscounted there
+     - tree's chain 0.148 (tt), 0.247 (ss), 0.094 (ff), 0.362 (cold_low) periods ([G]); the chain with one converter from the DIV latch to 3.3 V reached 0.0029 (tt) and 0.0018 (ff) periods at 3.5 GHz in the attempts' patch (divider_one_converter.patch, against commit e6b2780) but lost the ring's operating point at ff and miscounted there
      - open: pending at every corner
    * - DR33
      - CI's cost in CPU seconds moved by a third between runs

@@ -1038,7 +1038,7 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   DIVL path slowed by the power cuts), cost twice the old bench, and with its `div23cml` as the
   ring's load the model stage's ring found no operating point at ff (integration loop bench, ff,
   11:10 UTC; the same deck with the old `div23cml` converges). The chain was not merged; it stays on
-  branch `h3` with its attempts ("Attempts: DIV's delay spread").
+  the patch divider_one_converter.patch beside its attempts (against commit e6b2780) ("Attempts: DIV's delay spread").
 - **Cascodes on the ring's tails.** hv NMOS cascodes over every bias, tail and follower sink held
   the ring inside vce_max at power-up in scratch decks, but with them on the tails Newton found no
   operating point at ff from the power-up guide; that ring change is not merged ("Attempts: the

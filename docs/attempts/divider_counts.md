@@ -230,7 +230,7 @@ With the tt run above, the three-cell chain keeps `lock_typical` and `lock_corne
 
 ## DIV converted once at the PFD, tapered cells (issue 13)
 
-On branch `h3`, not merged (see "Attempts: DIV's delay spread at the PFD's pin").
+In the patch divider_one_converter.patch beside these attempts (against commit e6b2780), not merged (see "Attempts: DIV's delay spread at the PFD's pin").
 
 10. The tree of commit 57d2c6d on: DIV from the DIV latch through one converter to 3.3 V, the DIV
     latch at 100 µA, its followers and the DIVL converter's at 50 µA and the DIVL converter's

@@ -8,7 +8,9 @@ Earlier attempts, with DIV taken through `ls`, are in the attempts on the divide
 
 The chain of these attempts was not merged into the tree: with its `div23cml` as the ring's load
 the model stage found no operating point for the ring at ff, and it counted 3 of 22 wrong at ff
-("Design failures", "Lock, the pump's gain and the divider's edge"). It stands on branch `h3`; the
+("Design failures", "Lock, the pump's gain and the divider's edge"). It stands in the patch divider_one_converter.patch beside these attempts (against commit
+e6b2780, its last state; the commits named below were on a working branch that the repository
+does not keep); the
 tree keeps the chain with DIV through `ls`, whose spread is the row's figure.
 
 ## One converter from the DIV latch to 3.3 V
@@ -24,7 +26,7 @@ tree keeps the chain with DIV through `ls`, whose spread is the row's figure.
 2. The pull-down mirror 1:3, the inverter's PMOS 4 µm, the tail 200 µA, the pair 15 µm and its
    followers at 100 µA. Converter alone at 3.5 GHz (286 ps period), scratch: rise delay 246.5 to
    246.7 ps at tt; at ss 330.6 ps after four periods low against 332.7 ps after longer ones
-   (0.007 periods). This is the design on branch `h3`.
+   (0.007 periods). This is the design of that patch.
 3. The divider bench with the ring near the channel, `signoff sim signoff/review.toml divider
    --corner tt` at commit 60cb3a7 (09:18 UTC). The bench outlasted its 20 minutes after
    `ch1875` and `ch2500` had finished, and their figures were read from their decks with the

@@ -3,7 +3,9 @@
 At power-up the supply reaches its level in 1 ns, but the bias from `ptat` takes up to 10 ns to
 start. Until it does, a collector resistor over a current sink drops almost nothing, so the sinks,
 tails and followers of the ring saw up to 3.25 V Vce at ff (npn13G2's `vce_max` is 1.6 V). The
-attempts below were made on branch `h7`; none is in the tree, whose ring is unchanged. The fix tried
+attempts below were made outside the tree, whose ring is unchanged; the block of attempt 5 stands
+in the patch soa_ring_cascodes.patch beside them (against commit e6b2780). The commits named
+below were on a working branch that the repository does not keep. The fix tried
 puts every such HBT under an sg13_hv_nmos cascode whose gate is held by a resistor divider on vdd.
 The collector then sits near 1 V in steady state and under vcg minus the cascode's threshold while
 the bias starts.
