@@ -6,12 +6,12 @@ near 1.875 GHz and 17 to 24 near 2.5 GHz), each at most 0.02 oscillator periods.
 DIV's rising edge at the PFD's pin less the last ring edge before the DIV latch's output rises.
 Earlier attempts, with DIV taken through `ls`, are in the attempts on the divider's counts.
 
-The chain of these attempts was not merged into the tree: with its `div23cml` as the ring's load
-the model stage found no operating point for the ring at ff, and it counted 3 of 22 wrong at ff
-("Design failures", "Lock, the pump's gain and the divider's edge"). It stands in the patch divider_one_converter.patch beside these attempts (against commit
-e6b2780, its last state; the commits named below were on a working branch that the repository
-does not keep); the
-tree keeps the chain with DIV through `ls`, whose spread is the row's figure.
+The chain of these attempts was not merged into the tree: with its `div23cml` as the ring's load the
+model stage found no operating point for the ring at ff, and it counted 3 of 22 wrong at ff ("Design
+failures", "Lock, the pump's gain and the divider's edge"). It stands in the patch
+divider_one_converter.patch beside these attempts (against commit e6b2780, its last state; the
+commits named below were on a working branch that the repository does not keep); the tree keeps the
+chain with DIV through `ls`, whose spread is the row's figure.
 
 ## One converter from the DIV latch to 3.3 V
 
