@@ -55,15 +55,16 @@ step-test:
 # Both configurations run at once. Every ngspice run takes one of the NCPU core slots first, so
 # the two never start more ngspice processes than there are cores. Benches and their runs are
 # sized to fill the slots (two configurations, SLOTS benches each, JOBS runs a bench); the
-# specification's configuration takes one bench more, because the review's benches end early and
-# its loop benches are the longest. Each log is kept in build/ and printed whole,
+# specification's configuration takes one bench more and twice the runs a bench, because the
+# review's benches end early and its fault reruns the oscillator bench one corner after another
+# at the end, when the slots are free. Each log is kept in build/ and printed whole,
 # then the pending list, the verdicts, and last the counts and CI's cost.
 JOBS := $(shell [ $(NCPU) -ge 4 ] && echo 2 || echo 1)
 SLOTS := $(shell n=$$(( $(NCPU) / (2 * $(JOBS)) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 test: python-deps rtl-test model-check step-test
 	@mkdir -p build $(VARSYN_SLOTS)
 	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  VARSYN_JOBS=$(JOBS) signoff run -j $$( [ $$n = varsyn ] && echo $$(( $(SLOTS) + 1 )) || echo $(SLOTS) ) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	  VARSYN_JOBS=$$( [ $$n = varsyn ] && echo $$(( 2 * $(JOBS) )) || echo $(JOBS) ) signoff run -j $$( [ $$n = varsyn ] && echo $$(( $(SLOTS) + 1 )) || echo $(SLOTS) ) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
 	  st=0; for p in $$pids; do wait $$p || st=1; done; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/$$n.signoff.log; echo; done; \
 	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
