@@ -12,8 +12,8 @@ Runs named below:
 
 - **[G]** ``bash .ci/run`` on a clean clone with an empty HOME (``make test``: ``signoff run`` on
   ``signoff/varsyn.toml`` and ``signoff/review.toml`` at once), 2026-12-21 from 11:16 UTC, commit
-  30c176f, on this tree's circuits and benches (later commits change documents and
-  ``signoff/pending`` only).
+  30c176f, on this tree's circuits and benches (later commits change documents, ``signoff/pending``,
+  the logic bench's slip case ([L]), the rates file and the benches' time-outs and runs at once).
 - **[E]** the same, from 03:57 UTC, commit 1870ba2, on the tree before the pump, the lock detector,
   the buffer's gate and the bias's ``ib_buf`` changed.
 - **[L]** ``signoff sim signoff/varsyn.toml logic`` on commit e2e1637, 12:11 UTC (the logic bench
@@ -118,8 +118,8 @@ Runs named below:
    * - DR18
      - CI took 100 of its 120 minutes with half the specification unbuilt
      - each bench prints cpu_minutes; make test prints the sum
-     - 193.2 core-minutes for 35 bench runs, 39.5 minutes of wall time on 8 cores ([E]): a corner of vco 7.8 to 10.6, model 2.3 to 4.0, loop 21.2 to 26.5, the review benches 9.7 to 10.5 (the divider 7.2 to 7.7), the two faults 35.6 in all
-     - within CI's whole budget (200 core-minutes, 40 minutes) in [E], not reliably: a second whole run on the same machine (from 05:24 UTC, commit ba6e14f) took 21 to 45 % more CPU time in the same benches, 251.5 core-minutes and 50.5 minutes in all (row ci-cost); the benches' shares are pending (row ci-bench-budgets)
+     - 345.2 core-minutes of CPU for 35 bench runs and 88 minutes of wall time on 8 cores ([G]); a corner of vco 13.5 to 16.8, model 5.8 to 10.8, loop 34.3 to 43.2, the review benches 16.8 to 18.9 (the divider 10.8 to 12.7), the two faults 68.3 in all; [E] had 193.2 and 39.5
+     - open: over CI's budget (rows ci-cost, ci-bench-budgets); counts in DR33
    * - DR19
      - The hold bench finds no operating point at tt and ss
      - ``hold`` bench at every corner
@@ -143,7 +143,7 @@ Runs named below:
    * - DR23
      - The first core-minute budget did not add up
      - make test's core-minute sum
-     - as DR18 ([E])
+     - as DR18 ([G])
      - as DR18: open (rows ci-cost, ci-bench-budgets)
 
    * - DR24
@@ -194,7 +194,7 @@ Runs named below:
    * - DR33
      - CI's cost in CPU seconds moved by a third between runs
      - every bench prints ``points``, ``iterations``, ``soa_warnings`` beside ``cpu_minutes``; ``make test`` prints their sums and the core-minutes at each bench's recorded rate; at most one ngspice process a core (lock-file slots)
-     - see README, "Results" (points, iterations and the core-minutes at the recorded rates per bench) ([G])
+     - 859,490 points and 3,857,681 iterations over 35 bench runs, 500.8 core-minutes at the recorded rates (250 minutes on 2 cores) against 200 (and 100); 345.2 core-minutes measured ([G])
      - open (rows ci-cost, ci-bench-budgets)
    * - DR34
      - The pump's range put every band at code 1
@@ -224,7 +224,7 @@ Runs named below:
    * - DR39
      - Counts priced at an idle rate
      - ``make rates``: two copies of a bench's heaviest deck pinned to two cores with taskset, the slower kept, with the deck's equation count; a rate whose deck changed is reported stale
-     - ``benches/rates.csv`` (make rates, cores 6 and 7 under the other work of the machine, tt, 10:12 to 10:19 UTC); the buffer, bias and loop decks changed after it (reported stale by the sum)
+     - ``benches/rates.csv`` (make rates on [G]'s decks, cores 6 and 7 shared with [G], 12:15 to 12:26 UTC): the loop's run B 64.6 ms a point, the oscillator 14.6 ms, the divider 39.9 ms; no rate stale in [G]'s sum
      - open (as DR33)
 
 Cases of the second reading of the plan
