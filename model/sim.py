@@ -119,6 +119,16 @@ def _assertions(text):
     return {k: int(v) for k, v in (kv.split("=") for kv in m.group(1).split())}
 
 
+def _check_done(text, out, tag, what):
+    """Fail unless the run printed `TAG_done errors=0`."""
+    m = re.search(r"^%s_done errors=(\d+)" % tag, text, re.M)
+    if not m:
+        raise ModelError("%s printed no summary, see %s" % (what, out))
+    if int(m.group(1)) != 0:
+        raise ModelError("%s asserted %s hard errors (%s), see %s"
+                         % (what, m.group(1), _assertions(text), out))
+
+
 def run_coldstart(folder, params, vco, cp, n_int, frac, max_us=60, script=None, after_lock_us=0.6,
                   trace=False):
     image = _compile(folder, "varsyn_model")
@@ -173,12 +183,7 @@ def run_step(folder, params, vco, cp, band, code, vctrl0, n_int, frac, phase0_s,
     if t_ref0_s is not None:
         args.append("+t_ref0=%.9g" % t_ref0_s)
     text, out = _run(folder, image, args, "step")
-    m = re.search(r"^step_done errors=(\d+)", text, re.M)
-    if not m:
-        raise ModelError("the step run printed no summary, see %s" % out)
-    if int(m.group(1)) != 0:
-        raise ModelError("the step run asserted %s hard errors (%s), see %s"
-                         % (m.group(1), _assertions(text), out))
+    _check_done(text, out, "step", "the step run")
     t, v, r, d, n = [], [], [], [], []
     head = {}
     for line in open(rec):
@@ -220,12 +225,7 @@ def run_replay(folder, params, vco, cp, band, code, state, moduli):
     args += ["+%s=%.12g" % (k, state[k])
              for k in ("v_c1", "v_in", "v_ctrl", "t_ref0", "t_div1", "t_stop")]
     text, out = _run(folder, image, args, "replay")
-    m = re.search(r"^replay_done errors=(\d+)", text, re.M)
-    if not m:
-        raise ModelError("the replay printed no summary, see %s" % out)
-    if int(m.group(1)) != 0:
-        raise ModelError("the replay asserted %s hard errors (%s), see %s"
-                         % (m.group(1), _assertions(text), out))
+    _check_done(text, out, "replay", "the replay")
     ref, div, counts = [], [], []
     for line in open(record):
         f = line.split()
