@@ -1,49 +1,19 @@
-"""Divider bench (DR5, DR7, DR8, DR15, DR16, DR17, DR22): top/divider.sp on transistors.
+"""Divider bench: top/divider.sp on transistors, loaded by the PFD, from the start-up deck's state.
 
-Decks (one ngspice each; `start` first, then `ring`, `window` and `ret` over two jobs, and
-`source` once `ring` has given the ring's frequency and levels):
-  start   The supplies ramp from 0 in 1 ns and ptat starts, the clock held, for 27 ns at coarse
-          steps. Its last state is every other deck's initial condition (.ic, released at t = 0),
-          so no deck repeats the start; a DC operating point from nothing fails (NaN in an
-          npn13G2's self-heating node).
-  ring    The ring clocks the chain: vco.sp with its bias from ptat, band 0 (bits held low through
-          1 kOhm, as ls's output), VCTRL at vdd through 10 kOhm (the filter's R1): the ring's
-          absolute maximum at this corner, measured in the deck from ckp - ckn. obuf's input is an
-          estimate (15 fF a side). Sequence 11, 11, 15, 16, 15, 31, 32, 31 (E steps
-          00 -> 01 -> 00 -> 01 -> 11 -> 01); the first entry is held until `go`.
-  source  1.05 x the ring's measured frequency from a differential sine through 50 Ohm, with the
-          common mode and swing of the ring's ckp measured in `ring`; same sequence.
-  window  A differential sine through 50 Ohm with the levels of the ring's specification at
-          1.875 GHz, moduli 11, 11, 16, 11 (N_int = 14: the shortest cycle in lock, then a
-          four-cell cycle whose cell 4 is released in the window) for the program window (DR22).
-  ret     The same clock at 4.4 GHz, modulus 11, for cell 1's modulus-return slack (DR8).
-A source's clock is a sine: a source's corners are breakpoints, after each of which ngspice cuts
-its step to a tenth; a clock of trapezoids cost the ret deck 39 % more points and a third more
-time (tt, scratch runs side by side).
-P and E come from a bench-only sequencer (benches/divider/seq.sv in d_cosim, Icarus) clocked by
-the rising edge of divl, through kit sg13g2_buf_1 cells at vddl, as the MASH would; it holds the
-first modulus until `go` (2.5 ns). From the start-up state the ring runs at its full swing and
-frequency within 0.3 ns at tt, ss, ff and cold_low, so `go` leaves the 2 ns before the first
-counted cycle that the count check asks for. divl also clocks div2, whose reset is released a
-few cycles after `go`.
+The chain counts the sequencer's moduli (benches/divider/seq.sv, clocked on DIVL as the MASH is)
+in five kinds of deck. `ring` runs the ring at its absolute maximum (band 0, VCTRL at vdd through
+R1) and gives the frequency and levels for `source`, a differential sine 5 % above it. `ret`
+reads cell 1's modulus-return slack at 4.4 GHz. The channel decks run the ring in a band near
+1.875, 2.5 and 3.5 GHz with the moduli that the MASH uses there (N_int - 3 to N_int + 4); DIV's
+delay spread is read in them, at the PFD's pin, and the 1.875 GHz deck also gives the program
+window after an 11-cycle followed by a four-cell cycle.
 
-Counts: a cycle runs from DIV's rising edge a to the next, b, from the first DIV edge after `go`
-on, and must count the modulus that P and E held at a (the MASH's latency: the word clocked on
-the DIVL edge after DIV's edge k sets the cycle from DIV's edge k+1), in oscillator periods
-(clock edges between the two DIV edges, each DIV edge taken at its clock edge less the median
-delay).
-
-Figures: count_errors (every counted cycle of every deck, and every table entry not seen in
-order, the first entry included), cycles_checked, f_ring_ghz (the ring's absolute maximum
-here), f_source_ghz,
-div_delay_spread_periods (spread, over the counted cycles of `ring` and `source`, of DIV's rising
-edge (3.3 V) less the clock edge before the DIV latch's output rises, in oscillator periods),
-div_width_periods (narrowest DIV pulse), window_open_periods / window_close_periods (the last
-sample of the 11-cycle and the first sample of the next, in periods from DIV's edge, measured
-from the latches' closing edges), window_open_margin_periods / window_close_margin_periods
-(against the window of "Varsyn block interfaces", "Divider program"), return_slack_ps, power_mw
-(the divider's 3.3 V supply in `ring`: the three CML cells, the DIV latch, the converters and the
-DIV shifter), div2_errors.
+A cycle runs from DIV's rising edge a to the next and must count what P and E held at a, in
+clock edges between the two DIV edges (each DIV edge taken at its clock edge less the median
+delay). DIV's delay is its rising edge at the PFD's pin less the last ring edge before the DIV
+latch's output rises. The edge time's error is the largest time step around the edges read
+(`div_edge_step_ps`); DIVIDER_FINE=1 reruns the channel decks at a quarter of the step and a
+tenth of reltol for the comparison recorded with the divider's attempts.
 """
 import concurrent.futures as cf
 import os
@@ -70,7 +40,6 @@ T_GO_OP = 2.5e-9        # from the start-up state the ring (and the source) runs
 SKIP = 0                # DIV edges after `go` left uncounted: P and E change only on DIVL's edges,
                         # so the first cycle after `go` counts what it held at its start as well
 F_RET = 4.4e9           # DR8
-F_WIN = 1.875e9         # DR22: 14 x 125 MHz + 0.5 band step at the fastest serving band
 # The program window ("Varsyn block interfaces", "Divider program"), periods from DIV's rising edge
 # after a cycle of 11 followed by a four-cell cycle: P and E may change from W_OPEN on and
 # must be settled by W_CLOSE.
@@ -81,19 +50,43 @@ W_CLOSE = 9.3
 # 2026-12-20 23:22 UTC); a ring more than 3 % slower (F_MARGIN) leaves the last table entry
 # uncounted, which the order check counts as an error
 F_EST = {"tt": 5.65e9, "ss": 3.99e9, "ff": 7.64e9, "cold_low": 5.29e9}
-STEPS = 25              # time steps a period (trap): edges to a few tenths of a ps (sine-like clock)
+STEPS = 15              # time steps a period in `ring` and `source`, which only count
 F_MARGIN = 0.97         # the ring deck runs long enough for a ring this much slower than F_EST
 N_TAIL = 3              # periods after the last cycle's closing edge
+FINE = os.environ.get("DIVIDER_FINE") == "1"
+STEPS_CH = 100 if FINE else 25
+RELTOL = 1e-4 if FINE else 1e-3
 
+SEQ_RING = [11, 11, 32]
 SEQ_MAIN = [11, 11, 15, 16, 15, 31, 32, 31]
 # the first entry twice: `go` may fall either side of a DIVL edge, so the first counted cycle is
 # the held first entry or its repeat: 11 is always counted, and then 15-16-15 and 31-32-31, in
 # which 32 is counted after a 31 and followed by one (E 01 -> 11 -> 01)
-SEQ_WIN = [11, 11, 16, 11]
 SEQ_RET = [11]
 N_RET = 2               # cycles of 11 over which the return slack is read, from `go` on: the
                         # chain has run 11 cycles by then, and the slack read from 0.5 ns, 2.5 ns
                         # and 2 or 4 cycles later is the same within 4 ps (tt)
+
+
+def channel_table(n):
+    """N_int - 3 to N_int + 4, each once after a short and a long neighbour; the first entry held."""
+    order = [n - 3, n + 2, n - 2, n + 4, n - 1, n + 1, n, n + 3]
+    return [order[0]] + order
+
+
+# channel decks: N_int, and the band and VCTRL that put the ring near the channel at each corner
+# (first runs of this deck, schematic; the figures are read at the frequency measured in the deck)
+CHANNELS = {"ch1875": 14, "ch2500": 20, "ch3500": 28}
+F_CH = {"ch1875": 1.875e9, "ch2500": 2.5e9, "ch3500": 3.5e9}
+TUNE = {
+    "tt": {"ch1875": (23, 1.65), "ch2500": (16, 1.65), "ch3500": (8, 1.65)},
+    "ss": {"ch1875": (15, 1.65), "ch2500": (8, 1.65), "ch3500": (0, 2.1)},
+    "ff": {"ch1875": (31, 1.65), "ch2500": (23, 1.65), "ch3500": (15, 1.65)},
+    "cold_low": {"ch1875": (22, 1.65), "ch2500": (14, 1.65), "ch3500": (6, 1.65)},
+}
+F_MARGIN_CH = 0.92      # a channel deck runs long enough for a ring this much below its channel
+TABLES = {"ring": SEQ_RING, "source": SEQ_MAIN, "ret": SEQ_RET}
+TABLES.update({k: channel_table(n) for k, n in CHANNELS.items()})
 PINS = ["p0", "p1", "p2", "p3", "p4", "e0", "e1"]
 SAVE = ["div", "divl", "d2q", "rstb"] + PINS + [
     "ckp", "ckn", "xdut.mo1", "xdut.mon1", "xdut.fo1", "xdut.fon1", "xdut.mo2", "xdut.mon2",
@@ -121,10 +114,12 @@ def common(c, name, vvp, t_go, ramp, t_rst):
     vdd, vddl = c.vdd, c.vddl
     lines = ["* divider bench: %s at %s" % (name, c.name), c.includes(stdcells=True).rstrip(),
              ".include %s" % os.path.join(spice.ROOT, "top", "divider.sp"),
-             ".options method=trap"]
+             ".options method=trap",
+             ".options reltol=%g" % (RELTOL if name in CHANNELS else 1e-3),
+             ".option warn=1 maxwarns=1000"]
     for n, v in (("Vdd vdd", vdd), ("Vddd vddd", vdd), ("Vddl vddl", vddl)):
         lines.append("%s 0 %s" % (n, "pwl(0 0 %g %g)" % (T_RAMP, v) if ramp else "%g" % v))
-    lines.append("* Vddd feeds only the divider: the CML cells, the DIV latch, converters, DIV shifter")
+    lines.append("* Vddd feeds only the divider: the CML cells, the DIV latch and the converters")
     lines += ["Ren vdd en 1k",
               "Xptat en ib_vco ib_cp ib_div ib_buf vdd 0 ptat",
               "XQcp ib_cp ib_cp ecp 0 npn13G2 Nx=1",
@@ -132,15 +127,16 @@ def common(c, name, vvp, t_go, ramp, t_rst):
               "XQbf ib_buf ib_buf ebf 0 npn13G2 Nx=1",
               "XRbf ebf 0 0 rppd w=1u l=15.2u",
               "* the pump's and the buffer's bias inputs: npn diodes as in their blocks",
-              ] + ([] if name == "ring" else [
+              ] + ([] if ringed(name) else [
               "XQvb ib_vco ib_vco evb 0 npn13G2 Nx=1",
               "XRvb evb 0 0 rppd w=1u l=7.5u",
               "* without the ring: its bias input, the npn diode of vco.sp"]) + [
               "Cobp ckp 0 15f", "Cobn ckn 0 15f",
               "* 15 fF each side: estimate of obuf's input pair and its wire",
               "Xdut ckp ckn p0 p1 p2 p3 p4 e0 e1 ib_div div divl vddd vddl 0 divider",
+              "Xpfd 0 div 0 pup pupb pdn pdnb vdd 0 pfd",
               "Cpfd div 0 10f",
-              "* 10 fF: estimate of pfd.div's input and wire"]
+              "* DIV's load: the PFD held reset (en and REF low), and 10 fF of wire (estimate)"]
     lines.append("Vrst rsts 0 pwl(0 0 %g 0 %g %g)" % (t_rst, t_rst + 60e-12, vddl))
     lines += ["Rrst rsts rstg %g" % R_SOURCE, "Xbrst rstb rstg vddl 0 sg13g2_buf_1",
               "Xd2 divl rstb d2q vddl 0 div2", "Cd2q d2q 0 3f",
@@ -164,15 +160,20 @@ def common(c, name, vvp, t_go, ramp, t_rst):
     return lines
 
 
-def ring_lines(c, ramp):
-    """The ring at its absolute maximum: band 0, VCTRL at vdd through the filter's R1."""
+def ringed(name):
+    return name == "ring" or name in CHANNELS
+
+
+def ring_lines(c, ramp, band=0, vctrl=None):
+    """The ring in a band, VCTRL through the filter's R1 (band 0 and vdd: its absolute maximum)."""
     vdd = c.vdd
+    vc = vdd if vctrl is None else vctrl
     lines = ["Vddv vddv 0 %s" % ("pwl(0 0 %g %g)" % (T_RAMP, vdd) if ramp else "%g" % vdd),
-             "Vvc vcs 0 %s" % ("pwl(0 0 %g %g)" % (T_RAMP, vdd) if ramp else "%g" % vdd),
+             "Vvc vcs 0 %s" % ("pwl(0 0 %g %g)" % (T_RAMP, vc) if ramp else "%g" % vc),
              "Rvc vcs vctrl 10k"]
     for b in range(5):
-        lines.append("Rb%d bb%d 0 1k" % (b, b))
-    lines += ["* band 0: every bit held low through 1 kOhm (ls's output low)",
+        lines.append("Rb%d bb%d %s 1k" % (b, b, "vddv" if band >> b & 1 else "0"))
+    lines += ["* band %d: the bits through 1 kOhm (ls's output)" % band,
               "XVCO vctrl bb0 bb1 bb2 bb3 bb4 ib_vco ckp ckn vddv 0 vco",
               "VK kk 0 pwl(0 0 %g 0 %g 1)" % (T_RAMP + 0.2e-9, T_RAMP + 0.22e-9),
               "CKK kk ckp 2f",
@@ -214,32 +215,31 @@ def deck(c, name, vvp, ramp, lev=None, f_src=None):
     fe_step = F_EST.get(c.name, max(F_EST.values()))
     fe_stop = F_EST.get(c.name, min(F_EST.values()))
     t_clk = 0.0 if not ramp else t_go - 2e-9     # a source's sine starts here
+    table = TABLES[name]
     if name == "ring":
-        table = SEQ_MAIN
         step = 1.0 / (fe_step * STEPS)
         tstop = t_go + n_after_go(table) / (F_MARGIN * fe_stop)
         t_rst = t_go + 3 * table[0] / fe_step
         body = ring_lines(c, ramp)
     elif name == "source":
-        table = SEQ_MAIN
         step = 1.0 / (f_src * STEPS)
         tstop = t_go + n_after_go(table) / f_src
         t_rst = t_go + 3 * table[0] / f_src
         body = sine_lines(f_src, lev, t_clk)
-    elif name == "window":
-        # 8 ps at most in the window and ret decks: at 12 to 16 ps the converters' PMOS tail sink
-        # (xdut.xqg, its npn13G2 self-heating node) went to NaN (tt, scratch runs)
-        table = SEQ_WIN
-        n = int(np.ceil((t_go - t_clk) * F_WIN)) + n_after_go(table)
-        body, tstop = sine_lines(F_WIN, lev, t_clk), t_clk + n / F_WIN
-        step = 8e-12
-        t_rst = t_go + 3 * table[0] / F_WIN
+    elif name in CHANNELS:
+        f = F_CH[name]
+        step = 1.0 / (f * STEPS_CH)
+        tstop = t_go + n_after_go(table) / (F_MARGIN_CH * f)
+        t_rst = t_go + 3 * table[0] / f
+        band, vc = TUNE.get(c.name, TUNE["tt"])[name]
+        body = ring_lines(c, ramp, band, vc)
     else:
-        table = SEQ_RET
         # the slack's N_RET cycles, and the cycle under way at `go` before them: three DIV edges
         # after `go` at least, for the count check
         n = int(np.ceil((t_go - t_clk) * F_RET)) + (N_RET + 1) * table[0] + N_TAIL
         body, tstop = sine_lines(F_RET, lev, t_clk), t_clk + n / F_RET
+        # 8 ps at most: at 12 to 16 ps the converters' PMOS tail sink (xdut.xqg, its npn13G2
+        # self-heating node) went to NaN (tt, scratch runs)
         step = 8e-12
         t_rst = t_go + 3 * table[0] / F_RET
     lines = common(c, name, vvp, t_go, ramp, t_rst) + body
@@ -286,10 +286,9 @@ def run_deck(c, name, lev=None, f_src=None, ic=()):
     folder = os.path.join(c.dir, name)
     os.makedirs(folder, exist_ok=True)
     spice.write_spiceinit(folder)
-    table = {"window": SEQ_WIN, "ret": SEQ_RET}.get(name, SEQ_MAIN)
-    vvp = build_seq(folder, table)
+    vvp = build_seq(folder, TABLES[name])
     text, table, t_go = deck(c, name, vvp, START_RAMP, lev, f_src)
-    if name == "ring":
+    if ringed(name):
         # the ring's own bias input takes the diode's place: its nodes are left to the operating point
         ic = [" ".join(w for w in line.split() if not w.startswith(("v(ib_vco)", "v(evb)", "v(xqvb.", "v(xrvb.")))
               for line in ic]
@@ -320,10 +319,10 @@ def counts(c, name, t, v, t_go):
     rise = rise[rise > t_go]
     if len(rise) < SKIP + 3:
         # the chain gave (almost) no DIV edge: every commanded cycle is a wrong count
-        n = len({"window": SEQ_WIN, "ret": SEQ_RET}.get(name, SEQ_MAIN)) + 1
+        n = len(TABLES[name]) + 1
         print("# %s: only %d DIV edges after go; %d commanded cycles counted wrong"
               % (name, len(rise), n))
-        return dict(errors=n, checked=n, spread=None, delay=None, width=None, seen=[])
+        return dict(errors=n, checked=n, spread=None, delay=None, width=None, seen=[], step=None)
     ck = ring_edges(t, v)
 
     def local(x):
@@ -347,15 +346,22 @@ def counts(c, name, t, v, t_go):
     # DIV's delay from the clock edge that the DIV latch took (the last clock edge before rt
     # rises): the divider's own delay, free of the ring's period wobble over the delay
     rt = spice.crossings(t, v["xdut.rt"] - v["xdut.rtb"], 0.0, True)
-    delay = []
+    delay, steps = [], []
+
+    def step_at(x):
+        k = min(max(int(np.searchsorted(t, x)), 1), len(t) - 1)
+        return t[k] - t[k - 1]
+
     for x in rise:
         r = rt[(rt < x) & (rt > x - 4e-9)]
-        if not len(r):
+        e = ck[ck < r[-1]] if len(r) else []
+        if not len(e):
             delay.append(np.nan)
+            steps.append(np.nan)
             continue
-        e = ck[ck < r[-1]]
-        delay.append(x - e[-1] if len(e) else np.nan)
-    errors, checked, widths, seen, spread_d = 0, 0, [], [], []
+        delay.append(x - e[-1])
+        steps.append(max(step_at(x), step_at(e[-1])))
+    errors, checked, widths, seen, spread_d, used = 0, 0, [], [], [], set()
     for i in range(SKIP, len(rise) - 1):
         z, a, b = rise[i - 1], rise[i], rise[i + 1]
         # cycle (a, b] counts what P and E held at DIV's edge a: the MASH writes them on divl's
@@ -371,6 +377,7 @@ def counts(c, name, t, v, t_go):
         checked += 1
         seen.append(want)
         spread_d += [delay[i] / pa, delay[i + 1] / pb]
+        used |= {i, i + 1}
         if got != want:
             errors += 1
             print("# %s: cycle at %.3f ns counted %d, commanded %d" % (name, a * 1e9, got, want))
@@ -381,18 +388,22 @@ def counts(c, name, t, v, t_go):
         raise spice.SimError("%s: no cycle counted" % name)
     if np.any(np.isnan(spread_d)):
         raise spice.SimError("%s: a DIV edge without its DIV latch edge" % name)
+    with open(os.path.join(c.dir, name, "delays.txt"), "w") as f:
+        f.write("# DIV edge (ns), delay from the clock edge (ps), local period (ps)\n")
+        for i in sorted(used):
+            f.write("%.4f %.3f %.3f\n" % (rise[i] * 1e9, delay[i] * 1e12, local(rise[i])[1] * 1e12))
     return dict(errors=errors, checked=checked, spread=float(np.ptp(spread_d)),
-                delay=float(np.median(spread_d)),
-                width=min(widths), seen=seen)
+                delay=float(np.median(spread_d)), width=min(widths), seen=seen,
+                step=float(max(steps[i] for i in used)))
 
 
-def order_check(name, r):
+def order_check(name, r, table):
     """The ring and source decks must see every entry of their table in order: a modulus whose
     cycles gave two divl edges steps the sequencer twice and would escape the count check. The
     first counted cycles must be the held first entry (once or twice); the rest must be the
     table's entries after its leading run of that entry, in order (the last may repeat)."""
-    first = SEQ_MAIN[0]
-    want = SEQ_MAIN[next(i for i, m in enumerate(SEQ_MAIN) if m != first):]
+    first = table[0]
+    want = table[next(i for i, m in enumerate(table) if m != first):]
     seen = list(r["seen"])
     bad = 0 if seen and seen[0] == first else 1
     while seen and seen[0] == first:
@@ -401,7 +412,7 @@ def order_check(name, r):
     bad += sum(1 for m in seen[len(want):] if m != want[-1])
     if bad:
         print("# %s: commanded moduli %s, the table asked for %s: %d entries out of order"
-              % (name, r["seen"], SEQ_MAIN, bad))
+              % (name, r["seen"], table, bad))
         r["errors"] += bad
 
 
@@ -435,7 +446,7 @@ def closes(t, clk_diff, gate, rising_close=False):
 
 
 def window(c, t, v, t_go):
-    """DR22 on the 1.875 GHz part: for each 11-cycle (DIV edges a, b) followed by a four-cell
+    """DR22 in the 1.875 GHz channel deck: for each 11-cycle (DIV edges a, b) followed by a four-cell
     cycle, the last sample that decides the 11-cycle and the first sample that decides the next,
     in periods from DIV's edge a. Samples are the latches' closing edges: cell 1's L4 (ck falls
     while mo1 is high), cell 2's (fo1 falls while mo2 is high), cell 3's (fo2 falls while mo3 is
@@ -453,13 +464,14 @@ def window(c, t, v, t_go):
     rise = rise[rise > t_go]
     dl = spice.crossings(t, v["divl"], vm, True)
     cke = ring_edges(t, v)
+    per0 = float(np.median(np.diff(cke[cke > t_go])))
     res = []
     for a, b, n in zip(rise[:-2], rise[1:-1], rise[2:]):
         sel = cke[(cke > a) & (cke <= n)]
         if len(sel) < 3:
             continue
         per = (sel[-1] - sel[0]) / (len(sel) - 1)
-        if abs(per * F_WIN - 1) > 0.01 or len(cke[(cke > a) & (cke <= b)]) != 11 \
+        if abs(per / per0 - 1) > 0.01 or len(cke[(cke > a) & (cke <= b)]) != 11 \
                 or len(cke[(cke > b) & (cke <= n)]) != 16:
             continue
         up = dl[(dl > a) & (dl < b)]
@@ -479,7 +491,7 @@ def window(c, t, v, t_go):
                         chg_first=(min(chg) - a) / per if chg else np.nan,
                         chg_last=(max(chg) - a) / per if chg else np.nan))
     if not res:
-        raise spice.SimError("window: no 11 -> 16 step at 1.875 GHz found")
+        raise spice.SimError("window: no 11 -> 16 step found in the 1.875 GHz channel deck")
     return res
 
 
@@ -516,17 +528,20 @@ def return_slack(c, t, v, t_lo, t_hi, per):
     return min(slacks) * 1e12
 
 
+def soa(log):
+    """ngspice's safe-operating-area warnings in a deck's log, and the devices they name."""
+    lines = [l for l in log.splitlines() if "has exceeded" in l]
+    return len(lines), sorted({l.split()[1] for l in lines})
+
+
 def main():
     c = spice.Corner()
-    # the window and ret decks need the ring's levels before the ring deck has run, so they take
-    # the levels of the ring's specification (vdd - 1.05 V, 0.3 V) and are not rerun
+    # the ret deck needs the ring's levels before the ring deck has run, so it takes the levels of
+    # the ring's specification (vdd - 1.05 V, 0.3 V)
     lev0 = (c.vdd - 1.05, 0.30)
     ic, w_start = start_state(c, lev0) if not START_RAMP else ([], 0.0)
-    # two jobs: the ring deck, then the source deck that needs its frequency and levels, on one;
-    # the window and ret decks on the other
     with cf.ThreadPoolExecutor(max_workers=int(os.environ.get("VARSYN_JOBS", "2"))) as ex:
         fr = ex.submit(run_deck, c, "ring", ic=ic)
-        fw = ex.submit(run_deck, c, "window", lev0, ic=ic)
         fx = ex.submit(run_deck, c, "ret", lev0, ic=ic)
         rr = fr.result()
         t, v = load(c, rr, "ring")
@@ -537,47 +552,62 @@ def main():
         f_ring = (len(ck) - 1) / (ck[-1] - ck[0])
         lev = (float(np.mean(v["ckp"][m])),
                float(np.percentile(v["ckp"][m], 99) - np.percentile(v["ckp"][m], 1)))
-        # 1.05 x the ring, from a source
         f_src = 1.05 * f_ring
         fs = ex.submit(run_deck, c, "source", lev, f_src, ic=ic)
-        rw, rx, rs = fw.result(), fx.result(), fs.result()
+        fch = {k: ex.submit(run_deck, c, k, ic=ic) for k in CHANNELS}
+        runs = {"ring": rr, "ret": fx.result(), "source": fs.result()}
+        runs.update({k: f.result() for k, f in fch.items()})
     spice.emit("f_ring_ghz", f_ring / 1e9, "%.4f")
+    spice.emit("f_source_ghz", f_src / 1e9, "%.4f")
     print("# ring: ckp common mode %.3f V, single-ended swing %.3f V; started from %s"
           % (lev[0], lev[1], "a ramp" if rr["ramp"] else "the start-up deck's state"))
-    res = {"ring": counts(c, "ring", t, v, rr["t_go"])}
-    order_check("ring", res["ring"])
     i_vddd = -spice.figures(rr["log"])["i_vddd"]
-    d2 = [div2_check(c, "ring", t, v, rr["t_go"])]
-    ts, vs = load(c, rs, "source")
-    res["source"] = counts(c, "source", ts, vs, rs["t_go"])
-    order_check("source", res["source"])
-    d2.append(div2_check(c, "source", ts, vs, rs["t_go"]))
-    spice.emit("f_source_ghz", f_src / 1e9, "%.4f")
-    # window deck: 11-16-11 at 1.875 GHz
-    tw, vw = load(c, rw, "window")
-    res["window"] = counts(c, "window", tw, vw, rw["t_go"])
-    win = window(c, tw, vw, rw["t_go"])
-    # ret deck: modulus 11 at 4.4 GHz, the slack read over N_RET cycles from `go`
-    tx, vx = load(c, rx, "ret")
-    res["ret"] = counts(c, "ret", tx, vx, rx["t_go"])
-    slack = return_slack(c, tx, vx, rx["t_go"], rx["t_go"] + N_RET * SEQ_RET[0] / F_RET, 1 / F_RET)
-    runs = {"ring": rr, "source": rs, "window": rw, "ret": rx}
+    res, d2, wave = {}, [], {}
+    for name, r in runs.items():
+        tt_, vv = (t, v) if name == "ring" else load(c, r, name)
+        wave[name] = (tt_, vv)
+        res[name] = counts(c, name, tt_, vv, r["t_go"])
+        if name != "ret":
+            order_check(name, res[name], TABLES[name])
+        if name not in ("ret", "ring"):
+            d2.append(div2_check(c, name, tt_, vv, r["t_go"]))
+    f_ch = {}
+    for name in CHANNELS:
+        tt_, vv = wave[name]
+        e = ring_edges(tt_, vv)
+        e = e[e > runs[name]["t_go"]]
+        f_ch[name] = (len(e) - 1) / (e[-1] - e[0])
+        spice.emit("f_%s_ghz" % name, f_ch[name] / 1e9, "%.4f")
+    tw, vw = wave["ch1875"]
+    win = window(c, tw, vw, runs["ch1875"]["t_go"])
+    tx, vx = wave["ret"]
+    slack = return_slack(c, tx, vx, runs["ret"]["t_go"],
+                         runs["ret"]["t_go"] + N_RET * SEQ_RET[0] / F_RET, 1 / F_RET)
     for w in win:
         print("# window: last sample %+.2f, DIVL %+.2f, first sample %+.2f periods from DIV; the "
               "bench's P/E changed %+.2f .. %+.2f" % (w["open"], w["divl"], w["close"],
                                                       w["chg_first"], w["chg_last"]))
+    n_soa = 0
     for name, r in res.items():
+        n, devs = soa(runs[name]["log"])
+        n_soa += n
         print("# %s: %d cycles, %d wrong, moduli %s, DIV delay %s periods (spread %s), "
-              "narrowest DIV %s periods, %.1f s, %s start" % (
+              "narrowest DIV %s periods, largest step at the edges %s ps, %.1f s, %s start; "
+              "%d SOA warnings%s" % (
                   name, r["checked"], r["errors"], r["seen"], r["delay"], r["spread"], r["width"],
-                  runs[name]["wall"], "ramp" if runs[name]["ramp"] else "start-up state"))
+                  None if r["step"] is None else round(r["step"] * 1e12, 2), runs[name]["wall"],
+                  "ramp" if runs[name]["ramp"] else "start-up state", n,
+                  (" (%s)" % " ".join(devs)) if devs else ""))
+    print("# SOA warnings over the decks: %d" % n_soa)
     spice.emit("count_errors", sum(r["errors"] for r in res.values()), "%d")
     spice.emit("cycles_checked", sum(r["checked"] for r in res.values()), "%d")
-    sp = [r["spread"] for r in (res["ring"], res["source"]) if r["spread"] is not None]
-    wd = [r["width"] for r in (res["ring"], res["source"]) if r["width"] is not None]
-    if not sp:
-        raise spice.SimError("no DIV edges in the ring and source decks: no delay or width figure")
+    sp = [res[k]["spread"] for k in CHANNELS]
+    st = [res[k]["step"] for k in CHANNELS]
+    wd = [r["width"] for k, r in res.items() if k != "ret"]
+    if any(x is None for x in sp + st + wd):
+        raise spice.SimError("a deck without DIV edges: no delay spread or width figure")
     spice.emit("div_delay_spread_periods", max(sp), "%.4f")
+    spice.emit("div_edge_step_ps", max(st) * 1e12, "%.2f")
     spice.emit("div_width_periods", min(wd), "%.2f")
     spice.emit("window_open_periods", max(w["open"] for w in win), "%.2f")
     spice.emit("window_close_periods", min(w["close"] for w in win), "%.2f")
