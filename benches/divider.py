@@ -79,10 +79,10 @@ def channel_table(n):
 CHANNELS = {"ch1875": 14, "ch2500": 20, "ch3500": 28}
 F_CH = {"ch1875": 1.875e9, "ch2500": 2.5e9, "ch3500": 3.5e9}
 TUNE = {
-    "tt": {"ch1875": (23, 1.65), "ch2500": (16, 1.65), "ch3500": (8, 1.65)},
-    "ss": {"ch1875": (15, 1.65), "ch2500": (8, 1.65), "ch3500": (0, 2.1)},
-    "ff": {"ch1875": (31, 1.65), "ch2500": (23, 1.65), "ch3500": (15, 1.65)},
-    "cold_low": {"ch1875": (22, 1.65), "ch2500": (14, 1.65), "ch3500": (6, 1.65)},
+    "tt": {"ch1875": (21, 1.65), "ch2500": (14, 1.65), "ch3500": (6, 1.65)},
+    "ss": {"ch1875": (13, 1.65), "ch2500": (6, 1.65), "ch3500": (0, 2.3)},
+    "ff": {"ch1875": (29, 1.65), "ch2500": (21, 1.65), "ch3500": (13, 1.65)},
+    "cold_low": {"ch1875": (20, 1.65), "ch2500": (12, 1.65), "ch3500": (4, 1.65)},
 }
 F_MARGIN_CH = 0.92      # a channel deck runs long enough for a ring this much below its channel
 TABLES = {"ring": SEQ_RING, "source": SEQ_MAIN, "ret": SEQ_RET}
@@ -134,9 +134,14 @@ def common(c, name, vvp, t_go, ramp, t_rst):
               "Cobp ckp 0 15f", "Cobn ckn 0 15f",
               "* 15 fF each side: estimate of obuf's input pair and its wire",
               "Xdut ckp ckn p0 p1 p2 p3 p4 e0 e1 ib_div div divl vddd vddl 0 divider",
-              "Xpfd 0 div 0 pup pupb pdn pdnb vdd 0 pfd",
               "Cpfd div 0 10f",
-              "* DIV's load: the PFD held reset (en and REF low), and 10 fF of wire (estimate)"]
+              "* DIV's load: 10 fF of wire and the PFD's div input, its two inverters as in pfd.sp",
+              "* with 40 fF for the DN flip-flop's four clock gates and their wire (estimate)",
+              "XPN1 pdivb div 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+              "XPP1 pdivb div vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+              "XPN2 pdivi pdivb 0 0 sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u",
+              "XPP2 pdivi pdivb vdd vdd sg13_hv_pmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u",
+              "Cpdivi pdivi 0 40f"]
     lines.append("Vrst rsts 0 pwl(0 0 %g 0 %g %g)" % (t_rst, t_rst + 60e-12, vddl))
     lines += ["Rrst rsts rstg %g" % R_SOURCE, "Xbrst rstb rstg vddl 0 sg13g2_buf_1",
               "Xd2 divl rstb d2q vddl 0 div2", "Cd2q d2q 0 3f",
@@ -228,7 +233,8 @@ def deck(c, name, vvp, ramp, lev=None, f_src=None):
         body = sine_lines(f_src, lev, t_clk)
     elif name in CHANNELS:
         f = F_CH[name]
-        step = 1.0 / (f * STEPS_CH)
+        # 10 ps at most: at 21 ps an npn13G2 self-heating node of the bias went to NaN (ch1875, tt)
+        step = min(1.0 / (f * STEPS_CH), 2.5e-12 if FINE else 10e-12)
         tstop = t_go + n_after_go(table) / (F_MARGIN_CH * f)
         t_rst = t_go + 3 * table[0] / f
         band, vc = TUNE.get(c.name, TUNE["tt"])[name]
