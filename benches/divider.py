@@ -1,18 +1,20 @@
 """Divider bench: top/divider.sp on transistors, loaded by the PFD, from the start-up deck's state.
 
-The chain counts the sequencer's moduli (benches/divider/seq.sv, clocked on DIVL as the MASH is)
-in five kinds of deck. `ring` runs the ring at its absolute maximum (band 0, VCTRL at vdd through
-R1) and gives the frequency and levels for `source`, a differential sine 5 % above it. `ret`
-reads cell 1's modulus-return slack at 4.4 GHz. The channel decks run the ring in a band near
-1.875, 2.5 and 3.5 GHz with the moduli that the MASH uses there (N_int - 3 to N_int + 4); DIV's
-delay spread is read in them, at the PFD's pin, and the 1.875 GHz deck also gives the program
-window after an 11-cycle followed by a four-cell cycle.
+The chain counts the sequencer's moduli (benches/divider/seq.sv, clocked on DIVL as the MASH is).
+The main group of decks: `ring` runs the ring at its absolute maximum (band 0, VCTRL at vdd
+through R1) and gives the frequency and levels for `source`, a differential sine 5 % above it;
+`ret` reads cell 1's modulus-return slack at 4.4 GHz; `ch3500` runs the ring in a band near
+3.5 GHz. The channels group (argument `channels`) runs `ch1875` and `ch2500`, and reads the
+program window after an 11-cycle followed by a four-cell cycle in the first. A channel deck takes
+the moduli that the MASH uses there (N_int - 3 to N_int + 4), and DIV's delay spread is read in
+it at the PFD's pin. The two groups are two signoff benches, so that neither outlasts its
+time-out.
 
 A cycle runs from DIV's rising edge a to the next and must count what P and E held at a, in
 clock edges between the two DIV edges (each DIV edge taken at its clock edge less the median
 delay). DIV's delay is its rising edge at the PFD's pin less the last ring edge before the DIV
 latch's output rises. The edge time's error is the largest time step around the edges read
-(`div_edge_step_ps`); DIVIDER_FINE=1 reruns the channel decks at a quarter of the step and a
+(`div_edge_step_ps`); DIVIDER_FINE=1 reruns the channel decks at half the step and a
 tenth of reltol for the comparison recorded with the divider's attempts.
 """
 import concurrent.futures as cf
@@ -54,7 +56,7 @@ STEPS = 15              # time steps a period in `ring` and `source`, which only
 F_MARGIN = 0.97         # the ring deck runs long enough for a ring this much slower than F_EST
 N_TAIL = 3              # periods after the last cycle's closing edge
 FINE = os.environ.get("DIVIDER_FINE") == "1"
-STEPS_CH = 100 if FINE else 25
+STEPS_CH = 50 if FINE else 25
 RELTOL = 1e-4 if FINE else 1e-3
 
 SEQ_RING = [11, 11, 32]
@@ -234,7 +236,7 @@ def deck(c, name, vvp, ramp, lev=None, f_src=None):
     elif name in CHANNELS:
         f = F_CH[name]
         # 10 ps at most: at 21 ps an npn13G2 self-heating node of the bias went to NaN (ch1875, tt)
-        step = min(1.0 / (f * STEPS_CH), 2.5e-12 if FINE else 10e-12)
+        step = min(1.0 / (f * STEPS_CH), 5e-12 if FINE else 10e-12)
         tstop = t_go + n_after_go(table) / (F_MARGIN_CH * f)
         t_rst = t_go + 3 * table[0] / f
         band, vc = TUNE.get(c.name, TUNE["tt"])[name]
@@ -540,59 +542,7 @@ def soa(log):
     return len(lines), sorted({l.split()[1] for l in lines})
 
 
-def main():
-    c = spice.Corner()
-    # the ret deck needs the ring's levels before the ring deck has run, so it takes the levels of
-    # the ring's specification (vdd - 1.05 V, 0.3 V)
-    lev0 = (c.vdd - 1.05, 0.30)
-    ic, w_start = start_state(c, lev0) if not START_RAMP else ([], 0.0)
-    with cf.ThreadPoolExecutor(max_workers=int(os.environ.get("VARSYN_JOBS", "2"))) as ex:
-        fr = ex.submit(run_deck, c, "ring", ic=ic)
-        fx = ex.submit(run_deck, c, "ret", lev0, ic=ic)
-        rr = fr.result()
-        t, v = load(c, rr, "ring")
-        m = t > rr["t_go"]
-        ck = ring_edges(t[m], {"ckp": v["ckp"][m], "ckn": v["ckn"][m]})
-        if len(ck) < 20:
-            raise spice.SimError("ring: the ring did not run (%d edges)" % len(ck))
-        f_ring = (len(ck) - 1) / (ck[-1] - ck[0])
-        lev = (float(np.mean(v["ckp"][m])),
-               float(np.percentile(v["ckp"][m], 99) - np.percentile(v["ckp"][m], 1)))
-        f_src = 1.05 * f_ring
-        fs = ex.submit(run_deck, c, "source", lev, f_src, ic=ic)
-        fch = {k: ex.submit(run_deck, c, k, ic=ic) for k in CHANNELS}
-        runs = {"ring": rr, "ret": fx.result(), "source": fs.result()}
-        runs.update({k: f.result() for k, f in fch.items()})
-    spice.emit("f_ring_ghz", f_ring / 1e9, "%.4f")
-    spice.emit("f_source_ghz", f_src / 1e9, "%.4f")
-    print("# ring: ckp common mode %.3f V, single-ended swing %.3f V; started from %s"
-          % (lev[0], lev[1], "a ramp" if rr["ramp"] else "the start-up deck's state"))
-    i_vddd = -spice.figures(rr["log"])["i_vddd"]
-    res, d2, wave = {}, [], {}
-    for name, r in runs.items():
-        tt_, vv = (t, v) if name == "ring" else load(c, r, name)
-        wave[name] = (tt_, vv)
-        res[name] = counts(c, name, tt_, vv, r["t_go"])
-        if name != "ret":
-            order_check(name, res[name], TABLES[name])
-        if name not in ("ret", "ring"):
-            d2.append(div2_check(c, name, tt_, vv, r["t_go"]))
-    f_ch = {}
-    for name in CHANNELS:
-        tt_, vv = wave[name]
-        e = ring_edges(tt_, vv)
-        e = e[e > runs[name]["t_go"]]
-        f_ch[name] = (len(e) - 1) / (e[-1] - e[0])
-        spice.emit("f_%s_ghz" % name, f_ch[name] / 1e9, "%.4f")
-    tw, vw = wave["ch1875"]
-    win = window(c, tw, vw, runs["ch1875"]["t_go"])
-    tx, vx = wave["ret"]
-    slack = return_slack(c, tx, vx, runs["ret"]["t_go"],
-                         runs["ret"]["t_go"] + N_RET * SEQ_RET[0] / F_RET, 1 / F_RET)
-    for w in win:
-        print("# window: last sample %+.2f, DIVL %+.2f, first sample %+.2f periods from DIV; the "
-              "bench's P/E changed %+.2f .. %+.2f" % (w["open"], w["divl"], w["close"],
-                                                      w["chg_first"], w["chg_last"]))
+def report(c, runs, res, d2):
     n_soa = 0
     for name, r in res.items():
         n, devs = soa(runs[name]["log"])
@@ -607,22 +557,97 @@ def main():
     print("# SOA warnings over the decks: %d" % n_soa)
     spice.emit("count_errors", sum(r["errors"] for r in res.values()), "%d")
     spice.emit("cycles_checked", sum(r["checked"] for r in res.values()), "%d")
-    sp = [res[k]["spread"] for k in CHANNELS]
-    st = [res[k]["step"] for k in CHANNELS]
+    chans = [k for k in CHANNELS if k in res]
+    sp = [res[k]["spread"] for k in chans]
+    st = [res[k]["step"] for k in chans]
     wd = [r["width"] for k, r in res.items() if k != "ret"]
     if any(x is None for x in sp + st + wd):
         raise spice.SimError("a deck without DIV edges: no delay spread or width figure")
+    for k in chans:
+        tt_, vv = load(c, runs[k], k)
+        e = ring_edges(tt_, vv)
+        e = e[e > runs[k]["t_go"]]
+        spice.emit("f_%s_ghz" % k, (len(e) - 1) / (e[-1] - e[0]) / 1e9, "%.4f")
     spice.emit("div_delay_spread_periods", max(sp), "%.4f")
     spice.emit("div_edge_step_ps", max(st) * 1e12, "%.2f")
     spice.emit("div_width_periods", min(wd), "%.2f")
+    spice.emit("div2_errors", sum(e for e, _ in d2), "%d")
+    spice.emit("div2_toggles_checked", sum(n for _, n in d2), "%d")
+
+
+def check(c, runs):
+    res, d2 = {}, []
+    for name, r in runs.items():
+        t, v = load(c, r, name)
+        res[name] = counts(c, name, t, v, r["t_go"])
+        if name != "ret":
+            order_check(name, res[name], TABLES[name])
+        if name not in ("ret", "ring"):
+            d2.append(div2_check(c, name, t, v, r["t_go"]))
+    return res, d2
+
+
+def main_decks(c, ic, ex):
+    """The ring at its absolute maximum, the source 5 % above it, the return slack and the
+    3.5 GHz channel."""
+    # the ret deck needs the ring's levels before the ring deck has run, so it takes the levels of
+    # the ring's specification (vdd - 1.05 V, 0.3 V)
+    lev0 = (c.vdd - 1.05, 0.30)
+    fr = ex.submit(run_deck, c, "ring", ic=ic)
+    fx = ex.submit(run_deck, c, "ret", lev0, ic=ic)
+    fc = ex.submit(run_deck, c, "ch3500", ic=ic)
+    rr = fr.result()
+    t, v = load(c, rr, "ring")
+    m = t > rr["t_go"]
+    ck = ring_edges(t[m], {"ckp": v["ckp"][m], "ckn": v["ckn"][m]})
+    if len(ck) < 20:
+        raise spice.SimError("ring: the ring did not run (%d edges)" % len(ck))
+    f_ring = (len(ck) - 1) / (ck[-1] - ck[0])
+    lev = (float(np.mean(v["ckp"][m])),
+           float(np.percentile(v["ckp"][m], 99) - np.percentile(v["ckp"][m], 1)))
+    f_src = 1.05 * f_ring
+    fs = ex.submit(run_deck, c, "source", lev, f_src, ic=ic)
+    runs = {"ring": rr, "ret": fx.result(), "source": fs.result(), "ch3500": fc.result()}
+    spice.emit("f_ring_ghz", f_ring / 1e9, "%.4f")
+    spice.emit("f_source_ghz", f_src / 1e9, "%.4f")
+    print("# ring: ckp common mode %.3f V, single-ended swing %.3f V; started from %s"
+          % (lev[0], lev[1], "a ramp" if rr["ramp"] else "the start-up deck's state"))
+    res, d2 = check(c, runs)
+    tx, vx = load(c, runs["ret"], "ret")
+    slack = return_slack(c, tx, vx, runs["ret"]["t_go"],
+                         runs["ret"]["t_go"] + N_RET * SEQ_RET[0] / F_RET, 1 / F_RET)
+    report(c, runs, res, d2)
+    spice.emit("return_slack_ps", slack, "%.1f")
+    spice.emit("power_mw", -spice.figures(rr["log"])["i_vddd"] * c.vdd * 1e3, "%.2f")
+
+
+def channel_decks(c, ic, ex):
+    """The 1.875 and 2.5 GHz channels, and the program window in the first."""
+    f = {k: ex.submit(run_deck, c, k, ic=ic) for k in ("ch1875", "ch2500")}
+    runs = {k: x.result() for k, x in f.items()}
+    res, d2 = check(c, runs)
+    tw, vw = load(c, runs["ch1875"], "ch1875")
+    win = window(c, tw, vw, runs["ch1875"]["t_go"])
+    for w in win:
+        print("# window: last sample %+.2f, DIVL %+.2f, first sample %+.2f periods from DIV; the "
+              "bench's P/E changed %+.2f .. %+.2f" % (w["open"], w["divl"], w["close"],
+                                                      w["chg_first"], w["chg_last"]))
+    report(c, runs, res, d2)
     spice.emit("window_open_periods", max(w["open"] for w in win), "%.2f")
     spice.emit("window_close_periods", min(w["close"] for w in win), "%.2f")
     spice.emit("window_open_margin_periods", W_OPEN - max(w["open"] for w in win), "%.2f")
     spice.emit("window_close_margin_periods", min(w["close"] for w in win) - W_CLOSE, "%.2f")
-    spice.emit("return_slack_ps", slack, "%.1f")
-    spice.emit("power_mw", i_vddd * c.vdd * 1e3, "%.2f")
-    spice.emit("div2_errors", sum(e for e, _ in d2), "%d")
-    spice.emit("div2_toggles_checked", sum(n for _, n in d2), "%d")
+
+
+def main():
+    c = spice.Corner()
+    group = sys.argv[1] if len(sys.argv) > 1 else "main"
+    if group not in ("main", "channels"):
+        raise spice.SimError("unknown deck group %s (main or channels)" % group)
+    lev0 = (c.vdd - 1.05, 0.30)
+    ic, w_start = start_state(c, lev0) if not START_RAMP else ([], 0.0)
+    with cf.ThreadPoolExecutor(max_workers=int(os.environ.get("VARSYN_JOBS", "2"))) as ex:
+        (main_decks if group == "main" else channel_decks)(c, ic, ex)
 
 
 if __name__ == "__main__":

@@ -39,10 +39,10 @@ to `vdd` - 0.6 V.
 | `div23cml.fo/fon` (cells 1, 2) | CML, as `vco.ckp/ckn` | cell 1 → cell 2; cell 2 → cell 3 and the DIV latch |
 | `div23cml.mo/mon`, `div23cml.mi` | CML at collector level (high `vdd`, low `vdd` - 0.35 V), unbuffered; `mi` is single-ended and active low | cell 2's `mon` → cell 1's `mi`; cell 3's `mon` → cell 2's `mi`; cell 3's `mo/mon` → the DIV latch; cell 4's `mo` → the converter in `top/divider.sp` → cell 3's `mi` (low `vdd` - 0.5 V) |
 | `div23cml.p` | 1.2 V CMOS, converted inside every instance | the MASH (through kit standard cells) → cells 1, 2, 3 |
-| cell 3's `fo/fon` → cell 4's `ck`; the DIV latch → DIV's pulse at 1.2 V | CML → 1.2 V CMOS in `top/divider.sp` (`divider_c2c`: the pair's current steered into NMOS mirrors with a push-pull output at vddl, so the swing does not follow the PTAT tail, DR17) | at most 1.05 × the ring's absolute maximum / 8 (1.0 GHz at ff) |
+| cell 3's `fo/fon` → cell 4's `ck`; the DIV latch → DIVL | CML → 1.2 V CMOS in `top/divider.sp` (`divider_c2c`: the pair's current steered into NMOS mirrors with a push-pull output at vddl, so the swing does not follow the PTAT tail, DR17) | at most 1.05 × the ring's absolute maximum / 8 (1.0 GHz at ff) |
 | `P[4:0]`, `E[1:0]` | 1.2 V CMOS | the MASH (through the kit's standard cells) → divider |
-| `DIV` | 3.3 V CMOS through `ls`: cell 3's `mo` taken by a CML latch open while cell 2's `fo` is high, so the latch's edge follows a rising edge of cell 2's clock (and so of the ring) by a fixed delay whatever the modulus or the chain length; `ls` then adds 20 to 50 ps that depend on how long DIV was low (DR16 not met yet: spread 0.15 periods at tt, 0.37 at cold_low); high one period of cell 2's `fo`, 4 to 7 oscillator periods (≥ 4, DR5) | divider → `pfd.div` |
-| `DIVL` | 1.2 V CMOS, the complement of DIV's pulse before `ls`: falls about one `ls` delay before DIV rises, rises when DIV's pulse ends | divider → the MASH clock and `div2` |
+| `DIV` | 3.3 V CMOS: cell 3's `mo` taken by a CML latch open while cell 2's `fo` is high, so the latch's edge follows a rising edge of cell 2's clock (and so of the ring) by a fixed delay whatever the modulus or the chain length; one converter (`divider_c2h`) carries the latch's output to 3.3 V, its hv PMOS pair steering a 200 µA tail into NMOS mirrors with a push-pull output, every node driven both ways; high one period of cell 2's `fo`, 4 to 7 oscillator periods (≥ 4 at the pin, DR5) | divider → `pfd.div` |
+| `DIVL` | 1.2 V CMOS, the complement of the DIV latch's pulse, taken beside DIV from the same latch through `divider_c2c`: falls when DIV rises and rises when DIV's pulse ends | divider → the MASH clock and `div2` |
 | `CLKOUT` | 1.2 V CMOS, 100 fF load | `obuf` → user |
 
 ## Divider program
