@@ -45,8 +45,8 @@ F_RET = 4.4e9           # DR8
 # The program window ("Varsyn block interfaces", "Divider program"), periods from DIV's rising edge
 # after a cycle of 11 followed by a four-cell cycle: P and E may change from W_OPEN on and
 # must be settled by W_CLOSE.
-W_OPEN = 2.5
-W_CLOSE = 9.3
+W_OPEN = 3.0
+W_CLOSE = 10.0
 # the ring's absolute maximum, for the time step and stop time only (the figure is measured in
 # the deck): this bench's ring deck, schematic, 5.651, 3.993, 7.640 and 5.294 GHz (signoff sim,
 # 2026-12-20 23:22 UTC); a ring more than 3 % slower (F_MARGIN) leaves the last table entry

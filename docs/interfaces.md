@@ -51,28 +51,28 @@ Moduli 11 to 32 from the extended chain: `E[1:0]` = 00 runs cells 1 to 3 (moduli
 cells 1 to 4 (16..31), 11 runs cells 1 to 5 (32..63); the modulus is 2^n + Σ P[i]·2^i over the n
 cells that run. The MASH (`rtl/mash111.sv`) decodes N_int + y into `P` and `E` and clocks on DIVL.
 
-Timing (`top/divider.sp` states it beside the circuit; cycle k runs from DIV's rising edge k to
-edge k+1, and its count is what `P` and `E` held at DIV's edge k). Figures in oscillator periods
-from DIV's rising edge at the PFD, measured by the divider bench's window deck at 1.875 GHz
-(schematic; tt, ss, ff and cold_low, 2026-12-20):
+Cycle k runs from DIV's rising edge k to edge k+1, and its count is what `P` and `E` held at
+DIV's edge k. Figures are in oscillator periods from DIV's rising edge at the PFD's pin, measured
+by the divider bench's 1.875 GHz channel deck with the ring clocking the chain (schematic).
+
 - The cells take `P` and `E` for cycle k in a burst around DIV's edge k: cell 4 (and a frozen
-  cell 4's enable) 0.6 to 1.4 periods before it, cells 3, 2 and 1 after it, the last (cell 1) at
-  +1.3 (ss, cold_low) to +2.3 (ff) (a cell samples in the clock phase in which its modulus output is
-  high; cells 4 and 5 retime `E` in that phase). DIV's edge itself comes one `ls` delay after the
-  DIV latch's, which is why these figures move with the corner.
-- DIVL rises when DIV's pulse ends: one period of cell 2's clock after the DIV latch's edge (4
-  oscillator periods, up to 7 when cells 1 and 2 swallow), at +5.6 (ss) to +6.4 (ff) after
-  an 11-cycle, always after the last sample of cycle k. The MASH clocks on that edge, and what it
-  writes applies to cycle k+1. **Latency**: the word clocked on the DIVL edge that follows DIV's
-  edge k sets the count of the cycle that starts at DIV's edge k+1 (one DIV cycle, as in the
-  chain before cell 3 moved into CML).
+  cell 4's enable) before it, cells 3, 2 and 1 after it, the last (cell 1's program latch) at
+  +2.50 at tt. A cell samples in the clock phase in which its modulus output is high, and cells 4
+  and 5 retime `E` in that phase. DIV's edge at the pin comes 0.53 ns after the ring edge that
+  the DIV latch takes (tt), and that delay follows the corner, so these figures move with it.
+- DIVL rises when DIV's pulse ends, one period of cell 2's clock after the DIV latch's edge (4
+  oscillator periods, up to 7 when cells 1 and 2 swallow), at +6.98 after an 11-cycle at tt,
+  always after the last sample of cycle k. The MASH clocks on that edge, and what it writes
+  applies to cycle k+1. **Latency**: the word clocked on the DIVL edge that follows DIV's edge k
+  sets the count of the cycle that starts at DIV's edge k+1.
 - **Window** (DR22), after a cycle of 11 followed by a four-cell cycle (N_int = 14, the shortest
-  cycle in lock) at 1.875 GHz: `P` and `E` may change from **+2.5** periods after DIV's edge k
-  and must be settled by **+9.3** periods (the first sample of cycle k+1, cell 4's enable, came at
-  +9.6 to +10.4). With the MASH's clock at +5.6 to +6.4, its new `P` and `E` must settle within
-  2.9 periods (1.5 ns at 1.875 GHz) of DIVL's rising edge. The divider bench prints the margins
-  of the measured samples to these two edges (`window_open_margin_periods`,
-  `window_close_margin_periods`). After a longer cycle the close moves out by N_k - 11 periods.
+  cycle in lock) near 1.875 GHz: `P` and `E` may change from **+3.0** periods after DIV's edge k
+  and must be settled by **+10.0** periods (the first sample of cycle k+1, cell 4's enable, came
+  at +11.06 at tt). With DIVL at most +7.1, the MASH's new `P` and `E` must settle within 2.9
+  periods (1.5 ns at 1.875 GHz) of DIVL's rising edge, the budget it had when DIV reached the
+  PFD through `ls`. The divider bench prints the margins of the measured samples to these
+  two edges (`window_open_margin_periods`, `window_close_margin_periods`). After a longer cycle
+  the close moves out by N_k - 11 periods.
 - `E` steps 00↔01 or 01↔11 from one cycle to the next, never 00↔11 (the MASH's step is at most 7).
 
 ## Logic

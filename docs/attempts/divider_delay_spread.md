@@ -1,0 +1,29 @@
+# Attempts: DIV's delay spread at the PFD's pin
+
+Rows (signoff/review.toml, schematic): `divider_delay_spread` (bench `divider`, moduli 25 to 32
+with the ring near 3.5 GHz) and `divider_channel_delay_spread` (bench `divider_channels`, 11 to 18
+near 1.875 GHz and 17 to 24 near 2.5 GHz), each at most 0.02 oscillator periods. The delay is
+DIV's rising edge at the PFD's pin less the last ring edge before the DIV latch's output rises.
+Earlier attempts, with DIV taken through `ls`, are in the attempts on the divider's counts.
+
+## One converter from the DIV latch to 3.3 V
+
+1. `divider_c2h` in place of the 1.2 V converter, the two drivers and `ls`: an hv PMOS pair fed
+   through followers steers a 150 µA tail into hv NMOS diodes, mirrored 1:2 both ways onto a
+   push-pull node, and a 1/2 µm inverter drives the pin. Scratch deck of the converter alone
+   (ideal CML input at 5.9 GHz, tt): rise delay 400 ps, and 397.4 ps after a low phase of four
+   periods against 400.1 ps after longer ones. In the divider bench's source deck (scratch,
+   5.93 GHz, tt, 08:41 UTC) the latch-to-pin delay was 514 ps after four periods low and 524 ps
+   after longer ones, and DIV was 3.72 periods wide: the converter did not settle within four
+   periods at the ring's top rate.
+2. The pull-down mirror 1:3, the inverter's PMOS 4 µm, the tail 200 µA, the pair 15 µm and its
+   followers at 100 µA. Converter alone at 3.5 GHz (286 ps period), scratch: rise delay 246.5 to
+   246.7 ps at tt; at ss 330.6 ps after four periods low against 332.7 ps after longer ones
+   (0.007 periods). This is the design in the tree.
+3. The divider bench with the ring near the channel, `signoff sim signoff/review.toml divider
+   --corner tt` at commit 60cb3a7 (09:18 UTC). The bench outlasted its 20 minutes after
+   `ch1875` and `ch2500` had finished, and their figures were read from their decks with the
+   bench's own functions: ring at 1.8868 GHz, 9 cycles of 11 to 18 counted right, spread
+   0.0022 periods (1.15 ps); ring at 2.4577 GHz, 9 cycles of 17 to 24, spread 0.0025 periods
+   (1.02 ps); time step at the edges 10 ps. In both the first counted edge is the outlier (the
+   ring still settling after its start), and the others lie within 0.5 ps.
