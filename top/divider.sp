@@ -29,6 +29,8 @@ Cwpg pg vss 10f
 * follower rail, one Vbe under vdd
 XQr vdd vdd vdr vss npn13G2 Nx=2
 Cvdr vdr vss 50f
+* the converters' input followers hang from vdr, which holds their Vce near 1.0 V where vdd gave
+* 1.6 to 2.0 V
 
 * cell 4 clock
 Xc4 fo3 fon3 pg ib ck4 vcas vdr vdd vddl vss divider_c2c wt=5u
@@ -41,6 +43,8 @@ XMma mi3 mo4 ms vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.36p ad=2.72p ps=8.68u pd
 XMmb vdd mo4b ms vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.36p ad=2.72p ps=8.68u pd=16.68u
 Xmi mo4 mo4b vddl vss div23_inv wn=0.5u wp=1u
 Cwmi3 mi3 vss 8f
+* the nmos line's current follows the supply less vcas, so mi3's 0.5 V drop is a resistor ratio
+* times that difference and clears vref at every corner
 
 * DIV latch, open while fo2 is high
 Xdl mo3 mon3 fo2 fon2 rt rtb tdl vdd vss div23cml_latd ll=13.3u
