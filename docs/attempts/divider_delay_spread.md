@@ -27,3 +27,13 @@ Earlier attempts, with DIV taken through `ls`, are in the attempts on the divide
    0.0022 periods (1.15 ps); ring at 2.4577 GHz, 9 cycles of 17 to 24, spread 0.0025 periods
    (1.02 ps); time step at the edges 10 ps. In both the first counted edge is the outlier (the
    ring still settling after its start), and the others lie within 0.5 ps.
+
+## Resolution
+
+The channel deck `ch1875` at tt was run a second time at half the time step (5 ps at most) and a
+tenth of reltol (1e-4): `DIVIDER_FINE=1` with the bench's `start_state` and `run_deck` called for
+that deck alone (09:36 to 09:53 UTC, commit 60cb3a7 for the circuit, schematic). Against the
+normal deck (10 ps, reltol 1e-3, the signoff run above) each of the ten DIV edges' delays moved by
+0.15 to 0.33 ps, the ring ran 0.14 % faster (1.8895 against 1.8868 GHz), and the spread went from
+0.0022 to 0.0019 periods. The edge-time error of the normal deck is therefore taken as 0.33 ps:
+0.0006 periods at 1.875 GHz, 0.0008 at 2.5 GHz and 0.0012 at 3.5 GHz.
