@@ -44,7 +44,7 @@ XMmb vdd mo4b ms vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.36p ad=2.72p ps=8.68u p
 Xmi mo4 mo4b vddl vss div23_inv wn=0.5u wp=1u
 Cwmi3 mi3 vss 8f
 * the nmos line's current follows the supply less vcas, so mi3's 0.5 V drop is a resistor ratio
-* times that difference and clears vref at every corner
+* times that difference
 
 * DIV latch, open while fo2 is high
 Xdl mo3 mon3 fo2 fon2 rt rtb tdl vdd vss div23cml_latd ll=13.3u

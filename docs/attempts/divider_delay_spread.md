@@ -32,7 +32,7 @@ Earlier attempts, with DIV taken through `ls`, are in the attempts on the divide
 
 The channel deck `ch1875` at tt was run a second time at half the time step (5 ps at most) and a
 tenth of reltol (1e-4): `DIVIDER_FINE=1` with the bench's `start_state` and `run_deck` called for
-that deck alone (09:36 to 09:53 UTC, commit 60cb3a7 for the circuit, schematic). Against the
+that deck alone (09:36 to 09:53 UTC, commit 24fcf30, the circuit of 60cb3a7, schematic). Against the
 normal deck (10 ps, reltol 1e-3, the signoff run above) each of the ten DIV edges' delays moved by
 0.15 to 0.33 ps, the ring ran 0.14 % faster (1.8895 against 1.8868 GHz), and the spread went from
 0.0022 to 0.0019 periods. The edge-time error of the normal deck is therefore taken as 0.33 ps:
