@@ -59,7 +59,7 @@ FINE = os.environ.get("DIVIDER_FINE") == "1"
 STEPS_CH = 50 if FINE else 25
 RELTOL = 1e-4 if FINE else 1e-3
 
-SEQ_RING = [11, 11, 32]
+SEQ_RING = [11, 11, 16, 32]
 SEQ_MAIN = [11, 11, 15, 16, 15, 31, 32, 31]
 # the first entry twice: `go` may fall either side of a DIVL edge, so the first counted cycle is
 # the held first entry or its repeat: 11 is always counted, and then 15-16-15 and 31-32-31, in
@@ -384,7 +384,6 @@ def counts(c, name, t, v, t_go):
         got = idx[i + 1] - idx[i]
         checked += 1
         seen.append(want)
-        spread_d += [delay[i] / pa, delay[i + 1] / pb]
         used |= {i, i + 1}
         if got != want:
             errors += 1
@@ -394,6 +393,10 @@ def counts(c, name, t, v, t_go):
             widths.append((nxt[0] - a) / pa)
     if not checked:
         raise spice.SimError("%s: no cycle counted" % name)
+    # in periods of the deck's median clock period: the local period would add the ring's own
+    # period wobble (0.2 % near 3.5 GHz at tt) to the divider's delay
+    per_med = float(np.median(np.diff(ck[ck > t_go])))
+    spread_d = [delay[i] / per_med for i in sorted(used)]
     if np.any(np.isnan(spread_d)):
         raise spice.SimError("%s: a DIV edge without its DIV latch edge" % name)
     with open(os.path.join(c.dir, name, "delays.txt"), "w") as f:
