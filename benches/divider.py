@@ -261,7 +261,7 @@ NO_IC = {"vdd", "vddd", "vddl", "gos", "rsts", "cps", "cns", "ckp", "ckn"}
 
 def start_state(c, lev):
     """The start-up deck: the supplies ramp from 0 in 1 ns and ptat starts, with the clock held
-    (balanced) and the sequencer on its first entry, for T_START at coarse steps. Its last state
+    (ckp a little low) and the sequencer on its first entry, for T_START at coarse steps. Its last state
     is every other deck's initial condition (.ic: the operating point holds those nodes, and the
     transient releases them), so no deck repeats the 27 ns start. A DC operating point from
     nothing fails (Newton drives an npn13G2's self-heating node to NaN at tt)."""
@@ -271,10 +271,10 @@ def start_state(c, lev):
     vvp = build_seq(folder, SEQ_MAIN[:1])
     cm, sw = lev
     lines = common(c, "start", vvp, 1.0, True, 1.0)
-    # the clock held balanced, as every deck's clock starts (the ring from its balanced point, a
-    # sine at its offset): held apart, the latches' tails stepped at the release and took cell 1's
-    # clock pair past 1.6 V of Vce at ff
-    lines += ["Vcp cps 0 %g" % cm, "Vcn cns 0 %g" % cm,
+    # the clock held a quarter swing apart: every deck's clock starts from its balanced point (the
+    # ring's, a sine's offset), and a whole swing stepped the latches' tails at the release past
+    # 1.6 V of Vce in cell 1 at ff; held balanced, the start-up went to NaN in a follower at ff
+    lines += ["Vcp cps 0 %g" % (cm - sw / 8), "Vcn cns 0 %g" % (cm + sw / 8),
               "Rcp cps ckp 50", "Rcn cns ckn 50",
               ".tran %g %g 0 %g uic" % (START_STEP, T_START, START_STEP),
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
