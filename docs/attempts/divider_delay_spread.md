@@ -27,6 +27,14 @@ Earlier attempts, with DIV taken through `ls`, are in the attempts on the divide
    0.0022 periods (1.15 ps); ring at 2.4577 GHz, 9 cycles of 17 to 24, spread 0.0025 periods
    (1.02 ps); time step at the edges 10 ps. In both the first counted edge is the outlier (the
    ring still settling after its start), and the others lie within 0.5 ps.
+4. The main decks with `ch3500`, the bench run by hand with signoff's environment at one job
+   (`SIGNOFF_CORNER=tt ... VARSYN_JOBS=1 python3 benches/divider.py main`, 09:39 to 09:59 UTC,
+   commit 24fcf30, schematic): ring at 3.6230 GHz (band 6 at 1.65 V, 3.5 % above the channel),
+   10 cycles of 25 to 32 counted right, spread 0.0053 periods in the local period of each edge.
+   The local period moved by 0.2 % from cycle to cycle with the ring's own wobble, which that
+   conversion added to the divider's delay; the bench now divides by the deck's median period.
+   Read that way from the same decks: 0.0017 (1.875 GHz), 0.0019 (2.5 GHz) and 0.0026 periods
+   (3.5 GHz, 0.71 ps) at tt.
 
 ## Resolution
 
