@@ -14,8 +14,8 @@ Xc ckp ckn p mi fo fon mo mon ib vdd vddl vss div23cml_core nt={nt} nf={nf} ll={
 XRv vdd vcas vss rppd w=0.5u l=192u
 XQv vcas vcas vn vss npn13G2 Nx=1
 XMv vn vn vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* vcas sits one Vbe and one Vgs above vss whatever the supply, so every PTAT sink under a cascode
-* keeps its Vce near 0.7 V, at ff and with the bias off as well.
+* vcas sits one Vbe and one Vgs above vss whatever the supply, so a PTAT sink under a cascode
+* keeps its Vce under 1 V, with the bias off as well
 
 * latch tails, 50 uA a unit of nt
 XMt1 t1 vcas t1c vss sg13_hv_nmos w={nt*3u} l=0.45u ng=1 as={nt*1.02p} ad={nt*1.02p} ps={nt*6u+0.68u} pd={nt*6u+0.68u}
