@@ -227,3 +227,21 @@ Runs of the branch's head (commit 7027bc3) after this tree's CI, 2026-12-20 (sch
   49.81 and 62.38 mW; cpu_minutes 31.8 and 34.7.
 With the tt run above, the three-cell chain keeps `lock_typical` and `lock_corners` met and meets
 `divider_counts` and `divider_return_slack` at all four corners.
+
+## DIV converted once at the PFD, tapered cells (issue 13)
+
+10. The tree of commit 57d2c6d on: DIV from the DIV latch through one converter to 3.3 V, the DIV
+    latch at 100 µA, its followers and the DIVL converter's at 50 µA and the DIVL converter's
+    tail at 100 µA (150, 100 and 200 µA before), cells 2 and 3 tapered. The ring deck now counts
+    11, 11, 16, 32, so cell 4 is released after the shortest cycle at the ring's top rate.
+    - tt, `SIGNOFF_CORNER=tt ... VARSYN_JOBS=1 python3 benches/divider.py main` (09:39 UTC,
+      commit 24fcf30, ring deck 11, 11, 32, a step from 00 to 11 that the MASH never makes and
+      that counted 16): source at 5.9278 GHz 0 wrong of 7, ch3500 0 of 10, ret 0 of 2.
+    - ff, the same command (10:16 to 10:45 UTC, commit d581092): 3 wrong of 22. Ring at 7.6585
+      GHz: the 16 after an 11 counted 18. Source at 8.0414 GHz: 15 after 11 counted 11, and 16
+      after 15 counted 23. ch3500 (3.2750 GHz) 0 of 9, ret 0 of 2. In the ring deck the
+      sequencer's new word reached the pins at +9.2 to +9.3 periods after DIV's edge (DIVL at
+      +7.27), after the next cycle's first samples: the slower DIVL path (the currents above)
+      and the MASH's modelled 175 ps no longer fit 11 periods at 8 GHz. Not fixed: the DIVL
+      path back at its old currents costs about 0.8 mW, and the divider stands at 14.64 mW
+      against 15 at tt.
