@@ -103,6 +103,12 @@ RING_CONTINUATION = ("tt",)
 SUPPLY_STEPS = 35     # continuation steps a unit of the sweep (the supplies' ramp, then each VCTRL step)
 RING_OP_OPTIONS = "gminsteps=0"
 RING_SRC_OPTIONS = "gminsteps=0 noopiter"
+# At ff Newton from the guide fails with the cascoded divider cell as the ring's load, and so do
+# gmin and source stepping (an HBT's temperature limiter gets NaN in the first iteration), while
+# the same deck at 3.3 V or at 27 C converges, and from the 3.3 V solution the ff point takes 19
+# iterations.  So a failed guided point is tried once more through the nominal supply: an
+# operating point at RING_NOMINAL_VDD from the guide, then the corner's guided by it.
+RING_NOMINAL_VDD = 3.3
 RING_OP_POINTS = {False: 150, True: 800}   # an operating point's cost in time points (Newton; source
                                            # stepping at ss: 7 s against 9 ms a time point)
 
@@ -146,20 +152,39 @@ def _guide(c, folder):
     return ns
 
 
+def _nominal_op(c, folder, guide):
+    """The operating point of band 0 at 1.65 V with every supply at RING_NOMINAL_VDD (the corner's
+    devices and temperature), from the guide, ngspice's own sequence; its node voltages in
+    folder/nominal/nodeset.inc."""
+    import copy
+    nominal = copy.copy(c)
+    nominal.vdd = RING_NOMINAL_VDD
+    sub = os.path.join(folder, "nominal")
+    spice.run(vco.deck(nominal, [], "op", nodeset=guide), "ring_op", sub)
+    vco.write_nodeset(os.path.join(sub, "op_all.txt"), os.path.join(sub, "nodeset.inc"))
+
+
 def _first_op(c, folder):
     """The corner's operating point (band 0, VCTRL 1.65 V), guided by _guide; its node voltages in
     folder/nodeset.inc guide every sweep's operating point (and the loop bench's run A, which reads
-    the bias's nodes from there).  Newton, then source stepping; where both fail, ngspice's own
-    sequence (gmin stepping first), then stage 1 held apart.  Returns the sweeps' guide (every node
+    the bias's nodes from there).  Newton, then source stepping; where both fail, Newton from
+    the point at the nominal supply, then ngspice's own sequence (gmin stepping first), then
+    stage 1 held apart.  Returns the sweeps' guide (every node
     as .nodeset, the bias block held at its solution as .ic), the .ic of stage 1 held
     RING_HOLD_V apart about its common mode, whether source stepping was needed, and the options
     for the sweeps' operating points."""
     guide = _guide(c, folder)
     err = None
-    for opts, held in ((RING_OP_OPTIONS, False), ("", False), ("", True)):
+    for opts, held in ((RING_OP_OPTIONS, False), ("nominal", False), ("", False), ("", True)):
         try:
-            log, _ = spice.run(vco.deck(c, [], "op", nodeset=guide, options=opts, ic=held),
-                               "ring_op", folder)
+            if opts == "nominal":
+                _nominal_op(c, folder, guide)
+                opts = ""
+                log, _ = spice.run(vco.deck(c, [], "op", nodeset=os.path.join(folder, "nominal", "nodeset.inc"),
+                                            options=RING_OP_OPTIONS), "ring_op", folder)
+            else:
+                log, _ = spice.run(vco.deck(c, [], "op", nodeset=guide, options=opts, ic=held),
+                                   "ring_op", folder)
         except spice.SimError as e:
             err = e
             continue
