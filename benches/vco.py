@@ -54,6 +54,7 @@ write_nodeset(), write_held_ic(), freq_window(), period_ns() and the timing cons
 LS_DELAY_NS, LS_MIN_NS, SETTLE_SWEEP, START_NS and STEPS_PER_PERIOD.
 """
 import concurrent.futures as cf
+import copy
 import os
 import re
 import subprocess
@@ -489,22 +490,47 @@ def wait_guide(folder, fut):
     return _avg_nodeset(path, os.path.join(folder, "guide_nodeset.inc"))
 
 
+# At ff, with the cascoded divider cell as the ring's load, Newton fails from the power-up guide
+# at the corner's supply (gmin and source stepping as well), while at 3.3 V it converges, and
+# from that point the corner's takes 18 iterations.
+NOMINAL_VDD = 3.3
+
+
+def nominal_op(c, opdir, guide, vc=1.65):
+    """The operating point of band 0 at vctrl = vc with every supply at NOMINAL_VDD (the corner's
+    devices and temperature), from `guide`, ngspice's own sequence; its node voltages as .nodeset
+    lines in opdir/nominal/nodeset.inc, whose path is returned."""
+    nominal = copy.copy(c)
+    nominal.vdd = NOMINAL_VDD
+    sub = os.path.join(opdir, "nominal")
+    spice.run(deck(nominal, [], "op", vc=vc, nodeset=guide), "vco_op", sub, timeout_s=90)
+    out = os.path.join(sub, "nodeset.inc")
+    write_nodeset(os.path.join(sub, "op_all.txt"), out)
+    return out
+
+
 def first_op(c, opdir, vc=1.65, guide=None):
     """The corner's operating point (band 0, vctrl = vc); its node voltages become the .nodeset
     of every sweep's operating point.  Newton alone is fragile here: from nothing, ptat's
     start-up kick (three gain stages) flips during gmin stepping and the op fails after minutes at
     ss and ff.  So Newton starts from a running circuit: the node voltages of a power-up
     transient (ramp_run; `guide` if the caller has one) as .nodeset.  Fallbacks, each cut at 90 s:
-    plain, stage 1 held apart (.ic), a supply sweep's end.  Returns the nodeset's path and whether
-    the hold (.ic) was needed, which the sweeps then use as well."""
+    the guide's point at the nominal supply, plain, stage 1 held apart (.ic), a supply sweep's
+    end.  Returns the nodeset's path and whether the hold (.ic) was needed, which the sweeps then
+    use as well."""
     err = None
-    for how in ("ramp", "plain", "held", "supply"):
+    ramp_ns = None
+    for how in ("ramp", "nominal", "plain", "held", "supply"):
         try:
             ns = None
             if how == "ramp":
                 # the bench's own step: at a third of it the transient stopped at 8 ns (an HBT's
                 # temperature limiter got NaN, tt)
-                ns = guide or ramp_run(c, opdir, 0, vc, name="guide")[0]
+                ns = ramp_ns = guide or ramp_run(c, opdir, 0, vc, name="guide")[0]
+            elif how == "nominal":
+                if ramp_ns is None or c.vdd == NOMINAL_VDD:
+                    continue
+                ns = nominal_op(c, opdir, ramp_ns, vc)
             elif how == "supply":
                 ns = supply_sweep(c, opdir, vc)
             spice.run(deck(c, [], "op", vc=vc, ic=(how == "held"), nodeset=ns), "vco_op", opdir,

@@ -103,12 +103,9 @@ RING_CONTINUATION = ("tt",)
 SUPPLY_STEPS = 35     # continuation steps a unit of the sweep (the supplies' ramp, then each VCTRL step)
 RING_OP_OPTIONS = "gminsteps=0"
 RING_SRC_OPTIONS = "gminsteps=0 noopiter"
-# At ff Newton from the guide fails with the cascoded divider cell as the ring's load, and so do
-# gmin and source stepping (an HBT's temperature limiter gets NaN in the first iteration), while
-# the same deck at 3.3 V or at 27 C converges, and from the 3.3 V solution the ff point takes 19
-# iterations.  So a failed guided point is tried once more through the nominal supply: an
-# operating point at RING_NOMINAL_VDD from the guide, then the corner's guided by it.
-RING_NOMINAL_VDD = 3.3
+# At ff a failed guided point is tried once more through the nominal supply (vco.nominal_op):
+# Newton from the guide fails there with the cascoded divider cell as the ring's load, while the
+# same deck converges at 3.3 V, and from that point the corner's takes 18 iterations.
 RING_OP_POINTS = {False: 150, True: 800}   # an operating point's cost in time points (Newton; source
                                            # stepping at ss: 7 s against 9 ms a time point)
 
@@ -152,18 +149,6 @@ def _guide(c, folder):
     return ns
 
 
-def _nominal_op(c, folder, guide):
-    """The operating point of band 0 at 1.65 V with every supply at RING_NOMINAL_VDD (the corner's
-    devices and temperature), from the guide, ngspice's own sequence; its node voltages in
-    folder/nominal/nodeset.inc."""
-    import copy
-    nominal = copy.copy(c)
-    nominal.vdd = RING_NOMINAL_VDD
-    sub = os.path.join(folder, "nominal")
-    spice.run(vco.deck(nominal, [], "op", nodeset=guide), "ring_op", sub)
-    vco.write_nodeset(os.path.join(sub, "op_all.txt"), os.path.join(sub, "nodeset.inc"))
-
-
 def _first_op(c, folder):
     """The corner's operating point (band 0, VCTRL 1.65 V), guided by _guide; its node voltages in
     folder/nodeset.inc guide every sweep's operating point (and the loop bench's run A, which reads
@@ -178,9 +163,10 @@ def _first_op(c, folder):
     for opts, held in ((RING_OP_OPTIONS, False), ("nominal", False), ("", False), ("", True)):
         try:
             if opts == "nominal":
-                _nominal_op(c, folder, guide)
+                if c.vdd == vco.NOMINAL_VDD:
+                    continue
                 opts = ""
-                log, _ = spice.run(vco.deck(c, [], "op", nodeset=os.path.join(folder, "nominal", "nodeset.inc"),
+                log, _ = spice.run(vco.deck(c, [], "op", nodeset=vco.nominal_op(c, folder, guide),
                                             options=RING_OP_OPTIONS), "ring_op", folder)
             else:
                 log, _ = spice.run(vco.deck(c, [], "op", nodeset=guide, options=opts, ic=held),
