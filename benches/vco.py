@@ -491,8 +491,8 @@ def wait_guide(folder, fut):
 
 
 # At ff, with the cascoded divider cell as the ring's load, Newton fails from the power-up guide
-# at the corner's supply (gmin and source stepping as well), while at 3.3 V it converges, and
-# from that point the corner's takes 18 iterations.
+# at 3.465 V (gmin and source stepping as well) and converges at 3.3 V, from where the corner's
+# point takes 18 iterations.
 NOMINAL_VDD = 3.3
 
 

@@ -26,6 +26,7 @@ simulation raises spice.SimError.
 """
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -103,9 +104,6 @@ RING_CONTINUATION = ("tt",)
 SUPPLY_STEPS = 35     # continuation steps a unit of the sweep (the supplies' ramp, then each VCTRL step)
 RING_OP_OPTIONS = "gminsteps=0"
 RING_SRC_OPTIONS = "gminsteps=0 noopiter"
-# At ff a failed guided point is tried once more through the nominal supply (vco.nominal_op):
-# Newton from the guide fails there with the cascoded divider cell as the ring's load, while the
-# same deck converges at 3.3 V, and from that point the corner's takes 18 iterations.
 RING_OP_POINTS = {False: 150, True: 800}   # an operating point's cost in time points (Newton; source
                                            # stepping at ss: 7 s against 9 ms a time point)
 
@@ -152,17 +150,18 @@ def _guide(c, folder):
 def _first_op(c, folder):
     """The corner's operating point (band 0, VCTRL 1.65 V), guided by _guide; its node voltages in
     folder/nodeset.inc guide every sweep's operating point (and the loop bench's run A, which reads
-    the bias's nodes from there).  Newton, then source stepping; where both fail, Newton from
-    the point at the nominal supply, then ngspice's own sequence (gmin stepping first), then
-    stage 1 held apart.  Returns the sweeps' guide (every node
-    as .nodeset, the bias block held at its solution as .ic), the .ic of stage 1 held
-    RING_HOLD_V apart about its common mode, whether source stepping was needed, and the options
-    for the sweeps' operating points."""
+    the bias's nodes from there).  Newton, then source stepping; where both fail, Newton from the
+    point at the nominal supply (vco.nominal_op), then ngspice's own sequence (gmin stepping
+    first), then stage 1 held apart.  Returns the sweeps' guide (every node as .nodeset, the bias
+    block held at its solution as .ic), the .ic of stage 1 held RING_HOLD_V apart about its common
+    mode, whether source stepping was needed, and the options for the sweeps' operating points."""
     guide = _guide(c, folder)
     err = None
     for opts, held in ((RING_OP_OPTIONS, False), ("nominal", False), ("", False), ("", True)):
         try:
             if opts == "nominal":
+                # at ff with the cascoded divider cell Newton fails from the guide at 3.465 V and
+                # converges at 3.3 V, from where the corner's point takes 18 iterations
                 if c.vdd == vco.NOMINAL_VDD:
                     continue
                 opts = ""
@@ -171,7 +170,7 @@ def _first_op(c, folder):
             else:
                 log, _ = spice.run(vco.deck(c, [], "op", nodeset=guide, options=opts, ic=held),
                                    "ring_op", folder)
-        except spice.SimError as e:
+        except (spice.SimError, subprocess.TimeoutExpired) as e:
             err = e
             continue
         op_all = os.path.join(folder, "op_all.txt")
