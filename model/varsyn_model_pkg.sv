@@ -70,12 +70,24 @@ package varsyn_model_pkg;
          + exp_int($bitstoreal(w.a3), $bitstoreal(w.l3), xa, xb);
   endfunction
 
-  // ---- parameter files ----
+  // parameter files
   function automatic string plus_path(input string key);
     string path;
     if (!$value$plusargs({key, "=%s"}, path))
       $fatal(1, "varsyn model: no +%s= file given", key);
     return path;
+  endfunction
+
+  function automatic real plus_real(input string name);
+    real v;
+    if (!$value$plusargs({name, "=%g"}, v)) $fatal(1, "varsyn model: +%s= missing", name);
+    return v;
+  endfunction
+
+  function automatic int plus_int(input string name);
+    int v;
+    if (!$value$plusargs({name, "=%d"}, v)) $fatal(1, "varsyn model: +%s= missing", name);
+    return v;
   endfunction
 
   // The value of NAME in the params file; DFLT when the file has none and NEED is 0.

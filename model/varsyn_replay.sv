@@ -24,18 +24,6 @@ module varsyn_replay;
       .p0(p[0]), .p1(p[1]), .p2(p[2]), .p3(p[3]), .p4(p[4]), .e0(e[0]), .e1(e[1]),
       .divl(divl), .div2(div2), .clkout(clkout), .vdd(vdd), .vddl(vddl), .vss(vss));
 
-  function automatic real plus_real(input string name);
-    real v;
-    if (!$value$plusargs({name, "=%g"}, v)) $fatal(1, "varsyn_replay: +%s= missing", name);
-    return v;
-  endfunction
-
-  function automatic int plus_int(input string name);
-    int v;
-    if (!$value$plusargs({name, "=%d"}, v)) $fatal(1, "varsyn_replay: +%s= missing", name);
-    return v;
-  endfunction
-
   // the word {E, P} of a modulus
   task automatic set_word(input int n);
     if (n >= 32) begin

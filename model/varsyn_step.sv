@@ -1,20 +1,3 @@
-// varsyn_step: the loop closed at t = 0 from a given state, for comparison with the transistor
-// settling run (model/sim.py, run_step). No sequencer: the MASH (rtl/mash111.sv) alone acts.
-//
-// State at t = 0: bias ready, en high and the PFD out of reset, hold low, the ring in +band,
-// the pump at +code, vctrl0 on C1, C2 and C3. REF rises first at t_ref0 and then every 1/f_ref;
-// the first DIV edge comes phase0 after t_off past it,
-//   t_div1 = t_ref0 + t_off + phase0,   t_off = (Ioff/Idn)(code) / f_ref,
-// and the chain counts from there (its first cycle N_int, then the MASH's moduli on
-// n_int + frac/2^20).
-//
-// Plusargs: +params= +vco= +cp= (the model's files), +band= +code= +vctrl0= (V) +n_int= +frac=
-// +phase0= (s) +t_stop= (s), +out= (the record), and optionally +t_ref0= (s, default 2 ns, moved
-// later if the first DIV edge would come before t_div) and +dt_sample= (s, default 0.5 ns).
-// Record, one event a line: `v t vctrl` every dt_sample, `r t` at REF's rising edges, `d t` at
-// DIV's rising edges (the DIV edge at the PFD), `n t N` the modulus each cycle counts.
-// Ends with the assertion summary and `step_done errors=N`.
-
 `timescale 1s / 1fs
 
 module varsyn_step;
@@ -44,18 +27,6 @@ module varsyn_step;
       .divl(divl), .div2(div2), .clkout(clkout), .vdd(vdd), .vddl(vddl), .vss(vss));
 
   mash111 u_mash (.clk(divl), .rst_n(rst_n), .run(1'b1), .n_int(ni), .frac(fr), .p(p), .e(e), .y(y));
-
-  function automatic real plus_real(input string name);
-    real v;
-    if (!$value$plusargs({name, "=%g"}, v)) $fatal(1, "varsyn_step: +%s= missing", name);
-    return v;
-  endfunction
-
-  function automatic int plus_int(input string name);
-    int v;
-    if (!$value$plusargs({name, "=%d"}, v)) $fatal(1, "varsyn_step: +%s= missing", name);
-    return v;
-  endfunction
 
   initial begin
     f_ref  = param("f_ref", 0.0, 1);
