@@ -3,10 +3,10 @@
 
 * cml cells
 X1 ckp ckn p0 mon2 fo1 fon1 mo1 mon1 ib vdd vddl vss div23cml nt=6 nf=4 ll=4.3u
-X2 fo1 fon1 p1 mon3 fo2 fon2 mo2 mon2 ib vdd vddl vss div23cml nt=4 nf=2 ll=6.9u
+X2 fo1 fon1 p1 mon3 fo2 fon2 mo2 mon2 ib vdd vddl vss div23cml nt=3 nf=2 ll=9.2u
 X3 fo2 fon2 p2 mi3 fo3 fon3 mo3 mon3 ib vdd vddl vss div23cml_core nt=2 nf=1 ll=13.3u
 * cell 2 runs at half and cell 3 at a quarter of the ring's rate, so their tails are tapered to
-* 200 and 100 uA with loads for the same 0.35 V swing
+* 150 and 100 uA with loads for the same 0.35 V swing
 Cwmo1 mo1 vss 2f
 
 * cmos cells
@@ -55,37 +55,40 @@ XRtd etd vss vss rppd w=2u l=15.2u
 * latch followers
 XQf1 vdd rt rtf vss npn13G2 Nx=1
 XQf2 vdd rtb rtfn vss npn13G2 Nx=1
-XMf1 rtf vcas fs1 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMf1 rtf vcas fs1 vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMf2 rtfn vcas fs2 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XQs1 fs1 ib es1 vss npn13G2 Nx=1
-XRs1 es1 vss vss rppd w=1u l=15.2u
+XQs1 fs1 ib es1 vss npn13G2 Nx=2
+XRs1 es1 vss vss rppd w=2u l=15.2u
 XQs2 fs2 ib es2 vss npn13G2 Nx=1
 XRs2 es2 vss vss rppd w=1u l=15.2u
 Cwrt rtf vss 4f
 Cwrtn rtfn vss 4f
+* rtf's fall starts DIVL's rise, which the MASH clocks on, so its sink runs 100 uA where the
+* other takes 50
 
 * DIV at 3.3 V
-Xch rtfn rtf pg ib div divb vcas vdr vdd vss divider_c2h wt=20u
+Xch rtfn rtf pg ib div divb vcas vdr vdd vss divider_c2h wt=20u nfp=2 nfn=1
+* the follower on rtf times only DIV's fall, so 50 uA is enough there
 
 * DIVL at 1.2 V
-Xcd rtf rtfn pg ib wide vcas vdr vdd vddl vss divider_c2c wt=10u
+Xcd rtf rtfn pg ib wide vcas vdr vdd vddl vss divider_c2c wt=15u nfp=2 nfn=1
 Xwl wide divl vddl vss div23_inv wn=1u wp=2u
 Cwdivl divl vss 10f
 Cwwide wide vss 3f
 .ends divider
 
 * CML to 1.2 V CMOS, out in phase with inp, swing independent of the tail
-.subckt divider_c2c inp inn pg ib out vcas vdr vdd vddl vss params: wt=10u
+.subckt divider_c2c inp inn pg ib out vcas vdr vdd vddl vss params: wt=10u nfp=1 nfn=1
 
-* input followers
+* input followers, 50 uA a unit of nfp and nfn
 XQa1 vdr inp fl vss npn13G2 Nx=1
 XQa2 vdr inn fln vss npn13G2 Nx=1
-XMb1 fl vcas fs1 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMb2 fln vcas fs2 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XQb1 fs1 ib eb1 vss npn13G2 Nx=1
-XRb1 eb1 vss vss rppd w=1u l=15.2u
-XQb2 fs2 ib eb2 vss npn13G2 Nx=1
-XRb2 eb2 vss vss rppd w=1u l=15.2u
+XMb1 fl vcas fs1 vss sg13_hv_nmos w={nfp*3u} l=0.45u ng=1 as={nfp*1.02p} ad={nfp*1.02p} ps={nfp*6u+0.68u} pd={nfp*6u+0.68u}
+XMb2 fln vcas fs2 vss sg13_hv_nmos w={nfn*3u} l=0.45u ng=1 as={nfn*1.02p} ad={nfn*1.02p} ps={nfn*6u+0.68u} pd={nfn*6u+0.68u}
+XQb1 fs1 ib eb1 vss npn13G2 Nx={nfp}
+XRb1 eb1 vss vss rppd w={nfp*1u} l=15.2u
+XQb2 fs2 ib eb2 vss npn13G2 Nx={nfn}
+XRb2 eb2 vss vss rppd w={nfn*1u} l=15.2u
 
 * steering pair, tail 10 uA per um of wt
 XMt ts pg vdd vdd sg13_hv_pmos w={wt} l=0.45u ng=2 as={wt*0.17u} ad={wt*0.34u} ps={wt+1.36u} pd={2*wt+1.36u}
@@ -106,17 +109,17 @@ Cwout out vss 3f
 .ends divider_c2c
 
 * CML to 3.3 V CMOS for the PFD, out the complement of inp
-.subckt divider_c2h inp inn pg ib out outb vcas vdr vdd vss params: wt=20u
+.subckt divider_c2h inp inn pg ib out outb vcas vdr vdd vss params: wt=20u nfp=2 nfn=2
 
-* input followers
+* input followers, 50 uA a unit of nfp and nfn
 XQa1 vdr inp fl vss npn13G2 Nx=1
 XQa2 vdr inn fln vss npn13G2 Nx=1
-XMb1 fl vcas fs1 vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMb2 fln vcas fs2 vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XQb1 fs1 ib eb1 vss npn13G2 Nx=2
-XRb1 eb1 vss vss rppd w=2u l=15.2u
-XQb2 fs2 ib eb2 vss npn13G2 Nx=2
-XRb2 eb2 vss vss rppd w=2u l=15.2u
+XMb1 fl vcas fs1 vss sg13_hv_nmos w={nfp*3u} l=0.45u ng=1 as={nfp*1.02p} ad={nfp*1.02p} ps={nfp*6u+0.68u} pd={nfp*6u+0.68u}
+XMb2 fln vcas fs2 vss sg13_hv_nmos w={nfn*3u} l=0.45u ng=1 as={nfn*1.02p} ad={nfn*1.02p} ps={nfn*6u+0.68u} pd={nfn*6u+0.68u}
+XQb1 fs1 ib eb1 vss npn13G2 Nx={nfp}
+XRb1 eb1 vss vss rppd w={nfp*1u} l=15.2u
+XQb2 fs2 ib eb2 vss npn13G2 Nx={nfn}
+XRb2 eb2 vss vss rppd w={nfn*1u} l=15.2u
 
 * steering pair
 XMt ts pg vdd vdd sg13_hv_pmos w={wt} l=0.45u ng=2 as={wt*0.17u} ad={wt*0.34u} ps={wt+1.36u} pd={2*wt+1.36u}
