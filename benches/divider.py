@@ -3,16 +3,16 @@
 The chain counts the sequencer's moduli (benches/divider/seq.sv, clocked on DIVL as the MASH is).
 The main group of decks: `ring` runs the ring at its absolute maximum (band 0, VCTRL at vdd
 through R1) and gives the frequency and levels for `source`, a differential sine 5 % above it;
-`ret` reads cell 1's modulus-return slack at 4.4 GHz; `ch3500` runs the ring in a band near
-3.5 GHz. The channels group (argument `channels`) runs `ch1875` and `ch2500`, and reads the
-program window after an 11-cycle followed by a four-cell cycle in the first. A channel deck takes
-the moduli that the MASH uses there (N_int - 3 to N_int + 4), and DIV's delay spread is read in
-it at the PFD's pin. The two groups are two signoff benches, so that neither outlasts its
-time-out.
+`ret` reads cell 1's modulus-return slack at 4.4 GHz; `ch3500` is clocked at 3.5 GHz. The
+channels group (argument `channels`) runs `ch1875` and `ch2500`, and reads the program window
+after an 11-cycle followed by a four-cell cycle in the first. A channel deck is clocked by a
+differential sine at the channel's frequency through the ring's 50 Ohm, at the levels that the
+ring deck measures, takes the moduli that the MASH uses there (N_int - 3 to N_int + 4), and reads
+DIV's delay spread at the PFD's pin. The two groups are two signoff benches.
 
 A cycle runs from DIV's rising edge a to the next and must count what P and E held at a, in
 clock edges between the two DIV edges (each DIV edge taken at its clock edge less the median
-delay). DIV's delay is its rising edge at the PFD's pin less the last ring edge before the DIV
+delay). DIV's delay is its rising edge at the PFD's pin less the last clock edge before the DIV
 latch's output rises. The edge time's error is the largest time step around the edges read
 (`div_edge_step_ps`); DIVIDER_FINE=1 reruns the channel decks at half the step and a
 tenth of reltol for the comparison recorded with the divider's attempts.
@@ -76,17 +76,12 @@ def channel_table(n):
     return [order[0]] + order
 
 
-# channel decks: N_int, and the band and VCTRL that put the ring near the channel at each corner
-# (first runs of this deck, schematic; the figures are read at the frequency measured in the deck)
+# channel decks: N_int; a sine at the channel's frequency clocks the chain, at the ring's levels
 CHANNELS = {"ch1875": 14, "ch2500": 20, "ch3500": 28}
 F_CH = {"ch1875": 1.875e9, "ch2500": 2.5e9, "ch3500": 3.5e9}
-TUNE = {
-    "tt": {"ch1875": (21, 1.65), "ch2500": (14, 1.65), "ch3500": (6, 1.65)},
-    "ss": {"ch1875": (13, 1.65), "ch2500": (6, 1.65), "ch3500": (0, 2.3)},
-    "ff": {"ch1875": (29, 1.65), "ch2500": (21, 1.65), "ch3500": (13, 1.65)},
-    "cold_low": {"ch1875": (20, 1.65), "ch2500": (12, 1.65), "ch3500": (4, 1.65)},
-}
-F_MARGIN_CH = 0.92      # a channel deck runs long enough for a ring this much below its channel
+# ckp's common mode and single-ended swing (V) as the ring deck measures them, for the channels
+# group, which runs no ring deck; the main group takes them from its own ring deck
+RING_LEVELS = {}
 TABLES = {"ring": SEQ_RING, "source": SEQ_MAIN, "ret": SEQ_RET}
 TABLES.update({k: channel_table(n) for k, n in CHANNELS.items()})
 PINS = ["p0", "p1", "p2", "p3", "p4", "e0", "e1"]
@@ -168,19 +163,17 @@ def common(c, name, vvp, t_go, ramp, t_rst):
 
 
 def ringed(name):
-    return name == "ring" or name in CHANNELS
+    return name == "ring"
 
 
-def ring_lines(c, ramp, band=0, vctrl=None):
-    """The ring in a band, VCTRL through the filter's R1 (band 0 and vdd: its absolute maximum)."""
+def ring_lines(c, ramp):
+    """The ring at its absolute maximum: band 0, VCTRL at vdd through the filter's R1."""
     vdd = c.vdd
-    vc = vdd if vctrl is None else vctrl
     lines = ["Vddv vddv 0 %s" % ("pwl(0 0 %g %g)" % (T_RAMP, vdd) if ramp else "%g" % vdd),
-             "Vvc vcs 0 %s" % ("pwl(0 0 %g %g)" % (T_RAMP, vc) if ramp else "%g" % vc),
+             "Vvc vcs 0 %s" % ("pwl(0 0 %g %g)" % (T_RAMP, vdd) if ramp else "%g" % vdd),
              "Rvc vcs vctrl 10k"]
-    for b in range(5):
-        lines.append("Rb%d bb%d %s 1k" % (b, b, "vddv" if band >> b & 1 else "0"))
-    lines += ["* band %d: the bits through 1 kOhm (ls's output)" % band,
+    lines += ["Rb%d bb%d 0 1k" % (b, b) for b in range(5)]
+    lines += ["* band 0: the bits through 1 kOhm (ls's output)",
               "XVCO vctrl bb0 bb1 bb2 bb3 bb4 ib_vco ckp ckn vddv 0 vco",
               "VK kk 0 pwl(0 0 %g 0 %g 1)" % (T_RAMP + 0.2e-9, T_RAMP + 0.22e-9),
               "CKK kk ckp 2f",
@@ -235,12 +228,12 @@ def deck(c, name, vvp, ramp, lev=None, f_src=None):
         body = sine_lines(f_src, lev, t_clk)
     elif name in CHANNELS:
         f = F_CH[name]
-        # 10 ps at most: at 21 ps an npn13G2 self-heating node of the bias went to NaN (ch1875, tt)
-        step = min(1.0 / (f * STEPS_CH), 5e-12 if FINE else 10e-12)
-        tstop = t_go + n_after_go(table) / (F_MARGIN_CH * f)
+        # 16 ps at most: at 21 ps, with the ring in the deck, an npn13G2 self-heating node of the
+        # bias went to NaN (ch1875, tt)
+        step = min(1.0 / (f * STEPS_CH), 8e-12 if FINE else 16e-12)
+        tstop = t_go + n_after_go(table) / f
         t_rst = t_go + 3 * table[0] / f
-        band, vc = TUNE.get(c.name, TUNE["tt"])[name]
-        body = ring_lines(c, ramp, band, vc)
+        body = sine_lines(f, lev, t_clk)
     else:
         # the slack's N_RET cycles, and the cycle under way at `go` before them: three DIV edges
         # after `go` at least, for the count check
@@ -601,7 +594,6 @@ def main_decks(c, ic, ex):
     lev0 = (c.vdd - 1.05, 0.30)
     fr = ex.submit(run_deck, c, "ring", ic=ic)
     fx = ex.submit(run_deck, c, "ret", lev0, ic=ic)
-    fc = ex.submit(run_deck, c, "ch3500", ic=ic)
     rr = fr.result()
     t, v = load(c, rr, "ring")
     m = t > rr["t_go"]
@@ -613,6 +605,7 @@ def main_decks(c, ic, ex):
            float(np.percentile(v["ckp"][m], 99) - np.percentile(v["ckp"][m], 1)))
     f_src = 1.05 * f_ring
     fs = ex.submit(run_deck, c, "source", lev, f_src, ic=ic)
+    fc = ex.submit(run_deck, c, "ch3500", lev, ic=ic)
     runs = {"ring": rr, "ret": fx.result(), "source": fs.result(), "ch3500": fc.result()}
     spice.emit("f_ring_ghz", f_ring / 1e9, "%.4f")
     spice.emit("f_source_ghz", f_src / 1e9, "%.4f")
@@ -629,7 +622,10 @@ def main_decks(c, ic, ex):
 
 def channel_decks(c, ic, ex):
     """The 1.875 and 2.5 GHz channels, and the program window in the first."""
-    f = {k: ex.submit(run_deck, c, k, ic=ic) for k in ("ch1875", "ch2500")}
+    lev = RING_LEVELS.get(c.name, (c.vdd - 1.05, 0.30))
+    print("# clock: ckp common mode %.3f V, single-ended swing %.3f V%s"
+          % (lev[0], lev[1], "" if c.name in RING_LEVELS else " (the ring's specification)"))
+    f = {k: ex.submit(run_deck, c, k, lev, ic=ic) for k in ("ch1875", "ch2500")}
     runs = {k: x.result() for k, x in f.items()}
     res, d2 = check(c, runs)
     tw, vw = load(c, runs["ch1875"], "ch1875")
