@@ -229,9 +229,9 @@ def deck(c, name, vvp, ramp, lev=None, f_src=None):
         body = sine_lines(f_src, lev, t_clk)
     elif name in CHANNELS:
         f = F_CH[name]
-        # 16 ps at most: at 21 ps, with the ring in the deck, an npn13G2 self-heating node of the
-        # bias went to NaN (ch1875, tt)
-        step = min(1.0 / (f * STEPS_CH), 8e-12 if FINE else 16e-12)
+        # 10 ps at most: at 16 ps the DIVL converter's follower sink (its npn13G2 self-heating
+        # node) went to NaN (ch1875, tt), and at 21 ps, with the ring in the deck, the bias's
+        step = min(1.0 / (f * STEPS_CH), 5e-12 if FINE else 10e-12)
         tstop = t_go + n_after_go(table) / f
         t_rst = t_go + 3 * table[0] / f
         body = sine_lines(f, lev, t_clk)
