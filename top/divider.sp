@@ -67,8 +67,7 @@ Cwrtn rtfn vss 4f
 * other takes 50
 
 * DIV at 3.3 V
-Xch rtfn rtf pg ib div divb vcas vdr vdd vss divider_c2h wt=20u nfp=2 nfn=1
-* the follower on rtf times only DIV's fall, so 50 uA is enough there
+Xch rtfn rtf pg ib div divb vcas vdr vdd vss divider_c2h wt=20u
 
 * DIVL at 1.2 V
 Xcd rtf rtfn pg ib wide vcas vdr vdd vddl vss divider_c2c wt=15u nfp=2 nfn=1
