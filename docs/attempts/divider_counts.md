@@ -245,3 +245,28 @@ With the tt run above, the three-cell chain keeps `lock_typical` and `lock_corne
       and the MASH's modelled 175 ps no longer fit 11 periods at 8 GHz. Not fixed: the DIVL
       path back at its old currents costs about 0.8 mW, and the divider stands at 14.64 mW
       against 15 at tt.
+11. The DIVL path sped up only on the edges that start DIVL's rise, where the MASH clocks: DIVL
+    rises when the DIV latch's rt falls, so rtf's follower sink and the DIVL converter's
+    follower on rtf (the PMOS gate it discharges) went to 100 µA and the DIVL converter's tail
+    to 150 µA, while the DIV latch and rtfn's sink stayed at 100 and 50 µA. To pay for it, cell
+    2's tails went to 150 µA (nt 3, loads 9.2 µm, the same 0.35 V swing; its time constant
+    against its half period is then cell 1's) and the DIV converter's follower on rtf, which
+    times only DIV's fall, to 50 µA (commit b61881a). Bench of commit 9897a5f (channel decks
+    clocked by a source, see the attempts on the delay spread), `VARSYN_JOBS=2 signoff sim
+    signoff/review.toml divider --corner C --out build/signoff/div_C` from 14:24 UTC, schematic:
+    - tt: ring 5.6452 GHz, source 5.9275 GHz, count_errors 0 of 22, power_mw 14.30,
+      return_slack_ps 152.2, div_width_periods 4.86, div_delay_spread_periods 0.0031 (3.5 GHz);
+      cpu_minutes 11.77.
+    - ff: ring 7.6574 GHz, the ring deck 0 wrong of 4 (the 16 after 11 now right), but the
+      source deck at 8.0403 GHz counted the 15 after 11 as 16. The chain was right: the DIV
+      latch's edges were 15 periods apart, and DIV's pin edges were assigned one clock edge
+      apart from them because the DIV converter's delay (rt to the pin) was 257 ps after an
+      11-cycle and 325 ps after longer cycles, 0.55 periods. With the DIV converter's rtf
+      follower at 50 µA its gate node had not settled after DIV's fall within 11 periods at
+      8 GHz. power_mw 15.39 (ff), return_slack_ps 279.3, div_width_periods 4.79; cpu_minutes
+      13.40.
+    - Scratch run of the ff source deck alone with that follower back at 100 µA (a copy of the
+      tree, the bench's start_state and run_deck, the ff run's ring levels and 8.0403 GHz,
+      14:38 UTC): 0 wrong of 7; the converter's delay 307 ps after an 11-cycle against 345 to
+      348 ps after longer ones (0.33 periods at 8 GHz). This step of the delay with the length
+      of DIV's low phase is the converter's own: it is 18 ps at tt (347 against 365 ps).

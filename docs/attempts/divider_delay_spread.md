@@ -36,6 +36,19 @@ Earlier attempts, with DIV taken through `ls`, are in the attempts on the divide
    Read that way from the same decks: 0.0017 (1.875 GHz), 0.0019 (2.5 GHz) and 0.0026 periods
    (3.5 GHz, 0.71 ps) at tt.
 
+5. The channel decks clocked by a differential sine at the channel's exact frequency through the
+   ring's 50 Ω, at the levels that the ring deck measures (common mode and swing of ckp; the
+   channels group takes them from a table of the ring deck's runs), in place of the ring in a
+   band near the channel with its bias. The run length needs no margin for a ring below its
+   channel. A first try at 16 ps at most stopped ch1875 at 37.3 ns with "timestep too small"
+   (the DIVL converter's follower sink, its npn13G2 self-heating node at NaN; `signoff sim
+   signoff/review.toml divider_channels --corner tt`, commit 9897a5f, 14:35 UTC), so the decks
+   stay at 10 ps at most. Commit 8b53dc5, the same command (14:38 UTC, the circuit of commit
+   b61881a, schematic): 17 cycles counted right, spread 0.0019 (1.875 GHz) and 0.0015 periods
+   (2.5 GHz), narrowest DIV 4.46 periods, window margins 0.52 and 1.06; cpu_minutes 8.93
+   (ch1875 248 s, ch2500 275 s). ch3500 in the main group at tt and ff (commit 9897a5f,
+   14:24 UTC): spread 0.0031 and 0.0034 periods, 209 and 206 s.
+
 ## Resolution
 
 The channel deck `ch1875` at tt was run a second time at half the time step (5 ps at most) and a
