@@ -54,7 +54,8 @@ cells that run. The MASH (`rtl/mash111.sv`) decodes N_int + y into `P` and `E` a
 
 Cycle k runs from DIV's rising edge k to edge k+1, and its count is what `P` and `E` held at
 DIV's edge k. Figures are in oscillator periods from DIV's rising edge at the PFD's pin, measured
-by the divider bench's 1.875 GHz channel deck with the ring clocking the chain (schematic).
+by the divider bench's 1.875 GHz channel deck, in which a source at the ring's levels clocks the
+chain (schematic).
 
 - The cells take `P` and `E` for cycle k in a burst around DIV's edge k: cell 4 (and a frozen
   cell 4's enable) before it, cells 3, 2 and 1 after it, the last (cell 1's program latch) at
