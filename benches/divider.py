@@ -81,8 +81,10 @@ CHANNELS = {"ch1875": 14, "ch2500": 20, "ch3500": 28}
 F_CH = {"ch1875": 1.875e9, "ch2500": 2.5e9, "ch3500": 3.5e9}
 # ckp's common mode and single-ended swing (V) as the ring deck measures them, for the channels
 # group, which runs no ring deck; the main group takes them from its own ring deck (this bench's
-# ring deck, schematic, signoff sim at commit 9897a5f, 2026-12-21 from 14:24 UTC)
-RING_LEVELS = {"tt": (2.2166, 0.4040), "ff": (2.3283, 0.3849), "ss": (2.1324, 0.4261)}
+# ring deck, schematic, signoff sim on 2026-12-21, tt and ff at commit 9897a5f from 14:24 UTC, ss
+# and cold_low at commit e4c3fdd from 14:50 UTC)
+RING_LEVELS = {"tt": (2.2166, 0.4040), "ff": (2.3283, 0.3849), "ss": (2.1324, 0.4261),
+               "cold_low": (2.0021, 0.3768)}
 TABLES = {"ring": SEQ_RING, "source": SEQ_MAIN, "ret": SEQ_RET}
 TABLES.update({k: channel_table(n) for k, n in CHANNELS.items()})
 PINS = ["p0", "p1", "p2", "p3", "p4", "e0", "e1"]
