@@ -270,3 +270,15 @@ With the tt run above, the three-cell chain keeps `lock_typical` and `lock_corne
       14:38 UTC): 0 wrong of 7; the converter's delay 307 ps after an 11-cycle against 345 to
       348 ps after longer ones (0.33 periods at 8 GHz). This step of the delay with the length
       of DIV's low phase is the converter's own: it is 18 ps at tt (347 against 365 ps).
+12. Attempt 11 with the DIV converter's rtf follower back at 100 µA (commit e4c3fdd, the bench
+    of commit 8b53dc5), `VARSYN_JOBS=2 signoff sim signoff/review.toml divider --corner C`
+    from 14:42 UTC, schematic:
+    - tt: count_errors 0 of 22, power_mw 14.44, return_slack_ps 152.2, div_width_periods 4.63,
+      div_delay_spread_periods 0.0028, soa_warnings 0; cpu_minutes 11.71.
+    - ff: ring 7.6572 GHz, source 8.0401 GHz, count_errors 0 of 21 (the converter's delay
+      after an 11-cycle 0.24 to 0.33 periods short of its delay after longer cycles in the
+      ring and source decks), return_slack_ps 279.3, div_width_periods 4.58,
+      div_delay_spread_periods 0.0026, soa_warnings 0; cpu_minutes 15.32.
+    - ss: ring 3.993 GHz, source 4.1927 GHz, count_errors 0 of 20, return_slack_ps 124.5,
+      div_width_periods 4.76, div_delay_spread_periods 0.0036, soa_warnings 0; cpu_minutes
+      11.82.
