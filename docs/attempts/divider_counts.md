@@ -270,9 +270,9 @@ With the tt run above, the three-cell chain keeps `lock_typical` and `lock_corne
       14:38 UTC): 0 wrong of 7; the converter's delay 307 ps after an 11-cycle against 345 to
       348 ps after longer ones (0.33 periods at 8 GHz). This step of the delay with the length
       of DIV's low phase is the converter's own: it is 18 ps at tt (347 against 365 ps).
-12. Attempt 11 with the DIV converter's rtf follower back at 100 µA (commit e4c3fdd, the bench
-    of commit 8b53dc5), `VARSYN_JOBS=2 signoff sim signoff/review.toml divider --corner C`
-    from 14:42 UTC, schematic:
+12. Attempt 11 with the DIV converter's rtf follower back at 100 µA (commit e4c3fdd),
+    `VARSYN_JOBS=2 signoff sim signoff/review.toml divider --corner C`, started at 14:41 (tt),
+    14:43 (ff), 14:50 (ss) and 14:54 UTC (cold_low), schematic:
     - tt: count_errors 0 of 22, power_mw 14.44, return_slack_ps 152.2, div_width_periods 4.63,
       div_delay_spread_periods 0.0028, soa_warnings 0; cpu_minutes 11.71.
     - ff: ring 7.6572 GHz, source 8.0401 GHz, count_errors 0 of 21 (the converter's delay
