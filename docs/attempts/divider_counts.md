@@ -282,3 +282,6 @@ With the tt run above, the three-cell chain keeps `lock_typical` and `lock_corne
     - ss: ring 3.993 GHz, source 4.1927 GHz, count_errors 0 of 20, return_slack_ps 124.5,
       div_width_periods 4.76, div_delay_spread_periods 0.0036, soa_warnings 0; cpu_minutes
       11.82.
+    - cold_low: ring 5.2902 GHz, source 5.5547 GHz, count_errors 0 of 20, return_slack_ps
+      135.3, div_width_periods 4.75, div_delay_spread_periods 0.0060, soa_warnings 0;
+      cpu_minutes 9.66.
