@@ -59,18 +59,18 @@ chain (schematic).
 
 - The cells take `P` and `E` for cycle k in a burst around DIV's edge k: cell 4 (and a frozen
   cell 4's enable) before it, cells 3, 2 and 1 after it, the last (cell 1's program latch) at
-  +2.50 at tt. A cell samples in the clock phase in which its modulus output is high, and cells 4
-  and 5 retime `E` in that phase. DIV's edge at the pin comes 0.53 ns after the ring edge that
+  +2.46 at tt. A cell samples in the clock phase in which its modulus output is high, and cells 4
+  and 5 retime `E` in that phase. DIV's edge at the pin comes 0.55 ns after the clock edge that
   the DIV latch takes (tt), and that delay follows the corner, so these figures move with it.
 - DIVL rises when DIV's pulse ends, one period of cell 2's clock after the DIV latch's edge (4
-  oscillator periods, up to 7 when cells 1 and 2 swallow), at +6.98 after an 11-cycle at tt,
+  oscillator periods, up to 7 when cells 1 and 2 swallow), at +6.80 after an 11-cycle at tt,
   always after the last sample of cycle k. The MASH clocks on that edge, and what it writes
   applies to cycle k+1. **Latency**: the word clocked on the DIVL edge that follows DIV's edge k
   sets the count of the cycle that starts at DIV's edge k+1.
 - **Window** (DR22), after a cycle of 11 followed by a four-cell cycle (N_int = 14, the shortest
-  cycle in lock) near 1.875 GHz: `P` and `E` may change from **+3.0** periods after DIV's edge k
+  cycle in lock) at 1.875 GHz: `P` and `E` may change from **+3.0** periods after DIV's edge k
   and must be settled by **+10.0** periods (the first sample of cycle k+1, cell 4's enable, came
-  at +11.06 at tt). With DIVL at most +7.1, the MASH's new `P` and `E` must settle within 2.9
+  at +11.04 at tt). With DIVL at most +7.1, the MASH's new `P` and `E` must settle within 2.9
   periods (1.5 ns at 1.875 GHz) of DIVL's rising edge, the budget it had when DIV reached the
   PFD through `ls`. The divider bench prints the margins of the measured samples to these
   two edges (`window_open_margin_periods`, `window_close_margin_periods`). After a longer cycle
