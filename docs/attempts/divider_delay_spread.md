@@ -48,6 +48,15 @@ Earlier attempts, with DIV taken through `ls`, are in the attempts on the divide
    (2.5 GHz), narrowest DIV 4.46 periods, window margins 0.52 and 1.06; cpu_minutes 8.93
    (ch1875 248 s, ch2500 275 s). ch3500 in the main group at tt and ff (commit 9897a5f,
    14:24 UTC): spread 0.0031 and 0.0034 periods, 209 and 206 s.
+6. The circuit of commit e4c3fdd (the DIV converter's rtf follower back at 100 µA) with the
+   ring's levels of every corner in the bench, `VARSYN_JOBS=2 signoff sim signoff/review.toml
+   divider_channels --corner C` (one job at ff, ss and cold_low), commit 3ef3476, schematic:
+   - tt (15:00 UTC): 17 cycles right, spread 0.0020 (1.875 GHz) and 0.0015 periods (2.5 GHz),
+     narrowest DIV 4.34 periods; window: last sample +2.46, DIVL +6.80, first sample +11.04
+     (margins 0.54 and 1.04); cpu_minutes 7.84 (ch1875 218 s, ch2500 240 s). ch3500 in the
+     main group (attempt 12 on the divider's counts): 0.0028 periods.
+   - ff (15:00 UTC): 17 cycles right, spread 0.0039 and 0.0026 periods, narrowest DIV 4.31;
+     window +2.61, +6.83, +11.10 (margins 0.39 and 1.10); cpu_minutes 8.18. ch3500 0.0026.
 
 ## Resolution
 
