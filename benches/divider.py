@@ -234,7 +234,9 @@ def deck(c, name, vvp, ramp, lev=None, f_src=None):
         # 10 ps at most: at 16 ps the DIVL converter's follower sink (its npn13G2 self-heating
         # node) went to NaN (ch1875, tt), and at 21 ps, with the ring in the deck, the bias's
         step = min(1.0 / (f * STEPS_CH), 5e-12 if FINE else 10e-12)
-        tstop = t_go + n_after_go(table) / f
+        # half a step past the table's end: ending on a whole number of steps, ch1875 at ss
+        # stopped at its last point with "timestep too small"
+        tstop = t_go + n_after_go(table) / f + step / 2
         t_rst = t_go + 3 * table[0] / f
         body = sine_lines(f, lev, t_clk)
     else:
