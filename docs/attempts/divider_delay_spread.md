@@ -67,3 +67,10 @@ normal deck (10 ps, reltol 1e-3, the signoff run above) each of the ten DIV edge
 0.15 to 0.33 ps, the ring ran 0.14 % faster (1.8895 against 1.8868 GHz), and the spread went from
 0.0022 to 0.0019 periods. The edge-time error of the normal deck is therefore taken as 0.33 ps:
 0.0006 periods at 1.875 GHz, 0.0008 at 2.5 GHz and 0.0012 at 3.5 GHz.
+
+The source-clocked ch1875 at tt was run the same way (`DIVIDER_FINE=1`, 5 ps at most, reltol
+1e-4, the bench's `start_state` and `run_deck` for that deck alone, the ring's levels of the
+bench's table; 15:04 to 15:12 UTC, commit 713298f, schematic). Against the normal deck of
+attempt 6 each of the ten DIV edges' delays moved by 0.06 to 0.21 ps, and the spread went from
+0.0020 to 0.0019 periods. The edge-time error of the source-clocked decks is taken as 0.21 ps:
+0.0004 periods at 1.875 GHz, 0.0005 at 2.5 GHz and 0.0007 at 3.5 GHz.
