@@ -285,3 +285,15 @@ With the tt run above, the three-cell chain keeps `lock_typical` and `lock_corne
     - cold_low: ring 5.2902 GHz, source 5.5547 GHz, count_errors 0 of 20, return_slack_ps
       135.3, div_width_periods 4.75, div_delay_spread_periods 0.0060, soa_warnings 0;
       cpu_minutes 9.66.
+
+## The bench's cost
+
+The two divider benches at tt after attempt 12 (commit e4c3fdd's circuit, channel decks clocked
+by a source): `divider` 11.71 core-minutes (16862 points, 72591 iterations: ring 270 s, ch3500
+230 s, source 110 s, ret 76 s, start-up 18 s), `divider_channels` 7.84 core-minutes (16779
+points, 62256 iterations: ch2500 240 s, ch1875 218 s, start-up 18 s), 19.55 together against
+11.2 for the old divider bench at tt in the last whole CI. Still open. The channel decks cannot
+take a longer step (at 16 ps ch1875 went to NaN at tt), the ring deck's 3254 points at 83 ms are
+now its largest run, and every channel deck holds the eight moduli that the MASH uses there.
+What is left to try: one start-up deck for both benches, the ring deck's table without its
+doubled 11, and a step past 10 ps in `ch3500` (11.4 ps ran at tt and ff).
