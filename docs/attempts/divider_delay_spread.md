@@ -57,6 +57,13 @@ Earlier attempts, with DIV taken through `ls`, are in the attempts on the divide
      main group (attempt 12 on the divider's counts): 0.0028 periods.
    - ff (15:00 UTC): 17 cycles right, spread 0.0039 and 0.0026 periods, narrowest DIV 4.31;
      window +2.61, +6.83, +11.10 (margins 0.39 and 1.10); cpu_minutes 8.18. ch3500 0.0026.
+   - cold_low (15:04 UTC): 18 cycles right, spread 0.0096 and 0.0146 periods, narrowest DIV
+     4.40; window +2.28, +6.83, +11.09 (margins 0.72 and 1.09); cpu_minutes 8.18. The spread
+     is the first DIV edge after `go` (653 ps at 2.5 GHz, then 649 and 647.5 ps within 0.1 ps
+     on), the chain still settling from the start-up state. ch3500 0.0060.
+   - ss (15:03 UTC): ch1875 stopped with "timestep too small" at its last point (77.7 ns, a
+     whole number of 10 ps steps, cell 1's tail npn); the channel decks now end half a step
+     later (commit 8102fcc).
 
 ## Resolution
 
