@@ -63,7 +63,9 @@ Earlier attempts, with DIV taken through `ls`, are in the attempts on the divide
      on), the chain still settling from the start-up state. ch3500 0.0060.
    - ss (15:03 UTC): ch1875 stopped with "timestep too small" at its last point (77.7 ns, a
      whole number of 10 ps steps, cell 1's tail npn); the channel decks now end half a step
-     later (commit 8102fcc).
+     later (commit 8102fcc). Rerun (15:13 UTC): 17 cycles right, spread 0.0080 and 0.0027
+     periods, narrowest DIV 4.41; window +2.23, +6.75, +10.96 (margins 0.77 and 0.96);
+     cpu_minutes 7.89. ch3500 0.0036.
 
 ## Resolution
 
