@@ -63,8 +63,8 @@ XQs2 fs2 ib es2 vss npn13G2 Nx=1
 XRs2 es2 vss vss rppd w=1u l=15.2u
 Cwrt rtf vss 4f
 Cwrtn rtfn vss 4f
-* rtf's fall starts DIVL's rise, which the MASH clocks on, so its sink runs 100 uA where the
-* other takes 50
+* rtf's fall starts DIVL's rise, which the MASH clocks on, so its sink and the DIVL converter's
+* follower on it run 100 uA where the others take 50
 
 * DIV at 3.3 V
 Xch rtfn rtf pg ib div divb vcas vdr vdd vss divider_c2h wt=20u
@@ -108,17 +108,17 @@ Cwout out vss 3f
 .ends divider_c2c
 
 * CML to 3.3 V CMOS for the PFD, out the complement of inp
-.subckt divider_c2h inp inn pg ib out outb vcas vdr vdd vss params: wt=20u nfp=2 nfn=2
+.subckt divider_c2h inp inn pg ib out outb vcas vdr vdd vss params: wt=20u
 
-* input followers, 50 uA a unit of nfp and nfn
+* input followers
 XQa1 vdr inp fl vss npn13G2 Nx=1
 XQa2 vdr inn fln vss npn13G2 Nx=1
-XMb1 fl vcas fs1 vss sg13_hv_nmos w={nfp*3u} l=0.45u ng=1 as={nfp*1.02p} ad={nfp*1.02p} ps={nfp*6u+0.68u} pd={nfp*6u+0.68u}
-XMb2 fln vcas fs2 vss sg13_hv_nmos w={nfn*3u} l=0.45u ng=1 as={nfn*1.02p} ad={nfn*1.02p} ps={nfn*6u+0.68u} pd={nfn*6u+0.68u}
-XQb1 fs1 ib eb1 vss npn13G2 Nx={nfp}
-XRb1 eb1 vss vss rppd w={nfp*1u} l=15.2u
-XQb2 fs2 ib eb2 vss npn13G2 Nx={nfn}
-XRb2 eb2 vss vss rppd w={nfn*1u} l=15.2u
+XMb1 fl vcas fs1 vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMb2 fln vcas fs2 vss sg13_hv_nmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XQb1 fs1 ib eb1 vss npn13G2 Nx=2
+XRb1 eb1 vss vss rppd w=2u l=15.2u
+XQb2 fs2 ib eb2 vss npn13G2 Nx=2
+XRb2 eb2 vss vss rppd w=2u l=15.2u
 
 * steering pair
 XMt ts pg vdd vdd sg13_hv_pmos w={wt} l=0.45u ng=2 as={wt*0.17u} ad={wt*0.34u} ps={wt+1.36u} pd={2*wt+1.36u}
