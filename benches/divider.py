@@ -232,7 +232,7 @@ def deck(c, name, vvp, ramp, lev=None, f_src=None):
     elif name in CHANNELS:
         f = F_CH[name]
         # 10 ps at most: at 16 ps the DIVL converter's follower sink (its npn13G2 self-heating
-        # node) went to NaN (ch1875, tt), and at 21 ps, with the ring in the deck, the bias's
+        # node) went to NaN (ch1875, tt), as the bias's did at 21 ps with the ring in the deck
         step = min(1.0 / (f * STEPS_CH), 5e-12 if FINE else 10e-12)
         # half a step past the table's end: ending on a whole number of steps, ch1875 at ss
         # stopped at its last point with "timestep too small"
