@@ -285,6 +285,9 @@ With the tt run above, the three-cell chain keeps `lock_typical` and `lock_corne
     - cold_low: ring 5.2902 GHz, source 5.5547 GHz, count_errors 0 of 20, return_slack_ps
       135.3, div_width_periods 4.75, div_delay_spread_periods 0.0060, soa_warnings 0;
       cpu_minutes 9.66.
+    - The return slack's cost of cell 2 at 150 µA: the ret deck alone at tt with cell 2 at
+      200 µA (nt 4, loads 6.9 µm) in a copy of the tree, the bench's `start_state`, `run_deck`
+      and `return_slack` (15:18 UTC, schematic) gave 276.3 ps against 152.2 ps in the tree.
 
 ## The bench's cost
 
