@@ -66,6 +66,8 @@ Earlier attempts, with DIV taken through `ls`, are in the attempts on the divide
      later (commit 8102fcc). Rerun (15:13 UTC): 17 cycles right, spread 0.0080 and 0.0027
      periods, narrowest DIV 4.41; window +2.23, +6.75, +10.96 (margins 0.77 and 0.96);
      cpu_minutes 7.89. ch3500 0.0036.
+   - tt, ff and cold_low again on the bench of commit 8102fcc, one job each (15:13 to 15:26
+     UTC): the same counts, spreads, widths and window figures; cpu_minutes 8.18, 7.48, 7.44.
 
 ## Resolution
 
