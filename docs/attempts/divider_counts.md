@@ -298,5 +298,7 @@ points, 62256 iterations: ch2500 240 s, ch1875 218 s, start-up 18 s), 19.55 toge
 11.2 for the old divider bench at tt in the last whole CI. Still open. The channel decks cannot
 take a longer step (at 16 ps ch1875 went to NaN at tt), the ring deck's 3254 points at 83 ms are
 now its largest run, and every channel deck holds the eight moduli that the MASH uses there.
-What is left to try: one start-up deck for both benches, and a step past 10 ps in `ch3500`
-(11.4 ps ran at tt and ff).
+The same two benches on commit 2d3058f, `VARSYN_JOBS=2 signoff sim signoff/review.toml divider
+--corner tt` (15:22 UTC) and `VARSYN_JOBS=1 ... divider_channels --corner tt` (15:13 UTC), gave
+the same figures for 10.60 and 8.18 core-minutes (18.78 together). What is left to try: one
+start-up deck for both benches, and a step past 10 ps in `ch3500` (11.4 ps ran at tt and ff).
