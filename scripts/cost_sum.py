@@ -20,7 +20,7 @@ FIG = re.compile(r"^\s*(cpu_minutes|minutes|points|iterations|soa_warnings|ngspi
                  r"\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 SHARES = [("vco", ["vco"], 5, "a corner"), ("model", ["model"], 3, "a corner"),
           ("loop", ["loop"], 14, "a corner"), ("logic", ["logic"], 2, "once"),
-          ("review", ["divider", "hold", "cp", "ptat", "obuf"], 6, "a corner, together"),
+          ("review", ["divider", "divider_channels", "hold", "cp", "ptat", "obuf"], 6, "a corner, together"),
           ("cold_low", ["*"], 10, "every bench at cold_low"), ("faults", ["*"], 30, "all reruns")]
 TOTAL = 200
 WALL_CORES = 2

@@ -28,7 +28,7 @@ RATES = os.path.join(ROOT, "benches", "rates.csv")
 COLUMNS = ["bench", "corner", "deck", "equations", "s_point", "s_iteration", "s_op_iteration", "s_start", "points",
            "iterations", "cpu_s", "cores", "commit", "utc"]
 CONFIG = {"vco": "signoff/varsyn.toml", "model": "signoff/varsyn.toml", "loop": "signoff/varsyn.toml",
-          "divider": "signoff/review.toml", "hold": "signoff/review.toml", "cp": "signoff/review.toml",
+          "divider": "signoff/review.toml", "divider_channels": "signoff/review.toml", "hold": "signoff/review.toml", "cp": "signoff/review.toml",
           "ptat": "signoff/review.toml", "obuf": "signoff/review.toml",
           "vco_cold": "signoff/review.toml"}
 CORNER = {"vco_cold": "cold_low"}

@@ -1032,13 +1032,20 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   deck spent 167 of 208 s in its operating point, whose iterations cost about 22 times a transient
   one. Fix: rates from ngspice's transient figures alone, with a separate operating-point rate, and
   each run scaled by its equation count (`make rates`, 10:12 UTC).
-- **The new divider takes the ring's operating point away at ff.** The DIV converter straight to
-  3.3 V, the cascoded PTAT sinks and the tapered tails met the spread (0.003 periods at 3.5 GHz, tt)
-  and the ratings (0 warnings at tt and ff) on their branch, but counted 3 of 22 wrong at ff (the
-  DIVL path slowed by the power cuts), cost twice the old bench, and with its `div23cml` as the
-  ring's load the model stage's ring found no operating point at ff (integration loop bench, ff,
-  11:10 UTC; the same deck with the old `div23cml` converges). The chain was not merged; it stays on
-  the patch divider_one_converter.patch beside its attempts (against commit e6b2780) ("Attempts: DIV's delay spread").
+- **The new divider takes the ring's operating point away at ff.** With the cascoded `div23cml` as
+  the ring's load, Newton failed at ff from the power-up guide (an HBT's temperature limiter got NaN
+  on the first iteration), and so did gmin and source stepping; the same deck converged at 27 C, at
+  3.3 V, or with the tail cascodes shorted, and failed or passed with unrelated changes (npn13G2
+  against npn13G2v cascodes), so the Newton path failed, not the circuit. Fix: the oscillator bench
+  and the model stage solve band 0 at 1.65 V with the supplies at 3.3 V first and the corner's point
+  from there (18 iterations); it agrees with the power-up run's state and frequency (+0.0015 %).
+  Model bench at ff (commit 6e01b29, 15:13 UTC) and loop bench at ff (locked 1, 15:27 UTC).
+- **The divider miscounted at ff after its power cuts.** DIVL rose too late at 8 GHz for the MASH's
+  word (16 after 11 counted 18), and with the DIV converter's rtf follower at 50 uA the converter's
+  delay after an 11-cycle fell 0.55 periods short of its delay after longer ones, so the source deck
+  counted a 15 as 16. Fix: the edges that start DIVL's rise at 100 uA with its converter's tail at
+  150 uA, the rtf follower at 100 uA, and cell 2 at 150 uA to pay for them (14.44 mW at tt). Divider
+  benches at tt, ss, ff and cold_low, 0 wrong (commits e4c3fdd to 2d3058f, 14:41 to 15:26 UTC).
 - **Cascodes on the ring's tails.** hv NMOS cascodes over every bias, tail and follower sink held
   the ring inside vce_max at power-up in scratch decks, but with them on the tails Newton found no
   operating point at ff from the power-up guide; that ring change is not merged ("Attempts: the
