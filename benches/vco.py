@@ -251,13 +251,14 @@ def sweep_deck(c, sweeps, tag, nodeset, ic=False, options="", held=None):
     return "\n".join(lines) + "\n", plans
 
 
-def write_nodeset(src, dst, card=".nodeset", skip=()):
-    """Every node voltage of an operating point as .nodeset (or .ic) lines."""
+def write_nodeset(src, dst, card=".nodeset", skip=(), thermal=True):
+    """Every node voltage of an operating point as .nodeset (or .ic) lines; without `thermal`,
+    the HBTs' thermal nodes (<instance>.t) left out."""
     vals = []
     for line in open(src):
         m = re.match(r"^(\S+) = (\S+)$", line.strip())
         if m and "#" not in m.group(1) and "(" not in m.group(1) and not m.group(1).startswith("@") \
-                and m.group(1) not in skip:
+                and m.group(1) not in skip and (thermal or not m.group(1).endswith(".t")):
             vals.append((m.group(1), float(m.group(2))))
     if len(vals) < 50:
         raise spice.SimError("operating point gave %d node voltages" % len(vals))
@@ -493,8 +494,9 @@ def wait_guide(folder, fut):
 # At ff, with the cascoded divider cell as the ring's load, Newton fails from the power-up guide
 # at 3.465 V (gmin and source stepping as well) and converges at 3.3 V, from where the corner's
 # point takes 18 iterations.  With the ring's tails cascoded as well it fails at 3.3 V too (NaN
-# in an HBT's temperature limiter on the first iteration, also from a point solved at 27 C), but
-# converges at 27 C and then in steps of 30 C down to -40 C (17 and 18 iterations a step).
+# in an HBT's temperature limiter on the first iteration, also from a point solved at 27 C).  It
+# converges at 27 C and then in steps down to -40 C (16 to 18 iterations a step) once the HBTs'
+# thermal nodes are left out of each step's .nodeset: with them a 22 C step failed as well.
 NOMINAL_VDD = 3.3
 NOMINAL_TEMP = 27.0
 TEMP_STEP_MAX = 30.0
@@ -536,10 +538,13 @@ def nominal_op(c, opdir, guide, vc=1.65):
             spice.run(deck(at_temperature(nominal, step, temp), [], "op", vc=vc, nodeset=guide),
                       "vco_op", step, timeout_s=90)
             guide = os.path.join(step, "nodeset.inc")
-            write_nodeset(os.path.join(step, "op_all.txt"), guide)
+            write_nodeset(os.path.join(step, "op_all.txt"), guide, thermal=False)
         spice.run(deck(nominal, [], "op", vc=vc, nodeset=guide), "vco_op", sub, timeout_s=90)
+        thermal = False
+    else:
+        thermal = True
     out = os.path.join(sub, "nodeset.inc")
-    write_nodeset(os.path.join(sub, "op_all.txt"), out)
+    write_nodeset(os.path.join(sub, "op_all.txt"), out, thermal=thermal)
     return out
 
 
