@@ -251,14 +251,13 @@ def sweep_deck(c, sweeps, tag, nodeset, ic=False, options="", held=None):
     return "\n".join(lines) + "\n", plans
 
 
-def write_nodeset(src, dst, card=".nodeset", skip=(), thermal=True):
-    """Every node voltage of an operating point as .nodeset (or .ic) lines; without `thermal`,
-    the HBTs' thermal nodes (<instance>.t) left out."""
+def write_nodeset(src, dst, card=".nodeset", skip=()):
+    """Every node voltage of an operating point as .nodeset (or .ic) lines."""
     vals = []
     for line in open(src):
         m = re.match(r"^(\S+) = (\S+)$", line.strip())
         if m and "#" not in m.group(1) and "(" not in m.group(1) and not m.group(1).startswith("@") \
-                and m.group(1) not in skip and (thermal or not m.group(1).endswith(".t")):
+                and m.group(1) not in skip:
             vals.append((m.group(1), float(m.group(2))))
     if len(vals) < 50:
         raise spice.SimError("operating point gave %d node voltages" % len(vals))
@@ -493,58 +492,20 @@ def wait_guide(folder, fut):
 
 # At ff, with the cascoded divider cell as the ring's load, Newton fails from the power-up guide
 # at 3.465 V (gmin and source stepping as well) and converges at 3.3 V, from where the corner's
-# point takes 18 iterations.  With the ring's tails cascoded as well it fails at 3.3 V too (NaN
-# in an HBT's temperature limiter on the first iteration, also from a point solved at 27 C).  It
-# converges at 27 C and then in steps down to -40 C (16 to 18 iterations a step) once the HBTs'
-# thermal nodes are left out of each step's .nodeset: with them a 22 C step failed as well.
+# point takes 18 iterations.
 NOMINAL_VDD = 3.3
-NOMINAL_TEMP = 27.0
-TEMP_STEP_MAX = 30.0
-
-
-def at_temperature(c, folder, temp):
-    """A copy of corner c whose header sets `temp` (C) in place of the corner's temperature."""
-    text = open(c.header).read()
-    new, n = re.subn(r"^\.temp\s+\S+", ".temp %g" % temp, text, flags=re.M | re.I)
-    if n != 1:
-        raise spice.SimError("%s: %d .temp lines, expected one" % (c.header, n))
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, "header.spice")
-    with open(path, "w") as fh:
-        fh.write(new)
-    other = copy.copy(c)
-    other.header = path
-    return other
 
 
 def nominal_op(c, opdir, guide, vc=1.65):
     """The operating point of band 0 at vctrl = vc with every supply at NOMINAL_VDD (the corner's
     devices and temperature), from `guide`, ngspice's own sequence; its node voltages as .nodeset
-    lines in opdir/nominal/nodeset.inc, whose path is returned.  Where that fails, the point is
-    solved at NOMINAL_TEMP first and carried to the corner's temperature in steps of at most
-    TEMP_STEP_MAX, each step's point the next one's .nodeset."""
+    lines in opdir/nominal/nodeset.inc, whose path is returned."""
     nominal = copy.copy(c)
     nominal.vdd = NOMINAL_VDD
     sub = os.path.join(opdir, "nominal")
-    try:
-        spice.run(deck(nominal, [], "op", vc=vc, nodeset=guide), "vco_op", sub, timeout_s=90)
-    except (spice.SimError, subprocess.TimeoutExpired):
-        if c.temp == NOMINAL_TEMP:
-            raise
-        steps = int(np.ceil(abs(c.temp - NOMINAL_TEMP) / TEMP_STEP_MAX))
-        for k in range(steps):
-            temp = NOMINAL_TEMP + (c.temp - NOMINAL_TEMP) * k / steps
-            step = os.path.join(sub, "t%d" % k)
-            spice.run(deck(at_temperature(nominal, step, temp), [], "op", vc=vc, nodeset=guide),
-                      "vco_op", step, timeout_s=90)
-            guide = os.path.join(step, "nodeset.inc")
-            write_nodeset(os.path.join(step, "op_all.txt"), guide, thermal=False)
-        spice.run(deck(nominal, [], "op", vc=vc, nodeset=guide), "vco_op", sub, timeout_s=90)
-        thermal = False
-    else:
-        thermal = True
+    spice.run(deck(nominal, [], "op", vc=vc, nodeset=guide), "vco_op", sub, timeout_s=90)
     out = os.path.join(sub, "nodeset.inc")
-    write_nodeset(os.path.join(sub, "op_all.txt"), out, thermal=thermal)
+    write_nodeset(os.path.join(sub, "op_all.txt"), out)
     return out
 
 

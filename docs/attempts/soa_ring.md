@@ -62,12 +62,24 @@ The bench's own figures are in the last section.
    (about 1030 warnings each at ff in the baseline). The power-up deck was not rerun on this
    version before the deadline.
 
+8. Attempt 5's block (every cascode, the tails' too, commit de2d6b3) with the oscillator bench's
+   route through the nominal supply, which since attempt 7 solves the point at 3.3 V where the
+   guided Newton fails at the corner's supply. At ff it fails at 3.3 V as well, so the bench was
+   given a second route: the point at 3.3 V and 27 C, carried to -40 C in steps of at most 30 C,
+   then the corner's supply (commits de2d6b3 and 6ac404e). In the bench the temperature steps
+   converged and the step to 3.465 V did not, while a scratch chain from an equal point (within
+   0.2 mV) converged at 3.465 V: the outcome rests on Newton's first iteration (last section).
+   No operating point was found at ff by the bench, so nothing past the power-up run was
+   measured and the other corners were not run.
+
 ## Status
 
 The row is missed. Attempt 7 removes the warnings of every ring HBT in the scratch runs except
-the three tails (XQ1T to XQ3T), which still need a cascode that leaves Newton a solution, or
-another way to hold their collectors while the bias starts. The bench run of attempt 7 is in the
-last section.
+the three tails (XQ1T to XQ3T). Attempt 8 keeps the tails' cascodes and shows none of the ring's
+HBTs past its rating in the bench's power-up run at ff, but Newton finds no operating point of
+the bench at 3.465 V and -40 C with them, from any guide or route tried. The tails still need a
+cascode, or another way to hold their collectors while the bias starts, that leaves Newton a
+solution at ff. The bench runs of attempts 7 and 8 are in the last two sections.
 
 ## Bench run
 
@@ -95,3 +107,48 @@ The bench ended normally (11:22 UTC, 758 s). Against the bench run on the block 
 The block is returned to its version of a7e9c9f on this branch, because attempt 7 leaves the
 tails over `vce_max` and slows the ring. Attempts 5 and 7 stay in the history as commits 58dd7a8
 and 221161d.
+
+## Attempt 8 runs
+
+Every figure is schematic, at ff (3.465 V, -40 C), on the bench of commit 3b44dcc with the block
+of attempt 5. The bench runs are `VARSYN_JOBS=2 signoff sim signoff/varsyn.toml vco --corner ff`.
+The scratch operating points are the bench's own operating-point deck (band 0, vctrl 1.65 V), one
+ngspice process each, with its nodeset taken from the run named. A failure below is always the
+same one: "The temperature limiting function received NaN" on Newton's first iteration, then
+dynamic and true gmin stepping and source stepping failing in turn.
+
+| run | UTC | what was solved | result |
+|---|---|---|---|
+| bench 1, block as de2d6b3, bench as 3b44dcc | 15:40 to 15:51 | every try of the bench | no operating point at ff (the supply sweep timed out at 120 s) |
+| scratch, guide of bench 1 | 15:47 | 3.3 V, 27 C | 27 iterations |
+| scratch | 15:48 to 15:51 | 3.3 V, -40 C from 27 C | failed, also with the HBTs' inner collector nodes in the nodeset |
+| scratch | 15:49 to 15:51 | 3.3 V at -10 C, then -40 C, then 3.465 V | 17, 18 and 18 iterations |
+| bench 2, commit de2d6b3 | 15:52 to 16:00 | 3.3 V at 27, 4.7 and -17.7 C | 27 and 16 iterations, then failed; stopped by hand |
+| scratch, points of bench 2 | 16:00 to 16:02 | 3.3 V, -17.7 C, HBTs' thermal nodes out of the nodeset | 17 iterations (failed from 27 C directly) |
+| scratch | 16:01 to 16:03 | 3.3 V, -40 C from that point, thermal nodes out | 18 iterations (failed from the guide directly) |
+| bench 3, commit 6ac404e | 16:02 to 16:12 | 3.3 V at 27, 4.7, -17.7 and -40 C, then 3.465 V | 27, 16, 17 and 18 iterations, then failed; stopped by hand |
+| scratch, point of bench 3 | 16:13 to 16:17 | 3.465 V from the -40 C point | failed with and without the thermal nodes, at 3.3825 V, with rshunt 1 Gohm and with pivrel 0.01; KLU refuses the nodeset |
+| scratch, point of bench 3 | 16:14 | 3.3 V, -40 C, its own point | 11 iterations |
+| scratch, guide of bench 2 | 16:16 to 16:18 | 3.465 V with ngspice's whole sequence, 420 s allowed | the transient operating point failed after 155 s (timestep too small in ptat's XQB) |
+
+The -40 C points at 3.3 V of the scratch chain and of bench 3 agree within 0.2 mV at every node,
+yet the step to 3.465 V converged from the first and failed from the second. A bench that rests
+on that step would pass or fail by chance, so this route was not kept.
+
+The power-up run of the bench (its own deck, every supply ramped in 1 ns, 48 ns, band 0 at vctrl
+1.65 V) is the one part that ran. It was rerun by hand with the block of 3b44dcc in place of the
+ring and nothing else changed (`ngspice -b ramp.sp`, 16:16 to 16:22 UTC). Frequencies are those of
+ckp minus ckn over the last 8 periods before 48 ns.
+
+| block | run | warnings | in the ring | worst Vce in the ring | frequency |
+|---|---|---|---|---|---|
+| 3b44dcc | by hand, 16:16 UTC | 36456 | 31777 (22 HBTs) | 3.25 V (XQSW) | 6.3589 GHz |
+| attempt 8 | bench 3, 16:02 UTC | 4573 | 0 | under 1.6 V | 6.4269 GHz |
+
+The rest of the warnings are the output buffer's pair (XQ1 and XQ2 of obuf, up to 2.08 V), which
+is not the ring's. The ring is 1.07 % faster than on 3b44dcc in this run, so it would also need
+the trims of the mirrors and the replica's tail before any row could be compared.
+
+The block and the bench are returned to their versions of 3b44dcc on this branch. Attempt 8
+stays in the history as commits de2d6b3 (the block and the temperature steps) and 6ac404e (the
+steps' nodesets without the thermal nodes).
