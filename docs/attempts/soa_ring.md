@@ -123,11 +123,11 @@ dynamic and true gmin stepping and source stepping failing in turn.
 | scratch, guide of bench 1 | 15:47 | 3.3 V, 27 C | 27 iterations |
 | scratch | 15:48 to 15:51 | 3.3 V, -40 C from 27 C | failed, also with the HBTs' inner collector nodes in the nodeset |
 | scratch | 15:49 to 15:51 | 3.3 V at -10 C, then -40 C, then 3.465 V | 17, 18 and 18 iterations |
-| bench 2, commit de2d6b3 | 15:52 to 16:00 | 3.3 V at 27, 4.7 and -17.7 C | 27 and 16 iterations, then failed; stopped by hand |
+| bench 2, commit de2d6b3 | 15:52 to 16:00 | 3.3 V at 27, 4.7 and -17.7 C | 27 and 16 iterations, then failed, stopped by hand |
 | scratch, points of bench 2 | 16:00 to 16:02 | 3.3 V, -17.7 C, HBTs' thermal nodes out of the nodeset | 17 iterations (failed from 27 C directly) |
 | scratch | 16:01 to 16:03 | 3.3 V, -40 C from that point, thermal nodes out | 18 iterations (failed from the guide directly) |
-| bench 3, commit 6ac404e | 16:02 to 16:12 | 3.3 V at 27, 4.7, -17.7 and -40 C, then 3.465 V | 27, 16, 17 and 18 iterations, then failed; stopped by hand |
-| scratch, point of bench 3 | 16:13 to 16:17 | 3.465 V from the -40 C point | failed with and without the thermal nodes, at 3.3825 V, with rshunt 1 Gohm and with pivrel 0.01; KLU refuses the nodeset |
+| bench 3, commit 6ac404e | 16:02 to 16:12 | 3.3 V at 27, 4.7, -17.7 and -40 C, then 3.465 V | 27, 16, 17 and 18 iterations, then failed, stopped by hand |
+| scratch, point of bench 3 | 16:13 to 16:17 | 3.465 V from the -40 C point | failed with and without the thermal nodes, at 3.3825 V, with rshunt 1 Gohm and with pivrel 0.01 (KLU refuses the nodeset) |
 | scratch, point of bench 3 | 16:14 | 3.3 V, -40 C, its own point | 11 iterations |
 | scratch, guide of bench 2 | 16:16 to 16:18 | 3.465 V with ngspice's whole sequence, 420 s allowed | the transient operating point failed after 155 s (timestep too small in ptat's XQB) |
 
