@@ -623,7 +623,7 @@ def plan(c):
     return grid + slopes + [(c.vdd, [0], COUNTED_LOCAL), (RAMP_V, [RAMP_BAND], COUNTED_RAMP)]
 
 
-def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None, ic=False, pool=None):
+def run_sweeps(c, sweeps, jobs, held, stepped, tag, res, loc, swings, f_op, ns=None, ic=False, pool=None):
     """Run the sweeps and file each band's figures: grid and window ends in `res`, slope points in
     `loc`, the op-started twin of the power-up run in f_op[0].  A deck holds sweeps of one vctrl
     (`held[vc]`, its DC state as .ic; without `held`, each sweep's operating point is guided by
@@ -635,8 +635,8 @@ def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None
     for sw in sweeps:
         _, step, tstop, _ = sweep_plan(c, *sw, hold=round(sw[0], 4) in (held or {}))
         # an operating point in time points: about 1.3 s held or guided (deck start included), 9 s
-        # by source stepping (ss), at about 8 ms a point
-        cost.append(tstop / step + (1100 if opts else 160))
+        # by gmin or source stepping (ss), at about 8 ms a point
+        cost.append(tstop / step + (1100 if stepped else 160))
     share = sum(cost) / (2.0 * jobs)
     decks = []
     for v in sorted({round(sw[0], 4) for sw in sweeps}):
@@ -655,7 +655,7 @@ def run_sweeps(c, sweeps, jobs, held, opts, tag, res, loc, swings, f_op, ns=None
         os.makedirs(folder, exist_ok=True)
         spice.write_spiceinit(folder)
         h = (held or {}).get(round(sweeps[ks[0]][0], 4))
-        text, pl = sweep_deck(c, [sweeps[k] for k in ks], "s%d" % j, ns, ic and not h, "" if h else opts,
+        text, pl = sweep_deck(c, [sweeps[k] for k in ks], "s%d" % j, ns, ic and not h,
                               held=h)
         work.append((text, "%s_%d" % (tag, j), folder))
         plans.append(pl)
@@ -718,20 +718,20 @@ def main():
     ns, ic = first_op(c, opdir, guide=ns_ramp)
     # every sweep starts from its vctrl's DC state, held but for the band's nodes: one continuation
     # in vctrl from the corner's operating point gives them; vctrl = vdd keeps an operating point
-    # guided by the corner's.  Where the corner's operating point needed gmin stepping (ss, 125 C:
-    # an HBT's temperature limiter gets NaN in the first iteration, even from the op's own node
-    # voltages), a held operating point needs it too (10 to 15 s, the devices' inner nodes are
-    # free), so there every sweep's operating point is guided by the corner's and goes straight
-    # to source stepping (10 s), without the continuation's own operating points
+    # guided by the corner's.  Where the corner's operating point needed gmin stepping (an HBT's
+    # temperature limiter gets NaN in the first iteration, even from the op's own node voltages),
+    # a held operating point needs it too, so there every sweep's operating point is guided by the
+    # corner's, without the continuation's own operating points.  Such a point takes ngspice's
+    # whole sequence: source stepping alone, once used there, failed at tt and cold_low with the
+    # cascoded divider cell where Newton from the guide converges
     stepped = "gmin stepping" in open(os.path.join(opdir, "vco_op.log"), errors="replace").read()
-    opts = "noopiter gminsteps=0" if stepped else ""
     # (an op with stage 1 held apart is no DC state: the chain then solves 1.65 V again)
-    held = {} if stepped else vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns, opts,
+    held = {} if stepped else vc_states(c, opdir, sorted({round(sw[0], 4) for sw in sweeps}), ns,
                                         first=None if ic else os.path.join(opdir, "op_all.txt"))
     print("# %.0f s: operating points done; sweeps start" % (time.time() - t0))
     res, loc, swings = {}, {}, []
     f_op = [None]
-    bad = run_sweeps(c, sweeps, jobs, held, opts, "vco", res, loc, swings, f_op, ns=ns, ic=ic, pool=pool)
+    bad = run_sweeps(c, sweeps, jobs, held, stepped, "vco", res, loc, swings, f_op, ns=ns, ic=ic, pool=pool)
     f_ramp = ramp.result()
     print("# %.0f s: sweeps and the power-up run done" % (time.time() - t0))
     if bad:
@@ -746,7 +746,7 @@ def main():
         print("# %d points counted no period in their windows; %d run again alone" % (len(bad), len(retry)))
         bad = [x for x in bad if x[4] is None]
         if retry:
-            bad += run_sweeps(c, retry, jobs, held, opts, "vco_retry", res, loc, swings, f_op, ns=ns, ic=ic,
+            bad += run_sweeps(c, retry, jobs, held, stepped, "vco_retry", res, loc, swings, f_op, ns=ns, ic=ic,
                               pool=pool)
     f_op = f_op[0]
     with open(os.path.join(c.dir, "tuning.csv"), "w") as fh:
@@ -799,7 +799,7 @@ def main():
         "with stage 1 held apart (.ic)" if ic else "guided by the power-up run",
         " ".join("%.3f" % v for v in vs if v in held) or "none",
         " ".join("%.3f" % v for v in vs if v not in held) or "none",
-        " (source stepping)" if opts and len(held) < len(vs) else ""))
+        " (gmin stepping)" if stepped and len(held) < len(vs) else ""))
     print("# corner %s: %d points, worst overlap pair %d/%d, largest step %d/%d, power at band %d "
           "vctrl %.2f (%.3f GHz), %.0f s" % (c.name, len(res), int(np.argmin(ov)), int(np.argmin(ov)) + 1,
                                              int(np.argmax(steps)), int(np.argmax(steps)) + 1, near[0],
