@@ -1046,6 +1046,13 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   counted a 15 as 16. Fix: the edges that start DIVL's rise at 100 uA with its converter's tail at
   150 uA, the rtf follower at 100 uA, and cell 2 at 150 uA to pay for them (14.44 mW at tt). Divider
   benches at tt, ss, ff and cold_low, 0 wrong (commits e4c3fdd to 2d3058f, 14:41 to 15:26 UTC).
+- **The oscillator bench's sweeps found no operating point at tt and cold_low.** With the cascoded
+  divider cell the corner's operating point needed gmin stepping at tt and cold_low too, so every
+  sweep's point was guided and, by the old rule for ss, went straight to source stepping, which
+  failed ("timestep too small" in the bias's XQB at band 31 and 2.3 V; the whole CI run from 15:36
+  UTC on commit 3b44dcc). The same deck converged by Newton from the guide with ngspice's default
+  sequence (scratch run of that deck, 16:33 UTC). Fix: guided sweep points take the whole sequence;
+  `vco` at tt and `vco_cold` at cold_low then met every row (commit c8b5f2c's change, 16:35 to 16:42 UTC).
 - **Cascodes on the ring's tails.** hv NMOS cascodes over every bias, tail and follower sink held
   the ring inside vce_max at power-up in scratch decks, but with them on the tails Newton found no
   operating point at ff from the power-up guide; that ring change is not merged ("Attempts: the
