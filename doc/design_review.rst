@@ -10,14 +10,12 @@ yet) or from the model, as each line says; jitter and phase noise are not estima
 
 Runs named below:
 
-- **[G]** ``bash .ci/run`` on a clean clone with an empty HOME (``make test``: ``signoff run`` on
-  ``signoff/varsyn.toml`` and ``signoff/review.toml`` at once), 2026-12-21 from 11:16 UTC, commit
-  30c176f, on this tree's circuits and benches (later commits change documents, ``signoff/pending``,
-  the logic bench's slip case ([L]), the rates file and the benches' time-outs and runs at once).
-- **[E]** the same, from 03:57 UTC, commit 1870ba2, on the tree before the pump, the lock detector,
-  the buffer's gate and the bias's ``ib_buf`` changed.
-- **[L]** ``signoff sim signoff/varsyn.toml logic`` on commit e2e1637, 12:11 UTC (the logic bench
-  after its slip case was mended; Icarus, around the model).
+- **[I]** ``bash .ci/run`` on a clean clone with an empty HOME (``make test``: ``signoff run`` on
+  ``signoff/varsyn.toml`` and ``signoff/review.toml`` at once), 2026-12-21 from 16:43 UTC, commit
+  c8b5f2c, on this tree's circuits and benches (later commits change documents and
+  ``signoff/pending`` only).
+- **[G]** the same, from 11:16 UTC, commit 30c176f, on the tree before its divider (DIV through
+  ``ls``).
 - **[X]** ``make crossings``, as listed in "Corner crossings" (schematic; outside CI).
 
 .. list-table::
@@ -33,47 +31,47 @@ Runs named below:
    * - DR1
      - Band search can't hold VCTRL at VDD/2
      - ``hold`` bench, review rows hold_vctrl and hold_pump_current, tt, ss, ff, cold_low
-     - hold_vctrl tt 0.20, ss 1.67, ff 1.14, cold_low 0.78 mV; hold_pump_current 0.0004, 0.0046, 0.00006, 0.0016 uA (schematic, [G])
+     - hold_vctrl tt 0.20, ss 1.67, ff 1.14, cold_low 0.78 mV; hold_pump_current 0.0004, 0.0046, 0.00006, 0.0016 uA (schematic, [I])
      - met at tt, ss, ff, cold_low
    * - DR2
      - The plan sized the crossover; the rows judge the closed-loop -3 dB bandwidth
      - ``model`` bench: model/loop.py over every band and the channels it serves, the corner's R and C, the half-period delay (rows bw_min, bw_max)
-     - bw_min / bw_max: tt 2.355 / 2.667, ss 2.125 / 2.553, ff 2.385 / 2.680 MHz (model fitted to the schematic, [G])
+     - bw_min / bw_max: tt 2.357 / 2.665, ss 2.124 / 2.553, ff 2.379 / 2.684 MHz (model fitted to the schematic, [I])
      - met at tt, ss, ff
    * - DR3
      - Phase margin at slow passives and high gain
      - ``model`` bench: pm_min_deg with the corner's R and C (row phase_margin)
-     - tt 65.6, ss 64.6, ff 66.5 degrees (model, [G])
+     - tt 65.6, ss 64.6, ff 66.5 degrees (model, [I])
      - met at tt, ss, ff
    * - DR4
      - A five-step search leaves up to a full band step
      - ``model`` bench: cold start on every integer channel 14 to 28 and a fractional channel whose control voltage lies farthest from VDD/2, at each corner (row cold_start); ``logic`` bench cases at the band-step edges
-     - lock_us 35.756 at tt, ss and ff, every channel locked (model, [G]); logic bench 0 failures of 42 cases ([L]; [G] missed the slip case, whose kick was then mended)
+     - lock_us 35.756 at tt, ss and ff, every channel locked (model, [I]); logic bench 0 failures of 42 cases ([I])
      - met
    * - DR5
      - Nothing in the divider path works past the control window
      - ``divider`` bench (review row divider_counts): the chain clocked by the ring at its corner's absolute maximum (top band, VCTRL at vdd) and by a source 5 % above it
-     - wrong counts 0 of 23 (tt), 0 of 21 (ss), 0 of 22 (ff), 0 of 22 (cold_low); ring 5.651, 3.992, 7.640, 5.294 GHz (schematic, [G])
+     - wrong counts 0 of 22 (tt), 0 of 20 (ss), 0 of 21 (ff), 0 of 20 (cold_low) in the main decks and 0 of 17 or 18 in the channel decks; ring 5.645, 3.993, 7.657, 5.290 GHz (schematic, [I])
      - met at tt, ss, ff, cold_low
    * - DR6
      - A PTAT tuning current moves the ring with temperature
      - ``ptat`` bench, review row ztat_drift, every corner; a drift sweep of the ring and a model case (calibrate cold, ramp to hot, lock held)
-     - ztat_drift tt 0.508, ss 0.504, ff 0.718, cold_low 0.504 % (schematic, [G])
+     - ztat_drift tt 0.508, ss 0.504, ff 0.718, cold_low 0.504 % (schematic, [I])
      - met for the bias; the ring's drift sweep and the model case are not built yet
    * - DR7
      - A cell switched into the chain from an arbitrary state miscounts
      - ``divider`` bench stepping 15-16-15 and 31-32-31 on successive cycles (review row divider_counts); the model's count assertion
-     - as DR5 (the sequences 15-16-15 and 31-32-31 are in the divider bench and the logic bench); the model asserts every count (no assertion fired in the logic bench, [G])
+     - as DR5 (the sequences 15-16-15 and 31-32-31 are in the divider bench and the logic bench); the model asserts every count (no assertion fired in the logic bench, [I])
      - met at tt, ss, ff, cold_low
    * - DR8
      - Cell 1's modulus return crosses CML/CMOS twice in one period
      - ``divider`` bench: return-path slack at 4.4 GHz (review row divider_return_slack)
-     - tt 316.2, ss 282.6, ff 348.4, cold_low 292.1 ps (schematic, [G])
+     - tt 152.2, ss 124.5, ff 279.3, cold_low 135.3 ps (schematic, [I]; cell 2 tapered to 150 uA took about 120 ps of it at tt)
      - met at tt, ss, ff, cold_low
    * - DR9
      - Spur budgeted at the lowest-gain band at typical
      - ``pump`` bench at every corner with the largest measured gain that serves a channel; ten seeds
-     - the model prints that gain: kvco_max_mhz_v tt 526.5, ss 428.0, ff 556.3 MHz/V ([G]); no spur figure
+     - the model prints that gain: kvco_max_mhz_v tt 526.3, ss 427.5, ff 556.9 MHz/V ([I]); no spur figure
      - open: the pump bench is not built yet
    * - DR10
      - The loop bench too long for CI
@@ -83,38 +81,38 @@ Runs named below:
    * - DR11
      - A lock criterion that can never hold
      - ``loop`` bench prints each part of the criterion beside ``locked``
-     - spacing 1.62 (tt), 1.76 (ss), 1.72 (ff) periods (limit 3), 0 of 64 counts wrong, mean difference -0.12, 0.85, 0.27 mV (limit 2), printed part by part ([G])
+     - spacing 1.64 (tt), 1.76 (ss), 1.72 (ff) periods (limit 3), 0 of 64 counts wrong, mean difference -0.04, 0.88, 0.22 mV (limit 2), printed part by part ([I])
      - met (the criterion is printed part by part)
    * - DR12
      - The MASH clocked too fast during the search
      - ``logic`` bench (the MASH gated during the search, the counter on DIV/2, fractional channels); the flow's timing
-     - logic bench 0 failures of 42 cases ([L]; [G] missed the slip case, whose kick was then mended); no flow figure
+     - logic bench 0 failures of 42 cases ([I]); no flow figure
      - met in the logic; the flow is not built yet
    * - DR13
      - The ring's top band under 3.5 GHz at ss
      - ``vco`` bench at tt, ss, ff (rows range_low, range_high, band_overlap); ``vco_cold`` at cold_low
-     - range_low / range_high / band_overlap: tt 1.252 / 5.238 GHz / 68.8 %, ss 0.973 / 3.810 / 69.8, ff 1.603 / 6.910 / 68.2, cold_low 1.068 / 4.950 / 66.2 (schematic, [G])
+     - range_low / range_high / band_overlap: tt 1.252 / 5.236 GHz / 68.7 %, ss 0.973 / 3.812 / 69.8, ff 1.603 / 6.911 / 68.2, cold_low 1.068 / 4.950 / 66.2 (schematic, [I])
      - met at tt, ss, ff, cold_low
    * - DR14
      - The ring ran 2.3 % fast in the whole-IP run
      - ``vco`` bench: the frequency after a supply ramp (48 ns tt and ff, 54 ns ss, 64 ns cold_low: where the ring has settled at the corner) against the operating point (printed at tt, ss, ff; review row ramp_vs_op at cold_low); ``loop`` run B: the ring against the channel at the enable and the phase error throughout
-     - ramp against operating point: tt 0.0062, ss 0.0087, ff 0.0031, cold_low 0.0265 % (schematic, [G]; the old floating bank ran 5.9 % fast after a ramp, tt); run B: the ring +0.047 % (tt), +0.101 % (ss), +0.009 % (ff) off the channel at the enable, preset from the model stage's table alone
+     - ramp against operating point: tt 0.0478, ss 0.0119, ff 0.0015, cold_low 0.0678 % (schematic, [I]; the old floating bank ran 5.9 % fast after a ramp, tt); run B: the ring +0.045 % (tt), -0.001 % (ss), +0.005 % (ff) off the channel at the enable, preset from the model stage's table alone
      - met at tt, ss, ff, cold_low; the 1.8 % left was the model stage's table at the bank's carries (DR30)
    * - DR15
      - The divider bench ran at a fixed 5.5 GHz
      - ``divider`` bench clocked by the ring itself at its absolute maximum and by a source 5 % above it
-     - ring at its absolute maximum: tt 5.651, ss 3.992, ff 7.640, cold_low 5.294 GHz; source 5.933, 4.192, 8.022, 5.559 GHz; 0 counts wrong (schematic, [G])
+     - ring at its absolute maximum: tt 5.645, ss 3.993, ff 7.657, cold_low 5.290 GHz; source 5.928, 4.193, 8.040, 5.555 GHz; 0 counts wrong (schematic, [I])
      - met at tt, ss, ff, cold_low
    * - DR16
      - DIV's edge depends on the modulus
      - ``divider`` bench: spread of DIV's delay in oscillator periods (review row divider_delay_spread, at most 0.02); DIV retimed by a CML latch on cell 2's clock
-     - tt 0.148, ss 0.247, ff 0.094, cold_low 0.362 periods (schematic, [G]); the converter and level shifter after the latch carry most of it (DR32)
-     - open: pending at every corner
+     - at 3.5 GHz (moduli 25 to 32): tt 0.0028, ss 0.0036, ff 0.0026, cold_low 0.0060 periods; at 1.875 and 2.5 GHz (11 to 18, 17 to 24), the larger: 0.0020, 0.0080, 0.0039, 0.0146 (schematic, [I]); edge times within 0.21 ps (0.0004 to 0.0007 periods), shown against a run at half the step and a tenth of reltol
+     - met at tt, ss, ff, cold_low
    * - DR17
      - The CML-to-CMOS converter's swing follows its PTAT tail
      - ``divider`` bench at cold_low (converters whose swing does not follow the tail)
-     - cold_low: 0 of 22 counts wrong, return slack 292.1 ps; DIV high 3.39 periods against the row's 4 (review row divider_width) (schematic, [G])
-     - counts met at cold_low; DIV's width at cold_low pending
+     - cold_low: 0 of 20 counts wrong (main decks) and 0 of 18 (channel decks), return slack 135.3 ps; DIV high at least 4.75 and 4.40 periods (schematic, [I])
+     - met at cold_low
    * - DR18
      - CI took 100 of its 120 minutes with half the specification unbuilt
      - each bench prints cpu_minutes; make test prints the sum
@@ -128,7 +126,7 @@ Runs named below:
    * - DR20
      - The search counter's threshold written for DIV, not DIV/2
      - ``logic`` bench cold starts on every kind of channel; ``model`` cold starts
-     - logic bench 0 failures of 42 cases ([L]; [G] missed the slip case, whose kick was then mended); model cold starts: every channel locked at tt, ss, ff ([G])
+     - logic bench 0 failures of 42 cases ([I]); model cold starts: every channel locked at tt, ss, ff ([I])
      - met
    * - DR21
      - The spur row read the largest gain of any band
@@ -138,59 +136,59 @@ Runs named below:
    * - DR22
      - The MASH's update window on the shortest cycle
      - ``divider`` bench on modulus 11 at 1.875 GHz, at the fastest band that serves that channel (review rows divider_window_open and divider_window_close); the flow's slack
-     - margins open / close: tt 0.56 / 0.82, ss 1.21 / 0.28, ff 0.16 / 1.14, cold_low 1.20 / 0.32 oscillator periods (schematic, [G]); the window is written in "Divider program"
+     - margins open / close: tt 0.54 / 1.04, ss 0.77 / 0.96, ff 0.39 / 1.10, cold_low 0.72 / 1.09 oscillator periods (schematic, from a source at 1.875 GHz with the ring's levels, [I]); the window is written in "Divider program"
      - met in the divider; the flow is not built yet
    * - DR23
      - The first core-minute budget did not add up
      - make test's core-minute sum
-     - as DR18 ([G])
+     - as DR18 ([I])
      - as DR18: open (rows ci-cost, ci-bench-budgets)
 
    * - DR24
      - The lock detector allowed a whole cycle of wander
      - ``logic`` bench: loops settling +0.2, +0.7, -0.7 and +1 % off the channel, a one-cycle slip while locked; ``model`` prints the lock flag's time, the loop criterion's time and the pull-in at each corner
-     - logic bench 0 failures of 42 cases ([L]; [G] missed the slip case, whose kick was then mended); lock flag 1024 slip-free reference periods after the last slip; model lock_us 35.756 us at tt, ss and ff on the worst channel, the loop criterion met at 29.45, 29.48, 28.96 us, pull-in 0 (no channel slips after the close) (model, [G])
+     - logic bench 0 failures of 42 cases ([I]); lock flag 1024 slip-free reference periods after the last slip; model lock_us 35.756 us at tt, ss and ff on the worst channel, the loop criterion met at 29.49, 29.58, 28.92 us, pull-in 0 (no channel slips after the close) (model, [I])
      - met
    * - DR25
      - A lock time-out re-searched and closed again on the same band without end
      - ``logic`` bench: a band that reaches the channel at VDD/2 but not at the window's end; four losses on one word
-     - FAIL after the second time-out and after the fourth loss, loop open, VCTRL held, status bit ``lock_fail`` (logic bench, [G])
+     - FAIL after the second time-out and after the fourth loss, loop open, VCTRL held, status bit ``lock_fail`` (logic bench, [I])
      - met
    * - DR26
      - No case near the reach limit
      - ``logic`` bench: the end band at 1.055 and 1.07 of the channel (0.945 and 0.93 at the top), each with the default reach word and with another written through the registers
-     - as DR24 ([G])
+     - as DR24 ([I])
      - met
    * - DR27
      - The reset test's stopped-clock case inherited the running case's values
      - reset test in four runs of their own: the stopped clock from time 0, running clocks, reset asserted mid-search and mid-lock with the outputs checked while held
-     - logic.unknown_outputs = 0 ([G]); a DIVL flop without reset, planted by hand in a scratch copy, was flagged (``p`` unknown)
+     - logic.unknown_outputs = 0 ([I]); a DIVL flop without reset, planted by hand in a scratch copy, was flagged (``p`` unknown)
      - met
    * - DR28
      - The model's pump was measured into an ideal source
      - ``model``: PFD and pump, PFD-shaped pulses at five lags from t_off - 2 to t_off + 2 oscillator periods, into ``lf`` with the ring's input, the charge through a 0 V source; slope and balance into ``model/loop.py`` and ``cp_model``; row model_agreement
-     - slope over DC Icp at code 7 0.928 (tt), 0.907 (ss), 0.924 (ff): 52.5, 45.7, 59.3 uA; balance 1.611, 1.573, 1.638 ns; step_err_pct 14.33 (tt), 20.66 (ss), 20.65 (ff) % against 20 (model against schematic, [G])
+     - slope over DC Icp at code 7 0.928 (tt), 0.907 (ss), 0.924 (ff): 52.5, 45.7, 59.3 uA; balance 1.611, 1.573, 1.638 ns; step_err_pct 14.36 (tt), 20.59 (ss), 20.64 (ff) % against 20 (model against schematic, [I])
      - met at tt; model_agreement pending at ss and ff with five recorded attempts
    * - DR29
      - Run B's pump check normalised to nominal C and Icp
      - ``loop`` run B: charge with the corner's C from the model stage's AC probe, divided by the measured Icp (cp_gain_ratio times the code's DC current); signs against cp_balance within two time steps; gain window +-15 %
-     - gain over Icp 1.007 (tt), 1.039 (ss), 1.006 (ff): 55.7, 60.0, 59.6 uA of slope against 55.4, 57.7, 59.3 uA; signs 9 of 9 right at each corner within 11.4 ps of the designed balance (1611, 1573, 1638 ps) (schematic, [G])
+     - gain over Icp 1.006 (tt), 1.041 (ss), 1.006 (ff): 55.7, 60.1, 59.6 uA of slope against 55.4, 57.7, 59.3 uA; signs 9 of 9 right at each corner within 11.4 ps of the designed balance (1611, 1573, 1638 ps) (schematic, [I])
      - met at tt, ss, ff (locked = 1 at each)
    * - DR30
      - The model's ring and divider were never held against the transistors
      - ``loop``: the model replays run B's ten cycles from run B's state with its own ring and divider (goal on row model_replay, 1 oscillator period); ``tests/model/replay_test.py``
-     - replay_err_periods 0.019 (tt), 0.220 (ss), 0.105 (ff) oscillator periods (5.5, 63.0, 30.2 ps) against 1; the IP 0.047, 0.101, 0.009 % off the channel at the enable ([G]); the 1.8 % was the model stage's table between bands 0 and 8 missing band 7 below the b3 carry, not a load (the oscillator bench's circuit with the IP's divider chain and pump moved by less than 0.01 %); the table now takes both sides of every carry of b2 and above
+     - replay_err_periods 0.039 (tt), 0.154 (ss), 0.108 (ff) oscillator periods against 1 ([I]); the 1.8 % was the model stage's table between bands 0 and 8 missing band 7 below the b3 carry, not a load (the oscillator bench's circuit with the IP's divider chain and pump moved by less than 0.01 %); the table now takes both sides of every carry of b2 and above
      - met at tt, ss, ff
    * - DR31
      - HBTs beyond vce_max
      - ``.option warn=1`` in every deck, ``soa_warnings`` printed by every bench; review rows soa_divider, soa_hold, soa_cp, soa_ptat, soa_obuf, soa_vco_cold; goals on rows soa_vco and soa_loop
-     - warnings over each bench: pump, hold, bias and buffer 0 at every corner; divider 67452 (tt) to 273868 (ff); oscillator 94389 (tt), 88197 (ss), 159658 (ff), 143410 (cold_low); loop 139961 (tt), 151571 (ss), 430844 (ff) ([G]); the buffer's pair mended (zero-TC tail); the divider's and the ring's fixes not merged ("Attempts: DIV's delay spread", "Attempts: the ring's HBTs at power-up")
-     - open: pending for the divider, the ring and the loop
+     - warnings over each bench: divider (both benches), pump, hold, bias and buffer 0 at every corner; oscillator 33736 (tt), 29417 (ss), 36455 (ff), 33980 (cold_low); loop 11550 (tt), 23778 (ss), 20577 (ff) ([I]), all in the ring and the buffer's pair while the supply ramps before the bias starts; the divider's PTAT sinks cascoded on a fixed gate, its switched sinks steered, its converters' followers on a rail one Vbe down; eight attempts on the ring ("Attempts: the ring's HBTs at power-up")
+     - met for the divider, the pump, the hold, the bias and the buffer; open for the ring (goals soa_vco and soa_loop, row soa_vco_cold pending)
    * - DR32
      - DIV retimed before 730 ps of history-dependent circuitry
      - ``divider`` bench: spread of DIV's delay (review row divider_delay_spread)
-     - tree's chain 0.148 (tt), 0.247 (ss), 0.094 (ff), 0.362 (cold_low) periods ([G]); the chain with one converter from the DIV latch to 3.3 V reached 0.0029 (tt) and 0.0018 (ff) periods at 3.5 GHz in the attempts' patch (divider_one_converter.patch, against commit e6b2780) but lost the ring's operating point at ff and miscounted there
-     - open: pending at every corner
+     - DIV timed at the CML DIV latch and taken by one converter straight to 3.3 V at the PFD, DIVL beside it: spread as DR16, at most 0.0146 periods (cold_low, 2.5 GHz) ([I])
+     - met at tt, ss, ff, cold_low
    * - DR33
      - CI's cost in CPU seconds moved by a third between runs
      - every bench prints ``points``, ``iterations``, ``soa_warnings`` beside ``cpu_minutes``; ``make test`` prints their sums and the core-minutes at each bench's recorded rate; at most one ngspice process a core (lock-file slots)
@@ -199,27 +197,27 @@ Runs named below:
    * - DR34
      - The pump's range put every band at code 1
      - pump Icp = 36 + 3 x code uA; ``model`` prints the table's codes; ``make step-test``: the ring's gain raised 25 %
-     - tt table 12 to 7 (codes 7 in bands 11 to 31); raised gain 2.98 to 3.55 MHz with the reset table, trimmed 2.28 to 2.76 MHz, 65.3 degrees (model, [G])
+     - tt table 12 to 7 (codes 7 in bands 11 to 31); raised gain 2.98 to 3.55 MHz with the reset table, trimmed 2.28 to 2.76 MHz, 65.3 degrees (model, [I])
      - met
    * - DR35
      - A 3.3 V flop can't retime DIV
      - as DR32
      - as DR32
-     - open
+     - met
    * - DR36
      - lock_us judged by the loop criterion would ease the row
      - ``model``: lock_us to the logic's flag on the worst channel, the criterion's time and the pull-in beside it
-     - lock_us 35.756 us at tt, ss and ff on the worst channel, the loop criterion met at 29.45, 29.48, 28.96 us, pull-in 0 (no channel slips after the close) (model, [G])
+     - lock_us 35.756 us at tt, ss and ff on the worst channel, the loop criterion met at 29.49, 29.58, 28.92 us, pull-in 0 (no channel slips after the close) (model, [I])
      - met at tt, ss, ff
    * - DR37
      - A collector resistor can't hold a PTAT sink within 1.6 V
      - soa rows at ff and in the start-up decks (bias off)
-     - as DR31
-     - open
+     - the divider's sinks under cascodes on a fixed gate (0 warnings at ff and with the bias off in its start-up deck); the ring as DR31
+     - met for the divider; open for the ring (as DR31)
    * - DR38
      - A slip restarted the search with CLKOUT running
      - ``logic`` bench: a slip while locked (loop kept closed, requalified), the gate through a cold start and a relock; ``obuf`` bench: the gate closed and opened at six phases at 1.75, 3.5 and 4.4 GHz (rows obuf_gate_runts, obuf_gate_closed_edges, obuf_gate_missed_openings)
-     - no edge while closed and no missed opening at any corner; runts 0 at tt and ff, 2 at ss and 1 at cold_low, all at 4.4 GHz (shortest 20.6 % and 30.8 % of a period; 47.3 % or more at 1.75 and 3.5 GHz everywhere) (schematic, [G]); logic bench gate cases as DR24 ([G])
+     - no edge while closed and no missed opening at any corner; runts 0 at tt and ff, 2 at ss and 1 at cold_low, all at 4.4 GHz (shortest 20.6 % and 30.8 % of a period; 47.3 % or more at 1.75 and 3.5 GHz everywhere) (schematic, [I]); logic bench gate cases as DR24 ([I])
      - met for the logic and to 3.5 GHz; obuf_gate_runts pending at ss and cold_low
    * - DR39
      - Counts priced at an idle rate
@@ -250,7 +248,7 @@ simulated; each is entered in the project's words with what the project did abou
        MASH, hold, search, load the pump code, close, qualify lock); a write during calibration is
        refused whole. ``logic`` bench: word changes of 12 % and 2:1 with the final band and VCTRL
        checked, and the refused words.
-     - 0 failures of 42 cases, around the model with the plan's files ([L])
+     - 0 failures of 42 cases, around the model with the plan's files ([I])
      - met
    * - 2
      - The specification's corners never pair cold with low supply, where base-emitter voltages
@@ -258,20 +256,20 @@ simulated; each is entered in the project's words with what the project did abou
      - The review configuration's corner cold_low (ss, wcs, -40 C, 3.135 V) for the bias, ring,
        divider, pump, buffer and hold benches; the other crossings by ``make crossings``
        ("Corner crossings").
-     - bias, pump, buffer, hold, oscillator and the divider's counts met at cold_low ([G]); DIV's
-       width and delay spread there missed ([G]); crossings: see "Corner crossings" ([X])
+     - bias, pump, buffer, hold, oscillator and the divider met at cold_low ([I]); crossings: see
+         "Corner crossings" ([X], before this tree's divider)
      - open: the divider's width and spread at cold_low are pending
    * - 3
      - Three control voltages a band can hide the gain's variation (an S-shaped curve).
      - The oscillator bench's local slopes at six points in bands 0, 15 and 31; the model takes
        the ring's gain against VCTRL in every band (a monotone cubic through the measured points)
        and prints the largest gain among the bands and control voltages that serve a channel.
-     - local Kvco/f 11.99 to 16.50 %/V at tt, 10.63 to 16.02 ss, 12.50 to 16.73 ff (schematic,
-       [G]); largest serving gain 526.5 MHz/V tt, 428.0 ss, 556.3 ff (model, [G])
+     - local Kvco/f 11.98 to 16.52 %/V at tt, 10.67 to 16.02 ss, 12.51 to 16.73 ff (schematic,
+       [I]); largest serving gain 526.3 MHz/V tt, 427.5 ss, 556.9 ff (model, [I])
      - met in the model; the pump bench that uses that gain is not built yet
    * - 4
      - The transistor loop's power leaves out the logic, which draws nothing in ngspice.
      - The loop bench adds the plan's 3 mW logic allocation to run B's power and prints both parts
        with their sources, until the routed logic's power replaces it.
-     - tt: 55.01 mW, of which 52.01 mW from the transistors and 3.0 mW the logic allocation ([G])
+     - tt: 51.44 mW, of which 48.44 mW from the transistors and 3.0 mW the logic allocation ([I])
      - open: the flow is not built yet

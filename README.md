@@ -31,14 +31,10 @@ benches at fixed seeds on every landing and prints what is not met in `signoff/p
 review's findings and the cold, low-supply corner (`signoff/review.toml`). Jitter and phase noise
 are not estimated yet (the noise budget is not built).
 
-Run: **[G]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-21 from 11:16 UTC, commit
-30c176f: every figure below comes from that run, on this tree's circuits and benches, unless its
-row names another. [G] missed one case of the logic bench (the slip case's disturbance, see
-"Design failures"); its fix changes the testbench alone and was run as **[L]**, `signoff sim
-signoff/varsyn.toml logic` on commit e2e1637, 12:11 UTC. Later commits change documents,
-`signoff/pending`, the rates file and the benches' time-outs and runs at once in `make test`.
-**[E]** is the whole CI run of 03:57 UTC on commit 1870ba2, before this tree's pump, lock
-detector, buffer gate and bias.
+Run: **[I]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-21 from 16:43 UTC, commit
+c8b5f2c: every figure below comes from that run, on this tree's circuits and benches, unless its
+row names another. Later commits change documents and `signoff/pending` only. **[G]** is the
+whole CI run of 11:16 UTC on commit 30c176f, before this tree's divider (DIV through `ls`).
 
 The closed loop is judged in the specification's two-run form ("The check"): run A, the settling
 run (PFD, offset-current pump, filter, bias and level shifters on transistors; the oscillator and
@@ -53,68 +49,73 @@ run B's ten cycles from run B's state with its own ring and divider (`replay_err
 
 | row | limit | tt | ss | ff | cold_low | source, run |
 |---|---|---|---|---|---|---|
-| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.603 | 1.068 | schematic, [G] |
-| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.238 | 3.810 | 6.910 | 4.950 | schematic, [G] |
-| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.76 | 69.79 | 68.16 | 66.17 | schematic, [G] |
-| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.355 | 2.125 | 2.385 | | model fitted at the corner, [G] |
-| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.667 | 2.553 | 2.680 | | model, [G] |
-| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.61 | 64.59 | 66.52 | | model, [G] |
-| cold_start (model.lock_us) | ≤ 40 us | 35.756 | 35.756 | 35.756 | | model with the logic, to the lock flag on the worst channel (every integer channel and a fractional one), [G] |
-| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** | | schematic, two-run form, [G] |
-| power (loop.power_mw) | ≤ 70 mW | 55.01 (52.01 transistors + 3.0 logic allocation) | | | | schematic, run B, [G] |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 14.33 | **20.66** (missed) | **20.65** (missed) | | model against the settling run, [G] |
-| logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, 42 cases, [L] ([G]: 1, 0) |
+| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.603 | 1.068 | schematic, [I] |
+| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.236 | 3.812 | 6.911 | 4.950 | schematic, [I] |
+| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.70 | 69.84 | 68.17 | 66.20 | schematic, [I] |
+| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.357 | 2.124 | 2.379 | | model fitted at the corner, [I] |
+| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.665 | 2.553 | 2.684 | | model, [I] |
+| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.61 | 64.58 | 66.51 | | model, [I] |
+| cold_start (model.lock_us) | ≤ 40 us | 35.756 | 35.756 | 35.756 | | model with the logic, to the lock flag on the worst channel (every integer channel and a fractional one), [I] |
+| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** | | schematic, two-run form, [I] |
+| power (loop.power_mw) | ≤ 70 mW | 51.44 (48.44 transistors + 3.0 logic allocation) | | | | schematic, run B, [I] |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 14.36 | **20.59** (missed) | **20.64** (missed) | | model against the settling run, [I] |
+| logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, 42 cases, [I] |
 | jitter, mismatch_noise, frac_spur (stretch) | | not built yet | | | | |
 | ref_spur, ref_spur_mismatch | ≤ -35 dBc | not built yet | | | | |
 | setup_slack, hold_slack, route_violations | | not built yet | | | | |
-| model_replay (loop.replay_err_periods, the project's, a goal) | ≤ 1 period | 0.019 | 0.220 | 0.105 | | model against run B, [G] |
-| soa_vco, soa_loop (warnings, the project's, goals) | = 0 | **94389**, **139961** | **88197**, **151571** | **159658**, **430844** | | schematic, [G] |
-| review: hold_vctrl (DR1) | ≤ 10 mV | 0.202 | 1.674 | 1.140 | 0.784 | schematic, [G] |
-| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0004 | 0.0046 | 0.00006 | 0.0016 | schematic, [G] |
-| review: cp_match | ≤ 2 % | 0.177 | 0.178 | 0.225 | 0.177 | schematic, [G] |
-| review: cp_offset_ratio | ≤ 5 % | 0.074 | 0.136 | 0.082 | 0.078 | schematic, [G] |
-| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [G] |
-| review: bias_power | ≤ 1.5 mW | 1.246 | 1.159 | 1.399 | 0.948 | schematic, [G] |
-| review: bias_start_fast | ≤ 30 ns | 19.05 | 28.15 | 23.00 | 25.85 | schematic, [G] |
-| review: obuf_duty_low / high | 45 to 55 % | 48.23 / 48.69 | 48.22 / 48.48 | 48.73 / 49.47 | 48.41 / 50.83 | schematic, [G] |
-| review: obuf_power | ≤ 10 mW | 7.63 | 6.31 | 9.11 | 6.18 | schematic, [G] |
-| review: obuf_gate_runts (DR38) | = 0 | 0 | **2** | 0 | **1** | schematic, at 4.4 GHz (none at 1.75 and 3.5 GHz), [G] |
-| review: obuf_gate_closed_edges, obuf_gate_missed_openings (DR38) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [G] |
-| review: divider_counts (DR5, DR7, DR15) | = 0 | 0 of 23 | 0 of 21 | 0 of 22 | 0 of 22 | schematic, clocked by the ring at its absolute maximum and a source 5 % above it, [G] |
-| review: divider_width (DR16) | ≥ 4 periods | 4.50 | 4.30 | 4.56 | **3.39** (missed) | schematic, [G] |
-| review: divider_delay_spread (DR16, DR32) | ≤ 0.02 periods | **0.148** | **0.247** | **0.094** | **0.362** (all missed) | schematic, [G] |
-| review: divider_window_open / close (DR22) | ≥ 0 periods | 0.56 / 0.82 | 1.21 / 0.28 | 0.16 / 1.14 | 1.20 / 0.32 | schematic, modulus 11 at 1.875 GHz, [G] |
-| review: divider_power | ≤ 15 mW (tt) | **18.10** (missed) | 16.95 | 19.60 | 11.91 | schematic, [G] |
-| review: divider_return_slack (DR8) | ≥ 0 ps | 316.2 | 282.6 | 348.4 | 292.1 | schematic, [G] |
-| review: soa_divider, soa_vco_cold (DR31, DR37) | = 0 | **67452** | **59909** | **273868** | **183724**, **143410** | schematic, [G] |
-| review: soa_hold, soa_cp, soa_ptat, soa_obuf (DR31) | = 0 | 0 | 0 | 0 | 0 | schematic, [G] |
-| review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.950 GHz, 66.17 % | schematic, [G] |
-| review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0062 | 0.0087 | 0.0031 | 0.0265 | schematic, [G] (tt, ss, ff printed by the oscillator bench, not judged there) |
+| model_replay (loop.replay_err_periods, the project's, a goal) | ≤ 1 period | 0.039 | 0.154 | 0.108 | | model against run B, [I] |
+| soa_vco, soa_loop (warnings, the project's, goals) | = 0 | **33736**, **11550** | **29417**, **23778** | **36455**, **20577** | | schematic, [I] |
+| review: hold_vctrl (DR1) | ≤ 10 mV | 0.202 | 1.674 | 1.140 | 0.784 | schematic, [I] |
+| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0004 | 0.0046 | 0.00006 | 0.0016 | schematic, [I] |
+| review: cp_match | ≤ 2 % | 0.177 | 0.178 | 0.225 | 0.177 | schematic, [I] |
+| review: cp_offset_ratio | ≤ 5 % | 0.074 | 0.136 | 0.082 | 0.078 | schematic, [I] |
+| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [I] |
+| review: bias_power | ≤ 1.5 mW | 1.246 | 1.159 | 1.399 | 0.948 | schematic, [I] |
+| review: bias_start_fast | ≤ 30 ns | 19.05 | 28.15 | 23.00 | 25.85 | schematic, [I] |
+| review: obuf_duty_low / high | 45 to 55 % | 48.23 / 48.69 | 48.22 / 48.48 | 48.73 / 49.47 | 48.41 / 50.83 | schematic, [I] |
+| review: obuf_power | ≤ 10 mW | 7.63 | 6.31 | 9.11 | 6.18 | schematic, [I] |
+| review: obuf_gate_runts (DR38) | = 0 | 0 | **2** | 0 | **1** | schematic, at 4.4 GHz (none at 1.75 and 3.5 GHz), [I] |
+| review: obuf_gate_closed_edges, obuf_gate_missed_openings (DR38) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [I] |
+| review: divider_counts (DR5, DR7, DR15) | = 0 | 0 of 22 | 0 of 20 | 0 of 21 | 0 of 20 | schematic, clocked by the ring at its absolute maximum, a source 5 % above it and a source at 3.5 GHz, [I] |
+| review: divider_channel_counts (DR5, DR7, DR15) | = 0 | 0 of 17 | 0 of 17 | 0 of 17 | 0 of 18 | schematic, N_int - 3 to N_int + 4 from sources at 1.875 and 2.5 GHz, [I] |
+| review: divider_width, divider_channel_width (DR5) | ≥ 4 periods | 4.63, 4.34 | 4.76, 4.41 | 4.58, 4.31 | 4.75, 4.40 | schematic, at the PFD's pin, [I] |
+| review: divider_delay_spread (DR16, DR32, DR35) | ≤ 0.02 periods | 0.0028 | 0.0036 | 0.0026 | 0.0060 | schematic, moduli 25 to 32 at 3.5 GHz, edge times within 0.21 ps, [I] |
+| review: divider_channel_delay_spread (DR16, DR32, DR35) | ≤ 0.02 periods | 0.0020 | 0.0080 | 0.0039 | 0.0146 | schematic, the larger of 11 to 18 at 1.875 GHz and 17 to 24 at 2.5 GHz, [I] |
+| review: divider_window_open / close (DR22) | ≥ 0 periods | 0.54 / 1.04 | 0.77 / 0.96 | 0.39 / 1.10 | 0.72 / 1.09 | schematic, modulus 11 at 1.875 GHz, [I] |
+| review: divider_power | ≤ 15 mW (tt) | 14.44 | 13.57 | 15.55 | 9.61 | schematic, at the ring's absolute maximum, [I] |
+| review: divider_return_slack (DR8) | ≥ 0 ps | 152.2 | 124.5 | 279.3 | 135.3 | schematic, [I] |
+| review: soa_divider, soa_divider_channels (DR31, DR37) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [I] |
+| review: soa_vco_cold (DR31, DR37) | = 0 | | | | **33980** | schematic, [I] |
+| review: soa_hold, soa_cp, soa_ptat, soa_obuf (DR31) | = 0 | 0 | 0 | 0 | 0 | schematic, [I] |
+| review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.950 GHz, 66.20 % | schematic, [I] |
+| review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0478 | 0.0119 | 0.0015 | 0.0678 | schematic, [I] (tt, ss, ff printed by the oscillator bench, not judged there) |
 
 The safe-operating-area counts are ngspice's `vce_max` warnings (`.option warn=1`) over every run of
-a bench. They come from the divider's modulus-return sinks and converter followers (up to 3.4 V at
-ff), which every ring deck carries as the first divider cell, and from the ring's sinks and tails
-during the 1 ns power-up before the bias starts. The output buffer's pair, at 1.7 V in the ring's
-decks before, is inside its rating now. Fixes for the divider and the ring were tried and are not
-in the tree ("Attempts: DIV's delay spread at the PFD's pin", "Attempts: the ring's HBTs at
-power-up").
+a bench. The divider is inside its ratings at every corner now: its PTAT sinks sit under hv NMOS
+cascodes on a fixed gate, its switched sinks are steered, and its converters' followers hang from
+a rail one Vbe under the supply. What is left comes from the ring's sinks, tails and followers and
+the output buffer's pair during the 1 ns power-up, before the bias starts (up to about 3 V), in
+every deck that ramps its supplies: the oscillator bench's power-up run, the model stage's guide
+and run B's start-up. Eight attempts on the ring are recorded ("Attempts: the ring's HBTs at
+power-up"). The last one held every ring HBT inside its rating, but left the bench without an
+operating point at ff.
 
-Loop bench details ([G]): run A locks at every corner from 0.51 to 0.56 ns of phase error and a
-+0.5 % frequency step (worst spacing 1.62 tt, 1.76 ss, 1.72 ff oscillator periods against 3; 0 of
-64 counts wrong with 7 moduli; mean control-voltage difference -0.12, 0.85, 0.27 mV against 2).
-Run B, the whole IP preset from the model stage's table, is +0.047 % (tt), +0.101 % (ss), +0.009 %
-(ff) off the channel when the enable rises, its phase error stays within -2.20 to +0.88
-oscillator periods, 10 of 10 counts are right at each corner and 9 of 9 judged corrections right
-at each (signs within 11.4 ps of the measured balance, 1611, 1573, 1638 ps, are not judged). The
-pump's charge against phase in run B is 1.007 (tt), 1.039 (ss), 1.006 (ff) times the Icp that
+Loop bench details ([I]): run A locks at every corner from 0.51 to 0.56 ns of phase error and a
++0.5 % frequency step (worst spacing 1.64 tt, 1.76 ss, 1.72 ff oscillator periods against 3; 0 of
+64 counts wrong with 7 moduli; mean control-voltage difference -0.04, 0.88, 0.22 mV against 2).
+Run B, the whole IP preset from the model stage's table, is +0.045 % (tt), -0.001 % (ss), +0.005 %
+(ff) off the channel when the enable rises. Its phase error stays within -2.18 to +0.88
+oscillator periods, 10 of 10 counts are right at each corner, and 9 of 9 judged corrections are
+right at each (signs within 11.4 ps of the measured balance, 1611, 1573, 1638 ps, are not judged).
+The pump's charge against phase in run B is 1.006 (tt), 1.041 (ss), 1.006 (ff) times the Icp that
 the model stage measured with PFD-shaped pulses into the filter (55.4, 57.7, 59.3 µA at the
-table's codes 8, 12, 7 for bands 7, 0, 12). Power at ss 48.31 mW and at ff 63.07 mW (not
+table's codes 8, 12, 7 for bands 7, 0, 12). Power at ss is 44.93 mW and at ff 59.16 mW (not
 rows).
 
 The pump's range is Icp = 36 + 3 × code µA; measured as the loop uses it, its charge per unit of
-phase is 0.928 (tt), 0.907 (ss), 0.924 (ff) of the mean DC current at code 7 (model stage, [G]).
+phase is 0.928 (tt), 0.907 (ss), 0.924 (ff) of the mean DC current at code 7 (model stage, [I]).
 The table fitted at tt sets codes 12 to 7 (7 in bands 11 to 31), and a ring 25 % faster is trimmed
-back to 2.28 to 2.76 MHz with 65.3 degrees by a table fitted to it (`make step-test`, [G]).
+back to 2.28 to 2.76 MHz with 65.3 degrees by a table fitted to it (`make step-test`, [I]).
 
 CI's cost ([G], `scripts/cost_sum.py`, rates re-measured on [G]'s decks): 859,490 time points and
 3,857,681 Newton iterations over 35 bench runs, 345.2 core-minutes of CPU and 88 minutes of wall
