@@ -4,6 +4,7 @@
 #   make test   CI's check: the RTL tests and the model's self-check, then `signoff run` on each configuration in signoff/
 #   make vco    the oscillator bench at typical, with the tuning-curve plot
 #   make rates  each bench's ngspice rate under CI's load, into benches/rates.csv (BENCH=name for one)
+#   make layout the drawn PFD and pump, build/gds/pfd.gds and build/gds/cp.gds, from layout/pfdcp.py
 #   make crossings  each block's shortest bench at the corner crossings (sweeps/crossings.toml),
 #               outside CI; writes docs/crossings.md
 SHELL := /bin/bash
@@ -15,7 +16,7 @@ NCPU := $(shell nproc)
 export VARSYN_SLOTS := $(CURDIR)/build/slots
 export VARSYN_CORES := $(NCPU)
 
-.PHONY: all loop vco test rtl-test model-check step-test signoff-run plots crossings rates python-deps plot-deps clean
+.PHONY: all loop vco layout test rtl-test model-check step-test signoff-run plots crossings rates python-deps plot-deps clean
 
 all: loop
 
@@ -34,6 +35,10 @@ loop: plot-deps
 vco: plot-deps
 	signoff sim signoff/varsyn.toml vco --corner tt
 	$(PYTHON) scripts/plot_tuning.py build/signoff/varsyn.sim.vco/spec/vco/tt/tuning.csv docs/img/tuning.png
+
+# the kit's PCells need its KLayout path; the Python interpreter is the one with the klayout module
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/pfdcp.py
 
 rtl-test:
 	sh tests/rtl/run_mash111.sh

@@ -1,0 +1,417 @@
+import math
+import os
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(kit, "python"))
+sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# Every cell is one band: an NMOS row at the bottom, a channel of Metal3 tracks (one a net) and a
+# PMOS row mirrored above it. Each device takes its own columns, so its Metal2 straps (source,
+# gate, drain) run straight to their tracks without meeting another device's.
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25), "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+}
+
+GAP = 0.6
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.3
+STRAP = 0.2
+VIA = 0.19
+UNIT_WIDTH = 8.0
+
+
+def um(value):
+    return float(value.rstrip("u"))
+
+
+class Band:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.library = db.Library.library_by_name("SG13_dev")
+        self.cell = layout.create_cell(name)
+        self.columns = []
+        self.x = 0.0
+        self.pcells = {}
+
+    def box(self, layer, left, bottom, right, top):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
+
+    def pcell(self, name, **parameters):
+        key = (name, tuple(sorted(parameters.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", parameters)
+        return self.pcells[key]
+
+    # columns
+    def device(self, kind, drain, gate, source, w, l, m=1):
+        width, length = um(w), um(l)
+        pieces = math.ceil(width / UNIT_WIDTH - 1e-9)
+        for _ in range(m):
+            for _ in range(pieces):
+                self.columns.append(("mos", kind, drain, gate, source, width / pieces, length, self.x))
+                self.x += length + 0.68 + GAP
+
+    def dummy(self, kind, w, l, count=1):
+        rail = "vss" if kind == "n" else "vdd"
+        self.device(kind, rail, rail, rail, w, l, count)
+
+    def tap(self, kind):
+        self.columns.append(("tap", kind, self.x))
+        self.x += 0.6 + GAP
+
+    # drawing
+    def build(self, ports, extra_nets=()):
+        height_n = max([c[5] for c in self.columns if c[0] == "mos" and c[1] == "n"] + [1.0])
+        height_p = max([c[5] for c in self.columns if c[0] == "mos" and c[1] == "p"] + [1.0])
+        nets = []
+        for column in self.columns:
+            names = column[2:5] if column[0] == "mos" else ("vss" if column[1] == "n" else "vdd",)
+            for net in names:
+                if net not in nets:
+                    nets.append(net)
+        for net in extra_nets:
+            if net not in nets:
+                nets.append(net)
+
+        # vss lowest and vdd highest, the rest in order of appearance
+        nets.remove("vss")
+        nets.remove("vdd")
+        nets = ["vss"] + nets + ["vdd"]
+        self.track_base = height_n + 1.2
+        self.track_y = {net: self.track_base + i * TRACK_PITCH for i, net in enumerate(nets)}
+        channel_top = self.track_base + (len(nets) - 1) * TRACK_PITCH + 1.2
+        self.pmos_edge = channel_top + height_p
+        self.spans = {net: [] for net in nets}
+
+        for column in self.columns:
+            if column[0] == "mos":
+                self.draw_mos(*column[1:])
+            else:
+                self.draw_tap_strap(*column[1:])
+
+        right = self.x
+        self.rails(right, height_n, height_p)
+        self.tracks = {}
+        for net, xs in self.spans.items():
+            if xs:
+                left_end, right_end = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.45)
+                y = self.track_y[net]
+                self.tracks[net] = (left_end, right_end)
+                self.box("Metal3", left_end, y - TRACK_WIDTH / 2, right_end, y + TRACK_WIDTH / 2)
+        for net in ports:
+            self.label(net)
+
+    def flip(self, kind, y):
+        return y if kind == "n" else self.pmos_edge - y
+
+    def strap(self, kind, net, x, y_from):
+        y_to = self.track_y[net]
+        low, high = sorted((self.flip(kind, y_from), y_to))
+        self.box("Metal2", x - STRAP / 2, low - 0.145, x + STRAP / 2, high + 0.15)
+        self.box("Via2", x - VIA / 2, y_to - VIA / 2, x + VIA / 2, y_to + VIA / 2)
+        self.spans[net].append(x)
+
+    def via1(self, kind, x, y):
+        y = self.flip(kind, y)
+        self.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        self.box("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def draw_mos(self, kind, drain, gate, source, width, length, x):
+        name = "nmosHV" if kind == "n" else "pmosHV"
+        device = self.pcell(name, w=f"{width:.3f}u", l=f"{length:.3f}u", ng=1)
+        if kind == "n":
+            transform = db.DCplxTrans(1, 0, False, x, 0)
+        else:
+            transform = db.DCplxTrans(1, 0, True, x, self.pmos_edge)
+        self.cell.insert(db.DCellInstArray(device.cell_index(), transform))
+
+        diffusion = length + 0.68
+        centre = 0.34 + length / 2
+        pad = max(length, 0.3)
+
+        # gate contact below the channel, clear of the diffusion
+        poly_low, poly_high = sorted((self.flip(kind, -0.57), self.flip(kind, -0.18)))
+        self.box("GatPoly", x + centre - pad / 2, poly_low, x + centre + pad / 2, poly_high)
+        contact = self.flip(kind, -0.42)
+        self.box("Cont", x + centre - 0.08, contact - 0.08, x + centre + 0.08, contact + 0.08)
+        metal_low, metal_high = sorted((self.flip(kind, -1.0), self.flip(kind, -0.29)))
+        self.box("Metal1", x + centre - 0.145, metal_low, x + centre + 0.145, metal_high)
+        self.via1(kind, x + centre, -0.855)
+        self.strap(kind, gate, x + centre, -0.855)
+
+        # source and drain from the diffusion's far end
+        self.via1(kind, x + 0.15, width - 0.145)
+        self.strap(kind, drain, x + 0.15, width - 0.145)
+        self.via1(kind, x + diffusion - 0.15, width - 0.145)
+        self.strap(kind, source, x + diffusion - 0.15, width - 0.145)
+
+    def draw_tap_strap(self, kind, x):
+        rail = "vss" if kind == "n" else "vdd"
+        self.via1(kind, x + 0.3, -1.9)
+        self.strap(kind, rail, x + 0.3, -1.9)
+
+    def rails(self, right, height_n, height_p):
+        left = -1.0
+        length = right - left
+
+        # substrate ties under the NMOS row, well ties over the PMOS row
+        ptap = self.pcell("ptap1", w=f"{length:.2f}u", l="0.78u")
+        self.cell.insert(db.DCellInstArray(ptap.cell_index(), db.DCplxTrans(1, 0, False, left, -2.29)))
+        self.box("Metal1", left, -2.2, right, -1.6)
+        ntap = self.pcell("ntap1", w=f"{length:.2f}u", l="1.0u")
+        self.cell.insert(db.DCellInstArray(ntap.cell_index(), db.DCplxTrans(1, 0, False, left, self.flip("p", -1.4))))
+        self.box("Metal1", left, self.flip("p", -2.2), right, self.flip("p", -1.6))
+
+        # one well, one implant and one thick-oxide region, so no gaps between devices
+        self.box("NWell", left - 0.8, self.flip("p", -3.2), right + 0.8, self.flip("p", height_p + 0.62))
+        self.box("pSD", left + 0.5, self.flip("p", -1.0), right - 0.5, self.flip("p", height_p + 0.4))
+        self.box("ThickGateOx", left - 1.2, -3.0, right + 1.2, self.flip("p", -3.6))
+
+    def label(self, net):
+        left_end, right_end = self.tracks[net]
+        y = self.track_y[net]
+        x = left_end + 0.15
+        self.box("Metal3.pin", left_end, y - TRACK_WIDTH / 2, min(right_end, left_end + 1.0), y + TRACK_WIDTH / 2)
+        for layer in ("Metal3.pin", "Metal3.text"):
+            index = self.layout.layer(*LAYERS[layer])
+            self.cell.shapes(index).insert(db.DText(net, db.DTrans(x, y)))
+
+
+def inverter(band, output, data, wn, wp, l="0.45u"):
+    band.device("n", output, data, "vss", wn, l)
+    band.device("p", output, data, "vdd", wp, l)
+
+
+def nand(band, output, inputs, wn, prefix):
+    node = output
+    for i, data in enumerate(inputs):
+        below = "vss" if i == len(inputs) - 1 else f"{prefix}x{i + 1}"
+        band.device("n", node, data, below, wn, "0.45u")
+        node = below
+    for data in inputs:
+        band.device("p", output, data, "vdd", "4u", "0.45u")
+
+
+def flip_flop(band, prefix, clock, clear, q, qb):
+    n1, n2, n3, n4 = (f"{prefix}{i}" for i in range(1, 5))
+    nand(band, n1, [n4, n2], "2u", prefix + "a")
+    nand(band, n2, [n1, clock, clear], "3u", prefix + "b")
+    nand(band, n3, [n2, clock, n4], "3u", prefix + "c")
+    nand(band, n4, [n3, clear], "2u", prefix + "d")
+    nand(band, q, [n2, qb], "2u", prefix + "e")
+    nand(band, qb, [q, n3, clear], "3u", prefix + "f")
+
+
+def pump(layout):
+    band = Band(layout, "cp")
+    band.tap("n")
+    band.tap("p")
+
+    # reference and cascode gate lines
+    band.device("n", "ib", "nbc", "ibs", "4u", "0.5u", 4)
+    band.device("n", "ibs", "ib", "vss", "4u", "2u", 4)
+    band.device("n", "pb1", "ib", "vss", "4u", "2u", 2)
+    band.device("p", "pb1", "pb1", "vdd", "8u", "1u", 2)
+    band.device("p", "nbc", "pb1", "vdd", "8u", "1u", 2)
+    band.device("n", "nbc", "nbc", "vss", "1u", "3u")
+    band.device("n", "pbc", "ib", "vss", "4u", "2u", 2)
+    band.device("p", "pbc", "pbc", "vdd", "2u", "2u")
+    band.tap("n")
+
+    # DAC: the fixed and coded cells share one interdigitated row from the same ib line, with a
+    # dummy at each end, so the code steps follow the fixed part across the gradient
+    cells = {"0": (12, "vdd"), "1": (1, "c0"), "2": (2, "c1"), "3": (4, "c2"), "4": (8, "c3")}
+    band.dummy("n", "4u", "2u")
+    for code in interleave({k: v[0] for k, v in cells.items()}):
+        switch = cells[code][1]
+        band.device("n", f"d{code}s", "ib", "vss", "4u", "2u")
+        band.device("n", f"d{code}c", "nbc", f"d{code}s", "4u", "0.5u")
+        band.device("n", "pb", switch, f"d{code}c", "2u", "0.45u")
+    band.dummy("n", "4u", "2u")
+    band.tap("n")
+
+    # PMOS mirror: the diode, the copy into nd and the up source interdigitated with a dummy at
+    # each end, because up against down rests on the copy matching the up source
+    band.tap("p")
+    band.dummy("p", "8u", "1u")
+    pmos_cells = {"pd": 20, "pb": 12, "up": 12}
+    drains = {"pd": "pb", "pb": "nd", "up": "nup"}
+    for group in interleave(pmos_cells):
+        band.device("p", f"{group}s", "pb", "vdd", "8u", "1u")
+        band.device("p", drains[group], "pbc", f"{group}s", "8u", "0.5u")
+    band.dummy("p", "8u", "1u")
+    band.tap("p")
+
+    # NMOS mirror: the nd diode, the down sink and the offset sink interdigitated with dummies,
+    # because the offset ratio and the down current both follow the diode
+    band.tap("n")
+    band.dummy("n", "4u", "2u")
+    nmos_cells = {"nb": 15, "dn": 15, "of": 3}
+    drains = {"nb": "nd", "dn": "ndn", "of": "nof"}
+    for group in interleave(nmos_cells):
+        band.device("n", f"{group}s", "nd", "vss", "4u", "2u")
+        band.device("n", drains[group], "nbc", f"{group}s", "4u", "0.5u")
+    band.dummy("n", "4u", "2u")
+    band.tap("n")
+
+    # steering switches, each output pair side by side
+    band.device("p", "out", "gpo", "nup", "6u", "0.45u")
+    band.device("p", "dum", "gpd", "nup", "6u", "0.45u")
+    band.device("n", "out", "gno", "ndn", "3u", "0.45u")
+    band.device("n", "dum", "gnm", "ndn", "3u", "0.45u")
+    band.device("n", "out", "eni", "nof", "3u", "0.45u")
+    band.device("n", "dum", "enbi", "nof", "3u", "0.45u")
+
+    # enable buffer and switch drives
+    inverter(band, "enbi", "en", "1u", "2u")
+    inverter(band, "eni", "enbi", "1u", "2u")
+    band.device("n", "gpo", "up", "gpox", "2u", "0.45u")
+    band.device("n", "gpox", "eni", "vss", "2u", "0.45u")
+    band.device("p", "gpo", "up", "vdd", "2u", "0.45u")
+    band.device("p", "gpo", "eni", "vdd", "2u", "0.45u")
+    band.device("n", "gpd", "upb", "vss", "1u", "0.45u")
+    band.device("n", "gpd", "enbi", "vss", "1u", "0.45u")
+    band.device("p", "gpdx", "upb", "vdd", "4u", "0.45u")
+    band.device("p", "gpd", "enbi", "gpdx", "4u", "0.45u")
+    band.device("n", "gno", "dnb", "vss", "1u", "0.45u")
+    band.device("n", "gno", "enbi", "vss", "1u", "0.45u")
+    band.device("p", "gnox", "dnb", "vdd", "4u", "0.45u")
+    band.device("p", "gno", "enbi", "gnox", "4u", "0.45u")
+    band.device("n", "gnm", "dn", "gndx", "2u", "0.45u")
+    band.device("n", "gndx", "eni", "vss", "2u", "0.45u")
+    band.device("p", "gnm", "dn", "vdd", "2u", "0.45u")
+    band.device("p", "gnm", "eni", "vdd", "2u", "0.45u")
+    band.tap("n")
+    band.tap("p")
+
+    # dummy buffer: the input pair interdigitated in 8 um pieces with a dummy at each end, because
+    # its offset sets dum against out
+    band.device("n", "tail", "ib", "vss", "4u", "2u", 16)
+    band.dummy("n", "8u", "1u")
+    for _ in range(5):
+        band.device("n", "o1", "out", "tail", "8u", "1u")
+        band.device("n", "dum", "dum", "tail", "8u", "1u")
+    band.dummy("n", "8u", "1u")
+    band.dummy("p", "8u", "1u")
+    for _ in range(4):
+        band.device("p", "o1", "o1", "vdd", "8u", "1u")
+        band.device("p", "dum", "o1", "vdd", "8u", "1u")
+    band.dummy("p", "8u", "1u")
+    band.tap("n")
+    band.tap("p")
+
+    ports = ["up", "upb", "dn", "dnb", "en", "out", "c0", "c1", "c2", "c3", "ib", "vdd", "vss"]
+    band.build(ports)
+    hold_capacitor(band)
+    return band
+
+
+def hold_capacitor(band):
+    # the 52 um plate sits right of the band; its top plate meets the dum track through a stack
+    # to TopMetal1 and its bottom plate meets the vss track through Via3 and Via4
+    left = band.x + 12.0
+    bottom = band.track_y["vss"] - 4.0
+    capacitor = band.pcell("cmim", w="52u", l="52u")
+    band.cell.insert(db.DCellInstArray(capacitor.cell_index(), db.DCplxTrans(1, 0, False, left, bottom)))
+
+    dum_y = band.track_y["dum"]
+    vss_y = band.track_y["vss"]
+    stack_x = band.x + 4.0
+    stack = band.pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                       vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
+    band.cell.insert(db.DCellInstArray(stack.cell_index(), db.DCplxTrans(1, 0, False, stack_x, dum_y)))
+    band.box("Metal3", band.tracks["dum"][1] - 0.2, dum_y - TRACK_WIDTH / 2, stack_x, dum_y + TRACK_WIDTH / 2)
+    band.box("TopMetal1", stack_x - 1.0, dum_y - 1.0, left + 5.0, dum_y + 1.0)
+
+    tie_x = band.x + 8.5
+    band.box("Metal3", band.tracks["vss"][1] - 0.2, vss_y - TRACK_WIDTH / 2, tie_x + 0.3, vss_y + TRACK_WIDTH / 2)
+    for layer in ("Via3", "Via4"):
+        band.box(layer, tie_x - VIA / 2, vss_y - VIA / 2, tie_x + VIA / 2, vss_y + VIA / 2)
+    band.box("Metal4", tie_x - 0.3, vss_y - 0.3, tie_x + 0.3, vss_y + 0.3)
+    band.box("Metal5", tie_x - 0.3, vss_y - 0.3, left, vss_y + 0.3)
+
+
+def detector(layout):
+    band = Band(layout, "pfd")
+    band.tap("n")
+    band.tap("p")
+
+    # inputs: the ref and div chains side by side with the same devices, so their delays match
+    inverter(band, "refb", "ref", "1u", "2u")
+    inverter(band, "divb", "div", "1u", "2u")
+    inverter(band, "refi", "refb", "3u", "6u")
+    inverter(band, "divi", "divb", "3u", "6u")
+    band.tap("n")
+    band.tap("p")
+
+    # UP and DN flip-flops beside one another, then the enable flip-flop
+    flip_flop(band, "u", "refi", "clr", "qu", "qub")
+    band.tap("n")
+    band.tap("p")
+    flip_flop(band, "d", "divi", "clr", "qd", "qdb")
+    band.tap("n")
+    band.tap("p")
+    flip_flop(band, "e", "refb", "en", "ens", "ensb")
+
+    # the div line's copy of the enable flip-flop's clock load
+    for _ in range(2):
+        band.device("n", "vss", "divb", "vss", "3u", "0.45u")
+        band.device("p", "vdd", "divb", "vdd", "4u", "0.45u")
+    band.tap("n")
+    band.tap("p")
+
+    # reset with its delay
+    nand(band, "rb0", ["qu", "qd"], "2u", "ra")
+    inverter(band, "rd1", "rb0", "1u", "2u", "0.6u")
+    inverter(band, "rbd", "rd1", "1u", "2u", "0.6u")
+    nand(band, "clrb", ["rbd", "ens"], "2u", "rb")
+    inverter(band, "clr", "clrb", "3u", "6u")
+    band.tap("n")
+    band.tap("p")
+
+    # outputs, the up and dn chains in the same order
+    for q, inner, true, passed, complement in (("qu", "qui", "up", "qup", "upb"), ("qd", "qdi", "dn", "qdp", "dnb")):
+        inverter(band, inner, q, "1u", "2u")
+        inverter(band, true, inner, "2u", "4u")
+        band.device("n", passed, "vdd", q, "1u", "0.45u")
+        band.device("p", passed, "vss", q, "2u", "0.45u")
+        inverter(band, complement, passed, "2u", "4u")
+    band.tap("n")
+    band.tap("p")
+
+    band.build(["ref", "div", "en", "up", "upb", "dn", "dnb", "vdd", "vss"])
+    return band
+
+
+def interleave(counts):
+    # spread each group along the row in proportion to its count
+    total = sum(counts.values())
+    placed = {name: 0 for name in counts}
+    order = []
+    for i in range(total):
+        name = max(counts, key=lambda n: (counts[n] * (i + 1) / total - placed[n], counts[n]))
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def main():
+    folder = os.environ.get("LAYOUT_DIR", "build/gds")
+    os.makedirs(folder, exist_ok=True)
+    for build in (pump, detector):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        band = build(layout)
+        layout.write(os.path.join(folder, band.cell.name + ".gds"))
+
+
+main()
