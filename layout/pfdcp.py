@@ -69,22 +69,28 @@ class Band:
         self.x += 0.6 + GAP
 
     # drawing
-    def build(self, ports, extra_nets=()):
+    def build(self, ports):
         height_n = max([c[5] for c in self.columns if c[0] == "mos" and c[1] == "n"] + [1.0])
         height_p = max([c[5] for c in self.columns if c[0] == "mos" and c[1] == "p"] + [1.0])
         nets = []
+        upper = {}
         for column in self.columns:
             names = column[2:5] if column[0] == "mos" else ("vss" if column[1] == "n" else "vdd",)
             for net in names:
                 if net not in nets:
                     nets.append(net)
-        for net in extra_nets:
-            if net not in nets:
-                nets.append(net)
+                upper.setdefault(net, []).append(column[1] == "p")
 
-        # vss lowest and vdd highest, the rest in order of appearance
+        # vss lowest and vdd highest, the rest ordered by their share of PMOS terminals and the
+        # busiest nets nearest their own row, so most straps stay short
         nets.remove("vss")
         nets.remove("vdd")
+
+        def rank(net):
+            share = sum(upper[net]) / len(upper[net])
+            return (share, len(upper[net]) if share >= 0.5 else -len(upper[net]))
+
+        nets.sort(key=rank)
         nets = ["vss"] + nets + ["vdd"]
         self.track_base = height_n + 1.2
         self.track_y = {net: self.track_base + i * TRACK_PITCH for i, net in enumerate(nets)}
@@ -251,26 +257,6 @@ def pump(layout):
     band.dummy("p", "8u", "1u")
     band.tap("p")
 
-    # NMOS mirror: the nd diode, the down sink and the offset sink interdigitated with dummies,
-    # because the offset ratio and the down current both follow the diode
-    band.tap("n")
-    band.dummy("n", "4u", "2u")
-    nmos_cells = {"nb": 15, "dn": 15, "of": 3}
-    drains = {"nb": "nd", "dn": "ndn", "of": "nof"}
-    for group in interleave(nmos_cells):
-        band.device("n", f"{group}s", "nd", "vss", "4u", "2u")
-        band.device("n", drains[group], "nbc", f"{group}s", "4u", "0.5u")
-    band.dummy("n", "4u", "2u")
-    band.tap("n")
-
-    # steering switches, each output pair side by side
-    band.device("p", "out", "gpo", "nup", "6u", "0.45u")
-    band.device("p", "dum", "gpd", "nup", "6u", "0.45u")
-    band.device("n", "out", "gno", "ndn", "3u", "0.45u")
-    band.device("n", "dum", "gnm", "ndn", "3u", "0.45u")
-    band.device("n", "out", "eni", "nof", "3u", "0.45u")
-    band.device("n", "dum", "enbi", "nof", "3u", "0.45u")
-
     # enable buffer and switch drives
     inverter(band, "enbi", "en", "1u", "2u")
     inverter(band, "eni", "enbi", "1u", "2u")
@@ -292,6 +278,26 @@ def pump(layout):
     band.device("p", "gnm", "eni", "vdd", "2u", "0.45u")
     band.tap("n")
     band.tap("p")
+
+    # steering switches between the two mirror groups, which keeps nup, ndn and nof short
+    band.device("p", "out", "gpo", "nup", "6u", "0.45u")
+    band.device("p", "dum", "gpd", "nup", "6u", "0.45u")
+    band.device("n", "out", "gno", "ndn", "3u", "0.45u")
+    band.device("n", "dum", "gnm", "ndn", "3u", "0.45u")
+    band.device("n", "out", "eni", "nof", "3u", "0.45u")
+    band.device("n", "dum", "enbi", "nof", "3u", "0.45u")
+
+    # NMOS mirror: the nd diode, the down sink and the offset sink interdigitated with dummies,
+    # because the offset ratio and the down current both follow the diode
+    band.tap("n")
+    band.dummy("n", "4u", "2u")
+    nmos_cells = {"nb": 15, "dn": 15, "of": 3}
+    drains = {"nb": "nd", "dn": "ndn", "of": "nof"}
+    for group in interleave(nmos_cells):
+        band.device("n", f"{group}s", "nd", "vss", "4u", "2u")
+        band.device("n", drains[group], "nbc", f"{group}s", "4u", "0.5u")
+    band.dummy("n", "4u", "2u")
+    band.tap("n")
 
     # dummy buffer: the input pair interdigitated in 8 um pieces with a dummy at each end, because
     # its offset sets dum against out
