@@ -25,7 +25,7 @@ TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
 STRAP = 0.2
 VIA = 0.19
-UNIT_WIDTH = 8.0
+UNIT_WIDTH = 16.0
 
 
 def um(value):
@@ -52,17 +52,18 @@ class Band:
         return self.pcells[key]
 
     # columns
+    # the m cells of a device are drawn as few wide pieces, because every extracted piece is one
+    # more PSP instance in every bench that simulates the extraction
     def device(self, kind, drain, gate, source, w, l, m=1):
-        width, length = um(w), um(l)
+        width, length = um(w) * m, um(l)
         pieces = math.ceil(width / UNIT_WIDTH - 1e-9)
-        for _ in range(m):
-            for _ in range(pieces):
-                self.columns.append(("mos", kind, drain, gate, source, width / pieces, length, self.x))
-                self.x += length + 0.68 + GAP
+        for _ in range(pieces):
+            self.columns.append(("mos", kind, drain, gate, source, width / pieces, length, self.x))
+            self.x += length + 0.68 + GAP
 
-    def dummy(self, kind, w, l, count=1):
+    def dummy(self, kind, w, l, m=1):
         rail = "vss" if kind == "n" else "vdd"
-        self.device(kind, rail, rail, rail, w, l, count)
+        self.device(kind, rail, rail, rail, w, l, m)
 
     def tap(self, kind):
         self.columns.append(("tap", kind, self.x))
@@ -234,27 +235,29 @@ def pump(layout):
     band.tap("n")
 
     # DAC: the fixed and coded cells share one interdigitated row from the same ib line, with a
-    # dummy at each end, so the code steps follow the fixed part across the gradient
-    cells = {"0": (12, "vdd"), "1": (1, "c0"), "2": (2, "c1"), "3": (4, "c2"), "4": (8, "c3")}
-    band.dummy("n", "4u", "2u")
-    for code in interleave({k: v[0] for k, v in cells.items()}):
-        switch = cells[code][1]
-        band.device("n", f"d{code}s", "ib", "vss", "4u", "2u")
-        band.device("n", f"d{code}c", "nbc", f"d{code}s", "4u", "0.5u")
-        band.device("n", "pb", switch, f"d{code}c", "2u", "0.45u")
-    band.dummy("n", "4u", "2u")
+    # dummy at each end, so the code steps follow the fixed part across the gradient (units of
+    # four cells, the two lowest bits as one unit each)
+    units = {"0": (3, 4, "vdd"), "1": (1, 1, "c0"), "2": (1, 2, "c1"), "3": (1, 4, "c2"), "4": (2, 4, "c3")}
+    band.dummy("n", "4u", "2u", 4)
+    for code in interleave({k: v[0] for k, v in units.items()}):
+        cells, switch = units[code][1:]
+        band.device("n", f"d{code}s", "ib", "vss", "4u", "2u", cells)
+        band.device("n", f"d{code}c", "nbc", f"d{code}s", "4u", "0.5u", cells)
+        band.device("n", "pb", switch, f"d{code}c", "2u", "0.45u", cells)
+    band.dummy("n", "4u", "2u", 4)
     band.tap("n")
 
-    # PMOS mirror: the diode, the copy into nd and the up source interdigitated with a dummy at
-    # each end, because up against down rests on the copy matching the up source
+    # PMOS mirror: the diode, the copy into nd and the up source in units of two cells, in one
+    # mirror-symmetric row with a dummy at each end, because up against down rests on the copy
+    # matching the up source
     band.tap("p")
-    band.dummy("p", "8u", "1u")
-    pmos_cells = {"pd": 20, "pb": 12, "up": 12}
+    band.dummy("p", "8u", "1u", 2)
+    pmos_units = {"pd": 10, "pb": 6, "up": 6}
     drains = {"pd": "pb", "pb": "nd", "up": "nup"}
-    for group in interleave(pmos_cells):
-        band.device("p", f"{group}s", "pb", "vdd", "8u", "1u")
-        band.device("p", drains[group], "pbc", f"{group}s", "8u", "0.5u")
-    band.dummy("p", "8u", "1u")
+    for group in mirrored(pmos_units):
+        band.device("p", f"{group}s", "pb", "vdd", "8u", "1u", 2)
+        band.device("p", drains[group], "pbc", f"{group}s", "8u", "0.5u", 2)
+    band.dummy("p", "8u", "1u", 2)
     band.tap("p")
 
     # enable buffer and switch drives
@@ -287,31 +290,32 @@ def pump(layout):
     band.device("n", "out", "eni", "nof", "3u", "0.45u")
     band.device("n", "dum", "enbi", "nof", "3u", "0.45u")
 
-    # NMOS mirror: the nd diode, the down sink and the offset sink interdigitated with dummies,
-    # because the offset ratio and the down current both follow the diode
+    # NMOS mirror: the nd diode, the down sink and the offset sink on a common centroid with
+    # dummies, because the offset ratio and the down current both follow the diode
     band.tap("n")
-    band.dummy("n", "4u", "2u")
-    nmos_cells = {"nb": 15, "dn": 15, "of": 3}
+    band.dummy("n", "4u", "2u", 3)
+    # units of three cells, the offset unit in the middle and the diode's and the down sink's
+    # centroids on it
     drains = {"nb": "nd", "dn": "ndn", "of": "nof"}
-    for group in interleave(nmos_cells):
-        band.device("n", f"{group}s", "nd", "vss", "4u", "2u")
-        band.device("n", drains[group], "nbc", f"{group}s", "4u", "0.5u")
-    band.dummy("n", "4u", "2u")
+    for group in ("nb", "dn", "dn", "nb", "nb", "of", "dn", "dn", "nb", "dn", "nb"):
+        band.device("n", f"{group}s", "nd", "vss", "4u", "2u", 3)
+        band.device("n", drains[group], "nbc", f"{group}s", "4u", "0.5u", 3)
+    band.dummy("n", "4u", "2u", 3)
     band.tap("n")
 
-    # dummy buffer: the input pair interdigitated in 8 um pieces with a dummy at each end, because
-    # its offset sets dum against out
+    # dummy buffer: the input pair interdigitated in 10 um pieces and its loads in two-cell units,
+    # each with a dummy at each end, because their offset sets dum against out
     band.device("n", "tail", "ib", "vss", "4u", "2u", 16)
-    band.dummy("n", "8u", "1u")
-    for _ in range(5):
-        band.device("n", "o1", "out", "tail", "8u", "1u")
-        band.device("n", "dum", "dum", "tail", "8u", "1u")
-    band.dummy("n", "8u", "1u")
-    band.dummy("p", "8u", "1u")
+    band.dummy("n", "10u", "1u")
     for _ in range(4):
-        band.device("p", "o1", "o1", "vdd", "8u", "1u")
-        band.device("p", "dum", "o1", "vdd", "8u", "1u")
-    band.dummy("p", "8u", "1u")
+        band.device("n", "o1", "out", "tail", "10u", "1u")
+        band.device("n", "dum", "dum", "tail", "10u", "1u")
+    band.dummy("n", "10u", "1u")
+    band.dummy("p", "8u", "1u", 2)
+    for _ in range(2):
+        band.device("p", "o1", "o1", "vdd", "8u", "1u", 2)
+        band.device("p", "dum", "o1", "vdd", "8u", "1u", 2)
+    band.dummy("p", "8u", "1u", 2)
     band.tap("n")
     band.tap("p")
 
@@ -408,6 +412,11 @@ def interleave(counts):
         placed[name] += 1
         order.append(name)
     return order
+
+
+def mirrored(counts):
+    half = interleave({name: count // 2 for name, count in counts.items()})
+    return half + half[::-1]
 
 
 def main():
