@@ -37,4 +37,5 @@ for layer in view.each_layer():
         layer.visible = False
 view.max_hier()
 view.zoom_fit()
-view.save_image(image, 2400, 440)
+extent = top.dbbox()
+view.save_image(image, 2400, int(2400 * extent.height() / extent.width() * 1.1))
