@@ -352,30 +352,19 @@ def hold_capacitor(band):
 
 def detector(layout):
     band = Band(layout, "pfd")
+
+    # The UP side (outputs, flip-flop, ref inputs) and the DN side mirror each other about the
+    # reset, so refi and divi, qu and qd and the clear line to each flip-flop have equal lengths.
     band.tap("n")
     band.tap("p")
-
-    # inputs: the ref and div chains side by side with the same devices, so their delays match
-    inverter(band, "refb", "ref", "1u", "2u")
-    inverter(band, "divb", "div", "1u", "2u")
-    inverter(band, "refi", "refb", "3u", "6u")
-    inverter(band, "divi", "divb", "3u", "6u")
+    outputs(band, "qu", "qui", "up", "qup", "upb")
     band.tap("n")
     band.tap("p")
-
-    # UP and DN flip-flops beside one another, then the enable flip-flop
     flip_flop(band, "u", "refi", "clr", "qu", "qub")
     band.tap("n")
     band.tap("p")
-    flip_flop(band, "d", "divi", "clr", "qd", "qdb")
-    band.tap("n")
-    band.tap("p")
-    flip_flop(band, "e", "refb", "en", "ens", "ensb")
-
-    # the div line's copy of the enable flip-flop's clock load
-    for _ in range(2):
-        band.device("n", "vss", "divb", "vss", "3u", "0.45u")
-        band.device("p", "vdd", "divb", "vdd", "4u", "0.45u")
+    inverter(band, "refi", "refb", "3u", "6u")
+    inverter(band, "refb", "ref", "1u", "2u")
     band.tap("n")
     band.tap("p")
 
@@ -388,18 +377,35 @@ def detector(layout):
     band.tap("n")
     band.tap("p")
 
-    # outputs, the up and dn chains in the same order
-    for q, inner, true, passed, complement in (("qu", "qui", "up", "qup", "upb"), ("qd", "qdi", "dn", "qdp", "dnb")):
-        inverter(band, inner, q, "1u", "2u")
-        inverter(band, true, inner, "2u", "4u")
-        band.device("n", passed, "vdd", q, "1u", "0.45u")
-        band.device("p", passed, "vss", q, "2u", "0.45u")
-        inverter(band, complement, passed, "2u", "4u")
+    inverter(band, "divb", "div", "1u", "2u")
+    inverter(band, "divi", "divb", "3u", "6u")
+    band.tap("n")
+    band.tap("p")
+    flip_flop(band, "d", "divi", "clr", "qd", "qdb")
+    band.tap("n")
+    band.tap("p")
+    outputs(band, "qd", "qdi", "dn", "qdp", "dnb")
+    band.tap("n")
+    band.tap("p")
+
+    # enable flip-flop, and beside it the div line's copy of its clock load
+    flip_flop(band, "e", "refb", "en", "ens", "ensb")
+    for _ in range(2):
+        band.device("n", "vss", "divb", "vss", "3u", "0.45u")
+        band.device("p", "vdd", "divb", "vdd", "4u", "0.45u")
     band.tap("n")
     band.tap("p")
 
     band.build(["ref", "div", "en", "up", "upb", "dn", "dnb", "vdd", "vss"])
     return band
+
+
+def outputs(band, q, inner, true, passed, complement):
+    inverter(band, inner, q, "1u", "2u")
+    inverter(band, true, inner, "2u", "4u")
+    band.device("n", passed, "vdd", q, "1u", "0.45u")
+    band.device("p", passed, "vss", q, "2u", "0.45u")
+    inverter(band, complement, passed, "2u", "4u")
 
 
 def interleave(counts):
