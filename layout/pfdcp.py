@@ -35,7 +35,6 @@ def um(value):
 class Band:
     def __init__(self, layout, name):
         self.layout = layout
-        self.library = db.Library.library_by_name("SG13_dev")
         self.cell = layout.create_cell(name)
         self.columns = []
         self.x = 0.0
@@ -51,7 +50,6 @@ class Band:
             self.pcells[key] = self.layout.create_cell(name, "SG13_dev", parameters)
         return self.pcells[key]
 
-    # columns
     # the m cells of a device are drawn as few wide pieces, because every extracted piece is one
     # more PSP instance in every bench that simulates the extraction
     def device(self, kind, drain, gate, source, w, l, m=1):
@@ -303,18 +301,16 @@ def pump(layout):
     band.dummy("n", "4u", "2u", 3)
     band.tap("n")
 
-    # dummy buffer: the input pair interdigitated in 10 um pieces and its loads in two-cell units,
-    # each with a dummy at each end, because their offset sets dum against out
+    # dummy buffer: the input pair in 10 um pieces and its loads in two-cell units, each on a
+    # common centroid with a dummy at each end, because their offset sets dum against out
     band.device("n", "tail", "ib", "vss", "4u", "2u", 16)
     band.dummy("n", "10u", "1u")
-    for _ in range(4):
-        band.device("n", "o1", "out", "tail", "10u", "1u")
-        band.device("n", "dum", "dum", "tail", "10u", "1u")
+    for side in ("o1", "dum", "dum", "o1", "dum", "o1", "o1", "dum"):
+        band.device("n", side, "out" if side == "o1" else "dum", "tail", "10u", "1u")
     band.dummy("n", "10u", "1u")
     band.dummy("p", "8u", "1u", 2)
-    for _ in range(2):
-        band.device("p", "o1", "o1", "vdd", "8u", "1u", 2)
-        band.device("p", "dum", "o1", "vdd", "8u", "1u", 2)
+    for side in ("o1", "dum", "dum", "o1"):
+        band.device("p", side, "o1", "vdd", "8u", "1u", 2)
     band.dummy("p", "8u", "1u", 2)
     band.tap("n")
     band.tap("p")
