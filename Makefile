@@ -4,7 +4,7 @@
 #   make test   CI's check: the RTL tests and the model's self-check, then `signoff run` on each configuration in signoff/
 #   make vco    the oscillator bench at typical, with the tuning-curve plot
 #   make rates  each bench's ngspice rate under CI's load, into benches/rates.csv (BENCH=name for one)
-#   make layout the drawn PFD and pump, build/gds/pfd.gds and build/gds/cp.gds, from layout/pfdcp.py
+#   make layout  the drawn PFD and pump (build/gds/pfd.gds, build/gds/cp.gds) from layout/pfdcp.py
 #   make crossings  each block's shortest bench at the corner crossings (sweeps/crossings.toml),
 #               outside CI; writes docs/crossings.md
 SHELL := /bin/bash
