@@ -96,7 +96,7 @@ Runs named below:
    * - DR14
      - The ring ran 2.3 % fast in the whole-IP run
      - ``vco`` bench: the frequency after a supply ramp (48 ns tt and ff, 54 ns ss, 64 ns cold_low: where the ring has settled at the corner) against the operating point (printed at tt, ss, ff; review row ramp_vs_op at cold_low); ``loop`` run B: the ring against the channel at the enable and the phase error throughout
-     - ramp against operating point: tt 0.0478, ss 0.0119, ff 0.0015, cold_low 0.0678 % (schematic, [I]; the old floating bank ran 5.9 % fast after a ramp, tt); run B: the ring +0.045 % (tt), -0.001 % (ss), +0.005 % (ff) off the channel at the enable, preset from the model stage's table alone
+     - ramp against operating point: tt 0.0478, ss 0.0120, ff 0.0015, cold_low 0.0678 % (schematic, [I]; the old floating bank ran 5.9 % fast after a ramp, tt); run B: the ring +0.045 % (tt), -0.001 % (ss), +0.005 % (ff) off the channel at the enable, preset from the model stage's table alone
      - met at tt, ss, ff, cold_low; the 1.8 % left was the model stage's table at the bank's carries (DR30)
    * - DR15
      - The divider bench ran at a fixed 5.5 GHz
