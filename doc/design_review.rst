@@ -5,15 +5,15 @@ One table for the findings of the plan's design review ("Design review of the pl
 on the first plan, DR13 to DR23 on the first loop, DR24 to DR39 on the logic, model and corners)
 and for the four cases of the second reading of
 the plan (below the table). Each line names the test or run that shows the fault absent, its figure
-with the run that made it, and its status. Figures come from the schematics (no block is drawn
+with the run that made it, and its status. Figures come from the schematics (no drawn block is simulated
 yet) or from the model, as each line says; jitter and phase noise are not estimated yet.
 
 Runs named below:
 
 - **[I]** ``bash .ci/run`` on a clean clone with an empty HOME (``make test``: ``signoff run`` on
   ``signoff/varsyn.toml`` and ``signoff/review.toml`` at once), 2026-12-21 from 16:43 UTC, commit
-  c8b5f2c, on this tree's circuits and benches (later commits change documents and
-  ``signoff/pending`` only).
+  c8b5f2c, on this tree's circuits and benches (later commits change documents,
+  ``signoff/pending``, the rates file, the plots and the layout script, which is not in CI).
 - **[G]** the same, from 11:16 UTC, commit 30c176f, on the tree before its divider (DIV through
   ``ls``).
 - **[X]** ``make crossings``, as listed in "Corner crossings" (schematic; outside CI).
@@ -76,7 +76,7 @@ Runs named below:
    * - DR10
      - The loop bench too long for CI
      - ``loop`` bench prints ms a time point, minutes and cpu_minutes at each corner; make test prints the sum
-     - run A 15,983 points at 25.1 ms (tt), 13,749 at 26.7 ms (ss), 18,578 at 29.2 ms (ff); run B's ten cycles 16,303 points at 58.2 ms (tt), 16,303 at 64.5 ms (ss), 16,306 at 75.1 ms (ff); 34.3, 40.0, 43.2 core-minutes, the bench's points 58,430, 55,175, 64,433 ([G], the machine loaded by both configurations)
+     - run A 15,985 points at 39.3 ms (tt), 13,733 at 30.7 ms (ss), 18,570 at 33.7 ms (ff); run B's ten cycles 16,309 points at 69.0 ms (tt), 16,307 at 72.6 ms (ss), 16,307 at 74.9 ms (ff); 41.3, 47.5, 50.6 core-minutes, the bench's points 58,474, 55,150, 64,450 ([I], the machine loaded by both configurations)
      - over the plan's 14 core-minutes a corner (row ci-bench-budgets); CI's whole budget as DR18
    * - DR11
      - A lock criterion that can never hold
@@ -116,7 +116,7 @@ Runs named below:
    * - DR18
      - CI took 100 of its 120 minutes with half the specification unbuilt
      - each bench prints cpu_minutes; make test prints the sum
-     - 345.2 core-minutes of CPU for 35 bench runs and 88 minutes of wall time on 8 cores ([G]); a corner of vco 13.5 to 16.8, model 5.8 to 10.8, loop 34.3 to 43.2, the review benches 16.8 to 18.9 (the divider 10.8 to 12.7), the two faults 68.3 in all; [E] had 193.2 and 39.5
+     - 444.4 core-minutes of CPU for 39 bench runs and 92 minutes of wall time on 8 cores ([I]); a corner of vco 14.8 to 21.7, model 6.6 to 12.3, loop 41.3 to 50.6, the review benches 27.0 to 32.3 a corner (the two divider benches 20.9 to 25.6), the two faults 81.0 in all; [G] had 345.2 and 88
      - open: over CI's budget (rows ci-cost, ci-bench-budgets); counts in DR33
    * - DR19
      - The hold bench finds no operating point at tt and ss
@@ -192,7 +192,7 @@ Runs named below:
    * - DR33
      - CI's cost in CPU seconds moved by a third between runs
      - every bench prints ``points``, ``iterations``, ``soa_warnings`` beside ``cpu_minutes``; ``make test`` prints their sums and the core-minutes at each bench's recorded rate; at most one ngspice process a core (lock-file slots)
-     - 859,490 points and 3,857,681 iterations over 35 bench runs, 500.8 core-minutes at the recorded rates (250 minutes on 2 cores) against 200 (and 100); 345.2 core-minutes measured ([G])
+     - 936,015 points and 4,331,265 iterations over 39 bench runs, 615.0 core-minutes at the recorded rates (307.5 minutes on 2 cores) against 200 (and 100), the loop at ff 194.6 of them (its model stage's failed first operating-point try priced at the transistor deck's operating-point rate); 444.4 core-minutes measured ([I])
      - open (rows ci-cost, ci-bench-budgets)
    * - DR34
      - The pump's range put every band at code 1
@@ -222,7 +222,7 @@ Runs named below:
    * - DR39
      - Counts priced at an idle rate
      - ``make rates``: two copies of a bench's heaviest deck pinned to two cores with taskset, the slower kept, with the deck's equation count; a rate whose deck changed is reported stale
-     - ``benches/rates.csv`` (make rates on [G]'s decks, cores 6 and 7 shared with [G], 12:15 to 12:26 UTC): the loop's run B 64.6 ms a point, the oscillator 14.6 ms, the divider 39.9 ms; no rate stale in [G]'s sum
+     - ``benches/rates.csv``: the loop, model, oscillator and cold oscillator benches measured again on [I]'s decks (their equation counts changed with the divider cell), 18:16 to 18:21 UTC, the machine otherwise idle: the loop's run B 51.3 ms a point, the oscillator 10.9 ms; the two divider benches on their own decks at 15:34 UTC (29.9 and 17.3 ms); no rate stale in [I]'s sum
      - open (as DR33)
 
 Cases of the second reading of the plan
