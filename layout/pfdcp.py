@@ -67,6 +67,10 @@ class Band:
         self.columns.append(("tap", kind, self.x))
         self.x += 0.6 + GAP
 
+    def taps(self):
+        self.tap("n")
+        self.tap("p")
+
     # drawing
     def build(self, ports):
         height_n = max([c[5] for c in self.columns if c[0] == "mos" and c[1] == "n"] + [1.0])
@@ -218,8 +222,7 @@ def flip_flop(band, prefix, clock, clear, q, qb):
 
 def pump(layout):
     band = Band(layout, "cp")
-    band.tap("n")
-    band.tap("p")
+    band.taps()
 
     # reference and cascode gate lines
     band.device("n", "ib", "nbc", "ibs", "4u", "0.5u", 4)
@@ -277,8 +280,7 @@ def pump(layout):
     band.device("n", "gndx", "eni", "vss", "2u", "0.45u")
     band.device("p", "gnm", "dn", "vdd", "2u", "0.45u")
     band.device("p", "gnm", "eni", "vdd", "2u", "0.45u")
-    band.tap("n")
-    band.tap("p")
+    band.taps()
 
     # steering switches between the two mirror groups, which keeps nup, ndn and nof short
     band.device("p", "out", "gpo", "nup", "6u", "0.45u")
@@ -312,8 +314,7 @@ def pump(layout):
     for side in ("o1", "dum", "dum", "o1"):
         band.device("p", side, "o1", "vdd", "8u", "1u", 2)
     band.dummy("p", "8u", "1u", 2)
-    band.tap("n")
-    band.tap("p")
+    band.taps()
 
     ports = ["up", "upb", "dn", "dnb", "en", "out", "c0", "c1", "c2", "c3", "ib", "vdd", "vss"]
     band.build(ports)
@@ -351,18 +352,14 @@ def detector(layout):
 
     # The UP side (outputs, flip-flop, ref inputs) and the DN side mirror each other about the
     # reset, so refi and divi, qu and qd and the clear line to each flip-flop have equal lengths.
-    band.tap("n")
-    band.tap("p")
+    band.taps()
     outputs(band, "qu", "qui", "up", "qup", "upb")
-    band.tap("n")
-    band.tap("p")
+    band.taps()
     flip_flop(band, "u", "refi", "clr", "qu", "qub")
-    band.tap("n")
-    band.tap("p")
+    band.taps()
     inverter(band, "refi", "refb", "3u", "6u")
     inverter(band, "refb", "ref", "1u", "2u")
-    band.tap("n")
-    band.tap("p")
+    band.taps()
 
     # reset with its delay
     nand(band, "rb0", ["qu", "qd"], "2u", "ra")
@@ -370,27 +367,22 @@ def detector(layout):
     inverter(band, "rbd", "rd1", "1u", "2u", "0.6u")
     nand(band, "clrb", ["rbd", "ens"], "2u", "rb")
     inverter(band, "clr", "clrb", "3u", "6u")
-    band.tap("n")
-    band.tap("p")
+    band.taps()
 
     inverter(band, "divb", "div", "1u", "2u")
     inverter(band, "divi", "divb", "3u", "6u")
-    band.tap("n")
-    band.tap("p")
+    band.taps()
     flip_flop(band, "d", "divi", "clr", "qd", "qdb")
-    band.tap("n")
-    band.tap("p")
+    band.taps()
     outputs(band, "qd", "qdi", "dn", "qdp", "dnb")
-    band.tap("n")
-    band.tap("p")
+    band.taps()
 
     # enable flip-flop, and beside it the div line's copy of its clock load
     flip_flop(band, "e", "refb", "en", "ens", "ensb")
     for _ in range(2):
         band.device("n", "vss", "divb", "vss", "3u", "0.45u")
         band.device("p", "vdd", "divb", "vdd", "4u", "0.45u")
-    band.tap("n")
-    band.tap("p")
+    band.taps()
 
     band.build(["ref", "div", "en", "up", "upb", "dn", "dnb", "vdd", "vss"])
     return band

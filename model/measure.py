@@ -157,19 +157,16 @@ def _first_op(c, folder):
     mode, whether source stepping was needed, and the options for the sweeps' operating points."""
     guide = _guide(c, folder)
     err = None
-    for opts, held in ((RING_OP_OPTIONS, False), ("nominal", False), ("", False), ("", True)):
+    tries = (("guided", RING_OP_OPTIONS, False), ("nominal", RING_OP_OPTIONS, False),
+             ("plain", "", False), ("held", "", True))
+    for how, opts, held in tries:
+        # at ff with the cascoded divider cell Newton fails from the guide at 3.465 V and
+        # converges at 3.3 V, from where the corner's point takes 18 iterations
+        if how == "nominal" and c.vdd == vco.NOMINAL_VDD:
+            continue
         try:
-            if opts == "nominal":
-                # at ff with the cascoded divider cell Newton fails from the guide at 3.465 V and
-                # converges at 3.3 V, from where the corner's point takes 18 iterations
-                if c.vdd == vco.NOMINAL_VDD:
-                    continue
-                opts = ""
-                log, _ = spice.run(vco.deck(c, [], "op", nodeset=vco.nominal_op(c, folder, guide),
-                                            options=RING_OP_OPTIONS), "ring_op", folder)
-            else:
-                log, _ = spice.run(vco.deck(c, [], "op", nodeset=guide, options=opts, ic=held),
-                                   "ring_op", folder)
+            ns = vco.nominal_op(c, folder, guide) if how == "nominal" else guide
+            log, _ = spice.run(vco.deck(c, [], "op", nodeset=ns, options=opts, ic=held), "ring_op", folder)
         except (spice.SimError, subprocess.TimeoutExpired) as e:
             err = e
             continue
@@ -191,7 +188,7 @@ def _first_op(c, folder):
         with open(hold, "w") as fh:
             fh.write(".ic v(xvco.c1p)=%.6g v(xvco.c1n)=%.6g\n"
                      % (cm + 0.5 * RING_HOLD_V, cm - 0.5 * RING_HOLD_V))
-        src = opts == RING_OP_OPTIONS and "Source stepping completed" in log
+        src = how == "guided" and "Source stepping completed" in log
         return sweep_ns, hold, src, (RING_SRC_OPTIONS if src else "")
     raise spice.SimError("ring: no operating point at %s: %s" % (c.name, err))
 
