@@ -1056,10 +1056,21 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
 - **Cascodes on the ring's tails.** hv NMOS cascodes over every bias, tail and follower sink held
   the ring inside vce_max at power-up in scratch decks, but with them on the tails Newton found no
   operating point at ff from the power-up guide; that ring change is not merged ("Attempts: the
-  ring's HBTs at power-up").
+  ring's HBTs at power-up"). Attempt 8 tried the nominal-supply route that mended the divider's
+  case: the steps at 3.3 V down to -40 C converged, the step to 3.465 V did not, and whether it
+  does hangs on sub-millivolt differences in the start (oscillator bench at ff, 15:40 to 16:18 UTC).
+  Not fixed; the ring's tails stay uncascoded.
 - **The slip case slipped no cycle in the merged model.** With the pump measured in the loop's
   conditions in the model, the logic bench's two-band kick for 0.1 us moved the phase less than a
   cycle: the detector flagged a loss but the bench counted 0 cycles (`slip_while_locked` missed in
   [G]). Kicks of two bands for 0.12 to 0.2 us and three for 0.1 to 0.15 us each slip one cycle
   (scratch `vvp` runs of the slip suite, 12:10 UTC). Fix: 0.15 us; the logic bench then ran its 42
   cases with none missed (`signoff sim signoff/varsyn.toml logic`, commit e2e1637, 12:11 UTC).
+- **The drawn pump and PFD failed DRC at first.** NW.e1: the NWell enclosed the ntap rail's ends
+  by 0.6 um where 0.62 is needed; M3.d: a net with one strap got a Metal3 track under minimum
+  area. Fix: the well 0.8 um past the rail, tracks at least 0.6 um long; both cells then passed
+  (`signoff run signoff/pfdcp.toml --only drc`, 16:58 UTC, layout).
+- **Every cell of a multiplied device drawn alone.** The pump extracted as 324 MOS, which every
+  bench simulating the extraction would pay for. Fix: devices drawn as 16 um pieces, 151 MOS in
+  the pump's extraction and less capacitance on nup, ndn and nof (Magic extraction of the
+  layout, 16:56 UTC).
