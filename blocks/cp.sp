@@ -87,12 +87,4 @@ XMB1L o1 o1 vdd vdd sg13_hv_pmos w=8u l=1u m=4 as=2.72p ad=2.72p ps=16.68u pd=16
 XMB2L dum o1 vdd vdd sg13_hv_pmos w=8u l=1u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XCD dum vss cap_cmim w=52u l=52u      ; 4 pF holds dum while a pulse borrows a source
 
-* wire estimates
-CWO out vss 20f
-CWU nup vss 10f
-CWD ndn vss 10f
-CWF nof vss 10f
-CWM dum vss 20f
-CWB pb vss 30f
-CWN nd vss 30f
 .ends cp

@@ -162,12 +162,4 @@ XTDP qdp vss qd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XOD3N dnb qdp vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XOD3P dnb qdp vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ---- wire estimates ----
-CWR refi vss 10f     ; wire estimate: clock line of the UP flip-flop
-CWV divi vss 10f     ; wire estimate: the same on the div side
-CWC clr vss 15f      ; wire estimate: clear line to six gates
-CWU up vss 15f       ; wire estimate: to the pump
-CWUB upb vss 15f     ; wire estimate
-CWD dn vss 15f       ; wire estimate
-CWDB dnb vss 15f     ; wire estimate
 .ends pfd
