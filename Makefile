@@ -9,7 +9,7 @@
 #               outside CI; writes docs/crossings.md
 SHELL := /bin/bash
 PYTHON ?= python3
-CONFIGS := signoff/varsyn.toml signoff/review.toml
+CONFIGS := signoff/varsyn.toml signoff/review.toml signoff/pfdcp.toml
 
 # one lock file a core, shared by every bench that either configuration starts
 NCPU := $(shell nproc)
@@ -28,11 +28,11 @@ python-deps:
 plot-deps: python-deps
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 
-loop: plot-deps
+loop: plot-deps layout
 	signoff sim signoff/varsyn.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/varsyn.sim.loop/spec/loop/tt docs/img/lock.png
 
-vco: plot-deps
+vco: plot-deps layout
 	signoff sim signoff/varsyn.toml vco --corner tt
 	$(PYTHON) scripts/plot_tuning.py build/signoff/varsyn.sim.vco/spec/vco/tt/tuning.csv docs/img/tuning.png
 
@@ -66,7 +66,7 @@ step-test:
 # then the pending list, the verdicts, and last the counts and CI's cost.
 JOBS := $(shell [ $(NCPU) -ge 4 ] && echo 2 || echo 1)
 SLOTS := $(shell n=$$(( $(NCPU) / (2 * $(JOBS)) )); [ $$n -ge 1 ] && echo $$n || echo 1)
-test: python-deps rtl-test model-check step-test
+test: python-deps layout rtl-test model-check step-test
 	@mkdir -p build $(VARSYN_SLOTS)
 	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  VARSYN_JOBS=$$( [ $$n = varsyn ] && echo $$(( 2 * $(JOBS) )) || echo $(JOBS) ) signoff run -j $$( [ $$n = varsyn ] && echo $$(( $(SLOTS) + 1 )) || echo $(SLOTS) ) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
