@@ -23,6 +23,7 @@ LAYERS = {
 GAP = 0.6
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
+TRACK_GAP = 0.6
 STRAP = 0.2
 VIA = 0.19
 UNIT_WIDTH = 16.0
@@ -72,7 +73,7 @@ class Band:
         self.tap("p")
 
     # drawing
-    def build(self, ports):
+    def build(self, ports, packed=False):
         height_n = max([c[5] for c in self.columns if c[0] == "mos" and c[1] == "n"] + [1.0])
         height_p = max([c[5] for c in self.columns if c[0] == "mos" and c[1] == "p"] + [1.0])
         nets = []
@@ -94,10 +95,15 @@ class Band:
             return (share, len(upper[net]) if share >= 0.5 else -len(upper[net]))
 
         nets.sort(key=rank)
-        nets = ["vss"] + nets + ["vdd"]
+        if packed:
+            rows = self.pack(nets, upper)
+        else:
+            rows = {net: i + 1 for i, net in enumerate(nets)}
+        rows["vss"], rows["vdd"] = 0, max(rows.values()) + 1
         self.track_base = height_n + 1.2
-        self.track_y = {net: self.track_base + i * TRACK_PITCH for i, net in enumerate(nets)}
-        channel_top = self.track_base + (len(nets) - 1) * TRACK_PITCH + 1.2
+        self.track_y = {net: self.track_base + row * TRACK_PITCH for net, row in rows.items()}
+        channel_top = self.track_base + rows["vdd"] * TRACK_PITCH + 1.2
+        nets = ["vss"] + nets + ["vdd"]
         self.pmos_edge = channel_top + height_p
         self.spans = {net: [] for net in nets}
 
@@ -118,6 +124,41 @@ class Band:
                 self.box("Metal3", left_end, y - TRACK_WIDTH / 2, right_end, y + TRACK_WIDTH / 2)
         for net in ports:
             self.label(net)
+
+    def terminals(self, column):
+        if column[0] == "tap":
+            return [("vss" if column[1] == "n" else "vdd", column[2] + 0.3)]
+        _, _, drain, gate, source, _, length, x = column
+        return [(gate, x + 0.34 + length / 2), (drain, x + 0.15), (source, x + length + 0.68 - 0.15)]
+
+    # Nets whose tracks don't overlap share a row: NMOS-side nets packed upward from vss, PMOS-side
+    # nets downward from vdd. A short channel keeps the straps short, and with them the coupling
+    # where a strap crosses the other nets' tracks.
+    def pack(self, nets, upper):
+        xs = {}
+        for column in self.columns:
+            for net, x in self.terminals(column):
+                xs.setdefault(net, []).append(x)
+        extent = {net: (min(xs[net]) - 0.15, max(max(xs[net]) + 0.15, min(xs[net]) + 0.45)) for net in nets}
+        lower = [n for n in nets if sum(upper[n]) / len(upper[n]) < 0.5]
+        higher = [n for n in nets if n not in lower]
+        rows = {}
+        for group, sign in ((lower, 1), (higher, -1)):
+            ends = []
+            for net in sorted(group, key=lambda n: extent[n][0]):
+                left, right = extent[net]
+                row = next((i for i, end in enumerate(ends) if end + TRACK_GAP <= left), len(ends))
+                if row == len(ends):
+                    ends.append(right)
+                ends[row] = right
+                rows[net] = sign * (row + 1)
+            if sign == 1:
+                low_rows = len(ends)
+            else:
+                high_rows = len(ends)
+        for net in higher:
+            rows[net] = low_rows + high_rows + 1 + rows[net]
+        return rows
 
     def flip(self, kind, y):
         return y if kind == "n" else self.pmos_edge - y
@@ -352,6 +393,9 @@ def detector(layout):
 
     # The UP side (outputs, flip-flop, ref inputs) and the DN side mirror each other about the
     # reset, so refi and divi, qu and qd and the clear line to each flip-flop have equal lengths.
+    # The enable flip-flop sits beside the ref inputs that clock it, and the div line's copy of its
+    # clock load beside the div inputs, so neither refb nor divb runs the length of the cell
+    # beside the other.
     band.taps()
     outputs(band, "qu", "qui", "up", "qup", "upb")
     band.taps()
@@ -359,6 +403,8 @@ def detector(layout):
     band.taps()
     inverter(band, "refi", "refb", "3u", "6u")
     inverter(band, "refb", "ref", "1u", "2u")
+    band.taps()
+    flip_flop(band, "e", "refb", "en", "ens", "ensb")
     band.taps()
 
     # reset with its delay
@@ -369,6 +415,10 @@ def detector(layout):
     inverter(band, "clr", "clrb", "3u", "6u")
     band.taps()
 
+    for _ in range(2):
+        band.device("n", "vss", "divb", "vss", "3u", "0.45u")
+        band.device("p", "vdd", "divb", "vdd", "4u", "0.45u")
+    band.taps()
     inverter(band, "divb", "div", "1u", "2u")
     inverter(band, "divi", "divb", "3u", "6u")
     band.taps()
@@ -377,14 +427,7 @@ def detector(layout):
     outputs(band, "qd", "qdi", "dn", "qdp", "dnb")
     band.taps()
 
-    # enable flip-flop, and beside it the div line's copy of its clock load
-    flip_flop(band, "e", "refb", "en", "ens", "ensb")
-    for _ in range(2):
-        band.device("n", "vss", "divb", "vss", "3u", "0.45u")
-        band.device("p", "vdd", "divb", "vdd", "4u", "0.45u")
-    band.taps()
-
-    band.build(["ref", "div", "en", "up", "upb", "dn", "dnb", "vdd", "vss"])
+    band.build(["ref", "div", "en", "up", "upb", "dn", "dnb", "vdd", "vss"], packed=True)
     return band
 
 

@@ -375,8 +375,8 @@ def _run_decks(jobs, workers):
     return failed
 
 
-def ring(c, folder, workers=None):
-    """f(band, vctrl) in Hz at every point of RING_SWEEPS, schematic, at this corner, each point one
+def ring(c, folder, workers=None, sweeps=RING_SWEEPS):
+    """f(band, vctrl) in Hz at every point of `sweeps` ((vctrl, bands) pairs, RING_SWEEPS by default) at this corner, each point one
     transient from its own operating point:
       - where the DC state of every VCTRL point is known (the continuation from 0 V at the corners
         of RING_CONTINUATION, else a chain of Newton operating points from the corner's own,
@@ -393,7 +393,7 @@ def ring(c, folder, workers=None):
     os.makedirs(folder, exist_ok=True)
     first = os.path.join(folder, "first_op")
     cost = {}
-    vs = sorted({round(v, 4) for v, _ in RING_SWEEPS})
+    vs = sorted({round(v, 4) for v, _ in sweeps})
     held, guided = None, []
     if c.name in RING_CONTINUATION:
         c0 = _cpu()
@@ -413,7 +413,8 @@ def ring(c, folder, workers=None):
     stepped = False
     if held is None:
         guide, hold, stepped, opts = first_op()
-    sweeps = [(v, list(bands)) for v, bands in RING_SWEEPS]
+    points = [(b, round(v, 4)) for v, bands in sweeps for b in bands]
+    sweeps = [(v, list(bands)) for v, bands in sweeps]
     load_of = []
     for vc, bands in sweeps:
         _, step, tstop, _ = _sweep_plan(c, vc, bands, hold=True)
@@ -502,7 +503,7 @@ def ring(c, folder, workers=None):
                 f[(b, round(vc, 4))] = fr
     if redo:
         cost["retries"] = _cpu() - c0 - (cost.get("guide and operating point", 0.0) - g0)
-    return dict(_ring_result(folder, ring_points(c), f, bad), cost=cost,
+    return dict(_ring_result(folder, points, f, bad), cost=cost,
                 points_per_transient=_rows(jobs))
 
 
@@ -660,24 +661,28 @@ LOOP_TMAX = 100e-12
 LOOP_WINDOW = 2e-9      # a period's charge is counted from this long before its REF edge
 
 
-def pump_loop_deck(c, code=LOOP_CODE):
+def pump_loop_deck(c, code=LOOP_CODE, delays=None, cell="cp", incs=(), name="pump_loop"):
     """PFD, pump, filter and the ring's tuning input on transistors, driven as in the IP: REF
     and DIV at 1.2 V through their source resistance, a kit buffer and the level shifter, the
     enable released before REF. The static controls come through 1 kohm at 3.3 V, without the
     level shifters that only cost time points here. The filter starts at VDD/2 from its own
     hold buffer, released before the enable, and the pump's charge is read through a 0 V source
-    between cp.out and lf.in."""
+    between cp.out and lf.in. DIV lags REF by `delays` (s) in the periods after the warm one (the
+    model stage's lags by default); `cell` names the pump's subcircuit, from the files `incs`
+    where it is a bench's variant."""
     t_osc = 1.0 / LOOP_F_OSC
-    lags = [0] * LOOP_WARM + list(LOOP_LAGS)
+    if delays is None:
+        delays = [LOOP_T_OFF + n * t_osc for n in LOOP_LAGS]
+    delays = [LOOP_T_OFF] * LOOP_WARM + list(delays)
     divs = []
-    for k, n in enumerate(lags):
-        t = LOOP_T_REF0 + k * LOOP_T_REF + LOOP_T_OFF + n * t_osc
+    for k, d in enumerate(delays):
+        t = LOOP_T_REF0 + k * LOOP_T_REF + d
         divs.append("%.6e 0 %.6e {vddl} %.6e {vddl} %.6e 0"
                     % (t - 50e-12, t + 50e-12, t + LOOP_DIV_HIGH * t_osc - 50e-12,
                        t + LOOP_DIV_HIGH * t_osc + 50e-12))
-    tstop = LOOP_T_REF0 + len(lags) * LOOP_T_REF - LOOP_WINDOW + 0.5e-9
+    tstop = LOOP_T_REF0 + len(delays) * LOOP_T_REF - LOOP_WINDOW + 0.5e-9
     lines = ["* pump in the loop's conditions, corner %s, code %d" % (c.name, code),
-             c.includes(stdcells=True),
+             c.includes(stdcells=True)] + [".include %s" % f for f in incs] + [
              ".param vdd=%g vddl=%g" % (c.vdd, c.vddl), ".temp %g" % c.temp,
              "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vddl}", "Vddb vddb 0 {vddl}",
              "",
@@ -710,7 +715,7 @@ def pump_loop_deck(c, code=LOOP_CODE):
               "",
               "* PFD, pump and filter, the ring's tuning device on vctrl",
               "Xpfd ref div en up upb dn dnb vdd 0 pfd",
-              "Xcp up upb dn dnb en cpout c0 c1 c2 c3 ibc vdd 0 cp",
+              "Xcp up upb dn dnb en cpout c0 c1 c2 c3 ibc vdd 0 %s" % cell,
               "Vq cpout lfin 0",
               "Xlf lfin vctrl hold holdb vdd 0 lf",
               "XMT vsp vctrl vst 0 sg13_hv_nmos w=2u l=0.9u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
@@ -719,12 +724,12 @@ def pump_loop_deck(c, code=LOOP_CODE):
               "* which drops .ic: the filter is set by its hold buffer instead.",
               ".options noopiter method=gear maxord=2",
               ".control",
-              "save i(Vq) v(ref) v(div) v(cpout)",
+              "save i(Vq) v(ref) v(div) v(cpout) v(vctrl)",
               "tran 10p %.6e 0 %.4e" % (tstop, LOOP_TMAX),
-              "wrdata pump_loop.dat i(Vq) v(ref) v(div) v(cpout)",
+              "wrdata %s.dat i(Vq) v(ref) v(div) v(cpout) v(vctrl)" % name,
               "let npoints = length(time)", "print npoints",
               "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", lags
+    return "\n".join(lines) + "\n", delays
 
 
 def pump_cap_deck(c, code=LOOP_CODE, v0=V_MID):
@@ -775,25 +780,8 @@ def pump_loop(c, folder, code=LOOP_CODE):
     os.makedirs(folder, exist_ok=True)
     text, lags = pump_loop_deck(c, code)
     log, _ = spice.run(text, "pump_loop", folder)
-    t, ys = spice.load_wrdata(os.path.join(folder, "pump_loop.dat"))
-    i, ref, div, out = ys[:, 0], ys[:, 1], ys[:, 2], ys[:, 3]
-    start = float(np.interp(LOOP_T_EN, t, out))
-    if abs(start - c.vdd / 2) > 0.05:
-        raise spice.SimError("pump in the loop: the filter starts at %.3f V, not VDD/2" % start)
     cap = pump_cap(c, folder, code)
-    ref_up = spice.crossings(t, ref, c.vdd / 2)
-    div_up = spice.crossings(t, div, c.vdd / 2)
-    lag, charge = [], []
-    for k in range(len(lags)):
-        t_ref = ref_up[np.argmin(np.abs(ref_up - (LOOP_T_REF0 + k * LOOP_T_REF)))]
-        near = div_up[(div_up > t_ref) & (div_up < t_ref + LOOP_T_REF / 2)]
-        if len(near) != 1:
-            raise spice.SimError("pump in the loop: period %d has %d DIV edges at the PFD" % (k, len(near)))
-        t0, t1 = t_ref - LOOP_WINDOW, t_ref + LOOP_T_REF - LOOP_WINDOW
-        m = (t >= t0) & (t <= t1)
-        lag.append(float(near[0] - t_ref))
-        held = cap * (np.interp(t1, t, out) - np.interp(t0, t, out))
-        charge.append(float(np.trapezoid(i[m], t[m]) + held))
+    _, _, lag, charge = period_charges(c, os.path.join(folder, "pump_loop.dat"), len(lags), cap)
     warm = (lag[:LOOP_WARM], charge[:LOOP_WARM])
     lag, charge = np.array(lag[LOOP_WARM:]), np.array(charge[LOOP_WARM:])
     slope, icpt = np.polyfit(lag, charge, 1)
@@ -807,6 +795,31 @@ def pump_loop(c, folder, code=LOOP_CODE):
     return {"slope": float(slope), "balance": float(-icpt / slope), "code": code,
             "lags": lag, "charges": charge, "warm": warm, "cap": cap, "residual": float(np.max(np.abs(resid))),
             "points": spice.figures(log).get("npoints", float("nan"))}
+
+
+def period_charges(c, path, periods, cap):
+    """A pump_loop_deck run's waveforms (t and the columns i, ref, div, out, vctrl), and each
+    period's lag of DIV behind REF at the PFD's pins with the charge that the pump gave in it
+    (pump_loop), for the first `periods` periods."""
+    t, ys = spice.load_wrdata(path)
+    i, ref, div, out = ys[:, 0], ys[:, 1], ys[:, 2], ys[:, 3]
+    start = float(np.interp(LOOP_T_EN, t, out))
+    if abs(start - c.vdd / 2) > 0.05:
+        raise spice.SimError("pump in the loop: the filter starts at %.3f V, not VDD/2" % start)
+    ref_up = spice.crossings(t, ref, c.vdd / 2)
+    div_up = spice.crossings(t, div, c.vdd / 2)
+    lag, charge = [], []
+    for k in range(periods):
+        t_ref = ref_up[np.argmin(np.abs(ref_up - (LOOP_T_REF0 + k * LOOP_T_REF)))]
+        near = div_up[(div_up > t_ref) & (div_up < t_ref + LOOP_T_REF / 2)]
+        if len(near) != 1:
+            raise spice.SimError("pump in the loop: period %d has %d DIV edges at the PFD" % (k, len(near)))
+        t0, t1 = t_ref - LOOP_WINDOW, t_ref + LOOP_T_REF - LOOP_WINDOW
+        m = (t >= t0) & (t <= t1)
+        lag.append(float(near[0] - t_ref))
+        held = cap * (np.interp(t1, t, out) - np.interp(t0, t, out))
+        charge.append(float(np.trapezoid(i[m], t[m]) + held))
+    return t, ys, lag, charge
 
 
 # ---------------------------------------------------------------------------------------------
