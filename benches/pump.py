@@ -91,12 +91,13 @@ def up_variant(c, folder):
     return path
 
 
-def sweep(c, folder, code, incs, cell="cp"):
+def sweep(c, folder, code, incs, variant=None):
     """Charge of each period against DIV's lag at the PFD, t_off + LAGS oscillator periods."""
     delays = [measure.LOOP_T_OFF + n * T_OSC for n in LAGS]
-    text, delays = measure.pump_loop_deck(c, code, delays, cell, incs, "sweep")
+    cell, files = ("cp_up", incs + [variant]) if variant else ("cp", incs)
+    text, delays = measure.pump_loop_deck(c, code, delays, cell, files, "sweep")
     spice.run(text, "sweep", folder)
-    cap = measure.pump_cap(c, folder, code)
+    cap = measure.pump_cap(c, folder, code, incs)
     _, _, lag, charge = measure.period_charges(c, os.path.join(folder, "sweep.dat"), len(delays), cap)
     lag, charge = np.array(lag[measure.LOOP_WARM:]), np.array(charge[measure.LOOP_WARM:])
     slope, icpt = np.polyfit(lag[3:6], charge[3:6], 1)
@@ -153,7 +154,7 @@ def main(drawn):
         if not c.seed and not drawn:
             sub = os.path.join(folder, "sweep_up")
             os.makedirs(sub, exist_ok=True)
-            jobs["sweep_up"] = ex.submit(sweep, c, sub, code, [up_variant(c, sub)], "cp_up")
+            jobs["sweep_up"] = ex.submit(sweep, c, sub, code, incs, up_variant(c, sub))
         base = jobs["sweep"].result()
         ripple = settled(c, os.path.join(folder, "settled"), code, base["balance"], incs)
         res = {k: f.result() for k, f in jobs.items()}

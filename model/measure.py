@@ -732,10 +732,10 @@ def pump_loop_deck(c, code=LOOP_CODE, delays=None, cell="cp", incs=(), name="pum
     return "\n".join(lines) + "\n", delays
 
 
-def pump_cap_deck(c, code=LOOP_CODE, v0=V_MID):
+def pump_cap_deck(c, code=LOOP_CODE, v0=V_MID, incs=()):
     """The pump alone, enabled and idle, its output held at v0 by a source with an AC probe."""
     lines = ["* pump's own capacitance at out, corner %s, code %d" % (c.name, code),
-             c.includes(),
+             c.includes()] + [".include %s" % f for f in incs] + [
              ".param vdd=%g vddl=%g" % (c.vdd, c.vddl), ".temp %g" % c.temp,
              "Vdd vdd 0 {vdd}",
              "Vpe pes 0 {vdd}", "Rpe pes pen 1k",
@@ -756,9 +756,9 @@ def pump_cap_deck(c, code=LOOP_CODE, v0=V_MID):
     return "\n".join(lines) + "\n"
 
 
-def pump_cap(c, folder, code=LOOP_CODE):
+def pump_cap(c, folder, code=LOOP_CODE, incs=()):
     """The pump's own capacitance at out (F), enabled and idle."""
-    spice.run(pump_cap_deck(c, code), "pump_cap", folder)
+    spice.run(pump_cap_deck(c, code, incs=incs), "pump_cap", folder)
     a = np.loadtxt(os.path.join(folder, "pump_cap.dat"), ndmin=2)
     cap = -a[:, 2] / (2 * np.pi * a[:, 0])
     if np.any(cap <= 0):
