@@ -45,7 +45,9 @@ def top_band(c):
 def ring_gain(c, folder):
     band = top_band(c)
     sweeps = tuple((v, (band,)) for v in measure.RING_V)
-    r = measure.ring(c, folder, sweeps=sweeps)
+    # with mismatch the continuation from 0 V stopped after 3 to 4 minutes of CPU (tt samples,
+    # 21:25 UTC), where the guided operating points take half a minute
+    r = measure.ring(c, folder, sweeps=sweeps, continuation=not c.seed)
     v = np.array(measure.RING_V)
     f = np.array([r["f"][(band, round(x, 4))] for x in v])
     if not f[0] < F_TOP < f[-1]:
@@ -98,12 +100,22 @@ def sweep(c, folder, code, incs, variant=None):
     text, delays = measure.pump_loop_deck(c, code, delays, cell, files, "sweep")
     spice.run(text, "sweep", folder)
     cap = measure.pump_cap(c, folder, code, incs)
-    _, _, lag, charge = measure.period_charges(c, os.path.join(folder, "sweep.dat"), len(delays), cap)
+    t, ys, lag, charge = measure.period_charges(c, os.path.join(folder, "sweep.dat"), len(delays), cap)
+    widths = {}
+    for name, col in (("up", 5), ("dn", 6)):
+        rise, fall = spice.crossings(t, ys[:, col], c.vdd / 2), spice.crossings(t, ys[:, col], c.vdd / 2, False)
+        k = measure.LOOP_WARM + LAGS.index(0)
+        start = measure.LOOP_T_REF0 + k * T_REF
+        r = rise[(rise > start) & (rise < start + T_REF)]
+        if len(r) != 1:
+            raise spice.SimError("pump: %d %s pulses in the period at t_off" % (len(r), name))
+        widths[name] = float(fall[fall > r[0]][0] - r[0])
     lag, charge = np.array(lag[measure.LOOP_WARM:]), np.array(charge[measure.LOOP_WARM:])
     slope, icpt = np.polyfit(lag[3:6], charge[3:6], 1)
     if slope <= 0:
         raise spice.SimError("pump: charge does not rise with the lag at t_off (%.3g A)" % slope)
-    return {"lag": lag, "charge": charge, "slope": float(slope), "balance": float(-icpt / slope), "cap": cap}
+    return {"lag": lag, "charge": charge, "slope": float(slope), "balance": float(-icpt / slope), "cap": cap,
+            "up": widths["up"], "dn": widths["dn"]}
 
 
 def settled(c, folder, code, lag, incs):
@@ -180,6 +192,8 @@ def main(drawn):
     spice.emit("ripple_ptp_mv", 1e3 * ripple["ptp"])
     spice.emit("drift_mv", 1e3 * ripple["drift"])
     spice.emit("balance_ns", 1e9 * base["balance"])
+    spice.emit("up_width_ns", 1e9 * base["up"])
+    spice.emit("reset_ns", 1e9 * base["dn"])
     spice.emit("icp_ua", 1e6 * base["slope"])
     for k, tag in (("sweep", ""), ("sweep_up", "_up")):
         if k in res:

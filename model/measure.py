@@ -375,7 +375,7 @@ def _run_decks(jobs, workers):
     return failed
 
 
-def ring(c, folder, workers=None, sweeps=RING_SWEEPS):
+def ring(c, folder, workers=None, sweeps=RING_SWEEPS, continuation=True):
     """f(band, vctrl) in Hz at every point of `sweeps` ((vctrl, bands) pairs, RING_SWEEPS by default) at this corner, each point one
     transient from its own operating point:
       - where the DC state of every VCTRL point is known (the continuation from 0 V at the corners
@@ -395,7 +395,7 @@ def ring(c, folder, workers=None, sweeps=RING_SWEEPS):
     cost = {}
     vs = sorted({round(v, 4) for v, _ in sweeps})
     held, guided = None, []
-    if c.name in RING_CONTINUATION:
+    if continuation and c.name in RING_CONTINUATION:
         c0 = _cpu()
         try:
             held = _dc_states(c, os.path.join(folder, "op"), vs)
@@ -724,9 +724,9 @@ def pump_loop_deck(c, code=LOOP_CODE, delays=None, cell="cp", incs=(), name="pum
               "* which drops .ic: the filter is set by its hold buffer instead.",
               ".options noopiter method=gear maxord=2",
               ".control",
-              "save i(Vq) v(ref) v(div) v(cpout) v(vctrl)",
+              "save i(Vq) v(ref) v(div) v(cpout) v(vctrl) v(up) v(dn)",
               "tran 10p %.6e 0 %.4e" % (tstop, LOOP_TMAX),
-              "wrdata %s.dat i(Vq) v(ref) v(div) v(cpout) v(vctrl)" % name,
+              "wrdata %s.dat i(Vq) v(ref) v(div) v(cpout) v(vctrl) v(up) v(dn)" % name,
               "let npoints = length(time)", "print npoints",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", delays
@@ -798,7 +798,7 @@ def pump_loop(c, folder, code=LOOP_CODE):
 
 
 def period_charges(c, path, periods, cap):
-    """A pump_loop_deck run's waveforms (t and the columns i, ref, div, out, vctrl), and each
+    """A pump_loop_deck run's waveforms (t and the columns i, ref, div, out, vctrl, up, dn), and each
     period's lag of DIV behind REF at the PFD's pins with the charge that the pump gave in it
     (pump_loop), for the first `periods` periods."""
     t, ys = spice.load_wrdata(path)

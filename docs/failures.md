@@ -1074,3 +1074,15 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   bench simulating the extraction would pay for. Fix: devices drawn as 16 um pieces, 151 MOS in
   the pump's extraction and less capacitance on nup, ndn and nof (Magic extraction of the
   layout, 16:56 UTC).
+- **The extracted PFD bent the pump's charge against phase.** With the drawn PFD in the pump bench
+  the charge of a period moved by 0.5 to 27 fC for each oscillator period of lag, against 12.6 to
+  16.6 fC on the schematic, and run B's pump gain fell to 0.77 of the model's, so the loop bench
+  at tt reported no lock (`signoff sim signoff/varsyn.toml loop --corner tt`, 20:52 to 21:09 UTC,
+  commit 118f510). Every net of the PFD ran a Metal2 strap across a channel of some fifty Metal3 tracks:
+  50 to 100 fF a net, much of it coupling from the DN side's nets to the UP side's, and REF to its
+  output took 2.1 ns against 0.85. With the coupling grounded the curve came back nearly straight,
+  and with no wiring at all it matched the schematic (scratch decks of the sweep with mixed
+  netlists, 21:00 to 21:12 UTC). Fix: nets whose tracks don't overlap share a row (the channel from fifty
+  rows to about a dozen, the cell from 16,660 to 6,409 um2), and the enable flip-flop and the div
+  line's copy of its load beside their own inputs, so refb and divb no longer run side by side.
+  The steps are 11.9 to 18.4 fC now (pump bench at tt, 21:14 UTC, commit 716b985's tree).
