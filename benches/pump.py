@@ -1,4 +1,5 @@
 import concurrent.futures as cf
+import copy
 import os
 import re
 import sys
@@ -47,7 +48,28 @@ def ring_gain(c, folder):
     sweeps = tuple((v, (band,)) for v in measure.RING_V)
     # with mismatch the continuation from 0 V stopped after 3 to 4 minutes of CPU (tt samples,
     # 21:25 UTC), where the guided operating points take half a minute
-    r = measure.ring(c, folder, sweeps=sweeps, continuation=not c.seed)
+    try:
+        r = measure.ring(c, folder, sweeps=sweeps, continuation=not c.seed, first_try_only=bool(c.seed))
+        nominal_hbt = False
+    except spice.SimError as e:
+        # The kit's HBT mismatch (each npn13G2's area drawn with 10 % sigma) sent the temperature
+        # limiter NaN in the first Newton step at seeds 4 and 9, and every other route failed too
+        # after 2.5 minutes each; there the ring is measured with the sample's MOS, resistor and
+        # capacitor mismatch but nominal HBTs.
+        if not c.seed:
+            raise
+        print("# ring: no operating point with this sample's HBT mismatch (%s); measured with nominal HBTs"
+              % str(e).splitlines()[0][:120])
+        text = open(c.header).read()
+        if not re.search(r"hbt_\w+_mismatch", text):
+            raise
+        header = os.path.join(c.dir, "header_nominal_hbt.spice")
+        with open(header, "w") as fh:
+            fh.write(re.sub(r"(hbt_\w+)_mismatch", r"\1", text))
+        c = copy.copy(c)
+        c.header = header
+        r = measure.ring(c, folder + "_nominal_hbt", sweeps=sweeps, continuation=False)
+        nominal_hbt = True
     v = np.array(measure.RING_V)
     f = np.array([r["f"][(band, round(x, 4))] for x in v])
     if not f[0] < F_TOP < f[-1]:
@@ -63,7 +85,7 @@ def ring_gain(c, folder):
         for row in zip(grid, fq, kq):
             fh.write("%.3f,%.6e,%.6e\n" % row)
     return {"band": band, "vctrl": float(grid[i]), "share": float(share[i]), "kvco": F_TOP * float(share[i]),
-            "cross": cross, "kvco_cross": float(np.interp(cross, grid, kq)), "f": f}
+            "cross": cross, "kvco_cross": float(np.interp(cross, grid, kq)), "f": f, "nominal_hbt": nominal_hbt}
 
 
 def up_variant(c, folder):
@@ -188,6 +210,7 @@ def main(drawn):
         spice.emit("kvco_vctrl", gain["vctrl"])
         spice.emit("band_kvco_mhz_v", gain["kvco_cross"] / 1e6)
         spice.emit("band_vctrl", gain["cross"])
+        spice.emit("ring_nominal_hbt", int(gain["nominal_hbt"]), "%d")
     spice.emit("ripple_mv", 1e3 * ripple["v1"])
     spice.emit("ripple_ptp_mv", 1e3 * ripple["ptp"])
     spice.emit("drift_mv", 1e3 * ripple["drift"])

@@ -248,17 +248,17 @@ def nand(band, output, inputs, wn, prefix):
         band.device("n", node, data, below, wn, "0.45u")
         node = below
     for data in inputs:
-        band.device("p", output, data, "vdd", "4u", "0.45u")
+        band.device("p", output, data, "vdd", "8u", "0.45u")
 
 
 def flip_flop(band, prefix, clock, clear, q, qb):
     n1, n2, n3, n4 = (f"{prefix}{i}" for i in range(1, 5))
-    nand(band, n1, [n4, n2], "2u", prefix + "a")
-    nand(band, n2, [n1, clock, clear], "3u", prefix + "b")
-    nand(band, n3, [n2, clock, n4], "3u", prefix + "c")
-    nand(band, n4, [n3, clear], "2u", prefix + "d")
-    nand(band, q, [n2, qb], "2u", prefix + "e")
-    nand(band, qb, [q, n3, clear], "3u", prefix + "f")
+    nand(band, n1, [n4, n2], "4u", prefix + "a")
+    nand(band, n2, [n1, clock, clear], "6u", prefix + "b")
+    nand(band, n3, [n2, clock, n4], "6u", prefix + "c")
+    nand(band, n4, [n3, clear], "4u", prefix + "d")
+    nand(band, q, [n2, qb], "4u", prefix + "e")
+    nand(band, qb, [q, n3, clear], "6u", prefix + "f")
 
 
 def pump(layout):
@@ -401,26 +401,26 @@ def detector(layout):
     band.taps()
     flip_flop(band, "u", "refi", "clr", "qu", "qub")
     band.taps()
-    inverter(band, "refi", "refb", "3u", "6u")
-    inverter(band, "refb", "ref", "1u", "2u")
+    inverter(band, "refi", "refb", "6u", "12u")
+    inverter(band, "refb", "ref", "2u", "4u")
     band.taps()
     flip_flop(band, "e", "refb", "en", "ens", "ensb")
     band.taps()
 
     # reset with its delay
-    nand(band, "rb0", ["qu", "qd"], "2u", "ra")
-    inverter(band, "rd1", "rb0", "1u", "2u", "0.6u")
-    inverter(band, "rbd", "rd1", "1u", "2u", "0.6u")
-    nand(band, "clrb", ["rbd", "ens"], "2u", "rb")
-    inverter(band, "clr", "clrb", "3u", "6u")
+    nand(band, "rb0", ["qu", "qd"], "4u", "ra")
+    inverter(band, "rd1", "rb0", "2u", "4u", "0.6u")
+    inverter(band, "rbd", "rd1", "2u", "4u", "0.6u")
+    nand(band, "clrb", ["rbd", "ens"], "4u", "rb")
+    inverter(band, "clr", "clrb", "6u", "12u")
     band.taps()
 
     for _ in range(2):
-        band.device("n", "vss", "divb", "vss", "3u", "0.45u")
-        band.device("p", "vdd", "divb", "vdd", "4u", "0.45u")
+        band.device("n", "vss", "divb", "vss", "6u", "0.45u")
+        band.device("p", "vdd", "divb", "vdd", "8u", "0.45u")
     band.taps()
-    inverter(band, "divb", "div", "1u", "2u")
-    inverter(band, "divi", "divb", "3u", "6u")
+    inverter(band, "divb", "div", "2u", "4u")
+    inverter(band, "divi", "divb", "6u", "12u")
     band.taps()
     flip_flop(band, "d", "divi", "clr", "qd", "qdb")
     band.taps()
@@ -432,11 +432,11 @@ def detector(layout):
 
 
 def outputs(band, q, inner, true, passed, complement):
-    inverter(band, inner, q, "1u", "2u")
-    inverter(band, true, inner, "2u", "4u")
-    band.device("n", passed, "vdd", q, "1u", "0.45u")
-    band.device("p", passed, "vss", q, "2u", "0.45u")
-    inverter(band, complement, passed, "2u", "4u")
+    inverter(band, inner, q, "2u", "4u")
+    inverter(band, true, inner, "4u", "8u")
+    band.device("n", passed, "vdd", q, "2u", "0.45u")
+    band.device("p", passed, "vss", q, "4u", "0.45u")
+    inverter(band, complement, passed, "4u", "8u")
 
 
 def interleave(counts):

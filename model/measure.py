@@ -147,7 +147,7 @@ def _guide(c, folder):
     return ns
 
 
-def _first_op(c, folder):
+def _first_op(c, folder, first_try_only=False):
     """The corner's operating point (band 0, VCTRL 1.65 V), guided by _guide; its node voltages in
     folder/nodeset.inc guide every sweep's operating point (and the loop bench's run A, which reads
     the bias's nodes from there).  Newton, then source stepping; where both fail, Newton from the
@@ -159,6 +159,8 @@ def _first_op(c, folder):
     err = None
     tries = (("guided", RING_OP_OPTIONS, False), ("nominal", RING_OP_OPTIONS, False),
              ("plain", "", False), ("held", "", True))
+    if first_try_only:
+        tries = tries[:1]
     for how, opts, held in tries:
         # at ff with the cascoded divider cell Newton fails from the guide at 3.465 V and
         # converges at 3.3 V, from where the corner's point takes 18 iterations
@@ -375,7 +377,7 @@ def _run_decks(jobs, workers):
     return failed
 
 
-def ring(c, folder, workers=None, sweeps=RING_SWEEPS, continuation=True):
+def ring(c, folder, workers=None, sweeps=RING_SWEEPS, continuation=True, first_try_only=False):
     """f(band, vctrl) in Hz at every point of `sweeps` ((vctrl, bands) pairs, RING_SWEEPS by default) at this corner, each point one
     transient from its own operating point:
       - where the DC state of every VCTRL point is known (the continuation from 0 V at the corners
@@ -407,7 +409,7 @@ def ring(c, folder, workers=None, sweeps=RING_SWEEPS, continuation=True):
     def first_op():
         if not guided:
             c0 = _cpu()
-            guided.extend(_first_op(c, first))
+            guided.extend(_first_op(c, first, first_try_only))
             cost["guide and operating point"] = cost.get("guide and operating point", 0.0) + _cpu() - c0
         return guided
     stepped = False

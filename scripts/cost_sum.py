@@ -20,6 +20,7 @@ FIG = re.compile(r"^\s*(cpu_minutes|minutes|points|iterations|soa_warnings|ngspi
                  r"\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 SHARES = [("vco", ["vco"], 5, "a corner"), ("model", ["model"], 3, "a corner"),
           ("loop", ["loop"], 14, "a corner"), ("logic", ["logic"], 2, "once"),
+          ("pump", ["pump"], 1, "a run"), ("drawn", ["spur"], 8, "the drawn block's configuration"),
           ("review", ["divider", "divider_channels", "hold", "cp", "ptat", "obuf"], 6, "a corner, together"),
           ("cold_low", ["*"], 10, "every bench at cold_low"), ("faults", ["*"], 30, "all reruns")]
 TOTAL = 200
@@ -114,12 +115,13 @@ def main():
             continue
         known = [r[3] for r in mine if r[3] is not None]
         corners = sorted({r[0].split(os.sep)[-1] for r in mine})
-        budget = share * (len(corners) if per.startswith("a corner") else 1)
+        budget = share * (len(corners) if per.startswith("a corner") else len(mine) if per == "a run" else 1)
         note = "" if len(known) == len(mine) else "; %d of %d runs without a current rate" % (
             len(mine) - len(known), len(mine))
         print("share: %-9s %7.2f core-min at rates, %7.2f measured, plan %g (%g %s%s)%s"
               % (name, sum(known), sum(r[2]["cpu_minutes"] for r in mine), budget, share, per,
-                 "" if per == "once" or not per.startswith("a corner") else ", %d corners" % len(corners),
+                 ", %d corners" % len(corners) if per.startswith("a corner") else
+                 ", %d runs" % len(mine) if per == "a run" else "",
                  note))
         rate = table.get(name) if name in ("vco", "model", "loop") else None
         if rate and rate["s_point"]:

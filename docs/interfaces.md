@@ -46,6 +46,29 @@ to `vdd` - 0.6 V.
 | `obuf.gate` | 1.2 V CMOS from the logic's `gate`, no level shifter (the gate stage runs at `vddl`) | `varsyn_ctrl` → `obuf` |
 | `CLKOUT` | 1.2 V CMOS, 100 fF load, passed only while `gate` is high | `obuf` → user |
 
+## Phase detector
+
+`pfd` compares the rising edges of `ref` and `div`. Each side has two input inverters and a static
+edge-triggered D flip-flop with clear (the 7474 structure of six NAND gates, D tied high). The
+reset clears both flip-flops through `clr` = not(`qu` and `qd`), delayed by two inverters and gated
+with the synchronised enable, so both outputs reach the rails on every comparison and there is no
+dead zone. The `div` line carries a copy of the enable flip-flop's clock load, so both inputs see
+the same load. `upb` is taken through an always-on pass gate in place of a second inverter.
+
+`en` low holds both flip-flops cleared. A flip-flop clocked by REF's falling edge passes `en`, so
+the first edges compared after the release are the next REF rising edge and the DIV edge after it;
+no runt UP pulse is produced, and a DIV edge that trails REF by the offset time is never caught
+alone.
+
+| figure at tt, in the pump bench at the offset time | schematic | extraction |
+|---|---|---|
+| REF to UP | 0.77 ns | 1.02 ns |
+| reset pulse (DN width) | 0.94 ns | 1.24 ns |
+
+The figures come from scratch decks of the pump bench's sweep (21:04 and 22:02 UTC, the schematic without
+wire estimates and the extraction of the drawn cell). The pump bench prints the reset pulse at
+every corner as `reset_ns`.
+
 ## Divider program
 
 Moduli 11 to 32 from the extended chain: `E[1:0]` = 00 runs cells 1 to 3 (moduli 8..15), 01 runs
