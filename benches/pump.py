@@ -34,8 +34,9 @@ GRID = 0.01
 # that serves 3.5 GHz mid-window is measured across the window, and its steepest Kvco/f, taken at
 # 3.5 GHz, bounds every band's gain at every channel from above.
 
-# Drawn block alone (signoff/pfdcp.toml, no ring there): the gain and the table's code that the
-# pump bench found at each corner, run of 2026-12-21 (see README).
+# Drawn block alone (signoff/pfdcp.toml, no ring there): the band and the gain that the pump bench
+# found at each corner (`signoff sim signoff/varsyn.toml pump`, 2026-12-21 21:14 to 21:21 UTC,
+# commit 716b985's tree); the table gives the band its code.
 DRAWN = {"tt": (7, 566.39e6), "ss": (0, 406.97e6), "ff": (12, 582.46e6)}
 
 

@@ -1084,5 +1084,8 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   and with no wiring at all it matched the schematic (scratch decks of the sweep with mixed
   netlists, 21:00 to 21:12 UTC). Fix: nets whose tracks don't overlap share a row (the channel from fifty
   rows to about a dozen, the cell from 16,660 to 6,409 um2), and the enable flip-flop and the div
-  line's copy of its load beside their own inputs, so refb and divb no longer run side by side.
-  The steps are 11.9 to 18.4 fC now (pump bench at tt, 21:14 UTC, commit 716b985's tree).
+  line's copy of its load beside their own inputs, so refb and divb no longer run side by side:
+  steps of 11.9 to 18.4 fC (pump bench at tt, 21:14 UTC, commit 716b985's tree). Every PFD gate
+  was then drawn twice as wide, so the wiring no longer sets the delays: REF to UP 1.02 ns, the
+  reset pulse 1.24 ns (schematic 0.77 and 0.94), and steps of 15.4 to 16.6 fC within two periods
+  of t_off (scratch decks of the sweep, 22:02 UTC).
