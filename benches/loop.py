@@ -377,9 +377,9 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines, nodeset=None):
         ".model div_inv d_inverter rise_delay=1p fall_delay=1p",
         "Adiv_out [divd] [divs] div_dac",
         ".model div_dac dac_bridge out_low=0 out_high={vddl} t_rise=30p t_fall=30p",
-        "* into the IP's path through kit cells: DIV to the PFD by the level shifter, as in the chain",
+        "* into the IP's path through kit cells: the level shifter, then the divider's output stage",
         "Rdivs divs divsg 200", "Xdivbuf divlo divsg vddb 0 sg13g2_buf_1",
-        "xls_div divlo div divb vddl vdd 0 ls",
+        "xls_div divlo divh divb vddl vdd 0 ls"] + modelbench.measure.div_stage("divh", "div") + [
         mash_lines,
         filter_ic("", vctrl0) + " v(th)=0",
         ".include %s" % nodeset if nodeset else "* (no operating point guide for the bias)",

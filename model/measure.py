@@ -663,6 +663,17 @@ LOOP_TMAX = 100e-12
 LOOP_WINDOW = 2e-9      # a period's charge is counted from this long before its REF edge
 
 
+def div_stage(source, out):
+    """DIV into the PFD as the divider gives it: the level shifter's output through a hv inverter
+    and then one sized as the output inverter of top/divider.sp's divider_c2h (1u over 4u), so
+    the PFD's div input sees the IP's edge and not the level shifter's."""
+    mid = out + "_m"
+    return ["XDS1N %s %s 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u" % (mid, source),
+            "XDS1P %s %s vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u" % (mid, source),
+            "XDS2N %s %s 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u" % (out, mid),
+            "XDS2P %s %s vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u" % (out, mid)]
+
+
 def pump_loop_deck(c, code=LOOP_CODE, delays=None, cell="cp", incs=(), name="pump_loop"):
     """PFD, pump, filter and the ring's tuning input on transistors, driven as in the IP: REF
     and DIV at 1.2 V through their source resistance, a kit buffer and the level shifter, the
@@ -713,7 +724,7 @@ def pump_loop_deck(c, code=LOOP_CODE, delays=None, cell="cp", incs=(), name="pum
               "Xlsr refl ref refx vddl vdd 0 ls",
               "Vdiv divs 0 pwl(0 0 %s)" % " ".join(divs),
               "Rdiv divs divg 200", "Xdivbuf divl divg vddb 0 sg13g2_buf_1",
-              "Xlsd divl div divx vddl vdd 0 ls",
+              "Xlsd divl divh divx vddl vdd 0 ls"] + div_stage("divh", "div") + [
               "",
               "* PFD, pump and filter, the ring's tuning device on vctrl",
               "Xpfd ref div en up upb dn dnb vdd 0 pfd",
