@@ -1,7 +1,7 @@
 # Varsyn: fractional-N clock synthesizer IP on IHP SG13G2.
 #   make        the main job: the whole transistor loop locking at typical on the default channel
 #               (27 + 31/32, 3.492 GHz), with its lock-transient plot
-#   make test   CI's check: the RTL tests and the model's self-check, then `signoff run` on each configuration in signoff/
+#   make test   CI's check: the layout, the RTL tests and the model's self-check, then `signoff run` on each configuration in signoff/
 #   make vco    the oscillator bench at typical, with the tuning-curve plot
 #   make rates  each bench's ngspice rate under CI's load, into benches/rates.csv (BENCH=name for one)
 #   make layout  the drawn PFD and pump (build/gds/pfd.gds, build/gds/cp.gds) from layout/pfdcp.py
@@ -11,7 +11,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := signoff/varsyn.toml signoff/review.toml signoff/pfdcp.toml
 
-# one lock file a core, shared by every bench that either configuration starts
+# one lock file a core, shared by every bench that any configuration starts
 NCPU := $(shell nproc)
 export VARSYN_SLOTS := $(CURDIR)/build/slots
 export VARSYN_CORES := $(NCPU)
@@ -57,13 +57,13 @@ step-test:
 	$(PYTHON) tests/model/gain_trim_test.py build/gain_trim_test
 	$(PYTHON) tests/model/replay_test.py build/replay_test
 
-# Both configurations run at once. Every ngspice run takes one of the NCPU core slots first, so
-# the two never start more ngspice processes than there are cores. Benches and their runs are
-# sized to fill the slots (two configurations, SLOTS benches each, JOBS runs a bench); the
+# The three configurations run at once. Every ngspice run takes one of the NCPU core slots first,
+# so together they never start more ngspice processes than there are cores. Benches and their runs
+# are sized to fill the slots (SLOTS benches a configuration, JOBS runs a bench); the
 # specification's configuration takes one bench more and twice the runs a bench, because the
-# review's benches end early and its fault reruns the oscillator bench one corner after another
-# at the end, when the slots are free. Each log is kept in build/ and printed whole,
-# then the pending list, the verdicts, and last the counts and CI's cost.
+# review's benches and the drawn block's end early and the review's fault reruns the oscillator
+# bench one corner after another at the end, when the slots are free. Each log is kept in build/
+# and printed whole, then the pending list, the verdicts, and last the counts and CI's cost.
 JOBS := $(shell [ $(NCPU) -ge 4 ] && echo 2 || echo 1)
 SLOTS := $(shell n=$$(( $(NCPU) / (2 * $(JOBS)) )); [ $$n -ge 1 ] && echo $$n || echo 1)
 test: python-deps layout rtl-test model-check step-test

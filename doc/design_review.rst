@@ -5,15 +5,19 @@ One table for the findings of the plan's design review ("Design review of the pl
 on the first plan, DR13 to DR23 on the first loop, DR24 to DR39 on the logic, model and corners)
 and for the four cases of the second reading of
 the plan (below the table). Each line names the test or run that shows the fault absent, its figure
-with the run that made it, and its status. Figures come from the schematics (no drawn block is simulated
-yet) or from the model, as each line says; jitter and phase noise are not estimated yet.
+with the run that made it, and its status. Figures come from the extracted PFD and pump with the
+other blocks' schematics, from the schematics alone or from the model, as each line says; jitter
+and phase noise are not estimated yet.
 
 Runs named below:
 
+- **[J]** ``bash .ci/run`` on a clean clone with an empty HOME (``make test``: ``make layout``, then
+  ``signoff run`` on ``signoff/varsyn.toml``, ``signoff/review.toml`` and ``signoff/pfdcp.toml`` at
+  once), 2026-12-21 from 23:21 UTC, commit f9768e7: the PFD and pump from their extraction in every
+  bench.
 - **[I]** ``bash .ci/run`` on a clean clone with an empty HOME (``make test``: ``signoff run`` on
   ``signoff/varsyn.toml`` and ``signoff/review.toml`` at once), 2026-12-21 from 16:43 UTC, commit
-  c8b5f2c, on this tree's circuits and benches (later commits change documents,
-  ``signoff/pending``, the rates file, the plots and the layout script, which is not in CI).
+  c8b5f2c, every block from its schematic (the PFD and pump with their wire estimates).
 - **[G]** the same, from 11:16 UTC, commit 30c176f, on the tree before its divider (DIV through
   ``ls``).
 - **[X]** ``make crossings``, as listed in "Corner crossings" (schematic; outside CI).

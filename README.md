@@ -24,18 +24,27 @@ from 3.3 V, the logic from 1.2 V, over -40 to 125 C.
 
 ## Results
 
-Every figure below comes from the schematics (no drawn block is simulated yet) or from the model fitted to
-them at the corner, as its row says, and from the run named in its row; CI reruns the same
-benches at fixed seeds on every landing and prints what is not met in `signoff/pending`. The
-`varsyn` rows are the specification's; the `review` rows are the project's own, on the design
-review's findings and the cold, low-supply corner (`signoff/review.toml`). Jitter and phase noise
-are not estimated yet (the noise budget is not built).
+The phase detector and the pump are drawn (`layout/pfdcp.py`), and every bench of both models
+configurations simulates their extraction (Magic, capacitance only) in place of their schematics.
+The other blocks are simulated from their schematics with estimated wire loads. Each figure below
+comes from the extraction, the schematics or the model fitted to them at the corner, as its row
+says, and from the run named in its row. CI reruns the same benches at fixed seeds on every
+landing and prints what is not met in `signoff/pending`. The `varsyn` rows are the
+specification's, the `pfdcp` row is the drawn block's own (`signoff/pfdcp.toml`), and the `review`
+rows are the project's own, on the design review's findings and the cold, low-supply corner
+(`signoff/review.toml`). Jitter and phase noise are not estimated yet (the noise budget is not
+built).
 
-Run: **[I]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-21 from 16:43 UTC, commit
-c8b5f2c: every figure below comes from that run, on this tree's circuits and benches, unless its
-row names another. Later commits change documents, `signoff/pending`, the rates file, the plots and
-the layout script (`make layout`, not in CI). **[G]** is the
-whole CI run of 11:16 UTC on commit 30c176f, before this tree's divider (DIV through `ls`).
+Runs:
+- **[J]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-21 from 23:21 UTC, commit
+  f9768e7. Every figure below comes from that run unless its row names another. Later commits
+  change documents and `signoff/pending` only.
+- **[I]** the same from 16:43 UTC on commit c8b5f2c, before the drawn block was put back in the
+  benches (every block from its schematic, the PFD and pump with their wire estimates).
+- **[S]** `signoff sim signoff/varsyn.toml pump --corner tt,ss,ff --schematic --samples 0` on commit
+  43c20a1 with `blocks/pfd.sp` and `blocks/cp.sp` as they were before the layout (commit f06c7f9:
+  the first cut's PFD gates and the wire estimates), 22:52 to 22:56 UTC: the pump bench on the
+  schematics, for the comparison with the extraction.
 
 The closed loop is judged in the specification's two-run form ("The check"): run A, the settling
 run (PFD, offset-current pump, filter, bias and level shifters on transistors; the oscillator and
@@ -101,6 +110,48 @@ and run B's start-up. Eight attempts on the ring are recorded ("Attempts: the ri
 power-up"). The last one held every ring HBT inside its rating, but left the bench without an
 operating point at ff.
 
+## The drawn PFD and pump
+
+`layout/pfdcp.py` places the kit's PCells (`sg13_hv_nmos`, `sg13_hv_pmos`, `cmim`) for `pfd` and
+`cp` by explicit coordinates and wires them on Metal2 straps and Metal3 tracks (`make layout`
+writes `build/gds/pfd.gds` and `build/gds/cp.gds`). Each cell is one band: NMOS below, a channel
+of tracks, PMOS above. In the pump, the DAC's fixed and coded cells share one interdigitated row,
+the PMOS mirror (diode, copy and up source) is one mirror-symmetric row, and the NMOS mirror (the
+diode, the down sink and the offset sink) sits on a common centroid, each with dummies at its
+ends. In the PFD, the UP and DN sides mirror each other about the reset, and nets whose tracks
+don't overlap share a row, so the channel stays short. `docs/img/layout.png` shows both cells
+(`scripts/plot_layout.py`).
+
+| cell | area | DRC | LVS | extraction |
+|---|---|---|---|---|
+| `pfd` | @PFDAREA µm² | 0 errors | match | @PFDDEV |
+| `cp` | @CPAREA µm² | 0 errors | match | @CPDEV |
+
+The drawn block's own configuration (`signoff/pfdcp.toml`) ended SIGNOFF PASS in [J]: DRC, LVS, the
+planted missing contact on the offset sink caught by LVS, and the `spur` bench (row
+`ref_spur_drawn`), which runs the pump bench's deck on the extraction with the oscillator gain that
+the pump bench found at the corner.
+
+Against the schematics, the extraction moved these figures (the schematic column is [S] for the
+pump bench and [I] for the others):
+
+| figure | corner | schematic | extraction ([J]) |
+|---|---|---|---|
+@CMPTABLE
+
+The pump's charge in one reference period against DIV's lag behind REF, from the pump bench at tt
+(code 8, band 7), in oscillator periods of the top channel about t_off (fC). The columns with 10 %
+mismatch widen the up source by 10 %:
+
+| lag (periods) | -4 | -3 | -2 | -1 | 0 | +1 | +2 | +3 | +4 |
+|---|---|---|---|---|---|---|---|---|---|
+@QTABLE
+
+With the first cut's PFD gates the extraction bent that curve: one period of lag moved the charge
+by 0.5 to 27 fC, and run B's pump gain fell to 0.77 of the model's at tt. The wiring of the PFD,
+which first ran every net across a channel of fifty tracks, then set its delays. The tracks were
+packed and the gates drawn twice as wide ("Design failures").
+
 Loop bench details ([I]): run A locks at every corner from 0.51 to 0.56 ns of phase error and a
 +0.5 % frequency step (worst spacing 1.64 tt, 1.76 ss, 1.72 ff oscillator periods against 3; 0 of
 64 counts wrong with 7 moduli; mean control-voltage difference -0.04, 0.88, 0.22 mV against 2).
@@ -146,13 +197,15 @@ Plots (schematic, or the model where named; generated by `scripts/plot_lock.py`,
 - `make` runs the main job: the loop bench at the typical corner on the default channel
   (27 + 31/32, 3.496 GHz): the model stage, the settling run, the model's step and the whole-IP
   transistor run with the model's replay of it, and the lock-transient plot `docs/img/lock.png`.
-- `make test` runs CI's check (what `.ci/run` calls): the MASH and logic tests in Icarus, the
-  model's self-check, the step-comparison, gain-trim and replay tests, then `signoff run` on both
-  configurations in `signoff/` at once, then prints `signoff/pending`, the verdicts, each bench's
-  counts (`points`, `iterations`, `soa_warnings`) with the core-minutes they stand for at its rate
-  in `benches/rates.csv`, and their sums. Every ngspice run of either configuration first takes
-  one of `nproc` core slots (lock files under `build/slots`), so no more ngspice processes run than
-  there are cores.
+- `make test` runs CI's check (what `.ci/run` calls): it draws the PFD and pump (`make layout`),
+  runs the MASH and logic tests in Icarus, the model's self-check and the step-comparison,
+  gain-trim and replay tests, then `signoff run` on the three configurations in `signoff/` at once.
+  It then prints `signoff/pending`, the verdicts, each bench's counts (`points`, `iterations`,
+  `soa_warnings`) with the core-minutes they stand for at its rate in `benches/rates.csv`, and
+  their sums. Every ngspice run of any configuration first takes one of `nproc` core slots (lock
+  files under `build/slots`), so no more ngspice processes run than there are cores.
+- `make layout` draws `build/gds/pfd.gds` and `build/gds/cp.gds` with KLayout's Python module
+  (`$PYTHON_EXE`, else `python3`) and the kit's PCells.
 - `make vco` runs the oscillator bench at typical and draws `docs/img/tuning.png`.
 - `make rates` (or `make rates BENCH=loop`) measures each bench's rate under CI's load: two copies
   of its heaviest deck pinned with `taskset` to two cores, stopped after 1000 time points, the
@@ -170,8 +223,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 failing item stands in `signoff/pending`, the list of what is not met yet.
 
 It also needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Verilator 5 (the settling run's
-divider through `ngspice vlnggen`), Python 3, `taskset` for `make rates`, and the IHP SG13G2 kit
-under `$PDK_ROOT`.
+divider through `ngspice vlnggen`), Python 3, KLayout's Python module, `taskset` for `make rates`,
+and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -182,8 +235,8 @@ under `$PDK_ROOT`.
 | `rtl/` | synthesisable SystemVerilog: `mash111`, `band_search`, `cp_table` (its reset table generated by `model/fit_cp_table.py`), `lock_detect`, `sequencer`, `regs`, `sync2`, `gray_cross`, `varsyn_ctrl` |
 | `model/` | the real-number SystemVerilog model of each analog block and of the whole IP, `sim.py` (its runs), `measure.py` and `fit.py` (block measurements at a corner and the fit), `loop.py` (the linear loop), `varsyn_replay.sv` (run B's cycles replayed on the model) |
 | `benches/` | ngspice and Icarus command benches (Python drivers), `benches/behavioural/` (the settling run's divider), `benches/lib/`, `rates.csv` (each bench's recorded rate, generated by `scripts/rates.py`) |
-| `signoff/` | `varsyn.toml` (the specification's rows, and the project's stretch rows and goals on the loop and oscillator benches: safe-operating-area counts and the model against run B), `review.toml` (the project's own rows), `pending`, the locked limits |
-| `layout/` | `pfdcp.py`: the drawn PFD and pump, placed from the kit's PCells by explicit coordinates (`make layout`; checked by `signoff/pfdcp.toml`, not yet in CI) |
+| `signoff/` | `varsyn.toml` (the specification's rows, and the project's stretch rows and goals on the loop and oscillator benches: safe-operating-area counts and the model against run B), `pfdcp.toml` (the drawn PFD and pump alone), `review.toml` (the project's own rows), `pending`, the locked limits |
+| `layout/` | `pfdcp.py`: the drawn PFD and pump, placed from the kit's PCells by explicit coordinates (`make layout`, which `make test` runs first; checked by `signoff/pfdcp.toml`) |
 | `sweeps/` | `crossings.toml`: the corner crossings, outside CI |
 | `doc/` | `design_review.rst`: the review table (DR1 to DR39 and the second review's cases) |
 | `docs/` | interfaces, failures, attempts, crossings, plots |

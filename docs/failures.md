@@ -1089,3 +1089,13 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   was then drawn twice as wide, so the wiring no longer sets the delays: REF to UP 1.02 ns, the
   reset pulse 1.24 ns (schematic 0.77 and 0.94), and steps of 15.4 to 16.6 fC within two periods
   of t_off (scratch decks of the sweep, 22:02 UTC).
+- **Run B judged one correction wrong at ff on the extraction.** A period 188 ps past t_off gave
+  -1.1 fC where the model stage's balance (1759 ps) asked for a positive charge, so the loop bench
+  reported no lock at ff (`signoff sim signoff/varsyn.toml loop --corner tt,ss,ff`, 22:08 to 22:38
+  UTC, commit 43c20a1's parent). Run B's own fit balanced 42 to 56 ps later than the model stage at
+  every corner: in the IP, DIV reaches the PFD from the divider's output inverter (1u over 4u),
+  whose edge into the wider PFD input is slower than the level shifter's that the model stage's
+  pump deck and run A still used. Fix: both decks and the pump bench take DIV through a copy of
+  that output stage; run B's fit and the model stage then differ by 10 to 25 ps, 10 of 10
+  corrections are right at each corner and `step_err_pct` is 13.06, 10.72 and 12.85 % (the same
+  command, 22:44 to 23:13 UTC, commit 43c20a1).
