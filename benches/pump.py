@@ -29,10 +29,11 @@ SETTLED = 8
 READ = 4
 GRID = 0.01
 
-# The largest serving gain sits at the top channel: Kvco/f moves by 15 % across the control window
-# while f spans two to one over the channels (model stage, 2026-12-21 20:42 UTC, tt). So the band
-# that serves 3.5 GHz mid-window is measured across the window, and its steepest Kvco/f, taken at
-# 3.5 GHz, bounds every band's gain at every channel from above.
+# The largest serving gain sits near the top channel: Kvco/f moves by 15 % across the control
+# window while f spans two to one over the channels (model stage, 2026-12-21 20:42 UTC, tt). So the
+# band that serves 3.5 GHz mid-window is measured across the window, and its steepest Kvco/f,
+# taken at 3.5 GHz, stands for the largest gain. It lies above the model's largest serving gain at
+# tt and ff, but 5 % under it at ss, where the slower bands tune steeper (whole CI run of 23:21 UTC).
 
 # Drawn block alone (signoff/pfdcp.toml, no ring there): the band and the gain that the pump bench
 # found at each corner (`signoff sim signoff/varsyn.toml pump`, 2026-12-21 21:14 to 21:21 UTC,

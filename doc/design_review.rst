@@ -74,9 +74,9 @@ Runs named below:
      - met at tt, ss, ff, cold_low
    * - DR9
      - Spur budgeted at the lowest-gain band at typical
-     - ``pump`` bench at every corner with the largest measured gain that serves a channel; ten seeds
-     - the model prints that gain: kvco_max_mhz_v tt 526.3, ss 427.5, ff 556.9 MHz/V ([I]); no spur figure
-     - open: the pump bench is not built yet
+     - ``pump`` bench at every corner with the largest measured gain that serves a channel (rows ref_spur, ref_spur_mismatch); ten seeds at tt
+     - spur_dbc -42.29 (tt), -46.75 (ss), -39.33 (ff) dBc, ten seeds at tt -42.86 to -41.79, with 566.4, 407.0, 582.5 MHz/V in bands 7, 0, 12 at codes 8, 12, 7 (extracted PFD and pump, [J]); the drawn block alone (row ref_spur_drawn) the same decks
+     - met at tt, ss, ff and over ten seeds
    * - DR10
      - The loop bench too long for CI
      - ``loop`` bench prints ms a time point, minutes and cpu_minutes at each corner; make test prints the sum
@@ -134,9 +134,9 @@ Runs named below:
      - met
    * - DR21
      - The spur row read the largest gain of any band
-     - ``pump`` bench with the largest gain among the bands and control voltages that serve a channel; the model prints that gain
-     - as DR9
-     - open: the pump bench is not built yet
+     - ``pump`` bench: the ring measured in the band that serves 3.5 GHz mid-window at five control voltages, its steepest Kvco/f in the window taken at 3.5 GHz; the table's code for that band; the model prints the largest serving gain beside it
+     - 566.4 (tt), 407.0 (ss), 582.5 (ff) MHz/V against the model's largest serving gain 526.3, 427.5, 556.9 MHz/V; at ss the bench's figure is the lower, because the model's largest gain lies in band 2 (1.82 V, 3.38 GHz), which tunes steeper than band 0 (pump bench and model, [J])
+     - met at tt and ff; open at ss: the bench's gain is 5 % under the model's (pending item bench-pump-gain-search)
    * - DR22
      - The MASH's update window on the shortest cycle
      - ``divider`` bench on modulus 11 at 1.875 GHz, at the fastest band that serves that channel (review rows divider_window_open and divider_window_close); the flow's slack

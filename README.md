@@ -124,8 +124,8 @@ don't overlap share a row, so the channel stays short. `docs/img/layout.png` sho
 
 | cell | area | DRC | LVS | extraction |
 |---|---|---|---|---|
-| `pfd` | @PFDAREA µm² | 0 errors | match | @PFDDEV |
-| `cp` | @CPAREA µm² | 0 errors | match | @CPDEV |
+| `pfd` | 8,716 µm² | 0 errors | match | 132 MOS, 759 fF of wiring |
+| `cp` | 31,654 µm² | 0 errors | match | 150 MOS, 1,503 fF of wiring |
 
 The drawn block's own configuration (`signoff/pfdcp.toml`) ended SIGNOFF PASS in [J]: DRC, LVS, the
 planted missing contact on the offset sink caught by LVS, and the `spur` bench (row
@@ -145,7 +145,17 @@ mismatch widen the up source by 10 %:
 
 | lag (periods) | -4 | -3 | -2 | -1 | 0 | +1 | +2 | +3 | +4 |
 |---|---|---|---|---|---|---|---|---|---|
-@QTABLE
+| schematic, no mismatch ([S]) | -57.2 | -42.2 | -26.8 | -11.4 | 4.5 | 21.3 | 36.3 | 53.8 | 70.2 |
+| schematic, up source +10 % ([S]) | -47.8 | -30.5 | -14.0 | 3.5 | 20.9 | 38.7 | 57.1 | 74.2 | 92.9 |
+| extraction, no mismatch ([J]) | -63.6 | -49.4 | -35.3 | -20.1 | -3.8 | 11.6 | 27.0 | 44.6 | 60.2 |
+| extraction, up source +10 % ([J]) | -52.4 | -36.7 | -20.8 | -4.1 | 13.9 | 30.8 | 47.9 | 67.2 | 84.5 |
+
+On the extraction the slope at the balance is 55.7 µA and the balance 1.773 ns; with the up source
+10 % wider they are 61.3 µA and 1.478 ns ([J]). The mismatch moves the balance and raises the
+gain, and the curve stays one straight line across the modulator's span. The offset keeps REF
+ahead of DIV in every period, so the UP pulse carries the whole error and the DN pulse is only the
+reset, and no period crosses from one source to the other where a mismatch would put a kink. The noise budget that turns this into
+`mismatch_noise` is not built yet.
 
 With the first cut's PFD gates the extraction bent that curve: one period of lag moved the charge
 by 0.5 to 27 fC, and run B's pump gain fell to 0.77 of the model's at tt. The wiring of the PFD,
