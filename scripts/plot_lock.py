@@ -61,7 +61,7 @@ def main(folder, out):
         ax[3].set_title("Run B: whole IP on transistors, started in lock", fontsize=8)
         ax[3].set_ylabel("V")
         ax[3].set_xlabel("time (ns)")
-    fig.suptitle("Varsyn loop bench, %s (schematic; model where marked), channel 27 + 31/32"
+    fig.suptitle("Varsyn loop bench, %s (extracted PFD and pump, the rest schematic; model where marked), channel 27 + 31/32"
                  % os.path.basename(os.path.normpath(folder)), fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=80)

@@ -37,10 +37,17 @@ built).
 
 Runs:
 - **[J]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-21 from 23:21 UTC, commit
-  f9768e7. Every figure below comes from that run unless its row names another. Later commits
-  change documents and `signoff/pending` only.
-- **[I]** the same from 16:43 UTC on commit c8b5f2c, before the drawn block was put back in the
-  benches (every block from its schematic, the PFD and pump with their wire estimates).
+  f9768e7, stopped at 00:53 UTC. Its loop bench and divider bench never finished: the clone lay
+  under /work/ciJ, ngspice lowercased the co-simulation file's path in their decks, and run A, run B
+  and the divider's decks waited on a file that was not found ("Design failures"). Every other
+  bench had finished, and the drawn block's configuration ended SIGNOFF PASS. Its figures are
+  given where a row names [J]. No whole CI run has passed on this tree yet.
+- **[L]** `signoff sim signoff/varsyn.toml loop --corner tt,ss,ff` in the work tree (a lowercase path)
+  on commit 43c20a1, 22:44 to 23:13 UTC: the loop bench on the same circuits and decks as [J].
+- **[I]** `bash .ci/run` on a clean clone from 16:43 UTC on commit c8b5f2c, before the drawn block
+  was put back in the benches (every block from its schematic, the PFD and pump with their wire
+  estimates). The divider's figures come from [I]; the divider and its benches have not changed
+  since.
 - **[S]** `signoff sim signoff/varsyn.toml pump --corner tt,ss,ff --schematic --samples 0` on commit
   43c20a1 with `blocks/pfd.sp` and `blocks/cp.sp` as they were before the layout (commit f06c7f9:
   the first cut's PFD gates and the wire estimates), 22:52 to 22:56 UTC: the pump bench on the
@@ -59,33 +66,36 @@ run B's ten cycles from run B's state with its own ring and divider (`replay_err
 
 | row | limit | tt | ss | ff | cold_low | source, run |
 |---|---|---|---|---|---|---|
-| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.603 | 1.068 | schematic, [I] |
-| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.236 | 3.812 | 6.911 | 4.950 | schematic, [I] |
-| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.70 | 69.84 | 68.17 | 66.20 | schematic, [I] |
-| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.357 | 2.124 | 2.379 | | model fitted at the corner, [I] |
-| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.665 | 2.553 | 2.684 | | model, [I] |
-| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.61 | 64.58 | 66.51 | | model, [I] |
-| cold_start (model.lock_us) | ≤ 40 us | 35.756 | 35.756 | 35.756 | | model with the logic, to the lock flag on the worst channel (every integer channel and a fractional one), [I] |
-| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** | | schematic, two-run form, [I] |
-| power (loop.power_mw) | ≤ 70 mW | 51.44 (48.44 transistors + 3.0 logic allocation) | | | | schematic, run B, [I] |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 14.36 | **20.59** (missed) | **20.64** (missed) | | model against the settling run, [I] |
+| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.603 | 1.068 | schematic, [J] |
+| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.236 | 3.812 | 6.911 | 4.950 | schematic, [J] |
+| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.70 | 69.84 | 68.17 | 66.20 | schematic, [J] |
+| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.230 | 1.973 | 2.300 | | model fitted at the corner to the extracted PFD and pump and the other schematics, [J] |
+| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.526 | 2.380 | 2.596 | | model, [J] |
+| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.84 | 65.06 | 66.52 | | model, [J] |
+| cold_start (model.lock_us) | ≤ 40 us | 35.756 | 35.756 | 35.756 | | model with the logic, to the lock flag on the worst channel (every integer channel and a fractional one), [J] |
+| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** | | extracted PFD and pump, two-run form, [L] |
+| power (loop.power_mw) | ≤ 70 mW | 53.95 (50.95 transistors + 3.0 logic allocation) | | | | extracted PFD and pump, run B, [L] |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 13.06 | 10.72 | 12.85 | | model against the settling run, [L] |
 | logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, 42 cases, [I] |
 | jitter, mismatch_noise, frac_spur (stretch) | | not built yet | | | | |
-| ref_spur, ref_spur_mismatch | ≤ -35 dBc | not built yet | | | | |
+| ref_spur (pump.spur_dbc) | ≤ -35 dBc | -42.29 | -46.75 | -39.33 | | extracted PFD and pump, the ring's gain measured in the run, [J] |
+| ref_spur_mismatch (pump.spur_dbc, ten seeds) | ≤ -35 dBc | -41.79 (worst; -42.86 to -41.79) | | | | extraction, [J] |
+| pfdcp: ref_spur_drawn (spur.spur_dbc) | ≤ -35 dBc | -42.29 | -46.75 | -39.33 | | extraction, the pump bench's gain stated, [J] |
+| pfdcp: DRC, LVS, fault-layout-contact | 0 errors, match, caught | pass | | | | extraction, [J] |
 | setup_slack, hold_slack, route_violations | | not built yet | | | | |
-| model_replay (loop.replay_err_periods, the project's, a goal) | ≤ 1 period | 0.039 | 0.154 | 0.108 | | model against run B, [I] |
-| soa_vco, soa_loop (warnings, the project's, goals) | = 0 | **33736**, **11550** | **29417**, **23778** | **36455**, **20577** | | schematic, [I] |
-| review: hold_vctrl (DR1) | ≤ 10 mV | 0.202 | 1.674 | 1.140 | 0.784 | schematic, [I] |
-| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0004 | 0.0046 | 0.00006 | 0.0016 | schematic, [I] |
-| review: cp_match | ≤ 2 % | 0.177 | 0.178 | 0.225 | 0.177 | schematic, [I] |
-| review: cp_offset_ratio | ≤ 5 % | 0.074 | 0.136 | 0.082 | 0.078 | schematic, [I] |
-| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [I] |
-| review: bias_power | ≤ 1.5 mW | 1.246 | 1.159 | 1.399 | 0.948 | schematic, [I] |
-| review: bias_start_fast | ≤ 30 ns | 19.05 | 28.15 | 23.00 | 25.85 | schematic, [I] |
-| review: obuf_duty_low / high | 45 to 55 % | 48.23 / 48.69 | 48.22 / 48.48 | 48.73 / 49.47 | 48.41 / 50.83 | schematic, [I] |
-| review: obuf_power | ≤ 10 mW | 7.63 | 6.31 | 9.11 | 6.18 | schematic, [I] |
-| review: obuf_gate_runts (DR38) | = 0 | 0 | **2** | 0 | **1** | schematic, at 4.4 GHz (none at 1.75 and 3.5 GHz), [I] |
-| review: obuf_gate_closed_edges, obuf_gate_missed_openings (DR38) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [I] |
+| model_replay (loop.replay_err_periods, the project's, a goal) | ≤ 1 period | 0.038 | 0.198 | 0.123 | | model against run B, [L] |
+| soa_vco, soa_loop (warnings, the project's, goals) | = 0 | **33736**, **11521** | **29417**, **23686** | **36455**, **20544** | | [J] (oscillator), [L] (loop) |
+| review: hold_vctrl (DR1) | ≤ 10 mV | 0.201 | 1.674 | 1.140 | 0.784 | extraction, [J]; cold_low schematic, [I] |
+| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0005 | 0.0060 | 0.0001 | 0.0016 | extraction, [J]; cold_low schematic, [I] |
+| review: cp_match | ≤ 2 % | 0.166 | 0.164 | 0.212 | 0.167 | extraction, [J] |
+| review: cp_offset_ratio | ≤ 5 % | 0.069 | 0.120 | 0.078 | 0.074 | extraction, [J] |
+| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [J] |
+| review: bias_power | ≤ 1.5 mW | 1.246 | 1.159 | 1.399 | 0.948 | schematic, [J] |
+| review: bias_start_fast | ≤ 30 ns | 19.05 | 28.15 | 23.00 | 25.85 | schematic, [J] |
+| review: obuf_duty_low / high | 45 to 55 % | 48.23 / 48.69 | 48.22 / 48.48 | 48.73 / 49.47 | 48.41 / 50.83 | schematic, [J] |
+| review: obuf_power | ≤ 10 mW | 7.63 | 6.31 | 9.11 | 6.18 | schematic, [J] |
+| review: obuf_gate_runts (DR38) | = 0 | 0 | **2** | 0 | **1** | schematic, at 4.4 GHz (none at 1.75 and 3.5 GHz), [J] |
+| review: obuf_gate_closed_edges, obuf_gate_missed_openings (DR38) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [J] |
 | review: divider_counts (DR5, DR7, DR15) | = 0 | 0 of 22 | 0 of 20 | 0 of 21 | 0 of 20 | schematic, clocked by the ring at its absolute maximum, a source 5 % above it and a source at 3.5 GHz, [I] |
 | review: divider_channel_counts (DR5, DR7, DR15) | = 0 | 0 of 17 | 0 of 17 | 0 of 17 | 0 of 18 | schematic, N_int - 3 to N_int + 4 from sources at 1.875 and 2.5 GHz, [I] |
 | review: divider_width, divider_channel_width (DR5) | ≥ 4 periods | 4.63, 4.34 | 4.76, 4.41 | 4.58, 4.31 | 4.75, 4.40 | schematic, at the PFD's pin, [I] |
@@ -95,10 +105,10 @@ run B's ten cycles from run B's state with its own ring and divider (`replay_err
 | review: divider_power | ≤ 15 mW (tt) | 14.44 | 13.57 | 15.55 | 9.61 | schematic, at the ring's absolute maximum, [I] |
 | review: divider_return_slack (DR8) | ≥ 0 ps | 152.2 | 124.5 | 279.3 | 135.3 | schematic, [I] |
 | review: soa_divider, soa_divider_channels (DR31, DR37) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [I] |
-| review: soa_vco_cold (DR31, DR37) | = 0 | | | | **33980** | schematic, [I] |
-| review: soa_hold, soa_cp, soa_ptat, soa_obuf (DR31) | = 0 | 0 | 0 | 0 | 0 | schematic, [I] |
-| review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.950 GHz, 66.20 % | schematic, [I] |
-| review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0478 | 0.0119 | 0.0015 | 0.0678 | schematic, [I] (tt, ss, ff printed by the oscillator bench, not judged there) |
+| review: soa_vco_cold (DR31, DR37) | = 0 | | | | **33980** | schematic, [J] |
+| review: soa_hold, soa_cp, soa_ptat, soa_obuf (DR31) | = 0 | 0 | 0 | 0 | 0 | [J]; hold at cold_low [I] |
+| review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.950 GHz, 66.20 % | schematic, [J] |
+| review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0478 | 0.0119 | 0.0015 | 0.0678 | schematic, [J] (tt, ss, ff printed by the oscillator bench, not judged there) |
 
 The safe-operating-area counts are ngspice's `vce_max` warnings (`.option warn=1`) over every run of
 a bench. The divider is inside its ratings at every corner now: its PTAT sinks sit under hv NMOS
@@ -135,9 +145,20 @@ the pump bench found at the corner.
 Against the schematics, the extraction moved these figures (the schematic column is [S] for the
 pump bench and [I] for the others):
 
-| figure | corner | schematic | extraction ([J]) |
+| figure | corner | schematic | extraction ([J] unless named) |
 |---|---|---|---|
-@CMPTABLE
+| PFD reset pulse (pump.reset_ns) | tt / ss / ff | 0.961 / 1.377 / 0.726 ns [S] | 1.235 / 1.799 / 0.920 ns |
+| pump's slope at the balance, table's code (pump.icp_ua) | tt / ss / ff | 57.6 / 60.5 / 61.1 µA [S] | 55.7 / 55.7 / 61.1 µA |
+| balance, DIV behind REF (pump.balance_ns) | tt / ss / ff | 1.642 / 1.617 / 1.664 ns [S] | 1.773 / 1.740 / 1.803 ns |
+| reference spur (pump.spur_dbc) | tt / ss / ff | -42.63 / -47.15 / -39.49 dBc [S] | -42.29 / -46.75 / -39.33 dBc |
+| up/down mismatch (review cp_match) | tt / ss / ff / cold_low | 0.177 / 0.178 / 0.225 / 0.177 % [I] | 0.166 / 0.164 / 0.212 / 0.167 % |
+| offset ratio error (review cp_offset_ratio) | tt / ss / ff / cold_low | 0.074 / 0.136 / 0.082 / 0.078 % [I] | 0.069 / 0.120 / 0.078 / 0.074 % |
+| pump's gain over DC Icp in the model stage (model.cp_gain_ratio) | tt / ss / ff | 0.928 / 0.907 / 0.924 [I] (code 7) | 0.879 / 0.843 / 0.891 (code 7) |
+| filter C2 with the pump on it (model.lf_c2) | tt | 0.80 pF designed | 0.873 pF |
+| locked (loop.locked) | tt / ss / ff | 1 / 1 / 1 [I] | 1 / 1 / 1 [L] |
+| model against run A (loop.step_err_pct) | tt / ss / ff | 14.36 / 20.59 / 20.64 % [I] | 13.06 / 10.72 / 12.85 % [L] |
+| run B's pump gain over the model's Icp | tt / ss / ff | 1.006 / 1.041 / 1.006 [I] | 1.018 / 1.011 / 1.019 [L] |
+| power at 3.5 GHz (loop.power_mw) | tt | 51.44 mW [I] | 53.95 mW [L] |
 
 The pump's charge in one reference period against DIV's lag behind REF, from the pump bench at tt
 (code 8, band 7), in oscillator periods of the top channel about t_off (fC). The columns with 10 %
@@ -162,39 +183,39 @@ by 0.5 to 27 fC, and run B's pump gain fell to 0.77 of the model's at tt. The wi
 which first ran every net across a channel of fifty tracks, then set its delays. The tracks were
 packed and the gates drawn twice as wide ("Design failures").
 
-Loop bench details ([I]): run A locks at every corner from 0.51 to 0.56 ns of phase error and a
-+0.5 % frequency step (worst spacing 1.64 tt, 1.76 ss, 1.72 ff oscillator periods against 3; 0 of
-64 counts wrong with 7 moduli; mean control-voltage difference -0.04, 0.88, 0.22 mV against 2).
-Run B, the whole IP preset from the model stage's table, is +0.045 % (tt), -0.001 % (ss), +0.005 %
-(ff) off the channel when the enable rises. Its phase error stays within -2.18 to +0.88
-oscillator periods, 10 of 10 counts are right at each corner, and 9 of 9 judged corrections are
-right at each (signs within 11.4 ps of the measured balance, 1611, 1573, 1638 ps, are not judged).
-The pump's charge against phase in run B is 1.006 (tt), 1.041 (ss), 1.006 (ff) times the Icp that
-the model stage measured with PFD-shaped pulses into the filter (55.4, 57.7, 59.3 µA at the
-table's codes 8, 12, 7 for bands 7, 0, 12). Power at ss is 44.93 mW and at ff 59.16 mW (not
-rows).
+Loop bench details ([L], the extracted PFD and pump): run A locks at every corner from about
+0.5 ns of phase error and a +0.5 % frequency step (worst spacing 1.89 tt, 1.64 ss, 2.09 ff
+oscillator periods against 3; 0 of 64 counts wrong with 7 moduli; mean control-voltage difference
+0.33, 0.70, 0.08 mV against 2). Run B, the whole IP preset from the model stage's table, is
++0.041 % (tt), -0.006 % (ss), +0.004 % (ff) off the channel when the enable rises. Its phase error
+stays within -2.20 to +0.87 oscillator periods, 10 of 10 counts are right at each corner, and every
+judged correction is right (10 of 10 at tt and ss, 9 of 9 at ff; signs within 11.4 ps of the
+measured balance, 1752, 1713, 1777 ps, are not judged). The pump's charge against phase in run B
+is 1.018 (tt), 1.011 (ss), 1.019 (ff) times the Icp that the model stage measured with PFD-shaped
+pulses into the filter (52.7, 54.0, 57.3 µA at the table's codes 8, 12, 7 for bands 7, 0, 12).
+Power at ss is 47.10 mW and at ff 61.99 mW (not rows).
 
 The pump's range is Icp = 36 + 3 × code µA; measured as the loop uses it, its charge per unit of
-phase is 0.928 (tt), 0.907 (ss), 0.924 (ff) of the mean DC current at code 7 (model stage, [I]).
+phase is 0.879 (tt), 0.843 (ss), 0.891 (ff) of the mean DC current at code 7 on the extraction
+(model stage, [J]; 0.928, 0.907, 0.924 on the schematics in [I]).
 The table fitted at tt sets codes 12 to 7 (7 in bands 11 to 31), and a ring 25 % faster is trimmed
 back to 2.28 to 2.76 MHz with 65.3 degrees by a table fitted to it (`make step-test`, [I]).
 
-CI's cost ([I], `scripts/cost_sum.py`, with the rates of the loop, model and oscillator benches
-measured again on [I]'s decks with the machine otherwise idle): 936,015 time points and 4,331,265
-Newton iterations over 39 bench runs, 444.4 core-minutes of CPU and 92 minutes of wall time on 8
-cores. At the recorded rates they stand for 615.0 core-minutes, 307.5 minutes on 2 cores, against
-the plan's 200 and 100 (row `ci-cost`). Of these, the loop at ff stands for 194.6 (50.6 measured),
-because its model stage's first operating-point try at ff fails before the nominal-supply route
-and is priced at the transistor deck's operating-point rate. A corner of the loop bench runs 55,150
-to 64,450 points against the 16,373 that its share buys, the oscillator 47,768 to 51,657 against
-27,512 and the model 16,851 to 19,656 against 14,332. The two divider benches take 21.0
-core-minutes at tt against the old single bench's 11.9, for the channel decks at 1.875, 2.5 and
-3.5 GHz that the delay spread is measured in (row `ci-bench-budgets`).
+CI's cost: the last whole run, [I], took 444.4 core-minutes of CPU and 92 minutes of wall time on
+8 cores for 936,015 time points and 4,331,265 Newton iterations; at the recorded rates they stand
+for 615.0 core-minutes, 307.5 minutes on 2 cores, against the plan's 200 and 100 (row `ci-cost`).
+The benches that this tree adds were priced in [J] (`scripts/cost_sum.py` on its build folder):
+the pump bench's 13 runs (three corners and ten seeds at tt) took 45.3 core-minutes, 56.7 at its
+rate, against the plan's one a run (13), because each run measures the ring at five control
+voltages and its operating points, and the two seeds whose HBT mismatch stops the ring's operating
+point pay for the failed search (6.5 core-minutes each). The drawn block's configuration took 5.6
+(6.8 at the rates) against its 8. The rates of the loop, pump, spur, pump-DC and hold benches were
+measured on the extraction's decks at 23:19 UTC (row `ci-bench-budgets`).
 
-Plots (schematic, or the model where named; generated by `scripts/plot_lock.py`,
+Plots (schematic, extraction or the model where named; generated by `scripts/plot_lock.py`,
 `scripts/plot_tuning.py`, `scripts/plot_model_coldstart.py` and `scripts/plot_layout.py`):
-- `docs/img/lock.png`: the loop bench at tt in [I]: run A's control voltage and DIV's lag, the
-  model's step against run A, and run B.
+- `docs/img/lock.png`: the loop bench at tt in [L] (the extracted PFD and pump): run A's control
+  voltage and DIV's lag, the model's step against run A, and run B.
 - `docs/img/tuning.png`: the oscillator bench at tt in [I], all 32 bands across the control window.
 - `docs/img/layout.png`: the drawn pump (below) and PFD (above) from `make layout`, drawn by
   `scripts/plot_layout.py`.
