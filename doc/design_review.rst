@@ -170,14 +170,14 @@ Runs named below:
      - met
    * - DR28
      - The model's pump was measured into an ideal source
-     - ``model``: PFD and pump, PFD-shaped pulses at five lags from t_off - 2 to t_off + 2 oscillator periods, into ``lf`` with the ring's input, the charge through a 0 V source; slope and balance into ``model/loop.py`` and ``cp_model``; row model_agreement
-     - slope over DC Icp at code 7 0.928 (tt), 0.907 (ss), 0.924 (ff): 52.5, 45.7, 59.3 uA; balance 1.611, 1.573, 1.638 ns; step_err_pct 14.36 (tt), 20.59 (ss), 20.64 (ff) % against 20 (model against schematic, [I])
-     - met at tt; model_agreement pending at ss and ff with five recorded attempts
+     - ``model``: PFD and pump, PFD-shaped pulses at five lags from t_off - 2 to t_off + 2 oscillator periods, into ``lf`` with the ring's input, DIV through a copy of the divider's output stage, the charge through a 0 V source; slope and balance into ``model/loop.py`` and ``cp_model``; row model_agreement
+     - slope over DC Icp at code 7 0.879 (tt), 0.843 (ss), 0.891 (ff) on the extraction ([J]; 0.928, 0.907, 0.924 on the schematics, [I]); step_err_pct 13.06 (tt), 10.72 (ss), 12.85 (ff) % against 20 (model against the extracted PFD and pump, [L])
+     - met at tt, ss, ff
    * - DR29
      - Run B's pump check normalised to nominal C and Icp
      - ``loop`` run B: charge with the corner's C from the model stage's AC probe, divided by the measured Icp (cp_gain_ratio times the code's DC current); signs against cp_balance within two time steps; gain window +-15 %
-     - gain over Icp 1.006 (tt), 1.041 (ss), 1.006 (ff): 55.7, 60.1, 59.6 uA of slope against 55.4, 57.7, 59.3 uA; signs 9 of 9 right at each corner within 11.4 ps of the designed balance (1611, 1573, 1638 ps) (schematic, [I])
-     - met at tt, ss, ff (locked = 1 at each)
+     - gain over Icp 1.018 (tt), 1.011 (ss), 1.019 (ff): 53.7, 54.7, 58.4 uA of slope against 52.7, 54.0, 57.3 uA; signs 10 of 10, 10 of 10 and 9 of 9 right within 11.4 ps of the designed balance (1752, 1713, 1777 ps) (extracted PFD and pump, [L]); with DIV into the model stage's PFD through the level shifter, run B balanced 42 to 56 ps later and one sign at ff was wrong ("Design failures")
+     - met at tt, ss, ff (locked = 1 at each, [L])
    * - DR30
      - The model's ring and divider were never held against the transistors
      - ``loop``: the model replays run B's ten cycles from run B's state with its own ring and divider (goal on row model_replay, 1 oscillator period); ``tests/model/replay_test.py``
@@ -226,7 +226,7 @@ Runs named below:
    * - DR39
      - Counts priced at an idle rate
      - ``make rates``: two copies of a bench's heaviest deck pinned to two cores with taskset, the slower kept, with the deck's equation count; a rate whose deck changed is reported stale
-     - ``benches/rates.csv``: the loop, model, oscillator and cold oscillator benches measured again on [I]'s decks (their equation counts changed with the divider cell), 18:16 to 18:21 UTC, the machine otherwise idle: the loop's run B 51.3 ms a point, the oscillator 10.9 ms; the two divider benches on their own decks at 15:34 UTC (29.9 and 17.3 ms); no rate stale in [I]'s sum
+     - ``benches/rates.csv``: the loop, pump, spur, pump-DC and hold benches measured on the extraction's decks (their equation counts changed with the drawn cells), 23:19 UTC, the machine otherwise idle: the loop's run B 44.7 ms a point, the pump bench 18.8 ms; the oscillator and model benches on [I]'s decks, unchanged
      - open (as DR33)
 
 Cases of the second reading of the plan
