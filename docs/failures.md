@@ -1099,3 +1099,10 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   that output stage; run B's fit and the model stage then differ by 10 to 25 ps, 10 of 10
   corrections are right at each corner and `step_err_pct` is 13.06, 10.72 and 12.85 % (the same
   command, 22:44 to 23:13 UTC, commit 43c20a1).
+- **The whole CI run [J] hung in the loop and divider benches.** Run A, run B and the divider's
+  decks logged "mash.vvp: Unable to open input file" and then waited without end: the clone lay
+  under /work/ciJ, and ngspice lowercased the d_cosim model's path to /work/cij (`bash .ci/run`
+  from 23:21 UTC on commit f9768e7, stopped at 00:53). Fix: the co-simulation files are named from
+  the deck's own folder (`./mash.vvp`, `./div_phase.so`, `./seq.vvp`); a MASH co-simulation then ran
+  from /tmp/Up_Test (scratch deck, 00:52 UTC) and the loop and divider benches ran from /work/ciJ
+  (`signoff sim` at tt, from 00:53 UTC, commit 5ef2f3b).
