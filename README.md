@@ -85,8 +85,8 @@ run B's ten cycles from run B's state with its own ring and divider (`replay_err
 | setup_slack, hold_slack, route_violations | | not built yet | | | | |
 | model_replay (loop.replay_err_periods, the project's, a goal) | ≤ 1 period | 0.038 | 0.198 | 0.123 | | model against run B, [L] |
 | soa_vco, soa_loop (warnings, the project's, goals) | = 0 | **33736**, **11521** | **29417**, **23686** | **36455**, **20544** | | [J] (oscillator), [L] (loop) |
-| review: hold_vctrl (DR1) | ≤ 10 mV | 0.201 | 1.674 | 1.140 | 0.784 | extraction, [J]; cold_low schematic, [I] |
-| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0005 | 0.0060 | 0.0001 | 0.0016 | extraction, [J]; cold_low schematic, [I] |
+| review: hold_vctrl (DR1) | ≤ 10 mV | 0.201 | 1.674 | 1.140 | 0.784 | extraction, [J]; cold_low from `signoff sim signoff/review.toml hold` without KLU, 01:08 UTC |
+| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0005 | 0.0060 | 0.0001 | 0.0022 | extraction, [J]; cold_low as hold_vctrl |
 | review: cp_match | ≤ 2 % | 0.166 | 0.164 | 0.212 | 0.167 | extraction, [J] |
 | review: cp_offset_ratio | ≤ 5 % | 0.069 | 0.120 | 0.078 | 0.074 | extraction, [J] |
 | review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [J] |
@@ -106,7 +106,7 @@ run B's ten cycles from run B's state with its own ring and divider (`replay_err
 | review: divider_return_slack (DR8) | ≥ 0 ps | 152.2 | 124.5 | 279.3 | 135.3 | schematic, [I] |
 | review: soa_divider, soa_divider_channels (DR31, DR37) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [I] |
 | review: soa_vco_cold (DR31, DR37) | = 0 | | | | **33980** | schematic, [J] |
-| review: soa_hold, soa_cp, soa_ptat, soa_obuf (DR31) | = 0 | 0 | 0 | 0 | 0 | [J]; hold at cold_low [I] |
+| review: soa_hold, soa_cp, soa_ptat, soa_obuf (DR31) | = 0 | 0 | 0 | 0 | 0 | [J]; hold at cold_low as hold_vctrl |
 | review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.950 GHz, 66.20 % | schematic, [J] |
 | review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0478 | 0.0119 | 0.0015 | 0.0678 | schematic, [J] (tt, ss, ff printed by the oscillator bench, not judged there) |
 

@@ -1106,3 +1106,9 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   the deck's own folder (`./mash.vvp`, `./div_phase.so`, `./seq.vvp`); a MASH co-simulation then ran
   from /tmp/Up_Test (scratch deck, 00:52 UTC) and the loop and divider benches ran from /work/ciJ
   (`signoff sim` at tt, from 00:53 UTC, commit 5ef2f3b).
+- **The hold bench found no operating point at cold_low on the extraction.** Dynamic and true gmin
+  stepping and source stepping all failed under KLU, singular at the bias resistor's inner node, so
+  the bench printed nothing there ([J], and `signoff sim signoff/review.toml hold --corner cold_low`,
+  01:05 UTC). The same deck without KLU converged by dynamic gmin stepping (scratch run, 01:07 UTC).
+  Fix: the default solver; tt, ss and ff give [J]'s figures again and cold_low 0.784 mV and
+  0.0022 uA (`signoff sim signoff/review.toml hold --corner tt,ss,ff,cold_low`, 01:08 UTC).
