@@ -1105,7 +1105,7 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   from 23:21 UTC on commit f9768e7, stopped at 00:53). Fix: the co-simulation files are named from
   the deck's own folder (`./mash.vvp`, `./div_phase.so`, `./seq.vvp`); a MASH co-simulation then ran
   from /tmp/Up_Test (scratch deck, 00:52 UTC) and the loop and divider benches ran from /work/ciJ
-  (`signoff sim` at tt, from 00:53 UTC, commit 5ef2f3b).
+  (`signoff sim` at tt, from 00:53 UTC, commits b1b0d7e and 5ef2f3b): the same figures as before.
 - **The hold bench found no operating point at cold_low on the extraction.** Dynamic and true gmin
   stepping and source stepping all failed under KLU, singular at the bias resistor's inner node, so
   the bench printed nothing there ([J], and `signoff sim signoff/review.toml hold --corner cold_low`,
