@@ -26,7 +26,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import spice  # noqa: E402
-import mash  # noqa: E402
 
 SEQ = os.path.join(spice.ROOT, "benches", "divider", "seq.sv")
 COSIM_DELAY = 175e-12   # as benches/lib/mash.py: the MASH's output flops into a kit buffer
@@ -155,7 +154,7 @@ def common(c, name, vvp, t_go, ramp, t_rst):
     dig = ["s_%s" % p for p in PINS]
     lines.append("Aseq [sclk sgo] [%s] seq_cosim" % " ".join(dig))
     lines.append('.model seq_cosim d_cosim simulation="ivlng" sim_args=["%s"] delay=%g'
-                 % (mash.deck_path(vvp), COSIM_DELAY))
+                 % (spice.deck_path(vvp), COSIM_DELAY))
     ana = ["a_%s" % p for p in PINS]
     lines.append("Aseq_dac [%s] [%s] seq_dac" % (" ".join(dig), " ".join(ana)))
     lines.append(".model seq_dac dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%g t_fall=%g"

@@ -314,7 +314,7 @@ def mash_digital(folder, c):
         "Amash_tie mash_rstn mash_hi", ".model mash_hi d_pullup load=1f",
         "Amash [divld mash_rstn mash_run] [dp0 dp1 dp2 dp3 dp4 de0 de1] mash_cosim",
         '.model mash_cosim d_cosim simulation="ivlng" sim_args=["%s"] delay=%g'
-        % (mash.deck_path(vvp), mash.COSIM_DELAY),
+        % (spice.deck_path(vvp), mash.COSIM_DELAY),
         "* ---- end of MASH ----"]) + "\n"
 
 
@@ -370,7 +370,7 @@ def deck_a(c, band, vctrl0, vv, ff, t_ref1, divso, mash_lines, nodeset=None):
         % (DIV_WIDTH / float(N_INT)),
         "+ init_phase=0 rise_delay=1p fall_delay=1p",
         "Adiv [de1 de0 dp4 dp3 dp2 dp1 dp0 divd] [dn5 dn4 dn3 dn2 dn1 dn0] div_cosim",
-        '.model div_cosim d_cosim simulation="%s" delay=1p irreversible=2' % mash.deck_path(divso),
+        '.model div_cosim d_cosim simulation="%s" delay=1p irreversible=2' % spice.deck_path(divso),
         "An [dn0 dn1 dn2 dn3 dn4 dn5] [nb0 nb1 nb2 nb3 nb4 nb5] n_dac",
         ".model n_dac dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p",
         "Adivl divd divld div_inv",

@@ -13,12 +13,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import spice  # noqa: E402
 import measure  # noqa: E402
 import vco  # noqa: E402
-import importlib.util  # noqa: E402
+import model as modelbench  # noqa: E402  (benches/model.py, which loads model/loop.py)
 
-# model/loop.py by its path: benches/loop.py has the same name
-_spec = importlib.util.spec_from_file_location("model_loop", os.path.join(ROOT, "model", "loop.py"))
-linear = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(linear)
+linear = modelbench.loop
 
 F_TOP = 3.5e9
 T_REF = measure.LOOP_T_REF
@@ -117,13 +114,12 @@ def up_variant(c, folder):
     return path
 
 
-def sweep(c, folder, code, incs, variant=None):
+def sweep(c, folder, code, incs, cap, variant=None):
     """Charge of each period against DIV's lag at the PFD, t_off + LAGS oscillator periods."""
     delays = [measure.LOOP_T_OFF + n * T_OSC for n in LAGS]
     cell, files = ("cp_up", incs + [variant]) if variant else ("cp", incs)
     text, delays = measure.pump_loop_deck(c, code, delays, cell, files, "sweep")
     spice.run(text, "sweep", folder)
-    cap = measure.pump_cap(c, folder, code, incs)
     t, ys, lag, charge = measure.period_charges(c, os.path.join(folder, "sweep.dat"), len(delays), cap)
     widths = {}
     for name, col in (("up", 5), ("dn", 6)):
@@ -186,11 +182,12 @@ def main(drawn):
             band = top_band(c)
             jobs["ring"] = ex.submit(ring_gain, c, os.path.join(folder, "ring"))
         code = table[band]
-        jobs["sweep"] = ex.submit(sweep, c, os.path.join(folder, "sweep"), code, incs)
+        cap = measure.pump_cap(c, os.path.join(folder, "sweep"), code, incs)
+        jobs["sweep"] = ex.submit(sweep, c, os.path.join(folder, "sweep"), code, incs, cap)
         if not c.seed and not drawn:
             sub = os.path.join(folder, "sweep_up")
             os.makedirs(sub, exist_ok=True)
-            jobs["sweep_up"] = ex.submit(sweep, c, sub, code, incs, up_variant(c, sub))
+            jobs["sweep_up"] = ex.submit(sweep, c, sub, code, incs, cap, up_variant(c, sub))
         base = jobs["sweep"].result()
         ripple = settled(c, os.path.join(folder, "settled"), code, base["balance"], incs)
         res = {k: f.result() for k, f in jobs.items()}

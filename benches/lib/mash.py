@@ -30,6 +30,8 @@ import subprocess
 
 import numpy as np
 
+import spice
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 RTL = os.path.join(ROOT, "rtl", "mash111.sv")
 WRAPPER = os.path.join(ROOT, "benches", "lib", "mash111_cosim.sv")
@@ -69,13 +71,6 @@ def build(folder, n_int, frac, dither=1, logfile="mash_modulus.log", name="mash1
     return vvp
 
 
-def deck_path(path):
-    """A file built beside the deck, named from the deck's own folder: ngspice lowercases a
-    d_cosim model's strings, so an absolute path with capitals (a clone in /work/ciJ) was not
-    found and the co-simulation waited without end."""
-    return "./" + os.path.basename(path)
-
-
 def spice_lines(folder, n_int, frac, divl="divl", vddl="vddl", vss="0", vddl_value=1.2,
                 rstn=None, run=None, outs=None, dither=1, prefix="mash",
                 logfile="mash_modulus.log"):
@@ -112,7 +107,7 @@ def spice_lines(folder, n_int, frac, divl="divl", vddl="vddl", vss="0", vddl_val
     dig = ["%s_%s_d" % (x, p) for p in PINS]
     lines.append("A%s [%s] [%s] %s_cosim" % (x, " ".join(ins_d), " ".join(dig), x))
     lines.append('.model %s_cosim d_cosim simulation="ivlng" sim_args=["%s"] delay=%g'
-                 % (x, deck_path(vvp), COSIM_DELAY))
+                 % (x, spice.deck_path(vvp), COSIM_DELAY))
     ana = ["%s_%s_a" % (x, p) for p in PINS]
     lines.append("A%s_dac [%s] [%s] %s_dac" % (x, " ".join(dig), " ".join(ana), x))
     lines.append(".model %s_dac dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%g t_fall=%g"

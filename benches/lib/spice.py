@@ -58,6 +58,13 @@ class Corner:
         return "\n".join(lines) + "\n"
 
 
+def deck_path(path):
+    """A file built beside the deck, named from the deck's own folder: ngspice lowercases a
+    d_cosim model's strings, so an absolute path with capitals (a clone in /work/ciJ) was not
+    found and the co-simulation waited without end."""
+    return "./" + os.path.basename(path)
+
+
 def write_spiceinit(folder, extra=()):
     """ngspice reads .spiceinit from the folder it starts in: the kit's OSDI models, one thread."""
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
