@@ -16,7 +16,7 @@ NCPU := $(shell nproc)
 export VARSYN_SLOTS := $(CURDIR)/build/slots
 export VARSYN_CORES := $(NCPU)
 
-.PHONY: all loop vco layout test rtl-test model-check step-test signoff-run plots crossings rates python-deps plot-deps clean
+.PHONY: all loop vco layout started test rtl-test model-check step-test signoff-run plots crossings rates python-deps plot-deps clean
 
 all: loop
 
@@ -57,25 +57,29 @@ step-test:
 	$(PYTHON) tests/model/gain_trim_test.py build/gain_trim_test
 	$(PYTHON) tests/model/replay_test.py build/replay_test
 
-# The three configurations run at once. Every ngspice run takes one of the NCPU core slots first,
-# so together they never start more ngspice processes than there are cores. Benches and their runs
-# are sized to fill the slots (SLOTS benches a configuration, JOBS runs a bench); the
-# specification's configuration takes one bench more and twice the runs a bench, because the
-# review's benches and the drawn block's end early and the review's fault reruns the oscillator
-# bench one corner after another at the end, when the slots are free. Each log is kept in build/
-# and printed whole, then the pending list, the verdicts, and last the counts and CI's cost.
+# The three configurations run at once, and the two models configurations start every bench run
+# at once (RUNS). Every ngspice run then waits for one of the NCPU core slots, queued by the
+# bench's VARSYN_PRIORITY (the loop bench first, as its chain of runs is the longest), so together
+# they never start more ngspice processes than there are cores. JOBS is the ngspice runs a bench
+# keeps going; the specification's benches take twice as many. Each log is kept in build/ and
+# printed whole, then the pending list, the verdicts, and last the counts and CI's cost.
 JOBS := $(shell [ $(NCPU) -ge 4 ] && echo 2 || echo 1)
 SLOTS := $(shell n=$$(( $(NCPU) / (2 * $(JOBS)) )); [ $$n -ge 1 ] && echo $$n || echo 1)
-test: python-deps layout rtl-test model-check step-test
+RUNS := 32
+started:
+	@echo "make test: started $$(date -u '+%Y-%m-%d %H:%M:%S') UTC"; mkdir -p build; date +%s > build/test.start
+
+test: started python-deps layout rtl-test model-check step-test
 	@mkdir -p build $(VARSYN_SLOTS)
 	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  VARSYN_JOBS=$$( [ $$n = varsyn ] && echo $$(( 2 * $(JOBS) )) || echo $(JOBS) ) signoff run -j $$( [ $$n = varsyn ] && echo $$(( $(SLOTS) + 1 )) || echo $(SLOTS) ) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	  VARSYN_JOBS=$$( [ $$n = varsyn ] && echo $$(( 2 * $(JOBS) )) || echo $(JOBS) ) signoff run -j $$( [ $$n = pfdcp ] && echo $(SLOTS) || echo $(RUNS) ) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
 	  st=0; for p in $$pids; do wait $$p || st=1; done; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/$$n.signoff.log; echo; done; \
 	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); tail -n 1 build/$$n.signoff.log; done; \
 	  echo; echo "== CI's counts and cost (every bench, corner and fault; minutes at each bench's recorded rate) =="; \
 	  $(PYTHON) scripts/cost_sum.py build/signoff || st=1; \
+	  echo "make test: ended $$(date -u '+%Y-%m-%d %H:%M:%S') UTC, $$(( ($$(date +%s) - $$(cat build/test.start)) / 60 )) minutes"; \
 	  exit $$st
 
 # Each bench's ngspice rate under CI's load (benches/rates.csv): two copies of its heaviest deck

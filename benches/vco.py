@@ -46,7 +46,11 @@ of the narrower span), band_step_max_pct (largest step between adjacent band cen
 geometric mean of the two ends, in % of the lower), kvco_min_pct_v / kvco_max_pct_v (local
 Kvco/f), power_mw (the vco block's supply at the point nearest 3.5 GHz), fabsmax_ghz,
 swing_min_v (least single-ended swing at ckp/ckn inside the window), ramp_vs_op_pct, and
-cpu_minutes.  Writes $SIGNOFF_DIR/tuning.csv and local.csv.  Exits non-zero if a simulation
+cpu_minutes.  Writes $SIGNOFF_DIR/tuning.csv and local.csv.
+
+With the argument `bank` (bench `bank`): the power-up run only to its guide, and the bands each
+side of every carry of b3 and b4 (7/8, 15/16, 23/24) at both ends of the window; prints
+carry_overlap_pct, their least overlap.  Exits non-zero if a simulation
 fails or a band does not oscillate.
 
 model/measure.py (the model stage of the model and loop benches) uses bench_lines(), deck(),
@@ -448,7 +452,7 @@ def _avg_nodeset(path, dst):
     return dst
 
 
-def power_up(c, folder, band, vc, counted):
+def power_up(c, folder, band, vc, counted, guide_only=False):
     """The bench's power-up run: every supply and the bias enable rise from 0 V in 1 ns (all
     nodes at 0 V, uic), the ring in `band` at vctrl = vc, run to RAMP_T_NS at the twin's step.
     At GUIDE_NS ngspice pauses, writes every node of its last periods (guide_all.txt, renamed
@@ -460,6 +464,12 @@ def power_up(c, folder, band, vc, counted):
     tstart = t_guide - 5 * tp / 0.9          # stored from here: the guide's periods, then the count
     bits = ["%g" % (c.vddl if (band >> b) & 1 else 0.0) for b in range(5)]
     lines = bench_lines(c, vc, bits, kick=5e-9, ramp=1e-9)
+    if guide_only:
+        lines += [".control", "set wr_singlescale", "set wr_vecnames",
+                  "tran %.4g %.4g %.4g %.4g uic" % (step, t_guide, tstart, step),
+                  "wrdata guide_part.txt all", "shell mv guide_part.txt guide_all.txt", ".endc", ".end"]
+        spice.run("\n".join(lines) + "\n", "ramp", folder, timeout_s=1800)
+        return None
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "stop when time > %.4g" % t_guide,
               "tran %.4g %.4g %.4g %.4g uic" % (step, t_end, tstart, step),
@@ -623,6 +633,12 @@ def plan(c):
     return grid + slopes + [(c.vdd, [0], COUNTED_LOCAL), (RAMP_V, [RAMP_BAND], COUNTED_RAMP)]
 
 
+def bank_plan():
+    """The bank bench's sweeps: each side of every carry of b3 and b4 at both ends of the window,
+    grouped by their b3 and b4 as in plan()."""
+    return [(v, g, COUNTED_SWEEP) for v in VWIN for g in ([7], [8, 15], [16, 23], [24])]
+
+
 def run_sweeps(c, sweeps, jobs, held, stepped, tag, res, loc, swings, f_op, ns=None, ic=False, pool=None):
     """Run the sweeps and file each band's figures: grid and window ends in `res`, slope points in
     `loc`, the op-started twin of the power-up run in f_op[0].  A deck holds sweeps of one vctrl
@@ -698,18 +714,36 @@ def run_sweeps(c, sweeps, jobs, held, stepped, tag, res, loc, swings, f_op, ns=N
     return bad
 
 
-def main():
+def overlap_pct(res, a, b):
+    """Overlap of bands a and b over the control window, in % of the narrower span."""
+    a0, a1 = sorted((res[(a, VWIN[0])][0], res[(a, VWIN[1])][0]))
+    b0, b1 = sorted((res[(b, VWIN[0])][0], res[(b, VWIN[1])][0]))
+    return 100.0 * (min(a1, b1) - max(a0, b0)) / min(a1 - a0, b1 - b0)
+
+
+def bank_figures(res, seconds):
+    pairs = [(7, 8), (15, 16), (23, 24)]
+    ov = [overlap_pct(res, a, b) for a, b in pairs]
+    spice.emit("carry_overlap_pct", min(ov), "%.2f")
+    for (a, b), x in zip(pairs, ov):
+        print("# bands %d/%d: %.4f to %.4f GHz against %.4f to %.4f GHz, overlap %.2f %%" % (
+            a, b, res[(a, VWIN[0])][0] / 1e9, res[(a, VWIN[1])][0] / 1e9,
+            res[(b, VWIN[0])][0] / 1e9, res[(b, VWIN[1])][0] / 1e9, x))
+    print("# %.0f s" % seconds)
+
+
+def main(bank=False):
     c = spice.Corner()
     t0 = time.time()
     jobs = max(1, int(os.environ.get("VARSYN_JOBS", "2")))
-    sweeps = plan(c)
+    sweeps = bank_plan() if bank else plan(c)
     pool = cf.ThreadPoolExecutor(max_workers=jobs)
     # the power-up run first, on one worker: its frequency is half of ramp_vs_op; its node
     # voltages at GUIDE_NS guide the corner's one Newton operating point (band 0, 1.65 V), from
     # which the vctrl continuation starts while the power-up run goes on; the sweeps then take
     # every free worker (with one job, the power-up run ends first)
     rampdir = os.path.join(c.dir, "vco_ramp")
-    ramp = pool.submit(power_up, c, rampdir, RAMP_BAND, RAMP_V, COUNTED_RAMP)
+    ramp = pool.submit(power_up, c, rampdir, RAMP_BAND, RAMP_V, COUNTED_RAMP, guide_only=bank)
     if jobs == 1:
         ramp.result()
     ns_ramp = wait_guide(rampdir, ramp)
@@ -762,16 +796,17 @@ def main():
             print("no oscillation: band %d vctrl %.3f (single-ended swing %.3f V)" % (band, v, sw))
         sys.exit(1)
 
+    if bank:
+        bank_figures(res, time.time() - t0)
+        return
+
     lo = {b: res[(b, VWIN[0])][0] for b in range(32)}
     hi = {b: res[(b, VWIN[1])][0] for b in range(32)}
     fmin = min(min(lo[b], hi[b]) for b in range(32))
     fmax = max(max(lo[b], hi[b]) for b in range(32))
     ov = []
     for b in range(31):
-        a0, a1 = sorted((lo[b], hi[b]))
-        b0, b1 = sorted((lo[b + 1], hi[b + 1]))
-        span = min(a1 - a0, b1 - b0)
-        ov.append(100.0 * (min(a1, b1) - max(a0, b0)) / span)
+        ov.append(overlap_pct(res, b, b + 1))
     # band step between adjacent bands' centres (geometric mean of the two ends), in % of the lower
     mid = {b: (lo[b] * hi[b]) ** 0.5 for b in range(32)}
     steps = [100.0 * abs(mid[b] - mid[b + 1]) / min(mid[b], mid[b + 1]) for b in range(31)]
@@ -816,7 +851,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:] == ["bank"])
         spice.cost()
     except spice.SimError as e:
         print(str(e), file=sys.stderr)

@@ -34,6 +34,7 @@ The filter.  R1, C1, C2, R3, C3 as solved from the AC probe, each C the total at
 Parameters not measured in this bench say where their value comes from, in the file.
 """
 import os
+import re
 
 import numpy as np
 
@@ -151,10 +152,19 @@ def ring_table(ring):
     return np.array(vs), table, check
 
 
-def write_vco(path, vs, table, corner, check, knots):
+def netlist_source(netlist):
+    """How the bench's netlist holds its blocks, in words: which are extracted, the rest schematic."""
+    drawn = re.findall(r"^\*\s*(\w+), extracted by (\w+)", open(netlist).read(), re.M)
+    if not drawn:
+        return "schematic"
+    return "%s extracted by %s, the other blocks schematic" % (
+        " and ".join(name for name, _ in drawn), drawn[0][1])
+
+
+def write_vco(path, vs, table, corner, check, knots, source="schematic"):
     with open(path, "w") as fh:
         fh.write("# Varsyn ring tuning table, corner %s: band vctrl_V f_Hz\n" % corner)
-        fh.write("# Written by model/fit.py from the ring measured in this bench run (schematic):\n")
+        fh.write("# Written by model/fit.py from the ring measured in this bench run (%s):\n" % source)
         fh.write("# T(n, v) = T(n, %.2f) Q(n, v)/Q(n, %.2f): the bank's shape at %.2f V (bands %s), the tuning\n"
                  % (SHAPE_V, SHAPE_V, SHAPE_V, ", ".join(str(k) for k in knots)))
         fh.write("# from Q(n, v) = a + b n + c n^2 through bands %s at each VCTRL (band %d between its measured\n"
@@ -166,10 +176,10 @@ def write_vco(path, vs, table, corner, check, knots):
                 fh.write("%d %.4f %.6e\n" % (n, v, fr))
 
 
-def write_cp(path, pump, corner):
+def write_cp(path, pump, corner, source="schematic"):
     with open(path, "w") as fh:
         fh.write("# Varsyn pump currents, corner %s: code icp_up_A icp_dn_A ioff_A\n" % corner)
-        fh.write("# Written by model/fit.py from the pump measured in this bench run (schematic, out = 1.65 V).\n")
+        fh.write("# Written by model/fit.py from the pump measured in this bench run (%s, out = 1.65 V).\n" % source)
         for k, up, dn, off in pump["codes"]:
             fh.write("%d %.6e %.6e %.6e\n" % (k, up, dn, off))
 
@@ -186,7 +196,7 @@ def read_params(path):
     return out
 
 
-def write_params(path, c, filt, pump, pump_loop):
+def write_params(path, c, filt, pump, pump_loop, source="schematic"):
     ratio = float(np.mean([off / (0.5 * (up + dn)) for _, up, dn, off in pump["codes"]]))
     code = pump_loop["code"]
     _, up, dn, _ = pump["codes"][code]
@@ -220,7 +230,7 @@ def write_params(path, c, filt, pump, pump_loop):
     ]
     with open(path, "w") as fh:
         fh.write("# Varsyn model parameters, corner %s: name value, SI units.\n" % c.name)
-        fh.write("# Written by model/fit.py from this bench run's measurements (schematic).\n")
+        fh.write("# Written by model/fit.py from this bench run's measurements (%s).\n" % source)
         for k, v, why in rows:
             fh.write("%-11s %-14.6g%s\n" % (k, v, ("# " + why) if why else ""))
 
@@ -229,7 +239,8 @@ def fit(c, folder, ring, pump, filt, pump_loop):
     """Write params.txt, vco.txt and cp.txt into `folder`; return their paths and the fit check."""
     vs, table, check = ring_table(ring)
     paths = {k: os.path.join(folder, k + ".txt") for k in ("params", "vco", "cp")}
-    write_vco(paths["vco"], vs, table, c.name, check, bank_share(ring)[1])
-    write_cp(paths["cp"], pump, c.name)
-    write_params(paths["params"], c, filt, pump, pump_loop)
+    source = netlist_source(c.netlist)
+    write_vco(paths["vco"], vs, table, c.name, check, bank_share(ring)[1], source)
+    write_cp(paths["cp"], pump, c.name, source)
+    write_params(paths["params"], c, filt, pump, pump_loop, source)
     return dict(paths, ring_fit_err=check, vctrl=vs, table=table)

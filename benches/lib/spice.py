@@ -92,28 +92,66 @@ def _core_count():
         return os.cpu_count() or 1
 
 
+_TICKETS = iter(range(1 << 62))
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        pass
+    return True
+
+
+def _first_waiting(queue, mine):
+    """Whether `mine` heads the queue: the lowest priority number, then the earliest ticket. A
+    ticket whose process has ended is removed (a bench killed while waiting)."""
+    for name in sorted(os.listdir(queue)):
+        if name == mine:
+            return True
+        if not _alive(int(name.split("-")[2])):
+            with contextlib.suppress(FileNotFoundError):
+                os.remove(os.path.join(queue, name))
+            continue
+        return False
+    return False
+
+
 @contextlib.contextmanager
 def core_slot():
     """Hold one of the machine's ngspice slots, one lock file a core, while the block runs.
 
     Both configurations of `make test` and the faults' copies share the folder named by
-    VARSYN_SLOTS, which the Makefile exports; a bench started alone uses the checkout's build/."""
+    VARSYN_SLOTS, which the Makefile exports; a bench started alone uses the checkout's build/.
+    Waiting runs queue by VARSYN_PRIORITY (0 first, default 5), then in order of arrival: the
+    loop bench, the longest chain of runs, goes first so that it does not finish last."""
     folder = os.environ.get("VARSYN_SLOTS") or os.path.join(ROOT, "build", "slots")
     count = int(os.environ.get("VARSYN_CORES") or _core_count())
-    os.makedirs(folder, exist_ok=True)
+    priority = min(9, max(0, int(os.environ.get("VARSYN_PRIORITY", "5"))))
+    queue = os.path.join(folder, "queue")
+    os.makedirs(queue, exist_ok=True)
+    mine = "%d-%020d-%d-%d" % (priority, time.time_ns(), os.getpid(), next(_TICKETS))
+    open(os.path.join(queue, mine), "w").close()
     handle = None
-    while handle is None:
-        for i in range(count):
-            f = open(os.path.join(folder, "core%d.lock" % i), "a")
-            try:
-                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                f.close()
-                continue
-            handle = f
-            break
-        else:
-            time.sleep(0.2)
+    try:
+        while handle is None:
+            if _first_waiting(queue, mine):
+                for i in range(count):
+                    f = open(os.path.join(folder, "core%d.lock" % i), "a")
+                    try:
+                        fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        f.close()
+                        continue
+                    handle = f
+                    break
+            if handle is None:
+                time.sleep(0.1)
+    finally:
+        with contextlib.suppress(FileNotFoundError):
+            os.remove(os.path.join(queue, mine))
     try:
         yield
     finally:
