@@ -28,7 +28,7 @@ python-deps:
 plot-deps: python-deps
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 
-loop: plot-deps layout
+loop: plot-deps layout flow
 	signoff sim signoff/varsyn.toml loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/varsyn.sim.loop/spec/loop/tt docs/img/lock.png
 
@@ -39,6 +39,12 @@ vco: plot-deps layout
 # the kit's PCells need its KLayout path; the Python interpreter is the one with the klayout module
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-$(PYTHON)} layout/pfdcp.py
+
+# The logic through the kit's stock OpenROAD flow into build/flow, a build step before signoff run
+# (the flow bench signs off what it built, and the loop bench takes the routed logic's power)
+.PHONY: flow
+flow:
+	sh flow/flow.sh
 
 rtl-test:
 	sh tests/rtl/run_mash111.sh
@@ -58,7 +64,9 @@ step-test:
 	$(PYTHON) tests/model/replay_test.py build/replay_test
 
 # The three configurations run at once, and the two models configurations start every bench run
-# at once (RUNS). Every ngspice run then waits for one of the NCPU core slots, queued by the
+# at once (RUNS). The flow builds beside the review's and the drawn block's runs, and the
+# specification's configuration, whose flow and loop benches read what it built, starts once it
+# has ended. Every ngspice run then waits for one of the NCPU core slots, queued by the
 # bench's VARSYN_PRIORITY (the loop bench first, as its chain of runs is the longest), so together
 # they never start more ngspice processes than there are cores. JOBS is the ngspice runs a bench
 # keeps going; the specification's benches take twice as many. Each log is kept in build/ and
@@ -70,10 +78,14 @@ started:
 	@echo "make test: started $$(date -u '+%Y-%m-%d %H:%M:%S') UTC"; mkdir -p build; date +%s > build/test.start
 
 test: started python-deps layout rtl-test model-check step-test
-	@mkdir -p build $(VARSYN_SLOTS)
-	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  VARSYN_JOBS=$$( [ $$n = varsyn ] && echo $$(( 2 * $(JOBS) )) || echo $(JOBS) ) signoff run -j $$( [ $$n = pfdcp ] && echo $(SLOTS) || echo $(RUNS) ) $$c > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	@mkdir -p build $(VARSYN_SLOTS); rm -f build/flow.status
+	@( $(MAKE) --no-print-directory flow > build/flow.make.log 2>&1; echo $$? > build/flow.status ) & \
+	  pids="$$!"; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( if [ $$n = varsyn ]; then while [ ! -f build/flow.status ]; do sleep 2; done; fi; \
+	    VARSYN_JOBS=$$( [ $$n = varsyn ] && echo $$(( 2 * $(JOBS) )) || echo $(JOBS) ) signoff run -j $$( [ $$n = pfdcp ] && echo $(SLOTS) || echo $(RUNS) ) $$c > build/$$n.signoff.log 2>&1 ) & \
+	  pids="$$pids $$!"; done; \
 	  st=0; for p in $$pids; do wait $$p || st=1; done; \
+	  echo "== make flow =="; cat build/flow.make.log; [ "$$(cat build/flow.status)" = 0 ] || { echo "make flow failed"; st=1; }; echo; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); cat build/$$n.signoff.log; echo; done; \
 	  echo "== signoff/pending (not met yet; printed by CI) =="; cat signoff/pending; echo; \
 	  for c in $(CONFIGS); do n=$$(basename $$c .toml); tail -n 1 build/$$n.signoff.log; done; \

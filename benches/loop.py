@@ -68,6 +68,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, HERE)
 import lockcheck  # noqa: E402
+import logic_power  # noqa: E402
 import mash  # noqa: E402
 import spice  # noqa: E402
 import stepcmp  # noqa: E402
@@ -121,7 +122,6 @@ F_TOL_B = 0.002                   # run B: a second measuring run when the first
 FILTER_NODES = ("x1.vctrl", "x1.cpout", "x1.xlf.c1t", "x1.xlf.xc1.1", "x1.xlf.xc2.1", "x1.xlf.xc3.1")
 STEPS_PER_PERIOD = 50             # run B: time steps an oscillator period (35 ran the ring 0.13 % slow)
 JOBS = max(1, int(os.environ.get("VARSYN_JOBS", "2")))   # ngspice runs at once
-LOGIC_ALLOC_MW = 3.0              # "Varsyn architecture", power budget: logic 3 mW
 V_WIN = (1.0, 2.3)                # the ring's control window ("Blocks and ports")
 F_STEP = 0.005                    # run A's frequency step: the preset VCTRL puts the ring 0.5 %
                                   # above the channel (17 MHz at 3.5 GHz)
@@ -1081,12 +1081,16 @@ def main():
     spice.emit("replay_err_ps", 1e12 * abs(replay["diffs"][worst]), "%.1f")
     spice.emit("replay_err_periods", abs(replay["diffs"][worst]) * F_OUT, "%.3f")
     spice.emit("replay_worst_period", worst, "%d")
-    print("# power: run B's last four reference periods (transistors, both supplies) plus the "
-          "logic's allocation in the plan (\"Varsyn architecture\", power budget: 3 mW) until "
-          "the routed logic's own figure replaces it")
-    spice.emit("power_analog_mw", 1e3 * b["power_w"], "%.3f")
-    spice.emit("power_logic_alloc_mw", LOGIC_ALLOC_MW, "%.1f")
-    spice.emit("power_mw", 1e3 * b["power_w"] + LOGIC_ALLOC_MW, "%.3f")
+    print("# power_transistors_mw: run B's last four reference periods (transistors, both supplies)")
+    spice.emit("power_transistors_mw", 1e3 * b["power_w"], "%.3f")
+    if c.name == "tt":
+        logic = logic_power.measure(os.path.join(c.dir, "logic_power"), N_INT, FRAC)
+        print("# power_logic_mw: %s" % logic["source"])
+        spice.emit("power_logic_mw", logic["power_mw"], "%.3f")
+        spice.emit("power_mw", 1e3 * b["power_w"] + logic["power_mw"], "%.3f")
+    else:
+        print("# power_logic_mw and power_mw: at tt only, the power row's corner (the logic's power "
+              "is reported at its typical Liberty)")
     spice.emit("locked", int(a["locked"] and tr_ok), "%d")
 
 

@@ -39,7 +39,9 @@ module varsyn_ctrl (
   logic [3:0]  state;
   logic        s_fail, s_high, s_low, s_done;
   logic [11:0] s_count;
-  logic        lock_locked, lock_slip, lock_lost, lock_timeout, lock_start, lock_active;
+  logic        lock_locked, lock_lost, lock_timeout, lock_start, lock_active;
+  // no logic reads the slip pulse: the model takes it through the hierarchy for its pull-in time
+  logic        lock_slip /*verilator public*/;
   logic        run_ref, word_load, search_start, search_abort, code_load;
   logic [3:0]  code_tab;
 
