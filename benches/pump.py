@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import spice  # noqa: E402
 import measure  # noqa: E402
-import vco  # noqa: E402
+import fit  # noqa: E402
 import model as modelbench  # noqa: E402  (benches/model.py, which loads model/loop.py)
 
 linear = modelbench.loop
@@ -25,31 +25,28 @@ UP_SCALE = 1.10
 SETTLED = 8
 READ = 4
 GRID = 0.01
+STEP_V = 0.1          # spacing of the direct gain points about the chosen voltage
+CANDIDATES = 3        # bands measured directly: the fit reads a band's local gain up to 7 % low
 
-# The largest serving gain sits near the top channel: Kvco/f moves by 15 % across the control
-# window while f spans two to one over the channels (model stage, 2026-12-21 20:42 UTC, tt). So the
-# band that serves 3.5 GHz mid-window is measured across the window, and its steepest Kvco/f,
-# taken at 3.5 GHz, stands for the largest gain. It lies above the model's largest serving gain at
-# tt and ff, but 5 % under it at ss, where the slower bands tune steeper (whole CI run of 23:21 UTC).
+# Mismatch moves the ripple and not the band, so the seeds measure the gain where the nominal tt
+# run found the largest (`signoff sim signoff/varsyn.toml pump --corner tt,ss,ff --samples 0`,
+# 2026-12-22 07:25 to 07:32 UTC, work tree on 7b50298: band 7 at 1.71 V, the steepest of the three
+# bands measured).
+SEED_POINT = (7, 1.71)
 
 # Drawn block alone (signoff/pfdcp.toml, no ring there): the band and the gain that the pump bench
-# found at each corner (`signoff sim signoff/varsyn.toml pump`, 2026-12-21 21:14 to 21:21 UTC,
-# commit 716b985's tree); the table gives the band its code.
-DRAWN = {"tt": (7, 566.39e6), "ss": (0, 406.97e6), "ff": (12, 582.46e6)}
+# used at each corner (`signoff sim signoff/varsyn.toml pump --corner tt,ss,ff --samples 0`,
+# 2026-12-22 07:25 to 07:32 UTC, work tree on 7b50298); the table gives the band its code.
+DRAWN = {"tt": (7, 563.61e6), "ss": (3, 428.73e6), "ff": (11, 583.06e6)}
 
 
-def top_band(c):
-    return min(range(32), key=lambda b: abs(1e9 / vco.period_ns(b, c.name, measure.V_MID) - F_TOP))
-
-
-def ring_gain(c, folder):
-    band = top_band(c)
-    sweeps = tuple((v, (band,)) for v in measure.RING_V)
+def ring_run(c, folder, sweeps, workers):
+    """measure.ring at these sweeps, and whether the sample's HBTs had to be nominal."""
     # with mismatch the continuation from 0 V stopped after 3 to 4 minutes of CPU (tt samples,
     # 21:25 UTC), where the guided operating points take half a minute
     try:
-        r = measure.ring(c, folder, sweeps=sweeps, continuation=not c.seed, first_try_only=bool(c.seed))
-        nominal_hbt = False
+        return measure.ring(c, folder, workers=workers, sweeps=sweeps, continuation=not c.seed,
+                            first_try_only=bool(c.seed)), False
     except spice.SimError as e:
         # The kit's HBT mismatch (each npn13G2's area drawn with 10 % sigma) sent the temperature
         # limiter NaN in the first Newton step at seeds 4 and 9, and every other route failed too
@@ -67,24 +64,65 @@ def ring_gain(c, folder):
             fh.write(re.sub(r"(hbt_\w+)_mismatch", r"\1", text))
         c = copy.copy(c)
         c.header = header
-        r = measure.ring(c, folder + "_nominal_hbt", sweeps=sweeps, continuation=False)
-        nominal_hbt = True
-    v = np.array(measure.RING_V)
-    f = np.array([r["f"][(band, round(x, 4))] for x in v])
-    if not f[0] < F_TOP < f[-1]:
-        raise spice.SimError("ring: band %d spans %.4f to %.4f GHz, not the top channel"
-                             % (band, f[0] / 1e9, f[-1] / 1e9))
+        return measure.ring(c, folder + "_nominal_hbt", workers=workers, sweeps=sweeps, continuation=False), True
+
+
+def serving_gain(c, folder, workers):
+    """The model stage's ring sweep and fit of every band, run here: the largest local gain over
+    the bands and control voltages that serve a channel, as the linear loop's operating points
+    give it, and the fitted gain where the band nearest 3.5 GHz mid-window crosses it."""
+    ring, _ = ring_run(c, folder, measure.RING_SWEEPS, workers)
+    vs, table, check = fit.ring_table(ring)
+    path = os.path.join(folder, "vco.txt")
+    fit.write_vco(path, vs, table, c.name, check, fit.bank_share(ring)[1], fit.netlist_source(c.netlist))
+    bands = linear.read_vco(path)
+    ops = linear.operating_points(bands, 1.0 / T_REF)
+    band, vctrl, f, kvco = max(ops, key=lambda o: o[3])
+    steepest = {}
+    for b, v, _, k in ops:
+        if k > steepest.get(b, (0.0, 0.0))[1]:
+            steepest[b] = (v, k)
+    candidates = sorted(steepest.items(), key=lambda x: -x[1][1])[:CANDIDATES]
+    top = min(range(32), key=lambda b: abs(np.interp(measure.V_MID, *bands[b]) - F_TOP))
+    v, fb = bands[top]
     grid = np.arange(v[0], v[-1] + GRID / 2, GRID)
-    fq, kq = linear.pchip_eval(v, f, linear.pchip(v, f), grid)
-    share = kq / fq
-    i = int(np.argmax(share))
+    fq, kq = linear.pchip_eval(v, fb, linear.pchip(v, fb), grid)
+    if not fq[0] < F_TOP < fq[-1]:
+        raise spice.SimError("ring: band %d spans %.4f to %.4f GHz, not the top channel"
+                             % (top, fq[0] / 1e9, fq[-1] / 1e9))
     cross = float(np.interp(F_TOP, fq, grid))
-    with open(os.path.join(folder, "ring_gain.csv"), "w") as fh:
-        fh.write("vctrl_v,f_hz,kvco_hz_v\n")
-        for row in zip(grid, fq, kq):
-            fh.write("%.3f,%.6e,%.6e\n" % row)
-    return {"band": band, "vctrl": float(grid[i]), "share": float(share[i]), "kvco": F_TOP * float(share[i]),
-            "cross": cross, "kvco_cross": float(np.interp(cross, grid, kq)), "f": f, "nominal_hbt": nominal_hbt}
+    return {"band": band, "vctrl": vctrl, "f": f, "kvco": kvco, "top": top, "cross": cross,
+            "candidates": [(b, v, k) for b, (v, k) in candidates],
+            "kvco_cross": float(np.interp(cross, grid, kq)), "fit_err": check, "cost": ring.get("cost", {}),
+            "rows": ring.get("points_per_transient", [])}
+
+
+def local_gains(c, folder, points, workers):
+    """df/dVCTRL at each (band, vctrl) of `points`, from three transients STEP_V apart about it
+    (kept inside the control window) and the parabola through them; one operating point serves
+    them all."""
+    lo, hi = linear.V_WIN
+    grids = []
+    for band, vctrl in points:
+        mid = min(max(vctrl, lo + STEP_V), hi - STEP_V)
+        grids.append([round(mid + k * STEP_V, 4) for k in (-1, 0, 1)])
+    sweeps = tuple((v, (band,)) for (band, _), vs in zip(points, grids) for v in vs)
+    ring, nominal_hbt = ring_run(c, folder, sweeps, workers)
+    out = []
+    with open(os.path.join(folder, "local_gain.csv"), "w") as fh:
+        fh.write("band,vctrl_v,f_hz\n")
+        for (band, vctrl), vs in zip(points, grids):
+            f = np.array([ring["f"][(band, v)] for v in vs])
+            for v, x in zip(vs, f):
+                fh.write("%d,%.4f,%.6e\n" % (band, v, x))
+            parabola = np.polyfit(vs, f, 2)
+            kvco = np.polyval(np.polyder(parabola), vctrl)
+            if kvco <= 0:
+                raise spice.SimError("ring: band %d does not rise with VCTRL about %.2f V (%s GHz)"
+                                     % (band, vctrl, " ".join("%.4f" % (x / 1e9) for x in f)))
+            out.append({"band": band, "kvco": float(kvco), "f": float(np.polyval(parabola, vctrl)),
+                        "nominal_hbt": nominal_hbt, "vctrl": vs, "freqs": f})
+    return out
 
 
 def up_variant(c, folder):
@@ -169,19 +207,33 @@ def main(drawn):
     c = spice.Corner()
     folder = c.dir
     table = linear.read_table()
+    workers = max(1, int(os.environ.get("VARSYN_JOBS", "2")))
     jobs = {}
     # the drawn block's configuration lists only pfd and cp: the blocks around them from their schematics
     incs = [os.path.join(ROOT, "blocks", b + ".sp") for b in ("ptat", "ls", "lf")] if drawn else []
+    if drawn:
+        if c.name not in DRAWN:
+            raise spice.SimError("no stated gain for corner %s" % c.name)
+        band, kvco = DRAWN[c.name]
+    elif c.seed:
+        band, vctrl = SEED_POINT
+    else:
+        # the fit's steepest bands measured directly, and the largest gain of either kind taken
+        search = serving_gain(c, os.path.join(folder, "ring"), workers)
+        points = [(b, v) for b, v, _ in search["candidates"]]
+        measured = local_gains(c, os.path.join(folder, "gain"), points, workers)
+        for (b, v, k), m in zip(search["candidates"], measured):
+            print("# band %d at VCTRL %.2f V: fitted %.2f MHz/V, measured %.2f MHz/V (points %s V, %s GHz)"
+                  % (b, v, k / 1e6, m["kvco"] / 1e6, " ".join("%.2f" % x for x in m["vctrl"]),
+                     " ".join("%.4f" % (x / 1e9) for x in m["freqs"])))
+        j = max(range(len(points)), key=lambda i: max(measured[i]["kvco"], search["candidates"][i][2]))
+        band, vctrl = points[j]
+        fitted, direct = search["candidates"][j][2], measured[j]
+    code = table[band]
     with cf.ThreadPoolExecutor(max_workers=3) as ex:
-        if drawn:
-            if c.name not in DRAWN:
-                raise spice.SimError("no stated gain for corner %s" % c.name)
-            band, kvco = DRAWN[c.name]
-            gain = {"band": band, "kvco": kvco}
-        else:
-            band = top_band(c)
-            jobs["ring"] = ex.submit(ring_gain, c, os.path.join(folder, "ring"))
-        code = table[band]
+        if c.seed:
+            jobs["gain"] = ex.submit(local_gains, c, os.path.join(folder, "gain"), [(band, vctrl)],
+                                     max(1, workers - 1))
         cap = measure.pump_cap(c, os.path.join(folder, "sweep"), code, incs)
         jobs["sweep"] = ex.submit(sweep, c, os.path.join(folder, "sweep"), code, incs, cap)
         if not c.seed and not drawn:
@@ -191,9 +243,16 @@ def main(drawn):
         base = jobs["sweep"].result()
         ripple = settled(c, os.path.join(folder, "settled"), code, base["balance"], incs)
         res = {k: f.result() for k, f in jobs.items()}
-    if not drawn:
-        gain = res["ring"]
-    spur = spur_dbc(gain["kvco"], ripple["v1"])
+    if c.seed:
+        direct = res["gain"][0]
+        kvco = direct["kvco"]
+    elif not drawn:
+        kvco = max(direct["kvco"], fitted)
+        print("# gain used: band %d at VCTRL %.2f V, the larger of fitted and measured" % (band, vctrl))
+        print("# ring sweep CPU (s): %s; %d transients, %d time points"
+              % (", ".join("%s %.1f" % kv for kv in search["cost"].items()), len(search["rows"]),
+                 sum(search["rows"])))
+    spur = spur_dbc(kvco, ripple["v1"])
     with open(os.path.join(folder, "charge.csv"), "w") as fh:
         cols = [k for k in ("sweep", "sweep_up") if k in res]
         fh.write("periods,lag_s," + ",".join("%s_c" % k for k in cols) + "\n")
@@ -201,15 +260,22 @@ def main(drawn):
             fh.write("%d,%.6e,%s\n" % (n, base["lag"][j], ",".join("%.6e" % res[k]["charge"][j] for k in cols)))
 
     spice.emit("spur_dbc", spur)
-    spice.emit("kvco_mhz_v", gain["kvco"] / 1e6)
+    spice.emit("kvco_mhz_v", kvco / 1e6)
     spice.emit("band", band, "%d")
     spice.emit("code", code, "%d")
     if not drawn:
-        spice.emit("kvco_f_pct_v", 100 * gain["share"])
-        spice.emit("kvco_vctrl", gain["vctrl"])
-        spice.emit("band_kvco_mhz_v", gain["kvco_cross"] / 1e6)
-        spice.emit("band_vctrl", gain["cross"])
-        spice.emit("ring_nominal_hbt", int(gain["nominal_hbt"]), "%d")
+        spice.emit("kvco_band", band, "%d")
+        spice.emit("kvco_vctrl", vctrl)
+        spice.emit("kvco_direct_mhz_v", direct["kvco"] / 1e6)
+        spice.emit("kvco_f_pct_v", 100 * kvco / direct["f"])
+        spice.emit("ring_nominal_hbt", int(direct["nominal_hbt"]), "%d")
+    if not drawn and not c.seed:
+        spice.emit("kvco_fit_mhz_v", fitted / 1e6)
+        spice.emit("band_kvco_mhz_v", search["kvco_cross"] / 1e6)
+        spice.emit("band_vctrl", search["cross"])
+        spice.emit("top_band", search["top"], "%d")
+        if search["fit_err"] is not None:
+            spice.emit("ring_fit_err_pct", 100 * search["fit_err"])
     spice.emit("ripple_mv", 1e3 * ripple["v1"])
     spice.emit("ripple_ptp_mv", 1e3 * ripple["ptp"])
     spice.emit("drift_mv", 1e3 * ripple["drift"])

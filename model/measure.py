@@ -8,7 +8,7 @@ nothing is read from another bench's results.
                      across the control window 1.0..2.3 V) in bands RING_BANDS, band 16 at three
                      of them, bands RING_SHAPE at 1.65 V, and a check point off the fit's points.
                      One guided operating point of the corner (a power-up in the slowest band
-                     guides Newton), then sixteen transients, each at one band and VCTRL after
+                     guides Newton), then twenty-seven transients, each at one band and VCTRL after
                      its own operating point, stage 1 held apart; two periods counted a band.  An operating point costs
                      about 7 s of CPU at ss (source stepping) and a VCTRL step inside a transient
                      takes 15 ns to settle (the tuning's mirror and replica lines), which sets

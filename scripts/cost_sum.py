@@ -21,7 +21,7 @@ FIG = re.compile(r"^\s*(cpu_minutes|minutes|points|iterations|soa_warnings|ngspi
 SHARES = [("vco", ["vco"], 5, "a corner"), ("model", ["model"], 3, "a corner"),
           ("loop", ["loop"], 14, "a corner"), ("logic", ["logic"], 2, "once"),
           ("pump", ["pump"], 1, "a run"), ("drawn", ["spur"], 8, "the drawn block's configuration"),
-          ("review", ["divider", "divider_channels", "hold", "cp", "ptat", "obuf"], 6, "a corner, together"),
+          ("review", ["divider", "divider_channels", "hold", "cp", "ptat", "obuf", "bank"], 6, "a corner, together"),
           ("cold_low", ["*"], 10, "every bench at cold_low"), ("faults", ["*"], 30, "all reruns")]
 TOTAL = 200
 WALL_CORES = 2

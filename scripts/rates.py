@@ -30,7 +30,8 @@ COLUMNS = ["bench", "corner", "deck", "equations", "s_point", "s_iteration", "s_
 CONFIG = {"vco": "signoff/varsyn.toml", "model": "signoff/varsyn.toml", "loop": "signoff/varsyn.toml",
           "divider": "signoff/review.toml", "divider_channels": "signoff/review.toml", "hold": "signoff/review.toml", "cp": "signoff/review.toml",
           "ptat": "signoff/review.toml", "obuf": "signoff/review.toml",
-          "vco_cold": "signoff/review.toml", "pump": "signoff/varsyn.toml", "spur": "signoff/pfdcp.toml"}
+          "vco_cold": "signoff/review.toml", "bank": "signoff/review.toml", "pump": "signoff/varsyn.toml",
+          "spur": "signoff/pfdcp.toml"}
 CORNER = {"vco_cold": "cold_low"}
 _TIME = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)", re.M)
 _TRAN_TIME = re.compile(r"^Transient analysis time = ([-+0-9.eE]+)", re.M)
