@@ -1,6 +1,6 @@
 # The divider program's path from DIVL's pin to P and E must settle within 1.29 ns at the slow
-# corner, less than the balanced trees' latency leaves. Its flops (the MASH's P/E register and
-# act, the run flop and the word's N_int) take their clock near the trees' roots instead, which
+# corner, less than the balanced trees' latency leaves. Its flops (the MASH's P/E register, the
+# output select, the run flop and the word's N_int) take their clock near the trees' roots, which
 # the MASH's 5.5 ns loop affords, and the gate takes DIVL straight from the pin, where the tree
 # builder put two buffers in front of it as if it were a macro.
 
@@ -30,7 +30,7 @@ proc early_branch {net patterns name} {
 }
 
 # early branches
-early_branch divl {run_d1* mash_n*} divl_early
+early_branch divl {run_d1* mash_n* mash_select*} divl_early
 early_branch divl_g {u_mash.pe_q*} divl_g_early
 
 # the gate straight from the pin, edited in the database last (the resizer's own edits refuse
@@ -61,11 +61,6 @@ if {[$chain getName] ne "divl"} {
     odb::dbInst_destroy $buffer
   }
 }
-
-# act selects P and E through two gates more than the register does: it hangs on the gate itself
-set act [sta::sta_to_db_pin [get_pins u_mash.act*/CLK]]
-$act disconnect
-$act connect [$block findNet divl_g]
 
 # repair as the flow would have, now with the branches
 estimate_parasitics -placement

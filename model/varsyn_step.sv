@@ -26,7 +26,7 @@ module varsyn_step;
       .p0(p[0]), .p1(p[1]), .p2(p[2]), .p3(p[3]), .p4(p[4]), .e0(e[0]), .e1(e[1]),
       .divl(divl), .div2(div2), .clkout(clkout), .vdd(vdd), .vddl(vddl), .vss(vss));
 
-  mash111 u_mash (.clk(divl), .rst_n(rst_n), .run(1'b1), .n_int(ni), .frac(fr), .p(p), .e(e), .y(y));
+  mash111 u_mash (.clk(divl), .rst_n(rst_n), .run(1'b1), .select(1'b0), .n_int(ni), .frac(fr), .p(p), .e(e), .y(y));
 
   initial begin
     f_ref  = param("f_ref", 0.0, 1);

@@ -34,8 +34,9 @@
 // <= 1.875 GHz); the plan gives the MASH 2 ns from the edge to P/E at the cells.
 //
 // run: high lets the modulator act. Low holds the accumulators and the pipeline and sets the
-// modulus to N_int at once (the output select is combinational in run, so it also holds while
-// DIVL is gated off during band search, DR12). When run rises, the first DIVL rising edge
+// modulus to N_int at once (the output select is combinational in run, or with SELECT_INPUT a
+// flop on the ungated DIVL that falls with run, so it also holds while the MASH's DIVL is gated
+// off during band search, DR12). When run rises, the first DIVL rising edge
 // starts the modulator and the registered modulus takes over. run and the words are expected
 // to be quasi-static in the DIVL domain (changed by the sequencer while the loop is open).
 //
@@ -52,17 +53,21 @@
 //   e         out  [1:0] divider chain length E[1:0]
 //   y         out  [3:0] signed modulator output, -3..+4 (for observation and the logic)
 //
-// Parameter
-//   DITHER    1 (default): LFSR dither on the first accumulator's LSB; 0: no dither
+// Parameters
+//   DITHER        1 (default): LFSR dither on the first accumulator's LSB; 0: no dither
+//   SELECT_INPUT  0 (default): P/E carry the registered modulus while run & act; 1: while the
+//                 input select is high, a flop of the caller's that equals run & act
 
 `timescale 1ps / 1ps
 
 module mash111 #(
-    parameter int DITHER = 1
+    parameter int DITHER = 1,
+    parameter bit SELECT_INPUT = 0
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
+    input  logic        select,
     input  logic [4:0]  n_int,
     input  logic [19:0] frac,
     output logic [4:0]  p,
@@ -162,7 +167,7 @@ module mash111 #(
 
   // run low selects N_int at once (DIVL may be gated off); otherwise the registered modulus.
   logic sel;
-  assign sel = run & act;
+  assign sel = SELECT_INPUT ? select : run & act;
   assign {e, p} = sel ? pe_q : pe_int;
   assign y      = sel ? y_q : 4'sd0;
 

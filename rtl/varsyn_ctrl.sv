@@ -145,9 +145,19 @@ module varsyn_ctrl (
     end
   end
 
+  // the mash's output select as a flop of its own: run_s & run_d1 on the raw divl is run & act
+  // one edge ahead (act follows run_d1 on the gated edges, which run from the edge after run_d1
+  // rises to the second after it falls), so P and E switch from a flop and no gate, inside
+  // their update window; it still falls with run_d1, so N_int returns at once when the loop opens
+  logic mash_select;
+  always_ff @(posedge divl or negedge rst_divl_n) begin
+    if (!rst_divl_n) mash_select <= 1'b0;
+    else mash_select <= run_s & run_d1;
+  end
+
   logic signed [3:0] y_unused;
-  mash111 #(.DITHER(1)) u_mash (
-      .clk(divl_g), .rst_n(rst_divl_n), .run(run_d1),
+  mash111 #(.DITHER(1), .SELECT_INPUT(1)) u_mash (
+      .clk(divl_g), .rst_n(rst_divl_n), .run(run_d1), .select(mash_select),
       .n_int(mash_n), .frac(mash_f), .p(p), .e(e), .y(y_unused));
 
   lock_detect u_lock (

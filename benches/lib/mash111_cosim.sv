@@ -46,7 +46,7 @@ module mash111_cosim #(
   logic signed [3:0] y;
 
   mash111 #(.DITHER(DITHER)) u_mash (
-      .clk(clk), .rst_n(rst_n & por_n), .run(run),
+      .clk(clk), .rst_n(rst_n & por_n), .run(run), .select(1'b0),
       .n_int(5'(N_INT)), .frac(20'(FRAC)),
       .p(p), .e(e), .y(y));
 

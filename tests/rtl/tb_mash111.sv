@@ -30,9 +30,9 @@ module tb_mash111;
   logic [1:0]  e, e0;
   logic signed [3:0] y, y0;
 
-  mash111 #(.DITHER(1)) dut (.clk(clk), .rst_n(rst_n), .run(run), .n_int(n_int), .frac(frac),
+  mash111 #(.DITHER(1)) dut (.clk(clk), .rst_n(rst_n), .run(run), .select(1'b0), .n_int(n_int), .frac(frac),
                              .p(p), .e(e), .y(y));
-  mash111 #(.DITHER(0)) dut0 (.clk(clk), .rst_n(rst_n), .run(run), .n_int(n_int), .frac(frac),
+  mash111 #(.DITHER(0)) dut0 (.clk(clk), .rst_n(rst_n), .run(run), .select(1'b0), .n_int(n_int), .frac(frac),
                               .p(p0), .e(e0), .y(y0));
 
   always #(TCK / 2) clk = ~clk;

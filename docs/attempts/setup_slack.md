@@ -28,9 +28,15 @@ kept does not tie each one to a build:
 
 The committed flow is the last build, −0.084 ns at the slow corner (06:49 UTC).
 
-The flow cannot remove the select's gate and the multiplexer from this path. The fix is in the
-RTL: a select taken from a flop of its own, clocked by the raw DIVL. Traced edge by edge over
-the rise and fall of `run`, the value `run_s & run_d1` clocked on the raw DIVL equals
-`run & act`. It also falls on the same edge as `run`, so N_int is still selected at once when the
-loop opens (DR12). This needs a new input on `mash111`, so the co-simulation wrapper, its bench
-and the loop bench's run B must be changed and run again. It was not built in this session.
+The flow cannot remove the select's gate and the multiplexer from this path, so the fourth
+attempt is in the RTL. The select comes from a flop of its own, `mash_select` in `varsyn_ctrl`,
+clocked by the raw DIVL, and `mash111` takes it through its `select` input
+(`SELECT_INPUT = 1`). Traced edge by edge over the rise and fall of `run`, the value
+`run_s & run_d1` clocked on the raw DIVL equals `run & act`. It also falls on the same edge as
+`run`, so N_int is still selected at once when the loop opens (DR12). The MASH's other users (its
+own bench, the model's step and the co-simulation wrapper of the loop bench) keep the select
+inside (`SELECT_INPUT = 0`). `make rtl-test` passed 48 of 48, the logic bench 42 cases with
+0 failures and 0 unknown outputs, and the model's check and step tests 0 failures. `make flow` in a
+worktree of commit 721a9af with this change (07:42 to 07:53 UTC), then `python3 benches/flow.py`
+there gave setup slack +0.140 ns at slow and +0.666 ns at fast, hold +0.217 and +0.080 ns, and
+0 violations, with 5,719 cells. The row is met.
