@@ -1112,3 +1112,31 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   01:05 UTC). The same deck without KLU converged by dynamic gmin stepping (scratch run, 01:07 UTC).
   Fix: the default solver; tt, ss and ff give [J]'s figures again and cold_low 0.784 mV and
   0.0022 uA (`signoff sim signoff/review.toml hold --corner tt,ss,ff,cold_low`, 01:08 UTC).
+
+## CI's time on the drawn tree (make test, signoff/*.toml, 2026-12-22)
+
+- **The loop benches started 37 minutes into a CI run of 115.9 minutes.** `signoff run` starts a
+  configuration's bench runs in the order of its rows, and the locked file lists the oscillator,
+  model and pump rows ahead of the loop's, so with `-j 3` the three loop benches (the longest chains
+  of runs) waited behind 19 others. Fix: each models configuration starts every bench run at once
+  (`-j 32`), and every ngspice run queues for a core slot by its bench's `VARSYN_PRIORITY`, the loop
+  bench first (`benches/lib/spice.py`, `core_slot`). The three loop benches then ended 21, 24 and
+  28 minutes after the start, and the whole run took 45 minutes beside two helpers' runs (run [M]
+  in README, commit fd6d6f3).
+- **The band-bit fault reran the whole oscillator bench at three corners, one after another at
+  the end** (7.8, 9.9 and 11.0 minutes). Fix: the `bank` bench of the review configuration runs the
+  bands each side of every carry of b3 and b4 at both ends of the window, and the fault aims at
+  its row. Clean, 71.46 % at tt (`signoff sim signoff/review.toml bank --corner tt`, 05:59 UTC);
+  under the fault, -270.88 % (the same on a patched copy, 06:06 UTC); in [M] the fault was caught
+  at every corner in 1.8 to 3.6 minutes each, beside the other configuration's runs.
+- **The drawn block's spur bench timed out in [M].** Its runs waited in the slot queue behind the
+  models configurations' and passed the bench's 10-minute limit before they started. Fix: the
+  limit is 120 minutes, as for the other benches that wait in the queue.
+- **The pump bench's gain was not the largest serving gain (DR46).** It took the band that serves
+  3.5 GHz mid-window, 5 % under the model stage's largest at ss. Fix: the bench runs the model
+  stage's ring sweep and fit itself, then measures the fit's three steepest bands directly about
+  their voltages. The direct figures are larger than the fit's: band 7 at tt 563.6 against
+  526.3 MHz/V, band 11 at ff 583.1 against 553.1 MHz/V, so the largest gain at ff lies in band 11
+  and at ss in band 3, not in the fit's first choice (`signoff sim signoff/varsyn.toml pump
+  --corner tt,ss,ff --samples 0`, 07:25 to 07:32 UTC). The model's own bandwidth rows use the same
+  fit and so read the ring's gain up to 7 % low; this was not changed here.
