@@ -2,8 +2,8 @@ Varsyn review table
 ===================
 
 One table for the findings of the plan's design review ("Design review of the plan": DR1 to DR12
-on the first plan, DR13 to DR23 on the first loop, DR24 to DR39 on the logic, model and corners)
-and for the four cases of the second reading of
+on the first plan, DR13 to DR23 on the first loop, DR24 to DR39 on the logic, model and corners,
+DR40 to DR47 on the drawn PFD and pump) and for the four cases of the second reading of
 the plan (below the table). Each line names the test or run that shows the fault absent, its figure
 with the run that made it, and its status. Figures come from the extracted PFD and pump with the
 other blocks' schematics, from the schematics alone or from the model, as each line says; jitter
@@ -11,6 +11,8 @@ and phase noise are not estimated yet.
 
 Runs named below:
 
+- **[K]** ``bash .ci/run`` on a clean clone with an empty HOME, 2026-12-22 from 07:58 UTC, commit
+  7727e4b: the PFD and pump from their extraction, the logic routed by ``make flow``.
 - **[J]** ``bash .ci/run`` on a clean clone with an empty HOME (``make test``: ``make layout``, then
   ``signoff run`` on ``signoff/varsyn.toml``, ``signoff/review.toml`` and ``signoff/pfdcp.toml`` at
   once), 2026-12-21 from 23:21 UTC, commit f9768e7: the PFD and pump from their extraction in every
@@ -228,6 +230,46 @@ Runs named below:
      - ``make rates``: two copies of a bench's heaviest deck pinned to two cores with taskset, the slower kept, with the deck's equation count; a rate whose deck changed is reported stale
      - ``benches/rates.csv``: the loop, pump, spur, pump-DC and hold benches measured on the extraction's decks (their equation counts changed with the drawn cells), 23:19 UTC, the machine otherwise idle: the loop's run B 44.7 ms a point, the pump bench 18.8 ms; the oscillator and model benches on [I]'s decks, unchanged
      - open (as DR33)
+   * - DR40
+     - The ring's bias carries the PTAT block's noise unfiltered
+     - review row ``vco_bias_noise`` (``.noise`` of a stage's tail current at every corner)
+     - not built yet (the noise budget's issue)
+     - open
+   * - DR41
+     - The ring's bias path was missing from the noise budget
+     - ``model`` prints the ring's bias path and its own devices apart
+     - not built yet (the noise budget's issue)
+     - open
+   * - DR42
+     - The offset-sink fault would not reach the extracted pump, and the floor hid the fold
+     - ``fault-offset-sink-open`` fails ``mismatch_noise`` at ss
+     - not built yet (the noise budget's issue)
+     - open
+   * - DR43
+     - A 5.5 ns clock on the MASH timed only its accumulator loop
+     - ``flow`` bench: setup slack with P and E's output delay against DIVL and the raw DIVL at 2 ns
+     - setup slack +0.140 ns (slow), hold +0.080 ns (fast), 0 violations; P and E switch from the MASH's register and its own select flop ([K])
+     - met
+   * - DR44
+     - The loop bench would read the flow bench's power from a file
+     - ``loop`` bench at tt: ``report_power`` on the netlist that ``make flow`` built, activity from its own Icarus run
+     - 57.94 mW at tt: 50.95 mW transistors and 6.98 mW routed logic, both printed ([K])
+     - met
+   * - DR45
+     - The noise budget's share did not cover its kicks
+     - ``make test`` prints ``model``'s points
+     - not built yet (the noise budget's issue)
+     - open
+   * - DR46
+     - The pump bench's gain was not the largest serving gain at ss
+     - ``pump`` prints the band and voltage of the gain it used at every corner
+     - band 7 at 1.71 V (563.6 MHz/V) tt, band 3 at 1.83 V (428.7) ss, band 11 at 1.43 V (583.1) ff, the steepest of the fit's three steepest bands measured directly; spur -42.33, -46.95, -39.33 dBc; seeds at band 7, 1.71 V, worst -41.77 dBc (extraction, [K])
+     - met
+   * - DR47
+     - CI took 115.9 of its 120 minutes
+     - ``make test`` prints its start and end; the band-bit fault on the short ``bank`` bench (review configuration, every corner); every bench run started at once, ngspice runs queued for the core slots with the loop bench first
+     - ``make test`` 37 minutes on 8 cores, 230.9 core-minutes of CPU; the fault caught at every corner ([K])
+     - met for the 80 minutes on 8 cores; the plan's 200 core-minutes open (ci-cost)
 
 Cases of the second reading of the plan
 ---------------------------------------
@@ -270,10 +312,10 @@ simulated; each is entered in the project's words with what the project did abou
        and prints the largest gain among the bands and control voltages that serve a channel.
      - local Kvco/f 11.98 to 16.52 %/V at tt, 10.67 to 16.02 ss, 12.51 to 16.73 ff (schematic,
        [I]); largest serving gain 526.3 MHz/V tt, 427.5 ss, 556.9 ff (model, [I])
-     - met in the model; the pump bench that uses that gain is not built yet
+     - met in the model; the pump bench measures its largest serving gain in its own run (DR46)
    * - 4
      - The transistor loop's power leaves out the logic, which draws nothing in ngspice.
      - The loop bench adds the plan's 3 mW logic allocation to run B's power and prints both parts
        with their sources, until the routed logic's power replaces it.
-     - tt: 51.44 mW, of which 48.44 mW from the transistors and 3.0 mW the logic allocation ([I])
-     - open: the flow is not built yet
+     - tt: 57.94 mW, of which 50.95 mW from the transistors and 6.98 mW the routed logic's ``report_power`` ([K])
+     - met

@@ -36,12 +36,17 @@ rows are the project's own, on the design review's findings and the cold, low-su
 built).
 
 Runs:
+- **[K]** `bash .ci/run` on a clean clone with an empty HOME and CI=true, 2026-12-22 from 07:58
+  UTC, commit 7727e4b: `make test` took 37 minutes on 8 cores (07:58:11 to 08:35:54), 230.9
+  core-minutes of CPU, and exited 0 with SIGNOFF OPEN for `varsyn` and `review` and SIGNOFF PASS
+  for `pfdcp`. Every figure of the table comes from [K]. Commits after 7727e4b change documents
+  only.
+- **[M]** the same on commit fd6d6f3 (before the flow and the pump bench's gain search), from 06:38
+  UTC beside two helpers' runs: 45 minutes. Its drawn block's spur bench timed out in the slot
+  queue ("Design failures").
 - **[J]** `bash .ci/run` on a clean clone with an empty HOME, 2026-12-21 from 23:21 UTC, commit
-  f9768e7, stopped at 00:53 UTC. Its loop bench and divider bench never finished: the clone lay
-  under /work/ciJ, ngspice lowercased the co-simulation file's path in their decks, and run A, run B
-  and the divider's decks waited on a file that was not found ("Design failures"). Every other
-  bench had finished, and the drawn block's configuration ended SIGNOFF PASS. Its figures are
-  given where a row names [J]. No whole CI run has passed on this tree yet.
+  f9768e7, stopped at 00:53 UTC before its loop and divider benches ended ("Design failures"). The
+  landing's own CI of commit c632f9a passed afterwards (5997 s); its output is not kept.
 - **[L]** `signoff sim signoff/varsyn.toml loop --corner tt,ss,ff` in the work tree (a lowercase path)
   on commit 43c20a1, 22:44 to 23:13 UTC: the loop bench on the same circuits and decks as [J].
 - **[I]** `bash .ci/run` on a clean clone from 16:43 UTC on commit c8b5f2c, before the drawn block
@@ -66,49 +71,50 @@ run B's ten cycles from run B's state with its own ring and divider (`replay_err
 
 | row | limit | tt | ss | ff | cold_low | source, run |
 |---|---|---|---|---|---|---|
-| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.603 | 1.068 | schematic, [J] |
-| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.236 | 3.812 | 6.911 | 4.950 | schematic, [J] |
-| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.70 | 69.84 | 68.17 | 66.20 | schematic, [J] |
-| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.230 | 1.973 | 2.300 | | model fitted at the corner to the extracted PFD and pump and the other schematics, [J] |
-| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.526 | 2.380 | 2.596 | | model, [J] |
-| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.84 | 65.06 | 66.52 | | model, [J] |
-| cold_start (model.lock_us) | ≤ 40 us | 35.756 | 35.756 | 35.756 | | model with the logic, to the lock flag on the worst channel (every integer channel and a fractional one), [J] |
-| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** | | extracted PFD and pump, two-run form, [L] |
-| power (loop.power_mw) | ≤ 70 mW | 53.95 (50.95 transistors + 3.0 logic allocation) | | | | extracted PFD and pump, run B, [L] |
-| model_agreement (loop.step_err_pct) | ≤ 20 % | 13.06 | 10.72 | 12.85 | | model against the settling run, [L] |
-| logic_bench, logic_reset | = 0 | 0, 0 | | | | RTL around the model, Icarus, 42 cases, [I] |
-| jitter, mismatch_noise, frac_spur (stretch) | | not built yet | | | | |
-| ref_spur (pump.spur_dbc) | ≤ -35 dBc | -42.29 | -46.75 | -39.33 | | extracted PFD and pump, the ring's gain measured in the run, [J] |
-| ref_spur_mismatch (pump.spur_dbc, ten seeds) | ≤ -35 dBc | -41.79 (worst; -42.86 to -41.79) | | | | extraction, [J] |
-| pfdcp: ref_spur_drawn (spur.spur_dbc) | ≤ -35 dBc | -42.29 | -46.75 | -39.33 | | extraction, the pump bench's gain stated, [J] |
-| pfdcp: DRC, LVS, fault-layout-contact | 0 errors, match, caught | pass | | | | extraction, [J] |
-| setup_slack, hold_slack, route_violations | | not built yet | | | | |
-| model_replay (loop.replay_err_periods, the project's, a goal) | ≤ 1 period | 0.038 | 0.198 | 0.123 | | model against run B, [L] |
-| soa_vco, soa_loop (warnings, the project's, goals) | = 0 | **33736**, **11521** | **29417**, **23686** | **36455**, **20544** | | [J] (oscillator), [L] (loop) |
-| review: hold_vctrl (DR1) | ≤ 10 mV | 0.201 | 1.674 | 1.140 | 0.784 | extraction, [J]; cold_low from `signoff sim signoff/review.toml hold` without KLU, 01:08 UTC |
-| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0005 | 0.0060 | 0.0001 | 0.0022 | extraction, [J]; cold_low as hold_vctrl |
-| review: cp_match | ≤ 2 % | 0.166 | 0.164 | 0.212 | 0.167 | extraction, [J] |
-| review: cp_offset_ratio | ≤ 5 % | 0.069 | 0.120 | 0.078 | 0.074 | extraction, [J] |
-| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [J] |
-| review: bias_power | ≤ 1.5 mW | 1.246 | 1.159 | 1.399 | 0.948 | schematic, [J] |
-| review: bias_start_fast | ≤ 30 ns | 19.05 | 28.15 | 23.00 | 25.85 | schematic, [J] |
-| review: obuf_duty_low / high | 45 to 55 % | 48.23 / 48.69 | 48.22 / 48.48 | 48.73 / 49.47 | 48.41 / 50.83 | schematic, [J] |
-| review: obuf_power | ≤ 10 mW | 7.63 | 6.31 | 9.11 | 6.18 | schematic, [J] |
-| review: obuf_gate_runts (DR38) | = 0 | 0 | **2** | 0 | **1** | schematic, at 4.4 GHz (none at 1.75 and 3.5 GHz), [J] |
-| review: obuf_gate_closed_edges, obuf_gate_missed_openings (DR38) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [J] |
-| review: divider_counts (DR5, DR7, DR15) | = 0 | 0 of 22 | 0 of 20 | 0 of 21 | 0 of 20 | schematic, clocked by the ring at its absolute maximum, a source 5 % above it and a source at 3.5 GHz, [I] |
-| review: divider_channel_counts (DR5, DR7, DR15) | = 0 | 0 of 17 | 0 of 17 | 0 of 17 | 0 of 18 | schematic, N_int - 3 to N_int + 4 from sources at 1.875 and 2.5 GHz, [I] |
-| review: divider_width, divider_channel_width (DR5) | ≥ 4 periods | 4.63, 4.34 | 4.76, 4.41 | 4.58, 4.31 | 4.75, 4.40 | schematic, at the PFD's pin, [I] |
-| review: divider_delay_spread (DR16, DR32, DR35) | ≤ 0.02 periods | 0.0028 | 0.0036 | 0.0026 | 0.0060 | schematic, moduli 25 to 32 at 3.5 GHz, edge times within 0.21 ps, [I] |
-| review: divider_channel_delay_spread (DR16, DR32, DR35) | ≤ 0.02 periods | 0.0020 | 0.0080 | 0.0039 | 0.0146 | schematic, the larger of 11 to 18 at 1.875 GHz and 17 to 24 at 2.5 GHz, [I] |
-| review: divider_window_open / close (DR22) | ≥ 0 periods | 0.54 / 1.04 | 0.77 / 0.96 | 0.39 / 1.10 | 0.72 / 1.09 | schematic, modulus 11 at 1.875 GHz, [I] |
-| review: divider_power | ≤ 15 mW (tt) | 14.44 | 13.57 | 15.55 | 9.61 | schematic, at the ring's absolute maximum, [I] |
-| review: divider_return_slack (DR8) | ≥ 0 ps | 152.2 | 124.5 | 279.3 | 135.3 | schematic, [I] |
-| review: soa_divider, soa_divider_channels (DR31, DR37) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [I] |
-| review: soa_vco_cold (DR31, DR37) | = 0 | | | | **33980** | schematic, [J] |
-| review: soa_hold, soa_cp, soa_ptat, soa_obuf (DR31) | = 0 | 0 | 0 | 0 | 0 | [J]; hold at cold_low as hold_vctrl |
-| review: range_low_cold, range_high_cold, band_overlap_cold | as the specification's | | | | 1.068 GHz, 4.950 GHz, 66.20 % | schematic, [J] |
-| review: ramp_vs_op (DR14) | ≤ 0.1 % | 0.0478 | 0.0119 | 0.0015 | 0.0678 | schematic, [J] (tt, ss, ff printed by the oscillator bench, not judged there) |
+| range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.603 | 1.068 | schematic, [K] |
+| range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.236 | 3.812 | 6.911 | 4.950 | schematic, [K] |
+| band_overlap (vco.overlap_pct) | ≥ 20 % | 68.70 | 69.84 | 68.17 | 66.20 | schematic, [K] |
+| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.230 | 1.973 | 2.300 |  | model fitted at the corner to the extracted PFD and pump and the other schematics, [K] |
+| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.526 | 2.380 | 2.595 |  | model, [K] |
+| phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.84 | 65.06 | 66.52 |  | model, [K] |
+| cold_start (model.lock_us) | ≤ 40 us | 35.756 | 35.756 | 35.756 |  | model with the logic, to the lock flag on the worst channel (every integer channel and a fractional one), [K] |
+| lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** |  | extracted PFD and pump, two-run form, [K] |
+| power (loop.power_mw) | ≤ 70 mW | 57.94 (50.95 transistors + 6.98 routed logic) |  |  |  | extracted PFD and pump, run B, and the routed logic from `report_power`, [K] |
+| model_agreement (loop.step_err_pct) | ≤ 20 % | 13.06 | 10.72 | 12.85 |  | model against the settling run, [K] |
+| logic_bench, logic_reset | = 0 | 0, 0 |  |  |  | RTL around the model, Icarus, 42 cases, [K] |
+| jitter, mismatch_noise, frac_spur (stretch) |  | not built yet |  |  |  |  |
+| ref_spur (pump.spur_dbc) | ≤ -35 dBc | -42.33 | -46.95 | -39.33 |  | extracted PFD and pump, the largest serving gain measured in the run (band 7 at 1.71 V tt, 563.6 MHz/V; band 3 at 1.83 V ss, 428.7; band 11 at 1.43 V ff, 583.1), [K] |
+| ref_spur_mismatch (pump.spur_dbc, ten seeds) | ≤ -35 dBc | -41.77 (worst; -42.81 to -41.77) |  |  |  | extraction, the gain at band 7, 1.71 V, [K] |
+| pfdcp: ref_spur_drawn (spur.spur_dbc) | ≤ -35 dBc | -42.33 | -46.95 | -39.33 |  | extraction, the pump bench's gain stated, [K] |
+| pfdcp: DRC, LVS, fault-layout-contact | 0 errors, match, caught | pass |  |  |  | extraction, [K] |
+| setup_slack, hold_slack (flow, ns) | ≥ 0 | 0.140, 0.080 |  |  |  | routed logic, the worst of the slow and fast Liberty corners with a 5 % derate, [K] |
+| route_violations (flow.violations) | = 0 | 0 |  |  |  | routed logic, [K] |
+| model_replay (loop.replay_err_periods, the project's, a goal) | ≤ 1 period | 0.038 | 0.198 | 0.123 |  | model against run B, [K] |
+| soa_vco, soa_loop (warnings, the project's, goals) | = 0 | **33736**, **11521** | **29417**, **23686** | **36455**, **20544** |  | [K] |
+| review: hold_vctrl (DR1) | ≤ 10 mV | 0.201 | 1.674 | 1.140 | 0.784 | extraction, [K] |
+| review: hold_pump_current (DR1) | ≤ 1 µA | 0.0005 | 0.0060 | 0.0001 | 0.0022 | extraction, [K] |
+| review: cp_match | ≤ 2 % | 0.166 | 0.164 | 0.212 | 0.167 | extraction, [K] |
+| review: cp_offset_ratio | ≤ 5 % | 0.069 | 0.120 | 0.078 | 0.074 | extraction, [K] |
+| review: ztat_drift (DR6) | ≤ 2 % | 0.508 | 0.504 | 0.718 | 0.504 | schematic, [K] |
+| review: bias_power | ≤ 1.5 mW | 1.246 | 1.159 | 1.399 | 0.948 | schematic, [K] |
+| review: bias_start_fast | ≤ 30 ns | 19.05 | 28.15 | 23.00 | 25.85 | schematic, [K] |
+| review: obuf_duty_low / high | 45 to 55 % | 48.23 / 48.69 | 48.22 / 48.48 | 48.73 / 49.47 | 48.41 / 50.83 | schematic, [K] |
+| review: obuf_power | ≤ 10 mW | 7.63 | 6.31 | 9.11 | 6.18 | schematic, [K] |
+| review: obuf_gate_runts (DR38) | = 0 | 0 | **2** | 0 | **1** | schematic, at 4.4 GHz (none at 1.75 and 3.5 GHz), [K] |
+| review: obuf_gate_closed_edges, obuf_gate_missed_openings (DR38) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [K] |
+| review: divider_counts (DR5, DR7, DR15) | = 0 | 0 | 0 | 0 | 0 | schematic, clocked by the ring at its absolute maximum, a source 5 % above it and a source at 3.5 GHz, [K] |
+| review: divider_channel_counts (DR5, DR7, DR15) | = 0 | 0 | 0 | 0 | 0 | schematic, N_int - 3 to N_int + 4 from sources at 1.875 and 2.5 GHz, [K] |
+| review: divider_width, divider_channel_width (DR5) | ≥ 4 periods | 4.63, 4.34 | 4.76, 4.41 | 4.58, 4.31 | 4.75, 4.40 | schematic, at the PFD's pin, [K] |
+| review: divider_delay_spread (DR16, DR32, DR35) | ≤ 0.02 periods | 0.0028 | 0.0036 | 0.0026 | 0.0060 | schematic, moduli 25 to 32 at 3.5 GHz, [K] |
+| review: divider_channel_delay_spread (DR16, DR32, DR35) | ≤ 0.02 periods | 0.0020 | 0.0080 | 0.0039 | 0.0146 | schematic, the larger of 11 to 18 at 1.875 GHz and 17 to 24 at 2.5 GHz, [K] |
+| review: divider_window_open / close (DR22) | ≥ 0 periods | 0.54 / 1.04 | 0.77 / 0.96 | 0.39 / 1.10 | 0.72 / 1.09 | schematic, modulus 11 at 1.875 GHz, [K] |
+| review: divider_power | ≤ 15 mW (tt) | 14.44 |  |  |  | schematic, at the ring's absolute maximum, [K] |
+| review: divider_return_slack (DR8) | ≥ 0 ps | 152.2 | 124.5 | 279.3 | 135.3 | schematic, [K] |
+| review: soa_divider, soa_divider_channels (DR31, DR37) | = 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic, [K] |
+| review: soa_vco_cold (DR31, DR37) | = 0 |  |  |  | **33980** | schematic, [K] |
+| review: soa_hold, soa_cp, soa_ptat, soa_obuf (DR31) | = 0 | 0,0,0,0 | 0,0,0,0 | 0,0,0,0 | 0,0,0,0 | [K] |
+| review: band_carry_overlap (the bank's carries of b3 and b4) | ≥ 20 % | 71.46 | 70.92 | 72.26 | 71.18 | schematic, bands 7/8, 15/16, 23/24 at both ends of the window, [K] |
+| review: ramp_vs_op (DR14) | ≤ 0.1 % |  |  |  | 0.0678 | schematic, [K] (tt, ss and ff printed by the oscillator bench) |
 
 The safe-operating-area counts are ngspice's `vce_max` warnings (`.option warn=1`) over every run of
 a bench. The divider is inside its ratings at every corner now: its PTAT sinks sit under hv NMOS
@@ -201,16 +207,27 @@ phase is 0.879 (tt), 0.843 (ss), 0.891 (ff) of the mean DC current at code 7 on 
 The table fitted at tt sets codes 12 to 7 (7 in bands 11 to 31), and a ring 25 % faster is trimmed
 back to 2.28 to 2.76 MHz with 65.3 degrees by a table fitted to it (`make step-test`, [I]).
 
-CI's cost: the last whole run, [I], took 444.4 core-minutes of CPU and 92 minutes of wall time on
-8 cores for 936,015 time points and 4,331,265 Newton iterations; at the recorded rates they stand
-for 615.0 core-minutes, 307.5 minutes on 2 cores, against the plan's 200 and 100 (row `ci-cost`).
-The benches that this tree adds were priced in [J] (`scripts/cost_sum.py` on its build folder):
-the pump bench's 13 runs (three corners and ten seeds at tt) took 45.3 core-minutes, 56.7 at its
-rate, against the plan's one a run (13), because each run measures the ring at five control
-voltages and its operating points, and the two seeds whose HBT mismatch stops the ring's operating
-point pay for the failed search (6.5 core-minutes each). The drawn block's configuration took 5.6
-(6.8 at the rates) against its 8. The rates of the loop, pump, spur, pump-DC and hold benches were
-measured on the extraction's decks at 23:19 UTC (row `ci-bench-budgets`).
+CI's cost: [K] took 37 minutes of wall time on 8 cores, within the 80 minutes that the plan sets
+with the flow, against 115.9 minutes for the run of commit c632f9a. Its benches took 230.9
+core-minutes of CPU for 1,069,116 time points and 5,198,975 Newton iterations, which stand for
+489 core-minutes (244.5 minutes on 2 cores) at the recorded rates, against the plan's 200 and 100
+(rows `ci-cost` and `ci-bench-budgets`). `make flow` took 17.1 core-minutes of CPU against the
+flow's share of 6, beside the review's runs. Three changes brought the time down. Every bench run
+of a models configuration starts at once and its ngspice runs queue for the core slots with the
+loop bench first, so the three loop benches took 14, 18 and 20 minutes and started with the
+specification's configuration. The band-bit fault reruns the short `bank` bench (1.8 to 3.6 minutes a
+corner) in place of the whole oscillator bench. The pump bench's seeds measure the ring at three
+points in one band (1.4 to 3.0 core-minutes each); its nominal runs sweep the ring as the model
+stage does and measure three bands directly (4.2 to 7.5 core-minutes).
+
+The logic (`varsyn_ctrl`, 5,719 cells) is routed by the kit's stock OpenROAD flow with the slow
+and fast Liberty corners and a 5 % derate. Setup slack is +0.140 ns at slow and hold slack
++0.080 ns at fast, with no routing, antenna or DRC violation ([K]). The MASH's output select is
+a flop of its own on the raw DIVL, so P and E switch from a flop inside their update window
+("Attempts: setup slack of the routed logic"). The routed logic draws 6.98 mW at tt, from
+`report_power` at the typical Liberty with the activity of a gate-level Icarus run locked on run
+B's word. Its zero-delay gates leave glitch power out. 5.1 mW of it is the clock pins of the
+ungated flip-flops, and the plan's allocation was 3 mW.
 
 Plots (schematic, extraction or the model where named; generated by `scripts/plot_lock.py`,
 `scripts/plot_tuning.py`, `scripts/plot_model_coldstart.py` and `scripts/plot_layout.py`):
