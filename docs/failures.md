@@ -1140,3 +1140,10 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   and at ss in band 3, not in the fit's first choice (`signoff sim signoff/varsyn.toml pump
   --corner tt,ss,ff --samples 0`, 07:25 to 07:32 UTC). The model's own bandwidth rows use the same
   fit and so read the ring's gain up to 7 % low; this was not changed here.
+- **The routed logic missed setup on P and E** (−0.084 ns at the slow corner after four builds of
+  the flow, `make flow` and `signoff sim signoff/varsyn.toml flow`, 06:00 to 06:49 UTC). Cause: the
+  MASH's output select `run & act` was one gate driving seven multiplexers between the flops and the
+  P and E ports, 0.08 ns past the 1.29 ns update window. Fix: the select is a flop of its own on the
+  raw DIVL (`mash_select`), equal to `run & act` and falling with `run`; +0.140 ns setup, +0.080 ns
+  hold, 0 violations in the whole CI run [K] (README). Details in "Attempts: setup slack of the
+  routed logic".
