@@ -63,7 +63,9 @@ Runs named below:
      - A PTAT tuning current moves the ring with temperature
      - ``ptat`` bench, review row ztat_drift, every corner; a drift sweep of the ring and a model case (calibrate cold, ramp to hot, lock held)
      - ztat_drift tt 0.508, ss 0.504, ff 0.718, cold_low 0.504 % (schematic, [I])
-     - met for the bias; the ring's drift sweep and the model case are not built yet
+     - met for the bias; the ring's drift sweep and the model case are not built yet; a band
+       chosen at 125 C misses channel 25 at -40 C (a case outside the benches), so the interface
+       page asks for recal after a large change of temperature
    * - DR7
      - A cell switched into the chain from an arbitrary state miscounts
      - ``divider`` bench stepping 15-16-15 and 31-32-31 on successive cycles (review row divider_counts); the model's count assertion

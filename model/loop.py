@@ -14,8 +14,7 @@
   T/2    the pump's sampling delay of half a reference period
 
 A band serves a channel when the channel (1.75 to 3.5 GHz) lies inside the band's frequencies over
-the control window (1.0 to 2.3 V): the band search may pick it there and the loop may hold it
-anywhere in the window as temperature moves.  Each band is evaluated at VCTRL points every 10 mV
+the control window (1.0 to 2.3 V) at the corner.  Each band is evaluated at VCTRL points every 10 mV
 across the window whose frequency is a channel.
 
 Bandwidth: the closed-loop -3 dB frequency of the phase transfer H = G/(1 + G) (reference to

@@ -1,4 +1,4 @@
-// cp_table: the pump-current code for each of the ring's 32 bands, 4 bits each (Icp = 50 + 5 code
+// cp_table: the pump-current code for each of the ring's 32 bands, 4 bits each (Icp = 36 + 3 code
 // uA). The ring's gain Kvco/f differs between bands; the code that the sequencer loads after the
 // band search holds Icp Kvco / N, the loop gain, within 0.8..1.25 of its design value.
 //

@@ -69,13 +69,17 @@ compared with run A (`step_err_pct`: the per-reference-period mean of VCTRL in r
 model started from the same state, the largest difference in % of the step), and the model replays
 run B's ten cycles from run B's state with its own ring and divider (`replay_err_periods`).
 
+The bandwidth rows hold the closed-loop −3 dB frequency of the phase transfer, over every band and
+every channel that it serves. The open loop's unity-gain crossover lies below it and is not the
+figure that these rows limit.
+
 | row | limit | tt | ss | ff | cold_low | source, run |
 |---|---|---|---|---|---|---|
 | range_low (vco.fmin_ghz) | ≤ 1.75 GHz | 1.252 | 0.973 | 1.603 | 1.068 | schematic, [K] |
 | range_high (vco.fmax_ghz) | ≥ 3.5 GHz | 5.236 | 3.812 | 6.911 | 4.950 | schematic, [K] |
 | band_overlap (vco.overlap_pct) | ≥ 20 % | 68.70 | 69.84 | 68.17 | 66.20 | schematic, [K] |
-| bw_min (model.bw_min_mhz) | ≥ 1.8 MHz | 2.230 | 1.973 | 2.300 |  | model fitted at the corner to the extracted PFD and pump and the other schematics, [K] |
-| bw_max (model.bw_max_mhz) | ≤ 3.5 MHz | 2.526 | 2.380 | 2.595 |  | model, [K] |
+| bw_min, closed-loop −3 dB (model.bw_min_mhz) | ≥ 1.8 MHz | 2.230 | 1.973 | 2.300 |  | model fitted at the corner to the extracted PFD and pump and the other schematics, [K] |
+| bw_max, closed-loop −3 dB (model.bw_max_mhz) | ≤ 3.5 MHz | 2.526 | 2.380 | 2.595 |  | model, [K] |
 | phase_margin (model.pm_min_deg) | ≥ 50 deg | 65.84 | 65.06 | 66.52 |  | model, [K] |
 | cold_start (model.lock_us) | ≤ 40 us | 35.756 | 35.756 | 35.756 |  | model with the logic, to the lock flag on the worst channel (every integer channel and a fractional one), [K] |
 | lock_typical, lock_corners (loop.locked) | = 1 | **1** | **1** | **1** |  | extracted PFD and pump, two-run form, [K] |

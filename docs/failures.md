@@ -1147,3 +1147,23 @@ day (schematic; model where said), and [G], the whole CI run at the end ("Result
   raw DIVL (`mash_select`), equal to `run & act` and falling with `run`; +0.140 ns setup, +0.080 ns
   hold, 0 violations in the whole CI run [K] (README). Details in "Attempts: setup slack of the
   routed logic".
+
+## Documents against the design (docs/interfaces.md, rtl/cp_table.sv, model/loop.py, README, 2026-12-22)
+
+- **Pump table's reset and range stated from the plan.** The register table gave code 6 in every
+  band at reset and `cp_table`'s comment gave Icp = 50 + 5 code µA, both the plan's values, after
+  the RTL had taken its reset from the table fitted at typical (`rtl/cp_table_reset.svh`) and the
+  pump had become Icp = 36 + 3 code µA. Fix: both stated from the generated table and the pump's
+  port table.
+- **Bandwidth rows without their kind.** The README's bw_min and bw_max did not say which
+  bandwidth they hold, so a reader taking the open loop's unity-gain crossover, which lies below
+  the closed-loop −3 dB frequency, would read bw_min as missed. Fix: the rows name the closed-loop
+  −3 dB bandwidth.
+- **Lock lost after the die cools.** At typical process and 3.3 V, band 7 chosen at 125 C for
+  channel 25 (3.125 GHz) runs above that channel at −40 C even at VCTRL 0 V (the ring and its bias
+  on their schematics, a case outside the benches whose run is not kept). Cause: the band is
+  chosen once at calibration and held, and the model's comment claimed the loop could hold a band
+  anywhere in the window as temperature moves. Fix: none in the design. The interface page states
+  the case and asks for CTRL.recal after a large change of die temperature, and the model's comment
+  is narrowed to what it evaluates. The change of temperature that lock survives has not been
+  measured (DR6's drift sweep and model case are not built).

@@ -152,7 +152,7 @@ MASH's flip-flops or, while it is stopped, the decode of N_int held in DIVL flop
 | 0x1 | CTRL | rw | [3:0] reach_k (reset 8): the chosen band must reach the channel within reach_k/128 from VDD/2 (8: 6.25 %); [8] recal (write 1: run the sequence again on the active word; reads 0). Refused whole during a calibration. |
 | 0x2 | STATUS | r, w1c | [0] locked; [1] calibrating (BIAS to LOAD); [2] cal_fail (no band reaches the channel; the loop stays open with VCTRL held); [3] miss_high (channel above the fastest band); [4] miss_low (below the slowest band); [5] word_valid (a word accepted since reset); [6] lock_fail (the loop could not hold lock on this word: open, VCTRL held; cleared by the next accepted word or recal); sticky, write 1 to clear: [8] word_refused, [9] write_busy, [10] lock_lost, [11] lock_timeout; [15:12] sequencer state (0 IDLE, 1 BIAS, 2 HOLD, 3 SEARCH, 4 LOAD, 5 CLOSE, 6 LOCKED, 7 FAIL, 8 RELOCK); [20:16] band; [27:24] pump code |
 | 0x3 | COUNT | r | [11:0] the chosen band's window count (DIV/2 cycles in 512 REF periods; the target is 256 (N_int + frac/2^20)/N_int) |
-| 0x8–0xB | CPT0–CPT3 | rw | pump-code table: band 8w + j in bits 4j+3..4j of word w. Reset: code 6 in every band (the plan's nominal; the table fitted at typical is not generated yet). Refused during a calibration; a new table applies at the next calibration. |
+| 0x8–0xB | CPT0–CPT3 | rw | pump-code table: band 8w + j in bits 4j+3..4j of word w. Reset: the table fitted at typical (`rtl/cp_table_reset.svh`), code 12 in band 0, 11 in bands 1 and 2, 10 in band 3, 9 in bands 4 to 6, 8 in bands 7 to 10 and 7 in bands 11 to 31. Refused during a calibration; a new table applies at the next calibration. |
 | others | — | r | 0 |
 
 Writes during a calibration (BIAS, HOLD, SEARCH, LOAD) are refused whole and set write_busy, so a
@@ -178,6 +178,17 @@ counted from the start of qualification in CLOSE or from the loss in RELOCK. FAI
 sets cal_fail; FAIL from CLOSE, LOCKED or RELOCK sets lock_fail. The loop is therefore closed at
 most twice on one word, and a band that reaches the channel at VDD/2 but cannot hold it ends in
 FAIL instead of closing again.
+
+The band is chosen once, at the die temperature of the calibration, and then held. A band chosen
+hot can fail to reach its channel after the die cools across the whole range, at any control
+voltage. One such case fails: at typical process and 3.3 V (the ring and its bias on their
+schematics, a case outside the benches), band 7, which the search picks at 125 C for channels in
+the upper part of the range (the integer channel 25, 3.125 GHz, among them), runs above that
+channel at -40 C even with VCTRL at 0 V. Lock is then lost, and CLKOUT keeps running above the
+channel through RELOCK until the time-out. The sequencer then opens the loop, gates CLKOUT and
+searches again, and the time-out counts against the word, so a second one ends in FAIL. After a
+large change of die temperature, CTRL.recal must be written, so that the band is chosen again
+with CLKOUT gated. The change of temperature that lock survives has not been measured.
 
 `gate` opens with the first lock after the loop closes and stays open while the loop stays
 closed on its band, so CLKOUT keeps running through a slip and its requalification. It is low in
