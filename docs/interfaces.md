@@ -185,10 +185,10 @@ voltage. One such case fails: at typical process and 3.3 V (the ring and its bia
 schematics, a case outside the benches), band 7, which the search picks at 125 C for channels in
 the upper part of the range (the integer channel 25, 3.125 GHz, among them), runs above that
 channel at -40 C even with VCTRL at 0 V. Lock is then lost, and CLKOUT keeps running above the
-channel through RELOCK until the time-out. The sequencer then opens the loop, gates CLKOUT and
-searches again, and the time-out counts against the word, so a second one ends in FAIL. After a
-large change of die temperature, CTRL.recal must be written, so that the band is chosen again
-with CLKOUT gated. The change of temperature that lock survives has not been measured.
+channel through RELOCK until the time-out, which then counts against the word as in the table
+above. After a large change of die temperature, CTRL.recal must be written, so that the band is
+chosen again with CLKOUT gated. The change of temperature that lock survives has not been
+measured.
 
 `gate` opens with the first lock after the loop closes and stays open while the loop stays
 closed on its band, so CLKOUT keeps running through a slip and its requalification. It is low in
